@@ -1,0 +1,27 @@
+# PHY slice
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: test lane model signoff channel plots clean
+
+test:
+	$(PYTHON) -m pytest -q
+
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+model:
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+signoff:
+	signoff run signoff/lane.toml
+
+channel:
+	$(PYTHON) model/channel.py
+
+plots:
+	$(PYTHON) model/plot_channel.py
+	$(PYTHON) model/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt/lane/lane.txt "v(xlane.rx_v)" build/signoff/lane.sim.lane/spec/lane/tt/lane/eye_bits.txt $$(cat build/signoff/lane.sim.lane/spec/lane/tt/lane/eye_delay.txt) doc/plots/lane_eye_tt.png "lane run, tt, schematic"
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Link model and measurements of the PHY slice."""

@@ -1,0 +1,46 @@
+"""Edge timing"""
+
+import numpy as np
+
+
+def crossings(time, volts, level, rising=None):
+    """Times where the wave crosses level, linearly interpolated; rising True or False keeps one direction."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise ValueError("crossings need two equal one-dimensional arrays of two samples or more")
+    if not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
+        raise ValueError("crossings need finite values and increasing time")
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == bool(rising)]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sampling_phase(clock_edges, data_edges, period):
+    """Mean delay, modulo period, from the last data transition to each sampling edge."""
+    clock_edges, data_edges = np.asarray(clock_edges, float), np.asarray(data_edges, float)
+    offsets = []
+    for edge in clock_edges:
+        before = data_edges[data_edges < edge]
+        if len(before):
+            offsets.append(np.mod(edge - before[-1], period))
+    if not offsets:
+        raise ValueError("no sampling edge follows a data transition")
+
+    # average on the circle, so phases either side of zero do not cancel
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets) / period)))
+    return float(np.mod(angle, 2 * np.pi) * period / (2 * np.pi))
+
+
+def choose_code(codes, phases, target, period, count=128):
+    """The code whose sampling phase, interpolated on the unwrapped curve, lands nearest the target."""
+    codes, phases = np.asarray(codes, float), np.asarray(phases, float)
+    if len(codes) < 2 or codes.shape != phases.shape or np.any(np.diff(codes) <= 0):
+        raise ValueError("choose_code needs two or more increasing codes, each with its phase")
+    unwrapped = np.unwrap(phases * 2 * np.pi / period) * period / (2 * np.pi)
+    every = np.arange(count)
+    curve = np.interp(every, codes, unwrapped)
+    distance = np.abs(np.mod(curve - target + period / 2, period) - period / 2)
+    return int(every[np.argmin(distance)])

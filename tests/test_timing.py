@@ -1,0 +1,78 @@
+"""Edge timing tests"""
+
+import numpy as np
+import pytest
+
+from model import timing
+
+PERIOD = 62.5e-12
+
+
+def test_crossings_of_a_sine_known_times():
+    print("crossings of a 8 GHz sine")
+    time = np.linspace(1e-12, 500e-12, 20001)
+    volts = 0.35 + 0.3 * np.sin(2 * np.pi * 8e9 * time)
+    rising = timing.crossings(time, volts, 0.35, rising=True)
+    falling = timing.crossings(time, volts, 0.35, rising=False)
+    assert np.allclose(rising[:3], [125e-12, 250e-12, 375e-12], atol=0.05e-12)
+    assert np.allclose(falling[:3], [62.5e-12, 187.5e-12, 312.5e-12], atol=0.05e-12)
+
+
+def test_crossings_level_moves_the_edge():
+    time = np.linspace(0, 100e-12, 1001)
+    volts = np.clip((time - 20e-12) / 20e-12, 0, 1)
+    assert timing.crossings(time, volts, 0.5)[0] == pytest.approx(30e-12, abs=1e-15)
+    assert timing.crossings(time, volts, 0.25)[0] == pytest.approx(25e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("time, volts", [([0.0], [1.0]), ([0, 1, 1], [0, 1, 0]), ([0, 1, 2], [0, np.nan, 1]), ([0, 1], [0, 1, 2])])
+def test_crossings_refuse_garbled_waves(time, volts):
+    with pytest.raises(ValueError):
+        timing.crossings(time, volts, 0.5)
+
+
+def test_sampling_phase_known_offset_and_order():
+    data = np.arange(0, 40) * PERIOD
+    clock = data[1::2] + 20e-12
+    assert timing.sampling_phase(clock, data, PERIOD) == pytest.approx(20e-12, abs=1e-15)
+    late = data[1::2] + 40e-12
+    assert timing.sampling_phase(late, data, PERIOD) == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_sampling_phase_near_the_wrap():
+    data = np.arange(0, 40) * PERIOD
+    clock = data[2::2] + np.where(np.arange(19) % 2, 1e-12, PERIOD - 1e-12)
+    phase = timing.sampling_phase(clock, data, PERIOD)
+    assert min(phase, PERIOD - phase) < 0.2e-12
+
+
+def test_sampling_phase_without_data_fails():
+    with pytest.raises(ValueError):
+        timing.sampling_phase([1e-12], [5e-12], PERIOD)
+
+
+def test_choose_code_lands_on_target_across_the_wrap():
+    codes = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+    delays = np.array(codes) * 1.0e-12 + 10e-12
+    phases = np.mod(delays, PERIOD)
+    for target in (PERIOD / 2, 5e-12, 40e-12):
+        chosen = timing.choose_code(codes, phases, target, PERIOD)
+        error = np.mod(chosen * 1.0e-12 + 10e-12 - target + PERIOD / 2, PERIOD) - PERIOD / 2
+        print(f"target {target * 1e12:.2f} ps: code {chosen}, error {error * 1e12:.2f} ps")
+        assert abs(error) <= 0.5e-12
+
+
+def test_choose_code_with_falling_phase_is_not_the_rising_one():
+    codes = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+    rising = np.mod(np.array(codes) * 0.5e-12, PERIOD)
+    falling = np.mod(-np.array(codes) * 0.5e-12, PERIOD)
+    assert timing.choose_code(codes, rising, 20e-12, PERIOD) == 40
+    assert timing.choose_code(codes, falling, PERIOD - 20e-12, PERIOD) == 40
+    assert timing.choose_code(codes, falling, 20e-12, PERIOD) != 40
+
+
+def test_choose_code_refuses_bad_tables():
+    with pytest.raises(ValueError):
+        timing.choose_code([0], [1e-12], PERIOD / 2, PERIOD)
+    with pytest.raises(ValueError):
+        timing.choose_code([32, 0], [1e-12, 2e-12], PERIOD / 2, PERIOD)

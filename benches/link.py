@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Link bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import bits as bitcheck  # noqa: E402
+from model import channel, energy, eye, ngspice, prbs, timing, waveform  # noqa: E402
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
+EDGE = 15e-12
+SUPPLY_RAMP = 100e-12
+MAX_STEP = "0.5p"
+
+# Run plan: resets, settling and length
+TX_RESET_RELEASE = 0.3e-9
+RX_RESET_RELEASE = 3.0e-9
+SETTLED = 3.5e-9
+FIRST_LAUNCH = 0.5e-9
+WORDS = 30
+
+# Receiver timing
+SLICER_APERTURE = 0.0
+WORD_SAMPLE_DELAY = UI
+
+# The own transmitter switches half a UI from the victim's edges, at the victim's sampling point.
+# The model's sweep of this phase is not built yet.
+OWN_PHASE = UI / 2
+
+# Seeds of the PRBS7 streams
+SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
+
+# Clock-path calibration: the deskew code steps through these while the clock lane runs
+CALIBRATION_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+CODE_DWELL = 0.4e-9
+CALIBRATION_START = 2.8e-9
+INVERTER_PROBE = 1.0e-9
+
+# Energy shares: txclk serves 18 transmitters, the clock lane 16 data lanes
+TXCLK_SHARE = 1 / 18
+CLOCK_LANE_SHARE = 1 / 16
+
+
+class Corner:
+    """The corner that signoff set up for this run."""
+
+    def __init__(self):
+        needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"link: {', '.join(missing)} not set; run this bench through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+
+
+def pwl(name, node, levels, times, edge=EDGE):
+    """A PWL source that steps to levels[k] at times[k], with real edges."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + edge, level)]
+    text = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
+    return f"V{name} {node} 0 pwl({text})"
+
+
+def driven(name, node, levels, times, vdd):
+    """A bench signal through a kit inverter, so the block sees a real edge and source impedance."""
+    return [pwl(name, f"{node}_src", [vdd - level for level in levels], times),
+            f"Xinv_{name} 0 vdd_bench {node}_src {node} INVx2_ASAP7_75t_R"]
+
+
+def serial(name, node, bits, start, vdd):
+    """A serial stream, bit k from start + k UI."""
+    times = [0.0] + [start + k * UI for k in range(len(bits))]
+    return driven(name, node, [vdd * bits[0]] + [vdd * bit for bit in bits], times, vdd)
+
+
+def word_sources(prefix, stream, launches, vdd):
+    """Eight word inputs, word k launched at launches[k]."""
+    words = stream.reshape(-1, 8)
+    lines = []
+    for bit in range(8):
+        levels = [vdd * words[0, bit]] + [vdd * word[bit] for word in words]
+        lines += driven(f"{prefix}{bit}", f"{prefix}{bit}", levels, [0.0] + list(launches), vdd)
+    return lines
+
+
+def clock_source(vdd, stop):
+    """The 8 GHz transmit clock through 50 ohm, first rising edge at half a period."""
+    times, levels, time, level = [0.0], [0.0], CLOCK_PERIOD / 2, vdd
+    while time < stop:
+        times.append(time)
+        levels.append(level)
+        time, level = time + CLOCK_PERIOD / 2, vdd - level
+    return [pwl("ck8", "ck8_src", levels, times), "Rck8 ck8_src ck8_in 50"]
+
+
+def deck_head(corner, title, levels):
+    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / "cells" / "levels" / level}.sp"' for level in levels]
+
+    # supplies, one a domain for energy, ramped from zero so that the run starts from power-up
+    for supply in ("tx", "rx", "ck", "txclk", "agg", "bench"):
+        lines.append(f"Vdd_{supply} vdd_{supply} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {corner.vdd:.4g})")
+    lines += clock_source(corner.vdd, 30e-9)
+    lines += driven("txrst", "tx_rstb", [0, corner.vdd], [0, TX_RESET_RELEASE], corner.vdd)
+    return lines
+
+
+def deck_tail(stop, probes, name):
+    return [f".tran {MAX_STEP} {stop:.5e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=8", "run", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+
+
+def calibration_deck(corner, code_times, stop, probes):
+    """The clock lane alone, from the transmit clock to the slicers' clock pins, with the code stepping."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv"])
+    lines += ["Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 txclk",
+              "Xvictim_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload",
+              "Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload"]
+
+    # clock lane, the word 0xAA, through its line to die B
+    lines += ["Xclock 0 vdd_ck 0 vdd_ck 0 vdd_ck 0 vdd_ck ck8 ck8b ck4 ck4b ck2 ck2b 0 0 vdd_ck tx_c vdd_ck 0 tx_lane",
+              "Xpad_tc tx_c vdd_ck 0 pad",
+              "Xclockline idle_c1 tx_c idle_c3 open_c1 rx_c open_c3 0 channel",
+              "Xidle_c1 vdd_agg idle_c1 vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv",
+              "Xidle_c3 vdd_agg idle_c3 vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv"]
+    lines += [f"Xpad_{node} {node} vdd_agg 0 pad" for node in ("idle_c1", "idle_c3", "open_c1", "open_c3")]
+    lines += ["Xpad_rc rx_c vdd_ck 0 pad", "Xclkrx rx_c vdd_ck ck_rx vdd_ck 0 clkrx", "Xspine ck_rx ck_lane vdd_ck 0 clkspine"]
+
+    # deskew and sampling clocks, loaded by both slicers and the divider
+    codes = [CALIBRATION_CODES[0]] + CALIBRATION_CODES
+    for bit in range(7):
+        lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in codes], code_times, vdd)
+    lines += ["Xdeskew ck_lane ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_rx 0 dsk_line",
+              "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
+              f"Vref vref 0 {vdd / 2:.4g}",
+              "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
+              "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
+              "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
+
+    # a lone kit inverter stepped at a known time, for its delay
+    lines += driven("probe", "probe", [0, vdd], [0, INVERTER_PROBE], vdd)
+    lines += deck_tail(stop, probes, "calibration")
+    return "\n".join(lines) + "\n"
+
+
+def lane_deck(corner, streams, starts, launches, code, stop, probes):
+    """The whole lane at this corner: the level, its stimulus and the saved waves."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "Lane run", ["txclk", "ser8", "tx_lane", "rxdiv", "demux8", "rx_lane", "lane"])
+    lines += driven("rxrst", "rx_rstb", [0, vdd], [0, RX_RESET_RELEASE], vdd)
+    lines += ["Rref vref_src vref 500", f"Vref vref_src 0 {vdd / 2:.4g}", "Cref vref 0 200f"]
+
+    # words of the victim, serial streams of the neighbours and the own transmitter
+    lines += word_sources("vd", streams["victim"], launches, vdd)
+    for name in ("near1", "near3", "own"):
+        lines += serial(name, f"{name}_in", streams[name], starts[name], vdd)
+
+    # the lane, loopback off, clock receiver on, static deskew code
+    code_nets = ["vdd_rx" if (code >> bit) & 1 else "0" for bit in range(7)]
+    ports = [f"vd{bit}" for bit in range(8)] + ["near1_in", "near3_in", "own_in", "ck8_in", "tx_rstb", "rx_rstb"]
+    ports += ["vdd_ck", "0", "vdd_rx", "vref", "0", "0", "vdd_tx"] + code_nets
+    ports += [f"q{bit}" for bit in range(8)] + ["word_clk", "vdd_tx", "vdd_rx", "vdd_ck", "vdd_txclk", "vdd_agg", "0"]
+    lines.append("Xlane " + " ".join(ports) + " lane")
+    lines += deck_tail(stop, probes, "lane")
+    return "\n".join(lines) + "\n"
+
+
+def calibrate(corner, folder):
+    """Clock-path timing: word clock edges, serialiser edges, inverter delay and sampling phase at each code."""
+    vdd = corner.vdd
+    code_times = [0.0] + [CALIBRATION_START + k * CODE_DWELL for k in range(len(CALIBRATION_CODES))]
+    stop = code_times[-1] + CODE_DWELL
+    probes = ["v(ck2)", "v(xclock.q)", "v(rx_c)", "v(ck)", "v(probe)"]
+    deck = folder / "calibration.sp"
+    deck.write_text(calibration_deck(corner, code_times, stop, probes))
+    print(f"link: clock-path calibration run at {corner.name}", flush=True)
+    ngspice.run(deck, folder)
+    waves = waveform.read_wrdata(folder / "calibration.txt", probes)
+
+    # word clock and serialiser edges after reset
+    ck2_edges = timing.crossings(*waves["v(ck2)"], vdd / 2, rising=True)
+    ck2_edges = ck2_edges[ck2_edges > TX_RESET_RELEASE + 4 * CLOCK_PERIOD]
+    serial_edges = timing.crossings(*waves["v(xclock.q)"], vdd / 2)
+    serial_edges = serial_edges[serial_edges > 2e-9]
+    if len(ck2_edges) < 2 or len(serial_edges) < 8:
+        raise SystemExit("link: the transmit clocks or the clock lane do not toggle after reset")
+    inverter = timing.crossings(*waves["v(probe)"], vdd / 2, rising=True)
+    inverter_delay = float(inverter[0] - INVERTER_PROBE - EDGE / 2)
+
+    # sampling phase against the clock pad, at each code
+    pad_edges = timing.crossings(*waves["v(rx_c)"], vdd / 2)
+    ck_edges = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
+    phases = []
+    for index, code in enumerate(CALIBRATION_CODES):
+        start = code_times[index + 1] + CODE_DWELL / 2
+        edges = ck_edges[(ck_edges > start) & (ck_edges < start + CODE_DWELL / 2)]
+        phases.append(timing.sampling_phase(edges, pad_edges, UI))
+        print(f"link: code {code:3d} samples {phases[-1] * 1e12:5.1f} ps after a clock pad crossing", flush=True)
+    return ck2_edges, serial_edges, inverter_delay, np.array(phases)
+
+
+def lane(corner):
+    folder = corner.folder / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    ck2_edges, serial_edges, inverter_delay, phases = calibrate(corner, folder)
+    code = timing.choose_code(CALIBRATION_CODES, phases, UI / 2 + SLICER_APERTURE, UI)
+    print(f"link: deskew code {code} chosen from the clock-path calibration", flush=True)
+
+    # launch words half a word clock after each ck2 rising edge
+    period = float(np.median(np.diff(ck2_edges)))
+    if abs(period - WORD_PERIOD) > 5e-12:
+        raise SystemExit(f"link: ck2 period is {period * 1e12:.1f} ps, not {WORD_PERIOD * 1e12:.0f} ps")
+    first = ck2_edges[0] - WORD_PERIOD * np.floor((ck2_edges[0] - FIRST_LAUNCH) / WORD_PERIOD)
+    launches = [first + WORD_PERIOD / 2 + k * WORD_PERIOD for k in range(WORDS)]
+    stop = launches[-1] + WORD_PERIOD
+
+    # line the neighbours' edges up with the victim's serialiser, the own transmitter half a UI off
+    edge = serial_edges[0] - UI * np.floor((serial_edges[0] - FIRST_LAUNCH) / UI) - inverter_delay
+    starts = {"near1": edge, "near3": edge, "own": edge + OWN_PHASE}
+    streams = {name: prbs.prbs7(WORDS * 8 if name == "victim" else int((stop - edge) / UI) + 2, seed)
+               for name, seed in SEEDS.items()}
+
+    probes = ["v(xlane.rx_v)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
+    probes += [f"i(vdd_{supply})" for supply in ("tx", "rx", "ck", "txclk")]
+    deck = folder / "lane.sp"
+    deck.write_text(lane_deck(corner, streams, starts, launches, code, stop, probes))
+    print(f"link: lane run at {corner.name}, {WORDS * 8} bits sent", flush=True)
+    ngspice.run(deck, folder)
+    waves = waveform.read_wrdata(folder / "lane.txt", probes)
+    measure_lane(corner, folder, waves, streams["victim"], launches, stop, code)
+
+
+def measure_lane(corner, folder, waves, sent, launches, stop, code):
+    vdd = corner.vdd
+
+    # pattern eye at the slicer input, found from the third word on
+    time, volts = waves["v(xlane.rx_v)"]
+    skip = 16
+    found = eye.find_data_delay(time, volts, sent[skip:skip + 127], UI, vdd / 2, launches[0], launches[0] + 2e-9)
+    start = found - skip * UI
+    first = int(np.ceil((SETTLED - start) / UI))
+    last = min(len(sent), int(np.floor((time[-1] - start) / UI))) - 2
+    opening = eye.pattern_eye(time, volts, sent, UI, start, first, last)
+    np.savetxt(folder / "eye_bits.txt", sent, fmt="%d")
+    (folder / "eye_delay.txt").write_text(f"{start:.6e}\n")
+    print(f"link: eye over bits {first} to {last}, bit 0 at the slicer input at {start * 1e9:.4f} ns", flush=True)
+
+    # received words against the sent stream, from two words after the receiver leaves reset
+    clock_time, clock_volts = waves["v(word_clk)"]
+    kept = clock_time >= RX_RESET_RELEASE + 2 * WORD_PERIOD
+    bit_waves = [waves[f"v(q{bit})"][1][kept] for bit in range(8)]
+    words = bitcheck.sample_words(clock_time[kept], bit_waves, clock_volts[kept], vdd / 2, WORD_SAMPLE_DELAY)
+    received = prbs.bits_from_words(np.array(words))
+    errors, compared, shift = bitcheck.align_and_count(received, sent, len(sent) - len(received))
+    print(f"link: {len(words)} words received, matching the sent stream at a shift of {shift} bits", flush=True)
+
+    # energy of the data lane with its shares of the clocks
+    window = (SETTLED, stop - WORD_PERIOD)
+    joules = {}
+    for supply in ("tx", "rx", "ck", "txclk"):
+        current_time, current = waves[f"i(vdd_{supply})"]
+        joules[supply] = energy.supply_energy(current_time, current, np.full_like(current, vdd), *window,
+                                              ngspice_branch=True)
+        print(f"link: supply {supply} draws {joules[supply] / (window[1] - window[0]) * 1e3:.3f} mW", flush=True)
+    lane_joules = joules["tx"] + joules["rx"] + TXCLK_SHARE * joules["txclk"] + CLOCK_LANE_SHARE * joules["ck"]
+    bits_in_window = (window[1] - window[0]) / UI
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_height_mv = {opening.height * 1e3:.2f}")
+    print(f"eye_width_ui = {opening.width_ui:.4f}")
+    print(f"energy_pj_per_bit = {energy.energy_per_bit(lane_joules, bits_in_window) * 1e12:.4f}")
+    print(f"deskew_code = {code}")
+
+
+def model(corner):
+    folder = corner.folder / "channel"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"link: channel figures at {corner.name}", flush=True)
+    figures = channel.channel_figures(corner.header, corner.netlist, folder)
+    print(f"channel_loss_db = {figures['channel_loss_db']:.4f}")
+    print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: link.py model|lane")
+    corner = Corner()
+    try:
+        {"model": model, "lane": lane}[sys.argv[1]](corner)
+    except (ngspice.SimulationError, ValueError) as error:
+        raise SystemExit(f"link: {error}")
+
+
+if __name__ == "__main__":
+    main()

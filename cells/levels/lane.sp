@@ -1,0 +1,77 @@
+* Data lane with clock lane, neighbours and loopback path
+* Die A transmits the victim (line 2), its two neighbours (lines 1 and 3) and the forwarded
+* clock. Die B receives the victim and the clock, and its own transmitter drives its own pad,
+* which the off loopback switch couples into the victim receiver.
+.subckt lane
++ vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
++ near1_in near3_in own_in ck8_in tx_rstb rx_rstb rx_clk_en lb_en lb_enb vref
++ zcode0 zcode1 zcode2 code0 code1 code2 code3 code4 code5 code6
++ q0 q1 q2 q3 q4 q5 q6 q7 word_clk
++ vdd_tx vdd_rx vdd_ck vdd_txclk vdd_agg vss
+
+* die A transmit clocks, shared by every lane
+Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk vss txclk
+
+* die A victim transmitter
+Xvictim vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7 ck8 ck8b ck4 ck4b ck2 ck2b zcode0 zcode1 zcode2 tx_v vdd_tx vss tx_lane
+
+* die A neighbours, serial streams into their own drivers
+* Their serialisers are left out to halve the run time, so their two lanes' clock load
+* is added here to keep txclk loaded as in the slice.
+Xnear1_pre near1_in near1_drive vdd_agg vss predrv
+Xnear1_drv near1_drive tx_n1 zcode0 zcode1 zcode2 vdd_agg vss sst_drv
+Xnear3_pre near3_in near3_drive vdd_agg vss predrv
+Xnear3_drv near3_drive tx_n3 zcode0 zcode1 zcode2 vdd_agg vss sst_drv
+Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk vss ckload
+
+* forwarded clock, the word 0xAA
+Xclock vss vdd_ck vss vdd_ck vss vdd_ck vss vdd_ck ck8 ck8b ck4 ck4b ck2 ck2b zcode0 zcode1 zcode2 tx_c vdd_ck vss tx_lane
+
+* die A pads
+Xpad_tv tx_v vdd_tx vss pad
+Xpad_tn1 tx_n1 vdd_agg vss pad
+Xpad_tn3 tx_n3 vdd_agg vss pad
+Xpad_tc tx_c vdd_ck vss pad
+
+* data channel, victim between its neighbours
+Xdata tx_n1 tx_v tx_n3 rx_n1 rx_v rx_n3 vss channel
+
+* clock channel, its outer lines held low by idle drivers on die A
+Xclockline idle_c1 tx_c idle_c3 open_c1 rx_c open_c3 vss channel
+Xidle_c1 vdd_agg idle_c1 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xidle_c3 vdd_agg idle_c3 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xpad_ic1 idle_c1 vdd_agg vss pad
+Xpad_ic3 idle_c3 vdd_agg vss pad
+Xpad_oc1 open_c1 vdd_agg vss pad
+Xpad_oc3 open_c3 vdd_agg vss pad
+
+* die B pads
+Xpad_rv rx_v vdd_rx vss pad
+Xpad_rn1 rx_n1 vdd_agg vss pad
+Xpad_rn3 rx_n3 vdd_agg vss pad
+Xpad_rc rx_c vdd_ck vss pad
+
+* die B own transmitter and its line towards die A
+Xown_pre own_in own_drive vdd_agg vss predrv
+Xown_drv own_drive tx_o zcode0 zcode1 zcode2 vdd_agg vss sst_drv
+Xpad_to tx_o vdd_agg vss pad
+Xownline idle_o1 tx_o idle_o3 open_o1 far_o open_o3 vss channel
+Xidle_o1 vdd_agg idle_o1 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xidle_o3 vdd_agg idle_o3 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xpad_io1 idle_o1 vdd_agg vss pad
+Xpad_io3 idle_o3 vdd_agg vss pad
+Xpad_oo1 open_o1 vdd_agg vss pad
+Xpad_fo far_o vdd_agg vss pad
+Xpad_oo3 open_o3 vdd_agg vss pad
+
+* die B loopback path, off in mission mode
+Xlb_wire tx_o lb_mid vdd_rx vss lb_wire
+Xlb_switch lb_mid rx_v lb_en lb_enb vdd_rx vss lb_switch
+
+* die B receive clock path
+Xclkrx rx_c rx_clk_en ck_rx vdd_ck vss clkrx
+Xspine ck_rx ck_lane vdd_ck vss clkspine
+
+* die B victim receiver
+Xrx rx_v vref ck_lane code0 code1 code2 code3 code4 code5 code6 rx_rstb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd_rx vss rx_lane
+.ends lane

@@ -1,0 +1,47 @@
+# binnacle-loop
+
+binnacle-loop is a 16 Gb/s-a-lane die-to-die PHY slice for chiplets that sit side by side on a silicon interposer, on the ASAP7 predictive kit at 0.7 V ±5 % from 0 to 105 °C. A slice has sixteen data lanes, a spare lane and a forwarded 8 GHz clock lane in each direction, each single-ended NRZ over a 2 mm interposer line. Transmitters are source-series terminated, receivers are unterminated, and each receiver samples on both edges of its own deskewed copy of the forwarded clock. Every transmitter pad can be switched onto its own die's receiver pad through an on-die wire and a transmission gate, so that a wafer-sort run can train each lane on its own transmitter and read its error counter before any chiplet is bonded.
+
+The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspice. The logic (SystemVerilog), the link model (Python, NumPy and scikit-rf) and the training code (C) are not built yet.
+
+```
+ die A                                                                 die B
+ words -> ser8 (8:1, txclk) -> predrv -> sst_drv -> pad == 2 mm line == pad -> strongarm x2 -> srlatch x2 -> demux8 -> words
+                                                                         |        ^ ck, ckb
+ 0xAA  -> ser8 -> predrv -> sst_drv -> pad == 2 mm line == pad -> clkrx -> clkspine -> dsk_line -> ckgen
+                                                                 |
+                                 own sst_drv -> pad -- lb_wire -- lb_switch (off in mission mode)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need ngspice, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every open item with its reason.
+
+Set up a fresh machine and run the lane at the typical corner:
+
+```
+python3 -m pip install -r requirements.txt && make lane
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make signoff` runs every bench at every corner (about CI_TIME on 8 cores), and `bash .ci/run` does what CI does. `make model` runs the channel figures alone, and `make plots` redraws `doc/plots/` from the last typical-corner runs.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file, each a leaf subcircuit; `cells/levels/` holds the subcircuits built from them |
+| `benches/` | ngspice decks and bench scripts, among them `link.py` for the lane and model benches |
+| `model/` | channel netlist generator, measurements and plots |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements |
+| `doc/` | design review, design notes and plots |

@@ -5,28 +5,38 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 CODES = 128
+BITS = 7
 PERIOD = 125e-12
 EDGE = 15e-12
 SOURCE_START = 50e-12
 # Start with one wide high and one wide low. The first edges still see the
 # switched plates at their operating-point voltage and run up to 30 ps slow,
-# which swallowed a first pulse of normal width at ss and shifted the edge
-# count by one period.
+# which can swallow a first pulse of normal width at ss.
 WIDE_PULSE = 300e-12
-# Measure the fourth rising and falling edges, two periods into the regular clock.
-MEASURED_EDGE = 4
-# Each window covers the measured edge plus the previous code's delay with
-# margin. A window that proves too short is doubled once. A line that does not
-# pass the clock at all fails the measure again and stops the sweep.
-RETRIES = 1
+CLOCK_START = SOURCE_START + 2 * WIDE_PULSE
+# Give the line two more periods to settle before the first code window.
+LEAD = 2 * PERIOD
+# Change the code a quarter period before each window, away from the input edges.
+CODE_ADVANCE = PERIOD / 4
+# Measure the rising edge one period into the window and the falling edge after
+# it, so that the decoder and the plates have settled. Both edges must leave the
+# line before the next code arrives, so the window grows with the code along a
+# bound above the slowest corner's delay. A delay above the bound raises.
+MEASURED_PERIOD = 1
+DELAY_BOUND_BASE = 280e-12
+DELAY_BOUND_SLOPE = 4e-12
+EXIT_MARGIN = 20e-12
+# Run on after the last window long enough for the slowest edge to come out.
+TAIL = 1.2e-9
 FAILURE = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|simulation\(s\) aborted",
                      re.I | re.M)
-MEASURE = re.compile(r"^\s*(delay_rise|delay_fall)\s*=\s*(\S+)", re.M)
+MEASURE = re.compile(r"^\s*(rise|fall)_(\d{3})\s*=\s*(\S+)\s+targ\s*=\s*(\S+)", re.M)
 
 
 def summarize(delays):
@@ -40,37 +50,73 @@ def summarize(delays):
     return max(steps), min(steps), (delays[-1] - delays[0]) * 1e12
 
 
-def read_delays(text):
-    """Return (rise, fall) in seconds from one ngspice log, or raise."""
+def window_periods(code):
+    """Return the clock periods that a code is held for."""
+    exit_time = (MEASURED_PERIOD + 0.5) * PERIOD + DELAY_BOUND_BASE + DELAY_BOUND_SLOPE * code + EXIT_MARGIN
+    return math.ceil((exit_time + CODE_ADVANCE) / PERIOD)
+
+
+def window_start(code):
+    return CLOCK_START + LEAD + PERIOD * sum(window_periods(earlier) for earlier in range(code))
+
+
+def code_change(code):
+    return window_start(code) - CODE_ADVANCE
+
+
+def measured_edge(code):
+    """Return the crossing count on in of the rising and of the falling edge measured for a code."""
+    # The wide pulse is edge 1 in both directions, and regular period n starts with edge n + 2.
+    period = round((window_start(code) - CLOCK_START) / PERIOD) + MEASURED_PERIOD
+    return period + 2
+
+
+def read_delays(text, codes):
+    """Return the mean delay in seconds of each of codes 0 to codes-1 from one ngspice log, or raise."""
     if re.search(r"^\s*\.?meas\S*.*failed", text, re.I | re.M):
         raise ValueError("a measure failed")
     if FAILURE.search(text):
         raise ValueError("ngspice reported an error")
     found = {}
-    for name, value in MEASURE.findall(text):
-        if name in found:
-            raise ValueError(f"{name} printed twice")
+    for edge, code, value, exit_time in MEASURE.findall(text):
+        key = (edge, int(code))
+        if key in found:
+            raise ValueError(f"{edge}_{code} printed twice")
         try:
-            found[name] = float(value)
+            found[key] = float(value), float(exit_time)
         except ValueError:
-            raise ValueError(f"{name} is not a number: {value!r}") from None
-    for name in ("delay_rise", "delay_fall"):
-        if name not in found:
-            raise ValueError(f"{name} missing from the log")
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise ValueError(f"{name} is not a positive delay: {found[name]}")
-    return found["delay_rise"], found["delay_fall"]
+            raise ValueError(f"{edge}_{code} is not a number: {value!r} {exit_time!r}") from None
+
+    delays = []
+    for code in range(codes):
+        values = []
+        for edge in ("rise", "fall"):
+            key = (edge, code)
+            if key not in found:
+                raise ValueError(f"{edge}_{code:03d} missing from the log")
+            delay, exit_time = found[key]
+            if not math.isfinite(delay) or delay <= 0:
+                raise ValueError(f"{edge}_{code:03d} is not a positive delay: {delay}")
+            # An edge still in the line when the next code arrives has seen both codes.
+            if not math.isfinite(exit_time) or exit_time > code_change(code + 1):
+                raise ValueError(f"{edge}_{code:03d} left the line at {exit_time:.4g} s, after the next code")
+            values.append(delay)
+        # Edges of one code that disagree by half a period mean an edge was lost or paired wrongly.
+        if abs(values[0] - values[1]) > PERIOD / 2:
+            raise ValueError(f"code {code}: rise and fall delays {values} disagree by more than half a period")
+        delays.append(sum(values) / 2)
+    return delays
 
 
 def code_levels(code):
-    return [(code >> bit) & 1 for bit in range(7)]
+    return [(code >> bit) & 1 for bit in range(BITS)]
 
 
 def clock_points(vdd, stop):
-    """PWL points of one wide period and then a regular clock, all with linear edges."""
+    """PWL points of the clock at in, one wide period and then a regular clock, with linear edges."""
     points = [(0.0, 0.0), (SOURCE_START, 0.0), (SOURCE_START + EDGE, vdd),
               (SOURCE_START + WIDE_PULSE, vdd), (SOURCE_START + WIDE_PULSE + EDGE, 0.0)]
-    time = SOURCE_START + 2 * WIDE_PULSE
+    time = CLOCK_START
     level = 0.0
     while time < stop:
         points += [(time, level), (time + EDGE, vdd - level)]
@@ -79,13 +125,27 @@ def clock_points(vdd, stop):
     return points
 
 
-def pwl(points):
+def code_points(bit, codes, vdd):
+    """PWL points of one code bit, each code held for its window."""
+    points = [(0.0, vdd * code_levels(0)[bit])]
+    for code in range(1, codes):
+        before, after = code_levels(code - 1)[bit], code_levels(code)[bit]
+        if before != after:
+            time = code_change(code)
+            points += [(time, vdd * before), (time + EDGE, vdd * after)]
+    return points
+
+
+def pwl(points, invert=None):
+    if invert is not None:
+        points = [(time, invert - value) for time, value in points]
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def write_deck(folder, header, netlist, code, vdd, stop):
+def write_deck(folder, header, netlist, codes, vdd):
+    stop = window_start(codes) + TAIL
     lines = [
-        f"Deskew line at code {code}",
+        "Deskew line over all codes",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -93,15 +153,16 @@ def write_deck(folder, header, netlist, code, vdd, stop):
         "Vss vss 0 0",
         "",
         "* Clock through a kit inverter",
-        f"Vck ck_src 0 PWL({pwl(clock_points(vdd, stop))})",
+        f"Vck ck_src 0 PWL({pwl(clock_points(vdd, stop), invert=vdd)})",
         "Rck ck_src ck_drv {50*rscale}",
         "Xdrv vss vdd ck_drv in INVx2_ASAP7_75t_R",
         "",
-        "* Static code",
+        "* Code bits through kit inverters",
     ]
-    for bit, level in enumerate(code_levels(code)):
-        lines.append(f"Vcode{bit} code{bit} 0 {'{vdd}' if level else '0'}")
-    ports = " ".join(f"code{bit}" for bit in range(7))
+    for bit in range(BITS):
+        lines.append(f"Vcode{bit} code{bit}_src 0 PWL({pwl(code_points(bit, codes, vdd), invert=vdd)})")
+        lines.append(f"Xcode{bit} vss vdd code{bit}_src code{bit} INVx2_ASAP7_75t_R")
+    ports = " ".join(f"code{bit}" for bit in range(BITS))
     lines += [
         "",
         "* Line and its clock generator",
@@ -110,40 +171,21 @@ def write_deck(folder, header, netlist, code, vdd, stop):
         "Cck ck 0 {3.5f*cscale}",
         "Cckb ckb 0 {3.5f*cscale}",
         "",
+        "* Use KLU, because the default solver lost the operating point at ff",
+        ".options klu",
         f".tran 1p {stop:.6g}",
-        f".meas tran delay_rise trig v(in) val={vdd / 2:.6g} rise={MEASURED_EDGE}"
-        f" targ v(out) val={vdd / 2:.6g} rise={MEASURED_EDGE}",
-        f".meas tran delay_fall trig v(in) val={vdd / 2:.6g} fall={MEASURED_EDGE}"
-        f" targ v(out) val={vdd / 2:.6g} fall={MEASURED_EDGE}",
-        ".end",
     ]
-    deck = folder / f"deskew_code{code:03d}.sp"
+    level = f"{vdd / 2:.6g}"
+    for code in range(codes):
+        edge = measured_edge(code)
+        lines.append(f".meas tran rise_{code:03d} trig v(in) val={level} rise={edge}"
+                     f" targ v(out) val={level} rise={edge}")
+        lines.append(f".meas tran fall_{code:03d} trig v(in) val={level} fall={edge}"
+                     f" targ v(out) val={level} fall={edge}")
+    lines.append(".end")
+    deck = folder / "deskew.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def run_code(folder, header, netlist, code, vdd, guess):
-    """Simulate one code and return its mean delay in seconds."""
-    stop = SOURCE_START + 2 * WIDE_PULSE + (MEASURED_EDGE - 1.5) * PERIOD + 1.3 * guess + 60e-12
-    for attempt in range(RETRIES + 1):
-        deck = write_deck(folder, header, netlist, code, vdd, stop)
-        log = deck.with_suffix(".log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        # A measure that ran out of the window is retried below, any other error is fatal
-        simulation = "\n".join(line for line in text.splitlines() if "measure" not in line.lower())
-        if result.returncode != 0 or FAILURE.search(simulation):
-            raise RuntimeError(f"ngspice failed at code {code}, see {log}")
-        try:
-            rise, fall = read_delays(text)
-            return (rise + fall) / 2
-        except ValueError as problem:
-            if attempt == RETRIES:
-                raise RuntimeError(f"code {code}: {problem}, see {log}") from None
-            stop *= 2
-            print(f"code {code}: {problem}, rerunning to {stop * 1e12:.0f} ps", flush=True)
 
 
 def main():
@@ -160,24 +202,33 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Sweep the codes
-    delays = []
-    guess = 300e-12
-    for code in range(arguments.codes):
-        try:
-            delay = run_code(folder, header, netlist, code, vdd, guess)
-        except RuntimeError as problem:
-            print(problem, flush=True)
-            sys.exit(1)
-        delays.append(delay)
-        guess = delay
-        print(f"code {code:3d}: delay {delay * 1e12:.2f} ps", flush=True)
+    # Sweep every code in one transient
+    deck = write_deck(folder, header, netlist, arguments.codes, vdd)
+    log = deck.with_suffix(".log")
+    print(f"simulating codes 0 to {arguments.codes - 1} in {deck}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice finished with code {result.returncode} after {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
+          flush=True)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        print(f"ngspice failed, see {log}", flush=True)
+        sys.exit(1)
+    try:
+        delays = read_delays(text, arguments.codes)
+        step_max, step_min, span = summarize(delays)
+    except ValueError as problem:
+        print(f"{problem}, see {log}", flush=True)
+        sys.exit(1)
 
     # Write the table and the figures
     table = folder / "deskew_delays.csv"
     table.write_text("code,delay_ps\n" + "".join(f"{code},{delay * 1e12:.3f}\n"
                                                    for code, delay in enumerate(delays)))
-    step_max, step_min, span = summarize(delays)
+    for code, delay in enumerate(delays):
+        print(f"code {code:3d}: delay {delay * 1e12:.2f} ps", flush=True)
     # Rename the figures of a partial sweep so that no row can judge them
     prefix = "" if arguments.codes == CODES else "partial_"
     print(f"{prefix}step_max_ps = {step_max:.3f}")

@@ -18,14 +18,14 @@ CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
-MAX_STEP = "0.5p"
+MAX_STEP = "1p"
 
 # Run plan: resets, settling and length
 TX_RESET_RELEASE = 0.3e-9
 RX_RESET_RELEASE = 3.0e-9
 SETTLED = 3.5e-9
 FIRST_LAUNCH = 0.5e-9
-WORDS = 30
+WORDS = 28
 
 # Receiver timing
 SLICER_APERTURE = 0.0
@@ -38,11 +38,16 @@ OWN_PHASE = UI / 2
 # Seeds of the PRBS7 streams
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
-# Clock-path calibration: the deskew code steps through these while the clock lane runs
-CALIBRATION_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-CODE_DWELL = 0.4e-9
+# Clock-path calibration at code 0, then the deskew line's delay at these codes from isolated pulses.
+# A pulse a window keeps each output edge tied to its input edge, which a clock through a line
+# longer than its period would not.
 CALIBRATION_START = 2.8e-9
+CALIBRATION_STOP = 3.5e-9
 INVERTER_PROBE = 1.0e-9
+TABLE_CODES = list(range(0, 128, 16)) + [127]
+TABLE_WINDOW = 1.2e-9
+TABLE_LEAD = 0.2e-9
+TABLE_PULSE = UI
 
 # Energy shares: txclk serves 18 transmitters, the clock lane 16 data lanes
 TXCLK_SHARE = 1 / 18
@@ -120,10 +125,11 @@ def deck_head(corner, title, levels):
 
 def deck_tail(stop, probes, name):
     return [f".tran {MAX_STEP} {stop:.5e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=8", "run", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+            "option numdgt=8", "run", "rusage totiter traniter trancuriters tranpoints tranaccpt tranrejected totaltime",
+            f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
 
 
-def calibration_deck(corner, code_times, stop, probes):
+def calibration_deck(corner, stop, probes):
     """The clock lane alone, from the transmit clock to the slicers' clock pins, with the code stepping."""
     vdd = corner.vdd
     lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv"])
@@ -134,17 +140,13 @@ def calibration_deck(corner, code_times, stop, probes):
     # clock lane, the word 0xAA, through its line to die B
     lines += ["Xclock 0 vdd_ck 0 vdd_ck 0 vdd_ck 0 vdd_ck ck8 ck8b ck4 ck4b ck2 ck2b 0 0 vdd_ck tx_c vdd_ck 0 tx_lane",
               "Xpad_tc tx_c vdd_ck 0 pad",
-              "Xclockline idle_c1 tx_c idle_c3 open_c1 rx_c open_c3 0 channel",
-              "Xidle_c1 vdd_agg idle_c1 vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv",
-              "Xidle_c3 vdd_agg idle_c3 vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv"]
-    lines += [f"Xpad_{node} {node} vdd_agg 0 pad" for node in ("idle_c1", "idle_c3", "open_c1", "open_c3")]
+              "Xclockline idle_c tx_c idle_c open_c1 rx_c open_c3 0 channel",
+              "Xidle_c vdd_agg idle_c vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv"]
+    lines += [f"Xpad_{node} {node} vdd_agg 0 pad" for node in ("idle_c", "open_c1", "open_c3")]
     lines += ["Xpad_rc rx_c vdd_ck 0 pad", "Xclkrx rx_c vdd_ck ck_rx vdd_ck 0 clkrx", "Xspine ck_rx ck_lane vdd_ck 0 clkspine"]
 
-    # deskew and sampling clocks, loaded by both slicers and the divider
-    codes = [CALIBRATION_CODES[0]] + CALIBRATION_CODES
-    for bit in range(7):
-        lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in codes], code_times, vdd)
-    lines += ["Xdeskew ck_lane ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_rx 0 dsk_line",
+    # deskew at code 0 and sampling clocks, loaded by both slicers and the divider
+    lines += ["Xdeskew ck_lane ck_dsk 0 0 0 0 0 0 0 vdd_rx 0 dsk_line",
               "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
               f"Vref vref 0 {vdd / 2:.4g}",
               "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
@@ -154,6 +156,30 @@ def calibration_deck(corner, code_times, stop, probes):
     # a lone kit inverter stepped at a known time, for its delay
     lines += driven("probe", "probe", [0, vdd], [0, INVERTER_PROBE], vdd)
     lines += deck_tail(stop, probes, "calibration")
+    return "\n".join(lines) + "\n"
+
+
+def table_deck(corner, stop, probes):
+    """The deskew line and its sampling clocks alone, one isolated pulse and one code a window."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "Deskew delay table", ["rxdiv"])
+    times = [0.0] + [index * TABLE_WINDOW for index in range(len(TABLE_CODES))]
+    codes = [TABLE_CODES[0]] + TABLE_CODES
+    for bit in range(7):
+        lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in codes], times, vdd)
+    pulse_times, pulse_levels = [0.0], [0.0]
+    for index in range(len(TABLE_CODES)):
+        start = index * TABLE_WINDOW + TABLE_LEAD
+        pulse_times += [start, start + TABLE_PULSE]
+        pulse_levels += [vdd, 0.0]
+    lines += driven("pulse", "ck_lane", pulse_levels, pulse_times, vdd)
+    lines += ["Xdeskew ck_lane ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_rx 0 dsk_line",
+              "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
+              f"Vref vref 0 {vdd / 2:.4g}",
+              "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
+              "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
+              "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
+    lines += deck_tail(stop, probes, "table")
     return "\n".join(lines) + "\n"
 
 
@@ -180,13 +206,11 @@ def lane_deck(corner, streams, starts, launches, code, stop, probes):
 
 
 def calibrate(corner, folder):
-    """Clock-path timing: word clock edges, serialiser edges, inverter delay and sampling phase at each code."""
+    """Clock-path timing at code 0: word clock edges, serialiser edges, inverter delay and sampling phase."""
     vdd = corner.vdd
-    code_times = [0.0] + [CALIBRATION_START + k * CODE_DWELL for k in range(len(CALIBRATION_CODES))]
-    stop = code_times[-1] + CODE_DWELL
     probes = ["v(ck2)", "v(xclock.q)", "v(rx_c)", "v(ck)", "v(probe)"]
     deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(corner, code_times, stop, probes))
+    deck.write_text(calibration_deck(corner, CALIBRATION_STOP, probes))
     print(f"link: clock-path calibration run at {corner.name}", flush=True)
     ngspice.run(deck, folder)
     waves = waveform.read_wrdata(folder / "calibration.txt", probes)
@@ -201,23 +225,45 @@ def calibrate(corner, folder):
     inverter = timing.crossings(*waves["v(probe)"], vdd / 2, rising=True)
     inverter_delay = float(inverter[0] - INVERTER_PROBE - EDGE / 2)
 
-    # sampling phase against the clock pad, at each code
+    # sampling phase at code 0 against the clock pad
     pad_edges = timing.crossings(*waves["v(rx_c)"], vdd / 2)
     ck_edges = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
-    phases = []
-    for index, code in enumerate(CALIBRATION_CODES):
-        start = code_times[index + 1] + CODE_DWELL / 2
-        edges = ck_edges[(ck_edges > start) & (ck_edges < start + CODE_DWELL / 2)]
-        phases.append(timing.sampling_phase(edges, pad_edges, UI))
-        print(f"link: code {code:3d} samples {phases[-1] * 1e12:5.1f} ps after a clock pad crossing", flush=True)
-    return ck2_edges, serial_edges, inverter_delay, np.array(phases)
+    phase = timing.sampling_phase(ck_edges[ck_edges > CALIBRATION_START], pad_edges, UI)
+    print(f"link: at code 0 the slicers sample {phase * 1e12:.1f} ps after a clock pad crossing", flush=True)
+    return ck2_edges, serial_edges, inverter_delay, phase
+
+
+def deskew_table(corner, folder):
+    """Delay from the deskew line's input to the slicers' clock at each table code."""
+    vdd = corner.vdd
+    probes = ["v(ck_lane)", "v(ck)"]
+    deck = folder / "table.sp"
+    deck.write_text(table_deck(corner, len(TABLE_CODES) * TABLE_WINDOW, probes))
+    print(f"link: deskew delay table at {corner.name}", flush=True)
+    ngspice.run(deck, folder)
+    waves = waveform.read_wrdata(folder / "table.txt", probes)
+    inputs = timing.crossings(*waves["v(ck_lane)"], vdd / 2, rising=True)
+    outputs = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
+    delays = []
+    for index, code in enumerate(TABLE_CODES):
+        start, stop = index * TABLE_WINDOW + TABLE_LEAD, (index + 1) * TABLE_WINDOW
+        edge_in = inputs[(inputs > start) & (inputs < stop)]
+        edge_out = outputs[(outputs > start) & (outputs < stop)]
+        if len(edge_in) != 1 or len(edge_out) != 1:
+            raise SystemExit(f"link: deskew pulse at code {code} gave {len(edge_in)} input and {len(edge_out)} output edges")
+        delays.append(float(edge_out[0] - edge_in[0]))
+    print("link: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(TABLE_CODES, delays)) + " ps",
+          flush=True)
+    return np.array(delays)
 
 
 def lane(corner):
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    ck2_edges, serial_edges, inverter_delay, phases = calibrate(corner, folder)
-    code = timing.choose_code(CALIBRATION_CODES, phases, UI / 2 + SLICER_APERTURE, UI)
+    ck2_edges, serial_edges, inverter_delay, phase = calibrate(corner, folder)
+    delays = deskew_table(corner, folder)
+    phases = phase + delays - delays[0]
+    code = timing.choose_code(TABLE_CODES, phases, UI / 2 + SLICER_APERTURE, UI, wrapped=False)
     print(f"link: deskew code {code} chosen from the clock-path calibration", flush=True)
 
     # launch words half a word clock after each ck2 rising edge
@@ -250,7 +296,8 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
     # pattern eye at the slicer input, found from the third word on
     time, volts = waves["v(xlane.rx_v)"]
     skip = 16
-    found = eye.find_data_delay(time, volts, sent[skip:skip + 127], UI, vdd / 2, launches[0], launches[0] + 2e-9)
+    earliest = launches[0] + skip * UI
+    found = eye.find_data_delay(time, volts, sent[skip:skip + 127], UI, vdd / 2, earliest, earliest + 3e-9)
     start = found - skip * UI
     first = int(np.ceil((SETTLED - start) / UI))
     last = min(len(sent), int(np.floor((time[-1] - start) / UI))) - 2
@@ -302,7 +349,7 @@ def main():
     corner = Corner()
     try:
         {"model": model, "lane": lane}[sys.argv[1]](corner)
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, channel.ChannelError, ValueError) as error:
         raise SystemExit(f"link: {error}")
 
 

@@ -34,12 +34,16 @@ def sampling_phase(clock_edges, data_edges, period):
     return float(np.mod(angle, 2 * np.pi) * period / (2 * np.pi))
 
 
-def choose_code(codes, phases, target, period, count=128):
-    """The code whose sampling phase, interpolated on the unwrapped curve, lands nearest the target."""
+def choose_code(codes, phases, target, period, count=128, wrapped=True):
+    """The lowest code whose sampling phase, interpolated on the unwrapped curve, lands nearest the target.
+
+    Wrapped phases lie in one period and are unwrapped here; give wrapped=False for phases that
+    already grow with the delay.
+    """
     codes, phases = np.asarray(codes, float), np.asarray(phases, float)
     if len(codes) < 2 or codes.shape != phases.shape or np.any(np.diff(codes) <= 0):
         raise ValueError("choose_code needs two or more increasing codes, each with its phase")
-    unwrapped = np.unwrap(phases * 2 * np.pi / period) * period / (2 * np.pi)
+    unwrapped = np.unwrap(phases * 2 * np.pi / period) * period / (2 * np.pi) if wrapped else phases
     every = np.arange(count)
     curve = np.interp(every, codes, unwrapped)
     distance = np.abs(np.mod(curve - target + period / 2, period) - period / 2)

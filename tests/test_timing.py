@@ -71,6 +71,17 @@ def test_choose_code_with_falling_phase_is_not_the_rising_one():
     assert timing.choose_code(codes, falling, 20e-12, PERIOD) != 40
 
 
+def test_choose_code_from_absolute_delays_with_wide_spacing():
+    codes = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+    delays = np.array(codes) * 3.0e-12 + 7e-12
+    chosen = timing.choose_code(codes, delays, PERIOD / 2, PERIOD, wrapped=False)
+    assert chosen == 8
+    wrongly_wrapped = timing.choose_code(codes, np.mod(delays, PERIOD), PERIOD / 2, PERIOD)
+    print(f"absolute delays give code {chosen}, wrapping them gives {wrongly_wrapped}")
+    error = np.mod(chosen * 3.0e-12 + 7e-12 - PERIOD / 2 + PERIOD / 2, PERIOD) - PERIOD / 2
+    assert abs(error) <= 1.5e-12
+
+
 def test_choose_code_refuses_bad_tables():
     with pytest.raises(ValueError):
         timing.choose_code([0], [1e-12], PERIOD / 2, PERIOD)

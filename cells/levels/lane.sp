@@ -36,12 +36,10 @@ Xpad_tc tx_c vdd_ck vss pad
 * data channel, victim between its neighbours
 Xdata tx_n1 tx_v tx_n3 rx_n1 rx_v rx_n3 vss channel
 
-* clock channel, its outer lines held low by idle drivers on die A
-Xclockline idle_c1 tx_c idle_c3 open_c1 rx_c open_c3 vss channel
-Xidle_c1 vdd_agg idle_c1 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
-Xidle_c3 vdd_agg idle_c3 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
-Xpad_ic1 idle_c1 vdd_agg vss pad
-Xpad_ic3 idle_c3 vdd_agg vss pad
+* clock channel, its outer lines held low by one idle driver on die A
+Xclockline idle_c tx_c idle_c open_c1 rx_c open_c3 vss channel
+Xidle_c vdd_agg idle_c vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xpad_ic idle_c vdd_agg vss pad
 Xpad_oc1 open_c1 vdd_agg vss pad
 Xpad_oc3 open_c3 vdd_agg vss pad
 
@@ -55,11 +53,9 @@ Xpad_rc rx_c vdd_ck vss pad
 Xown_pre own_in own_drive vdd_agg vss predrv
 Xown_drv own_drive tx_o zcode0 zcode1 zcode2 vdd_agg vss sst_drv
 Xpad_to tx_o vdd_agg vss pad
-Xownline idle_o1 tx_o idle_o3 open_o1 far_o open_o3 vss channel
-Xidle_o1 vdd_agg idle_o1 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
-Xidle_o3 vdd_agg idle_o3 vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
-Xpad_io1 idle_o1 vdd_agg vss pad
-Xpad_io3 idle_o3 vdd_agg vss pad
+Xownline idle_o tx_o idle_o open_o1 far_o open_o3 vss channel
+Xidle_o vdd_agg idle_o vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
+Xpad_io idle_o vdd_agg vss pad
 Xpad_oo1 open_o1 vdd_agg vss pad
 Xpad_fo far_o vdd_agg vss pad
 Xpad_oo3 open_o3 vdd_agg vss pad

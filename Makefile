@@ -19,9 +19,13 @@ signoff:
 channel:
 	$(PYTHON) model/channel.py
 
+LANE_RUN = build/signoff/lane.sim.lane/spec/lane/tt/lane
+
 plots:
 	$(PYTHON) model/plot_channel.py
-	$(PYTHON) model/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt/lane/lane.txt "v(xlane.rx_v)" build/signoff/lane.sim.lane/spec/lane/tt/lane/eye_bits.txt $$(cat build/signoff/lane.sim.lane/spec/lane/tt/lane/eye_delay.txt) doc/plots/lane_eye_tt.png "lane run, tt, schematic"
+	$(PYTHON) model/plot_eye.py $(LANE_RUN)/lane.txt "v(xlane.rx_v)" $(LANE_RUN)/eye_bits.txt \
+	    $$(cat $(LANE_RUN)/eye_delay.txt) doc/plots/lane_eye_tt.png "lane run, tt, schematic" \
+	    $$(cat $(LANE_RUN)/eye_window.txt)
 
 clean:
 	rm -rf build

@@ -38,16 +38,16 @@ OWN_PHASE = UI / 2
 # Seeds of the PRBS7 streams
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
-# Clock-path calibration at code 0, then the deskew line's delay at these codes from isolated pulses.
-# A pulse a window keeps each output edge tied to its input edge, which a clock through a line
-# longer than its period would not.
+# Clock-path calibration at code 0, then the deskew line's delay at these codes from short bursts.
+# The last edge of a burst ties each output edge to its input edge, which a running clock through
+# a line longer than its period would not, and it survives a first pulse that the line swallows.
 CALIBRATION_START = 2.8e-9
 CALIBRATION_STOP = 3.5e-9
 INVERTER_PROBE = 1.0e-9
 TABLE_CODES = list(range(0, 128, 16)) + [127]
-TABLE_WINDOW = 1.2e-9
+TABLE_WINDOW = 1.5e-9
 TABLE_LEAD = 0.2e-9
-TABLE_PULSE = UI
+TABLE_BURST = 4
 
 # Energy shares: txclk serves 18 transmitters, the clock lane 16 data lanes
 TXCLK_SHARE = 1 / 18
@@ -160,7 +160,7 @@ def calibration_deck(corner, stop, probes):
 
 
 def table_deck(corner, stop, probes):
-    """The deskew line and its sampling clocks alone, one isolated pulse and one code a window."""
+    """The deskew line and its sampling clocks alone, one burst and one code a window."""
     vdd = corner.vdd
     lines = deck_head(corner, "Deskew delay table", ["rxdiv"])
     times = [0.0] + [index * TABLE_WINDOW for index in range(len(TABLE_CODES))]
@@ -169,9 +169,10 @@ def table_deck(corner, stop, probes):
         lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in codes], times, vdd)
     pulse_times, pulse_levels = [0.0], [0.0]
     for index in range(len(TABLE_CODES)):
-        start = index * TABLE_WINDOW + TABLE_LEAD
-        pulse_times += [start, start + TABLE_PULSE]
-        pulse_levels += [vdd, 0.0]
+        for pulse in range(TABLE_BURST):
+            start = index * TABLE_WINDOW + TABLE_LEAD + pulse * CLOCK_PERIOD
+            pulse_times += [start, start + CLOCK_PERIOD / 2]
+            pulse_levels += [vdd, 0.0]
     lines += driven("pulse", "ck_lane", pulse_levels, pulse_times, vdd)
     lines += ["Xdeskew ck_lane ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_rx 0 dsk_line",
               "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
@@ -244,26 +245,36 @@ def deskew_table(corner, folder):
     waves = waveform.read_wrdata(folder / "table.txt", probes)
     inputs = timing.crossings(*waves["v(ck_lane)"], vdd / 2, rising=True)
     outputs = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
-    delays = []
+    codes, delays = [], []
     for index, code in enumerate(TABLE_CODES):
         start, stop = index * TABLE_WINDOW + TABLE_LEAD, (index + 1) * TABLE_WINDOW
         edge_in = inputs[(inputs > start) & (inputs < stop)]
         edge_out = outputs[(outputs > start) & (outputs < stop)]
-        if len(edge_in) != 1 or len(edge_out) != 1:
-            raise SystemExit(f"link: deskew pulse at code {code} gave {len(edge_in)} input and {len(edge_out)} output edges")
-        delays.append(float(edge_out[0] - edge_in[0]))
-    print("link: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(TABLE_CODES, delays)) + " ps",
+        if len(edge_in) != TABLE_BURST or len(edge_out) > TABLE_BURST or len(edge_out) and edge_out[-1] < edge_in[-1]:
+            raise SystemExit(f"link: deskew burst at code {code} gave {len(edge_in)} input and {len(edge_out)} output edges")
+
+        # stop at the first code whose burst does not come through within the window, lost or too late,
+        # since every higher code loads the line more
+        if len(edge_out) < TABLE_BURST - 1:
+            print(f"link: the deskew line does not pass the burst at code {code}, so the codes from here on are not used",
+                  flush=True)
+            break
+        codes.append(code)
+        delays.append(float(edge_out[-1] - edge_in[-1]))
+    if len(codes) < 2:
+        raise SystemExit("link: the deskew line passes the clock at fewer than two codes")
+    print("link: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(codes, delays)) + " ps",
           flush=True)
-    return np.array(delays)
+    return codes, np.array(delays)
 
 
 def lane(corner):
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     ck2_edges, serial_edges, inverter_delay, phase = calibrate(corner, folder)
-    delays = deskew_table(corner, folder)
+    codes, delays = deskew_table(corner, folder)
     phases = phase + delays - delays[0]
-    code = timing.choose_code(TABLE_CODES, phases, UI / 2 + SLICER_APERTURE, UI, wrapped=False)
+    code = timing.choose_code(codes, phases, UI / 2 + SLICER_APERTURE, UI, count=codes[-1] + 1, wrapped=False)
     print(f"link: deskew code {code} chosen from the clock-path calibration", flush=True)
 
     # launch words half a word clock after each ck2 rising edge
@@ -304,6 +315,7 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
     opening = eye.pattern_eye(time, volts, sent, UI, start, first, last)
     np.savetxt(folder / "eye_bits.txt", sent, fmt="%d")
     (folder / "eye_delay.txt").write_text(f"{start:.6e}\n")
+    (folder / "eye_window.txt").write_text(f"--first {first} --last {last}\n")
     print(f"link: eye over bits {first} to {last}, bit 0 at the slicer input at {start * 1e9:.4f} ns", flush=True)
 
     # received words against the sent stream, from two words after the receiver leaves reset
@@ -316,7 +328,8 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
     print(f"link: {len(words)} words received, matching the sent stream at a shift of {shift} bits", flush=True)
 
     # energy of the data lane with its shares of the clocks
-    window = (SETTLED, stop - WORD_PERIOD)
+    bits_in_window = int((stop - WORD_PERIOD - SETTLED) / UI)
+    window = (SETTLED, SETTLED + bits_in_window * UI)
     joules = {}
     for supply in ("tx", "rx", "ck", "txclk"):
         current_time, current = waves[f"i(vdd_{supply})"]
@@ -324,7 +337,6 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
                                               ngspice_branch=True)
         print(f"link: supply {supply} draws {joules[supply] / (window[1] - window[0]) * 1e3:.3f} mW", flush=True)
     lane_joules = joules["tx"] + joules["rx"] + TXCLK_SHARE * joules["txclk"] + CLOCK_LANE_SHARE * joules["ck"]
-    bits_in_window = (window[1] - window[0]) / UI
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")

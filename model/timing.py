@@ -35,7 +35,7 @@ def sampling_phase(clock_edges, data_edges, period):
 
 
 def choose_code(codes, phases, target, period, count=128, wrapped=True):
-    """The lowest code whose sampling phase, interpolated on the unwrapped curve, lands nearest the target.
+    """The code whose sampling phase, interpolated on the unwrapped curve, lands nearest the target.
 
     Wrapped phases lie in one period and are unwrapped here; give wrapped=False for phases that
     already grow with the delay.

@@ -54,12 +54,12 @@ Run it from the project root:
 signoff sim signoff/lane.toml clkrx_settle --corner tt
 ```
 
-`benches/deskew.py` drives `dsk_line` from a clock through 50 Ω and a kit inverter (INVx2_ASAP7_75t_R), loads it with `ckgen` and 3.5 fF on each output, and simulates each code in its own short run. The clock starts with one wide period (300 ps high, 300 ps low), because a first pulse of normal width can be swallowed while the switched plates settle, which shifts the edge count by one period. The bench measures the fourth rising and falling edges, two periods into the regular clock, and takes their mean as the delay of the code. It prints step_max_ps, step_min_ps and range_ps, writes the table to deskew_delays.csv in its folder, and exits non-zero if any run fails. A run whose measure falls outside its window is repeated once with a window twice as long. `--codes N` sweeps codes 0 to N-1 only, for design work, and prefixes the figures with `partial_`. The arithmetic and the log reading are tested in `tests/test_deskew.py`.
+`benches/deskew.py` sweeps all 128 codes of `dsk_line` in one transient. The clock reaches `in` through 50 Ω and a kit inverter (INVx2_ASAP7_75t_R) and starts with one wide period, because a first pulse of normal width can be swallowed while the switched plates settle. Each code bit comes from a PWL source through its own kit inverter, `out` is loaded by `ckgen` with 3.5 fF on each output, and each code is held for a window long enough that the measured edges leave the line before the next code arrives. It prints step_max_ps, step_min_ps and range_ps, writes the table to deskew_delays.csv, and fails if an edge saw two codes. A sweep of the present 988-device line takes about 16 CPU minutes a corner or more, and the bench has not yet been run through signoff at every corner, so it is not declared in `signoff/lane.toml` and the deskew rows stay open.
 
-A full sweep is slow. `dsk_line` has 988 devices, and each code costs about 20 s of CPU at tt and 35 s at ss, so 128 codes take 45 to 75 minutes a corner. No full sweep has been run. The bench is not yet declared in `signoff/lane.toml`. It needs the cells `dsk_line`, `ckgen` and `INVx2_ASAP7_75t_R`.
+The lane run measures its own deskew table at nine codes with bursts of four clock periods (bench `lane`, file `lane/table.sp` in its run folder). In that run the 32-stage line with `ckgen` and the slicer loads gave 194 to 401 ps at tt, 144 to 268 ps at ff (a range of 124 ps) and 275 to 617 ps at ss.
 
 ## Limitations
 
-At ss the delays of codes 126 and 127 (702.6 ps and 705.3 ps) are about 125 ps above a straight line through codes 64 to 113, whose steps are all near 2.5 ps. This looks like one period of edge-count shift in the bench rather than a real step, but the waveforms have not been checked. Until it is resolved, step_max_ps at ss cannot be trusted near the top codes.
+At ss the per-code runs first read 702.6 ps and 705.3 ps at codes 126 and 127, about 125 ps above a straight line through codes 64 to 113. The burst table of the lane run, with other loads on `ckgen`, rises smoothly from 575 ps at code 112 to 617 ps at code 127, so the jump in the per-code runs was most likely an edge-count shift of the old bench. The waveforms of those runs were not checked.
 
 The spine moves the high time by -2.3 ps at ss against +0.8 ps at tt and ff, because its repeaters are not balanced across corners. Together with `clkrx` and `ckgen` this exceeds the 2 ps that the timing budget allows the clock path at ss.

@@ -130,7 +130,7 @@ def deck_tail(stop, probes, name):
 
 
 def calibration_deck(corner, stop, probes):
-    """The clock lane alone, from the transmit clock to the slicers' clock pins, with the code stepping."""
+    """The clock lane alone, from the transmit clock to the slicers' clock pins, at deskew code 0."""
     vdd = corner.vdd
     lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv"])
     lines += ["Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 txclk",
@@ -245,27 +245,19 @@ def deskew_table(corner, folder):
     waves = waveform.read_wrdata(folder / "table.txt", probes)
     inputs = timing.crossings(*waves["v(ck_lane)"], vdd / 2, rising=True)
     outputs = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
-    codes, delays = [], []
-    for index, code in enumerate(TABLE_CODES):
-        start, stop = index * TABLE_WINDOW + TABLE_LEAD, (index + 1) * TABLE_WINDOW
-        edge_in = inputs[(inputs > start) & (inputs < stop)]
-        edge_out = outputs[(outputs > start) & (outputs < stop)]
-        if len(edge_in) != TABLE_BURST or len(edge_out) > TABLE_BURST or len(edge_out) and edge_out[-1] < edge_in[-1]:
-            raise SystemExit(f"link: deskew burst at code {code} gave {len(edge_in)} input and {len(edge_out)} output edges")
+    windows = [(index * TABLE_WINDOW + TABLE_LEAD, (index + 1) * TABLE_WINDOW) for index in range(len(TABLE_CODES))]
+    delays = timing.burst_delays(inputs, outputs, windows, TABLE_BURST)
+    codes = TABLE_CODES[:len(delays)]
 
-        # stop at the first code whose burst does not come through within the window, lost or too late,
-        # since every higher code loads the line more
-        if len(edge_out) < TABLE_BURST - 1:
-            print(f"link: the deskew line does not pass the burst at code {code}, so the codes from here on are not used",
-                  flush=True)
-            break
-        codes.append(code)
-        delays.append(float(edge_out[-1] - edge_in[-1]))
+    # a lost burst ends the table, since every higher code loads the line more
+    if len(codes) < len(TABLE_CODES):
+        print(f"link: the deskew line does not pass the burst at code {TABLE_CODES[len(codes)]}, so the codes from there "
+              "on are not used", flush=True)
     if len(codes) < 2:
         raise SystemExit("link: the deskew line passes the clock at fewer than two codes")
     print("link: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(codes, delays)) + " ps",
           flush=True)
-    return codes, np.array(delays)
+    return codes, delays
 
 
 def lane(corner):

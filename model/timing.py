@@ -48,3 +48,25 @@ def choose_code(codes, phases, target, period, count=128, wrapped=True):
     curve = np.interp(every, codes, unwrapped)
     distance = np.abs(np.mod(curve - target + period / 2, period) - period / 2)
     return int(every[np.argmin(distance)])
+
+
+def burst_delays(inputs, outputs, windows, burst):
+    """Delay of the last edge of each window's burst; the list stops at the first window whose burst is lost.
+
+    inputs and outputs are edge times, windows a list of (start, stop). One swallowed pulse is allowed,
+    because the last edge still matches. Raises on a window with the wrong input count or an output
+    edge count or order that no burst could give.
+    """
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if burst < 2:
+        raise ValueError("a burst needs two edges or more")
+    delays = []
+    for start, stop in windows:
+        edge_in = inputs[(inputs > start) & (inputs < stop)]
+        edge_out = outputs[(outputs > start) & (outputs < stop)]
+        if len(edge_in) != burst or len(edge_out) > burst or len(edge_out) and edge_out[-1] < edge_in[-1]:
+            raise ValueError(f"window {start * 1e9:.3f} ns has {len(edge_in)} input and {len(edge_out)} output edges")
+        if len(edge_out) < burst - 1:
+            break
+        delays.append(float(edge_out[-1] - edge_in[-1]))
+    return np.array(delays)

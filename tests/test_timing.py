@@ -87,3 +87,33 @@ def test_choose_code_refuses_bad_tables():
         timing.choose_code([0], [1e-12], PERIOD / 2, PERIOD)
     with pytest.raises(ValueError):
         timing.choose_code([32, 0], [1e-12, 2e-12], PERIOD / 2, PERIOD)
+
+
+def burst(start, count=4, period=125e-12):
+    return [start + k * period for k in range(count)]
+
+
+def test_burst_delays_known_delays_and_a_swallowed_pulse():
+    windows = [(0.0, 1.5e-9), (1.5e-9, 3.0e-9)]
+    inputs = burst(0.2e-9) + burst(1.7e-9)
+    outputs = burst(0.5e-9) + burst(2.1e-9)[1:]
+    delays = timing.burst_delays(inputs, outputs, windows, 4)
+    print(f"burst delays {delays * 1e12} ps")
+    assert np.allclose(delays, [300e-12, 400e-12], atol=1e-15)
+
+
+def test_burst_delays_stop_at_a_lost_burst():
+    windows = [(0.0, 1.5e-9), (1.5e-9, 3.0e-9), (3.0e-9, 4.5e-9)]
+    inputs = burst(0.2e-9) + burst(1.7e-9) + burst(3.2e-9)
+    outputs = burst(0.5e-9) + burst(3.5e-9)
+    assert np.allclose(timing.burst_delays(inputs, outputs, windows, 4), [300e-12])
+
+
+def test_burst_delays_refuse_output_before_input_or_wrong_counts():
+    windows = [(0.0, 1.5e-9)]
+    with pytest.raises(ValueError):
+        timing.burst_delays(burst(0.5e-9), burst(0.2e-9), windows, 4)
+    with pytest.raises(ValueError):
+        timing.burst_delays(burst(0.2e-9, 3), burst(0.5e-9, 3), windows, 4)
+    with pytest.raises(ValueError):
+        timing.burst_delays(burst(0.2e-9), burst(0.3e-9, 5, 100e-12), windows, 4)

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Lane run and every wake. An AC-coupled ``clkrx`` with a 10 ns bias time constant gives no clean clock for the first 2 ns, and after idle the dividers, slips and FIFO pointers restart in a random state.
      - high
      - ``clkrx`` high-pass corner under 1 GHz and an enable that parks its output low. ``rxdiv`` is held in reset until the clock is clean. Wake restarts the clock on a word boundary, searches the slips again on marker words and restarts the FIFOs.
-     - Bench ``clkrx_settle`` (clock started from a stopped state, prints ``settle_ns``). The lane run starts its clock from a stopped state and releases ``rx_rstb`` only after it has settled. The wake case of the logic bench is not built yet.
+     - Bench ``clkrx_settle`` (clock started from a stopped state, prints ``settle_ns``, 1.75 ns at ss). The lane run starts from power-up with the clock lane stopped until the transmit dividers leave reset, and releases ``rx_rstb`` 3 ns into the run, about when the clock receiver has settled at ss. The wake case of the logic bench is not built yet.
    * - R3
      - Power-up at any corner. Separate dividers without reset in each demultiplexer interleave the two slicers' streams in an order no slip can undo, and a divider in every serialiser puts lanes' word clocks 125 ps apart.
      - high
@@ -60,17 +60,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - Die A sends to die B with line 5 open. B repairs onto the spare, but nothing tells A to shift its transmit lanes, and A can finish its training patterns before B starts its sweep.
      - high
-     - Rule for the logic: a slow sideband between the dies carries the training state, wake requests and the repair map, with time-outs. The logic bench runs two ``phy_logic`` instances with separate resets and staggered starts.
+     - A slow sideband between the dies must carry the training state, wake requests and the repair map, each with a time-out. The logic bench must run two ``phy_logic`` instances with separate resets and staggered starts.
      - Not built yet (pending ``logic-sideband``).
    * - S2
      - Wafer sort of a die whose ``rxdiv`` on lane 5 is dead. Training repairs the lane, its checker sees no words, and the tester reads 0 errors, as for a good lane.
      - high
-     - Rule for the logic: repair is off during sort. Each counter is preset to 63, cleared only once its physical lane has trained, and saturated again if its words stop.
+     - Repair must be off during sort. Each counter must be preset to 63, cleared only once its physical lane has trained, and saturated again if its words stop.
      - Not built yet (pending ``logic-sort-dead-lane``).
    * - S3
      - Lanes aligned only within 32 bits. A lane that needs a slip of 31 bits presents its marker a core cycle later, so the 512-bit word is torn between cycles.
      - medium
-     - Rule for the logic: the marker repeats every several core words, and each FIFO's read pointer is set so that every lane presents it in the same cycle. The bench checks the whole 512-bit word after random divider phases.
+     - The marker must repeat every several core words, and each FIFO's read pointer must be set so that every lane presents it in the same cycle. The bench must check the whole 512-bit word after random divider phases.
      - Not built yet (pending ``logic-word-alignment``).
    * - S4
      - Train at 0.735 V, then let the supply fall to 0.665 V. The clock path (``clkrx``, spine, deskew line, ``ckgen``) is 150 ps or more, so its delay moves the sampling point by 15 ps or more, against about 12 ps of margin a side.
@@ -85,5 +85,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S6
      - The 2 GHz word interface had no launch edge or timing window, so a received word can be torn at the gearbox.
      - medium
-     - Rule for the logic and flow: ``rx_word`` is captured on the word clock edge that ``demux8`` names, and the valid windows of ``demux8`` and ``ser8`` at each corner become the flow's input and output delays. The flow fails on an unconstrained port.
-     - Not built yet (pending ``word-interface-timing``).
+     - ``demux8`` changes ``q`` just after the falling edge of ``word_clk``, so the logic must capture ``rx_word`` on the rising edge. The valid windows of ``demux8`` and ``ser8`` at each corner must become the flow's input and output delays, and the flow must fail on an unconstrained port.
+     - The receive edge is set in ``demux8`` and ``rxdiv`` (doc/receiver.md). The flow's port delays are not built yet (pending ``word-interface-timing``).

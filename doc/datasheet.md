@@ -44,6 +44,23 @@ Resistors and capacitors are ideal, because the kit has none, and every local ne
 
 ## Performance
 
-RESULTS_TABLE
+Every figure is from schematic simulation in ngspice unless it is marked as the channel model, and comes from one `signoff run signoff/lane.toml` in a clean clone (37 minutes on 8 cores). Lane runs compare the bits received after the clock has settled (176 of the 224 bits sent) with those sent. Such a short run proves no low error rate.
 
-Figures of rows that are not met, or not built, are listed with their reasons in `signoff/pending`.
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lane bit errors, bits compared | 0 of 176 | 0 of 176 | 0 of 176 | 0 errors, 127 bits or more | `lane` |
+| Lane eye height at the slicer input | 510.5 mV | 358.5 mV | 721.9 mV | at least 220 mV | `lane` |
+| Lane eye width at the slicer input | 0.889 UI | 0.767 UI | 0.945 UI | at least 0.55 UI | `lane` |
+| Energy, data lane with a sixteenth of the clock lane | 0.185 pJ/bit | 0.158 pJ/bit | 0.228 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
+| Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB | at least 2.0 dB at tt | `model` |
+| Channel pulse against the inverse FFT of S21 (channel model) | 0.72 % | 0.74 % | 0.83 % | at most 5 % | `model` |
+| Lane eye with wire loads doubled | | 357.9 mV, 0.752 UI | | 220 mV, 0.55 UI (stretch row) | `lane` |
+| Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω | 42 to 62 Ω (plan) | `driver_impedance` |
+| Driver resistor share | 85.6 % | 81.7 % | 87.2 % | at least 80 % (plan) | `driver_impedance` |
+| Clock receiver settling from a stopped clock | 1.375 ns | 1.75 ns | 1.125 ns | at most 2 ns (plan) | `clkrx_settle` |
+| Bits out of order over two divider start states | 0 of 200 | 0 of 192 | 0 of 200 | 0 | `divider_order` |
+
+The pattern eye of the lane run at tt is drawn in [the lane eye](plots/lane_eye_tt.png) (bench `lane`, schematic, bits 26 to 205), and the channel model's S21 and crosstalk at tt in [the channel plot](plots/channel_loss.png) (`model/plot_channel.py`).
+
+The lane, loopback, deskew and slicer rows not shown, the link model, the logic and its flow, the training code and the planted faults are not built or not met yet. Each stands in `signoff/pending` with its reason.
+

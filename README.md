@@ -26,9 +26,9 @@ Every figure is from schematic simulation in ngspice unless it is marked as the 
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 (channel model) | 0.72 % | 0.74 % | 0.83 % | at most 5 % | `model` |
 | Lane eye with wire loads doubled | | 357.9 mV, 0.752 UI | | 220 mV, 0.55 UI (stretch row) | `lane` |
-| Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω | 42 to 62 Ω (plan) | `driver_impedance` |
-| Driver resistor share | 85.6 % | 81.7 % | 87.2 % | at least 80 % (plan) | `driver_impedance` |
-| Clock receiver settling from a stopped clock | 1.375 ns | 1.75 ns | 1.125 ns | at most 2 ns (plan) | `clkrx_settle` |
+| Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω | 42 to 62 Ω (design target) | `driver_impedance` |
+| Driver resistor share | 85.6 % | 81.7 % | 87.2 % | at least 80 % (design target) | `driver_impedance` |
+| Clock receiver settling from a stopped clock | 1.375 ns | 1.75 ns | 1.125 ns | at most 2 ns (design target) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 200 | 0 of 192 | 0 of 200 | 0 | `divider_order` |
 
 The pattern eye of the lane run at tt is drawn in `doc/plots/lane_eye_tt.png` (bench `lane`, schematic, bits 26 to 205), and the channel model's S21 and crosstalk at tt in `doc/plots/channel_loss.png` (`model/plot_channel.py`).

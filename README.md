@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure is from schematic simulation in ngspice unless it is marked as the channel model, and comes from one `signoff run signoff/lane.toml` in a clean clone (37 minutes on 8 cores). Lane runs compare the bits received after the clock has settled (176 of the 224 bits sent) with those sent. Such a short run proves no low error rate.
+Every figure is from schematic simulation in ngspice unless it is marked as the channel model, and comes from one `signoff run signoff/lane.toml` in a clean clone (30 minutes on 8 cores). Lane runs compare the bits received after the clock has settled (176 of the 224 bits sent) with those sent. Such a short run proves no low error rate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner (37 minutes on 8 cores, most of it the four lane runs), and `bash .ci/run` does what CI does. `make model` runs the channel figures alone, and `make plots` redraws `doc/plots/` from the last typical-corner runs.
+`make signoff` runs every bench at every corner (30 minutes on 8 cores, most of it the four lane runs), and `bash .ci/run` does what CI does. `make model` runs the channel figures alone, and `make plots` redraws `doc/plots/` from the last typical-corner runs.
 
 ## Files
 

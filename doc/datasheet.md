@@ -44,7 +44,7 @@ Resistors and capacitors are ideal, because the kit has none, and every local ne
 
 ## Performance
 
-Every figure is from schematic simulation in ngspice unless it is marked as the channel model, and comes from one `signoff run signoff/lane.toml` in a clean clone (37 minutes on 8 cores). Lane runs compare the bits received after the clock has settled (176 of the 224 bits sent) with those sent. Such a short run proves no low error rate.
+Every figure is from schematic simulation in ngspice unless it is marked as the channel model, and comes from one `signoff run signoff/lane.toml` in a clean clone (30 minutes on 8 cores). Lane runs compare the bits received after the clock has settled (176 of the 224 bits sent) with those sent. Such a short run proves no low error rate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|

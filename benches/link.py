@@ -129,6 +129,16 @@ def deck_tail(stop, probes, name):
             f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
 
 
+def sampling_clocks(code_nets, vdd):
+    """The deskew line from the spine tap and the sampling clocks, loaded by both slicers and the divider."""
+    return [f"Xdeskew ck_lane ck_dsk {' '.join(code_nets)} vdd_rx 0 dsk_line",
+            "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
+            f"Vref vref 0 {vdd / 2:.4g}",
+            "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
+            "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
+            "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
+
+
 def calibration_deck(corner, stop, probes):
     """The clock lane alone, from the transmit clock to the slicers' clock pins, at deskew code 0."""
     vdd = corner.vdd
@@ -145,13 +155,8 @@ def calibration_deck(corner, stop, probes):
     lines += [f"Xpad_{node} {node} vdd_agg 0 pad" for node in ("idle_c", "open_c1", "open_c3")]
     lines += ["Xpad_rc rx_c vdd_ck 0 pad", "Xclkrx rx_c vdd_ck ck_rx vdd_ck 0 clkrx", "Xspine ck_rx ck_lane vdd_ck 0 clkspine"]
 
-    # deskew at code 0 and sampling clocks, loaded by both slicers and the divider
-    lines += ["Xdeskew ck_lane ck_dsk 0 0 0 0 0 0 0 vdd_rx 0 dsk_line",
-              "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
-              f"Vref vref 0 {vdd / 2:.4g}",
-              "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
-              "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
-              "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
+    # deskew at code 0 and sampling clocks
+    lines += sampling_clocks(["0"] * 7, vdd)
 
     # a lone kit inverter stepped at a known time, for its delay
     lines += driven("probe", "probe", [0, vdd], [0, INVERTER_PROBE], vdd)
@@ -174,12 +179,7 @@ def table_deck(corner, stop, probes):
             pulse_times += [start, start + CLOCK_PERIOD / 2]
             pulse_levels += [vdd, 0.0]
     lines += driven("pulse", "ck_lane", pulse_levels, pulse_times, vdd)
-    lines += ["Xdeskew ck_lane ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_rx 0 dsk_line",
-              "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
-              f"Vref vref 0 {vdd / 2:.4g}",
-              "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
-              "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
-              "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
+    lines += sampling_clocks([f"code{bit}" for bit in range(7)], vdd)
     lines += deck_tail(stop, probes, "table")
     return "\n".join(lines) + "\n"
 

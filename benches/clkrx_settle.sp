@@ -15,8 +15,8 @@ Cpad pad 0 {150f*cscale}
 * Receive and distribute
 Xrx pad en out vdd vss clkrx
 Xspine out far vdd vss clkspine
-Nfarn farb far vss vss nmos_lvt l=20n nfin=2 $ deskew line input of the far lane
-Nfarp farb far vdd vdd pmos_lvt l=20n nfin=2 $ deskew line input of the far lane
+Nfarn farb far vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ deskew line input of the far lane
+Nfarp farb far vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ deskew line input of the far lane
 Cfar farb 0 {1f*cscale}
 
 .tran 0.5p 5.05n

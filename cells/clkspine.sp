@@ -2,10 +2,10 @@
 .subckt clkspine in out vdd vss
 
 * Buffer the input
-Nb0an buf0 in vss vss nmos_slvt l=20n nfin=12 $ a quarter of the wire driver
-Nb0ap buf0 in vdd vdd pmos_slvt l=20n nfin=14 $ p side one sixth wider to even out the edges
-Nb0bn seg0 buf0 vss vss nmos_slvt l=20n nfin=48 $ drives four or five 50 um sections and their lane loads
-Nb0bp seg0 buf0 vdd vdd pmos_slvt l=20n nfin=56 $ drives four or five 50 um sections and their lane loads
+Nb0an buf0 in vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
+Nb0ap buf0 in vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
+Nb0bn seg0 buf0 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
+Nb0bp seg0 buf0 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
 
 * Run the wire past lanes 1 to 4
 Rs1 seg0 tap1 {20*rscale}
@@ -22,10 +22,10 @@ Cs4a tap3 vss {5f*cscale}
 Cs4b tap4 vss {5f*cscale}
 
 * Repeat at lane 4
-Nb1an buf1 tap4 vss vss nmos_slvt l=20n nfin=12 $ a quarter of the wire driver
-Nb1ap buf1 tap4 vdd vdd pmos_slvt l=20n nfin=14 $ p side one sixth wider to even out the edges
-Nb1bn seg1 buf1 vss vss nmos_slvt l=20n nfin=48 $ drives four or five 50 um sections and their lane loads
-Nb1bp seg1 buf1 vdd vdd pmos_slvt l=20n nfin=56 $ drives four or five 50 um sections and their lane loads
+Nb1an buf1 tap4 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
+Nb1ap buf1 tap4 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
+Nb1bn seg1 buf1 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
+Nb1bp seg1 buf1 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
 
 * Run the wire past lanes 5 to 8
 Rs5 seg1 tap5 {20*rscale}
@@ -42,10 +42,10 @@ Cs8a tap7 vss {5f*cscale}
 Cs8b tap8 vss {5f*cscale}
 
 * Repeat at lane 8
-Nb2an buf2 tap8 vss vss nmos_slvt l=20n nfin=12 $ a quarter of the wire driver
-Nb2ap buf2 tap8 vdd vdd pmos_slvt l=20n nfin=14 $ p side one sixth wider to even out the edges
-Nb2bn seg2 buf2 vss vss nmos_slvt l=20n nfin=48 $ drives four or five 50 um sections and their lane loads
-Nb2bp seg2 buf2 vdd vdd pmos_slvt l=20n nfin=56 $ drives four or five 50 um sections and their lane loads
+Nb2an buf2 tap8 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
+Nb2ap buf2 tap8 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
+Nb2bn seg2 buf2 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
+Nb2bp seg2 buf2 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
 
 * Run the wire past lanes 9 to 12
 Rs9 seg2 tap9 {20*rscale}
@@ -62,10 +62,10 @@ Cs12a tap11 vss {5f*cscale}
 Cs12b tap12 vss {5f*cscale}
 
 * Repeat at lane 12
-Nb3an buf3 tap12 vss vss nmos_slvt l=20n nfin=12 $ a quarter of the wire driver
-Nb3ap buf3 tap12 vdd vdd pmos_slvt l=20n nfin=14 $ p side one sixth wider to even out the edges
-Nb3bn seg3 buf3 vss vss nmos_slvt l=20n nfin=48 $ drives four or five 50 um sections and their lane loads
-Nb3bp seg3 buf3 vdd vdd pmos_slvt l=20n nfin=56 $ drives four or five 50 um sections and their lane loads
+Nb3an buf3 tap12 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
+Nb3ap buf3 tap12 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
+Nb3bn seg3 buf3 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
+Nb3bp seg3 buf3 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
 
 * Run the wire past lanes 13 to 17
 Rs13 seg3 tap13 {20*rscale}
@@ -87,38 +87,38 @@ Cs17b out vss {5f*cscale}
 * Load every tap with a lane input stage
 * Full inverters stand in for the lanes, because MOS-capacitor loads with tied channels
 * broke the operating point at ss.
-Nl1n lane1 tap1 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl1p lane1 tap1 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl2n lane2 tap2 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl2p lane2 tap2 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl3n lane3 tap3 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl3p lane3 tap3 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl4n lane4 tap4 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl4p lane4 tap4 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl5n lane5 tap5 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl5p lane5 tap5 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl6n lane6 tap6 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl6p lane6 tap6 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl7n lane7 tap7 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl7p lane7 tap7 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl8n lane8 tap8 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl8p lane8 tap8 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl9n lane9 tap9 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl9p lane9 tap9 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl10n lane10 tap10 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl10p lane10 tap10 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl11n lane11 tap11 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl11p lane11 tap11 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl12n lane12 tap12 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl12p lane12 tap12 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl13n lane13 tap13 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl13p lane13 tap13 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl14n lane14 tap14 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl14p lane14 tap14 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl15n lane15 tap15 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl15p lane15 tap15 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl16n lane16 tap16 vss vss nmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
-Nl16p lane16 tap16 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the deskew line input stage
+Nl1n lane1 tap1 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl1p lane1 tap1 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl2n lane2 tap2 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl2p lane2 tap2 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl3n lane3 tap3 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl3p lane3 tap3 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl4n lane4 tap4 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl4p lane4 tap4 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl5n lane5 tap5 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl5p lane5 tap5 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl6n lane6 tap6 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl6p lane6 tap6 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl7n lane7 tap7 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl7p lane7 tap7 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl8n lane8 tap8 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl8p lane8 tap8 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl9n lane9 tap9 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl9p lane9 tap9 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl10n lane10 tap10 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl10p lane10 tap10 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl11n lane11 tap11 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl11p lane11 tap11 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl12n lane12 tap12 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl12p lane12 tap12 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl13n lane13 tap13 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl13p lane13 tap13 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl14n lane14 tap14 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl14p lane14 tap14 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl15n lane15 tap15 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl15p lane15 tap15 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl16n lane16 tap16 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+Nl16p lane16 tap16 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
 
 * Add wire loads
 Cw_buf0 buf0 vss {0.15f*wscale*cscale}

@@ -2,38 +2,38 @@
 .subckt div2 ck ckb rstb q qb vdd vss
 
 * Invert the reset for the slave
-Nnr rst rstb vss vss nmos_lvt l=20n nfin=1 $ static after release
-Npr rst rstb vdd vdd pmos_lvt l=20n nfin=1 $ static after release
+Nnr rst rstb vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ static after release
+Npr rst rstb vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ static after release
 
 * Master latch, open while ck is low
-Nnm1 m ckb qb vss nmos_lvt l=20n nfin=2 $ pass gate sized for 8 GHz at ss
-Npm1 m ck qb vdd pmos_lvt l=20n nfin=2 $ pass gate sized for 8 GHz at ss
-Nnm2 mb m x1 vss nmos_lvt l=20n nfin=3 $ NAND stack, wider to match the single PMOS
-Nnm3 x1 rstb vss vss nmos_lvt l=20n nfin=3 $ reset leg of the NAND
-Npm2 mb m vdd vdd pmos_lvt l=20n nfin=2 $ NAND pull-up
-Npm3 mb rstb vdd vdd pmos_lvt l=20n nfin=1 $ forces mb high in reset
-Nnm4 m ck x2 vss nmos_lvt l=20n nfin=1 $ clocked keeper, off while the pass gate writes
-Nnm5 x2 mb vss vss nmos_lvt l=20n nfin=1 $ clocked keeper
-Npm4 m ckb x3 vdd pmos_lvt l=20n nfin=1 $ clocked keeper
-Npm5 x3 mb vdd vdd pmos_lvt l=20n nfin=1 $ clocked keeper
+Nnm1 m ckb qb vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ pass gate sized for 8 GHz at ss
+Npm1 m ck qb vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ pass gate sized for 8 GHz at ss
+Nnm2 mb m x1 vss nmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ NAND stack, wider to match the single PMOS
+Nnm3 x1 rstb vss vss nmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ reset leg of the NAND
+Npm2 mb m vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ NAND pull-up
+Npm3 mb rstb vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ forces mb high in reset
+Nnm4 m ck x2 vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper, off while the pass gate writes
+Nnm5 x2 mb vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
+Npm4 m ckb x3 vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
+Npm5 x3 mb vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
 
 * Slave latch, open while ck is high
-Nns1 s ck mb vss nmos_lvt l=20n nfin=2 $ pass gate sized for 8 GHz at ss
-Nps1 s ckb mb vdd pmos_lvt l=20n nfin=2 $ pass gate sized for 8 GHz at ss
-Nns2 sb s vss vss nmos_lvt l=20n nfin=2 $ NOR pull-down
-Nns3 sb rst vss vss nmos_lvt l=20n nfin=1 $ forces sb low in reset
-Nps2 sb s x4 vdd pmos_lvt l=20n nfin=4 $ NOR stack, wider to match the single NMOS
-Nps3 x4 rst vdd vdd pmos_lvt l=20n nfin=4 $ reset leg of the NOR
-Nns4 s ckb x5 vss nmos_lvt l=20n nfin=1 $ clocked keeper
-Nns5 x5 sb vss vss nmos_lvt l=20n nfin=1 $ clocked keeper
-Nps4 s ck x6 vdd pmos_lvt l=20n nfin=1 $ clocked keeper
-Nps5 x6 sb vdd vdd pmos_lvt l=20n nfin=1 $ clocked keeper
+Nns1 s ck mb vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ pass gate sized for 8 GHz at ss
+Nps1 s ckb mb vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ pass gate sized for 8 GHz at ss
+Nns2 sb s vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ NOR pull-down
+Nns3 sb rst vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ forces sb low in reset
+Nps2 sb s x4 vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ NOR stack, wider to match the single NMOS
+Nps3 x4 rst vdd vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ reset leg of the NOR
+Nns4 s ckb x5 vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
+Nns5 x5 sb vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
+Nps4 s ck x6 vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
+Nps5 x6 sb vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perim(1)} pdej={sd_perim(1)} $ clocked keeper
 
 * Buffer the outputs, qb closes the loop
-Nnq q s vss vss nmos_lvt l=20n nfin=3 $ drives the next clock buffer
-Npq q s vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock buffer
-Nnqb qb sb vss vss nmos_lvt l=20n nfin=2 $ drives the master input
-Npqb qb sb vdd vdd pmos_lvt l=20n nfin=3 $ drives the master input
+Nnq q s vss vss nmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ drives the next clock buffer
+Npq q s vdd vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ drives the next clock buffer
+Nnqb qb sb vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ drives the master input
+Npqb qb sb vdd vdd pmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ drives the master input
 
 Cw_rst rst vss {0.15f*wscale*cscale}
 Cw_m m vss {0.15f*wscale*cscale}

@@ -2,12 +2,14 @@
 
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import ngspice, waveform  # noqa: E402
 
 REPO = Path(__file__).resolve().parent.parent
 NETLIST_PATH = REPO / "cells" / "channel.sp"
@@ -23,12 +25,6 @@ FREQUENCY_STEP = 0.125e9
 FREQUENCY_STOP = 200e9
 TRAN_STEP = 0.2e-12
 TRAN_STOP = 1.0e-9
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
-"""
-
 
 CORNERS = {
     "tt": ("7nm_TT.pm", 25, 0.700, 1.00, 1.00),
@@ -243,68 +239,15 @@ def pulse_error_pct(time, transient, reference_time, reference):
     return float(100 * np.max(np.abs(gap)) / peak)
 
 
-# ngspice output
-
-def read_wrdata(path, columns):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChannelError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if len(header) != columns + 1:
-        raise ChannelError(f"{path} has {len(header)} columns, expected {columns + 1}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(text) for text in fields]
-        except ValueError:
-            raise ChannelError(f"{path} line {number} is not numeric") from None
-        if len(values) != len(header):
-            raise ChannelError(f"{path} line {number} has {len(values)} fields")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ChannelError(f"{path} holds no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ChannelError(f"{path} holds non-finite values")
-    return header, table
-
-
-def check_log(text, analyses):
-    for line in text.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "fatal" in lowered or "aborted" in lowered:
-            raise ChannelError(f"ngspice: {line.strip()}")
-    for analysis in analyses:
-        if f"done {analysis}" not in text:
-            raise ChannelError(f"ngspice did not finish the {analysis} analysis")
-
-
-def run_ngspice(deck, workdir, analyses):
-    workdir = Path(workdir)
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        pdk = environment.get("PDK_ROOT", "/opt/pdk")
-        (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
-        environment["SPICE_USERINIT_DIR"] = str(workdir)
-    environment["OMP_NUM_THREADS"] = "1"
-    deck_path = workdir / "channel_figures.sp"
-    deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                            capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
-    (workdir / "channel_figures.log").write_text(log)
-    if result.returncode != 0:
-        raise ChannelError(f"ngspice exited with {result.returncode}")
-    check_log(log, analyses)
-    return log
-
-
 # Channel figures
+
+def read_table(path, columns):
+    try:
+        return waveform.read_table(path, columns)
+    except ValueError as error:
+        raise ChannelError(str(error)) from None
+
+
 
 def _figure_deck(header, netlist):
     lines = ["* Channel figures", f".include {Path(header).resolve()}",
@@ -357,7 +300,7 @@ def _figure_deck(header, netlist):
 def read_s_matrix(path):
     """Six-port S matrix from the AC table, one driven copy a column."""
     count = len(PORTS) ** 2
-    header, table = read_wrdata(path, 2 * count)
+    header, table = read_table(path, 2 * count)
     frequency = table[:, 0]
     points = int(round(FREQUENCY_STOP / FREQUENCY_STEP)) + 1
     if frequency.size != points or frequency[0] != 0 or abs(frequency[-1] - FREQUENCY_STOP) > 1:
@@ -380,7 +323,12 @@ def channel_figures(header, netlist, workdir):
 
     # Simulate AC and pulse
     print(f"channel: ngspice in {workdir}", flush=True)
-    run_ngspice(_figure_deck(header, netlist), workdir, ("ac", "tran"))
+    deck = workdir / "channel_figures.sp"
+    deck.write_text(_figure_deck(header, netlist))
+    try:
+        ngspice.run(deck, workdir, finished=("done ac", "done tran"))
+    except ngspice.SimulationError as error:
+        raise ChannelError(str(error)) from None
 
     # Build the networks
     frequency, s = read_s_matrix(workdir / "channel_ac.txt")
@@ -397,7 +345,7 @@ def channel_figures(header, netlist, workdir):
     print(f"channel: loss {loss:.3f} dB at {LOSS_FREQUENCY / 1e9:g} GHz", flush=True)
 
     # Compare the pulse with the inverse FFT
-    _, tran = read_wrdata(workdir / "channel_tran.txt", 2)
+    _, tran = read_table(workdir / "channel_tran.txt", 2)
     time, received = tran[:, 0], tran[:, 2]
     if abs(time[-1] - TRAN_STOP) > TRAN_STEP:
         raise ChannelError(f"transient stopped at {time[-1]:g} s")

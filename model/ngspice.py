@@ -30,16 +30,23 @@ def environment(folder):
     return env
 
 
-def check_log(text, name):
-    """Raise unless the log shows a finished analysis with no error line."""
+def check_log(text, name, finished=()):
+    """Raise unless the log shows a finished analysis with no error line.
+
+    finished lists lines that the deck echoes after each of its analyses; without it any
+    analysis that reports its data rows will do.
+    """
     if bad := FATAL.search(text):
         line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n", 1)[0].strip()
         raise SimulationError(f"{name}: ngspice reported '{line}'")
-    if "No. of Data Rows" not in text:
+    if "No. of Data Rows" not in text and not finished:
         raise SimulationError(f"{name}: ngspice finished no analysis")
+    for mark in finished:
+        if mark not in text:
+            raise SimulationError(f"{name}: ngspice did not reach '{mark}'")
 
 
-def run(deck, folder):
+def run(deck, folder, finished=()):
     """Run one deck in batch mode in its folder, with one thread, and return its log."""
     deck, folder = Path(deck), Path(folder)
     log = folder / (deck.stem + ".log")
@@ -49,5 +56,5 @@ def run(deck, folder):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
-    check_log(text, deck.name)
+    check_log(text, deck.name, finished)
     return text

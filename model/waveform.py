@@ -78,3 +78,26 @@ def read_wrdata(path, names):
             raise ValueError(f"{path}: no vector {name!r} (has {', '.join(header[1:])})")
         result[name] = (time.copy(), data[:, index].copy())
     return result
+
+
+def read_table(path, columns):
+    """Read a wrdata table of exactly `columns` vectors and return its header and rows.
+
+    A complex vector takes two columns. The scale is the first column of the result.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read wrdata file {path}: {error}") from None
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = lines[0].split()
+    if not header or _is_number(header[0]):
+        raise ValueError(f"{path}: no header line, write it with 'set wr_vecnames'")
+    if len(header) != columns + 1:
+        raise ValueError(f"{path}: {len(header)} columns, expected {columns + 1}")
+    table = _parse_rows(lines[1:], len(header), path)
+    if len(table) < 2:
+        raise ValueError(f"{path}: fewer than two rows of data")
+    return header, table

@@ -131,43 +131,7 @@ def test_pulse_error_raises_on_flat_or_garbled_wave():
                                 channel.trapezoid_wave(time[:50]))
 
 
-# ngspice output
-
-def test_read_wrdata_missing_file_raises(tmp_path):
-    with pytest.raises(channel.ChannelError):
-        channel.read_wrdata(tmp_path / "absent.txt", 2)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(a) v(b)\n",
-    " time v(a) v(b)\n 0 1 2\n 1e-12 1 nonsense\n",
-    " time v(a) v(b)\n 0 1 2\n 1e-12 1\n",
-    " time v(a)\n 0 1\n 1e-12 1\n",
-    " time v(a) v(b)\n 0 1 2\n 1e-12 1 nan\n",
-])
-def test_read_wrdata_garbled_raises(tmp_path, text):
-    path = tmp_path / "garbled.txt"
-    path.write_text(text)
-    with pytest.raises(channel.ChannelError):
-        channel.read_wrdata(path, 2)
-
-
-def test_read_wrdata_reads_table(tmp_path):
-    path = tmp_path / "table.txt"
-    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n")
-    header, table = channel.read_wrdata(path, 2)
-    assert header == ["time", "v(a)", "v(b)"]
-    assert table[1, 2] == 4
-
-
-def test_check_log_catches_errors_and_missing_analysis():
-    channel.check_log("done ac\ndone tran\n", ("ac", "tran"))
-    with pytest.raises(channel.ChannelError):
-        channel.check_log("Error: unknown subckt: xdrive_a1\ndone ac\ndone tran\n", ("ac", "tran"))
-    with pytest.raises(channel.ChannelError):
-        channel.check_log("done ac\n", ("ac", "tran"))
-
+# AC table
 
 def test_s_matrix_rejects_short_sweep(tmp_path):
     columns = 2 * len(channel.PORTS) ** 2

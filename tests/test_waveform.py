@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.waveform import read_wrdata
+from model.waveform import read_table, read_wrdata
 
 # Format of ngspice wrdata with wr_singlescale and wr_vecnames
 HEADER = " time            v(a)            v(b)            i(V1)          "
@@ -101,3 +101,33 @@ def test_garbled_file_raises(tmp_path, damage, message):
     print(f"{damage.__name__}: expecting '{message}'")
     with pytest.raises(ValueError, match=message):
         read_wrdata(path, ["v(a)"])
+
+
+# Whole tables
+
+def test_read_table_reads_every_column(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n")
+    header, table = read_table(path, 2)
+    assert header == ["time", "v(a)", "v(b)"]
+    assert table[1, 2] == 4 and table[0, 1] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a) v(b)\n",
+    " time v(a) v(b)\n 0 1 2\n 1e-12 1 nonsense\n",
+    " time v(a) v(b)\n 0 1 2\n 1e-12 1\n",
+    " time v(a)\n 0 1\n 1e-12 1\n",
+    " time v(a) v(b)\n 0 1 2\n 1e-12 1 nan\n",
+])
+def test_read_table_garbled_raises(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_table(path, 2)
+
+
+def test_read_table_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        read_table(tmp_path / "absent.txt", 2)

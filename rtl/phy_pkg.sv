@@ -1,0 +1,62 @@
+// PHY slice constants and word formats
+package phy_pkg;
+
+  localparam int DATA_LANES = 16;
+  localparam int SPARE_LANE = 16;
+  localparam int CLOCK_LANE = 17;
+  localparam int RX_LANES   = 17;
+  localparam int TX_LANES   = 18;
+  localparam int NO_REPAIR  = 16;
+
+  // Transmit patterns
+  localparam logic [1:0] PAT_SWEEP  = 2'd0;
+  localparam logic [1:0] PAT_MARK   = 2'd1;
+  localparam logic [1:0] PAT_PRBS31 = 2'd2;
+  localparam logic [1:0] PAT_SORT   = 2'd3;
+
+  // Sideband message types
+  localparam logic [2:0] MSG_PATTERN = 3'd1;
+  localparam logic [2:0] MSG_REPAIR  = 3'd2;
+  localparam logic [2:0] MSG_ACK     = 3'd3;
+
+  // Sort pattern, serial order 0011111011000001, bit 0 sent first
+  localparam logic [15:0] SORT_HALF = 16'b1000_0011_0111_1100;
+  localparam logic [31:0] SORT_WORD = {SORT_HALF, SORT_HALF};
+
+  // Marker: sixteen ones and four zeros never occur in PRBS7 or the sort pattern
+  localparam logic [19:0] MARKER_SYNC = 20'h0FFFF;
+
+  function automatic logic [31:0] marker_word(input logic [4:0] lane, input logic [2:0] version,
+                                              input logic [3:0] index);
+    return {index, version, lane, MARKER_SYNC};
+  endfunction
+
+  function automatic logic is_marker(input logic [31:0] word);
+    return word[19:0] == MARKER_SYNC;
+  endfunction
+
+  // Seed of each logical lane. PRBS7 starts from the top seven bits, which are never zero.
+  function automatic logic [30:0] lane_seed(input logic [4:0] lane);
+    return {2'b01, lane + 5'd1, 24'h5A3C96 ^ {lane, lane, lane, lane, 4'h0}};
+  endfunction
+
+  // Next 32 bits of PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1).
+  // history[30] is the latest bit, so the result's bit 0 is sent first.
+  function automatic logic [31:0] prbs_word(input logic [30:0] history, input logic use_prbs31);
+    logic [62:0] bits;
+    bits[30:0] = history;
+    for (int i = 31; i < 63; i++)
+      bits[i] = use_prbs31 ? (bits[i-31] ^ bits[i-28]) : (bits[i-7] ^ bits[i-6]);
+    return bits[62:31];
+  endfunction
+
+  // Six-bit population count, saturated for the error counters
+  function automatic logic [5:0] count_ones(input logic [31:0] word);
+    logic [5:0] total;
+    total = '0;
+    for (int i = 0; i < 32; i++)
+      total = total + {5'd0, word[i]};
+    return total;
+  endfunction
+
+endpackage

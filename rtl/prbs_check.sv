@@ -1,0 +1,82 @@
+// Pattern checker of one logical lane
+module prbs_check (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [4:0]  lane,
+  input  logic [1:0]  mode,
+  input  logic        use_prbs31,
+  input  logic        clear,
+  input  logic [31:0] word,
+  input  logic        valid,
+  input  logic [3:0]  word_index,
+  input  logic [31:0] expected_marker,
+  output logic [31:0] error_bits,
+  output logic        error_valid,
+  output logic        errors_seen,
+  output logic        transitions_seen
+);
+
+  import phy_pkg::*;
+
+  localparam logic [1:0] CHECK_SWEEP  = 2'd0;
+  localparam logic [1:0] CHECK_LOCKED = 2'd1;
+  localparam logic [1:0] CHECK_SORT   = 2'd2;
+
+  logic [30:0] received, model;
+  logic [31:0] expected, locked_prbs;
+  logic last_bit, transition;
+
+  assign locked_prbs = prbs_word(model, use_prbs31);
+
+  // Pick the expected word
+  always_comb begin
+    case (mode)
+      CHECK_SWEEP:  expected = prbs_word(received, 1'b0);
+      CHECK_LOCKED: expected = word_index == 4'd0 ? expected_marker : locked_prbs;
+      CHECK_SORT:   expected = word_index == 4'd0 ? expected_marker : SORT_WORD;
+      default:      expected = word;
+    endcase
+  end
+
+  assign transition = valid && (word != '0 && word != '1 || word[0] != last_bit);
+
+  // Self-synchronised history for the sweep, own seed at every marker when locked
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      received <= '0;
+      last_bit <= 1'b0;
+      model    <= '0;
+    end else begin
+      if (valid) begin
+        received <= word[31:1];
+        last_bit <= word[31];
+      end
+      model <= word_index == 4'd0 ? lane_seed(lane) : locked_prbs[31:1];
+    end
+
+  // Compare, counting a missing word as all bits wrong
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error_bits       <= '0;
+      error_valid      <= 1'b0;
+      errors_seen      <= 1'b0;
+      transitions_seen <= 1'b0;
+    end else begin
+      error_valid <= valid;
+      if (valid)
+        error_bits <= word ^ expected;
+      else
+        error_bits <= mode == CHECK_SWEEP ? '0 : '1;
+
+      if (clear) begin
+        errors_seen      <= 1'b0;
+        transitions_seen <= 1'b0;
+      end else begin
+        if (valid ? word != expected : mode != CHECK_SWEEP)
+          errors_seen <= 1'b1;
+        if (transition)
+          transitions_seen <= 1'b1;
+      end
+    end
+
+endmodule

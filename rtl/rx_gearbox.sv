@@ -1,0 +1,77 @@
+// Receive gearbox, 8:32 with bit and word slip
+module rx_gearbox (
+  input  logic        rx_word_clk,
+  input  logic        rst_n,
+  input  logic [7:0]  rx_word,
+  input  logic        search,
+  output logic        found,
+  output logic [2:0]  bit_slip,
+  output logic [1:0]  word_slip,
+  output logic        word_valid,
+  output logic [31:0] word
+);
+
+  import phy_pkg::*;
+
+  logic [7:0] raw0, raw1, raw2, raw3;
+  logic [15:0] pair;
+  logic [7:0] aligned;
+  logic [23:0] previous;
+  logic [1:0] byte_count;
+  logic search_sync;
+  logic [31:0] window;
+  logic [7:0] hit;
+  logic [2:0] hit_offset;
+
+  bit_sync sync_search (.clk(rx_word_clk), .rst_n(rst_n), .in(search), .out(search_sync));
+
+  // Capture on the rising edge
+  always_ff @(posedge rx_word_clk or negedge rst_n)
+    if (!rst_n) {raw0, raw1, raw2, raw3} <= '0;
+    else        {raw0, raw1, raw2, raw3} <= {rx_word, raw0, raw1, raw2};
+
+  // Apply the bit slip
+  assign pair    = {raw0, raw1};
+  assign aligned = pair[{1'b0, bit_slip} +: 8];
+
+  // Assemble words at the word slip
+  always_ff @(posedge rx_word_clk or negedge rst_n)
+    if (!rst_n) begin
+      previous   <= '0;
+      byte_count <= '0;
+      word_valid <= 1'b0;
+      word       <= '0;
+    end else begin
+      previous   <= {aligned, previous[23:8]};
+      byte_count <= byte_count + 2'd1;
+      word_valid <= byte_count == word_slip;
+      if (byte_count == word_slip)
+        word <= {aligned, previous};
+    end
+
+  // Look for the marker's sync field at each bit offset
+  assign window = {raw0, raw1, raw2, raw3};
+
+  always_comb begin
+    hit_offset = '0;
+    for (int offset = 7; offset >= 0; offset--) begin
+      hit[offset] = window[offset +: 20] == MARKER_SYNC;
+      if (hit[offset]) hit_offset = 3'(offset);
+    end
+  end
+
+  // The marker's first byte left the slip two cycles ago, so its word ends on the next cycle
+  always_ff @(posedge rx_word_clk or negedge rst_n)
+    if (!rst_n) begin
+      found     <= 1'b0;
+      bit_slip  <= '0;
+      word_slip <= '0;
+    end else if (!search_sync) begin
+      found <= 1'b0;
+    end else if (!found && |hit) begin
+      found     <= 1'b1;
+      bit_slip  <= hit_offset;
+      word_slip <= byte_count + 2'd1;
+    end
+
+endmodule

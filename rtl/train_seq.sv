@@ -1,0 +1,895 @@
+// Training sequencer
+module train_seq (
+  input  logic              clk,
+  input  logic              rst_n,
+
+  // Commands and settings from the registers
+  input  logic              command_toggle,
+  input  logic [2:0]        command,
+  input  logic              abort_toggle,
+  input  logic              repair_enable,
+  input  logic [15:0]       wait_timeout,
+  input  logic [6:0]        drift_allowance,
+  input  logic [6:0]        hop_margin,
+  input  logic [6:0]        recentre_window,
+  input  logic [15:0]       sort_words,
+  input  logic              clock_present,
+
+  // Receive lanes, physical order
+  input  logic [16:0]       found,
+  input  logic [16:0][4:0]  fifo_level,
+  input  logic [16:0][31:0] physical_word,
+  input  logic [16:0]       physical_valid,
+
+  // Checkers, logical order
+  input  logic [16:0]       errors_seen,
+  input  logic [16:0]       transitions_seen,
+
+  // Sideband
+  output logic              send_toggle,
+  output logic [18:0]       send_message,
+  input  logic              send_done_toggle,
+  input  logic              send_done_ok,
+
+  // Lane controls
+  output logic [16:0][6:0]  dsk_code,
+  output logic              rx_rstb,
+  output logic              rx_clk_en,
+  output logic              lb_en,
+  output logic              tx_clock_en,
+  output logic              search,
+  output logic              fifo_reset,
+  output logic [16:0]       fifo_read,
+
+  // Checker and counter controls
+  output logic [1:0]        check_mode,
+  output logic              check_clear,
+  output logic [3:0]        word_index,
+  output logic [3:0]        marker_index,
+  output logic [4:0]        rx_map,
+  output logic [2:0]        rx_version,
+  output logic              local_pattern_en,
+  output logic [1:0]        local_pattern,
+  output logic              sort_mode,
+  output logic              count_preset,
+  output logic              count_clear,
+  output logic              counting,
+  output logic              count_freeze,
+
+  // Results
+  output logic              done_toggle,
+  output logic              result_ok,
+  output logic [3:0]        result_reason,
+  output logic [16:0]       lane_fail,
+  output logic              sort_done,
+  output logic [3:0]        attempts
+);
+
+  import phy_pkg::*;
+
+  // Commands
+  localparam logic [2:0] CMD_TRAIN    = 3'd1;
+  localparam logic [2:0] CMD_IDLE     = 3'd2;
+  localparam logic [2:0] CMD_WAKE     = 3'd3;
+  localparam logic [2:0] CMD_RECENTRE = 3'd4;
+  localparam logic [2:0] CMD_SORT     = 3'd5;
+
+  // Failure reasons; 1 and 2 belong to the register watchdog
+  localparam logic [3:0] FAIL_NO_CLOCK  = 4'd3;
+  localparam logic [3:0] FAIL_SIDEBAND  = 4'd4;
+  localparam logic [3:0] FAIL_TOO_MANY  = 4'd5;
+  localparam logic [3:0] FAIL_LOCKED    = 4'd6;
+  localparam logic [3:0] FAIL_MARKER    = 4'd7;
+  localparam logic [3:0] FAIL_COMMIT    = 4'd8;
+  localparam logic [3:0] FAIL_RECENTRE  = 4'd9;
+
+  localparam logic [1:0] CHECK_SWEEP  = 2'd0;
+  localparam logic [1:0] CHECK_LOCKED = 2'd1;
+  localparam logic [1:0] CHECK_SORT   = 2'd2;
+
+  localparam int SETTLE_WORDS  = 8;
+  localparam int DWELL_WORDS   = 32;
+  localparam int RC_DWELL      = 18;
+  localparam int LOCK_WORDS    = 34;
+  localparam int MAX_ATTEMPTS  = 4;
+  localparam int MAX_STALL     = 4;
+  localparam logic [6:0] DEFAULT_UI = 7'd48;
+
+  typedef enum logic [5:0] {
+    S_IDLE, S_START, S_CLOCK, S_RX_RELEASE, S_COLD_BEGIN, S_SEND,
+    S_SWEEP_FIFO, S_STEP_SET, S_STEP_SETTLE, S_STEP_DWELL, S_STEP_RESULT, S_COARSE_PICK, S_FINE_PICK,
+    S_MARK_PATTERN, S_SEARCH, S_FIFO_RESET, S_FIFO_WAIT, S_ALIGN_SEE, S_ALIGN_STALL, S_ALIGN_VERIFY,
+    S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
+    S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
+    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH
+  } state_t;
+
+  state_t state, state_last, after_send, after_relock, after_lock;
+  logic [15:0] timer, elapsed;
+  logic fresh;
+
+  logic [2:0] mode;
+  logic command_sync, command_seen, abort_sync, abort_seen;
+  logic clock_sync, send_done_sync, send_done_seen;
+  logic [16:0] found_sync;
+  logic recentred;
+  logic [1:0] hops, iterations;
+
+  // Sweep state of each physical lane
+  logic fine;
+  logic [4:0] step;
+  logic [16:0] in_run, run_found, next_found, any_fail, any_transition, extend_left, extend_right;
+  logic [16:0][4:0] run_start, pick_start, pick_end, next_start;
+  logic [16:0][6:0] left_edge, right_edge, ui_codes;
+  logic [16:0] step_pass;
+
+  // Alignment
+  logic [16:0][3:0] marker_phase, stall;
+  logic [16:0] marker_seen, started;
+  logic [3:0] phase_count;
+  logic reading;
+  logic [4:0] reference;
+  logic [16:0][3:0] relative, delay;
+  logic [3:0] latest;
+  logic too_far;
+
+  // Repair commit
+  logic [4:0] rx_map_reg, pending_map;
+  logic [2:0] rx_version_reg, pending_version;
+  logic [3:0] pending_index;
+  logic commit_armed, commit_hit;
+  logic [4:0] commit_lane;
+  logic [31:0] commit_word, reference_word;
+
+  // Recentre state of each physical lane
+  logic signed [7:0] rc_offset;
+  logic [16:0][6:0] rc_base, rc_start, rc_best_start;
+  logic [16:0][7:0] rc_length, rc_best_length;
+  logic [16:0] rc_hop, rc_truncated;
+  logic [16:0] physical_error;
+
+  // Sort
+  logic [15:0] sort_count;
+
+  // Synchronise the inputs from clk_apb and the lanes
+  bit_sync #(.WIDTH(4)) sync_control (
+    .clk(clk), .rst_n(rst_n),
+    .in({command_toggle, abort_toggle, clock_present, send_done_toggle}),
+    .out({command_sync, abort_sync, clock_sync, send_done_sync}));
+  bit_sync #(.WIDTH(17)) sync_found (.clk(clk), .rst_n(rst_n), .in(found), .out(found_sync));
+
+  assign fresh   = state != state_last;
+  assign elapsed = fresh ? 16'd0 : timer;
+
+  // Receive map, switched in the cycle of the named marker
+  assign commit_lane = pending_map == 5'd0 ? 5'd1 : 5'd0;
+  assign commit_word = physical_word[commit_lane];
+  assign commit_hit  = commit_armed && physical_valid[commit_lane] && is_marker(commit_word) &&
+                       commit_word[31:28] == pending_index && commit_word[27:25] == pending_version;
+  assign rx_map      = commit_hit ? pending_map : rx_map_reg;
+  assign rx_version  = commit_hit ? pending_version : rx_version_reg;
+
+  // Checker errors back in physical order
+  always_comb
+    for (int physical = 0; physical < 17; physical++) begin
+      if (rx_map_reg == 5'(NO_REPAIR) || physical < rx_map_reg)
+        physical_error[physical] = errors_seen[physical];
+      else if (5'(physical) == rx_map_reg)
+        physical_error[physical] = 1'b0;
+      else
+        physical_error[physical] = errors_seen[physical - 1];
+    end
+
+  // Read pointer offsets that bring every marker into the latest lane's cycle
+  always_comb begin
+    reference = 5'd0;
+    for (int lane = 16; lane >= 0; lane--)
+      if (!lane_fail[lane]) reference = 5'(lane);
+
+    latest = 4'd0;
+    for (int lane = 0; lane < 17; lane++) begin
+      relative[lane] = marker_phase[lane] - marker_phase[reference];
+      if (!lane_fail[lane] && $signed(relative[lane]) > $signed(latest))
+        latest = relative[lane];
+    end
+
+    too_far = 1'b0;
+    for (int lane = 0; lane < 17; lane++) begin
+      delay[lane] = latest - relative[lane];
+      if (!lane_fail[lane] && delay[lane] > 4'(MAX_STALL))
+        too_far = 1'b1;
+    end
+  end
+
+  assign reference_word = physical_word[reference];
+
+  // Read every started FIFO unless it is being held back
+  always_comb
+    for (int lane = 0; lane < 17; lane++)
+      fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
+                        (started[lane] || fifo_level[lane] != '0);
+
+  // Step pass: no errors and some transitions in the dwell
+  always_comb
+    for (int lane = 0; lane < 17; lane++)
+      step_pass[lane] = !errors_seen[lane] && transitions_seen[lane];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state            <= S_IDLE;
+      state_last       <= S_IDLE;
+      after_send       <= S_IDLE;
+      after_relock     <= S_IDLE;
+      after_lock       <= S_IDLE;
+      timer            <= '0;
+      mode             <= '0;
+      command_seen     <= 1'b0;
+      abort_seen       <= 1'b0;
+      send_done_seen   <= 1'b0;
+      send_toggle      <= 1'b0;
+      send_message     <= '0;
+      recentred        <= 1'b0;
+      hops             <= '0;
+      iterations       <= '0;
+      fine             <= 1'b0;
+      step             <= '0;
+      in_run           <= '0;
+      run_found        <= '0;
+      next_found       <= '0;
+      any_fail         <= '0;
+      any_transition   <= '0;
+      extend_left      <= '0;
+      extend_right     <= '0;
+      run_start        <= '0;
+      pick_start       <= '0;
+      pick_end         <= '0;
+      next_start       <= '0;
+      left_edge        <= '0;
+      right_edge       <= '0;
+      ui_codes         <= '0;
+      marker_phase     <= '0;
+      marker_seen      <= '0;
+      started          <= '0;
+      stall            <= '0;
+      phase_count      <= '0;
+      reading          <= 1'b0;
+      rx_map_reg       <= 5'(NO_REPAIR);
+      rx_version_reg   <= '0;
+      pending_map      <= 5'(NO_REPAIR);
+      pending_version  <= '0;
+      pending_index    <= '0;
+      commit_armed     <= 1'b0;
+      rc_offset        <= '0;
+      rc_base          <= '0;
+      rc_start         <= '0;
+      rc_length        <= '0;
+      rc_best_start    <= '0;
+      rc_best_length   <= '0;
+      rc_hop           <= '0;
+      rc_truncated     <= '0;
+      sort_count       <= '0;
+      dsk_code         <= '0;
+      rx_rstb          <= 1'b0;
+      rx_clk_en        <= 1'b0;
+      lb_en            <= 1'b0;
+      tx_clock_en      <= 1'b1;
+      search           <= 1'b0;
+      fifo_reset       <= 1'b1;
+      check_mode       <= CHECK_SWEEP;
+      check_clear      <= 1'b0;
+      word_index       <= '0;
+      marker_index     <= '0;
+      local_pattern_en <= 1'b0;
+      local_pattern    <= PAT_MARK;
+      sort_mode        <= 1'b0;
+      count_preset     <= 1'b0;
+      count_clear      <= 1'b0;
+      counting         <= 1'b0;
+      count_freeze     <= 1'b0;
+      done_toggle      <= 1'b0;
+      result_ok        <= 1'b0;
+      result_reason    <= '0;
+      lane_fail        <= '0;
+      sort_done        <= 1'b0;
+      attempts         <= '0;
+    end else begin
+      state_last     <= state;
+      timer          <= elapsed + 16'd1;
+      command_seen   <= command_sync;
+      abort_seen     <= abort_sync;
+      send_done_seen <= send_done_sync;
+      check_clear    <= 1'b0;
+      count_preset   <= 1'b0;
+      count_clear    <= 1'b0;
+      phase_count    <= phase_count + 4'd1;
+
+      // Track the marker period once aligned
+      word_index <= word_index + 4'd1;
+      if (word_index == 4'd15)
+        marker_index <= marker_index + 4'd1;
+
+      // Note each FIFO that has begun to deliver
+      for (int lane = 0; lane < 17; lane++) begin
+        if (fifo_reset)
+          started[lane] <= 1'b0;
+        else if (fifo_read[lane])
+          started[lane] <= 1'b1;
+        if (stall[lane] != '0)
+          stall[lane] <= stall[lane] - 4'd1;
+      end
+
+      // Switch the receive map at the named marker
+      if (commit_hit) begin
+        rx_map_reg     <= pending_map;
+        rx_version_reg <= pending_version;
+        commit_armed   <= 1'b0;
+      end
+
+      if (abort_sync != abort_seen) begin
+        state <= S_IDLE;
+      end else begin
+        case (state)
+          S_IDLE: begin
+            if (command_sync != command_seen) begin
+              mode      <= command;
+              attempts  <= '0;
+              recentred <= 1'b0;
+              hops      <= '0;
+              sort_done <= 1'b0;
+              state     <= S_START;
+            end
+          end
+
+          // Set up the lanes for the command
+          S_START: begin
+            case (mode)
+              CMD_TRAIN: begin
+                rx_clk_en        <= 1'b1;
+                tx_clock_en      <= 1'b1;
+                lb_en            <= 1'b0;
+                local_pattern_en <= 1'b0;
+                sort_mode        <= 1'b0;
+                count_freeze     <= 1'b0;
+                counting         <= 1'b0;
+                count_clear      <= 1'b1;
+                state            <= S_CLOCK;
+              end
+              CMD_SORT: begin
+                rx_clk_en        <= 1'b1;
+                tx_clock_en      <= 1'b1;
+                lb_en            <= 1'b1;
+                local_pattern_en <= 1'b1;
+                local_pattern    <= PAT_SWEEP;
+                sort_mode        <= 1'b1;
+                count_freeze     <= 1'b0;
+                counting         <= 1'b0;
+                count_preset     <= 1'b1;
+                state            <= S_CLOCK;
+              end
+              CMD_WAKE: begin
+                rx_clk_en   <= 1'b1;
+                tx_clock_en <= 1'b1;
+                counting    <= 1'b0;
+                state       <= S_CLOCK;
+              end
+              CMD_RECENTRE: begin
+                counting   <= 1'b0;
+                iterations <= '0;
+                state      <= S_RC_BEGIN;
+              end
+              CMD_IDLE: begin
+                // Park: clock receiver off, dividers held, clock lane stopped
+                rx_clk_en   <= 1'b0;
+                rx_rstb     <= 1'b0;
+                tx_clock_en <= 1'b0;
+                reading     <= 1'b0;
+                fifo_reset  <= 1'b1;
+                counting    <= 1'b0;
+                result_ok   <= 1'b1;
+                state       <= S_FINISH;
+              end
+              default: begin
+                result_ok <= 1'b0;
+                state     <= S_FINISH;
+              end
+            endcase
+          end
+
+          // Wait for the forwarded clock, then release the dividers
+          S_CLOCK: begin
+            if (clock_sync) begin
+              state <= S_RX_RELEASE;
+            end else if (elapsed >= wait_timeout) begin
+              result_ok     <= 1'b0;
+              result_reason <= FAIL_NO_CLOCK;
+              state         <= S_FINISH;
+            end
+          end
+
+          S_RX_RELEASE: begin
+            rx_rstb <= 1'b1;
+            if (elapsed == 16'd16)
+              state <= state_t'(mode == CMD_WAKE ? S_SEARCH : S_COLD_BEGIN);
+            after_relock <= S_LOCK;
+            after_lock   <= S_FINISH;
+          end
+
+          // Start or restart cold training
+          S_COLD_BEGIN: begin
+            attempts       <= attempts + 4'd1;
+            lane_fail      <= '0;
+            rx_map_reg     <= 5'(NO_REPAIR);
+            rx_version_reg <= '0;
+            commit_armed   <= 1'b0;
+            check_mode     <= CHECK_SWEEP;
+            fine           <= 1'b0;
+            step           <= '0;
+            in_run         <= '0;
+            run_found      <= '0;
+            next_found     <= '0;
+            any_fail       <= '0;
+            any_transition <= '0;
+            if (attempts == 4'(MAX_ATTEMPTS)) begin
+              result_ok <= 1'b0;
+              state     <= S_FINISH;
+            end else if (mode == CMD_SORT) begin
+              local_pattern <= PAT_SWEEP;
+              state         <= S_SWEEP_FIFO;
+            end else begin
+              send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_SWEEP};
+              send_toggle  <= ~send_toggle;
+              after_send   <= S_SWEEP_FIFO;
+              state        <= S_SEND;
+            end
+          end
+
+          // Wait for the far die's acknowledgement
+          S_SEND: begin
+            if (send_done_sync != send_done_seen) begin
+              if (send_done_ok) begin
+                state <= after_send;
+              end else begin
+                result_ok     <= 1'b0;
+                result_reason <= FAIL_SIDEBAND;
+                state         <= S_FINISH;
+              end
+            end else if (elapsed >= wait_timeout) begin
+              result_ok     <= 1'b0;
+              result_reason <= FAIL_SIDEBAND;
+              state         <= S_FINISH;
+            end
+          end
+
+          // Restart the FIFOs for the sweep
+          S_SWEEP_FIFO: begin
+            fifo_reset <= elapsed < 16'd8;
+            reading    <= elapsed >= 16'd8;
+            if (elapsed == 16'd24)
+              state <= S_STEP_SET;
+          end
+
+          // Every lane to its next code
+          S_STEP_SET: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              if (!fine)
+                dsk_code[lane] <= {step, 2'b00};
+              else if (step < 5'd3)
+                dsk_code[lane] <= {pick_start[lane], 2'b00} - 7'(step + 5'd1);
+              else
+                dsk_code[lane] <= {pick_end[lane], 2'b00} + 7'(step - 5'd2);
+            end
+            state <= S_STEP_SETTLE;
+          end
+
+          S_STEP_SETTLE: begin
+            if (elapsed == 16'(SETTLE_WORDS)) begin
+              check_clear <= 1'b1;
+              state       <= S_STEP_DWELL;
+            end
+          end
+
+          S_STEP_DWELL: begin
+            if (elapsed == 16'(DWELL_WORDS))
+              state <= S_STEP_RESULT;
+          end
+
+          // Track passing runs of the coarse codes, or extend the chosen run's edges
+          S_STEP_RESULT: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              if (!fine) begin
+                logic active, ending, cut;
+                logic [4:0] first, last;
+                logic [7:0] centre;
+                active = in_run[lane] || step_pass[lane];
+                ending = active && (!step_pass[lane] || step == 5'd31);
+                first  = in_run[lane] ? run_start[lane] : step;
+                last   = step_pass[lane] ? step : step - 5'd1;
+                cut    = first == 5'd0 || (step_pass[lane] && step == 5'd31);
+                centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
+                if (!step_pass[lane]) any_fail[lane] <= 1'b1;
+                if (transitions_seen[lane]) any_transition[lane] <= 1'b1;
+                if (step_pass[lane] && !in_run[lane]) run_start[lane] <= step;
+                in_run[lane] <= step_pass[lane] && !ending;
+                if (ending) begin
+                  if (!run_found[lane]) begin
+                    if (!cut && centre >= 8'(drift_allowance) && centre <= 8'(7'd127 - drift_allowance)) begin
+                      run_found[lane]  <= 1'b1;
+                      pick_start[lane] <= first;
+                      pick_end[lane]   <= last;
+                    end
+                  end else if (!next_found[lane]) begin
+                    next_found[lane] <= 1'b1;
+                    next_start[lane] <= first;
+                  end
+                end
+              end else if (step < 5'd3) begin
+                if (extend_left[lane] && step_pass[lane]) left_edge[lane] <= dsk_code[lane];
+                else extend_left[lane] <= 1'b0;
+              end else begin
+                if (extend_right[lane] && step_pass[lane]) right_edge[lane] <= dsk_code[lane];
+                else extend_right[lane] <= 1'b0;
+              end
+            end
+
+            step <= step + 5'd1;
+            if (!fine && step == 5'd31)
+              state <= S_COARSE_PICK;
+            else if (fine && step == 5'd5)
+              state <= S_FINE_PICK;
+            else
+              state <= S_STEP_SET;
+          end
+
+          // A lane that passed every code, never toggled or has no usable eye has failed
+          S_COARSE_PICK: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              lane_fail[lane]    <= !any_fail[lane] || !any_transition[lane] || !run_found[lane];
+              left_edge[lane]    <= {pick_start[lane], 2'b00};
+              right_edge[lane]   <= {pick_end[lane], 2'b00};
+              extend_left[lane]  <= 1'b1;
+              extend_right[lane] <= 1'b1;
+              ui_codes[lane]     <= next_found[lane] ? {next_start[lane] - pick_start[lane], 2'b00} : DEFAULT_UI;
+            end
+            fine  <= 1'b1;
+            step  <= '0;
+            state <= S_STEP_SET;
+          end
+
+          // Centre of the run's fine edges
+          S_FINE_PICK: begin
+            for (int lane = 0; lane < 17; lane++)
+              dsk_code[lane] <= lane_fail[lane] ? 7'd0 : 7'((8'(left_edge[lane]) + 8'(right_edge[lane])) >> 1);
+            if (mode == CMD_SORT) begin
+              local_pattern <= PAT_MARK;
+              after_relock  <= S_LOCK;
+              after_lock    <= S_SORT_START;
+              state         <= S_MARK_PATTERN;
+            end else begin
+              send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_MARK};
+              send_toggle  <= ~send_toggle;
+              after_send   <= S_MARK_PATTERN;
+              after_relock <= S_REPAIR_DECIDE;
+              after_lock   <= S_FINISH;
+              state        <= S_SEND;
+            end
+          end
+
+          // Let the marked pattern reach the receivers
+          S_MARK_PATTERN: begin
+            if (elapsed == 16'd24)
+              state <= S_SEARCH;
+          end
+
+          // Find bit and word slip on the marker
+          S_SEARCH: begin
+            search <= 1'b1;
+            if (&(found_sync | lane_fail) && elapsed > 16'd4) begin
+              search <= 1'b0;
+              state  <= S_FIFO_RESET;
+            end else if (elapsed >= wait_timeout) begin
+              search    <= 1'b0;
+              lane_fail <= lane_fail | ~found_sync;
+              state     <= S_FIFO_RESET;
+            end
+          end
+
+          S_FIFO_RESET: begin
+            fifo_reset <= 1'b1;
+            reading    <= 1'b0;
+            if (elapsed == 16'd8)
+              state <= S_FIFO_WAIT;
+          end
+
+          S_FIFO_WAIT: begin
+            fifo_reset  <= 1'b0;
+            reading     <= 1'b1;
+            marker_seen <= '0;
+            if (elapsed == 16'd12)
+              state <= S_ALIGN_SEE;
+          end
+
+          // Note the cycle in which each lane shows its marker
+          S_ALIGN_SEE: begin
+            for (int lane = 0; lane < 17; lane++)
+              if (physical_valid[lane] && is_marker(physical_word[lane]) && !marker_seen[lane]) begin
+                marker_seen[lane]  <= 1'b1;
+                marker_phase[lane] <= phase_count;
+              end
+            if (elapsed == 16'd20) begin
+              lane_fail <= lane_fail | ~marker_seen;
+              state     <= S_ALIGN_STALL;
+            end
+          end
+
+          S_ALIGN_STALL: begin
+            if (fresh) begin
+              for (int lane = 0; lane < 17; lane++)
+                stall[lane] <= lane_fail[lane] ? 4'd0 : delay[lane];
+            end else if (too_far || &lane_fail) begin
+              result_reason <= FAIL_MARKER;
+              state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
+              result_ok     <= 1'b0;
+            end else if (elapsed == 16'd8) begin
+              state <= S_ALIGN_VERIFY;
+            end
+          end
+
+          // Every lane must show its marker in the reference lane's cycle
+          S_ALIGN_VERIFY: begin
+            if (physical_valid[reference] && is_marker(reference_word)) begin
+              logic aligned;
+              aligned = 1'b1;
+              for (int lane = 0; lane < 17; lane++)
+                if (!lane_fail[lane] && !(physical_valid[lane] && is_marker(physical_word[lane])))
+                  aligned = 1'b0;
+              if (aligned) begin
+                word_index   <= 4'd1;
+                marker_index <= reference_word[31:28];
+                state        <= after_relock;
+              end else begin
+                result_reason <= FAIL_MARKER;
+                result_ok     <= 1'b0;
+                state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
+              end
+            end else if (elapsed >= 16'd40) begin
+              result_reason <= FAIL_MARKER;
+              result_ok     <= 1'b0;
+              state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
+            end
+          end
+
+          // Repair at most one data lane onto the spare
+          S_REPAIR_DECIDE: begin
+            logic [4:0] failed_count, failed_lane;
+            failed_count = '0;
+            failed_lane  = 5'(NO_REPAIR);
+            for (int lane = 15; lane >= 0; lane--)
+              if (lane_fail[lane]) begin
+                failed_count = failed_count + 5'd1;
+                failed_lane  = 5'(lane);
+              end
+            if (failed_count == '0) begin
+              state <= S_LOCK;
+            end else if (failed_count == 5'd1 && repair_enable && !lane_fail[SPARE_LANE]) begin
+              pending_map     <= failed_lane;
+              pending_version <= 3'd1;
+              pending_index   <= marker_index + 4'd3;
+              send_message    <= {MSG_REPAIR, 3'd0, failed_lane, marker_index + 4'd3, 3'd1, 1'b0};
+              send_toggle     <= ~send_toggle;
+              after_send      <= S_COMMIT_WAIT;
+              state           <= S_SEND;
+            end else begin
+              result_ok     <= 1'b0;
+              result_reason <= FAIL_TOO_MANY;
+              state         <= S_FINISH;
+            end
+          end
+
+          // Acknowledged: switch at the named marker once it carries the new version
+          S_COMMIT_WAIT: begin
+            if (fresh)
+              commit_armed <= 1'b1;
+            if (commit_hit) begin
+              state <= S_LOCK;
+            end else if (elapsed >= wait_timeout) begin
+              commit_armed  <= 1'b0;
+              result_reason <= FAIL_COMMIT;
+              result_ok     <= 1'b0;
+              state         <= S_COLD_BEGIN;
+            end
+          end
+
+          // Locked check of every logical lane's whole word
+          S_LOCK: begin
+            check_mode <= sort_mode ? CHECK_SORT : CHECK_LOCKED;
+            if (elapsed == 16'd2)
+              check_clear <= 1'b1;
+            if (elapsed == 16'(LOCK_WORDS))
+              state <= S_LOCK_RESULT;
+          end
+
+          S_LOCK_RESULT: begin
+            logic clean;
+            clean = 1'b1;
+            for (int lane = 0; lane < 16; lane++)
+              if (errors_seen[lane] && !(sort_mode && lane_fail[lane]))
+                clean = 1'b0;
+            if (rx_map_reg == 5'(NO_REPAIR) && !lane_fail[SPARE_LANE] && errors_seen[SPARE_LANE])
+              clean = 1'b0;
+            if (sort_mode) begin
+              check_mode <= CHECK_SORT;
+              state      <= after_lock;
+            end else if (clean) begin
+              result_ok     <= 1'b1;
+              result_reason <= '0;
+              counting      <= 1'b1;
+              state         <= after_lock;
+            end else if (mode == CMD_TRAIN) begin
+              result_reason <= FAIL_LOCKED;
+              result_ok     <= 1'b0;
+              state         <= S_COLD_BEGIN;
+            end else if (mode == CMD_WAKE && !recentred) begin
+              recentred  <= 1'b1;
+              iterations <= '0;
+              state      <= S_RC_BEGIN;
+            end else begin
+              result_reason <= FAIL_LOCKED;
+              result_ok     <= 1'b0;
+              state         <= S_FINISH;
+            end
+          end
+
+          // Recentre: scan a window either side of each kept code on the locked check
+          S_RC_BEGIN: begin
+            check_mode <= CHECK_LOCKED;
+            rc_offset  <= -$signed({1'b0, recentre_window});
+            for (int lane = 0; lane < 17; lane++) begin
+              rc_base[lane]        <= dsk_code[lane];
+              rc_length[lane]      <= '0;
+              rc_best_length[lane] <= '0;
+              rc_best_start[lane]  <= dsk_code[lane];
+            end
+            after_relock <= S_RC_BEGIN;
+            after_lock   <= S_FINISH;
+            state        <= S_RC_SET;
+          end
+
+          S_RC_SET: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              logic signed [8:0] target;
+              target = $signed({2'b00, rc_base[lane]}) + 9'(rc_offset);
+              if (target >= 0 && target <= 127)
+                dsk_code[lane] <= target[6:0];
+            end
+            state <= S_RC_SETTLE;
+          end
+
+          S_RC_SETTLE: begin
+            if (elapsed == 16'(SETTLE_WORDS)) begin
+              check_clear <= 1'b1;
+              state       <= S_RC_DWELL;
+            end
+          end
+
+          S_RC_DWELL: begin
+            if (elapsed == 16'(RC_DWELL))
+              state <= S_RC_RESULT;
+          end
+
+          S_RC_RESULT: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              logic signed [8:0] target;
+              logic pass;
+              target = $signed({2'b00, rc_base[lane]}) + 9'(rc_offset);
+              pass   = target >= 0 && target <= 127 && !physical_error[lane];
+              if (pass) begin
+                if (rc_length[lane] == '0) rc_start[lane] <= target[6:0];
+                rc_length[lane] <= rc_length[lane] + 8'd1;
+                if (rc_length[lane] + 8'd1 > rc_best_length[lane]) begin
+                  rc_best_length[lane] <= rc_length[lane] + 8'd1;
+                  rc_best_start[lane]  <= rc_length[lane] == '0 ? target[6:0] : rc_start[lane];
+                end
+              end else begin
+                rc_length[lane] <= '0;
+              end
+            end
+            rc_offset <= rc_offset + 8'sd1;
+            state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_PICK : S_RC_SET);
+          end
+
+          // New centre; follow a run cut by the window, hop one UI near a range end
+          S_RC_PICK: begin
+            logic any_truncated, any_hop, lost;
+            any_truncated = 1'b0;
+            any_hop       = 1'b0;
+            lost          = 1'b0;
+            for (int lane = 0; lane < 17; lane++) begin
+              logic [7:0] centre, low_edge, high_edge, run_end;
+              logic checked;
+              checked   = !lane_fail[lane] && !(rx_map_reg != 5'(NO_REPAIR) && 5'(lane) == rx_map_reg) &&
+                          !(rx_map_reg == 5'(NO_REPAIR) && lane == SPARE_LANE && lane_fail[lane]);
+              centre    = 8'(rc_best_start[lane]) + ((rc_best_length[lane] - 8'd1) >> 1);
+              run_end   = 8'(rc_best_start[lane]) + rc_best_length[lane] - 8'd1;
+              low_edge  = 8'(rc_base[lane]) - 8'(recentre_window);
+              high_edge = 8'(rc_base[lane]) + 8'(recentre_window);
+              if (checked) begin
+                if (rc_best_length[lane] == '0) begin
+                  lost = 1'b1;
+                end else begin
+                  if ((rc_best_start[lane] == low_edge[6:0] && rc_base[lane] >= recentre_window) ||
+                      (run_end == high_edge && high_edge < 8'd127))
+                    any_truncated = 1'b1;
+                  if (centre < 8'(hop_margin)) begin
+                    dsk_code[lane] <= centre[6:0] + ui_codes[lane];
+                    any_hop        = 1'b1;
+                  end else if (centre > 8'(7'd127 - hop_margin)) begin
+                    dsk_code[lane] <= centre[6:0] - ui_codes[lane];
+                    any_hop        = 1'b1;
+                  end else begin
+                    dsk_code[lane] <= centre[6:0];
+                  end
+                end
+              end else begin
+                dsk_code[lane] <= rc_base[lane];
+              end
+            end
+
+            if (lost) begin
+              result_reason <= FAIL_RECENTRE;
+              result_ok     <= 1'b0;
+              state         <= S_FINISH;
+            end else if (any_hop && hops != 2'd3) begin
+              hops       <= hops + 2'd1;
+              iterations <= '0;
+              state      <= S_MARK_PATTERN;
+            end else if (any_truncated && iterations != 2'd3) begin
+              iterations <= iterations + 2'd1;
+              state      <= S_RC_BEGIN;
+            end else begin
+              after_lock <= S_FINISH;
+              state      <= S_LOCK;
+            end
+          end
+
+          // Sort: count against the sort word, then freeze before anything changes
+          S_SORT_START: begin
+            local_pattern <= PAT_SORT;
+            check_mode    <= CHECK_SORT;
+            sort_count    <= '0;
+            if (elapsed == 16'd16) begin
+              counting <= 1'b1;
+              state    <= S_SORT_RUN;
+            end
+          end
+
+          S_SORT_RUN: begin
+            sort_count <= sort_count + 16'd1;
+            if (sort_count == sort_words)
+              state <= S_SORT_DONE;
+          end
+
+          S_SORT_DONE: begin
+            count_freeze <= 1'b1;
+            sort_done    <= 1'b1;
+            if (elapsed == 16'd2) begin
+              counting    <= 1'b0;
+              lb_en       <= 1'b0;
+              rx_clk_en   <= 1'b0;
+              rx_rstb     <= 1'b0;
+              reading     <= 1'b0;
+              result_ok   <= 1'b1;
+              state       <= S_FINISH;
+            end
+          end
+
+          S_FINISH: begin
+            done_toggle <= ~done_toggle;
+            state       <= S_IDLE;
+          end
+
+          default: state <= S_IDLE;
+        endcase
+      end
+    end
+
+endmodule

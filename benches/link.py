@@ -3,6 +3,7 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -31,8 +32,8 @@ WORDS = 28
 SLICER_APERTURE = 0.0
 WORD_SAMPLE_DELAY = UI
 
-# The own transmitter switches half a UI from the victim's edges, at the victim's sampling point.
-# The model's sweep of this phase is not built yet.
+# The own transmitter switches half a UI from the victim's edges, at the victim's sampling point,
+# until the link model's worst phase is handed over.
 OWN_PHASE = UI / 2
 
 # Seeds of the PRBS7 streams
@@ -49,9 +50,23 @@ TABLE_WINDOW = 1.5e-9
 TABLE_LEAD = 0.2e-9
 TABLE_BURST = 4
 
-# Energy shares: txclk serves 18 transmitters, the clock lane 16 data lanes
+# Energy shares: txclk serves 18 transmitters, the clock lane and its spine 16 data lanes
 TXCLK_SHARE = 1 / 18
 CLOCK_LANE_SHARE = 1 / 16
+
+# Supplies: die A transmitters and clocks, die B data receiver, the lane's own deskew line and
+# ckgen, then clkrx with the spine. The last two are one rail, vdd_ck, split to charge them apart.
+SUPPLIES = ("tx", "agg", "txclk", "cktx", "rx", "ck", "ckspine", "bench")
+
+
+Calibration = namedtuple("Calibration", "ck2_edges serial_edges inverter_delay phase")
+LaneRun = namedtuple("LaneRun", "waves sent launches stop code")
+
+# Saved waves of the lane run and the supplies charged to the data lane
+CHARGED = ("tx", "rx", "ck", "txclk", "cktx", "ckspine")
+LANE_PROBES = (["v(xlane.rx_v)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
+               + ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)", "v(xlane.xclocklane.rx_c)"]
+               + [f"i(vdd_{supply})" for supply in CHARGED])
 
 
 class Corner:
@@ -116,7 +131,7 @@ def deck_head(corner, title, levels):
     lines += [f'.include "{ROOT / "cells" / "levels" / level}.sp"' for level in levels]
 
     # supplies, one a domain for energy, ramped from zero so that the run starts from power-up
-    for supply in ("tx", "rx", "ck", "txclk", "agg", "bench"):
+    for supply in SUPPLIES:
         lines.append(f"Vdd_{supply} vdd_{supply} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {corner.vdd:.4g})")
     lines += clock_source(corner.vdd, 30e-9)
     lines += driven("txrst", "tx_rstb", [0, corner.vdd], [0, TX_RESET_RELEASE], corner.vdd)
@@ -131,8 +146,8 @@ def deck_tail(stop, probes, name):
 
 def sampling_clocks(code_nets, vdd):
     """The deskew line from the spine tap and the sampling clocks, loaded by both slicers and the divider."""
-    return [f"Xdeskew ck_lane ck_dsk {' '.join(code_nets)} vdd_rx 0 dsk_line",
-            "Xckgen ck_dsk ck ckb vdd_rx 0 ckgen",
+    return [f"Xdeskew ck_lane ck_dsk {' '.join(code_nets)} vdd_ck 0 dsk_line",
+            "Xckgen ck_dsk ck ckb vdd_ck 0 ckgen",
             f"Vref vref 0 {vdd / 2:.4g}",
             "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
             "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
@@ -142,18 +157,14 @@ def sampling_clocks(code_nets, vdd):
 def calibration_deck(corner, stop, probes):
     """The clock lane alone, from the transmit clock to the slicers' clock pins, at deskew code 0."""
     vdd = corner.vdd
-    lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv"])
+    lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv", "clock_lane"])
     lines += ["Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 txclk",
               "Xvictim_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload",
               "Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload"]
 
-    # clock lane, the word 0xAA, through its line to die B
-    lines += ["Xclock 0 vdd_ck 0 vdd_ck 0 vdd_ck 0 vdd_ck ck8 ck8b ck4 ck4b ck2 ck2b 0 0 vdd_ck tx_c vdd_ck 0 tx_lane",
-              "Xpad_tc tx_c vdd_ck 0 pad",
-              "Xclockline idle_c tx_c idle_c open_c1 rx_c open_c3 0 channel",
-              "Xidle_c vdd_agg idle_c vdd_agg vdd_agg vdd_agg vdd_agg 0 sst_drv"]
-    lines += [f"Xpad_{node} {node} vdd_agg 0 pad" for node in ("idle_c", "open_c1", "open_c3")]
-    lines += ["Xpad_rc rx_c vdd_ck 0 pad", "Xclkrx rx_c vdd_ck ck_rx vdd_ck 0 clkrx", "Xspine ck_rx ck_lane vdd_ck 0 clkspine"]
+    # clock lane to the far tap of the spine, receiver enabled
+    lines.append("Xclocklane ck8 ck8b ck4 ck4b ck2 ck2b 0 0 vdd_cktx vdd_ckspine ck_lane vdd_cktx vdd_ckspine vdd_agg 0 "
+                 "clock_lane")
 
     # deskew at code 0 and sampling clocks
     lines += sampling_clocks(["0"] * 7, vdd)
@@ -187,7 +198,7 @@ def table_deck(corner, stop, probes):
 def lane_deck(corner, streams, starts, launches, code, stop, probes):
     """The whole lane at this corner: the level, its stimulus and the saved waves."""
     vdd = corner.vdd
-    lines = deck_head(corner, "Lane run", ["txclk", "ser8", "tx_lane", "rxdiv", "demux8", "rx_lane", "lane"])
+    lines = deck_head(corner, "Lane run", ["txclk", "ser8", "tx_lane", "rxdiv", "demux8", "rx_lane", "clock_lane", "lane"])
     lines += driven("rxrst", "rx_rstb", [0, vdd], [0, RX_RESET_RELEASE], vdd)
     lines += ["Rref vref_src vref 500", f"Vref vref_src 0 {vdd / 2:.4g}", "Cref vref 0 200f"]
 
@@ -197,10 +208,11 @@ def lane_deck(corner, streams, starts, launches, code, stop, probes):
         lines += serial(name, f"{name}_in", streams[name], starts[name], vdd)
 
     # the lane, loopback off, clock receiver on, static deskew code
-    code_nets = ["vdd_rx" if (code >> bit) & 1 else "0" for bit in range(7)]
+    code_nets = ["vdd_ck" if (code >> bit) & 1 else "0" for bit in range(7)]
     ports = [f"vd{bit}" for bit in range(8)] + ["near1_in", "near3_in", "own_in", "ck8_in", "tx_rstb", "rx_rstb"]
-    ports += ["vdd_ck", "0", "vdd_rx", "vref", "0", "0", "vdd_tx"] + code_nets
-    ports += [f"q{bit}" for bit in range(8)] + ["word_clk", "vdd_tx", "vdd_rx", "vdd_ck", "vdd_txclk", "vdd_agg", "0"]
+    ports += ["vdd_ckspine", "0", "vdd_rx", "vref", "0", "0", "vdd_tx"] + code_nets
+    ports += [f"q{bit}" for bit in range(8)] + ["word_clk", "vdd_tx", "vdd_rx", "vdd_ck", "vdd_ckspine", "vdd_cktx",
+                                                 "vdd_txclk", "vdd_agg", "0"]
     lines.append("Xlane " + " ".join(ports) + " lane")
     lines += deck_tail(stop, probes, "lane")
     return "\n".join(lines) + "\n"
@@ -209,7 +221,7 @@ def lane_deck(corner, streams, starts, launches, code, stop, probes):
 def calibrate(corner, folder):
     """Clock-path timing at code 0: word clock edges, serialiser edges, inverter delay and sampling phase."""
     vdd = corner.vdd
-    probes = ["v(ck2)", "v(xclock.q)", "v(rx_c)", "v(ck)", "v(probe)"]
+    probes = ["v(ck2)", "v(xclocklane.xclock.q)", "v(xclocklane.rx_c)", "v(ck)", "v(probe)"]
     deck = folder / "calibration.sp"
     deck.write_text(calibration_deck(corner, CALIBRATION_STOP, probes))
     print(f"link: clock-path calibration run at {corner.name}", flush=True)
@@ -219,19 +231,24 @@ def calibrate(corner, folder):
     # word clock and serialiser edges after reset
     ck2_edges = timing.crossings(*waves["v(ck2)"], vdd / 2, rising=True)
     ck2_edges = ck2_edges[ck2_edges > TX_RESET_RELEASE + 4 * CLOCK_PERIOD]
-    serial_edges = timing.crossings(*waves["v(xclock.q)"], vdd / 2)
+    serial_edges = timing.crossings(*waves["v(xclocklane.xclock.q)"], vdd / 2)
     serial_edges = serial_edges[serial_edges > 2e-9]
     if len(ck2_edges) < 2 or len(serial_edges) < 8:
         raise SystemExit("link: the transmit clocks or the clock lane do not toggle after reset")
+
+    # skip the probe's power-up kick, which crosses mid-rail within the first picosecond
     inverter = timing.crossings(*waves["v(probe)"], vdd / 2, rising=True)
+    inverter = inverter[inverter > INVERTER_PROBE]
+    if not len(inverter):
+        raise SystemExit("link: the probe inverter does not switch")
     inverter_delay = float(inverter[0] - INVERTER_PROBE - EDGE / 2)
 
     # sampling phase at code 0 against the clock pad
-    pad_edges = timing.crossings(*waves["v(rx_c)"], vdd / 2)
+    pad_edges = timing.crossings(*waves["v(xclocklane.rx_c)"], vdd / 2)
     ck_edges = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
     phase = timing.sampling_phase(ck_edges[ck_edges > CALIBRATION_START], pad_edges, UI)
     print(f"link: at code 0 the slicers sample {phase * 1e12:.1f} ps after a clock pad crossing", flush=True)
-    return ck2_edges, serial_edges, inverter_delay, phase
+    return Calibration(ck2_edges, serial_edges, inverter_delay, phase)
 
 
 def deskew_table(corner, folder):
@@ -260,16 +277,35 @@ def deskew_table(corner, folder):
     return codes, delays
 
 
+def lane_settings(corner, folder, calibration):
+    """Deskew code and own-transmitter phase for the lane run.
+
+    The code is the one whose sampling phase, from the clock-path calibration and the deskew table,
+    lands half a UI after a clock pad crossing, and the own transmitter runs at OWN_PHASE. The code
+    that the logic trains on the link model and the model's worst phase are to replace both here.
+    """
+    codes, delays = deskew_table(corner, folder)
+    phases = calibration.phase + delays - delays[0]
+    code = timing.choose_code(codes, phases, UI / 2 + SLICER_APERTURE, UI, count=codes[-1] + 1, wrapped=False)
+    print(f"link: deskew code {code} chosen from the clock-path calibration, own transmitter "
+          f"{OWN_PHASE * 1e12:.2f} ps after the victim's edges", flush=True)
+    return code, OWN_PHASE
+
+
 def lane(corner):
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    ck2_edges, serial_edges, inverter_delay, phase = calibrate(corner, folder)
-    codes, delays = deskew_table(corner, folder)
-    phases = phase + delays - delays[0]
-    code = timing.choose_code(codes, phases, UI / 2 + SLICER_APERTURE, UI, count=codes[-1] + 1, wrapped=False)
-    print(f"link: deskew code {code} chosen from the clock-path calibration", flush=True)
+    calibration = calibrate(corner, folder)
+    code, own_phase = lane_settings(corner, folder, calibration)
+    run = run_lane(corner, folder, calibration, code, own_phase)
+    measure_lane(corner, folder, run)
+
+
+def run_lane(corner, folder, calibration, code, own_phase):
+    """The transistor lane at one deskew code, with the own transmitter at own_phase from the victim's edges."""
 
     # launch words half a word clock after each ck2 rising edge
+    ck2_edges = calibration.ck2_edges
     period = float(np.median(np.diff(ck2_edges)))
     if abs(period - WORD_PERIOD) > 5e-12:
         raise SystemExit(f"link: ck2 period is {period * 1e12:.1f} ps, not {WORD_PERIOD * 1e12:.0f} ps")
@@ -277,24 +313,24 @@ def lane(corner):
     launches = [first + WORD_PERIOD / 2 + k * WORD_PERIOD for k in range(WORDS)]
     stop = launches[-1] + WORD_PERIOD
 
-    # line the neighbours' edges up with the victim's serialiser, the own transmitter half a UI off
-    edge = serial_edges[0] - UI * np.floor((serial_edges[0] - FIRST_LAUNCH) / UI) - inverter_delay
-    starts = {"near1": edge, "near3": edge, "own": edge + OWN_PHASE}
+    # line the neighbours' edges up with the victim's serialiser, the own transmitter at its phase
+    serial_edges = calibration.serial_edges
+    edge = serial_edges[0] - UI * np.floor((serial_edges[0] - FIRST_LAUNCH) / UI) - calibration.inverter_delay
+    starts = {"near1": edge, "near3": edge, "own": edge + own_phase}
     streams = {name: prbs.prbs7(WORDS * 8 if name == "victim" else int((stop - edge) / UI) + 2, seed)
                for name, seed in SEEDS.items()}
 
-    probes = ["v(xlane.rx_v)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
-    probes += [f"i(vdd_{supply})" for supply in ("tx", "rx", "ck", "txclk")]
     deck = folder / "lane.sp"
-    deck.write_text(lane_deck(corner, streams, starts, launches, code, stop, probes))
+    deck.write_text(lane_deck(corner, streams, starts, launches, code, stop, LANE_PROBES))
     print(f"link: lane run at {corner.name}, {WORDS * 8} bits sent", flush=True)
     ngspice.run(deck, folder)
-    waves = waveform.read_wrdata(folder / "lane.txt", probes)
-    measure_lane(corner, folder, waves, streams["victim"], launches, stop, code)
+    waves = waveform.read_wrdata(folder / "lane.txt", LANE_PROBES)
+    return LaneRun(waves, streams["victim"], launches, stop, code)
 
 
-def measure_lane(corner, folder, waves, sent, launches, stop, code):
-    vdd = corner.vdd
+def measure_lane(corner, folder, run):
+    """Print the lane's figures and write the files that the eye plot reads; returns the pattern eye."""
+    vdd, waves, sent, launches = corner.vdd, run.waves, run.sent, run.launches
 
     # pattern eye at the slicer input, found from the third word on
     time, volts = waves["v(xlane.rx_v)"]
@@ -310,6 +346,30 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
     (folder / "eye_window.txt").write_text(f"--first {first} --last {last}\n")
     print(f"link: eye over bits {first} to {last}, bit 0 at the slicer input at {start * 1e9:.4f} ns", flush=True)
 
+    # sampling instants at the slicer clock pins over the same bits
+    window = (start + first * UI, start + (last + 1) * UI)
+    pins = {}
+    for pin in ("ck", "ckb"):
+        rises = timing.crossings(*waves[f"v(xlane.xrx.{pin})"], vdd / 2, rising=True)
+        pins[pin] = rises[(rises > window[0]) & (rises < window[1])]
+    centre = 0.5 * (opening.left_ui + opening.right_ui)
+    offsets = {pin: timing.sample_offset(edges, start, UI, centre) for pin, edges in pins.items()}
+    worst = timing.worst_offset(list(offsets.values()))
+    marks = [(centre * UI + offset) * 1e12 for offset in offsets.values()]
+    (folder / "eye_sample.txt").write_text(" ".join(f"--sample {mark:.3f}" for mark in marks) + "\n")
+    print(f"link: eye centre {centre * UI * 1e12:.2f} ps into the bit; ck samples {offsets['ck'] * 1e12:+.2f} ps "
+          f"and ckb {offsets['ckb'] * 1e12:+.2f} ps from it", flush=True)
+
+    # swing and duty at the slicer clock pins against the clock pad
+    pad_time, pad_volts = waves["v(xlane.xclocklane.rx_c)"]
+    pad_edges = [timing.crossings(pad_time, pad_volts, vdd / 2, rising=rising) for rising in (True, False)]
+    pad_edges = [edges[(edges > window[0]) & (edges < window[1])] for edges in pad_edges]
+    duty = timing.duty_change(*pad_edges, pins["ck"], pins["ckb"])
+    clock_time, clock_volts = waves["v(xlane.xrx.ck)"]
+    settled = (clock_time > window[0]) & (clock_time < window[1])
+    print(f"link: ck swings {clock_volts[settled].min():.3f} to {clock_volts[settled].max():.3f} V; the high time "
+          f"changes by {duty * 1e12:+.2f} ps from the clock pad to the slicer clock pins", flush=True)
+
     # received words against the sent stream, from two words after the receiver leaves reset
     clock_time, clock_volts = waves["v(word_clk)"]
     kept = clock_time >= RX_RESET_RELEASE + 2 * WORD_PERIOD
@@ -320,22 +380,27 @@ def measure_lane(corner, folder, waves, sent, launches, stop, code):
     print(f"link: {len(words)} words received, matching the sent stream at a shift of {shift} bits", flush=True)
 
     # energy of the data lane with its shares of the clocks
-    bits_in_window = int((stop - WORD_PERIOD - SETTLED) / UI)
-    window = (SETTLED, SETTLED + bits_in_window * UI)
+    bits_in_window = int((run.stop - WORD_PERIOD - SETTLED) / UI)
+    energy_window = (SETTLED, SETTLED + bits_in_window * UI)
     joules = {}
-    for supply in ("tx", "rx", "ck", "txclk"):
+    for supply in CHARGED:
         current_time, current = waves[f"i(vdd_{supply})"]
-        joules[supply] = energy.supply_energy(current_time, current, np.full_like(current, vdd), *window,
+        joules[supply] = energy.supply_energy(current_time, current, np.full_like(current, vdd), *energy_window,
                                               ngspice_branch=True)
-        print(f"link: supply {supply} draws {joules[supply] / (window[1] - window[0]) * 1e3:.3f} mW", flush=True)
-    lane_joules = joules["tx"] + joules["rx"] + TXCLK_SHARE * joules["txclk"] + CLOCK_LANE_SHARE * joules["ck"]
+        print(f"link: supply {supply} draws {joules[supply] / (energy_window[1] - energy_window[0]) * 1e3:.3f} mW",
+              flush=True)
+    lane_joules = (joules["tx"] + joules["rx"] + joules["ck"] + TXCLK_SHARE * joules["txclk"]
+                   + CLOCK_LANE_SHARE * (joules["cktx"] + joules["ckspine"]))
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.4f}")
+    print(f"sample_offset_ps = {abs(worst) * 1e12:.2f}")
+    print(f"clock_duty_ps = {duty * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy.energy_per_bit(lane_joules, bits_in_window) * 1e12:.4f}")
-    print(f"deskew_code = {code}")
+    print(f"deskew_code = {run.code}")
+    return opening
 
 
 def model(corner):

@@ -1,164 +1,133 @@
 * Receive clock spine
 .subckt clkspine in out vdd vss
 
-* Buffer the input
-Nb0an buf0 in vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
-Nb0ap buf0 in vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
-Nb0bn seg0 buf0 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
-Nb0bp seg0 buf0 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
+* Buffer the input once for both arms
+Ncn centre in vss vss nmos_slvt l=20n nfin=24 asej={sd_area(24)} adej={sd_area(24)} psej={sd_perim(24)} pdej={sd_perim(24)} $ predrives both arm drivers at a fanout near 4
+Ncp centre in vdd vdd pmos_slvt l=20n nfin=26 asej={sd_area(26)} adej={sd_area(26)} psej={sd_perim(26)} pdej={sd_perim(26)} $ two more fins than n hold the spine's high time within 0.3 ps at every corner
 
-* Run the wire past lanes 1 to 4
-Rs1 seg0 tap1 {20*rscale}
-Cs1a seg0 vss {5f*cscale}
-Cs1b tap1 vss {5f*cscale}
-Rs2 tap1 tap2 {20*rscale}
-Cs2a tap1 vss {5f*cscale}
-Cs2b tap2 vss {5f*cscale}
-Rs3 tap2 tap3 {20*rscale}
-Cs3a tap2 vss {5f*cscale}
-Cs3b tap3 vss {5f*cscale}
-Rs4 tap3 tap4 {20*rscale}
-Cs4a tap3 vss {5f*cscale}
-Cs4b tap4 vss {5f*cscale}
+* Drive the west arm
+Nwdn w0 centre vss vss nmos_slvt l=20n nfin=96 asej={sd_area(96)} adej={sd_area(96)} psej={sd_perim(96)} pdej={sd_perim(96)} $ drives 85 fF of wire and nine lane loads near full swing at ss
+Nwdp w0 centre vdd vdd pmos_slvt l=20n nfin=112 asej={sd_area(112)} adej={sd_area(112)} psej={sd_perim(112)} pdej={sd_perim(112)} $ p one sixth wider than n, the other half of the duty balance
 
-* Repeat at lane 4
-Nb1an buf1 tap4 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
-Nb1ap buf1 tap4 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
-Nb1bn seg1 buf1 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
-Nb1bp seg1 buf1 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
+* Run the west arm, 25 um to the first lane, then 50 um a lane
+Rw1 w0 w1 {10*rscale}
+Cw1a w0 vss {2.5f*cscale}
+Cw1b w1 vss {2.5f*cscale}
+Rw2 w1 w2 {20*rscale}
+Cw2a w1 vss {5f*cscale}
+Cw2b w2 vss {5f*cscale}
+Rw3 w2 w3 {20*rscale}
+Cw3a w2 vss {5f*cscale}
+Cw3b w3 vss {5f*cscale}
+Rw4 w3 w4 {20*rscale}
+Cw4a w3 vss {5f*cscale}
+Cw4b w4 vss {5f*cscale}
+Rw5 w4 w5 {20*rscale}
+Cw5a w4 vss {5f*cscale}
+Cw5b w5 vss {5f*cscale}
+Rw6 w5 w6 {20*rscale}
+Cw6a w5 vss {5f*cscale}
+Cw6b w6 vss {5f*cscale}
+Rw7 w6 w7 {20*rscale}
+Cw7a w6 vss {5f*cscale}
+Cw7b w7 vss {5f*cscale}
+Rw8 w7 w8 {20*rscale}
+Cw8a w7 vss {5f*cscale}
+Cw8b w8 vss {5f*cscale}
+Rw9 w8 out {20*rscale}
+Cw9a w8 vss {5f*cscale}
+Cw9b out vss {5f*cscale}
 
-* Run the wire past lanes 5 to 8
-Rs5 seg1 tap5 {20*rscale}
-Cs5a seg1 vss {5f*cscale}
-Cs5b tap5 vss {5f*cscale}
-Rs6 tap5 tap6 {20*rscale}
-Cs6a tap5 vss {5f*cscale}
-Cs6b tap6 vss {5f*cscale}
-Rs7 tap6 tap7 {20*rscale}
-Cs7a tap6 vss {5f*cscale}
-Cs7b tap7 vss {5f*cscale}
-Rs8 tap7 tap8 {20*rscale}
-Cs8a tap7 vss {5f*cscale}
-Cs8b tap8 vss {5f*cscale}
+* Drive the east arm
+Nedn e0 centre vss vss nmos_slvt l=20n nfin=96 asej={sd_area(96)} adej={sd_area(96)} psej={sd_perim(96)} pdej={sd_perim(96)} $ drives 85 fF of wire and nine lane loads near full swing at ss
+Nedp e0 centre vdd vdd pmos_slvt l=20n nfin=112 asej={sd_area(112)} adej={sd_area(112)} psej={sd_perim(112)} pdej={sd_perim(112)} $ p one sixth wider than n, the other half of the duty balance
 
-* Repeat at lane 8
-Nb2an buf2 tap8 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
-Nb2ap buf2 tap8 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
-Nb2bn seg2 buf2 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
-Nb2bp seg2 buf2 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
+* Run the east arm, 25 um to the first lane, then 50 um a lane
+Re1 e0 e1 {10*rscale}
+Ce1a e0 vss {2.5f*cscale}
+Ce1b e1 vss {2.5f*cscale}
+Re2 e1 e2 {20*rscale}
+Ce2a e1 vss {5f*cscale}
+Ce2b e2 vss {5f*cscale}
+Re3 e2 e3 {20*rscale}
+Ce3a e2 vss {5f*cscale}
+Ce3b e3 vss {5f*cscale}
+Re4 e3 e4 {20*rscale}
+Ce4a e3 vss {5f*cscale}
+Ce4b e4 vss {5f*cscale}
+Re5 e4 e5 {20*rscale}
+Ce5a e4 vss {5f*cscale}
+Ce5b e5 vss {5f*cscale}
+Re6 e5 e6 {20*rscale}
+Ce6a e5 vss {5f*cscale}
+Ce6b e6 vss {5f*cscale}
+Re7 e6 e7 {20*rscale}
+Ce7a e6 vss {5f*cscale}
+Ce7b e7 vss {5f*cscale}
+Re8 e7 e8 {20*rscale}
+Ce8a e7 vss {5f*cscale}
+Ce8b e8 vss {5f*cscale}
+Re9 e8 e9 {20*rscale}
+Ce9a e8 vss {5f*cscale}
+Ce9b e9 vss {5f*cscale}
 
-* Run the wire past lanes 9 to 12
-Rs9 seg2 tap9 {20*rscale}
-Cs9a seg2 vss {5f*cscale}
-Cs9b tap9 vss {5f*cscale}
-Rs10 tap9 tap10 {20*rscale}
-Cs10a tap9 vss {5f*cscale}
-Cs10b tap10 vss {5f*cscale}
-Rs11 tap10 tap11 {20*rscale}
-Cs11a tap10 vss {5f*cscale}
-Cs11b tap11 vss {5f*cscale}
-Rs12 tap11 tap12 {20*rscale}
-Cs12a tap11 vss {5f*cscale}
-Cs12b tap12 vss {5f*cscale}
-
-* Repeat at lane 12
-Nb3an buf3 tap12 vss vss nmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perim(12)} pdej={sd_perim(12)} $ a quarter of the wire driver
-Nb3ap buf3 tap12 vdd vdd pmos_slvt l=20n nfin=14 asej={sd_area(14)} adej={sd_area(14)} psej={sd_perim(14)} pdej={sd_perim(14)} $ p side one sixth wider to even out the edges
-Nb3bn seg3 buf3 vss vss nmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perim(48)} pdej={sd_perim(48)} $ drives four or five 50 um sections and their lane loads
-Nb3bp seg3 buf3 vdd vdd pmos_slvt l=20n nfin=56 asej={sd_area(56)} adej={sd_area(56)} psej={sd_perim(56)} pdej={sd_perim(56)} $ drives four or five 50 um sections and their lane loads
-
-* Run the wire past lanes 13 to 17
-Rs13 seg3 tap13 {20*rscale}
-Cs13a seg3 vss {5f*cscale}
-Cs13b tap13 vss {5f*cscale}
-Rs14 tap13 tap14 {20*rscale}
-Cs14a tap13 vss {5f*cscale}
-Cs14b tap14 vss {5f*cscale}
-Rs15 tap14 tap15 {20*rscale}
-Cs15a tap14 vss {5f*cscale}
-Cs15b tap15 vss {5f*cscale}
-Rs16 tap15 tap16 {20*rscale}
-Cs16a tap15 vss {5f*cscale}
-Cs16b tap16 vss {5f*cscale}
-Rs17 tap16 out {20*rscale}
-Cs17a tap16 vss {5f*cscale}
-Cs17b out vss {5f*cscale}
-
-* Load every tap with a lane input stage
-* Full inverters stand in for the lanes, because MOS-capacitor loads with tied channels
-* broke the operating point at ss.
-Nl1n lane1 tap1 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl1p lane1 tap1 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl2n lane2 tap2 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl2p lane2 tap2 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl3n lane3 tap3 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl3p lane3 tap3 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl4n lane4 tap4 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl4p lane4 tap4 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl5n lane5 tap5 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl5p lane5 tap5 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl6n lane6 tap6 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl6p lane6 tap6 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl7n lane7 tap7 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl7p lane7 tap7 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl8n lane8 tap8 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl8p lane8 tap8 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl9n lane9 tap9 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl9p lane9 tap9 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl10n lane10 tap10 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl10p lane10 tap10 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl11n lane11 tap11 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl11p lane11 tap11 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl12n lane12 tap12 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl12p lane12 tap12 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl13n lane13 tap13 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl13p lane13 tap13 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl14n lane14 tap14 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl14p lane14 tap14 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl15n lane15 tap15 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl15p lane15 tap15 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl16n lane16 tap16 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
-Nl16p lane16 tap16 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ copy of the deskew line input stage
+* Load the taps with the other lanes' deskew inputs
+* Taps w8 to w1 feed lanes 1 to 8, out feeds lane 0 and e1 to e8 feed lanes 9 to 16. Full inverters
+* stand in for the lanes, because MOS-capacitor loads with tied channels broke the operating point at ss.
+Nlw1n lane_w1 w1 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw1p lane_w1 w1 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw2n lane_w2 w2 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw2p lane_w2 w2 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw3n lane_w3 w3 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw3p lane_w3 w3 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw4n lane_w4 w4 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw4p lane_w4 w4 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw5n lane_w5 w5 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw5p lane_w5 w5 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw6n lane_w6 w6 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw6p lane_w6 w6 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw7n lane_w7 w7 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw7p lane_w7 w7 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw8n lane_w8 w8 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nlw8p lane_w8 w8 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle1n lane_e1 e1 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle1p lane_e1 e1 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle2n lane_e2 e2 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle2p lane_e2 e2 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle3n lane_e3 e3 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle3p lane_e3 e3 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle4n lane_e4 e4 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle4p lane_e4 e4 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle5n lane_e5 e5 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle5p lane_e5 e5 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle6n lane_e6 e6 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle6p lane_e6 e6 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle7n lane_e7 e7 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle7p lane_e7 e7 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle8n lane_e8 e8 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle8p lane_e8 e8 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ input stage of a lane's deskew line
+Nle9n lane_e9 e9 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ dummy lane input, matches the victim at the west end
+Nle9p lane_e9 e9 vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ dummy lane input, matches the victim at the west end
 
 * Add wire loads
-Cw_buf0 buf0 vss {0.15f*wscale*cscale}
-Cw_seg0 seg0 vss {0.15f*wscale*cscale}
-Cw_tap1 tap1 vss {0.15f*wscale*cscale}
-Cw_tap2 tap2 vss {0.15f*wscale*cscale}
-Cw_tap3 tap3 vss {0.15f*wscale*cscale}
-Cw_tap4 tap4 vss {0.15f*wscale*cscale}
-Cw_buf1 buf1 vss {0.15f*wscale*cscale}
-Cw_seg1 seg1 vss {0.15f*wscale*cscale}
-Cw_tap5 tap5 vss {0.15f*wscale*cscale}
-Cw_tap6 tap6 vss {0.15f*wscale*cscale}
-Cw_tap7 tap7 vss {0.15f*wscale*cscale}
-Cw_tap8 tap8 vss {0.15f*wscale*cscale}
-Cw_buf2 buf2 vss {0.15f*wscale*cscale}
-Cw_seg2 seg2 vss {0.15f*wscale*cscale}
-Cw_tap9 tap9 vss {0.15f*wscale*cscale}
-Cw_tap10 tap10 vss {0.15f*wscale*cscale}
-Cw_tap11 tap11 vss {0.15f*wscale*cscale}
-Cw_tap12 tap12 vss {0.15f*wscale*cscale}
-Cw_buf3 buf3 vss {0.15f*wscale*cscale}
-Cw_seg3 seg3 vss {0.15f*wscale*cscale}
-Cw_tap13 tap13 vss {0.15f*wscale*cscale}
-Cw_tap14 tap14 vss {0.15f*wscale*cscale}
-Cw_tap15 tap15 vss {0.15f*wscale*cscale}
-Cw_tap16 tap16 vss {0.15f*wscale*cscale}
-Cw_lane1 lane1 vss {0.15f*wscale*cscale}
-Cw_lane2 lane2 vss {0.15f*wscale*cscale}
-Cw_lane3 lane3 vss {0.15f*wscale*cscale}
-Cw_lane4 lane4 vss {0.15f*wscale*cscale}
-Cw_lane5 lane5 vss {0.15f*wscale*cscale}
-Cw_lane6 lane6 vss {0.15f*wscale*cscale}
-Cw_lane7 lane7 vss {0.15f*wscale*cscale}
-Cw_lane8 lane8 vss {0.15f*wscale*cscale}
-Cw_lane9 lane9 vss {0.15f*wscale*cscale}
-Cw_lane10 lane10 vss {0.15f*wscale*cscale}
-Cw_lane11 lane11 vss {0.15f*wscale*cscale}
-Cw_lane12 lane12 vss {0.15f*wscale*cscale}
-Cw_lane13 lane13 vss {0.15f*wscale*cscale}
-Cw_lane14 lane14 vss {0.15f*wscale*cscale}
-Cw_lane15 lane15 vss {0.15f*wscale*cscale}
-Cw_lane16 lane16 vss {0.15f*wscale*cscale}
+Cw_centre centre vss {0.15f*wscale*cscale}
+Cw_w0 w0 vss {0.15f*wscale*cscale}
+Cw_e0 e0 vss {0.15f*wscale*cscale}
+Cw_lane_w1 lane_w1 vss {0.15f*wscale*cscale}
+Cw_lane_w2 lane_w2 vss {0.15f*wscale*cscale}
+Cw_lane_w3 lane_w3 vss {0.15f*wscale*cscale}
+Cw_lane_w4 lane_w4 vss {0.15f*wscale*cscale}
+Cw_lane_w5 lane_w5 vss {0.15f*wscale*cscale}
+Cw_lane_w6 lane_w6 vss {0.15f*wscale*cscale}
+Cw_lane_w7 lane_w7 vss {0.15f*wscale*cscale}
+Cw_lane_w8 lane_w8 vss {0.15f*wscale*cscale}
+Cw_lane_e1 lane_e1 vss {0.15f*wscale*cscale}
+Cw_lane_e2 lane_e2 vss {0.15f*wscale*cscale}
+Cw_lane_e3 lane_e3 vss {0.15f*wscale*cscale}
+Cw_lane_e4 lane_e4 vss {0.15f*wscale*cscale}
+Cw_lane_e5 lane_e5 vss {0.15f*wscale*cscale}
+Cw_lane_e6 lane_e6 vss {0.15f*wscale*cscale}
+Cw_lane_e7 lane_e7 vss {0.15f*wscale*cscale}
+Cw_lane_e8 lane_e8 vss {0.15f*wscale*cscale}
+Cw_lane_e9 lane_e9 vss {0.15f*wscale*cscale}
 .ends clkspine

@@ -70,3 +70,49 @@ def burst_delays(inputs, outputs, windows, burst):
             break
         delays.append(float(edge_out[-1] - edge_in[-1]))
     return np.array(delays)
+
+
+def mean_high_time(rises, falls):
+    """Mean time from each rising edge to the first falling edge after it."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise ValueError("edge times must be finite")
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not highs:
+        raise ValueError("no falling edge follows a rising edge")
+    return float(np.mean(highs))
+
+
+def duty_change(pad_rises, pad_falls, ck_rises, ckb_rises):
+    """Change of the high time from the clock pad to the slicer clock pins.
+
+    The even slicer samples on ck rising and the odd one on ckb rising, so the time from a ck
+    rise to the next ckb rise is the high time that the pair of slicers sees.
+    """
+    return mean_high_time(ck_rises, ckb_rises) - mean_high_time(pad_rises, pad_falls)
+
+
+def sample_offset(clock_edges, bit_start, ui, centre_ui):
+    """Offset of the sampling edges from the eye centre, late positive, within half a UI.
+
+    bit_start is the time at which bit 0 begins at the slicer input and centre_ui the eye
+    centre in UI from the start of a bit. The edges are averaged on the circle.
+    """
+    clock_edges = np.asarray(clock_edges, float)
+    if clock_edges.ndim != 1 or clock_edges.size == 0:
+        raise ValueError("no sampling edge given")
+    if not (np.all(np.isfinite(clock_edges)) and np.isfinite(bit_start) and np.isfinite(centre_ui)):
+        raise ValueError("sampling edges, bit start and eye centre must be finite")
+    if not np.isfinite(ui) or ui <= 0:
+        raise ValueError(f"unit interval must be positive, got {ui!r}")
+    phases = (clock_edges - bit_start) / ui - centre_ui
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases)))
+    return float(angle / (2 * np.pi) * ui)
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign."""
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("worst_offset needs one or more finite offsets")
+    return float(offsets[np.argmax(np.abs(offsets))])

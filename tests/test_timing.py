@@ -117,3 +117,63 @@ def test_burst_delays_refuse_output_before_input_or_wrong_counts():
         timing.burst_delays(burst(0.2e-9, 3), burst(0.5e-9, 3), windows, 4)
     with pytest.raises(ValueError):
         timing.burst_delays(burst(0.2e-9), burst(0.3e-9, 5, 100e-12), windows, 4)
+
+
+def test_mean_high_time_known_answer():
+    print("high time of a clock with a 40 % duty cycle")
+    rises = np.arange(10) * 125e-12
+    falls = rises + 50e-12
+    assert timing.mean_high_time(rises, falls) == pytest.approx(50e-12, abs=1e-16)
+    assert timing.mean_high_time(rises, falls + 25e-12) == pytest.approx(75e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("rises, falls", [([], [1e-12]), ([5e-12], [1e-12]), ([0.0, np.nan], [1e-12, 2e-12])])
+def test_mean_high_time_refuses_missing_or_garbled_edges(rises, falls):
+    with pytest.raises(ValueError):
+        timing.mean_high_time(rises, falls)
+
+
+def test_duty_change_sign_follows_the_clock_pins():
+    print("duty change from the pad to the slicer clock pins")
+    pad_rises = np.arange(10) * 125e-12
+    pad_falls = pad_rises + 62.5e-12
+    ck = pad_rises + 200e-12
+    assert timing.duty_change(pad_rises, pad_falls, ck, ck + 60e-12) == pytest.approx(-2.5e-12, abs=1e-16)
+    assert timing.duty_change(pad_rises, pad_falls, ck, ck + 64e-12) == pytest.approx(1.5e-12, abs=1e-16)
+    assert timing.duty_change(pad_rises, pad_falls + 4e-12, ck, ck + 62.5e-12) == pytest.approx(-4e-12, abs=1e-16)
+
+
+def test_sample_offset_known_answer_and_sign():
+    print("sampling edges against an eye centred at 0.5 UI")
+    start = 3.1e-9
+    late = start + (np.arange(5, 40, 2) + 0.5) * PERIOD + 4e-12
+    early = start + (np.arange(6, 40, 2) + 0.5) * PERIOD - 7e-12
+    assert timing.sample_offset(late, start, PERIOD, 0.5) == pytest.approx(4e-12, abs=1e-15)
+    assert timing.sample_offset(early, start, PERIOD, 0.5) == pytest.approx(-7e-12, abs=1e-15)
+    assert timing.sample_offset(late, start, PERIOD, 0.45) == pytest.approx(4e-12 + 0.05 * PERIOD, abs=1e-15)
+
+
+def test_sample_offset_wraps_at_half_a_ui():
+    start = 0.0
+    edges = (np.arange(4) + 0.5) * PERIOD + 0.5 * PERIOD + 2e-12
+    assert timing.sample_offset(edges, start, PERIOD, 0.5) == pytest.approx(-0.5 * PERIOD + 2e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges, start, ui", [([], 0.0, PERIOD), ([1e-12, np.nan], 0.0, PERIOD), ([1e-12], np.nan, PERIOD),
+                                              ([1e-12], 0.0, 0.0)])
+def test_sample_offset_refuses_missing_or_garbled_input(edges, start, ui):
+    with pytest.raises(ValueError):
+        timing.sample_offset(edges, start, ui, 0.5)
+
+
+def test_worst_offset_in_both_orders():
+    assert timing.worst_offset([1.5e-12, -3e-12]) == -3e-12
+    assert timing.worst_offset([-3e-12, 1.5e-12]) == -3e-12
+    assert timing.worst_offset([4e-12, -2e-12]) == 4e-12
+    assert timing.worst_offset([-2e-12, 4e-12]) == 4e-12
+
+
+@pytest.mark.parametrize("offsets", [[], [np.nan, 1e-12]])
+def test_worst_offset_refuses_missing_or_garbled_input(offsets):
+    with pytest.raises(ValueError):
+        timing.worst_offset(offsets)

@@ -7,7 +7,7 @@
 + near1_in near3_in own_in ck8_in tx_rstb rx_rstb rx_clk_en lb_en lb_enb vref
 + zcode0 zcode1 zcode2 code0 code1 code2 code3 code4 code5 code6
 + q0 q1 q2 q3 q4 q5 q6 q7 word_clk
-+ vdd_tx vdd_rx vdd_ck vdd_txclk vdd_agg vss
++ vdd_tx vdd_rx vdd_ck vdd_ckspine vdd_cktx vdd_txclk vdd_agg vss
 
 * die A transmit clocks, shared by every lane
 Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk vss txclk
@@ -24,30 +24,18 @@ Xnear3_pre near3_in near3_drive vdd_agg vss predrv
 Xnear3_drv near3_drive tx_n3 zcode0 zcode1 zcode2 vdd_agg vss sst_drv
 Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk vss ckload
 
-* forwarded clock, the word 0xAA
-Xclock vss vdd_ck vss vdd_ck vss vdd_ck vss vdd_ck ck8 ck8b ck4 ck4b ck2 ck2b zcode0 zcode1 zcode2 tx_c vdd_ck vss tx_lane
-
 * die A pads
 Xpad_tv tx_v vdd_tx vss pad
 Xpad_tn1 tx_n1 vdd_agg vss pad
 Xpad_tn3 tx_n3 vdd_agg vss pad
-Xpad_tc tx_c vdd_ck vss pad
 
 * data channel, victim between its neighbours
 Xdata tx_n1 tx_v tx_n3 rx_n1 rx_v rx_n3 vss channel
-
-* clock channel, its outer lines held low by one idle driver on die A
-Xclockline idle_c tx_c idle_c open_c1 rx_c open_c3 vss channel
-Xidle_c vdd_agg idle_c vdd_agg vdd_agg vdd_agg vdd_agg vss sst_drv
-Xpad_ic idle_c vdd_agg vss pad
-Xpad_oc1 open_c1 vdd_agg vss pad
-Xpad_oc3 open_c3 vdd_agg vss pad
 
 * die B pads
 Xpad_rv rx_v vdd_rx vss pad
 Xpad_rn1 rx_n1 vdd_agg vss pad
 Xpad_rn3 rx_n3 vdd_agg vss pad
-Xpad_rc rx_c vdd_ck vss pad
 
 * die B own transmitter and its line towards die A
 Xown_pre own_in own_drive vdd_agg vss predrv
@@ -64,10 +52,9 @@ Xpad_oo3 open_o3 vdd_agg vss pad
 Xlb_wire tx_o lb_mid vdd_rx vss lb_wire
 Xlb_switch lb_mid rx_v lb_en lb_enb vdd_rx vss lb_switch
 
-* die B receive clock path
-Xclkrx rx_c rx_clk_en ck_rx vdd_ck vss clkrx
-Xspine ck_rx ck_lane vdd_ck vss clkspine
+* forwarded clock lane, from its serialiser to the far end of the spine's west arm
+Xclocklane ck8 ck8b ck4 ck4b ck2 ck2b zcode0 zcode1 zcode2 rx_clk_en ck_lane vdd_cktx vdd_ckspine vdd_agg vss clock_lane
 
 * die B victim receiver
-Xrx rx_v vref ck_lane code0 code1 code2 code3 code4 code5 code6 rx_rstb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd_rx vss rx_lane
+Xrx rx_v vref ck_lane code0 code1 code2 code3 code4 code5 code6 rx_rstb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd_rx vdd_ck vss rx_lane
 .ends lane

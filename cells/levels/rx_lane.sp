@@ -1,9 +1,9 @@
 * Receive data lane
-.subckt rx_lane pad vref ck_in code0 code1 code2 code3 code4 code5 code6 rx_rstb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd vss
+.subckt rx_lane pad vref ck_in code0 code1 code2 code3 code4 code5 code6 rx_rstb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd vdd_ck vss
 
-* Deskew and sampling clocks
-Xdeskew ck_in ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd vss dsk_line
-Xckgen ck_dsk ck ckb vdd vss ckgen
+* Deskew and sampling clocks on the clock rail
+Xdeskew ck_in ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_ck vss dsk_line
+Xckgen ck_dsk ck ckb vdd_ck vss ckgen
 
 * Slice on both clock edges
 Xslice_even pad vref ck even_p even_m vdd vss strongarm

@@ -1,0 +1,97 @@
+"""Link model bench"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, channel, estimate, lanefile, prbs, statistical  # noqa: E402
+from model.statistical import UI  # noqa: E402
+
+PATTERN_BITS = 254
+SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
+
+
+def pattern_eye(figures, vdd):
+    """PRBS7 on the victim and its neighbours, the own transmitter at its worst phase, folded."""
+    import numpy as np
+
+    from model import eye
+
+    pulses = figures["pulses"]
+    streams = {name: prbs.prbs7(PATTERN_BITS, seed) for name, seed in SEEDS.items()}
+    starts = {"victim": 0.0, "near1": 0.0, "near3": 0.0, "own": figures["own_phase"]}
+    aggressors = [(pulses[name], streams[name], starts[name]) for name in ("near1", "near3", "own")]
+    time = np.arange(0.0, (PATTERN_BITS + 4) * UI, 0.5e-12)
+    wave = statistical.pattern_wave(time, pulses["victim"], streams["victim"], 0.0, aggressors,
+                                    pulses["victim"].baseline)
+    delay = float(pulses["victim"].time[np.argmax(pulses["victim"].volts)]) - UI / 2
+    return eye.pattern_eye(time, wave, streams["victim"], UI, delay, 16, PATTERN_BITS - 8)
+
+
+def main(folder):
+    corner = blocks.Corner.from_environment()
+    folder = Path(folder)
+
+    # Channel figures
+    print(f"link: channel figures at {corner.name}", flush=True)
+    figures = channel.channel_figures(corner.header, corner.netlist, folder / "channel")
+    print(f"channel_loss_db = {figures['channel_loss_db']:.4f}")
+    print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
+
+    # Block simulations and the model
+    result = estimate.run(corner, folder / "model")
+    path, drift, jitter, assumptions = result["path"], result["drift"], result["jitter"], result["assumptions"]
+    mission, loopback, bare = result["mission"], result["loopback"], result["bare"]
+    rail_noise = jitter.rail
+
+    # Lane file for the logic
+    written = lanefile.write(folder / "lane_file.txt", result["lanes"],
+                             f"written by model/lanefile.py in bench model at {corner.name}, run folder {folder}")
+    lanefile.read(written)
+    print(f"link: lane file {written}", flush=True)
+
+    # Pattern eye on PRBS7 with the own transmitter at its worst phase
+    pattern = pattern_eye(result, corner.vdd)
+
+    # Assumptions, then the timing budget term by term
+    print(f"link: assumed S_tx: {assumptions.tx_random_ps_rms} ps rms white to "
+          f"{assumptions.tx_bandwidth_hz / 1e9:g} GHz, tones "
+          + ", ".join(f"{amplitude} ps peak at {frequency / 1e9:g} GHz"
+                      for frequency, amplitude in assumptions.tx_tones_ps.items()), flush=True)
+    print(f"link: assumed receive clock path jitter {assumptions.rx_random_ps_rms} ps rms, vdd_ck noise "
+          f"{assumptions.vdd_ck_noise_mv_rms} mV rms, slicer offset {assumptions.slicer_offset_sigmas:g} x "
+          f"{assumptions.slicer_offset_mv_sigma} mV, slicer noise {assumptions.slicer_noise_mv_rms} mV rms, "
+          f"{assumptions.recentre_degc:g} C and {assumptions.recentre_mv:g} mV since the last recentre", flush=True)
+    print(f"link: budget at 1e-12: width without jitter {bare.width * 1e12:.2f} ps, with jitter "
+          f"{mission.width * 1e12:.2f} ps, centring {result['centring'] * 1e12:.2f} ps, duty "
+          f"{abs(path.duty_error) * 1e12:.2f} ps, drift {result['recentre'] * 1e12:.2f} ps, margin "
+          f"{result['margin'] * 1e12:.2f} ps", flush=True)
+    print(f"link: sort run, loopback rate {result['sort_rate']:.3g} a bit", flush=True)
+
+    print(f"delta_tau_ps = {drift.delays[0] * 1e12:.3f}")
+    print(f"trained_code = {result['code']}")
+    print(f"clock_duty_error_ps = {abs(path.duty_error) * 1e12:.3f}")
+    print(f"supply_sensitivity_ps_per_mv = {abs(drift.sensitivity) * 1e12:.4f}")
+    print(f"vdd_ck_noise_allowed_mv_rms = {result['rail_allowed_mv']:.3f}")
+    print(f"vdd_ck_noise_jitter_ps_rms = {rail_noise * 1e12:.4f}")
+    print(f"tx_jitter_untracked_random_ps_rms = {jitter.tx_random * 1e12:.4f}")
+    print(f"tx_jitter_untracked_2ghz_ps = {jitter.tones[2e9] * 1e12:.4f}")
+    print(f"tx_jitter_untracked_4ghz_ps = {jitter.tones[4e9] * 1e12:.4f}")
+    print(f"random_jitter_ps_rms = {jitter.random * 1e12:.4f}")
+    print(f"centring_error_ps = {result['centring'] * 1e12:.3f}")
+    print(f"drift_ps_per_degc = {drift.per_degc * 1e12:.4f}")
+    print(f"drift_ps_per_mv = {drift.per_mv * 1e12:.4f}")
+    print(f"drift_since_recentre_ps = {result['recentre'] * 1e12:.3f}")
+    print(f"own_phase_worst_ps = {result['own_phase'] * 1e12:.2f}")
+    print(f"pattern_eye_height_mv = {pattern.height * 1e3:.2f}")
+    print(f"pattern_eye_width_ui = {pattern.width_ui:.4f}")
+    print(f"stat_eye_height_mv = {mission.height * 1e3:.2f}")
+    print(f"stat_eye_width_ui = {mission.width / UI:.4f}")
+    print(f"timing_margin_ui = {result['margin'] / UI:.4f}")
+    print(f"loopback_delta_tau_ps = {result['loop_delta_tau'] * 1e12:.3f}")
+    print(f"loopback_stat_eye_height_mv = {loopback.height * 1e3:.2f}")
+    print(f"loopback_stat_eye_width_ui = {loopback.width / UI:.4f}")
+    print(f"sort_errors = {result['sort_errors']}")
+    print(f"sort_bits = {estimate.SORT_BITS:.4g}")

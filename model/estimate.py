@@ -1,0 +1,237 @@
+# Link model estimates at one corner
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import blocks, lanefile, statistical
+from model.statistical import UI, Aggressor
+
+SORT_BITS = 6.4e9
+SORT_SEED = 6400
+SKEW_SEED = 17
+LANES = 17
+CODES = 128
+MARGIN_TARGET_UI = 0.25
+
+
+@dataclass
+class Assumptions:
+    """What the model assumes where no block simulation gives the figure."""
+    tx_random_ps_rms: float = 0.3
+    tx_bandwidth_hz: float = 8e9
+    tx_tones_ps: dict = field(default_factory=lambda: {2e9: 1.0, 4e9: 1.0})
+    rx_random_ps_rms: float = 0.5
+    vdd_ck_noise_mv_rms: float = 2.0
+    slicer_offset_mv_sigma: float = 12.0
+    slicer_offset_sigmas: float = 3.0
+    slicer_noise_mv_rms: float = 1.0
+    recentre_degc: float = 10.0
+    recentre_mv: float = 10.0
+    skew_ps_sigma: float = 1.0
+    drift_allowance_share: float = 0.1
+
+
+@dataclass
+class Jitter:
+    delta_tau: float
+    sensitivity_ps_per_mv: float
+    tx_random: float
+    tones: dict
+    rx_random: float
+    rail: float
+
+    @property
+    def random(self):
+        return float(np.sqrt(self.tx_random ** 2 + self.rx_random ** 2 + self.rail ** 2))
+
+
+def jitter_at(delta_tau, sensitivity_ps_per_mv, assumptions, rail_mv=None):
+    """Sampling-time error: J_tx(t) - J_tx(t - dtau) + J_rx(t), and the vdd_ck noise through the path."""
+    rail_mv = assumptions.vdd_ck_noise_mv_rms if rail_mv is None else rail_mv
+    tx = statistical.untracked_random(assumptions.tx_random_ps_rms * 1e-12, assumptions.tx_bandwidth_hz, delta_tau)
+    tones = {frequency: statistical.untracked_tone(amplitude * 1e-12, frequency, delta_tau)
+             for frequency, amplitude in assumptions.tx_tones_ps.items()}
+    return Jitter(delta_tau, sensitivity_ps_per_mv, tx, tones, assumptions.rx_random_ps_rms * 1e-12,
+                  abs(sensitivity_ps_per_mv) * rail_mv * 1e-12)
+
+
+def threshold(vdd, assumptions):
+    return vdd / 2 + assumptions.slicer_offset_sigmas * assumptions.slicer_offset_mv_sigma * 1e-3
+
+
+def eye_window(pulse):
+    """One UI centred on the pulse's peak."""
+    return float(pulse.time[np.argmax(pulse.volts)] - UI / 2)
+
+
+def mission_aggressors(pulses, own_phase):
+    return [Aggressor(pulses["near1"], 0.0), Aggressor(pulses["near3"], 0.0), Aggressor(pulses["own"], own_phase)]
+
+
+def worst_phase(pulses, steps=16):
+    """Own-transmitter phase that closes the peak-distortion eye most, over one UI."""
+    victim = pulses["victim"]
+    window = eye_window(victim) + np.linspace(0, UI, 64, endpoint=False)
+    openings = []
+    for phase in np.arange(steps) * UI / steps:
+        aggressors = mission_aggressors(pulses, phase)
+        openings.append(max(statistical.peak_distortion(victim, when, aggressors) for when in window))
+    return float(np.argmin(openings) * UI / steps), openings
+
+
+def eye(pulse, aggressors, vdd, jitter, assumptions):
+    return statistical.stat_eye(pulse, aggressors, eye_window(pulse), threshold(vdd, assumptions),
+                                noise=assumptions.slicer_noise_mv_rms * 1e-3, sigma=jitter.random,
+                                tones=tuple(jitter.tones.values()))
+
+
+def every_code(codes, delays):
+    """Deskew delay over every code against code 0; codes past the table are extrapolated and flagged."""
+    codes, delays = np.asarray(codes, float), np.asarray(delays, float)
+    every = np.arange(CODES)
+    slope = (delays[-1] - delays[-2]) / (codes[-1] - codes[-2])
+    curve = np.interp(every, codes, delays)
+    beyond = every > codes[-1]
+    curve[beyond] = delays[-1] + slope * (every[beyond] - codes[-1])
+    return curve - delays[0], beyond
+
+
+def choose_code(sampling, rates, beyond, allowance_ps, step_ps):
+    """Centre of the lowest-delay passing run whose centre leaves the allowance to both range ends."""
+    passing = (rates <= statistical.TARGET_BER) & ~beyond
+    spare = int(np.ceil(allowance_ps / max(step_ps, 1e-3)))
+    top = int(np.flatnonzero(~beyond)[-1])
+    index = 0
+    while index < CODES:
+        if passing[index]:
+            end = index
+            while end + 1 < CODES and passing[end + 1]:
+                end += 1
+            centre = (index + end) // 2
+            if centre - spare >= 0 and centre + spare <= top:
+                return centre
+            index = end + 1
+        else:
+            index += 1
+    raise ValueError("no passing run of codes leaves the drift allowance at both ends of the range")
+
+
+def timing_margin(mission, centring, duty, drift):
+    return mission.width - centring - abs(duty) - drift
+
+
+def allowed_rail_noise(pulses, aggressors, vdd, delta_tau, sensitivity, assumptions, centring, duty, drift):
+    """vdd_ck noise that leaves exactly the 0.25 UI timing margin, by bisection."""
+    def margin(rail_mv):
+        jitter = jitter_at(delta_tau, sensitivity, assumptions, rail_mv)
+        return timing_margin(eye(pulses["victim"], aggressors, vdd, jitter, assumptions), centring, duty, drift)
+
+    low, high = 0.0, 40.0
+    if margin(low) < MARGIN_TARGET_UI * UI:
+        return 0.0
+    if margin(high) >= MARGIN_TARGET_UI * UI:
+        return high
+    for _ in range(12):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) >= MARGIN_TARGET_UI * UI else (low, middle)
+    return low
+
+
+def sort_estimate(rate, bits=SORT_BITS, seed=SORT_SEED):
+    """Errors counted in a sort run, as a seeded Poisson draw on the loopback error rate."""
+    return int(np.random.default_rng(seed).poisson(rate * bits))
+
+
+def run(corner, folder, assumptions=None):
+    """Block simulations at the corner, then every estimate of the model."""
+    assumptions = assumptions or Assumptions()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Pulse responses, the clock path at code 0 and the deskew table
+    pulses, path, (codes, delays) = blocks.simulate_all(corner, folder)
+    offsets, beyond = every_code(codes, delays)
+    step_ps = float(np.max(np.diff(delays) / np.diff(codes))) * 1e12
+    print(f"model: at code 0, dtau {path.delta_tau * 1e12:.2f} ps, source to pad {path.source_to_pad * 1e12:.2f} ps, "
+          f"duty error {path.duty_error * 1e12:.2f} ps", flush=True)
+
+    # Mission eye with the jitter at code 0, only to place the sampling phases for training
+    own_phase, _ = worst_phase(pulses)
+    aggressors = mission_aggressors(pulses, own_phase)
+    first = jitter_at(path.delta_tau, 0.64, assumptions)
+    mission = eye(pulses["victim"], aggressors, corner.vdd, first, assumptions)
+    sampling = path.source_to_pad + path.delta_tau + offsets
+    rates = statistical.bathtub_at(mission, sampling)
+    allowance = assumptions.drift_allowance_share * path.delta_tau * 1e12
+    code = choose_code(sampling, rates, beyond, allowance, step_ps)
+    predicted = path.delta_tau + offsets[code]
+    print(f"model: trained code {code}, predicted dtau {predicted * 1e12:.2f} ps", flush=True)
+
+    # Drift at the trained code across supply and temperature
+    path.code = code
+    drift = blocks.measure_drift(corner, folder / "drift", path, predicted)
+    delta_tau = drift.delays[0]
+    sensitivity = abs(drift.sensitivity) * 1e12
+    jitter = jitter_at(delta_tau, sensitivity, assumptions)
+
+    # Mission eye and timing budget at the trained code
+    mission = eye(pulses["victim"], aggressors, corner.vdd, jitter, assumptions)
+    bare = statistical.stat_eye(pulses["victim"], aggressors, eye_window(pulses["victim"]),
+                                threshold(corner.vdd, assumptions), noise=assumptions.slicer_noise_mv_rms * 1e-3)
+    centring = step_ps * 1e-12 / 2
+    recentre = abs(drift.per_degc) * assumptions.recentre_degc + abs(drift.per_mv) * assumptions.recentre_mv
+    margin = timing_margin(mission, centring, path.duty_error, recentre)
+    rail = allowed_rail_noise(pulses, aggressors, corner.vdd, delta_tau, sensitivity, assumptions, centring,
+                              path.duty_error, recentre)
+
+    # Sort: loopback eye, its own clock delay, and the count over the sort run
+    loop_delta_tau = delta_tau + path.clkrx_loopback_extra
+    loop_jitter = jitter_at(loop_delta_tau, sensitivity, assumptions)
+    loopback = eye(pulses["loopback"], [], corner.vdd, loop_jitter, assumptions)
+    sort_rate = max(float(statistical.bathtub_at(loopback, loopback.centre + centring)),
+                    float(statistical.bathtub_at(loopback, loopback.centre - centring)))
+    errors = sort_estimate(sort_rate)
+
+    # Lane file over the 17 data lanes
+    lanes = lane_file(corner, path, drift, offsets, beyond, mission, loopback, pulses, assumptions)
+
+    return {
+        "pulses": pulses, "path": path, "drift": drift, "codes": codes, "delays": delays, "code": code,
+        "own_phase": own_phase, "jitter": jitter, "mission": mission, "bare": bare, "loopback": loopback,
+        "centring": centring, "recentre": recentre, "margin": margin, "rail_allowed_mv": rail,
+        "loop_delta_tau": loop_delta_tau, "sort_rate": sort_rate, "sort_errors": errors, "lanes": lanes,
+        "assumptions": assumptions, "step_ps": step_ps,
+    }
+
+
+def spine_tap(lane, taps):
+    """Tap delay for a data lane: lanes 0 to 7 sit left of the clock lane and 8 to 16 right of it.
+
+    The spine cell is one arm, its last tap feeding the lane that the lane run simulates, so a lane k
+    pitches from the clock lane takes the tap at the same share of the arm's length.
+    """
+    pitches = 8 - lane if lane < 8 else lane - 7
+    index = int(round(pitches / 9 * len(taps))) - 1
+    return float(taps[min(max(index, 0), len(taps) - 1)])
+
+
+def lane_file(corner, path, drift, offsets, beyond, mission, loopback, pulses, assumptions):
+    """Rows of the lane file: sampling phase and error rates at every code for each data lane."""
+    rng = np.random.default_rng(SKEW_SEED)
+    skews = rng.normal(0.0, assumptions.skew_ps_sigma * 1e-12, LANES)
+    closed = lanefile.log_rate(0.5)
+    lanes = []
+    for index in range(LANES):
+        tap = spine_tap(index, path.taps)
+        sampling = path.source_to_pad + path.delta_tau + offsets + tap - skews[index]
+        looped = (path.loopback_source_to_pad + path.delta_tau + path.clkrx_loopback_extra + offsets + tap)
+
+        # Phase against the earliest eye centre at or after code 0's sampling instant
+        reference = mission.centre + UI * np.ceil((sampling[0] - mission.centre) / UI)
+        phase = (sampling - reference) * 1e12
+        rates = lanefile.log_rate(statistical.bathtub_at(mission, sampling))
+        loop_rates = lanefile.log_rate(statistical.bathtub_at(loopback, looped))
+        rates[beyond], loop_rates[beyond] = closed, closed
+        lanes.append(lanefile.Lane(skews[index] * 1e12, tap * 1e12, drift.per_degc * 1e12, drift.per_mv * 1e12,
+                                   phase, rates, loop_rates))
+    return lanefile.LaneFile(corner.name, lanes)

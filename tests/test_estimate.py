@@ -1,0 +1,98 @@
+# Link model estimates
+
+import numpy as np
+import pytest
+
+from model import estimate
+from model.blocks import Pulse
+from model.statistical import UI
+
+STEP = 0.25e-12
+
+
+def triangle(amplitude, centre, half_width=UI):
+    time = np.arange(0.0, 6 * UI, STEP)
+    return Pulse(time, amplitude * np.clip(1 - np.abs(time - centre) / half_width, 0, None))
+
+
+def rates_with_runs(runs):
+    rates = np.full(estimate.CODES, 0.4)
+    for first, last in runs:
+        rates[first:last + 1] = 1e-20
+    return rates
+
+
+# Training code choice
+
+def test_lowest_run_is_taken_when_it_leaves_the_allowance():
+    rates = rates_with_runs([(10, 30), (60, 90)])
+    beyond = np.zeros(estimate.CODES, bool)
+    assert estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0) == 20
+
+
+def test_run_too_near_the_range_start_is_passed_over():
+    rates = rates_with_runs([(0, 8), (60, 90)])
+    beyond = np.zeros(estimate.CODES, bool)
+    assert estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0) == 75
+
+
+def test_codes_past_the_table_never_pass():
+    rates = rates_with_runs([(100, 127)])
+    beyond = np.arange(estimate.CODES) > 112
+    with pytest.raises(ValueError):
+        estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0)
+
+
+def test_every_code_interpolates_and_flags_extrapolated_codes():
+    offsets, beyond = estimate.every_code([0, 32, 64, 96], [100e-12, 164e-12, 228e-12, 292e-12])
+    assert offsets[16] == pytest.approx(32e-12)
+    assert offsets[127] == pytest.approx(254e-12)
+    assert beyond.sum() == 31 and beyond[97] and not beyond[96]
+
+
+# Jitter and margin
+
+def test_jitter_doubles_a_tone_at_half_the_inverse_delay():
+    assumptions = estimate.Assumptions(tx_tones_ps={2e9: 1.0, 4e9: 1.0})
+    jitter = estimate.jitter_at(250e-12, 0.5, assumptions, rail_mv=4.0)
+    assert jitter.tones[2e9] == pytest.approx(2e-12)
+    assert jitter.tones[4e9] == pytest.approx(0.0, abs=1e-18)
+    assert jitter.rail == pytest.approx(2e-12)
+    assert jitter.random == pytest.approx(np.sqrt(jitter.tx_random ** 2 + 0.5e-12 ** 2 + 2e-12 ** 2))
+
+
+def test_timing_margin_takes_every_term_once():
+    class Eye:
+        width = 40e-12
+    assert estimate.timing_margin(Eye, 2e-12, -1.5e-12, 4e-12) == pytest.approx(32.5e-12)
+
+
+# Own transmitter phase
+
+def test_worst_own_phase_lands_on_the_victim_peak():
+    victim = triangle(0.4, 2 * UI)
+    quiet = triangle(0.0, 2 * UI)
+    for own_peak, expected in [(2 * UI + 20e-12, UI - 20e-12), (2 * UI - 10e-12, 10e-12)]:
+        pulses = {"victim": victim, "near1": quiet, "near3": quiet, "own": triangle(0.02, own_peak, UI / 8)}
+        phase, openings = estimate.worst_phase(pulses, steps=16)
+        # the own pulse is narrow, so it hurts most when one of its bits peaks at the victim's peak
+        assert phase == pytest.approx(np.mod(expected, UI), abs=UI / 16)
+        assert max(openings) - min(openings) > 0.01
+
+
+# Spine taps and sort
+
+def test_spine_taps_grow_towards_the_arm_ends():
+    taps = -np.linspace(60e-12, 0.0, 17)
+    assert estimate.spine_tap(16, taps) == pytest.approx(0.0)
+    assert estimate.spine_tap(0, taps) == pytest.approx(taps[14])
+    assert estimate.spine_tap(7, taps) == estimate.spine_tap(8, taps) == pytest.approx(taps[1])
+
+
+def test_sort_estimate_is_a_seeded_poisson_draw():
+    assert estimate.sort_estimate(0.0) == 0
+    assert estimate.sort_estimate(1e-9) == estimate.sort_estimate(1e-9)
+    draws = [estimate.sort_estimate(1e-9, seed=seed) for seed in range(200)]
+    assert np.mean(draws) == pytest.approx(6.4, rel=0.15)
+    with pytest.raises(ValueError):
+        estimate.sort_estimate(-1e-9)

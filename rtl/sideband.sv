@@ -20,8 +20,8 @@ module sideband (
   import phy_pkg::*;
 
   localparam int MESSAGE_BITS = 20;
-  localparam int GAP_CYCLES   = 6;
-  localparam int IDLE_CYCLES  = 8;
+  localparam int GAP_CYCLES   = 8;
+  localparam int IDLE_CYCLES  = 4;
 
   typedef enum logic [1:0] {OWN_IDLE, OWN_QUEUED, OWN_WAIT} own_state_t;
 
@@ -35,7 +35,7 @@ module sideband (
   logic [19:0] shift_out;
   logic [4:0] bits_left;
   logic half;
-  logic [2:0] gap;
+  logic [3:0] gap;
   logic data, strobe;
 
   logic [1:0] rx_sync;
@@ -74,7 +74,7 @@ module sideband (
         shift_in   <= message_in[18:0];
         bits_in    <= bits_in == 5'(MESSAGE_BITS - 1) ? '0 : bits_in + 5'd1;
       end else if (idle_count == 4'(IDLE_CYCLES)) begin
-        // Drop a partial message after a gap
+        // A bit arrives every two cycles inside a message, so a longer gap ends a partial one
         bits_in <= '0;
       end else begin
         idle_count <= idle_count + 4'd1;
@@ -154,10 +154,10 @@ module sideband (
         shift_out <= {shift_out[18:0], 1'b0};
       end else begin
         bits_left <= bits_left - 5'd1;
-        if (bits_left == 5'd1) gap <= 3'(GAP_CYCLES);
+        if (bits_left == 5'd1) gap <= 4'(GAP_CYCLES);
       end
     end else if (gap != '0) begin
-      gap <= gap - 3'd1;
+      gap <= gap - 4'd1;
     end else if (ack_pending) begin
       shift_out <= {ack_message, ^ack_message};
       bits_left <= 5'(MESSAGE_BITS);

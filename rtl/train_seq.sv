@@ -105,6 +105,7 @@ module train_seq (
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
+  logic [5:0] state_code /*verilator public_flat_rd*/;
   logic [15:0] timer, elapsed;
   logic fresh;
 
@@ -158,7 +159,8 @@ module train_seq (
     .out({command_sync, abort_sync, clock_sync, send_done_sync}));
   bit_sync #(.WIDTH(17)) sync_found (.clk(clk), .rst_n(rst_n), .in(found), .out(found_sync));
 
-  assign fresh   = state != state_last;
+  assign state_code = state;
+  assign fresh      = state != state_last;
   assign elapsed = fresh ? 16'd0 : timer;
 
   // Receive map, switched in the cycle of the named marker
@@ -453,7 +455,8 @@ module train_seq (
                 result_reason <= FAIL_SIDEBAND;
                 state         <= S_FINISH;
               end
-            end else if (elapsed >= wait_timeout) begin
+            end else if (elapsed >= {wait_timeout[12:0], 3'b000}) begin
+              // The sideband retries on its own, so this wait allows it eight time-outs
               result_ok     <= 1'b0;
               result_reason <= FAIL_SIDEBAND;
               state         <= S_FINISH;
@@ -700,11 +703,12 @@ module train_seq (
           end
 
           // Locked check of every logical lane's whole word
+          // Skip the words still in flight from a code change
           S_LOCK: begin
             check_mode <= sort_mode ? CHECK_SORT : CHECK_LOCKED;
-            if (elapsed == 16'd2)
+            if (elapsed == 16'(SETTLE_WORDS))
               check_clear <= 1'b1;
-            if (elapsed == 16'(LOCK_WORDS))
+            if (elapsed == 16'(SETTLE_WORDS + LOCK_WORDS))
               state <= S_LOCK_RESULT;
           end
 
@@ -819,10 +823,11 @@ module train_seq (
                   if ((rc_best_start[lane] == low_edge[6:0] && rc_base[lane] >= recentre_window) ||
                       (run_end == high_edge && high_edge < 8'd127))
                     any_truncated = 1'b1;
-                  if (centre < 8'(hop_margin)) begin
+                  // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
+                  if (centre < 8'(hop_margin) || rc_best_start[lane] == 7'd0) begin
                     dsk_code[lane] <= centre[6:0] + ui_codes[lane];
                     any_hop        = 1'b1;
-                  end else if (centre > 8'(7'd127 - hop_margin)) begin
+                  end else if (centre > 8'(7'd127 - hop_margin) || run_end == 8'd127) begin
                     dsk_code[lane] <= centre[6:0] - ui_codes[lane];
                     any_hop        = 1'b1;
                   end else begin

@@ -1,0 +1,29 @@
+# Logic bench
+RTL_DIR := ../rtl
+RTL := $(addprefix $(RTL_DIR)/,phy_pkg.sv reset_sync.sv bit_sync.sv async_fifo.sv tx_gearbox.sv rx_gearbox.sv \
+       prbs_gen.sv prbs_check.sv sort_gen.sv err_count.sv lane_repair.sv sideband.sv phy_regs.sv train_seq.sv \
+       phy_logic.sv)
+BUILD := build
+SOURCES := phy_tb.cpp bench.cpp lane_file.cpp
+HEADERS := bench.h lane_file.h
+JOBS ?= 2
+
+.PHONY: all bench reset clean
+
+all: bench reset
+
+bench: $(BUILD)/phy_tb
+
+reset: $(BUILD)/reset_test.vvp
+
+$(BUILD)/phy_tb: $(RTL) $(SOURCES) $(HEADERS)
+	mkdir -p $(BUILD)/obj
+	verilator --cc --exe --build -j $(JOBS) -O2 --top-module phy_logic -Wno-fatal \
+	    -CFLAGS "-O2 -std=c++17" -Mdir $(BUILD)/obj -o ../phy_tb $(RTL) $(SOURCES)
+
+$(BUILD)/reset_test.vvp: $(RTL) reset_test.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $(RTL) reset_test.sv
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,405 @@
+// Two-die link bench around the Verilated logic
+#include "bench.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+
+#include "Vphy_logic.h"
+#include "Vphy_logic___024root.h"
+
+namespace {
+
+unsigned get_bits(const uint32_t *words, unsigned offset, unsigned width) {
+    uint64_t pair = words[offset / 32];
+    if ((offset % 32) + width > 32)
+        pair |= static_cast<uint64_t>(words[offset / 32 + 1]) << 32;
+    return static_cast<unsigned>((pair >> (offset % 32)) & ((1u << width) - 1));
+}
+
+void set_byte(uint32_t *words, unsigned lane, uint8_t value) {
+    unsigned shift = (lane % 4) * 8;
+    words[lane / 4] = (words[lane / 4] & ~(0xFFu << shift)) | (static_cast<uint32_t>(value) << shift);
+}
+
+}  // namespace
+
+// Sender model, as the logic's package defines it
+uint32_t lane_seed(unsigned lane) {
+    uint32_t low = 0x5A3C96u ^ ((lane << 19) | (lane << 14) | (lane << 9) | (lane << 4));
+    return (1u << 29) | (((lane + 1) & 31) << 24) | (low & 0xFFFFFF);
+}
+
+uint32_t prbs7_word(uint32_t &history) {
+    uint64_t bits = history & 0x7FFFFFFF;
+    for (int i = 31; i < 63; i++) {
+        uint64_t next = ((bits >> (i - 7)) ^ (bits >> (i - 6))) & 1;
+        bits |= next << i;
+    }
+    uint32_t word = static_cast<uint32_t>(bits >> 31);
+    history = word >> 1;
+    return word;
+}
+
+uint32_t marker_word(unsigned lane, unsigned version, unsigned index) {
+    return ((index & 15) << 28) | ((version & 7) << 25) | ((lane & 31) << 20) | 0x0FFFF;
+}
+
+bool is_marker(uint32_t word) { return (word & 0xFFFFF) == 0x0FFFF; }
+
+Bench::Bench(const LaneFile &lane_file, uint64_t seed) : lanes(lane_file), random(seed) {
+    trace = std::getenv("PHY_TB_TRACE") != nullptr;
+    for (int index = 0; index < 2; index++) {
+        Die &d = die[index];
+        d.top = std::make_unique<Vphy_logic>();
+        d.index = index;
+        d.tx_phase = static_cast<int>(random() % WORD_TICKS);
+        d.apb_phase = static_cast<int>(random() % APB_TICKS);
+        d.top->rst_n = 0;
+        d.top->eval();
+    }
+}
+
+Bench::~Bench() {
+    for (Die &d : die)
+        d.top->final();
+}
+
+void Bench::release(int die_index) {
+    die[die_index].held_in_reset = false;
+    die[die_index].top->rst_n = 1;
+}
+
+void Bench::run_us(double microseconds) { step(static_cast<uint64_t>(microseconds * 1e6 / TICK_PS)); }
+
+void Bench::step(uint64_t ticks) {
+    for (uint64_t i = 0; i < ticks; i++) {
+        now++;
+        edge_die(die[0]);
+        edge_die(die[1]);
+        if (trace) {
+            for (Die &d : die) {
+                unsigned state = d.top->rootp->phy_logic__DOT__sequencer__DOT__state_code;
+                if (state != d.traced_state)
+                    std::printf("    %.3f us die %d state %u\n", us(), d.index, state);
+                d.traced_state = state;
+            }
+        }
+    }
+}
+
+int Bench::apb_level(const Die &d, uint64_t tick) const {
+    return ((tick + APB_TICKS - d.apb_phase) % APB_TICKS) < APB_TICKS / 2;
+}
+
+bool Bench::forwarded_clock(Die &d) const {
+    const Die &source = d.top->lb_en ? d : die[1 - d.index];
+    return source.clock_lane_active && d.top->rx_clk_en;
+}
+
+void Bench::edge_die(Die &d) {
+    Vphy_logic *top = d.top.get();
+    bool changed = false;
+
+    // Register clock, with the sideband driven on its falling edge
+    unsigned apb_position = (now + APB_TICKS - d.apb_phase) % APB_TICKS;
+    int apb = apb_position < APB_TICKS / 2;
+    if (top->clk_apb != apb) {
+        top->clk_apb = apb;
+        changed = true;
+        if (!apb)
+            sideband_drive(d.index);
+    }
+
+    // Transmit word clock, only once the logic releases tx_rstb
+    bool tx_running = top->tx_rstb && !d.ck8_dead;
+    unsigned tx_position = (now + WORD_TICKS - d.tx_phase) % WORD_TICKS;
+    int tx = tx_running && tx_position < WORD_TICKS / 2;
+    bool tx_rising = tx && !top->tx_word_clk;
+    if (top->tx_word_clk != tx) {
+        top->tx_word_clk = tx;
+        changed = true;
+    }
+    if (d.clock_lane_active && (!tx_running))
+        d.clock_lane_active = false;
+
+    // Forwarded clock, settled 2 ns after it reaches an enabled receiver
+    bool present_now = forwarded_clock(d);
+    if (present_now && !d.forwarded)
+        d.forwarded_since = now;
+    d.forwarded = present_now;
+    bool present = present_now && now - d.forwarded_since >= SETTLE_TICKS;
+
+    // Receive word clocks, each restarted at a random divider phase
+    uint32_t clocks = 0;
+    for (int lane = 0; lane < TX_LANES; lane++) {
+        bool run = present && (lane == CLOCK_LANE || (top->rx_rstb && !d.fault[lane].dead_clock));
+        if (run && !d.rx_running[lane])
+            d.rx_phase[lane] = static_cast<int>(random() % WORD_TICKS);
+        d.rx_running[lane] = run;
+        if (!run)
+            continue;
+        unsigned position = (now + WORD_TICKS - d.rx_phase[lane]) % WORD_TICKS;
+        if (position < WORD_TICKS / 2)
+            clocks |= 1u << lane;
+        else if (position == WORD_TICKS / 2 && lane != CLOCK_LANE)
+            set_byte(top->rx_word.data(), lane, received_byte(d, lane, now));
+    }
+    if (top->rx_word_clk != clocks) {
+        top->rx_word_clk = clocks;
+        changed = true;
+    }
+
+    if (changed)
+        top->eval();
+
+    if (tx_rising)
+        transmit_sample(d);
+    if (apb && changed && apb_position == 0)
+        sideband_sample(d.index);
+}
+
+void Bench::transmit_sample(Die &d) {
+    const uint32_t *words = d.top->tx_word.data();
+    for (int lane = 0; lane < TX_LANES; lane++) {
+        unsigned byte = get_bits(words, lane * 8, 8);
+        for (int j = 0; j < 8; j++) {
+            uint64_t tick = now + WORD_TICKS + j;
+            d.sent_tick[lane][tick % HISTORY] = tick;
+            d.sent_bit[lane][tick % HISTORY] = (byte >> j) & 1;
+        }
+        if (lane == CLOCK_LANE)
+            d.clock_lane_active = byte == 0xAA;
+    }
+}
+
+int Bench::code(int die_index, int lane) const {
+    return static_cast<int>(get_bits(die[die_index].top->dsk_code.data(), lane * 7, 7));
+}
+
+double Bench::sampling_phase(int die_index, int lane) const {
+    return lanes.lane[lane].phase[code(die_index, lane)] + die[die_index].fault[lane].drift_ps;
+}
+
+uint8_t Bench::received_byte(Die &d, int lane, uint64_t falling) {
+    bool loop = d.top->lb_en;
+    const Die &source = loop ? d : die[1 - d.index];
+    const LaneFault &fault = d.fault[lane];
+    const LaneRecord &record = lanes.lane[lane];
+
+    // Latency of the lane and the bit its deskew code samples
+    double phase = sampling_phase(d.index, lane);
+    int64_t shift = static_cast<int64_t>(std::floor((phase + lanes.ui_ps / 2) / lanes.ui_ps));
+    int64_t latency = 40 + std::lround((record.skew_ps + record.tap_ps) / lanes.ui_ps);
+    double rate = fault.closed ? 0.5 : std::pow(10.0, lanes.log10_rate(lane, loop, phase));
+
+    uint8_t byte = 0;
+    for (int j = 0; j < 8; j++) {
+        int64_t sent = static_cast<int64_t>(falling) - 8 + j - latency - shift - 32 * fault.word_offset;
+        int bit = 0;
+        if (sent > 0 && source.sent_tick[lane][sent % HISTORY] == static_cast<uint64_t>(sent))
+            bit = source.sent_bit[lane][sent % HISTORY];
+        if (fault.stuck)
+            bit = 0;
+        if (rate > 1e-16 && uniform(random) < rate) {
+            bit ^= 1;
+            bit_errors++;
+        }
+        byte |= static_cast<uint8_t>(bit << j);
+    }
+    return byte;
+}
+
+// Decode the sender's data-strobe wires and pass each message on, applying the path's faults
+void Bench::sideband_sample(int sender) {
+    SidebandPath &path = sideband[sender];
+    unsigned wires = die[sender].top->sb_tx;
+    int data = wires & 1;
+    int parity = (wires ^ (wires >> 1)) & 1;
+    if (parity == path.last_parity) {
+        if (++path.quiet > 4) {
+            path.bits = 0;
+            path.streaming.reset();
+        }
+        return;
+    }
+    path.last_parity = parity;
+    path.quiet = 0;
+    path.shift = ((path.shift << 1) | data) & 0xFFFFF;
+    path.bits++;
+
+    // Six bits name the type and, for an acknowledgement, the type it answers
+    if (path.bits == 6) {
+        int type = (path.shift >> 3) & 7;
+        bool ack = type == 3;
+        int original = ack ? path.shift & 7 : type;
+        int count = ack ? ++path.ack_count[original] : ++path.type_count[type];
+        path.drop = false;
+        path.repeat = 0;
+        path.delay = 0;
+        for (const SidebandFault &fault : path.faults) {
+            if (fault.type != original || fault.count != count || fault.ack_of != ack)
+                continue;
+            path.drop = path.drop || fault.drop;
+            path.repeat += fault.repeat;
+            path.delay += fault.delay_ticks;
+        }
+        if (!path.drop && path.delay == 0) {
+            path.streaming = std::make_shared<SidebandPath::Outgoing>();
+            path.streaming->message = path.shift << 14;
+            path.streaming->available = 6;
+            path.streaming->due = now;
+            path.queue.push_back(path.streaming);
+        }
+    } else if (path.bits > 6 && path.streaming) {
+        path.streaming->message |= static_cast<uint32_t>(data) << (20 - path.bits);
+        path.streaming->available = path.bits;
+    }
+    if (path.bits < 20)
+        return;
+
+    // Whole message: delayed and repeated copies follow
+    uint32_t message = path.shift;
+    if (trace)
+        std::printf("    %.3f us die %d sends 0x%05x%s%s\n", us(), sender, message, path.drop ? ", dropped" : "",
+                    path.delay ? ", delayed" : "");
+    if (!path.drop && path.delay)
+        path.queue.push_back(std::make_shared<SidebandPath::Outgoing>(SidebandPath::Outgoing{message, 20, now + path.delay}));
+    if (!path.drop)
+        for (int i = 0; i < path.repeat; i++)
+            path.queue.push_back(std::make_shared<SidebandPath::Outgoing>(SidebandPath::Outgoing{message, 20, now}));
+    path.bits = 0;
+    path.streaming.reset();
+}
+
+// Drive the receiver's wires at two register clocks a bit
+void Bench::sideband_drive(int receiver) {
+    SidebandPath &path = sideband[1 - receiver];
+    if (path.sending) {
+        if (path.out_half == 0) {
+            if (path.out_index < path.sending->available) {
+                int bit = (path.sending->message >> (19 - path.out_index)) & 1;
+                if (bit == path.data)
+                    path.strobe ^= 1;
+                path.data = bit;
+                path.out_half = 1;
+            }
+        } else {
+            path.out_half = 0;
+            if (++path.out_index == 20) {
+                path.sending.reset();
+                path.out_gap = 8;
+            }
+        }
+    } else if (path.out_gap > 0) {
+        path.out_gap--;
+    } else {
+        for (auto it = path.queue.begin(); it != path.queue.end(); ++it) {
+            if ((*it)->due <= now) {
+                path.sending = *it;
+                path.out_index = 0;
+                path.out_half = 0;
+                path.delivered++;
+                path.queue.erase(it);
+                break;
+            }
+        }
+    }
+    die[receiver].top->sb_rx = static_cast<uint8_t>((path.strobe << 1) | path.data);
+}
+
+void Bench::to_apb_edge(int die_index, bool rising) {
+    const Die &d = die[die_index];
+    do {
+        step();
+    } while ((now + APB_TICKS - d.apb_phase) % APB_TICKS != (rising ? 0u : APB_TICKS / 2u));
+}
+
+uint32_t Bench::apb_read(int die_index, uint8_t address, bool *completed) {
+    Vphy_logic *top = die[die_index].top.get();
+    to_apb_edge(die_index, false);
+    top->psel = 1;
+    top->penable = 0;
+    top->pwrite = 0;
+    top->paddr = address;
+    top->eval();
+    to_apb_edge(die_index, true);
+    to_apb_edge(die_index, false);
+    top->penable = 1;
+    top->eval();
+    int waits = 0;
+    while (!top->pready && waits++ < 16) {
+        to_apb_edge(die_index, true);
+        to_apb_edge(die_index, false);
+    }
+    uint32_t data = top->prdata;
+    if (completed)
+        *completed = top->pready;
+    to_apb_edge(die_index, true);
+    to_apb_edge(die_index, false);
+    top->psel = 0;
+    top->penable = 0;
+    top->eval();
+    return data;
+}
+
+void Bench::apb_write(int die_index, uint8_t address, uint32_t data, bool *completed) {
+    Vphy_logic *top = die[die_index].top.get();
+    to_apb_edge(die_index, false);
+    top->psel = 1;
+    top->penable = 0;
+    top->pwrite = 1;
+    top->paddr = address;
+    top->pwdata = data;
+    top->eval();
+    to_apb_edge(die_index, true);
+    to_apb_edge(die_index, false);
+    top->penable = 1;
+    top->eval();
+    int waits = 0;
+    while (!top->pready && waits++ < 16) {
+        to_apb_edge(die_index, true);
+        to_apb_edge(die_index, false);
+    }
+    if (completed)
+        *completed = top->pready;
+    to_apb_edge(die_index, true);
+    to_apb_edge(die_index, false);
+    top->psel = 0;
+    top->penable = 0;
+    top->pwrite = 0;
+    top->eval();
+}
+
+Status Bench::status(int die_index) { return Status{apb_read(die_index, reg::STATUS)}; }
+
+bool Bench::wait_idle(const std::vector<int> &dice, double limit_us, double *done_us) {
+    std::vector<bool> done(dice.size(), false);
+    double start = us();
+    while (us() - start < limit_us) {
+        bool all = true;
+        for (size_t i = 0; i < dice.size(); i++) {
+            if (!done[i] && !status(dice[i]).busy()) {
+                done[i] = true;
+                if (done_us)
+                    done_us[i] = us();
+            }
+            all = all && done[i];
+        }
+        if (all)
+            return true;
+    }
+    return false;
+}
+
+uint32_t Bench::logical_word(int die_index, int lane) const {
+    return die[die_index].top->rootp->phy_logic__DOT__logical_word[lane];
+}
+
+bool Bench::logical_valid(int die_index, int lane) const {
+    return (die[die_index].top->rootp->phy_logic__DOT__logical_valid >> lane) & 1;
+}
+
+unsigned Bench::logical_index(int die_index) const {
+    return die[die_index].top->rootp->phy_logic__DOT__logical_index;
+}

@@ -1,0 +1,173 @@
+// Two-die link bench around the Verilated logic
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <memory>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "lane_file.h"
+
+class Vphy_logic;
+
+constexpr int DATA_LANES = 16;
+constexpr int RX_LANES = 17;
+constexpr int TX_LANES = 18;
+constexpr int CLOCK_LANE = 17;
+constexpr double TICK_PS = 62.5;
+constexpr int WORD_TICKS = 8;
+constexpr int APB_TICKS = 160;
+constexpr int SETTLE_TICKS = 32;
+constexpr int HISTORY = 2048;
+
+// Register map of phy_regs
+namespace reg {
+constexpr uint8_t CTRL = 0x00, STATUS = 0x04, LANE_FAIL = 0x08, TRAIN_TIMEOUT = 0x0C, WAIT_TIMEOUT = 0x10;
+constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, CODE = 0x20, COUNT = 0x64, ID = 0x74;
+}  // namespace reg
+
+namespace command {
+constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, REPAIR_ENABLE = 1u << 8;
+}
+
+struct Status {
+    uint32_t raw = 0;
+    bool busy() const { return raw & 1; }
+    bool passed() const { return raw & 2; }
+    bool failed() const { return raw & 4; }
+    unsigned reason() const { return (raw >> 4) & 15; }
+    bool core_running() const { return raw & (1u << 8); }
+    bool clock_present() const { return raw & (1u << 9); }
+    bool sort_done() const { return raw & (1u << 10); }
+    bool repaired() const { return raw & (1u << 11); }
+    unsigned repair_map() const { return (raw >> 12) & 31; }
+    unsigned version() const { return (raw >> 17) & 7; }
+    unsigned attempts() const { return (raw >> 20) & 15; }
+};
+
+// Faults a case can put on a lane
+struct LaneFault {
+    bool closed = false;
+    bool stuck = false;
+    bool dead_clock = false;
+    double drift_ps = 0;
+    int word_offset = 0;
+};
+
+// Sideband faults, keyed by the message's type and its count of that type
+struct SidebandFault {
+    int type = 0;
+    int count = 0;
+    bool drop = false;
+    bool ack_of = false;
+    int repeat = 0;
+    uint64_t delay_ticks = 0;
+};
+
+class Bench;
+
+struct Die {
+    std::unique_ptr<Vphy_logic> top;
+    int index = 0;
+    int tx_phase = 0;
+    int apb_phase = 0;
+    bool ck8_dead = false;
+    bool held_in_reset = true;
+    int rx_phase[TX_LANES] = {};
+    bool rx_running[TX_LANES] = {};
+    bool clock_lane_active = false;
+    uint64_t forwarded_since = 0;
+    bool forwarded = false;
+    unsigned traced_state = 0;
+    LaneFault fault[RX_LANES];
+
+    // Bits sent on each physical lane, by tick
+    uint64_t sent_tick[TX_LANES][HISTORY] = {};
+    uint8_t sent_bit[TX_LANES][HISTORY] = {};
+};
+
+struct SidebandPath {
+    // A message on its way, sent on as soon as its first six bits have decided its faults
+    struct Outgoing {
+        uint32_t message = 0;
+        int available = 0;
+        uint64_t due = 0;
+    };
+
+    // Decoder on the sending die's wires
+    int last_parity = 0;
+    int bits = 0;
+    uint32_t shift = 0;
+    int quiet = 0;
+    int type_count[8] = {};
+    int ack_count[8] = {};
+    std::shared_ptr<Outgoing> streaming;
+    bool drop = false;
+    int repeat = 0;
+    uint64_t delay = 0;
+
+    // Encoder on the receiving die's wires
+    std::deque<std::shared_ptr<Outgoing>> queue;
+    std::shared_ptr<Outgoing> sending;
+    int out_index = 0;
+    int out_half = 0;
+    int out_gap = 0;
+    int data = 0;
+    int strobe = 0;
+    std::vector<SidebandFault> faults;
+    int delivered = 0;
+};
+
+class Bench {
+public:
+    Bench(const LaneFile &lanes, uint64_t seed);
+    ~Bench();
+
+    Die die[2];
+    SidebandPath sideband[2];  // [sender]
+    const LaneFile &lanes;
+    uint64_t now = 0;
+    bool sort_alone = false;
+    bool trace = false;
+
+    double us() const { return now * TICK_PS * 1e-6; }
+    void step(uint64_t ticks = 1);
+    void run_us(double microseconds);
+    void release(int die_index);
+
+    uint32_t apb_read(int die_index, uint8_t address, bool *completed = nullptr);
+    void apb_write(int die_index, uint8_t address, uint32_t data, bool *completed = nullptr);
+    Status status(int die_index);
+    // Poll until neither die is busy; returns false past the limit
+    bool wait_idle(const std::vector<int> &dice, double limit_us, double *done_us = nullptr);
+
+    int code(int die_index, int lane) const;
+    double sampling_phase(int die_index, int lane) const;
+    uint64_t bit_errors = 0;
+
+    // Public signals of the logic
+    uint32_t logical_word(int die_index, int lane) const;
+    bool logical_valid(int die_index, int lane) const;
+    unsigned logical_index(int die_index) const;
+
+private:
+    std::mt19937_64 random;
+    std::uniform_real_distribution<double> uniform{0.0, 1.0};
+
+    void edge_die(Die &die);
+    void transmit_sample(Die &die);
+    uint8_t received_byte(Die &die, int lane, uint64_t falling);
+    void sideband_sample(int sender);
+    void sideband_drive(int receiver);
+    bool forwarded_clock(Die &die) const;
+    int apb_level(const Die &die, uint64_t tick) const;
+    void to_apb_edge(int die_index, bool rising);
+};
+
+// Model of the sender's marker and PRBS7 words, for the whole-word check
+uint32_t lane_seed(unsigned lane);
+uint32_t prbs7_word(uint32_t &history);
+uint32_t marker_word(unsigned lane, unsigned version, unsigned index);
+bool is_marker(uint32_t word);

@@ -1,0 +1,614 @@
+// Self-checking bench of the PHY logic
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vphy_logic.h"
+#include "Vphy_logic___024root.h"
+#include "bench.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr unsigned STATE_LOCK = 22;  // S_LOCK in train_seq's state order
+constexpr double COLD_LIMIT_US = 16.0;
+constexpr double WAKE_LIMIT_US = 1.0;
+constexpr unsigned REASON_NO_CORE_CLOCK = 2, REASON_NO_CLOCK = 3, REASON_TOO_MANY = 5;
+
+struct Tally {
+    long checks = 0;
+    long failures = 0;
+    std::string name;
+
+    bool check(bool ok, const std::string &what) {
+        checks++;
+        if (!ok) {
+            failures++;
+            std::printf("  FAIL %s: %s\n", name.c_str(), what.c_str());
+        }
+        return ok;
+    }
+};
+
+double unit_remainder(double phase, double ui) { return std::remainder(phase, ui); }
+
+// Release both dies, the second later, and wait for both core clocks
+void start_link(Bench &bench, Tally &tally, double stagger_us, bool second_die = true) {
+    bench.run_us(0.1);
+    bench.release(0);
+    if (second_die) {
+        bench.run_us(stagger_us);
+        bench.release(1);
+    }
+    bench.run_us(0.5);
+    tally.check(bench.status(0).core_running(), "die 0 core clock running after reset");
+    if (second_die && !bench.die[1].ck8_dead)
+        tally.check(bench.status(1).core_running(), "die 1 core clock running after reset");
+}
+
+// Start cold training on both dies, staggered, and return the time until both finish
+double cold_train(Bench &bench, Tally &tally, double stagger_us = 0.3) {
+    double start = bench.us();
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(stagger_us);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    double done[2] = {0, 0};
+    bool finished = bench.wait_idle({0, 1}, 80.0, done);
+    tally.check(finished, "cold training finishes");
+    return std::max(done[0], done[1]) - start;
+}
+
+// Idle both dies, then wake them, and return the time until both finish
+double idle_and_wake(Bench &bench, Tally &tally, double idle_us, const std::function<void()> &while_idle = {}) {
+    bench.apb_write(0, reg::CTRL, command::IDLE | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::IDLE | command::REPAIR_ENABLE);
+    tally.check(bench.wait_idle({0, 1}, 5.0), "idle finishes");
+    bench.run_us(idle_us);
+    if (while_idle)
+        while_idle();
+    double start = bench.us();
+    bench.apb_write(0, reg::CTRL, command::WAKE | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::WAKE | command::REPAIR_ENABLE);
+    double done[2] = {0, 0};
+    tally.check(bench.wait_idle({0, 1}, 20.0, done), "wake finishes");
+    return std::max(done[0], done[1]) - start;
+}
+
+// Every trained lane samples near an eye centre, in the lowest eye that the rules allow
+void check_codes(Bench &bench, Tally &tally, int die, bool rule_of_lowest_eye) {
+    const LaneFile &lanes = bench.lanes;
+    uint32_t failed = bench.apb_read(die, reg::LANE_FAIL);
+    int allowance = static_cast<int>(bench.apb_read(die, reg::DRIFT) & 127);
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        if (failed & (1u << lane))
+            continue;
+        const LaneRecord &record = lanes.lane[lane];
+        double step = (record.phase.back() - record.phase.front()) / (lanes.codes - 1);
+        double phase = bench.sampling_phase(die, lane);
+        double offset = unit_remainder(phase, lanes.ui_ps);
+        char text[160];
+        std::snprintf(text, sizeof text, "die %d lane %d code %d samples %.1f ps from its eye centre", die, lane,
+                      bench.code(die, lane), offset);
+        tally.check(std::fabs(offset) <= 2.5 * step + 1.5, text);
+
+        if (!rule_of_lowest_eye)
+            continue;
+
+        // Lowest eye that clearly has its centre inside the allowance and its run inside the range
+        double drift = bench.die[die].fault[lane].drift_ps;
+        int chosen = static_cast<int>(std::lround(phase / lanes.ui_ps));
+        int clear_lowest = 1000;
+        for (int eye = -2; eye < 6; eye++) {
+            double centre_phase = eye * lanes.ui_ps - drift;
+            if (centre_phase < record.phase.front() || centre_phase > record.phase.back())
+                continue;
+            int centre = 0;
+            while (centre < lanes.codes - 1 && record.phase[centre] < centre_phase)
+                centre++;
+            int low = centre, high = centre;
+            while (low > 0 && lanes.log10_rate(lane, false, record.phase[low - 1] + drift) < -3)
+                low--;
+            while (high < lanes.codes - 1 && lanes.log10_rate(lane, false, record.phase[high + 1] + drift) < -3)
+                high++;
+            if (low >= 5 && high <= lanes.codes - 6 && centre >= allowance + 4 && centre <= lanes.codes - 1 - allowance - 4) {
+                clear_lowest = eye;
+                break;
+            }
+        }
+        std::snprintf(text, sizeof text, "die %d lane %d trained on eye %d, lowest usable eye %d", die, lane, chosen,
+                      clear_lowest);
+        tally.check(chosen <= clear_lowest, text);
+        int code = bench.code(die, lane);
+        std::snprintf(text, sizeof text, "die %d lane %d code %d leaves the drift allowance %d", die, lane, code,
+                      allowance);
+        tally.check(code >= allowance - 4 && code <= lanes.codes - 1 - allowance + 4, text);
+    }
+}
+
+// Whole 512-bit word: every logical lane in one core cycle, marker or its own PRBS7 word
+void check_words(Bench &bench, Tally &tally, int die, int cycles) {
+    unsigned version = bench.status(die).version();
+    unsigned last = bench.logical_index(die);
+    bool seen_marker = false;
+    unsigned position = 0;
+    uint32_t history[DATA_LANES] = {};
+    int bad_words = 0, words = 0;
+    for (int cycle = 0; cycle < cycles + 40; cycle++) {
+        int waited = 0;
+        while (bench.logical_index(die) == last && waited++ < 64)
+            bench.step();
+        if (waited >= 64) {
+            tally.check(false, "die " + std::to_string(die) + " core clock stopped during the word check");
+            return;
+        }
+        last = bench.logical_index(die);
+
+        bool marker = bench.logical_valid(die, 0) && is_marker(bench.logical_word(die, 0));
+        bool good = true;
+        if (marker) {
+            unsigned index = bench.logical_word(die, 0) >> 28;
+            for (int lane = 0; lane < DATA_LANES; lane++) {
+                good = good && bench.logical_valid(die, lane) &&
+                       bench.logical_word(die, lane) == marker_word(lane, version, index);
+                history[lane] = lane_seed(lane);
+            }
+            seen_marker = true;
+            position = 0;
+        } else if (seen_marker) {
+            position++;
+            for (int lane = 0; lane < DATA_LANES; lane++) {
+                uint32_t expected = prbs7_word(history[lane]);
+                good = good && bench.logical_valid(die, lane) && bench.logical_word(die, lane) == expected;
+            }
+            good = good && position < 16;
+        } else {
+            continue;
+        }
+        if (words == cycles)
+            break;
+        words++;
+        tally.checks++;
+        if (!good)
+            bad_words++;
+    }
+    tally.checks--;
+    tally.check(bad_words == 0 && words == cycles,
+                "die " + std::to_string(die) + " whole words: " + std::to_string(bad_words) + " of " +
+                    std::to_string(words) + " wrong");
+}
+
+void check_registers(Bench &bench, Tally &tally, int die) {
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        uint32_t value = bench.apb_read(die, static_cast<uint8_t>(reg::CODE + 4 * lane));
+        tally.check(static_cast<int>(value) == bench.code(die, lane),
+                    "die " + std::to_string(die) + " CODE register of lane " + std::to_string(lane));
+    }
+    tally.check(bench.apb_read(die, reg::ID) == 0x50480117, "ID register");
+}
+
+void expect_pass(Bench &bench, Tally &tally, int die, int repaired_lane) {
+    Status status = bench.status(die);
+    char text[160];
+    std::snprintf(text, sizeof text, "die %d passed (status 0x%08x, reason %u)", die, status.raw, status.reason());
+    tally.check(status.passed() && !status.failed(), text);
+    if (repaired_lane >= 0) {
+        std::snprintf(text, sizeof text, "die %d repaired lane %d (map %u, version %u)", die, repaired_lane,
+                      status.repair_map(), status.version());
+        tally.check(status.repaired() && static_cast<int>(status.repair_map()) == repaired_lane && status.version() == 1,
+                    text);
+        uint32_t failed = bench.apb_read(die, reg::LANE_FAIL);
+        tally.check(failed == (1u << repaired_lane), "die " + std::to_string(die) + " LANE_FAIL names only lane " +
+                                                         std::to_string(repaired_lane));
+    } else {
+        tally.check(!status.repaired(), "die " + std::to_string(die) + " has no repair");
+    }
+}
+
+// Cases
+
+void case_cold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    bench.die[0].fault[12].closed = true;
+    start_link(bench, tally, 0.4);
+    double cold = cold_train(bench, tally);
+    std::printf("  cold training %.2f us\n", cold);
+    tally.check(cold <= COLD_LIMIT_US, "cold training within 16 us");
+    expect_pass(bench, tally, 0, 12);
+    expect_pass(bench, tally, 1, 5);
+    for (int die = 0; die < 2; die++) {
+        check_codes(bench, tally, die, true);
+        check_words(bench, tally, die, 64);
+        check_registers(bench, tally, die);
+    }
+}
+
+void case_sideband(const LaneFile &lanes, Tally &tally, const SidebandFault &fault, int path, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    bench.sideband[path].faults.push_back(fault);
+    start_link(bench, tally, 0.4);
+    double cold = cold_train(bench, tally);
+    std::printf("  cold training %.2f us\n", cold);
+    Status status = bench.status(1);
+    if (status.passed()) {
+        expect_pass(bench, tally, 1, 5);
+        check_words(bench, tally, 1, 64);
+        bench.run_us(6.0);
+        check_words(bench, tally, 1, 64);
+    } else {
+        std::printf("  die 1 ended in fail status, reason %u\n", status.reason());
+        tally.check(status.failed(), "die 1 ends in a pass or a fail status");
+    }
+    expect_pass(bench, tally, 0, -1);
+    check_words(bench, tally, 0, 32);
+}
+
+void case_word_slip(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(0.3);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+
+    // Move lane 9's FIFO by a word just before the first locked check
+    bool moved = false;
+    for (int i = 0; i < 400000 && !moved; i++) {
+        bench.step();
+        if (bench.die[1].top->rootp->phy_logic__DOT__sequencer__DOT__state_code == STATE_LOCK) {
+            bench.die[1].fault[9].word_offset = 1;
+            moved = true;
+        }
+    }
+    tally.check(moved, "die 1 reached its locked check");
+    std::printf("  lane 9 moved by a word at %.2f us\n", bench.us());
+    tally.check(bench.wait_idle({0, 1}, 80.0), "training finishes");
+    Status status = bench.status(1);
+    std::printf("  die 1 attempts %u\n", status.attempts());
+    tally.check(status.attempts() >= 2, "the locked check caught the moved word and training started again");
+    expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 64);
+}
+
+void case_bad_lanes(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[3].closed = true;
+    bench.die[1].fault[9].closed = true;
+    start_link(bench, tally, 0.4);
+    uint32_t timeout = bench.apb_read(1, reg::TRAIN_TIMEOUT);
+    double limit = timeout * APB_TICKS * TICK_PS * 1e-6;
+    double start = bench.us();
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    double done[2] = {0, 0};
+    tally.check(bench.wait_idle({0, 1}, limit + 5, done), "training finishes");
+    Status status = bench.status(1);
+    std::printf("  die 1 status 0x%08x after %.2f us\n", status.raw, done[1] - start);
+    tally.check(status.failed() && status.reason() == REASON_TOO_MANY, "two bad lanes end in a fail status");
+    tally.check(done[1] - start < limit, "fail status within the training time-out");
+    tally.check(bench.apb_read(1, reg::LANE_FAIL) == ((1u << 3) | (1u << 9)), "LANE_FAIL names lanes 3 and 9");
+    expect_pass(bench, tally, 0, -1);
+}
+
+void case_single_lane(const LaneFile &lanes, Tally &tally, int lane, bool stuck, uint64_t seed) {
+    Bench bench(lanes, seed);
+    if (stuck)
+        bench.die[1].fault[lane].stuck = true;
+    else
+        bench.die[1].fault[lane].closed = true;
+    start_link(bench, tally, 0.4);
+    double cold = cold_train(bench, tally);
+    std::printf("  cold training %.2f us\n", cold);
+    expect_pass(bench, tally, 1, lane);
+    check_codes(bench, tally, 1, true);
+    check_words(bench, tally, 1, 64);
+}
+
+void case_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].ck8_dead = true;
+    start_link(bench, tally, 0.4);
+
+    // Register access completes without the core clock
+    bool completed = false;
+    for (int i = 0; i < 4; i++) {
+        bench.apb_read(1, reg::ID, &completed);
+        tally.check(completed, "APB read completes without ck8");
+    }
+    bench.apb_write(1, reg::TRAIN_TIMEOUT, 1500, &completed);
+    tally.check(completed, "APB write completes without ck8");
+    Status status = bench.status(1);
+    tally.check(!status.core_running(), "core clock running bit clear without ck8");
+
+    double start = bench.us();
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    double done[2] = {0, 0};
+    tally.check(bench.wait_idle({0, 1}, 40.0, done), "both dies leave busy");
+    status = bench.status(1);
+    std::printf("  die 1 status 0x%08x after %.2f us\n", status.raw, done[1] - start);
+    tally.check(status.failed() && status.reason() == REASON_NO_CORE_CLOCK, "die 1 fails for want of a core clock");
+    tally.check(done[1] - start <= 1500 * APB_TICKS * TICK_PS * 1e-6 + 0.5, "die 1 fails within its time-out");
+    status = bench.status(0);
+    std::printf("  die 0 status 0x%08x after %.2f us\n", status.raw, done[0] - start);
+    tally.check(status.failed() && status.reason() == REASON_NO_CLOCK, "die 0 fails for want of a forwarded clock");
+}
+
+void case_eye_ends(const LaneFile &original, Tally &tally, uint64_t seed) {
+    // Put lane 2's eye astride code 0 and lane 13's astride code 127, moving the data against the codes
+    LaneFile lanes = original;
+    for (int lane : {2, 13}) {
+        LaneRecord &record = lanes.lane[lane];
+        int target = lane == 2 ? 2 : lanes.codes - 3;
+        double shift = std::remainder(-record.phase[target], lanes.ui_ps);
+        for (int code = 0; code < lanes.codes; code++) {
+            record.phase[code] += shift;
+            record.mission[code] = original.log10_rate(lane, false, record.phase[code]);
+            record.loopback[code] = original.log10_rate(lane, true, record.phase[code]);
+        }
+        std::printf("  lane %d: eye centre at code %d\n", lane, target);
+    }
+    Bench bench(lanes, seed);
+    start_link(bench, tally, 0.4);
+    double cold = cold_train(bench, tally);
+    std::printf("  cold training %.2f us, lane 2 code %d, lane 13 code %d\n", cold, bench.code(1, 2), bench.code(1, 13));
+    expect_pass(bench, tally, 1, -1);
+    check_codes(bench, tally, 1, true);
+    tally.check(bench.code(1, 2) > 8, "lane 2 skips the eye cut by code 0");
+    tally.check(bench.code(1, 13) < lanes.codes - 9, "lane 13 skips the eye cut by code 127");
+    check_words(bench, tally, 1, 64);
+}
+
+void case_wake(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    cold_train(bench, tally);
+    expect_pass(bench, tally, 1, 5);
+    for (int wake = 0; wake < 5; wake++) {
+        double time = idle_and_wake(bench, tally, 0.5);
+        std::printf("  wake %d: %.3f us, die 1 divider phases", wake, time);
+        for (int lane = 0; lane < RX_LANES; lane++)
+            std::printf(" %d", bench.die[1].rx_phase[lane]);
+        std::printf("\n");
+        tally.check(time <= WAKE_LIMIT_US, "wake within 1 us");
+        expect_pass(bench, tally, 0, -1);
+        expect_pass(bench, tally, 1, 5);
+        check_words(bench, tally, 0, 48);
+        check_words(bench, tally, 1, 48);
+    }
+}
+
+// Drift lane 4 of die 1 step by step, recentring each time, until the code hops one UI
+bool drift_until_hop(Bench &bench, Tally &tally, double step_ps, int steps) {
+    const int lane = 4;
+    for (int i = 0; i < steps; i++) {
+        int before = bench.code(1, lane);
+        bench.die[1].fault[lane].drift_ps += step_ps;
+        bench.apb_write(1, reg::CTRL, command::RECENTRE | command::REPAIR_ENABLE);
+        tally.check(bench.wait_idle({1}, 20.0), "recentre finishes");
+        int after = bench.code(1, lane);
+        std::printf("  drift %+.0f ps: code %d -> %d\n", bench.die[1].fault[lane].drift_ps, before, after);
+        expect_pass(bench, tally, 1, -1);
+        check_codes(bench, tally, 1, false);
+        if (std::abs(after - before) > 25) {
+            check_words(bench, tally, 1, 48);
+            return true;
+        }
+    }
+    return false;
+}
+
+void case_drift(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    start_link(bench, tally, 0.4);
+    cold_train(bench, tally);
+    expect_pass(bench, tally, 1, -1);
+    tally.check(drift_until_hop(bench, tally, 10.0, 12), "a later sampling instant ends in a hop up by one UI");
+    tally.check(drift_until_hop(bench, tally, -10.0, 20), "an earlier sampling instant ends in a hop down by one UI");
+
+    // Bring the lane near the bottom of the range, then drift it while idle
+    const int lane = 4;
+    for (int i = 0; i < 40 && bench.code(1, lane) > 16; i++) {
+        bench.die[1].fault[lane].drift_ps += 5.0;
+        bench.apb_write(1, reg::CTRL, command::RECENTRE | command::REPAIR_ENABLE);
+        bench.wait_idle({1}, 20.0);
+    }
+    int before = bench.code(1, lane);
+    double time = idle_and_wake(bench, tally, 0.5, [&] { bench.die[1].fault[lane].drift_ps += 14.0; });
+    std::printf("  wake across a drift of 14 ps: %.3f us, code %d -> %d\n", time, before, bench.code(1, lane));
+    expect_pass(bench, tally, 1, -1);
+    bool hopped = std::abs(bench.code(1, lane) - before) > 25;
+    if (!hopped)
+        hopped = drift_until_hop(bench, tally, 0.0, 1);
+    tally.check(hopped, "recentre after the wake hops one UI");
+    check_codes(bench, tally, 1, false);
+    check_words(bench, tally, 1, 64);
+}
+
+void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.sort_alone = true;
+    bench.die[0].fault[5].dead_clock = true;
+    start_link(bench, tally, 0.0, false);
+    bench.apb_write(0, reg::CTRL, command::SORT);
+    tally.check(bench.wait_idle({0}, 60.0), "sort run finishes");
+    Status status = bench.status(0);
+    std::printf("  sort status 0x%08x at %.2f us\n", status.raw, bench.us());
+    tally.check(status.passed() && status.sort_done(), "sort-done status");
+    tally.check(!status.repaired(), "no repair in sort");
+
+    auto read_counts = [&](uint32_t counts[DATA_LANES]) {
+        for (int group = 0; group < 4; group++) {
+            uint32_t value = bench.apb_read(0, static_cast<uint8_t>(reg::COUNT + 4 * group));
+            for (int i = 0; i < 4; i++)
+                counts[4 * group + i] = (value >> (8 * i)) & 0xFF;
+        }
+    };
+    uint32_t counts[DATA_LANES], later[DATA_LANES];
+    read_counts(counts);
+    std::printf("  counters");
+    for (uint32_t count : counts)
+        std::printf(" %u", count);
+    std::printf("\n");
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        tally.check(counts[lane] == (lane == 5 ? 63u : 0u), "counter of lane " + std::to_string(lane));
+
+    // The lanes are parked now; the counters must stay frozen
+    tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");
+    bench.run_us(3.0);
+    read_counts(later);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        tally.check(later[lane] == counts[lane], "counter of lane " + std::to_string(lane) + " frozen at sort-done");
+}
+
+std::string pick_lane_file(const std::string &folder, const std::string &corner) {
+    std::string model = folder + "/lanes_" + corner + ".txt";
+    if (std::filesystem::exists(model))
+        return model;
+    return folder + "/synthetic_lanes_" + corner + ".txt";
+}
+
+int run_cases(const std::string &folder, const std::string &only) {
+    LaneFile corner[3];
+    const char *names[3] = {"tt", "ss", "ff"};
+    for (int i = 0; i < 3; i++) {
+        std::string path = pick_lane_file(folder, names[i]);
+        std::printf("reading %s\n", path.c_str());
+        corner[i] = read_lane_file(path);
+    }
+    const LaneFile &tt = corner[0];
+
+    struct Case {
+        std::string name;
+        std::function<void(Tally &)> run;
+    };
+    SidebandFault drop_repair{2, 1, true, false, 0, 0};
+    SidebandFault drop_ack{2, 1, true, true, 0, 0};
+    SidebandFault delay_repair{2, 1, false, false, 0, static_cast<uint64_t>(4.0e6 / TICK_PS)};
+    SidebandFault repeat_pattern{1, 1, false, false, 2, 0};
+    SidebandFault repeat_repair{2, 1, false, false, 1, 0};
+    std::vector<Case> cases = {
+        {"S1_cold_tt", [&](Tally &t) { case_cold(corner[0], t, 101); }},
+        {"S1_cold_ss", [&](Tally &t) { case_cold(corner[1], t, 102); }},
+        {"S1_cold_ff", [&](Tally &t) { case_cold(corner[2], t, 103); }},
+        {"V3_drop_repair", [&](Tally &t) { case_sideband(tt, t, drop_repair, 1, 201); }},
+        {"V3_drop_ack", [&](Tally &t) { case_sideband(tt, t, drop_ack, 0, 202); }},
+        {"V3_delay_repair", [&](Tally &t) { case_sideband(tt, t, delay_repair, 1, 203); }},
+        {"V3_repeat_pattern", [&](Tally &t) { case_sideband(tt, t, repeat_pattern, 1, 204); }},
+        {"V3_repeat_repair", [&](Tally &t) { case_sideband(tt, t, repeat_repair, 1, 205); }},
+        {"V3_fifo_word", [&](Tally &t) { case_word_slip(tt, t, 206); }},
+        {"two_bad_lanes", [&](Tally &t) { case_bad_lanes(tt, t, 301); }},
+        {"closed_lane", [&](Tally &t) { case_single_lane(tt, t, 0, false, 302); }},
+        {"R6_stuck_lane", [&](Tally &t) { case_single_lane(tt, t, 7, true, 303); }},
+        {"R7_no_ck8", [&](Tally &t) { case_no_ck8(tt, t, 304); }},
+        {"R5_eye_ends_tt", [&](Tally &t) { case_eye_ends(corner[0], t, 401); }},
+        {"R5_eye_ends_ff", [&](Tally &t) { case_eye_ends(corner[2], t, 402); }},
+        {"R2_R3_S3_wake", [&](Tally &t) { case_wake(tt, t, 501); }},
+        {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601); }},
+        {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701); }},
+    };
+
+    long checks = 0, failures = 0;
+    int ran = 0;
+    for (const Case &c : cases) {
+        if (!only.empty() && c.name != only)
+            continue;
+        ran++;
+        Tally tally;
+        tally.name = c.name;
+        std::printf("case %s\n", c.name.c_str());
+        std::fflush(stdout);
+        c.run(tally);
+        std::printf("case %s: %ld checks, %ld failures\n", c.name.c_str(), tally.checks, tally.failures);
+        std::fflush(stdout);
+        checks += tally.checks;
+        failures += tally.failures;
+    }
+    if (ran == 0) {
+        std::fprintf(stderr, "no case named %s\n", only.c_str());
+        return 2;
+    }
+    std::printf("checks = %ld\nfailures = %ld\n", checks, failures);
+    return 0;
+}
+
+// Model bench mode: cold training with one repair and a wake on one lane file
+int run_training(const std::string &path) {
+    LaneFile lanes = read_lane_file(path);
+    std::printf("reading %s (corner %s)\n", path.c_str(), lanes.corner.c_str());
+    Tally tally;
+    tally.name = "training";
+    Bench bench(lanes, 11);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    double cold = cold_train(bench, tally);
+    expect_pass(bench, tally, 1, 5);
+    expect_pass(bench, tally, 0, -1);
+    double wake = idle_and_wake(bench, tally, 0.5);
+    expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 64);
+    std::printf("cold_training_us = %.3f\nwake_us = %.3f\n", cold, wake);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        std::printf("trained_code %d %d\n", lane, bench.code(1, lane));
+    std::printf("training checks %ld, failures %ld\n", tally.checks, tally.failures);
+    return tally.failures == 0 ? 0 : 1;
+}
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: phy_tb --cases FOLDER [--only CASE]\n"
+                 "       phy_tb --lanes FILE --run training\n"
+                 "       phy_tb --lanes FILE --run read\n");
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    Verilated::commandArgs(argc, argv);
+    std::string cases, lanes, run, only;
+    for (int i = 1; i < argc; i++) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) {
+                usage();
+                std::exit(2);
+            }
+            return argv[++i];
+        };
+        if (arg == "--cases") cases = value();
+        else if (arg == "--lanes") lanes = value();
+        else if (arg == "--run") run = value();
+        else if (arg == "--only") only = value();
+        else if (arg.rfind("+verilator", 0) == 0) continue;
+        else {
+            usage();
+            return 2;
+        }
+    }
+    setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        if (!cases.empty())
+            return run_cases(cases, only);
+        if (!lanes.empty() && run == "training")
+            return run_training(lanes);
+        if (!lanes.empty() && run == "read") {
+            LaneFile file = read_lane_file(lanes);
+            std::printf("corner %s, %d lanes, %d codes, ui %.2f ps\n", file.corner.c_str(), file.lanes, file.codes,
+                        file.ui_ps);
+            return 0;
+        }
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "phy_tb: %s\n", error.what());
+        return 2;
+    }
+    usage();
+    return 2;
+}

@@ -27,5 +27,11 @@ plots:
 	    $$(cat $(LANE_RUN)/eye_delay.txt) doc/plots/lane_eye_tt.png "lane run, tt, schematic" \
 	    $$(cat $(LANE_RUN)/eye_window.txt)
 
+MODEL_RUN_SS = build/signoff/lane.sim.model/spec/model/ss
+
+bathtub:
+	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN_SS)/bathtub.txt doc/plots/bathtub_ss.png \
+	    "link model at ss, statistical eye, bathtub at the slicer threshold"
+
 clean:
 	rm -rf build

@@ -404,12 +404,9 @@ def measure_lane(corner, folder, run):
 
 
 def model(corner):
-    folder = corner.folder / "channel"
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"link: channel figures at {corner.name}", flush=True)
-    figures = channel.channel_figures(corner.header, corner.netlist, folder)
-    print(f"channel_loss_db = {figures['channel_loss_db']:.4f}")
-    print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
+    import link_model
+
+    link_model.main(corner.folder)
 
 
 def main():

@@ -3,7 +3,7 @@ RTL_DIR := ../rtl
 RTL := $(addprefix $(RTL_DIR)/,phy_pkg.sv reset_sync.sv bit_sync.sv async_fifo.sv tx_gearbox.sv rx_gearbox.sv \
        prbs_gen.sv prbs_check.sv sort_gen.sv err_count.sv lane_repair.sv sideband.sv phy_regs.sv train_seq.sv \
        phy_logic.sv)
-BUILD := build
+BUILD ?= build
 SOURCES := phy_tb.cpp bench.cpp lane_file.cpp
 HEADERS := bench.h lane_file.h
 JOBS ?= 2

@@ -1,0 +1,87 @@
+// Reset test of phy_logic
+`timescale 1ns / 1ps
+
+module reset_test;
+
+  logic clk_apb = 1'b0;
+  logic rst_n;
+  logic tx_word_clk = 1'b0;
+  logic word_clock_on = 1'b0;
+
+  logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0] paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [17:0] rx_word_clk = '0;
+  logic [16:0][7:0] rx_word = '0;
+  logic [1:0] sb_rx = '0;
+
+  logic [31:0] prdata;
+  logic pready, pslverr;
+  logic [17:0][7:0] tx_word;
+  logic [17:0] tx_en;
+  logic tx_rstb;
+  logic [2:0] zcode;
+  logic [16:0][6:0] dsk_code;
+  logic [16:0] rx_en;
+  logic rx_rstb, rx_clk_en, lb_en;
+  logic [1:0] sb_tx;
+
+  phy_logic dut (.*);
+
+  // Every output in one vector, so each bit can be checked
+  localparam int OUTPUT_BITS = 32 + 2 + 144 + 18 + 1 + 3 + 119 + 17 + 3 + 2;
+  wire [OUTPUT_BITS-1:0] outputs = {prdata, pready, pslverr, tx_word, tx_en, tx_rstb, zcode, dsk_code, rx_en,
+                                    rx_rstb, rx_clk_en, lb_en, sb_tx};
+  logic [OUTPUT_BITS-1:0] ever_unknown = '0;
+
+  always #5 clk_apb = ~clk_apb;
+  always #0.25 if (word_clock_on) tx_word_clk = ~tx_word_clk;
+
+  task automatic check(input string when);
+    int unknown;
+    unknown = 0;
+    for (int i = 0; i < OUTPUT_BITS; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+        unknown++;
+        ever_unknown[i] = 1'b1;
+      end
+    $display("%s: %0d output bits unknown", when, unknown);
+  endtask
+
+  initial begin
+    // Assert reset from power-up with the word clock, and so the core clock, withheld
+    #0.5 rst_n = 1'b0;
+    #1 check("in reset, no word clock");
+    repeat (10) @(posedge clk_apb);
+    check("after 10 register clocks in reset");
+
+    // Release reset; tx_rstb follows, but the word clock stays off
+    rst_n = 1'b1;
+    repeat (40) @(posedge clk_apb);
+    check("reset released, no word clock");
+    if (tx_rstb !== 1'b1)
+      $fatal(1, "tx_rstb not released 40 register clocks after reset");
+
+    // Read the status register without a core clock
+    @(negedge clk_apb);
+    psel = 1'b1;
+    paddr = 8'h04;
+    @(negedge clk_apb);
+    penable = 1'b1;
+    #1 check("status read, no word clock");
+    @(negedge clk_apb);
+    psel = 1'b0;
+    penable = 1'b0;
+
+    // Start the word clock and let the core leave reset
+    word_clock_on = 1'b1;
+    repeat (20) @(posedge clk_apb);
+    check("word clock running");
+
+    $display("reset_unknown_outputs = %0d", $countones(ever_unknown));
+    if (ever_unknown != '0)
+      $fatal(1, "outputs unknown after reset");
+    $finish;
+  end
+
+endmodule

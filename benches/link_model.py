@@ -3,10 +3,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, estimate, lanefile, prbs, statistical  # noqa: E402
+from model import blocks, channel, estimate, eye, lanefile, prbs, statistical  # noqa: E402
 from model.statistical import UI  # noqa: E402
 
 PATTERN_BITS = 254
@@ -15,10 +17,6 @@ SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
 def pattern_eye(figures, vdd):
     """PRBS7 on the victim and its neighbours, the own transmitter at its worst phase, folded."""
-    import numpy as np
-
-    from model import eye
-
     pulses = figures["pulses"]
     streams = {name: prbs.prbs7(PATTERN_BITS, seed) for name, seed in SEEDS.items()}
     starts = {"victim": 0.0, "near1": 0.0, "near3": 0.0, "own": figures["own_phase"]}
@@ -28,6 +26,28 @@ def pattern_eye(figures, vdd):
                                     pulses["victim"].baseline)
     delay = float(pulses["victim"].time[np.argmax(pulses["victim"].volts)]) - UI / 2
     return eye.pattern_eye(time, wave, streams["victim"], UI, delay, 16, PATTERN_BITS - 8)
+
+
+def write_bathtub(path, mission, bare, loopback):
+    offsets = np.linspace(-0.5, 0.5, 201)
+    columns = [offsets] + [lanefile.log_rate(statistical.bathtub_at(stat, stat.centre + offsets * UI))
+                           for stat in (mission, bare, loopback)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.4f", header="offset_ui mission mission_without_jitter loopback")
+
+
+def slicer_figures(corner):
+    """Offset sigma over the fixed seeds and input-referred noise, from the slicer bench's own decks."""
+    import slicer
+
+    def simulate(folder):
+        print(f"model: slicer offset and noise at {corner.name}", flush=True)
+        offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd, jobs=1)
+        noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
+        if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
+            raise ValueError("the slicer offset run found no offset sigma")
+        return offset["offset_sigma"], noise["noise_rms"]
+
+    return simulate
 
 
 def main(folder):
@@ -41,7 +61,7 @@ def main(folder):
     print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
 
     # Block simulations and the model
-    result = estimate.run(corner, folder / "model")
+    result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner))
     path, drift, jitter, assumptions = result["path"], result["drift"], result["jitter"], result["assumptions"]
     mission, loopback, bare = result["mission"], result["loopback"], result["bare"]
     rail_noise = jitter.rail
@@ -52,6 +72,9 @@ def main(folder):
     lanefile.read(written)
     print(f"link: lane file {written}", flush=True)
 
+    # Bathtubs for the plot, from the eye centre
+    write_bathtub(folder / "bathtub.txt", mission, bare, loopback)
+
     # Pattern eye on PRBS7 with the own transmitter at its worst phase
     pattern = pattern_eye(result, corner.vdd)
 
@@ -61,9 +84,11 @@ def main(folder):
           + ", ".join(f"{amplitude} ps peak at {frequency / 1e9:g} GHz"
                       for frequency, amplitude in assumptions.tx_tones_ps.items()), flush=True)
     print(f"link: assumed receive clock path jitter {assumptions.rx_random_ps_rms} ps rms, vdd_ck noise "
-          f"{assumptions.vdd_ck_noise_mv_rms} mV rms, slicer offset {assumptions.slicer_offset_sigmas:g} x "
-          f"{assumptions.slicer_offset_mv_sigma} mV, slicer noise {assumptions.slicer_noise_mv_rms} mV rms, "
-          f"{assumptions.recentre_degc:g} C and {assumptions.recentre_mv:g} mV since the last recentre", flush=True)
+          f"{assumptions.vdd_ck_noise_mv_rms} mV rms, {assumptions.recentre_degc:g} C and "
+          f"{assumptions.recentre_mv:g} mV since the last recentre", flush=True)
+    print(f"link: slicer offset {assumptions.slicer_offset_sigmas:g} x {assumptions.slicer_offset_mv_sigma:.2f} mV, "
+          f"noise {assumptions.slicer_noise_mv_rms:.3f} mV rms, "
+          + ("from the slicer's simulations" if assumptions.slicer_simulated else "assumed"), flush=True)
     print(f"link: budget at 1e-12: width without jitter {bare.width * 1e12:.2f} ps, with jitter "
           f"{mission.width * 1e12:.2f} ps, centring {result['centring'] * 1e12:.2f} ps, duty "
           f"{abs(path.duty_error) * 1e12:.2f} ps, drift {result['recentre'] * 1e12:.2f} ps, margin "
@@ -95,3 +120,5 @@ def main(folder):
     print(f"loopback_stat_eye_width_ui = {loopback.width / UI:.4f}")
     print(f"sort_errors = {result['sort_errors']}")
     print(f"sort_bits = {estimate.SORT_BITS:.4g}")
+    print(f"slicer_offset_sigma_mv = {assumptions.slicer_offset_mv_sigma:.3f}")
+    print(f"slicer_noise_mv_rms = {assumptions.slicer_noise_mv_rms:.4f}")

@@ -35,7 +35,9 @@ SETTLE = 1.8e-9
 MARKER = 2.2e-9
 MARKER_TAIL = 0.8e-9
 DUTY_WINDOW = (1.7e-9, 2.2e-9)
-SPINE_TAPS = 17
+# Spine node that feeds each data lane: lane 0 at the west end, 1 to 8 along the west arm towards
+# the centre, 9 to 16 along the east arm away from it
+LANE_TAPS = ["out"] + [f"w{9 - lane}" for lane in range(1, 9)] + [f"e{lane - 8}" for lane in range(9, 17)]
 
 # Supply steps of vdd_ck at a fixed code, each held for a window and measured over its second half
 STEP_WINDOW = 1.2e-9
@@ -268,7 +270,7 @@ def pulse_responses(corner, folder, workers=WORKERS):
 
 # Clock path
 
-def clock_path(corner, prefix, code_nets, supply, source, taps=False):
+def clock_path(corner, prefix, code_nets, supply, source):
     """Forwarded clock from its driver through the line to ckgen and the slicer and divider loads."""
     lines = transmitter(f"{prefix}tx", source, f"{prefix}tx_c")
     lines += [f"X{prefix}line {prefix}idle {prefix}tx_c {prefix}idle {prefix}open1 {prefix}rx_c {prefix}open3 0 channel",
@@ -307,7 +309,7 @@ def marker_deck(corner, code):
               "Xlb_pad lb_rx vdd_ck 0 pad", "Xlb_clkrx lb_rx vdd_ck lb_ck_rx vdd_ck 0 clkrx",
               "Xlb_spine lb_ck_rx lb_ck_lane vdd_ck 0 clkspine"]
     probes = ["v(rx_c)", "v(ck_rx)", "v(ck)", "v(lb_rx)", "v(lb_ck_rx)"]
-    probes += [f"v(xspine.tap{tap})" for tap in range(1, SPINE_TAPS)] + ["v(ck_lane)"]
+    probes += [f"v(xspine.{tap})" for tap in LANE_TAPS[1:]] + ["v(ck_lane)"]
     return lines + tail(stop, probes, "marker"), probes, (levels, times)
 
 
@@ -405,14 +407,14 @@ def clock_path_figures(waves, levels, times, vdd, code):
     duty = (high_time_error(ck_time, ck_volts, level, *steady)
             - high_time_error(pad_time, pad_volts, level, *steady))
 
-    # Spine taps against its far end, which feeds the deskew line
+    # Spine taps against the west end, which feeds lane 0 and the deskew line here
     def rising(name, window=steady):
         edges = timing.crossings(*waves[name], level, rising=True)
         return edges[(edges > window[0]) & (edges < window[1] + PERIOD)]
 
     spine_in = rising("v(ck_rx)")
     spine_in = spine_in[spine_in < steady[1]]
-    names = [f"v(xspine.tap{tap})" for tap in range(1, SPINE_TAPS)] + ["v(ck_lane)"]
+    names = ["v(ck_lane)"] + [f"v(xspine.{tap})" for tap in LANE_TAPS[1:]]
     taps = np.array([following_delay(spine_in, rising(name)) for name in names])
 
     # clkrx through the closed loopback path against clkrx behind the line
@@ -421,7 +423,7 @@ def clock_path_figures(waves, levels, times, vdd, code):
     lb_in = rising("v(lb_rx)")
     looped = following_delay(lb_in[lb_in < steady[1]], rising("v(lb_ck_rx)"))
     lb_end = longest_phase_end(timing.crossings(*waves["v(lb_rx)"], level), *pad_window)
-    return ClockPath(delta_tau, source_to_pad, duty, taps - taps[-1], looped - direct, lb_end - source_end,
+    return ClockPath(delta_tau, source_to_pad, duty, taps - taps[0], looped - direct, lb_end - source_end,
                      pad_rising, clock_rising, code)
 
 
@@ -554,14 +556,16 @@ def join_table(parts):
     return codes, delays
 
 
-def simulate_all(corner, folder):
-    """Pulse responses, the clock path at code 0 and the deskew table, two runs at a time."""
+def simulate_all(corner, folder, extra=None):
+    """Pulse responses, the clock path at code 0, the deskew table and any extra runs, two at a time."""
     folder = Path(folder)
     jobs = {"table0": lambda: table_part(corner, folder / "table0", TABLE_CODES[0]),
             "marker": lambda: measure_clock_path(corner, folder / "marker", 0),
             "table1": lambda: table_part(corner, folder / "table1", TABLE_CODES[1]),
             "pulses": lambda: pulse_responses(corner, folder / "pulses", workers=1)}
+    jobs.update(extra or {})
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
-    return results["pulses"], results["marker"], join_table([results["table0"], results["table1"]])
+    results["table"] = join_table([results.pop("table0"), results.pop("table1")])
+    return results

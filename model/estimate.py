@@ -1,6 +1,6 @@
 # Link model estimates at one corner
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -30,6 +30,7 @@ class Assumptions:
     recentre_mv: float = 10.0
     skew_ps_sigma: float = 1.0
     drift_allowance_share: float = 0.1
+    slicer_simulated: bool = False
 
 
 @dataclass
@@ -143,13 +144,23 @@ def sort_estimate(rate, bits=SORT_BITS, seed=SORT_SEED):
     return int(np.random.default_rng(seed).poisson(rate * bits))
 
 
-def run(corner, folder, assumptions=None):
-    """Block simulations at the corner, then every estimate of the model."""
+def run(corner, folder, assumptions=None, slicer=None):
+    """Block simulations at the corner, then every estimate of the model.
+
+    slicer, where given, runs the slicer's own offset and noise simulations and returns the offset
+    sigma and the input-referred noise in volts, which then replace the assumed values.
+    """
     assumptions = assumptions or Assumptions()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Pulse responses, the clock path at code 0 and the deskew table
-    pulses, path, (codes, delays) = blocks.simulate_all(corner, folder)
+    # Pulse responses, the clock path at code 0, the deskew table and the slicer
+    extra = {"slicer": lambda: slicer(folder / "slicer")} if slicer else {}
+    results = blocks.simulate_all(corner, folder, extra)
+    pulses, path, (codes, delays) = results["pulses"], results["marker"], results["table"]
+    if slicer:
+        sigma, noise = results["slicer"]
+        assumptions = replace(assumptions, slicer_offset_mv_sigma=sigma * 1e3, slicer_noise_mv_rms=noise * 1e3,
+                              slicer_simulated=True)
     offsets, beyond = every_code(codes, delays)
     step_ps = float(np.max(np.diff(delays) / np.diff(codes))) * 1e12
     print(f"model: at code 0, dtau {path.delta_tau * 1e12:.2f} ps, source to pad {path.source_to_pad * 1e12:.2f} ps, "
@@ -205,14 +216,10 @@ def run(corner, folder, assumptions=None):
 
 
 def spine_tap(lane, taps):
-    """Tap delay for a data lane: lanes 0 to 7 sit left of the clock lane and 8 to 16 right of it.
-
-    The spine cell is one arm, its last tap feeding the lane that the lane run simulates, so a lane k
-    pitches from the clock lane takes the tap at the same share of the arm's length.
-    """
-    pitches = 8 - lane if lane < 8 else lane - 7
-    index = int(round(pitches / 9 * len(taps))) - 1
-    return float(taps[min(max(index, 0), len(taps) - 1)])
+    """Spine delay at a data lane's tap against lane 0, whose tap the clock path above simulates."""
+    if len(taps) != LANES:
+        raise ValueError(f"the spine gives {len(taps)} taps, not one for each of the {LANES} lanes")
+    return float(taps[lane])
 
 
 def lane_file(corner, path, drift, offsets, beyond, mission, loopback, pulses, assumptions):

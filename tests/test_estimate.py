@@ -82,11 +82,12 @@ def test_worst_own_phase_lands_on_the_victim_peak():
 
 # Spine taps and sort
 
-def test_spine_taps_grow_towards_the_arm_ends():
-    taps = -np.linspace(60e-12, 0.0, 17)
-    assert estimate.spine_tap(16, taps) == pytest.approx(0.0)
-    assert estimate.spine_tap(0, taps) == pytest.approx(taps[14])
-    assert estimate.spine_tap(7, taps) == estimate.spine_tap(8, taps) == pytest.approx(taps[1])
+def test_spine_tap_is_taken_for_each_lane():
+    taps = -np.linspace(0.0, 40e-12, 17)
+    assert estimate.spine_tap(0, taps) == 0.0
+    assert estimate.spine_tap(16, taps) == pytest.approx(-40e-12)
+    with pytest.raises(ValueError):
+        estimate.spine_tap(3, taps[:9])
 
 
 def test_sort_estimate_is_a_seeded_poisson_draw():

@@ -122,7 +122,7 @@ module train_seq (
   logic [16:0] in_run, run_found, next_found, any_fail, any_transition, extend_left, extend_right;
   logic [16:0][4:0] run_start, pick_start, pick_end, next_start;
   logic [16:0][6:0] left_edge, right_edge, ui_codes;
-  logic [16:0] step_pass;
+  logic [16:0] step_pass /*verilator public_flat_rd*/;
 
   // Alignment
   logic [16:0][3:0] marker_phase, stall;

@@ -77,13 +77,18 @@ void Bench::step(uint64_t ticks) {
         now++;
         edge_die(die[0]);
         edge_die(die[1]);
-        if (trace) {
-            for (Die &d : die) {
-                unsigned state = d.top->rootp->phy_logic__DOT__sequencer__DOT__state_code;
-                if (state != d.traced_state)
-                    std::printf("    %.3f us die %d state %u\n", us(), d.index, state);
-                d.traced_state = state;
+        for (Die &d : die) {
+            unsigned state = d.top->rootp->phy_logic__DOT__sequencer__DOT__state_code;
+            if (state == d.traced_state)
+                continue;
+            if (trace)
+                std::printf("    %.3f us die %d state %u\n", us(), d.index, state);
+            if (record_sweep && d.index == 1 && state == STATE_STEP_RESULT) {
+                uint32_t pass = d.top->rootp->phy_logic__DOT__sequencer__DOT__step_pass;
+                for (int lane = 0; lane < RX_LANES; lane++)
+                    sweep.push_back({lane, code(1, lane), static_cast<int>((pass >> lane) & 1)});
             }
+            d.traced_state = state;
         }
     }
 }

@@ -21,6 +21,8 @@ constexpr int WORD_TICKS = 8;
 constexpr int APB_TICKS = 160;
 constexpr int SETTLE_TICKS = 32;
 constexpr int HISTORY = 2048;
+constexpr unsigned STATE_STEP_RESULT = 10;  // S_STEP_RESULT in train_seq's state order
+constexpr unsigned STATE_LOCK = 22;         // S_LOCK
 
 // Register map of phy_regs
 namespace reg {
@@ -131,6 +133,13 @@ public:
     uint64_t now = 0;
     bool sort_alone = false;
     bool trace = false;
+
+    // Codes visited by die 1's sweep, and whether each passed
+    struct SweepPoint {
+        int lane, code, pass;
+    };
+    bool record_sweep = false;
+    std::vector<SweepPoint> sweep;
 
     double us() const { return now * TICK_PS * 1e-6; }
     void step(uint64_t ticks = 1);

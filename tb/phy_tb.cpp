@@ -16,7 +16,6 @@
 
 namespace {
 
-constexpr unsigned STATE_LOCK = 22;  // S_LOCK in train_seq's state order
 constexpr double COLD_LIMIT_US = 16.0;
 constexpr double WAKE_LIMIT_US = 1.0;
 constexpr unsigned REASON_NO_CORE_CLOCK = 2, REASON_NO_CLOCK = 3, REASON_TOO_MANY = 5;
@@ -540,23 +539,36 @@ int run_cases(const std::string &folder, const std::string &only) {
     return 0;
 }
 
-// Model bench mode: cold training with one repair and a wake on one lane file
-int run_training(const std::string &path) {
+// Training mode: cold training with one repair and a wake on one lane file, codes of die 1
+int run_training(const std::string &path, const std::string &sweep_path) {
     LaneFile lanes = read_lane_file(path);
     std::printf("reading %s (corner %s)\n", path.c_str(), lanes.corner.c_str());
     Tally tally;
     tally.name = "training";
     Bench bench(lanes, 11);
     bench.die[1].fault[5].closed = true;
+    bench.record_sweep = !sweep_path.empty();
     start_link(bench, tally, 0.4);
     double cold = cold_train(bench, tally);
+    if (!sweep_path.empty()) {
+        FILE *out = std::fopen(sweep_path.c_str(), "w");
+        if (!out)
+            throw std::runtime_error("cannot write " + sweep_path);
+        std::fprintf(out, "# die 1 sweep on %s: lane code pass, then trained lane code\n", path.c_str());
+        for (const Bench::SweepPoint &point : bench.sweep)
+            std::fprintf(out, "step %d %d %d\n", point.lane, point.code, point.pass);
+        uint32_t failed = bench.apb_read(1, reg::LANE_FAIL);
+        for (int lane = 0; lane < RX_LANES; lane++)
+            std::fprintf(out, "trained %d %d %d\n", lane, bench.code(1, lane), (failed >> lane) & 1);
+        std::fclose(out);
+    }
     expect_pass(bench, tally, 1, 5);
     expect_pass(bench, tally, 0, -1);
     double wake = idle_and_wake(bench, tally, 0.5);
     expect_pass(bench, tally, 1, 5);
     check_words(bench, tally, 1, 64);
     std::printf("cold_training_us = %.3f\nwake_us = %.3f\n", cold, wake);
-    for (int lane = 0; lane < DATA_LANES; lane++)
+    for (int lane = 0; lane < RX_LANES; lane++)
         std::printf("trained_code %d %d\n", lane, bench.code(1, lane));
     std::printf("training checks %ld, failures %ld\n", tally.checks, tally.failures);
     return tally.failures == 0 ? 0 : 1;
@@ -565,7 +577,7 @@ int run_training(const std::string &path) {
 void usage() {
     std::fprintf(stderr,
                  "usage: phy_tb --cases FOLDER [--only CASE]\n"
-                 "       phy_tb --lanes FILE --run training\n"
+                 "       phy_tb --lanes FILE [--run training] [--sweep OUTPUT]\n"
                  "       phy_tb --lanes FILE --run read\n");
 }
 
@@ -573,7 +585,7 @@ void usage() {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
-    std::string cases, lanes, run, only;
+    std::string cases, lanes, run, only, sweep;
     for (int i = 1; i < argc; i++) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -587,6 +599,7 @@ int main(int argc, char **argv) {
         else if (arg == "--lanes") lanes = value();
         else if (arg == "--run") run = value();
         else if (arg == "--only") only = value();
+        else if (arg == "--sweep") sweep = value();
         else if (arg.rfind("+verilator", 0) == 0) continue;
         else {
             usage();
@@ -597,8 +610,8 @@ int main(int argc, char **argv) {
     try {
         if (!cases.empty())
             return run_cases(cases, only);
-        if (!lanes.empty() && run == "training")
-            return run_training(lanes);
+        if (!lanes.empty() && (run.empty() || run == "training"))
+            return run_training(lanes, sweep);
         if (!lanes.empty() && run == "read") {
             LaneFile file = read_lane_file(lanes);
             std::printf("corner %s, %d lanes, %d codes, ui %.2f ps\n", file.corner.c_str(), file.lanes, file.codes,

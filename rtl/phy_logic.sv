@@ -90,8 +90,9 @@ module phy_logic (
   logic [3:0] logical_marker_index;
   logic [2:0] logical_version;
 
-  logic [16:0][31:0] error_bits;
-  logic [16:0] error_valid, errors_seen, transitions_seen;
+  logic [16:0][31:0] error_bits /*verilator public_flat_rd*/;
+  logic [16:0] error_valid, transitions_seen;
+  logic [16:0] errors_seen /*verilator public_flat_rd*/;
   logic [15:0] sort_locked;
 
   // Transmit path

@@ -149,7 +149,8 @@ module train_seq (
   logic [16:0] rc_hop, rc_truncated;
   logic [16:0] physical_error;
 
-  // Sort
+  // Locked check and sort
+  logic [5:0] lock_count;
   logic [15:0] sort_count;
 
   // Synchronise the inputs from clk_apb and the lanes
@@ -269,6 +270,7 @@ module train_seq (
       rc_best_length   <= '0;
       rc_hop           <= '0;
       rc_truncated     <= '0;
+      lock_count       <= '0;
       sort_count       <= '0;
       dsk_code         <= '0;
       rx_rstb          <= 1'b0;
@@ -703,12 +705,19 @@ module train_seq (
           end
 
           // Locked check of every logical lane's whole word
-          // Skip the words still in flight from a code change
+          // Skip the words still in flight from a code change, then start at a marker, where
+          // the checkers load their seeds
           S_LOCK: begin
             check_mode <= sort_mode ? CHECK_SORT : CHECK_LOCKED;
-            if (elapsed == 16'(SETTLE_WORDS))
+            if (fresh)
+              lock_count <= '0;
+            else if (lock_count != '0)
+              lock_count <= lock_count + 6'd1;
+            else if (elapsed >= 16'(SETTLE_WORDS) && word_index == 4'd15) begin
               check_clear <= 1'b1;
-            if (elapsed == 16'(SETTLE_WORDS + LOCK_WORDS))
+              lock_count  <= 6'd1;
+            end
+            if (lock_count == 6'(LOCK_WORDS))
               state <= S_LOCK_RESULT;
           end
 

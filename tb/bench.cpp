@@ -82,7 +82,8 @@ void Bench::step(uint64_t ticks) {
             if (state == d.traced_state)
                 continue;
             if (trace)
-                std::printf("    %.3f us die %d state %u\n", us(), d.index, state);
+                std::printf("    %.3f us die %d state %u errors 0x%05x\n", us(), d.index, state,
+                            static_cast<unsigned>(d.top->rootp->phy_logic__DOT__errors_seen));
             if (record_sweep && d.index == 1 && state == STATE_STEP_RESULT) {
                 uint32_t pass = d.top->rootp->phy_logic__DOT__sequencer__DOT__step_pass;
                 for (int lane = 0; lane < RX_LANES; lane++)

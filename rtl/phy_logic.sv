@@ -43,7 +43,7 @@ module phy_logic (
   logic clk_core;
 
   // Register and sequencer wires
-  logic command_toggle, abort_toggle, repair_enable;
+  logic command_toggle, abort_toggle, repair_enable, prbs31_enable;
   logic [2:0] command;
   logic [15:0] wait_timeout, ack_timeout, sort_words;
   logic [3:0] ack_retries;
@@ -63,7 +63,7 @@ module phy_logic (
   logic seq_rx_rstb, search, fifo_reset, tx_clock_en;
   logic [16:0] fifo_read;
   logic [1:0] check_mode;
-  logic check_clear;
+  logic check_prbs31, check_clear;
   logic [3:0] word_index, marker_index;
   logic [4:0] rx_map;
   logic [2:0] rx_version;
@@ -173,7 +173,7 @@ module phy_logic (
   phy_regs regs (
     .clk(clk_apb), .rst_n(apb_rst_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .command_toggle, .command, .abort_toggle, .repair_enable, .wait_timeout, .ack_timeout,
+    .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout, .ack_timeout,
     .ack_retries, .drift_allowance, .hop_margin, .recentre_window, .sort_words, .zcode,
     .done_toggle, .result_ok, .result_reason, .lane_fail, .codes(dsk_code), .repair_map(rx_map),
     .version(rx_version), .sort_done, .attempts, .error_counts, .core_running, .clock_present);
@@ -188,13 +188,13 @@ module phy_logic (
   // Sequencer
   train_seq sequencer (
     .clk(clk_core), .rst_n(core_rst_n),
-    .command_toggle, .command, .abort_toggle, .repair_enable, .wait_timeout,
+    .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
     .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present,
     .found, .fifo_level, .physical_word, .physical_valid,
     .errors_seen, .transitions_seen,
     .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
     .dsk_code, .rx_rstb(seq_rx_rstb), .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset, .fifo_read,
-    .check_mode, .check_clear, .word_index, .marker_index, .rx_map, .rx_version,
+    .check_mode, .check_prbs31, .check_clear, .word_index, .marker_index, .rx_map, .rx_version,
     .local_pattern_en, .local_pattern, .sort_mode, .count_preset, .count_clear, .counting, .count_freeze,
     .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done, .attempts);
 
@@ -250,7 +250,7 @@ module phy_logic (
   // Checkers and counters
   for (genvar slot = 0; slot < RX_LANES; slot++) begin : check
     prbs_check lane_check (
-      .clk(clk_core), .rst_n(core_rst_n), .lane(5'(slot)), .mode(check_mode), .use_prbs31(1'b0),
+      .clk(clk_core), .rst_n(core_rst_n), .lane(5'(slot)), .mode(check_mode), .use_prbs31(check_prbs31),
       .clear(check_clear), .word(logical_word[slot]), .valid(logical_valid[slot]),
       .word_index(logical_index),
       .expected_marker(marker_word(5'(slot), logical_version, logical_marker_index)),

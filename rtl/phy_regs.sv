@@ -18,6 +18,7 @@ module phy_regs (
   output logic [2:0]        command,
   output logic              abort_toggle,
   output logic              repair_enable,
+  output logic              prbs31_enable,
   output logic [15:0]       wait_timeout,
   output logic [15:0]       ack_timeout,
   output logic [3:0]        ack_retries,
@@ -87,6 +88,7 @@ module phy_regs (
       command_toggle  <= 1'b0;
       command         <= '0;
       repair_enable   <= 1'b1;
+      prbs31_enable   <= 1'b0;
       train_timeout   <= 16'd4000;
       wait_timeout    <= 16'd2048;
       ack_timeout     <= 16'd200;
@@ -100,6 +102,7 @@ module phy_regs (
       case (paddr)
         ADDR_CTRL: begin
           repair_enable <= pwdata[8];
+          prbs31_enable <= pwdata[9];
           for (int bit_index = 4; bit_index >= 0; bit_index--)
             if (pwdata[bit_index] && !busy) begin
               command        <= 3'(bit_index + 1);
@@ -180,7 +183,7 @@ module phy_regs (
           prdata[8*i +: 8] = {2'b00, counts_sync[4*count_slot + i]};
       else
         case (paddr)
-          ADDR_CTRL:      prdata = {23'd0, repair_enable, 8'd0};
+          ADDR_CTRL:      prdata = {22'd0, prbs31_enable, repair_enable, 8'd0};
           ADDR_STATUS:    prdata = {8'd0, attempts_held, version_held, map_held, map_held != 5'd16,
                                     sort_done_held, clock_present, core_running, reason, 1'b0,
                                     failed, passed, busy};

@@ -8,6 +8,7 @@ module train_seq (
   input  logic [2:0]        command,
   input  logic              abort_toggle,
   input  logic              repair_enable,
+  input  logic              prbs31_enable,
   input  logic [15:0]       wait_timeout,
   input  logic [6:0]        drift_allowance,
   input  logic [6:0]        hop_margin,
@@ -43,6 +44,7 @@ module train_seq (
 
   // Checker and counter controls
   output logic [1:0]        check_mode,
+  output logic              check_prbs31,
   output logic              check_clear,
   output logic [3:0]        word_index,
   output logic [3:0]        marker_index,
@@ -101,7 +103,7 @@ module train_seq (
     S_MARK_PATTERN, S_SEARCH, S_FIFO_RESET, S_FIFO_WAIT, S_ALIGN_SEE, S_ALIGN_STALL, S_ALIGN_VERIFY,
     S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
     S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
-    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH
+    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
@@ -280,6 +282,7 @@ module train_seq (
       search           <= 1'b0;
       fifo_reset       <= 1'b1;
       check_mode       <= CHECK_SWEEP;
+      check_prbs31     <= 1'b0;
       check_clear      <= 1'b0;
       word_index       <= '0;
       marker_index     <= '0;
@@ -365,6 +368,7 @@ module train_seq (
                 local_pattern_en <= 1'b1;
                 local_pattern    <= PAT_SWEEP;
                 sort_mode        <= 1'b1;
+                check_prbs31     <= 1'b0;
                 count_freeze     <= 1'b0;
                 counting         <= 1'b0;
                 count_preset     <= 1'b1;
@@ -426,6 +430,7 @@ module train_seq (
             rx_version_reg <= '0;
             commit_armed   <= 1'b0;
             check_mode     <= CHECK_SWEEP;
+            check_prbs31   <= 1'b0;
             fine           <= 1'b0;
             step           <= '0;
             in_run         <= '0;
@@ -732,6 +737,12 @@ module train_seq (
             if (sort_mode) begin
               check_mode <= CHECK_SORT;
               state      <= after_lock;
+            end else if (clean && prbs31_enable && !check_prbs31) begin
+              // Passed on PRBS7: ask the far die for PRBS31 and check again
+              send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_PRBS31};
+              send_toggle  <= ~send_toggle;
+              after_send   <= S_PRBS31;
+              state        <= S_SEND;
             end else if (clean) begin
               result_ok     <= 1'b1;
               result_reason <= '0;
@@ -894,6 +905,12 @@ module train_seq (
               result_ok   <= 1'b1;
               state       <= S_FINISH;
             end
+          end
+
+          S_PRBS31: begin
+            check_prbs31 <= 1'b1;
+            if (elapsed == 16'd24)
+              state <= S_LOCK;
           end
 
           S_FINISH: begin

@@ -30,10 +30,10 @@ uint32_t lane_seed(unsigned lane) {
     return (1u << 29) | (((lane + 1) & 31) << 24) | (low & 0xFFFFFF);
 }
 
-uint32_t prbs7_word(uint32_t &history) {
+uint32_t prbs_word(uint32_t &history, bool prbs31) {
     uint64_t bits = history & 0x7FFFFFFF;
     for (int i = 31; i < 63; i++) {
-        uint64_t next = ((bits >> (i - 7)) ^ (bits >> (i - 6))) & 1;
+        uint64_t next = prbs31 ? ((bits >> (i - 31)) ^ (bits >> (i - 28))) & 1 : ((bits >> (i - 7)) ^ (bits >> (i - 6))) & 1;
         bits |= next << i;
     }
     uint32_t word = static_cast<uint32_t>(bits >> 31);

@@ -31,7 +31,7 @@ constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, CODE = 0x20,
 }  // namespace reg
 
 namespace command {
-constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, REPAIR_ENABLE = 1u << 8;
+constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, REPAIR_ENABLE = 1u << 8, PRBS31 = 1u << 9;
 }
 
 struct Status {
@@ -177,6 +177,6 @@ private:
 
 // Model of the sender's marker and PRBS7 words, for the whole-word check
 uint32_t lane_seed(unsigned lane);
-uint32_t prbs7_word(uint32_t &history);
+uint32_t prbs_word(uint32_t &history, bool prbs31);
 uint32_t marker_word(unsigned lane, unsigned version, unsigned index);
 bool is_marker(uint32_t word);

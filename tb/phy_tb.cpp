@@ -130,8 +130,8 @@ void check_codes(Bench &bench, Tally &tally, int die, bool rule_of_lowest_eye) {
     }
 }
 
-// Whole 512-bit word: every logical lane in one core cycle, marker or its own PRBS7 word
-void check_words(Bench &bench, Tally &tally, int die, int cycles) {
+// Whole 512-bit word: every logical lane in one core cycle, marker or its own PRBS word
+void check_words(Bench &bench, Tally &tally, int die, int cycles, bool prbs31 = false) {
     unsigned version = bench.status(die).version();
     unsigned last = bench.logical_index(die);
     bool seen_marker = false;
@@ -162,7 +162,7 @@ void check_words(Bench &bench, Tally &tally, int die, int cycles) {
         } else if (seen_marker) {
             position++;
             for (int lane = 0; lane < DATA_LANES; lane++) {
-                uint32_t expected = prbs7_word(history[lane]);
+                uint32_t expected = prbs_word(history[lane], prbs31);
                 good = good && bench.logical_valid(die, lane) && bench.logical_word(die, lane) == expected;
             }
             good = good && position < 16;
@@ -385,6 +385,22 @@ void case_wake(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     }
 }
 
+void case_prbs31(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE | command::PRBS31);
+    tally.check(bench.wait_idle({0, 1}, 80.0), "training finishes");
+    expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 64, true);
+    check_words(bench, tally, 0, 32, false);
+    double time = idle_and_wake(bench, tally, 0.5);
+    std::printf("  wake on PRBS31 %.3f us\n", time);
+    expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 64, true);
+}
+
 // Drift lane 4 of die 1 step by step, recentring each time, until the code hops one UI
 bool drift_until_hop(Bench &bench, Tally &tally, double step_ps, int steps) {
     const int lane = 4;
@@ -513,6 +529,7 @@ int run_cases(const std::string &folder, const std::string &only) {
         {"R2_R3_S3_wake", [&](Tally &t) { case_wake(tt, t, 501); }},
         {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601); }},
         {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701); }},
+        {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801); }},
     };
 
     long checks = 0, failures = 0;

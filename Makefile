@@ -33,5 +33,15 @@ bathtub:
 	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN_SS)/bathtub.txt doc/plots/bathtub_ss.png \
 	    "link model at ss, statistical eye, bathtub at the slicer threshold"
 
+# Logic bench at its one corner, and the training plot from the tt lane file
+.PHONY: logic training-plot
+
+logic:
+	signoff sim signoff/lane.toml logic --corner tt
+
+training-plot:
+	$(MAKE) -C tb bench
+	$(PYTHON) tb/plot_training.py
+
 clean:
 	rm -rf build

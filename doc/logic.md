@@ -1,0 +1,172 @@
+# Logic
+
+The logic (`rtl/`, synthesisable SystemVerilog) runs each lane at 32 bits a core cycle. The core clock is `tx_word_clk` (2 GHz) divided by four in `tx_gearbox`, so it only runs while the transmit clock does. Registers, the watchdog on every sequence, the reset synchronisers and the sideband run on `clk_apb`, which does not depend on ck8. Every received lane has its own word clock from its `rxdiv`, and its words cross into the core through a FIFO with Gray pointers. The training sequencer runs in the core domain and keeps its own time-out on every wait.
+
+Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each die. The clock lane sends 0xAA in every byte while it runs and has no codes or counter. On the receive side its word clock (`rx_word_clk[17]`) only feeds the clock-present detector.
+
+## Modules
+
+| Module | Function |
+|---|---|
+| `phy_logic` | top: resets, clock detectors, lanes, APB port |
+| `phy_regs` | registers, commands, status and the sequence watchdog on `clk_apb` |
+| `train_seq` | cold training, idle, wake, recentre and sort sequences |
+| `sideband` | data-strobe serial link to the other die, messages with acknowledgement, time-out and retry |
+| `tx_gearbox` | 32:8 for all 18 lanes, and the divide-by-four core clock |
+| `rx_gearbox` | 8:32 with bit slip 0 to 7 and word slip 0 to 3, and the marker search that sets them |
+| `async_fifo` | eight words a lane, Gray pointers, from the lane's word clock into the core |
+| `prbs_gen` | pattern of one logical lane: PRBS7 for the sweep, markers with PRBS7 or PRBS31, sort words |
+| `prbs_check` | checker of one logical lane: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
+| `sort_gen` | the sort word, two repeats of `0011111011000001` (bit 0 first) |
+| `err_count` | 6-bit saturating bit-error counter of one data lane |
+| `lane_repair` | shift of the lanes at and above a failed lane onto the spare, both directions; off in sort |
+| `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
+| `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
+
+A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,097 cells, 12,962 of them flip-flops. The FIFOs (17 × 8 × 32 bits and their read multiplexers) and the per-lane pattern registers take most of it. This is well over the 25,000 cells that the plan counts, and the flow has not been run on it yet.
+
+## Ports
+
+| Port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| `clk_apb`, `rst_n` | in | 1 | | register clock, power-on reset (asserted low, asynchronous) |
+| `psel penable pwrite paddr pwdata` | in | 1 1 1 8 32 | `clk_apb` | APB access |
+| `prdata pready pslverr` | out | 32 1 1 | `clk_apb` | `pready` is always high, `pslverr` always low |
+| `tx_word_clk` | in | 1 | | ck2 from `txclk` |
+| `tx_word` | out | 18 × 8 | `tx_word_clk` | next byte of each lane, bit 0 first |
+| `tx_en`, `tx_rstb`, `zcode` | out | 18, 1, 3 | static | transmitter enables (bit 17 stops the clock lane), `txclk` reset, driver segments |
+| `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`; bit 17 from the clock lane |
+| `rx_word` | in | 17 × 8 | `rx_word_clk` | received byte, captured on the rising edge |
+| `dsk_code` | out | 17 × 7 | static | deskew code, changed only while the lane is not checked |
+| `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), divider reset, clock receiver enable, loopback |
+| `sb_tx`, `sb_rx` | out, in | 2, 2 | `clk_apb` | sideband data (bit 0) and strobe (bit 1) |
+
+## Resets
+
+`rst_n` is synchronised to `clk_apb`. Sixteen register clocks later `tx_rstb` is released, and the transmit clock starts. The gearbox reset is released four word clocks after that, and the core reset three core clocks later, so the core never leaves reset on the first edges of a clock that is just starting. Each receive lane's gearbox and FIFO write side leave reset on their own word clock once `rx_rstb` is released.
+
+## Registers
+
+Every access completes in its access phase, whether or not the core clock runs. Codes, the repair map and the other sequence results are captured when a sequence ends. The error counters are read through a two-flop synchroniser, so you should read them while no sequence is counting, for example after sort-done.
+
+| Address | Name | Access | Contents | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | W, R | command bits 0 to 4 (write 1): train, idle, wake, recentre, sort; bit 8 repair enable; bit 9 PRBS31 mission check | 0x100 |
+| 0x04 | STATUS | R | see below | |
+| 0x08 | LANE_FAIL | R | bits 16:0, lanes failed in the last sequence | 0 |
+| 0x0C | TRAIN_TIMEOUT | R/W | watchdog of every sequence, in `clk_apb` cycles | 4000 |
+| 0x10 | WAIT_TIMEOUT | R/W | time-out of each wait of the sequencer, in core cycles | 2048 |
+| 0x14 | SIDEBAND | R/W | bits 15:0 acknowledgement time-out in `clk_apb` cycles, bits 19:16 retries | 200, 15 |
+| 0x18 | DRIFT | R/W | bits 6:0 drift allowance, bits 14:8 hop margin, bits 22:16 recentre half-window, all in codes | 16, 6, 12 |
+| 0x1C | SORT_WORDS | R/W | core words counted in a sort run | 1024 |
+| 0x20 + 4n | CODE n | R | deskew code of lane n (0 to 16) | 0 |
+| 0x64 + 4m | COUNT m | R | error counters of lanes 4m to 4m + 3, one a byte | 0 |
+| 0x74 | ID | R | 0x50480117 | |
+| 0x78 | ZCODE | R/W | bits 2:0, driver segments | 7 |
+
+| STATUS bits | Meaning |
+|---|---|
+| 0 | busy: a sequence runs |
+| 1 | passed: the last sequence ended well |
+| 2 | failed: the last sequence ended in a fail status |
+| 7:4 | fail reason (below) |
+| 8 | core clock running |
+| 9 | clock lane present |
+| 10 | sort-done |
+| 11 | a lane is repaired |
+| 16:12 | repair map: the failed data lane, 16 for none |
+| 19:17 | repair map version |
+| 23:20 | cold training attempts of the last sequence |
+
+| Reason | Meaning |
+|---|---|
+| 1 | the watchdog ran out with the core clock running |
+| 2 | the watchdog ran out without a core clock (no ck8) |
+| 3 | no forwarded clock within the wait time-out |
+| 4 | the sideband got no acknowledgement after its retries |
+| 5 | more than one data lane failed, or the spare failed as well |
+| 6 | the locked check failed, after every attempt |
+| 7 | a lane's marker was not found or could not be aligned |
+| 8 | the named marker of a repair never came |
+| 9 | a lane lost its eye while recentring |
+
+## Words on the lanes
+
+A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones and four zeros (a run that PRBS7, PRBS31 and the sort word never contain), the logical lane number (5 bits), the repair map's version (3 bits) and the marker index (4 bits, counting markers). After each marker a lane restarts its sequence from its own seed, so each logical lane sends its own PRBS and a checker can load the same state at the marker. During the sweep the lanes send free-running PRBS7 with no markers, each from its own seed.
+
+## Sequences
+
+You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train; the two dies need not start together, because every message is retried until the other die answers.
+
+**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on the marker, restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check: from a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+
+**Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows.
+
+**Recentre.** Every lane is scanned over the recentre half-window either side of its code on the locked check, and moved to the middle of its longest passing run. A run cut by the window is followed with up to three more scans. When the new code would lie within the hop margin of either range end, or the run reaches code 0 or 127, the lane hops by one UI (its code distance between two eyes, measured during the coarse sweep), the slips are found again on the marker and the lane is scanned once more.
+
+**Sort.** The die loops back its own lanes, presets every counter to 63 and trains on its own transmitter as in cold training but with no repair. It then sends the sort word with markers. A counter is cleared once its lane's sort checker has seen eight clean words in a row, adds every bit error after that, and goes back to 63 whenever its lane delivers no word. After SORT_WORDS words the counters freeze, sort-done is set, and only then are loopback, the clock receiver and the dividers parked.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cold training, one repair, from the first command until both dies pass | 7.54 µs | `tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt` (also ss and ff) |
+| Wake with codes kept, from the command until both dies pass | 0.47 µs | same run |
+
+These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the synthetic lane files. The sequence lengths do not depend on the lane file, so the three corners give the same times. The specification allows 16 µs for cold training and 1 µs for a wake.
+
+## Sideband
+
+Each message is 20 bits, sent most significant bit first at two `clk_apb` cycles a bit on data and strobe, with at least eight idle cycles between messages. A receiver drops a partial message after four quiet cycles and any message with bad parity.
+
+| Bits | Field |
+|---|---|
+| 19:17 | type: 1 pattern request, 2 repair map, 3 acknowledgement |
+| 16:14 | type being acknowledged (acknowledgement only) |
+| 13:1 | payload: the pattern (bits 2:1), or the map (13:9), marker index (8:5) and version (4:2); an acknowledgement repeats the payload |
+| 0 | even parity |
+
+A repeated message does no harm: a repeated map names the same marker and version, and a repeated pattern request sets the same pattern. Only a sweep request clears the far die's map.
+
+## Logic bench
+
+The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
+
+Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt`, the bench uses `tests/cases/synthetic_lanes_*.txt`, which `tests/cases/gen_lanes.py` generates (Gaussian-edged eyes repeating every UI, 1.3, 1.6 and 1.0 ps a code at tt, ss and ff). It picks up the model's files by name once they exist.
+
+| Case | Finding | What it does | What it checks |
+|---|---|---|---|
+| `S1_cold_tt`, `_ss`, `_ff` | S1 | cold training at each corner's file, lane 5 closed towards die 1 and lane 12 towards die 0 | both pass with one repair each, every code near an eye centre in the lowest usable eye, whole words, code registers, at most 16 µs |
+| `V3_drop_repair`, `V3_drop_ack` | V3 | the first repair map, or its acknowledgement, is lost | a pass with the repair and whole words, or a fail status |
+| `V3_delay_repair` | V3 | the first repair map arrives 4 µs late, after a retry | as above, and whole words again 6 µs later |
+| `V3_repeat_pattern`, `V3_repeat_repair` | V3 | the first pattern request arrives three times, or the repair map twice | as above |
+| `V3_fifo_word` | V3 | lane 9 moves by one word when die 1 starts its locked check | the check fails, training starts again and passes |
+| `two_bad_lanes` | | lanes 3 and 9 closed | fail status (reason 5) within the watchdog time-out |
+| `closed_lane` | | lane 0 closed at every code | the lane fails and is repaired |
+| `R6_stuck_lane` | R6 | lane 7 stuck at 0 | the lane fails and is repaired |
+| `R7_no_ck8` | R7 | die 1 has no transmit clock | APB accesses complete, the core-clock bit is clear, die 1 fails (reason 2) within its time-out, die 0 fails (reason 3) |
+| `R5_eye_ends_tt`, `_ff` | R5 | lane 2's eye centred on code 2, lane 13's on code 125 | both skip the cut eyes and train in the lowest usable one |
+| `R2_R3_S3_wake` | R2, R3, S3 | five idle and wake cycles with new divider phases | pass within 1 µs, whole words on both dies |
+| `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then 14 ps across a wake | codes follow the eye, one-UI hops at both ends, a hop after the wake, whole words |
+| `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
+| `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
+
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 3,301 checks with no failure, and the bench has since grown to 3,472 checks (the PRBS31 case), also with no failure.
+
+The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
+
+## Running it
+
+You build and run everything from the project's root:
+
+```
+make -C tb                                   # Verilator bench and Icarus reset test
+tb/build/phy_tb --cases tests/cases          # every case
+tb/build/phy_tb --cases tests/cases --only R7_no_ck8
+tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt
+vvp -n tb/build/reset_test.vvp
+make logic                                   # the signoff bench
+make training-plot                           # doc/plots/training_tt.png
+```
+
+The training mode prints `cold_training_us`, `wake_us` and one `trained_code LANE CODE` line for each of die 1's lanes 0 to 16, with lane 5 closed so that one repair is made, and exits non-zero when training fails. `--sweep FILE` also writes every code that die 1 visited with its pass or fail. Set `PHY_TB_TRACE=1` to print every sequencer state and sideband message.
+
+`doc/plots/training_tt.png` shows that sweep on the synthetic tt file: every visited code of every lane as passed or failed, the trained codes, and in grey the codes where the file's error rate is under 1e-12. Lane 5 is closed by the bench and shows as repaired.

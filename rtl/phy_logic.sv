@@ -78,7 +78,8 @@ module phy_logic (
   logic [16:0][1:0] word_slip;
   logic fifo_read_rst_n;
   logic [16:0][31:0] physical_word;
-  logic [16:0] physical_valid;
+  logic [16:0] physical_valid, physical_marker;
+  logic [16:0][6:0] physical_marker_field;
   logic [16:0][4:0] fifo_level;
   logic [16:0] fifo_empty;
   logic [16:0][31:0] rx_logical;
@@ -190,7 +191,7 @@ module phy_logic (
     .clk(clk_core), .rst_n(core_rst_n),
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
     .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present,
-    .found, .fifo_level, .physical_word, .physical_valid,
+    .found, .fifo_level, .physical_marker, .physical_marker_field,
     .errors_seen, .transitions_seen,
     .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
     .dsk_code, .rx_rstb(seq_rx_rstb), .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset, .fifo_read,
@@ -224,6 +225,10 @@ module phy_logic (
       .level(fifo_level[lane][3:0]));
 
     assign fifo_level[lane][4] = 1'b0;
+
+    // Marker seen at the FIFO output, with its index and version
+    assign physical_marker[lane]       = physical_valid[lane] && is_marker(physical_word[lane]);
+    assign physical_marker_field[lane] = physical_word[lane][31:25];
   end
 
   // Undo the repair shift, then register the logical word for the checkers

@@ -50,13 +50,17 @@ package phy_pkg;
     return bits[62:31];
   endfunction
 
-  // Six-bit population count, saturated for the error counters
+  // Population count as an adder tree
   function automatic logic [5:0] count_ones(input logic [31:0] word);
-    logic [5:0] total;
-    total = '0;
-    for (int i = 0; i < 32; i++)
-      total = total + {5'd0, word[i]};
-    return total;
+    logic [15:0][1:0] pairs;
+    logic [7:0][2:0] quads;
+    logic [3:0][3:0] octets;
+    logic [1:0][4:0] halves;
+    for (int i = 0; i < 16; i++) pairs[i]  = {1'b0, word[2*i]} + {1'b0, word[2*i+1]};
+    for (int i = 0; i < 8; i++)  quads[i]  = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+    for (int i = 0; i < 4; i++)  octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+    for (int i = 0; i < 2; i++)  halves[i] = {1'b0, octets[2*i]} + {1'b0, octets[2*i+1]};
+    return {1'b0, halves[0]} + {1'b0, halves[1]};
   endfunction
 
 endpackage

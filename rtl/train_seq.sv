@@ -19,8 +19,8 @@ module train_seq (
   // Receive lanes, physical order
   input  logic [16:0]       found,
   input  logic [16:0][4:0]  fifo_level,
-  input  logic [16:0][31:0] physical_word,
-  input  logic [16:0]       physical_valid,
+  input  logic [16:0]       physical_marker,
+  input  logic [16:0][6:0]  physical_marker_field,
 
   // Checkers, logical order
   input  logic [16:0]       errors_seen,
@@ -103,7 +103,7 @@ module train_seq (
     S_MARK_PATTERN, S_SEARCH, S_FIFO_RESET, S_FIFO_WAIT, S_ALIGN_SEE, S_ALIGN_STALL, S_ALIGN_VERIFY,
     S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
     S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
-    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31
+    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31, S_RC_DECIDE
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
@@ -142,13 +142,14 @@ module train_seq (
   logic [3:0] pending_index;
   logic commit_armed, commit_hit;
   logic [4:0] commit_lane;
-  logic [31:0] commit_word, reference_word;
+  logic [6:0] commit_field, reference_field;
 
   // Recentre state of each physical lane
   logic signed [7:0] rc_offset;
   logic [16:0][6:0] rc_base, rc_start, rc_best_start;
   logic [16:0][7:0] rc_length, rc_best_length;
-  logic [16:0] rc_hop, rc_truncated;
+  logic [4:0] pick_lane;
+  logic rc_hop, rc_truncated, rc_lost;
   logic [16:0] physical_error;
 
   // Locked check and sort
@@ -168,9 +169,8 @@ module train_seq (
 
   // Receive map, switched in the cycle of the named marker
   assign commit_lane = pending_map == 5'd0 ? 5'd1 : 5'd0;
-  assign commit_word = physical_word[commit_lane];
-  assign commit_hit  = commit_armed && physical_valid[commit_lane] && is_marker(commit_word) &&
-                       commit_word[31:28] == pending_index && commit_word[27:25] == pending_version;
+  assign commit_field = physical_marker_field[commit_lane];
+  assign commit_hit   = commit_armed && physical_marker[commit_lane] && commit_field == {pending_index, pending_version};
   assign rx_map      = commit_hit ? pending_map : rx_map_reg;
   assign rx_version  = commit_hit ? pending_version : rx_version_reg;
 
@@ -206,7 +206,7 @@ module train_seq (
     end
   end
 
-  assign reference_word = physical_word[reference];
+  assign reference_field = physical_marker_field[reference];
 
   // Read every started FIFO unless it is being held back
   always_comb
@@ -270,8 +270,10 @@ module train_seq (
       rc_length        <= '0;
       rc_best_start    <= '0;
       rc_best_length   <= '0;
-      rc_hop           <= '0;
-      rc_truncated     <= '0;
+      pick_lane        <= '0;
+      rc_hop           <= 1'b0;
+      rc_truncated     <= 1'b0;
+      rc_lost          <= 1'b0;
       lock_count       <= '0;
       sort_count       <= '0;
       dsk_code         <= '0;
@@ -621,7 +623,7 @@ module train_seq (
           // Note the cycle in which each lane shows its marker
           S_ALIGN_SEE: begin
             for (int lane = 0; lane < 17; lane++)
-              if (physical_valid[lane] && is_marker(physical_word[lane]) && !marker_seen[lane]) begin
+              if (physical_marker[lane] && !marker_seen[lane]) begin
                 marker_seen[lane]  <= 1'b1;
                 marker_phase[lane] <= phase_count;
               end
@@ -646,15 +648,15 @@ module train_seq (
 
           // Every lane must show its marker in the reference lane's cycle
           S_ALIGN_VERIFY: begin
-            if (physical_valid[reference] && is_marker(reference_word)) begin
+            if (physical_marker[reference]) begin
               logic aligned;
               aligned = 1'b1;
               for (int lane = 0; lane < 17; lane++)
-                if (!lane_fail[lane] && !(physical_valid[lane] && is_marker(physical_word[lane])))
+                if (!lane_fail[lane] && !physical_marker[lane])
                   aligned = 1'b0;
               if (aligned) begin
                 word_index   <= 4'd1;
-                marker_index <= reference_word[31:28];
+                marker_index <= reference_field[6:3];
                 state        <= after_relock;
               end else begin
                 result_reason <= FAIL_MARKER;
@@ -817,57 +819,63 @@ module train_seq (
                 rc_length[lane] <= '0;
               end
             end
-            rc_offset <= rc_offset + 8'sd1;
-            state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_PICK : S_RC_SET);
+            rc_offset    <= rc_offset + 8'sd1;
+            pick_lane    <= '0;
+            rc_hop       <= 1'b0;
+            rc_truncated <= 1'b0;
+            rc_lost      <= 1'b0;
+            state        <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_PICK : S_RC_SET);
           end
 
-          // New centre; follow a run cut by the window, hop one UI near a range end
+          // New centre; follow a run cut by the window, hop one UI near a range end. One lane a
+          // cycle, to share the arithmetic.
           S_RC_PICK: begin
-            logic any_truncated, any_hop, lost;
-            any_truncated = 1'b0;
-            any_hop       = 1'b0;
-            lost          = 1'b0;
-            for (int lane = 0; lane < 17; lane++) begin
-              logic [7:0] centre, low_edge, high_edge, run_end;
-              logic checked;
-              checked   = !lane_fail[lane] && !(rx_map_reg != 5'(NO_REPAIR) && 5'(lane) == rx_map_reg) &&
-                          !(rx_map_reg == 5'(NO_REPAIR) && lane == SPARE_LANE && lane_fail[lane]);
-              centre    = 8'(rc_best_start[lane]) + ((rc_best_length[lane] - 8'd1) >> 1);
-              run_end   = 8'(rc_best_start[lane]) + rc_best_length[lane] - 8'd1;
-              low_edge  = 8'(rc_base[lane]) - 8'(recentre_window);
-              high_edge = 8'(rc_base[lane]) + 8'(recentre_window);
-              if (checked) begin
-                if (rc_best_length[lane] == '0) begin
-                  lost = 1'b1;
-                end else begin
-                  if ((rc_best_start[lane] == low_edge[6:0] && rc_base[lane] >= recentre_window) ||
-                      (run_end == high_edge && high_edge < 8'd127))
-                    any_truncated = 1'b1;
-                  // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
-                  if (centre < 8'(hop_margin) || rc_best_start[lane] == 7'd0) begin
-                    dsk_code[lane] <= centre[6:0] + ui_codes[lane];
-                    any_hop        = 1'b1;
-                  end else if (centre > 8'(7'd127 - hop_margin) || run_end == 8'd127) begin
-                    dsk_code[lane] <= centre[6:0] - ui_codes[lane];
-                    any_hop        = 1'b1;
-                  end else begin
-                    dsk_code[lane] <= centre[6:0];
-                  end
-                end
+            logic [6:0] base, best_start, ui;
+            logic [7:0] best_length, centre, low_edge, high_edge, run_end;
+            logic checked;
+            base        = rc_base[pick_lane];
+            best_start  = rc_best_start[pick_lane];
+            best_length = rc_best_length[pick_lane];
+            ui          = ui_codes[pick_lane];
+            checked     = !lane_fail[pick_lane] && !(rx_map_reg != 5'(NO_REPAIR) && pick_lane == rx_map_reg);
+            centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
+            run_end     = 8'(best_start) + best_length - 8'd1;
+            low_edge    = 8'(base) - 8'(recentre_window);
+            high_edge   = 8'(base) + 8'(recentre_window);
+            if (!checked) begin
+              dsk_code[pick_lane] <= base;
+            end else if (best_length == '0) begin
+              rc_lost <= 1'b1;
+            end else begin
+              if ((best_start == low_edge[6:0] && base >= recentre_window) ||
+                  (run_end == high_edge && high_edge < 8'd127))
+                rc_truncated <= 1'b1;
+              // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
+              if (centre < 8'(hop_margin) || best_start == 7'd0) begin
+                dsk_code[pick_lane] <= centre[6:0] + ui;
+                rc_hop              <= 1'b1;
+              end else if (centre > 8'(7'd127 - hop_margin) || run_end == 8'd127) begin
+                dsk_code[pick_lane] <= centre[6:0] - ui;
+                rc_hop              <= 1'b1;
               end else begin
-                dsk_code[lane] <= rc_base[lane];
+                dsk_code[pick_lane] <= centre[6:0];
               end
             end
+            pick_lane <= pick_lane + 5'd1;
+            if (pick_lane == 5'd16)
+              state <= S_RC_DECIDE;
+          end
 
-            if (lost) begin
+          S_RC_DECIDE: begin
+            if (rc_lost) begin
               result_reason <= FAIL_RECENTRE;
               result_ok     <= 1'b0;
               state         <= S_FINISH;
-            end else if (any_hop && hops != 2'd3) begin
+            end else if (rc_hop && hops != 2'd3) begin
               hops       <= hops + 2'd1;
               iterations <= '0;
               state      <= S_MARK_PATTERN;
-            end else if (any_truncated && iterations != 2'd3) begin
+            end else if (rc_truncated && iterations != 2'd3) begin
               iterations <= iterations + 2'd1;
               state      <= S_RC_BEGIN;
             end else begin

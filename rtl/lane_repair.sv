@@ -19,7 +19,7 @@ module lane_repair (
   assign tx_failed = sort_mode ? 5'(NO_REPAIR) : tx_map;
   assign rx_failed = sort_mode ? 5'(NO_REPAIR) : rx_map;
 
-  // Shift lanes at and above the failed one up by one; the failed lane repeats the spare's pattern
+  // Shift lanes at and above the failed one up by one, and repeat the spare's pattern on the failed lane
   always_comb
     for (int physical = 0; physical < 17; physical++) begin
       if (physical < tx_failed)
@@ -30,7 +30,7 @@ module lane_repair (
         tx_physical[physical] = tx_logical[physical - 1];
     end
 
-  // Undo the shift on receive; slot 16 always watches the spare
+  // Undo the shift on receive, with slot 16 always on the spare
   always_comb begin
     for (int logical = 0; logical < 16; logical++) begin
       if (logical < rx_failed) begin

@@ -20,7 +20,7 @@ module phy_logic (
   output logic              tx_rstb,
   output logic [2:0]        zcode,
 
-  // Receive lanes; word clock 17 comes from the clock lane
+  // Receive lanes, with word clock 17 from the clock lane
   input  logic [17:0]       rx_word_clk,
   input  logic [16:0][7:0]  rx_word,
   output logic [16:0][6:0]  dsk_code,
@@ -203,7 +203,7 @@ module phy_logic (
   assign rx_en   = ~lane_fail;
   assign tx_en   = {tx_clock_en, 17'h1FFFF};
 
-  // Receive lanes: gearbox and FIFO into the core
+  // Receive lanes into the core
   reset_sync sync_fifo_read_reset (.clk(clk_core), .arst_n(core_rst_n && !fifo_reset), .rst_n(fifo_read_rst_n));
 
   for (genvar lane = 0; lane < RX_LANES; lane++) begin : rx_lane

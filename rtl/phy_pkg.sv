@@ -23,7 +23,7 @@ package phy_pkg;
   localparam logic [15:0] SORT_HALF = 16'b1000_0011_0111_1100;
   localparam logic [31:0] SORT_WORD = {SORT_HALF, SORT_HALF};
 
-  // Marker: sixteen ones and four zeros never occur in PRBS7 or the sort pattern
+  // Marker sync field. Sixteen ones and four zeros never occur in PRBS7 or the sort pattern.
   localparam logic [19:0] MARKER_SYNC = 20'h0FFFF;
 
   function automatic logic [31:0] marker_word(input logic [4:0] lane, input logic [2:0] version,

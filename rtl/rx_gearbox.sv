@@ -21,7 +21,9 @@ module rx_gearbox (
   logic search_sync;
   logic [31:0] window;
   logic [7:0] hit;
-  logic [2:0] hit_offset;
+  logic [2:0] hit_offset, candidate_offset;
+  logic candidate;
+  logic [5:0] since_hit;
 
   bit_sync sync_search (.clk(rx_word_clk), .rst_n(rst_n), .in(search), .out(search_sync));
 
@@ -60,18 +62,34 @@ module rx_gearbox (
     end
   end
 
-  // The marker's first byte left the slip two cycles ago, so its word ends on the next cycle
+  // Take a marker once it repeats at the same offset one marker period (64 bytes) later, because
+  // PRBS31 data can hold the sync field once. The marker's first byte left the slip two cycles
+  // before the repeat, so its word ends on the next cycle.
   always_ff @(posedge rx_word_clk or negedge rst_n)
     if (!rst_n) begin
-      found     <= 1'b0;
-      bit_slip  <= '0;
-      word_slip <= '0;
+      found            <= 1'b0;
+      candidate        <= 1'b0;
+      candidate_offset <= '0;
+      since_hit        <= '0;
+      bit_slip         <= '0;
+      word_slip        <= '0;
     end else if (!search_sync) begin
-      found <= 1'b0;
-    end else if (!found && |hit) begin
-      found     <= 1'b1;
-      bit_slip  <= hit_offset;
-      word_slip <= byte_count + 2'd1;
+      found     <= 1'b0;
+      candidate <= 1'b0;
+    end else if (!found) begin
+      since_hit <= since_hit + 6'd1;
+      if (candidate && since_hit == 6'd63) begin
+        if (hit[candidate_offset]) begin
+          found     <= 1'b1;
+          bit_slip  <= candidate_offset;
+          word_slip <= byte_count + 2'd1;
+        end
+        candidate <= 1'b0;
+      end else if (!candidate && |hit) begin
+        candidate        <= 1'b1;
+        candidate_offset <= hit_offset;
+        since_hit        <= '0;
+      end
     end
 
 endmodule

@@ -51,7 +51,7 @@ module sideband (
   bit_sync sync_send (.clk(clk), .rst_n(rst_n), .in(send_toggle), .out(send_sync));
   bit_sync #(.WIDTH(2)) sync_rx (.clk(clk), .rst_n(rst_n), .in(sb_rx), .out(rx_sync));
 
-  // Receive: a bit arrives whenever data xor strobe changes
+  // Take a bit whenever data xor strobe changes
   assign bit_arrived     = (rx_sync[0] ^ rx_sync[1]) != rx_parity_last;
   assign message_in      = {shift_in, rx_sync[0]};
   assign message_arrived = bit_arrived && bits_in == 5'(MESSAGE_BITS - 1) && ^message_in == 1'b0;
@@ -87,7 +87,7 @@ module sideband (
       end
     end
 
-  // Own message: queue, send, wait for its acknowledgement, retry
+  // Queue, send and retry own message until acknowledged
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       own_state   <= OWN_IDLE;

@@ -76,7 +76,7 @@ module train_seq (
   localparam logic [2:0] CMD_RECENTRE = 3'd4;
   localparam logic [2:0] CMD_SORT     = 3'd5;
 
-  // Failure reasons; 1 and 2 belong to the register watchdog
+  // Failure reasons, after the two of the register watchdog
   localparam logic [3:0] FAIL_NO_CLOCK  = 4'd3;
   localparam logic [3:0] FAIL_SIDEBAND  = 4'd4;
   localparam logic [3:0] FAIL_TOO_MANY  = 4'd5;
@@ -214,7 +214,7 @@ module train_seq (
       fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
                         (started[lane] || fifo_level[lane] != '0);
 
-  // Step pass: no errors and some transitions in the dwell
+  // Pass a step with no errors and some transitions
   always_comb
     for (int lane = 0; lane < 17; lane++)
       step_pass[lane] = !errors_seen[lane] && transitions_seen[lane];
@@ -388,7 +388,7 @@ module train_seq (
                 state      <= S_RC_BEGIN;
               end
               CMD_IDLE: begin
-                // Park: clock receiver off, dividers held, clock lane stopped
+                // Park the clock receiver, dividers and clock lane
                 rx_clk_en   <= 1'b0;
                 rx_rstb     <= 1'b0;
                 tx_clock_en <= 1'b0;
@@ -697,7 +697,7 @@ module train_seq (
             end
           end
 
-          // Acknowledged: switch at the named marker once it carries the new version
+          // Switch at the named marker once it carries the new version
           S_COMMIT_WAIT: begin
             if (fresh)
               commit_armed <= 1'b1;
@@ -740,7 +740,7 @@ module train_seq (
               check_mode <= CHECK_SORT;
               state      <= after_lock;
             end else if (clean && prbs31_enable && !check_prbs31) begin
-              // Passed on PRBS7: ask the far die for PRBS31 and check again
+              // Ask the far die for PRBS31 and check again
               send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_PRBS31};
               send_toggle  <= ~send_toggle;
               after_send   <= S_PRBS31;
@@ -765,7 +765,7 @@ module train_seq (
             end
           end
 
-          // Recentre: scan a window either side of each kept code on the locked check
+          // Scan a window either side of each kept code on the locked check
           S_RC_BEGIN: begin
             check_mode <= CHECK_LOCKED;
             rc_offset  <= -$signed({1'b0, recentre_window});
@@ -827,8 +827,8 @@ module train_seq (
             state        <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_PICK : S_RC_SET);
           end
 
-          // New centre; follow a run cut by the window, hop one UI near a range end. One lane a
-          // cycle, to share the arithmetic.
+          // Centre each lane, follow a run cut by the window and hop one UI near a range end. One
+          // lane a cycle shares the arithmetic.
           S_RC_PICK: begin
             logic [6:0] base, best_start, ui;
             logic [7:0] best_length, centre, low_edge, high_edge, run_end;
@@ -884,7 +884,7 @@ module train_seq (
             end
           end
 
-          // Sort: count against the sort word, then freeze before anything changes
+          // Count against the sort word, then freeze before anything changes
           S_SORT_START: begin
             local_pattern <= PAT_SORT;
             check_mode    <= CHECK_SORT;

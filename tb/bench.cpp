@@ -264,7 +264,7 @@ void Bench::sideband_sample(int sender) {
     if (path.bits < 20)
         return;
 
-    // Whole message: delayed and repeated copies follow
+    // Queue delayed and repeated copies of the whole message
     uint32_t message = path.shift;
     if (trace)
         std::printf("    %.3f us die %d sends 0x%05x%s%s\n", us(), sender, message, path.drop ? ", dropped" : "",

@@ -149,7 +149,7 @@ public:
     uint32_t apb_read(int die_index, uint8_t address, bool *completed = nullptr);
     void apb_write(int die_index, uint8_t address, uint32_t data, bool *completed = nullptr);
     Status status(int die_index);
-    // Poll until neither die is busy; returns false past the limit
+    // Poll until no die is busy, false past the limit
     bool wait_idle(const std::vector<int> &dice, double limit_us, double *done_us = nullptr);
 
     int code(int die_index, int lane) const;

@@ -25,5 +25,5 @@ struct LaneFile {
     double log10_rate(int lane_index, bool use_loopback, double phase_ps) const;
 };
 
-// Throws std::runtime_error on a missing, incomplete or garbled file
+// Read a lane file, throwing std::runtime_error when it is missing, incomplete or garbled
 LaneFile read_lane_file(const std::string &path);

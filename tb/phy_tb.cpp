@@ -130,7 +130,7 @@ void check_codes(Bench &bench, Tally &tally, int die, bool rule_of_lowest_eye) {
     }
 }
 
-// Whole 512-bit word: every logical lane in one core cycle, marker or its own PRBS word
+// Check whole 512-bit words, every logical lane in one core cycle, against markers and each lane's own PRBS
 void check_words(Bench &bench, Tally &tally, int die, int cycles, bool prbs31 = false) {
     unsigned version = bench.status(die).version();
     unsigned last = bench.logical_index(die);
@@ -476,7 +476,7 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     for (int lane = 0; lane < DATA_LANES; lane++)
         tally.check(counts[lane] == (lane == 5 ? 63u : 0u), "counter of lane " + std::to_string(lane));
 
-    // The lanes are parked now; the counters must stay frozen
+    // Read again once the lanes are parked
     tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");
     bench.run_us(3.0);
     read_counts(later);
@@ -556,7 +556,7 @@ int run_cases(const std::string &folder, const std::string &only) {
     return 0;
 }
 
-// Training mode: cold training with one repair and a wake on one lane file, codes of die 1
+// Train with one repair and wake on one lane file, and print die 1's codes
 int run_training(const std::string &path, const std::string &sweep_path) {
     LaneFile lanes = read_lane_file(path);
     std::printf("reading %s (corner %s)\n", path.c_str(), lanes.corner.c_str());

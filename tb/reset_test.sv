@@ -55,7 +55,7 @@ module reset_test;
     repeat (10) @(posedge clk_apb);
     check("after 10 register clocks in reset");
 
-    // Release reset; tx_rstb follows, but the word clock stays off
+    // Release reset, which releases tx_rstb, with the word clock still off
     rst_n = 1'b1;
     repeat (40) @(posedge clk_apb);
     check("reset released, no word clock");

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Synthetic lane files"""
 # These files stand in for the link model's lane files until the model writes them.
-# Every eye is a Gaussian-edged bathtub repeating every unit interval; the numbers
+# Every eye is a Gaussian-edged bathtub repeating every unit interval. The numbers
 # are plausible for the deskew line, not measured.
 
 import math
@@ -13,7 +13,7 @@ UI_PS = 62.5
 CODES = 128
 LANES = 17
 
-# Corner: ps a code, half opening in ps (mission, loopback), edge sigma in ps, drift
+# Step in ps a code, half opening in ps (mission, loopback), edge sigma in ps, drift
 CORNERS = {
     "tt": dict(step=1.3, half=(21.0, 19.0), sigma=1.2, per_degc=0.22, per_mv=0.45, seed=11),
     "ss": dict(step=1.6, half=(16.0, 15.0), sigma=1.5, per_degc=0.40, per_mv=0.64, seed=12),

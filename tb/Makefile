@@ -8,7 +8,7 @@ SOURCES := phy_tb.cpp bench.cpp lane_file.cpp
 HEADERS := bench.h lane_file.h
 JOBS ?= 2
 
-.PHONY: all bench reset clean
+.PHONY: all bench reset trace clean
 
 all: bench reset
 
@@ -20,6 +20,14 @@ $(BUILD)/phy_tb: $(RTL) $(SOURCES) $(HEADERS)
 	mkdir -p $(BUILD)/obj
 	verilator --cc --exe --build -j $(JOBS) -O2 --top-module phy_logic -Wno-fatal \
 	    -CFLAGS "-O2 -std=c++17" -Mdir $(BUILD)/obj -o ../phy_tb $(RTL) $(SOURCES)
+
+# Same bench with die 1's signals dumped to VCD on request
+trace: $(BUILD)/trace/phy_tb
+
+$(BUILD)/trace/phy_tb: $(RTL) $(SOURCES) $(HEADERS)
+	mkdir -p $(BUILD)/trace/obj
+	verilator --cc --exe --build -j $(JOBS) -O2 --trace --top-module phy_logic -Wno-fatal \
+	    -CFLAGS "-O2 -std=c++17" -Mdir $(BUILD)/trace/obj -o ../phy_tb $(RTL) $(SOURCES)
 
 $(BUILD)/reset_test.vvp: $(RTL) reset_test.sv
 	mkdir -p $(BUILD)

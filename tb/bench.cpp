@@ -4,9 +4,14 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <stdexcept>
 
 #include "Vphy_logic.h"
 #include "Vphy_logic___024root.h"
+#include "verilated.h"
+#if VM_TRACE
+#include "verilated_vcd_c.h"
+#endif
 
 namespace {
 
@@ -61,8 +66,29 @@ Bench::Bench(const LaneFile &lane_file, uint64_t seed) : lanes(lane_file), rando
 }
 
 Bench::~Bench() {
+#if VM_TRACE
+    if (vcd) {
+        vcd->close();
+        delete vcd;
+    }
+#endif
     for (Die &d : die)
         d.top->final();
+}
+
+void Bench::trace_to(const std::string &path, double from_us, double to_us) {
+#if VM_TRACE
+    Verilated::traceEverOn(true);
+    vcd = new VerilatedVcdC;
+    die[1].top->trace(vcd, 99);
+    vcd->set_time_resolution("100fs");
+    vcd->open(path.c_str());
+    vcd_from_us = from_us;
+    vcd_to_us = to_us;
+#else
+    (void)path, (void)from_us, (void)to_us;
+    throw std::runtime_error("this build has no tracing; build it with make -C tb trace");
+#endif
 }
 
 void Bench::release(int die_index) {
@@ -143,9 +169,15 @@ void Bench::edge_die(Die &d) {
         if (run && !d.rx_running[lane])
             d.rx_phase[lane] = static_cast<int>(random() % WORD_TICKS);
         d.rx_running[lane] = run;
-        if (!run)
-            continue;
         unsigned position = (now + WORD_TICKS - d.rx_phase[lane]) % WORD_TICKS;
+
+        // Start each divider with a whole first pulse
+        if (!run)
+            d.rx_started[lane] = false;
+        else if (position == 0)
+            d.rx_started[lane] = true;
+        if (!d.rx_started[lane])
+            continue;
         if (position < WORD_TICKS / 2)
             clocks |= 1u << lane;
         else if (position == WORD_TICKS / 2 && lane != CLOCK_LANE)
@@ -158,6 +190,10 @@ void Bench::edge_die(Die &d) {
 
     if (changed)
         top->eval();
+#if VM_TRACE
+    if (changed && vcd && d.index == 1 && us() >= vcd_from_us && us() <= vcd_to_us)
+        vcd->dump(static_cast<uint64_t>(now * 625));
+#endif
 
     if (tx_rising)
         transmit_sample(d);

@@ -11,6 +11,7 @@
 #include "lane_file.h"
 
 class Vphy_logic;
+class VerilatedVcdC;
 
 constexpr int DATA_LANES = 16;
 constexpr int RX_LANES = 17;
@@ -79,6 +80,7 @@ struct Die {
     bool held_in_reset = true;
     int rx_phase[TX_LANES] = {};
     bool rx_running[TX_LANES] = {};
+    bool rx_started[TX_LANES] = {};
     bool clock_lane_active = false;
     uint64_t forwarded_since = 0;
     bool forwarded = false;
@@ -146,6 +148,9 @@ public:
     void run_us(double microseconds);
     void release(int die_index);
 
+    // Dump die 1's signals between two times, in a build with tracing
+    void trace_to(const std::string &path, double from_us, double to_us);
+
     uint32_t apb_read(int die_index, uint8_t address, bool *completed = nullptr);
     void apb_write(int die_index, uint8_t address, uint32_t data, bool *completed = nullptr);
     Status status(int die_index);
@@ -162,6 +167,8 @@ public:
     unsigned logical_index(int die_index) const;
 
 private:
+    VerilatedVcdC *vcd = nullptr;
+    double vcd_from_us = 0, vcd_to_us = 0;
     std::mt19937_64 random;
     std::uniform_real_distribution<double> uniform{0.0, 1.0};
 

@@ -557,7 +557,8 @@ int run_cases(const std::string &folder, const std::string &only) {
 }
 
 // Train with one repair and wake on one lane file, and print die 1's codes
-int run_training(const std::string &path, const std::string &sweep_path) {
+int run_training(const std::string &path, const std::string &sweep_path, const std::string &vcd_path, double vcd_from,
+                 double vcd_to) {
     LaneFile lanes = read_lane_file(path);
     std::printf("reading %s (corner %s)\n", path.c_str(), lanes.corner.c_str());
     Tally tally;
@@ -565,6 +566,8 @@ int run_training(const std::string &path, const std::string &sweep_path) {
     Bench bench(lanes, 11);
     bench.die[1].fault[5].closed = true;
     bench.record_sweep = !sweep_path.empty();
+    if (!vcd_path.empty())
+        bench.trace_to(vcd_path, vcd_from, vcd_to);
     start_link(bench, tally, 0.4);
     double cold = cold_train(bench, tally);
     if (!sweep_path.empty()) {
@@ -594,7 +597,7 @@ int run_training(const std::string &path, const std::string &sweep_path) {
 void usage() {
     std::fprintf(stderr,
                  "usage: phy_tb --cases FOLDER [--only CASE]\n"
-                 "       phy_tb --lanes FILE [--run training] [--sweep OUTPUT]\n"
+                 "       phy_tb --lanes FILE [--run training] [--sweep OUTPUT] [--vcd FILE --vcd-from US --vcd-to US]\n"
                  "       phy_tb --lanes FILE --run read\n");
 }
 
@@ -602,7 +605,8 @@ void usage() {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
-    std::string cases, lanes, run, only, sweep;
+    std::string cases, lanes, run, only, sweep, vcd;
+    double vcd_from = 0, vcd_to = 0;
     for (int i = 1; i < argc; i++) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -617,6 +621,9 @@ int main(int argc, char **argv) {
         else if (arg == "--run") run = value();
         else if (arg == "--only") only = value();
         else if (arg == "--sweep") sweep = value();
+        else if (arg == "--vcd") vcd = value();
+        else if (arg == "--vcd-from") vcd_from = std::atof(value().c_str());
+        else if (arg == "--vcd-to") vcd_to = std::atof(value().c_str());
         else if (arg.rfind("+verilator", 0) == 0) continue;
         else {
             usage();
@@ -628,7 +635,7 @@ int main(int argc, char **argv) {
         if (!cases.empty())
             return run_cases(cases, only);
         if (!lanes.empty() && (run.empty() || run == "training"))
-            return run_training(lanes, sweep);
+            return run_training(lanes, sweep, vcd, vcd_from, vcd_to);
         if (!lanes.empty() && run == "read") {
             LaneFile file = read_lane_file(lanes);
             std::printf("corner %s, %d lanes, %d codes, ui %.2f ps\n", file.corner.c_str(), file.lanes, file.codes,

@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,097 cells, 12,962 of them flip-flops. The FIFOs (17 × 8 × 32 bits and their read multiplexers) and the per-lane pattern registers take most of it. This is well over the 25,000 cells that the plan counts, and the flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 59,763 cells, 13,553 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 14,000, the checkers 12,000 and the generators 6,000. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 
@@ -98,7 +98,7 @@ A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones 
 
 You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train; the two dies need not start together, because every message is retried until the other die answers.
 
-**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on the marker, restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check: from a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check: from a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
 
 **Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows.
 
@@ -108,8 +108,8 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training, one repair, from the first command until both dies pass | 7.54 µs | `tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt` (also ss and ff) |
-| Wake with codes kept, from the command until both dies pass | 0.47 µs | same run |
+| Cold training, one repair, from the first command until both dies pass | 7.59 µs | `tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt` (also ss and ff) |
+| Wake with codes kept, from the command until both dies pass | 0.50 µs | same run |
 
 These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the synthetic lane files. The sequence lengths do not depend on the lane file, so the three corners give the same times. The specification allows 16 µs for cold training and 1 µs for a wake.
 
@@ -149,7 +149,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 3,301 checks with no failure, and the bench has since grown to 3,472 checks (the PRBS31 case), also with no failure.
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 3,472 checks with no failure.
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 
@@ -165,6 +165,8 @@ tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt
 vvp -n tb/build/reset_test.vvp
 make logic                                   # the signoff bench
 make training-plot                           # doc/plots/training_tt.png
+make -C tb trace                             # bench with VCD output of die 1
+tb/build/trace/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt --vcd wake.vcd --vcd-from 9.3 --vcd-to 9.8
 ```
 
 The training mode prints `cold_training_us`, `wake_us` and one `trained_code LANE CODE` line for each of die 1's lanes 0 to 16, with lane 5 closed so that one repair is made, and exits non-zero when training fails. `--sweep FILE` also writes every code that die 1 visited with its pass or fail. Set `PHY_TB_TRACE=1` to print every sequencer state and sideband message.

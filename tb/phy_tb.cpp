@@ -491,7 +491,7 @@ std::string pick_lane_file(const std::string &folder, const std::string &corner)
     return folder + "/synthetic_lanes_" + corner + ".txt";
 }
 
-int run_cases(const std::string &folder, const std::string &only) {
+int run_cases(const std::string &folder, const std::string &only, uint64_t shift) {
     LaneFile corner[3];
     const char *names[3] = {"tt", "ss", "ff"};
     for (int i = 0; i < 3; i++) {
@@ -511,25 +511,25 @@ int run_cases(const std::string &folder, const std::string &only) {
     SidebandFault repeat_pattern{1, 1, false, false, 2, 0};
     SidebandFault repeat_repair{2, 1, false, false, 1, 0};
     std::vector<Case> cases = {
-        {"S1_cold_tt", [&](Tally &t) { case_cold(corner[0], t, 101); }},
-        {"S1_cold_ss", [&](Tally &t) { case_cold(corner[1], t, 102); }},
-        {"S1_cold_ff", [&](Tally &t) { case_cold(corner[2], t, 103); }},
-        {"V3_drop_repair", [&](Tally &t) { case_sideband(tt, t, drop_repair, 1, 201); }},
-        {"V3_drop_ack", [&](Tally &t) { case_sideband(tt, t, drop_ack, 0, 202); }},
-        {"V3_delay_repair", [&](Tally &t) { case_sideband(tt, t, delay_repair, 1, 203); }},
-        {"V3_repeat_pattern", [&](Tally &t) { case_sideband(tt, t, repeat_pattern, 1, 204); }},
-        {"V3_repeat_repair", [&](Tally &t) { case_sideband(tt, t, repeat_repair, 1, 205); }},
-        {"V3_fifo_word", [&](Tally &t) { case_word_slip(tt, t, 206); }},
-        {"two_bad_lanes", [&](Tally &t) { case_bad_lanes(tt, t, 301); }},
-        {"closed_lane", [&](Tally &t) { case_single_lane(tt, t, 0, false, 302); }},
-        {"R6_stuck_lane", [&](Tally &t) { case_single_lane(tt, t, 7, true, 303); }},
-        {"R7_no_ck8", [&](Tally &t) { case_no_ck8(tt, t, 304); }},
-        {"R5_eye_ends_tt", [&](Tally &t) { case_eye_ends(corner[0], t, 401); }},
-        {"R5_eye_ends_ff", [&](Tally &t) { case_eye_ends(corner[2], t, 402); }},
-        {"R2_R3_S3_wake", [&](Tally &t) { case_wake(tt, t, 501); }},
-        {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601); }},
-        {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701); }},
-        {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801); }},
+        {"S1_cold_tt", [&](Tally &t) { case_cold(corner[0], t, 101 + shift); }},
+        {"S1_cold_ss", [&](Tally &t) { case_cold(corner[1], t, 102 + shift); }},
+        {"S1_cold_ff", [&](Tally &t) { case_cold(corner[2], t, 103 + shift); }},
+        {"V3_drop_repair", [&](Tally &t) { case_sideband(tt, t, drop_repair, 1, 201 + shift); }},
+        {"V3_drop_ack", [&](Tally &t) { case_sideband(tt, t, drop_ack, 0, 202 + shift); }},
+        {"V3_delay_repair", [&](Tally &t) { case_sideband(tt, t, delay_repair, 1, 203 + shift); }},
+        {"V3_repeat_pattern", [&](Tally &t) { case_sideband(tt, t, repeat_pattern, 1, 204 + shift); }},
+        {"V3_repeat_repair", [&](Tally &t) { case_sideband(tt, t, repeat_repair, 1, 205 + shift); }},
+        {"V3_fifo_word", [&](Tally &t) { case_word_slip(tt, t, 206 + shift); }},
+        {"two_bad_lanes", [&](Tally &t) { case_bad_lanes(tt, t, 301 + shift); }},
+        {"closed_lane", [&](Tally &t) { case_single_lane(tt, t, 0, false, 302 + shift); }},
+        {"R6_stuck_lane", [&](Tally &t) { case_single_lane(tt, t, 7, true, 303 + shift); }},
+        {"R7_no_ck8", [&](Tally &t) { case_no_ck8(tt, t, 304 + shift); }},
+        {"R5_eye_ends_tt", [&](Tally &t) { case_eye_ends(corner[0], t, 401 + shift); }},
+        {"R5_eye_ends_ff", [&](Tally &t) { case_eye_ends(corner[2], t, 402 + shift); }},
+        {"R2_R3_S3_wake", [&](Tally &t) { case_wake(tt, t, 501 + shift); }},
+        {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601 + shift); }},
+        {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701 + shift); }},
+        {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801 + shift); }},
     };
 
     long checks = 0, failures = 0;
@@ -596,7 +596,7 @@ int run_training(const std::string &path, const std::string &sweep_path, const s
 
 void usage() {
     std::fprintf(stderr,
-                 "usage: phy_tb --cases FOLDER [--only CASE]\n"
+                 "usage: phy_tb --cases FOLDER [--only CASE] [--seed-shift N]\n"
                  "       phy_tb --lanes FILE [--run training] [--sweep OUTPUT] [--vcd FILE --vcd-from US --vcd-to US]\n"
                  "       phy_tb --lanes FILE --run read\n");
 }
@@ -607,6 +607,7 @@ int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
     std::string cases, lanes, run, only, sweep, vcd;
     double vcd_from = 0, vcd_to = 0;
+    uint64_t seed_shift = 0;
     for (int i = 1; i < argc; i++) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -621,6 +622,7 @@ int main(int argc, char **argv) {
         else if (arg == "--run") run = value();
         else if (arg == "--only") only = value();
         else if (arg == "--sweep") sweep = value();
+        else if (arg == "--seed-shift") seed_shift = std::strtoull(value().c_str(), nullptr, 10);
         else if (arg == "--vcd") vcd = value();
         else if (arg == "--vcd-from") vcd_from = std::atof(value().c_str());
         else if (arg == "--vcd-to") vcd_to = std::atof(value().c_str());
@@ -633,7 +635,7 @@ int main(int argc, char **argv) {
     setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
         if (!cases.empty())
-            return run_cases(cases, only);
+            return run_cases(cases, only, seed_shift);
         if (!lanes.empty() && (run.empty() || run == "training"))
             return run_training(lanes, sweep, vcd, vcd_from, vcd_to);
         if (!lanes.empty() && run == "read") {

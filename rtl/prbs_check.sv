@@ -22,17 +22,17 @@ module prbs_check (
   localparam logic [1:0] CHECK_LOCKED = 2'd1;
   localparam logic [1:0] CHECK_SORT   = 2'd2;
 
-  logic [30:0] received, model;
-  logic [31:0] expected, locked_prbs;
+  logic [30:0] history;
+  logic [31:0] expected, next_prbs;
   logic last_bit, transition;
 
-  assign locked_prbs = prbs_word(model, use_prbs31);
+  assign next_prbs = prbs_word(history, use_prbs31 && mode != CHECK_SWEEP);
 
   // Pick the expected word
   always_comb begin
     case (mode)
-      CHECK_SWEEP:  expected = prbs_word(received, 1'b0);
-      CHECK_LOCKED: expected = word_index == 4'd0 ? expected_marker : locked_prbs;
+      CHECK_SWEEP:  expected = next_prbs;
+      CHECK_LOCKED: expected = word_index == 4'd0 ? expected_marker : next_prbs;
       CHECK_SORT:   expected = word_index == 4'd0 ? expected_marker : SORT_WORD;
       default:      expected = word;
     endcase
@@ -40,18 +40,19 @@ module prbs_check (
 
   assign transition = valid && (word != '0 && word != '1 || word[0] != last_bit);
 
-  // Self-synchronised history for the sweep, own seed at every marker when locked
+  // History from the received bits in the sweep, from the own seed at every marker otherwise
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      received <= '0;
+      history  <= '0;
       last_bit <= 1'b0;
-      model    <= '0;
     end else begin
-      if (valid) begin
-        received <= word[31:1];
+      if (valid)
         last_bit <= word[31];
+      if (mode == CHECK_SWEEP) begin
+        if (valid) history <= word[31:1];
+      end else begin
+        history <= word_index == 4'd0 ? lane_seed(lane) : next_prbs[31:1];
       end
-      model <= word_index == 4'd0 ? lane_seed(lane) : locked_prbs[31:1];
     end
 
   // Compare, counting a missing word as all bits wrong

@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 58,060 cells, 13,451 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 14,000, the checkers 12,000 and the generators 6,000. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 58,060 cells, 13,451 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 14,000, the checkers 13,000 and the generators 6,000. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 

@@ -45,6 +45,17 @@ A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 
 
 `rst_n` is synchronised to `clk_apb`. Sixteen register clocks later `tx_rstb` is released, and the transmit clock starts. The gearbox reset is released four word clocks after that, and the core reset three core clocks later, so the core never leaves reset on the first edges of a clock that is just starting. Each receive lane's gearbox and FIFO write side leave reset on their own word clock once `rx_rstb` is released.
 
+## Clocks for timing
+
+| Clock | Source | Period | Drives |
+|---|---|---|---|
+| `tx_word_clk` | port | 0.5 ns | `tx_gearbox`, the core clock divider |
+| `clk_core` | `tx_gearbox`, bit 1 of its phase counter | 2 ns | sequencer, generators, checkers, counters, FIFO read sides |
+| `rx_word_clk[n]` | port, one a lane | 0.5 ns | lane n's `rx_gearbox` and FIFO write side, the clock-present divider on lane 17 |
+| `clk_apb` | port | 10 ns in the bench | registers, sideband, watchdog, clock detectors |
+
+`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Four buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), and the error counters (synchronised bit by bit, so they must be read while no sequence counts).
+
 ## Registers
 
 Every access completes in its access phase, whether or not the core clock runs. Codes, the repair map and the other sequence results are captured when a sequence ends. The error counters are read through a two-flop synchroniser, so you should read them while no sequence is counting, for example after sort-done.

@@ -12,5 +12,5 @@ The lane run at tt with the first-cut deskew line, before any other change (`sig
 | eye height at the slicer input | 510.5 mV | 502.4 mV |
 | eye width at the slicer input | 0.889 UI | 0.875 UI |
 | energy per bit | 0.185 pJ | 0.194 pJ |
-| deskew code chosen | | 51 |
-| deskew delay at code 0 | 170 ps | 233 ps |
+
+With areas the burst table of the same run gave 232.8 ps from the spine tap to the slicer clock at code 0 and chose code 51.

@@ -228,6 +228,31 @@ void case_cold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     }
 }
 
+// Die 0 starts training while die 1 is still held in reset
+void case_staggered(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    bench.die[0].fault[12].closed = true;
+    bench.run_us(0.1);
+    bench.release(0);
+    bench.run_us(0.5);
+    double start = bench.us();
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(1.5);
+    bench.release(1);
+    bench.run_us(0.5);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    double done[2] = {0, 0};
+    tally.check(bench.wait_idle({0, 1}, 80.0, done), "training finishes");
+    std::printf("  die 0 done %.2f us, die 1 done %.2f us after die 0's command\n", done[0] - start, done[1] - start);
+    expect_pass(bench, tally, 0, 12);
+    expect_pass(bench, tally, 1, 5);
+    for (int die = 0; die < 2; die++) {
+        check_codes(bench, tally, die, true);
+        check_words(bench, tally, die, 64);
+    }
+}
+
 void case_sideband(const LaneFile &lanes, Tally &tally, const SidebandFault &fault, int path, uint64_t seed) {
     Bench bench(lanes, seed);
     bench.die[1].fault[5].closed = true;
@@ -514,6 +539,7 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         {"S1_cold_tt", [&](Tally &t) { case_cold(corner[0], t, 101 + shift); }},
         {"S1_cold_ss", [&](Tally &t) { case_cold(corner[1], t, 102 + shift); }},
         {"S1_cold_ff", [&](Tally &t) { case_cold(corner[2], t, 103 + shift); }},
+        {"S1_staggered", [&](Tally &t) { case_staggered(tt, t, 104 + shift); }},
         {"V3_drop_repair", [&](Tally &t) { case_sideband(tt, t, drop_repair, 1, 201 + shift); }},
         {"V3_drop_ack", [&](Tally &t) { case_sideband(tt, t, drop_ack, 0, 202 + shift); }},
         {"V3_delay_repair", [&](Tally &t) { case_sideband(tt, t, delay_repair, 1, 203 + shift); }},

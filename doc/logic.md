@@ -146,6 +146,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | Case | Finding | What it does | What it checks |
 |---|---|---|---|
 | `S1_cold_tt`, `_ss`, `_ff` | S1 | cold training at each corner's file, lane 5 closed towards die 1 and lane 12 towards die 0 | both pass with one repair each, every code near an eye centre in the lowest usable eye, whole words, code registers, at most 16 µs |
+| `S1_staggered` | S1 | die 0 starts training 2 µs before die 1 leaves reset | both pass with their repairs, codes and whole words as above |
 | `V3_drop_repair`, `V3_drop_ack` | V3 | the first repair map, or its acknowledgement, is lost | a pass with the repair and whole words, or a fail status |
 | `V3_delay_repair` | V3 | the first repair map arrives 4 µs late, after a retry | as above, and whole words again 6 µs later |
 | `V3_repeat_pattern`, `V3_repeat_repair` | V3 | the first pattern request arrives three times, or the repair map twice | as above |
@@ -160,7 +161,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 3,472 checks with no failure.
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 3,703 checks with no failure.
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

@@ -14,6 +14,10 @@ from model.statistical import UI  # noqa: E402
 PATTERN_BITS = 254
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
+# The slicer bench's first ten mismatch seeds, which keep its offset search to a third of the
+# slicer bench's time while the model reruns it at every corner
+SLICER_SEEDS = tuple(range(1, 11))
+
 
 def pattern_eye(figures, vdd):
     """PRBS7 on the victim and its neighbours, the own transmitter at its worst phase, folded."""
@@ -41,7 +45,8 @@ def slicer_figures(corner):
 
     def simulate(folder):
         print(f"model: slicer offset and noise at {corner.name}", flush=True)
-        offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd, jobs=1)
+        offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd, seeds=SLICER_SEEDS,
+                                     jobs=1)
         noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
         if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
             raise ValueError("the slicer offset run found no offset sigma")

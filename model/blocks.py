@@ -47,8 +47,10 @@ SUPPLY_HIGH = 0.735
 SENSITIVITY_STEP = 0.010
 TEMPERATURES = (0.0, 105.0)
 
-# Deskew table: the line alone at a few codes, one burst a window, split over two decks
+# Deskew table: the line alone at a few codes, one burst a window, split over two decks. The
+# windows start late because the line's output and ckgen toggle once or twice at power-up.
 TABLE_CODES = ((0, 32, 64), (96, 127))
+TABLE_START = 0.4e-9
 TABLE_WINDOW = 1.2e-9
 TABLE_LEAD = 0.2e-9
 TABLE_BURST = 3
@@ -506,14 +508,14 @@ def table_deck(corner, codes):
     vdd = corner.vdd
     lines = head(corner, "Deskew line delay at a few codes", ["rxdiv"])
     lines.append(f"Vdd_ck vdd_ck 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd:.4g})")
-    times = [0.0] + [index * TABLE_WINDOW for index in range(len(codes))]
+    times = [0.0] + [TABLE_START + index * TABLE_WINDOW for index in range(len(codes))]
     levels = [codes[0]] + list(codes)
     for bit in range(7):
         lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in levels], times, vdd)
     pulse_times, pulse_levels = [0.0], [0.0]
     for index in range(len(codes)):
         for pulse in range(TABLE_BURST):
-            start = index * TABLE_WINDOW + TABLE_LEAD + pulse * PERIOD
+            start = TABLE_START + index * TABLE_WINDOW + TABLE_LEAD + pulse * PERIOD
             pulse_times += [start, start + UI]
             pulse_levels += [vdd, 0.0]
     lines += driven("burst", "ck_lane", pulse_levels, pulse_times, vdd)
@@ -522,8 +524,9 @@ def table_deck(corner, codes):
               "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
               "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
               "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd_rx 0 rxdiv"]
-    windows = [(index * TABLE_WINDOW + TABLE_LEAD / 2, (index + 1) * TABLE_WINDOW) for index in range(len(codes))]
-    return lines + tail(len(codes) * TABLE_WINDOW, ["v(ck_lane)", "v(ck)"], "table"), windows
+    windows = [(TABLE_START + TABLE_LEAD / 2 + index * TABLE_WINDOW, TABLE_START + TABLE_LEAD / 2 + (index + 1) * TABLE_WINDOW)
+               for index in range(len(codes))]
+    return lines + tail(windows[-1][1], ["v(ck_lane)", "v(ck)"], "table"), windows
 
 
 def table_part(corner, folder, codes):
@@ -559,11 +562,11 @@ def join_table(parts):
 def simulate_all(corner, folder, extra=None):
     """Pulse responses, the clock path at code 0, the deskew table and any extra runs, two at a time."""
     folder = Path(folder)
-    jobs = {"table0": lambda: table_part(corner, folder / "table0", TABLE_CODES[0]),
-            "marker": lambda: measure_clock_path(corner, folder / "marker", 0),
-            "table1": lambda: table_part(corner, folder / "table1", TABLE_CODES[1]),
-            "pulses": lambda: pulse_responses(corner, folder / "pulses", workers=1)}
-    jobs.update(extra or {})
+    jobs = dict(extra or {})
+    jobs.update({"marker": lambda: measure_clock_path(corner, folder / "marker", 0),
+                 "table0": lambda: table_part(corner, folder / "table0", TABLE_CODES[0]),
+                 "table1": lambda: table_part(corner, folder / "table1", TABLE_CODES[1]),
+                 "pulses": lambda: pulse_responses(corner, folder / "pulses", workers=1)})
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}

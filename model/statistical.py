@@ -104,8 +104,12 @@ def gaussian_kernel(sigma, step, reach=16):
     if sigma <= 0:
         return np.array([1.0])
     half = int(np.ceil(reach * sigma / step))
-    edges = (np.arange(-half, half + 2) - 0.5) * step
-    weights = np.diff(ndtr(edges / sigma))
+
+    # Take the lower tail and mirror it, since ndtr near 1 leaves no digits for the upper one
+    edges = (np.arange(-half, 1) - 0.5) * step
+    lower = np.diff(np.append(ndtr(edges / sigma), 0.5))
+    lower[-1] *= 2
+    weights = np.concatenate((lower[:-1], lower[-1:], lower[-2::-1]))
     return weights / weights.sum()
 
 
@@ -181,16 +185,16 @@ def jitter_kernel(sigma, tones, step=PHASE_STEP):
 def with_jitter(ber, kernel):
     """Circular convolution along the phase axis, which spans exactly one UI.
 
-    The sum is taken term by term, because an FFT leaves a floor near 1e-17 that would hide the
-    deep error rates of the lane file.
+    A kernel wider than the UI is folded round it, since a sample that lands in the next bit sees
+    that bit's eye, which has the same statistics. The sum is taken term by term, because an FFT
+    leaves a floor near 1e-17 that would hide the deep error rates of the lane file.
     """
-    if kernel.size > ber.shape[0]:
-        raise ValueError("the jitter spans more than one UI")
-    half = kernel.size // 2
+    size = ber.shape[0]
+    folded = np.zeros(size)
+    np.add.at(folded, (np.arange(kernel.size) - kernel.size // 2) % size, kernel)
     result = np.zeros_like(ber)
-    for index, weight in enumerate(kernel):
-        if weight > 0:
-            result += weight * np.roll(ber, index - half, axis=0)
+    for shift in np.flatnonzero(folded):
+        result += folded[shift] * np.roll(ber, shift, axis=0)
     return np.clip(result, FLOOR, 0.5)
 
 

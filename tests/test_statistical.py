@@ -139,9 +139,17 @@ def test_sinusoid_kernel_reaches_its_amplitude_and_is_centred():
     assert offsets[kernel > 0].max() == pytest.approx(3e-12, abs=statistical.PHASE_STEP)
 
 
-def test_jitter_wider_than_a_ui_raises():
-    with pytest.raises(ValueError):
-        statistical.with_jitter(np.full(125, 0.5), statistical.jitter_kernel(10e-12, ()))
+def test_jitter_wider_than_a_ui_folds_round_it():
+    ber = np.where(np.arange(125) < 25, 0.25, 1e-20)
+    spread = statistical.with_jitter(ber, np.full(250, 1 / 250))
+    assert spread == pytest.approx(np.full(125, ber.mean()))
+
+
+def test_jitter_shifts_the_right_way():
+    ber = np.full(125, 1e-20)
+    ber[10] = 0.25
+    moved = statistical.with_jitter(ber, np.array([0.0, 0.0, 1.0]))
+    assert int(np.argmax(moved)) == 11
 
 
 def test_open_run_wraps_round_the_ui():

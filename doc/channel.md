@@ -27,7 +27,7 @@ Every resistor scales with `rscale` and every capacitor with `cscale`. The induc
 
 ## Figures
 
-`channel_figures(header, netlist, workdir)` runs one ngspice deck in `workdir` with one thread. It holds six copies of the channel for the AC sweep (each with one port driven through 50 Ω and the other five terminated) and one copy for the pulse. The sweep runs from DC to 200 GHz in 125 MHz steps, so the six-port S matrix can be inverted to an 8 ns pulse response. The pulse is one UI (62.5 ps at half height, 10 ps edges) from a 50 Ω source into a2, with every other port terminated in 50 Ω. Its response at b2 is compared with the inverse FFT of S21 times the spectrum of the same pulse.
+`channel_figures(header, netlist, workdir)` runs one ngspice deck in `workdir` with one thread, through the project's runner `model/ngspice.py`, and reads its tables with `model/waveform.py`. It holds six copies of the channel for the AC sweep (each with one port driven through 50 Ω and the other five terminated) and one copy for the pulse. The sweep runs from DC to 200 GHz in 125 MHz steps, so the six-port S matrix can be inverted to an 8 ns pulse response. The pulse is one UI (62.5 ps at half height, 10 ps edges) from a 50 Ω source into a2, with every other port terminated in 50 Ω. Its response at b2 is compared with the inverse FFT of S21 times the spectrum of the same pulse.
 
 The function returns `channel_loss_db`, `pulse_fft_error_pct`, the full six-port skrf `Network`, the victim two-port (a2, b2), the near-end pair (a1, a2), the far-end pair (a1, b2) and both pulse waves. It raises `ChannelError` when ngspice fails, an analysis does not finish, or an output table is missing or garbled.
 

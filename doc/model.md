@@ -1,0 +1,88 @@
+# Link model
+
+The link model is a pulse-response statistical eye of one data lane and its forwarded clock. Every parameter comes from block simulations that bench `model` runs itself at the corner that signoff sets, in the same run, so a change to any block reaches the model at once. The figures are estimates of the model. The transistor lane of bench `lane` is the check on them (see Comparison with the lane run).
+
+## Block simulations
+
+The bench runs these decks through `model/ngspice.py` with one thread each and at most two at a time. Every source reaches its block through a kit inverter with 15 ps edges.
+
+| Run | Blocks | Gives |
+|---|---|---|
+| `pulses` | `predrv`, `sst_drv` and `pad` on each line, the coupled `channel`, receiver `pad`, the own transmitter's line and the off `lb_wire` and `lb_switch`, two `strongarm` loads | one-UI pulse responses at the victim's receiver pad from the victim, each neighbour and the own transmitter |
+| `pulses` (loopback copy) | driver, `pad`, `lb_wire`, `lb_switch` on, receiver `pad`, unbonded | loopback pulse response |
+| `marker` | clock driver, `channel`, `pad`, `clkrx`, `clkspine`, `dsk_line` at code 0, `ckgen`, slicer and `rxdiv` loads on `vdd_ck`, and a second `clkrx` behind the closed loopback path | Δτ, duty-cycle error, spine delay at each lane's tap, loopback Δτ |
+| `table0`, `table1` | `dsk_line` and `ckgen` with their loads, one clock burst a code | deskew delay at codes 0, 32, 64, 96 and 127 |
+| `drift/steps` | the `marker` clock path at the trained code, `vdd_ck` stepped | supply sensitivity and drift per mV |
+| `drift/temp*` | the same at 0 °C or 105 °C, whichever the corner is not at | drift per °C |
+| `slicer` | the slicer bench's offset search (10 fixed seeds) and `.noise` run | slicer offset sigma and input-referred noise |
+
+The clock source holds one high phase for a whole period. That marker ties each edge at `ck` to its edge at the clock pad, so Δτ is found even though it is several clock periods long. The clock path is built from the cells, because the clock-lane level serialises a fixed 0xAA and cannot carry the marker.
+
+The spine's taps follow `cells/clkspine.sp`. Lane 0 sits at the west end of the spine (`out`), lanes 1 to 8 at taps w8 to w1 and lanes 9 to 16 at taps e1 to e8. The victim of the lane run is lane 0.
+
+## Equations
+
+Bit k of the victim starts at kT at its source, T = 62.5 ps. With p the victim's pulse response, x_n each neighbour's and x_o the own transmitter's, the wave at the slicer input is
+
+y(t) = V0 + Σ b_k p(t − kT) + Σ_n Σ a_n,k x_n(t − kT) + Σ c_k x_o(t − kT − φ).
+
+The neighbours switch on the victim's edges. The own transmitter's phase φ is swept over one UI, and the model uses the phase that closes the peak-distortion eye most.
+
+The statistical eye treats every bit other than the sampled one as an independent fair coin. At each phase the two level distributions (a 0 sent, a 1 sent) are built by convolving two-point distributions, one for each cursor of the victim, the neighbours and the own transmitter. Slicer noise is convolved in as a Gaussian. The error rate at a threshold is half the chance that a 1 falls below it plus half the chance that a 0 rises above it.
+
+The forwarded clock carries the transmitter's jitter J_tx and reaches the slicer Δτ later than the data. The sampling error is therefore
+
+e(t) = J_tx(t) − J_tx(t − Δτ) + J_rx(t), with spectrum S_e(f) = S_tx(f)·|1 − e^(−j2πfΔτ)|² + S_rx(f).
+
+A white part of S_tx leaves an rms of σ_tx·(⟨|1 − e^(−j2πfΔτ)|²⟩)^½ over its band, and a tone of peak A at f leaves 2A·|sin(πfΔτ)|. The rail noise of `vdd_ck` adds the clock path's supply sensitivity times its rms. The random parts add in power and are convolved with the error rate along the phase axis as one Gaussian, and each tone is convolved in as the arcsine distribution of a sinusoid.
+
+The eye width is the open run of phases at the slicer threshold where the rate stays at or under 1e-12, and the eye height is the open run of thresholds at the best phase. The timing margin is
+
+margin = width − centring error − |duty-cycle error| − drift since the last recentre,
+
+where the centring error is half the largest deskew step and the drift is the measured drift per °C and per mV times the change assumed since the last recentre. The bench also finds the `vdd_ck` noise that leaves exactly 0.25 UI of margin.
+
+For sort, the loopback pulse response takes the victim's place with no neighbours, and the clock's Δτ grows by the change of the `clkrx` delay behind the loopback path. The rate is read at the loopback eye's centre moved by the centring error, and the count of errors over 6.4e9 bits is a Poisson draw with a fixed seed.
+
+## Assumptions
+
+These are the model's own figures, not simulated.
+
+| Term | Value |
+|---|---|
+| transmitter jitter S_tx, random part | 0.3 ps rms, white up to 8 GHz |
+| transmitter jitter S_tx, tones | 1 ps peak at 2 GHz and 1 ps peak at 4 GHz (word and half-rate clocks) |
+| receive clock path random jitter S_rx | 0.5 ps rms |
+| `vdd_ck` rail noise | 2 mV rms |
+| slicer offset | 3 sigma of the simulated offset spread, added to the threshold |
+| change since the last recentre | 10 °C and 10 mV of `vdd_ck` |
+| trace-length skew between a data lane and the clock lane | normal, 1 ps sigma, fixed seed |
+| drift allowance kept to both ends of the deskew range when training | a tenth of Δτ |
+| neighbours | switching on the victim's edges with independent data |
+| sort run | no crosstalk from neighbouring loopback paths |
+
+## Figures
+
+Bench `model` prints these figures. The table holds the run named in each column, made with `signoff sim signoff/lane.toml model --corner X`. The statistical figures are analytic, so no bit count applies to them. The pattern eye folds 230 bits of PRBS7.
+
+FIGURES
+
+## Lane file
+
+The bench writes `lane_file.txt` in its run folder in the format of the lane file guide. The 128 codes take their delay from the deskew table, interpolated between the five measured codes. Codes past the last code whose burst the line passes are written with a rate of 0.5 (log10 −0.301). Each lane's sampling instant is the clock path's delay at the code plus its spine tap less its trace-length skew, and its error rates are read off the mission and loopback bathtubs at that instant.
+
+## Comparison with the lane run
+
+`model.compare.lane_agreement(corner, folder, time, volts, streams, starts, eye_start, first, last)` runs the pulse responses in `folder`, places the model's victim so that its bit 0 lands where the lane found it (`eye_start`), puts each neighbour and the own transmitter at the source times in `starts`, folds the same bits `first` to `last` of `streams["victim"]` and prints `model_height_error_pct` and `model_width_error_pct` against the lane's pattern eye. `model.compare.worst_own_phase(corner, folder)` returns the own transmitter's phase in seconds from the victim's edges that the lane should use. Both take `pulses=` to reuse one set of pulse responses inside a run.
+
+## Training on the logic
+
+`model.logic.train_on_logic(lane_file, folder)` runs the logic harness (`build/tb/harness`, or the program that `PHY_HARNESS` names) with `--lanes`, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the program is missing, exits with an error or prints no figure. Bench `model` does not call it yet, so `cold_training_us` and `wake_us` are not printed.
+
+## Plots
+
+`make bathtub` draws `doc/plots/bathtub_ss.png` from `bathtub.txt` of the last ss run with `model/plot_bathtub.py`.
+
+## Limits of the model
+
+The pulse responses come from one edge pair, so the driver's different rise and fall are averaged into one shape. The statistical eye takes every bit as independent, which is close for PRBS31 and pessimistic for the short PRBS7 of the lane run. The jitter spectrum, the rail noise and the drift since the last recentre are assumptions, listed above, and the bench prints them beside its figures.

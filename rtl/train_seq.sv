@@ -103,7 +103,8 @@ module train_seq (
     S_MARK_PATTERN, S_SEARCH, S_FIFO_RESET, S_FIFO_WAIT, S_ALIGN_SEE, S_ALIGN_STALL, S_ALIGN_VERIFY,
     S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
     S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
-    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31, S_RC_DECIDE
+    S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31, S_RC_DECIDE,
+    S_RC_EXTEND, S_RC_EXT_SET, S_RC_EXT_RESULT
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
@@ -116,7 +117,7 @@ module train_seq (
   logic clock_sync, send_done_sync, send_done_seen;
   logic [16:0] found_sync;
   logic recentred;
-  logic [1:0] hops, iterations;
+  logic [1:0] hops;
 
   // Sweep state of each physical lane
   logic fine;
@@ -149,7 +150,8 @@ module train_seq (
   logic [16:0][6:0] rc_base, rc_start, rc_best_start;
   logic [16:0][7:0] rc_length, rc_best_length;
   logic [4:0] pick_lane;
-  logic rc_hop, rc_truncated, rc_lost;
+  logic rc_hop, rc_lost, rc_extending, rc_right;
+  logic [16:0] rc_active;
   logic [16:0] physical_error;
 
   // Locked check and sort
@@ -235,7 +237,6 @@ module train_seq (
       send_message     <= '0;
       recentred        <= 1'b0;
       hops             <= '0;
-      iterations       <= '0;
       fine             <= 1'b0;
       step             <= '0;
       in_run           <= '0;
@@ -272,7 +273,9 @@ module train_seq (
       rc_best_length   <= '0;
       pick_lane        <= '0;
       rc_hop           <= 1'b0;
-      rc_truncated     <= 1'b0;
+      rc_extending     <= 1'b0;
+      rc_right         <= 1'b0;
+      rc_active        <= '0;
       rc_lost          <= 1'b0;
       lock_count       <= '0;
       sort_count       <= '0;
@@ -383,9 +386,8 @@ module train_seq (
                 state       <= S_CLOCK;
               end
               CMD_RECENTRE: begin
-                counting   <= 1'b0;
-                iterations <= '0;
-                state      <= S_RC_BEGIN;
+                counting <= 1'b0;
+                state    <= S_RC_BEGIN;
               end
               CMD_IDLE: begin
                 // Park the clock receiver, dividers and clock lane
@@ -599,9 +601,16 @@ module train_seq (
               search <= 1'b0;
               state  <= S_FIFO_RESET;
             end else if (elapsed >= wait_timeout) begin
-              search    <= 1'b0;
-              lane_fail <= lane_fail | ~found_sync;
-              state     <= S_FIFO_RESET;
+              // Only training may give a lane up, since the repair map must stay as both dies have it
+              search <= 1'b0;
+              if (mode == CMD_TRAIN || mode == CMD_SORT) begin
+                lane_fail <= lane_fail | ~found_sync;
+                state     <= S_FIFO_RESET;
+              end else begin
+                result_reason <= FAIL_MARKER;
+                result_ok     <= 1'b0;
+                state         <= S_FINISH;
+              end
             end
           end
 
@@ -755,9 +764,8 @@ module train_seq (
               result_ok     <= 1'b0;
               state         <= S_COLD_BEGIN;
             end else if (mode == CMD_WAKE && !recentred) begin
-              recentred  <= 1'b1;
-              iterations <= '0;
-              state      <= S_RC_BEGIN;
+              recentred <= 1'b1;
+              state     <= S_RC_BEGIN;
             end else begin
               result_reason <= FAIL_LOCKED;
               result_ok     <= 1'b0;
@@ -799,7 +807,7 @@ module train_seq (
 
           S_RC_DWELL: begin
             if (elapsed == 16'(RC_DWELL))
-              state <= S_RC_RESULT;
+              state <= state_t'(rc_extending ? S_RC_EXT_RESULT : S_RC_RESULT);
           end
 
           S_RC_RESULT: begin
@@ -819,19 +827,67 @@ module train_seq (
                 rc_length[lane] <= '0;
               end
             end
-            rc_offset    <= rc_offset + 8'sd1;
-            pick_lane    <= '0;
-            rc_hop       <= 1'b0;
-            rc_truncated <= 1'b0;
-            rc_lost      <= 1'b0;
-            state        <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_PICK : S_RC_SET);
+            rc_offset <= rc_offset + 8'sd1;
+            rc_right  <= 1'b0;
+            state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SET);
           end
 
-          // Centre each lane, follow a run cut by the window and hop one UI near a range end. One
-          // lane a cycle shares the arithmetic.
+          // Follow a run that the window cut, code by code, first down, then up
+          S_RC_EXTEND: begin
+            for (int lane = 0; lane < 17; lane++) begin
+              logic [7:0] run_end;
+              logic checked;
+              run_end = 8'(rc_best_start[lane]) + rc_best_length[lane] - 8'd1;
+              checked = !lane_fail[lane] && !(rx_map_reg != 5'(NO_REPAIR) && 5'(lane) == rx_map_reg) &&
+                        rc_best_length[lane] != '0;
+              if (!rc_right)
+                rc_active[lane] <= checked && rc_best_start[lane] != 7'd0 &&
+                                   8'(rc_best_start[lane]) + 8'(recentre_window) == 8'(rc_base[lane]);
+              else
+                rc_active[lane] <= checked && run_end < 8'd127 &&
+                                   run_end == 8'(rc_base[lane]) + 8'(recentre_window);
+            end
+            state <= S_RC_EXT_SET;
+          end
+
+          S_RC_EXT_SET: begin
+            if (rc_active == '0) begin
+              rc_extending <= 1'b0;
+              rc_right     <= 1'b1;
+              pick_lane    <= '0;
+              rc_hop       <= 1'b0;
+              rc_lost      <= 1'b0;
+              state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
+            end else begin
+              for (int lane = 0; lane < 17; lane++)
+                if (rc_active[lane])
+                  dsk_code[lane] <= rc_right ? rc_best_start[lane] + 7'(rc_best_length[lane])
+                                             : rc_best_start[lane] - 7'd1;
+              rc_extending <= 1'b1;
+              state        <= S_RC_SETTLE;
+            end
+          end
+
+          S_RC_EXT_RESULT: begin
+            for (int lane = 0; lane < 17; lane++)
+              if (rc_active[lane]) begin
+                if (physical_error[lane]) begin
+                  rc_active[lane] <= 1'b0;
+                end else begin
+                  rc_best_length[lane] <= rc_best_length[lane] + 8'd1;
+                  if (!rc_right)
+                    rc_best_start[lane] <= dsk_code[lane];
+                  if (rc_right ? dsk_code[lane] == 7'd127 : dsk_code[lane] == 7'd0)
+                    rc_active[lane] <= 1'b0;
+                end
+              end
+            state <= S_RC_EXT_SET;
+          end
+
+          // Centre each lane and hop one UI near a range end. One lane a cycle shares the arithmetic.
           S_RC_PICK: begin
             logic [6:0] base, best_start, ui;
-            logic [7:0] best_length, centre, low_edge, high_edge, run_end;
+            logic [7:0] best_length, centre, run_end;
             logic checked;
             base        = rc_base[pick_lane];
             best_start  = rc_best_start[pick_lane];
@@ -840,16 +896,11 @@ module train_seq (
             checked     = !lane_fail[pick_lane] && !(rx_map_reg != 5'(NO_REPAIR) && pick_lane == rx_map_reg);
             centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
             run_end     = 8'(best_start) + best_length - 8'd1;
-            low_edge    = 8'(base) - 8'(recentre_window);
-            high_edge   = 8'(base) + 8'(recentre_window);
             if (!checked) begin
               dsk_code[pick_lane] <= base;
             end else if (best_length == '0) begin
               rc_lost <= 1'b1;
             end else begin
-              if ((best_start == low_edge[6:0] && base >= recentre_window) ||
-                  (run_end == high_edge && high_edge < 8'd127))
-                rc_truncated <= 1'b1;
               // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
               if (centre < 8'(hop_margin) || best_start == 7'd0) begin
                 dsk_code[pick_lane] <= centre[6:0] + ui;
@@ -872,12 +923,8 @@ module train_seq (
               result_ok     <= 1'b0;
               state         <= S_FINISH;
             end else if (rc_hop && hops != 2'd3) begin
-              hops       <= hops + 2'd1;
-              iterations <= '0;
-              state      <= S_MARK_PATTERN;
-            end else if (rc_truncated && iterations != 2'd3) begin
-              iterations <= iterations + 2'd1;
-              state      <= S_RC_BEGIN;
+              hops  <= hops + 2'd1;
+              state <= S_MARK_PATTERN;
             end else begin
               after_lock <= S_FINISH;
               state      <= S_LOCK;

@@ -111,9 +111,9 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 **Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check: from a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
 
-**Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows.
+**Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
 
-**Recentre.** Every lane is scanned over the recentre half-window either side of its code on the locked check, and moved to the middle of its longest passing run. A run cut by the window is followed with up to three more scans. When the new code would lie within the hop margin of either range end, or the run reaches code 0 or 127, the lane hops by one UI (its code distance between two eyes, measured during the coarse sweep), the slips are found again on the marker and the lane is scanned once more.
+**Recentre.** Every lane is scanned over the recentre half-window either side of its code on the locked check. A passing run that the window cuts is followed code by code until it fails or reaches a range end, and the lane moves to the middle of its longest run. When the new code would lie within the hop margin of either range end, or the run reaches code 0 or 127, the lane hops by one UI (its code distance between two eyes, measured during the coarse sweep), the slips are found again on the marker and the lane is scanned once more.
 
 **Sort.** The die loops back its own lanes, presets every counter to 63 and trains on its own transmitter as in cold training but with no repair. It then sends the sort word with markers. A counter is cleared once its lane's sort checker has seen eight clean words in a row, adds every bit error after that, and goes back to 63 whenever its lane delivers no word. After SORT_WORDS words the counters freeze, sort-done is set, and only then are loopback, the clock receiver and the dividers parked.
 
@@ -157,7 +157,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `R7_no_ck8` | R7 | die 1 has no transmit clock | APB accesses complete, the core-clock bit is clear, die 1 fails (reason 2) within its time-out, die 0 fails (reason 3) |
 | `R5_eye_ends_tt`, `_ff` | R5 | lane 2's eye centred on code 2, lane 13's on code 125 | both skip the cut eyes and train in the lowest usable one |
 | `R2_R3_S3_wake` | R2, R3, S3 | five idle and wake cycles with new divider phases | pass within 1 µs, whole words on both dies |
-| `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then 14 ps across a wake | codes follow the eye, one-UI hops at both ends, a hop after the wake, whole words |
+| `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then brought near code 0 and drifted past it across a wake, by less than its margin | codes follow the eye, one-UI hops at both ends, the wake passes, the next recentre hops, whole words |
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Lane at ss with a lone 1 while both neighbours fall. The open far end reflects each neighbour's wave, which couples backward onto the victim and doubles at its pad (about 50 mV a neighbour at a backward coefficient of 0.075).
      - high
      - Coupling of about 0.1 in L and C (backward coefficient 0.05) sets the line pitch. The budget carries 2·Kb·V_inc a neighbour, and the model's crosstalk pulses include the reflected wave.
-     - Lane run (bench ``lane``), whose two neighbours carry their own PRBS7 through transistor serialisers and drivers on the victim's clocks, so their edges line up with the victim's. The model's crosstalk pulse is not built yet.
+     - Lane run (bench ``lane``), whose two neighbours carry their own PRBS7 through transistor serialisers and drivers on the victim's clocks, so their edges line up with the victim's. Bench ``model`` takes each neighbour's pulse response at the victim's open receiver pad, reflected wave included.
    * - R2
      - Lane run and every wake. An AC-coupled ``clkrx`` with a 10 ns bias time constant gives no clean clock for the first 2 ns, and after idle the dividers, slips and FIFO pointers restart in a random state.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Sort sequence against the model. The model had only mission paths and a fixed phase for the die's own transmitter.
      - medium
      - The loopback pulse response, Δτ and duty-cycle error come from the loopback bench. The own transmitter's phase is swept over one UI, and the lane run uses the worst.
-     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Its phase is fixed until the model exists. The loopback bench is not built yet.
+     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Bench ``model`` sweeps that phase over one UI and prints the worst as ``own_phase_worst_ps``, but the lane run does not take it yet. The loopback bench is not built yet.
    * - R9
      - One whole CI run on 8 cores. The CPU plan left out the wire-doubling reruns, the planted faults and the sort run.
      - medium
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S4
      - Train at 0.735 V, then let the supply fall to 0.665 V. The clock path (``clkrx``, spine, deskew line, ``ckgen``) is 150 ps or more, so its delay moves the sampling point by 15 ps or more, against about 12 ps of margin a side.
      - high
-     - Still open. The fix is a drift term in the timing budget, from fixed codes simulated across supply and temperature, and periodic recentring or a matched delay in the data path.
-     - Still open (pending ``drift-after-training``).
+     - A drift term in the timing budget, from the trained code simulated across supply and temperature, and periodic recentring.
+     - Bench ``model`` simulates the trained code from 0.665 to 0.735 V of ``vdd_ck`` and from 0 to 105 °C, charges the drift since the last recentre in ``timing_margin`` and writes the drift per °C and per mV into the lane file.
    * - S5
      - The 8 GHz clocks to 18 serialisers and 17 deskew lines were simulated with one lane's load, so drivers sized on the bench would fail in the slice.
      - high

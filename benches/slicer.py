@@ -265,7 +265,7 @@ def mismatch_cells(netlist, folder, seeds):
     return path
 
 
-def offset_sigma(header, netlist, folder, vdd, seeds=SEEDS, rscale=None, jobs=2):
+def offset_sigma(header, netlist, folder, vdd, seeds=SEEDS, jobs=2):
     """Offsets of the slicer under fixed-seed mismatch at one corner.
 
     header and netlist are signoff's for this corner, folder a scratch folder, vdd the supply.

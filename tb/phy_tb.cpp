@@ -35,8 +35,6 @@ struct Tally {
     }
 };
 
-double unit_remainder(double phase, double ui) { return std::remainder(phase, ui); }
-
 // Release both dies, the second later, and wait for both core clocks
 void start_link(Bench &bench, Tally &tally, double stagger_us, bool second_die = true) {
     bench.run_us(0.1);
@@ -90,11 +88,21 @@ void check_codes(Bench &bench, Tally &tally, int die, bool rule_of_lowest_eye) {
         const LaneRecord &record = lanes.lane[lane];
         double step = (record.phase.back() - record.phase.front()) / (lanes.codes - 1);
         double phase = bench.sampling_phase(die, lane);
-        double offset = unit_remainder(phase, lanes.ui_ps);
+        double drift_ps = bench.die[die].fault[lane].drift_ps;
+
+        // Middle of the codes around the trained one whose error rate is under 1e-5
+        int low = bench.code(die, lane), high = low;
+        while (low > 0 && lanes.log10_rate(lane, false, record.phase[low - 1] + drift_ps) < -5)
+            low--;
+        while (high < lanes.codes - 1 && lanes.log10_rate(lane, false, record.phase[high + 1] + drift_ps) < -5)
+            high++;
+        double offset = phase - drift_ps - (record.phase[low] + record.phase[high]) / 2;
         char text[160];
-        std::snprintf(text, sizeof text, "die %d lane %d code %d samples %.1f ps from its eye centre", die, lane,
+        std::snprintf(text, sizeof text, "die %d lane %d code %d samples %.1f ps from the middle of its eye", die, lane,
                       bench.code(die, lane), offset);
-        tally.check(std::fabs(offset) <= 2.5 * step + 1.5, text);
+        tally.check(lanes.log10_rate(lane, false, phase) < -5 && std::fabs(offset) <= 2.5 * step + 1.5 && low > 0 &&
+                        high < lanes.codes - 1,
+                    text);
 
         if (!rule_of_lowest_eye)
             continue;

@@ -25,7 +25,7 @@ plots:
 	$(PYTHON) model/plot_channel.py
 	$(PYTHON) model/plot_eye.py $(LANE_RUN)/lane.txt "v(xlane.rx_v)" $(LANE_RUN)/eye_bits.txt \
 	    $$(cat $(LANE_RUN)/eye_delay.txt) doc/plots/lane_eye_tt.png "lane run, tt, schematic" \
-	    $$(cat $(LANE_RUN)/eye_window.txt)
+	    $$(cat $(LANE_RUN)/eye_window.txt) $$(cat $(LANE_RUN)/eye_sample.txt)
 
 MODEL_RUN_SS = build/signoff/lane.sim.model/spec/model/ss
 

@@ -242,6 +242,7 @@ def calibrate(corner, folder):
     if not len(inverter):
         raise SystemExit("link: the probe inverter does not switch")
     inverter_delay = float(inverter[0] - INVERTER_PROBE - EDGE / 2)
+    print(f"link: a kit inverter takes {inverter_delay * 1e12:.1f} ps", flush=True)
 
     # sampling phase at code 0 against the clock pad
     pad_edges = timing.crossings(*waves["v(xclocklane.rx_c)"], vdd / 2)
@@ -355,8 +356,8 @@ def measure_lane(corner, folder, run):
     centre = 0.5 * (opening.left_ui + opening.right_ui)
     offsets = {pin: timing.sample_offset(edges, start, UI, centre) for pin, edges in pins.items()}
     worst = timing.worst_offset(list(offsets.values()))
-    marks = [(centre * UI + offset) * 1e12 for offset in offsets.values()]
-    (folder / "eye_sample.txt").write_text(" ".join(f"--sample {mark:.3f}" for mark in marks) + "\n")
+    marks = {pin: (centre * UI + offset) * 1e12 for pin, offset in offsets.items()}
+    (folder / "eye_sample.txt").write_text(" ".join(f"--sample-{pin} {mark:.3f}" for pin, mark in marks.items()) + "\n")
     print(f"link: eye centre {centre * UI * 1e12:.2f} ps into the bit; ck samples {offsets['ck'] * 1e12:+.2f} ps "
           f"and ckb {offsets['ckb'] * 1e12:+.2f} ps from it", flush=True)
 

@@ -8,7 +8,7 @@ N1p inverted in vdd vdd pmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)
 * Pass the complement path through an always-on gate
 N2n passed inverted vdd vss nmos_lvt l=20n nfin=5 asej={sd_area(5)} adej={sd_area(5)} psej={sd_perim(5)} pdej={sd_perim(5)} $ always on, stands for the inverter of the true path
 N2p passed inverted vss vdd pmos_lvt l=20n nfin=5 asej={sd_area(5)} adej={sd_area(5)} psej={sd_perim(5)} pdej={sd_perim(5)} $ always on, stands for the inverter of the true path
-N3n ckbdrive passed vss vss nmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ predrives ckb
+N3n ckbdrive passed vss vss nmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ one fin more than its p, so ckb rises in step with ck
 N3p ckbdrive passed vdd vdd pmos_lvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perim(3)} pdej={sd_perim(3)} $ predrives ckb
 N4n ckb ckbdrive vss vss nmos_lvt l=20n nfin=6 asej={sd_area(6)} adej={sd_area(6)} psej={sd_perim(6)} pdej={sd_perim(6)} $ drives a slicer clock, a divider and wire
 N4p ckb ckbdrive vdd vdd pmos_lvt l=20n nfin=6 asej={sd_area(6)} adej={sd_area(6)} psej={sd_perim(6)} pdej={sd_perim(6)} $ drives a slicer clock, a divider and wire

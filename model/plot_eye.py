@@ -42,8 +42,8 @@ def covered_bits(time, bits, ui, t0):
     return first, last
 
 
-def draw(eye, ui, title, out):
-    """Draw the folded traces with the eye height and width marked."""
+def draw(eye, ui, title, out, samples=None):
+    """Draw the folded traces with the eye height and width marked, and each sampling instant given in ps."""
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     picoseconds = eye.phases_ui * ui * 1e12
 
@@ -67,6 +67,11 @@ def draw(eye, ui, title, out):
                       arrowprops=dict(arrowstyle="<->", color="black", linewidth=1.0))
         axes.text(eye.right_ui * ui * 1e12, middle, f" {eye.width_ui:.2f} UI", va="center", fontsize=8)
 
+    # Mark the sampling instants
+    for row, (name, when) in enumerate((samples or {}).items()):
+        axes.axvline(when, color="black", linestyle="--", linewidth=0.8)
+        axes.text(when, bottom - (0.12 + 0.1 * row) * (top - bottom), f" {name}", fontsize=8, va="center")
+
     axes.set_xlim(picoseconds[0], picoseconds[-1])
     axes.set_xlabel("time from bit start (ps)")
     axes.set_ylabel("voltage (V)")
@@ -88,6 +93,8 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=UI, help="unit interval (s), default 62.5 ps")
     parser.add_argument("--first", type=int, help="first bit folded, default the first covered")
     parser.add_argument("--last", type=int, help="last bit folded, default the last covered")
+    parser.add_argument("--sample-ck", type=float, help="rising edge of ck at the slicer, ps from bit start")
+    parser.add_argument("--sample-ckb", type=float, help="rising edge of ckb at the slicer, ps from bit start")
     args = parser.parse_args(argv)
 
     # Read waveform and bits
@@ -106,7 +113,10 @@ def main(argv=None):
 
     # Draw
     title = f"{args.run_name}: {args.node}, bits {first} to {last}"
-    draw(eye, args.ui, title, args.out)
+    samples = {name: when for name, when in (("ck", args.sample_ck), ("ckb", args.sample_ckb)) if when is not None}
+    for name, when in samples.items():
+        print(f"plot_eye: {name} samples {when:.2f} ps into the bit")
+    draw(eye, args.ui, title, args.out, samples)
     print(f"plot_eye: wrote {args.out} ({Path(args.out).stat().st_size // 1024} kB)")
     return 0
 

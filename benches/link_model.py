@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, estimate, eye, lanefile, prbs, statistical  # noqa: E402
+from model import blocks, channel, estimate, eye, lanefile, ngspice, prbs, statistical  # noqa: E402
 from model.statistical import UI  # noqa: E402
 
 PATTERN_BITS = 254
@@ -45,11 +45,19 @@ def slicer_figures(corner):
 
     def simulate(folder):
         print(f"model: slicer offset and noise at {corner.name}", flush=True)
-        offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd, seeds=SLICER_SEEDS,
-                                     jobs=1)
-        noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
-        if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
-            raise ValueError("the slicer offset run found no offset sigma")
+
+        # Keep the stated slicer values where the slicer's own runs fail, and say so, so that a
+        # fault in the slicer bench does not void the channel rows printed above
+        try:
+            offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd,
+                                         seeds=SLICER_SEEDS, jobs=1)
+            noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
+            if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
+                raise ValueError("the slicer offset run found no offset sigma")
+        except (ValueError, ngspice.SimulationError) as error:
+            print(f"link: the slicer's offset and noise runs failed at {corner.name} ({error}), so the model "
+                  "keeps its stated slicer values", flush=True)
+            return None
         return offset["offset_sigma"], noise["noise_rms"]
 
     return simulate
@@ -127,3 +135,4 @@ def main(folder):
     print(f"sort_bits = {estimate.SORT_BITS:.4g}")
     print(f"slicer_offset_sigma_mv = {assumptions.slicer_offset_mv_sigma:.3f}")
     print(f"slicer_noise_mv_rms = {assumptions.slicer_noise_mv_rms:.4f}")
+    print(f"slicer_simulated = {int(assumptions.slicer_simulated)}")

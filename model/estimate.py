@@ -148,7 +148,8 @@ def run(corner, folder, assumptions=None, slicer=None):
     """Block simulations at the corner, then every estimate of the model.
 
     slicer, where given, runs the slicer's own offset and noise simulations and returns the offset
-    sigma and the input-referred noise in volts, which then replace the assumed values.
+    sigma and the input-referred noise in volts, which then replace the assumed values, or None
+    when those runs failed.
     """
     assumptions = assumptions or Assumptions()
     folder.mkdir(parents=True, exist_ok=True)
@@ -157,7 +158,7 @@ def run(corner, folder, assumptions=None, slicer=None):
     extra = {"slicer": lambda: slicer(folder / "slicer")} if slicer else {}
     results = blocks.simulate_all(corner, folder, extra)
     pulses, path, (codes, delays) = results["pulses"], results["marker"], results["table"]
-    if slicer:
+    if results.get("slicer"):
         sigma, noise = results["slicer"]
         assumptions = replace(assumptions, slicer_offset_mv_sigma=sigma * 1e3, slicer_noise_mv_rms=noise * 1e3,
                               slicer_simulated=True)

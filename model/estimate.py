@@ -14,6 +14,10 @@ LANES = 17
 CODES = 128
 MARGIN_TARGET_UI = 0.25
 
+# Supply sensitivity of the first-cut clock path at ss, in ps/mV. It serves only to place the
+# training sweep before the trained code's own sensitivity is simulated.
+FIRST_CUT_SENSITIVITY = 0.64
+
 
 @dataclass
 class Assumptions:
@@ -98,7 +102,7 @@ def every_code(codes, delays):
     return curve - delays[0], beyond
 
 
-def choose_code(sampling, rates, beyond, allowance_ps, step_ps):
+def choose_code(rates, beyond, allowance_ps, step_ps):
     """Centre of the lowest-delay passing run whose centre leaves the allowance to both range ends."""
     passing = (rates <= statistical.TARGET_BER) & ~beyond
     spare = int(np.ceil(allowance_ps / max(step_ps, 1e-3)))
@@ -170,12 +174,12 @@ def run(corner, folder, assumptions=None, slicer=None):
     # Mission eye with the jitter at code 0, only to place the sampling phases for training
     own_phase, _ = worst_phase(pulses)
     aggressors = mission_aggressors(pulses, own_phase)
-    first = jitter_at(path.delta_tau, 0.64, assumptions)
+    first = jitter_at(path.delta_tau, FIRST_CUT_SENSITIVITY, assumptions)
     mission = eye(pulses["victim"], aggressors, corner.vdd, first, assumptions)
     sampling = path.source_to_pad + path.delta_tau + offsets
     rates = statistical.bathtub_at(mission, sampling)
     allowance = assumptions.drift_allowance_share * path.delta_tau * 1e12
-    code = choose_code(sampling, rates, beyond, allowance, step_ps)
+    code = choose_code(rates, beyond, allowance, step_ps)
     predicted = path.delta_tau + offsets[code]
     print(f"model: trained code {code}, predicted dtau {predicted * 1e12:.2f} ps", flush=True)
 
@@ -205,7 +209,7 @@ def run(corner, folder, assumptions=None, slicer=None):
     errors = sort_estimate(sort_rate)
 
     # Lane file over the 17 data lanes
-    lanes = lane_file(corner, path, drift, offsets, beyond, mission, loopback, pulses, assumptions)
+    lanes = lane_file(corner, path, drift, offsets, beyond, mission, loopback, assumptions)
 
     return {
         "pulses": pulses, "path": path, "drift": drift, "codes": codes, "delays": delays, "code": code,
@@ -223,7 +227,7 @@ def spine_tap(lane, taps):
     return float(taps[lane])
 
 
-def lane_file(corner, path, drift, offsets, beyond, mission, loopback, pulses, assumptions):
+def lane_file(corner, path, drift, offsets, beyond, mission, loopback, assumptions):
     """Rows of the lane file: sampling phase and error rates at every code for each data lane."""
     rng = np.random.default_rng(SKEW_SEED)
     skews = rng.normal(0.0, assumptions.skew_ps_sigma * 1e-12, LANES)

@@ -27,20 +27,20 @@ def rates_with_runs(runs):
 def test_lowest_run_is_taken_when_it_leaves_the_allowance():
     rates = rates_with_runs([(10, 30), (60, 90)])
     beyond = np.zeros(estimate.CODES, bool)
-    assert estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0) == 20
+    assert estimate.choose_code(rates, beyond, allowance_ps=10.0, step_ps=1.0) == 20
 
 
 def test_run_too_near_the_range_start_is_passed_over():
     rates = rates_with_runs([(0, 8), (60, 90)])
     beyond = np.zeros(estimate.CODES, bool)
-    assert estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0) == 75
+    assert estimate.choose_code(rates, beyond, allowance_ps=10.0, step_ps=1.0) == 75
 
 
 def test_codes_past_the_table_never_pass():
     rates = rates_with_runs([(100, 127)])
     beyond = np.arange(estimate.CODES) > 112
     with pytest.raises(ValueError):
-        estimate.choose_code(None, rates, beyond, allowance_ps=10.0, step_ps=1.0)
+        estimate.choose_code(rates, beyond, allowance_ps=10.0, step_ps=1.0)
 
 
 def test_every_code_interpolates_and_flags_extrapolated_codes():
@@ -97,3 +97,27 @@ def test_sort_estimate_is_a_seeded_poisson_draw():
     assert np.mean(draws) == pytest.approx(6.4, rel=0.15)
     with pytest.raises(ValueError):
         estimate.sort_estimate(-1e-9)
+
+
+# Lane file rows
+
+def test_lane_file_rows_follow_the_bathtub_and_close_past_the_table():
+    from types import SimpleNamespace
+
+    from model import blocks, statistical
+
+    victim = triangle(0.4, 2 * UI)
+    mission = statistical.stat_eye(victim, [], estimate.eye_window(victim), 0.1)
+    path = blocks.ClockPath(300e-12, 70e-12, 1e-12, np.zeros(17), 1e-12, 65e-12, True, True)
+    drift = blocks.Drift(40, [0.7], [300e-12], per_mv=-0.5e-12, per_degc=0.3e-12)
+    offsets, beyond = estimate.every_code([0, 32, 64, 96], [0.0, 48e-12, 96e-12, 144e-12])
+    lanes = estimate.lane_file(SimpleNamespace(name="tt"), path, drift, offsets, beyond, mission, mission,
+                               estimate.Assumptions(skew_ps_sigma=0.0)).lanes
+    lane = lanes[0]
+    assert -UI * 1e12 < lane.phase[0] <= 0
+    assert np.all(np.diff(lane.phase) > 0)
+    assert lane.phase[10] - lane.phase[0] == pytest.approx(15.0)
+    at_centre = int(np.argmin(np.abs(lane.phase)))
+    assert lane.mission[at_centre] == pytest.approx(-30)
+    assert lane.mission[97:] == pytest.approx(np.full(31, np.log10(0.5)))
+    assert lane.drift_ps_per_degc == pytest.approx(0.3) and lane.drift_ps_per_mv == pytest.approx(-0.5)

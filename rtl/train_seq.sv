@@ -829,40 +829,47 @@ module train_seq (
             end
             rc_offset <= rc_offset + 8'sd1;
             rc_right  <= 1'b0;
+            pick_lane <= '0;
             state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SET);
           end
 
-          // Follow a run that the window cut, code by code, first down, then up
+          // Follow a run that the window cut, code by code, first down, then up. Each lane's probe
+          // starts at its run's end, one lane a cycle.
           S_RC_EXTEND: begin
-            for (int lane = 0; lane < 17; lane++) begin
-              logic [7:0] run_end;
-              logic checked;
-              run_end = 8'(rc_best_start[lane]) + rc_best_length[lane] - 8'd1;
-              checked = !lane_fail[lane] && !(rx_map_reg != 5'(NO_REPAIR) && 5'(lane) == rx_map_reg) &&
-                        rc_best_length[lane] != '0;
-              if (!rc_right)
-                rc_active[lane] <= checked && rc_best_start[lane] != 7'd0 &&
-                                   8'(rc_best_start[lane]) + 8'(recentre_window) == 8'(rc_base[lane]);
-              else
-                rc_active[lane] <= checked && run_end < 8'd127 &&
-                                   run_end == 8'(rc_base[lane]) + 8'(recentre_window);
+            logic [6:0] base, best_start;
+            logic [7:0] best_length, run_end;
+            logic checked;
+            base        = rc_base[pick_lane];
+            best_start  = rc_best_start[pick_lane];
+            best_length = rc_best_length[pick_lane];
+            run_end     = 8'(best_start) + best_length - 8'd1;
+            checked     = !lane_fail[pick_lane] && !(rx_map_reg != 5'(NO_REPAIR) && pick_lane == rx_map_reg) &&
+                          best_length != '0;
+            if (!rc_right) begin
+              rc_active[pick_lane] <= checked && best_start != 7'd0 &&
+                                      8'(best_start) + 8'(recentre_window) == 8'(base);
+              dsk_code[pick_lane]  <= best_start;
+            end else begin
+              rc_active[pick_lane] <= checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
+              dsk_code[pick_lane]  <= run_end[6:0];
             end
-            state <= S_RC_EXT_SET;
+            pick_lane <= pick_lane + 5'd1;
+            if (pick_lane == 5'd16)
+              state <= S_RC_EXT_SET;
           end
 
           S_RC_EXT_SET: begin
+            pick_lane <= '0;
             if (rc_active == '0) begin
               rc_extending <= 1'b0;
               rc_right     <= 1'b1;
-              pick_lane    <= '0;
               rc_hop       <= 1'b0;
               rc_lost      <= 1'b0;
               state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
             end else begin
               for (int lane = 0; lane < 17; lane++)
                 if (rc_active[lane])
-                  dsk_code[lane] <= rc_right ? rc_best_start[lane] + 7'(rc_best_length[lane])
-                                             : rc_best_start[lane] - 7'd1;
+                  dsk_code[lane] <= rc_right ? dsk_code[lane] + 7'd1 : dsk_code[lane] - 7'd1;
               rc_extending <= 1'b1;
               state        <= S_RC_SETTLE;
             end

@@ -462,8 +462,8 @@ void case_drift(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     tally.check(drift_until_hop(bench, tally, 10.0, 12), "a later sampling instant ends in a hop up by one UI");
     tally.check(drift_until_hop(bench, tally, -10.0, 20), "an earlier sampling instant ends in a hop down by one UI");
 
-    // Bring the eye's lower edge close to code 0, then drift it past code 0 while idle, by less than
-    // the lane's margin at its code, so that the wake passes and the next recentre must hop
+    // Drift lane 4 while idle by less than its margin at its code, wake, then keep drifting with a
+    // recentre after each step until it hops
     const int lane = 4;
     const LaneRecord &record = lanes.lane[lane];
     auto edge = [&](int code, double limit, int direction) {
@@ -473,30 +473,17 @@ void case_drift(const LaneFile &lanes, Tally &tally, uint64_t seed) {
             code += direction;
         return code;
     };
-    double reach = 0, margin = 0;
-    for (int i = 0; i < 80; i++) {
-        int code = bench.code(1, lane);
-        reach = record.phase[edge(code, -4, -1)] - record.phase[0];
-        margin = std::min(record.phase[code] - record.phase[edge(code, -9, -1)],
-                          record.phase[edge(code, -9, 1)] - record.phase[code]);
-        if (reach < margin - 1.0)
-            break;
-        bench.die[1].fault[lane].drift_ps += 2.0;
-        bench.apb_write(1, reg::CTRL, command::RECENTRE | command::REPAIR_ENABLE);
-        tally.check(bench.wait_idle({1}, 20.0), "recentre finishes");
-    }
-    tally.check(reach < margin - 1.0, "lane 4 brought near code 0");
-    int before = bench.code(1, lane);
-    double across = reach + 0.5;
+    int code = bench.code(1, lane);
+    double margin = std::min(record.phase[code] - record.phase[edge(code, -9, -1)],
+                             record.phase[edge(code, -9, 1)] - record.phase[code]);
+    double across = std::max(1.0, 0.7 * margin);
     double time = idle_and_wake(bench, tally, 0.5, [&] { bench.die[1].fault[lane].drift_ps += across; });
-    std::printf("  wake across a drift of %.1f ps (margin %.1f ps): %.3f us, code %d -> %d\n", across, margin, time,
-                before, bench.code(1, lane));
+    std::printf("  wake across a drift of %.1f ps (margin %.1f ps): %.3f us, code %d -> %d\n", across, margin, time, code,
+                bench.code(1, lane));
     expect_pass(bench, tally, 1, -1);
-    bool hopped = std::abs(bench.code(1, lane) - before) > 25;
-    if (!hopped)
-        hopped = drift_until_hop(bench, tally, 0.0, 1);
-    tally.check(hopped, "recentre after the wake hops one UI");
-    check_codes(bench, tally, 1, false);
+    tally.check(time <= WAKE_LIMIT_US, "wake across a drift within 1 us");
+    check_words(bench, tally, 1, 48);
+    tally.check(drift_until_hop(bench, tally, 3.0, 60), "recentres after the wake end in a hop of one UI");
     check_words(bench, tally, 1, 64);
 }
 

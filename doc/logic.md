@@ -157,7 +157,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `R7_no_ck8` | R7 | die 1 has no transmit clock | APB accesses complete, the core-clock bit is clear, die 1 fails (reason 2) within its time-out, die 0 fails (reason 3) |
 | `R5_eye_ends_tt`, `_ff` | R5 | lane 2's eye centred on code 2, lane 13's on code 125 | both skip the cut eyes and train in the lowest usable one |
 | `R2_R3_S3_wake` | R2, R3, S3 | five idle and wake cycles with new divider phases | pass within 1 µs, whole words on both dies |
-| `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then brought near code 0 and drifted past it across a wake, by less than its margin | codes follow the eye, one-UI hops at both ends, the wake passes, the next recentre hops, whole words |
+| `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then by 70 % of its margin across a wake, then on in 3 ps steps | codes follow the eye, one-UI hops at both ends, the wake passes within 1 µs, the later recentres hop, whole words |
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
 

@@ -416,6 +416,16 @@ void case_wake(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         check_words(bench, tally, 0, 48);
         check_words(bench, tally, 1, 48);
     }
+
+    // Train again from the parked state
+    bench.apb_write(0, reg::CTRL, command::IDLE | command::REPAIR_ENABLE);
+    bench.apb_write(1, reg::CTRL, command::IDLE | command::REPAIR_ENABLE);
+    tally.check(bench.wait_idle({0, 1}, 5.0), "idle finishes");
+    double cold = cold_train(bench, tally);
+    std::printf("  cold training from idle %.2f us\n", cold);
+    expect_pass(bench, tally, 0, -1);
+    expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 48);
 }
 
 void case_prbs31(const LaneFile &lanes, Tally &tally, uint64_t seed) {
@@ -431,6 +441,13 @@ void case_prbs31(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     double time = idle_and_wake(bench, tally, 0.5);
     std::printf("  wake on PRBS31 %.3f us\n", time);
     expect_pass(bench, tally, 1, 5);
+    check_words(bench, tally, 1, 64, true);
+
+    // Recentre on PRBS31
+    bench.apb_write(1, reg::CTRL, command::RECENTRE | command::REPAIR_ENABLE | command::PRBS31);
+    tally.check(bench.wait_idle({1}, 20.0), "recentre finishes");
+    expect_pass(bench, tally, 1, 5);
+    check_codes(bench, tally, 1, false);
     check_words(bench, tally, 1, 64, true);
 }
 

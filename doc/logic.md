@@ -156,10 +156,10 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `R6_stuck_lane` | R6 | lane 7 stuck at 0 | the lane fails and is repaired |
 | `R7_no_ck8` | R7 | die 1 has no transmit clock | APB accesses complete, the core-clock bit is clear, die 1 fails (reason 2) within its time-out, die 0 fails (reason 3) |
 | `R5_eye_ends_tt`, `_ff` | R5 | lane 2's eye centred on code 2, lane 13's on code 125 | both skip the cut eyes and train in the lowest usable one |
-| `R2_R3_S3_wake` | R2, R3, S3 | five idle and wake cycles with new divider phases | pass within 1 µs, whole words on both dies |
+| `R2_R3_S3_wake` | R2, R3, S3 | five idle and wake cycles with new divider phases, then cold training from idle | pass within 1 µs, whole words on both dies |
 | `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then by 70 % of its margin across a wake, then on in 3 ps steps | codes follow the eye, one-UI hops at both ends, the wake passes within 1 µs, the later recentres hop, whole words |
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
-| `mission_prbs31` | | training with the PRBS31 check, then a wake | whole words on PRBS31 |
+| `mission_prbs31` | | training with the PRBS31 check, then a wake and a recentre | whole words on PRBS31 |
 
 A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 4,115 checks with no failure.
 

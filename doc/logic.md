@@ -19,7 +19,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `prbs_check` | checker of one logical lane: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
 | `sort_gen` | the sort word, two repeats of `0011111011000001` (bit 0 first) |
 | `err_count` | 6-bit saturating bit-error counter of one data lane |
-| `lane_repair` | shift of the lanes at and above a failed lane onto the spare, both directions; off in sort |
+| `lane_repair` | shift of the lanes at and above a failed lane onto the spare, in both directions and never in sort |
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
@@ -35,7 +35,7 @@ A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 
 | `tx_word_clk` | in | 1 | | ck2 from `txclk` |
 | `tx_word` | out | 18 × 8 | `tx_word_clk` | next byte of each lane, bit 0 first |
 | `tx_en`, `tx_rstb`, `zcode` | out | 18, 1, 3 | static | transmitter enables (bit 17 stops the clock lane), `txclk` reset, driver segments |
-| `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`; bit 17 from the clock lane |
+| `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`, bit 17 from the clock lane |
 | `rx_word` | in | 17 × 8 | `rx_word_clk` | received byte, captured on the rising edge |
 | `dsk_code` | out | 17 × 7 | static | deskew code, changed only while the lane is not checked |
 | `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), divider reset, clock receiver enable, loopback |
@@ -62,7 +62,7 @@ Every access completes in its access phase, whether or not the core clock runs. 
 
 | Address | Name | Access | Contents | Reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | W, R | command bits 0 to 4 (write 1): train, idle, wake, recentre, sort; bit 8 repair enable; bit 9 PRBS31 mission check | 0x100 |
+| 0x00 | CTRL | W, R | bits 0 to 4 start train, idle, wake, recentre and sort (write 1), bit 8 enables repair, bit 9 adds the PRBS31 check | 0x100 |
 | 0x04 | STATUS | R | see below | |
 | 0x08 | LANE_FAIL | R | bits 16:0, lanes failed in the last sequence | 0 |
 | 0x0C | TRAIN_TIMEOUT | R/W | watchdog of every sequence, in `clk_apb` cycles | 4000 |
@@ -103,13 +103,13 @@ Every access completes in its access phase, whether or not the core clock runs. 
 
 ## Words on the lanes
 
-A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones and four zeros (a run that PRBS7, PRBS31 and the sort word never contain), the logical lane number (5 bits), the repair map's version (3 bits) and the marker index (4 bits, counting markers). After each marker a lane restarts its sequence from its own seed, so each logical lane sends its own PRBS and a checker can load the same state at the marker. During the sweep the lanes send free-running PRBS7 with no markers, each from its own seed.
+A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones and four zeros (a run that PRBS7 and the sort word never contain), the logical lane number (5 bits), the repair map's version (3 bits) and the marker index (4 bits, counting markers). After each marker a lane restarts its sequence from its own seed, so each logical lane sends its own PRBS and a checker can load the same state at the marker. During the sweep the lanes send free-running PRBS7 with no markers, each from its own seed.
 
 ## Sequences
 
-You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train; the two dies need not start together, because every message is retried until the other die answers.
+You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train. The two dies need not start together, because every message is retried until the other die answers.
 
-**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check: from a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
 
 **Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
 
@@ -132,10 +132,10 @@ Each message is 20 bits, sent most significant bit first at two `clk_apb` cycles
 |---|---|
 | 19:17 | type: 1 pattern request, 2 repair map, 3 acknowledgement |
 | 16:14 | type being acknowledged (acknowledgement only) |
-| 13:1 | payload: the pattern (bits 2:1), or the map (13:9), marker index (8:5) and version (4:2); an acknowledgement repeats the payload |
+| 13:1 | payload, which is the pattern (bits 2:1), or the map (13:9), marker index (8:5) and version (4:2), and which an acknowledgement repeats |
 | 0 | even parity |
 
-A repeated message does no harm: a repeated map names the same marker and version, and a repeated pattern request sets the same pattern. Only a sweep request clears the far die's map.
+A repeated message does no harm, because a repeated map names the same marker and version and a repeated pattern request sets the same pattern. Only a sweep request clears the far die's map.
 
 ## Logic bench
 
@@ -145,7 +145,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 
 | Case | Finding | What it does | What it checks |
 |---|---|---|---|
-| `S1_cold_tt`, `_ss`, `_ff` | S1 | cold training at each corner's file, lane 5 closed towards die 1 and lane 12 towards die 0 | both pass with one repair each, every code near an eye centre in the lowest usable eye, whole words, code registers, at most 16 µs |
+| `S1_cold_tt`, `_ss`, `_ff` | S1 | cold training at each corner's file, lane 5 closed towards die 1 and lane 12 towards die 0 | both pass with one repair each, every code near the middle of its eye (error rate under 1e-5) in the lowest usable eye, whole words, code registers, at most 16 µs |
 | `S1_staggered` | S1 | die 0 starts training 2 µs before die 1 leaves reset | both pass with their repairs, codes and whole words as above |
 | `V3_drop_repair`, `V3_drop_ack` | V3 | the first repair map, or its acknowledgement, is lost | a pass with the repair and whole words, or a fail status |
 | `V3_delay_repair` | V3 | the first repair map arrives 4 µs late, after a retry | as above, and whole words again 6 µs later |
@@ -173,6 +173,7 @@ You build and run everything from the project's root:
 make -C tb                                   # Verilator bench and Icarus reset test
 tb/build/phy_tb --cases tests/cases          # every case
 tb/build/phy_tb --cases tests/cases --only R7_no_ck8
+tb/build/phy_tb --cases tests/cases --seed-shift 1000   # every case from other seeds
 tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt
 vvp -n tb/build/reset_test.vvp
 make logic                                   # the signoff bench

@@ -13,7 +13,6 @@ module async_fifo #(
   input  logic             rd_en,
   output logic [WIDTH-1:0] rd_data,
   output logic             rd_valid,
-  output logic             empty,
   output logic [ADDR_BITS:0] level
 );
 
@@ -22,7 +21,7 @@ module async_fifo #(
   logic [WIDTH-1:0] memory [DEPTH];
   logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray;
   logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync, wr_bin_sync;
-  logic full;
+  logic full, empty;
 
   function automatic logic [ADDR_BITS:0] to_gray(input logic [ADDR_BITS:0] bin);
     return bin ^ (bin >> 1);

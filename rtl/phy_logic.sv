@@ -74,14 +74,11 @@ module phy_logic (
   // Receive path
   logic [16:0] found, gearbox_valid, lane_rst_n, fifo_write_rst_n;
   logic [16:0][31:0] gearbox_word;
-  logic [16:0][2:0] bit_slip;
-  logic [16:0][1:0] word_slip;
   logic fifo_read_rst_n;
   logic [16:0][31:0] physical_word;
   logic [16:0] physical_valid, physical_marker;
   logic [16:0][6:0] physical_marker_field;
   logic [16:0][4:0] fifo_level;
-  logic [16:0] fifo_empty;
   logic [16:0][31:0] rx_logical;
   logic [16:0] rx_logical_valid;
 
@@ -177,7 +174,7 @@ module phy_logic (
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout, .ack_timeout,
     .ack_retries, .drift_allowance, .hop_margin, .recentre_window, .sort_words, .zcode,
     .done_toggle, .result_ok, .result_reason, .lane_fail, .codes(dsk_code), .repair_map(rx_map),
-    .version(rx_version), .sort_done, .attempts, .error_counts, .core_running, .clock_present);
+    .version(rx_version), .sort_done, .attempts, .error_counts, .sort_locked, .core_running, .clock_present);
 
   // Sideband
   sideband link (
@@ -214,15 +211,13 @@ module phy_logic (
 
     rx_gearbox gearbox (
       .rx_word_clk(rx_word_clk[lane]), .rst_n(lane_rst_n[lane]), .rx_word(rx_word[lane]), .search,
-      .found(found[lane]), .bit_slip(bit_slip[lane]), .word_slip(word_slip[lane]),
-      .word_valid(gearbox_valid[lane]), .word(gearbox_word[lane]));
+      .found(found[lane]), .word_valid(gearbox_valid[lane]), .word(gearbox_word[lane]));
 
     async_fifo #(.WIDTH(32), .ADDR_BITS(3)) fifo (
       .wclk(rx_word_clk[lane]), .wrst_n(fifo_write_rst_n[lane]),
       .wr_en(gearbox_valid[lane]), .wr_data(gearbox_word[lane]),
       .rclk(clk_core), .rrst_n(fifo_read_rst_n), .rd_en(fifo_read[lane]),
-      .rd_data(physical_word[lane]), .rd_valid(physical_valid[lane]), .empty(fifo_empty[lane]),
-      .level(fifo_level[lane][3:0]));
+      .rd_data(physical_word[lane]), .rd_valid(physical_valid[lane]), .level(fifo_level[lane][3:0]));
 
     assign fifo_level[lane][4] = 1'b0;
 

@@ -39,6 +39,7 @@ module phy_regs (
   input  logic              sort_done,
   input  logic [3:0]        attempts,
   input  logic [15:0][5:0]  error_counts,
+  input  logic [15:0]       sort_locked,
   input  logic              core_running,
   input  logic              clock_present
 );
@@ -58,6 +59,7 @@ module phy_regs (
   localparam logic [7:0] ADDR_COUNT     = 8'h64;
   localparam logic [7:0] ADDR_ID        = 8'h74;
   localparam logic [7:0] ADDR_ZCODE     = 8'h78;
+  localparam logic [7:0] ADDR_SORT_LOCK = 8'h7C;
 
   logic busy, passed, failed, done_sync, done_seen;
   logic [3:0] reason;
@@ -69,12 +71,14 @@ module phy_regs (
   logic sort_done_held;
   logic [3:0] attempts_held;
   logic [15:0][5:0] counts_sync;
+  logic [15:0] sort_locked_sync;
   logic write, read;
   logic [5:0] code_slot;
   logic [1:0] count_slot;
 
   bit_sync sync_done (.clk(clk), .rst_n(rst_n), .in(done_toggle), .out(done_sync));
   bit_sync #(.WIDTH(96)) sync_counts (.clk(clk), .rst_n(rst_n), .in(error_counts), .out(counts_sync));
+  bit_sync #(.WIDTH(16)) sync_sort_locked (.clk(clk), .rst_n(rst_n), .in(sort_locked), .out(sort_locked_sync));
 
   // Every access completes in its access phase
   assign pready  = 1'b1;
@@ -195,6 +199,7 @@ module phy_regs (
           ADDR_SORT:      prdata = {16'd0, sort_words};
           ADDR_ID:        prdata = 32'h5048_0117;
           ADDR_ZCODE:     prdata = {29'd0, zcode};
+          ADDR_SORT_LOCK: prdata = {16'd0, sort_locked_sync};
           default:        prdata = '0;
         endcase
     end

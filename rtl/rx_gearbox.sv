@@ -5,8 +5,6 @@ module rx_gearbox (
   input  logic [7:0]  rx_word,
   input  logic        search,
   output logic        found,
-  output logic [2:0]  bit_slip,
-  output logic [1:0]  word_slip,
   output logic        word_valid,
   output logic [31:0] word
 );
@@ -14,6 +12,8 @@ module rx_gearbox (
   import phy_pkg::*;
 
   logic [7:0] raw0, raw1, raw2, raw3;
+  logic [2:0] bit_slip;
+  logic [1:0] word_slip;
   logic [15:0] pair;
   logic [7:0] aligned;
   logic [23:0] previous;

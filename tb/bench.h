@@ -29,6 +29,7 @@ constexpr unsigned STATE_LOCK = 22;         // S_LOCK
 namespace reg {
 constexpr uint8_t CTRL = 0x00, STATUS = 0x04, LANE_FAIL = 0x08, TRAIN_TIMEOUT = 0x0C, WAIT_TIMEOUT = 0x10;
 constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, CODE = 0x20, COUNT = 0x64, ID = 0x74;
+constexpr uint8_t SORT_LOCKED = 0x7C;
 }  // namespace reg
 
 namespace command {

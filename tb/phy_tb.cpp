@@ -531,6 +531,7 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     std::printf("\n");
     for (int lane = 0; lane < DATA_LANES; lane++)
         tally.check(counts[lane] == (lane == 5 ? 63u : 0u), "counter of lane " + std::to_string(lane));
+    tally.check(bench.apb_read(0, reg::SORT_LOCKED) == (0xFFFFu & ~(1u << 5)), "sort checkers locked but lane 5's");
 
     // Read again once the lanes are parked
     tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");

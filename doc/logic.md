@@ -74,6 +74,7 @@ Every access completes in its access phase, whether or not the core clock runs. 
 | 0x64 + 4m | COUNT m | R | error counters of lanes 4m to 4m + 3, one a byte | 0 |
 | 0x74 | ID | R | 0x50480117 | |
 | 0x78 | ZCODE | R/W | bits 2:0, driver segments | 7 |
+| 0x7C | SORT_LOCKED | R | bits 15:0, data lanes whose sort checker has locked | 0 |
 
 | STATUS bits | Meaning |
 |---|---|

@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane model signoff channel plots clean
+.PHONY: test lane model signoff channel plots bathtub crossed clean
 
 test:
 	$(PYTHON) -m pytest -q
@@ -32,6 +32,30 @@ MODEL_RUN_SS = build/signoff/lane.sim.model/spec/model/ss
 bathtub:
 	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN_SS)/bathtub.txt doc/plots/bathtub_ss.png \
 	    "link model at ss, statistical eye, bathtub at the slicer threshold"
+
+# Crossed corners, run once outside CI and recorded in doc/crossed_corners.md
+CROSSED_OUT ?= build/crossed
+CROSSED_BENCHES ?= driver_impedance clkrx_settle divider_order slicer loopback deskew
+CROSSED_SIM = signoff sim -j 1 signoff/lane.toml
+
+# driver_impedance gets no cscale, because its DC deck holds no capacitor and signoff refuses a
+# parameter that a deck never reads.
+crossed:
+	mkdir -p $(CROSSED_OUT)
+	for bench in $(CROSSED_BENCHES); do \
+	    echo "crossed: $$bench"; \
+	    low="--at rscale=0.85 --at cscale=0.85"; high="--at rscale=1.15 --at cscale=1.15"; \
+	    if [ $$bench = driver_impedance ]; then low="--at rscale=0.85"; high="--at rscale=1.15"; fi; \
+	    $(CROSSED_SIM) $$bench --corner ss --at temp=0 --out $(CROSSED_OUT)/$$bench.ss_cold \
+	        > $(CROSSED_OUT)/$$bench.ss_cold.log 2>&1; \
+	    $(CROSSED_SIM) $$bench --corner ff --at vdd=0.665 --at temp=105 --out $(CROSSED_OUT)/$$bench.ff_hot_low \
+	        > $(CROSSED_OUT)/$$bench.ff_hot_low.log 2>&1; \
+	    $(CROSSED_SIM) $$bench --corner ss $$low --out $(CROSSED_OUT)/$$bench.ss_rc_low \
+	        > $(CROSSED_OUT)/$$bench.ss_rc_low.log 2>&1; \
+	    $(CROSSED_SIM) $$bench --corner ff $$high --out $(CROSSED_OUT)/$$bench.ff_rc_high \
+	        > $(CROSSED_OUT)/$$bench.ff_rc_high.log 2>&1; \
+	done
+	grep -h "^row\|^[a-z_]* [a-z]* .*: " $(CROSSED_OUT)/*.log
 
 # Logic bench at its one corner, and the training plot from the tt lane file
 .PHONY: logic training-plot

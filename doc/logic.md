@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,690 cells, 13,467 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 16,000, the checkers 13,000 and the generators 6,000. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,424 cells, 13,499 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 16,000, the checkers 13,000 and the generators 6,000. Mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow), it is 64,798 cells and 9,177 µm², 56 % of it in flip-flops. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 
@@ -162,7 +162,7 @@ Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake and a recentre | whole words on PRBS31 |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 4,115 checks with no failure.
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 4,255 checks with no failure.
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

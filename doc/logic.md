@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,424 cells, 13,499 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 16,000, the checkers 13,000 and the generators 6,000. Mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow), it is 64,798 cells and 9,177 µm², 56 % of it in flip-flops. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,424 cells, 13,499 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 16,000, the checkers 13,000 and the generators 6,000. Mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow), it is 65,084 cells and 9,202 µm², 56 % of it in flip-flops. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 

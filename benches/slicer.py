@@ -20,7 +20,8 @@ SIGMA_ONE_FIN = 15e-3
 CLOCK_PERIOD = 125e-12
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
-FIRST_EDGE = 0.5e-9
+# Start deciding once the reference has charged through its 500 ohm to within 0.2 mV at ss
+FIRST_EDGE = 1.0e-9
 SAMPLE_DELAY = 100e-12
 SOURCE_OHMS = 50
 REFERENCE_OHMS = 500

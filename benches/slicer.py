@@ -34,6 +34,11 @@ COARSE_STEP = 4e-3
 FINE_SPAN = 3e-3
 FINE_STEP = 0.2e-3
 
+# Open each sweep with a few decisions well below its range, so that the latch and the
+# slicer's internal nodes start the up sweep from a known state
+PRELUDE = 4
+PRELUDE_DROP = 10e-3
+
 # Integrate the input-referred noise density from here up
 NOISE_START = 1e6
 NOISE_STOP = 1e12
@@ -187,9 +192,17 @@ def staircase(levels, first_edge, period=CLOCK_PERIOD, edge=EDGE):
 
 
 def sweep_levels(centre, span, step):
+    """The prelude, then an up and a down sweep over centre +- span."""
     count = int(round(2 * span / step))
     up = centre - span + step * np.arange(count + 1)
-    return np.concatenate((up, up[::-1]))
+    return np.concatenate((np.full(PRELUDE, centre - span - PRELUDE_DROP), up, up[::-1]))
+
+
+def split_sweep(levels, decisions):
+    """The up and down halves of a sweep, each as (levels, decisions), without the prelude."""
+    levels, decisions = np.asarray(levels)[PRELUDE:], np.asarray(decisions)[PRELUDE:]
+    half = len(levels) // 2
+    return (levels[:half], decisions[:half]), (levels[half:], decisions[half:])
 
 
 def offset_deck(corner, folder, cells, instances, levels):
@@ -240,11 +253,16 @@ def run_sweep(corner, folder, cells, instances, sweeps):
         raise ValueError(f"{folder.name}: the run stopped early")
     results = {}
     for name, sweep, probe in zip(instances, sweeps, probes):
-        half = len(sweep) // 2
         decided = decisions_from(*waves[probe], len(sweep), corner.vdd)
+        (up_levels, up_decisions), (down_levels, down_decisions) = split_sweep(sweep, decided)
 
-        # Drop the first decision of each direction, taken before the latch has a state to lose
-        results[name] = sweep_offset(sweep[1:half], decided[1:half], sweep[half + 1:], decided[half + 1:])
+        # Count a sweep that switches the wrong way as no offset, and say so
+        try:
+            results[name] = sweep_offset(up_levels, up_decisions, down_levels, down_decisions)
+        except ValueError as error:
+            print(f"slicer: {folder.name} {name}: {error}; decisions "
+                  + "".join(str(bit) for bit in decided), flush=True)
+            results[name] = (None, None)
     return results
 
 

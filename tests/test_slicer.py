@@ -212,3 +212,16 @@ def test_noise_spectrum_file_must_hold_the_input_density(tmp_path):
     path.write_text(" frequency onoise_spectrum\n 1e6 1e-9\n 1e7 1e-9\n")
     with pytest.raises(ValueError):
         slicer.read_noise_spectrum(path)
+
+
+# Sweep plan
+
+def test_sweep_opens_below_its_range_and_splits_back():
+    levels = slicer.sweep_levels(5 * MV, 4 * MV, 2 * MV)
+    assert list(levels[:slicer.PRELUDE]) == pytest.approx([(5 - 4) * MV - slicer.PRELUDE_DROP] * slicer.PRELUDE)
+    decisions = (levels > 5.5 * MV).astype(int)
+    (up_levels, up_decisions), (down_levels, down_decisions) = slicer.split_sweep(levels, decisions)
+    assert list(up_levels) == pytest.approx([1 * MV, 3 * MV, 5 * MV, 7 * MV, 9 * MV])
+    assert list(down_levels) == pytest.approx([9 * MV, 7 * MV, 5 * MV, 3 * MV, 1 * MV])
+    offset, gap = slicer.sweep_offset(up_levels, up_decisions, down_levels, down_decisions)
+    assert offset == pytest.approx(6 * MV) and gap == pytest.approx(0.0)

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Sort sequence against the model. The model had only mission paths and a fixed phase for the die's own transmitter.
      - medium
      - The loopback pulse response, Δτ and duty-cycle error come from the loopback bench. The own transmitter's phase is swept over one UI, and the lane run uses the worst.
-     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Bench ``model`` sweeps that phase over one UI and prints the worst as ``own_phase_worst_ps``, but the lane run does not take it yet. The loopback bench is not built yet.
+     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Bench ``model`` sweeps that phase over one UI and prints the worst as ``own_phase_worst_ps``, but the lane run does not take it yet. Bench ``loopback`` runs the unbonded sort path at every corner and prints its eye, bit errors and the bonded eye, and its deck builder (``loopback_deck``) can give the model the loopback pulse response.
    * - R9
      - One whole CI run on 8 cores. The CPU plan left out the wire-doubling reruns, the planted faults and the sort run.
      - medium

@@ -3,7 +3,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -290,17 +289,18 @@ def main():
     stop = DATA_START + BITS * UI + 2 * UI
     sent = [int(bit) for bit in prbs.prbs7(BITS, DATA_SEED)]
     try:
-        # Sweep the deskew code while the bonded case runs, since the latter needs no clock
+        # Sweep the deskew code
         sweep, sweep_probes = sweep_deck(corner)
-        bonded = loopback_deck(corner.header, corner.netlist, vdd, sent, 0, stop, ["v(rx_d)", "v(tx_d)"],
-                               bonded=True, clock=False, output="bonded.txt", title="Loopback run, bonded, data lane alone")
-        print(f"loopback: deskew sweep and bonded run at {corner.name}", flush=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = [pool.submit(run_deck, folder, "sweep", sweep), pool.submit(run_deck, folder, "bonded", bonded)]
-            for run in runs:
-                run.result()
+        print(f"loopback: deskew sweep at {corner.name}", flush=True)
+        run_deck(folder, "sweep", sweep)
         code, _ = choose_deskew(corner, folder, sweep_probes)
         print(f"loopback: deskew code {code}", flush=True)
+
+        # Bonded case, data lane alone, since it prints only the eye
+        print(f"loopback: bonded run at {corner.name}", flush=True)
+        run_deck(folder, "bonded", loopback_deck(corner.header, corner.netlist, vdd, sent, 0, stop, ["v(rx_d)", "v(tx_d)"],
+                                                 bonded=True, clock=False, output="bonded.txt",
+                                                 title="Loopback run, bonded, data lane alone"))
 
         # Unbonded run at that code
         probes = ["v(rx_d)", "v(ck)", "v(ckb)", "v(q_even)", "v(q_odd)", "v(tx_d)", "v(rx_c)", "v(ck_lane)"]

@@ -272,8 +272,8 @@ def mismatch_cells(netlist, folder, seeds):
     cells = {name: subcircuit(text, name) for name in ("strongarm", "srlatch")}
     lines = ["* Slicer and latch copies with fixed-seed threshold mismatch, written by benches/slicer.py"]
     for name, body in cells.items():
-        nominal, _ = with_mismatch(body, f"{name}_nominal", np.random.default_rng(0), 0.0)
-        lines += [""] + [re.sub(r" delvtrand=\S+", "", line) for line in nominal]
+        header = body[0].split()
+        lines += ["", " ".join([header[0], f"{name}_nominal"] + header[2:])] + body[1:]
     for seed in seeds:
         rng = np.random.default_rng(seed)
         for name, body in cells.items():

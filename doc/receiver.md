@@ -97,6 +97,50 @@ The testbench passes when order_errors is 0. It was run outside signoff with a p
 
 An earlier version that drove the pad from a PWL source counted 15 errors at tt when the even and odd inputs of demux8 were swapped in a private copy, and none with the real demux8.
 
+## Offset and noise testbench
+
+benches/slicer.py measures the input offset of the slicer under threshold mismatch and its input-referred noise. Every device of strongarm and srlatch gets its own `delvtrand`, drawn with a sigma of 15 mV / sqrt(nfin × m) from a fixed seed (seeds 1 to 30, NumPy's default generator). The bench reads both subcircuits from `$SIGNOFF_NETLIST` and writes one mismatched copy of each per seed to `mismatch.sp` in its run folder, so the header's `.option seed` plays no part. An unmismatched copy runs beside them and gives the offset that the bench itself causes.
+
+Each slicer is driven as in the lane. Its clock comes from its own kit inverter (INVx2_ASAP7_75t_R) with 15 ps edges at 8 GHz, its input from a 50 Ω source into a `pad`, its reference from vdd/2 through 500 Ω with 200 fF, and its outputs drive srlatch. The input steps once per clock period, a quarter period before the decision, while the slicer is in reset. The first decision comes 1 ns into the run, when the reference has settled. The search has two sweeps, each up and then down: 4 mV steps from −64 mV to +64 mV, then 0.2 mV steps over ±3 mV around the first result. Each sweep opens with four decisions 10 mV below its range, so that the latch starts the up sweep in a known state. The offset of a seed is the mean of the up and down switching points, so a hysteresis from the latch state cancels. A seed whose decision never changes in a sweep, or changes the wrong way, gives no offset and is not counted in `seeds`. The seeds are split over two ngspice runs that run at once.
+
+The noise is read from a `.noise` analysis (default solver) in the integration phase of a decision. A short transient of the nominal slicer on a 1 mV input gives the integration window, from the clock's mid-rail crossing until the first output has fallen to 90 % of vdd, and the mean voltage of xp and xm over it. A copy of strongarm with xp and xm as ports is then biased with the clock high, the outputs held 5 mV under vdd and xp and xm held at that mean voltage, and the differential current into xp and xm is the output. The inputs are driven directly with noiseless sources, so the figure is the slicer's own. The density is flat up to about 100 GHz, and it is integrated through the window as a box integrator of length T, whose weight is sinc²(fT) and whose noise bandwidth is 1/(2T), from 1 MHz to 1 THz.
+
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml slicer --corner tt`. It takes about 2 minutes on two cores and exits non-zero when ngspice fails. The search and the noise reading are tested in tests/test_slicer.py.
+
+| Figure | Meaning |
+|---|---|
+| offset_max_mv | worst absolute offset over the seeds |
+| seeds | seeds that gave an offset |
+| offset_sigma_mv | sample standard deviation of the offsets |
+| offset_mean_mv | mean of the offsets |
+| offset_nominal_mv | offset of the copy without mismatch |
+| noise_mv_rms | input-referred noise over one integration window |
+
+The link model calls the same code from its own bench at the same corner:
+
+| Function | Returns |
+|---|---|
+| `offset_sigma(header, netlist, folder, vdd, seeds=SEEDS, jobs=2)` | dict with `offset_sigma`, `offset_mean`, `offset_max`, `offset_nominal` (V), `offsets` and `gaps` (seed to V) |
+| `input_noise(header, netlist, folder, vdd)` | dict with `noise_rms` (V), `integration_time` (s), `bias` (V) and `density` (V/√Hz at 1 GHz) |
+
+header and netlist are the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, whose cells must include strongarm, srlatch, pad and INVx2_ASAP7_75t_R, and folder is a scratch folder that the function creates. Both raise `model.ngspice.SimulationError` when a run fails and `ValueError` when a wave cannot be read.
+
+The figures below come from `signoff sim signoff/lane.toml slicer` at each corner, on the schematic, 30 seeds. Each seed made 136 decisions.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| offset_max_mv | 23.2 | 23.3 | 23.2 | at most 40 |
+| seeds | 30 | 30 | 30 | at least 30 |
+| offset_sigma_mv | 9.99 | 10.11 | 9.99 | |
+| offset_mean_mv | 1.57 | 1.73 | 1.64 | |
+| offset_nominal_mv | 0.2 | 0.1 | 0.2 | |
+| noise_mv_rms | 1.52 | 1.76 | 1.50 | |
+| noise density at 1 GHz (nV/√Hz) | 6.36 | 8.46 | 5.45 | |
+| integration window (ps) | 8.51 | 11.30 | 6.43 | |
+| xp and xm in the noise run (V) | 0.561 | 0.537 | 0.590 | |
+
+The worst seed is seed 13 at every corner, and the up and down sweeps of every seed switched within one 0.2 mV step of each other. The offset sigma of 10 mV sits under the 12 mV that the architecture allows the slicer. The mismatch of the input pair alone would give 7.5 mV, and the rest comes from the cross-coupled pair, the loads and the reset devices.
+
 ## Simulation cost
 
 demux8 holds 19 flip-flops and is most of the devices in the lane receiver. One divider_order run, with the transmit side, two receiver copies and 136 bits, takes 7 to 8 CPU minutes. An earlier version of the testbench with a PWL data source ran twice as long with a 0.5 ps step as with a 1 ps step, and both steps gave the same bits.

@@ -236,26 +236,36 @@ def run_deck(folder, name, text):
 
 
 def pick_code(codes, phases, ui=UI):
-    """The code whose sampling phase, taken modulo the UI, lies nearest the middle of the bit."""
+    """The code whose sampling phase, taken modulo the UI, lies nearest the middle of the bit.
+
+    A phase of NaN marks a code at which the clock did not run, and that code is skipped.
+    """
     codes, phases = list(codes), np.asarray(phases, dtype=float)
     if not codes or len(codes) != phases.size:
         raise ValueError("pick_code needs one phase for every code")
-    if not np.all(np.isfinite(phases)):
-        raise ValueError("a sampling phase is not finite")
+    if np.any(np.isinf(phases)):
+        raise ValueError("a sampling phase is infinite")
+    if np.all(np.isnan(phases)):
+        raise ValueError("the clock ran at none of the codes")
     distance = np.abs(np.mod(phases, ui) - ui / 2)
-    return codes[int(np.argmin(distance))]
+    return codes[int(np.nanargmin(distance))]
 
 
 def sweep_phases(time, rx_d, ck, ckb, vdd):
-    """Sampling phase after the last data crossing, in each sweep window."""
+    """Sampling phase after the last data crossing in each sweep window, NaN where the clock stopped.
+
+    A window counts only if its edges of ck and ckb alternate one UI apart, within a quarter UI.
+    """
     data_edges = timing.crossings(time, rx_d, vdd / 2)
     clock_edges = np.sort(np.concatenate([timing.crossings(time, clock, vdd / 2, rising=True) for clock in (ck, ckb)]))
     phases = []
     for index in range(len(SWEEP_CODES)):
         stop = SWEEP_START + (index + 1) * SWEEP_WINDOW
         edges = clock_edges[(clock_edges > stop - SWEEP_SPAN) & (clock_edges < stop - SWEEP_GUARD)]
-        if len(edges) < 2:
-            raise ValueError(f"the sampling clocks do not run at code {SWEEP_CODES[index]}")
+        spacing = np.diff(edges)
+        if len(edges) < 2 or np.any(np.abs(spacing - UI) > UI / 4):
+            phases.append(float("nan"))
+            continue
         phases.append(timing.sampling_phase(edges, data_edges, UI))
     return np.array(phases)
 
@@ -278,7 +288,8 @@ def choose_deskew(corner, folder, probes):
     phases = sweep_phases(time, waves["v(rx_d)"][1], waves["v(ck)"][1], waves["v(ckb)"][1], corner.vdd)
     code = pick_code(SWEEP_CODES, phases)
     print("loopback: sampling phase after a data crossing " +
-          ", ".join(f"code {c}: {p * 1e12:.1f} ps" for c, p in zip(SWEEP_CODES, phases)), flush=True)
+          ", ".join(f"code {c}: " + ("no clock" if np.isnan(p) else f"{p * 1e12:.1f} ps")
+                    for c, p in zip(SWEEP_CODES, phases)), flush=True)
     return code, dict(zip(SWEEP_CODES, phases))
 
 

@@ -95,7 +95,13 @@ def test_pick_code_reads_phases_modulo_the_ui():
     assert loopback.pick_code([0, 64], [UI + 30e-12, 45e-12]) == 0
 
 
-@pytest.mark.parametrize("codes, phases", [([], []), ([0, 1], [1e-12]), ([0, 1], [1e-12, float("nan")])])
+def test_pick_code_skips_codes_without_a_clock():
+    assert loopback.pick_code([0, 32, 64], [5e-12, float("nan"), 50e-12]) == 64
+    assert loopback.pick_code([64, 32, 0], [50e-12, float("nan"), 5e-12]) == 64
+
+
+@pytest.mark.parametrize("codes, phases", [([], []), ([0, 1], [1e-12]), ([0, 1], [float("nan"), float("nan")]),
+                                           ([0, 1], [1e-12, float("inf")])])
 def test_pick_code_refuses_garbled_phases(codes, phases):
     with pytest.raises(ValueError):
         loopback.pick_code(codes, phases)
@@ -122,10 +128,22 @@ def test_sweep_phases_read_each_window():
     assert phases == pytest.approx(delays, abs=0.5e-12)
 
 
-def test_sweep_phases_fail_on_a_stopped_clock():
+def test_sweep_phases_mark_a_stopped_clock():
     time, rx_d, ck, ckb = sweep_waves([10e-12] * 5)
-    with pytest.raises(ValueError):
-        loopback.sweep_phases(time, rx_d, np.zeros_like(ck), np.zeros_like(ckb), VDD)
+    start = loopback.SWEEP_START + 3 * loopback.SWEEP_WINDOW
+    ck[time > start] = 0.0
+    ckb[time > start] = 0.0
+    phases = loopback.sweep_phases(time, rx_d, ck, ckb, VDD)
+    assert phases[:3] == pytest.approx([10e-12] * 3, abs=0.5e-12)
+    assert np.isnan(phases[3]) and np.isnan(phases[4])
+
+
+def test_sweep_phases_mark_a_clock_that_skips_edges():
+    time, rx_d, ck, ckb = sweep_waves([10e-12] * 5)
+    start = loopback.SWEEP_START + loopback.SWEEP_WINDOW
+    inside = (time > start) & (time < start + loopback.SWEEP_WINDOW)
+    ckb[inside] = 0.0
+    assert np.isnan(loopback.sweep_phases(time, rx_d, ck, ckb, VDD)[1])
 
 
 # Deck builder

@@ -18,6 +18,8 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 
 The clock source holds one high phase for a whole period. That marker ties each edge at `ck` to its edge at the clock pad, so Δτ is found even though it is several clock periods long. The clock path is built from the cells, because the clock-lane level serialises a fixed 0xAA and cannot carry the marker.
 
+Where the slicer's own runs fail, the model keeps a stated offset sigma of 12 mV and 1 mV rms of noise, prints that it did and prints `slicer_simulated = 0`, so that the channel rows printed before it still stand.
+
 The spine's taps follow `cells/clkspine.sp`. Lane 0 sits at the west end of the spine (`out`), lanes 1 to 8 at taps w8 to w1 and lanes 9 to 16 at taps e1 to e8. The victim of the lane run is lane 0.
 
 ## Equations
@@ -63,9 +65,27 @@ These are the model's own figures, not simulated.
 
 ## Figures
 
-Bench `model` prints these figures. The table holds the run named in each column, made with `signoff sim signoff/lane.toml model --corner X`. The statistical figures are analytic, so no bit count applies to them. The pattern eye folds 230 bits of PRBS7.
+Bench `model` prints these figures. The table holds the run named in each column, made with `signoff sim signoff/lane.toml model --corner X`. The statistical figures are analytic, so no bit count applies to them. The pattern eye folds bits 16 to 246 (231 bits) of PRBS7.
 
-FIGURES
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Δτ at the trained code (`delta_tau_ps`) | 349.0 ps | 471.0 ps | 283.1 ps |
+| trained code of lane 0 (`trained_code`) | 45 | 27 | 82 |
+| clock path duty-cycle error (`clock_duty_error_ps`) | 0.97 ps | 1.70 ps | 0.25 ps |
+| supply sensitivity at the trained code (`supply_sensitivity_ps_per_mv`) | 0.550 ps/mV | 0.723 ps/mV | 0.403 ps/mV |
+| drift per °C and per mV of `vdd_ck` | 0.268, −0.601 ps | 0.322, −0.747 ps | 0.231, −0.504 ps |
+| drift since the last recentre | 8.7 ps | 10.7 ps | 7.3 ps |
+| untracked transmitter jitter, random, 2 GHz tone, 4 GHz tone | 0.44 ps rms, 1.63 ps, 1.89 ps | 0.43 ps rms, 0.36 ps, 0.71 ps | 0.41 ps rms, 1.96 ps, 0.81 ps |
+| random jitter at the sampling instant (`random_jitter_ps_rms`) | 1.28 ps rms | 1.59 ps rms | 1.03 ps rms |
+| slicer offset sigma and noise | 10.5 mV, 1.53 mV rms (simulated) | 12 mV, 1 mV rms (stated, the slicer's runs failed) | 10.5 mV, 1.50 mV rms (simulated) |
+| pattern eye, PRBS7, 231 bits | 511.0 mV, 0.947 UI | 348.3 mV, 0.865 UI | 671.0 mV, 0.988 UI |
+| statistical eye at 1e-12 | 420.5 mV, 0.408 UI | 263.0 mV, 0.344 UI | 595.0 mV, 0.616 UI |
+| timing margin at 1e-12 (`timing_margin_ui`, stretch row 0.25 UI) | 0.241 UI | 0.126 UI | 0.487 UI |
+| `vdd_ck` noise that leaves 0.25 UI (`vdd_ck_noise_allowed_mv_rms`) | 1.88 mV rms | 0.89 mV rms | 5.18 mV rms |
+| loopback statistical eye at 1e-12 | 362.5 mV, 0.432 UI | 234.5 mV, 0.312 UI | 529.5 mV, 0.496 UI |
+| sort estimate, errors in 6.4e9 bits (loopback rate) | 0 (1.4e-61) | 0 (6.5e-34) | 0 (under 1e-300) |
+
+Every run was made at wire loads as drawn (wscale = 1). The ss run with doubled wire loads (row `timing_margin_wire2`) has not been made yet. The timing margin misses the 0.25 UI of its stretch row at tt and ss and meets it at ff. The largest terms are the drift since the last recentre and the `vdd_ck` noise through the clock path's sensitivity, both of which grow with Δτ.
 
 ## Lane file
 

@@ -89,6 +89,8 @@ Every run was made at wire loads as drawn (wscale = 1). The ss run with doubled 
 
 ## Lane file
 
+Until the logic trains on the lane file, the model picks lane 0's code itself by the training rule. It takes the centre of the lowest-delay run of codes at or under 1e-12 whose centre leaves a tenth of Δτ to both ends of the range, and the drift decks run at that code.
+
 The bench writes `lane_file.txt` in its run folder in the format of the lane file guide. The 128 codes take their delay from the deskew table, interpolated between the five measured codes. Codes past the last code whose burst the line passes are written with a rate of 0.5 (log10 −0.301). Each lane's sampling instant is the clock path's delay at the code plus its spine tap less its trace-length skew, and its error rates are read off the mission and loopback bathtubs at that instant.
 
 ## Comparison with the lane run

@@ -121,3 +121,30 @@ def test_lane_file_rows_follow_the_bathtub_and_close_past_the_table():
     assert lane.mission[at_centre] == pytest.approx(-30)
     assert lane.mission[97:] == pytest.approx(np.full(31, np.log10(0.5)))
     assert lane.drift_ps_per_degc == pytest.approx(0.3) and lane.drift_ps_per_mv == pytest.approx(-0.5)
+
+
+def test_allowed_rail_noise_leaves_exactly_the_target_margin():
+    victim = triangle(0.6, 2 * UI)
+    quiet = triangle(0.0, 2 * UI)
+    pulses = {"victim": victim, "near1": quiet, "near3": quiet, "own": quiet}
+    assumptions = estimate.Assumptions(slicer_offset_sigmas=0.0)
+    rail = estimate.allowed_rail_noise(pulses, [], 0.6, 300e-12, 0.5, assumptions, 1e-12, 1e-12, 5e-12)
+    jitter = estimate.jitter_at(300e-12, 0.5, assumptions, rail)
+    margin = estimate.timing_margin(estimate.eye(victim, [], 0.6, jitter, assumptions), 1e-12, 1e-12, 5e-12)
+    assert 0 < rail < 40
+    assert margin == pytest.approx(estimate.MARGIN_TARGET_UI * UI, abs=1e-12)
+
+
+def test_deck_pulses_one_driver_a_copy_with_the_switch_off():
+    from types import SimpleNamespace
+
+    from model import blocks
+
+    corner = SimpleNamespace(header="header.sp", netlist="cells.sp", vdd=0.7, name="tt")
+    lines, probes = blocks.pulse_deck(corner, [("near1", "near1"), ("loop", "loopback")])
+    sources = [line for line in lines if line.startswith("Vnear1_") and "pwl(" in line]
+    pulsed = [line for line in sources if len(line.split("pwl(")[1].split()) > 4]
+    assert len(sources) == 4 and len(pulsed) == 1 and pulsed[0].startswith("Vnear1_near1 ")
+    assert "Xnear1_lbs near1_lb_mid near1_rx 0 vdd_rx vdd_rx 0 lb_switch" in lines
+    assert "Xloop_lbs loop_lb_mid loop_rx vdd_rx 0 vdd_rx 0 lb_switch" in lines
+    assert probes == ["v(near1_rx)", "v(loop_rx)"]

@@ -1,42 +1,224 @@
 #!/usr/bin/env python3
-"""Deskew line delay over all codes."""
+"""Deskew line delay over all codes"""
 
 import argparse
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice, timing, waveform  # noqa: E402
 
 CODES = 128
 BITS = 7
+FINE_BITS = 3
 PERIOD = 125e-12
 EDGE = 15e-12
-SOURCE_START = 50e-12
-# Start with one wide high and one wide low. The first edges still see the
-# switched plates at their operating-point voltage and run up to 30 ps slow,
-# which can swallow a first pulse of normal width at ss.
-WIDE_PULSE = 300e-12
-CLOCK_START = SOURCE_START + 2 * WIDE_PULSE
-# Give the line two more periods to settle before the first code window.
-LEAD = 2 * PERIOD
-# Change the code a quarter period before each window, away from the input edges.
-CODE_ADVANCE = PERIOD / 4
-# Measure the rising edge one period into the window and the falling edge after
-# it, so that the decoder and the plates have settled. Both edges must leave the
-# line before the next code arrives, so the window grows with the code along a
-# bound above the slowest corner's delay. A delay above the bound raises.
-MEASURED_PERIOD = 1
-DELAY_BOUND_BASE = 280e-12
-DELAY_BOUND_SLOPE = 4e-12
-EXIT_MARGIN = 20e-12
-# Run on after the last window long enough for the slowest edge to come out.
-TAIL = 1.2e-9
-FAILURE = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|simulation\(s\) aborted",
-                     re.I | re.M)
-MEASURE = re.compile(r"^\s*(rise|fall)_(\d{3})\s*=\s*(\S+)\s+targ\s*=\s*(\S+)", re.M)
+STEP = "0.5p"
+MAX_STEP = "1p"
+
+# The codes of one coarse tap share a clock burst. The line is empty when the burst
+# starts, so the output edges of a burst pair with its input edges in order, however
+# long the line. Inside a burst only the fine loads change, which cannot glitch the
+# output. The multiplexer changes over in the gap between bursts, with every tap at rest.
+SUPPLY_RAMP = 100e-12
+LEAD = 400e-12
+SETTLE = 60e-12
+FIRST_HOLD = 2
+HOLD = 2
+# The first code of a burst is held until its edges have crossed the line. Read an
+# output edge as the new code's only if it left the fine loads after the decoder had settled.
+CLEAN = 100e-12
+# The gap after a burst is a delay bound above the slowest corner with doubled wire;
+# an output edge later than the next code change fails the run.
+DELAY_BOUND_BASE = 150e-12
+DELAY_BOUND_SLOPE = 22e-12
+TAIL = 50e-12
+
+PROBES = ["v(in)", "v(out)"]
+DONE = "deskew analysis done"
+
+Burst = namedtuple("Burst", "change start periods close codes changes")
+CodeResult = namedtuple("CodeResult", "code delay rise fall swing")
+
+
+def coarse(code):
+    return code >> FINE_BITS
+
+
+def plan(codes):
+    """Bursts for the codes: code change, clock start and stop, close, and each code's change time."""
+    codes = sorted(set(codes))
+    if not codes:
+        raise ValueError("no codes to run")
+    for code in codes:
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise ValueError(f"code {code!r} is not 0 to {CODES - 1}")
+    groups = {}
+    for code in codes:
+        groups.setdefault(coarse(code), []).append(code)
+    bursts, change = [], LEAD
+    for tap, members in groups.items():
+        start = change + SETTLE
+        bound = DELAY_BOUND_BASE + DELAY_BOUND_SLOPE * tap
+        first = math.ceil(bound / PERIOD) + FIRST_HOLD
+        periods = first + HOLD * (len(members) - 1)
+        changes = [change] + [start + (first + HOLD * index) * PERIOD for index in range(len(members) - 1)]
+        stop = start + periods * PERIOD
+        close = stop + bound
+        bursts.append(Burst(change, start, periods, close, members, changes))
+        change = close
+    return bursts
+
+
+def code_levels(code):
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def clock_points(bursts, vdd):
+    """PWL points of the clock, rising first in every burst."""
+    points = [(0.0, 0.0)]
+    for burst in bursts:
+        for half in range(2 * burst.periods):
+            time = burst.start + half * PERIOD / 2
+            level = vdd * (half % 2)
+            points += [(time, level), (time + EDGE, vdd - level)]
+    return points
+
+
+def code_points(bit, bursts, vdd):
+    """PWL points of one code bit, each code held from its change time."""
+    schedule = [(time, code) for burst in bursts for time, code in zip(burst.changes, burst.codes)]
+    points = [(0.0, vdd * code_levels(schedule[0][1])[bit])]
+    for (_, before), (time, after) in zip(schedule, schedule[1:]):
+        old, new = code_levels(before)[bit], code_levels(after)[bit]
+        if old != new:
+            points += [(time, vdd * old), (time + EDGE, vdd * new)]
+    return points
+
+
+def pwl(points, invert):
+    return " ".join(f"{time:.6g} {invert - value:.6g}" for time, value in points)
+
+
+def write_deck(folder, header, netlist, codes, vdd):
+    bursts = plan(codes)
+    stop = bursts[-1].close + TAIL
+    lines = [
+        "Deskew line over codes",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* Ramp the supply and skip the operating point, which fails at ff and ss with the default solver",
+        f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.4g} {{vdd}})",
+        "",
+        "* Clock through a kit inverter, so the PWL is inverted",
+        f"Vck ck_src 0 PWL({pwl(clock_points(bursts, vdd), vdd)})",
+        "Rck ck_src ck_drv {50*rscale}",
+        "Xdrv 0 vdd ck_drv in INVx2_ASAP7_75t_R",
+        "",
+        "* Code bits through kit inverters",
+    ]
+    for bit in range(BITS):
+        lines.append(f"Vcode{bit} code{bit}_src 0 PWL({pwl(code_points(bit, bursts, vdd), vdd)})")
+        lines.append(f"Xcode{bit} 0 vdd code{bit}_src code{bit} INVx2_ASAP7_75t_R")
+    ports = " ".join(f"code{bit}" for bit in range(BITS))
+    lines += [
+        "",
+        "* Line and its clock generator, loaded as in the lane",
+        "* Tie vss to ground, because a 0 V source on vss stalled the time step at a code change",
+        f"Xline in out {ports} vdd 0 dsk_line",
+        "Xckgen out ck ckb vdd 0 ckgen",
+        "Cck ck 0 {3.5f*cscale}",
+        "Cckb ckb 0 {3.5f*cscale}",
+        "",
+        f".tran {STEP} {stop:.6g} 0 {MAX_STEP} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "run",
+        "* Resample onto the fixed grid, because the steps after a breakpoint repeat the time in wrdata",
+        "linearize " + " ".join(PROBES),
+        "wrdata deskew.txt " + " ".join(PROBES),
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder) / "deskew.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, bursts
+
+
+def phase_extreme(time, volts, start, stop, high):
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample between the output crossings at {start:.4g} s and {stop:.4g} s")
+    return volts[inside].max() if high else volts[inside].min()
+
+
+def measure(waves, bursts, vdd):
+    """Delay, edge delays and output swing of every code from the in and out waves."""
+    time_in, volts_in = waves["v(in)"]
+    time_out, volts_out = waves["v(out)"]
+    if time_out[-1] < bursts[-1].close:
+        raise ValueError(f"the run ends at {time_out[-1]:.4g} s, before the last burst closes")
+    level = vdd / 2
+    edges = {}
+    for name, time, volts in (("in", time_in, volts_in), ("out", time_out, volts_out)):
+        for rising in (True, False):
+            edges[name, rising] = timing.crossings(time, volts, level, rising=rising)
+
+    results = []
+    for burst in bursts:
+        # Pair the burst's output edges with its input edges in order
+        pairs = {}
+        for rising in (True, False):
+            found_in = edges["in", rising]
+            found_out = edges["out", rising]
+            entering = found_in[(found_in > burst.change) & (found_in < burst.close)]
+            leaving = found_out[(found_out > burst.change) & (found_out < burst.close)]
+            kind = "rising" if rising else "falling"
+            if len(entering) != burst.periods:
+                raise ValueError(f"burst of code {burst.codes[0]}: {len(entering)} {kind} input edges, "
+                                 f"expected {burst.periods}")
+            if len(leaving) != len(entering):
+                raise ValueError(f"burst of code {burst.codes[0]}: {len(entering)} {kind} edges in and "
+                                 f"{len(leaving)} out; an edge was lost or left after the next code change")
+            if np.any(leaving <= entering):
+                raise ValueError(f"burst of code {burst.codes[0]}: a {kind} edge leaves before it enters")
+            pairs[rising] = (entering, leaving)
+
+        # Take the last pair of each direction that left inside each code's hold
+        closes = burst.changes[1:] + [burst.close]
+        for code, change, close in zip(burst.codes, burst.changes, closes):
+            delays, crossing = {}, {}
+            for rising, (entering, leaving) in pairs.items():
+                held = np.nonzero((leaving > change + CLEAN) & (leaving < close))[0]
+                if not len(held):
+                    kind = "rising" if rising else "falling"
+                    raise ValueError(f"code {code}: no {kind} edge left while the code was held")
+                delays[rising] = leaving[held[-1]] - entering[held[-1]]
+                crossing[rising] = leaving[held[-1]]
+
+            # Swing over the high and the low phase that end at those crossings
+            every = np.sort(np.concatenate([pairs[True][1], pairs[False][1]]))
+            low_start = every[every < crossing[True]]
+            high_start = every[every < crossing[False]]
+            if not len(low_start) or not len(high_start):
+                raise ValueError(f"code {code}: no whole output phase to read the swing from")
+            high = phase_extreme(time_out, volts_out, high_start[-1], crossing[False], True)
+            low = phase_extreme(time_out, volts_out, low_start[-1], crossing[True], False)
+            results.append(CodeResult(code, (delays[True] + delays[False]) / 2, delays[True], delays[False],
+                                      (high - low) / vdd))
+    return results
 
 
 def summarize(delays):
@@ -50,142 +232,34 @@ def summarize(delays):
     return max(steps), min(steps), (delays[-1] - delays[0]) * 1e12
 
 
-def window_periods(code):
-    """Return the clock periods that a code is held for."""
-    exit_time = (MEASURED_PERIOD + 0.5) * PERIOD + DELAY_BOUND_BASE + DELAY_BOUND_SLOPE * code + EXIT_MARGIN
-    return math.ceil((exit_time + CODE_ADVANCE) / PERIOD)
+def environment():
+    """Header, netlist, run folder and supply from the signoff environment."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not set: " + ", ".join(missing))
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
 
 
-def window_start(code):
-    return CLOCK_START + LEAD + PERIOD * sum(window_periods(earlier) for earlier in range(code))
+def simulate(codes, folder=None):
+    """Run the codes at the corner of the environment and return one CodeResult a code."""
+    header, netlist, default_folder, vdd = environment()
+    folder = Path(folder or default_folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, bursts = write_deck(folder, header, netlist, codes, vdd)
+    ngspice.run(deck, folder, finished=(DONE,))
+    waves = waveform.read_wrdata(folder / "deskew.txt", PROBES)
+    return measure(waves, bursts, vdd)
 
 
-def code_change(code):
-    return window_start(code) - CODE_ADVANCE
+def delay_table(codes, folder=None):
+    """Delay in seconds from in to out of dsk_line at each of codes, at the corner of the environment.
 
-
-def measured_edge(code):
-    """Return the crossing count on in of the rising and of the falling edge measured for a code."""
-    # The wide pulse is edge 1 in both directions, and regular period n starts with edge n + 2.
-    period = round((window_start(code) - CLOCK_START) / PERIOD) + MEASURED_PERIOD
-    return period + 2
-
-
-def read_delays(text, codes):
-    """Return the mean delay in seconds of each of codes 0 to codes-1 from one ngspice log, or raise."""
-    if re.search(r"^\s*\.?meas\S*.*failed", text, re.I | re.M):
-        raise ValueError("a measure failed")
-    if FAILURE.search(text):
-        raise ValueError("ngspice reported an error")
-    found = {}
-    for edge, code, value, exit_time in MEASURE.findall(text):
-        key = (edge, int(code))
-        if key in found:
-            raise ValueError(f"{edge}_{code} printed twice")
-        try:
-            found[key] = float(value), float(exit_time)
-        except ValueError:
-            raise ValueError(f"{edge}_{code} is not a number: {value!r} {exit_time!r}") from None
-
-    delays = []
-    for code in range(codes):
-        values = []
-        for edge in ("rise", "fall"):
-            key = (edge, code)
-            if key not in found:
-                raise ValueError(f"{edge}_{code:03d} missing from the log")
-            delay, exit_time = found[key]
-            if not math.isfinite(delay) or delay <= 0:
-                raise ValueError(f"{edge}_{code:03d} is not a positive delay: {delay}")
-            # An edge still in the line when the next code arrives has seen both codes.
-            if not math.isfinite(exit_time) or exit_time > code_change(code + 1):
-                raise ValueError(f"{edge}_{code:03d} left the line at {exit_time:.4g} s, after the next code")
-            values.append(delay)
-        # Edges of one code that disagree by half a period mean an edge was lost or paired wrongly.
-        if abs(values[0] - values[1]) > PERIOD / 2:
-            raise ValueError(f"code {code}: rise and fall delays {values} disagree by more than half a period")
-        delays.append(sum(values) / 2)
-    return delays
-
-
-def code_levels(code):
-    return [(code >> bit) & 1 for bit in range(BITS)]
-
-
-def clock_points(vdd, stop):
-    """PWL points of the clock at in, one wide period and then a regular clock, with linear edges."""
-    points = [(0.0, 0.0), (SOURCE_START, 0.0), (SOURCE_START + EDGE, vdd),
-              (SOURCE_START + WIDE_PULSE, vdd), (SOURCE_START + WIDE_PULSE + EDGE, 0.0)]
-    time = CLOCK_START
-    level = 0.0
-    while time < stop:
-        points += [(time, level), (time + EDGE, vdd - level)]
-        level = vdd - level
-        time += PERIOD / 2
-    return points
-
-
-def code_points(bit, codes, vdd):
-    """PWL points of one code bit, each code held for its window."""
-    points = [(0.0, vdd * code_levels(0)[bit])]
-    for code in range(1, codes):
-        before, after = code_levels(code - 1)[bit], code_levels(code)[bit]
-        if before != after:
-            time = code_change(code)
-            points += [(time, vdd * before), (time + EDGE, vdd * after)]
-    return points
-
-
-def pwl(points, invert=None):
-    if invert is not None:
-        points = [(time, invert - value) for time, value in points]
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-
-
-def write_deck(folder, header, netlist, codes, vdd):
-    stop = window_start(codes) + TAIL
-    lines = [
-        "Deskew line over all codes",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "",
-        "* Clock through a kit inverter",
-        f"Vck ck_src 0 PWL({pwl(clock_points(vdd, stop), invert=vdd)})",
-        "Rck ck_src ck_drv {50*rscale}",
-        "Xdrv vss vdd ck_drv in INVx2_ASAP7_75t_R",
-        "",
-        "* Code bits through kit inverters",
-    ]
-    for bit in range(BITS):
-        lines.append(f"Vcode{bit} code{bit}_src 0 PWL({pwl(code_points(bit, codes, vdd), invert=vdd)})")
-        lines.append(f"Xcode{bit} vss vdd code{bit}_src code{bit} INVx2_ASAP7_75t_R")
-    ports = " ".join(f"code{bit}" for bit in range(BITS))
-    lines += [
-        "",
-        "* Line and its clock generator",
-        f"Xline in out {ports} vdd vss dsk_line",
-        "Xckgen out ck ckb vdd vss ckgen",
-        "Cck ck 0 {3.5f*cscale}",
-        "Cckb ckb 0 {3.5f*cscale}",
-        "",
-        "* Use KLU, because the default solver lost the operating point at ff",
-        ".options klu",
-        f".tran 1p {stop:.6g}",
-    ]
-    level = f"{vdd / 2:.6g}"
-    for code in range(codes):
-        edge = measured_edge(code)
-        lines.append(f".meas tran rise_{code:03d} trig v(in) val={level} rise={edge}"
-                     f" targ v(out) val={level} rise={edge}")
-        lines.append(f".meas tran fall_{code:03d} trig v(in) val={level} fall={edge}"
-                     f" targ v(out) val={level} fall={edge}")
-    lines.append(".end")
-    deck = folder / "deskew.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, runs in folder (default
+    SIGNOFF_DIR) and raises on a failed run or a lost edge.
+    """
+    return {result.code: result.delay for result in simulate(codes, folder)}
 
 
 def main():
@@ -196,44 +270,38 @@ def main():
     if not 2 <= arguments.codes <= CODES:
         parser.error(f"--codes must be 2 to {CODES}")
 
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Sweep every code in one transient
-    deck = write_deck(folder, header, netlist, arguments.codes, vdd)
-    log = deck.with_suffix(".log")
-    print(f"simulating codes 0 to {arguments.codes - 1} in {deck}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice finished with code {result.returncode} after {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
-          flush=True)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        print(f"ngspice failed, see {log}", flush=True)
-        sys.exit(1)
+    # Sweep the codes in one transient
+    codes = list(range(arguments.codes))
+    print(f"deskew: simulating codes 0 to {codes[-1]}, one clock burst a coarse tap", flush=True)
     try:
-        delays = read_delays(text, arguments.codes)
+        header, netlist, folder, vdd = environment()
+        results = simulate(codes)
+        delays = [result.delay for result in results]
         step_max, step_min, span = summarize(delays)
-    except ValueError as problem:
-        print(f"{problem}, see {log}", flush=True)
+    except (RuntimeError, ValueError) as problem:
+        print(f"deskew: {problem}", flush=True)
         sys.exit(1)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"deskew: ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", flush=True)
 
-    # Write the table and the figures
+    # Write the table
     table = folder / "deskew_delays.csv"
-    table.write_text("code,delay_ps\n" + "".join(f"{code},{delay * 1e12:.3f}\n"
-                                                   for code, delay in enumerate(delays)))
-    for code, delay in enumerate(delays):
-        print(f"code {code:3d}: delay {delay * 1e12:.2f} ps", flush=True)
-    # Rename the figures of a partial sweep so that no row can judge them
+    table.write_text("code,delay_ps,rise_ps,fall_ps,swing_pct\n" + "".join(
+        f"{r.code},{r.delay * 1e12:.3f},{r.rise * 1e12:.3f},{r.fall * 1e12:.3f},{r.swing * 100:.2f}\n"
+        for r in results))
+    for r in results:
+        print(f"code {r.code:3d}: delay {r.delay * 1e12:7.2f} ps, rise {r.rise * 1e12:7.2f}, fall {r.fall * 1e12:7.2f}, "
+              f"swing {r.swing * 100:5.1f} %", flush=True)
+
+    # Print the figures; a partial sweep gets other names so that no row judges it
     prefix = "" if arguments.codes == CODES else "partial_"
+    skew = [(r.fall - r.rise) * 1e12 for r in results]
     print(f"{prefix}step_max_ps = {step_max:.3f}")
     print(f"{prefix}step_min_ps = {step_min:.3f}")
     print(f"{prefix}range_ps = {span:.3f}")
+    print(f"{prefix}code0_delay_ps = {delays[0] * 1e12:.3f}")
+    print(f"{prefix}swing_min_pct = {min(r.swing for r in results) * 100:.2f}")
+    print(f"{prefix}fall_minus_rise_spread_ps = {max(skew) - min(skew):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
-"""Tests of the deskew sweep arithmetic and log reading."""
+"""Deskew bench arithmetic, plan and wave reading"""
 
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -10,26 +11,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import deskew  # noqa: E402
 
 VDD = 0.7
+SLOPE = 10e-12
+GRID = 0.5e-12
 
 
-def log_line(edge, code, delay, exit_time=None):
-    """One measure line as ngspice prints it, leaving the line well inside its window."""
-    entry = deskew.window_start(code) + deskew.MEASURED_PERIOD * deskew.PERIOD
-    if edge == "fall":
-        entry += deskew.PERIOD / 2
-    if exit_time is None:
-        exit_time = entry + delay
-    return f"{edge}_{code:03d}            =  {delay:.6e} targ=  {exit_time:.6e} trig=  {entry:.6e}\n"
+def rise_delay(code):
+    return 60e-12 + 1.5e-12 * code
 
 
-def make_log(rises, falls):
-    text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
-    for code, (rise, fall) in enumerate(zip(rises, falls)):
-        text += log_line("rise", code, rise) + log_line("fall", code, fall)
-    return text
+def fall_delay(code):
+    return 62e-12 + 1.5e-12 * code
 
 
-LOG = make_log([146.3419e-12, 150.1e-12, 152.0e-12], [144.9217e-12, 149.9e-12, 153.0e-12])
+def code_at(bursts, time):
+    """The code that is held at a time."""
+    held = None
+    for burst in bursts:
+        for code, change in zip(burst.codes, burst.changes):
+            if change <= time:
+                held = code
+    return held
+
+
+def wave(edges, stop):
+    """A wave from 0 V that swings to VDD at each rising edge time and back at each falling one."""
+    points = [(0.0, 0.0)]
+    for time, rising in sorted(edges):
+        level = points[-1][1]
+        points += [(time - SLOPE / 2, level), (time + SLOPE / 2, VDD if rising else 0.0)]
+    points.append((stop, points[-1][1]))
+    time = np.arange(0.0, stop, GRID)
+    return time, np.interp(time, [p[0] for p in points], [p[1] for p in points])
+
+
+def synthetic(codes, rise=rise_delay, fall=fall_delay):
+    """In and out waves of a line whose delays depend on the code held when an edge leaves."""
+    bursts = deskew.plan(codes)
+    entering, leaving = [], []
+    for burst in bursts:
+        for period in range(burst.periods):
+            for rising, offset, delay in ((True, 0.0, rise), (False, deskew.PERIOD / 2, fall)):
+                time = burst.start + period * deskew.PERIOD + offset
+                guess = time + delay(code_at(bursts, time))
+                entering.append((time, rising))
+                leaving.append((time + delay(code_at(bursts, guess)), rising))
+    stop = bursts[-1].close + deskew.TAIL
+    return bursts, {"v(in)": wave(entering, stop), "v(out)": wave(leaving, stop)}
 
 
 # Check the summary of a table
@@ -49,15 +76,15 @@ def test_reversal_gives_negative_step_min():
     assert span == pytest.approx(4.0)
 
 
-@pytest.mark.parametrize("steps", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0]])
+@pytest.mark.parametrize("steps", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0], [3.0, -1.0, 2.0], [2.0, -1.0, 3.0]])
 def test_unequal_steps_in_both_orders(steps):
     delays = [200e-12]
     for step in steps:
         delays.append(delays[-1] + step * 1e-12)
     step_max, step_min, span = deskew.summarize(delays)
-    assert step_max == pytest.approx(3.0)
-    assert step_min == pytest.approx(1.0)
-    assert span == pytest.approx(6.0)
+    assert step_max == pytest.approx(max(steps))
+    assert step_min == pytest.approx(min(steps))
+    assert span == pytest.approx(sum(steps))
 
 
 def test_range_is_last_minus_first():
@@ -71,54 +98,28 @@ def test_bad_tables_raise(delays):
         deskew.summarize(delays)
 
 
-# Check the log reading
-def test_log_gives_mean_of_rise_and_fall():
-    delays = deskew.read_delays(LOG, 3)
-    assert delays[0] == pytest.approx(145.6318e-12)
-    assert delays[1] == pytest.approx(150.0e-12)
-    assert delays[2] == pytest.approx(152.5e-12)
+# Check the plan
+def test_codes_share_a_burst_by_coarse_tap():
+    bursts = deskew.plan(range(128))
+    assert len(bursts) == 16
+    assert [burst.codes for burst in bursts[:2]] == [list(range(8)), list(range(8, 16))]
+    for earlier, later in zip(bursts, bursts[1:]):
+        assert later.change == pytest.approx(earlier.close)
 
 
-def test_log_to_summary():
-    step_max, step_min, span = deskew.summarize(deskew.read_delays(LOG, 3))
-    assert step_max == pytest.approx(4.3682)
-    assert step_min == pytest.approx(2.5)
-    assert span == pytest.approx(6.8682)
+def test_codes_are_sorted_and_checked():
+    assert [burst.codes for burst in deskew.plan([17, 3, 16, 3])] == [[3], [16, 17]]
+    for bad in ([], [128], [-1], [1.5]):
+        with pytest.raises(ValueError):
+            deskew.plan(bad)
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    LOG.replace("fall_001", "fall_other"),
-    LOG.replace("1.463419e-10", "garbage"),
-    LOG + log_line("rise", 1, 150e-12),
-    LOG.replace("1.449217e-10", "-1.449217e-10"),
-    LOG + " meas tran fall_002 trig v(in) val=0.35 fall=20 targ v(out) val=0.35 fall=20 failed!\n",
-    LOG + "Error: measure  fall_002  trig(TRIG) : bad syntax\n",
-    LOG + "doAnalyses: TRAN:  Timestep too small\n",
-])
-def test_missing_or_garbled_log_raises(text):
-    with pytest.raises(ValueError):
-        deskew.read_delays(text, 3)
-
-
-def test_edge_after_next_code_raises():
-    late = deskew.code_change(2) + 1e-12
-    text = make_log([150e-12], [150e-12]) + log_line("rise", 1, 150e-12, late) + log_line("fall", 1, 150e-12)
-    with pytest.raises(ValueError, match="after the next code"):
-        deskew.read_delays(text, 2)
-
-
-@pytest.mark.parametrize("pair", [(150e-12, 275e-12), (275e-12, 150e-12)])
-def test_rise_and_fall_a_period_apart_raise(pair):
-    with pytest.raises(ValueError, match="disagree"):
-        deskew.read_delays(make_log([pair[0]], [pair[1]]), 1)
-
-
-# Check the stimulus
-def test_code_bits_are_lsb_first():
-    assert deskew.code_levels(1) == [1, 0, 0, 0, 0, 0, 0]
-    assert deskew.code_levels(64) == [0, 0, 0, 0, 0, 0, 1]
-    assert deskew.code_levels(127) == [1] * 7
+def test_first_code_is_held_past_the_delay_bound():
+    for burst in deskew.plan([0, 1, 120, 121]):
+        tap = burst.codes[0] >> deskew.FINE_BITS
+        bound = deskew.DELAY_BOUND_BASE + deskew.DELAY_BOUND_SLOPE * tap
+        assert burst.changes[1] - burst.start >= bound + deskew.FIRST_HOLD * deskew.PERIOD
+        assert burst.close - (burst.start + burst.periods * deskew.PERIOD) == pytest.approx(bound)
 
 
 def level_at(points, time):
@@ -128,40 +129,101 @@ def level_at(points, time):
     return points[-1][1]
 
 
-@pytest.mark.parametrize("code", [0, 1, 15, 16, 63, 64, 127])
-def test_code_holds_through_its_window(code):
+@pytest.mark.parametrize("code", [0, 1, 7, 8, 63, 64, 127])
+def test_code_holds_while_it_is_read(code):
+    bursts = deskew.plan(range(128))
+    changes = [(change, held) for burst in bursts for change, held in zip(burst.changes, burst.codes)]
+    index = [held for _, held in changes].index(code)
+    start = changes[index][0] + deskew.EDGE
+    stop = changes[index + 1][0] if index + 1 < len(changes) else bursts[-1].close
     for bit in range(deskew.BITS):
-        points = deskew.code_points(bit, deskew.CODES, VDD)
+        points = deskew.code_points(bit, bursts, VDD)
         expected = VDD * deskew.code_levels(code)[bit]
-        assert level_at(points, deskew.code_change(code) + deskew.EDGE) == pytest.approx(expected)
-        assert level_at(points, deskew.code_change(code + 1) - 1e-13) == pytest.approx(expected)
+        assert level_at(points, start) == pytest.approx(expected)
+        assert level_at(points, stop - 1e-13) == pytest.approx(expected)
 
 
-def test_windows_grow_and_leave_room_for_the_bound():
-    periods = [deskew.window_periods(code) for code in range(deskew.CODES)]
-    assert periods == sorted(periods)
-    assert periods[0] < periods[-1]
-    for code in (0, 64, 127):
-        entry = deskew.window_start(code) + (deskew.MEASURED_PERIOD + 0.5) * deskew.PERIOD
-        bound = deskew.DELAY_BOUND_BASE + deskew.DELAY_BOUND_SLOPE * code
-        assert entry + bound < deskew.code_change(code + 1)
-        assert entry - deskew.PERIOD / 2 > deskew.code_change(code) + deskew.PERIOD
+def test_code_bits_are_lsb_first():
+    assert deskew.code_levels(1) == [1, 0, 0, 0, 0, 0, 0]
+    assert deskew.code_levels(64) == [0, 0, 0, 0, 0, 0, 1]
 
 
-def test_measured_edge_is_one_period_into_the_window():
-    points = deskew.clock_points(VDD, deskew.window_start(3))
+def test_clock_bursts_start_rising():
+    bursts = deskew.plan([0, 8])
+    points = deskew.clock_points(bursts, VDD)
     rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == VDD and before == 0.0]
-    for code in (0, 1, 2):
-        edge = deskew.measured_edge(code)
-        assert rises[edge - 1] == pytest.approx(deskew.window_start(code) + deskew.PERIOD + deskew.EDGE)
+    assert len(rises) == sum(burst.periods for burst in bursts)
+    assert rises[0] == pytest.approx(bursts[0].start + deskew.EDGE)
+    assert rises[bursts[0].periods] == pytest.approx(bursts[1].start + deskew.EDGE)
 
 
-def test_clock_starts_with_one_wide_period():
-    points = deskew.clock_points(VDD, 1e-9)
-    times = [time for time, _ in points]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == VDD and before == 0.0]
-    assert rises[0] == pytest.approx(deskew.SOURCE_START + deskew.EDGE)
-    gaps = [later - earlier for earlier, later in zip(rises, rises[1:])]
-    assert gaps[0] == pytest.approx(2 * deskew.WIDE_PULSE)
-    assert all(gap == pytest.approx(deskew.PERIOD) for gap in gaps[1:])
+# Check the wave reading
+def test_known_delays_and_swing():
+    codes = [0, 1, 2, 9, 127]
+    bursts, waves = synthetic(codes)
+    results = deskew.measure(waves, bursts, VDD)
+    assert [result.code for result in results] == codes
+    for result in results:
+        assert result.rise == pytest.approx(rise_delay(result.code), abs=0.05e-12)
+        assert result.fall == pytest.approx(fall_delay(result.code), abs=0.05e-12)
+        assert result.delay == pytest.approx((rise_delay(result.code) + fall_delay(result.code)) / 2, abs=0.05e-12)
+        assert result.swing == pytest.approx(1.0, abs=1e-3)
+
+
+def test_a_line_longer_than_many_periods():
+    bursts, waves = synthetic([126, 127], rise=lambda code: 400e-12 + code * 1e-12,
+                              fall=lambda code: 380e-12 + code * 1e-12)
+    results = deskew.measure(waves, bursts, VDD)
+    assert [result.rise for result in results] == pytest.approx([526e-12, 527e-12], abs=0.05e-12)
+    assert [result.fall for result in results] == pytest.approx([506e-12, 507e-12], abs=0.05e-12)
+
+
+def test_low_swing_of_one_code_is_found():
+    bursts, waves = synthetic([0, 1, 2])
+    time, volts = waves["v(out)"]
+    change, close = bursts[0].changes[1], bursts[0].changes[2]
+    weak = (time > change) & (time < close)
+    waves["v(out)"] = (time, np.where(weak, volts * 0.7, volts))
+    swings = [result.swing for result in deskew.measure(waves, bursts, VDD)]
+    assert swings[0] == pytest.approx(1.0, abs=1e-3)
+    assert swings[1] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_lost_pulse_fails():
+    bursts, waves = synthetic([0, 1])
+    time, volts = waves["v(out)"]
+    start = bursts[0].start + rise_delay(0) + deskew.PERIOD
+    waves["v(out)"] = (time, np.where((time > start - 5e-12) & (time < start + 70e-12), 0.0, volts))
+    with pytest.raises(ValueError, match="lost"):
+        deskew.measure(waves, bursts, VDD)
+
+
+def test_edge_after_the_next_burst_fails():
+    bursts, waves = synthetic([0, 8], rise=lambda code: 500e-12, fall=lambda code: 500e-12)
+    with pytest.raises(ValueError):
+        deskew.measure(waves, bursts, VDD)
+
+
+def test_short_run_fails():
+    bursts, waves = synthetic([0, 1])
+    for name in waves:
+        time, volts = waves[name]
+        keep = time < bursts[-1].close - 1e-9
+        waves[name] = (time[keep], volts[keep])
+    with pytest.raises(ValueError, match="ends"):
+        deskew.measure(waves, bursts, VDD)
+
+
+def test_garbled_wave_fails():
+    bursts, waves = synthetic([0, 1])
+    time, volts = waves["v(out)"]
+    waves["v(out)"] = (time, np.where(time > 1e-9, np.nan, volts))
+    with pytest.raises(ValueError):
+        deskew.measure(waves, bursts, VDD)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        deskew.delay_table([0, 1])

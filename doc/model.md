@@ -97,6 +97,15 @@ The bench writes `lane_file.txt` in its run folder in the format of the lane fil
 
 `model.compare.lane_agreement(corner, folder, time, volts, streams, starts, eye_start, first, last)` runs the pulse responses in `folder`, places the model's victim so that its bit 0 lands where the lane found it (`eye_start`), puts each neighbour and the own transmitter at the source times in `starts`, folds the same bits `first` to `last` of `streams["victim"]` and prints `model_height_error_pct` and `model_width_error_pct` against the lane's pattern eye. `model.compare.worst_own_phase(corner, folder)` returns the own transmitter's phase in seconds from the victim's edges that the lane should use. Both take `pulses=` to reuse one set of pulse responses inside a run.
 
+The call was tried on two lane runs of bench `lane` (schematic) with the pulse responses of the model's own decks at the same corner. The lane runs' streams and source times were rebuilt from their decks. Bench `lane` does not make the call yet.
+
+| Corner | Model pattern eye | Lane pattern eye | Height error | Width error |
+|---|---|---|---|---|
+| tt | 515.0 mV, 0.948 UI | 494.3 mV, 0.885 UI | 4.2 % | 7.1 % |
+| ss | 348.9 mV, 0.865 UI | 326.8 mV, 0.746 UI | 6.7 % | 15.9 % |
+
+At ss the model's eye is 7.4 ps wider. The model drives its pulses from a kit inverter into `predrv`, while the lane's victim comes from `ser8`, whose even and odd bits need not last exactly one UI each. The model carries no such duty-cycle distortion of the transmitter.
+
 ## Training on the logic
 
 `model.logic.train_on_logic(lane_file, folder)` runs the logic harness (`build/tb/harness`, or the program that `PHY_HARNESS` names) with `--lanes`, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the program is missing, exits with an error or prints no figure. Bench `model` does not call it yet, so `cold_training_us` and `wake_us` are not printed.

@@ -28,8 +28,9 @@ AGGRESSORS = ("victim", "near1", "near3", "own")
 # Driver segments as the lane sets them (zcode 4)
 ZCODE = ("0", "0", "vdd_tx")
 
-# Clock-path decks: clkrx settles within 2 ns of a starting clock, then one high phase is held
-# for a whole period so that the marker ties every output edge to its input edge.
+# Clock-path decks: the path's delay settles to within 0.1 ps of its final value 1.8 ns after the
+# clock starts at tt, then one high phase is held for a whole period so that the marker ties every
+# output edge to its input edge.
 CLOCK_START = 0.1e-9
 SETTLE = 1.8e-9
 MARKER = 2.2e-9

@@ -12,7 +12,7 @@ The switch is on when `en` is high and `enb` is low. You connect `lb_switch` a t
 
 ## Measured figures
 
-The figures come from small ngspice decks of each cell alone, with ideal DC and AC sources on its ports.
+The figures come from small ngspice decks of each cell alone, with ideal DC and AC sources on its ports. They were measured before the devices were given junction areas, and the switch's off capacitance has not been measured again since. The loopback testbench below simulates the cells as they are now.
 
 | figure | tt (0.700 V, 25 °C) | ss (0.665 V, 105 °C) | limit |
 |---|---|---|---|
@@ -30,3 +30,45 @@ The figures come from small ngspice decks of each cell alone, with ideal DC and 
 ## Off-state coupling
 
 The kit's models carry gate overlap capacitance only (about 0.011 fF a fin) and no junction capacitance at the default junction areas. The off capacitance is therefore small, and almost all of it goes to the gates rather than across the switch. The direct capacitance from a to b measures under 0.01 fF. In mission mode the transmitter couples into the receiver through `en` and `enb` instead, so you must drive both from a low-impedance static source close to the switch. A weak or floating enable turns the gate overlap of each device into a series path from one pad to the other.
+
+## Loopback testbench
+
+benches/loopback.py runs the wafer-sort condition, with the die unbonded. A data lane and the clock lane each drive their own receiver pad through their own `lb_wire` and `lb_switch`, with the switch on. The data is a PRBS7 stream (seed 0x35) from a PWL source through a kit inverter (INVx2_ASAP7_75t_R) into `predrv` and `sst_drv` at zcode 4, as the neighbours are fed in the lane run. The clock lane gets an 8 GHz square wave in the same way, with its edges on the data's bit boundaries, and its receiver pad feeds `clkrx`, `clkspine`, `dsk_line` and `ckgen`. ck and ckb clock the two slicers and the divider `rxdiv` (held in reset, as a clock load). The slicers compare the data pad with vdd/2 through 500 Ω and 200 fF, and each drives an srlatch.
+
+The receive clock path has its own supply `vdd_ck` in the deck. The transmitters run on `vdd_tx`, the slicers, latches and the data switch on `vdd_rx`, and the kit inverters on `vdd_bench`. All supplies ramp from zero in 100 ps, and the transient starts with `uic`.
+
+The deskew code comes from a short sweep. In a first run of the whole unbonded path the code steps through 0, 32, 64, 96 and 127, one code each 0.85 ns after clkrx has settled at 2.2 ns. The window must outlast the slowest delay through `dsk_line` and `ckgen` at ss (about 0.65 ns), because edges already in the line when the code changes come out with the old loads. Over the last 0.2 ns of each window the bench reads the sampling phase, the mean delay from the last data crossing at the slicer input to each rising edge of ck and ckb, modulo one UI. It keeps the code whose phase lies nearest half a UI. A code whose window has no ck and ckb edges alternating one UI apart (within a quarter UI) is skipped, because at ss the line does not pass the clock at its top codes. The last run holds the chosen code for all 164 bits.
+
+The bits are read from q of each srlatch 60 ps after each rising edge of its clock (ck for the even slicer, ckb for the odd one), from 2.2 ns on, and merged in time order. They are compared with the sent stream at the shift that gives the fewest errors over the first 127 bits, then counted over the whole overlap. The eye is the pattern eye at the slicer input (the receiver pad), folded on the known bits from 2.2 ns to the end of the run with `model/eye.py`, as the lane run measures it.
+
+The bonded case hangs the 2 mm channel (`channel`) on the data transmitter pad, with its neighbour lines held by an idle driver and the far end open with pads. It prints only the eye, so its run leaves out the clock lane and holds the slicer clocks low through kit inverters.
+
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml loopback --corner ss`. The three runs (sweep, bonded, unbonded) go one after another on one core and take about 15 minutes at ss on a loaded machine. The bench exits non-zero when ngspice fails. The bit reading, the sweep's phase reading and the deck builder are tested in tests/test_loopback.py.
+
+| Figure | Meaning |
+|---|---|
+| eye_height_mv, eye_width_ui | pattern eye at the slicer input, unbonded |
+| bit_errors, bits_compared | received bits against the sent stream, unbonded |
+| bonded_eye_height_mv, bonded_eye_width_ui | the same eye with the channel on the transmitter pad |
+| deskew_code | code chosen by the sweep |
+
+The link model can build the same decks with `loopback_deck(header, netlist, vdd, bits, code, stop, probes, bonded=False, clock=True, data_start=DATA_START, output="loopback.txt", title="Loopback run")`, which returns the deck text. bits (0 or 1) leave the data driver one a UI from data_start (s), code is a static deskew code or a list of (time, code) steps, stop is the end of the transient (s), and probes are the vectors written to output in the deck's folder. With `clock=False` the clock lane is left out, which suits a pulse response of the data path (for example bits of zeros with a single one). The nodes are `tx_d` and `rx_d` (data pads, rx_d is the slicer input), `tx_c` and `rx_c` (clock pads), `ck`, `ckb`, `q_even` and `q_odd`. Run the deck with `model.ngspice.run(deck, folder)`.
+
+### Results
+
+The figures below come from `signoff sim signoff/lane.toml loopback` at each corner, on the schematic, with the tap-multiplexed deskew line (72 devices). Each run compared 133 bits after 2.2 ns of the 164 sent. Such a short run proves no low error rate.
+
+| Figure | tt | ss | ss, wscale = 2 | ff | Limit |
+|---|---|---|---|---|---|
+| eye_height_mv | 476.9 | 308.9 | 307.8 | 614.9 | at least 200 |
+| eye_width_ui | 0.933 | 0.828 | 0.827 | 0.977 | at least 0.5 |
+| bit_errors | 0 | 0 | 0 | 0 | 0 |
+| bits_compared | 133 | 133 | 133 | 133 | at least 127 |
+| bonded_eye_height_mv | 132.1 | −32.7 | −33.2 | 319.2 | |
+| bonded_eye_width_ui | 0.455 | 0 | 0 | 0.793 | |
+| deskew_code | 64 | 96 | 96 | 0 | |
+| sampling point in the eye (UI) | 0.37 to 0.38 | 0.52 to 0.53 | 0.40 to 0.41 | 0.55 | |
+
+The sampling point is where the rising edges of ck and ckb fall in the folded eye, read from the unbonded run's waves. At tt the nearest of the five sweep codes put it 0.24 UI before the eye's best phase (0.61 UI), where the opening is still 354 mV. At tt none of the five sweep codes gave a phase within 9 ps of half a UI, so a finer sweep would centre the sample better at the cost of run time.
+
+The waves of the unbonded runs show the data pad swinging rail to rail with a 20 to 80 % rise of about 43 ps at tt, and the clock pad swinging 0.09 to 0.59 V at tt and 0.14 to 0.51 V at ss. ck runs at 125 ps with a high time of 62.3 ps at tt and 61.3 ps at ss. With the channel on the transmitter pad the eye closes at ss, because the far end is open and its reflection returns to the pad that the loopback reads. The sort condition is the unbonded one, so this case is printed and has no row.

@@ -560,16 +560,24 @@ def join_table(parts):
     return codes, delays
 
 
-def simulate_all(corner, folder, extra=None):
-    """Pulse responses, the clock path at code 0, the deskew table and any extra runs, two at a time."""
+def simulate_all(corner, folder, extra=None, table=None):
+    """Pulse responses, the clock path at code 0, the deskew table and any extra runs, two at a time.
+
+    table, where given, runs the deskew line over its codes in a folder and returns its codes and
+    delays, in place of the model's own burst decks.
+    """
     folder = Path(folder)
     jobs = dict(extra or {})
-    jobs.update({"marker": lambda: measure_clock_path(corner, folder / "marker", 0),
-                 "table0": lambda: table_part(corner, folder / "table0", TABLE_CODES[0]),
-                 "table1": lambda: table_part(corner, folder / "table1", TABLE_CODES[1]),
-                 "pulses": lambda: pulse_responses(corner, folder / "pulses", workers=1)})
+    jobs["marker"] = lambda: measure_clock_path(corner, folder / "marker", 0)
+    if table:
+        jobs["table"] = lambda: table(folder / "table")
+    else:
+        jobs["table0"] = lambda: table_part(corner, folder / "table0", TABLE_CODES[0])
+        jobs["table1"] = lambda: table_part(corner, folder / "table1", TABLE_CODES[1])
+    jobs["pulses"] = lambda: pulse_responses(corner, folder / "pulses", workers=1)
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
-    results["table"] = join_table([results.pop("table0"), results.pop("table1")])
+    if not table:
+        results["table"] = join_table([results.pop("table0"), results.pop("table1")])
     return results

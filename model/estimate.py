@@ -148,19 +148,19 @@ def sort_estimate(rate, bits=SORT_BITS, seed=SORT_SEED):
     return int(np.random.default_rng(seed).poisson(rate * bits))
 
 
-def run(corner, folder, assumptions=None, slicer=None):
+def run(corner, folder, assumptions=None, slicer=None, table=None):
     """Block simulations at the corner, then every estimate of the model.
 
     slicer, where given, runs the slicer's own offset and noise simulations and returns the offset
     sigma and the input-referred noise in volts, which then replace the assumed values, or None
-    when those runs failed.
+    when those runs failed. table, where given, returns the deskew line's codes and delays.
     """
     assumptions = assumptions or Assumptions()
     folder.mkdir(parents=True, exist_ok=True)
 
     # Pulse responses, the clock path at code 0, the deskew table and the slicer
     extra = {"slicer": lambda: slicer(folder / "slicer")} if slicer else {}
-    results = blocks.simulate_all(corner, folder, extra)
+    results = blocks.simulate_all(corner, folder, extra, table)
     pulses, path, (codes, delays) = results["pulses"], results["marker"], results["table"]
     if results.get("slicer"):
         sigma, noise = results["slicer"]

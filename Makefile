@@ -38,21 +38,20 @@ CROSSED_OUT ?= build/crossed
 CROSSED_BENCHES ?= driver_impedance clkrx_settle divider_order slicer loopback deskew
 CROSSED_SIM = signoff sim -j 1 signoff/lane.toml
 
-# driver_impedance gets no cscale, because its DC deck holds no capacitor and signoff refuses a
-# parameter that a deck never reads.
+# signoff sets no rscale or cscale on the driver_impedance deck, which never names them, so its
+# passive crossings are run from a copy of the deck (doc/crossed_corners.md).
 crossed:
 	mkdir -p $(CROSSED_OUT)
 	for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed: $$bench"; \
-	    low="--at rscale=0.85 --at cscale=0.85"; high="--at rscale=1.15 --at cscale=1.15"; \
-	    if [ $$bench = driver_impedance ]; then low="--at rscale=0.85"; high="--at rscale=1.15"; fi; \
 	    $(CROSSED_SIM) $$bench --corner ss --at temp=0 --out $(CROSSED_OUT)/$$bench.ss_cold \
 	        > $(CROSSED_OUT)/$$bench.ss_cold.log 2>&1; \
 	    $(CROSSED_SIM) $$bench --corner ff --at vdd=0.665 --at temp=105 --out $(CROSSED_OUT)/$$bench.ff_hot_low \
 	        > $(CROSSED_OUT)/$$bench.ff_hot_low.log 2>&1; \
-	    $(CROSSED_SIM) $$bench --corner ss $$low --out $(CROSSED_OUT)/$$bench.ss_rc_low \
+	    if [ $$bench = driver_impedance ]; then continue; fi; \
+	    $(CROSSED_SIM) $$bench --corner ss --at rscale=0.85 --at cscale=0.85 --out $(CROSSED_OUT)/$$bench.ss_rc_low \
 	        > $(CROSSED_OUT)/$$bench.ss_rc_low.log 2>&1; \
-	    $(CROSSED_SIM) $$bench --corner ff $$high --out $(CROSSED_OUT)/$$bench.ff_rc_high \
+	    $(CROSSED_SIM) $$bench --corner ff --at rscale=1.15 --at cscale=1.15 --out $(CROSSED_OUT)/$$bench.ff_rc_high \
 	        > $(CROSSED_OUT)/$$bench.ff_rc_high.log 2>&1; \
 	done
 	grep -h "^row\|^[a-z_]* [a-z]* .*: " $(CROSSED_OUT)/*.log

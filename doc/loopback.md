@@ -12,13 +12,13 @@ The switch is on when `en` is high and `enb` is low. You connect `lb_switch` a t
 
 ## Measured figures
 
-The figures come from small ngspice decks of each cell alone, with ideal DC and AC sources on its ports. They were measured before the devices were given junction areas, and the switch's off capacitance has not been measured again since. The loopback testbench below simulates the cells as they are now.
+The figures come from small ngspice decks of each cell alone, with ideal DC and AC sources on its ports. The switch's off capacitance was measured again after the devices were given junction areas, and the junctions raised it from 5.8 fF to 14.2 fF at tt. The other switch figures date from before the junction areas. The loopback testbench below simulates the cells as they are now.
 
 | figure | tt (0.700 V, 25 °C) | ss (0.665 V, 105 °C) | limit |
 |---|---|---|---|
 | switch on-resistance at mid-rail (±5 mV) | 21.2 Ω | 30.9 Ω | under 40 Ω at ss |
 | switch on-resistance, worst from 0.1 V to VDD − 0.1 V (large signal against mid-rail) | 27.9 Ω | 39.8 Ω | |
-| switch off capacitance, a side (b and the gates at AC ground, 1 GHz) | 5.8 fF | 5.4 fF | under 25 fF |
+| switch off capacitance, a side (b and the gates at AC ground, 1 GHz) | 14.2 fF | 13.9 fF | under 25 fF |
 | switch off resistance, a at VDD and b at 0 | 831 kΩ | 90 kΩ | |
 | `en` capacitance, switch on (1 GHz) | 14.6 fF | | |
 | `enb` capacitance, switch on (1 GHz) | 15.0 fF | | |
@@ -29,7 +29,7 @@ The figures come from small ngspice decks of each cell alone, with ideal DC and 
 
 ## Off-state coupling
 
-The kit's models carry gate overlap capacitance only (about 0.011 fF a fin) and no junction capacitance at the default junction areas. The off capacitance is therefore small, and almost all of it goes to the gates rather than across the switch. The direct capacitance from a to b measures under 0.01 fF. In mission mode the transmitter couples into the receiver through `en` and `enb` instead, so you must drive both from a low-impedance static source close to the switch. A weak or floating enable turns the gate overlap of each device into a series path from one pad to the other.
+The off capacitance of a side is the gate overlap (about 0.011 fF a fin) plus the junctions of both devices, which go to their bodies (vss and vdd) rather than across the switch. The direct capacitance from a to b measured under 0.01 fF before the junction areas were added, and the junctions add nothing between a and b. In mission mode the transmitter couples into the receiver through `en` and `enb` instead, so you must drive both from a low-impedance static source close to the switch. A weak or floating enable turns the gate overlap of each device into a series path from one pad to the other.
 
 ## Loopback testbench
 

@@ -1,0 +1,108 @@
+# Deskew line
+
+`dsk_line` delays the lane's copy of the forwarded clock by a 7-bit code before `ckgen` makes the sampling clocks. The four upper bits pick one of 16 taps on a chain of coarse stages, and tap 0 is the input stage itself, so code 0 passes no coarse stage. The three lower bits switch in up to seven equal loads on two fine nodes behind the tap multiplexer. The loads span a little less than one coarse step, so the delay rises in 127 small steps with no reversal at the carries.
+
+```
+        input            coarse stages (two inverters each)
+in ---->o---+--[stage 1]--+--[stage 2]--+-- ... --[stage 15]--+--o spare
+          tap0          tap1          tap2                  tap15
+            |             |             |                     |
+        tap drivers (tristate inverters), taps 4g..4g+3 share lane g,
+        picked by code4 code3 in every group
+            |
+     lane0 lane1 lane2 lane3 --> group drivers, picked by code6 code5 --> merged
+                                                                            |
+                   merged --o-- fine1 --o-- fine2 --o-- out
+                                  |           |
+                            units 1 3 5 7  units 2 4 6   (thermometer of code2..code0)
+```
+
+Every tap and every inner node of a stage carries the same gate load (a tap driver, idle on the inner node), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
+
+A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. The capacitor grows with cscale and the gate loads shrink from ff to ss, so together they track the coarse stages. The span of the seven units is 81 % of a coarse step at ff, 84 % at tt and 87 % at ss.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| in | in | clock from the spine tap, 2/2 slvt fins |
+| out | out | delayed clock to `ckgen`, 3/3 slvt fins drive it |
+| code0 ... code6 | in | static code, code0 the least significant bit, changed only while the lane is not checked |
+| vdd, vss | supply | the filtered rail of the receive clock path |
+
+| Code bits | Selects |
+|---|---|
+| code6 code5 | group g of four taps |
+| code4 code3 | tap j in every group, so the line takes tap 4g + j |
+| code2 code1 code0 | number of fine units switched in (0 to 7) |
+
+## Sizes
+
+| Part | Devices | Reason |
+|---|---|---|
+| Input stage | inverter, 2/2 slvt | drives tap 0 like a stage output, so the first coarse step matches the others |
+| Coarse stage | two inverters, 2/2 slvt, 0.06 fF a node | about 8.6 ps a stage at ff, so 15 stages give over 125 ps there |
+| Idle tap driver on the stage's inner node | tristate inverter, 2 fins slvt, never enabled | balances the tap driver on the stage output, keeping the high time |
+| Tap and group drivers | tristate inverters, 2 fins slvt, enable next to the output | two levels take about 25 ps at tt, and an idle driver does not kick the shared node |
+| Fine drivers | inverters, 2/2 slvt | set the fine step with the unit load |
+| Fine unit | 0.18 fF, rvt switch of 2 fins, 2-fin lvt gate loads, 10 MΩ bleed | tracks the coarse stage across corners, the bleed keeps the floating plate at vss |
+| Output | inverter, 3/3 slvt | gives `ckgen` the same edge at every code |
+| Decoders | 1-fin rvt gates, 2-fin lvt drivers for the unit lines | static, but the unit lines carry the channel charge of the gate loads |
+
+The cell holds 349 devices. Every local clock net carries 0.15 fF × wscale × cscale of wire.
+
+## Results
+
+All figures are from schematic simulation of the whole code sweep in the `deskew` bench, 128 codes a corner, with the line loaded by `ckgen` and 3.5 fF on each sampling clock. The delay of a code is the mean of its rising and falling delays from in to out at vdd/2.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Delay at code 0 | 49.8 ps | 66.8 ps | 39.2 ps | under 60 ps at tt (design target) |
+| Delay at code 127 | 221.7 ps | 302.0 ps | 175.5 ps | |
+| Largest step | 2.33 ps | 2.64 ps | 1.65 ps | at most 4 ps |
+| Smallest step | 1.05 ps | 1.57 ps | 0.88 ps | at least 0 ps |
+| Range, code 0 to code 127 | 171.9 ps | 235.2 ps | 136.4 ps | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | 10.6 to 11.5 ps | 14.6 to 15.3 ps | 8.2 to 8.7 ps | |
+| Fine steps | 1.05 to 1.47 ps | 1.57 to 2.09 ps | 0.88 to 1.23 ps | |
+| Steps at the coarse carries | 1.53 to 2.33 ps | 1.71 to 2.64 ps | 1.21 to 1.65 ps | |
+| Smallest output swing, share of vdd | 102.1 % | 101.2 % | 102.6 % | at least 95 % |
+| Spread over codes of the falling minus the rising delay | 0.54 ps | 0.79 ps | 0.72 ps | |
+
+The tt figures come from `signoff sim signoff/lane.toml deskew --corner tt`, the ss figures from the same command with `--corner ss -j 1`, and the ff figures from `--corner ff -j 1 --at wscale=1`. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+
+With wire loads doubled (wscale = 2) the coarse step grows by about 20 % while the fine span does not, so the carries step further:
+
+| Figure | tt, wscale = 2 | ss, wscale = 2 | Limit |
+|---|---|---|---|
+| Largest step | 4.33 ps (code 95 to 96) | 5.55 ps (code 71 to 72) | at most 4 ps at ss (stretch row) |
+| Smallest step | 1.12 ps | 1.51 ps | |
+| Range | 200.6 ps | 279.9 ps | at least 75 ps at ss (stretch row) |
+| Delay at code 0 | 54.9 ps | 76.0 ps | |
+
+## Testbench
+
+`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter. The supply ramps from zero and the transient starts without an operating point.
+
+The codes of one coarse tap share one clock burst. The line is empty when a burst starts, so the output edges of a burst pair with its input edges in order, however long the line is. Inside a burst only the fine loads change, each code held for two clock periods, and an output edge is read as the new code's only if it leaves at least 100 ps after the change. The first code of a burst is held for the bench's delay bound of its tap (150 ps plus 22 ps a tap) and two more periods. The multiplexer changes over in the gap between bursts, which is as long as the delay bound. The bench reads the last rising and the last falling edge of each code and the swing of the high and low phases that end at them.
+
+The bench fails on a lost or late edge, on a burst whose edge count is wrong, on an analysis that did not finish, and on a code with no edge in its hold. It prints the table per code, writes it to `deskew_delays.csv` in its run folder, and prints step_max_ps, step_min_ps, range_ps, code0_delay_ps, swing_min_pct and fall_minus_rise_spread_ps. A full sweep takes about 9 CPU minutes at one corner.
+
+Run it at one corner from the project root:
+
+```
+signoff sim signoff/lane.toml deskew --corner tt -j 1
+```
+
+The link model can take the delay table from the same code:
+
+```
+sys.path.insert(0, str(ROOT / "benches"))
+import deskew
+table = deskew.delay_table([0, 16, 32, 127])   # {code: delay in seconds}
+```
+
+`delay_table(codes, folder=None)` runs the listed codes at the corner of the environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD) and raises on a failed run or a lost edge.
+
+## Limitations
+
+The stretch row for the step at ss with doubled wire is missed (5.55 ps), because the wire adds to the coarse stages and not to the fine units. The high-time change of the line itself stays under 1 ps over all codes at every corner run, but the sampling clocks' duty also depends on `ckgen` and the spine, which this bench does not judge. The crossed corners (ss cold, ff hot) have not been run on this line.

@@ -54,7 +54,7 @@ def coarse(code):
 
 
 def plan(codes):
-    """Bursts for the codes: code change, clock start and stop, close, and each code's change time."""
+    """Bursts for the codes: code change, clock start, clock periods, close, and each code's change time."""
     codes = sorted(set(codes))
     if not codes:
         raise ValueError("no codes to run")

@@ -28,9 +28,9 @@ SAMPLE_DELAY = 60e-12
 DATA_SEED = 0x35
 
 # Deskew sweep: one code a window after clkrx has settled, the sampling phase read over the
-# window's last 0.2 ns. A window must outlast the slowest code's delay at ss (about 0.65 ns
-# through dsk_line and ckgen), because edges already in the line when the code changes come
-# out with the old loads.
+# window's last 0.2 ns. A window must outlast the slowest code's delay through dsk_line and
+# ckgen at ss, because edges already in the line when the code changes come out with the old
+# loads. 0.85 ns was sized on the first-cut line (about 0.65 ns at code 127).
 SWEEP_CODES = (0, 32, 64, 96, 127)
 SWEEP_START = SETTLED
 SWEEP_WINDOW = 0.85e-9

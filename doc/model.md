@@ -11,7 +11,7 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 | `pulses` | `predrv`, `sst_drv` and `pad` on each line, the coupled `channel`, receiver `pad`, the own transmitter's line and the off `lb_wire` and `lb_switch`, two `strongarm` loads | one-UI pulse responses at the victim's receiver pad from the victim, each neighbour and the own transmitter |
 | `pulses` (loopback copy) | driver, `pad`, `lb_wire`, `lb_switch` on, receiver `pad`, unbonded | loopback pulse response |
 | `marker` | clock driver, `channel`, `pad`, `clkrx`, `clkspine`, `dsk_line` at code 0, `ckgen`, slicer and `rxdiv` loads on `vdd_ck`, and a second `clkrx` behind the closed loopback path | Δτ, duty-cycle error, spine delay at each lane's tap, loopback Δτ |
-| `table0`, `table1` | `dsk_line` and `ckgen` with their loads, one clock burst a code | deskew delay at codes 0, 32, 64, 96 and 127 |
+| `table` | the deskew bench's deck (`delay_table` in `benches/deskew.py`), `dsk_line` loaded by `ckgen` | deskew delay at the first and last code of every coarse tap (32 codes) |
 | `drift/steps` | the `marker` clock path at the trained code, `vdd_ck` stepped | supply sensitivity and drift per mV |
 | `drift/temp*` | the same at 0 °C or 105 °C, whichever the corner is not at | drift per °C |
 | `slicer` | the slicer bench's offset search (10 fixed seeds) and `.noise` run | slicer offset sigma and input-referred noise |
@@ -91,7 +91,7 @@ Every run was made at wire loads as drawn (wscale = 1). The ss run with doubled 
 
 Until the logic trains on the lane file, the model picks lane 0's code itself by the training rule. It takes the centre of the lowest-delay run of codes at or under 1e-12 whose centre leaves a tenth of Δτ to both ends of the range, and the drift decks run at that code.
 
-The bench writes `lane_file.txt` in its run folder in the format of the lane file guide. The 128 codes take their delay from the deskew table, interpolated between the five measured codes. Codes past the last code whose burst the line passes are written with a rate of 0.5 (log10 −0.301). Each lane's sampling instant is the clock path's delay at the code plus its spine tap less its trace-length skew, and its error rates are read off the mission and loopback bathtubs at that instant.
+The bench writes `lane_file.txt` in its run folder in the format of the lane file guide. The 128 codes take their delay from the deskew table, interpolated inside each coarse tap. The deskew bench's deck fails when the line loses an edge at any code, and so does bench `model`. The model's own burst decks (`blocks.table_part`), which it uses when no table function is given, stop at the first code that loses the clock instead, and codes past it are then written with a rate of 0.5 (log10 −0.301). Each lane's sampling instant is the clock path's delay at the code plus its spine tap less its trace-length skew, and its error rates are read off the mission and loopback bathtubs at that instant.
 
 ## Comparison with the lane run
 

@@ -19,7 +19,7 @@ in ---->o---+--[stage 1]--+--[stage 2]--+-- ... --[stage 15]--+--o spare
 
 Every tap and every inner node of a stage carries the same gate load (a tap driver, idle on the inner node), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
 
-A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. The capacitor grows with cscale and the gate loads shrink from ff to ss, so together they track the coarse stages. The span of the seven units is 81 % of a coarse step at ff, 84 % at tt and 87 % at ss.
+A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.7 times of the coarse stages. The span of the seven units is 81 % of a coarse step at ff, 84 % at tt and 87 % at ss.
 
 ## Ports
 
@@ -27,7 +27,7 @@ A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together
 |---|---|---|
 | in | in | clock from the spine tap, 2/2 slvt fins |
 | out | out | delayed clock to `ckgen`, 3/3 slvt fins drive it |
-| code0 ... code6 | in | static code, code0 the least significant bit, changed only while the lane is not checked |
+| code0 ... code6 | in | static code, code0 the least significant bit; change it only while the lane is not checked |
 | vdd, vss | supply | the filtered rail of the receive clock path |
 
 | Code bits | Selects |
@@ -87,13 +87,13 @@ The codes of one coarse tap share one clock burst. The line is empty when a burs
 
 The bench fails on a lost or late edge, on a burst whose edge count is wrong, on an analysis that did not finish, and on a code with no edge in its hold. It prints the table per code, writes it to `deskew_delays.csv` in its run folder, and prints step_max_ps, step_min_ps, range_ps, code0_delay_ps, swing_min_pct and fall_minus_rise_spread_ps. A full sweep takes about 9 CPU minutes at one corner.
 
-Run it at one corner from the project root:
+You can run it at one corner from the project root:
 
 ```
 signoff sim signoff/lane.toml deskew --corner tt -j 1
 ```
 
-The link model can take the delay table from the same code:
+To take the delay table into the link model, import the bench:
 
 ```
 sys.path.insert(0, str(ROOT / "benches"))

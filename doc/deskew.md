@@ -68,7 +68,7 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 | Smallest output swing, share of vdd | 102.1 % | 101.2 % | 102.6 % | at least 95 % |
 | Spread over codes of the falling minus the rising delay | 0.54 ps | 0.79 ps | 0.72 ps | |
 
-The tt figures come from `signoff sim signoff/lane.toml deskew --corner tt`, the ss figures from the same command with `--corner ss -j 1`, and the ff figures from `--corner ff -j 1 --at wscale=1`. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The tt figures come from `signoff sim signoff/lane.toml deskew --corner tt`, the ss figures from the same command with `--corner ss -j 1`, and the ff figures from `--corner ff -j 1 --at wscale=1`. The swing reads above 100 % because the output overshoots the rails by a few millivolts. Inside the line, a run of the bench's deck at code 127 at ss with internal probes showed fine1, the node with four units, swinging from 0.000 V to 0.648 V (97 % of vdd) in steady bursts.
 
 With wire loads doubled (wscale = 2) the coarse step grows by about 20 % while the fine span does not, so the carries step further:
 

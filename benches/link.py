@@ -60,7 +60,8 @@ SUPPLIES = ("tx", "agg", "txclk", "cktx", "rx", "ck", "ckspine", "bench")
 
 
 Calibration = namedtuple("Calibration", "ck2_edges serial_edges inverter_delay phase")
-LaneRun = namedtuple("LaneRun", "waves sent launches stop code")
+LaneRun = namedtuple("LaneRun", "waves streams starts launches stop code")
+EyeWindow = namedtuple("EyeWindow", "opening start first last")
 
 # Saved waves of the lane run and the supplies charged to the data lane
 CHARGED = ("tx", "rx", "ck", "txclk", "cktx", "ckspine")
@@ -294,12 +295,13 @@ def lane_settings(corner, folder, calibration):
 
 
 def lane(corner):
+    """The transistor lane at this corner; returns the run and its eye window for the model's comparison."""
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     calibration = calibrate(corner, folder)
     code, own_phase = lane_settings(corner, folder, calibration)
     run = run_lane(corner, folder, calibration, code, own_phase)
-    measure_lane(corner, folder, run)
+    return run, measure_lane(corner, folder, run)
 
 
 def run_lane(corner, folder, calibration, code, own_phase):
@@ -326,12 +328,12 @@ def run_lane(corner, folder, calibration, code, own_phase):
     print(f"link: lane run at {corner.name}, {WORDS * 8} bits sent", flush=True)
     ngspice.run(deck, folder)
     waves = waveform.read_wrdata(folder / "lane.txt", LANE_PROBES)
-    return LaneRun(waves, streams["victim"], launches, stop, code)
+    return LaneRun(waves, streams, starts, launches, stop, code)
 
 
 def measure_lane(corner, folder, run):
-    """Print the lane's figures and write the files that the eye plot reads; returns the pattern eye."""
-    vdd, waves, sent, launches = corner.vdd, run.waves, run.sent, run.launches
+    """Print the lane's figures and write the files that the eye plot reads; returns the eye and its bits."""
+    vdd, waves, sent, launches = corner.vdd, run.waves, run.streams["victim"], run.launches
 
     # pattern eye at the slicer input, found from the third word on
     time, volts = waves["v(xlane.rx_v)"]
@@ -401,7 +403,7 @@ def measure_lane(corner, folder, run):
     print(f"clock_duty_ps = {duty * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy.energy_per_bit(lane_joules, bits_in_window) * 1e12:.4f}")
     print(f"deskew_code = {run.code}")
-    return opening
+    return EyeWindow(opening, start, first, last)
 
 
 def model(corner):

@@ -63,17 +63,29 @@ def slicer_figures(corner):
     return simulate
 
 
-def deskew_table(folder):
+def deskew_tables(corner):
     """Delay of the deskew line at the first and last code of every coarse tap, from the deskew bench's deck."""
     import deskew
 
-    codes = sorted({code for tap in range(0, 128, 8) for code in (tap, tap + 7)})
-    print(f"model: deskew delay at {len(codes)} codes", flush=True)
-    table = deskew.delay_table(codes, Path(folder))
-    delays = [table[code] for code in codes]
-    print("model: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(codes[::4], delays[::4]))
-          + " ps", flush=True)
-    return codes, delays
+    def simulate(folder):
+        codes = sorted({code for tap in range(0, 128, 8) for code in (tap, tap + 7)})
+        print(f"model: deskew delay at {len(codes)} codes", flush=True)
+
+        # Fall back on the model's own burst decks where the deskew bench's deck fails, and say so
+        try:
+            table = deskew.delay_table(codes, Path(folder))
+        except (ValueError, ngspice.SimulationError) as error:
+            print(f"link: the deskew bench's deck failed at {corner.name} ({error}), so the model measures the "
+                  "line with its own burst decks", flush=True)
+            parts = [blocks.table_part(corner, Path(folder) / f"own{index}", part)
+                     for index, part in enumerate(blocks.TABLE_CODES)]
+            return blocks.join_table(parts)
+        delays = [table[code] for code in codes]
+        print("model: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}"
+                                                  for code, delay in zip(codes[::4], delays[::4])) + " ps", flush=True)
+        return codes, delays
+
+    return simulate
 
 
 def main(folder):
@@ -87,7 +99,7 @@ def main(folder):
     print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
 
     # Block simulations and the model
-    result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner), table=deskew_table)
+    result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner), table=deskew_tables(corner))
     path, drift, jitter, assumptions = result["path"], result["drift"], result["jitter"], result["assumptions"]
     mission, loopback, bare = result["mission"], result["loopback"], result["bare"]
     rail_noise = jitter.rail

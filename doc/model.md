@@ -69,23 +69,25 @@ Bench `model` prints these figures. The table holds the run named in each column
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Δτ at the trained code (`delta_tau_ps`) | 349.0 ps | 471.0 ps | 283.1 ps |
-| trained code of lane 0 (`trained_code`) | 45 | 27 | 82 |
-| clock path duty-cycle error (`clock_duty_error_ps`) | 0.97 ps | 1.70 ps | 0.25 ps |
-| supply sensitivity at the trained code (`supply_sensitivity_ps_per_mv`) | 0.550 ps/mV | 0.723 ps/mV | 0.403 ps/mV |
-| drift per °C and per mV of `vdd_ck` | 0.268, −0.601 ps | 0.322, −0.747 ps | 0.231, −0.504 ps |
-| drift since the last recentre | 8.7 ps | 10.7 ps | 7.3 ps |
-| untracked transmitter jitter, random, 2 GHz tone, 4 GHz tone | 0.44 ps rms, 1.63 ps, 1.89 ps | 0.43 ps rms, 0.36 ps, 0.71 ps | 0.41 ps rms, 1.96 ps, 0.81 ps |
-| random jitter at the sampling instant (`random_jitter_ps_rms`) | 1.28 ps rms | 1.59 ps rms | 1.03 ps rms |
-| slicer offset sigma and noise | 10.5 mV, 1.53 mV rms (simulated) | 12 mV, 1 mV rms (stated, the slicer's runs failed) | 10.5 mV, 1.50 mV rms (simulated) |
+| Δτ at the trained code (`delta_tau_ps`) | 161.8 ps | 218.3 ps | 158.8 ps |
+| trained code of lane 0 (`trained_code`) | 27 | 26 | 57 |
+| clock path duty-cycle error (`clock_duty_error_ps`) | 0.88 ps | 2.02 ps | 0.14 ps |
+| supply sensitivity at the trained code (`supply_sensitivity_ps_per_mv`) | 0.157 ps/mV | 0.195 ps/mV | 0.141 ps/mV |
+| drift per °C and per mV of `vdd_ck` | 0.139, −0.196 ps | 0.169, −0.267 ps | 0.147, −0.182 ps |
+| drift since the last recentre | 3.4 ps | 4.4 ps | 3.3 ps |
+| untracked transmitter jitter, random, 2 GHz tone, 4 GHz tone | 0.40 ps rms, 1.70 ps, 1.79 ps | 0.44 ps rms, 1.96 ps, 0.78 ps | 0.40 ps rms, 1.68 ps, 1.82 ps |
+| `vdd_ck` noise through the clock path | 0.31 ps rms | 0.39 ps rms | 0.28 ps rms |
+| random jitter at the sampling instant (`random_jitter_ps_rms`) | 0.71 ps rms | 0.77 ps rms | 0.70 ps rms |
+| slicer offset sigma and noise | 10.5 mV, 1.52 mV rms (simulated) | 10.6 mV, 1.76 mV rms (simulated) | 10.5 mV, 1.50 mV rms (simulated) |
 | pattern eye, PRBS7, 231 bits | 511.0 mV, 0.947 UI | 348.3 mV, 0.865 UI | 671.0 mV, 0.988 UI |
-| statistical eye at 1e-12 | 420.5 mV, 0.408 UI | 263.0 mV, 0.344 UI | 595.0 mV, 0.616 UI |
-| timing margin at 1e-12 (`timing_margin_ui`, stretch row 0.25 UI) | 0.241 UI | 0.126 UI | 0.487 UI |
-| `vdd_ck` noise that leaves 0.25 UI (`vdd_ck_noise_allowed_mv_rms`) | 1.88 mV rms | 0.89 mV rms | 5.18 mV rms |
-| loopback statistical eye at 1e-12 | 362.5 mV, 0.432 UI | 234.5 mV, 0.312 UI | 529.5 mV, 0.496 UI |
-| sort estimate, errors in 6.4e9 bits (loopback rate) | 0 (1.4e-61) | 0 (6.5e-34) | 0 (under 1e-300) |
+| statistical eye at 1e-12 | 434.0 mV, 0.528 UI | 276.5 mV, 0.456 UI | 598.0 mV, 0.664 UI |
+| timing margin at 1e-12 (`timing_margin_ui`, stretch row 0.25 UI) | 0.442 UI | 0.333 UI | 0.600 UI |
+| `vdd_ck` noise that leaves 0.25 UI (`vdd_ck_noise_allowed_mv_rms`) | 9.67 mV rms | 5.47 mV rms | 16.59 mV rms |
+| loopback Δτ (`loopback_delta_tau_ps`) | 162.9 ps | 219.9 ps | 159.5 ps |
+| loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 550.0 mV, 0.544 UI |
+| sort estimate, errors in 6.4e9 bits (`sort_errors`) | 0 | 0 | 0 |
 
-Every run was made at wire loads as drawn (wscale = 1). The ss run with doubled wire loads (row `timing_margin_wire2`) has not been made yet. The timing margin misses the 0.25 UI of its stretch row at tt and ss and meets it at ff. The largest terms are the drift since the last recentre and the `vdd_ck` noise through the clock path's sensitivity, both of which grow with Δτ.
+The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the deskew bench's deck failed, and the model took its own burst decks at codes 0, 32, 64, 96 and 127. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
 
 ## Lane file
 

@@ -87,7 +87,7 @@ Bench `model` prints these figures. The table holds the run named in each column
 | loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 550.0 mV, 0.544 UI |
 | sort estimate, errors in 6.4e9 bits (`sort_errors`) | 0 | 0 | 0 |
 
-The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the deskew bench's deck failed, and the model took its own burst decks at codes 0, 32, 64, 96 and 127. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
+The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the deskew bench's deck failed, and the model took its own burst decks at codes 0, 32, 64, 96 and 127. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. With doubled wire loads at ss (row `timing_margin_wire2`) it is 0.328 UI, with Δτ at 217.0 ps and the trained code at 14. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
 
 ## Lane file
 

@@ -43,7 +43,7 @@ The bits are read from q of each srlatch 60 ps after each rising edge of its clo
 
 The bonded case hangs the 2 mm channel (`channel`) on the data transmitter pad, with its neighbour lines held by an idle driver and the far end open with pads. It prints only the eye, so its run leaves out the clock lane and holds the slicer clocks low through kit inverters.
 
-Run it with signoff at one corner, for example `signoff sim signoff/lane.toml loopback --corner ss`. The three runs (sweep, bonded, unbonded) go one after another on one core and take about 15 minutes at ss on a loaded machine. The bench exits non-zero when ngspice fails. The bit reading, the sweep's phase reading and the deck builder are tested in tests/test_loopback.py.
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml loopback --corner ss`. The three runs (sweep, bonded, unbonded) go one after another on one core and took about 6 minutes a corner here. The bench exits non-zero when ngspice fails. The bit reading, the sweep's phase reading and the deck builder are tested in tests/test_loopback.py.
 
 | Figure | Meaning |
 |---|---|

@@ -105,7 +105,7 @@ Each slicer is driven as in the lane. Its clock comes from its own kit inverter 
 
 The noise is read from a `.noise` analysis (default solver) in the integration phase of a decision. A short transient of the nominal slicer on a 1 mV input gives the integration window, from the clock's mid-rail crossing until the first output has fallen to 90 % of vdd, and the mean voltage of xp and xm over it. A copy of strongarm with xp and xm as ports is then biased with the clock high, the outputs held 5 mV under vdd and xp and xm held at that mean voltage, and the differential current into xp and xm is the output. The inputs are driven directly with noiseless sources, so the figure is the slicer's own. The density is flat up to about 100 GHz, and it is integrated through the window as a box integrator of length T, whose weight is sinc²(fT) and whose noise bandwidth is 1/(2T), from 1 MHz to 1 THz.
 
-Run it with signoff at one corner, for example `signoff sim signoff/lane.toml slicer --corner tt`. It takes about 2 minutes on two cores and exits non-zero when ngspice fails. The search and the noise reading are tested in tests/test_slicer.py.
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml slicer --corner tt`. It takes 2 to 3 minutes on two cores and exits non-zero when ngspice fails. The search and the noise reading are tested in tests/test_slicer.py.
 
 | Figure | Meaning |
 |---|---|

@@ -41,6 +41,9 @@ CLEAN = 100e-12
 DELAY_BOUND_BASE = 150e-12
 DELAY_BOUND_SLOPE = 22e-12
 TAIL = 50e-12
+# Step the code bits 2 ps apart, as flip-flops with unequal wires would, because five bits
+# switching at one instant stopped the time step at ff (vdd branch, coarse tap 9 to 10).
+BIT_STAGGER = 2e-12
 
 PROBES = ["v(in)", "v(out)"]
 DONE = "deskew analysis done"
@@ -100,7 +103,7 @@ def code_points(bit, bursts, vdd):
     for (_, before), (time, after) in zip(schedule, schedule[1:]):
         old, new = code_levels(before)[bit], code_levels(after)[bit]
         if old != new:
-            points += [(time, vdd * old), (time + EDGE, vdd * new)]
+            points += [(time + bit * BIT_STAGGER, vdd * old), (time + bit * BIT_STAGGER + EDGE, vdd * new)]
     return points
 
 

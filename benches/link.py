@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import bits as bitcheck  # noqa: E402
-from model import channel, energy, eye, ngspice, prbs, timing, waveform  # noqa: E402
+from model import channel, compare, energy, estimate, eye, logic, ngspice, prbs, timing, waveform  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -29,26 +29,15 @@ FIRST_LAUNCH = 0.5e-9
 WORDS = 28
 
 # Receiver timing
-SLICER_APERTURE = 0.0
 WORD_SAMPLE_DELAY = UI
-
-# The own transmitter switches half a UI from the victim's edges, at the victim's sampling point,
-# until the link model's worst phase is handed over.
-OWN_PHASE = UI / 2
 
 # Seeds of the PRBS7 streams
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
-# Clock-path calibration at code 0, then the deskew line's delay at these codes from short bursts.
-# The last edge of a burst ties each output edge to its input edge, which a running clock through
-# a line longer than its period would not, and it survives a first pulse that the line swallows.
+# Clock-path calibration at code 0
 CALIBRATION_START = 2.8e-9
 CALIBRATION_STOP = 3.5e-9
 INVERTER_PROBE = 1.0e-9
-TABLE_CODES = list(range(0, 128, 16)) + [127]
-TABLE_WINDOW = 1.5e-9
-TABLE_LEAD = 0.2e-9
-TABLE_BURST = 4
 
 # Energy shares: txclk serves 18 transmitters, the clock lane and its spine 16 data lanes
 TXCLK_SHARE = 1 / 18
@@ -176,26 +165,6 @@ def calibration_deck(corner, stop, probes):
     return "\n".join(lines) + "\n"
 
 
-def table_deck(corner, stop, probes):
-    """The deskew line and its sampling clocks alone, one burst and one code a window."""
-    vdd = corner.vdd
-    lines = deck_head(corner, "Deskew delay table", ["rxdiv"])
-    times = [0.0] + [index * TABLE_WINDOW for index in range(len(TABLE_CODES))]
-    codes = [TABLE_CODES[0]] + TABLE_CODES
-    for bit in range(7):
-        lines += driven(f"code{bit}", f"code{bit}", [vdd * ((code >> bit) & 1) for code in codes], times, vdd)
-    pulse_times, pulse_levels = [0.0], [0.0]
-    for index in range(len(TABLE_CODES)):
-        for pulse in range(TABLE_BURST):
-            start = index * TABLE_WINDOW + TABLE_LEAD + pulse * CLOCK_PERIOD
-            pulse_times += [start, start + CLOCK_PERIOD / 2]
-            pulse_levels += [vdd, 0.0]
-    lines += driven("pulse", "ck_lane", pulse_levels, pulse_times, vdd)
-    lines += sampling_clocks([f"code{bit}" for bit in range(7)], vdd)
-    lines += deck_tail(stop, probes, "table")
-    return "\n".join(lines) + "\n"
-
-
 def lane_deck(corner, streams, starts, launches, code, stop, probes):
     """The whole lane at this corner: the level, its stimulus and the saved waves."""
     vdd = corner.vdd
@@ -253,55 +222,37 @@ def calibrate(corner, folder):
     return Calibration(ck2_edges, serial_edges, inverter_delay, phase)
 
 
-def deskew_table(corner, folder):
-    """Delay from the deskew line's input to the slicers' clock at each table code."""
-    vdd = corner.vdd
-    probes = ["v(ck_lane)", "v(ck)"]
-    deck = folder / "table.sp"
-    deck.write_text(table_deck(corner, len(TABLE_CODES) * TABLE_WINDOW, probes))
-    print(f"link: deskew delay table at {corner.name}", flush=True)
-    ngspice.run(deck, folder)
-    waves = waveform.read_wrdata(folder / "table.txt", probes)
-    inputs = timing.crossings(*waves["v(ck_lane)"], vdd / 2, rising=True)
-    outputs = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
-    windows = [(index * TABLE_WINDOW + TABLE_LEAD, (index + 1) * TABLE_WINDOW) for index in range(len(TABLE_CODES))]
-    delays = timing.burst_delays(inputs, outputs, windows, TABLE_BURST)
-    codes = TABLE_CODES[:len(delays)]
+def lane_settings(corner, folder):
+    """Deskew code and own-transmitter phase for the lane run, from the link model and the logic.
 
-    # a lost burst ends the table, since every higher code loads the line more
-    if len(codes) < len(TABLE_CODES):
-        print(f"link: the deskew line does not pass the burst at code {TABLE_CODES[len(codes)]}, so the codes from there "
-              "on are not used", flush=True)
-    if len(codes) < 2:
-        raise SystemExit("link: the deskew line passes the clock at fewer than two codes")
-    print("link: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in zip(codes, delays)) + " ps",
-          flush=True)
-    return codes, delays
-
-
-def lane_settings(corner, folder, calibration):
-    """Deskew code and own-transmitter phase for the lane run.
-
-    The code is the one whose sampling phase, from the clock-path calibration and the deskew table,
-    lands half a UI after a clock pad crossing, and the own transmitter runs at OWN_PHASE. The code
-    that the logic trains on the link model and the model's worst phase are to replace both here.
+    The model runs its block simulations at this corner and writes the lane file, the logic of both
+    dies trains on it, and the lane runs the code that the logic chose for lane 0. The own
+    transmitter runs at the phase that closes the model's eye most.
     """
-    codes, delays = deskew_table(corner, folder)
-    phases = calibration.phase + delays - delays[0]
-    code = timing.choose_code(codes, phases, UI / 2 + SLICER_APERTURE, UI, count=codes[-1] + 1, wrapped=False)
-    print(f"link: deskew code {code} chosen from the clock-path calibration, own transmitter "
-          f"{OWN_PHASE * 1e12:.2f} ps after the victim's edges", flush=True)
-    return code, OWN_PHASE
+    import link_model
+
+    result, training = link_model.main(folder / "model")
+    code = training.codes[estimate.VICTIM_LANE]
+    own_phase = result["own_phase"]
+    print(f"link: deskew code {code} from the logic trained on the link model, own transmitter "
+          f"{own_phase * 1e12:.2f} ps after the victim's edges", flush=True)
+    return code, own_phase, result["pulses"]
 
 
 def lane(corner):
     """The transistor lane at this corner; returns the run and its eye window for the model's comparison."""
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
+    code, own_phase, pulses = lane_settings(corner, corner.folder)
     calibration = calibrate(corner, folder)
-    code, own_phase = lane_settings(corner, folder, calibration)
     run = run_lane(corner, folder, calibration, code, own_phase)
-    return run, measure_lane(corner, folder, run)
+    window = measure_lane(corner, folder, run)
+
+    # Model against transistors on the same bits, neighbours and phases
+    time, volts = run.waves["v(xlane.rx_v)"]
+    compare.lane_agreement(corner, folder, time, volts, run.streams, run.starts, window.start, window.first,
+                           window.last, pulses=pulses)
+    return run, window
 
 
 def run_lane(corner, folder, calibration, code, own_phase):
@@ -418,7 +369,7 @@ def main():
     corner = Corner()
     try:
         {"model": model, "lane": lane}[sys.argv[1]](corner)
-    except (ngspice.SimulationError, channel.ChannelError, ValueError) as error:
+    except (ngspice.SimulationError, channel.ChannelError, logic.LogicError, ValueError) as error:
         raise SystemExit(f"link: {error}")
 
 

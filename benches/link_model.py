@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, estimate, eye, lanefile, ngspice, prbs, statistical  # noqa: E402
+from model import blocks, channel, estimate, eye, lanefile, logic, ngspice, prbs, statistical  # noqa: E402
 from model.statistical import UI  # noqa: E402
 
 PATTERN_BITS = 254
@@ -45,19 +45,11 @@ def slicer_figures(corner):
 
     def simulate(folder):
         print(f"model: slicer offset and noise at {corner.name}", flush=True)
-
-        # Keep the stated slicer values where the slicer's own runs fail, and say so, so that a
-        # fault in the slicer bench does not void the channel rows printed above
-        try:
-            offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd,
-                                         seeds=SLICER_SEEDS, jobs=1)
-            noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
-            if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
-                raise ValueError("the slicer offset run found no offset sigma")
-        except (ValueError, ngspice.SimulationError) as error:
-            print(f"link: the slicer's offset and noise runs failed at {corner.name} ({error}), so the model "
-                  "keeps its stated slicer values", flush=True)
-            return None
+        offset = slicer.offset_sigma(corner.header, corner.netlist, folder / "offset", corner.vdd,
+                                     seeds=SLICER_SEEDS, jobs=1)
+        noise = slicer.input_noise(corner.header, corner.netlist, folder / "noise", corner.vdd)
+        if offset["offset_sigma"] is None or not np.isfinite(offset["offset_sigma"]):
+            raise ValueError("the slicer offset run found no offset sigma")
         return offset["offset_sigma"], noise["noise_rms"]
 
     return simulate
@@ -70,16 +62,7 @@ def deskew_tables(corner):
     def simulate(folder):
         codes = sorted({code for tap in range(0, 128, 8) for code in (tap, tap + 7)})
         print(f"model: deskew delay at {len(codes)} codes", flush=True)
-
-        # Fall back on the model's own burst decks where the deskew bench's deck fails, and say so
-        try:
-            table = deskew.delay_table(codes, Path(folder))
-        except (ValueError, ngspice.SimulationError) as error:
-            print(f"link: the deskew bench's deck failed at {corner.name} ({error}), so the model measures the "
-                  "line with its own burst decks", flush=True)
-            parts = [blocks.table_part(corner, Path(folder) / f"own{index}", part)
-                     for index, part in enumerate(blocks.TABLE_CODES)]
-            return blocks.join_table(parts)
+        table = deskew.delay_table(codes, Path(folder))
         delays = [table[code] for code in codes]
         print("model: deskew delay " + ", ".join(f"{code}: {delay * 1e12:.1f}"
                                                   for code, delay in zip(codes[::4], delays[::4])) + " ps", flush=True)
@@ -109,6 +92,11 @@ def main(folder):
                              f"written by model/lanefile.py in bench model at {corner.name}, run folder {folder}")
     lanefile.read(written)
     print(f"link: lane file {written}", flush=True)
+
+    # Train both dies' logic on the lane file
+    training = logic.train_on_logic(written, folder / "logic")
+    print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {training.codes[estimate.VICTIM_LANE]}, "
+          f"the model's own choice is code {result['code']}", flush=True)
 
     # Bathtubs for the plot, from the eye centre
     write_bathtub(folder / "bathtub.txt", mission, bare, loopback)
@@ -156,8 +144,12 @@ def main(folder):
     print(f"loopback_delta_tau_ps = {result['loop_delta_tau'] * 1e12:.3f}")
     print(f"loopback_stat_eye_height_mv = {loopback.height * 1e3:.2f}")
     print(f"loopback_stat_eye_width_ui = {loopback.width / UI:.4f}")
+    print(f"cold_training_us = {training.cold_training_us:.3f}")
+    print(f"wake_us = {training.wake_us:.3f}")
+    print(f"logic_code = {training.codes[estimate.VICTIM_LANE]}")
     print(f"sort_errors = {result['sort_errors']}")
     print(f"sort_bits = {estimate.SORT_BITS:.4g}")
     print(f"slicer_offset_sigma_mv = {assumptions.slicer_offset_mv_sigma:.3f}")
     print(f"slicer_noise_mv_rms = {assumptions.slicer_noise_mv_rms:.4f}")
     print(f"slicer_simulated = {int(assumptions.slicer_simulated)}")
+    return result, training

@@ -227,10 +227,17 @@ def spine_tap(lane, taps):
     return float(taps[lane])
 
 
+# The lane at the far end of a spine arm, which the transistor lane run simulates
+VICTIM_LANE = 0
+
+
 def lane_file(corner, path, drift, offsets, beyond, mission, loopback, assumptions):
     """Rows of the lane file: sampling phase and error rates at every code for each data lane."""
     rng = np.random.default_rng(SKEW_SEED)
     skews = rng.normal(0.0, assumptions.skew_ps_sigma * 1e-12, LANES)
+
+    # Give lane 0 no trace skew, because the transistor lane simulates it with none
+    skews[VICTIM_LANE] = 0.0
     closed = lanefile.log_rate(0.5)
     lanes = []
     for index in range(LANES):

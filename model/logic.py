@@ -8,8 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The harness that tb/ builds around the Verilated logic; PHY_HARNESS names another build of it
-HARNESS = ROOT / "build" / "tb" / "harness"
+TESTBENCH = ROOT / "tb"
 FIGURE = re.compile(r"^\s*(cold_training_us|wake_us)\s*=\s*(\S+)\s*$", re.M)
 CODE = re.compile(r"^\s*trained_code\s+(\d+)\s+(\d+)\s*$", re.M)
 LANES = 17
@@ -46,13 +45,25 @@ def parse_training(text):
     return Training(figures["cold_training_us"], figures["wake_us"], codes)
 
 
+def build_harness(folder):
+    """Build the two-die harness around the Verilated logic from source, in the run's own folder."""
+    build = Path(folder).resolve() / "harness"
+    print(f"model: building the logic harness in {build}", flush=True)
+    done = subprocess.run(["make", "-C", str(TESTBENCH), f"BUILD={build}", "JOBS=1", "bench"],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    Path(folder, "harness_build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LogicError(f"the harness build exited with {done.returncode}; see {Path(folder, 'harness_build.log')}")
+    return build / "phy_tb"
+
+
 def train_on_logic(lane_file, folder, harness=None):
     """Run the Verilated logic on the lane file, and return its training and wake times and codes."""
-    harness = Path(harness or os.environ.get("PHY_HARNESS", HARNESS))
-    if not (harness.is_file() and os.access(harness, os.X_OK)):
-        raise LogicError(f"no harness program at {harness}; build the logic bench first")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    harness = Path(harness) if harness else build_harness(folder)
+    if not (harness.is_file() and os.access(harness, os.X_OK)):
+        raise LogicError(f"no harness program at {harness}")
     done = subprocess.run([str(harness), "--lanes", str(lane_file)], cwd=folder, capture_output=True, text=True)
     (folder / "harness.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

@@ -134,13 +134,19 @@ def test_code_holds_while_it_is_read(code):
     bursts = deskew.plan(range(128))
     changes = [(change, held) for burst in bursts for change, held in zip(burst.changes, burst.codes)]
     index = [held for _, held in changes].index(code)
-    start = changes[index][0] + deskew.EDGE
+    start = changes[index][0] + deskew.EDGE + (deskew.BITS - 1) * deskew.BIT_STAGGER
     stop = changes[index + 1][0] if index + 1 < len(changes) else bursts[-1].close
     for bit in range(deskew.BITS):
         points = deskew.code_points(bit, bursts, VDD)
         expected = VDD * deskew.code_levels(code)[bit]
         assert level_at(points, start) == pytest.approx(expected)
         assert level_at(points, stop - 1e-13) == pytest.approx(expected)
+
+
+def test_code_bits_step_apart():
+    bursts = deskew.plan([7, 8])
+    first = [deskew.code_points(bit, bursts, VDD)[1][0] for bit in range(4)]
+    assert first == pytest.approx([bursts[1].changes[0] + bit * deskew.BIT_STAGGER for bit in range(4)])
 
 
 def test_code_bits_are_lsb_first():

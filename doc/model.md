@@ -110,7 +110,7 @@ At ss the model's eye is 7.4 ps wider. The model drives its pulses from a kit in
 
 ## Training on the logic
 
-`model.logic.train_on_logic(lane_file, folder)` runs the logic harness (`build/tb/harness`, or the program that `PHY_HARNESS` names) with `--lanes`, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the program is missing, exits with an error or prints no figure. Bench `model` does not call it yet, so `cold_training_us` and `wake_us` are not printed.
+`model.logic.train_on_logic(lane_file, folder)` builds the two-die harness of `tb/` from source in the run folder, runs it with `--lanes` on the lane file that the bench has just written, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the build fails, when the program exits with an error, or when it prints no figure. Bench `model` prints both times and `logic_code`, the code that the logic trained on lane 0, which the lane run simulates (lane 0 is given no trace skew for that reason).
 
 ## Plots
 

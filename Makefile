@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane model signoff channel plots bathtub crossed clean
+.PHONY: test lane model signoff channel plots bathtub lanefiles crossed clean
 
 test:
 	$(PYTHON) -m pytest -q
@@ -32,6 +32,15 @@ MODEL_RUN_SS = build/signoff/lane.sim.model/spec/model/ss
 bathtub:
 	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN_SS)/bathtub.txt doc/plots/bathtub_ss.png \
 	    "link model at ss, statistical eye, bathtub at the slicer threshold"
+
+# Lane files of the link model at each corner, for the logic bench; each file's first line names its run
+LANEFILE_OUT = build/signoff/lanefile
+
+lanefiles:
+	for corner in tt ss ff; do \
+	    signoff sim signoff/lane.toml model --corner $$corner --at wscale=1 --out $(LANEFILE_OUT).$$corner || exit 1; \
+	    cp $(LANEFILE_OUT).$$corner/spec/model/$${corner}_wscale_1.0/lane_file.txt tests/cases/lanes_$$corner.txt; \
+	done
 
 # Crossed corners, run once outside CI and recorded in doc/crossed_corners.md
 CROSSED_OUT ?= build/crossed

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Lane run and every wake. An AC-coupled ``clkrx`` with a 10 ns bias time constant gives no clean clock for the first 2 ns, and after idle the dividers, slips and FIFO pointers restart in a random state.
      - high
      - ``clkrx`` high-pass corner under 1 GHz and an enable that parks its output low. ``rxdiv`` is held in reset until the clock is clean. Wake restarts the clock on a word boundary, searches the slips again on marker words and restarts the FIFOs.
-     - Bench ``clkrx_settle`` (clock started from a stopped state, prints ``settle_ns``, 1.75 ns at ss). The lane run starts from power-up with the clock lane stopped until the transmit dividers leave reset, and releases ``rx_rstb`` 3 ns into the run, about when the clock receiver has settled at ss. The wake case of the logic bench is not built yet.
+     - Bench ``clkrx_settle`` (clock started from a stopped state, prints ``settle_ns``, 1.75 ns at ss). The lane run starts from power-up with the clock lane stopped until the transmit dividers leave reset, and releases ``rx_rstb`` 3 ns into the run, about when the clock receiver has settled at ss. The logic bench's case ``R2_R3_S3_wake`` runs five idle and wake cycles with new divider phases on both dies.
    * - R3
      - Power-up at any corner. Separate dividers without reset in each demultiplexer interleave the two slicers' streams in an order no slip can undo, and a divider in every serialiser puts lanes' word clocks 125 ps apart.
      - high
      - One ``txclk`` for all serialisers, its reset released on a ck8 edge. One ``rxdiv`` a lane with ``rx_rstb``, and ``demux8`` retimes the odd stream.
-     - Bench ``divider_order`` (two divider start states, bits in order). The logic bench with per-lane word clock phases is not built yet.
+     - Bench ``divider_order`` (two divider start states, bits in order). The logic bench gives every lane's word clock its own random phase at each reset and wake (case ``R2_R3_S3_wake``).
    * - R4
      - Mission lane at ss and ff. A 50 Ω ±10 % driver cannot hold with resistors at ±15 % and transistors at 0.7 to 1.5 times, and its source reflection returns 60 to 86 mV near mid-UI.
      - medium
@@ -36,22 +36,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Cold training at ff. With a 75 ps range the eye is split across the ends of the range, and the middle of the widest passing run lands 5 to 8 ps off the eye centre.
      - medium
      - 7-bit deskew code with a range over 110 ps at ff and steps under 4 ps at ss, swept coarse to fine.
-     - Deskew rows. The logic bench cases with the eye at either end of the range are not built yet.
+     - Bench ``deskew`` at every corner (range 136.4 ps at ff). Logic bench cases ``R5_eye_ends_tt`` and ``R5_eye_ends_ff``, with eyes centred on codes 2 and 125.
    * - R6
      - A lane stuck at 0 passes a self-synchronising PRBS7 check at every code, so it is trained instead of repaired.
      - medium
      - A lane that passes every code, or whose checker sees no transitions, has failed and is repaired.
-     - Logic bench stuck-lane case, not built yet.
+     - Logic bench case ``R6_stuck_lane``, in which the lane fails and is repaired.
    * - R7
      - Wafer sort of a die whose ck8 is dead. Registers and time-outs on a clock derived from ck8 never time out, and the tester's access hangs.
      - high
      - Register port, time-outs and reset synchronisers on ``clk_apb``. A status bit shows the core clock running, and the core reset is released a few cycles after the word clock starts.
-     - Logic bench without ck8 and the Icarus reset test, not built yet.
+     - Logic bench case ``R7_no_ck8`` (APB accesses complete, fail status within the time-out) and the Icarus reset test, which withholds the core clock during reset (row ``logic_reset``).
    * - R8
      - Sort sequence against the model. The model had only mission paths and a fixed phase for the die's own transmitter.
      - medium
      - The loopback pulse response, Δτ and duty-cycle error come from the loopback bench. The own transmitter's phase is swept over one UI, and the lane run uses the worst.
-     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Bench ``model`` sweeps that phase over one UI and prints the worst as ``own_phase_worst_ps``, but the lane run does not take it yet. Bench ``loopback`` runs the unbonded sort path at every corner and prints its eye, bit errors and the bonded eye, and its deck builder (``loopback_deck``) can give the model the loopback pulse response.
+     - The lane run drives the die's own transmitter with its own PRBS7 into its pad, coupled through the off switch. Bench ``model`` sweeps that phase over one UI and prints the worst as ``own_phase_worst_ps``, and the lane run drives its own transmitter at that phase. Bench ``loopback`` runs the unbonded sort path at every corner and prints its eye, bit errors and the bonded eye, and its deck builder (``loopback_deck``) can give the model the loopback pulse response.
    * - R9
      - One whole CI run on 8 cores. The CPU plan left out the wire-doubling reruns, the planted faults and the sort run.
      - medium
@@ -61,22 +61,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Die A sends to die B with line 5 open. B repairs onto the spare, but nothing tells A to shift its transmit lanes, and A can finish its training patterns before B starts its sweep.
      - high
      - A slow sideband between the dies must carry the training state, wake requests and the repair map, each with a time-out. The logic bench must run two ``phy_logic`` instances with separate resets and staggered starts.
-     - Not built yet (pending ``logic-sideband``).
+     - Logic bench cases ``S1_cold_tt``, ``S1_cold_ss``, ``S1_cold_ff`` (one repair on each die, on the model's lane files) and ``S1_staggered``.
    * - S2
      - Wafer sort of a die whose ``rxdiv`` on lane 5 is dead. Training repairs the lane, its checker sees no words, and the tester reads 0 errors, as for a good lane.
      - high
      - Repair must be off during sort. Each counter must be preset to 63, cleared only once its physical lane has trained, and saturated again if its words stop.
-     - Not built yet (pending ``logic-sort-dead-lane``).
+     - Logic bench case ``S2_V4_sort_dead_lane``, which reads 0 on good lanes and 63 on the lane with a dead word clock.
    * - S3
      - Lanes aligned only within 32 bits. A lane that needs a slip of 31 bits presents its marker a core cycle later, so the 512-bit word is torn between cycles.
      - medium
      - The marker must repeat every several core words, and each FIFO's read pointer must be set so that every lane presents it in the same cycle. The bench must check the whole 512-bit word after random divider phases.
-     - Not built yet (pending ``logic-word-alignment``).
+     - Logic bench case ``R2_R3_S3_wake``, and the whole 512-bit word checked in every case after training.
    * - S4
      - Train at 0.735 V, then let the supply fall to 0.665 V. The clock path (``clkrx``, spine, deskew line, ``ckgen``) is 150 ps or more, so its delay moves the sampling point by 15 ps or more, against about 12 ps of margin a side.
      - high
      - A drift term in the timing budget, from the trained code simulated across supply and temperature, and periodic recentring.
-     - Bench ``model`` simulates the trained code from 0.665 to 0.735 V of ``vdd_ck`` and from 0 to 105 °C, charges the drift since the last recentre in ``timing_margin`` and writes the drift per °C and per mV into the lane file.
+     - Bench ``model`` simulates the trained code from 0.665 to 0.735 V of ``vdd_ck`` and from 0 to 105 °C, charges the drift since the last recentre in ``timing_margin`` and writes the drift per °C and per mV into the lane file. Logic bench case ``S4_V2_drift`` drifts a lane past both range ends and across a wake.
    * - S5
      - The 8 GHz clocks to 18 serialisers and 17 deskew lines were simulated with one lane's load, so drivers sized on the bench would fail in the slice.
      - high
@@ -87,3 +87,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - ``demux8`` changes ``q`` just after the falling edge of ``word_clk``, so the logic must capture ``rx_word`` on the rising edge. The valid windows of ``demux8`` and ``ser8`` at each corner must become the flow's input and output delays, and the flow must fail on an unconstrained port.
      - The receive edge is set in ``demux8`` and ``rxdiv`` (doc/receiver.md). The flow's port delays are not built yet (pending ``word-interface-timing``).
+   * - J1
+     - Every schematic run. No device gave junction areas, and the kit's cards fall back to zero, so a drain carried only its overlap capacitance and every delay, eye and energy figure was optimistic.
+     - high
+     - Every device gives ``asej adej psej pdej`` from one per-fin rule of the kit's design rule manual (``cells/junction.sp``).
+     - ``tests/test_junction.py`` fails on any device line without them. The lane rows rerun at tt, ss and ff in every CI run.
+   * - J2
+     - Deskew at ss. The first-cut line added 170 ps at code 0 at tt and 247 ps at ss, lost the clock at its top codes at ss, and was a flat netlist of 988 devices.
+     - high
+     - Fifteen coarse stages picked by a two-level tap multiplexer, so that code 0 passes none, and thermometer fine loads, written as stage subcircuits (349 devices).
+     - Bench ``deskew`` at every corner with rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range``, and own rows ``deskew_code0_delay`` (49.8 ps at tt) and ``deskew_swing``.
+   * - J3
+     - Clock path at ss. The spine moved the high time by −2.3 ps, over the 2 ps that the budget gives the whole path.
+     - medium
+     - Clock lane in the middle of the slice with two 425 µm spine arms, the receive clock path on its own rail ``vdd_ck``, and the duty-cycle error carried into the model.
+     - Bench ``lane`` prints ``clock_duty_ps`` at every corner, bench ``model`` prints ``clock_duty_error_ps`` and charges it in ``timing_margin``, and row ``clkrx_duty`` holds ``clkrx``.
+   * - J4
+     - Lane eye review. Neither the plot nor any figure showed where the slicers sample, so a code near an eye edge would pass unnoticed.
+     - medium
+     - The sampling edges at the slicer clock pins, referred to the pad, are marked on the eye and their offset from the eye centre is printed.
+     - Own row ``lane_sample_offset`` of bench ``lane`` at every corner, and ``doc/plots/lane_eye_tt.png``.
+   * - J5
+     - Any change to the clock lane. It was written in the lane level and again in the calibration deck, and the channel code kept a second ngspice runner.
+     - low
+     - One clock-lane level and one runner.
+     - ``cells/levels/clock_lane.sp`` serves the lane level and the calibration deck, and ``model/channel.py`` runs through ``model/ngspice.py``.
+   * - J6
+     - Sort-mode loopback. The plan's loopback budget hung the bonded channel on the transmitter pad, while at wafer sort the die is unbonded.
+     - medium
+     - The loopback bench is unbonded, and the bonded case is printed beside it.
+     - Bench ``loopback`` at every corner (rows ``loopback_eye_height``, ``loopback_eye_width``, ``loopback_prbs``, ``loopback_bits``), with ``bonded_eye_height_mv`` and ``bonded_eye_width_ui``.
+   * - V1
+     - Receive supply noise at ss. The first-cut clock path moved 0.64 ps a mV of its supply, so 10 mV rms on a shared rail would have used the whole timing margin, and a long Δτ doubled the transmitter's jitter at 2 GHz instead of tracking it.
+     - high
+     - The receive clock path on its own filtered rail ``vdd_ck``, the clock lane in the middle, training on the lowest-delay eye, and budget terms for rail noise and untracked transmitter jitter.
+     - Bench ``model`` prints ``supply_sensitivity_ps_per_mv``, ``vdd_ck_noise_allowed_mv_rms``, ``tx_jitter_untracked_2ghz_ps`` and ``tx_jitter_untracked_4ghz_ps``, and the stretch row ``timing_margin``.
+   * - V2
+     - Cold training at ss, then the die cools from 105 to 25 °C. A lane trained on the top eye of the range runs out of codes, and a wake after cooling starts early.
+     - high
+     - Train on the lowest-delay eye that leaves a drift allowance at both range ends, recentre with a one-UI hop, a range over 125 ps at ff, and drift terms in the lane file.
+     - Logic bench case ``S4_V2_drift``. Bench ``model`` prints ``drift_ps_per_degc`` and ``drift_ps_per_mv`` and writes them into the lane file.
+   * - V3
+     - One-sided repair. A lost repair map leaves the dies with different maps, and a self-synchronising check passes a lane that carries a neighbour's PRBS7 or is a word off.
+     - high
+     - A locked check at the end of training and of every wake, the logical lane number and map version in the marker, and a repair committed at a named, acknowledged marker index.
+     - Logic bench cases ``V3_drop_repair``, ``V3_drop_ack``, ``V3_delay_repair``, ``V3_repeat_pattern``, ``V3_repeat_repair`` and ``V3_fifo_word``.
+   * - V4
+     - End of a sort run. The counters saturate to 63 once the clock parks, PRBS7 left in the loopback pipeline counts at the start, and the clock lane's counter can never clear.
+     - medium
+     - A sort-done state that freezes the counters before anything changes, counters cleared only after the sort checker locks, and a clock-present bit in place of a counter on lane 17.
+     - Logic bench case ``S2_V4_sort_dead_lane``, whose counters stay unchanged 3 µs after parking.
+   * - V5
+     - Deskew targets at ss. With every stage in the path, a 125 ps range at ff needs over 20 stages, which exceed the 60 ps code-0 target.
+     - medium
+     - Code 0 bypasses the coarse stages through the tap multiplexer, and the fine span sits just under one coarse step.
+     - Bench ``deskew`` at every corner, own row ``deskew_code0_delay``.

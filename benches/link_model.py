@@ -89,7 +89,7 @@ def main(folder):
 
     # Lane file for the logic
     written = lanefile.write(folder / "lane_file.txt", result["lanes"],
-                             f"written by model/lanefile.py in bench model at {corner.name}, run folder {folder}")
+                             f"written by model/lanefile.py from the link model at {corner.name}, run folder {folder}")
     lanefile.read(written)
     print(f"link: lane file {written}", flush=True)
 

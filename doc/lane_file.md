@@ -18,3 +18,7 @@ The file is plain text, one record a line, fields separated by spaces. Lines tha
 A reader must fail on a missing record, a lane without all four of `lane`, `phase`, `mission` and `loopback`, a row with the wrong count of values, or a value that does not parse. To apply a drift of d ps to lane n at code c, look up the error rate at `phase[c] + d` by linear interpolation of `mission` (or `loopback`) over `phase`, which rises monotonically with the code.
 
 The clock lane 17 has no codes and no record here.
+
+## Files in the repository
+
+The logic bench reads `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt`, which the link model wrote at each corner (`make lanefiles`, which runs bench `model` at tt, ss and ff and copies each run's lane file). Their first line names the run that wrote them. Where one is missing, the bench falls back to the synthetic file of that corner that `tests/cases/gen_lanes.py` writes.

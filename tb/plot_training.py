@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LANES = ROOT / "tests" / "cases" / "synthetic_lanes_tt.txt"
+LANES = ROOT / "tests" / "cases" / "lanes_tt.txt"
 PROGRAM = ROOT / "tb" / "build" / "phy_tb"
 SWEEP = ROOT / "tb" / "build" / "sweep_tt.txt"
 OUTPUT = ROOT / "doc" / "plots" / "training_tt.png"

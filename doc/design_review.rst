@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Any change to the clock lane. It was written in the lane level and again in the calibration deck, and the channel code kept a second ngspice runner.
      - low
      - One clock-lane level and one runner.
-     - ``cells/levels/clock_lane.sp`` serves the lane level and the calibration deck, and ``model/channel.py`` runs through ``model/ngspice.py``.
+     - ``cells/levels/clock_lane.sp`` serves the lane level and the calibration deck, and ``model/channel.py`` runs through ``model/ngspice.py``. The model's clock-path decks still build the path from the cells, because they drive the clock lane with a marker word that the level's fixed 0xAA does not allow.
    * - J6
      - Sort-mode loopback. The plan's loopback budget hung the bonded channel on the transmitter pad, while at wafer sort the die is unbonded.
      - medium

@@ -120,10 +120,10 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training, one repair, from the first command until both dies pass | 7.59 µs | `tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt` (also ss and ff) |
+| Cold training, one repair, from the first command until both dies pass | 7.59 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
 | Wake with codes kept, from the command until both dies pass | 0.50 µs | same run |
 
-These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the synthetic lane files. The sequence lengths do not depend on the lane file, so the three corners give the same times. The specification allows 16 µs for cold training and 1 µs for a wake.
+These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files. The sequence lengths do not depend on the lane file, so the three corners give the same times. The specification allows 16 µs for cold training and 1 µs for a wake.
 
 ## Sideband
 
@@ -142,7 +142,7 @@ A repeated message does no harm, because a repeated map names the same marker an
 
 The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
 
-Until the link model's lane files are committed as `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt`, the bench uses `tests/cases/synthetic_lanes_*.txt`, which `tests/cases/gen_lanes.py` generates (Gaussian-edged eyes repeating every UI, 1.3, 1.6 and 1.0 ps a code at tt, ss and ff). It picks up the model's files by name once they exist.
+The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt` (`make lanefiles`). Where one of them is missing it falls back to `tests/cases/synthetic_lanes_*.txt`, which `tests/cases/gen_lanes.py` generates (Gaussian-edged eyes repeating every UI, 1.3, 1.6 and 1.0 ps a code at tt, ss and ff).
 
 | Case | Finding | What it does | What it checks |
 |---|---|---|---|
@@ -175,7 +175,7 @@ make -C tb                                   # Verilator bench and Icarus reset 
 tb/build/phy_tb --cases tests/cases          # every case
 tb/build/phy_tb --cases tests/cases --only R7_no_ck8
 tb/build/phy_tb --cases tests/cases --seed-shift 1000   # every case from other seeds
-tb/build/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt
+tb/build/phy_tb --lanes tests/cases/lanes_tt.txt
 vvp -n tb/build/reset_test.vvp
 make logic                                   # the signoff bench
 make training-plot                           # doc/plots/training_tt.png

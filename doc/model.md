@@ -65,29 +65,29 @@ These are the model's own figures, not simulated.
 
 ## Figures
 
-Bench `model` prints these figures. The table holds the run named in each column, made with `signoff sim signoff/lane.toml model --corner X`. The statistical figures are analytic, so no bit count applies to them. The pattern eye folds bits 16 to 246 (231 bits) of PRBS7.
+Bench `model` prints these figures. The table holds bench `model` of one clean-clone `.ci/run` (`signoff run signoff/lane.toml`). The statistical figures are analytic, so no bit count applies to them. The pattern eye folds bits 16 to 246 (231 bits) of PRBS7.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Δτ at the trained code (`delta_tau_ps`) | 161.8 ps | 218.3 ps | 158.8 ps |
-| trained code of lane 0 (`trained_code`) | 27 | 26 | 57 |
+| Δτ at the trained code (`delta_tau_ps`) | 161.8 ps | 218.3 ps | 104.2 ps |
+| the model's own code for lane 0 (`trained_code`), and the logic's (`logic_code`) | 27, 27 | 26, 26 | 7, 57 |
 | clock path duty-cycle error (`clock_duty_error_ps`) | 0.88 ps | 2.02 ps | 0.14 ps |
-| supply sensitivity at the trained code (`supply_sensitivity_ps_per_mv`) | 0.157 ps/mV | 0.195 ps/mV | 0.141 ps/mV |
-| drift per °C and per mV of `vdd_ck` | 0.139, −0.196 ps | 0.169, −0.267 ps | 0.147, −0.182 ps |
-| drift since the last recentre | 3.4 ps | 4.4 ps | 3.3 ps |
-| untracked transmitter jitter, random, 2 GHz tone, 4 GHz tone | 0.40 ps rms, 1.70 ps, 1.79 ps | 0.44 ps rms, 1.96 ps, 0.78 ps | 0.40 ps rms, 1.68 ps, 1.82 ps |
-| `vdd_ck` noise through the clock path | 0.31 ps rms | 0.39 ps rms | 0.28 ps rms |
+| supply sensitivity at the trained code (`supply_sensitivity_ps_per_mv`) | 0.157 ps/mV | 0.195 ps/mV | 0.091 ps/mV |
+| drift per °C and per mV of `vdd_ck` | 0.139, −0.196 ps | 0.169, −0.267 ps | 0.096, −0.126 ps |
+| drift since the last recentre | 3.4 ps | 4.4 ps | 2.2 ps |
+| untracked transmitter jitter, random, 2 GHz tone, 4 GHz tone | 0.40 ps rms, 1.70 ps, 1.79 ps | 0.44 ps rms, 1.96 ps, 0.78 ps | 0.46 ps rms, 1.22 ps, 1.93 ps |
+| `vdd_ck` noise through the clock path | 0.31 ps rms | 0.39 ps rms | 0.18 ps rms |
 | random jitter at the sampling instant (`random_jitter_ps_rms`) | 0.71 ps rms | 0.77 ps rms | 0.70 ps rms |
-| slicer offset sigma and noise | 10.5 mV, 1.52 mV rms (simulated) | 10.6 mV, 1.76 mV rms (simulated) | 10.5 mV, 1.50 mV rms (simulated) |
+| slicer offset sigma and noise, 10 seeds | 10.5 mV, 1.52 mV rms | 10.6 mV, 1.76 mV rms | 10.5 mV, 1.50 mV rms |
 | pattern eye, PRBS7, 231 bits | 511.0 mV, 0.947 UI | 348.3 mV, 0.865 UI | 671.0 mV, 0.988 UI |
-| statistical eye at 1e-12 | 434.0 mV, 0.528 UI | 276.5 mV, 0.456 UI | 598.0 mV, 0.664 UI |
-| timing margin at 1e-12 (`timing_margin_ui`, stretch row 0.25 UI) | 0.442 UI | 0.333 UI | 0.600 UI |
-| `vdd_ck` noise that leaves 0.25 UI (`vdd_ck_noise_allowed_mv_rms`) | 9.67 mV rms | 5.47 mV rms | 16.59 mV rms |
-| loopback Δτ (`loopback_delta_tau_ps`) | 162.9 ps | 219.9 ps | 159.5 ps |
-| loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 550.0 mV, 0.544 UI |
+| statistical eye at 1e-12 | 434.0 mV, 0.528 UI | 276.5 mV, 0.456 UI | 600.0 mV, 0.680 UI |
+| timing margin at 1e-12 (`timing_margin_ui`, stretch row 0.25 UI) | 0.442 UI | 0.333 UI | 0.629 UI |
+| `vdd_ck` noise that leaves 0.25 UI (`vdd_ck_noise_allowed_mv_rms`) | 9.67 mV rms | 5.47 mV rms | 27.05 mV rms |
+| loopback Δτ (`loopback_delta_tau_ps`) | 162.9 ps | 219.9 ps | 104.9 ps |
+| loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 553.5 mV, 0.560 UI |
 | sort estimate, errors in 6.4e9 bits (`sort_errors`) | 0 | 0 | 0 |
 
-The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the deskew bench's deck failed, and the model took its own burst decks at codes 0, 32, 64, 96 and 127. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. With doubled wire loads at ss (row `timing_margin_wire2`) it is 0.328 UI, with Δτ at 217.0 ps and the trained code at 14. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
+The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the model's own choice of code (7) and the logic's (57) differ by one eye, because the logic keeps a 16-code drift allowance from the range ends, and the timing margin is taken at the model's code (listed in `signoff/pending`). The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. With doubled wire loads at ss (row `timing_margin_wire2`) it is 0.328 UI, with Δτ at 217.0 ps and the trained code at 14. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
 
 ## Lane file
 
@@ -99,12 +99,13 @@ The bench writes `lane_file.txt` in its run folder in the format of the lane fil
 
 `model.compare.lane_agreement(corner, folder, time, volts, streams, starts, eye_start, first, last)` runs the pulse responses in `folder`, places the model's victim so that its bit 0 lands where the lane found it (`eye_start`), puts each neighbour and the own transmitter at the source times in `starts`, folds the same bits `first` to `last` of `streams["victim"]` and prints `model_height_error_pct` and `model_width_error_pct` against the lane's pattern eye. `model.compare.worst_own_phase(corner, folder)` returns the own transmitter's phase in seconds from the victim's edges that the lane should use. Both take `pulses=` to reuse one set of pulse responses inside a run.
 
-The call was tried on two lane runs of bench `lane` (schematic) with the pulse responses of the model's own decks at the same corner. The lane runs' streams and source times were rebuilt from their decks. Bench `lane` does not make the call yet.
+Bench `lane` makes the call after its transistor run, with the pulse responses of its own model run at the same corner. The figures below come from the same clean-clone run (schematic, bits 26 to 205 of the lane run, about 180 bits).
 
 | Corner | Model pattern eye | Lane pattern eye | Height error | Width error |
 |---|---|---|---|---|
-| tt | 515.0 mV, 0.948 UI | 494.3 mV, 0.885 UI | 4.2 % | 7.1 % |
-| ss | 348.9 mV, 0.865 UI | 326.8 mV, 0.746 UI | 6.7 % | 15.9 % |
+| tt | 515.0 mV, 0.948 UI | 493.9 mV, 0.885 UI | 4.3 % | 7.1 % |
+| ss | 348.9 mV, 0.865 UI | 326.9 mV, 0.746 UI | 6.7 % | 15.9 % |
+| ff | 671.1 mV, 0.988 UI | 684.5 mV, 0.945 UI | 2.0 % | 4.5 % |
 
 At ss the model's eye is 7.4 ps wider. The model drives its pulses from a kit inverter into `predrv`, while the lane's victim comes from `ser8`, whose even and odd bits need not last exactly one UI each. The model carries no such duty-cycle distortion of the transmitter.
 

@@ -72,19 +72,18 @@ All figures come from schematic simulation with junction areas. The block figure
 | `ckgen` delay, in rising to ck rising | 25.5 ps | 34.3 ps | 20.2 ps | private deck |
 | `ckgen` rising-edge mismatch (ckb after a falling input less ck after a rising one) | +0.16 ps | +0.11 ps | −0.59 ps | private deck |
 
-The whole path is measured in the lane run (bench `lane`) at the code it uses, over the bits of the pattern eye (176 bits compared at each corner). The data lane is charged the first power in full and a sixteenth of the second.
+The whole path is measured in the lane run (bench `lane`) at the code that the logic trained on the link model, over the bits of the pattern eye (176 bits compared at each corner). The figures come from one clean-clone `.ci/run`. The data lane is charged the first power in full and a sixteenth of the second.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| deskew code | 23 | 60 | 113 |
-| change of high time, clock pad to slicer clock pins (`clock_duty_ps`) | +1.65 ps | +0.52 ps | +1.22 ps |
+| deskew code | 27 | 26 | 57 |
+| change of high time, clock pad to slicer clock pins (`clock_duty_ps`) | +1.79 ps | +0.85 ps | +0.95 ps |
 | ck swing at the slicer clock pin | −0.013 to 0.717 V | −0.009 to 0.678 V | −0.015 to 0.754 V |
-| ck and ckb rising edges from the eye centre | −2.27 / −1.35 ps | −3.39 / −2.40 ps | −0.96 / −0.58 ps |
-| eye opening at the ck and ckb rising edges | 483 / 484 mV | 299 / 305 mV | 673 / 672 mV |
-| power of the lane's own deskew line and `ckgen` (`vdd_ck`) | 0.198 mW | 0.174 mW | 0.230 mW |
+| ck and ckb rising edges from the eye centre | +3.33 / +4.38 ps | −4.31 / −3.01 ps | +1.56 / +1.67 ps |
+| power of the lane's own deskew line and `ckgen` (`vdd_ck`) | 0.195 mW | 0.172 mW | 0.230 mW |
 | power of `clkrx` and the spine, whole (`vdd_ckspine`) | 1.006 mW | 0.932 mW | 1.075 mW |
 
-At ss the eye's edges at the slicer input are 6.7 ps and 53.4 ps into the bit, so both sampling edges keep at least 20 ps to either edge. The best vertical opening lies later than the centre of the eye width (35.0 ps into the bit at ss, 41.8 ps at tt), so the openings at the sampling edges are 11 mV (tt) and 28 mV (ss) below the eye height. The pattern eye of the tt run with its sampling instants is `doc/plots/lane_eye_tt.png`.
+An earlier run with the code taken from the clock-path calibration (codes 23, 60 and 113) sampled 1 to 3.4 ps before the centre of the eye width at every corner. The best vertical opening lies later than that centre (41.8 ps into the bit at tt and 35.0 ps at ss in that run), so a sampling edge a few picoseconds late, as at tt with the logic's code, sees nearly the full eye height. The pattern eye of the tt run with its sampling instants is `doc/plots/lane_eye_tt.png`.
 
 ## Benches
 

@@ -46,17 +46,9 @@ def read_wrdata(path, names):
 
     # Read header and rows
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read wrdata file {path}: {error}") from None
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    header = lines[0].split()
+    header, lines = _header(path)
 
-    # Reject files written without the two options
-    if not header or _is_number(header[0]):
-        raise ValueError(f"{path}: no header line, write it with 'set wr_vecnames'")
+    # Reject files written without the single scale
     scale = header[0].lower()
     if any(name.lower() == scale for name in header[1:]):
         raise ValueError(f"{path}: repeated scale column, write it with 'set wr_singlescale'")
@@ -80,12 +72,8 @@ def read_wrdata(path, names):
     return result
 
 
-def read_table(path, columns):
-    """Read a wrdata table of exactly `columns` vectors and return its header and rows.
-
-    A complex vector takes two columns. The scale is the first column of the result.
-    """
-    path = Path(path)
+def _header(path):
+    """Header names and all lines of a wrdata file written with 'set wr_vecnames'."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -95,6 +83,16 @@ def read_table(path, columns):
     header = lines[0].split()
     if not header or _is_number(header[0]):
         raise ValueError(f"{path}: no header line, write it with 'set wr_vecnames'")
+    return header, lines
+
+
+def read_table(path, columns):
+    """Read a wrdata table of exactly `columns` vectors and return its header and rows.
+
+    A complex vector takes two columns. The scale is the first column of the result.
+    """
+    path = Path(path)
+    header, lines = _header(path)
     if len(header) != columns + 1:
         raise ValueError(f"{path}: {len(header)} columns, expected {columns + 1}")
     table = _parse_rows(lines[1:], len(header), path)

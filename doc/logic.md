@@ -162,7 +162,7 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake and a recentre | whole words on PRBS31 |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The last run of `signoff sim signoff/lane.toml logic --corner tt` made 4,255 checks with no failure.
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run (`signoff run signoff/lane.toml`) made 4,235 checks with no failure on the model's lane files.
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

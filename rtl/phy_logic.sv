@@ -53,6 +53,10 @@ module phy_logic (
   logic [16:0] lane_fail;
   logic [15:0][5:0] error_counts;
   logic core_running, clock_present;
+  logic firmware_picks, pick_toggle;
+  logic [16:0][16:0] picks;
+  logic [16:0][31:0] pass_maps;
+  logic [16:0] transitions;
 
   logic send_toggle, send_done_toggle, send_done_ok;
   logic [18:0] send_message;
@@ -174,7 +178,8 @@ module phy_logic (
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout, .ack_timeout,
     .ack_retries, .drift_allowance, .hop_margin, .recentre_window, .sort_words, .zcode,
     .done_toggle, .result_ok, .result_reason, .lane_fail, .codes(dsk_code), .repair_map(rx_map),
-    .version(rx_version), .sort_done, .attempts, .error_counts, .sort_locked, .core_running, .clock_present);
+    .version(rx_version), .sort_done, .attempts, .error_counts, .sort_locked, .core_running, .clock_present,
+    .firmware_picks, .picks, .pick_toggle, .pass_maps, .transitions);
 
   // Sideband
   sideband link (
@@ -187,14 +192,15 @@ module phy_logic (
   train_seq sequencer (
     .clk(clk_core), .rst_n(core_rst_n),
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
-    .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present,
+    .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present, .firmware_picks, .picks,
     .found, .fifo_level, .physical_marker, .physical_marker_field,
     .errors_seen, .transitions_seen,
     .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
     .dsk_code, .rx_rstb(seq_rx_rstb), .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset, .fifo_read,
     .check_mode, .check_prbs31, .check_clear, .word_index, .marker_index, .rx_map, .rx_version,
     .local_pattern_en, .local_pattern, .sort_mode, .count_preset, .count_clear, .counting, .count_freeze,
-    .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done, .attempts);
+    .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done, .attempts,
+    .pick_toggle, .pass_maps, .transitions);
 
   assign rx_rstb = seq_rx_rstb;
   assign rx_en   = ~lane_fail;

@@ -27,6 +27,8 @@ module phy_regs (
   output logic [6:0]        recentre_window,
   output logic [15:0]       sort_words,
   output logic [2:0]        zcode,
+  output logic              firmware_picks,
+  output logic [16:0][16:0] picks,
 
   // Sequencer results, stable when its done toggle flips
   input  logic              done_toggle,
@@ -41,7 +43,12 @@ module phy_regs (
   input  logic [15:0][5:0]  error_counts,
   input  logic [15:0]       sort_locked,
   input  logic              core_running,
-  input  logic              clock_present
+  input  logic              clock_present,
+
+  // Coarse sweep results for the training code, stable while pick wait is set
+  input  logic              pick_toggle,
+  input  logic [16:0][31:0] pass_maps,
+  input  logic [16:0]       transitions
 );
 
   localparam logic [3:0] REASON_TIMEOUT       = 4'd1;
@@ -60,6 +67,12 @@ module phy_regs (
   localparam logic [7:0] ADDR_ID        = 8'h74;
   localparam logic [7:0] ADDR_ZCODE     = 8'h78;
   localparam logic [7:0] ADDR_SORT_LOCK = 8'h7C;
+  localparam logic [7:0] ADDR_SELECT    = 8'h80;
+  localparam logic [7:0] ADDR_MAP       = 8'h84;
+  localparam logic [7:0] ADDR_PICK      = 8'h88;
+  localparam logic [7:0] ADDR_TRANSIT   = 8'h8C;
+
+  localparam logic [2:0] CMD_CONTINUE = 3'd6;
 
   logic busy, passed, failed, done_sync, done_seen;
   logic [3:0] reason;
@@ -75,16 +88,25 @@ module phy_regs (
   logic write, read;
   logic [5:0] code_slot;
   logic [1:0] count_slot;
+  logic pick_wait, pick_sync, pick_seen, resume;
+  logic [4:0] selected;
+  logic selected_valid;
+  logic [16:0] selected_pick;
 
   bit_sync sync_done (.clk(clk), .rst_n(rst_n), .in(done_toggle), .out(done_sync));
   bit_sync #(.WIDTH(96)) sync_counts (.clk(clk), .rst_n(rst_n), .in(error_counts), .out(counts_sync));
   bit_sync #(.WIDTH(16)) sync_sort_locked (.clk(clk), .rst_n(rst_n), .in(sort_locked), .out(sort_locked_sync));
+  bit_sync sync_pick (.clk(clk), .rst_n(rst_n), .in(pick_toggle), .out(pick_sync));
 
   // Every access completes in its access phase
   assign pready  = 1'b1;
   assign pslverr = 1'b0;
   assign write   = psel && penable && pwrite;
   assign read    = psel && !pwrite;
+  assign resume  = write && paddr == ADDR_CTRL && pwdata[5] && pick_wait;
+
+  assign selected_valid = selected <= 5'd16;
+  assign selected_pick  = selected_valid ? picks[selected] : '0;
 
   // Control and settings
   always_ff @(posedge clk or negedge rst_n)
@@ -102,16 +124,24 @@ module phy_regs (
       recentre_window <= 7'd12;
       sort_words      <= 16'd1024;
       zcode           <= 3'b111;
+      firmware_picks  <= 1'b0;
+      selected        <= '0;
+      picks           <= '0;
     end else if (write) begin
       case (paddr)
         ADDR_CTRL: begin
-          repair_enable <= pwdata[8];
-          prbs31_enable <= pwdata[9];
+          repair_enable  <= pwdata[8];
+          prbs31_enable  <= pwdata[9];
+          firmware_picks <= pwdata[10];
           for (int bit_index = 4; bit_index >= 0; bit_index--)
             if (pwdata[bit_index] && !busy) begin
               command        <= 3'(bit_index + 1);
               command_toggle <= ~command_toggle;
             end
+          if (resume) begin
+            command        <= CMD_CONTINUE;
+            command_toggle <= ~command_toggle;
+          end
         end
         ADDR_TRAIN_TO: train_timeout <= pwdata[15:0];
         ADDR_WAIT_TO:  wait_timeout  <= pwdata[15:0];
@@ -123,6 +153,10 @@ module phy_regs (
         end
         ADDR_SORT:     sort_words <= pwdata[15:0];
         ADDR_ZCODE:    zcode      <= pwdata[2:0];
+        ADDR_SELECT:   selected   <= pwdata[4:0];
+        ADDR_PICK:
+          if (selected_valid)
+            picks[selected] <= {pwdata[31], pwdata[21:16], pwdata[12:8], pwdata[4:0]};
         default: ;
       endcase
     end
@@ -143,16 +177,25 @@ module phy_regs (
       version_held   <= '0;
       sort_done_held <= 1'b0;
       attempts_held  <= '0;
+      pick_seen      <= 1'b0;
+      pick_wait      <= 1'b0;
     end else begin
       done_seen <= done_sync;
+      pick_seen <= pick_sync;
+      if (busy && pick_sync != pick_seen)
+        pick_wait <= 1'b1;
+      else if (resume)
+        pick_wait <= 1'b0;
       if (write && paddr == ADDR_CTRL && |pwdata[4:0] && !busy) begin
-        busy     <= 1'b1;
-        passed   <= 1'b0;
-        failed   <= 1'b0;
-        reason   <= '0;
-        watchdog <= '0;
+        busy      <= 1'b1;
+        passed    <= 1'b0;
+        failed    <= 1'b0;
+        reason    <= '0;
+        watchdog  <= '0;
+        pick_wait <= 1'b0;
       end else if (busy && done_sync != done_seen) begin
         busy           <= 1'b0;
+        pick_wait      <= 1'b0;
         passed         <= result_ok;
         failed         <= !result_ok;
         reason         <= result_reason;
@@ -166,6 +209,7 @@ module phy_regs (
         watchdog <= watchdog + 16'd1;
         if (watchdog >= train_timeout) begin
           busy         <= 1'b0;
+          pick_wait    <= 1'b0;
           failed       <= 1'b1;
           reason       <= core_running ? REASON_TIMEOUT : REASON_NO_CORE_CLOCK;
           abort_toggle <= ~abort_toggle;
@@ -187,8 +231,8 @@ module phy_regs (
           prdata[8*i +: 8] = {2'b00, counts_sync[4*count_slot + i]};
       else
         case (paddr)
-          ADDR_CTRL:      prdata = {22'd0, prbs31_enable, repair_enable, 8'd0};
-          ADDR_STATUS:    prdata = {8'd0, attempts_held, version_held, map_held, map_held != 5'd16,
+          ADDR_CTRL:      prdata = {21'd0, firmware_picks, prbs31_enable, repair_enable, 8'd0};
+          ADDR_STATUS:    prdata = {7'd0, pick_wait, attempts_held, version_held, map_held, map_held != 5'd16,
                                     sort_done_held, clock_present, core_running, reason, 1'b0,
                                     failed, passed, busy};
           ADDR_LANE_FAIL: prdata = {15'd0, lane_fail_held};
@@ -200,6 +244,11 @@ module phy_regs (
           ADDR_ID:        prdata = 32'h5048_0117;
           ADDR_ZCODE:     prdata = {29'd0, zcode};
           ADDR_SORT_LOCK: prdata = {16'd0, sort_locked_sync};
+          ADDR_SELECT:    prdata = {27'd0, selected};
+          ADDR_MAP:       prdata = selected_valid ? pass_maps[selected] : '0;
+          ADDR_PICK:      prdata = {selected_pick[16], 9'd0, selected_pick[15:10], 3'd0, selected_pick[9:5], 3'd0,
+                                    selected_pick[4:0]};
+          ADDR_TRANSIT:   prdata = {15'd0, transitions};
           default:        prdata = '0;
         endcase
     end

@@ -15,6 +15,8 @@ module train_seq (
   input  logic [6:0]        recentre_window,
   input  logic [15:0]       sort_words,
   input  logic              clock_present,
+  input  logic              firmware_picks,
+  input  logic [16:0][16:0] picks,
 
   // Receive lanes, physical order
   input  logic [16:0]       found,
@@ -64,7 +66,12 @@ module train_seq (
   output logic [3:0]        result_reason,
   output logic [16:0]       lane_fail,
   output logic              sort_done,
-  output logic [3:0]        attempts
+  output logic [3:0]        attempts,
+
+  // Coarse sweep results for the training code
+  output logic              pick_toggle,
+  output logic [16:0][31:0] pass_maps,
+  output logic [16:0]       transitions
 );
 
   import phy_pkg::*;
@@ -75,6 +82,7 @@ module train_seq (
   localparam logic [2:0] CMD_WAKE     = 3'd3;
   localparam logic [2:0] CMD_RECENTRE = 3'd4;
   localparam logic [2:0] CMD_SORT     = 3'd5;
+  localparam logic [2:0] CMD_CONTINUE = 3'd6;
 
   // Failure reasons, after the two of the register watchdog
   localparam logic [3:0] FAIL_NO_CLOCK  = 4'd3;
@@ -84,6 +92,7 @@ module train_seq (
   localparam logic [3:0] FAIL_MARKER    = 4'd7;
   localparam logic [3:0] FAIL_COMMIT    = 4'd8;
   localparam logic [3:0] FAIL_RECENTRE  = 4'd9;
+  localparam logic [3:0] FAIL_NO_PICKS  = 4'd10;
 
   localparam logic [1:0] CHECK_SWEEP  = 2'd0;
   localparam logic [1:0] CHECK_LOCKED = 2'd1;
@@ -104,7 +113,7 @@ module train_seq (
     S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
     S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
     S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31, S_RC_DECIDE,
-    S_RC_EXTEND, S_RC_EXT_SET, S_RC_EXT_RESULT
+    S_RC_EXTEND, S_RC_EXT_SET, S_RC_EXT_RESULT, S_PICK_WAIT
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
@@ -118,6 +127,7 @@ module train_seq (
   logic [16:0] found_sync;
   logic recentred;
   logic [1:0] hops;
+  logic use_picks, picked;
 
   // Sweep state of each physical lane
   logic fine;
@@ -165,7 +175,8 @@ module train_seq (
     .out({command_sync, abort_sync, clock_sync, send_done_sync}));
   bit_sync #(.WIDTH(17)) sync_found (.clk(clk), .rst_n(rst_n), .in(found), .out(found_sync));
 
-  assign state_code = state;
+  assign state_code  = state;
+  assign transitions = any_transition;
   assign fresh      = state != state_last;
   assign elapsed = fresh ? 16'd0 : timer;
 
@@ -237,6 +248,10 @@ module train_seq (
       send_message     <= '0;
       recentred        <= 1'b0;
       hops             <= '0;
+      use_picks        <= 1'b0;
+      picked           <= 1'b0;
+      pick_toggle      <= 1'b0;
+      pass_maps        <= '0;
       fine             <= 1'b0;
       step             <= '0;
       in_run           <= '0;
@@ -342,8 +357,9 @@ module train_seq (
       end else begin
         case (state)
           S_IDLE: begin
-            if (command_sync != command_seen) begin
+            if (command_sync != command_seen && command != CMD_CONTINUE) begin
               mode      <= command;
+              use_picks <= firmware_picks;
               attempts  <= '0;
               recentred <= 1'b0;
               hops      <= '0;
@@ -514,12 +530,16 @@ module train_seq (
                 logic active, ending, cut;
                 logic [4:0] first, last;
                 logic [7:0] centre;
+                logic [31:0] map;
                 active = in_run[lane] || step_pass[lane];
                 ending = active && (!step_pass[lane] || step == 5'd31);
                 first  = in_run[lane] ? run_start[lane] : step;
                 last   = step_pass[lane] ? step : step - 5'd1;
                 cut    = first == 5'd0 || (step_pass[lane] && step == 5'd31);
                 centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
+                // Shift each result in from the top, so that bit k holds step k after the sweep
+                map = pass_maps[lane];
+                pass_maps[lane] <= {step_pass[lane], map[31:1]};
                 if (!step_pass[lane]) any_fail[lane] <= 1'b1;
                 if (transitions_seen[lane]) any_transition[lane] <= 1'b1;
                 if (step_pass[lane] && !in_run[lane]) run_start[lane] <= step;
@@ -547,17 +567,42 @@ module train_seq (
 
             step <= step + 5'd1;
             if (!fine && step == 5'd31)
-              state <= S_COARSE_PICK;
+              state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
             else if (fine && step == 5'd5)
               state <= S_FINE_PICK;
             else
               state <= S_STEP_SET;
           end
 
+          // Hold the pass maps for the training code and take its picks on continue
+          S_PICK_WAIT: begin
+            if (fresh) begin
+              pick_toggle <= ~pick_toggle;
+            end else if (command_sync != command_seen && command == CMD_CONTINUE) begin
+              for (int lane = 0; lane < 17; lane++) begin
+                logic [16:0] pick;
+                pick = picks[lane];
+                pick_start[lane] <= pick[4:0];
+                pick_end[lane]   <= pick[9:5];
+                next_start[lane] <= pick[14:10];
+                next_found[lane] <= pick[15];
+                lane_fail[lane]  <= pick[16];
+              end
+              picked <= 1'b1;
+              state  <= S_COARSE_PICK;
+            end else if (elapsed >= wait_timeout) begin
+              result_reason <= FAIL_NO_PICKS;
+              result_ok     <= 1'b0;
+              state         <= S_FINISH;
+            end
+          end
+
           // A lane that passed every code, never toggled or has no usable eye has failed
           S_COARSE_PICK: begin
+            picked <= 1'b0;
             for (int lane = 0; lane < 17; lane++) begin
-              lane_fail[lane]    <= !any_fail[lane] || !any_transition[lane] || !run_found[lane];
+              if (!picked)
+                lane_fail[lane] <= !any_fail[lane] || !any_transition[lane] || !run_found[lane];
               left_edge[lane]    <= {pick_start[lane], 2'b00};
               right_edge[lane]   <= {pick_end[lane], 2'b00};
               extend_left[lane]  <= 1'b1;

@@ -29,11 +29,12 @@ constexpr unsigned STATE_LOCK = 22;         // S_LOCK
 namespace reg {
 constexpr uint8_t CTRL = 0x00, STATUS = 0x04, LANE_FAIL = 0x08, TRAIN_TIMEOUT = 0x0C, WAIT_TIMEOUT = 0x10;
 constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, CODE = 0x20, COUNT = 0x64, ID = 0x74;
-constexpr uint8_t SORT_LOCKED = 0x7C;
+constexpr uint8_t SORT_LOCKED = 0x7C, SELECT = 0x80, MAP = 0x84, PICK = 0x88, TRANSITIONS = 0x8C;
 }  // namespace reg
 
 namespace command {
-constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, REPAIR_ENABLE = 1u << 8, PRBS31 = 1u << 9;
+constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, CONTINUE = 32, REPAIR_ENABLE = 1u << 8,
+                   PRBS31 = 1u << 9, FIRMWARE_PICKS = 1u << 10;
 }
 
 struct Status {

@@ -5,6 +5,7 @@ CORNER ?= tt
 .PHONY: test lane model signoff channel plots bathtub lanefiles crossed clean
 
 test:
+	$(MAKE) -C fw test
 	$(PYTHON) -m pytest -q
 
 lane:

@@ -41,7 +41,7 @@ static unsigned poll_limit(const struct phy_settings *settings)
     /* A STATUS read takes at least two register clocks, so this many polls outlast the watchdog */
     if (settings->poll_limit != 0)
         return settings->poll_limit;
-    return settings->train_timeout / 2u + 16u;
+    return settings->train_timeout / 2u + 64u;
 }
 
 static uint32_t mode_bits(const struct phy_settings *settings, bool repair)

@@ -5,6 +5,10 @@
 #include <stdbool.h>
 #include <stdint.h>
 
+#ifdef __cplusplus
+extern "C" {
+#endif
+
 #define PHY_LANES 17
 #define PHY_DATA_LANES 16
 #define PHY_SPARE 16
@@ -93,7 +97,7 @@ struct phy_settings {
     uint8_t recentre_window;  /* codes */
     uint16_t sort_words;
     bool prbs31;
-    unsigned poll_limit;      /* STATUS reads in one sequence, 0 for train_timeout / 2 + 16 */
+    unsigned poll_limit;      /* STATUS reads in one sequence, 0 for train_timeout / 2 + 64 */
     unsigned pick_rounds;     /* coarse sweeps served in one sequence */
 };
 
@@ -148,5 +152,9 @@ int phy_idle(const struct phy_port *port, const struct phy_settings *settings, s
 int phy_wake(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result);
 int phy_recentre(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result);
 int phy_sort(const struct phy_port *port, const struct phy_settings *settings, struct phy_sort_result *result);
+
+#ifdef __cplusplus
+}
+#endif
 
 #endif

@@ -359,7 +359,7 @@ static void test_time_outs(void)
     die.script[0] = BUSY | CORE | NO_MAP;
     die.script_length = 1;
     check(phy_cold_train(&port, &settings, &result) == PHY_TIMEOUT, "busy forever ends in a time-out");
-    check(result.polls == settings.train_timeout / 2u + 16u, "default poll limit of train_timeout / 2 + 16");
+    check(result.polls == settings.train_timeout / 2u + 64u, "default poll limit of train_timeout / 2 + 64");
 
     good_die(&die, &port);
     die.script[0] = BUSY | CORE | NO_MAP;

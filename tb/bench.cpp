@@ -103,6 +103,8 @@ void Bench::step(uint64_t ticks) {
         now++;
         edge_die(die[0]);
         edge_die(die[1]);
+        resume_firmware(die[0]);
+        resume_firmware(die[1]);
         for (Die &d : die) {
             unsigned state = d.top->rootp->phy_logic__DOT__sequencer__DOT__state_code;
             if (state == d.traced_state)
@@ -137,10 +139,17 @@ void Bench::edge_die(Die &d) {
     unsigned apb_position = (now + APB_TICKS - d.apb_phase) % APB_TICKS;
     int apb = apb_position < APB_TICKS / 2;
     if (top->clk_apb != apb) {
+        // Take read data as the access phase ends, before the edge changes any register
+        if (apb && d.apb.phase == ApbMaster::ACCESS) {
+            d.apb.value = top->prdata;
+            d.apb.phase = ApbMaster::COMPLETE;
+        }
         top->clk_apb = apb;
         changed = true;
-        if (!apb)
+        if (!apb) {
             sideband_drive(d.index);
+            drive_apb(d);
+        }
     }
 
     // Transmit word clock, only once the logic releases tx_rstb
@@ -350,6 +359,144 @@ void Bench::sideband_drive(int receiver) {
     die[receiver].top->sb_rx = static_cast<uint8_t>((path.strobe << 1) | path.data);
 }
 
+// Move the die's APB master on at a falling register clock edge
+void Bench::drive_apb(Die &d) {
+    ApbMaster &apb = d.apb;
+    Vphy_logic *top = d.top.get();
+    if (apb.phase == ApbMaster::SETUP) {
+        top->penable = 1;
+        apb.phase = ApbMaster::ACCESS;
+    } else if ((apb.phase == ApbMaster::IDLE || apb.phase == ApbMaster::HELD) && apb.request) {
+        top->psel = 1;
+        top->penable = 0;
+        top->pwrite = apb.write;
+        top->paddr = apb.address;
+        top->pwdata = apb.write ? apb.data : 0;
+        apb.request = false;
+        apb.accesses++;
+        apb.phase = ApbMaster::SETUP;
+    } else if (apb.phase == ApbMaster::HELD) {
+        top->psel = 0;
+        top->penable = 0;
+        top->pwrite = 0;
+        apb.phase = ApbMaster::IDLE;
+    }
+}
+
+void Bench::resume_firmware(Die &d) {
+    if (d.apb.phase != ApbMaster::COMPLETE)
+        return;
+    d.apb.phase = ApbMaster::HELD;
+    if (d.apb.owner)
+        d.apb.owner->resume();
+}
+
+bool Bench::run_firmware(const std::vector<FirmwareRun *> &runs, const std::vector<double> &delay_us,
+                         double limit_us) {
+    double begin = us();
+    while (us() - begin < limit_us) {
+        bool all = true;
+        for (size_t i = 0; i < runs.size(); i++) {
+            FirmwareRun *run = runs[i];
+            if (!run->started && us() - begin >= (i < delay_us.size() ? delay_us[i] : 0.0))
+                run->start();
+            all = all && run->finished;
+        }
+        if (all)
+            break;
+        step();
+    }
+
+    // Let the bus go idle before anything else drives it
+    for (int i = 0; i < 4; i++)
+        step(APB_TICKS / 2);
+    bool all = true;
+    for (FirmwareRun *run : runs)
+        all = all && run->finished;
+    return all;
+}
+
+namespace {
+FirmwareRun *launching = nullptr;
+constexpr size_t FIRMWARE_STACK = 256 * 1024;
+}  // namespace
+
+FirmwareRun::FirmwareRun(Bench &owner_bench, int die, std::function<void(const phy_port *)> code)
+    : die_index(die), bench(owner_bench), body(std::move(code)), stack(FIRMWARE_STACK) {
+    port.context = this;
+    port.read = &FirmwareRun::read;
+    port.write = &FirmwareRun::write;
+}
+
+FirmwareRun::~FirmwareRun() {
+    ApbMaster &apb = bench.die[die_index].apb;
+    if (apb.owner == this)
+        apb.owner = nullptr;
+}
+
+void FirmwareRun::start() {
+    ApbMaster &apb = bench.die[die_index].apb;
+    if (apb.owner)
+        throw std::runtime_error("die " + std::to_string(die_index) + " already runs its training code");
+    apb.owner = this;
+    started = true;
+    start_us = bench.us();
+    getcontext(&context);
+    context.uc_stack.ss_sp = stack.data();
+    context.uc_stack.ss_size = stack.size();
+    context.uc_link = &caller;
+    makecontext(&context, &FirmwareRun::entry, 0);
+    launching = this;
+    resume();
+}
+
+void FirmwareRun::resume() {
+    if (!finished)
+        swapcontext(&caller, &context);
+    if (finished && bench.die[die_index].apb.owner == this)
+        bench.die[die_index].apb.owner = nullptr;
+}
+
+void FirmwareRun::entry() {
+    FirmwareRun *self = launching;
+    launching = nullptr;
+    try {
+        self->body(&self->port);
+    } catch (const std::exception &failure) {
+        self->error = failure.what();
+    }
+    self->finished = true;
+    self->end_us = self->bench.us();
+}
+
+int FirmwareRun::read(void *self, uint8_t address, uint32_t *value) {
+    return static_cast<FirmwareRun *>(self)->access(false, address, 0, value);
+}
+
+int FirmwareRun::write(void *self, uint8_t address, uint32_t value) {
+    return static_cast<FirmwareRun *>(self)->access(true, address, value, nullptr);
+}
+
+// Post the access and yield until the bench has completed it
+int FirmwareRun::access(bool write, uint8_t address, uint32_t data, uint32_t *value) {
+    ApbMaster &apb = bench.die[die_index].apb;
+    apb.request = true;
+    apb.write = write;
+    apb.address = address;
+    apb.data = data;
+    accesses++;
+    swapcontext(&context, &caller);
+    if (value)
+        *value = apb.value;
+
+    // Note when the command went out and when the code read the sequence's end
+    if (write && address == reg::CTRL && (data & 31) && command_us < 0)
+        command_us = bench.us();
+    if (!write && address == reg::STATUS && command_us >= 0 && !(apb.value & 1) && (apb.value & 6))
+        ended_us = bench.us();
+    return 0;
+}
+
 void Bench::to_apb_edge(int die_index, bool rising) {
     const Die &d = die[die_index];
     do {
@@ -359,6 +506,8 @@ void Bench::to_apb_edge(int die_index, bool rising) {
 
 uint32_t Bench::apb_read(int die_index, uint8_t address, bool *completed) {
     Vphy_logic *top = die[die_index].top.get();
+    if (die[die_index].apb.owner || die[die_index].apb.phase != ApbMaster::IDLE)
+        throw std::runtime_error("APB read of die " + std::to_string(die_index) + " while its training code runs");
     to_apb_edge(die_index, false);
     top->psel = 1;
     top->penable = 0;
@@ -387,6 +536,8 @@ uint32_t Bench::apb_read(int die_index, uint8_t address, bool *completed) {
 
 void Bench::apb_write(int die_index, uint8_t address, uint32_t data, bool *completed) {
     Vphy_logic *top = die[die_index].top.get();
+    if (die[die_index].apb.owner || die[die_index].apb.phase != ApbMaster::IDLE)
+        throw std::runtime_error("APB write of die " + std::to_string(die_index) + " while its training code runs");
     to_apb_edge(die_index, false);
     top->psel = 1;
     top->penable = 0;

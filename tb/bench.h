@@ -1,14 +1,18 @@
 // Two-die link bench around the Verilated logic
 #pragma once
 
+#include <ucontext.h>
+
 #include <cstdint>
 #include <deque>
+#include <functional>
 #include <memory>
 #include <random>
 #include <string>
 #include <vector>
 
 #include "lane_file.h"
+#include "phy_fw.h"
 
 class Vphy_logic;
 class VerilatedVcdC;
@@ -72,6 +76,20 @@ struct SidebandFault {
 };
 
 class Bench;
+class FirmwareRun;
+
+// APB master of one die, serving its training code one access at a time
+struct ApbMaster {
+    enum Phase { IDLE, SETUP, ACCESS, COMPLETE, HELD };
+    Phase phase = IDLE;
+    bool request = false;
+    bool write = false;
+    uint8_t address = 0;
+    uint32_t data = 0;
+    uint32_t value = 0;
+    long accesses = 0;
+    FirmwareRun *owner = nullptr;
+};
 
 struct Die {
     std::unique_ptr<Vphy_logic> top;
@@ -88,6 +106,7 @@ struct Die {
     bool forwarded = false;
     unsigned traced_state = 0;
     LaneFault fault[RX_LANES];
+    ApbMaster apb;
 
     // Bits sent on each physical lane, by tick
     uint64_t sent_tick[TX_LANES][HISTORY] = {};
@@ -158,6 +177,8 @@ public:
     Status status(int die_index);
     // Poll until no die is busy, false past the limit
     bool wait_idle(const std::vector<int> &dice, double limit_us, double *done_us = nullptr);
+    // Run training codes side by side, each from its own delay after now, false past the limit
+    bool run_firmware(const std::vector<FirmwareRun *> &runs, const std::vector<double> &delay_us, double limit_us);
 
     int code(int die_index, int lane) const;
     double sampling_phase(int die_index, int lane) const;
@@ -182,6 +203,44 @@ private:
     bool forwarded_clock(Die &die) const;
     int apb_level(const Die &die, uint64_t tick) const;
     void to_apb_edge(int die_index, bool rising);
+    void drive_apb(Die &die);
+    void resume_firmware(Die &die);
+};
+
+// Training code of one die, run as a coroutine that yields at every register access and is
+// resumed by the bench once that access completes on the die's own APB bus
+class FirmwareRun {
+public:
+    FirmwareRun(Bench &bench, int die_index, std::function<void(const phy_port *)> body);
+    ~FirmwareRun();
+    FirmwareRun(const FirmwareRun &) = delete;
+    FirmwareRun &operator=(const FirmwareRun &) = delete;
+
+    void start();
+    void resume();
+
+    int die_index;
+    bool started = false;
+    bool finished = false;
+    double start_us = 0;
+    double end_us = 0;
+    double command_us = -1;  // first command written to CTRL
+    double ended_us = -1;    // last STATUS read with a result after it
+    long accesses = 0;
+    std::string error;
+
+private:
+    Bench &bench;
+    std::function<void(const phy_port *)> body;
+    phy_port port{};
+    ucontext_t context{};
+    ucontext_t caller{};
+    std::vector<char> stack;
+
+    static void entry();
+    static int read(void *self, uint8_t address, uint32_t *value);
+    static int write(void *self, uint8_t address, uint32_t value);
+    int access(bool write, uint8_t address, uint32_t data, uint32_t *value);
 };
 
 // Model of the sender's marker and PRBS7 words, for the whole-word check

@@ -1,10 +1,12 @@
 // Self-checking bench of the PHY logic
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <functional>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -541,6 +543,235 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         tally.check(later[lane] == counts[lane], "counter of lane " + std::to_string(lane) + " frozen at sort-done");
 }
 
+// Training code on the dice
+
+using Sequence = std::function<int(const phy_port *, phy_result *)>;
+
+phy_settings default_settings() {
+    phy_settings settings;
+    phy_default_settings(&settings);
+    return settings;
+}
+
+// Run one sequence of the training code on each of the dice side by side, die by die stagger_us
+// later, and return the time from the first command until the last code read its end
+double run_code(Bench &bench, Tally &tally, const std::vector<int> &dice, const Sequence &sequence,
+                phy_result results[2], const std::string &name, double stagger_us = 0.0, double limit_us = 200.0) {
+    std::vector<std::unique_ptr<FirmwareRun>> runs;
+    std::vector<FirmwareRun *> pointers;
+    std::vector<double> delays;
+    for (size_t i = 0; i < dice.size(); i++) {
+        int die = dice[i];
+        results[die] = phy_result{};
+        runs.push_back(std::make_unique<FirmwareRun>(
+            bench, die, [&sequence, &results, die](const phy_port *port) { sequence(port, &results[die]); }));
+        pointers.push_back(runs.back().get());
+        delays.push_back(static_cast<double>(i) * stagger_us);
+    }
+    bool finished = bench.run_firmware(pointers, delays, limit_us);
+    tally.check(finished, name + ": the training code returns on every die");
+
+    double first = 1e30, last = 0;
+    for (const auto &run : runs) {
+        const phy_result &result = results[run->die_index];
+        tally.check(run->error.empty(), name + ": die " + std::to_string(run->die_index) + " code " + run->error);
+        std::printf("  die %d %s: %s, status 0x%08x, reason %u, %u polls, %u pick rounds, %ld accesses, "
+                    "returned after %.3f us\n",
+                    run->die_index, name.c_str(), phy_outcome_name(result.outcome),
+                    static_cast<unsigned>(result.status.raw), result.status.reason, result.polls, result.rounds,
+                    run->accesses, run->end_us - run->start_us);
+        if (run->command_us >= 0)
+            first = std::min(first, run->command_us);
+        last = std::max(last, run->ended_us >= 0 ? run->ended_us : run->end_us);
+    }
+    return first < 1e29 ? last - first : 0.0;
+}
+
+// The code passed, with the repair it should report and every lane failed that it picked as failed
+void expect_code_pass(Bench &bench, Tally &tally, const phy_result &result, int die, int repaired_lane,
+                      bool picks_served) {
+    std::string name = "die " + std::to_string(die);
+    tally.check(result.outcome == PHY_PASS, name + " training code passes (" + phy_outcome_name(result.outcome) + ")");
+    if (repaired_lane >= 0)
+        tally.check(result.repair.kind == PHY_REPAIR_LANE && static_cast<int>(result.repair.lane) == repaired_lane,
+                    name + " code reports the repair of lane " + std::to_string(repaired_lane));
+    else
+        tally.check(result.repair.kind == PHY_REPAIR_NONE, name + " code reports no repair");
+    if (picks_served) {
+        tally.check(result.rounds >= 1, name + " code served the pick wait");
+        for (int lane = 0; lane < RX_LANES; lane++)
+            tally.check(result.pick[lane].failed == (lane == repaired_lane),
+                        name + " code picked lane " + std::to_string(lane) +
+                            (lane == repaired_lane ? " as failed" : " a run"));
+    }
+    expect_pass(bench, tally, die, repaired_lane);
+}
+
+void print_maps(const phy_result &result, int die) {
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        const phy_pick &pick = result.pick[lane];
+        std::printf("  die %d lane %2d map 0x%08x transitions %u pick %s %2u to %2u, next %s %2u\n", die, lane,
+                    static_cast<unsigned>(result.map[lane]), static_cast<unsigned>((result.transitions >> lane) & 1),
+                    pick.failed ? "failed" : "run", pick.first, pick.last, pick.next_found ? "at" : "none", pick.next);
+    }
+}
+
+double code_cold_train(Bench &bench, Tally &tally, phy_result results[2], const phy_settings &settings,
+                       double stagger_us = 0.3) {
+    Sequence cold = [&settings](const phy_port *port, phy_result *result) {
+        return phy_cold_train(port, &settings, result);
+    };
+    return run_code(bench, tally, {0, 1}, cold, results, "cold training", stagger_us);
+}
+
+double code_idle_and_wake(Bench &bench, Tally &tally, phy_result results[2], const phy_settings &settings) {
+    Sequence idle = [&settings](const phy_port *port, phy_result *result) { return phy_idle(port, &settings, result); };
+    Sequence wake = [&settings](const phy_port *port, phy_result *result) { return phy_wake(port, &settings, result); };
+    run_code(bench, tally, {0, 1}, idle, results, "idle");
+    for (int die = 0; die < 2; die++)
+        tally.check(results[die].outcome == PHY_PASS, "die " + std::to_string(die) + " idles");
+    bench.run_us(0.5);
+    return run_code(bench, tally, {0, 1}, wake, results, "wake");
+}
+
+double code_recentre(Bench &bench, Tally &tally, phy_result results[2], const phy_settings &settings) {
+    Sequence recentre = [&settings](const phy_port *port, phy_result *result) {
+        return phy_recentre(port, &settings, result);
+    };
+    return run_code(bench, tally, {1}, recentre, results, "recentre");
+}
+
+// Sort of die 0 alone with lane 5's word clock dead; counters 0 on every other lane
+double code_sort(Bench &bench, Tally &tally, phy_sort_result &sort, const phy_settings &settings) {
+    phy_result results[2];
+    Sequence run = [&settings, &sort](const phy_port *port, phy_result *result) {
+        int outcome = phy_sort(port, &settings, &sort);
+        *result = sort.run;
+        return outcome;
+    };
+    double time = run_code(bench, tally, {0}, run, results, "sort");
+    tally.check(sort.run.outcome == PHY_PASS, std::string("sort code passes (") + phy_outcome_name(sort.run.outcome) + ")");
+    tally.check(sort.run.rounds >= 1, "sort code served the pick wait");
+    tally.check(sort.run.pick[5].failed, "sort code picked lane 5 as failed");
+    tally.check(sort.run.status.sort_done, "sort-done status");
+    for (int lane = 0; lane < DATA_LANES; lane++) {
+        bool dead = lane == 5;
+        tally.check(sort.count[lane] == (dead ? 63 : 0), "sort counter of lane " + std::to_string(lane));
+        tally.check(((sort.pass >> lane) & 1) == (dead ? 0 : 1), "sort result of lane " + std::to_string(lane));
+    }
+    tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");
+    return time;
+}
+
+void case_code_cold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    bench.die[0].fault[12].closed = true;
+    start_link(bench, tally, 0.4);
+    phy_settings settings = default_settings();
+    phy_result results[2];
+    double cold = code_cold_train(bench, tally, results, settings);
+    std::printf("  cold training by the code %.2f us\n", cold);
+    tally.check(cold <= COLD_LIMIT_US, "cold training within 16 us");
+    expect_code_pass(bench, tally, results[0], 0, 12, true);
+    expect_code_pass(bench, tally, results[1], 1, 5, true);
+    for (int die = 0; die < 2; die++) {
+        check_codes(bench, tally, die, true);
+        check_words(bench, tally, die, 64);
+        check_registers(bench, tally, die);
+    }
+}
+
+void case_code_bad_lanes(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[3].closed = true;
+    bench.die[1].fault[9].closed = true;
+    start_link(bench, tally, 0.4);
+    phy_settings settings = default_settings();
+    phy_result results[2];
+    code_cold_train(bench, tally, results, settings, 0.0);
+    const phy_result &die1 = results[1];
+    tally.check(die1.outcome == PHY_FAIL && die1.status.reason == PHY_REASON_TOO_MANY,
+                "die 1 code ends in a fail status, reason 5");
+    tally.check(die1.repair.kind == PHY_REPAIR_IMPOSSIBLE, "die 1 code finds the two lanes beyond repair");
+    tally.check(die1.pick[3].failed && die1.pick[9].failed, "die 1 code picked lanes 3 and 9 as failed");
+    tally.check(die1.lane_fail == ((1u << 3) | (1u << 9)), "LANE_FAIL names lanes 3 and 9");
+    tally.check(die1.polls <= settings.train_timeout / 2u + 64u, "within the code's poll limit");
+    expect_code_pass(bench, tally, results[0], 0, -1, true);
+}
+
+void case_code_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].ck8_dead = true;
+    start_link(bench, tally, 0.4);
+    phy_settings settings = default_settings();
+    phy_result results[2];
+    code_cold_train(bench, tally, results, settings, 0.0);
+    tally.check(results[1].outcome == PHY_FAIL && results[1].status.reason == PHY_REASON_NO_CORE_CLOCK,
+                "die 1 code ends in a fail status for want of a core clock");
+    tally.check(results[0].outcome == PHY_FAIL && results[0].status.reason == PHY_REASON_NO_CLOCK,
+                "die 0 code ends in a fail status for want of a forwarded clock");
+    tally.check(results[1].rounds == 0 && results[0].rounds == 0, "no pick wait without a clock");
+}
+
+// The watchdog set far beyond the code's poll limit, so only the code's own limit ends the wait
+void case_code_no_answer(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].ck8_dead = true;
+    start_link(bench, tally, 0.4);
+    phy_settings settings = default_settings();
+    settings.train_timeout = 60000;
+    settings.poll_limit = 500;
+    phy_result results[2];
+    Sequence cold = [&settings](const phy_port *port, phy_result *result) {
+        return phy_cold_train(port, &settings, result);
+    };
+    run_code(bench, tally, {1}, cold, results, "cold training");
+    tally.check(results[1].outcome == PHY_TIMEOUT && results[1].polls == 500,
+                "die 1 code gives up after exactly 500 polls");
+    Status status = bench.status(1);
+    tally.check(status.busy(), "die 1's own watchdog has not run out yet");
+}
+
+void case_code_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.sort_alone = true;
+    bench.die[0].fault[5].dead_clock = true;
+    start_link(bench, tally, 0.0, false);
+    phy_sort_result sort{};
+    double time = code_sort(bench, tally, sort, default_settings());
+    std::printf("  sort by the code %.2f us, counters", time);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        std::printf(" %u", sort.count[lane]);
+    std::printf("\n");
+}
+
+void case_code_wake_recentre(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    phy_settings settings = default_settings();
+    phy_result results[2];
+    code_cold_train(bench, tally, results, settings);
+    expect_code_pass(bench, tally, results[1], 1, 5, true);
+    for (int wake = 0; wake < 3; wake++) {
+        double time = code_idle_and_wake(bench, tally, results, settings);
+        std::printf("  wake %d by the code %.3f us\n", wake, time);
+        tally.check(time <= WAKE_LIMIT_US, "wake within 1 us");
+        expect_code_pass(bench, tally, results[0], 0, -1, false);
+        expect_code_pass(bench, tally, results[1], 1, 5, false);
+        check_words(bench, tally, 1, 48);
+    }
+    int before = bench.code(1, 4);
+    bench.die[1].fault[4].drift_ps += 10.0;
+    double time = code_recentre(bench, tally, results, settings);
+    std::printf("  recentre by the code after 10 ps on lane 4: %.3f us, code %d -> %d\n", time, before,
+                bench.code(1, 4));
+    expect_code_pass(bench, tally, results[1], 1, 5, false);
+    check_codes(bench, tally, 1, false);
+    check_words(bench, tally, 1, 48);
+}
+
 std::string pick_lane_file(const std::string &folder, const std::string &corner) {
     std::string model = folder + "/lanes_" + corner + ".txt";
     if (std::filesystem::exists(model))
@@ -588,6 +819,14 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601 + shift); }},
         {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701 + shift); }},
         {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801 + shift); }},
+        {"code_cold_tt", [&](Tally &t) { case_code_cold(corner[0], t, 951 + shift); }},
+        {"code_cold_ss", [&](Tally &t) { case_code_cold(corner[1], t, 952 + shift); }},
+        {"code_cold_ff", [&](Tally &t) { case_code_cold(corner[2], t, 953 + shift); }},
+        {"code_two_bad_lanes", [&](Tally &t) { case_code_bad_lanes(tt, t, 954 + shift); }},
+        {"code_no_ck8", [&](Tally &t) { case_code_no_ck8(tt, t, 955 + shift); }},
+        {"code_no_answer", [&](Tally &t) { case_code_no_answer(tt, t, 956 + shift); }},
+        {"code_wake_recentre", [&](Tally &t) { case_code_wake_recentre(tt, t, 957 + shift); }},
+        {"code_sort_dead_lane", [&](Tally &t) { case_code_sort(tt, t, 958 + shift); }},
     };
 
     long checks = 0, failures = 0;
@@ -614,40 +853,87 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
     return 0;
 }
 
-// Train with one repair and wake on one lane file, and print die 1's codes
+// Run the training code on one lane file: cold training with one repair, a wake, a recentre after a
+// drift step, and a sort of die 0 alone; print the figures and die 1's codes
 int run_training(const std::string &path, const std::string &sweep_path, const std::string &vcd_path, double vcd_from,
                  double vcd_to) {
     LaneFile lanes = read_lane_file(path);
     std::printf("reading %s (corner %s)\n", path.c_str(), lanes.corner.c_str());
     Tally tally;
     tally.name = "training";
+    phy_settings settings = default_settings();
+    phy_result results[2];
+
+    // Cold training, lane 5 closed towards die 1
     Bench bench(lanes, 11);
     bench.die[1].fault[5].closed = true;
     bench.record_sweep = !sweep_path.empty();
     if (!vcd_path.empty())
         bench.trace_to(vcd_path, vcd_from, vcd_to);
     start_link(bench, tally, 0.4);
-    double cold = cold_train(bench, tally);
+    std::printf("cold training\n");
+    double cold = code_cold_train(bench, tally, results, settings);
+    phy_result trained = results[1];
+    expect_code_pass(bench, tally, results[1], 1, 5, true);
+    expect_code_pass(bench, tally, results[0], 0, -1, true);
+    check_codes(bench, tally, 1, true);
+    check_words(bench, tally, 1, 64);
+    print_maps(trained, 1);
     if (!sweep_path.empty()) {
         FILE *out = std::fopen(sweep_path.c_str(), "w");
         if (!out)
             throw std::runtime_error("cannot write " + sweep_path);
-        std::fprintf(out, "# die 1 sweep on %s: lane code pass, then trained lane code\n", path.c_str());
+        std::fprintf(out, "# die 1 cold training by the training code on %s\n", path.c_str());
+        std::fprintf(out, "# step lane code pass; map lane passmap transitions; pick lane first last failed; "
+                          "trained lane code failed\n");
         for (const Bench::SweepPoint &point : bench.sweep)
             std::fprintf(out, "step %d %d %d\n", point.lane, point.code, point.pass);
-        uint32_t failed = bench.apb_read(1, reg::LANE_FAIL);
+        for (int lane = 0; lane < RX_LANES; lane++) {
+            const phy_pick &pick = trained.pick[lane];
+            std::fprintf(out, "map %d 0x%08x %u\n", lane, static_cast<unsigned>(trained.map[lane]),
+                         static_cast<unsigned>((trained.transitions >> lane) & 1));
+            std::fprintf(out, "pick %d %u %u %d\n", lane, pick.first, pick.last, pick.failed ? 1 : 0);
+        }
         for (int lane = 0; lane < RX_LANES; lane++)
-            std::fprintf(out, "trained %d %d %d\n", lane, bench.code(1, lane), (failed >> lane) & 1);
+            std::fprintf(out, "trained %d %d %u\n", lane, trained.code[lane],
+                         static_cast<unsigned>((trained.lane_fail >> lane) & 1));
         std::fclose(out);
     }
-    expect_pass(bench, tally, 1, 5);
-    expect_pass(bench, tally, 0, -1);
-    double wake = idle_and_wake(bench, tally, 0.5);
-    expect_pass(bench, tally, 1, 5);
+
+    // Wake with the codes kept
+    std::printf("wake\n");
+    double wake = code_idle_and_wake(bench, tally, results, settings);
+    expect_code_pass(bench, tally, results[1], 1, 5, false);
+    expect_code_pass(bench, tally, results[0], 0, -1, false);
     check_words(bench, tally, 1, 64);
-    std::printf("cold_training_us = %.3f\nwake_us = %.3f\n", cold, wake);
+
+    // Recentre after a drift step on lane 4
+    std::printf("recentre\n");
+    int before = bench.code(1, 4);
+    bench.die[1].fault[4].drift_ps += 10.0;
+    double recentre = code_recentre(bench, tally, results, settings);
+    std::printf("  lane 4 drifted by 10 ps, code %d -> %d\n", before, bench.code(1, 4));
+    expect_code_pass(bench, tally, results[1], 1, 5, false);
+    check_codes(bench, tally, 1, false);
+    check_words(bench, tally, 1, 64);
+
+    // Sort of die 0 alone, lane 5's word clock dead
+    std::printf("sort\n");
+    Bench sorting(lanes, 12);
+    sorting.sort_alone = true;
+    sorting.die[0].fault[5].dead_clock = true;
+    start_link(sorting, tally, 0.0, false);
+    phy_sort_result sort{};
+    double sort_time = code_sort(sorting, tally, sort, settings);
+
+    std::printf("cold_training_us = %.3f\nwake_us = %.3f\nrecentre_us = %.3f\nsort_us = %.3f\n", cold, wake,
+                recentre, sort_time);
     for (int lane = 0; lane < RX_LANES; lane++)
-        std::printf("trained_code %d %d\n", lane, bench.code(1, lane));
+        std::printf("trained_code %d %d\n", lane, trained.code[lane]);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        std::printf("sort_count %d %u\n", lane, sort.count[lane]);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+        std::printf("sort_pass %d %u\n", lane, (sort.pass >> lane) & 1u);
     std::printf("training checks %ld, failures %ld\n", tally.checks, tally.failures);
     return tally.failures == 0 ? 0 : 1;
 }

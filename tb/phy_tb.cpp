@@ -543,6 +543,219 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         tally.check(later[lane] == counts[lane], "counter of lane " + std::to_string(lane) + " frozen at sort-done");
 }
 
+constexpr uint32_t STATUS_PICK_WAIT = 1u << 24;
+constexpr unsigned REASON_NO_PICKS = 10;
+constexpr uint32_t ALL_LANES = (1u << RX_LANES) - 1;
+
+// Poll STATUS until the die waits for picks; false if it leaves busy first or the limit passes
+bool wait_pick(Bench &bench, int die, double limit_us, bool *every_access_completed = nullptr) {
+    double start = bench.us();
+    while (bench.us() - start < limit_us) {
+        bool completed = false;
+        Status status{bench.apb_read(die, reg::STATUS, &completed)};
+        if (every_access_completed)
+            *every_access_completed = *every_access_completed && completed;
+        if (status.raw & STATUS_PICK_WAIT)
+            return true;
+        if (!status.busy())
+            return false;
+    }
+    return false;
+}
+
+struct CoarseRun {
+    int first, last;
+};
+
+std::vector<CoarseRun> coarse_runs(uint32_t map) {
+    std::vector<CoarseRun> runs;
+    for (int step = 0; step < 32; step++) {
+        if (!((map >> step) & 1))
+            continue;
+        if (!runs.empty() && runs.back().last == step - 1)
+            runs.back().last = step;
+        else
+            runs.push_back({step, step});
+    }
+    return runs;
+}
+
+std::vector<CoarseRun> usable_runs(uint32_t map, int allowance) {
+    std::vector<CoarseRun> usable;
+    for (const CoarseRun &run : coarse_runs(map)) {
+        int centre = (4 * run.first + 4 * run.last) / 2;
+        if (run.first != 0 && run.last != 31 && centre >= allowance && centre <= 127 - allowance)
+            usable.push_back(run);
+    }
+    return usable;
+}
+
+// PICK word for the given usable run of a lane (0 for the lowest), with the lane failed when there is none
+uint32_t pick_word(uint32_t map, bool toggled, int allowance, size_t choice) {
+    std::vector<CoarseRun> usable = usable_runs(map, allowance);
+    if (map == 0xFFFFFFFFu || !toggled || choice >= usable.size())
+        return 1u << 31;
+    const CoarseRun &pick = usable[choice];
+    uint32_t word = static_cast<uint32_t>(pick.first) | static_cast<uint32_t>(pick.last) << 8;
+    for (const CoarseRun &run : coarse_runs(map))
+        if (run.first > pick.last) {
+            word |= static_cast<uint32_t>(run.first) << 16 | 1u << 21;
+            break;
+        }
+    return word;
+}
+
+// Die 1 trains on picks written over APB: one lane on its second usable run, lane 11 failed on purpose
+void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    const int forced_fail = 11;
+    const uint32_t settings = command::REPAIR_ENABLE | command::FIRMWARE_PICKS;
+    Bench bench(lanes, seed);
+    bench.record_sweep = true;
+    start_link(bench, tally, 0.4);
+    bench.sweep.clear();
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(0.3);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | settings);
+    tally.check(bench.apb_read(1, reg::CTRL) == settings, "CTRL reads back repair enable and firmware picks");
+    if (!tally.check(wait_pick(bench, 1, 20.0), "die 1 waits for picks after its coarse sweep"))
+        return;
+    std::printf("  pick wait at %.2f us\n", bench.us());
+
+    // Maps against the coarse codes that the bench saw die 1 visit
+    uint32_t expected[RX_LANES] = {}, maps[RX_LANES] = {};
+    int visited = 0;
+    for (const Bench::SweepPoint &point : bench.sweep)
+        if (point.code % 4 == 0) {
+            expected[point.lane] |= static_cast<uint32_t>(point.pass) << (point.code / 4);
+            visited++;
+        }
+    tally.check(visited == 32 * RX_LANES, "bench saw 32 coarse codes of every lane, " + std::to_string(visited) +
+                                              " in all");
+    uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS);
+    tally.check(transitions == ALL_LANES, "TRANSITIONS names every lane");
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
+        tally.check(bench.apb_read(1, reg::SELECT) == static_cast<uint32_t>(lane), "SELECT reads back");
+        maps[lane] = bench.apb_read(1, reg::MAP);
+        char text[160];
+        std::snprintf(text, sizeof text, "lane %d MAP 0x%08x, bench saw 0x%08x", lane, maps[lane], expected[lane]);
+        tally.check(maps[lane] == expected[lane], text);
+    }
+
+    // Move the first lane that has a second usable run onto it
+    int allowance = static_cast<int>(bench.apb_read(1, reg::DRIFT) & 127);
+    int moved = -1;
+    for (int lane = 0; lane < RX_LANES && moved < 0; lane++)
+        if (lane != forced_fail && usable_runs(maps[lane], allowance).size() >= 2)
+            moved = lane;
+    if (!tally.check(moved >= 0, "a lane has a second usable run"))
+        return;
+    CoarseRun own = usable_runs(maps[moved], allowance)[0], second = usable_runs(maps[moved], allowance)[1];
+    std::printf("  lane %d: usable runs at steps %d to %d and %d to %d, picking the second\n", moved, own.first,
+                own.last, second.first, second.last);
+
+    // Write every lane's pick and read it back
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        uint32_t word = pick_word(maps[lane], (transitions >> lane) & 1, allowance, lane == moved ? 1 : 0);
+        if (lane == forced_fail)
+            word |= 1u << 31;
+        bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
+        bench.apb_write(1, reg::PICK, word);
+        tally.check(bench.apb_read(1, reg::PICK) == word, "lane " + std::to_string(lane) + " PICK reads back");
+    }
+    Status before = bench.status(1);
+    tally.check(before.busy() && (before.raw & STATUS_PICK_WAIT), "die 1 still waits before continue");
+    std::printf("  continue at %.2f us\n", bench.us());
+    bench.apb_write(1, reg::CTRL, command::CONTINUE | settings);
+    tally.check(!(bench.status(1).raw & STATUS_PICK_WAIT), "pick wait clears on continue");
+
+    tally.check(bench.wait_idle({0, 1}, 40.0), "training finishes");
+    expect_pass(bench, tally, 0, -1);
+    expect_pass(bench, tally, 1, forced_fail);
+    tally.check(bench.status(1).attempts() == 1, "die 1 passes on its first attempt");
+
+    // The moved lane's code lies within its picked run's fine edges
+    int code = bench.code(1, moved);
+    char text[160];
+    std::snprintf(text, sizeof text, "lane %d code %d within codes %d to %d of the picked run", moved, code,
+                  4 * second.first - 3, 4 * second.last + 3);
+    tally.check(code >= 4 * second.first - 3 && code <= 4 * second.last + 3, text);
+    std::snprintf(text, sizeof text, "lane %d code %d outside codes %d to %d of the hardware's own run", moved, code,
+                  4 * own.first - 3, 4 * own.last + 3);
+    tally.check(code < 4 * own.first - 3 || code > 4 * own.last + 3, text);
+    check_codes(bench, tally, 1, false);
+    check_words(bench, tally, 1, 64);
+    check_words(bench, tally, 0, 32);
+}
+
+// Die 1 waits for picks that never come and must fail with reason 10 after its wait time-out
+void case_pick_timeout(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    const uint32_t settings = command::REPAIR_ENABLE | command::FIRMWARE_PICKS;
+    Bench bench(lanes, seed);
+    bench.die[1].fault[7].dead_clock = true;
+    start_link(bench, tally, 0.4);
+    uint32_t wait_timeout = bench.apb_read(1, reg::WAIT_TIMEOUT);
+    double limit = wait_timeout * 4 * WORD_TICKS * TICK_PS * 1e-6;
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(0.3);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | settings);
+    bool completed = true;
+    if (!tally.check(wait_pick(bench, 1, 20.0, &completed), "die 1 waits for picks after its coarse sweep"))
+        return;
+    double start = bench.us();
+
+    // A lane without a word clock shows no transition and no passing code
+    bool done = false;
+    uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS, &done);
+    completed = completed && done;
+    char text[160];
+    std::snprintf(text, sizeof text, "TRANSITIONS 0x%05x names every lane but lane 7, whose word clock is dead",
+                  transitions);
+    tally.check(transitions == (ALL_LANES & ~(1u << 7)), text);
+    bench.apb_write(1, reg::SELECT, 7, &done);
+    completed = completed && done;
+    tally.check(bench.apb_read(1, reg::MAP, &done) == 0, "lane 7 passes no code");
+    completed = completed && done;
+    bench.apb_write(1, reg::SELECT, 3, &done);
+    completed = completed && done;
+    tally.check(bench.apb_read(1, reg::MAP, &done) != 0, "lane 3 passes some codes");
+    completed = completed && done;
+    bench.apb_write(1, reg::SELECT, RX_LANES, &done);
+    completed = completed && done;
+    tally.check(bench.apb_read(1, reg::MAP, &done) == 0, "MAP reads 0 for a lane past the spare");
+    completed = completed && done;
+
+    // Never continue, and poll until the sequence ends
+    Status status;
+    while (bench.us() - start < 2 * limit + 5) {
+        status = Status{bench.apb_read(1, reg::STATUS, &done)};
+        completed = completed && done;
+        if (!status.busy())
+            break;
+    }
+    double waited = bench.us() - start;
+    std::printf("  die 1 status 0x%08x %.2f us after pick wait, time-out %.2f us\n", status.raw, waited, limit);
+    tally.check(completed, "every APB access completes during the wait");
+    tally.check(status.failed() && status.reason() == REASON_NO_PICKS, "die 1 fails with reason 10");
+    tally.check(!(status.raw & STATUS_PICK_WAIT), "pick wait clears with the fail status");
+    std::snprintf(text, sizeof text, "fail %.2f us after pick wait, within 0.25 us of the %.2f us time-out", waited,
+                  limit);
+    tally.check(std::fabs(waited - limit) <= 0.25, text);
+
+    // A late continue starts nothing
+    bench.apb_write(1, reg::CTRL, command::CONTINUE | settings);
+    bench.run_us(1.0);
+    Status late = bench.status(1);
+    tally.check(late.raw == status.raw, "a late continue leaves STATUS as it was");
+
+    // Train again on the hardware's own picks
+    bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    tally.check(bench.wait_idle({1}, 40.0), "training again finishes");
+    expect_pass(bench, tally, 1, 7);
+    expect_pass(bench, tally, 0, -1);
+    check_words(bench, tally, 1, 32);
+}
+
 // Training code on the dice
 
 using Sequence = std::function<int(const phy_port *, phy_result *)>;
@@ -819,6 +1032,8 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         {"S4_V2_drift", [&](Tally &t) { case_drift(tt, t, 601 + shift); }},
         {"S2_V4_sort_dead_lane", [&](Tally &t) { case_sort(tt, t, 701 + shift); }},
         {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801 + shift); }},
+        {"firmware_pick_hold", [&](Tally &t) { case_pick_hold(tt, t, 901 + shift); }},
+        {"firmware_pick_timeout", [&](Tally &t) { case_pick_timeout(tt, t, 902 + shift); }},
         {"code_cold_tt", [&](Tally &t) { case_code_cold(corner[0], t, 951 + shift); }},
         {"code_cold_ss", [&](Tally &t) { case_code_cold(corner[1], t, 952 + shift); }},
         {"code_cold_ff", [&](Tally &t) { case_code_cold(corner[2], t, 953 + shift); }},

@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 60,424 cells, 13,499 of them flip-flops. Synthesised one at a time, the FIFOs take about 14,000 of them, the sequencer 16,000, the checkers 13,000 and the generators 6,000. Mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow), it is 65,084 cells and 9,202 µm², 56 % of it in flip-flops. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 63,868 cells, 14,345 of them flip-flops. The pass maps and picks of the training code account for 3,444 cells and 846 flip-flops of that. Before they were added, the FIFOs took about 14,000 cells when synthesised one at a time, the sequencer 16,000, the checkers 13,000 and the generators 6,000, and the logic mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow) was 65,084 cells and 9,202 µm², 56 % of it in flip-flops. Neither split has been repeated since. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 
@@ -54,15 +54,15 @@ A Yosys generic synthesis of `phy_logic` (`read_slang`, `synth -flatten`) gives 
 | `rx_word_clk[n]` | port, one a lane | 0.5 ns | lane n's `rx_gearbox` and FIFO write side, the clock-present divider on lane 17 |
 | `clk_apb` | port | 10 ns in the bench | registers, sideband, watchdog, clock detectors |
 
-`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Four buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), and the error counters (synchronised bit by bit, so they must be read while no sequence counts).
+`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (read one cycle after continue arrives through the command toggle, and written by the training code only while the sequencer waits).
 
 ## Registers
 
-Every access completes in its access phase, whether or not the core clock runs. Codes, the repair map and the other sequence results are captured when a sequence ends. The error counters are read through a two-flop synchroniser, so you should read them while no sequence is counting, for example after sort-done.
+Every access completes in its access phase, whether or not the core clock runs. Codes, the repair map and the other sequence results are captured when a sequence ends. Every CTRL write stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters are read through a two-flop synchroniser, so you should read them while no sequence is counting, for example after sort-done.
 
 | Address | Name | Access | Contents | Reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | W, R | bits 0 to 4 start train, idle, wake, recentre and sort (write 1), bit 8 enables repair, bit 9 adds the PRBS31 check | 0x100 |
+| 0x00 | CTRL | W, R | bits 0 to 4 start train, idle, wake, recentre and sort (write 1), bit 5 continues a sequence that waits for picks (write 1), bit 8 enables repair, bit 9 adds the PRBS31 check, bit 10 hands the run choice to the training code | 0x100 |
 | 0x04 | STATUS | R | see below | |
 | 0x08 | LANE_FAIL | R | bits 16:0, lanes failed in the last sequence | 0 |
 | 0x0C | TRAIN_TIMEOUT | R/W | watchdog of every sequence, in `clk_apb` cycles | 4000 |
@@ -75,6 +75,10 @@ Every access completes in its access phase, whether or not the core clock runs. 
 | 0x74 | ID | R | 0x50480117 | |
 | 0x78 | ZCODE | R/W | bits 2:0, driver segments | 7 |
 | 0x7C | SORT_LOCKED | R | bits 15:0, data lanes whose sort checker has locked | 0 |
+| 0x80 | SELECT | R/W | bits 4:0, the lane (0 to 16) that MAP and PICK address | 0 |
+| 0x84 | MAP | R | pass map of the selected lane in the last coarse sweep, bit k set when code 4k passed | 0 |
+| 0x88 | PICK | R/W | pick of the selected lane: bits 4:0 first and bits 12:8 last coarse step of the chosen run, bits 20:16 first step of the next run after it, bit 21 next run found, bit 31 lane failed | 0 |
+| 0x8C | TRANSITIONS | R | bits 16:0, lanes whose checker saw a transition in the last coarse sweep | 0 |
 
 | STATUS bits | Meaning |
 |---|---|
@@ -89,6 +93,7 @@ Every access completes in its access phase, whether or not the core clock runs. 
 | 16:12 | repair map: the failed data lane, 16 for none |
 | 19:17 | repair map version |
 | 23:20 | cold training attempts of the last sequence |
+| 24 | pick wait: the sequence waits for the training code's picks |
 
 | Reason | Meaning |
 |---|---|
@@ -101,6 +106,7 @@ Every access completes in its access phase, whether or not the core clock runs. 
 | 7 | a lane's marker was not found or could not be aligned |
 | 8 | the named marker of a repair never came |
 | 9 | a lane lost its eye while recentring |
+| 10 | no continue came within the wait time-out while the sequence waited for picks |
 
 ## Words on the lanes
 
@@ -111,6 +117,8 @@ A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones 
 You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train. The two dies need not start together, because every message is retried until the other die answers.
 
 **Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+
+**Picks by the training code.** With CTRL bit 10 set when a sequence starts, every coarse sweep of that sequence (cold training, each retry and sort) stops after its last step with each lane's pass map in MAP and its transition flag in TRANSITIONS, and sets pick wait. The training code then writes each lane's run, next run and fail bit to PICK and writes continue, which clears pick wait. The sequencer loads the picks of all 17 lanes and goes on exactly as after its own choice, with the fine edges, alignment, repair and locked check. Continue is ignored unless pick wait is set. If no continue comes within WAIT_TIMEOUT core cycles, the sequence ends in a fail status (reason 10).
 
 **Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
 
@@ -161,6 +169,8 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `S4_V2_drift` | S4, V2 | lane 4 drifted in 10 ps steps each way with a recentre after each, then by 70 % of its margin across a wake, then on in 3 ps steps | codes follow the eye, one-UI hops at both ends, the wake passes within 1 µs, the later recentres hop, whole words |
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake and a recentre | whole words on PRBS31 |
+| `firmware_pick_hold` | | die 1 trains with CTRL bit 10 and the bench writes the picks over APB: the first lane with two usable runs gets its second, lane 11 is marked failed | every MAP equals the coarse codes the bench saw, TRANSITIONS names all lanes, PICK reads back, pick wait clears on continue, the moved lane's code lies in its picked run, lane 11 is repaired, codes near their eye centres, whole words |
+| `firmware_pick_timeout` | | die 1 trains with CTRL bit 10, lane 7's word clock dead, and is never continued | TRANSITIONS and MAP show lane 7 without transitions or passes, reason 10 within 0.25 µs of the wait time-out, every APB access completes, a late continue changes nothing, training again without bit 10 repairs lane 7 |
 
 A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run (`signoff run signoff/lane.toml`) made 4,235 checks with no failure on the model's lane files.
 

@@ -54,7 +54,7 @@ A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, 
 | `rx_word_clk[n]` | port, one a lane | 0.5 ns | lane n's `rx_gearbox` and FIFO write side, the clock-present divider on lane 17 |
 | `clk_apb` | port | 10 ns in the bench | registers, sideband, watchdog, clock detectors |
 
-`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (read one cycle after continue arrives through the command toggle, and written by the training code only while the sequencer waits).
+`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (written before continue and read only once continue has arrived through the command toggle).
 
 ## Registers
 

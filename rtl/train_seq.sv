@@ -530,7 +530,6 @@ module train_seq (
                 logic active, ending, cut;
                 logic [4:0] first, last;
                 logic [7:0] centre;
-                logic [31:0] map;
                 active = in_run[lane] || step_pass[lane];
                 ending = active && (!step_pass[lane] || step == 5'd31);
                 first  = in_run[lane] ? run_start[lane] : step;
@@ -538,8 +537,7 @@ module train_seq (
                 cut    = first == 5'd0 || (step_pass[lane] && step == 5'd31);
                 centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
                 // Shift each result in from the top, so that bit k holds step k after the sweep
-                map = pass_maps[lane];
-                pass_maps[lane] <= {step_pass[lane], map[31:1]};
+                pass_maps[lane] <= {step_pass[lane], 31'd0} | pass_maps[lane] >> 1;
                 if (!step_pass[lane]) any_fail[lane] <= 1'b1;
                 if (transitions_seen[lane]) any_transition[lane] <= 1'b1;
                 if (step_pass[lane] && !in_run[lane]) run_start[lane] <= step;

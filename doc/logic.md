@@ -23,7 +23,7 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 63,868 cells, 14,345 of them flip-flops. The pass maps and picks of the training code account for 3,444 cells and 846 flip-flops of that. Before they were added, the FIFOs took about 14,000 cells when synthesised one at a time, the sequencer 16,000, the checkers 13,000 and the generators 6,000, and the logic mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow) was 65,084 cells and 9,202 µm², 56 % of it in flip-flops. Neither split has been repeated since. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 63,772 cells, 14,345 of them flip-flops. The pass maps and picks of the training code account for 3,348 cells and 846 flip-flops of that. Before they were added, the FIFOs took about 14,000 cells when synthesised one at a time, the sequencer 16,000, the checkers 13,000 and the generators 6,000, and the logic mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow) was 65,084 cells and 9,202 µm², 56 % of it in flip-flops. Neither split has been repeated since. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
 
 ## Ports
 

@@ -177,8 +177,8 @@ module train_seq (
 
   assign state_code  = state;
   assign transitions = any_transition;
-  assign fresh      = state != state_last;
-  assign elapsed = fresh ? 16'd0 : timer;
+  assign fresh       = state != state_last;
+  assign elapsed     = fresh ? 16'd0 : timer;
 
   // Receive map, switched in the cycle of the named marker
   assign commit_lane = pending_map == 5'd0 ? 5'd1 : 5'd0;

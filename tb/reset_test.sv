@@ -48,6 +48,18 @@ module reset_test;
     $display("%s: %0d output bits unknown", when, unknown);
   endtask
 
+  task automatic read_register(input logic [7:0] address, input string when);
+    @(negedge clk_apb);
+    psel = 1'b1;
+    paddr = address;
+    @(negedge clk_apb);
+    penable = 1'b1;
+    #1 check(when);
+    @(negedge clk_apb);
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
   initial begin
     // Assert reset from power-up with the word clock, and so the core clock, withheld
     #0.5 rst_n = 1'b0;
@@ -62,16 +74,11 @@ module reset_test;
     if (tx_rstb !== 1'b1)
       $fatal(1, "tx_rstb not released 40 register clocks after reset");
 
-    // Read the status register without a core clock
-    @(negedge clk_apb);
-    psel = 1'b1;
-    paddr = 8'h04;
-    @(negedge clk_apb);
-    penable = 1'b1;
-    #1 check("status read, no word clock");
-    @(negedge clk_apb);
-    psel = 1'b0;
-    penable = 1'b0;
+    // Read the status register and the training code's registers without a core clock
+    read_register(8'h04, "status read, no word clock");
+    read_register(8'h84, "MAP read, no word clock");
+    read_register(8'h88, "PICK read, no word clock");
+    read_register(8'h8C, "TRANSITIONS read, no word clock");
 
     // Start the word clock and let the core leave reset
     word_clock_on = 1'b1;

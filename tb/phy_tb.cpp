@@ -688,6 +688,57 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     check_words(bench, tally, 0, 32);
 }
 
+// Die 1 on the rule's picks: a word slip at its first locked check makes it sweep and wait for picks again
+void case_pick_retry(const LaneFile &lanes, Tally &tally, uint64_t seed) {
+    const uint32_t settings = command::REPAIR_ENABLE | command::FIRMWARE_PICKS;
+    Bench bench(lanes, seed);
+    bench.die[1].fault[5].closed = true;
+    start_link(bench, tally, 0.4);
+    bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
+    bench.run_us(0.3);
+    bench.apb_write(1, reg::CTRL, command::TRAIN | settings);
+    for (int round = 1; round <= 2; round++) {
+        if (!tally.check(wait_pick(bench, 1, 30.0), "die 1 waits for picks in round " + std::to_string(round)))
+            return;
+        std::printf("  pick wait %d at %.2f us\n", round, bench.us());
+
+        // Pick the lowest usable run of every lane
+        uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS);
+        int allowance = static_cast<int>(bench.apb_read(1, reg::DRIFT) & 127);
+        uint32_t failed = 0;
+        for (int lane = 0; lane < RX_LANES; lane++) {
+            bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
+            uint32_t word = pick_word(bench.apb_read(1, reg::MAP), (transitions >> lane) & 1, allowance, 0);
+            bench.apb_write(1, reg::PICK, word);
+            failed |= (word >> 31) << lane;
+        }
+        tally.check(failed == 1u << 5, "the rule fails only the closed lane 5 in round " + std::to_string(round));
+        bench.apb_write(1, reg::CTRL, command::CONTINUE | settings);
+        if (round == 2)
+            break;
+
+        // Move lane 9's FIFO by a word at the first locked check
+        bool moved = false;
+        for (int i = 0; i < 400000 && !moved; i++) {
+            bench.step();
+            if (bench.die[1].top->rootp->phy_logic__DOT__sequencer__DOT__state_code == STATE_LOCK) {
+                bench.die[1].fault[9].word_offset = 1;
+                moved = true;
+            }
+        }
+        if (!tally.check(moved, "die 1 reached its locked check"))
+            return;
+    }
+    tally.check(bench.wait_idle({0, 1}, 40.0), "training finishes");
+    Status status = bench.status(1);
+    std::printf("  die 1 attempts %u\n", status.attempts());
+    tally.check(status.attempts() == 2, "die 1 passes on its second attempt");
+    expect_pass(bench, tally, 1, 5);
+    expect_pass(bench, tally, 0, -1);
+    check_codes(bench, tally, 1, true);
+    check_words(bench, tally, 1, 64);
+}
+
 // Die 1 waits for picks that never come and must fail with reason 10 after its wait time-out
 void case_pick_timeout(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     const uint32_t settings = command::REPAIR_ENABLE | command::FIRMWARE_PICKS;
@@ -1034,6 +1085,7 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         {"mission_prbs31", [&](Tally &t) { case_prbs31(tt, t, 801 + shift); }},
         {"firmware_pick_hold", [&](Tally &t) { case_pick_hold(tt, t, 901 + shift); }},
         {"firmware_pick_timeout", [&](Tally &t) { case_pick_timeout(tt, t, 902 + shift); }},
+        {"firmware_pick_retry", [&](Tally &t) { case_pick_retry(tt, t, 903 + shift); }},
         {"code_cold_tt", [&](Tally &t) { case_code_cold(corner[0], t, 951 + shift); }},
         {"code_cold_ss", [&](Tally &t) { case_code_cold(corner[1], t, 952 + shift); }},
         {"code_cold_ff", [&](Tally &t) { case_code_cold(corner[2], t, 953 + shift); }},

@@ -170,6 +170,7 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `S2_V4_sort_dead_lane` | S2, V4 | sort run of die 0 alone with lane 5's word clock dead | sort-done, counters 0 except 63 on lane 5, unchanged 3 µs after parking |
 | `mission_prbs31` | | training with the PRBS31 check, then a wake and a recentre | whole words on PRBS31 |
 | `firmware_pick_hold` | | die 1 trains with CTRL bit 10 and the bench writes the picks over APB: the first lane with two usable runs gets its second, lane 11 is marked failed | every MAP equals the coarse codes the bench saw, TRANSITIONS names all lanes, PICK reads back, pick wait clears on continue, the moved lane's code lies in its picked run, lane 11 is repaired, codes near their eye centres, whole words |
+| `firmware_pick_retry` | | die 1 trains with CTRL bit 10 and lane 5 closed, the bench picks every lane's lowest usable run, and lane 9 moves by one word at the first locked check | a second pick wait after the failed check, only lane 5 failed by the rule in both rounds, a pass on the second attempt with lane 5 repaired, codes in the lowest usable eye, whole words |
 | `firmware_pick_timeout` | | die 1 trains with CTRL bit 10, lane 7's word clock dead, and is never continued | TRANSITIONS and MAP show lane 7 without transitions or passes, reason 10 within 0.25 µs of the wait time-out, every APB access completes, a late continue changes nothing, training again without bit 10 repairs lane 7 |
 
 A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run (`signoff run signoff/lane.toml`) made 4,235 checks with no failure on the model's lane files.

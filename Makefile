@@ -66,15 +66,16 @@ crossed:
 	done
 	grep -h "^row\|^[a-z_]* [a-z]* .*: " $(CROSSED_OUT)/*.log
 
-# Logic bench at its one corner, and the training plot from the tt lane file
+# Logic bench at its one corner, and the training and sort plots of the training code on the tt lane file
 .PHONY: logic training-plot
 
 logic:
 	signoff sim signoff/lane.toml logic --corner tt
 
 training-plot:
-	$(MAKE) -C tb bench
+	$(MAKE) -C tb JOBS=1 bench
 	$(PYTHON) tb/plot_training.py
+	$(PYTHON) tb/plot_sort.py
 
 clean:
 	rm -rf build

@@ -128,10 +128,12 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training, one repair, from the first command until both dies pass | 7.59 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
-| Wake with codes kept, from the command until both dies pass | 0.50 µs | same run |
+| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 8.63 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
+| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.42 µs | same run |
+| Cold training on the sequencer's own picks, from the first command until both dies pass | 7.58 µs | case `S1_cold_tt` |
+| Wake on the sequencer's own picks | 0.52 µs | case `R2_R3_S3_wake`, first wake |
 
-These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files. The sequence lengths do not depend on the lane file, so the three corners give the same times. The specification allows 16 µs for cold training and 1 µs for a wake.
+These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files, and are model figures. The sequence lengths do not depend on the lane file, so the three corners give the same cold training and wake times. Serving the pick wait adds about 1 µs to cold training. The specification allows 16 µs for cold training and 1 µs for a wake. The training code and its timing are described in the training code guide (`doc/firmware.md`).
 
 ## Sideband
 
@@ -172,6 +174,7 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `firmware_pick_hold` | | die 1 trains with CTRL bit 10 and the bench writes the picks over APB: the first lane with two usable runs gets its second, lane 11 is marked failed | every MAP equals the coarse codes the bench saw, TRANSITIONS names all lanes, PICK reads back, pick wait clears on continue, the moved lane's code lies in its picked run, lane 11 is repaired, codes near their eye centres, whole words |
 | `firmware_pick_retry` | | die 1 trains with CTRL bit 10 and lane 5 closed, the bench picks every lane's lowest usable run, and lane 9 moves by one word at the first locked check | a second pick wait after the failed check, only lane 5 failed by the rule in both rounds, a pass on the second attempt with lane 5 repaired, codes in the lowest usable eye, whole words |
 | `firmware_pick_timeout` | | die 1 trains with CTRL bit 10, lane 7's word clock dead, and is never continued | TRANSITIONS and MAP show lane 7 without transitions or passes, reason 10 within 0.25 µs of the wait time-out, every APB access completes, a late continue changes nothing, training again without bit 10 repairs lane 7 |
+| `code_cold_tt`, `_ss`, `_ff`, `code_two_bad_lanes`, `code_no_ck8`, `code_no_answer`, `code_wake_recentre`, `code_sort_dead_lane` | | the training code on each die's own APB bus, both dies at once (training code guide, Running it in the bench) | a pass with the repair and picks it reports, or a fail status or time-out from the code within its poll limit |
 
 A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run (`signoff run signoff/lane.toml`) made 4,235 checks with no failure on the model's lane files.
 
@@ -189,11 +192,11 @@ tb/build/phy_tb --cases tests/cases --seed-shift 1000   # every case from other 
 tb/build/phy_tb --lanes tests/cases/lanes_tt.txt
 vvp -n tb/build/reset_test.vvp
 make logic                                   # the signoff bench
-make training-plot                           # doc/plots/training_tt.png
+make training-plot                           # doc/plots/training_tt.png and sort_tt.png
 make -C tb trace                             # bench with VCD output of die 1
 tb/build/trace/phy_tb --lanes tests/cases/synthetic_lanes_tt.txt --vcd wake.vcd --vcd-from 9.3 --vcd-to 9.8
 ```
 
-The training mode prints `cold_training_us`, `wake_us` and one `trained_code LANE CODE` line for each of die 1's lanes 0 to 16, with lane 5 closed so that one repair is made, and exits non-zero when training fails. `--sweep FILE` also writes every code that die 1 visited with its pass or fail. Set `PHY_TB_TRACE=1` to print every sequencer state and sideband message.
+The training mode runs the training code (`fw/`) of both dies side by side: cold training with lane 5 closed towards die 1, so that one repair is made, a wake, a recentre after a drift step, and the sort of die 0 alone. It prints `cold_training_us`, `wake_us`, `recentre_us`, `sort_us`, one `trained_code LANE CODE` line for each of die 1's lanes 0 to 16 and `sort_count` and `sort_pass` lines for die 0's data lanes, and exits non-zero on any failed check. `--sweep FILE` also writes every code that die 1 visited with its pass or fail, and the maps, picks and trained codes of die 1's training code. Set `PHY_TB_TRACE=1` to print every sequencer state and sideband message.
 
-`doc/plots/training_tt.png` shows that sweep on the synthetic tt file: every visited code of every lane as passed or failed, the trained codes, and in grey the codes where the file's error rate is under 1e-12. Lane 5 is closed by the bench and shows as repaired.
+`doc/plots/training_tt.png` shows the coarse pass maps that die 1's training code read on the model's tt lane file, the run it picked for every lane, the trained codes, and in grey the codes where the file's error rate is under 1e-12. Lane 5 is closed by the bench and shows as repaired. `doc/plots/sort_tt.png` shows die 0's sort counters from the same run.

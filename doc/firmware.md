@@ -1,0 +1,144 @@
+# Training code
+
+The training code (`fw/`) is plain C11 that drives one die's PHY logic through its APB registers. It starts each sequence, serves the sequencer's pick waits by reading every lane's coarse pass map and writing the lane's pick, polls STATUS to the end and checks what the logic reports against its own decisions. The same code runs on the host CPU of a chiplet and in the logic bench, where each die's copy runs on that die's own APB bus. It uses no heap and no floating point, and every wait is limited by a count of STATUS reads, so a die that never answers ends in a result, never in a hang.
+
+You build the static library with gcc:
+
+```
+make -C fw                      # fw/build/libphy_fw.a
+make -C fw BUILD=/some/folder   # elsewhere
+make -C fw test                 # host tests of the decisions and sequences
+```
+
+The library is compiled with `-std=c11 -Wall -Wextra -Werror -pedantic -O2`. `make test` at the top runs the host tests before pytest.
+
+## Port
+
+You give the code one `struct phy_port` a die. Each call returns 0 when the access completed and any other value when it did not, which the code reports as a bus error.
+
+| Member | Type | Meaning |
+|---|---|---|
+| `context` | `void *` | passed back to both functions |
+| `read` | `int (*)(void *context, uint8_t address, uint32_t *value)` | 32-bit read at an 8-bit register address |
+| `write` | `int (*)(void *context, uint8_t address, uint32_t value)` | 32-bit write |
+
+## Calls
+
+| Function | Sequence | CTRL written |
+|---|---|---|
+| `phy_cold_train(port, settings, result)` | cold training with repair, picks by the code | `0x501`, then `0x520` at each pick wait |
+| `phy_idle(port, settings, result)` | park the clock receiver, dividers and clock lane | `0x502` |
+| `phy_wake(port, settings, result)` | wake with the codes and repair map kept | `0x504` |
+| `phy_recentre(port, settings, result)` | recentre every lane on the locked check | `0x508` |
+| `phy_sort(port, settings, sort_result)` | loopback, training without repair, sort words, counters | `0x410`, then `0x420` at each pick wait |
+| `phy_default_settings(settings)` | fills the settings below | |
+| `phy_decode_status(raw, status)` | decodes STATUS, `PHY_BAD_STATUS` for a garbled word | |
+| `phy_pick_lane(map, transitions, allowance)` | the pick of one lane | |
+| `phy_encode_pick(pick)` | the PICK register word of a pick | |
+| `phy_repair_choice(lane_fail, repair_enabled)` | the repair that the rule gives for a set of failed lanes | |
+| `phy_outcome_name(outcome)` | a short name for logs | |
+
+Every sequence call returns its outcome, which it also leaves in the result. Only `PHY_PASS` is a pass.
+
+| Outcome | Meaning |
+|---|---|
+| `PHY_PASS` | the sequence ended with passed set and every check of the code held |
+| `PHY_FAIL` | the sequence ended with failed set; the reason is in `result.status.reason` |
+| `PHY_TIMEOUT` | the poll limit or the pick-round limit ran out while the die stayed busy |
+| `PHY_BUS_ERROR` | the port returned an error |
+| `PHY_BAD_STATUS` | STATUS held a combination that the logic never shows |
+| `PHY_NOT_STARTED` | after the command STATUS showed neither busy nor a result |
+| `PHY_BUSY` | a sequence was already running, so nothing was started |
+| `PHY_BAD_ID` | ID did not read `0x50480117`, so nothing was started |
+| `PHY_INCONSISTENT` | the logic's results disagree with the code's picks or with the repair rule |
+| `PHY_BAD_COUNT` | an error counter byte read above 63 |
+| `PHY_BAD_ARGUMENT` | a null pointer or a setting out of range |
+
+## Settings
+
+`phy_default_settings` gives the logic's own reset values. Each sequence writes TRAIN_TIMEOUT, WAIT_TIMEOUT and DRIFT from them before its command, and sort also writes SORT_WORDS.
+
+| Field | Register | Default | Unit |
+|---|---|---|---|
+| `train_timeout` | TRAIN_TIMEOUT | 4000 | register clocks |
+| `wait_timeout` | WAIT_TIMEOUT | 2048 | core clocks |
+| `drift_allowance`, `hop_margin`, `recentre_window` | DRIFT | 16, 6, 12 | codes |
+| `sort_words` | SORT_WORDS | 1024 | core words |
+| `prbs31` | CTRL bit 9 | off | |
+| `poll_limit` | | 0, which means `train_timeout / 2 + 64` | STATUS reads in one sequence |
+| `pick_rounds` | | 8 | pick waits served in one sequence |
+
+A STATUS read takes at least two register clocks on APB, so the default poll limit outlasts the logic's own watchdog, and a die that stops answering ends in the watchdog's fail status (reason 1 or 2) before the code gives up. A limit below that ends in `PHY_TIMEOUT` first. The logic makes at most four cold training attempts, each with one coarse sweep, so eight pick rounds are never reached by a working die.
+
+## Cold training
+
+`phy_cold_train` reads ID and STATUS, writes the settings, and writes CTRL with train, repair enable (bit 8) and firmware picks (bit 10). It then polls STATUS. Whenever pick wait (bit 24) is set, it reads TRANSITIONS, and for each lane 0 to 16 writes SELECT, reads MAP, chooses the pick and writes PICK. It then writes CTRL with continue (bit 5) and the same bits 8 to 10. The sequencer goes on with the fine edges around each picked run, the marker alignment, the repair and the locked check, exactly as after its own choice. When busy clears, the code reads LANE_FAIL and the seventeen CODE registers.
+
+The pick of a lane follows the same rule as the logic's own. From the 32-bit map (bit k set when code 4k passed):
+
+- the lane fails when the map is all ones, its TRANSITIONS bit is clear, or it has no usable run;
+- a run is a maximal set of consecutive set bits, and it is usable when it neither starts at step 0 nor ends at step 31, and its centre code (4·first + 4·last)/2, rounded down, lies between the drift allowance and 127 minus the drift allowance;
+- the pick is the lowest usable run, not the longest, and the next run is the first run of any kind that starts after it.
+
+| PICK bits | Field |
+|---|---|
+| 4:0 | first coarse step of the picked run |
+| 12:8 | last coarse step of it |
+| 20:16 | first coarse step of the next run |
+| 21 | next run found |
+| 31 | lane failed |
+
+After a pass the code checks that every lane it picked as failed is set in LANE_FAIL, that every other lane's code lies within three codes of its picked run, and that the repair in STATUS is the one that the repair rule gives for LANE_FAIL. The repair rule is `phy_repair_choice`: no failed data lane needs no repair, exactly one failed data lane (0 to 15) with a good spare is repaired onto the spare, and anything else cannot be repaired, which the logic reports as fail reason 5. A failed spare alone needs no repair. Any disagreement is `PHY_INCONSISTENT`, never a pass.
+
+## Idle, wake and recentre
+
+`phy_idle`, `phy_wake` and `phy_recentre` write their command with repair enable and firmware picks kept on, and poll to the end. None of them sweeps, so none of them waits for picks. After a pass the code reads LANE_FAIL and the codes and checks the repair in STATUS against the repair rule. A wake that loses a marker ends in reason 7, and you should then train again.
+
+## Sort
+
+`phy_sort` is the tester's sequence on an unbonded die. It writes SORT_WORDS with the other settings, and writes CTRL with sort and firmware picks, with repair enable clear, because sort never repairs. The logic loops its own lanes back, presets every counter to 63 and trains on its own transmitter, and the code serves its pick wait as in cold training. The logic then sends the sort words and parks the lanes once sort-done is set. The code requires passed with sort-done (STATUS bit 10) and no repair, and then reads COUNT 0 to 3 (0x64 to 0x70), one 6-bit counter a byte.
+
+| `phy_sort_result` member | Meaning |
+|---|---|
+| `run` | the `phy_result` of the sequence, with the pass maps and picks |
+| `count[16]` | each data lane's error counter, 63 when the sequence did not pass |
+| `pass` | bit n set when data lane n passed |
+
+A lane passes only at a count of 0 and when training did not fail it. A lane whose word clock is dead delivers no word, so its counter stays at 63 and it fails. If the sequence itself does not pass, no lane passes. A tester should log the outcome, the fail reason and the sixteen counters of every die, and bin a die on `pass`.
+
+## Results
+
+| `phy_result` member | Meaning |
+|---|---|
+| `outcome` | the value that the call returned |
+| `status` | the last STATUS read, decoded |
+| `lane_fail`, `code[17]` | LANE_FAIL and the CODE registers, read after the sequence ended |
+| `repair` | the repair rule's choice for `lane_fail` (kind and lane) |
+| `polls`, `rounds` | STATUS reads and pick waits served |
+| `transitions`, `map[17]`, `pick[17]` | TRANSITIONS, the maps and the picks of the last pick wait served |
+
+## Timing
+
+Every time below is from the bench's training mode (`tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`), which runs the training code of both dies side by side on the Verilated logic with the link model's tt lane file, `clk_apb` at 100 MHz and an APB access of two register clocks. Cold training and wake are counted from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. These are model figures. Cold training, wake and sort take the same time on the ss and ff lane files, and only the recentre, which follows each lane's eye code by code, depends on the corner.
+
+| Sequence | Time | Accesses by the code of die 1 (die 0 in sort) |
+|---|---|---|
+| Cold training, lane 5 closed towards die 1, one repair | 8.63 µs | 440 |
+| Wake with the codes kept | 0.42 µs | 45 |
+| Recentre of die 1 after a 10 ps step on lane 4 | 2.72 µs (2.00 µs at ss, 3.74 µs at ff) | 160 |
+| Sort of die 0 alone, lane 5's word clock dead | 7.08 µs | 382 |
+
+Each pick wait costs 53 accesses (TRANSITIONS, SELECT, MAP and PICK for 17 lanes, and continue), about 1.06 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks (4.1 µs at the default) and then fails with reason 10, so a host with a slower bus should raise WAIT_TIMEOUT.
+
+## Running it in the bench
+
+The bench gives each die a port whose accesses run on that die's own APB bus, and runs each die's training code as a coroutine that is resumed when its access completes, so both dies' codes run at the same time in simulated time, deterministically and in one thread. `tb/build/phy_tb --lanes FILE` runs cold training with lane 5 closed towards die 1, a wake, a recentre after a 10 ps drift step on lane 4, and the sort of die 0 alone with lane 5's word clock dead. It prints `cold_training_us`, `wake_us`, `recentre_us`, `sort_us`, `trained_code LANE CODE` for die 1's lanes 0 to 16, and `sort_count LANE N` and `sort_pass LANE 0|1` for die 0's data lanes, and it exits non-zero on any failed check. `--sweep FILE` also writes the maps, picks and trained codes of die 1, which `make training-plot` draws in `doc/plots/training_tt.png`, with the sort counters in `doc/plots/sort_tt.png`.
+
+| Case | What it does | What it checks |
+|---|---|---|
+| `code_cold_tt`, `_ss`, `_ff` | cold training by the code on both dies, lane 5 closed towards die 1 and lane 12 towards die 0 | both codes pass with their repairs, every lane's pick, codes in the lowest usable eye, whole words, at most 16 µs |
+| `code_two_bad_lanes` | lanes 3 and 9 closed towards die 1 | die 1's code ends in reason 5 within its poll limit with both lanes picked as failed and no repair possible, die 0's code passes |
+| `code_no_ck8` | die 1 has no transmit clock | die 1's code ends in reason 2 and die 0's in reason 3 |
+| `code_no_answer` | die 1 has no transmit clock and its watchdog is set to 60,000 register clocks, the poll limit to 500 | die 1's code ends in `PHY_TIMEOUT` after exactly 500 polls while the die is still busy |
+| `code_wake_recentre` | cold training, three idle and wake cycles, a recentre after 10 ps on lane 4 | every wake within 1 µs, codes near the eye centre, whole words |
+| `code_sort_dead_lane` | sort of die 0 alone with lane 5's word clock dead | counters 0 except 63 on lane 5, lane 5 alone fails, lanes parked |

@@ -36,7 +36,7 @@ struct fake {
     uint32_t map[PHY_LANES], transitions, lane_fail, code[PHY_LANES], count[4];
     uint32_t pick[PHY_LANES];
     unsigned select, continues, picks_written, commands, status_reads;
-    uint32_t last_ctrl;
+    uint32_t last_ctrl, drift, train_timeout, wait_timeout, sort_words;
     uint8_t fail_address;
     unsigned fail_after;
 };
@@ -98,6 +98,14 @@ static int fake_write(void *context, uint8_t address, uint32_t value)
         }
         if (value & PHY_CTRL_CONTINUE)
             die->continues++;
+    } else if (address == PHY_DRIFT) {
+        die->drift = value;
+    } else if (address == PHY_TRAIN_TIMEOUT) {
+        die->train_timeout = value;
+    } else if (address == PHY_WAIT_TIMEOUT) {
+        die->wait_timeout = value;
+    } else if (address == PHY_SORT_WORDS) {
+        die->sort_words = value;
     } else if (address == PHY_SELECT) {
         die->select = value & 31u;
     } else if (address == PHY_PICK && die->select < PHY_LANES) {
@@ -273,6 +281,19 @@ static void test_cold_training(void)
           "continue keeps repair and picks on, with no command");
     check(result.repair.kind == PHY_REPAIR_LANE && result.repair.lane == 5, "repair of lane 5 reported");
     check(result.code[3] == 28 && result.lane_fail == (1u << 5), "codes and failed lanes read back");
+    check(die.drift == 0x000C0610u && die.train_timeout == 4000 && die.wait_timeout == 2048 && die.sort_words == 0,
+          "settings written, DRIFT packed as 12, 6, 16");
+
+    good_die(&die, &port);
+    settings.drift_allowance = 20;
+    settings.hop_margin = 5;
+    settings.recentre_window = 9;
+    settings.prbs31 = true;
+    check(phy_cold_train(&port, &settings, &result) == PHY_PASS && die.drift == 0x00090514u, "DRIFT 9, 5, 20");
+    check(die.last_ctrl == (PHY_CTRL_CONTINUE | PHY_CTRL_REPAIR | PHY_CTRL_PRBS31 | PHY_CTRL_FIRMWARE_PICKS),
+          "continue keeps the PRBS31 check");
+    settings.drift_allowance = 128;
+    check(phy_cold_train(&port, &settings, &result) == PHY_BAD_ARGUMENT, "an allowance of 128 is refused");
 }
 
 static void test_cold_training_faults(void)
@@ -450,6 +471,7 @@ static void test_sort(void)
     check(phy_sort(&port, &settings, &result) == PHY_PASS && result.pass == (0xFFFFu & ~(1u << 14)),
           "a count of 1 fails lane 14");
     check(result.run.rounds == 1, "sort picks served");
+    check(die.sort_words == 1024, "SORT_WORDS written");
 
     sort_die(&die, &port);
     die.count[2] = 0x40u;

@@ -25,10 +25,12 @@ def read_sweep(path):
     maps, picks, trained = {}, {}, {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
-        if not words or words[0].startswith("#") or words[0] == "step":
+        if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] == "map" and len(words) == 4:
+            if words[0] == "step" and len(words) == 4:
+                [int(word) for word in words[1:]]
+            elif words[0] == "map" and len(words) == 4:
                 maps[int(words[1])] = (int(words[2], 16), int(words[3]))
             elif words[0] == "pick" and len(words) == 5:
                 picks[int(words[1])] = tuple(int(word) for word in words[2:])

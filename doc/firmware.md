@@ -128,6 +128,8 @@ Every time below is from the bench's training mode (`tb/build/phy_tb --lanes tes
 | Recentre of die 1 after a 10 ps step on lane 4 | 2.72 µs (2.00 µs at ss, 3.74 µs at ff) | 160 |
 | Sort of die 0 alone, lane 5's word clock dead | 7.08 µs | 382 |
 
+The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 8.63 µs and 0.42 µs at tt, ss and ff (`signoff sim signoff/lane.toml model --corner tt --at wscale=1`, and the same at ss and ff).
+
 Each pick wait costs 53 accesses (TRANSITIONS, SELECT, MAP and PICK for 17 lanes, and continue), about 1.06 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks (4.1 µs at the default) and then fails with reason 10, so a host with a slower bus should raise WAIT_TIMEOUT.
 
 ## Running it in the bench

@@ -847,8 +847,18 @@ double run_code(Bench &bench, Tally &tally, const std::vector<int> &dice, const 
         if (run->command_us >= 0)
             first = std::min(first, run->command_us);
         last = std::max(last, run->ended_us >= 0 ? run->ended_us : run->end_us);
+        if (result.outcome == PHY_PASS || result.outcome == PHY_FAIL)
+            tally.check(run->command_us >= 0 && run->ended_us >= run->command_us,
+                        name + ": die " + std::to_string(run->die_index) + " command and end seen on its bus");
     }
-    return first < 1e29 ? last - first : 0.0;
+    double time = first < 1e29 ? last - first : 0.0;
+
+    // The sequence time spans every die's own
+    for (const auto &run : runs)
+        if (run->command_us >= 0 && run->ended_us >= 0)
+            tally.check(time >= run->ended_us - run->command_us,
+                        name + ": time spans die " + std::to_string(run->die_index) + "'s own");
+    return time;
 }
 
 // The code passed, with the repair it should report and every lane failed that it picked as failed

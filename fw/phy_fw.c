@@ -1,4 +1,6 @@
 /* PHY training sequences */
+#include <stddef.h>
+
 #include "phy_fw.h"
 
 #define TRY(call)                          \
@@ -61,7 +63,7 @@ static int prepare(const struct phy_port *port, const struct phy_settings *setti
     struct phy_status status;
     uint32_t value;
 
-    if (port == 0 || port->read == 0 || port->write == 0 || settings == 0 || settings->drift_allowance > 127 ||
+    if (port == NULL || port->read == NULL || port->write == NULL || settings == NULL || settings->drift_allowance > 127 ||
         settings->hop_margin > 127 || settings->recentre_window > 127)
         return PHY_BAD_ARGUMENT;
 
@@ -217,7 +219,7 @@ static int run_sequence(const struct phy_port *port, const struct phy_settings *
 static int mission(const struct phy_port *port, const struct phy_settings *settings, uint32_t command,
                    struct phy_result *result)
 {
-    if (result == 0)
+    if (result == NULL)
         return PHY_BAD_ARGUMENT;
     clear_result(result);
     result->outcome = prepare(port, settings, false);
@@ -271,7 +273,7 @@ int phy_sort(const struct phy_port *port, const struct phy_settings *settings, s
     unsigned lane;
     int outcome;
 
-    if (result == 0)
+    if (result == NULL)
         return PHY_BAD_ARGUMENT;
     run = &result->run;
     clear_result(run);

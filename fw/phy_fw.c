@@ -63,8 +63,9 @@ static int prepare(const struct phy_port *port, const struct phy_settings *setti
     struct phy_status status;
     uint32_t value;
 
-    if (port == NULL || port->read == NULL || port->write == NULL || settings == NULL || settings->drift_allowance > 127 ||
-        settings->hop_margin > 127 || settings->recentre_window > 127)
+    if (port == NULL || port->read == NULL || port->write == NULL || settings == NULL)
+        return PHY_BAD_ARGUMENT;
+    if (settings->drift_allowance > 127 || settings->hop_margin > 127 || settings->recentre_window > 127)
         return PHY_BAD_ARGUMENT;
 
     TRY(read_register(port, PHY_ID, &value));

@@ -294,6 +294,10 @@ static void test_cold_training(void)
           "continue keeps the PRBS31 check");
     settings.drift_allowance = 128;
     check(phy_cold_train(&port, &settings, &result) == PHY_BAD_ARGUMENT, "an allowance of 128 is refused");
+    phy_default_settings(&settings);
+    check(phy_cold_train(NULL, &settings, &result) == PHY_BAD_ARGUMENT, "no port is refused");
+    check(phy_cold_train(&port, NULL, &result) == PHY_BAD_ARGUMENT, "no settings are refused");
+    check(phy_cold_train(&port, &settings, NULL) == PHY_BAD_ARGUMENT, "no result is refused");
 }
 
 static void test_cold_training_faults(void)

@@ -83,9 +83,7 @@ def main(folder):
 
     # Block simulations and the model
     result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner), table=deskew_tables(corner))
-    path, drift, jitter, assumptions = result["path"], result["drift"], result["jitter"], result["assumptions"]
-    mission, loopback, bare = result["mission"], result["loopback"], result["bare"]
-    rail_noise = jitter.rail
+    path, assumptions = result["path"], result["assumptions"]
 
     # Lane file for the logic
     written = lanefile.write(folder / "lane_file.txt", result["lanes"],
@@ -95,8 +93,16 @@ def main(folder):
 
     # Train both dies' logic on the lane file
     training = logic.train_on_logic(written, folder / "logic")
-    print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {training.codes[estimate.VICTIM_LANE]}, "
+    code = training.codes[estimate.VICTIM_LANE]
+    print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {code}, "
           f"the model's own choice is code {result['code']}", flush=True)
+
+    # Timing budget at the logic's code, which the product runs; the model's own drift serves where they agree
+    own = result["drift"] if code == result["code"] else None
+    budget = estimate.budget_at(corner, folder / "model" / "logic_drift", result, code, drift=own)
+    drift, jitter, mission, bare, loopback = (budget[name] for name in ("drift", "jitter", "mission", "bare",
+                                                                          "loopback"))
+    rail_noise = jitter.rail
 
     # Bathtubs for the plot, from the eye centre
     write_bathtub(folder / "bathtub.txt", mission, bare, loopback)
@@ -115,39 +121,43 @@ def main(folder):
     print(f"link: slicer offset {assumptions.slicer_offset_sigmas:g} x {assumptions.slicer_offset_mv_sigma:.2f} mV, "
           f"noise {assumptions.slicer_noise_mv_rms:.3f} mV rms, "
           + ("from the slicer's simulations" if assumptions.slicer_simulated else "assumed"), flush=True)
-    print(f"link: budget at 1e-12: width without jitter {bare.width * 1e12:.2f} ps, with jitter "
-          f"{mission.width * 1e12:.2f} ps, centring {result['centring'] * 1e12:.2f} ps, duty "
-          f"{abs(path.duty_error) * 1e12:.2f} ps, drift {result['recentre'] * 1e12:.2f} ps, margin "
-          f"{result['margin'] * 1e12:.2f} ps", flush=True)
-    print(f"link: sort run, loopback rate {result['sort_rate']:.3g} a bit", flush=True)
+    print(f"link: budget at 1e-12 at code {code}: width without jitter {bare.width * 1e12:.2f} ps, with jitter "
+          f"{mission.width * 1e12:.2f} ps, centring {budget['centring'] * 1e12:.2f} ps, duty "
+          f"{abs(path.duty_error) * 1e12:.2f} ps, drift {budget['recentre'] * 1e12:.2f} ps, margin "
+          f"{budget['margin'] * 1e12:.2f} ps", flush=True)
+    print(f"link: at the model's own code {result['code']} the margin would be {result['margin'] / UI:.4f} UI",
+          flush=True)
+    print(f"link: sort run, loopback rate {budget['sort_rate']:.3g} a bit", flush=True)
 
     print(f"delta_tau_ps = {drift.delays[0] * 1e12:.3f}")
-    print(f"trained_code = {result['code']}")
+    print(f"logic_code = {code}")
+    print(f"model_code = {result['code']}")
+    print(f"model_code_margin_ui = {result['margin'] / UI:.4f}")
     print(f"clock_duty_error_ps = {abs(path.duty_error) * 1e12:.3f}")
     print(f"supply_sensitivity_ps_per_mv = {abs(drift.sensitivity) * 1e12:.4f}")
-    print(f"vdd_ck_noise_allowed_mv_rms = {result['rail_allowed_mv']:.3f}")
+    print(f"vdd_ck_noise_allowed_mv_rms = {budget['rail_allowed_mv']:.3f}")
     print(f"vdd_ck_noise_jitter_ps_rms = {rail_noise * 1e12:.4f}")
     print(f"tx_jitter_untracked_random_ps_rms = {jitter.tx_random * 1e12:.4f}")
     print(f"tx_jitter_untracked_2ghz_ps = {jitter.tones[2e9] * 1e12:.4f}")
     print(f"tx_jitter_untracked_4ghz_ps = {jitter.tones[4e9] * 1e12:.4f}")
     print(f"random_jitter_ps_rms = {jitter.random * 1e12:.4f}")
-    print(f"centring_error_ps = {result['centring'] * 1e12:.3f}")
+    print(f"eye_centre_offset_ps = {budget['offset'] * 1e12:.3f}")
+    print(f"centring_error_ps = {budget['centring'] * 1e12:.3f}")
     print(f"drift_ps_per_degc = {drift.per_degc * 1e12:.4f}")
     print(f"drift_ps_per_mv = {drift.per_mv * 1e12:.4f}")
-    print(f"drift_since_recentre_ps = {result['recentre'] * 1e12:.3f}")
+    print(f"drift_since_recentre_ps = {budget['recentre'] * 1e12:.3f}")
     print(f"own_phase_worst_ps = {result['own_phase'] * 1e12:.2f}")
     print(f"pattern_eye_height_mv = {pattern.height * 1e3:.2f}")
     print(f"pattern_eye_width_ui = {pattern.width_ui:.4f}")
     print(f"stat_eye_height_mv = {mission.height * 1e3:.2f}")
     print(f"stat_eye_width_ui = {mission.width / UI:.4f}")
-    print(f"timing_margin_ui = {result['margin'] / UI:.4f}")
-    print(f"loopback_delta_tau_ps = {result['loop_delta_tau'] * 1e12:.3f}")
+    print(f"timing_margin_ui = {budget['margin'] / UI:.4f}")
+    print(f"loopback_delta_tau_ps = {budget['loop_delta_tau'] * 1e12:.3f}")
     print(f"loopback_stat_eye_height_mv = {loopback.height * 1e3:.2f}")
     print(f"loopback_stat_eye_width_ui = {loopback.width / UI:.4f}")
     print(f"cold_training_us = {training.cold_training_us:.3f}")
     print(f"wake_us = {training.wake_us:.3f}")
-    print(f"logic_code = {training.codes[estimate.VICTIM_LANE]}")
-    print(f"sort_errors = {result['sort_errors']}")
+    print(f"sort_errors = {budget['sort_errors']}")
     print(f"sort_bits = {estimate.SORT_BITS:.4g}")
     print(f"slicer_offset_sigma_mv = {assumptions.slicer_offset_mv_sigma:.3f}")
     print(f"slicer_noise_mv_rms = {assumptions.slicer_noise_mv_rms:.4f}")

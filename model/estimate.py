@@ -180,25 +180,61 @@ def run(corner, folder, assumptions=None, slicer=None, table=None):
     rates = statistical.bathtub_at(mission, sampling)
     allowance = assumptions.drift_allowance_share * path.delta_tau * 1e12
     code = choose_code(rates, beyond, allowance, step_ps)
-    predicted = path.delta_tau + offsets[code]
-    print(f"model: trained code {code}, predicted dtau {predicted * 1e12:.2f} ps", flush=True)
+    print(f"model: own choice of code {code}, predicted dtau {(path.delta_tau + offsets[code]) * 1e12:.2f} ps",
+          flush=True)
 
-    # Drift at the trained code across supply and temperature
-    path.code = code
-    drift = blocks.measure_drift(corner, folder / "drift", path, predicted)
+    # Timing budget at the model's own code
+    base = {"pulses": pulses, "path": path, "codes": codes, "delays": delays, "offsets": offsets,
+            "own_phase": own_phase, "aggressors": aggressors, "assumptions": assumptions, "step_ps": step_ps}
+    budget = budget_at(corner, folder / "drift", base, code)
+
+    # Lane file over the 17 data lanes
+    lanes = lane_file(corner, path, budget["drift"], offsets, beyond, budget["mission"], budget["loopback"],
+                      assumptions)
+    return {**base, **budget, "lanes": lanes}
+
+
+def sampling_offset(sampling, centre):
+    """Sampling instant against the nearest eye centre, folded into one UI."""
+    return float(np.mod(sampling - centre + UI / 2, UI) - UI / 2)
+
+
+def centring_error(offset, step_ps):
+    """The code's own distance from the eye centre, and never less than half the largest step."""
+    return max(abs(offset), step_ps * 1e-12 / 2)
+
+
+def budget_at(corner, folder, base, code, drift=None):
+    """Drift, untracked jitter, centring and margin with the clock path at one deskew code.
+
+    base holds the block figures that run() returns; drift, where given, is the clock path's
+    drift already measured at this code, which is then not simulated again.
+    """
+    path, pulses, assumptions = base["path"], base["pulses"], base["assumptions"]
+    aggressors, offsets, step_ps = base["aggressors"], base["offsets"], base["step_ps"]
+
+    # Drift at the code across supply and temperature
+    if drift is None:
+        path = replace(path, code=code)
+        drift = blocks.measure_drift(corner, folder, path, path.delta_tau + offsets[code])
+    elif drift.code != code:
+        raise ValueError(f"the drift given was measured at code {drift.code}, not {code}")
     delta_tau = drift.delays[0]
     sensitivity = abs(drift.sensitivity) * 1e12
     jitter = jitter_at(delta_tau, sensitivity, assumptions)
 
-    # Mission eye and timing budget at the trained code
+    # Mission eye, the code's place in it and the timing budget
     mission = eye(pulses["victim"], aggressors, corner.vdd, jitter, assumptions)
     bare = statistical.stat_eye(pulses["victim"], aggressors, eye_window(pulses["victim"]),
                                 threshold(corner.vdd, assumptions), noise=assumptions.slicer_noise_mv_rms * 1e-3)
-    centring = step_ps * 1e-12 / 2
+    offset = sampling_offset(path.source_to_pad + delta_tau, mission.centre)
+    centring = centring_error(offset, step_ps)
     recentre = abs(drift.per_degc) * assumptions.recentre_degc + abs(drift.per_mv) * assumptions.recentre_mv
     margin = timing_margin(mission, centring, path.duty_error, recentre)
     rail = allowed_rail_noise(pulses, aggressors, corner.vdd, delta_tau, sensitivity, assumptions, centring,
                               path.duty_error, recentre)
+    print(f"model: at code {code}, dtau {delta_tau * 1e12:.2f} ps, {offset * 1e12:+.2f} ps from the eye centre, "
+          f"margin {margin / UI:.4f} UI", flush=True)
 
     # Sort: loopback eye, its own clock delay, and the count over the sort run
     loop_delta_tau = delta_tau + path.clkrx_loopback_extra
@@ -206,17 +242,12 @@ def run(corner, folder, assumptions=None, slicer=None, table=None):
     loopback = eye(pulses["loopback"], [], corner.vdd, loop_jitter, assumptions)
     sort_rate = max(float(statistical.bathtub_at(loopback, loopback.centre + centring)),
                     float(statistical.bathtub_at(loopback, loopback.centre - centring)))
-    errors = sort_estimate(sort_rate)
-
-    # Lane file over the 17 data lanes
-    lanes = lane_file(corner, path, drift, offsets, beyond, mission, loopback, assumptions)
 
     return {
-        "pulses": pulses, "path": path, "drift": drift, "codes": codes, "delays": delays, "code": code,
-        "own_phase": own_phase, "jitter": jitter, "mission": mission, "bare": bare, "loopback": loopback,
+        "code": code, "drift": drift, "jitter": jitter, "mission": mission, "bare": bare, "offset": offset,
         "centring": centring, "recentre": recentre, "margin": margin, "rail_allowed_mv": rail,
-        "loop_delta_tau": loop_delta_tau, "sort_rate": sort_rate, "sort_errors": errors, "lanes": lanes,
-        "assumptions": assumptions, "step_ps": step_ps,
+        "loop_delta_tau": loop_delta_tau, "loopback": loopback, "sort_rate": sort_rate,
+        "sort_errors": sort_estimate(sort_rate),
     }
 
 

@@ -148,3 +148,77 @@ def test_deck_pulses_one_driver_a_copy_with_the_switch_off():
     assert "Xnear1_lbs near1_lb_mid near1_rx 0 vdd_rx vdd_rx 0 lb_switch" in lines
     assert "Xloop_lbs loop_lb_mid loop_rx vdd_rx 0 vdd_rx 0 lb_switch" in lines
     assert probes == ["v(near1_rx)", "v(loop_rx)"]
+
+
+# Budget at a given code
+
+def test_sampling_offset_folds_into_one_ui_with_its_sign():
+    assert estimate.sampling_offset(100e-12 + 3 * UI, 100e-12) == pytest.approx(0.0, abs=1e-18)
+    assert estimate.sampling_offset(107e-12, 100e-12) == pytest.approx(7e-12)
+    assert estimate.sampling_offset(93e-12 + 2 * UI, 100e-12) == pytest.approx(-7e-12)
+    assert estimate.sampling_offset(100e-12 + 0.75 * UI, 100e-12) == pytest.approx(-0.25 * UI)
+
+
+def test_centring_is_the_code_offset_or_half_a_step_whichever_is_larger():
+    assert estimate.centring_error(-5e-12, 4.0) == pytest.approx(5e-12)
+    assert estimate.centring_error(0.5e-12, 4.0) == pytest.approx(2e-12)
+    assert estimate.centring_error(3e-12, 2.0) == pytest.approx(3e-12)
+
+
+class FakeCorner:
+    vdd = 0.6
+
+
+def budget_base(source_to_pad):
+    from model import blocks
+
+    victim = triangle(0.6, 2 * UI)
+    quiet = triangle(0.0, 2 * UI)
+    pulses = {"victim": victim, "near1": quiet, "near3": quiet, "own": quiet, "loopback": victim}
+    path = blocks.ClockPath(0.0, source_to_pad, 1e-12, np.zeros(17), 0.0, source_to_pad, True, True)
+    assumptions = estimate.Assumptions(slicer_offset_sigmas=0.0, tx_tones_ps={2e9: 1.0, 4e9: 1.0})
+    return {"pulses": pulses, "path": path, "offsets": np.zeros(estimate.CODES), "aggressors": [],
+            "assumptions": assumptions, "step_ps": 2.0}
+
+
+def drift_at(code, delay):
+    from model import blocks
+
+    return blocks.Drift(code, [0.7, 0.69], [delay, delay + 1e-12], sensitivity=-0.1e-12, per_mv=-0.2e-12,
+                        per_degc=0.1e-12)
+
+
+@pytest.fixture
+def no_rail_search(monkeypatch):
+    # The rail noise search has its own test and takes a dozen eyes
+    monkeypatch.setattr(estimate, "allowed_rail_noise", lambda *arguments: 0.0)
+
+
+def test_budget_at_a_centred_code_charges_half_a_step(no_rail_search):
+    centre = estimate.eye(triangle(0.6, 2 * UI), [], 0.6, estimate.jitter_at(0.0, 0.1, budget_base(0.0)["assumptions"]),
+                          budget_base(0.0)["assumptions"]).centre
+    delay = 250e-12
+    base = budget_base(centre - delay + 4 * UI)
+    budget = estimate.budget_at(FakeCorner, None, base, 40, drift=drift_at(40, delay))
+    assert budget["code"] == 40
+    assert abs(budget["offset"]) < 0.5e-12
+    assert budget["centring"] == pytest.approx(1e-12)
+    assert budget["recentre"] == pytest.approx(3e-12)
+    assert budget["jitter"].tones[2e9] == pytest.approx(2e-12)
+    expected = budget["mission"].width - 1e-12 - 1e-12 - 3e-12
+    assert budget["margin"] == pytest.approx(expected)
+
+
+def test_budget_at_an_off_centre_code_charges_its_offset(no_rail_search):
+    assumptions = budget_base(0.0)["assumptions"]
+    centre = estimate.eye(triangle(0.6, 2 * UI), [], 0.6, estimate.jitter_at(0.0, 0.1, assumptions), assumptions).centre
+    delay = 250e-12
+    centred = estimate.budget_at(FakeCorner, None, budget_base(centre - delay), 40, drift=drift_at(40, delay))
+    late = estimate.budget_at(FakeCorner, None, budget_base(centre - delay + 9e-12), 40, drift=drift_at(40, delay))
+    assert late["offset"] == pytest.approx(centred["offset"] + 9e-12, abs=0.3e-12)
+    assert centred["margin"] - late["margin"] == pytest.approx(9e-12 - 1e-12, abs=0.6e-12)
+
+
+def test_budget_at_refuses_a_drift_from_another_code():
+    with pytest.raises(ValueError):
+        estimate.budget_at(FakeCorner, None, budget_base(0.0), 57, drift=drift_at(7, 250e-12))

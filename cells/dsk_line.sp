@@ -2,15 +2,18 @@
 
 * Coarse stage, two inverters
 .subckt dsk_stage in out vdd vss
-N1n mid in vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ 2 fins set about 8.6 ps a stage at ff, for a 125 ps range over 15 stages
-N1p mid in vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ equal to N1n, so rising and falling edges cross at mid-rail together
-N2n out mid vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ equal to N1n, so the stage delays both edges alike
-N2p out mid vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ equal to N1n, so the stage delays both edges alike
-* Load mid with an idle tap driver, because the tap driver on out alone skewed the high time by 0.6 ps a stage at ss
+N1n mid in vss vss nmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ 4 fins, so the 0.15 fF of wire is half the share of the node that it was at 2 fins
+N1p mid in vdd vdd pmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ equal to N1n, so rising and falling edges cross at mid-rail together
+N2n out mid vss vss nmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ equal to N1n, so the stage delays both edges alike
+N2p out mid vdd vdd pmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ equal to N1n, so the stage delays both edges alike
+* Load mid with two idle tap drivers and out with one, so both nodes carry two tap-driver gates
+* beside the next inverter, because unequal node loads skew the high time
 Xmatch mid vss vss vdd vdd vss dsk_tap
-* Add 0.06 fF a node, which sets the range at ff near 135 ps
-Cl_mid mid vss {0.06f*cscale}
-Cl_out out vss {0.06f*cscale}
+Xmatch2 mid vss vss vdd vdd vss dsk_tap
+Xidle out vss vss vdd vdd vss dsk_tap
+* Add 0.18 fF a node, which sets the range at ff near 127 ps
+Cl_mid mid vss {0.18f*cscale}
+Cl_out out vss {0.18f*cscale}
 Cw_mid mid vss {0.15f*wscale*cscale}
 .ends dsk_stage
 
@@ -24,7 +27,7 @@ Nnin down in vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} 
 
 * Fine load unit
 .subckt dsk_load node on off vdd vss
-Cu node plate {0.18f*cscale}
+Cu node plate {0.17f*cscale}
 Nsw plate on vss vss nmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ rvt leaks little from the floating plate at ss, 2 fins settle Cu within an edge
 Rb plate vss {10meg*rscale}
 * Add gate loads switched at their channels, because Cu alone scales with cscale and made the fine span grow 35 % more than the stages from ff to ss
@@ -68,9 +71,10 @@ N3ip y3 yb3 vdd vdd pmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} ps
 .subckt dsk_line in out code0 code1 code2 code3 code4 code5 code6 vdd vss
 
 * Input stage
-Ninn tap0 in vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ as a stage output, so the first coarse step is like the others
-Ninp tap0 in vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ as a stage output, so the first coarse step is like the others
-Cl_tap0 tap0 vss {0.06f*cscale}
+Ninn tap0 in vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ 2 fins keep the load on the spine tap that its other lanes' loads assume
+Ninp tap0 in vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ equal to Ninn, so rising and falling edges cross at mid-rail together
+Cl_tap0 tap0 vss {0.18f*cscale}
+Xidle0 tap0 vss vss vdd vdd vss dsk_tap
 
 * Coarse stages
 Xstage1 tap0 tap1 vdd vss dsk_stage
@@ -88,8 +92,8 @@ Xstage12 tap11 tap12 vdd vss dsk_stage
 Xstage13 tap12 tap13 vdd vss dsk_stage
 Xstage14 tap13 tap14 vdd vss dsk_stage
 Xstage15 tap14 tap15 vdd vss dsk_stage
-Nendn spare tap15 vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ gives tap 15 the input load of a next stage
-Nendp spare tap15 vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ gives tap 15 the input load of a next stage
+Nendn spare tap15 vss vss nmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ gives tap 15 the input load of a next stage
+Nendp spare tap15 vdd vdd pmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perim(4)} pdej={sd_perim(4)} $ gives tap 15 the input load of a next stage
 
 * Decode the tap in each group and the group
 Xpick code3 code4 pick0 pick1 pick2 pick3 pickb0 pickb1 pickb2 pickb3 vdd vss dsk_decode

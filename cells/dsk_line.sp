@@ -73,8 +73,8 @@ N3ip y3 yb3 vdd vdd pmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} ps
 * Input stage
 Ninn tap0 in vss vss nmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ 2 fins keep the load on the spine tap that its other lanes' loads assume
 Ninp tap0 in vdd vdd pmos_slvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perim(2)} pdej={sd_perim(2)} $ equal to Ninn, so rising and falling edges cross at mid-rail together
-Cl_tap0 tap0 vss {0.18f*cscale}
-Xidle0 tap0 vss vss vdd vdd vss dsk_tap
+* Leave tap 0 without the idle driver and capacitor of a stage output, because with them the
+* 2-fin input stage delayed falling edges 1.6 ps more than rising ones at ss with doubled wire
 
 * Coarse stages
 Xstage1 tap0 tap1 vdd vss dsk_stage

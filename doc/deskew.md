@@ -17,9 +17,11 @@ in ---->o---+--[stage 1]--+--[stage 2]--+-- ... --[stage 15]--+--o spare
                             units 1 3 5 7  units 2 4 6   (thermometer of code2..code0)
 ```
 
-Every tap and every inner node of a stage carries the same gate load (a tap driver, idle on the inner node), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
+Every tap and every inner node of a stage carries the same gate load (two tap-driver inputs, idle ones where no tap is taken), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
 
-A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.7 times of the coarse stages. The span of the seven units is 81 % of a coarse step at ff, 84 % at tt and 87 % at ss.
+A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.65 times of the coarse stages. The span of the seven units is 84 % of a coarse step at ff, 87 % at tt and 90 % at ss, taken at the carries of taps 0 and 8.
+
+The coarse stages are sized so that wire is a small share of their load. Each local net carries 0.15 fF × wscale × cscale of wire, which the fine span does not follow, so every share of wire in a stage's load widens the carry steps when the wire grows. The stage inverters have 4 fins and every node carries two tap-driver gates and 0.18 fF, which keeps the wire near a tenth of a node's load at wscale = 1, against a fifth in the first 2-fin stage (doc/notes/deskew-wire2-step.md).
 
 ## Ports
 
@@ -40,16 +42,16 @@ A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together
 
 | Part | Devices | Reason |
 |---|---|---|
-| Input stage | inverter, 2/2 slvt | drives tap 0 like a stage output, so the first coarse step matches the others |
-| Coarse stage | two inverters, 2/2 slvt, 0.06 fF a node | about 8.6 ps a stage at ff, so 15 stages give over 125 ps there |
-| Idle tap driver on the stage's inner node | tristate inverter, 2 fins slvt, never enabled | balances the tap driver on the stage output, keeping the high time |
+| Input stage | inverter, 2/2 slvt, an idle tap driver and 0.18 fF on tap 0 | keeps the 2/2-fin load on the spine tap that the spine assumes for every lane, and loads tap 0 like a stage output |
+| Coarse stage | two inverters, 4/4 slvt, 0.18 fF a node | about 8.2 ps a stage at ff, so 15 stages give over 125 ps there, with wire a tenth of the load |
+| Idle tap drivers | tristate inverters, 2 fins slvt, never enabled, two on the stage's inner node and one on its output | give both nodes the two tap-driver gates of the output, keeping the high time |
 | Tap and group drivers | tristate inverters, 2 fins slvt, enable next to the output | two levels take about 25 ps at tt, and an idle driver does not kick the shared node |
 | Fine drivers | inverters, 2/2 slvt | set the fine step with the unit load |
-| Fine unit | 0.18 fF, rvt switch of 2 fins, 2-fin lvt gate loads, 10 MΩ bleed | tracks the coarse stage across corners, the bleed keeps the floating plate at vss |
+| Fine unit | 0.17 fF, rvt switch of 2 fins, 2-fin lvt gate loads, 10 MΩ bleed | tracks the coarse stage across corners, the bleed keeps the floating plate at vss |
 | Output | inverter, 3/3 slvt | gives `ckgen` the same edge at every code |
 | Decoders | 1-fin rvt gates, 2-fin lvt drivers for the unit lines | static, but the unit lines carry the channel charge of the gate loads |
 
-The cell holds 349 devices. Every local clock net carries 0.15 fF × wscale × cscale of wire.
+The cell holds 473 devices. Every local clock net carries 0.15 fF × wscale × cscale of wire.
 
 ## Results
 

@@ -12,7 +12,8 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 | `pulses` (loopback copy) | driver, `pad`, `lb_wire`, `lb_switch` on, receiver `pad`, unbonded | loopback pulse response |
 | `marker` | clock driver, `channel`, `pad`, `clkrx`, `clkspine`, `dsk_line` at code 0, `ckgen`, slicer and `rxdiv` loads on `vdd_ck`, and a second `clkrx` behind the closed loopback path | Δτ, duty-cycle error, spine delay at each lane's tap, loopback Δτ |
 | `table` | the deskew bench's deck (`delay_table` in `benches/deskew.py`), `dsk_line` loaded by `ckgen` | deskew delay at the first and last code of every coarse tap (32 codes) |
-| `drift/steps` | the `marker` clock path at the trained code, `vdd_ck` stepped | supply sensitivity and drift per mV |
+| `drift/steps` | the `marker` clock path at the model's own code, `vdd_ck` stepped | supply sensitivity and drift per mV for the lane file |
+| `logic_drift/steps`, `logic_drift/temp*` | the same at the code that the logic trained for lane 0, run only where it differs from the model's own | the drift and sensitivity of the timing budget |
 | `drift/temp*` | the same at 0 °C or 105 °C, whichever the corner is not at | drift per °C |
 | `slicer` | the slicer bench's offset search (10 fixed seeds) and `.noise` run | slicer offset sigma and input-referred noise |
 
@@ -42,7 +43,7 @@ The eye width is the open run of phases at the slicer threshold where the rate s
 
 margin = width − centring error − |duty-cycle error| − drift since the last recentre,
 
-where the centring error is half the largest deskew step and the drift is the measured drift per °C and per mV times the change assumed since the last recentre. The bench also finds the `vdd_ck` noise that leaves exactly 0.25 UI of margin.
+where the centring error is the distance of the code's sampling instant from the eye centre, and never less than half the largest deskew step, and the drift is the measured drift per °C and per mV times the change assumed since the last recentre. Every term of the margin is taken at the code that the logic trained for lane 0, because the product runs at that code. Δτ, the untracked jitter, the drift and the sampling instant all come from the clock path simulated at that code. The bench also finds the `vdd_ck` noise that leaves exactly 0.25 UI of margin.
 
 For sort, the loopback pulse response takes the victim's place with no neighbours, and the clock's Δτ grows by the change of the `clkrx` delay behind the loopback path. The rate is read at the loopback eye's centre moved by the centring error, and the count of errors over 6.4e9 bits is a Poisson draw with a fixed seed.
 
@@ -111,7 +112,7 @@ At ss the model's eye is 7.4 ps wider. The model drives its pulses from a kit in
 
 ## Training on the logic
 
-`model.logic.train_on_logic(lane_file, folder)` builds the two-die harness of `tb/` from source in the run folder, runs it with `--lanes` on the lane file that the bench has just written, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the build fails, when the program exits with an error, or when it prints no figure. Bench `model` prints both times and `logic_code`, the code that the logic trained on lane 0, which the lane run simulates (lane 0 is given no trace skew for that reason).
+`model.logic.train_on_logic(lane_file, folder)` builds the two-die harness of `tb/` from source in the run folder, runs it with `--lanes` on the lane file that the bench has just written, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the build fails, when the program exits with an error, or when it prints no figure. Bench `model` prints both times and `logic_code`, the code that the logic trained on lane 0, which the lane run simulates (lane 0 is given no trace skew for that reason). The bench then calls `model.estimate.budget_at(corner, folder, result, code)` at that code, which simulates the clock path's drift there and returns the jitter, the eyes, the centring error, the margin and the sort estimate. Every budget figure that the bench prints comes from that call. The model's own choice of code and its margin are printed beside them as `model_code` and `model_code_margin_ui`, for reference only.
 
 ## Plots
 

@@ -41,9 +41,10 @@ CLEAN = 100e-12
 DELAY_BOUND_BASE = 150e-12
 DELAY_BOUND_SLOPE = 22e-12
 TAIL = 50e-12
-# Step the code bits 2 ps apart, as flip-flops with unequal wires would, because five bits
-# switching at one instant stopped the time step at ff (vdd branch, coarse tap 9 to 10).
-BIT_STAGGER = 2e-12
+# Step the code bits 5 ps apart, as flip-flops with unequal wires would, because bits switching
+# together stopped the time step on the vdd branch: five at one instant at ff (coarse tap 9 to
+# 10), and four 2 ps apart at ss with doubled wire (code 55 to 56).
+BIT_STAGGER = 5e-12
 
 PROBES = ["v(in)", "v(out)"]
 DONE = "deskew analysis done"

@@ -19,7 +19,7 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 
 The clock source holds one high phase for a whole period. That marker ties each edge at `ck` to its edge at the clock pad, so Δτ is found even though it is several clock periods long. The clock path is built from the cells, because the clock-lane level serialises a fixed 0xAA and cannot carry the marker.
 
-A failed deskew or slicer run fails the bench, so every printed figure comes from this corner's own simulations. The deskew bench's deck steps the code bits 2 ps apart, because five bits switching at one instant stopped the time step at ff.
+A failed deskew or slicer run fails the bench, so every printed figure comes from this corner's own simulations. The deskew bench's deck steps the code bits 5 ps apart, because bits switching together stopped the time step at ff and, 2 ps apart, at ss with doubled wire.
 
 The spine's taps follow `cells/clkspine.sp`. Lane 0 sits at the west end of the spine (`out`), lanes 1 to 8 at taps w8 to w1 and lanes 9 to 16 at taps e1 to e8. The victim of the lane run is lane 0.
 

@@ -59,31 +59,36 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Delay at code 0 | 49.8 ps | 66.8 ps | 39.2 ps | under 60 ps at tt (design target) |
-| Delay at code 127 | 221.7 ps | 302.0 ps | 175.5 ps | |
-| Largest step | 2.33 ps | 2.64 ps | 1.65 ps | at most 4 ps |
-| Smallest step | 1.05 ps | 1.57 ps | 0.88 ps | at least 0 ps |
-| Range, code 0 to code 127 | 171.9 ps | 235.2 ps | 136.4 ps | at least 75 ps, and over 125 ps at ff (design target) |
-| Coarse step | 10.6 to 11.5 ps | 14.6 to 15.3 ps | 8.2 to 8.7 ps | |
-| Fine steps | 1.05 to 1.47 ps | 1.57 to 2.09 ps | 0.88 to 1.23 ps | |
-| Steps at the coarse carries | 1.53 to 2.33 ps | 1.71 to 2.64 ps | 1.21 to 1.65 ps | |
-| Smallest output swing, share of vdd | 102.1 % | 101.2 % | 102.6 % | at least 95 % |
-| Spread over codes of the falling minus the rising delay | 0.54 ps | 0.79 ps | 0.72 ps | |
+| Delay at code 0 | @TT0 | @SS0 | @FF0 | under 60 ps at tt (design target) |
+| Delay at code 127 | @TT127 | @SS127 | @FF127 | |
+| Largest step | @TTMAX | @SSMAX | @FFMAX | at most 4 ps |
+| Smallest step | @TTMIN | @SSMIN | @FFMIN | at least 0 ps |
+| Range, code 0 to code 127 | @TTR | @SSR | @FFR | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | @TTC | @SSC | @FFC | |
+| Fine steps | @TTF | @SSF | @FFF | |
+| Steps at the coarse carries | @TTK | @SSK | @FFK | |
+| Smallest output swing, share of vdd | @TTS | @SSS | @FFS | at least 95 % |
+| Spread over codes of the falling minus the rising delay | @TTD | @SSD | @FFD | |
 
-The tt figures come from `signoff sim signoff/lane.toml deskew --corner tt`, the ss figures from the same command with `--corner ss -j 1`, and the ff figures from `--corner ff -j 1 --at wscale=1`. The swing reads above 100 % because the output overshoots the rails by a few millivolts. Inside the line, a run of the bench's deck at code 127 at ss with internal probes showed fine1, the node with four units, swinging from 0.000 V to 0.648 V (97 % of vdd) in steady bursts.
+The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt, ss and ff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
-With wire loads doubled (wscale = 2) the coarse step grows by about 20 % while the fine span does not, so the carries step further:
+With wire loads doubled at ss (`--corner ss --at wscale=2`, rows `deskew_step_wire2`, `deskew_range_wire2` and `deskew_code0_delay_wire2`) the coarse step grows by about 10 % while the fine span drops a little, so the carries step further but stay inside the limit:
 
-| Figure | tt, wscale = 2 | ss, wscale = 2 | Limit |
-|---|---|---|---|
-| Largest step | 4.33 ps (code 95 to 96) | 5.55 ps (code 71 to 72) | at most 4 ps at ss (stretch row) |
-| Smallest step | 1.12 ps | 1.51 ps | |
-| Range | 200.6 ps | 279.9 ps | at least 75 ps at ss (stretch row) |
-| Delay at code 0 | 54.9 ps | 76.0 ps | |
+| Figure | ss, wscale = 2 | Limit |
+|---|---|---|
+| Largest step | 3.47 ps (code 95 to 96) | at most 4 ps (stretch row) |
+| Smallest step | 1.45 ps | |
+| Range | 235.5 ps | at least 75 ps (stretch row) |
+| Delay at code 0 | 76.0 ps | at most 89 ps (stretch row) |
+| Coarse step, fine span | 14.7 to 15.3 ps, 11.8 to 12.1 ps | |
+| Steps at the coarse carries | 2.59 to 3.47 ps | |
+| Spread over codes of the falling minus the rising delay | 0.92 ps | |
+
+The figures at ss with wscale = 2 come from `build/signoff/w2.deskew.ss2`. In its waveforms the output swings from rail to rail in every burst, follows every input edge, and shows no glitch at the code changes. The first-cut line, whose stages had 2 fins and wire for a fifth of their load, stepped 5.55 ps there (doc/notes/deskew-wire2-step.md).
 
 ## Testbench
 
-`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter. The supply ramps from zero and the transient starts without an operating point.
+`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter, the bits 5 ps apart. The supply ramps from zero and the transient starts without an operating point.
 
 The codes of one coarse tap share one clock burst. The line is empty when a burst starts, so the output edges of a burst pair with its input edges in order, however long the line is. Inside a burst only the fine loads change, each code held for two clock periods, and an output edge is read as the new code's only if it leaves at least 100 ps after the change. The first code of a burst is held for the bench's delay bound of its tap (150 ps plus 22 ps a tap) and two more periods. The multiplexer changes over in the gap between bursts, which is as long as the delay bound. The bench reads the last rising and the last falling edge of each code and the swing of the high and low phases that end at them.
 
@@ -107,4 +112,4 @@ table = deskew.delay_table([0, 16, 32, 127])   # {code: delay in seconds}
 
 ## Limitations
 
-The stretch row for the step at ss with doubled wire is missed (5.55 ps), because the wire adds to the coarse stages and not to the fine units. The high-time change of the line itself stays under 1 ps over all codes at every corner run, but the sampling clocks' duty also depends on `ckgen` and the spine, which this bench does not judge. The crossed corners (ss cold, ff hot) have not been run on this line.
+The high-time change of the line itself stays near 1 ps over all codes at every corner run, but the sampling clocks' duty also depends on `ckgen` and the spine, which this bench does not judge. The crossed corners were run on the first-cut line only (doc/crossed_corners.md), and the line of this guide has not been run there. In runs of the codes around three carries at ss with resistors and capacitors at 0.85, outside signoff, a line close to this one (tap 0 still loaded like a stage output) stepped 2.44 to 2.83 ps at the carries, against 3.24 to 3.32 ps for the first-cut line at the same codes.

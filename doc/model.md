@@ -88,7 +88,27 @@ Bench `model` prints these figures. The table holds bench `model` of one clean-c
 | loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 553.5 mV, 0.560 UI |
 | sort estimate, errors in 6.4e9 bits (`sort_errors`) | 0 | 0 | 0 |
 
-The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the model's own choice of code (7) and the logic's (57) differ by one eye, because the logic keeps a 16-code drift allowance from the range ends, and the timing margin is taken at the model's code (listed in `signoff/pending`). The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. With doubled wire loads at ss (row `timing_margin_wire2`) it is 0.328 UI, with Δτ at 217.0 ps and the trained code at 14. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
+The runs were made at wire loads as drawn (wscale = 1) with the first-cut tap-multiplexed deskew line, before the coarse stages were widened (doc/deskew.md), and the timing budget was then taken at the model's own code. At ff that code (7) and the logic's (57) differed by one eye, because the logic keeps a 16-code drift allowance from the range ends. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. After the eye itself, the largest terms of the margin are the untracked transmitter tones and the drift since the last recentre.
+
+### Budget at the logic's code
+
+The bench now takes every budget term at the logic's code. These runs use the present deskew line. The ff column is bench `model` (`signoff sim signoff/lane.toml model --corner ff --at wscale=1 --out build/signoff/w2.model.ff`), and the ss column with doubled wire is the model part of bench `lane` (`signoff sim signoff/lane.toml lane --corner ss --at wscale=2 --out build/signoff/w2.lane.ss2`), which prints the same figures. tt and ss at wscale = 1 were not run with this version.
+
+| Figure | ff | ss, wscale = 2 |
+|---|---|---|
+| the logic's code for lane 0 (`logic_code`), the model's own (`model_code`) | 61, 61 | 16, 16 |
+| Δτ at the logic's code (`delta_tau_ps`) | 159.1 ps | 218.9 ps |
+| clock path duty-cycle error at code 0 (`clock_duty_error_ps`) | 0.32 ps | 1.82 ps |
+| sampling instant from the eye centre (`eye_centre_offset_ps`), centring error charged | +2.62 ps, 2.62 ps | +0.86 ps, 1.73 ps |
+| drift since the last recentre | 3.30 ps | 4.39 ps |
+| untracked transmitter tones at 2 and 4 GHz | 1.68 ps, 1.82 ps | 1.96 ps, 0.76 ps |
+| random jitter at the sampling instant | 0.70 ps rms | 0.78 ps rms |
+| statistical eye at 1e-12 | 598 mV, 0.664 UI | 278 mV, 0.456 UI |
+| timing margin at 1e-12 (`timing_margin_ui`), at the model's own code (`model_code_margin_ui`) | 0.564 UI, 0.564 UI | 0.329 UI, 0.329 UI |
+| `vdd_ck` noise that leaves 0.25 UI | 15.7 mV rms | 5.1 mV rms |
+| sort estimate | 0 | 0 |
+
+With this line the model and the logic choose the same code at both corners, so the margin at the model's own code is the same figure. The path that simulates the drift again at a different code was run once, at ss with doubled wire on the line of the first attempt in doc/notes/deskew-wire2-step.md, where the logic trained code 47 and the model chose 14. There the margin was 0.305 UI at code 47 (Δτ 279.6 ps, drift 5.53 ps) against 0.324 UI at code 14. The timing margin meets the 0.25 UI of rows `timing_margin` and `timing_margin_wire2` in every run listed here.
 
 ## Lane file
 

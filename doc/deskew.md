@@ -59,16 +59,16 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Delay at code 0 | @TT0 | @SS0 | @FF0 | under 60 ps at tt (design target) |
-| Delay at code 127 | @TT127 | @SS127 | @FF127 | |
-| Largest step | @TTMAX | @SSMAX | @FFMAX | at most 4 ps |
-| Smallest step | @TTMIN | @SSMIN | @FFMIN | at least 0 ps |
-| Range, code 0 to code 127 | @TTR | @SSR | @FFR | at least 75 ps, and over 125 ps at ff (design target) |
-| Coarse step | @TTC | @SSC | @FFC | |
-| Fine steps | @TTF | @SSF | @FFF | |
-| Steps at the coarse carries | @TTK | @SSK | @FFK | |
-| Smallest output swing, share of vdd | @TTS | @SSS | @FFS | at least 95 % |
-| Spread over codes of the falling minus the rising delay | @TTD | @SSD | @FFD | |
+| Delay at code 0 | 50.7 ps | @SS0 | @FF0 | under 60 ps at tt (design target) |
+| Delay at code 127 | 207.7 ps | @SS127 | @FF127 | |
+| Largest step | 1.44 ps | @SSMAX | @FFMAX | at most 4 ps |
+| Smallest step | 0.83 ps | @SSMIN | @FFMIN | at least 0 ps |
+| Range, code 0 to code 127 | 157.0 ps | @SSR | @FFR | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | 9.6 to 10.3 ps | @SSC | @FFC | |
+| Fine steps | 1.09 to 1.44 ps | @SSF | @FFF | |
+| Steps at the coarse carries | 0.83 to 1.42 ps | @SSK | @FFK | |
+| Smallest output swing, share of vdd | 102.1 % | @SSS | @FFS | at least 95 % |
+| Spread over codes of the falling minus the rising delay | 0.68 ps | @SSD | @FFD | |
 
 The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt, ss and ff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 

@@ -17,9 +17,11 @@ in ---->o---+--[stage 1]--+--[stage 2]--+-- ... --[stage 15]--+--o spare
                             units 1 3 5 7  units 2 4 6   (thermometer of code2..code0)
 ```
 
-Every tap and every inner node of a stage carries the same gate load (a tap driver, idle on the inner node), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
+Every tap and every inner node of a stage carries the same gate load (two tap-driver inputs, idle ones where no tap is taken), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
 
-A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.7 times of the coarse stages. The span of the seven units is 81 % of a coarse step at ff, 84 % at tt and 87 % at ss.
+A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.65 times of the coarse stages. The span of the seven units is 84 % of a coarse step at ff, 87 % at tt and 90 % at ss, taken at the carries of taps 0 and 8.
+
+The coarse stages are sized so that wire is a small share of their load. Each local net carries 0.15 fF × wscale × cscale of wire, which the fine span does not follow, so every share of wire in a stage's load widens the carry steps when the wire grows. The stage inverters have 4 fins and every node carries two tap-driver gates and 0.18 fF, which keeps the wire near a tenth of a node's load at wscale = 1, against a fifth in the first 2-fin stage (doc/notes/deskew-wire2-step.md).
 
 ## Ports
 
@@ -40,16 +42,16 @@ A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together
 
 | Part | Devices | Reason |
 |---|---|---|
-| Input stage | inverter, 2/2 slvt | drives tap 0 like a stage output, so the first coarse step matches the others |
-| Coarse stage | two inverters, 2/2 slvt, 0.06 fF a node | about 8.6 ps a stage at ff, so 15 stages give over 125 ps there |
-| Idle tap driver on the stage's inner node | tristate inverter, 2 fins slvt, never enabled | balances the tap driver on the stage output, keeping the high time |
+| Input stage | inverter, 2/2 slvt, an idle tap driver and 0.18 fF on tap 0 | keeps the 2/2-fin load on the spine tap that the spine assumes for every lane, and loads tap 0 like a stage output |
+| Coarse stage | two inverters, 4/4 slvt, 0.18 fF a node | about 8.2 ps a stage at ff, so 15 stages give over 125 ps there, with wire a tenth of the load |
+| Idle tap drivers | tristate inverters, 2 fins slvt, never enabled, two on the stage's inner node and one on its output | give both nodes the two tap-driver gates of the output, keeping the high time |
 | Tap and group drivers | tristate inverters, 2 fins slvt, enable next to the output | two levels take about 25 ps at tt, and an idle driver does not kick the shared node |
 | Fine drivers | inverters, 2/2 slvt | set the fine step with the unit load |
-| Fine unit | 0.18 fF, rvt switch of 2 fins, 2-fin lvt gate loads, 10 MΩ bleed | tracks the coarse stage across corners, the bleed keeps the floating plate at vss |
+| Fine unit | 0.17 fF, rvt switch of 2 fins, 2-fin lvt gate loads, 10 MΩ bleed | tracks the coarse stage across corners, the bleed keeps the floating plate at vss |
 | Output | inverter, 3/3 slvt | gives `ckgen` the same edge at every code |
 | Decoders | 1-fin rvt gates, 2-fin lvt drivers for the unit lines | static, but the unit lines carry the channel charge of the gate loads |
 
-The cell holds 349 devices. Every local clock net carries 0.15 fF × wscale × cscale of wire.
+The cell holds 473 devices. Every local clock net carries 0.15 fF × wscale × cscale of wire.
 
 ## Results
 
@@ -57,31 +59,36 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Delay at code 0 | 49.8 ps | 66.8 ps | 39.2 ps | under 60 ps at tt (design target) |
-| Delay at code 127 | 221.7 ps | 302.0 ps | 175.5 ps | |
-| Largest step | 2.33 ps | 2.64 ps | 1.65 ps | at most 4 ps |
-| Smallest step | 1.05 ps | 1.57 ps | 0.88 ps | at least 0 ps |
-| Range, code 0 to code 127 | 171.9 ps | 235.2 ps | 136.4 ps | at least 75 ps, and over 125 ps at ff (design target) |
-| Coarse step | 10.6 to 11.5 ps | 14.6 to 15.3 ps | 8.2 to 8.7 ps | |
-| Fine steps | 1.05 to 1.47 ps | 1.57 to 2.09 ps | 0.88 to 1.23 ps | |
-| Steps at the coarse carries | 1.53 to 2.33 ps | 1.71 to 2.64 ps | 1.21 to 1.65 ps | |
-| Smallest output swing, share of vdd | 102.1 % | 101.2 % | 102.6 % | at least 95 % |
-| Spread over codes of the falling minus the rising delay | 0.54 ps | 0.79 ps | 0.72 ps | |
+| Delay at code 0 | 50.7 ps | @SS0 | @FF0 | under 60 ps at tt (design target) |
+| Delay at code 127 | 207.7 ps | @SS127 | @FF127 | |
+| Largest step | 1.44 ps | @SSMAX | @FFMAX | at most 4 ps |
+| Smallest step | 0.83 ps | @SSMIN | @FFMIN | at least 0 ps |
+| Range, code 0 to code 127 | 157.0 ps | @SSR | @FFR | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | 9.6 to 10.3 ps | @SSC | @FFC | |
+| Fine steps | 1.09 to 1.44 ps | @SSF | @FFF | |
+| Steps at the coarse carries | 0.83 to 1.42 ps | @SSK | @FFK | |
+| Smallest output swing, share of vdd | 102.1 % | @SSS | @FFS | at least 95 % |
+| Spread over codes of the falling minus the rising delay | 0.68 ps | @SSD | @FFD | |
 
-The tt figures come from `signoff sim signoff/lane.toml deskew --corner tt`, the ss figures from the same command with `--corner ss -j 1`, and the ff figures from `--corner ff -j 1 --at wscale=1`. The swing reads above 100 % because the output overshoots the rails by a few millivolts. Inside the line, a run of the bench's deck at code 127 at ss with internal probes showed fine1, the node with four units, swinging from 0.000 V to 0.648 V (97 % of vdd) in steady bursts.
+The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt, ss and ff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
-With wire loads doubled (wscale = 2) the coarse step grows by about 20 % while the fine span does not, so the carries step further:
+With wire loads doubled at ss (`--corner ss --at wscale=2`, rows `deskew_step_wire2`, `deskew_range_wire2` and `deskew_code0_delay_wire2`) the coarse step grows by about 10 % while the fine span drops a little, so the carries step further but stay inside the limit:
 
-| Figure | tt, wscale = 2 | ss, wscale = 2 | Limit |
-|---|---|---|---|
-| Largest step | 4.33 ps (code 95 to 96) | 5.55 ps (code 71 to 72) | at most 4 ps at ss (stretch row) |
-| Smallest step | 1.12 ps | 1.51 ps | |
-| Range | 200.6 ps | 279.9 ps | at least 75 ps at ss (stretch row) |
-| Delay at code 0 | 54.9 ps | 76.0 ps | |
+| Figure | ss, wscale = 2 | Limit |
+|---|---|---|
+| Largest step | 3.47 ps (code 95 to 96) | at most 4 ps (stretch row) |
+| Smallest step | 1.45 ps | |
+| Range | 235.5 ps | at least 75 ps (stretch row) |
+| Delay at code 0 | 76.0 ps | at most 89 ps (stretch row) |
+| Coarse step, fine span | 14.7 to 15.3 ps, 11.8 to 12.1 ps | |
+| Steps at the coarse carries | 2.59 to 3.47 ps | |
+| Spread over codes of the falling minus the rising delay | 0.92 ps | |
+
+The figures at ss with wscale = 2 come from `build/signoff/w2.deskew.ss2`. In its waveforms the output swings from rail to rail in every burst, follows every input edge, and shows no glitch at the code changes. The first-cut line, whose stages had 2 fins and wire for a fifth of their load, stepped 5.55 ps there (doc/notes/deskew-wire2-step.md).
 
 ## Testbench
 
-`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter. The supply ramps from zero and the transient starts without an operating point.
+`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter, the bits 5 ps apart. The supply ramps from zero and the transient starts without an operating point.
 
 The codes of one coarse tap share one clock burst. The line is empty when a burst starts, so the output edges of a burst pair with its input edges in order, however long the line is. Inside a burst only the fine loads change, each code held for two clock periods, and an output edge is read as the new code's only if it leaves at least 100 ps after the change. The first code of a burst is held for the bench's delay bound of its tap (150 ps plus 22 ps a tap) and two more periods. The multiplexer changes over in the gap between bursts, which is as long as the delay bound. The bench reads the last rising and the last falling edge of each code and the swing of the high and low phases that end at them.
 
@@ -105,4 +112,4 @@ table = deskew.delay_table([0, 16, 32, 127])   # {code: delay in seconds}
 
 ## Limitations
 
-The stretch row for the step at ss with doubled wire is missed (5.55 ps), because the wire adds to the coarse stages and not to the fine units. The high-time change of the line itself stays under 1 ps over all codes at every corner run, but the sampling clocks' duty also depends on `ckgen` and the spine, which this bench does not judge. The crossed corners (ss cold, ff hot) have not been run on this line.
+The high-time change of the line itself stays near 1 ps over all codes at every corner run, but the sampling clocks' duty also depends on `ckgen` and the spine, which this bench does not judge. The crossed corners were run on the first-cut line only (doc/crossed_corners.md), and the line of this guide has not been run there. In runs of the codes around three carries at ss with resistors and capacitors at 0.85, outside signoff, a line close to this one (tap 0 still loaded like a stage output) stepped 2.44 to 2.83 ps at the carries, against 3.24 to 3.32 ps for the first-cut line at the same codes.

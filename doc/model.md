@@ -12,13 +12,14 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 | `pulses` (loopback copy) | driver, `pad`, `lb_wire`, `lb_switch` on, receiver `pad`, unbonded | loopback pulse response |
 | `marker` | clock driver, `channel`, `pad`, `clkrx`, `clkspine`, `dsk_line` at code 0, `ckgen`, slicer and `rxdiv` loads on `vdd_ck`, and a second `clkrx` behind the closed loopback path | Δτ, duty-cycle error, spine delay at each lane's tap, loopback Δτ |
 | `table` | the deskew bench's deck (`delay_table` in `benches/deskew.py`), `dsk_line` loaded by `ckgen` | deskew delay at the first and last code of every coarse tap (32 codes) |
-| `drift/steps` | the `marker` clock path at the trained code, `vdd_ck` stepped | supply sensitivity and drift per mV |
+| `drift/steps` | the `marker` clock path at the model's own code, `vdd_ck` stepped | supply sensitivity and drift per mV for the lane file |
+| `logic_drift/steps`, `logic_drift/temp*` | the same at the code that the logic trained for lane 0, run only where it differs from the model's own | the drift and sensitivity of the timing budget |
 | `drift/temp*` | the same at 0 °C or 105 °C, whichever the corner is not at | drift per °C |
 | `slicer` | the slicer bench's offset search (10 fixed seeds) and `.noise` run | slicer offset sigma and input-referred noise |
 
 The clock source holds one high phase for a whole period. That marker ties each edge at `ck` to its edge at the clock pad, so Δτ is found even though it is several clock periods long. The clock path is built from the cells, because the clock-lane level serialises a fixed 0xAA and cannot carry the marker.
 
-A failed deskew or slicer run fails the bench, so every printed figure comes from this corner's own simulations. The deskew bench's deck steps the code bits 2 ps apart, because five bits switching at one instant stopped the time step at ff.
+A failed deskew or slicer run fails the bench, so every printed figure comes from this corner's own simulations. The deskew bench's deck steps the code bits 5 ps apart, because bits switching together stopped the time step at ff and, 2 ps apart, at ss with doubled wire.
 
 The spine's taps follow `cells/clkspine.sp`. Lane 0 sits at the west end of the spine (`out`), lanes 1 to 8 at taps w8 to w1 and lanes 9 to 16 at taps e1 to e8. The victim of the lane run is lane 0.
 
@@ -42,7 +43,7 @@ The eye width is the open run of phases at the slicer threshold where the rate s
 
 margin = width − centring error − |duty-cycle error| − drift since the last recentre,
 
-where the centring error is half the largest deskew step and the drift is the measured drift per °C and per mV times the change assumed since the last recentre. The bench also finds the `vdd_ck` noise that leaves exactly 0.25 UI of margin.
+where the centring error is the distance of the code's sampling instant from the eye centre, and never less than half the largest deskew step, and the drift is the measured drift per °C and per mV times the change assumed since the last recentre. Every term of the margin is taken at the code that the logic trained for lane 0, because the product runs at that code. Δτ, the untracked jitter, the drift and the sampling instant all come from the clock path simulated at that code. The bench also finds the `vdd_ck` noise that leaves exactly 0.25 UI of margin.
 
 For sort, the loopback pulse response takes the victim's place with no neighbours, and the clock's Δτ grows by the change of the `clkrx` delay behind the loopback path. The rate is read at the loopback eye's centre moved by the centring error, and the count of errors over 6.4e9 bits is a Poisson draw with a fixed seed.
 
@@ -87,7 +88,27 @@ Bench `model` prints these figures. The table holds bench `model` of one clean-c
 | loopback statistical eye at 1e-12 | 412.5 mV, 0.560 UI | 272.5 mV, 0.440 UI | 553.5 mV, 0.560 UI |
 | sort estimate, errors in 6.4e9 bits (`sort_errors`) | 0 | 0 | 0 |
 
-The runs were made at wire loads as drawn (wscale = 1) with the tap-multiplexed deskew line. At ff the model's own choice of code (7) and the logic's (57) differ by one eye, because the logic keeps a 16-code drift allowance from the range ends, and the timing margin is taken at the model's code (listed in `signoff/pending`). The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. The timing margin meets the 0.25 UI of its stretch row at every corner. With doubled wire loads at ss (row `timing_margin_wire2`) it is 0.328 UI, with Δτ at 217.0 ps and the trained code at 14. After the eye itself, its largest terms are the untracked transmitter tones and the drift since the last recentre.
+The runs were made at wire loads as drawn (wscale = 1) with the first-cut tap-multiplexed deskew line, before the coarse stages were widened (doc/deskew.md), and the timing budget was then taken at the model's own code. At ff that code (7) and the logic's (57) differed by one eye, because the logic keeps a 16-code drift allowance from the range ends. The loopback rate at the eye centre moved by the centring error is under 1e-300 at every corner, so every sort draw is 0. After the eye itself, the largest terms of the margin are the untracked transmitter tones and the drift since the last recentre.
+
+### Budget at the logic's code
+
+The bench now takes every budget term at the logic's code. These runs use the present deskew line. The ff column is bench `model` (`signoff sim signoff/lane.toml model --corner ff --at wscale=1 --out build/signoff/w2.model.ff`), and the ss column with doubled wire is the model part of bench `lane` (`signoff sim signoff/lane.toml lane --corner ss --at wscale=2 --out build/signoff/w2.lane.ss2`), which prints the same figures. tt and ss at wscale = 1 were not run with this version.
+
+| Figure | ff | ss, wscale = 2 |
+|---|---|---|
+| the logic's code for lane 0 (`logic_code`), the model's own (`model_code`) | 61, 61 | 16, 16 |
+| Δτ at the logic's code (`delta_tau_ps`) | 159.1 ps | 218.9 ps |
+| clock path duty-cycle error at code 0 (`clock_duty_error_ps`) | 0.32 ps | 1.82 ps |
+| sampling instant from the eye centre (`eye_centre_offset_ps`), centring error charged | +2.62 ps, 2.62 ps | +0.86 ps, 1.73 ps |
+| drift since the last recentre | 3.30 ps | 4.39 ps |
+| untracked transmitter tones at 2 and 4 GHz | 1.68 ps, 1.82 ps | 1.96 ps, 0.76 ps |
+| random jitter at the sampling instant | 0.70 ps rms | 0.78 ps rms |
+| statistical eye at 1e-12 | 598 mV, 0.664 UI | 278 mV, 0.456 UI |
+| timing margin at 1e-12 (`timing_margin_ui`), at the model's own code (`model_code_margin_ui`) | 0.564 UI, 0.564 UI | 0.329 UI, 0.329 UI |
+| `vdd_ck` noise that leaves 0.25 UI | 15.7 mV rms | 5.1 mV rms |
+| sort estimate | 0 | 0 |
+
+With this line the model and the logic choose the same code at both corners, so the margin at the model's own code is the same figure. The path that simulates the drift again at a different code was run once, at ss with doubled wire on the line of the first attempt in doc/notes/deskew-wire2-step.md, where the logic trained code 47 and the model chose 14. There the margin was 0.305 UI at code 47 (Δτ 279.6 ps, drift 5.53 ps) against 0.324 UI at code 14. The timing margin meets the 0.25 UI of rows `timing_margin` and `timing_margin_wire2` in every run listed here.
 
 ## Lane file
 
@@ -111,7 +132,7 @@ At ss the model's eye is 7.4 ps wider. The model drives its pulses from a kit in
 
 ## Training on the logic
 
-`model.logic.train_on_logic(lane_file, folder)` builds the two-die harness of `tb/` from source in the run folder, runs it with `--lanes` on the lane file that the bench has just written, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the build fails, when the program exits with an error, or when it prints no figure. Bench `model` prints both times and `logic_code`, the code that the logic trained on lane 0, which the lane run simulates (lane 0 is given no trace skew for that reason).
+`model.logic.train_on_logic(lane_file, folder)` builds the two-die harness of `tb/` from source in the run folder, runs it with `--lanes` on the lane file that the bench has just written, and returns `cold_training_us`, `wake_us` and the trained code of each lane. It fails when the build fails, when the program exits with an error, or when it prints no figure. Bench `model` prints both times and `logic_code`, the code that the logic trained on lane 0, which the lane run simulates (lane 0 is given no trace skew for that reason). The bench then calls `model.estimate.budget_at(corner, folder, result, code)` at that code, which simulates the clock path's drift there and returns the jitter, the eyes, the centring error, the margin and the sort estimate. Every budget figure that the bench prints comes from that call. The model's own choice of code and its margin are printed beside them as `model_code` and `model_code_margin_ui`, for reference only.
 
 ## Plots
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import bits as bitcheck  # noqa: E402
 from model import eye, ngspice, prbs, timing, waveform  # noqa: E402
+from model.floorplan import route  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -103,16 +104,19 @@ def code_schedule(schedule, vdd):
 # Decks
 
 def transmitter(name, source, pad):
-    """Predriver, driver and transmitter pad of one lane."""
-    return [f"Xpre_{name} {source} drive_{name} vdd_tx 0 predrv",
-            f"Xdrv_{name} drive_{name} {pad} {' '.join(ZCODE)} vdd_tx 0 sst_drv",
+    """Predriver, driver and transmitter pad of one lane, the source standing in for ser8."""
+    return [route("serial", f"serial_{name}", source, f"pre_in_{name}", "vdd_tx"),
+            f"Xpre_{name} pre_in_{name} drive_{name} vdd_tx 0 predrv",
+            f"Xdrv_{name} drive_{name} drv_out_{name} {' '.join(ZCODE)} vdd_tx 0 sst_drv",
+            route("driver_pad", f"driver_pad_{name}", f"drv_out_{name}", pad, "vdd_tx"),
             f"Xpad_t{name} {pad} vdd_tx 0 pad"]
 
 
 def loopback_path(name, tx_pad, rx_pad, supply):
     """Wire and switch from the transmitter pad to the receiver pad, switch on."""
     return [f"Xlb_wire_{name} {tx_pad} lb_{name} {supply} 0 lb_wire",
-            f"Xlb_switch_{name} lb_{name} {rx_pad} {supply} 0 {supply} 0 lb_switch",
+            f"Xlb_switch_{name} lb_{name} lb_pad_{name} {supply} 0 {supply} 0 lb_switch",
+            route("pad_switch", f"pad_switch_{name}", f"lb_pad_{name}", rx_pad, supply),
             f"Xpad_r{name} {rx_pad} {supply} 0 pad"]
 
 
@@ -128,13 +132,18 @@ def receive_clock(nets):
     return ["Xclkrx rx_c vdd_ck ck_rx vdd_ck 0 clkrx",
             "Xspine ck_rx ck_lane vdd_ck 0 clkspine",
             f"Xdeskew ck_lane ck_dsk {' '.join(nets)} vdd_ck 0 dsk_line",
-            "Xckgen ck_dsk ck ckb vdd_ck 0 ckgen",
-            "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd_ck 0 rxdiv"]
+            "Xckgen ck_dsk ckgen_ck ckgen_ckb vdd_ck 0 ckgen",
+            route("clock_slicer", "ck_slicer", "ckgen_ck", "ck", "vdd_ck"),
+            route("clock_slicer", "ckb_slicer", "ckgen_ckb", "ckb", "vdd_ck"),
+            route("clock_divider", "ck_divider", "ckgen_ck", "ck_div", "vdd_ck"),
+            route("clock_divider", "ckb_divider", "ckgen_ckb", "ckb_div", "vdd_ck"),
+            "Xrxdiv ck_div ckb_div 0 ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd_ck 0 rxdiv"]
 
 
 def slicers(vdd):
-    """Two slicers on the receiver pad against a reference, each with its latch."""
+    """Two slicers at the end of the trunk from the receiver pad, against a reference, each with its latch."""
     return ["Vref vref_src 0 {:.4g}".format(vdd / 2), "Rref vref_src vref {500*rscale}", "Cref vref 0 {200f*cscale}",
+            route("pad_slicers", "pad_slicers", "pad_d", "rx_d", "vdd_rx"),
             "Xslice_even rx_d vref ck even_p even_m vdd_rx 0 strongarm",
             "Xslice_odd rx_d vref ckb odd_p odd_m vdd_rx 0 strongarm",
             "Xhold_even even_m even_p q_even q_evenb vdd_rx 0 srlatch",
@@ -152,7 +161,7 @@ def loopback_deck(header, netlist, vdd, bits, code, stop, probes, bonded=False, 
     2 mm channel on the data transmitter pad.
     clock False leaves out the clock lane and the slicers' clock, for a pulse response of the data
     path alone. The deck writes probes (ngspice vectors such as v(rx_d)) to output in its folder.
-    Nodes: tx_d and rx_d (data pads, rx_d is the slicer input), tx_c and rx_c (clock pads),
+    Nodes: tx_d and pad_d (data pads), rx_d (slicer input), tx_c and rx_c (clock pads),
     ck and ckb (sampling clocks), q_even and q_odd (latch outputs).
     """
     bits = [int(bit) for bit in bits]
@@ -167,7 +176,7 @@ def loopback_deck(header, netlist, vdd, bits, code, stop, probes, bonded=False, 
 
     # Data lane, PRBS through kit inverters into its own driver
     lines += ["", "* Data lane"] + serial("data", "data_in", bits, data_start, vdd)
-    lines += transmitter("d", "data_in", "tx_d") + loopback_path("d", "tx_d", "rx_d", "vdd_rx")
+    lines += transmitter("d", "data_in", "tx_d") + loopback_path("d", "tx_d", "pad_d", "vdd_rx")
     if bonded:
         lines += ["", "* Bonded channel on the data pad"] + bonded_channel("tx_d")
 

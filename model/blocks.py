@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import ngspice, timing, waveform
+from model.floorplan import route
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "cells" / "levels"
@@ -166,14 +167,27 @@ def tail(stop, probes, name, temperature=None):
 
 
 def transmitter(prefix, source, pad, supply="vdd_tx"):
-    return [f"X{prefix}_pre {source} {prefix}_drive {supply} 0 predrv",
-            f"X{prefix}_drv {prefix}_drive {pad} {' '.join(ZCODE)} {supply} 0 sst_drv",
+    """The source stands in for ser8, so the serial net runs from it to the predriver."""
+    return [route("serial", f"{prefix}_serial", source, f"{prefix}_pre_in", supply),
+            f"X{prefix}_pre {prefix}_pre_in {prefix}_drive {supply} 0 predrv",
+            f"X{prefix}_drv {prefix}_drive {prefix}_drv_out {' '.join(ZCODE)} {supply} 0 sst_drv",
+            route("driver_pad", f"{prefix}_driver_pad", f"{prefix}_drv_out", pad, supply),
             f"X{prefix}_pad {pad} {supply} 0 pad"]
 
 
 def slicer_loads(prefix, node, clock="0"):
-    return [f"X{prefix}_even {node} vref {clock} {prefix}_ep {prefix}_em vdd_rx 0 strongarm",
-            f"X{prefix}_odd {node} vref {clock} {prefix}_op {prefix}_om vdd_rx 0 strongarm"]
+    """Both slicers at the end of the trunk from the pad node."""
+    return [route("pad_slicers", f"{prefix}_pad_slicers", node, f"{prefix}_slicer_in", "vdd_rx"),
+            f"X{prefix}_even {prefix}_slicer_in vref {clock} {prefix}_ep {prefix}_em vdd_rx 0 strongarm",
+            f"X{prefix}_odd {prefix}_slicer_in vref {clock} {prefix}_op {prefix}_om vdd_rx 0 strongarm"]
+
+
+def sampling_clocks(prefix, supply):
+    """Routes from ckgen to the slicers' clock pins (ck, ckb) and to the divider (ck_div, ckb_div)."""
+    return [route("clock_slicer", f"{prefix}ck_slicer", f"{prefix}ckgen_ck", f"{prefix}ck", supply),
+            route("clock_slicer", f"{prefix}ckb_slicer", f"{prefix}ckgen_ckb", f"{prefix}ckb", supply),
+            route("clock_divider", f"{prefix}ck_divider", f"{prefix}ckgen_ck", f"{prefix}ck_div", supply),
+            route("clock_divider", f"{prefix}ckb_divider", f"{prefix}ckgen_ckb", f"{prefix}ckb_div", supply)]
 
 
 # Pulse responses
@@ -201,7 +215,8 @@ def mission_copy(corner, copy, pulsed):
 
     # Loopback path, switch off
     lines += [f"X{copy}_lbw {copy}_tx_own {copy}_lb_mid vdd_rx 0 lb_wire",
-              f"X{copy}_lbs {copy}_lb_mid {copy}_rx 0 vdd_rx vdd_rx 0 lb_switch"]
+              f"X{copy}_lbs {copy}_lb_mid {copy}_lb_pad 0 vdd_rx vdd_rx 0 lb_switch",
+              route("pad_switch", f"{copy}_pad_switch", f"{copy}_lb_pad", f"{copy}_rx", "vdd_rx")]
     return lines + slicer_loads(copy, f"{copy}_rx")
 
 
@@ -212,7 +227,8 @@ def loopback_copy(corner, copy):
     lines += driven(copy, f"{copy}_in", [0.0, vdd, 0.0], [0.0, PULSE_START, PULSE_START + UI], vdd)
     lines += transmitter(copy, f"{copy}_in", f"{copy}_tx")
     lines += [f"X{copy}_lbw {copy}_tx {copy}_lb_mid vdd_rx 0 lb_wire",
-              f"X{copy}_lbs {copy}_lb_mid {copy}_rx vdd_rx 0 vdd_rx 0 lb_switch",
+              f"X{copy}_lbs {copy}_lb_mid {copy}_lb_pad vdd_rx 0 vdd_rx 0 lb_switch",
+              route("pad_switch", f"{copy}_pad_switch", f"{copy}_lb_pad", f"{copy}_rx", "vdd_rx"),
               f"X{copy}_pad_rx {copy}_rx vdd_rx 0 pad"]
     return lines + slicer_loads(copy, f"{copy}_rx")
 
@@ -283,10 +299,11 @@ def clock_path(corner, prefix, code_nets, supply, source):
               f"X{prefix}clkrx {prefix}rx_c {supply} {prefix}ck_rx {supply} 0 clkrx",
               f"X{prefix}spine {prefix}ck_rx {prefix}ck_lane {supply} 0 clkspine",
               f"X{prefix}deskew {prefix}ck_lane {prefix}ck_dsk {' '.join(code_nets)} {supply} 0 dsk_line",
-              f"X{prefix}ckgen {prefix}ck_dsk {prefix}ck {prefix}ckb {supply} 0 ckgen"]
+              f"X{prefix}ckgen {prefix}ck_dsk {prefix}ckgen_ck {prefix}ckgen_ckb {supply} 0 ckgen"]
+    lines += sampling_clocks(prefix, supply)
     lines += [f"X{prefix}slice_even vref 0 {prefix}ck {prefix}even_p {prefix}even_m vdd_rx 0 strongarm",
               f"X{prefix}slice_odd vref 0 {prefix}ckb {prefix}odd_p {prefix}odd_m vdd_rx 0 strongarm"]
-    lines += [f"X{prefix}rxdiv {prefix}ck {prefix}ckb 0 {prefix}ck4 {prefix}ck4b {prefix}ck4q {prefix}ck4qb "
+    lines += [f"X{prefix}rxdiv {prefix}ck_div {prefix}ckb_div 0 {prefix}ck4 {prefix}ck4b {prefix}ck4q {prefix}ck4qb "
               f"{prefix}ck2 {prefix}ck2b {prefix}word_clk vdd_rx 0 rxdiv"]
     return lines
 
@@ -308,7 +325,8 @@ def marker_deck(corner, code):
     # Loopback copy of the clock up to clkrx, loaded by its own spine
     lines += driven("lbclock", "lbclock_in", levels, times, vdd)
     lines += transmitter("lbtx", "lbclock_in", "lb_tx")
-    lines += ["Xlb_wire lb_tx lb_mid vdd_ck 0 lb_wire", "Xlb_switch lb_mid lb_rx vdd_ck 0 vdd_ck 0 lb_switch",
+    lines += ["Xlb_wire lb_tx lb_mid vdd_ck 0 lb_wire", "Xlb_switch lb_mid lb_pad vdd_ck 0 vdd_ck 0 lb_switch",
+              route("pad_switch", "lb_pad_switch", "lb_pad", "lb_rx", "vdd_ck"),
               "Xlb_pad lb_rx vdd_ck 0 pad", "Xlb_clkrx lb_rx vdd_ck lb_ck_rx vdd_ck 0 clkrx",
               "Xlb_spine lb_ck_rx lb_ck_lane vdd_ck 0 clkspine"]
     probes = ["v(rx_c)", "v(ck_rx)", "v(ck)", "v(lb_rx)", "v(lb_ck_rx)"]
@@ -521,10 +539,11 @@ def table_deck(corner, codes):
             pulse_levels += [vdd, 0.0]
     lines += driven("burst", "ck_lane", pulse_levels, pulse_times, vdd)
     lines += [f"Xdeskew ck_lane ck_dsk {' '.join(f'code{bit}' for bit in range(7))} vdd_ck 0 dsk_line",
-              "Xckgen ck_dsk ck ckb vdd_ck 0 ckgen",
-              "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
+              "Xckgen ck_dsk ckgen_ck ckgen_ckb vdd_ck 0 ckgen"]
+    lines += sampling_clocks("", "vdd_ck")
+    lines += ["Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
               "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
-              "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd_rx 0 rxdiv"]
+              "Xrxdiv ck_div ckb_div 0 ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd_rx 0 rxdiv"]
     windows = [(TABLE_START + TABLE_LEAD / 2 + index * TABLE_WINDOW, TABLE_START + TABLE_LEAD / 2 + (index + 1) * TABLE_WINDOW)
                for index in range(len(codes))]
     return lines + tail(windows[-1][1], ["v(ck_lane)", "v(ck)"], "table"), windows

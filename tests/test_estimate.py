@@ -145,6 +145,7 @@ def test_deck_pulses_one_driver_a_copy_with_the_switch_off():
     sources = [line for line in lines if line.startswith("Vnear1_") and "pwl(" in line]
     pulsed = [line for line in sources if len(line.split("pwl(")[1].split()) > 4]
     assert len(sources) == 4 and len(pulsed) == 1 and pulsed[0].startswith("Vnear1_near1 ")
-    assert "Xnear1_lbs near1_lb_mid near1_rx 0 vdd_rx vdd_rx 0 lb_switch" in lines
-    assert "Xloop_lbs loop_lb_mid loop_rx vdd_rx 0 vdd_rx 0 lb_switch" in lines
+    assert "Xnear1_lbs near1_lb_mid near1_lb_pad 0 vdd_rx vdd_rx 0 lb_switch" in lines
+    assert "Xloop_lbs loop_lb_mid loop_lb_pad vdd_rx 0 vdd_rx 0 lb_switch" in lines
+    assert any(line.startswith("Xnear1_pad_switch near1_lb_pad near1_rx vdd_rx 0 route ") for line in lines)
     assert probes == ["v(near1_rx)", "v(loop_rx)"]

@@ -163,7 +163,9 @@ def test_deck_has_the_clock_path_on_its_own_rail():
     text = loopback.loopback_deck("h.spice", "n.spice", VDD, [0, 1, 1, 0], 3, 1e-9, ["v(rx_d)"])
     lines = text.splitlines()
     assert any(line.startswith("Vdd_ck vdd_ck 0") for line in lines)
-    assert "Xckgen ck_dsk ck ckb vdd_ck 0 ckgen" in lines
+    assert "Xckgen ck_dsk ckgen_ck ckgen_ckb vdd_ck 0 ckgen" in lines
+    assert any(line.startswith("Xck_slicer ckgen_ck ck vdd_ck 0 route ") for line in lines)
+    assert any(line.startswith("Xckb_divider ckgen_ckb ckb_div vdd_ck 0 route ") for line in lines)
     assert any(line.startswith("Xdeskew ck_lane ck_dsk vdd_ck vdd_ck 0 0 0 0 0 vdd_ck 0 dsk_line") for line in lines)
     assert "Xline" not in text
 

@@ -3,15 +3,53 @@
 
 * Deskew and sampling clocks on the clock rail
 Xdeskew ck_in ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_ck vss dsk_line
-Xckgen ck_dsk ck ckb vdd_ck vss ckgen
+Xckgen ck_dsk ckgen_ck ckgen_ckb vdd_ck vss ckgen
+
+* Route the sampling clocks to the slicers and the divider
+Xck_slicer ckgen_ck ck vdd_ck vss route length=12 ohms_per_um=3.86 ff_per_um=0.1764
+Xckb_slicer ckgen_ckb ckb vdd_ck vss route length=12 ohms_per_um=3.86 ff_per_um=0.1764
+Xck_divider ckgen_ck ck_div vdd_ck vss route length=15 ohms_per_um=3.86 ff_per_um=0.1764
+Xckb_divider ckgen_ckb ckb_div vdd_ck vss route length=15 ohms_per_um=3.86 ff_per_um=0.1764
 
 * Slice on both clock edges
-Xslice_even pad vref ck even_p even_m vdd vss strongarm
-Xslice_odd pad vref ckb odd_p odd_m vdd vss strongarm
+* The slicers sit side by side at the end of one trunk from the pad.
+Xpad_slicers pad slicer_in vdd vss route length=35 ohms_per_um=0.6595 ff_per_um=0.1758
+Xslice_even slicer_in vref ck even_p even_m vdd vss strongarm
+Xslice_odd slicer_in vref ckb odd_p odd_m vdd vss strongarm
 Xhold_even even_m even_p even evenb vdd vss srlatch
 Xhold_odd odd_m odd_p odd oddb vdd vss srlatch
 
 * Divide and deserialise
-Xrxdiv ck ckb rx_rstb ck4 ck4b ck4q ck4qb ck2 ck2b word_clk vdd vss rxdiv
-Xdemux even odd ck4 ck4b ck4q ck4qb ck2 ck2b q0 q1 q2 q3 q4 q5 q6 q7 vdd vss demux8
+Xrxdiv ck_div ckb_div rx_rstb ck4 ck4b ck4q ck4qb ck2 ck2b divider_word_clk vdd vss rxdiv
+Xdemux even odd demux_ck4 demux_ck4b demux_ck4q demux_ck4qb demux_ck2 demux_ck2b word0 word1 word2 word3 word4 word5 word6 word7 vdd vss demux8
+
+* Route the divided clocks to demux8
+Xroute_ck4 ck4 demux_ck4 vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+Xroute_ck4b ck4b demux_ck4b vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+Xroute_ck4q ck4q demux_ck4q vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+Xroute_ck4qb ck4qb demux_ck4qb vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+Xroute_ck2 ck2 demux_ck2 vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+Xroute_ck2b ck2b demux_ck2b vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+
+* Route the word and its clock to the logic's edge
+* The ports are the far ends, each loaded by a kit INVx1 input (0.62 fF at tt), which stands
+* in for the D pin of the logic's first flip-flop, DFFHQNx1 (0.56 fF).
+Xroute_q0 word0 q0 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q1 word1 q1 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q2 word2 q2 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q3 word3 q3 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q4 word4 q4 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q5 word5 q5 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q6 word6 q6 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q7 word7 q7 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_word_clk divider_word_clk word_clk vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xlogic_q0 vss vdd q0 logic_q0 INVx1_ASAP7_75t_R
+Xlogic_q1 vss vdd q1 logic_q1 INVx1_ASAP7_75t_R
+Xlogic_q2 vss vdd q2 logic_q2 INVx1_ASAP7_75t_R
+Xlogic_q3 vss vdd q3 logic_q3 INVx1_ASAP7_75t_R
+Xlogic_q4 vss vdd q4 logic_q4 INVx1_ASAP7_75t_R
+Xlogic_q5 vss vdd q5 logic_q5 INVx1_ASAP7_75t_R
+Xlogic_q6 vss vdd q6 logic_q6 INVx1_ASAP7_75t_R
+Xlogic_q7 vss vdd q7 logic_q7 INVx1_ASAP7_75t_R
+Xlogic_word_clk vss vdd word_clk logic_word_clk INVx1_ASAP7_75t_R
 .ends rx_lane

@@ -1,0 +1,12 @@
+* Routed signal wire
+* Lengths are in um and the per-um figures in ohm and fF, so a net reads as it stands in the
+* floorplan's table of long nets. Two pi sections keep each section's delay well under a picosecond
+* on the longest net (105 um, about 430 ohm and 20 fF).
+.subckt route a b vdd vss length=10 ohms_per_um=0.4 ff_per_um=0.2
+Ra a mid {ohms_per_um*length*wscale*rscale/2}
+Rb mid b {ohms_per_um*length*wscale*rscale/2}
+Ca a vss {0.25e-15*ff_per_um*length*wscale*cscale}
+Cmid mid vss {0.5e-15*ff_per_um*length*wscale*cscale}
+Cb b vss {0.25e-15*ff_per_um*length*wscale*cscale}
+Cw_mid mid vss {0.15f*wscale*cscale}
+.ends route

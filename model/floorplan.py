@@ -1,0 +1,67 @@
+# Long nets of the lane
+
+from dataclasses import dataclass
+
+# Per-um wire figures of the kit's place-and-route platform at minimum width, in ohm and fF
+FLOW = {"M4": (20.3083, 0.189434), "M5": (19.3005, 0.171593), "M7": (12.5311, 0.147030)}
+
+# Minimum widths in um from the design rule manual (M5 follows M4, M7 follows M6)
+MINIMUM_WIDTH = {"M4": 0.024, "M5": 0.024, "M7": 0.032}
+
+# Bottom plate of the width above the minimum, estimated for a dielectric of relative
+# permittivity 3 and 0.5 um thick, since the kit gives no per-area figure
+PLATE_FF_PER_UM2 = 0.05
+
+
+@dataclass(frozen=True)
+class Net:
+    name: str
+    start: str
+    end: str
+    layer: str
+    straps: int
+    width: float
+    length: float
+
+    @property
+    def ohms_per_um(self):
+        """Resistance of the parallel straps, from the layer's sheet resistance at minimum width."""
+        ohms, _ = FLOW[self.layer]
+        return ohms * MINIMUM_WIDTH[self.layer] / (self.width * self.straps)
+
+    @property
+    def ff_per_um(self):
+        """Capacitance of every strap counted as if alone, which overstates straps that shield each other."""
+        _, farads = FLOW[self.layer]
+        return self.straps * (farads + PLATE_FF_PER_UM2 * (self.width - MINIMUM_WIDTH[self.layer]))
+
+    @property
+    def ohms(self):
+        return self.ohms_per_um * self.length
+
+    @property
+    def ff(self):
+        return self.ff_per_um * self.length
+
+    def parameters(self):
+        return f"length={self.length:g} ohms_per_um={self.ohms_per_um:.4g} ff_per_um={self.ff_per_um:.4g}"
+
+    def instance(self, name, a, b, vdd, vss="0"):
+        return f"X{name} {a} {b} {vdd} {vss} route {self.parameters()}"
+
+
+NETS = {net.name: net for net in (
+    Net("serial", "ser8", "predrv", "M4", 1, 0.120, 15),
+    Net("driver_pad", "sst_drv", "transmit pad", "M7", 4, 0.608, 15),
+    Net("pad_slicers", "receive pad", "both strongarm inputs", "M7", 1, 0.608, 35),
+    Net("pad_switch", "receive pad", "lb_switch", "M7", 2, 0.608, 10),
+    Net("clock_slicer", "ckgen", "strongarm clock", "M5", 1, 0.120, 12),
+    Net("clock_divider", "ckgen", "rxdiv", "M5", 1, 0.120, 15),
+    Net("divider_demux", "rxdiv", "demux8", "M5", 1, 0.120, 10),
+    Net("word", "demux8 and rxdiv", "logic edge", "M4", 1, 0.120, 105),
+)}
+
+
+def route(net, name, a, b, vdd, vss="0"):
+    """A route instance of one of the floorplan's nets."""
+    return NETS[net].instance(name, a, b, vdd, vss)

@@ -1,6 +1,7 @@
 # Long nets of the lane
 
 from dataclasses import dataclass
+from pathlib import Path
 
 # Per-um wire figures of the kit's place-and-route platform at minimum width, in ohm and fF
 FLOW = {"M4": (20.3083, 0.189434), "M5": (19.3005, 0.171593), "M7": (12.5311, 0.147030)}
@@ -65,3 +66,62 @@ NETS = {net.name: net for net in (
 def route(net, name, a, b, vdd, vss="0"):
     """A route instance of one of the floorplan's nets."""
     return NETS[net].instance(name, a, b, vdd, vss)
+
+
+# Block footprints
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Kit grid in um: a 7.5-track row of ten fin pitches, 27 nm apart, and a contacted poly pitch
+# of 54 nm, which hold three n fins and three p fins in each column
+ROW_HEIGHT = 0.270
+POLY_PITCH = 0.054
+FINS_PER_COLUMN = 6
+
+# Share of a block's box that its devices fill, the rest being well ties, dummies and wiring
+FILL = 0.4
+
+
+def subcircuits(paths):
+    """Device lines of every subcircuit in the files: {name: [(kind, cell or fins, multiplier)]}."""
+    bodies, name = {}, None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                bodies[name] = []
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Nn":
+                fins = [word for word in words if word.startswith("nfin=")]
+                if not fins:
+                    raise ValueError(f"{name}: device {words[0]} has no nfin")
+                multiplier = [int(word[2:]) for word in words if word.startswith("m=")]
+                bodies[name].append(("fins", int(fins[0][5:]), multiplier[0] if multiplier else 1))
+            elif name and words[0][0] in "Xx":
+                cell = [word for word in words[1:] if "=" not in word][-1]
+                bodies[name].append(("cell", cell, 1))
+    return bodies
+
+
+def fin_count(cell, bodies):
+    """Fins of a cell and everything it instances, kit cells counted as none."""
+    total = 0
+    for kind, value, multiplier in bodies[cell]:
+        if kind == "fins":
+            total += value * multiplier
+        elif value in bodies:
+            total += fin_count(value, bodies) * multiplier
+    return total
+
+
+def footprint(fins, fill=FILL):
+    """Area in um2 that a block of this many fins takes on the kit's grid."""
+    return fins * ROW_HEIGHT * POLY_PITCH / FINS_PER_COLUMN / fill
+
+
+def lane_cells():
+    return subcircuits(sorted(ROOT.glob("cells/*.sp")) + sorted(ROOT.glob("cells/levels/*.sp")))

@@ -1,0 +1,86 @@
+# Floorplan
+
+The lane is drawn nowhere on this kit, so its layout is stood in for by a floorplan and by the wire that the floorplan implies. Each lane is a slice 50 µm wide and 210 µm deep, with its receive bump nearest the die edge and its transmit bump behind it. Eighteen slices sit side by side, sixteen data lanes and the spare on either side of the clock lane, which is placed in the middle. The slice pitch follows from the two clock wires that run along the slice. The transmit clock's 900 µm of repeated wire (four `ckwire` segments of 225 µm in `txclk`) spans eighteen slices of 50 µm, and each 425 µm arm of the receive clock spine (`clkspine`) runs 25 µm from the centre to the first lane and then 50 µm a lane.
+
+Every block is small against the bumps. The slice's depth is set by the two bumps and the blocks strung between them, and the long nets below are the wires between those blocks. Their resistance and capacitance are in the level netlists and in every bench that builds the same path from cells (the loopback bench and the link model's block decks), as instances of `cells/route.sp`. Figures in this document are estimates from the kit's design rules and its place-and-route RC, not from an extracted layout.
+
+## Kit grid
+
+| Figure | Value | Source |
+|---|---|---|
+| fin pitch | 27 nm | ASAP7 PDK Design Rule Manual, section 3.3 FIN Design Rules (FIN.S.1) |
+| contacted poly pitch | 54 nm | same manual, section 3.4 GATE Design Rules (GATE.S.1) |
+| M2 track pitch | 36 nm | same manual, section 3.12 M1-M3 Design Rules (M1.W.1 and M1.S.1, which apply to M2) |
+| cell row height | 270 nm | 7.5 M2 tracks, that is ten fin pitches |
+| fins in one column of a row | 6 | three n fins and three p fins, as in the kit's 7.5-track cells |
+| fill factor | 40 % | assumed share of a block's box that its devices fill |
+
+A block's area is its fin count times 270 nm × 54 nm / 6, divided by the fill factor. The 40 % fill is an assumption for hand-placed analog rows with well ties, dummies and local wiring. It is not a kit figure.
+
+## Blocks of a data lane
+
+The fins are counted from the netlists, through every level and stage subcircuit (`model/floorplan.py` counts them, and `tests/test_floorplan.py` checks this table against the netlists). Positions are box centres, with x across the slice from its west edge and y from the die edge.
+
+| Block | Fins | Area at 40 % fill | Box | Centre (x, y) |
+|---|---|---|---|---|
+| receive bump, with `pad` (ESD under the bump) | | | 30 × 30 µm | (25, 20) |
+| `lb_switch` | 512 | 3.1 µm² | 1.7 × 1.9 µm | (25, 45) |
+| two `strongarm` and two `srlatch` | 120 | 0.7 µm² | 1.1 × 0.8 µm | (25, 70) |
+| `ckgen` | 59 | 0.4 µm² | 0.7 × 0.5 µm | (25, 80) |
+| `dsk_line` | 610 | 3.7 µm² | 2.0 × 1.9 µm | (25, 86) |
+| receive clock spine, one 50 µm step of an arm | | | 50 µm of wire | along y = 90 |
+| `rxdiv` | 184 | 1.1 µm² | 1.1 × 1.1 µm | (25, 95) |
+| `demux8` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (25, 105) |
+| transmit bump, with `pad` | | | 30 × 30 µm | (25, 150) |
+| `sst_drv`, devices only | 3117 | 18.9 µm² | 4.4 × 4.3 µm | (45, 160) |
+| `predrv` | 130 | 0.8 µm² | 1.0 × 0.8 µm | (45, 167) |
+| `ser8` | 595 | 3.6 µm² | 1.9 × 1.9 µm | (45, 180) |
+| transmit clock wire, one 50 µm step | | | 50 µm of wire | along y = 190 |
+| edge of the logic | | | | y = 210 |
+
+The kit has no resistor or capacitor devices, so the driver's series resistors, the ESD and the coupling capacitor of `clkrx` have no drawn size. They are assumed to fit under the bumps and in the space beside them, which no block here uses. The clock lane's slice is the same, with `clkrx` (62 fins) in place of the slicers, feeding the spine's centre buffer (`clkspine`, 534 fins in its drivers and lane stand-ins). The 100 µm of `lb_wire` runs from the transmit bump's inner edge (y = 135) down the slice to the switch, with a 10 µm jog around the slicers.
+
+## Wire per unit length
+
+The per-µm figures come from the minimum-width wire of each layer in the layer RC settings of the kit's place-and-route platform (OpenROAD-flow-scripts, ASAP7 platform, layer RC for parasitic estimation, correlated on four designs). Those settings are in Liberty units, kΩ and fF per µm, and are written here in Ω and fF. A wider wire is made of straps no wider than the layer's maximum and at an odd multiple of its minimum width, as the design rules require. Its resistance is the sheet resistance (the minimum-width figure times the minimum width) over the total width. Its capacitance is the minimum-width figure for each strap plus a bottom plate of 0.05 fF/µm² on the width above the minimum. That plate figure is an estimate for a dielectric of relative permittivity 3 and 0.5 µm thick, since the kit gives no per-area figure. Counting every strap as if alone overstates the capacitance of straps that shield each other.
+
+| Layer | R at minimum width | C at minimum width | Minimum width | Strap width used | Design rules |
+|---|---|---|---|---|---|
+| M4 | 20.31 Ω/µm | 0.1894 fF/µm | 24 nm | 120 nm (5 × minimum) | section 3.14 M4-M5 Design Rules (M4.W.1 to M4.W.4) |
+| M5 | 19.30 Ω/µm | 0.1716 fF/µm | 24 nm | 120 nm | section 3.14, whose M4 rules apply to M5 |
+| M7 | 12.53 Ω/µm | 0.1470 fF/µm | 32 nm | 608 nm (19 × minimum, under the 640 nm maximum) | section 3.16 M6-M7 Design Rules (M6.W.1 to M6.W.4, which apply to M7) |
+
+## Long nets
+
+| Net | From, to | Length | Layer, straps | R per µm | C per µm | R | C |
+|---|---|---|---|---|---|---|---|
+| `serial` | `ser8` output to `predrv` input | 15 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 60.9 Ω | 2.91 fF |
+| `driver_pad` | `sst_drv` output to the transmit bump | 15 µm | M7, 4 × 608 nm | 0.1649 Ω | 0.7033 fF | 2.47 Ω | 10.55 fF |
+| `pad_slicers` | receive bump to both `strongarm` inputs | 35 µm | M7, 1 × 608 nm | 0.6595 Ω | 0.1758 fF | 23.1 Ω | 6.15 fF |
+| `pad_switch` | receive bump to `lb_switch` | 10 µm | M7, 2 × 608 nm | 0.3298 Ω | 0.3517 fF | 3.30 Ω | 3.52 fF |
+| `clock_slicer` | `ckgen` to a slicer's clock, once for ck and once for ckb | 12 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 46.3 Ω | 2.12 fF |
+| `clock_divider` | `ckgen` to `rxdiv`, ck and ckb | 15 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 57.9 Ω | 2.65 fF |
+| `divider_demux` | `rxdiv` to `demux8`, each of ck4, ck4b, ck4q, ck4qb, ck2, ck2b | 10 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 38.6 Ω | 1.76 fF |
+| `word` | `demux8` outputs q0 to q7 and the word clock to the logic's edge | 105 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 426 Ω | 20.4 fF |
+
+The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. The clock nets are narrow and short, and ck and ckb are matched so that the two slicers see the same wire.
+
+Each word output ends at the logic's edge on the input of a kit inverter (INVx1_ASAP7_75t_R, 0.62 fF at tt in the kit's Liberty), which stands in for the D pin of the logic's first flip-flop (DFFHQNx1_ASAP7_75t_R, 0.56 fF). The word clock gets the same wire and load, so the word and its clock arrive at the logic together.
+
+## Route cell
+
+`cells/route.sp` is a wire of two pi sections with its length in µm and its per-µm resistance and capacitance as parameters:
+
+| Parameter | Meaning |
+|---|---|
+| `length` | routed length, µm |
+| `ohms_per_um` | resistance per µm |
+| `ff_per_um` | capacitance per µm |
+
+Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. Two sections hold the delay of each section under 2 ps on the longest net, against a 62.5 ps bit.
+
+The nets appear in `cells/levels/tx_lane.sp` (`serial`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
+
+## What is left out
+
+The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs, whose 23 Ω and 6 fF move the eye by far less than a millivolt. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8` and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures.

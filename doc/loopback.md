@@ -33,7 +33,7 @@ The off capacitance of a side is the gate overlap (about 0.011 fF a fin) plus th
 
 ## Loopback testbench
 
-benches/loopback.py runs the wafer-sort condition, with the die unbonded. A data lane and the clock lane each drive their own receiver pad through their own `lb_wire` and `lb_switch`, with the switch on. The data is a PRBS7 stream (seed 0x35) from a PWL source through a kit inverter (INVx2_ASAP7_75t_R) into `predrv` and `sst_drv` at zcode 4, as the neighbours are fed in the lane run. The clock lane gets an 8 GHz square wave in the same way, with its edges on the data's bit boundaries, and its receiver pad feeds `clkrx`, `clkspine`, `dsk_line` and `ckgen`. ck and ckb clock the two slicers and the divider `rxdiv` (held in reset, as a clock load). The slicers compare the data pad with vdd/2 through 500 Ω and 200 fF, and each drives an srlatch.
+benches/loopback.py runs the wafer-sort condition, with the die unbonded. A data lane and the clock lane each drive their own receiver pad through their own `lb_wire` and `lb_switch`, with the switch on. The data is a PRBS7 stream (seed 0x35) from a PWL source through a kit inverter (INVx2_ASAP7_75t_R) into `predrv` and `sst_drv` at zcode 4, as the neighbours are fed in the lane run. The clock lane gets an 8 GHz square wave in the same way, with its edges on the data's bit boundaries, and its receiver pad feeds `clkrx`, `clkspine`, `dsk_line` and `ckgen`. ck and ckb clock the two slicers and the divider `rxdiv` (held in reset, as a clock load). The slicers sit at the end of the 35 µm trunk from the data pad and compare it with vdd/2 through 500 Ω and 200 fF, and each drives an srlatch. The bench reads its eye at the slicer input, behind the trunk. The long nets of the floorplan (`doc/floorplan.md`) are in the deck as in the lane: the serial net from the source inverter to `predrv`, the driver's net to its pad, the net from the switch to the receiver pad, the trunk and the sampling clock nets from `ckgen`.
 
 The receive clock path has its own supply `vdd_ck` in the deck. The transmitters run on `vdd_tx`, the slicers, latches and the data switch on `vdd_rx`, and the kit inverters on `vdd_bench`. All supplies ramp from zero in 100 ps, and the transient starts with `uic`.
 

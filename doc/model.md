@@ -16,6 +16,8 @@ The bench runs these decks through `model/ngspice.py` with one thread each and a
 | `drift/temp*` | the same at 0 °C or 105 °C, whichever the corner is not at | drift per °C |
 | `slicer` | the slicer bench's offset search (10 fixed seeds) and `.noise` run | slicer offset sigma and input-referred noise |
 
+Every deck carries the long nets of the floorplan (`doc/floorplan.md`) where it builds their path: the serial and pad nets of each transmitter, the switch and slicer nets at the receiver pad and the sampling clock nets from `ckgen`. The pulse responses are read at the receiver pad, where the lane bench reads its eye. The deskew table is the exception, because it comes from the deskew bench's deck, in which `ckgen` drives 3.5 fF on each output in place of the routed slicer and divider loads.
+
 The clock source holds one high phase for a whole period. That marker ties each edge at `ck` to its edge at the clock pad, so Δτ is found even though it is several clock periods long. The clock path is built from the cells, because the clock-lane level serialises a fixed 0xAA and cannot carry the marker.
 
 A failed deskew or slicer run fails the bench, so every printed figure comes from this corner's own simulations. The deskew bench's deck steps the code bits 2 ps apart, because five bits switching at one instant stopped the time step at ff.

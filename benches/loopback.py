@@ -106,7 +106,8 @@ def code_schedule(schedule, vdd):
 def transmitter(name, source, pad):
     """Predriver, driver and transmitter pad of one lane, the source standing in for ser8."""
     return [route("serial", f"serial_{name}", source, f"pre_in_{name}", "vdd_tx"),
-            f"Xpre_{name} pre_in_{name} drive_{name} vdd_tx 0 predrv",
+            f"Xpre_{name} pre_in_{name} pre_out_{name} vdd_tx 0 predrv",
+            route("predriver", f"predriver_{name}", f"pre_out_{name}", f"drive_{name}", "vdd_tx"),
             f"Xdrv_{name} drive_{name} drv_out_{name} {' '.join(ZCODE)} vdd_tx 0 sst_drv",
             route("driver_pad", f"driver_pad_{name}", f"drv_out_{name}", pad, "vdd_tx"),
             f"Xpad_t{name} {pad} vdd_tx 0 pad"]

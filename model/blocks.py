@@ -169,7 +169,8 @@ def tail(stop, probes, name, temperature=None):
 def transmitter(prefix, source, pad, supply="vdd_tx"):
     """The source stands in for ser8, so the serial net runs from it to the predriver."""
     return [route("serial", f"{prefix}_serial", source, f"{prefix}_pre_in", supply),
-            f"X{prefix}_pre {prefix}_pre_in {prefix}_drive {supply} 0 predrv",
+            f"X{prefix}_pre {prefix}_pre_in {prefix}_pre_out {supply} 0 predrv",
+            route("predriver", f"{prefix}_predriver", f"{prefix}_pre_out", f"{prefix}_drive", supply),
             f"X{prefix}_drv {prefix}_drive {prefix}_drv_out {' '.join(ZCODE)} {supply} 0 sst_drv",
             route("driver_pad", f"{prefix}_driver_pad", f"{prefix}_drv_out", pad, supply),
             f"X{prefix}_pad {pad} {supply} 0 pad"]

@@ -52,7 +52,8 @@ class Net:
 
 
 NETS = {net.name: net for net in (
-    Net("serial", "ser8", "predrv", "M4", 1, 0.120, 15),
+    Net("serial", "ser8", "predrv", "M4", 1, 0.120, 3),
+    Net("predriver", "predrv", "sst_drv", "M7", 2, 0.608, 5),
     Net("driver_pad", "sst_drv", "transmit pad", "M7", 4, 0.608, 15),
     Net("pad_slicers", "receive pad", "both strongarm inputs", "M7", 1, 0.608, 35),
     Net("pad_switch", "receive pad", "lb_switch", "M7", 2, 0.608, 10),

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Route instances of the levels and the net each stands for
 LEVEL_NETS = {
     "serial": "serial", "near1_serial": "serial", "near3_serial": "serial", "own_serial": "serial",
+    "predriver": "predriver", "near1_predriver": "predriver", "near3_predriver": "predriver",
+    "own_predriver": "predriver",
     "driver_pad": "driver_pad", "near1_driver_pad": "driver_pad", "near3_driver_pad": "driver_pad",
     "own_driver_pad": "driver_pad",
     "pad_slicers": "pad_slicers", "pad_switch": "pad_switch",

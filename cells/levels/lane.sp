@@ -18,12 +18,14 @@ Xvictim vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7 ck8 ck8b ck4 ck4b ck2 ck2b zcode0 zcode1
 * die A neighbours, serial streams into their own drivers
 * Their serialisers are left out to halve the run time, so their two lanes' clock load
 * is added here to keep txclk loaded as in the slice.
-Xnear1_serial near1_in near1_pre_in vdd_agg vss route length=15 ohms_per_um=4.062 ff_per_um=0.1942
-Xnear1_pre near1_pre_in near1_drive vdd_agg vss predrv
+Xnear1_serial near1_in near1_pre_in vdd_agg vss route length=3 ohms_per_um=4.062 ff_per_um=0.1942
+Xnear1_pre near1_pre_in near1_pre_out vdd_agg vss predrv
+Xnear1_predriver near1_pre_out near1_drive vdd_agg vss route length=5 ohms_per_um=0.3298 ff_per_um=0.3517
 Xnear1_drv near1_drive near1_drv_out zcode0 zcode1 zcode2 vdd_agg vss sst_drv
 Xnear1_driver_pad near1_drv_out tx_n1 vdd_agg vss route length=15 ohms_per_um=0.1649 ff_per_um=0.7033
-Xnear3_serial near3_in near3_pre_in vdd_agg vss route length=15 ohms_per_um=4.062 ff_per_um=0.1942
-Xnear3_pre near3_pre_in near3_drive vdd_agg vss predrv
+Xnear3_serial near3_in near3_pre_in vdd_agg vss route length=3 ohms_per_um=4.062 ff_per_um=0.1942
+Xnear3_pre near3_pre_in near3_pre_out vdd_agg vss predrv
+Xnear3_predriver near3_pre_out near3_drive vdd_agg vss route length=5 ohms_per_um=0.3298 ff_per_um=0.3517
 Xnear3_drv near3_drive near3_drv_out zcode0 zcode1 zcode2 vdd_agg vss sst_drv
 Xnear3_driver_pad near3_drv_out tx_n3 vdd_agg vss route length=15 ohms_per_um=0.1649 ff_per_um=0.7033
 Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk vss ckload
@@ -42,8 +44,9 @@ Xpad_rn1 rx_n1 vdd_agg vss pad
 Xpad_rn3 rx_n3 vdd_agg vss pad
 
 * die B own transmitter and its line towards die A
-Xown_serial own_in own_pre_in vdd_agg vss route length=15 ohms_per_um=4.062 ff_per_um=0.1942
-Xown_pre own_pre_in own_drive vdd_agg vss predrv
+Xown_serial own_in own_pre_in vdd_agg vss route length=3 ohms_per_um=4.062 ff_per_um=0.1942
+Xown_pre own_pre_in own_pre_out vdd_agg vss predrv
+Xown_predriver own_pre_out own_drive vdd_agg vss route length=5 ohms_per_um=0.3298 ff_per_um=0.3517
 Xown_drv own_drive own_drv_out zcode0 zcode1 zcode2 vdd_agg vss sst_drv
 Xown_driver_pad own_drv_out tx_o vdd_agg vss route length=15 ohms_per_um=0.1649 ff_per_um=0.7033
 Xpad_to tx_o vdd_agg vss pad

@@ -33,8 +33,8 @@ The fins are counted from the netlists, through every level and stage subcircuit
 | `demux8` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (25, 105) |
 | transmit bump, with `pad` | | | 30 × 30 µm | (25, 150) |
 | `sst_drv`, devices only | 3117 | 18.9 µm² | 4.4 × 4.3 µm | (45, 160) |
-| `predrv` | 130 | 0.8 µm² | 1.0 × 0.8 µm | (45, 167) |
-| `ser8` | 595 | 3.6 µm² | 1.9 × 1.9 µm | (45, 180) |
+| `predrv` | 130 | 0.8 µm² | 1.0 × 0.8 µm | (45, 166) |
+| `ser8` | 595 | 3.6 µm² | 1.9 × 1.9 µm | (45, 169) |
 | transmit clock wire, one 50 µm step | | | 50 µm of wire | along y = 190 |
 | edge of the logic | | | | y = 210 |
 
@@ -54,7 +54,8 @@ The per-µm figures come from the minimum-width wire of each layer in the layer 
 
 | Net | From, to | Length | Layer, straps | R per µm | C per µm | R | C |
 |---|---|---|---|---|---|---|---|
-| `serial` | `ser8` output to `predrv` input | 15 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 60.9 Ω | 2.91 fF |
+| `serial` | `ser8` output to `predrv` input | 3 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 12.2 Ω | 0.58 fF |
+| `predriver` | `predrv` output to `sst_drv` input | 5 µm | M7, 2 × 608 nm | 0.3298 Ω | 0.3517 fF | 1.65 Ω | 1.76 fF |
 | `driver_pad` | `sst_drv` output to the transmit bump | 15 µm | M7, 4 × 608 nm | 0.1649 Ω | 0.7033 fF | 2.47 Ω | 10.55 fF |
 | `pad_slicers` | receive bump to both `strongarm` inputs | 35 µm | M7, 1 × 608 nm | 0.6595 Ω | 0.1758 fF | 23.1 Ω | 6.15 fF |
 | `pad_switch` | receive bump to `lb_switch` | 10 µm | M7, 2 × 608 nm | 0.3298 Ω | 0.3517 fF | 3.30 Ω | 3.52 fF |
@@ -63,7 +64,7 @@ The per-µm figures come from the minimum-width wire of each layer in the layer 
 | `divider_demux` | `rxdiv` to `demux8`, each of ck4, ck4b, ck4q, ck4qb, ck2, ck2b | 10 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 38.6 Ω | 1.76 fF |
 | `word` | `demux8` outputs q0 to q7 and the word clock to the logic's edge | 105 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 426 Ω | 20.4 fF |
 
-The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. The clock nets are narrow and short, and ck and ckb are matched so that the two slicers see the same wire.
+`predrv` is placed against `ser8`, so the serialiser's last mux (4 and 5 fins) drives only 3 µm, and the predriver's 48/56-fin output stage drives the way to the driver. A 15 µm net on the mux output widened the pad's duty-cycle error at ss by about 4 ps (12 ps with doubled wire), which the link model then charged to the eye (`doc/notes/floorplan-serial-net-duty.md`). The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. The clock nets are narrow and short, and ck and ckb are matched so that the two slicers see the same wire.
 
 Each word output ends at the logic's edge on the input of a kit inverter (INVx1_ASAP7_75t_R, 0.62 fF at tt in the kit's Liberty), which stands in for the D pin of the logic's first flip-flop (DFFHQNx1_ASAP7_75t_R, 0.56 fF). The word clock gets the same wire and load, so the word and its clock arrive at the logic together.
 
@@ -79,8 +80,8 @@ Each word output ends at the logic's edge on the input of a kit inverter (INVx1_
 
 Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. Two sections hold the delay of each section under 2 ps on the longest net, against a 62.5 ps bit.
 
-The nets appear in `cells/levels/tx_lane.sp` (`serial`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
+The nets appear in `cells/levels/tx_lane.sp` (`serial`, `predriver`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial`, `predriver` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
 
 ## What is left out
 
-The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs, whose 23 Ω and 6 fF move the eye by far less than a millivolt. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8` and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures.
+The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs, whose 23 Ω and 6 fF move the eye by far less than a millivolt. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures.

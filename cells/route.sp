@@ -1,7 +1,7 @@
 * Routed signal wire
 * Lengths are in um and the per-um figures in ohm and fF, so a net reads as it stands in the
 * floorplan's table of long nets. Two pi sections keep each section's delay well under a picosecond
-* on the longest net (105 um, about 430 ohm and 20 fF).
+* on the longest net (125 um, about 510 ohm and 24 fF).
 .subckt route a b vdd vss length=10 ohms_per_um=0.4 ff_per_um=0.2
 Ra a mid {ohms_per_um*length*wscale*rscale/2}
 Rb mid b {ohms_per_um*length*wscale*rscale/2}

@@ -57,10 +57,10 @@ NETS = {net.name: net for net in (
     Net("driver_pad", "sst_drv", "transmit pad", "M7", 4, 0.608, 15),
     Net("pad_slicers", "receive pad", "both strongarm inputs", "M7", 1, 0.608, 35),
     Net("pad_switch", "receive pad", "lb_switch", "M7", 2, 0.608, 10),
-    Net("clock_slicer", "ckgen", "strongarm clock", "M5", 1, 0.120, 12),
-    Net("clock_divider", "ckgen", "rxdiv", "M5", 1, 0.120, 15),
+    Net("clock_slicer", "ckgen", "strongarm clock", "M5", 1, 0.120, 5),
+    Net("clock_divider", "ckgen", "rxdiv", "M5", 1, 0.120, 6),
     Net("divider_demux", "rxdiv", "demux8", "M5", 1, 0.120, 10),
-    Net("word", "demux8 and rxdiv", "logic edge", "M4", 1, 0.120, 105),
+    Net("word", "demux8 and rxdiv", "logic edge", "M4", 1, 0.120, 125),
 )}
 
 

@@ -6,10 +6,10 @@ Xdeskew ck_in ck_dsk code0 code1 code2 code3 code4 code5 code6 vdd_ck vss dsk_li
 Xckgen ck_dsk ckgen_ck ckgen_ckb vdd_ck vss ckgen
 
 * Route the sampling clocks to the slicers and the divider
-Xck_slicer ckgen_ck ck vdd_ck vss route length=12 ohms_per_um=3.86 ff_per_um=0.1764
-Xckb_slicer ckgen_ckb ckb vdd_ck vss route length=12 ohms_per_um=3.86 ff_per_um=0.1764
-Xck_divider ckgen_ck ck_div vdd_ck vss route length=15 ohms_per_um=3.86 ff_per_um=0.1764
-Xckb_divider ckgen_ckb ckb_div vdd_ck vss route length=15 ohms_per_um=3.86 ff_per_um=0.1764
+Xck_slicer ckgen_ck ck vdd_ck vss route length=5 ohms_per_um=3.86 ff_per_um=0.1764
+Xckb_slicer ckgen_ckb ckb vdd_ck vss route length=5 ohms_per_um=3.86 ff_per_um=0.1764
+Xck_divider ckgen_ck ck_div vdd_ck vss route length=6 ohms_per_um=3.86 ff_per_um=0.1764
+Xckb_divider ckgen_ckb ckb_div vdd_ck vss route length=6 ohms_per_um=3.86 ff_per_um=0.1764
 
 * Slice on both clock edges
 * The slicers sit side by side at the end of one trunk from the pad.
@@ -34,15 +34,15 @@ Xroute_ck2b ck2b demux_ck2b vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0
 * Route the word and its clock to the logic's edge
 * The ports are the far ends, each loaded by a kit INVx1 input (0.62 fF at tt), which stands
 * in for the D pin of the logic's first flip-flop, DFFHQNx1 (0.56 fF).
-Xroute_q0 word0 q0 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q1 word1 q1 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q2 word2 q2 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q3 word3 q3 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q4 word4 q4 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q5 word5 q5 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q6 word6 q6 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q7 word7 q7 vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_word_clk divider_word_clk word_clk vdd vss route length=105 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q0 word0 q0 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q1 word1 q1 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q2 word2 q2 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q3 word3 q3 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q4 word4 q4 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q5 word5 q5 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q6 word6 q6 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q7 word7 q7 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_word_clk divider_word_clk word_clk vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
 Xlogic_q0 vss vdd q0 logic_q0 INVx1_ASAP7_75t_R
 Xlogic_q1 vss vdd q1 logic_q1 INVx1_ASAP7_75t_R
 Xlogic_q2 vss vdd q2 logic_q2 INVx1_ASAP7_75t_R

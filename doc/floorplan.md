@@ -26,11 +26,11 @@ The fins are counted from the netlists, through every level and stage subcircuit
 | receive bump, with `pad` (ESD under the bump) | | | 30 × 30 µm | (25, 20) |
 | `lb_switch` | 512 | 3.1 µm² | 1.7 × 1.9 µm | (25, 45) |
 | two `strongarm` and two `srlatch` | 120 | 0.7 µm² | 1.1 × 0.8 µm | (25, 70) |
-| `ckgen` | 59 | 0.4 µm² | 0.7 × 0.5 µm | (25, 80) |
-| `dsk_line` | 610 | 3.7 µm² | 2.0 × 1.9 µm | (25, 86) |
-| receive clock spine, one 50 µm step of an arm | | | 50 µm of wire | along y = 90 |
-| `rxdiv` | 184 | 1.1 µm² | 1.1 × 1.1 µm | (25, 95) |
-| `demux8` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (25, 105) |
+| `ckgen` | 59 | 0.4 µm² | 0.7 × 0.5 µm | (25, 74) |
+| `dsk_line` | 610 | 3.7 µm² | 2.0 × 1.9 µm | (25, 78) |
+| receive clock spine, one 50 µm step of an arm | | | 50 µm of wire | along y = 82 |
+| `rxdiv` | 184 | 1.1 µm² | 1.1 × 1.1 µm | (31, 74) |
+| `demux8` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (31, 84) |
 | transmit bump, with `pad` | | | 30 × 30 µm | (25, 150) |
 | `sst_drv`, devices only | 3117 | 18.9 µm² | 4.4 × 4.3 µm | (45, 160) |
 | `predrv` | 130 | 0.8 µm² | 1.0 × 0.8 µm | (45, 166) |
@@ -59,12 +59,12 @@ The per-µm figures come from the minimum-width wire of each layer in the layer 
 | `driver_pad` | `sst_drv` output to the transmit bump | 15 µm | M7, 4 × 608 nm | 0.1649 Ω | 0.7033 fF | 2.47 Ω | 10.55 fF |
 | `pad_slicers` | receive bump to both `strongarm` inputs | 35 µm | M7, 1 × 608 nm | 0.6595 Ω | 0.1758 fF | 23.1 Ω | 6.15 fF |
 | `pad_switch` | receive bump to `lb_switch` | 10 µm | M7, 2 × 608 nm | 0.3298 Ω | 0.3517 fF | 3.30 Ω | 3.52 fF |
-| `clock_slicer` | `ckgen` to a slicer's clock, once for ck and once for ckb | 12 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 46.3 Ω | 2.12 fF |
-| `clock_divider` | `ckgen` to `rxdiv`, ck and ckb | 15 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 57.9 Ω | 2.65 fF |
+| `clock_slicer` | `ckgen` to a slicer's clock, once for ck and once for ckb | 5 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 19.3 Ω | 0.88 fF |
+| `clock_divider` | `ckgen` to `rxdiv`, ck and ckb | 6 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 23.2 Ω | 1.06 fF |
 | `divider_demux` | `rxdiv` to `demux8`, each of ck4, ck4b, ck4q, ck4qb, ck2, ck2b | 10 µm | M5, 1 × 120 nm | 3.860 Ω | 0.1764 fF | 38.6 Ω | 1.76 fF |
-| `word` | `demux8` outputs q0 to q7 and the word clock to the logic's edge | 105 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 426 Ω | 20.4 fF |
+| `word` | `demux8` outputs q0 to q7 and the word clock to the logic's edge | 125 µm | M4, 1 × 120 nm | 4.062 Ω | 0.1942 fF | 508 Ω | 24.3 fF |
 
-`predrv` is placed against `ser8`, so the serialiser's last mux (4 and 5 fins) drives only 3 µm, and the predriver's 48/56-fin output stage drives the way to the driver. A 15 µm net on the mux output widened the pad's duty-cycle error at ss by about 4 ps (12 ps with doubled wire), which the link model then charged to the eye (`doc/notes/floorplan-serial-net-duty.md`). The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. The clock nets are narrow and short, and ck and ckb are matched so that the two slicers see the same wire.
+`predrv` is placed against `ser8`, so the serialiser's last mux (4 and 5 fins) drives only 3 µm, and the predriver's 48/56-fin output stage drives the way to the driver. A 15 µm net on the mux output widened the pad's duty-cycle error at ss by about 4 ps (12 ps with doubled wire), which the link model then charged to the eye (`doc/notes/floorplan-serial-net-duty.md`). The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. `ckgen` sits between the slicers and `rxdiv`, so the 8 GHz clock nets are short, and ck and ckb are matched so that the two slicers see the same wire. With 12 µm to the slicers and 15 µm to `rxdiv`, the clock at the slicer pins had a high time of 43 ps against a low time of 82 ps at ss with doubled wire (`doc/notes/floorplan-sampling-clock-nets.md`).
 
 Each word output ends at the logic's edge on the input of a kit inverter (INVx1_ASAP7_75t_R, 0.62 fF at tt in the kit's Liberty), which stands in for the D pin of the logic's first flip-flop (DFFHQNx1_ASAP7_75t_R, 0.56 fF). The word clock gets the same wire and load, so the word and its clock arrive at the logic together.
 
@@ -78,7 +78,7 @@ Each word output ends at the logic's edge on the input of a kit inverter (INVx1_
 | `ohms_per_um` | resistance per µm |
 | `ff_per_um` | capacitance per µm |
 
-Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. Two sections hold the delay of each section under 2 ps on the longest net, against a 62.5 ps bit.
+Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. Two sections hold the delay of each section under 3 ps on the longest net, against a 62.5 ps bit.
 
 The nets appear in `cells/levels/tx_lane.sp` (`serial`, `predriver`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial`, `predriver` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
 

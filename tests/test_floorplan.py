@@ -145,3 +145,17 @@ def test_route_cell_scales_with_wire_and_passives(tmp_path):
     assert 1 / current == pytest.approx(100 * 2 * 1.15, rel=1e-3)
     capacitance = abs(susceptance) / (2 * np.pi * 1e6)
     assert capacitance == pytest.approx((100 * 0.2 * 2 + 0.15 * 2) * 0.85 * 1e-15, rel=1e-3)
+
+
+def test_net_table_matches_the_floorplan():
+    text = (ROOT / "doc" / "floorplan.md").read_text()
+    for net in floorplan.NETS.values():
+        row = re.search(rf"^\| `{net.name}` \|[^|]*\| ([\d.]+) µm \|[^|]*\| ([\d.]+) Ω \| ([\d.]+) fF \| ([\d.]+) Ω \| ([\d.]+) fF \|$",
+                        text, re.M)
+        assert row, f"no row for {net.name}"
+        length, ohms_per_um, ff_per_um, ohms, ff = map(float, row.groups())
+        assert length == net.length
+        assert ohms_per_um == pytest.approx(net.ohms_per_um, rel=1e-3)
+        assert ff_per_um == pytest.approx(net.ff_per_um, rel=1e-3)
+        assert ohms == pytest.approx(net.ohms, rel=0.01)
+        assert ff == pytest.approx(net.ff, rel=0.01)

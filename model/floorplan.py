@@ -59,7 +59,6 @@ NETS = {net.name: net for net in (
     Net("pad_switch", "receive pad", "lb_switch", "M7", 2, 0.608, 10),
     Net("clock_slicer", "ckgen", "strongarm clock", "M5", 1, 0.120, 5),
     Net("clock_divider", "ckgen", "rxdiv", "M5", 1, 0.120, 6),
-    Net("divider_demux", "rxdiv", "demux8", "M5", 1, 0.120, 10),
     Net("word", "demux8 and rxdiv", "logic edge", "M4", 1, 0.120, 125),
 )}
 

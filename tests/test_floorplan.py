@@ -20,7 +20,6 @@ LEVEL_NETS = {
     "pad_slicers": "pad_slicers", "pad_switch": "pad_switch",
     "ck_slicer": "clock_slicer", "ckb_slicer": "clock_slicer",
     "ck_divider": "clock_divider", "ckb_divider": "clock_divider",
-    **{f"route_{clock}": "divider_demux" for clock in ("ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")},
     **{f"route_q{bit}": "word" for bit in range(8)}, "route_word_clk": "word",
 }
 

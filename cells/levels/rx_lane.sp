@@ -21,27 +21,34 @@ Xhold_odd odd_m odd_p odd oddb vdd vss srlatch
 
 * Divide and deserialise
 Xrxdiv ck_div ckb_div rx_rstb ck4 ck4b ck4q ck4qb ck2 ck2b divider_word_clk vdd vss rxdiv
-Xdemux even odd demux_ck4 demux_ck4b demux_ck4q demux_ck4qb demux_ck2 demux_ck2b word0 word1 word2 word3 word4 word5 word6 word7 vdd vss demux8
+* demux8 abuts rxdiv and takes its clocks without a route
+* A 2 um or 10 um route on ck4 and ck4q stopped the ck4q flop at ss, which samples ck4
+* half a ck period after ck4 is launched.
+Xdemux even odd ck4 ck4b ck4q ck4qb ck2 ck2b word0 word1 word2 word3 word4 word5 word6 word7 vdd vss demux8
 
-* Route the divided clocks to demux8
-Xroute_ck4 ck4 demux_ck4 vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
-Xroute_ck4b ck4b demux_ck4b vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
-Xroute_ck4q ck4q demux_ck4q vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
-Xroute_ck4qb ck4qb demux_ck4qb vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
-Xroute_ck2 ck2 demux_ck2 vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
-Xroute_ck2b ck2b demux_ck2b vdd vss route length=10 ohms_per_um=3.86 ff_per_um=0.1764
+* Buffer the word before its route
+* The word flip-flops' outputs are their slave latch nodes, so a kit buffer and not the
+* flip-flop drives the 125 um.
+Xbuffer_q0 vss vdd word0 buffered0 BUFx2_ASAP7_75t_R
+Xbuffer_q1 vss vdd word1 buffered1 BUFx2_ASAP7_75t_R
+Xbuffer_q2 vss vdd word2 buffered2 BUFx2_ASAP7_75t_R
+Xbuffer_q3 vss vdd word3 buffered3 BUFx2_ASAP7_75t_R
+Xbuffer_q4 vss vdd word4 buffered4 BUFx2_ASAP7_75t_R
+Xbuffer_q5 vss vdd word5 buffered5 BUFx2_ASAP7_75t_R
+Xbuffer_q6 vss vdd word6 buffered6 BUFx2_ASAP7_75t_R
+Xbuffer_q7 vss vdd word7 buffered7 BUFx2_ASAP7_75t_R
 
 * Route the word and its clock to the logic's edge
 * The ports are the far ends, each loaded by a kit INVx1 input (0.62 fF at tt), which stands
 * in for the D pin of the logic's first flip-flop, DFFHQNx1 (0.56 fF).
-Xroute_q0 word0 q0 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q1 word1 q1 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q2 word2 q2 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q3 word3 q3 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q4 word4 q4 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q5 word5 q5 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q6 word6 q6 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
-Xroute_q7 word7 q7 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q0 buffered0 q0 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q1 buffered1 q1 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q2 buffered2 q2 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q3 buffered3 q3 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q4 buffered4 q4 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q5 buffered5 q5 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q6 buffered6 q6 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
+Xroute_q7 buffered7 q7 vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
 Xroute_word_clk divider_word_clk word_clk vdd vss route length=125 ohms_per_um=4.062 ff_per_um=0.1942
 Xlogic_q0 vss vdd q0 logic_q0 INVx1_ASAP7_75t_R
 Xlogic_q1 vss vdd q1 logic_q1 INVx1_ASAP7_75t_R

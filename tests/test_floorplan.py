@@ -106,7 +106,7 @@ def test_block_table_matches_the_netlists():
     bodies = floorplan.lane_cells()
     counts = {"lb_switch": 1, "ckgen": 1, "dsk_line": 1, "rxdiv": 1, "demux8": 1, "predrv": 1, "ser8": 1}
     for cell in counts:
-        row = re.search(rf"^\| `{cell}` \| (\d+) \|", text, re.M)
+        row = re.search(rf"^\| `{cell}`[^|]* \| (\d+) \|", text, re.M)
         assert row, f"no row for {cell}"
         assert int(row.group(1)) == floorplan.fin_count(cell, bodies), cell
     driver = re.search(r"^\| `sst_drv`, devices only \| (\d+) \|", text, re.M)

@@ -80,10 +80,10 @@ Each word output ends at the logic's edge on the input of a kit inverter (INVx1_
 | `ohms_per_um` | resistance per µm |
 | `ff_per_um` | capacitance per µm |
 
-Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. Two sections hold the delay of each section under 3 ps on the longest net, against a 62.5 ps bit.
+Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitance `ff_per_um × length × wscale × cscale`, so a run at `wscale = 2` doubles every long net as it doubles the 0.15 fF of every local net, which the inner node of the route also carries. With two sections, a section's RC is at most 0.04 ps on the nets that carry 8 GHz clocks or 16 Gb/s data, and about 3 ps on the 125 µm word nets, which change once in a 500 ps word.
 
 The nets appear in `cells/levels/tx_lane.sp` (`serial`, `predriver`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial`, `predriver` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
 
 ## What is left out
 
-The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs, whose 23 Ω and 6 fF move the eye by far less than a millivolt. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures.
+The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs. The trunk's 23 Ω into its own 6 fF and the slicer gates is a time constant near 0.1 ps, so the pad stands for the slicer input there, which was not simulated apart. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures. The link model's deskew table comes from the deskew bench's deck, where `ckgen` drives a lumped 3.5 fF on each output.

@@ -84,6 +84,21 @@ Its resistance is `ohms_per_um × length × wscale × rscale` and its capacitanc
 
 The nets appear in `cells/levels/tx_lane.sp` (`serial`, `predriver`, `driver_pad`), `cells/levels/rx_lane.sp` (`pad_slicers`, the clock nets and the words) and `cells/levels/lane.sp` (`pad_switch`, and the neighbours' and the own transmitter's `serial`, `predriver` and `driver_pad`). `benches/loopback.py` and `model/blocks.py` take them from `model/floorplan.py`, and `tests/test_floorplan.py` checks that the levels carry the same figures.
 
+## Figures with the long nets
+
+The runs below were made with `signoff sim` in `build/signoff/floor.lane.CORNER` and `build/signoff/floor.loopback.CORNER` on the schematic, at wscale = 1 unless marked. The lane compares 176 bits (168 at ss with doubled wire) and the loopback 133, so neither proves a low error rate. The earlier figures are those of the clean-clone CI run before the nets.
+
+| Figure | tt | ss | ff | ss, wscale = 2 |
+|---|---|---|---|---|
+| lane eye at the receive pad | 463.8 mV, 0.867 UI (493.9 mV, 0.885 UI) | 299.3 mV, 0.712 UI (326.9 mV, 0.746 UI) | 646.7 mV, 0.938 UI (684.5 mV, 0.946 UI) | 264.7 mV, 0.646 UI (322.8 mV, 0.722 UI) |
+| lane bit errors | 0 of 176 | 1 of 176 | 0 of 176 | 48 of 168 |
+| sampling edge from the eye centre | 5.20 ps (4.38 ps) | 3.27 ps (4.31 ps) | 2.64 ps (1.67 ps) | 2.07 ps |
+| energy per bit | 0.1905 pJ (0.184 pJ) | 0.1625 pJ (0.156 pJ) | 0.233 pJ (0.226 pJ) | 0.1658 pJ |
+| loopback eye at the slicer input | 438.6 mV, 0.912 UI (476.9 mV, 0.933 UI) | 265.8 mV, 0.783 UI (308.9 mV, 0.828 UI) | | 222.0 mV, 0.728 UI (307.8 mV, 0.827 UI) |
+| timing margin at 1e-12 (model estimate) | 0.431 UI (0.442 UI) | 0.275 UI (0.333 UI) | 0.631 UI (0.629 UI) | 0.212 UI (0.328 UI) |
+
+The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback eye at ss keeps 22 mV above its 200 mV limit. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. The errors at ss come from the divider's ck4q race (`doc/notes/floorplan-divider-clock-nets.md`), which the 6 µm clock routes into `rxdiv` still close at doubled wire, and stand in `signoff/pending`.
+
 ## What is left out
 
 The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs. The trunk's 23 Ω into its own 6 fF and the slicer gates is a time constant near 0.1 ps, so the pad stands for the slicer input there, which was not simulated apart. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures. The link model's deskew table comes from the deskew bench's deck, where `ckgen` drives a lumped 3.5 fF on each output.

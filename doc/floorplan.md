@@ -94,7 +94,7 @@ The runs below were made with `signoff sim` in `build/signoff/floor.lane.CORNER`
 | lane bit errors | 0 of 176 | 1 of 176 | 0 of 176 | 48 of 168 |
 | sampling edge from the eye centre | 5.20 ps (4.38 ps) | 3.27 ps (4.31 ps) | 2.64 ps (1.67 ps) | 2.07 ps |
 | energy per bit | 0.1905 pJ (0.184 pJ) | 0.1625 pJ (0.156 pJ) | 0.233 pJ (0.226 pJ) | 0.1658 pJ |
-| loopback eye at the slicer input | 438.6 mV, 0.912 UI (476.9 mV, 0.933 UI) | 265.8 mV, 0.783 UI (308.9 mV, 0.828 UI) | | 222.0 mV, 0.728 UI (307.8 mV, 0.827 UI) |
+| loopback eye at the slicer input, 0 errors in 133 bits at every corner | 438.6 mV, 0.912 UI (476.9 mV, 0.933 UI) | 265.8 mV, 0.783 UI (308.9 mV, 0.828 UI) | 586.5 mV, 0.969 UI (614.9 mV, 0.977 UI) | 222.0 mV, 0.728 UI (307.8 mV, 0.827 UI) |
 | timing margin at 1e-12 (model estimate) | 0.431 UI (0.442 UI) | 0.275 UI (0.333 UI) | 0.631 UI (0.629 UI) | 0.212 UI (0.328 UI) |
 
 The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback eye at ss keeps 22 mV above its 200 mV limit. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. The errors at ss come from the divider's ck4q race (`doc/notes/floorplan-divider-clock-nets.md`), which the 6 µm clock routes into `rxdiv` still close at doubled wire, and stand in `signoff/pending`.

@@ -324,14 +324,17 @@ def measure_lane(corner, folder, run):
     print(f"link: ck swings {clock_volts[settled].min():.3f} to {clock_volts[settled].max():.3f} V; the high time "
           f"changes by {duty * 1e12:+.2f} ps from the clock pad to the slicer clock pins", flush=True)
 
-    # received words against the sent stream, from two words after the receiver leaves reset
+    # received words against the sent stream, from the eye's first settled bit
     clock_time, clock_volts = waves["v(word_clk)"]
     kept = clock_time >= RX_RESET_RELEASE + 2 * WORD_PERIOD
     bit_waves = [waves[f"v(q{bit})"][1][kept] for bit in range(8)]
     words = bitcheck.sample_words(clock_time[kept], bit_waves, clock_volts[kept], vdd / 2, WORD_SAMPLE_DELAY)
     received = prbs.bits_from_words(np.array(words))
-    errors, compared, shift = bitcheck.align_and_count(received, sent, len(sent) - len(received))
+    everything = bitcheck.align_and_count(received, sent, len(sent) - len(received))
+    errors, compared, shift = bitcheck.align_and_count(received, sent, len(sent) - len(received), first)
     print(f"link: {len(words)} words received, matching the sent stream at a shift of {shift} bits", flush=True)
+    print(f"link: bits from {first} on are compared, as in the eye; the {everything[1] - compared} bits before them "
+          f"reached the slicers while the dividers started and hold {everything[0] - errors} errors", flush=True)
 
     # energy of the data lane with its shares of the clocks
     bits_in_window = int((run.stop - WORD_PERIOD - SETTLED) / UI)

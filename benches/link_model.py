@@ -93,6 +93,8 @@ def main(folder):
 
     # Train both dies' logic on the lane file
     training = logic.train_on_logic(written, folder / "logic")
+    print("link: sort counters read by the training code, lanes 0 to 15: "
+          + " ".join(str(training.sort_counts[lane]) for lane in sorted(training.sort_counts)), flush=True)
     code = training.codes[estimate.VICTIM_LANE]
     print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {code}, "
           f"the model's own choice is code {result['code']}", flush=True)
@@ -157,6 +159,9 @@ def main(folder):
     print(f"loopback_stat_eye_width_ui = {loopback.width / UI:.4f}")
     print(f"cold_training_us = {training.cold_training_us:.3f}")
     print(f"wake_us = {training.wake_us:.3f}")
+    print(f"recentre_us = {training.recentre_us:.3f}")
+    print(f"sort_sequence_us = {training.sort_us:.3f}")
+    print(f"sort_failed_lanes = {sum(not passed for passed in training.sort_pass.values())}")
     print(f"sort_errors = {budget['sort_errors']}")
     print(f"sort_bits = {estimate.SORT_BITS:.4g}")
     print(f"slicer_offset_sigma_mv = {assumptions.slicer_offset_mv_sigma:.3f}")

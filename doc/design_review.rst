@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Die A sends to die B with line 5 open. B repairs onto the spare, but nothing tells A to shift its transmit lanes, and A can finish its training patterns before B starts its sweep.
      - high
      - A slow sideband between the dies must carry the training state, wake requests and the repair map, each with a time-out. The logic bench must run two ``phy_logic`` instances with separate resets and staggered starts.
-     - Logic bench cases ``S1_cold_tt``, ``S1_cold_ss``, ``S1_cold_ff`` (one repair on each die, on the model's lane files) and ``S1_staggered``.
+     - Logic bench cases ``S1_cold_tt``, ``S1_cold_ss``, ``S1_cold_ff`` (one repair on each die, on the model's lane files) and ``S1_staggered``. The training code in C runs the same repair on both dies in cases ``code_cold_tt``, ``code_cold_ss`` and ``code_cold_ff``, and in bench ``model`` at every corner, which takes ``cold_training`` and ``wake`` from it.
    * - S2
      - Wafer sort of a die whose ``rxdiv`` on lane 5 is dead. Training repairs the lane, its checker sees no words, and the tester reads 0 errors, as for a good lane.
      - high
      - Repair must be off during sort. Each counter must be preset to 63, cleared only once its physical lane has trained, and saturated again if its words stop.
-     - Logic bench case ``S2_V4_sort_dead_lane``, which reads 0 on good lanes and 63 on the lane with a dead word clock.
+     - Logic bench case ``S2_V4_sort_dead_lane``, which reads 0 on good lanes and 63 on the lane with a dead word clock. The training code's sort sequence reads the same counters and fails that lane in case ``code_sort_dead_lane`` and in bench ``model`` at every corner (``doc/plots/sort_tt.png``).
    * - S3
      - Lanes aligned only within 32 bits. A lane that needs a slip of 31 bits presents its marker a core cycle later, so the 512-bit word is torn between cycles.
      - medium

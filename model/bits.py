@@ -68,11 +68,12 @@ def sample_words(time, bit_waves, clock, threshold, delay, edge="rise"):
     return words
 
 
-def align_and_count(received_bits, sent_bits, max_shift):
+def align_and_count(received_bits, sent_bits, max_shift, first_sent=0):
     """Find the slip of the received bits against the sent ones and count errors.
 
     received_bits[k] is compared with sent_bits[k + shift] for shifts 0 to
-    max_shift. Returns (errors, compared, shift).
+    max_shift, and errors are counted on sent bits from first_sent on.
+    Returns (errors, compared, shift).
     """
     received = np.asarray(received_bits)
     sent = np.asarray(sent_bits)
@@ -81,7 +82,9 @@ def align_and_count(received_bits, sent_bits, max_shift):
             raise ValueError(f"{name} bits must be a one-dimensional sequence of 0 and 1")
     if int(max_shift) != max_shift or max_shift < 0:
         raise ValueError(f"max_shift must be a non-negative integer, got {max_shift!r}")
-    max_shift = int(max_shift)
+    if int(first_sent) != first_sent or first_sent < 0:
+        raise ValueError(f"first_sent must be a non-negative integer, got {first_sent!r}")
+    max_shift, first_sent = int(max_shift), int(first_sent)
 
     # Choose the shift on a window that every shift can compare
     window = min(received.size, sent.size - max_shift)
@@ -93,7 +96,10 @@ def align_and_count(received_bits, sent_bits, max_shift):
                   for shift in range(max_shift + 1)]
     shift = int(np.argmin(mismatches))
 
-    # Count over the whole overlap at that shift
-    compared = min(received.size, sent.size - shift)
-    errors = int(np.count_nonzero(received[:compared] != sent[shift:shift + compared]))
-    return errors, compared, shift
+    # Count over the overlap at that shift, from first_sent on
+    end = min(received.size, sent.size - shift)
+    begin = max(first_sent - shift, 0)
+    if begin >= end:
+        raise ValueError(f"no received bit lines up with sent bit {first_sent} or later at a shift of {shift}")
+    errors = int(np.count_nonzero(received[begin:end] != sent[shift + begin:shift + end]))
+    return errors, end - begin, shift

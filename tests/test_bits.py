@@ -97,6 +97,28 @@ def test_align_and_count():
     assert (errors, compared, shift) == (0, 195, 5)
 
 
+def test_align_and_count_from_a_sent_bit():
+    sent = prbs7(300)
+    received = sent[37:237].copy()
+    received[[0, 2, 90, 199]] ^= 1
+
+    # Leave out the bits sent before bit 40
+    errors, compared, shift = align_and_count(received, sent, 60, first_sent=40)
+    print(f"from sent bit 40: {errors} errors in {compared} bits at shift {shift}")
+    assert (errors, compared, shift) == (2, 197, 37)
+
+    # A first bit before the shift counts every bit
+    assert align_and_count(received, sent, 60, first_sent=10) == (4, 200, 37)
+    assert align_and_count(received, sent, 60, first_sent=39) == (3, 198, 37)
+
+    # A missing window or a garbled first bit fails
+    for first in (-1, 2.5, "40"):
+        with pytest.raises((ValueError, TypeError)):
+            align_and_count(received, sent, 60, first_sent=first)
+    with pytest.raises(ValueError):
+        align_and_count(received, sent, 60, first_sent=237)
+
+
 def test_align_and_count_shift_out_of_reach():
     sent = prbs7(300)
     errors, compared, shift = align_and_count(sent[37:237], sent, 20)

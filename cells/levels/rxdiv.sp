@@ -8,13 +8,25 @@ Xsync1 rx_rstb ckb ck rstb_meta rstb_metab vdd vss dff
 Xsync2 rstb_meta ckb ck rstb_sync rstb_syncb vdd vss dff
 
 * Divide ck by two
-Xdiv4 ck ckb rstb_sync ck4 ck4b vdd vss div2
+Xdiv4 ck ckb rstb_sync div4 div4b vdd vss div2
 
 * Delay ck4 by half a ck period for the even slicer
-Xquad ck4 ckb ck ck4q ck4qb vdd vss dff
+* The flop samples the divider's own output, which carries no demux8 load, because it
+* has only half a ck period after ck4 moves and stopped at ss once demux8's clock pins
+* and wire slowed that edge.
+Xquad div4 ckb ck quad quadb vdd vss dff
 
 * Divide ck4 by two on its falling edge
-Xdiv2 ck4b ck4 rstb_sync ck2 ck2b vdd vss div2
+Xdiv2 div4b div4 rstb_sync half halfb vdd vss div2
+
+* Buffer the divided clocks for demux8
+* Each output is its complement inverted, so every pair passes one like inverter.
+Xbuffer_ck4 vss vdd div4b ck4 INVx3_ASAP7_75t_R
+Xbuffer_ck4b vss vdd div4 ck4b INVx3_ASAP7_75t_R
+Xbuffer_ck4q vss vdd quadb ck4q INVx3_ASAP7_75t_R
+Xbuffer_ck4qb vss vdd quad ck4qb INVx3_ASAP7_75t_R
+Xbuffer_ck2 vss vdd halfb ck2 INVx3_ASAP7_75t_R
+Xbuffer_ck2b vss vdd half ck2b INVx3_ASAP7_75t_R
 
 * Invert ck2 into the word clock
 * The inversion puts the change of q near the falling edge of word_clk, so the

@@ -27,7 +27,7 @@ The fins are counted from the netlists, through every level and stage subcircuit
 | `lb_switch` | 512 | 3.1 µm² | 1.7 × 1.9 µm | (25, 45) |
 | two `strongarm` and two `srlatch` | 120 | 0.7 µm² | 1.1 × 0.8 µm | (25, 70) |
 | `ckgen` | 59 | 0.4 µm² | 0.7 × 0.5 µm | (25, 74) |
-| `dsk_line` | 610 | 3.7 µm² | 2.0 × 1.9 µm | (25, 78) |
+| `dsk_line` | 974 | 5.9 µm² | 2.5 × 2.4 µm | (25, 78) |
 | receive clock spine, one 50 µm step of an arm | | | 50 µm of wire | along y = 82 |
 | `rxdiv` | 184 | 1.1 µm² | 1.1 × 1.1 µm | (31, 74) |
 | `demux8`, against `rxdiv` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (31, 76) |

@@ -19,7 +19,7 @@ in ---->o---+--[stage 1]--+--[stage 2]--+-- ... --[stage 15]--+--o spare
 
 Every tap and every inner node of a stage carries the same gate load (two tap-driver inputs, idle ones where no tap is taken), so both inverters of a stage see the same load and the stage delays rising and falling edges alike. The tap drivers present the same load to a tap whether it is picked or not, so the coarse steps do not depend on the code. The line does not invert.
 
-A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.65 times of the coarse stages. The span of the seven units is 84 % of a coarse step at ff, 87 % at tt and 90 % at ss, taken at the carries of taps 0 and 8.
+A fine unit is a 0.18 fF capacitor switched to vss at its bottom plate, together with an NMOS and a PMOS whose gates sit on the fine node and whose sources and drains sit on the unit's off and on lines. From ff to ss the delay that the capacitor adds grows 2.6 times, because it also scales with cscale, and the delay that the gate loads add only 1.2 times. Together they grow 1.8 times, close to the 1.65 times of the coarse stages. The span of the seven units is 88 % of the mean coarse step at tt and 92 % at ss, from the full sweeps, and 84 % at ff from codes around three carries.
 
 The coarse stages are sized so that wire is a small share of their load. Each local net carries 0.15 fF × wscale × cscale of wire, which the fine span does not follow, so every share of wire in a stage's load widens the carry steps when the wire grows. The stage inverters have 4 fins and every node carries two tap-driver gates and 0.18 fF, which keeps the wire near a tenth of a node's load at wscale = 1, against a fifth in the first 2-fin stage (doc/notes/deskew-wire2-step.md).
 
@@ -59,18 +59,18 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Delay at code 0 | 50.7 ps | @SS0 | @FF0 | under 60 ps at tt (design target) |
-| Delay at code 127 | 207.7 ps | @SS127 | @FF127 | |
-| Largest step | 1.44 ps | @SSMAX | @FFMAX | at most 4 ps |
-| Smallest step | 0.83 ps | @SSMIN | @FFMIN | at least 0 ps |
-| Range, code 0 to code 127 | 157.0 ps | @SSR | @FFR | at least 75 ps, and over 125 ps at ff (design target) |
-| Coarse step | 9.6 to 10.3 ps | @SSC | @FFC | |
-| Fine steps | 1.09 to 1.44 ps | @SSF | @FFF | |
-| Steps at the coarse carries | 0.83 to 1.42 ps | @SSK | @FFK | |
-| Smallest output swing, share of vdd | 102.1 % | @SSS | @FFS | at least 95 % |
-| Spread over codes of the falling minus the rising delay | 0.68 ps | @SSD | @FFD | |
+| Delay at code 0 | 50.7 ps | 67.9 ps | not run | under 60 ps at tt (design target) |
+| Delay at code 127 | 207.7 ps | 280.4 ps | not run | |
+| Largest step | 1.44 ps | 2.01 ps | not run | at most 4 ps |
+| Smallest step | 0.83 ps | 0.53 ps | not run | at least 0 ps |
+| Range, code 0 to code 127 | 157.0 ps | 212.5 ps | not run | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | 9.6 to 10.3 ps | 12.8 to 14.1 ps | not run | |
+| Fine steps | 1.09 to 1.44 ps | 1.50 to 2.01 ps | not run | |
+| Steps at the coarse carries | 0.83 to 1.42 ps | 0.53 to 1.80 ps | not run | |
+| Smallest output swing, share of vdd | 102.1 % | 101.3 % | not run | at least 95 % |
+| Spread over codes of the falling minus the rising delay | 0.68 ps | 1.15 ps | not run | |
 
-The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt, ss and ff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt and ss. The ff sweep of this line had not finished when this guide was written. The line of the first attempt, which differs only in the load on tap 0, gave a range of 127.1 ps at ff with carries of 1.16 to 1.44 ps in a run of nine codes outside signoff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
 With wire loads doubled at ss (`--corner ss --at wscale=2`, rows `deskew_step_wire2`, `deskew_range_wire2` and `deskew_code0_delay_wire2`) the coarse step grows by about 10 % while the fine span drops a little, so the carries step further but stay inside the limit:
 

@@ -2,7 +2,7 @@
 
 binnacle-loop is a 16 Gb/s-a-lane die-to-die PHY slice for chiplets that sit side by side on a silicon interposer, on the ASAP7 predictive kit at 0.7 V ±5 % from 0 to 105 °C. A slice has sixteen data lanes, a spare lane and a forwarded 8 GHz clock lane in each direction, each single-ended NRZ over a 2 mm interposer line. Transmitters are source-series terminated, receivers are unterminated, and each receiver samples on both edges of its own deskewed copy of the forwarded clock. Every transmitter pad can be switched onto its own die's receiver pad through an on-die wire and a transmission gate, so that a wafer-sort run can train each lane on its own transmitter and read its error counter before any chiplet is bonded.
 
-The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspice with junction areas on every device. The logic is synthesisable SystemVerilog, checked by a C++ bench around the Verilated logic of two dies. The link model (Python, NumPy and scikit-rf) takes its parameters from block simulations at each corner, writes a lane file on which the logic trains itself, and the transistor lane then runs the code that the logic chose. The training code (C) is not written yet.
+The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspice with junction areas on every device. The logic is synthesisable SystemVerilog, checked by a C++ bench around the Verilated logic of two dies. The link model (Python, NumPy and scikit-rf) takes its parameters from block simulations at each corner, writes a lane file on which the logic trains itself, and the transistor lane then runs the code that the logic chose. The training code (C, `fw/`) drives the logic's register port: it picks each lane's code from the pass map that the logic records, and runs cold training, wake, recentre and the wafer-sort sequence on both dies of the Verilated logic at every corner.
 
 ```
  die A                                                                 die B
@@ -83,7 +83,8 @@ make test
 | `benches/` | ngspice decks and bench scripts, among them `link.py` for the lane and model benches |
 | `model/` | link model, channel netlist generator, lane file, measurements and plots |
 | `rtl/` | the logic, one SystemVerilog module a file |
-| `tb/` | C++ bench of two dies around the Verilated logic, Icarus reset test |
+| `fw/` | training code in C, its Makefile and host tests |
+| `tb/` | C++ bench of two dies around the Verilated logic, running the training code on each die's register port, Icarus reset test |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and the model; `cases/` holds the lane files, `faults/` the planted faults |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, floorplan, block guides, design notes and plots |

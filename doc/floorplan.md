@@ -66,7 +66,7 @@ The per-µm figures come from the minimum-width wire of each layer in the layer 
 
 `predrv` is placed against `ser8`, so the serialiser's last mux (4 and 5 fins) drives only 3 µm, and the predriver's 48/56-fin output stage drives the way to the driver. A 15 µm net on the mux output widened the pad's duty-cycle error at ss by about 4 ps (12 ps with doubled wire), which the link model then charged to the eye (`doc/notes/floorplan-serial-net-duty.md`). The driver's net is wide because its current flows into a 47 Ω line through about 50 Ω, so it is kept under 3 Ω. The receive nets carry no current but the loopback path's, which passes the switch net. `ckgen` sits between the slicers and `rxdiv`, so the 8 GHz clock nets are short, and ck and ckb are matched so that the two slicers see the same wire. With 12 µm to the slicers and 15 µm to `rxdiv`, the clock at the slicer pins had a high time of 43 ps against a low time of 82 ps at ss with doubled wire (`doc/notes/floorplan-sampling-clock-nets.md`).
 
-`demux8` abuts `rxdiv`, so the divided clocks (ck4, ck4b, ck4q, ck4qb, ck2, ck2b) are local nets with no route, because even 2 µm on them stopped the divider at ss (`doc/notes/floorplan-divider-clock-nets.md`). A kit buffer (BUFx2_ASAP7_75t_R) drives each word bit's route, because the output of a `demux8` flip-flop is its own slave latch node. The word clock leaves `rxdiv` through its kit inverter, which drives the same route.
+`demux8` abuts `rxdiv`, so the divided clocks (ck4, ck4b, ck4q, ck4qb, ck2, ck2b) are local nets with no route, driven by kit inverters inside `rxdiv`, because even 2 µm on them stopped the divider at ss (`doc/notes/floorplan-divider-clock-nets.md`, `doc/notes/rxdiv-quadrature-flop-load.md`). A kit buffer (BUFx2_ASAP7_75t_R) drives each word bit's route, because the output of a `demux8` flip-flop is its own slave latch node. The word clock leaves `rxdiv` through its kit inverter, which drives the same route.
 
 Each word output ends at the logic's edge on the input of a kit inverter (INVx1_ASAP7_75t_R, 0.62 fF at tt in the kit's Liberty), which stands in for the D pin of the logic's first flip-flop (DFFHQNx1_ASAP7_75t_R, 0.56 fF). The word clock gets the same wire and load, so the word and its clock arrive at the logic together.
 
@@ -97,7 +97,7 @@ The runs below were made with `signoff sim` in `build/signoff/floor.lane.CORNER`
 | loopback eye at the slicer input, 0 errors in 133 bits at every corner | 438.6 mV, 0.912 UI (476.9 mV, 0.933 UI) | 265.8 mV, 0.783 UI (308.9 mV, 0.828 UI) | 586.5 mV, 0.969 UI (614.9 mV, 0.977 UI) | 222.0 mV, 0.728 UI (307.8 mV, 0.827 UI) |
 | timing margin at 1e-12 (model estimate) | 0.431 UI (0.442 UI) | 0.275 UI (0.333 UI) | 0.631 UI (0.629 UI) | 0.212 UI (0.328 UI) |
 
-The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback eye at ss keeps 22 mV above its 200 mV limit. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. The errors at ss come from the divider's ck4q race (`doc/notes/floorplan-divider-clock-nets.md`), which the 6 µm clock routes into `rxdiv` still close at doubled wire, and stand in `signoff/pending`.
+The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback eye at ss keeps 22 mV above its 200 mV limit. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. With kit inverters driving `demux8`'s clocks from the divider's unloaded outputs the lane counts no error at ss (0 of 171 bits in the clean-clone CI run at 6615822), but at ss with doubled wire the divider's quadrature flop still stops and every even bit is held (40 errors in 164 bits, `doc/notes/rxdiv-quadrature-flop-load.md`), which stands in `signoff/pending`.
 
 ## What is left out
 

@@ -176,7 +176,7 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `firmware_pick_timeout` | | die 1 trains with CTRL bit 10, lane 7's word clock dead, and is never continued | TRANSITIONS and MAP show lane 7 without transitions or passes, reason 10 within 0.25 µs of the wait time-out, every APB access completes, a late continue changes nothing, training again without bit 10 repairs lane 7 |
 | `code_cold_tt`, `_ss`, `_ff`, `code_two_bad_lanes`, `code_no_ck8`, `code_no_answer`, `code_wake_recentre`, `code_sort_dead_lane` | | the training code on each die's own APB bus, both dies at once (training code guide, Running it in the bench) | a pass with the repair and picks it reports, or a fail status or time-out from the code within its poll limit |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run (`signoff run signoff/lane.toml`) made 4,235 checks with no failure on the model's lane files.
+A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run at 6615822 (`signoff run signoff/lane.toml`) made 5,961 checks with no failure on the model's lane files.
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS, MAP, PICK and TRANSITIONS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

@@ -59,18 +59,18 @@ All figures are from schematic simulation of the whole code sweep in the `deskew
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Delay at code 0 | 50.7 ps | 67.9 ps | not run | under 60 ps at tt (design target) |
-| Delay at code 127 | 207.7 ps | 280.4 ps | not run | |
-| Largest step | 1.44 ps | 2.01 ps | not run | at most 4 ps |
-| Smallest step | 0.83 ps | 0.53 ps | not run | at least 0 ps |
-| Range, code 0 to code 127 | 157.0 ps | 212.5 ps | not run | at least 75 ps, and over 125 ps at ff (design target) |
-| Coarse step | 9.6 to 10.3 ps | 12.8 to 14.1 ps | not run | |
-| Fine steps | 1.09 to 1.44 ps | 1.50 to 2.01 ps | not run | |
-| Steps at the coarse carries | 0.83 to 1.42 ps | 0.53 to 1.80 ps | not run | |
-| Smallest output swing, share of vdd | 102.1 % | 101.3 % | not run | at least 95 % |
-| Spread over codes of the falling minus the rising delay | 0.68 ps | 1.15 ps | not run | |
+| Delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | under 60 ps at tt (design target) |
+| Delay at code 127 | 207.7 ps | 280.4 ps | 166.5 ps | |
+| Largest step | 1.44 ps | 2.01 ps | 1.29 ps | at most 4 ps |
+| Smallest step | 0.83 ps | 0.53 ps | 0.85 ps | at least 0 ps |
+| Range, code 0 to code 127 | 157.0 ps | 212.5 ps | 126.9 ps | at least 75 ps, and over 125 ps at ff (design target) |
+| Coarse step | 9.6 to 10.3 ps | 12.8 to 14.1 ps | 7.8 to 8.1 ps | |
+| Fine steps | 1.09 to 1.44 ps | 1.50 to 2.01 ps | 0.85 to 1.15 ps | |
+| Steps at the coarse carries | 0.83 to 1.42 ps | 0.53 to 1.80 ps | 1.05 to 1.29 ps | |
+| Smallest output swing, share of vdd | 102.1 % | 101.3 % | 102.6 % | at least 95 % |
+| Spread over codes of the falling minus the rising delay | 0.68 ps | 1.15 ps | 0.39 ps | |
 
-The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt and ss. The ff sweep of this line had not finished when this guide was written. The line of the first attempt, which differs only in the load on tap 0, gave a range of 127.1 ps at ff with carries of 1.16 to 1.44 ps in a run of nine codes outside signoff. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The runs are `signoff sim signoff/lane.toml deskew --corner C --at wscale=1 --out build/signoff/w2.deskew.C` for C in tt and ss, and `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1` for ff, run alone after the clean-clone CI run at 6615822 was stopped at ff by the bench's former 20-minute limit (doc/notes/deskew-bench-run-time-ff.md). The range at ff, 126.9 ps, is just over the 125 ps that one UI and the widest eye need. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
 With wire loads doubled at ss (`--corner ss --at wscale=2`, rows `deskew_step_wire2`, `deskew_range_wire2` and `deskew_code0_delay_wire2`) the coarse step grows by about 10 % while the fine span drops a little, so the carries step further but stay inside the limit:
 

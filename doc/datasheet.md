@@ -58,7 +58,7 @@ The training code in C (`fw/`, [the firmware guide](firmware.md)) runs every seq
 
 ## Performance
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), taken from its run folders while it ran, except two sets. In that run the deskew bench at ff was stopped by its 20-minute limit before it printed a figure, so the run fails its deskew rows at ff. The bench's limit is now 45 minutes, and the deskew figures at ff come from `signoff sim signoff/lane.toml deskew --corner ff` at the next commit, run alone. The lane figures with wires doubled come from `signoff sim signoff/lane.toml lane --corner ss --at wscale=2` on the same design, because the CI's own lane run there had not ended when this page was written. The whole CI has not been run again since. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), except the deskew figures at ff. Its spec check ended in ERROR with 29 of 39 items passed, because the deskew bench at ff was stopped by its 20-minute limit before it printed a figure, so the four deskew rows at ff have no figure there, and the six flow rows are pending. The bench's limit is now 45 minutes, and the deskew figures at ff come from `signoff sim signoff/lane.toml deskew --corner ff` at the next commit, run alone. The whole CI has not been run again since. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|

@@ -77,5 +77,14 @@ training-plot:
 	$(PYTHON) tb/plot_training.py
 	$(PYTHON) tb/plot_sort.py
 
+# Stock OpenROAD flow of the logic into build/flow, and the drawing of its routed layout
+.PHONY: flow layout-plot
+
+flow:
+	flow/run.sh
+
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/phy_logic/base/6_final.gds doc/plots/layout.png
+
 clean:
 	rm -rf build

@@ -1,0 +1,37 @@
+# phy_logic on ASAP7
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM = asap7
+export DESIGN_NAME = phy_logic
+export DESIGN_NICKNAME = phy_logic
+
+# Package first, then every other module
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(RTL_DIR)/phy_pkg.sv $(filter-out $(RTL_DIR)/phy_pkg.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Own names, because the flow unsets SDC_FILE before the hooks run
+export PHY_SDC = $(FLOW_DIR)/constraint.sdc
+export WORD_INTERFACE_SDC ?= $(FLOW_DIR)/word_interface.sdc
+
+# Synthesise on the slow corner, repair and time on both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION ?= 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY ?= 0.55
+
+# Repair with margin, and repair after the tree in the hook below
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 10
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export SKIP_LAST_GASP = 1
+export ABC_CLOCK_PERIOD_IN_PS = 500
+export POST_SYNTH_TCL = $(FLOW_DIR)/core_clock.tcl

@@ -1,0 +1,121 @@
+# phy_logic constraints, in ps and fF
+
+# Word clocks, 2 GHz
+set word_period 500
+create_clock -name tx_word_clk -period $word_period [get_ports tx_word_clk]
+for {set lane 0} {$lane < 18} {incr lane} {
+  create_clock -name rx_word_clk_$lane -period $word_period [get_ports "rx_word_clk\[$lane\]"]
+}
+
+# Register port and sideband, 100 MHz
+# clk_apb comes from the SoC's slow peripheral clock and never from ck8, so a dead lane clock
+# still ends every register access.
+set apb_period 10000
+create_clock -name clk_apb -period $apb_period [get_ports clk_apb]
+
+# Core clock, tx_word_clk divided by four in tx_gearbox
+# The generated clock sits on a buffer placed after the divider register when the netlist is
+# first loaded (flow/core_clock.tcl), because the tree builder crashes on a generated clock
+# defined on a divider's own output. Before that buffer exists the core clock is left out.
+set core_root [get_pins -quiet clk_core_root*/Y]
+if {[llength $core_root]} {
+  create_generated_clock -name clk_core -source [get_ports tx_word_clk] -divide_by 4 $core_root
+}
+
+# Built tree
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# Jitter and skew allowance
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+
+# On-chip variation, 5 % early and late
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Drive and load at every port
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 2 [all_outputs]
+
+# Register port, launched and captured by the bus on clk_apb
+set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set apb_outputs [get_ports {prdata[*] pready pslverr}]
+set_input_delay -clock clk_apb -max [expr 0.4 * $apb_period] $apb_inputs
+set_input_delay -clock clk_apb -min 0 $apb_inputs
+set_output_delay -clock clk_apb -max [expr 0.4 * $apb_period] $apb_outputs
+set_output_delay -clock clk_apb -min 0 $apb_outputs
+
+# Sideband, clocked by the other die's clk_apb
+# sb_rx lands on a two-flop synchroniser, so its delay only bounds the wire; sb_tx leaves a
+# register, and the far die samples it through its own synchroniser.
+set_input_delay -clock clk_apb -max [expr 0.5 * $apb_period] [get_ports sb_rx*]
+set_input_delay -clock clk_apb -min 0 [get_ports sb_rx*]
+set_output_delay -clock clk_apb -max [expr 0.5 * $apb_period] [get_ports sb_tx*]
+set_output_delay -clock clk_apb -min 0 [get_ports sb_tx*]
+
+# Word interface of the lanes, from the lanes' measured windows
+if {![info exists ::env(WORD_INTERFACE_SDC)] || ![file exists $::env(WORD_INTERFACE_SDC)]} {
+  error "word interface constraints not found: set WORD_INTERFACE_SDC"
+}
+source $::env(WORD_INTERFACE_SDC)
+
+# Static lane controls
+# dsk_code, zcode and the enables change only while a lane is not checked, so their paths into
+# the analog blocks are false. The delay is there so that no port is left without one.
+set static_outputs [get_ports {dsk_code[*] zcode[*] tx_en[*] rx_en[*] rx_clk_en lb_en}]
+set_output_delay -clock clk_apb 0 $static_outputs
+set_false_path -to $static_outputs
+
+# Asynchronous resets
+# rst_n is asserted at once and released through reset_sync on clk_apb; tx_rstb and rx_rstb
+# are released inside txclk and the lanes on a clock edge of their own.
+set reset_outputs [get_ports {tx_rstb rx_rstb}]
+set_input_delay -clock clk_apb 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+set_output_delay -clock clk_apb 0 $reset_outputs
+set_false_path -to $reset_outputs
+
+# Clock-domain crossings
+# Every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word
+# that a synchronised toggle or pointer qualifies. Each keeps a bound of the faster clock's
+# period on its data path, and its hold check is false.
+set word_domain {tx_word_clk clk_core}
+set domains [list $word_domain clk_apb]
+for {set lane 0} {$lane < 18} {incr lane} {
+  lappend domains rx_word_clk_$lane
+}
+foreach launch_domain $domains {
+  foreach capture_domain $domains {
+    if {$launch_domain eq $capture_domain} continue
+    foreach launch $launch_domain {
+      foreach capture $capture_domain {
+        set launch_clock [get_clocks -quiet $launch]
+        set capture_clock [get_clocks -quiet $capture]
+        if {![llength $launch_clock] || ![llength $capture_clock]} continue
+        set bound [expr min([get_property $launch_clock period], [get_property $capture_clock period])]
+        set_max_delay $bound -ignore_clock_latency -from $launch_clock -to $capture_clock
+        set_false_path -hold -from $launch_clock -to $capture_clock
+      }
+    }
+  }
+}
+
+# Core values on the register port
+# prdata returns the pass maps, picks and transitions of the sequencer straight from clk_core.
+# The training code reads them only after the sequencer's pick toggle has crossed into clk_apb,
+# and they hold until it answers, so these paths are false.
+if {[llength [get_clocks -quiet clk_core]]} {
+  set_false_path -from [get_clocks clk_core] -to $apb_outputs
+}
+
+# Core words into the gearbox
+# tx_gearbox loads a core word on the second tx_word_clk edge after the core edge (phase 3),
+# so these paths have two word periods.
+if {[llength [get_clocks -quiet clk_core]]} {
+  set_multicycle_path -setup 2 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+  set_multicycle_path -hold 1 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+}

@@ -1,0 +1,6 @@
+# Repair after the clock tree
+set ::clock_tree_built 1
+source $::env(PHY_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,41 @@
+# Routed timing report of phy_logic
+# Run by benches/flow.py in a fresh openroad session, with FLOW_RESULTS and LIB_SLOW, LIB_FAST set.
+
+# Load both Liberty corners, the routed design and its parasitics
+define_corners slow fast
+foreach library $::env(LIB_SLOW) { read_liberty -corner slow $library }
+foreach library $::env(LIB_FAST) { read_liberty -corner fast $library }
+read_db $::env(FLOW_RESULTS)/6_final.odb
+read_sdc $::env(FLOW_RESULTS)/6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+
+# Units and clocks
+puts "== units"
+report_units
+puts "== clocks"
+report_clock_properties
+
+# Constraints as read, for the derates
+puts "== sdc"
+write_sdc $::env(FLOW_REPORT_SDC)
+puts [string trim [exec grep set_timing_derate $::env(FLOW_REPORT_SDC)]]
+
+# Ports and clocks left without a constraint
+puts "== check_setup"
+check_setup -verbose -no_input_delay -no_output_delay -no_clock -generated_clocks
+puts "== end check_setup"
+
+# Worst slack at each corner
+foreach corner {slow fast} {
+  puts "== setup $corner"
+  report_checks -path_delay max -scenes $corner -format slack_only
+  puts "== hold $corner"
+  report_checks -path_delay min -scenes $corner -format slack_only
+}
+
+# Worst paths, for the log
+puts "== paths"
+report_checks -path_delay max -group_path_count 1 -digits 1
+report_checks -path_delay min -group_path_count 1 -digits 1
+puts "== done"

@@ -33,5 +33,9 @@ export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP = 1
+
+# Drop the mapper's buffers instead of sizing against wire-load delays before placement, where
+# the unbuffered reset nets of several thousand loads make every endpoint fail
+export REMOVE_ABC_BUFFERS = 1
 export ABC_CLOCK_PERIOD_IN_PS = 500
 export POST_SYNTH_TCL = $(FLOW_DIR)/core_clock.tcl

@@ -11,10 +11,11 @@ Xsync2 rstb_meta ckb ck rstb_sync rstb_syncb vdd vss dff
 Xdiv4 ck ckb rstb_sync div4 div4b vdd vss div2
 
 * Delay ck4 by half a ck period for the even slicer
-* The flop samples the divider's own output, which carries no demux8 load, because it
-* has only half a ck period after ck4 moves and stopped at ss once demux8's clock pins
-* and wire slowed that edge.
-Xquad div4 ckb ck quad quadb vdd vss dff
+* A latch open while ck is low passes the divider's change at the falling edge of ck
+* and cannot miss it, because a late input only delays its output. It takes div4b,
+* two gates behind the divider's slave, so that the input still holds while the latch
+* closes on the same rising edge that moves the divider.
+Xquad div4b ckb ck quadb quad vdd vss latch
 
 * Divide ck4 by two on its falling edge
 Xdiv2 div4b div4 rstb_sync half halfb vdd vss div2

@@ -29,7 +29,7 @@ The fins are counted from the netlists, through every level and stage subcircuit
 | `ckgen` | 59 | 0.4 µm² | 0.7 × 0.5 µm | (25, 74) |
 | `dsk_line` | 974 | 5.9 µm² | 2.5 × 2.4 µm | (25, 78) |
 | receive clock spine, one 50 µm step of an arm | | | 50 µm of wire | along y = 82 |
-| `rxdiv` | 184 | 1.1 µm² | 1.1 × 1.1 µm | (31, 74) |
+| `rxdiv` | 174 | 1.1 µm² | 1.1 × 1.1 µm | (31, 74) |
 | `demux8`, against `rxdiv` | 532 | 3.2 µm² | 1.7 × 1.9 µm | (31, 76) |
 | eight kit BUFx2 word buffers | | | 0.2 × 0.3 µm each | beside `demux8` |
 | transmit bump, with `pad` | | | 30 × 30 µm | (25, 150) |

@@ -1,58 +1,57 @@
 // Word FIFO with Gray pointers
 module async_fifo #(
-  parameter int WIDTH      = 32,
-  parameter int ADDR_BITS  = 3
+  parameter int ADDR_BITS = 3
 ) (
-  input  logic             wclk,
-  input  logic             wrst_n,
-  input  logic             wr_en,
-  input  logic [WIDTH-1:0] wr_data,
+  input  logic                 wclk,
+  input  logic                 wrst_n,
+  input  logic [7:0]           wr_byte,
+  input  logic [1:0]           wr_position,
 
-  input  logic             rclk,
-  input  logic             rrst_n,
-  input  logic             rd_en,
-  output logic [WIDTH-1:0] rd_data,
-  output logic             rd_valid,
-  output logic [ADDR_BITS:0] level
+  input  logic                 rclk,
+  input  logic                 rrst_n,
+  input  logic                 rd_en,
+  output logic [31:0]          rd_data,
+  output logic                 rd_valid,
+  output logic                 rd_ready
 );
 
   localparam int DEPTH = 1 << ADDR_BITS;
 
-  logic [WIDTH-1:0] memory [DEPTH];
-  logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray;
-  logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync, wr_bin_sync;
-  logic full, empty;
+  logic [3:0][7:0] memory [DEPTH];
+  logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray, rd_bin_gray;
+  logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync;
+  logic [ADDR_BITS-1:0] out_slot;
+  logic full, empty, keep, write;
 
   function automatic logic [ADDR_BITS:0] to_gray(input logic [ADDR_BITS:0] bin);
     return bin ^ (bin >> 1);
   endfunction
 
-  function automatic logic [ADDR_BITS:0] from_gray(input logic [ADDR_BITS:0] gray);
-    logic [ADDR_BITS:0] bin;
-    bin[ADDR_BITS] = gray[ADDR_BITS];
-    for (int i = ADDR_BITS - 1; i >= 0; i--)
-      bin[i] = bin[i+1] ^ gray[i];
-    return bin;
-  endfunction
+  // Write side, one byte a word clock into the slot being filled
+  assign full  = wr_gray == {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
+  assign write = wr_position == 2'd0 ? !full : keep;
 
-  // Write side
-  assign full = wr_gray == {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
-
+  // Decide at the first byte whether the word fits, so a full FIFO drops whole words
   always_ff @(posedge wclk or negedge wrst_n)
     if (!wrst_n) begin
+      keep    <= 1'b0;
       wr_bin  <= '0;
       wr_gray <= '0;
-    end else if (wr_en && !full) begin
-      wr_bin  <= wr_bin + 1'b1;
-      wr_gray <= to_gray(wr_bin + 1'b1);
+    end else begin
+      if (wr_position == 2'd0)
+        keep <= !full;
+      if (write && wr_position == 2'd3) begin
+        wr_bin  <= wr_bin + 1'b1;
+        wr_gray <= to_gray(wr_bin + 1'b1);
+      end
     end
 
   always_ff @(posedge wclk or negedge wrst_n)
     if (!wrst_n) begin
       for (int i = 0; i < DEPTH; i++)
         memory[i] <= '0;
-    end else if (wr_en && !full) begin
-      memory[wr_bin[ADDR_BITS-1:0]] <= wr_data;
+    end else if (write) begin
+      memory[wr_bin[ADDR_BITS-1:0]][wr_position] <= wr_byte;
     end
 
   bit_sync #(.WIDTH(ADDR_BITS + 1)) sync_rd (.clk(wclk), .rst_n(wrst_n), .in(rd_gray), .out(rd_gray_sync));
@@ -60,23 +59,27 @@ module async_fifo #(
   // Read side
   bit_sync #(.WIDTH(ADDR_BITS + 1)) sync_wr (.clk(rclk), .rst_n(rrst_n), .in(wr_gray), .out(wr_gray_sync));
 
-  assign wr_bin_sync = from_gray(wr_gray_sync);
-  assign empty = wr_gray_sync == rd_gray;
-  assign level = wr_bin_sync - rd_bin;
+  assign rd_bin_gray = to_gray(rd_bin);
+  assign empty       = wr_gray_sync == rd_bin_gray;
+  assign rd_ready    = !empty;
 
+  // The word is presented straight from its slot, so the slot is handed back to the write side
+  // one cycle after it is read
   always_ff @(posedge rclk or negedge rrst_n)
     if (!rrst_n) begin
       rd_bin   <= '0;
       rd_gray  <= '0;
-      rd_data  <= '0;
+      out_slot <= '0;
       rd_valid <= 1'b0;
     end else begin
       rd_valid <= rd_en && !empty;
+      rd_gray  <= rd_bin_gray;
       if (rd_en && !empty) begin
-        rd_data <= memory[rd_bin[ADDR_BITS-1:0]];
-        rd_bin  <= rd_bin + 1'b1;
-        rd_gray <= to_gray(rd_bin + 1'b1);
+        out_slot <= rd_bin[ADDR_BITS-1:0];
+        rd_bin   <= rd_bin + 1'b1;
       end
     end
+
+  assign rd_data = memory[out_slot];
 
 endmodule

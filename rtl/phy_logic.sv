@@ -76,13 +76,14 @@ module phy_logic (
   logic sort_mode, count_preset, count_clear, counting, count_freeze;
 
   // Receive path
-  logic [16:0] found, gearbox_valid, lane_rst_n, fifo_write_rst_n;
-  logic [16:0][31:0] gearbox_word;
+  logic [16:0] found, lane_rst_n, fifo_write_rst_n;
+  logic [16:0][7:0] gearbox_byte;
+  logic [16:0][1:0] gearbox_position;
   logic fifo_read_rst_n;
   logic [16:0][31:0] physical_word;
   logic [16:0] physical_valid, physical_marker;
   logic [16:0][6:0] physical_marker_field;
-  logic [16:0][4:0] fifo_level;
+  logic [16:0] fifo_ready;
   logic [16:0][31:0] rx_logical;
   logic [16:0] rx_logical_valid;
 
@@ -193,7 +194,7 @@ module phy_logic (
     .clk(clk_core), .rst_n(core_rst_n),
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
     .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present, .firmware_picks, .picks,
-    .found, .fifo_level, .physical_marker, .physical_marker_field,
+    .found, .fifo_ready, .physical_marker, .physical_marker_field,
     .errors_seen, .transitions_seen,
     .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
     .dsk_code, .rx_rstb(seq_rx_rstb), .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset, .fifo_read,
@@ -217,15 +218,13 @@ module phy_logic (
 
     rx_gearbox gearbox (
       .rx_word_clk(rx_word_clk[lane]), .rst_n(lane_rst_n[lane]), .rx_word(rx_word[lane]), .search,
-      .found(found[lane]), .word_valid(gearbox_valid[lane]), .word(gearbox_word[lane]));
+      .found(found[lane]), .aligned(gearbox_byte[lane]), .position(gearbox_position[lane]));
 
-    async_fifo #(.WIDTH(32), .ADDR_BITS(3)) fifo (
+    async_fifo #(.ADDR_BITS(3)) fifo (
       .wclk(rx_word_clk[lane]), .wrst_n(fifo_write_rst_n[lane]),
-      .wr_en(gearbox_valid[lane]), .wr_data(gearbox_word[lane]),
+      .wr_byte(gearbox_byte[lane]), .wr_position(gearbox_position[lane]),
       .rclk(clk_core), .rrst_n(fifo_read_rst_n), .rd_en(fifo_read[lane]),
-      .rd_data(physical_word[lane]), .rd_valid(physical_valid[lane]), .level(fifo_level[lane][3:0]));
-
-    assign fifo_level[lane][4] = 1'b0;
+      .rd_data(physical_word[lane]), .rd_valid(physical_valid[lane]), .rd_ready(fifo_ready[lane]));
 
     // Marker seen at the FIFO output, with its index and version
     assign physical_marker[lane]       = physical_valid[lane] && is_marker(physical_word[lane]);

@@ -5,8 +5,8 @@ module rx_gearbox (
   input  logic [7:0]  rx_word,
   input  logic        search,
   output logic        found,
-  output logic        word_valid,
-  output logic [31:0] word
+  output logic [7:0]  aligned,
+  output logic [1:0]  position
 );
 
   import phy_pkg::*;
@@ -15,11 +15,9 @@ module rx_gearbox (
   logic [2:0] bit_slip;
   logic [1:0] word_slip;
   logic [15:0] pair;
-  logic [7:0] aligned;
-  logic [23:0] previous;
   logic [1:0] byte_count;
   logic search_sync;
-  logic [31:0] window;
+  logic [26:0] window;
   logic [7:0] hit;
   logic [2:0] hit_offset, candidate_offset;
   logic candidate;
@@ -36,28 +34,35 @@ module rx_gearbox (
   assign pair    = {raw0, raw1};
   assign aligned = pair[{1'b0, bit_slip} +: 8];
 
-  // Assemble words at the word slip
+  // Number the bytes within the word. The byte at the word slip is the last of its word.
   always_ff @(posedge rx_word_clk or negedge rst_n)
-    if (!rst_n) begin
-      previous   <= '0;
-      byte_count <= '0;
-      word_valid <= 1'b0;
-      word       <= '0;
-    end else begin
-      previous   <= {aligned, previous[23:8]};
-      byte_count <= byte_count + 2'd1;
-      word_valid <= byte_count == word_slip;
-      if (byte_count == word_slip)
-        word <= {aligned, previous};
-    end
+    if (!rst_n) byte_count <= '0;
+    else        byte_count <= byte_count + 2'd1;
 
-  // Look for the marker's sync field at each bit offset
-  assign window = {raw0, raw1, raw2, raw3};
+  assign position = byte_count - word_slip - 2'd1;
+
+  // Look for the marker's sync field at each bit offset. The sixteen ones of every offset share
+  // bits 7 to 15, and the four zeros are built from pairs.
+  assign window = {raw0[2:0], raw1, raw2, raw3};
 
   always_comb begin
+    logic common;
+    logic [7:0] low_ones, high_ones;
+    logic [9:0] zero_pair;
+
+    common = &window[15:7];
+    low_ones[7] = 1'b1;
+    for (int offset = 6; offset >= 0; offset--)
+      low_ones[offset] = low_ones[offset + 1] & window[offset];
+    high_ones[0] = 1'b1;
+    for (int offset = 1; offset < 8; offset++)
+      high_ones[offset] = high_ones[offset - 1] & window[offset + 15];
+    for (int bit_index = 0; bit_index < 10; bit_index++)
+      zero_pair[bit_index] = !(window[bit_index + 16] | window[bit_index + 17]);
+
     hit_offset = '0;
     for (int offset = 7; offset >= 0; offset--) begin
-      hit[offset] = window[offset +: 20] == MARKER_SYNC;
+      hit[offset] = common & low_ones[offset] & high_ones[offset] & zero_pair[offset] & zero_pair[offset + 2];
       if (hit[offset]) hit_offset = 3'(offset);
     end
   end

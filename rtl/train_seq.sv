@@ -20,7 +20,7 @@ module train_seq (
 
   // Receive lanes, physical order
   input  logic [16:0]       found,
-  input  logic [16:0][4:0]  fifo_level,
+  input  logic [16:0]       fifo_ready,
   input  logic [16:0]       physical_marker,
   input  logic [16:0][6:0]  physical_marker_field,
 
@@ -225,7 +225,7 @@ module train_seq (
   always_comb
     for (int lane = 0; lane < 17; lane++)
       fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
-                        (started[lane] || fifo_level[lane] != '0);
+                        (started[lane] || fifo_ready[lane]);
 
   // Pass a step with no errors and some transitions
   always_comb

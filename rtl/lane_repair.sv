@@ -1,9 +1,6 @@
-// Lane repair onto the spare
+// Receive side of the lane repair
 module lane_repair (
   input  logic                 sort_mode,
-  input  logic [4:0]           tx_map,
-  input  logic [16:0][31:0]    tx_logical,
-  output logic [16:0][31:0]    tx_physical,
   input  logic [4:0]           rx_map,
   input  logic [16:0][31:0]    rx_physical,
   input  logic [16:0]          rx_physical_valid,
@@ -13,22 +10,10 @@ module lane_repair (
 
   import phy_pkg::*;
 
-  logic [4:0] tx_failed, rx_failed;
+  logic [4:0] rx_failed;
 
   // Repair stays off in sort, where every lane is judged on its own
-  assign tx_failed = sort_mode ? 5'(NO_REPAIR) : tx_map;
   assign rx_failed = sort_mode ? 5'(NO_REPAIR) : rx_map;
-
-  // Shift lanes at and above the failed one up by one, and repeat the spare's pattern on the failed lane
-  always_comb
-    for (int physical = 0; physical < 17; physical++) begin
-      if (physical < tx_failed)
-        tx_physical[physical] = tx_logical[physical];
-      else if (5'(physical) == tx_failed)
-        tx_physical[physical] = tx_logical[SPARE_LANE];
-      else
-        tx_physical[physical] = tx_logical[physical - 1];
-    end
 
   // Undo the shift on receive, with slot 16 always on the spare
   always_comb begin

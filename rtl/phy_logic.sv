@@ -101,12 +101,12 @@ module phy_logic (
   // Transmit path
   logic receive_sync, receive_seen;
   logic [1:0] far_pattern, tx_pattern;
-  logic [4:0] tx_map, tx_pending_map;
+  logic [4:0] tx_map, tx_pending_map, tx_failed;
   logic [2:0] tx_version, tx_pending_version, tx_version_now;
   logic [3:0] tx_pending_index, tx_word_index, tx_marker_index;
   logic tx_pending, tx_commit;
   logic [31:0] sort_word;
-  logic [16:0][31:0] tx_logical, tx_physical;
+  logic [16:0][4:0] tx_lane;
   logic [17:0][31:0] core_word;
 
   // Release the APB side, then the transmit clock, then the core a few word clocks later
@@ -233,8 +233,7 @@ module phy_logic (
 
   // Undo the repair shift, then register the logical word for the checkers
   lane_repair repair (
-    .sort_mode, .tx_map, .tx_logical, .tx_physical,
-    .rx_map, .rx_physical(physical_word), .rx_physical_valid(physical_valid),
+    .sort_mode, .rx_map, .rx_physical(physical_word), .rx_physical_valid(physical_valid),
     .rx_logical, .rx_logical_valid);
 
   always_ff @(posedge clk_core or negedge core_rst_n)
@@ -320,22 +319,32 @@ module phy_logic (
       end
     end
 
-  // Pattern generators, one a logical lane and one for the spare
+  // Lane carried by each physical lane, shifted up from the failed one, which repeats the spare's
+  // pattern. The new map applies to the named marker, which already carries it, and repair stays
+  // off in sort.
+  assign tx_failed = sort_mode ? 5'(NO_REPAIR) : (tx_commit ? tx_pending_map : tx_map);
+
+  always_comb
+    for (int physical = 0; physical < RX_LANES; physical++) begin
+      if (5'(physical) < tx_failed)
+        tx_lane[physical] = 5'(physical);
+      else if (5'(physical) == tx_failed)
+        tx_lane[physical] = 5'(SPARE_LANE);
+      else
+        tx_lane[physical] = 5'(physical - 1);
+    end
+
+  // Pattern generators, one a physical lane
   sort_gen sort_source (.clk(clk_core), .rst_n(core_rst_n), .word(sort_word));
 
   for (genvar lane = 0; lane < RX_LANES; lane++) begin : generator
     prbs_gen source (
-      .clk(clk_core), .rst_n(core_rst_n), .lane(5'(lane)), .pattern(tx_pattern),
+      .clk(clk_core), .rst_n(core_rst_n), .lane(tx_lane[lane]), .pattern(tx_pattern),
       .word_index(tx_word_index), .marker_index(tx_marker_index), .version(tx_version_now),
-      .sort_word, .word(tx_logical[lane]));
+      .sort_word, .word(core_word[lane]));
   end
 
-  // Physical lanes, with the clock lane's pattern when it runs
-  always_comb begin
-    for (int lane = 0; lane < RX_LANES; lane++)
-      core_word[lane] = tx_physical[lane];
-    core_word[CLOCK_LANE] = tx_clock_en ? 32'hAAAA_AAAA : 32'h0;
-  end
+  assign core_word[CLOCK_LANE] = tx_clock_en ? 32'hAAAA_AAAA : 32'h0;
 
   tx_gearbox #(.LANES(TX_LANES)) transmit (
     .tx_word_clk, .rst_n(gearbox_rst_n), .core_word, .tx_word, .clk_core);

@@ -56,28 +56,21 @@ module prbs_check (
     end
 
   // Compare, counting a missing word as all bits wrong
+  assign error_valid = valid;
+  assign error_bits  = valid ? word ^ expected : {32{mode != CHECK_SWEEP}};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      error_bits       <= '0;
-      error_valid      <= 1'b0;
+      errors_seen      <= 1'b0;
+      transitions_seen <= 1'b0;
+    end else if (clear) begin
       errors_seen      <= 1'b0;
       transitions_seen <= 1'b0;
     end else begin
-      error_valid <= valid;
-      if (valid)
-        error_bits <= word ^ expected;
-      else
-        error_bits <= mode == CHECK_SWEEP ? '0 : '1;
-
-      if (clear) begin
-        errors_seen      <= 1'b0;
-        transitions_seen <= 1'b0;
-      end else begin
-        if (valid ? word != expected : mode != CHECK_SWEEP)
-          errors_seen <= 1'b1;
-        if (transition)
-          transitions_seen <= 1'b1;
-      end
+      if (valid ? word != expected : mode != CHECK_SWEEP)
+        errors_seen <= 1'b1;
+      if (transition)
+        transitions_seen <= 1'b1;
     end
 
 endmodule

@@ -1,4 +1,4 @@
-// Pattern generator of one logical lane
+// Pattern generator of one physical lane
 module prbs_gen (
   input  logic        clk,
   input  logic        rst_n,
@@ -13,37 +13,28 @@ module prbs_gen (
 
   import phy_pkg::*;
 
+  logic restart;
   logic [30:0] history;
   logic [31:0] next_prbs;
 
+  // The last word holds the PRBS history, except after a marker, where the lane's seed does
+  assign history   = restart ? lane_seed(lane) : word[31:1];
   assign next_prbs = prbs_word(history, pattern == PAT_PRBS31);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history <= lane_seed(lane);
       word    <= '0;
+      restart <= 1'b1;
     end else begin
+      restart <= pattern != PAT_SWEEP && word_index == 4'd0;
       case (pattern)
         // Free-running PRBS7 without markers for the deskew sweep
-        PAT_SWEEP: begin
-          word    <= next_prbs;
-          history <= next_prbs[31:1];
-        end
+        PAT_SWEEP: word <= next_prbs;
 
         // Marker, then the lane's own sequence restarted from its seed
-        PAT_MARK, PAT_PRBS31: begin
-          if (word_index == 4'd0) begin
-            word    <= marker_word(lane, version, marker_index);
-            history <= lane_seed(lane);
-          end else begin
-            word    <= next_prbs;
-            history <= next_prbs[31:1];
-          end
-        end
+        PAT_MARK, PAT_PRBS31: word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : next_prbs;
 
-        default: begin
-          word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : sort_word;
-        end
+        default: word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : sort_word;
       endcase
     end
 

@@ -51,12 +51,10 @@ module rx_gearbox (
     logic [9:0] zero_pair;
 
     common = &window[15:7];
-    low_ones[7] = 1'b1;
-    for (int offset = 6; offset >= 0; offset--)
-      low_ones[offset] = low_ones[offset + 1] & window[offset];
-    high_ones[0] = 1'b1;
-    for (int offset = 1; offset < 8; offset++)
-      high_ones[offset] = high_ones[offset - 1] & window[offset + 15];
+    for (int offset = 0; offset < 8; offset++) begin
+      low_ones[offset]  = &(window[6:0] | 7'((1 << offset) - 1));
+      high_ones[offset] = &(window[22:16] | ~7'((1 << offset) - 1));
+    end
     for (int bit_index = 0; bit_index < 10; bit_index++)
       zero_pair[bit_index] = !(window[bit_index + 16] | window[bit_index + 17]);
 

@@ -10,7 +10,7 @@ module tx_gearbox #(
 );
 
   logic [1:0] phase;
-  logic [LANES-1:0][31:0] hold;
+  logic [LANES-1:0][15:0] hold;
 
   // Divide by four for the core clock, which rises as phase becomes 2
   always_ff @(posedge tx_word_clk or negedge rst_n)
@@ -19,7 +19,8 @@ module tx_gearbox #(
 
   assign clk_core = phase[1];
 
-  // Load two gearbox cycles after the core edge, then send bytes in order
+  // Send the first two bytes straight from the core word, which holds until the next core edge,
+  // and keep the last two for the cycles after that edge
   for (genvar lane = 0; lane < LANES; lane++) begin : lane_gearbox
     logic [31:0] word;
     assign word = core_word[lane];
@@ -28,11 +29,16 @@ module tx_gearbox #(
       if (!rst_n) begin
         hold[lane]    <= '0;
         tx_word[lane] <= '0;
-      end else if (phase == 2'd3) begin
-        hold[lane]    <= word;
-        tx_word[lane] <= word[7:0];
       end else begin
-        tx_word[lane] <= hold[lane][8 * (int'(phase) + 1) +: 8];
+        case (phase)
+          2'd3: begin
+            hold[lane]    <= word[31:16];
+            tx_word[lane] <= word[7:0];
+          end
+          2'd0:    tx_word[lane] <= word[15:8];
+          2'd1:    tx_word[lane] <= hold[lane][7:0];
+          default: tx_word[lane] <= hold[lane][15:8];
+        endcase
       end
   end
 

@@ -136,6 +136,7 @@ module train_seq (
   logic [16:0][4:0] run_start, pick_start, pick_end, next_start;
   logic [16:0][6:0] left_edge, right_edge, ui_codes;
   logic [16:0] step_pass /*verilator public_flat_rd*/;
+  logic [16:0] step_transition;
 
   // Alignment
   logic [16:0][3:0] marker_phase, stall;
@@ -159,7 +160,8 @@ module train_seq (
   logic signed [7:0] rc_offset;
   logic [16:0][6:0] rc_base, rc_start, rc_best_start;
   logic [16:0][7:0] rc_length, rc_best_length;
-  logic [4:0] pick_lane;
+  logic [4:0] slot;
+  logic last_slot;
   logic rc_hop, rc_lost, rc_extending, rc_right;
   logic [16:0] rc_active;
   logic [16:0] physical_error;
@@ -227,10 +229,8 @@ module train_seq (
       fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
                         (started[lane] || fifo_ready[lane]);
 
-  // Pass a step with no errors and some transitions
-  always_comb
-    for (int lane = 0; lane < 17; lane++)
-      step_pass[lane] = !errors_seen[lane] && transitions_seen[lane];
+  // Lanes are judged one a cycle, so the arithmetic is built once
+  assign last_slot = slot == 5'd16;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -286,7 +286,9 @@ module train_seq (
       rc_length        <= '0;
       rc_best_start    <= '0;
       rc_best_length   <= '0;
-      pick_lane        <= '0;
+      slot        <= '0;
+      step_pass        <= '0;
+      step_transition  <= '0;
       rc_hop           <= 1'b0;
       rc_extending     <= 1'b0;
       rc_right         <= 1'b0;
@@ -354,6 +356,7 @@ module train_seq (
 
       if (abort_sync != abort_seen) begin
         state <= S_IDLE;
+        slot  <= '0;
       end else begin
         case (state)
           S_IDLE: begin
@@ -498,17 +501,21 @@ module train_seq (
               state <= S_STEP_SET;
           end
 
-          // Every lane to its next code
+          // Every lane to its next code, one lane a cycle in the fine steps
           S_STEP_SET: begin
-            for (int lane = 0; lane < 17; lane++) begin
-              if (!fine)
+            if (!fine) begin
+              for (int lane = 0; lane < 17; lane++)
                 dsk_code[lane] <= {step, 2'b00};
-              else if (step < 5'd3)
-                dsk_code[lane] <= {pick_start[lane], 2'b00} - 7'(step + 5'd1);
+              state <= S_STEP_SETTLE;
+            end else begin
+              if (step < 5'd3)
+                dsk_code[slot] <= {pick_start[slot], 2'b00} - 7'(step + 5'd1);
               else
-                dsk_code[lane] <= {pick_end[lane], 2'b00} + 7'(step - 5'd2);
+                dsk_code[slot] <= {pick_end[slot], 2'b00} + 7'(step - 5'd2);
+              slot <= last_slot ? 5'd0 : slot + 5'd1;
+              if (last_slot)
+                state <= S_STEP_SETTLE;
             end
-            state <= S_STEP_SETTLE;
           end
 
           S_STEP_SETTLE: begin
@@ -518,58 +525,67 @@ module train_seq (
             end
           end
 
+          // Pass a step with no errors and some transitions
           S_STEP_DWELL: begin
-            if (elapsed == 16'(DWELL_WORDS))
-              state <= S_STEP_RESULT;
+            if (elapsed == 16'(DWELL_WORDS + 1)) begin
+              step_pass       <= ~errors_seen & transitions_seen;
+              step_transition <= transitions_seen;
+              state           <= S_STEP_RESULT;
+            end
           end
 
           // Track passing runs of the coarse codes, or extend the chosen run's edges
           S_STEP_RESULT: begin
-            for (int lane = 0; lane < 17; lane++) begin
-              if (!fine) begin
-                logic active, ending, cut;
-                logic [4:0] first, last;
-                logic [7:0] centre;
-                active = in_run[lane] || step_pass[lane];
-                ending = active && (!step_pass[lane] || step == 5'd31);
-                first  = in_run[lane] ? run_start[lane] : step;
-                last   = step_pass[lane] ? step : step - 5'd1;
-                cut    = first == 5'd0 || (step_pass[lane] && step == 5'd31);
-                centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
-                // Shift each result in from the top, so that bit k holds step k after the sweep
+            if (slot == '0 && !fine) begin
+              // Shift each result in from the top, so that bit k holds step k after the sweep
+              for (int lane = 0; lane < 17; lane++)
                 pass_maps[lane] <= {step_pass[lane], 31'd0} | pass_maps[lane] >> 1;
-                if (!step_pass[lane]) any_fail[lane] <= 1'b1;
-                if (transitions_seen[lane]) any_transition[lane] <= 1'b1;
-                if (step_pass[lane] && !in_run[lane]) run_start[lane] <= step;
-                in_run[lane] <= step_pass[lane] && !ending;
-                if (ending) begin
-                  if (!run_found[lane]) begin
-                    if (!cut && centre >= 8'(drift_allowance) && centre <= 8'(7'd127 - drift_allowance)) begin
-                      run_found[lane]  <= 1'b1;
-                      pick_start[lane] <= first;
-                      pick_end[lane]   <= last;
-                    end
-                  end else if (!next_found[lane]) begin
-                    next_found[lane] <= 1'b1;
-                    next_start[lane] <= first;
-                  end
-                end
-              end else if (step < 5'd3) begin
-                if (extend_left[lane] && step_pass[lane]) left_edge[lane] <= dsk_code[lane];
-                else extend_left[lane] <= 1'b0;
-              end else begin
-                if (extend_right[lane] && step_pass[lane]) right_edge[lane] <= dsk_code[lane];
-                else extend_right[lane] <= 1'b0;
-              end
+              any_fail       <= any_fail | ~step_pass;
+              any_transition <= any_transition | step_transition;
             end
 
-            step <= step + 5'd1;
-            if (!fine && step == 5'd31)
-              state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
-            else if (fine && step == 5'd5)
-              state <= S_FINE_PICK;
-            else
-              state <= S_STEP_SET;
+            if (!fine) begin
+              logic active, ending, cut;
+              logic [4:0] first, last;
+              logic [7:0] centre;
+              active = in_run[slot] || step_pass[slot];
+              ending = active && (!step_pass[slot] || step == 5'd31);
+              first  = in_run[slot] ? run_start[slot] : step;
+              last   = step_pass[slot] ? step : step - 5'd1;
+              cut    = first == 5'd0 || (step_pass[slot] && step == 5'd31);
+              centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
+              if (step_pass[slot] && !in_run[slot]) run_start[slot] <= step;
+              in_run[slot] <= step_pass[slot] && !ending;
+              if (ending) begin
+                if (!run_found[slot]) begin
+                  if (!cut && centre >= 8'(drift_allowance) && centre <= 8'(7'd127 - drift_allowance)) begin
+                    run_found[slot]  <= 1'b1;
+                    pick_start[slot] <= first;
+                    pick_end[slot]   <= last;
+                  end
+                end else if (!next_found[slot]) begin
+                  next_found[slot] <= 1'b1;
+                  next_start[slot] <= first;
+                end
+              end
+            end else if (step < 5'd3) begin
+              if (extend_left[slot] && step_pass[slot]) left_edge[slot] <= dsk_code[slot];
+              else extend_left[slot] <= 1'b0;
+            end else begin
+              if (extend_right[slot] && step_pass[slot]) right_edge[slot] <= dsk_code[slot];
+              else extend_right[slot] <= 1'b0;
+            end
+
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot) begin
+              step <= step + 5'd1;
+              if (!fine && step == 5'd31)
+                state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
+              else if (fine && step == 5'd5)
+                state <= S_FINE_PICK;
+              else
+                state <= S_STEP_SET;
+            end
           end
 
           // Hold the pass maps for the training code and take its picks on continue
@@ -614,20 +630,22 @@ module train_seq (
 
           // Centre of the run's fine edges
           S_FINE_PICK: begin
-            for (int lane = 0; lane < 17; lane++)
-              dsk_code[lane] <= lane_fail[lane] ? 7'd0 : 7'((8'(left_edge[lane]) + 8'(right_edge[lane])) >> 1);
-            if (mode == CMD_SORT) begin
-              local_pattern <= PAT_MARK;
-              after_relock  <= S_LOCK;
-              after_lock    <= S_SORT_START;
-              state         <= S_MARK_PATTERN;
-            end else begin
-              send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_MARK};
-              send_toggle  <= ~send_toggle;
-              after_send   <= S_MARK_PATTERN;
-              after_relock <= S_REPAIR_DECIDE;
-              after_lock   <= S_FINISH;
-              state        <= S_SEND;
+            dsk_code[slot] <= lane_fail[slot] ? 7'd0 : 7'((8'(left_edge[slot]) + 8'(right_edge[slot])) >> 1);
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot) begin
+              if (mode == CMD_SORT) begin
+                local_pattern <= PAT_MARK;
+                after_relock  <= S_LOCK;
+                after_lock    <= S_SORT_START;
+                state         <= S_MARK_PATTERN;
+              end else begin
+                send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_MARK};
+                send_toggle  <= ~send_toggle;
+                after_send   <= S_MARK_PATTERN;
+                after_relock <= S_REPAIR_DECIDE;
+                after_lock   <= S_FINISH;
+                state        <= S_SEND;
+              end
             end
           end
 
@@ -832,13 +850,13 @@ module train_seq (
           end
 
           S_RC_SET: begin
-            for (int lane = 0; lane < 17; lane++) begin
-              logic signed [8:0] target;
-              target = $signed({2'b00, rc_base[lane]}) + 9'(rc_offset);
-              if (target >= 0 && target <= 127)
-                dsk_code[lane] <= target[6:0];
-            end
-            state <= S_RC_SETTLE;
+            logic signed [8:0] target;
+            target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
+            if (target >= 0 && target <= 127)
+              dsk_code[slot] <= target[6:0];
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot)
+              state <= S_RC_SETTLE;
           end
 
           S_RC_SETTLE: begin
@@ -849,31 +867,33 @@ module train_seq (
           end
 
           S_RC_DWELL: begin
-            if (elapsed == 16'(RC_DWELL))
-              state <= state_t'(rc_extending ? S_RC_EXT_RESULT : S_RC_RESULT);
+            if (elapsed == 16'(RC_DWELL + 1)) begin
+              step_pass <= ~physical_error;
+              state     <= state_t'(rc_extending ? S_RC_EXT_RESULT : S_RC_RESULT);
+            end
           end
 
           S_RC_RESULT: begin
-            for (int lane = 0; lane < 17; lane++) begin
-              logic signed [8:0] target;
-              logic pass;
-              target = $signed({2'b00, rc_base[lane]}) + 9'(rc_offset);
-              pass   = target >= 0 && target <= 127 && !physical_error[lane];
-              if (pass) begin
-                if (rc_length[lane] == '0) rc_start[lane] <= target[6:0];
-                rc_length[lane] <= rc_length[lane] + 8'd1;
-                if (rc_length[lane] + 8'd1 > rc_best_length[lane]) begin
-                  rc_best_length[lane] <= rc_length[lane] + 8'd1;
-                  rc_best_start[lane]  <= rc_length[lane] == '0 ? target[6:0] : rc_start[lane];
-                end
-              end else begin
-                rc_length[lane] <= '0;
+            logic signed [8:0] target;
+            logic pass;
+            target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
+            pass   = target >= 0 && target <= 127 && step_pass[slot];
+            if (pass) begin
+              if (rc_length[slot] == '0) rc_start[slot] <= target[6:0];
+              rc_length[slot] <= rc_length[slot] + 8'd1;
+              if (rc_length[slot] + 8'd1 > rc_best_length[slot]) begin
+                rc_best_length[slot] <= rc_length[slot] + 8'd1;
+                rc_best_start[slot]  <= rc_length[slot] == '0 ? target[6:0] : rc_start[slot];
               end
+            end else begin
+              rc_length[slot] <= '0;
             end
-            rc_offset <= rc_offset + 8'sd1;
-            rc_right  <= 1'b0;
-            pick_lane <= '0;
-            state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SET);
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot) begin
+              rc_offset <= rc_offset + 8'sd1;
+              rc_right  <= 1'b0;
+              state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SET);
+            end
           end
 
           // Follow a run that the window cut, code by code, first down, then up. Each lane's probe
@@ -882,27 +902,26 @@ module train_seq (
             logic [6:0] base, best_start;
             logic [7:0] best_length, run_end;
             logic checked;
-            base        = rc_base[pick_lane];
-            best_start  = rc_best_start[pick_lane];
-            best_length = rc_best_length[pick_lane];
+            base        = rc_base[slot];
+            best_start  = rc_best_start[slot];
+            best_length = rc_best_length[slot];
             run_end     = 8'(best_start) + best_length - 8'd1;
-            checked     = !lane_fail[pick_lane] && !(rx_map_reg != 5'(NO_REPAIR) && pick_lane == rx_map_reg) &&
+            checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg) &&
                           best_length != '0;
             if (!rc_right) begin
-              rc_active[pick_lane] <= checked && best_start != 7'd0 &&
+              rc_active[slot] <= checked && best_start != 7'd0 &&
                                       8'(best_start) + 8'(recentre_window) == 8'(base);
-              dsk_code[pick_lane]  <= best_start;
+              dsk_code[slot]  <= best_start;
             end else begin
-              rc_active[pick_lane] <= checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
-              dsk_code[pick_lane]  <= run_end[6:0];
+              rc_active[slot] <= checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
+              dsk_code[slot]  <= run_end[6:0];
             end
-            pick_lane <= pick_lane + 5'd1;
-            if (pick_lane == 5'd16)
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot)
               state <= S_RC_EXT_SET;
           end
 
           S_RC_EXT_SET: begin
-            pick_lane <= '0;
             if (rc_active == '0) begin
               rc_extending <= 1'b0;
               rc_right     <= 1'b1;
@@ -910,28 +929,31 @@ module train_seq (
               rc_lost      <= 1'b0;
               state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
             end else begin
-              for (int lane = 0; lane < 17; lane++)
-                if (rc_active[lane])
-                  dsk_code[lane] <= rc_right ? dsk_code[lane] + 7'd1 : dsk_code[lane] - 7'd1;
-              rc_extending <= 1'b1;
-              state        <= S_RC_SETTLE;
+              if (rc_active[slot])
+                dsk_code[slot] <= rc_right ? dsk_code[slot] + 7'd1 : dsk_code[slot] - 7'd1;
+              slot <= last_slot ? 5'd0 : slot + 5'd1;
+              if (last_slot) begin
+                rc_extending <= 1'b1;
+                state        <= S_RC_SETTLE;
+              end
             end
           end
 
           S_RC_EXT_RESULT: begin
-            for (int lane = 0; lane < 17; lane++)
-              if (rc_active[lane]) begin
-                if (physical_error[lane]) begin
-                  rc_active[lane] <= 1'b0;
-                end else begin
-                  rc_best_length[lane] <= rc_best_length[lane] + 8'd1;
-                  if (!rc_right)
-                    rc_best_start[lane] <= dsk_code[lane];
-                  if (rc_right ? dsk_code[lane] == 7'd127 : dsk_code[lane] == 7'd0)
-                    rc_active[lane] <= 1'b0;
-                end
+            if (rc_active[slot]) begin
+              if (!step_pass[slot]) begin
+                rc_active[slot] <= 1'b0;
+              end else begin
+                rc_best_length[slot] <= rc_best_length[slot] + 8'd1;
+                if (!rc_right)
+                  rc_best_start[slot] <= dsk_code[slot];
+                if (rc_right ? dsk_code[slot] == 7'd127 : dsk_code[slot] == 7'd0)
+                  rc_active[slot] <= 1'b0;
               end
-            state <= S_RC_EXT_SET;
+            end
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot)
+              state <= S_RC_EXT_SET;
           end
 
           // Centre each lane and hop one UI near a range end. One lane a cycle shares the arithmetic.
@@ -939,31 +961,31 @@ module train_seq (
             logic [6:0] base, best_start, ui;
             logic [7:0] best_length, centre, run_end;
             logic checked;
-            base        = rc_base[pick_lane];
-            best_start  = rc_best_start[pick_lane];
-            best_length = rc_best_length[pick_lane];
-            ui          = ui_codes[pick_lane];
-            checked     = !lane_fail[pick_lane] && !(rx_map_reg != 5'(NO_REPAIR) && pick_lane == rx_map_reg);
+            base        = rc_base[slot];
+            best_start  = rc_best_start[slot];
+            best_length = rc_best_length[slot];
+            ui          = ui_codes[slot];
+            checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg);
             centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
             run_end     = 8'(best_start) + best_length - 8'd1;
             if (!checked) begin
-              dsk_code[pick_lane] <= base;
+              dsk_code[slot] <= base;
             end else if (best_length == '0) begin
               rc_lost <= 1'b1;
             end else begin
               // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
               if (centre < 8'(hop_margin) || best_start == 7'd0) begin
-                dsk_code[pick_lane] <= centre[6:0] + ui;
+                dsk_code[slot] <= centre[6:0] + ui;
                 rc_hop              <= 1'b1;
               end else if (centre > 8'(7'd127 - hop_margin) || run_end == 8'd127) begin
-                dsk_code[pick_lane] <= centre[6:0] - ui;
+                dsk_code[slot] <= centre[6:0] - ui;
                 rc_hop              <= 1'b1;
               end else begin
-                dsk_code[pick_lane] <= centre[6:0];
+                dsk_code[slot] <= centre[6:0];
               end
             end
-            pick_lane <= pick_lane + 5'd1;
-            if (pick_lane == 5'd16)
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot)
               state <= S_RC_DECIDE;
           end
 

@@ -322,6 +322,21 @@ module train_seq (
       sort_done        <= 1'b0;
       attempts         <= '0;
     end else begin
+      logic [6:0] code_next;
+      logic active_next;
+      logic [7:0] best_length_next;
+      logic [6:0] best_start_next;
+      logic [7:0] length_next;
+      logic [6:0] start_next;
+
+      // Values of the lane handled this cycle
+      code_next = dsk_code[slot];
+      active_next = rc_active[slot];
+      best_length_next = rc_best_length[slot];
+      best_start_next = rc_best_start[slot];
+      length_next = rc_length[slot];
+      start_next = rc_start[slot];
+
       state_last     <= state;
       timer          <= elapsed + 16'd1;
       command_seen   <= command_sync;
@@ -509,9 +524,9 @@ module train_seq (
               state <= S_STEP_SETTLE;
             end else begin
               if (step < 5'd3)
-                dsk_code[slot] <= {pick_start[slot], 2'b00} - 7'(step + 5'd1);
+                code_next = {pick_start[slot], 2'b00} - 7'(step + 5'd1);
               else
-                dsk_code[slot] <= {pick_end[slot], 2'b00} + 7'(step - 5'd2);
+                code_next = {pick_end[slot], 2'b00} + 7'(step - 5'd2);
               slot <= last_slot ? 5'd0 : slot + 5'd1;
               if (last_slot)
                 state <= S_STEP_SETTLE;
@@ -630,7 +645,7 @@ module train_seq (
 
           // Centre of the run's fine edges
           S_FINE_PICK: begin
-            dsk_code[slot] <= lane_fail[slot] ? 7'd0 : 7'((8'(left_edge[slot]) + 8'(right_edge[slot])) >> 1);
+            code_next = lane_fail[slot] ? 7'd0 : 7'((8'(left_edge[slot]) + 8'(right_edge[slot])) >> 1);
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot) begin
               if (mode == CMD_SORT) begin
@@ -853,7 +868,7 @@ module train_seq (
             logic signed [8:0] target;
             target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
             if (target >= 0 && target <= 127)
-              dsk_code[slot] <= target[6:0];
+              code_next = target[6:0];
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot)
               state <= S_RC_SETTLE;
@@ -879,14 +894,14 @@ module train_seq (
             target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
             pass   = target >= 0 && target <= 127 && step_pass[slot];
             if (pass) begin
-              if (rc_length[slot] == '0) rc_start[slot] <= target[6:0];
-              rc_length[slot] <= rc_length[slot] + 8'd1;
+              if (rc_length[slot] == '0) start_next = target[6:0];
+              length_next = rc_length[slot] + 8'd1;
               if (rc_length[slot] + 8'd1 > rc_best_length[slot]) begin
-                rc_best_length[slot] <= rc_length[slot] + 8'd1;
-                rc_best_start[slot]  <= rc_length[slot] == '0 ? target[6:0] : rc_start[slot];
+                best_length_next = rc_length[slot] + 8'd1;
+                best_start_next = rc_length[slot] == '0 ? target[6:0] : rc_start[slot];
               end
             end else begin
-              rc_length[slot] <= '0;
+              length_next = '0;
             end
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot) begin
@@ -909,12 +924,11 @@ module train_seq (
             checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg) &&
                           best_length != '0;
             if (!rc_right) begin
-              rc_active[slot] <= checked && best_start != 7'd0 &&
-                                      8'(best_start) + 8'(recentre_window) == 8'(base);
-              dsk_code[slot]  <= best_start;
+              active_next = checked && best_start != 7'd0 && 8'(best_start) + 8'(recentre_window) == 8'(base);
+              code_next = best_start;
             end else begin
-              rc_active[slot] <= checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
-              dsk_code[slot]  <= run_end[6:0];
+              active_next = checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
+              code_next = run_end[6:0];
             end
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot)
@@ -930,7 +944,7 @@ module train_seq (
               state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
             end else begin
               if (rc_active[slot])
-                dsk_code[slot] <= rc_right ? dsk_code[slot] + 7'd1 : dsk_code[slot] - 7'd1;
+                code_next = rc_right ? dsk_code[slot] + 7'd1 : dsk_code[slot] - 7'd1;
               slot <= last_slot ? 5'd0 : slot + 5'd1;
               if (last_slot) begin
                 rc_extending <= 1'b1;
@@ -942,13 +956,13 @@ module train_seq (
           S_RC_EXT_RESULT: begin
             if (rc_active[slot]) begin
               if (!step_pass[slot]) begin
-                rc_active[slot] <= 1'b0;
+                active_next = 1'b0;
               end else begin
-                rc_best_length[slot] <= rc_best_length[slot] + 8'd1;
+                best_length_next = rc_best_length[slot] + 8'd1;
                 if (!rc_right)
-                  rc_best_start[slot] <= dsk_code[slot];
+                  best_start_next = dsk_code[slot];
                 if (rc_right ? dsk_code[slot] == 7'd127 : dsk_code[slot] == 7'd0)
-                  rc_active[slot] <= 1'b0;
+                  active_next = 1'b0;
               end
             end
             slot <= last_slot ? 5'd0 : slot + 5'd1;
@@ -969,19 +983,19 @@ module train_seq (
             centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
             run_end     = 8'(best_start) + best_length - 8'd1;
             if (!checked) begin
-              dsk_code[slot] <= base;
+              code_next = base;
             end else if (best_length == '0) begin
               rc_lost <= 1'b1;
             end else begin
               // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
               if (centre < 8'(hop_margin) || best_start == 7'd0) begin
-                dsk_code[slot] <= centre[6:0] + ui;
-                rc_hop              <= 1'b1;
+                code_next = centre[6:0] + ui;
+                rc_hop    <= 1'b1;
               end else if (centre > 8'(7'd127 - hop_margin) || run_end == 8'd127) begin
-                dsk_code[slot] <= centre[6:0] - ui;
-                rc_hop              <= 1'b1;
+                code_next = centre[6:0] - ui;
+                rc_hop    <= 1'b1;
               end else begin
-                dsk_code[slot] <= centre[6:0];
+                code_next = centre[6:0];
               end
             end
             slot <= last_slot ? 5'd0 : slot + 5'd1;
@@ -1048,6 +1062,14 @@ module train_seq (
           default: state <= S_IDLE;
         endcase
       end
+
+      // Write back the lane handled this cycle
+      if (code_next != dsk_code[slot]) dsk_code[slot] <= code_next;
+      if (active_next != rc_active[slot]) rc_active[slot] <= active_next;
+      if (best_length_next != rc_best_length[slot]) rc_best_length[slot] <= best_length_next;
+      if (best_start_next != rc_best_start[slot]) rc_best_start[slot] <= best_start_next;
+      if (length_next != rc_length[slot]) rc_length[slot] <= length_next;
+      if (start_next != rc_start[slot]) rc_start[slot] <= start_next;
     end
 
 endmodule

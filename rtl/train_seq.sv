@@ -113,7 +113,7 @@ module train_seq (
     S_REPAIR_DECIDE, S_COMMIT_WAIT, S_LOCK, S_LOCK_RESULT,
     S_RC_BEGIN, S_RC_SET, S_RC_SETTLE, S_RC_DWELL, S_RC_RESULT, S_RC_PICK,
     S_SORT_START, S_SORT_RUN, S_SORT_DONE, S_FINISH, S_PRBS31, S_RC_DECIDE,
-    S_RC_EXTEND, S_RC_EXT_SET, S_RC_EXT_RESULT, S_PICK_WAIT
+    S_RC_EXTEND, S_RC_EXT_SET, S_RC_EXT_RESULT, S_PICK_WAIT, S_ALIGN_LATEST, S_ALIGN_DELAY
   } state_t;
 
   state_t state, state_last, after_send, after_relock, after_lock;
@@ -134,7 +134,7 @@ module train_seq (
   logic [4:0] step;
   logic [16:0] in_run, run_found, next_found, any_fail, any_transition, extend_left, extend_right;
   logic [16:0][4:0] run_start, pick_start, pick_end, next_start;
-  logic [16:0][6:0] left_edge, right_edge, ui_codes;
+  logic [16:0][1:0] left_extra, right_extra;
   logic [16:0] step_pass /*verilator public_flat_rd*/;
   logic [16:0] step_transition;
 
@@ -144,8 +144,7 @@ module train_seq (
   logic [3:0] phase_count;
   logic reading;
   logic [4:0] reference;
-  logic [16:0][3:0] relative, delay;
-  logic [3:0] latest;
+  logic [3:0] reference_phase, relative, latest;
   logic too_far;
 
   // Repair commit
@@ -158,7 +157,7 @@ module train_seq (
 
   // Recentre state of each physical lane
   logic signed [7:0] rc_offset;
-  logic [16:0][6:0] rc_base, rc_start, rc_best_start;
+  logic [16:0][6:0] rc_base, rc_best_start;
   logic [16:0][7:0] rc_length, rc_best_length;
   logic [4:0] slot;
   logic last_slot;
@@ -200,27 +199,14 @@ module train_seq (
         physical_error[physical] = errors_seen[physical - 1];
     end
 
-  // Read pointer offsets that bring every marker into the latest lane's cycle
+  // First lane still in use, whose marker the others are brought to
   always_comb begin
     reference = 5'd0;
     for (int lane = 16; lane >= 0; lane--)
       if (!lane_fail[lane]) reference = 5'(lane);
-
-    latest = 4'd0;
-    for (int lane = 0; lane < 17; lane++) begin
-      relative[lane] = marker_phase[lane] - marker_phase[reference];
-      if (!lane_fail[lane] && $signed(relative[lane]) > $signed(latest))
-        latest = relative[lane];
-    end
-
-    too_far = 1'b0;
-    for (int lane = 0; lane < 17; lane++) begin
-      delay[lane] = latest - relative[lane];
-      if (!lane_fail[lane] && delay[lane] > 4'(MAX_STALL))
-        too_far = 1'b1;
-    end
   end
 
+  assign relative = marker_phase[slot] - (state == S_ALIGN_LATEST ? marker_phase[reference] : reference_phase);
   assign reference_field = physical_marker_field[reference];
 
   // Read every started FIFO unless it is being held back
@@ -265,9 +251,11 @@ module train_seq (
       pick_start       <= '0;
       pick_end         <= '0;
       next_start       <= '0;
-      left_edge        <= '0;
-      right_edge       <= '0;
-      ui_codes         <= '0;
+      left_extra       <= '0;
+      right_extra      <= '0;
+      reference_phase  <= '0;
+      latest           <= '0;
+      too_far          <= 1'b0;
       marker_phase     <= '0;
       marker_seen      <= '0;
       started          <= '0;
@@ -282,7 +270,6 @@ module train_seq (
       commit_armed     <= 1'b0;
       rc_offset        <= '0;
       rc_base          <= '0;
-      rc_start         <= '0;
       rc_length        <= '0;
       rc_best_start    <= '0;
       rc_best_length   <= '0;
@@ -327,7 +314,6 @@ module train_seq (
       logic [7:0] best_length_next;
       logic [6:0] best_start_next;
       logic [7:0] length_next;
-      logic [6:0] start_next;
 
       // Values of the lane handled this cycle
       code_next = dsk_code[slot];
@@ -335,7 +321,6 @@ module train_seq (
       best_length_next = rc_best_length[slot];
       best_start_next = rc_best_start[slot];
       length_next = rc_length[slot];
-      start_next = rc_start[slot];
 
       state_last     <= state;
       timer          <= elapsed + 16'd1;
@@ -584,10 +569,10 @@ module train_seq (
                 end
               end
             end else if (step < 5'd3) begin
-              if (extend_left[slot] && step_pass[slot]) left_edge[slot] <= dsk_code[slot];
+              if (extend_left[slot] && step_pass[slot]) left_extra[slot] <= 2'(step + 5'd1);
               else extend_left[slot] <= 1'b0;
             end else begin
-              if (extend_right[slot] && step_pass[slot]) right_edge[slot] <= dsk_code[slot];
+              if (extend_right[slot] && step_pass[slot]) right_extra[slot] <= 2'(step - 5'd2);
               else extend_right[slot] <= 1'b0;
             end
 
@@ -632,11 +617,10 @@ module train_seq (
             for (int lane = 0; lane < 17; lane++) begin
               if (!picked)
                 lane_fail[lane] <= !any_fail[lane] || !any_transition[lane] || !run_found[lane];
-              left_edge[lane]    <= {pick_start[lane], 2'b00};
-              right_edge[lane]   <= {pick_end[lane], 2'b00};
+              left_extra[lane]   <= '0;
+              right_extra[lane]  <= '0;
               extend_left[lane]  <= 1'b1;
               extend_right[lane] <= 1'b1;
-              ui_codes[lane]     <= next_found[lane] ? {next_start[lane] - pick_start[lane], 2'b00} : DEFAULT_UI;
             end
             fine  <= 1'b1;
             step  <= '0;
@@ -645,7 +629,12 @@ module train_seq (
 
           // Centre of the run's fine edges
           S_FINE_PICK: begin
-            code_next = lane_fail[slot] ? 7'd0 : 7'((8'(left_edge[slot]) + 8'(right_edge[slot])) >> 1);
+            begin
+              logic [6:0] left_edge, right_edge;
+              left_edge  = {pick_start[slot], 2'b00} - 7'(left_extra[slot]);
+              right_edge = {pick_end[slot], 2'b00} + 7'(right_extra[slot]);
+              code_next  = lane_fail[slot] ? 7'd0 : 7'((8'(left_edge) + 8'(right_edge)) >> 1);
+            end
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot) begin
               if (mode == CMD_SORT) begin
@@ -714,14 +703,39 @@ module train_seq (
               end
             if (elapsed == 16'd20) begin
               lane_fail <= lane_fail | ~marker_seen;
-              state     <= S_ALIGN_STALL;
+              latest    <= '0;
+              too_far   <= 1'b0;
+              state     <= S_ALIGN_LATEST;
             end
+          end
+
+          // Find the latest marker relative to the reference lane, one lane a cycle
+          S_ALIGN_LATEST: begin
+            if (!lane_fail[slot] && $signed(relative) > $signed(latest))
+              latest <= relative;
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot) begin
+              reference_phase <= marker_phase[reference];
+              state           <= S_ALIGN_DELAY;
+            end
+          end
+
+          // Replace each lane's marker phase with the words it must be held back. Every lane
+          // goes on reading meanwhile, so their offsets keep until the holds start together.
+          S_ALIGN_DELAY: begin
+            logic [3:0] delay;
+            delay = latest - relative;
+            marker_phase[slot] <= lane_fail[slot] ? 4'd0 : delay;
+            if (!lane_fail[slot] && delay > 4'(MAX_STALL))
+              too_far <= 1'b1;
+            slot <= last_slot ? 5'd0 : slot + 5'd1;
+            if (last_slot)
+              state <= S_ALIGN_STALL;
           end
 
           S_ALIGN_STALL: begin
             if (fresh) begin
-              for (int lane = 0; lane < 17; lane++)
-                stall[lane] <= lane_fail[lane] ? 4'd0 : delay[lane];
+              stall <= marker_phase;
             end else if (too_far || &lane_fail) begin
               result_reason <= FAIL_MARKER;
               state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
@@ -894,11 +908,10 @@ module train_seq (
             target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
             pass   = target >= 0 && target <= 127 && step_pass[slot];
             if (pass) begin
-              if (rc_length[slot] == '0) start_next = target[6:0];
               length_next = rc_length[slot] + 8'd1;
               if (rc_length[slot] + 8'd1 > rc_best_length[slot]) begin
                 best_length_next = rc_length[slot] + 8'd1;
-                best_start_next = rc_length[slot] == '0 ? target[6:0] : rc_start[slot];
+                best_start_next  = target[6:0] - 7'(rc_length[slot]);
               end
             end else begin
               length_next = '0;
@@ -978,7 +991,7 @@ module train_seq (
             base        = rc_base[slot];
             best_start  = rc_best_start[slot];
             best_length = rc_best_length[slot];
-            ui          = ui_codes[slot];
+            ui          = next_found[slot] ? {next_start[slot] - pick_start[slot], 2'b00} : DEFAULT_UI;
             checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg);
             centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
             run_end     = 8'(best_start) + best_length - 8'd1;
@@ -1069,7 +1082,6 @@ module train_seq (
       if (best_length_next != rc_best_length[slot]) rc_best_length[slot] <= best_length_next;
       if (best_start_next != rc_best_start[slot]) rc_best_start[slot] <= best_start_next;
       if (length_next != rc_length[slot]) rc_length[slot] <= length_next;
-      if (start_next != rc_start[slot]) rc_start[slot] <= start_next;
     end
 
 endmodule

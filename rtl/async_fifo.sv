@@ -18,7 +18,7 @@ module async_fifo #(
   localparam int DEPTH = 1 << ADDR_BITS;
 
   logic [3:0][7:0] memory [DEPTH];
-  logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray, rd_bin_gray;
+  logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray;
   logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync;
   logic [ADDR_BITS-1:0] out_slot;
   logic full, empty, keep, write;
@@ -59,12 +59,12 @@ module async_fifo #(
   // Read side
   bit_sync #(.WIDTH(ADDR_BITS + 1)) sync_wr (.clk(rclk), .rst_n(rrst_n), .in(wr_gray), .out(wr_gray_sync));
 
-  assign rd_bin_gray = to_gray(rd_bin);
-  assign empty       = wr_gray_sync == rd_bin_gray;
-  assign rd_ready    = !empty;
+  assign empty    = wr_gray_sync == rd_gray;
+  assign rd_ready = !empty;
 
-  // The word is presented straight from its slot, so the slot is handed back to the write side
-  // one cycle after it is read
+  // The word is presented straight from its slot, which is handed back as it is read. Only a
+  // writer held by a full FIFO could refill that slot within the cycle, and a full FIFO already
+  // drops words.
   always_ff @(posedge rclk or negedge rrst_n)
     if (!rrst_n) begin
       rd_bin   <= '0;
@@ -73,10 +73,10 @@ module async_fifo #(
       rd_valid <= 1'b0;
     end else begin
       rd_valid <= rd_en && !empty;
-      rd_gray  <= rd_bin_gray;
       if (rd_en && !empty) begin
         out_slot <= rd_bin[ADDR_BITS-1:0];
         rd_bin   <= rd_bin + 1'b1;
+        rd_gray  <= to_gray(rd_bin + 1'b1);
       end
     end
 

@@ -38,7 +38,9 @@ module prbs_check (
     endcase
   end
 
-  assign transition = valid && (word != '0 && word != '1 || word[0] != last_bit);
+  // Look for a transition in the first byte and across the word boundary only. PRBS7 never holds
+  // a level for eight bits, so a toggling lane shows one there and a stuck lane never does.
+  assign transition = valid && {word[7:0], last_bit} != '0 && {word[7:0], last_bit} != '1;
 
   // History from the received bits in the sweep, from the own seed at every marker otherwise
   always_ff @(posedge clk or negedge rst_n)

@@ -84,8 +84,6 @@ module phy_logic (
   logic [16:0] physical_valid, physical_marker;
   logic [16:0][6:0] physical_marker_field;
   logic [16:0] fifo_ready;
-  logic [16:0][31:0] rx_logical;
-  logic [16:0] rx_logical_valid;
 
   logic [16:0][31:0] logical_word /*verilator public_flat_rd*/;
   logic [16:0] logical_valid /*verilator public_flat_rd*/;
@@ -231,25 +229,14 @@ module phy_logic (
     assign physical_marker_field[lane] = physical_word[lane][31:25];
   end
 
-  // Undo the repair shift, then register the logical word for the checkers
+  // Undo the repair shift for the checkers, which take the words straight from the FIFO slots
   lane_repair repair (
     .sort_mode, .rx_map, .rx_physical(physical_word), .rx_physical_valid(physical_valid),
-    .rx_logical, .rx_logical_valid);
+    .rx_logical(logical_word), .rx_logical_valid(logical_valid));
 
-  always_ff @(posedge clk_core or negedge core_rst_n)
-    if (!core_rst_n) begin
-      logical_word         <= '0;
-      logical_valid        <= '0;
-      logical_index        <= '0;
-      logical_marker_index <= '0;
-      logical_version      <= '0;
-    end else begin
-      logical_word         <= rx_logical;
-      logical_valid        <= rx_logical_valid;
-      logical_index        <= word_index;
-      logical_marker_index <= marker_index;
-      logical_version      <= rx_version;
-    end
+  assign logical_index        = word_index;
+  assign logical_marker_index = marker_index;
+  assign logical_version      = rx_version;
 
   // Checkers and counters
   for (genvar slot = 0; slot < RX_LANES; slot++) begin : check

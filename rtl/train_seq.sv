@@ -902,11 +902,13 @@ module train_seq (
             end
           end
 
+          // Judge each lane at this offset and move it on to the next one
           S_RC_RESULT: begin
-            logic signed [8:0] target;
+            logic signed [8:0] target, next_target;
             logic pass;
-            target = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
-            pass   = target >= 0 && target <= 127 && step_pass[slot];
+            target      = $signed({2'b00, rc_base[slot]}) + 9'(rc_offset);
+            next_target = target + 9'sd1;
+            pass        = target >= 0 && target <= 127 && step_pass[slot];
             if (pass) begin
               length_next = rc_length[slot] + 8'd1;
               if (rc_length[slot] + 8'd1 > rc_best_length[slot]) begin
@@ -916,11 +918,13 @@ module train_seq (
             end else begin
               length_next = '0;
             end
+            if (rc_offset != $signed({1'b0, recentre_window}) && next_target >= 0 && next_target <= 127)
+              code_next = next_target[6:0];
             slot <= last_slot ? 5'd0 : slot + 5'd1;
             if (last_slot) begin
               rc_offset <= rc_offset + 8'sd1;
               rc_right  <= 1'b0;
-              state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SET);
+              state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SETTLE);
             end
           end
 

@@ -41,13 +41,18 @@ package phy_pkg;
   endfunction
 
   // Next 32 bits of PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1).
-  // history[30] is the latest bit, so the result's bit 0 is sent first.
+  // history[30] is the latest bit, so the result's bit 0 is sent first. Each polynomial runs its
+  // own recurrence and only the results are selected, because a select inside the recurrence
+  // would be repeated along every chain.
   function automatic logic [31:0] prbs_word(input logic [30:0] history, input logic use_prbs31);
-    logic [62:0] bits;
-    bits[30:0] = history;
-    for (int i = 31; i < 63; i++)
-      bits[i] = use_prbs31 ? (bits[i-31] ^ bits[i-28]) : (bits[i-7] ^ bits[i-6]);
-    return bits[62:31];
+    logic [62:0] short_bits, long_bits;
+    short_bits[30:0] = history;
+    long_bits[30:0]  = history;
+    for (int i = 31; i < 63; i++) begin
+      short_bits[i] = short_bits[i-7] ^ short_bits[i-6];
+      long_bits[i]  = long_bits[i-31] ^ long_bits[i-28];
+    end
+    return use_prbs31 ? long_bits[62:31] : short_bits[62:31];
   endfunction
 
   // Population count as an adder tree

@@ -13,17 +13,53 @@ Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each 
 | `train_seq` | cold training, idle, wake, recentre and sort sequences |
 | `sideband` | data-strobe serial link to the other die, messages with acknowledgement, time-out and retry |
 | `tx_gearbox` | 32:8 for all 18 lanes, and the divide-by-four core clock |
-| `rx_gearbox` | 8:32 with bit slip 0 to 7 and word slip 0 to 3, and the marker search that sets them |
-| `async_fifo` | eight words a lane, Gray pointers, from the lane's word clock into the core |
-| `prbs_gen` | pattern of one logical lane: PRBS7 for the sweep, markers with PRBS7 or PRBS31, sort words |
+| `rx_gearbox` | bit slip 0 to 7 and word slip 0 to 3, which number each byte's place in its word, and the marker search that sets them |
+| `async_fifo` | eight words a lane, filled a byte at a time at the gearbox's byte place and read from the slot, Gray pointers, from the lane's word clock into the core |
+| `prbs_gen` | pattern of one physical lane for the logical lane it carries: PRBS7 for the sweep, markers with PRBS7 or PRBS31, sort words |
 | `prbs_check` | checker of one logical lane: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
 | `sort_gen` | the sort word, two repeats of `0011111011000001` (bit 0 first) |
 | `err_count` | 6-bit saturating bit-error counter of one data lane |
-| `lane_repair` | shift of the lanes at and above a failed lane onto the spare, in both directions and never in sort |
+| `lane_repair` | receive side of the repair, which moves the logical lanes at and above a failed lane back down from the spare, never in sort |
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
 | `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
 
-A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 63,772 cells, 14,345 of them flip-flops. The pass maps and picks of the training code account for 3,348 cells and 846 flip-flops of that. Before they were added, the FIFOs took about 14,000 cells when synthesised one at a time, the sequencer 16,000, the checkers 13,000 and the generators 6,000, and the logic mapped onto the kit's RVT cells at tt by Yosys and ABC (not the flow) was 65,084 cells and 9,202 µm², 56 % of it in flip-flops. Neither split has been repeated since. This is well over the 25,000 cells budgeted for the logic, and the OpenROAD flow has not been run on it yet.
+The transmit side of the repair is the lane number given to each physical lane's generator: lanes below the failed one carry their own number, the failed lane carries the spare's pattern (16), and the lanes above it carry the number one below their own.
+
+## Size
+
+A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 49,096 cells, 10,790 of them flip-flops. Before the logic was reworked for size it gave 63,772 cells and 14,345 flip-flops. The budget of the plan is 25,000 cells, so the logic is still about twice its budget.
+
+The split by module below comes from the same synthesis with the hierarchy kept (`read_slang --keep-hierarchy`, `synth -top phy_logic`). Nothing is optimised across module boundaries there, and each checker's and generator's lane number is not a constant inside its module, so the totals are higher than the flat figures.
+
+| Module | Instances | Cells before | Flip-flops before | Cells after | Flip-flops after |
+|---|---|---|---|---|---|
+| `train_seq` | 1 | 17,277 | 2,447 | 11,051 | 2,116 |
+| `prbs_check` | 17 | 12,597 | 1,139 | 11,220 | 578 |
+| `async_fifo` | 17 | 14,144 | 5,151 | 9,924 | 4,675 |
+| `prbs_gen` | 17 | 6,035 | 1,071 | 6,664 | 561 |
+| `err_count` | 16 | 4,112 | 176 | 4,112 | 176 |
+| `phy_regs` | 1 | 3,597 | 569 | 3,600 | 569 |
+| `rx_gearbox` | 17 | 4,540 | 1,819 | 3,349 | 850 |
+| `tx_gearbox` | 1 | 1,729 | 578 | 1,448 | 434 |
+| `bit_sync` | 62 | 588 | 588 | 588 | 588 |
+| `lane_repair` | 1 | 1,997 | 0 | 559 | 0 |
+| `sideband` | 1 | 524 | 124 | 521 | 124 |
+| `phy_logic` (own logic) | 1 | 1,013 | 633 | 500 | 61 |
+| `reset_sync`, `sort_gen` | 40 | 119 | 119 | 119 | 119 |
+| Total | | 68,272 | 14,414 | 53,655 | 10,851 |
+
+The cells were saved in these places:
+
+- The receive gearbox no longer assembles words. Each byte is written into its FIFO slot at its place in the word, and the word is read straight from the slot, so the gearbox's word and byte registers and the FIFO's output register are gone.
+- The checkers' error bits go straight into the counters, and the checkers take the logical words straight from the FIFO slots through the repair.
+- A generator keeps no history beside its last word, and the transmit repair is a lane number for each generator instead of a select of 32-bit words.
+- The transmit gearbox sends the first two bytes of a word straight from the generator and holds only the last two.
+- The sequencer judges the sweep, alignment and recentre steps one lane a cycle, so their arithmetic is built once, keeps the fine edges as counts of extra codes, and works out the run start of the recentre and each lane's UI when it needs them.
+- A checker looks for a transition in the first byte and across the word boundary only, which PRBS7 cannot pass without one.
+
+Judging one lane a cycle makes the sequences longer. On the link model's tt lane file the training code's cold training takes 10.21 µs (8.63 µs before), a wake 0.48 µs (0.42 µs), the recentre 4.60 µs (2.72 µs) and the sort 8.64 µs (7.08 µs).
+
+The FIFOs, checkers, generators and counters still take about 1,900 cells a lane at their present depth and width, which is already more than the budget over 17 lanes. Reaching 25,000 cells would need a different structure, such as checkers shared between lanes or a narrower core word at a faster core clock, and that has not been done.
 
 ## Ports
 
@@ -54,7 +90,7 @@ A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, 
 | `rx_word_clk[n]` | port, one a lane | 0.5 ns | lane n's `rx_gearbox` and FIFO write side, the clock-present divider on lane 17 |
 | `clk_apb` | port | 10 ns in the bench | registers, sideband, watchdog, clock detectors |
 
-`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge and loaded into the gearbox two word clocks later, when the phase counter reads 3, so that path has two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers, so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (written before continue and read only once continue has arrived through the command toggle).
+`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge. The gearbox sends its first byte and holds its last two two word clocks later, when the phase counter reads 3, and sends its second byte a word clock after that, so the paths from the generators have at least two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers (the words are read from the FIFO slots, written on the lane's word clock, straight into core logic), so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (written before continue and read only once continue has arrived through the command toggle).
 
 ## Registers
 
@@ -116,7 +152,7 @@ A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones 
 
 You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train. The two dies need not start together, because every message is retried until the other die answers.
 
-**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition in the first byte of a word or across a word boundary. The results of each step are judged one lane a cycle. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
 
 **Picks by the training code.** With CTRL bit 10 set when a sequence starts, every coarse sweep of that sequence (cold training, each retry and sort) stops after its last step with each lane's pass map in MAP and its transition flag in TRANSITIONS, and sets pick wait. The training code then writes each lane's run, next run and fail bit to PICK and writes continue, which clears pick wait. The sequencer loads the picks of all 17 lanes and goes on exactly as after its own choice, with the fine edges, alignment, repair and locked check. Continue is ignored unless pick wait is set. If no continue comes within WAIT_TIMEOUT core cycles, the sequence ends in a fail status (reason 10).
 
@@ -128,10 +164,10 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 8.63 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
-| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.42 µs | same run |
-| Cold training on the sequencer's own picks, from the first command until both dies pass | 7.58 µs | case `S1_cold_tt` |
-| Wake on the sequencer's own picks | 0.52 µs | case `R2_R3_S3_wake`, first wake |
+| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 10.21 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
+| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.48 µs | same run |
+| Cold training on the sequencer's own picks, from the first command until both dies pass | 9.13 µs | case `S1_cold_tt` |
+| Wake on the sequencer's own picks | 0.57 µs | case `R2_R3_S3_wake`, first wake |
 
 These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files, and are model figures. The sequence lengths do not depend on the lane file, so the three corners give the same cold training and wake times. Serving the pick wait adds about 1 µs to cold training. The specification allows 16 µs for cold training and 1 µs for a wake. The training code and its timing are described in the training code guide (`doc/firmware.md`).
 

@@ -215,7 +215,7 @@ module train_seq (
       fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
                         (started[lane] || fifo_ready[lane]);
 
-  // Lanes are judged one a cycle, so the arithmetic is built once
+  // Serial passes handle one lane a cycle, so their arithmetic is built once
   assign last_slot = slot == 5'd16;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -273,7 +273,7 @@ module train_seq (
       rc_length        <= '0;
       rc_best_start    <= '0;
       rc_best_length   <= '0;
-      slot        <= '0;
+      slot             <= '0;
       step_pass        <= '0;
       step_transition  <= '0;
       rc_hop           <= 1'b0;
@@ -315,12 +315,12 @@ module train_seq (
       logic [6:0] best_start_next;
       logic [7:0] length_next;
 
-      // Values of the lane handled this cycle
-      code_next = dsk_code[slot];
-      active_next = rc_active[slot];
+      // Start from the registers of the lane handled this cycle
+      code_next        = dsk_code[slot];
+      active_next      = rc_active[slot];
       best_length_next = rc_best_length[slot];
-      best_start_next = rc_best_start[slot];
-      length_next = rc_length[slot];
+      best_start_next  = rc_best_start[slot];
+      length_next      = rc_length[slot];
 
       state_last     <= state;
       timer          <= elapsed + 16'd1;
@@ -1080,7 +1080,7 @@ module train_seq (
         endcase
       end
 
-      // Write back the lane handled this cycle
+      // Write back the lane handled this cycle, once for every state
       if (code_next != dsk_code[slot]) dsk_code[slot] <= code_next;
       if (active_next != rc_active[slot]) rc_active[slot] <= active_next;
       if (best_length_next != rc_best_length[slot]) rc_best_length[slot] <= best_length_next;

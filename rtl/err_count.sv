@@ -18,9 +18,11 @@ module err_count #(
   import phy_pkg::*;
 
   logic [3:0] clean_run;
+  logic [5:0] ones;
   logic [6:0] sum;
 
-  assign sum = {1'b0, count} + {1'b0, count_ones(error_bits)};
+  assign ones = count_ones(error_bits);
+  assign sum  = {1'b0, count} + {1'b0, ones};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -43,7 +45,7 @@ module err_count #(
         count <= 6'd63;
       end else if (sort_mode && !sort_locked) begin
         // Clear once the sort checker has seen clean words in a row
-        if (error_bits != '0) begin
+        if (ones != '0) begin
           clean_run <= '0;
         end else if (clean_run == 4'(LOCK_WORDS - 1)) begin
           sort_locked <= 1'b1;

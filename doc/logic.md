@@ -27,7 +27,7 @@ The transmit side of the repair is the lane number given to each physical lane's
 
 ## Size
 
-A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 49,096 cells, 10,790 of them flip-flops. Before the logic was reworked for size it gave 63,772 cells and 14,345 flip-flops. The budget of the plan is 25,000 cells, so the logic is still about twice its budget.
+A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 48,557 cells, 10,790 of them flip-flops. Before the logic was reworked for size it gave 63,772 cells and 14,345 flip-flops. The budget of the plan is 25,000 cells, so the logic is still about twice its budget.
 
 The split by module below comes from the same synthesis with the hierarchy kept (`read_slang --keep-hierarchy`, `synth -top phy_logic`). Nothing is optimised across module boundaries there, and each checker's and generator's lane number is not a constant inside its module, so the totals are higher than the flat figures.
 
@@ -37,7 +37,7 @@ The split by module below comes from the same synthesis with the hierarchy kept 
 | `prbs_check` | 17 | 12,597 | 1,139 | 11,220 | 578 |
 | `async_fifo` | 17 | 14,144 | 5,151 | 9,924 | 4,675 |
 | `prbs_gen` | 17 | 6,035 | 1,071 | 6,664 | 561 |
-| `err_count` | 16 | 4,112 | 176 | 4,112 | 176 |
+| `err_count` | 16 | 4,112 | 176 | 3,744 | 176 |
 | `phy_regs` | 1 | 3,597 | 569 | 3,600 | 569 |
 | `rx_gearbox` | 17 | 4,540 | 1,819 | 3,349 | 850 |
 | `tx_gearbox` | 1 | 1,729 | 578 | 1,448 | 434 |
@@ -46,7 +46,7 @@ The split by module below comes from the same synthesis with the hierarchy kept 
 | `sideband` | 1 | 524 | 124 | 521 | 124 |
 | `phy_logic` (own logic) | 1 | 1,013 | 633 | 500 | 61 |
 | `reset_sync`, `sort_gen` | 40 | 119 | 119 | 119 | 119 |
-| Total | | 68,272 | 14,414 | 53,655 | 10,851 |
+| Total | | 68,272 | 14,414 | 53,287 | 10,851 |
 
 The cells were saved in these places:
 
@@ -56,6 +56,7 @@ The cells were saved in these places:
 - The transmit gearbox sends the first two bytes of a word straight from the generator and holds only the last two.
 - The sequencer judges the sweep, alignment and recentre steps one lane a cycle, so their arithmetic is built once, keeps the fine edges as counts of extra codes, and works out the run start of the recentre and each lane's UI when it needs them.
 - A checker looks for a transition in the first byte and across the word boundary only, which PRBS7 cannot pass without one.
+- An error counter tells a clean word from its own bit count instead of comparing all 32 error bits again.
 
 Judging one lane a cycle makes the sequences longer. On the link model's tt lane file the training code's cold training takes 10.21 µs (8.63 µs before), a wake 0.48 µs (0.42 µs), the recentre 4.60 µs (2.72 µs) and the sort 8.64 µs (7.08 µs).
 

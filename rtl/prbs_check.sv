@@ -38,7 +38,9 @@ module prbs_check (
     endcase
   end
 
-  assign transition = valid && (word != '0 && word != '1 || word[0] != last_bit);
+  // Look for a transition in the first byte and across the word boundary only. PRBS7 never holds
+  // a level for eight bits, so a toggling lane shows one there and a stuck lane never does.
+  assign transition = valid && {word[7:0], last_bit} != '0 && {word[7:0], last_bit} != '1;
 
   // History from the received bits in the sweep, from the own seed at every marker otherwise
   always_ff @(posedge clk or negedge rst_n)
@@ -56,28 +58,21 @@ module prbs_check (
     end
 
   // Compare, counting a missing word as all bits wrong
+  assign error_valid = valid;
+  assign error_bits  = valid ? word ^ expected : {32{mode != CHECK_SWEEP}};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      error_bits       <= '0;
-      error_valid      <= 1'b0;
+      errors_seen      <= 1'b0;
+      transitions_seen <= 1'b0;
+    end else if (clear) begin
       errors_seen      <= 1'b0;
       transitions_seen <= 1'b0;
     end else begin
-      error_valid <= valid;
-      if (valid)
-        error_bits <= word ^ expected;
-      else
-        error_bits <= mode == CHECK_SWEEP ? '0 : '1;
-
-      if (clear) begin
-        errors_seen      <= 1'b0;
-        transitions_seen <= 1'b0;
-      end else begin
-        if (valid ? word != expected : mode != CHECK_SWEEP)
-          errors_seen <= 1'b1;
-        if (transition)
-          transitions_seen <= 1'b1;
-      end
+      if (valid ? word != expected : mode != CHECK_SWEEP)
+        errors_seen <= 1'b1;
+      if (transition)
+        transitions_seen <= 1'b1;
     end
 
 endmodule

@@ -1,10 +1,27 @@
 # binnacle-loop PHY slice datasheet
 
-binnacle-loop moves data between two chiplets on a silicon interposer. Each direction has sixteen data lanes, one spare lane and one forwarded-clock lane, each single-ended NRZ at 16 Gb/s over a 2 mm interposer line. The clock lane serialises the word 0xAA through the same serialiser and driver as the data, so it carries the transmitter's jitter and duty-cycle error in step with the data. Each receiver samples its unterminated pad with two StrongARM slicers, on both edges of its own deskewed copy of the forwarded clock.
+binnacle-loop links two chiplets placed side by side on a silicon interposer. In each direction a slice carries sixteen data lanes, a spare lane and a forwarded-clock lane, each single-ended NRZ at 16 Gb/s over a 2 mm interposer line, which gives 256 Gb/s of data a direction. The transmitters are source-series terminated and the receivers are unterminated. The clock lane serialises the word 0xAA through the same serialiser and driver as the data, so the forwarded 8 GHz clock carries the transmitter's jitter and duty-cycle error in step with the data. Each receiver slices its pad with two StrongARM slicers, on the rising edges of ck and ckb, its own deskewed copy of that clock.
 
-Every transmitter pad, the clock lane's included, can be switched onto its own die's receiver pad through an on-die RC wire and a transmission gate. A wafer-sort run then trains each receiver on its own transmitter and reads its error counter. The switch and its off-state load are in every lane bench. The scheme follows the internal serial loopback of A. Loke et al., "Loopback Architecture for Wafer-Level At-Speed Testing of Embedded HyperTransport Processor Links" (Custom Integrated Circuits Conference, 2009), section "Enabling Internal Serial Loopback".
+Every transmit pad, the clock lane's included, can be switched onto its own die's receive pad through an on-die RC wire and a transmission gate. At wafer sort you train each receiver on its own transmitter through that path and read a 6-bit saturating error counter per lane, before any chiplet is bonded. The switch and its off-state load are present in every lane simulation. The scheme follows the internal serial loopback of A. Loke et al., "Loopback Architecture for Wafer-Level At-Speed Testing of Embedded HyperTransport Processor Links" (Custom Integrated Circuits Conference, 2009), section "Enabling Internal Serial Loopback".
 
-This version is a pre-layout design on the ASAP7 predictive models. Every figure below names the bench that made it and says whether it comes from schematic simulation in ngspice or from the link model. The training code in C trains the logic on the link model's lane file at each corner, and the transistor lane runs the code that it chose. The logic's layout is not built yet.
+The logic trains the link itself. It sweeps each lane's 7-bit deskew code, repairs at most one failed lane onto the spare in agreement with the other die over a sideband, aligns every lane to a marker and checks the whole 512-bit word. The training code in C runs these sequences from your host through the logic's APB register port.
+
+This version is a pre-layout design on the ASAP7 predictive PDK. The lane is simulated as a schematic in ngspice, with junction areas and the wire that the floorplan estimates. No layout has been drawn or extracted, and the logic has not yet been through the OpenROAD flow.
+
+```
+ die A                                                                               die B
+ phy_logic: PRBS, sort words, markers -> lane_repair -> tx_gearbox 32:8
+   -> ser8 8:1 -> predrv -> sst_drv -> pad ==== 2 mm line ==== pad -> strongarm x2 -> srlatch x2 -> demux8 1:8
+        ^ ck8 ck4 ck2 from txclk, one for 18 lanes                           ^ ck, ckb         ^ rxdiv  |
+                                                                             |                         v
+ 0xAA -> ser8 -> predrv -> sst_drv -> pad ==== 2 mm line ==== pad -> clkrx -> clkspine -> dsk_line -> ckgen
+                                                                   (vdd_ck rail from clkrx to ckgen)
+ loopback on each die:  own pad -- lb_wire -- lb_switch -- own receive pad  (switch on at wafer sort only)
+ sideband: sb_tx, sb_rx between the two phy_logic instances, on clk_apb
+ received words -> rx_gearbox 8:32 -> async_fifo -> checkers and error counters in the core domain
+```
+
+The blocks are described in their own guides: the Transmitter, serialiser and TX clocks guide, the Pads and loopback path guide, the Interposer channel model guide, the Receive clock guide, the Deskew line guide, the Receive data path guide, the Floorplan guide, the Logic guide, the Training code guide, the Link model guide and the Lane file guide.
 
 ## Operating conditions
 
@@ -14,85 +31,347 @@ This version is a pre-layout design on the ASAP7 predictive models. Every figure
 | ss | slow | 0.665 V | 105 °C | +15 % | +15 % |
 | ff | fast | 0.735 V | 0 °C | −15 % | −15 % |
 
-Resistors and capacitors are ideal, because the kit has none. Every local net carries 0.15 fF of estimated wire, and the long nets between the lane's blocks (driver to pad, pad to the slicers and the loopback switch, `ckgen` to the slicers and `rxdiv`, the serialiser to the predriver, and the words to the logic's edge) are RC sections whose lengths come from the floorplan in [the floorplan guide](floorplan.md). The rows marked wire2 repeat a margin at ss with every wire load doubled.
+Resistors and capacitors are ideal, because the PDK has none. Every local net carries 0.15 fF of estimated wire, and the long nets between blocks are RC sections whose lengths come from the floorplan. The results marked "wires doubled" repeat a margin at ss with every wire load, local and long, twice its estimate, which stands in for layout. The crossed corners (ss at 0 °C, ff at 0.665 V and 105 °C, passives opposite the transistors) were run once outside CI and are listed under Open items where they miss.
+
+## Supplies and clocks
+
+| Rail | Feeds | Requirement |
+|---|---|---|
+| `vdd` | transmitters, `txclk`, clock-lane transmitter, slicers, latches, `rxdiv`, `demux8`, loopback switch | 0.665 to 0.735 V |
+| `vdd_ck` | `clkrx`, `clkspine`, every lane's `dsk_line` and `ckgen` | 0.665 to 0.735 V, filtered. The link model assumes 2 mV rms of noise on it. |
+| `vss` | ground | |
+
+The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At ss the trained code's delay moves 0.175 ps for each mV, and the noise that would leave exactly 0.25 UI of timing margin is 3.72 mV rms (model estimate, run LS below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
+
+| Clock | Frequency | Requirement |
+|---|---|---|
+| `ck8_in` | 8 GHz for 16 Gb/s | Every bench drives it through 50 Ω with 15 ps edges. Its input takes 2.8 fF at tt. The link model assumes 0.3 ps rms of transmitter jitter, white up to 8 GHz, and tones of 1 ps peak at 2 and 4 GHz. The forwarded clock tracks this jitter, so only the part that the clock path's excess delay Δτ does not follow reaches the sampling instant. |
+| `clk_apb` | 100 MHz in the logic bench | Asynchronous to `ck8_in`. It runs the registers, the watchdog, the sideband (two cycles a bit) and the reset synchronisers, so a dead `ck8_in` ends in a fail status and never hangs an access. The sequence times in this datasheet hold at 100 MHz. |
+
+## Pins of the slice
+
+| Signal | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| `ck8_in` | in | 1 | | 8 GHz transmit clock for all 18 transmitters |
+| `clk_apb` | in | 1 | | register, watchdog and sideband clock |
+| `rst_n` | in | 1 | asynchronous assert | power-on reset, asserted low |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | `clk_apb` | APB access |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | `clk_apb` | read data. `pready` is always high and `pslverr` always low. |
+| `sb_tx` | out | 2 | `clk_apb` | sideband to the other die, data on bit 0 and strobe on bit 1 |
+| `sb_rx` | in | 2 | `clk_apb` | sideband from the other die |
+| transmit bumps | out | 18 | | lanes 0 to 15, spare 16 and clock lane 17, a 50 Ω source at tt at driver code 4 |
+| receive bumps | in | 18 | | unterminated, 170 fF of pad and ESD each |
+| `vref` | in | 1 | static | slicer reference near vdd/2. Feed it through some impedance with a decoupling capacitor, because every decision kicks it (the benches use vdd/2 through 500 Ω and 200 fF). |
+| `vdd`, `vdd_ck`, `vss` | supply | | | see Supplies and clocks |
+
+The sideband pins are logic signals. No driver or receiver for them between the dies has been designed.
 
 ## Lane interface
 
-| Signal | Direction | Width | Clock | Function |
+Each lane connects to `phy_logic` as below. Widths are per lane.
+
+| Signal | Direction, seen from the lane | Width | Clock | Meaning |
 |---|---|---|---|---|
-| `tx_word` (`d0` to `d7`) | in | 8 | rising edge of ck2 | next eight bits, `d0` sent first; launched on one rising edge of ck2 and captured by `ser8` on the next |
-| `ck8_in` | in | 1 | | 8 GHz transmit clock, one for all lanes |
-| `tx_rstb` | in | 1 | asynchronous assert | holds the transmit dividers; released inside `txclk` on a falling edge of ck8 |
-| `zcode0` to `zcode2` | in | 3 | static | driver segments; code 4 gives 50 Ω at tt |
-| `rx_word` (`q0` to `q7`) | out | 8 | rising edge of `word_clk` | eight received bits, `q0` the earliest, from the even slicer; `q` changes just after the falling edge of `word_clk` |
-| `word_clk` | out | 1 | | 2 GHz word clock from the lane's own divider |
-| `code0` to `code6` | in | 7 | static | deskew code, changed only while the lane is not checked |
-| `rx_rstb` | in | 1 | | holds `rxdiv`; the clock must run for three ck periods while it is low |
-| `rx_clk_en` | in | 1 | static | parks the received clock low in idle |
-| `lb_en`, `lb_enb` | in | 1 | static | loopback switch on |
+| `tx_word` (`d0` to `d7`) | in | 8 | rising edge of `tx_word_clk` | next eight bits, `d0` sent first. The logic launches a word on one rising edge of ck2 and `ser8` captures it on the next. |
+| `tx_word_clk` | out, from `txclk` | 1, shared | | ck2, 2 GHz |
+| `tx_rstb` | in, to `txclk` | 1, shared | asynchronous assert | holds the transmit dividers. `txclk` releases them on a falling edge of ck8. |
+| `zcode0` to `zcode2` | in | 3, shared | static | driver segments. Code 4 gives 50 Ω at tt, and every figure in this datasheet is at code 4. |
+| `rx_word` (`q0` to `q7`) | out | 8 | rising edge of `rx_word_clk` | eight received bits, `q0` the earliest, from the even slicer. `q` changes 3 to 13 ps after the falling edge of the word clock. |
+| `rx_word_clk` | out | 1 | | the lane's own 2 GHz word clock from its `rxdiv`, at its own phase |
+| `dsk_code` (`code0` to `code6`) | in | 7 | static | deskew code, changed only while the lane is not checked |
+| `rx_rstb` | in | 1, shared | asynchronous assert | holds `rxdiv`. The sampling clock must run for at least three ck periods while it is low. |
+| `rx_clk_en` | in, to `clkrx` | 1, shared | static | parks the received clock low in idle |
+| `lb_en`, `lb_enb` | in | 1 each | static | loopback switch on when `lb_en` is high and `lb_enb` low |
+| `tx_en`, `rx_en` | out of the logic | 18, 17 | static | transmitter and receiver enables. The present lane cells have no input for them. |
 
-## Blocks
+The logic gives `lb_en` alone, so you must make `lb_enb` next to the switch. Drive both from a low-impedance static source close to the switch, because a weak or floating enable couples the transmit pad into the receive pad through the switch's gate overlap.
 
-| Block | Function | Document |
+The present logic has no port for your own data. It sends and checks only its own sweep pattern, markers with PRBS7 or PRBS31, and sort words.
+
+## Registers
+
+The registers sit on the APB port of `phy_logic` at 8-bit addresses. Every access completes in its access phase, whether or not the core clock runs. Addresses not listed read 0 and ignore writes.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | W | | write 1 to start cold training |
+| | | 1 | W | | write 1 to start idle |
+| | | 2 | W | | write 1 to start a wake |
+| | | 3 | W | | write 1 to start a recentre |
+| | | 4 | W | | write 1 to start a sort run |
+| | | 5 | W | | write 1 to continue a sequence that waits for picks (ignored unless pick wait is set) |
+| | | 8 | R/W | 1 | repair enable |
+| | | 9 | R/W | 0 | add the PRBS31 locked check after the PRBS7 one |
+| | | 10 | R/W | 0 | hand the choice of each lane's run to the training code (pick wait) |
+| 0x04 | STATUS | 31:0 | R | 0x0001_0000, bits 8 and 9 live | see the STATUS table |
+| 0x08 | LANE_FAIL | 16:0 | R | 0 | lanes failed in the last sequence |
+| 0x0C | TRAIN_TIMEOUT | 15:0 | R/W | 4000 | watchdog of every sequence, in `clk_apb` cycles |
+| 0x10 | WAIT_TIMEOUT | 15:0 | R/W | 2048 | time-out of each wait of the sequencer, in core cycles |
+| 0x14 | SIDEBAND | 15:0 | R/W | 200 | acknowledgement time-out, in `clk_apb` cycles |
+| | | 19:16 | R/W | 15 | retries |
+| 0x18 | DRIFT | 6:0 | R/W | 16 | drift allowance, in codes |
+| | | 14:8 | R/W | 6 | hop margin, in codes |
+| | | 22:16 | R/W | 12 | recentre half-window, in codes |
+| 0x1C | SORT_WORDS | 15:0 | R/W | 1024 | core words counted in a sort run |
+| 0x20 + 4n | CODE n | 6:0 | R | 0 | deskew code of lane n (0 to 16), captured when a sequence ends |
+| 0x64 + 4m | COUNT m | 8i+5 : 8i | R | 0 | error counter of lane 4m + i (m = 0 to 3, i = 0 to 3), one a byte |
+| 0x74 | ID | 31:0 | R | 0x5048_0117 | identifier |
+| 0x78 | ZCODE | 2:0 | R/W | 7 | driver segments |
+| 0x7C | SORT_LOCKED | 15:0 | R | 0 | data lanes whose sort checker has locked |
+| 0x80 | SELECT | 4:0 | R/W | 0 | lane (0 to 16) that MAP and PICK address |
+| 0x84 | MAP | 31:0 | R | 0 | pass map of the selected lane in the last coarse sweep, bit k set when code 4k passed |
+| 0x88 | PICK | 4:0 | R/W | 0 | first coarse step of the chosen run of the selected lane |
+| | | 12:8 | R/W | 0 | last coarse step of the chosen run |
+| | | 20:16 | R/W | 0 | first coarse step of the next run after it |
+| | | 21 | R/W | 0 | next run found |
+| | | 31 | R/W | 0 | lane failed |
+| 0x8C | TRANSITIONS | 16:0 | R | 0 | lanes whose checker saw a transition in the last coarse sweep |
+
+A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. Every CTRL write stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters reach `clk_apb` through a two-flop synchroniser bit by bit, so you should read them only while no sequence counts, for example after sort-done.
+
+ZCODE resets to 7, which turns every driver segment on. That code has not been simulated. You should write 4 to ZCODE after reset, because every figure below was taken at code 4, and the training code does not write ZCODE.
+
+| STATUS bits | Meaning |
+|---|---|
+| 0 | busy, a sequence runs |
+| 1 | passed, the last sequence ended well |
+| 2 | failed, the last sequence ended in a fail status |
+| 7:4 | fail reason |
+| 8 | core clock running |
+| 9 | clock lane present |
+| 10 | sort-done |
+| 11 | a lane is repaired |
+| 16:12 | repair map, the failed data lane, 16 for none |
+| 19:17 | repair map version |
+| 23:20 | cold training attempts of the last sequence |
+| 24 | pick wait, the sequence waits for the training code's picks |
+
+| Reason | Meaning |
+|---|---|
+| 1 | the watchdog ran out with the core clock running |
+| 2 | the watchdog ran out without a core clock (no `ck8_in`) |
+| 3 | no forwarded clock within the wait time-out |
+| 4 | the sideband got no acknowledgement after its retries |
+| 5 | more than one data lane failed, or the spare failed as well |
+| 6 | the locked check failed after every attempt |
+| 7 | a lane's marker was not found or could not be aligned |
+| 8 | the named marker of a repair never came |
+| 9 | a lane lost its eye while recentring |
+| 10 | no continue came within the wait time-out while the sequence waited for picks |
+
+## Bringing up the link
+
+You run every sequence through the training code (`fw/`), which you link into the host of each die and give one `struct phy_port` with a read and a write function for that die's APB bus. Only the outcome `PHY_PASS` is a pass. The code never waits without limit, because every wait counts STATUS reads.
+
+After power-up:
+
+1. Bring up `vdd` and `vdd_ck`, start `ck8_in` and `clk_apb`, and release `rst_n`. The logic releases `tx_rstb` sixteen `clk_apb` cycles later, and STATUS bit 8 shows the core clock once the transmit dividers run.
+2. Write 4 to ZCODE.
+3. Call `phy_cold_train` on both dies. The dies need not start together, because every sideband message is retried until the other die answers.
+4. Call `phy_recentre` whenever the temperature has moved by 10 °C or `vdd_ck` by 10 mV since the last training or recentre. The timing margin below assumes no more drift than that.
+5. Call `phy_idle` and `phy_wake` to park and restart the link. Train again after a wake that ends in fail reason 7.
+
+| Sequence | Call, CTRL written | Time (model) | APB accesses |
+|---|---|---|---|
+| Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 8.63 µs at tt, ss and ff | 440 |
+| Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.42 µs at tt, ss and ff | 45 |
+| Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 2.90 µs at tt, 2.14 µs at ss, 4.06 µs at ff, 1.82 µs at ss with wires doubled | 160 at tt |
+| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt and ss | 382 |
+| Idle | `phy_idle`, 0x502 | not measured | |
+
+The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The ss figures, and the recentre with wires doubled, were read again from separate lane runs at ss at the same design (runs LS and LS2). The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+
+**Cold training.** The receiving die asks the far die for PRBS7, steps every lane through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
+
+**Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. A wake keeps the codes and the repair map, restarts the clock lane on a word boundary, releases `rx_rstb`, finds each lane's bit and word slip on the marker again and ends with the locked check. If that check fails, one recentre follows by itself.
+
+**Recentre.** Every lane is scanned over the recentre half-window (12 codes) either side of its code on the locked check and moves to the middle of its longest passing run. When the new code would come within the hop margin (6 codes) of a range end, the lane hops by one UI and finds its slips again. The lanes carry the logic's own pattern while a recentre runs.
+
+**Wafer sort.** `phy_sort` loops every lane back onto its own transmitter, presets every counter to 63, trains without repair, sends the sort word (two repeats of `0011111011000001`, runs of 1, 2 and 5 with zero disparity) and freezes the counters at sort-done before anything is parked. A counter is cleared once its lane's checker has seen eight clean words in a row and goes back to 63 whenever its lane delivers no word. A lane passes only at a count of 0. You should log the outcome, the fail reason and the sixteen counters of every die, and bin the die on the `pass` bits. Sort must run on an unbonded die, because with the 2 mm line hung on the transmit pad the loopback eye closes at ss (see Results). One sort run counts SORT_WORDS core words of 32 bits a lane, 32,768 bits at reset and at most 2.1 million bits (131 µs) at 65,535. A longer run also needs a TRAIN_TIMEOUT that outlasts training plus the run, at most 655 µs at 100 MHz. The 6.4e9 bits of the sort row are a model estimate, and a screen of that length on silicon would take about 3,050 runs of the longest length.
+
+## Results
+
+Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), named CI, unless another run is named. The design has not changed since that run. The runs are:
+
+| Run | Command | Source |
 |---|---|---|
-| `ckbuf`, `div2`, `rstsync`, `ckrep`, `ckwire`, `ckload`, `txclk` | transmit clock buffer, dividers, reset retiming and distribution to 18 lanes | [transmitter](transmitter.md) |
-| `mux2`, `ser8`, `predrv`, `sst_drv`, `tx_lane` | 8:1 serialiser, predriver and source-series-terminated driver | [transmitter](transmitter.md) |
-| `pad`, `lb_wire`, `lb_switch` | pad and ESD load, loopback wire and switch | [loopback](loopback.md) |
-| `channel` | three coupled 2 mm interposer lines, RLGC ladder | [channel](channel.md) |
-| `clkrx`, `clkspine`, `dsk_line`, `ckgen` | clock receiver, spine across 17 lanes, deskew line and sampling clocks | [receive clock](receive_clock.md) |
-| `strongarm`, `srlatch`, `dff`, `rxdiv`, `demux8`, `rx_lane` | slicers, latches, receive divider and 1:8 demultiplexer | [receiver](receiver.md) |
-| `dsk_line` | tap-multiplexed deskew line, 7-bit code | [deskew](deskew.md) |
-| `phy_logic` and its modules | gearboxes, PRBS and sort patterns, training, repair, sideband, registers | [logic](logic.md) |
-| link model | pulse-response statistical eye, lane file | [model](model.md), [lane file](lane_file.md) |
+| CI | `.ci/run` at 6615822, every bench at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
+| DF | `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1`, run alone at the next commit, because bench `deskew` at ff was stopped in CI by its former 20-minute limit | schematic |
+| DS | `signoff sim signoff/lane.toml deskew --corner C --at wscale=1` for C in tt and ss, run alone at the same design (Deskew line guide, Results) | schematic |
+| LS, LS2 | `signoff sim signoff/lane.toml lane --corner ss`, at wscale = 1 and at wscale = 2, run apart at the same design. Their row figures equal those of CI. | schematic for the lane, model for the budget |
+| TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
-## Training, wake and sort
+Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The spec check of CI ended in ERROR with 29 of its 39 items passed. The ten others are the four deskew rows at ff, which had no figure in CI and are met in run DF, and the six flow rows, which are not built.
 
-The training code in C (`fw/`, [the firmware guide](firmware.md)) runs every sequence through the logic's register port. Cold training sweeps each lane's 128 deskew codes coarse to fine on PRBS7. After the coarse sweep the logic holds, the training code reads each lane's pass map and picks the lowest-delay passing run that leaves a drift allowance at both ends of the range, and the logic then finds the run's edges code by code and centres the lane. At most one lane is repaired onto the spare over the sideband, every lane is aligned to a marker, and training ends with a locked check of the whole 512-bit word. A wake keeps the codes, restarts the clock lane on a word boundary and finds the slips and the marker again. A recentre sweeps a few codes around the kept code and hops one UI at a range end. In sort mode each lane is looped back and trained without repair, and the training code reads its 6-bit counter after sort-done freezes it and reports a pass only at a count of 0. The registers and the sequences are described in [the logic guide](logic.md).
+### Rows of the specification
 
-| Sequence | Time (model, training code on the Verilated logic, 2 ns core clock, 100 MHz `clk_apb`) | Limit |
+Figures in parentheses are printed by the bench at a corner that the row does not judge.
+
+| Row | Limit | tt | ss | ff | ss, wires doubled (`_wire2` row) | Source, run | Verdict |
+|---|---|---|---|---|---|---|---|
+| `lane_eye_height` | at least 220 mV | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV (stretch) | schematic, CI | met |
+| `lane_eye_width` | at least 0.55 UI | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI (stretch) | schematic, CI | met |
+| `lane_prbs_tt`, `lane_bits_tt` | 0 errors, at least 127 bits, tt | 0 of 171 | | | | schematic, CI | met |
+| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164, no row) | schematic, CI, LS2 | met |
+| `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.169) | (0.242) | (0.172) | schematic, CI | met |
+| `model_eye_height_agreement` | at most 20 % | 4.4 % | 6.1 % | 0.0 % | (8.8 %) | schematic against model, CI | met |
+| `model_eye_width_agreement` | at most 20 % | 7.7 % | 18.2 % | 4.8 % | (26.4 %) | schematic against model, CI | met |
+| `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic, CI | met |
+| `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic, CI | met |
+| `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic, CI | met |
+| `deskew_step` | at most 4 ps | 1.44 ps | 2.01 ps | 1.29 ps | 3.47 ps (stretch) | schematic, CI, ff from DF | met |
+| `deskew_monotonic` | smallest step at least 0 ps | 0.83 ps | 0.53 ps | 0.85 ps | (1.45 ps) | schematic, CI, ff from DF | met |
+| `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI, ff from DF | met |
+| `slicer_offset` | at most 40 mV | 23.2 mV | 23.3 mV | 23.2 mV | | schematic, CI | met |
+| `slicer_seeds` | at least 30 | 30 | 30 | 30 | | schematic, CI | met |
+| `channel_loss` | at least 2.0 dB at tt | 2.17 dB | (2.37 dB) | (1.96 dB) | | channel netlist in ngspice, CI | met |
+| `channel_pulse` | at most 5 % | 0.72 % | 0.74 % | 0.83 % | | channel netlist in ngspice, CI | met |
+| `cold_training` | at most 16 µs | 8.63 µs | 8.63 µs | 8.63 µs | (8.63 µs) | model, CI | met |
+| `wake` | at most 1 µs | 0.42 µs | 0.42 µs | 0.42 µs | (0.42 µs) | model, CI | met |
+| `timing_margin` (stretch) | at least 0.25 UI | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | model, CI | met, missed with wires doubled |
+| `sort_errors` (stretch) | 0 | 0 | 0 | 0 | | model, CI | met |
+| `sort_bits` (stretch) | at least 6.4e9 | 6.4e9 | 6.4e9 | 6.4e9 | | model, CI | met |
+| `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 5,961 | | | | logic, CI | met |
+| `logic_reset` | 0 unknown outputs | 0 | | | | logic (Icarus), CI | met |
+| `flow_setup`, `flow_hold`, `flow_route`, `flow_derate`, `flow_gearbox_clock`, `flow_core_clock` | slack at least 0 ns, 0 violations, derate at least 5 %, periods at most 0.5 and 2.0 ns | no figure | | | | flow not built | not built |
+
+### Own rows
+
+These rows come from the design review of the plan and from the hazards of the clock path.
+
+| Row | Limit | tt | ss | ff | ss, wires doubled (`_wire2` row) | Source, run | Verdict |
+|---|---|---|---|---|---|---|---|
+| `driver_pullup` (stretch) | 42 to 62 Ω | 49.6 Ω | 59.8 Ω | 41.4 Ω | | schematic, CI | missed at ff |
+| `driver_pulldown` (stretch) | 42 to 62 Ω | 49.7 Ω | 58.9 Ω | 41.8 Ω | | schematic, CI | missed at ff |
+| `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI | met |
+| `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
+| `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
+| `lane_sample_offset` | at most 6.25 ps | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps (stretch) | schematic, CI | met |
+| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 200 | | schematic, CI | met |
+| `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI, ff from DF | met |
+| `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, DS, ff from DF | met |
+| `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.52 ps) | (1.73 ps) | (0.15 ps) | 0.39 ps | block simulation in bench `model`, CI | met |
+
+The swing figures of `deskew_swing` at tt and ss are taken from run DS, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are those of the Transmitter guide, section Driver impedance, whose pull-up and pull-down figures equal those of CI. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+
+### Rows not met and parts not built
+
+Each of these stands in `signoff/pending`, which CI prints.
+
+| Item | Best figure | Reason |
 |---|---|---|
-| Cold training, 17 lanes, one repair | 8.63 µs at tt, 8.63 µs at ss, 8.63 µs at ff | 16 µs |
-| Wake to the first checked word | 0.42 µs at tt, 0.42 µs at ss, 0.42 µs at ff | 1 µs |
-| Recentre after a 10 ps drift step | 2.90 µs at tt, 2.14 µs at ss, 4.06 µs at ff | |
-| Sort of 16 lanes, one word clock dead | 7.08 µs at tt, with 1 lane failed | |
+| six flow rows | none | the logic has not been through the OpenROAD flow yet |
+| logic size | about 64,000 generic Yosys cells, 14,300 flip-flops | over the 25,000 cells budgeted. The FIFOs, the sequencer and the checkers are the largest parts, and the training code's pass maps and picks add about 3,300. |
+| planted layout fault | none | no layout of the logic yet |
+| word-interface timing | none | the valid windows of `demux8` and `ser8` are not yet applied as the flow's port delays |
+| `driver_pullup`, `driver_pulldown` at ff (stretch) | 41.4 Ω and 41.8 Ω | just under the 42 Ω of the plan |
+| `timing_margin_wire2` (stretch) | 0.204 UI at the trained code 43, 0.227 UI at the model's own code 10 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.328 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
+| lane data at ss with wires doubled (no row) | 40 errors in 164 bits, every even bit held at 1 | the quadrature flop in `rxdiv` stops. The eye at the slicer input stays open (264.7 mV, 0.646 UI) and bench `divider_order` keeps every bit in order at the same condition with its own clock drive, so the cause lies in the sampling clock's edges reaching `rxdiv` through `ckgen` and its 6 µm routes. The model and the lane then disagree by 26.4 % on the eye width. |
+| `divider_order` at ss and 0 °C (crossed corner) | no figure | the bench stops at its first time point, because its deck starts from an operating point without a supply ramp |
+| `driver_resistor_share` at ss with passives at 0.85 (crossed corner) | 76.4 % | the series resistor carries less of the impedance while the slow transistors carry more |
+| `deskew_step` at ss with passives at 0.85 (crossed corner) | 4.006 ps | a figure of the previous deskew line. The present line has not been run at this crossing. |
 
-## Performance
+### Figures without a row
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), except the deskew figures at ff. Its spec check ended in ERROR with 29 of 39 items passed, because the deskew bench at ff was stopped by its 20-minute limit before it printed a figure, so the four deskew rows at ff have no figure there, and the six flow rows are pending. The bench's limit is now 45 minutes, and the deskew figures at ff come from `signoff sim signoff/lane.toml deskew --corner ff` at the next commit, run alone. The whole CI has not been run again since. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+| Figure | tt | ss | ff | ss, wires doubled | Source, run |
+|---|---|---|---|---|---|
+| deskew code trained on the model by the training code | 26 | 25 | 59 | 43 | model, CI |
+| loopback eye with the 2 mm line on the transmit pad | 97.8 mV, 0.380 UI | closed (−63.0 mV) | 284.9 mV, 0.727 UI | closed (−92.2 mV) | schematic, CI |
+| slicer offset sigma over 30 seeds | 9.98 mV | 10.11 mV | 9.99 mV | | schematic, CI |
+| slicer input-referred noise | 1.52 mV rms | 1.76 mV rms | 1.50 mV rms | | schematic, CI |
 
-| Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
-|---|---|---|---|---|---|---|
-| Lane bit errors, bits compared | 0 of 171 | 0 of 171 | 0 of 171 | 40 of 164 | 0 errors, 127 bits or more | `lane` |
-| Lane eye height at the slicer input | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV | at least 220 mV | `lane` |
-| Lane eye width at the slicer input | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI | at least 0.55 UI | `lane` |
-| Deskew code trained on the model by the training code | 26 | 25 | 59 | 43 |  | `lane` |
-| Sampling edge from the eye centre, worse of ck and ckb | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps | at most 6.25 ps (design target) | `lane` |
-| Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.169 pJ/bit | 0.242 pJ/bit | 0.172 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
-| Model against the lane, eye height error | 4.4 % | 6.1 % | 0.0 % | 8.8 % | at most 20 % | `lane` |
-| Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
-| Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
-| Loopback bit errors, bits compared | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
-| Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `loopback` |
-| Deskew largest and smallest step | 1.44, 0.83 ps | 2.01, 0.53 ps | 1.29, 0.85 ps | 3.47, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
-| Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |
-| Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
-| Slicer worst offset over 30 seeds, no trim | 23.2 mV | 23.3 mV | 23.2 mV |  | at most 40 mV | `slicer` |
-| Slicer offset sigma, input-referred noise | 9.98 mV, 1.52 mV rms | 10.11 mV, 1.76 mV rms | 9.99 mV, 1.50 mV rms |  |  | `slicer` |
-| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 8.63 µs | 8.63 µs | 8.63 µs | 8.63 µs | at most 16 µs | `model` |
-| Wake to the first checked word (model, training code) | 0.42 µs | 0.42 µs | 0.42 µs | 0.42 µs | at most 1 µs | `model` |
-| Timing margin at 1e-12, at the trained code (model estimate) | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | at least 0.25 UI (stretch rows) | `model` |
-| Clock path duty error charged in the margin (block simulation) | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | 2 ps (design target) | `model` |
-| Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 219 mV, 0.328 UI |  | `model` |
-| Sort run, errors in 6.4e9 bits (model estimate) | 0 | 0 | 0 |  | 0 (stretch row) | `model` |
-| Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
-| Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
-| Logic bench failures, checks, unknown outputs after reset | 0, 5961, 0 | | | | 0, 1,000 or more, 0 | `logic` |
-| Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
-| Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
-| Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
+## Energy
 
-The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, with 1 ps tones at 2 and 4 GHz, 0.5 ps rms of random jitter in the receive clock path, 2 mV rms on `vdd_ck`, the slicer's simulated offset at three sigma and its simulated noise, and a drift of 10 °C and 10 mV since the last recentre (`doc/model.md`). The timing margin is taken at the code that the training code trained on the model's lane file, and the model's own choice of code is printed beside it. The sort estimate is a seeded Poisson draw on the loopback error rate of the model.
+Energy per bit is taken from the supply currents of the lane run over its bits after 3.5 ns. A data lane is charged its own transmitter, receiver, deskew line and `ckgen` in full, an eighteenth of `txclk`, and a sixteenth of the clock lane's transmitter, `clkrx` and spine. The logic is not included.
 
-The lane eye at tt with its sampling edges is drawn in [the lane eye](plots/lane_eye_tt.png) and the model's bathtub at ss in [the bathtub](plots/bathtub_ss.png), both from this run. The training code's pass maps and trained codes on the model's tt lane file are drawn in [the training plot](plots/training_tt.png), its sort counters in [the sort plot](plots/sort_tt.png), and the channel's S21 in [the channel plot](plots/channel_loss.png).
+| Corner | Energy | Source, run |
+|---|---|---|
+| tt | 0.198 pJ/bit | schematic, CI |
+| ss | 0.169 pJ/bit | schematic, CI |
+| ff | 0.242 pJ/bit | schematic, CI |
+| ss, wires doubled | 0.172 pJ/bit | schematic, CI |
 
-The logic's OpenROAD flow and its layout fault and the word-interface timing are not built yet. Not met are the model's timing margin at ss with wires doubled (a stretch row), the lane's received data at ss with wires doubled, where the receive divider's quadrature flop stops, the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The limit of 0.6 pJ/bit holds at tt. At ss (run LS) the charged power of 2.70 mW splits as follows.
+
+| Supply | Power of the whole supply | Share charged | Charged |
+|---|---|---|---|
+| data transmitter (`vdd_tx`) | 1.790 mW | all | 1.790 mW |
+| data receiver (`vdd_rx`) | 0.189 mW | all | 0.189 mW |
+| own deskew line and `ckgen` (`vdd_ck`) | 0.268 mW | all | 0.268 mW |
+| transmit clocks (`vdd_txclk`) | 3.705 mW | 1/18 | 0.206 mW |
+| clock-lane transmitter (`vdd_cktx`) | 2.949 mW | 1/16 | 0.184 mW |
+| `clkrx` and spine (`vdd_ckspine`) | 0.932 mW | 1/16 | 0.058 mW |
+
+## Statistical eye and timing margin
+
+The link model builds a pulse-response statistical eye at the receive pad from block simulations at the same corner, with the forwarded clock's jitter correlated to the data's. Its assumptions are:
+
+| Term | Value |
+|---|---|
+| transmitter jitter, shared by data and forwarded clock | 0.3 ps rms white up to 8 GHz, tones of 1 ps peak at 2 and 4 GHz |
+| random jitter of the receive clock path | 0.5 ps rms |
+| noise on `vdd_ck` | 2 mV rms, through the clock path's simulated supply sensitivity |
+| drift since the last recentre | 10 °C and 10 mV of `vdd_ck`, through the simulated drift of the trained code |
+| slicer offset | three times its simulated sigma (10 seeds of the slicer bench) |
+| slicer noise | its simulated input-referred noise |
+| data | every bit an independent fair coin, neighbours switching on the victim's edges |
+
+The margin is the statistical eye width at 1e-12, less the centring error of the trained code, the clock path's duty-cycle error and the drift since the last recentre. Every term is taken at the code that the training code trained on the model's lane file.
+
+| Figure (model estimate) | tt | ss | ff | ss, wires doubled | Run |
+|---|---|---|---|---|---|
+| statistical eye at 1e-12 | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 219 mV, 0.328 UI | CI |
+| timing margin at 1e-12 | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | CI |
+| clock path duty-cycle error | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | CI |
+
+| Timing budget at ss, in ps (model estimate) | ss, code 25 (LS) | ss with wires doubled, code 43 (LS2) |
+|---|---|---|
+| Δτ, clock path delay beyond the data's | 219.8 | 280.1 |
+| eye width at 1e-12 without jitter | 36.00 | 31.50 |
+| eye width at 1e-12 with jitter | 24.50 | 20.50 |
+| centring error | 0.90 | 2.00 |
+| duty-cycle error | 1.73 | 0.39 |
+| drift since the last recentre | 4.37 | 5.37 |
+| timing margin | 17.49 (0.280 UI) | 12.74 (0.204 UI) |
+| untracked transmitter jitter, random | 0.44 rms | 0.41 rms |
+| untracked tones at 2 and 4 GHz, peak | 1.96, 0.74 | 1.96, 0.74 |
+| `vdd_ck` noise through the clock path | 0.35 rms | 0.47 rms |
+| random jitter at the sampling instant | 0.75 rms | 0.80 rms |
+| supply sensitivity of the clock path | 0.175 ps/mV | 0.235 ps/mV |
+| drift per °C and per mV | 0.172, −0.266 | 0.209, −0.328 |
+
+The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, most of it the random part, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
+
+## Error rates
+
+A short simulation proves no low error rate, and ngspice's devices make no noise in a transient, so every count below is given with its bits.
+
+| Run | Bits | Errors | What it bounds |
+|---|---|---|---|
+| lane, tt, ss, ff (schematic, CI) | 171 at each corner | 0 | a rate under 1.8e-2 at 95 % confidence, nothing lower |
+| lane, ss with wires doubled (schematic, LS2) | 164 | 40 | the divider fault listed above |
+| loopback, tt, ss, ff and ss with wires doubled (schematic, CI) | 133 each | 0 | a rate under 2.3e-2 at 95 % confidence |
+| divider order, two start states (schematic, CI) | 192, 192, 200 | 0 | bit order only |
+| logic bench (logic, CI) | 5,961 whole-word checks | 0 failures | the logic's function on the model's lane files |
+| sort estimate (model, CI) | 6.4e9 a corner | 0 | a Poisson draw with a fixed seed on the model's loopback error rate |
+
+The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is 5.9e-88 a bit at ss (LS) and 1.0e-40 at ss with wires doubled (LS2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
+
+## Plots
+
+| Plot | What it shows | Run |
+|---|---|---|
+| `doc/plots/lane_eye_tt.png` | pattern eye at the receive pad at tt, about 180 bits, with the ck and ckb sampling instants | schematic, CI, `make plots` |
+| `doc/plots/bathtub_ss.png` | bathtub at the slicer threshold at ss, mission with and without jitter and loopback with jitter | model, CI, `make bathtub` |
+| `doc/plots/training_tt.png` | die 1's coarse pass maps, the run that the training code picked and the trained code of every lane, with lane 5 closed and repaired | model, TB, `make training-plot` |
+| `doc/plots/sort_tt.png` | die 0's sort counters, 0 on every lane but lane 5, whose word clock the bench kills | model, TB, `make training-plot` |
+| `doc/plots/channel_loss.png` | S21 of the victim line with near-end and far-end crosstalk, 2.17 dB at 8 GHz | channel netlist in ngspice at tt, `python3 model/plot_channel.py` |
+
+## Open items
+
+- The logic has not been through the OpenROAD flow, so its timing, its routing and its size on the PDK's cells are unknown. Its generic size is well over the budget.
+- No layout is drawn. Every wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
+- At ss with wires doubled the lane loses every even bit in `rxdiv`, and the model's timing margin falls to 0.204 UI.
+- The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4 has been simulated. ZCODE resets to 7.
+- The present logic has no port for your own data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
+- The crossed corners miss in three cases listed above.

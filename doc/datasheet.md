@@ -1,27 +1,29 @@
 # binnacle-loop PHY slice datasheet
 
-binnacle-loop links two chiplets placed side by side on a silicon interposer. In each direction a slice carries sixteen data lanes, a spare lane and a forwarded-clock lane, each single-ended NRZ at 16 Gb/s over a 2 mm interposer line, which gives 256 Gb/s of data a direction. The transmitters are source-series terminated and the receivers are unterminated. The clock lane serialises the word 0xAA through the same serialiser and driver as the data, so the forwarded 8 GHz clock carries the transmitter's jitter and duty-cycle error in step with the data. Each receiver slices its pad with two StrongARM slicers, on the rising edges of ck and ckb, its own deskewed copy of that clock.
+binnacle-loop links two chiplets placed side by side on a silicon interposer. In each direction a slice carries sixteen data lanes, a spare lane and a forwarded-clock lane, each single-ended NRZ at 16 Gb/s over a 2 mm interposer line, which gives 256 Gb/s of data a direction. The transmitters are source-series terminated and the receivers are unterminated. The clock lane serialises the word 0xAA through the same serialiser and driver as the data, so the forwarded 8 GHz clock carries the transmitter's jitter and duty-cycle error in step with the data. Each receiver slices its pad with two StrongARM slicers, which fire on the rising edges of ck and ckb, made from a deskewed copy of that clock for that lane alone.
 
-Every transmit pad, the clock lane's included, can be switched onto its own die's receive pad through an on-die RC wire and a transmission gate. At wafer sort you train each receiver on its own transmitter through that path and read a 6-bit saturating error counter per lane, before any chiplet is bonded. The switch and its off-state load are present in every lane simulation. The scheme follows the internal serial loopback of A. Loke et al., "Loopback Architecture for Wafer-Level At-Speed Testing of Embedded HyperTransport Processor Links" (Custom Integrated Circuits Conference, 2009), section "Enabling Internal Serial Loopback".
+Each transmit pad, the clock lane's included, can be switched onto the receive pad of the same die through an on-die RC wire and a transmission gate. At wafer sort you train each receiver on its own transmitter through that path and read a 6-bit saturating error counter per lane, before any chiplet is bonded. The switch and its off-state load are present in every lane simulation. The scheme follows the internal serial loopback of A. Loke et al., "Loopback Architecture for Wafer-Level At-Speed Testing of Embedded HyperTransport Processor Links" (Custom Integrated Circuits Conference, 2009), section "Enabling Internal Serial Loopback".
 
 The logic trains the link itself. It sweeps each lane's 7-bit deskew code, repairs at most one failed lane onto the spare in agreement with the other die over a sideband, aligns every lane to a marker and checks the whole 512-bit word. The training code in C runs these sequences from your host through the logic's APB register port.
 
 This version is a pre-layout design on the ASAP7 predictive PDK. The lane is simulated as a schematic in ngspice, with junction areas and the wire that the floorplan estimates. No layout has been drawn or extracted, and the logic has not yet been through the OpenROAD flow.
 
 ```
- die A                                                                               die B
- phy_logic: PRBS, sort words, markers -> lane_repair -> tx_gearbox 32:8
-   -> ser8 8:1 -> predrv -> sst_drv -> pad ==== 2 mm line ==== pad -> strongarm x2 -> srlatch x2 -> demux8 1:8
-        ^ ck8 ck4 ck2 from txclk, one for 18 lanes                           ^ ck, ckb         ^ rxdiv  |
-                                                                             |                         v
+ die A                                                                     die B
+ phy_logic -> tx_gearbox 32:8 -> ser8 8:1 -> predrv -> sst_drv -> pad ==== 2 mm line ==== pad -+
+                                  ^ ck8, ck4, ck2 from txclk (one for 18 lanes)                |
+                                                                                               v
+ phy_logic <- async_fifo <- rx_gearbox 8:32 <- demux8 1:8 <- srlatch x2 <- strongarm x2 (even, odd)
+                                                  ^ rxdiv        ck, ckb ^
+                                                                         |
  0xAA -> ser8 -> predrv -> sst_drv -> pad ==== 2 mm line ==== pad -> clkrx -> clkspine -> dsk_line -> ckgen
-                                                                   (vdd_ck rail from clkrx to ckgen)
- loopback on each die:  own pad -- lb_wire -- lb_switch -- own receive pad  (switch on at wafer sort only)
- sideband: sb_tx, sb_rx between the two phy_logic instances, on clk_apb
- received words -> rx_gearbox 8:32 -> async_fifo -> checkers and error counters in the core domain
+                                                                  (clkrx to ckgen on the vdd_ck rail)
+
+ on each die: transmit pad -- lb_wire -- lb_switch -- own receive pad (switch on at wafer sort only)
+ sideband: sb_tx and sb_rx between the two phy_logic instances, on clk_apb
 ```
 
-The blocks are described in their own guides: the Transmitter, serialiser and TX clocks guide, the Pads and loopback path guide, the Interposer channel model guide, the Receive clock guide, the Deskew line guide, the Receive data path guide, the Floorplan guide, the Logic guide, the Training code guide, the Link model guide and the Lane file guide.
+Each block is described in a guide of its own: [Transmitter, serialiser and TX clocks](transmitter.md), [Pads and loopback path](loopback.md), [Interposer channel model](channel.md), [Receive clock](receive_clock.md), [Deskew line](deskew.md), [Receive data path](receiver.md), [Floorplan](floorplan.md), [Logic](logic.md), [Training code](firmware.md), [Link model](model.md), [Lane file](lane_file.md) and [Crossed corners](crossed_corners.md).
 
 ## Operating conditions
 
@@ -31,21 +33,21 @@ The blocks are described in their own guides: the Transmitter, serialiser and TX
 | ss | slow | 0.665 V | 105 °C | +15 % | +15 % |
 | ff | fast | 0.735 V | 0 °C | −15 % | −15 % |
 
-Resistors and capacitors are ideal, because the PDK has none. Every local net carries 0.15 fF of estimated wire, and the long nets between blocks are RC sections whose lengths come from the floorplan. The results marked "wires doubled" repeat a margin at ss with every wire load, local and long, twice its estimate, which stands in for layout. The crossed corners (ss at 0 °C, ff at 0.665 V and 105 °C, passives opposite the transistors) were run once outside CI and are listed under Open items where they miss.
+Resistors and capacitors are ideal, because the PDK has none. Each local net carries 0.15 fF of estimated wire, and the long nets between blocks are RC sections whose lengths come from the floorplan. The results marked "wires doubled" repeat a margin at ss with every wire load, local and long, twice its estimate, which stands in for layout. The crossed corners (ss at 0 °C, ff at 0.665 V and 105 °C, passives opposite the transistors) were run once outside CI, and the cases that miss are listed under Rows not met and parts not built.
 
 ## Supplies and clocks
 
 | Rail | Feeds | Requirement |
 |---|---|---|
 | `vdd` | transmitters, `txclk`, clock-lane transmitter, slicers, latches, `rxdiv`, `demux8`, loopback switch | 0.665 to 0.735 V |
-| `vdd_ck` | `clkrx`, `clkspine`, every lane's `dsk_line` and `ckgen` | 0.665 to 0.735 V, filtered. The link model assumes 2 mV rms of noise on it. |
+| `vdd_ck` | `clkrx`, `clkspine`, and the `dsk_line` and `ckgen` of each lane | 0.665 to 0.735 V, filtered. The link model assumes 2 mV rms of noise on it. |
 | `vss` | ground | |
 
 The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At ss the trained code's delay moves 0.175 ps for each mV, and the noise that would leave exactly 0.25 UI of timing margin is 3.72 mV rms (model estimate, run LS below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
 
 | Clock | Frequency | Requirement |
 |---|---|---|
-| `ck8_in` | 8 GHz for 16 Gb/s | Every bench drives it through 50 Ω with 15 ps edges. Its input takes 2.8 fF at tt. The link model assumes 0.3 ps rms of transmitter jitter, white up to 8 GHz, and tones of 1 ps peak at 2 and 4 GHz. The forwarded clock tracks this jitter, so only the part that the clock path's excess delay Δτ does not follow reaches the sampling instant. |
+| `ck8_in` | 8 GHz for 16 Gb/s | The benches drive it through 50 Ω with 15 ps edges. Its input takes 2.8 fF at tt. The link model assumes 0.3 ps rms of transmitter jitter, white up to 8 GHz, and tones of 1 ps peak at 2 and 4 GHz. The forwarded clock tracks this jitter, so only the part that the clock path's excess delay Δτ does not follow reaches the sampling instant. |
 | `clk_apb` | 100 MHz in the logic bench | Asynchronous to `ck8_in`. It runs the registers, the watchdog, the sideband (two cycles a bit) and the reset synchronisers, so a dead `ck8_in` ends in a fail status and never hangs an access. The sequence times in this datasheet hold at 100 MHz. |
 
 ## Pins of the slice
@@ -61,7 +63,7 @@ The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampli
 | `sb_rx` | in | 2 | `clk_apb` | sideband from the other die |
 | transmit bumps | out | 18 | | lanes 0 to 15, spare 16 and clock lane 17, a 50 Ω source at tt at driver code 4 |
 | receive bumps | in | 18 | | unterminated, 170 fF of pad and ESD each |
-| `vref` | in | 1 | static | slicer reference near vdd/2. Feed it through some impedance with a decoupling capacitor, because every decision kicks it (the benches use vdd/2 through 500 Ω and 200 fF). |
+| `vref` | in | 1 | static | slicer reference near vdd/2. Feed it through some impedance with a decoupling capacitor, because each decision kicks it (the benches use vdd/2 through 500 Ω and 200 fF). |
 | `vdd`, `vdd_ck`, `vss` | supply | | | see Supplies and clocks |
 
 The sideband pins are logic signals. No driver or receiver for them between the dies has been designed.
@@ -75,9 +77,9 @@ Each lane connects to `phy_logic` as below. Widths are per lane.
 | `tx_word` (`d0` to `d7`) | in | 8 | rising edge of `tx_word_clk` | next eight bits, `d0` sent first. The logic launches a word on one rising edge of ck2 and `ser8` captures it on the next. |
 | `tx_word_clk` | out, from `txclk` | 1, shared | | ck2, 2 GHz |
 | `tx_rstb` | in, to `txclk` | 1, shared | asynchronous assert | holds the transmit dividers. `txclk` releases them on a falling edge of ck8. |
-| `zcode0` to `zcode2` | in | 3, shared | static | driver segments. Code 4 gives 50 Ω at tt, and every figure in this datasheet is at code 4. |
+| `zcode0` to `zcode2` | in | 3, shared | static | driver segments. Code 4 gives 50 Ω at tt, and all figures in this datasheet are at code 4. |
 | `rx_word` (`q0` to `q7`) | out | 8 | rising edge of `rx_word_clk` | eight received bits, `q0` the earliest, from the even slicer. `q` changes 3 to 13 ps after the falling edge of the word clock. |
-| `rx_word_clk` | out | 1 | | the lane's own 2 GHz word clock from its `rxdiv`, at its own phase |
+| `rx_word_clk` | out | 1 | | 2 GHz word clock from the lane's `rxdiv`, at a phase of its own |
 | `dsk_code` (`code0` to `code6`) | in | 7 | static | deskew code, changed only while the lane is not checked |
 | `rx_rstb` | in | 1, shared | asynchronous assert | holds `rxdiv`. The sampling clock must run for at least three ck periods while it is low. |
 | `rx_clk_en` | in, to `clkrx` | 1, shared | static | parks the received clock low in idle |
@@ -86,11 +88,11 @@ Each lane connects to `phy_logic` as below. Widths are per lane.
 
 The logic gives `lb_en` alone, so you must make `lb_enb` next to the switch. Drive both from a low-impedance static source close to the switch, because a weak or floating enable couples the transmit pad into the receive pad through the switch's gate overlap.
 
-The present logic has no port for your own data. It sends and checks only its own sweep pattern, markers with PRBS7 or PRBS31, and sort words.
+The present logic has no port for user data. It sends and checks only its sweep pattern, markers with PRBS7 or PRBS31, and sort words.
 
 ## Registers
 
-The registers sit on the APB port of `phy_logic` at 8-bit addresses. Every access completes in its access phase, whether or not the core clock runs. Addresses not listed read 0 and ignore writes.
+The registers sit on the APB port of `phy_logic` at 8-bit addresses. An access completes in its access phase, whether or not the core clock runs. Addresses not listed read 0 and ignore writes.
 
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -105,7 +107,7 @@ The registers sit on the APB port of `phy_logic` at 8-bit addresses. Every acces
 | | | 10 | R/W | 0 | hand the choice of each lane's run to the training code (pick wait) |
 | 0x04 | STATUS | 31:0 | R | 0x0001_0000, bits 8 and 9 live | see the STATUS table |
 | 0x08 | LANE_FAIL | 16:0 | R | 0 | lanes failed in the last sequence |
-| 0x0C | TRAIN_TIMEOUT | 15:0 | R/W | 4000 | watchdog of every sequence, in `clk_apb` cycles |
+| 0x0C | TRAIN_TIMEOUT | 15:0 | R/W | 4000 | watchdog of each sequence, in `clk_apb` cycles |
 | 0x10 | WAIT_TIMEOUT | 15:0 | R/W | 2048 | time-out of each wait of the sequencer, in core cycles |
 | 0x14 | SIDEBAND | 15:0 | R/W | 200 | acknowledgement time-out, in `clk_apb` cycles |
 | | | 19:16 | R/W | 15 | retries |
@@ -127,9 +129,9 @@ The registers sit on the APB port of `phy_logic` at 8-bit addresses. Every acces
 | | | 31 | R/W | 0 | lane failed |
 | 0x8C | TRANSITIONS | 16:0 | R | 0 | lanes whose checker saw a transition in the last coarse sweep |
 
-A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. Every CTRL write stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters reach `clk_apb` through a two-flop synchroniser bit by bit, so you should read them only while no sequence counts, for example after sort-done.
+A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. A CTRL write always stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters reach `clk_apb` through a two-flop synchroniser bit by bit, so you should read them only while no sequence counts, for example after sort-done.
 
-ZCODE resets to 7, which turns every driver segment on. That code has not been simulated. You should write 4 to ZCODE after reset, because every figure below was taken at code 4, and the training code does not write ZCODE.
+ZCODE resets to 7, which turns all driver segments on. That code has not been simulated. You should write 4 to ZCODE after reset, because the figures below were taken at code 4, and the training code does not write ZCODE.
 
 | STATUS bits | Meaning |
 |---|---|
@@ -153,7 +155,7 @@ ZCODE resets to 7, which turns every driver segment on. That code has not been s
 | 3 | no forwarded clock within the wait time-out |
 | 4 | the sideband got no acknowledgement after its retries |
 | 5 | more than one data lane failed, or the spare failed as well |
-| 6 | the locked check failed after every attempt |
+| 6 | the locked check failed after all attempts |
 | 7 | a lane's marker was not found or could not be aligned |
 | 8 | the named marker of a repair never came |
 | 9 | a lane lost its eye while recentring |
@@ -161,13 +163,13 @@ ZCODE resets to 7, which turns every driver segment on. That code has not been s
 
 ## Bringing up the link
 
-You run every sequence through the training code (`fw/`), which you link into the host of each die and give one `struct phy_port` with a read and a write function for that die's APB bus. Only the outcome `PHY_PASS` is a pass. The code never waits without limit, because every wait counts STATUS reads.
+You run the sequences through the training code (`fw/`), which you link into the host of each die and give one `struct phy_port` with a read and a write function for that die's APB bus. Only the outcome `PHY_PASS` is a pass. The code never waits without limit, because every wait counts STATUS reads.
 
 After power-up:
 
 1. Bring up `vdd` and `vdd_ck`, start `ck8_in` and `clk_apb`, and release `rst_n`. The logic releases `tx_rstb` sixteen `clk_apb` cycles later, and STATUS bit 8 shows the core clock once the transmit dividers run.
 2. Write 4 to ZCODE.
-3. Call `phy_cold_train` on both dies. The dies need not start together, because every sideband message is retried until the other die answers.
+3. Call `phy_cold_train` on both dies. The dies need not start together, because a sideband message is retried until the other die answers.
 4. Call `phy_recentre` whenever the temperature has moved by 10 °C or `vdd_ck` by 10 mV since the last training or recentre. The timing margin below assumes no more drift than that.
 5. Call `phy_idle` and `phy_wake` to park and restart the link. Train again after a wake that ends in fail reason 7.
 
@@ -181,21 +183,21 @@ After power-up:
 
 The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The ss figures, and the recentre with wires doubled, were read again from separate lane runs at ss at the same design (runs LS and LS2). The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
-**Cold training.** The receiving die asks the far die for PRBS7, steps every lane through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
+**Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
 
 **Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. A wake keeps the codes and the repair map, restarts the clock lane on a word boundary, releases `rx_rstb`, finds each lane's bit and word slip on the marker again and ends with the locked check. If that check fails, one recentre follows by itself.
 
-**Recentre.** Every lane is scanned over the recentre half-window (12 codes) either side of its code on the locked check and moves to the middle of its longest passing run. When the new code would come within the hop margin (6 codes) of a range end, the lane hops by one UI and finds its slips again. The lanes carry the logic's own pattern while a recentre runs.
+**Recentre.** Each lane is scanned over the recentre half-window (12 codes) either side of its code on the locked check and moves to the middle of its longest passing run. When the new code would come within the hop margin (6 codes) of a range end, the lane hops by one UI and finds its slips again. The lanes carry the logic's own pattern while a recentre runs.
 
-**Wafer sort.** `phy_sort` loops every lane back onto its own transmitter, presets every counter to 63, trains without repair, sends the sort word (two repeats of `0011111011000001`, runs of 1, 2 and 5 with zero disparity) and freezes the counters at sort-done before anything is parked. A counter is cleared once its lane's checker has seen eight clean words in a row and goes back to 63 whenever its lane delivers no word. A lane passes only at a count of 0. You should log the outcome, the fail reason and the sixteen counters of every die, and bin the die on the `pass` bits. Sort must run on an unbonded die, because with the 2 mm line hung on the transmit pad the loopback eye closes at ss (see Results). One sort run counts SORT_WORDS core words of 32 bits a lane, 32,768 bits at reset and at most 2.1 million bits (131 µs) at 65,535. A longer run also needs a TRAIN_TIMEOUT that outlasts training plus the run, at most 655 µs at 100 MHz. The 6.4e9 bits of the sort row are a model estimate, and a screen of that length on silicon would take about 3,050 runs of the longest length.
+**Wafer sort.** `phy_sort` loops each lane back onto the transmitter of the same die, presets the counters to 63, trains without repair, sends the sort word (two repeats of `0011111011000001`, runs of 1, 2 and 5 with zero disparity) and freezes the counters at sort-done before anything is parked. A counter is cleared once its lane's checker has seen eight clean words in a row and goes back to 63 whenever its lane delivers no word. A lane passes only at a count of 0. You should log the outcome, the fail reason and the sixteen counters of every die, and bin the die on the `pass` bits. Sort must run on an unbonded die, because with the 2 mm line hung on the transmit pad the loopback eye closes at ss (see Results). One sort run counts SORT_WORDS core words of 32 bits a lane, 32,768 bits at reset and at most 2.1 million bits (131 µs) at 65,535. The watchdog counts TRAIN_TIMEOUT `clk_apb` cycles over the whole sequence (40 µs at reset and 100 MHz, at most 655 µs), so for a longer run you must raise `train_timeout` in the settings until it outlasts the training and the run together. The 6.4e9 bits of the sort row are a model estimate, and a screen of that length on silicon would take about 3,050 runs of the longest length.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), named CI, unless another run is named. The design has not changed since that run. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), named CI, unless another run is named. The design has not changed since that run. The runs are:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `.ci/run` at 6615822, every bench at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
+| CI | `.ci/run` at 6615822, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
 | DF | `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1`, run alone at the next commit, because bench `deskew` at ff was stopped in CI by its former 20-minute limit | schematic |
 | DS | `signoff sim signoff/lane.toml deskew --corner C --at wscale=1` for C in tt and ss, run alone at the same design (Deskew line guide, Results) | schematic |
 | LS, LS2 | `signoff sim signoff/lane.toml lane --corner ss`, at wscale = 1 and at wscale = 2, run apart at the same design. Their row figures equal those of CI. | schematic for the lane, model for the budget |
@@ -282,7 +284,7 @@ Each of these stands in `signoff/pending`, which CI prints.
 
 ## Energy
 
-Energy per bit is taken from the supply currents of the lane run over its bits after 3.5 ns. A data lane is charged its own transmitter, receiver, deskew line and `ckgen` in full, an eighteenth of `txclk`, and a sixteenth of the clock lane's transmitter, `clkrx` and spine. The logic is not included.
+Energy per bit is taken from the supply currents of the lane run over its bits after 3.5 ns. A data lane is charged its transmitter, receiver, deskew line and `ckgen` in full, an eighteenth of `txclk`, and a sixteenth of the clock lane's transmitter, `clkrx` and spine. The logic is not included.
 
 | Corner | Energy | Source, run |
 |---|---|---|
@@ -297,7 +299,7 @@ The limit of 0.6 pJ/bit holds at tt. At ss (run LS) the charged power of 2.70 mW
 |---|---|---|---|
 | data transmitter (`vdd_tx`) | 1.790 mW | all | 1.790 mW |
 | data receiver (`vdd_rx`) | 0.189 mW | all | 0.189 mW |
-| own deskew line and `ckgen` (`vdd_ck`) | 0.268 mW | all | 0.268 mW |
+| the lane's deskew line and `ckgen` (`vdd_ck`) | 0.268 mW | all | 0.268 mW |
 | transmit clocks (`vdd_txclk`) | 3.705 mW | 1/18 | 0.206 mW |
 | clock-lane transmitter (`vdd_cktx`) | 2.949 mW | 1/16 | 0.184 mW |
 | `clkrx` and spine (`vdd_ckspine`) | 0.932 mW | 1/16 | 0.058 mW |
@@ -314,7 +316,7 @@ The link model builds a pulse-response statistical eye at the receive pad from b
 | drift since the last recentre | 10 °C and 10 mV of `vdd_ck`, through the simulated drift of the trained code |
 | slicer offset | three times its simulated sigma (10 seeds of the slicer bench) |
 | slicer noise | its simulated input-referred noise |
-| data | every bit an independent fair coin, neighbours switching on the victim's edges |
+| data | each bit an independent fair coin, neighbours switching on the victim's edges |
 
 The margin is the statistical eye width at 1e-12, less the centring error of the trained code, the clock path's duty-cycle error and the drift since the last recentre. Every term is taken at the code that the training code trained on the model's lane file.
 
@@ -344,7 +346,7 @@ The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.
 
 ## Error rates
 
-A short simulation proves no low error rate, and ngspice's devices make no noise in a transient, so every count below is given with its bits.
+A short simulation proves no low error rate, and ngspice's devices make no noise in a transient, so each count below is given with its bits.
 
 | Run | Bits | Errors | What it bounds |
 |---|---|---|---|
@@ -363,15 +365,15 @@ The sort estimate reads the loopback bathtub at the eye centre moved by the cent
 |---|---|---|
 | `doc/plots/lane_eye_tt.png` | pattern eye at the receive pad at tt, about 180 bits, with the ck and ckb sampling instants | schematic, CI, `make plots` |
 | `doc/plots/bathtub_ss.png` | bathtub at the slicer threshold at ss, mission with and without jitter and loopback with jitter | model, CI, `make bathtub` |
-| `doc/plots/training_tt.png` | die 1's coarse pass maps, the run that the training code picked and the trained code of every lane, with lane 5 closed and repaired | model, TB, `make training-plot` |
-| `doc/plots/sort_tt.png` | die 0's sort counters, 0 on every lane but lane 5, whose word clock the bench kills | model, TB, `make training-plot` |
+| `doc/plots/training_tt.png` | die 1's coarse pass maps, the run that the training code picked and the trained code of each lane, with lane 5 closed and repaired | model, TB, `make training-plot` |
+| `doc/plots/sort_tt.png` | die 0's sort counters, 0 on all lanes but lane 5, whose word clock the bench kills | model, TB, `make training-plot` |
 | `doc/plots/channel_loss.png` | S21 of the victim line with near-end and far-end crosstalk, 2.17 dB at 8 GHz | channel netlist in ngspice at tt, `python3 model/plot_channel.py` |
 
 ## Open items
 
 - The logic has not been through the OpenROAD flow, so its timing, its routing and its size on the PDK's cells are unknown. Its generic size is well over the budget.
-- No layout is drawn. Every wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
+- No layout is drawn. All wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
 - At ss with wires doubled the lane loses every even bit in `rxdiv`, and the model's timing margin falls to 0.204 UI.
 - The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4 has been simulated. ZCODE resets to 7.
-- The present logic has no port for your own data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
+- The present logic has no port for user data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
 - The crossed corners miss in three cases listed above.

@@ -342,7 +342,7 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 | supply sensitivity of the clock path | 0.175 ps/mV | 0.235 ps/mV |
 | drift per °C and per mV | 0.172, −0.266 | 0.209, −0.328 |
 
-The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, most of it the random part, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
+The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
 
 ## Error rates
 

@@ -203,7 +203,7 @@ The figures below come from one `.ci/run` in a clean clone at commit 6615822 (`s
 | LS, LS2 | `signoff sim signoff/lane.toml lane --corner ss`, at wscale = 1 and at wscale = 2, run apart at the same design. Their row figures equal those of CI. | schematic for the lane, model for the budget |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
-Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The spec check of CI ended in ERROR with 29 of its 39 items passed. The ten others are the four deskew rows at ff, which had no figure in CI and are met in run DF, and the six flow rows, which are not built.
+Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended in ERROR with 29 of its 39 items passed. The ten others are the four deskew rows at ff, which had no figure in CI and are met in run DF, and the six flow rows, which are not built.
 
 ### Rows of the specification
 

@@ -43,7 +43,7 @@ Resistors and capacitors are ideal, because the PDK has none. Each local net car
 | `vdd_ck` | `clkrx`, `clkspine`, and the `dsk_line` and `ckgen` of each lane | 0.665 to 0.735 V, filtered. The link model assumes 2 mV rms of noise on it. |
 | `vss` | ground | |
 
-The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At ss the trained code's delay moves 0.175 ps for each mV, and the noise that would leave exactly 0.25 UI of timing margin is 3.72 mV rms (model estimate, run LS below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
+The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At the trained code the delay moves 0.160 ps for each mV at tt and 0.175 ps at ss. The rail noise that would leave exactly 0.25 UI of timing margin is 7.93 mV rms at tt, 3.72 mV rms at ss and 16.1 mV rms at ff (model estimates, run CI2 below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
 
 | Clock | Frequency | Requirement |
 |---|---|---|
@@ -178,10 +178,10 @@ After power-up:
 | Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 8.63 µs at tt, ss and ff | 440 |
 | Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.42 µs at tt, ss and ff | 45 |
 | Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 2.90 µs at tt, 2.14 µs at ss, 4.06 µs at ff, 1.82 µs at ss with wires doubled | 160 at tt |
-| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt and ss | 382 |
+| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt, ss and ff | 382 |
 | Idle | `phy_idle`, 0x502 | not measured | |
 
-The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The ss figures, and the recentre with wires doubled, were read again from separate lane runs at ss at the same design (runs LS and LS2). The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner, and the recentre with wires doubled comes from run LS2. The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
 
@@ -199,7 +199,7 @@ The figures below come from one `.ci/run` in a clean clone at commit 6615822 (`s
 |---|---|---|
 | CI | `.ci/run` at 6615822, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
 | DF | `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1`, run alone at the next commit, because bench `deskew` at ff was stopped in CI by its former 20-minute limit | schematic |
-| DS | `signoff sim signoff/lane.toml deskew --corner C --at wscale=1` for C in tt and ss, run alone at the same design (Deskew line guide, Results) | schematic |
+| CI2 | bench logs of a second `.ci/run` in a clean clone at 3264b44, whose design is that of 6615822. Each figure that CI2 and CI both print is the same. | as CI |
 | LS, LS2 | `signoff sim signoff/lane.toml lane --corner ss`, at wscale = 1 and at wscale = 2, run apart at the same design. Their row figures equal those of CI. | schematic for the lane, model for the budget |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
@@ -251,10 +251,10 @@ These rows come from the design review of the plan and from the hazards of the c
 | `lane_sample_offset` | at most 6.25 ps | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps (stretch) | schematic, CI | met |
 | `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 200 | | schematic, CI | met |
 | `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI, ff from DF | met |
-| `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, DS, ff from DF | met |
+| `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI2, ff from DF | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.52 ps) | (1.73 ps) | (0.15 ps) | 0.39 ps | block simulation in bench `model`, CI | met |
 
-The swing figures of `deskew_swing` at tt and ss are taken from run DS, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are those of the Transmitter guide, section Driver impedance, whose pull-up and pull-down figures equal those of CI. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The swing figures of `deskew_swing` at tt and ss are taken from run CI2, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are those of the Transmitter guide, section Driver impedance, whose pull-up and pull-down figures equal those of CI. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
 ### Rows not met and parts not built
 
@@ -322,25 +322,27 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 
 | Figure (model estimate) | tt | ss | ff | ss, wires doubled | Run |
 |---|---|---|---|---|---|
-| statistical eye at 1e-12 | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 219 mV, 0.328 UI | CI |
+| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 219.0 mV, 0.328 UI | CI2, LS2 with wires doubled |
 | timing margin at 1e-12 | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | CI |
 | clock path duty-cycle error | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | CI |
+| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 191.0 mV, 0.256 UI | CI2, LS2 with wires doubled |
 
-| Timing budget at ss, in ps (model estimate) | ss, code 25 (LS) | ss with wires doubled, code 43 (LS2) |
-|---|---|---|
-| Δτ, clock path delay beyond the data's | 219.8 | 280.1 |
-| eye width at 1e-12 without jitter | 36.00 | 31.50 |
-| eye width at 1e-12 with jitter | 24.50 | 20.50 |
-| centring error | 0.90 | 2.00 |
-| duty-cycle error | 1.73 | 0.39 |
-| drift since the last recentre | 4.37 | 5.37 |
-| timing margin | 17.49 (0.280 UI) | 12.74 (0.204 UI) |
-| untracked transmitter jitter, random | 0.44 rms | 0.41 rms |
-| untracked tones at 2 and 4 GHz, peak | 1.96, 0.74 | 1.96, 0.74 |
-| `vdd_ck` noise through the clock path | 0.35 rms | 0.47 rms |
-| random jitter at the sampling instant | 0.75 rms | 0.80 rms |
-| supply sensitivity of the clock path | 0.175 ps/mV | 0.235 ps/mV |
-| drift per °C and per mV | 0.172, −0.266 | 0.209, −0.328 |
+| Timing budget, in ps (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 43 |
+|---|---|---|---|---|
+| Δτ, clock path delay beyond the data's | 162.5 | 219.8 | 159.6 | 280.1 |
+| eye width at 1e-12 without jitter | 47.00 | 36.00 | 56.00 | 31.50 |
+| eye width at 1e-12 with jitter | 32.00 | 24.50 | 41.50 | 20.50 |
+| centring error | 3.55 | 0.90 | 2.41 | 2.00 |
+| duty-cycle error | 0.52 | 1.73 | 0.15 | 0.39 |
+| drift since the last recentre | 3.40 | 4.37 | 3.29 | 5.37 |
+| timing margin | 24.53 (0.393 UI) | 17.49 (0.280 UI) | 35.66 (0.571 UI) | 12.74 (0.204 UI) |
+| untracked transmitter jitter, random, rms | 0.40 | 0.44 | 0.40 | 0.41 |
+| untracked tones at 2 and 4 GHz, peak | 1.71, 1.78 | 1.96, 0.74 | 1.69, 1.81 | 1.96, 0.74 |
+| `vdd_ck` noise through the clock path, rms | 0.32 | 0.35 | 0.27 | 0.47 |
+| random jitter at the sampling instant, rms | 0.72 | 0.75 | 0.70 | 0.80 |
+| supply sensitivity of the clock path, ps/mV | 0.160 | 0.175 | 0.137 | 0.235 |
+| drift, ps per °C and per mV | 0.143, −0.196 | 0.172, −0.266 | 0.150, −0.179 | 0.209, −0.328 |
+| run | CI2 | CI2 | CI2 | LS2 |
 
 The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
 
@@ -357,7 +359,7 @@ A short simulation proves no low error rate, and ngspice's devices make no noise
 | logic bench (logic, CI) | 5,961 whole-word checks | 0 failures | the logic's function on the model's lane files |
 | sort estimate (model, CI) | 6.4e9 a corner | 0 | a Poisson draw with a fixed seed on the model's loopback error rate |
 
-The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is 5.9e-88 a bit at ss (LS) and 1.0e-40 at ss with wires doubled (LS2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
+The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is under 1e-300 a bit at tt and ff (the model's floor), 5.9e-88 at ss (CI2) and 1.0e-40 at ss with wires doubled (LS2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
 
 ## Plots
 

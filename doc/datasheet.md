@@ -181,7 +181,7 @@ After power-up:
 | Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt, ss and ff | 382 |
 | Idle | `phy_idle`, 0x502 | not measured | |
 
-The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner, and the recentre with wires doubled comes from run LS2. The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner and with wires doubled. The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
 
@@ -245,7 +245,7 @@ These rows come from the design review of the plan and from the hazards of the c
 |---|---|---|---|---|---|---|---|
 | `driver_pullup` (stretch) | 42 to 62 Ω | 49.6 Ω | 59.8 Ω | 41.4 Ω | | schematic, CI | missed at ff |
 | `driver_pulldown` (stretch) | 42 to 62 Ω | 49.7 Ω | 58.9 Ω | 41.8 Ω | | schematic, CI | missed at ff |
-| `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI | met |
+| `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI2 | met |
 | `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
 | `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
 | `lane_sample_offset` | at most 6.25 ps | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps (stretch) | schematic, CI | met |
@@ -254,7 +254,7 @@ These rows come from the design review of the plan and from the hazards of the c
 | `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI2, ff from DF | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.52 ps) | (1.73 ps) | (0.15 ps) | 0.39 ps | block simulation in bench `model`, CI | met |
 
-The swing figures of `deskew_swing` at tt and ss are taken from run CI2, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are those of the Transmitter guide, section Driver impedance, whose pull-up and pull-down figures equal those of CI. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The swing figures of `deskew_swing` at tt and ss are taken from run CI2, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are taken from CI2 for the same reason. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
 ### Rows not met and parts not built
 
@@ -322,12 +322,12 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 
 | Figure (model estimate) | tt | ss | ff | ss, wires doubled | Run |
 |---|---|---|---|---|---|
-| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 219.0 mV, 0.328 UI | CI2, LS2 with wires doubled |
+| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 219.0 mV, 0.328 UI | CI2 |
 | timing margin at 1e-12 | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | CI |
 | clock path duty-cycle error | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | CI |
-| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 191.0 mV, 0.256 UI | CI2, LS2 with wires doubled |
+| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 191.0 mV, 0.256 UI | CI2 |
 
-| Timing budget, in ps (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 43 |
+| Timing budget in ps, run CI2 (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 43 |
 |---|---|---|---|---|
 | Δτ, clock path delay beyond the data's | 162.5 | 219.8 | 159.6 | 280.1 |
 | eye width at 1e-12 without jitter | 47.00 | 36.00 | 56.00 | 31.50 |
@@ -342,7 +342,6 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 | random jitter at the sampling instant, rms | 0.72 | 0.75 | 0.70 | 0.80 |
 | supply sensitivity of the clock path, ps/mV | 0.160 | 0.175 | 0.137 | 0.235 |
 | drift, ps per °C and per mV | 0.143, −0.196 | 0.172, −0.266 | 0.150, −0.179 | 0.209, −0.328 |
-| run | CI2 | CI2 | CI2 | LS2 |
 
 The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
 
@@ -359,7 +358,7 @@ A short simulation proves no low error rate, and ngspice's devices make no noise
 | logic bench (logic, CI) | 5,961 whole-word checks | 0 failures | the logic's function on the model's lane files |
 | sort estimate (model, CI) | 6.4e9 a corner | 0 | a Poisson draw with a fixed seed on the model's loopback error rate |
 
-The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is under 1e-300 a bit at tt and ff (the model's floor), 5.9e-88 at ss (CI2) and 1.0e-40 at ss with wires doubled (LS2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
+The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is under 1e-300 a bit at tt and ff (the model's floor), 5.9e-88 at ss and 1.0e-40 at ss with wires doubled (CI2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
 
 ## Plots
 

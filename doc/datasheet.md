@@ -214,7 +214,7 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `lane_eye_height` | at least 220 mV | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV (stretch) | schematic, CI | met |
 | `lane_eye_width` | at least 0.55 UI | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI (stretch) | schematic, CI | met |
 | `lane_prbs_tt`, `lane_bits_tt` | 0 errors, at least 127 bits, tt | 0 of 171 | | | | schematic, CI | met |
-| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164, no row) | schematic, CI | met |
+| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164 in CI2, no row) | schematic, CI | met |
 | `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.169) | (0.242) | (0.172) | schematic, CI | met |
 | `model_eye_height_agreement` | at most 20 % | 4.4 % | 6.1 % | 0.0 % | (8.8 %) | schematic against model, CI | met |
 | `model_eye_width_agreement` | at most 20 % | 7.7 % | 18.2 % | 4.8 % | (26.4 %) | schematic against model, CI | met |
@@ -352,7 +352,7 @@ A short simulation proves no low error rate, and ngspice's devices make no noise
 | Run | Bits | Errors | What it bounds |
 |---|---|---|---|
 | lane, tt, ss, ff (schematic, CI) | 171 at each corner | 0 | a rate under 1.8e-2 at 95 % confidence, nothing lower |
-| lane, ss with wires doubled (schematic, CI) | 164 | 40 | the divider fault listed above |
+| lane, ss with wires doubled (schematic, CI2) | 164 | 40 | the divider fault listed above |
 | loopback, tt, ss, ff and ss with wires doubled (schematic, CI) | 133 each | 0 | a rate under 2.3e-2 at 95 % confidence |
 | divider order, two start states (schematic, CI) | 192, 192, 200 | 0 | bit order only |
 | logic bench (logic, CI) | 5,961 whole-word checks | 0 failures | the logic's function on the model's lane files |

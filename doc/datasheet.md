@@ -207,14 +207,14 @@ Bench `lane` compares 171 received bits with those sent at each corner (164 at s
 
 ### Rows of the specification
 
-Figures in parentheses are printed by the bench at a corner that the row does not judge.
+Figures in parentheses are printed by the bench at a corner that the row does not judge. Those with wires doubled come from CI2, because no row of CI records them.
 
 | Row | Limit | tt | ss | ff | ss, wires doubled (`_wire2` row) | Source, run | Verdict |
 |---|---|---|---|---|---|---|---|
 | `lane_eye_height` | at least 220 mV | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV (stretch) | schematic, CI | met |
 | `lane_eye_width` | at least 0.55 UI | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI (stretch) | schematic, CI | met |
 | `lane_prbs_tt`, `lane_bits_tt` | 0 errors, at least 127 bits, tt | 0 of 171 | | | | schematic, CI | met |
-| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164 in CI2, no row) | schematic, CI | met |
+| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164, no row) | schematic, CI | met |
 | `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.169) | (0.242) | (0.172) | schematic, CI | met |
 | `model_eye_height_agreement` | at most 20 % | 4.4 % | 6.1 % | 0.0 % | (8.8 %) | schematic against model, CI | met |
 | `model_eye_width_agreement` | at most 20 % | 7.7 % | 18.2 % | 4.8 % | (26.4 %) | schematic against model, CI | met |
@@ -291,7 +291,7 @@ Energy per bit is taken from the supply currents of the lane run over its bits a
 | tt | 0.198 pJ/bit | schematic, CI |
 | ss | 0.169 pJ/bit | schematic, CI |
 | ff | 0.242 pJ/bit | schematic, CI |
-| ss, wires doubled | 0.172 pJ/bit | schematic, CI |
+| ss, wires doubled | 0.172 pJ/bit | schematic, CI2 |
 
 The limit of 0.6 pJ/bit holds at tt. At ss (run LS) the charged power of 2.70 mW splits as follows.
 

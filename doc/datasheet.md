@@ -181,7 +181,7 @@ After power-up:
 | Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt, ss and ff | 382 |
 | Idle | `phy_idle`, 0x502 | not measured | |
 
-The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner and with wires doubled. The access counts come from the training code guide's run on the committed tt lane file. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner and with wires doubled. The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
 
@@ -199,7 +199,7 @@ The figures below come from one `.ci/run` in a clean clone at commit 6615822 (`s
 |---|---|---|
 | CI | `.ci/run` at 6615822, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
 | DF | `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1`, run alone at the next commit, because bench `deskew` at ff was stopped in CI by its former 20-minute limit | schematic |
-| CI2 | bench logs of a second `.ci/run` in a clean clone at 3264b44, whose design is that of 6615822. Each figure that CI2 and CI both print is the same. | as CI |
+| CI2 | bench logs of a second `.ci/run` in a clean clone at 3264b44, whose design is that of 6615822. Each figure of CI in this datasheet that CI2 also printed reads the same there. | as CI |
 | LS | `signoff sim signoff/lane.toml lane --corner ss`, run apart at the same design. Its row figures equal those of CI. | schematic |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 

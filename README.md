@@ -15,16 +15,16 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), except the deskew figures at ff. Its spec check ended in ERROR with 29 of 39 items passed, because the deskew bench at ff was stopped by its 20-minute limit before it printed a figure, so the four deskew rows at ff have no figure there, and the six flow rows are pending. The bench's limit is now 45 minutes, and the deskew figures at ff come from `signoff sim signoff/lane.toml deskew --corner ff` at the next commit, run alone. The whole CI has not been run again since. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 99ead45 (93 minutes on 8 cores, 26 of them the four planted faults). Later commits change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
-| Lane bit errors, bits compared | 0 of 171 | 0 of 171 | 0 of 171 | 40 of 164 | 0 errors, 127 bits or more | `lane` |
+| Lane bit errors, bits compared | 0 of 171 | 0 of 171 | 0 of 171 | 0 of 164 | 0 errors, 127 bits or more | `lane` |
 | Lane eye height at the slicer input | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV | at least 220 mV | `lane` |
 | Lane eye width at the slicer input | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI | at least 0.55 UI | `lane` |
-| Deskew code trained on the model by the training code | 26 | 25 | 59 | 43 |  | `lane` |
-| Sampling edge from the eye centre, worse of ck and ckb | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps | at most 6.25 ps (design target) | `lane` |
-| Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.169 pJ/bit | 0.242 pJ/bit | 0.172 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
+| Deskew code trained on the model by the training code | 26 | 25 | 59 | 44 |  | `lane` |
+| Sampling edge from the eye centre, worse of ck and ckb | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps | at most 6.25 ps (design target) | `lane` |
+| Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.168 pJ/bit | 0.242 pJ/bit | 0.176 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
 | Model against the lane, eye height error | 4.4 % | 6.1 % | 0.0 % | 8.8 % | at most 20 % | `lane` |
 | Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
 | Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
@@ -35,24 +35,24 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 6615822 (
 | Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
 | Slicer worst offset over 30 seeds, no trim | 23.2 mV | 23.3 mV | 23.2 mV |  | at most 40 mV | `slicer` |
 | Slicer offset sigma, input-referred noise | 9.98 mV, 1.52 mV rms | 10.11 mV, 1.76 mV rms | 9.99 mV, 1.50 mV rms |  |  | `slicer` |
-| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 8.63 µs | 8.63 µs | 8.63 µs | 8.63 µs | at most 16 µs | `model` |
-| Wake to the first checked word (model, training code) | 0.42 µs | 0.42 µs | 0.42 µs | 0.42 µs | at most 1 µs | `model` |
-| Timing margin at 1e-12, at the trained code (model estimate) | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | at least 0.25 UI (stretch rows) | `model` |
-| Clock path duty error charged in the margin (block simulation) | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | 2 ps (design target) | `model` |
-| Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 219 mV, 0.328 UI |  | `model` |
+| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 10.21 µs | 10.21 µs | 10.21 µs | 10.21 µs | at most 16 µs | `model` |
+| Wake to the first checked word (model, training code) | 0.48 µs | 0.48 µs | 0.48 µs | 0.48 µs | at most 1 µs | `model` |
+| Timing margin at 1e-12, at the trained code (model estimate) | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | at least 0.25 UI (stretch rows) | `model` |
+| Clock path duty error charged in the margin (block simulation) | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | 2 ps (design target) | `model` |
+| Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 218 mV, 0.312 UI |  | `model` |
 | Sort run, errors in 6.4e9 bits (model estimate) | 0 | 0 | 0 |  | 0 (stretch row) | `model` |
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
 | Logic bench failures, checks, unknown outputs after reset | 0, 5961, 0 | | | | 0, 1,000 or more, 0 | `logic` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
-| Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
+| Bits out of order over two divider start states | 0 of 200 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
 
 The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, with 1 ps tones at 2 and 4 GHz, 0.5 ps rms of random jitter in the receive clock path, 2 mV rms on `vdd_ck`, the slicer's simulated offset at three sigma and its simulated noise, and a drift of 10 °C and 10 mV since the last recentre (`doc/model.md`). The timing margin is taken at the code that the training code trained on the model's lane file, and the model's own choice of code is printed beside it. The sort estimate is a seeded Poisson draw on the loopback error rate of the model.
 
-The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the model's tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
+The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the committed tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
 
-The logic's OpenROAD flow and its layout fault and the word-interface timing are not built yet. Not met are the model's timing margin at ss with wires doubled (a stretch row), the lane's received data at ss with wires doubled, where the receive divider's quadrature flop stops, the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic's OpenROAD flow, its layout fault and the word-interface timing are not built yet, so the six flow rows stand open, and the logic synthesises to 48,557 generic cells against the 25,000 of the plan. Not met are the model's timing margin at ss with wires doubled (0.191 UI, a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 
@@ -70,7 +70,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (57 minutes on 8 cores in the last run that ended, before the floorplan's nets, the reworked deskew line and the fourth planted fault; the run at 6615822 had spent an hour on its benches alone when these figures were taken), and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (92 minutes on 8 cores in the run above: 66 for the benches, most of it the four lane runs, and 26 for the planted faults), and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

@@ -43,7 +43,7 @@ Resistors and capacitors are ideal, because the PDK has none. Each local net car
 | `vdd_ck` | `clkrx`, `clkspine`, and the `dsk_line` and `ckgen` of each lane | 0.665 to 0.735 V, filtered. The link model assumes 2 mV rms of noise on it. |
 | `vss` | ground | |
 
-The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At the trained code the delay moves 0.160 ps for each mV at tt and 0.175 ps at ss. The rail noise that would leave exactly 0.25 UI of timing margin is 7.93 mV rms at tt, 3.72 mV rms at ss and 16.1 mV rms at ff (model estimates, run CI2 below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
+The clock path's delay moves with `vdd_ck`, so noise on that rail becomes sampling error. At the trained code the delay moves 0.158 ps for each mV at tt and 0.176 ps at ss. The rail noise that would leave exactly 0.25 UI of timing margin is 8.25 mV rms at tt, 3.71 mV rms at ss and 16.0 mV rms at ff (model estimates, run CI below). You should keep `vdd_ck` separate from the transmitters' and the logic's rails. The lane simulations split the rails further to charge their energy (`vdd_tx`, `vdd_txclk`, `vdd_cktx`, `vdd_rx`, `vdd_ck`, `vdd_ckspine`), all at the corner's VDD.
 
 | Clock | Frequency | Requirement |
 |---|---|---|
@@ -175,13 +175,13 @@ After power-up:
 
 | Sequence | Call, CTRL written | Time (model) | APB accesses |
 |---|---|---|---|
-| Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 8.63 µs at tt, ss and ff | 440 |
-| Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.42 µs at tt, ss and ff | 45 |
-| Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 2.90 µs at tt, 2.14 µs at ss, 4.06 µs at ff, 1.82 µs at ss with wires doubled | 160 at tt |
-| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 7.08 µs at tt, ss and ff | 382 |
+| Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 10.21 µs at tt, ss and ff | 519 |
+| Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.48 µs at tt, ss and ff | 48 |
+| Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 4.72 µs at tt, 3.22 µs at ss, 7.26 µs at ff, 2.84 µs at ss with wires doubled | 254 at tt |
+| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 8.64 µs at tt, ss and ff | 461 |
 | Idle | `phy_idle`, 0x502 | not measured | |
 
-The times come from bench `model` of the CI run at 6615822 (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The second clean-clone run CI2 printed the same times at every corner and with wires doubled. The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+The times come from bench `model` of run CI (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The logic judges the lanes of a sweep, an alignment or a recentre one lane a cycle, which makes these times longer than those of the earlier logic (cold training 8.63 µs, wake 0.42 µs). The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
 
@@ -193,44 +193,41 @@ The times come from bench `model` of the CI run at 6615822 (see Results), whose 
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone at commit 6615822 (`signoff run signoff/lane.toml` on 8 cores), named CI, unless another run is named. The design has not changed since that run. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit 99ead45 (`signoff run signoff/lane.toml` on 8 cores, 93 minutes in all, 26 minutes of them the four planted faults), named CI, unless another run is named. Later commits change only documents. The runs are:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `.ci/run` at 6615822, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
-| DF | `signoff sim signoff/lane.toml deskew --corner ff --at wscale=1`, run alone at the next commit, because bench `deskew` at ff was stopped in CI by its former 20-minute limit | schematic |
-| CI2 | bench logs of a second `.ci/run` in a clean clone at 3264b44, whose design is that of 6615822. Each figure of CI in this datasheet that CI2 also printed reads the same there. | as CI |
-| LS | `signoff sim signoff/lane.toml lane --corner ss`, run apart at the same design. Its row figures equal those of CI. | schematic |
+| CI | `.ci/run` at 99ead45, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
-Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended in ERROR with 29 of its 39 items passed. The ten others are the four deskew rows at ff, which had no figure in CI and are met in run DF, and the six flow rows, which are not built.
+Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended OPEN with 33 of its 39 items passed. The six others are the flow rows, which stand in `signoff/pending`.
 
 ### Rows of the specification
 
-Figures in parentheses are printed by the bench at a corner that the row does not judge. Those with wires doubled come from CI2, because no row of CI records them.
+Figures in parentheses are printed by the bench at a corner that the row does not judge.
 
 | Row | Limit | tt | ss | ff | ss, wires doubled (`_wire2` row) | Source, run | Verdict |
 |---|---|---|---|---|---|---|---|
 | `lane_eye_height` | at least 220 mV | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV (stretch) | schematic, CI | met |
 | `lane_eye_width` | at least 0.55 UI | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI (stretch) | schematic, CI | met |
 | `lane_prbs_tt`, `lane_bits_tt` | 0 errors, at least 127 bits, tt | 0 of 171 | | | | schematic, CI | met |
-| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (40 of 164, no row) | schematic, CI | met |
-| `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.169) | (0.242) | (0.172) | schematic, CI | met |
+| `lane_prbs`, `lane_bits` | 0 errors, at least 127 bits | 0 of 171 | 0 of 171 | 0 of 171 | (0 of 164, no row) | schematic, CI | met |
+| `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.168) | (0.242) | (0.176) | schematic, CI | met |
 | `model_eye_height_agreement` | at most 20 % | 4.4 % | 6.1 % | 0.0 % | (8.8 %) | schematic against model, CI | met |
 | `model_eye_width_agreement` | at most 20 % | 7.7 % | 18.2 % | 4.8 % | (26.4 %) | schematic against model, CI | met |
 | `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic, CI | met |
 | `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic, CI | met |
 | `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic, CI | met |
-| `deskew_step` | at most 4 ps | 1.44 ps | 2.01 ps | 1.29 ps | 3.47 ps (stretch) | schematic, CI, ff from DF | met |
-| `deskew_monotonic` | smallest step at least 0 ps | 0.83 ps | 0.53 ps | 0.85 ps | (1.45 ps) | schematic, CI, ff from DF | met |
-| `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI, ff from DF | met |
+| `deskew_step` | at most 4 ps | 1.44 ps | 2.01 ps | 1.29 ps | 3.47 ps (stretch) | schematic, CI | met |
+| `deskew_monotonic` | smallest step at least 0 ps | 0.83 ps | 0.53 ps | 0.85 ps | (1.45 ps) | schematic, CI | met |
+| `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI | met |
 | `slicer_offset` | at most 40 mV | 23.2 mV | 23.3 mV | 23.2 mV | | schematic, CI | met |
 | `slicer_seeds` | at least 30 | 30 | 30 | 30 | | schematic, CI | met |
 | `channel_loss` | at least 2.0 dB at tt | 2.17 dB | (2.37 dB) | (1.96 dB) | | channel netlist in ngspice, CI | met |
 | `channel_pulse` | at most 5 % | 0.72 % | 0.74 % | 0.83 % | | channel netlist in ngspice, CI | met |
-| `cold_training` | at most 16 µs | 8.63 µs | 8.63 µs | 8.63 µs | (8.63 µs) | model, CI | met |
-| `wake` | at most 1 µs | 0.42 µs | 0.42 µs | 0.42 µs | (0.42 µs) | model, CI | met |
-| `timing_margin` (stretch) | at least 0.25 UI | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | model, CI | met, missed with wires doubled |
+| `cold_training` | at most 16 µs | 10.21 µs | 10.21 µs | 10.21 µs | (10.21 µs) | model, CI | met |
+| `wake` | at most 1 µs | 0.48 µs | 0.48 µs | 0.48 µs | (0.48 µs) | model, CI | met |
+| `timing_margin` (stretch) | at least 0.25 UI | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | model, CI | met, missed with wires doubled |
 | `sort_errors` (stretch) | 0 | 0 | 0 | 0 | | model, CI | met |
 | `sort_bits` (stretch) | at least 6.4e9 | 6.4e9 | 6.4e9 | 6.4e9 | | model, CI | met |
 | `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 5,961 | | | | logic, CI | met |
@@ -245,16 +242,16 @@ These rows come from the design review of the plan and from the hazards of the c
 |---|---|---|---|---|---|---|---|
 | `driver_pullup` (stretch) | 42 to 62 Ω | 49.6 Ω | 59.8 Ω | 41.4 Ω | | schematic, CI | missed at ff |
 | `driver_pulldown` (stretch) | 42 to 62 Ω | 49.7 Ω | 58.9 Ω | 41.8 Ω | | schematic, CI | missed at ff |
-| `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI2 | met |
+| `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI | met |
 | `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
 | `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
-| `lane_sample_offset` | at most 6.25 ps | 4.74 ps | 2.68 ps | 2.15 ps | 3.11 ps (stretch) | schematic, CI | met |
-| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 200 | | schematic, CI | met |
-| `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI, ff from DF | met |
-| `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI2, ff from DF | met |
-| `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.52 ps) | (1.73 ps) | (0.15 ps) | 0.39 ps | block simulation in bench `model`, CI | met |
+| `lane_sample_offset` | at most 6.25 ps | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps (stretch) | schematic, CI | met |
+| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 200 | 0 of 192 | 0 of 200 | | schematic, CI | met |
+| `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI | met |
+| `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI | met |
+| `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.46 ps) | (1.70 ps) | (0.07 ps) | 0.44 ps | block simulation in bench `model`, CI | met |
 
-The swing figures of `deskew_swing` at tt and ss are taken from run CI2, because those of CI were not recorded. CI passed the row at both corners. The resistor shares are taken from CI2 for the same reason. The swing reads above 100 % because the output overshoots the rails by a few millivolts.
+The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
 ### Rows not met and parts not built
 
@@ -263,12 +260,11 @@ Each of these stands in `signoff/pending`, which CI prints.
 | Item | Best figure | Reason |
 |---|---|---|
 | six flow rows | none | the logic has not been through the OpenROAD flow yet |
-| logic size | about 64,000 generic Yosys cells, 14,300 flip-flops | over the 25,000 cells budgeted. The FIFOs, the sequencer and the checkers are the largest parts, and the training code's pass maps and picks add about 3,300. |
+| logic size | 48,557 generic Yosys cells, 10,790 flip-flops | over the 25,000 cells budgeted. The FIFOs, checkers, generators and counters take about 1,900 cells a lane at their present depth and width. |
 | planted layout fault | none | no layout of the logic yet |
 | word-interface timing | none | the valid windows of `demux8` and `ser8` are not yet applied as the flow's port delays |
 | `driver_pullup`, `driver_pulldown` at ff (stretch) | 41.4 Ω and 41.8 Ω | just under the 42 Ω of the plan |
-| `timing_margin_wire2` (stretch) | 0.204 UI at the trained code 43, 0.227 UI at the model's own code 10 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.328 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
-| lane data at ss with wires doubled (no row) | 40 errors in 164 bits, every even bit held at 1 | the quadrature flop in `rxdiv` stops. The eye at the slicer input stays open (264.7 mV, 0.646 UI) and bench `divider_order` keeps every bit in order at the same condition with its own clock drive, so the cause lies in the sampling clock's edges reaching `rxdiv` through `ckgen` and its 6 µm routes. The model and the lane then disagree by 26.4 % on the eye width. |
+| `timing_margin_wire2` (stretch) | 0.191 UI at the trained code 44, 0.234 UI at the model's own code 11 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.312 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
 | `divider_order` at ss and 0 °C (crossed corner) | no figure | the bench stops at its first time point, because its deck starts from an operating point without a supply ramp |
 | `driver_resistor_share` at ss with passives at 0.85 (crossed corner) | 76.4 % | the series resistor carries less of the impedance while the slow transistors carry more |
 | `deskew_step` at ss with passives at 0.85 (crossed corner) | 4.006 ps | a figure of the previous deskew line. The present line has not been run at this crossing. |
@@ -277,7 +273,7 @@ Each of these stands in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | ss, wires doubled | Source, run |
 |---|---|---|---|---|---|
-| deskew code trained on the model by the training code | 26 | 25 | 59 | 43 | model, CI |
+| deskew code trained on the model by the training code | 26 | 25 | 59 | 44 | model, CI |
 | loopback eye with the 2 mm line on the transmit pad | 97.8 mV, 0.380 UI | closed (−63.0 mV) | 284.9 mV, 0.727 UI | closed (−92.2 mV) | schematic, CI |
 | slicer offset sigma over 30 seeds | 9.98 mV | 10.11 mV | 9.99 mV | | schematic, CI |
 | slicer input-referred noise | 1.52 mV rms | 1.76 mV rms | 1.50 mV rms | | schematic, CI |
@@ -289,17 +285,17 @@ Energy per bit is taken from the supply currents of the lane run over its bits a
 | Corner | Energy | Source, run |
 |---|---|---|
 | tt | 0.198 pJ/bit | schematic, CI |
-| ss | 0.169 pJ/bit | schematic, CI |
+| ss | 0.168 pJ/bit | schematic, CI |
 | ff | 0.242 pJ/bit | schematic, CI |
-| ss, wires doubled | 0.172 pJ/bit | schematic, CI2 |
+| ss, wires doubled | 0.176 pJ/bit | schematic, CI |
 
-The limit of 0.6 pJ/bit holds at tt. At ss (run LS) the charged power of 2.70 mW splits as follows.
+The limit of 0.6 pJ/bit holds at tt. At ss the charged power of 2.69 mW splits as follows.
 
 | Supply | Power of the whole supply | Share charged | Charged |
 |---|---|---|---|
 | data transmitter (`vdd_tx`) | 1.790 mW | all | 1.790 mW |
-| data receiver (`vdd_rx`) | 0.189 mW | all | 0.189 mW |
-| the lane's deskew line and `ckgen` (`vdd_ck`) | 0.268 mW | all | 0.268 mW |
+| data receiver (`vdd_rx`) | 0.188 mW | all | 0.188 mW |
+| the lane's deskew line and `ckgen` (`vdd_ck`) | 0.267 mW | all | 0.267 mW |
 | transmit clocks (`vdd_txclk`) | 3.705 mW | 1/18 | 0.206 mW |
 | clock-lane transmitter (`vdd_cktx`) | 2.949 mW | 1/16 | 0.184 mW |
 | `clkrx` and spine (`vdd_ckspine`) | 0.932 mW | 1/16 | 0.058 mW |
@@ -322,26 +318,26 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 
 | Figure (model estimate) | tt | ss | ff | ss, wires doubled | Run |
 |---|---|---|---|---|---|
-| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 219.0 mV, 0.328 UI | CI2 |
-| timing margin at 1e-12 | 0.393 UI | 0.280 UI | 0.571 UI | 0.204 UI | CI |
-| clock path duty-cycle error | 0.52 ps | 1.73 ps | 0.15 ps | 0.39 ps | CI |
-| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 191.0 mV, 0.256 UI | CI2 |
+| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 218.0 mV, 0.312 UI | CI |
+| timing margin at 1e-12 | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | CI |
+| clock path duty-cycle error | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | CI |
+| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 190.5 mV, 0.256 UI | CI |
 
-| Timing budget in ps, run CI2 (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 43 |
+| Timing budget in ps, run CI (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 44 |
 |---|---|---|---|---|
-| Δτ, clock path delay beyond the data's | 162.5 | 219.8 | 159.6 | 280.1 |
+| Δτ, clock path delay beyond the data's | 162.3 | 219.5 | 159.4 | 281.6 |
 | eye width at 1e-12 without jitter | 47.00 | 36.00 | 56.00 | 31.50 |
-| eye width at 1e-12 with jitter | 32.00 | 24.50 | 41.50 | 20.50 |
-| centring error | 3.55 | 0.90 | 2.41 | 2.00 |
-| duty-cycle error | 0.52 | 1.73 | 0.15 | 0.39 |
-| drift since the last recentre | 3.40 | 4.37 | 3.29 | 5.37 |
-| timing margin | 24.53 (0.393 UI) | 17.49 (0.280 UI) | 35.66 (0.571 UI) | 12.74 (0.204 UI) |
+| eye width at 1e-12 with jitter | 32.00 | 24.50 | 41.50 | 19.50 |
+| centring error | 3.34 | 0.90 | 2.21 | 1.73 |
+| duty-cycle error | 0.46 | 1.70 | 0.07 | 0.44 |
+| drift since the last recentre | 3.40 | 4.37 | 3.29 | 5.41 |
+| timing margin | 24.80 (0.397 UI) | 17.52 (0.280 UI) | 35.93 (0.575 UI) | 11.91 (0.191 UI) |
 | untracked transmitter jitter, random, rms | 0.40 | 0.44 | 0.40 | 0.41 |
-| untracked tones at 2 and 4 GHz, peak | 1.71, 1.78 | 1.96, 0.74 | 1.69, 1.81 | 1.96, 0.74 |
-| `vdd_ck` noise through the clock path, rms | 0.32 | 0.35 | 0.27 | 0.47 |
-| random jitter at the sampling instant, rms | 0.72 | 0.75 | 0.70 | 0.80 |
-| supply sensitivity of the clock path, ps/mV | 0.160 | 0.175 | 0.137 | 0.235 |
-| drift, ps per °C and per mV | 0.143, −0.196 | 0.172, −0.266 | 0.150, −0.179 | 0.209, −0.328 |
+| untracked tones at 2 and 4 GHz, peak | 1.70, 1.78 | 1.96, 0.75 | 1.68, 1.82 | 1.96, 0.77 |
+| `vdd_ck` noise through the clock path, rms | 0.32 | 0.35 | 0.28 | 0.48 |
+| random jitter at the sampling instant, rms | 0.71 | 0.76 | 0.70 | 0.80 |
+| supply sensitivity of the clock path, ps/mV | 0.158 | 0.176 | 0.138 | 0.238 |
+| drift, ps per °C and per mV | 0.143, −0.197 | 0.171, −0.266 | 0.150, −0.179 | 0.211, −0.330 |
 
 The bathtub at ss is drawn in `doc/plots/bathtub_ss.png`. At ss jitter takes 11.5 ps of the eye width at 1e-12, and the drift since the last recentre takes 4.4 ps more. The untracked transmitter jitter, the rail noise through the clock path and the drift all grow with Δτ, which is why the margin falls with wires doubled.
 
@@ -352,13 +348,13 @@ A short simulation proves no low error rate, and ngspice's devices make no noise
 | Run | Bits | Errors | What it bounds |
 |---|---|---|---|
 | lane, tt, ss, ff (schematic, CI) | 171 at each corner | 0 | a rate under 1.8e-2 at 95 % confidence, nothing lower |
-| lane, ss with wires doubled (schematic, CI2) | 164 | 40 | the divider fault listed above |
+| lane, ss with wires doubled (schematic, CI) | 164 | 0 | a rate under 1.8e-2 at 95 % confidence, nothing lower |
 | loopback, tt, ss, ff and ss with wires doubled (schematic, CI) | 133 each | 0 | a rate under 2.3e-2 at 95 % confidence |
-| divider order, two start states (schematic, CI) | 192, 192, 200 | 0 | bit order only |
+| divider order, two start states (schematic, CI) | 200, 192, 200 | 0 | bit order only |
 | logic bench (logic, CI) | 5,961 whole-word checks | 0 failures | the logic's function on the model's lane files |
 | sort estimate (model, CI) | 6.4e9 a corner | 0 | a Poisson draw with a fixed seed on the model's loopback error rate |
 
-The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is under 1e-300 a bit at tt and ff (the model's floor), 5.9e-88 at ss and 1.0e-40 at ss with wires doubled (CI2), so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
+The sort estimate reads the loopback bathtub at the eye centre moved by the centring error, with no crosstalk from neighbouring loopback paths. That rate is under 1e-300 a bit at tt and ff (the model's floor), 7.1e-88 at ss and 5.4e-42 at ss with wires doubled, so the draw is 0 at every corner. Zero errors in 6.4e9 bits would bound a measured rate below 4.7e-10 at 95 % confidence. Here it is an estimate of the model and carries its assumptions.
 
 ## Plots
 
@@ -374,7 +370,7 @@ The sort estimate reads the loopback bathtub at the eye centre moved by the cent
 
 - The logic has not been through the OpenROAD flow, so its timing, its routing and its size on the PDK's cells are unknown. Its generic size is well over the budget.
 - No layout is drawn. All wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
-- At ss with wires doubled the lane loses every even bit in `rxdiv`, and the model's timing margin falls to 0.204 UI.
+- At ss with wires doubled the model's timing margin falls to 0.191 UI.
 - The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4 has been simulated. ZCODE resets to 7.
 - The present logic has no port for user data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
 - The crossed corners miss in three cases listed above.

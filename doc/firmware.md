@@ -123,12 +123,12 @@ Every time below is from the bench's training mode (`tb/build/phy_tb --lanes tes
 
 | Sequence | Time | Accesses by the code of die 1 (die 0 in sort) |
 |---|---|---|
-| Cold training, lane 5 closed towards die 1, one repair | 8.63 µs | 440 |
-| Wake with the codes kept | 0.42 µs | 45 |
-| Recentre of die 1 after a 10 ps step on lane 4 | 2.72 µs (2.00 µs at ss, 3.74 µs at ff) | 160 |
-| Sort of die 0 alone, lane 5's word clock dead | 7.08 µs | 382 |
+| Cold training, lane 5 closed towards die 1, one repair | 10.21 µs | 519 |
+| Wake with the codes kept | 0.48 µs | 48 |
+| Recentre of die 1 after a 10 ps step on lane 4 | 4.60 µs (3.22 µs at ss, 7.00 µs at ff) | 254 |
+| Sort of die 0 alone, lane 5's word clock dead | 8.64 µs | 461 |
 
-The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 8.63 µs and 0.42 µs at tt, ss and ff (`signoff sim signoff/lane.toml model --corner tt --at wscale=1`, and the same at ss and ff).
+The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.21 µs and 0.48 µs at tt, ss and ff in the clean-clone CI run at 99ead45.
 
 Each pick wait costs 53 accesses (TRANSITIONS, SELECT, MAP and PICK for 17 lanes, and continue), about 1.06 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks (4.1 µs at the default) and then fails with reason 10, so a host with a slower bus should raise WAIT_TIMEOUT.
 

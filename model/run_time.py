@@ -1,0 +1,34 @@
+"""Bench run time"""
+
+import os
+import time
+
+
+def cpu_seconds():
+    """CPU seconds of this process and every child it has waited for"""
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
+class RunTime:
+    def __init__(self, name, clock=time.monotonic, cpu=cpu_seconds):
+        self.name = name
+        self.clock = clock
+        self.cpu = cpu
+        self.wall_start = clock()
+        self.cpu_start = cpu()
+
+    def minutes(self):
+        """Wall and CPU minutes since the start"""
+        wall = self.clock() - self.wall_start
+        used = self.cpu() - self.cpu_start
+        if wall < 0 or used < 0:
+            raise ValueError("run time went backwards")
+        return wall / 60, used / 60
+
+    def line(self):
+        wall, used = self.minutes()
+        return f"run time of {self.name}: wall {wall:.2f} min, cpu {used:.2f} min"
+
+    def report(self):
+        print(self.line(), flush=True)

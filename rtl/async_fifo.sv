@@ -11,15 +11,15 @@ module async_fifo #(
   input  logic                 rrst_n,
   input  logic                 rd_en,
   output logic [31:0]          rd_data,
-  output logic                 rd_valid,
-  output logic                 rd_ready
+  output logic                 rd_valid
 );
 
   localparam int DEPTH = 1 << ADDR_BITS;
 
   logic [3:0][7:0] memory [DEPTH];
-  logic [ADDR_BITS:0] wr_bin, wr_gray, rd_bin, rd_gray;
-  logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync;
+  logic [ADDR_BITS:0] wr_bin /*verilator public_flat_rd*/;
+  logic [ADDR_BITS:0] wr_gray, rd_bin, rd_gray;
+  logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync /*verilator public_flat_rd*/;
   logic [DEPTH-1:0] wr_slot;
   logic [3:0] byte_write [DEPTH];
   logic [7:0] byte_held;
@@ -30,7 +30,7 @@ module async_fifo #(
   endfunction
 
   // Write side, one byte a word clock into the slot being filled
-  assign full  = wr_gray == {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
+  assign full  = to_gray(wr_bin) == {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
   assign write = wr_position[0] ? !full : keep;
 
   // Decide at the first byte whether the word fits, so a full FIFO drops whole words. The slot
@@ -39,29 +39,29 @@ module async_fifo #(
     if (!wrst_n) begin
       keep    <= 1'b0;
       wr_bin  <= '0;
-      wr_gray <= '0;
       wr_slot <= DEPTH'(1);
     end else begin
       if (wr_position[0])
         keep <= !full;
       if (write && wr_position[3]) begin
         wr_bin  <= wr_bin + 1'b1;
-        wr_gray <= to_gray(wr_bin + 1'b1);
         wr_slot <= {wr_slot[DEPTH-2:0], wr_slot[DEPTH-1]};
       end
     end
 
   // Write each byte a word clock after it arrives, from a registered enable for every byte of
   // every slot, because the enables' decode and fanout do not fit in the same word clock. The
-  // write pointer has moved on by then, but the reader sees it only after its two-flop
-  // synchroniser, a core clock later.
+  // pointer that the reader sees follows a word clock behind too, so it moves on the edge that
+  // writes the word's last byte.
   always_ff @(posedge wclk or negedge wrst_n)
     if (!wrst_n) begin
       for (int i = 0; i < DEPTH; i++)
         byte_write[i] <= '0;
       byte_held <= '0;
+      wr_gray   <= '0;
     end else begin
       byte_held <= wr_byte;
+      wr_gray   <= to_gray(wr_bin);
       for (int i = 0; i < DEPTH; i++)
         for (int b = 0; b < 4; b++)
           byte_write[i][b] <= write && wr_slot[i] && wr_position[b];
@@ -83,11 +83,10 @@ module async_fifo #(
   // Read side
   bit_sync #(.WIDTH(ADDR_BITS + 1)) sync_wr (.clk(rclk), .rst_n(rrst_n), .in(wr_gray), .out(wr_gray_sync));
 
-  assign empty    = wr_gray_sync == rd_gray;
-  assign rd_ready = !empty;
+  assign empty = wr_gray_sync == rd_gray;
 
-  // Take the word out of its slot at the read, so the slot can be handed back at once and
-  // the memory's crossing ends on a register of the read clock
+  // Take the word out of its slot into a register of the read clock, and hand the slot back to
+  // the write side on that same edge, so the slot cannot be refilled before its word is held
   always_ff @(posedge rclk or negedge rrst_n)
     if (!rrst_n) begin
       rd_bin   <= '0;

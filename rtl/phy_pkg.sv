@@ -35,6 +35,17 @@ package phy_pkg;
     return word[19:0] == MARKER_SYNC;
   endfunction
 
+  // Logical lane carried by a physical lane under a repair map: its own below the failed lane, the
+  // one below above it, and the spare's number on the failed lane itself, which no checker judges
+  function automatic logic [4:0] lane_carried(input logic [4:0] physical, input logic [4:0] failed);
+    if (physical < failed)
+      return physical;
+    else if (physical == failed)
+      return 5'(SPARE_LANE);
+    else
+      return physical - 5'd1;
+  endfunction
+
   // Seed of each logical lane. PRBS7 starts from the top seven bits, which are never zero.
   function automatic logic [30:0] lane_seed(input logic [4:0] lane);
     return {2'b01, lane + 5'd1, 24'h5A3C96 ^ {lane, lane, lane, lane, 4'h0}};

@@ -40,8 +40,8 @@ module phy_regs (
   input  logic [2:0]        version,
   input  logic              sort_done,
   input  logic [3:0]        attempts,
-  input  logic [15:0][5:0]  error_counts,
-  input  logic [15:0]       sort_locked,
+  input  logic [16:0][5:0]  error_counts,
+  input  logic [16:0]       sort_locked,
   input  logic              core_running,
   input  logic              clock_present,
 
@@ -83,8 +83,10 @@ module phy_regs (
   logic [2:0] version_held;
   logic sort_done_held;
   logic [3:0] attempts_held;
-  logic [15:0][5:0] counts_sync;
-  logic [15:0] sort_locked_sync;
+  logic [16:0][5:0] counts_sync;
+  logic [16:0] sort_locked_sync;
+  logic [15:0][5:0] counts_logical;
+  logic [15:0] sort_locked_logical;
   logic write, read;
   logic [5:0] code_slot;
   logic [1:0] count_slot;
@@ -94,8 +96,8 @@ module phy_regs (
   logic [16:0] selected_pick;
 
   bit_sync sync_done (.clk(clk), .rst_n(rst_n), .in(done_toggle), .out(done_sync));
-  bit_sync #(.WIDTH(96)) sync_counts (.clk(clk), .rst_n(rst_n), .in(error_counts), .out(counts_sync));
-  bit_sync #(.WIDTH(16)) sync_sort_locked (.clk(clk), .rst_n(rst_n), .in(sort_locked), .out(sort_locked_sync));
+  bit_sync #(.WIDTH(102)) sync_counts (.clk(clk), .rst_n(rst_n), .in(error_counts), .out(counts_sync));
+  bit_sync #(.WIDTH(17)) sync_sort_locked (.clk(clk), .rst_n(rst_n), .in(sort_locked), .out(sort_locked_sync));
   bit_sync sync_pick (.clk(clk), .rst_n(rst_n), .in(pick_toggle), .out(pick_sync));
 
   // Every access completes in its access phase
@@ -123,7 +125,7 @@ module phy_regs (
       hop_margin      <= 7'd6;
       recentre_window <= 7'd12;
       sort_words      <= 16'd1024;
-      zcode           <= 3'b111;
+      zcode           <= 3'd4;
       firmware_picks  <= 1'b0;
       selected        <= '0;
       picks           <= '0;
@@ -217,6 +219,13 @@ module phy_regs (
       end
     end
 
+  // Counters of the logical lanes, from the lanes that carry them under the last sequence's map
+  always_comb
+    for (int lane = 0; lane < 16; lane++) begin
+      counts_logical[lane]      = 5'(lane) < map_held ? counts_sync[lane] : counts_sync[lane + 1];
+      sort_locked_logical[lane] = 5'(lane) < map_held ? sort_locked_sync[lane] : sort_locked_sync[lane + 1];
+    end
+
   // Read
   assign code_slot  = 6'((paddr - ADDR_CODE) >> 2);
   assign count_slot = 2'((paddr - ADDR_COUNT) >> 2);
@@ -228,7 +237,7 @@ module phy_regs (
         prdata = {25'd0, codes_held[code_slot]};
       else if (paddr >= ADDR_COUNT && paddr < ADDR_COUNT + 8'd16)
         for (int i = 0; i < 4; i++)
-          prdata[8*i +: 8] = {2'b00, counts_sync[4*count_slot + i]};
+          prdata[8*i +: 8] = {2'b00, counts_logical[4*count_slot + i]};
       else
         case (paddr)
           ADDR_CTRL:      prdata = {21'd0, firmware_picks, prbs31_enable, repair_enable, 8'd0};
@@ -243,7 +252,7 @@ module phy_regs (
           ADDR_SORT:      prdata = {16'd0, sort_words};
           ADDR_ID:        prdata = 32'h5048_0117;
           ADDR_ZCODE:     prdata = {29'd0, zcode};
-          ADDR_SORT_LOCK: prdata = {16'd0, sort_locked_sync};
+          ADDR_SORT_LOCK: prdata = {16'd0, sort_locked_logical};
           ADDR_SELECT:    prdata = {27'd0, selected};
           ADDR_MAP:       prdata = selected_valid ? pass_maps[selected] : '0;
           ADDR_PICK:      prdata = {selected_pick[16], 9'd0, selected_pick[15:10], 3'd0, selected_pick[9:5], 3'd0,

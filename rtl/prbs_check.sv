@@ -1,4 +1,4 @@
-// Pattern checker of one logical lane
+// Pattern checker of one physical lane
 module prbs_check (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,16 +24,21 @@ module prbs_check (
 
   logic [30:0] history;
   logic [31:0] expected, next_prbs;
-  logic last_bit, transition;
+  logic last_bit, transition, marker_here, marker_due, misplaced;
 
   assign next_prbs = prbs_word(history, use_prbs31 && mode != CHECK_SWEEP);
+
+  // The marker is due at word index 0 of the core's count, and is seen at the lane's own output
+  assign marker_due  = word_index == 4'd0;
+  assign marker_here = valid && is_marker(word);
+  assign misplaced   = mode != CHECK_SWEEP && marker_here != marker_due;
 
   // Pick the expected word
   always_comb begin
     case (mode)
       CHECK_SWEEP:  expected = next_prbs;
-      CHECK_LOCKED: expected = word_index == 4'd0 ? expected_marker : next_prbs;
-      CHECK_SORT:   expected = word_index == 4'd0 ? expected_marker : SORT_WORD;
+      CHECK_LOCKED: expected = marker_due ? expected_marker : next_prbs;
+      CHECK_SORT:   expected = marker_due ? expected_marker : SORT_WORD;
       default:      expected = word;
     endcase
   end
@@ -42,7 +47,8 @@ module prbs_check (
   // a level for eight bits, so a toggling lane shows one there and a stuck lane never does.
   assign transition = valid && {word[7:0], last_bit} != '0 && {word[7:0], last_bit} != '1;
 
-  // History from the received bits in the sweep, from the own seed at every marker otherwise
+  // History from the received bits in the sweep, and from the seed of the expected lane at each
+  // marker that the lane delivers otherwise
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history  <= '0;
@@ -53,7 +59,7 @@ module prbs_check (
       if (mode == CHECK_SWEEP) begin
         if (valid) history <= word[31:1];
       end else begin
-        history <= word_index == 4'd0 ? lane_seed(lane) : next_prbs[31:1];
+        history <= marker_here ? lane_seed(lane) : next_prbs[31:1];
       end
     end
 
@@ -69,7 +75,7 @@ module prbs_check (
       errors_seen      <= 1'b0;
       transitions_seen <= 1'b0;
     end else begin
-      if (valid ? word != expected : mode != CHECK_SWEEP)
+      if ((valid ? word != expected : mode != CHECK_SWEEP) || misplaced)
         errors_seen <= 1'b1;
       if (transition)
         transitions_seen <= 1'b1;

@@ -7,7 +7,6 @@ module prbs_gen (
   input  logic [3:0]  word_index,
   input  logic [3:0]  marker_index,
   input  logic [2:0]  version,
-  input  logic [31:0] sort_word,
   output logic [31:0] word
 );
 
@@ -34,7 +33,7 @@ module prbs_gen (
         // Marker, then the lane's own sequence restarted from its seed
         PAT_MARK, PAT_PRBS31: word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : next_prbs;
 
-        default: word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : sort_word;
+        default: word <= word_index == 4'd0 ? marker_word(lane, version, marker_index) : SORT_WORD;
       endcase
     end
 

@@ -11,27 +11,34 @@ module rx_gearbox (
 
   import phy_pkg::*;
 
+  localparam int SYNC_BITS = $bits(MARKER_SYNC);
+  localparam int HALF_BITS = SYNC_BITS / 2;
+
   logic [7:0] raw0, raw1, raw2, raw3;
+  logic [1:0] count2, count3, match_count, hit_count;
   logic [2:0] bit_slip;
   logic [1:0] word_slip;
   logic [15:0] pair;
   logic [1:0] byte_count;
   logic search_sync;
-  logic [26:0] window;
-  logic common;
-  logic [7:0] low_ones, high_ones;
-  logic [9:0] zero_pair;
-  logic [7:0] hit, hit_seen;
+  logic [SYNC_BITS+6:0] window;
+  logic [7:0] low_match, high_match, hit, hit_seen;
   logic [2:0] hit_offset, hit_seen_offset, candidate_offset;
   logic candidate, repeat_due;
   logic [5:0] since_hit;
 
   bit_sync sync_search (.clk(rx_word_clk), .rst_n(rst_n), .in(search), .out(search_sync));
 
-  // Capture on the rising edge
+  // Capture on the rising edge. Each byte keeps the count with which it went through the slip,
+  // so that the word slip is taken from the marker's own byte.
   always_ff @(posedge rx_word_clk or negedge rst_n)
-    if (!rst_n) {raw0, raw1, raw2, raw3} <= '0;
-    else        {raw0, raw1, raw2, raw3} <= {rx_word, raw0, raw1, raw2};
+    if (!rst_n) begin
+      {raw0, raw1, raw2, raw3} <= '0;
+      {count2, count3}         <= '0;
+    end else begin
+      {raw0, raw1, raw2, raw3} <= {rx_word, raw0, raw1, raw2};
+      {count2, count3}         <= {byte_count, count2};
+    end
 
   // Apply the bit slip and number the bytes within the word. The byte at the word slip is the
   // last of its word.
@@ -48,48 +55,44 @@ module rx_gearbox (
       position   <= 4'b0001 << (byte_count - word_slip - 2'd1);
     end
 
-  // Look for the marker's sync field at each bit offset. The sixteen ones of every offset share
-  // bits 7 to 15, and the four zeros are built from pairs.
-  assign window = {raw0[2:0], raw1, raw2, raw3};
+  // Compare the window with the marker's sync field at each bit offset of its oldest byte, in
+  // two registered halves, because the whole compare is too deep for one word clock
+  assign window = (SYNC_BITS + 7)'({raw0, raw1, raw2, raw3});
 
-  // Register the partial matches, then the match, because together they are too deep for one
-  // word clock
   always_ff @(posedge rx_word_clk or negedge rst_n)
     if (!rst_n) begin
-      common     <= 1'b0;
-      low_ones   <= '0;
-      high_ones  <= '0;
-      zero_pair  <= '0;
+      low_match   <= '0;
+      high_match  <= '0;
+      match_count <= '0;
     end else begin
-      common <= &window[15:7];
       for (int offset = 0; offset < 8; offset++) begin
-        low_ones[offset]  <= &(window[6:0] | 7'((1 << offset) - 1));
-        high_ones[offset] <= &(window[22:16] | ~7'((1 << offset) - 1));
+        low_match[offset]  <= window[offset +: HALF_BITS] == MARKER_SYNC[HALF_BITS-1:0];
+        high_match[offset] <= window[offset + HALF_BITS +: SYNC_BITS - HALF_BITS] ==
+                              MARKER_SYNC[SYNC_BITS-1:HALF_BITS];
       end
-      for (int bit_index = 0; bit_index < 10; bit_index++)
-        zero_pair[bit_index] <= !(window[bit_index + 16] | window[bit_index + 17]);
+      match_count <= count3;
     end
 
   always_comb begin
+    hit        = low_match & high_match;
     hit_offset = '0;
-    for (int offset = 7; offset >= 0; offset--) begin
-      hit[offset] = common & low_ones[offset] & high_ones[offset] & zero_pair[offset] & zero_pair[offset + 2];
+    for (int offset = 7; offset >= 0; offset--)
       if (hit[offset]) hit_offset = 3'(offset);
-    end
   end
 
   always_ff @(posedge rx_word_clk or negedge rst_n)
     if (!rst_n) begin
       hit_seen        <= '0;
       hit_seen_offset <= '0;
+      hit_count       <= '0;
     end else begin
       hit_seen        <= hit;
       hit_seen_offset <= hit_offset;
+      hit_count       <= match_count;
     end
 
   // Take a marker once it repeats at the same offset one marker period (64 bytes) later, because
-  // PRBS31 data can hold the sync field once. The marker's first byte left the slip four cycles
-  // before the registered repeat, so its word ended in the cycle before.
+  // PRBS31 data can hold the sync field once. The marker's first byte is the first of its word.
   always_ff @(posedge rx_word_clk or negedge rst_n)
     if (!rst_n) begin
       found            <= 1'b0;
@@ -111,7 +114,7 @@ module rx_gearbox (
         if (hit_seen[candidate_offset]) begin
           found     <= 1'b1;
           bit_slip  <= candidate_offset;
-          word_slip <= byte_count - 2'd1;
+          word_slip <= hit_count - 2'd1;
         end
         candidate <= 1'b0;
       end else if (!candidate && |hit_seen) begin

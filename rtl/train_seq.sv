@@ -18,13 +18,10 @@ module train_seq (
   input  logic              firmware_picks,
   input  logic [16:0][16:0] picks,
 
-  // Receive lanes, physical order
+  // Status of the lane slices, two core cycles after the lane
   input  logic [16:0]       found,
-  input  logic [16:0]       fifo_ready,
   input  logic [16:0]       physical_marker,
   input  logic [16:0][6:0]  physical_marker_field,
-
-  // Checkers, logical order
   input  logic [16:0]       errors_seen,
   input  logic [16:0]       transitions_seen,
 
@@ -42,7 +39,9 @@ module train_seq (
   output logic              tx_clock_en,
   output logic              search,
   output logic              fifo_reset,
-  output logic [16:0]       fifo_read,
+  output logic              reading,
+  output logic              hold_load,
+  output logic [16:0][3:0]  hold_count,
 
   // Checker and counter controls
   output logic [1:0]        check_mode,
@@ -104,6 +103,13 @@ module train_seq (
   localparam int LOCK_WORDS    = 34;
   localparam int MAX_ATTEMPTS  = 4;
   localparam int MAX_STALL     = 4;
+
+  // A control reaches the slices two core cycles after it is set, through a register at each end,
+  // and their status reaches the sequencer two cycles after the lane, so every wait that depends
+  // on an answer from the lanes counts the four cycles of the round trip
+  localparam int COMMAND_DELAY = 2;
+  localparam int STATUS_DELAY  = 2;
+  localparam int ROUND_TRIP    = COMMAND_DELAY + STATUS_DELAY;
   localparam logic [6:0] DEFAULT_UI = 7'd48;
 
   typedef enum logic [5:0] {
@@ -124,7 +130,6 @@ module train_seq (
   logic [2:0] mode;
   logic command_sync, command_seen, abort_sync, abort_seen;
   logic clock_sync, send_done_sync, send_done_seen;
-  logic [16:0] found_sync;
   logic recentred;
   logic [1:0] hops;
   logic use_picks, picked;
@@ -139,21 +144,22 @@ module train_seq (
   logic [16:0] step_transition;
 
   // Alignment
-  logic [16:0][3:0] marker_phase, stall;
-  logic [16:0] marker_seen, started;
+  logic [16:0][3:0] marker_phase;
+  logic [16:0] marker_seen;
   logic [3:0] phase_count;
-  logic reading;
   logic [4:0] reference;
   logic [3:0] reference_phase, relative, latest;
   logic too_far;
 
   // Repair commit
-  logic [4:0] rx_map_reg, pending_map;
+  logic [4:0] rx_map_reg /*verilator public_flat_rd*/;
+  logic [4:0] pending_map;
   logic [2:0] rx_version_reg, pending_version;
   logic [3:0] pending_index;
   logic commit_armed, commit_hit;
   logic [4:0] commit_lane;
-  logic [6:0] commit_field, reference_field;
+  logic [6:0] commit_field;
+  logic [6:0] reference_field;
 
   // Recentre state of each physical lane
   logic signed [7:0] rc_offset;
@@ -176,30 +182,26 @@ module train_seq (
     .clk(clk), .rst_n(rst_n),
     .in({command_toggle, abort_toggle, clock_present, send_done_toggle}),
     .out({command_sync, abort_sync, clock_sync, send_done_sync}));
-  bit_sync #(.WIDTH(17)) sync_found (.clk(clk), .rst_n(rst_n), .in(found), .out(found_sync));
 
   assign state_code  = state;
   assign transitions = any_transition;
   assign fresh       = state != state_last;
   assign elapsed     = fresh ? 16'd0 : timer;
 
-  // Receive map, switched in the cycle of the named marker
-  assign commit_lane = pending_map == 5'd0 ? 5'd1 : 5'd0;
+  // Receive map, switched once the named marker is seen. The slices take the new lane numbers
+  // a few words later, well before the locked check that follows.
+  assign commit_lane  = pending_map == 5'd0 ? 5'd1 : 5'd0;
   assign commit_field = physical_marker_field[commit_lane];
   assign commit_hit   = commit_armed && physical_marker[commit_lane] && commit_field == {pending_index, pending_version};
-  assign rx_map      = commit_hit ? pending_map : rx_map_reg;
-  assign rx_version  = commit_hit ? pending_version : rx_version_reg;
+  assign rx_map       = rx_map_reg;
+  assign rx_version   = rx_version_reg;
+  assign hold_count   = marker_phase;
 
-  // Checker errors back in physical order
+  // Every slice checks the logical lane that it carries, so its errors are already in physical
+  // order. The repaired lane carries no checked lane.
   always_comb
-    for (int physical = 0; physical < 17; physical++) begin
-      if (rx_map_reg == 5'(NO_REPAIR) || physical < rx_map_reg)
-        physical_error[physical] = errors_seen[physical];
-      else if (5'(physical) == rx_map_reg)
-        physical_error[physical] = 1'b0;
-      else
-        physical_error[physical] = errors_seen[physical - 1];
-    end
+    for (int physical = 0; physical < 17; physical++)
+      physical_error[physical] = errors_seen[physical] && 5'(physical) != rx_map_reg;
 
   // First lane still in use, whose marker the others are brought to
   always_comb begin
@@ -210,12 +212,6 @@ module train_seq (
 
   assign relative = marker_phase[slot] - (state == S_ALIGN_LATEST ? marker_phase[reference] : reference_phase);
   assign reference_field = physical_marker_field[reference];
-
-  // Read every started FIFO unless it is being held back
-  always_comb
-    for (int lane = 0; lane < 17; lane++)
-      fifo_read[lane] = reading && !fifo_reset && stall[lane] == '0 &&
-                        (started[lane] || fifo_ready[lane]);
 
   // Serial passes handle one lane a cycle, so their arithmetic is built once
   assign last_slot = slot == 5'd16;
@@ -229,6 +225,8 @@ module train_seq (
                     advance = 1'b1;
       default:      advance = 1'b0;
     endcase
+    if (fresh)
+      advance = 1'b0;
     if (abort_sync != abort_seen)
       slot_next = '0;
     else if (advance)
@@ -270,9 +268,8 @@ module train_seq (
     end
 
   // Registers of the lane handled next, read a cycle ahead, so that each serial pass starts its
-  // arithmetic from registers and not from 17-way multiplexers. Registers loaded in bulk right
-  // before a serial pass (the recentre registers at S_RC_BEGIN, the passes in the dwell states)
-  // are taken at their new values.
+  // arithmetic from registers and not from 17-way multiplexers. Every serial state waits out its
+  // first cycle, in which these registers take what the state before wrote.
   logic [6:0] ahead_dsk_code, ahead_rc_base, ahead_rc_best_start;
   logic [7:0] ahead_rc_length, ahead_rc_best_length;
   logic [4:0] ahead_pick_start, ahead_pick_end, ahead_next_start, ahead_run_start;
@@ -302,17 +299,10 @@ module train_seq (
       ahead_step_pass      <= 1'b0;
     end else begin
       ahead_dsk_code <= advance ? dsk_code[slot_after_code] : dsk_code[slot_code];
-      if (state == S_RC_BEGIN) begin
-        ahead_rc_base        <= advance ? dsk_code[slot_after_code] : dsk_code[slot_code];
-        ahead_rc_best_start  <= advance ? dsk_code[slot_after_code] : dsk_code[slot_code];
-        ahead_rc_length      <= '0;
-        ahead_rc_best_length <= '0;
-      end else begin
-        ahead_rc_base        <= advance ? rc_base[slot_after_code] : rc_base[slot_code];
-        ahead_rc_best_start  <= advance ? rc_best_start[slot_after_code] : rc_best_start[slot_code];
-        ahead_rc_length      <= advance ? rc_length[slot_after_code] : rc_length[slot_code];
-        ahead_rc_best_length <= advance ? rc_best_length[slot_after_code] : rc_best_length[slot_code];
-      end
+      ahead_rc_base        <= advance ? rc_base[slot_after_code] : rc_base[slot_code];
+      ahead_rc_best_start  <= advance ? rc_best_start[slot_after_code] : rc_best_start[slot_code];
+      ahead_rc_length      <= advance ? rc_length[slot_after_code] : rc_length[slot_code];
+      ahead_rc_best_length <= advance ? rc_best_length[slot_after_code] : rc_best_length[slot_code];
       ahead_rc_active    <= advance ? rc_active[slot_after_code] : rc_active[slot_code];
       ahead_pick_start   <= advance ? pick_start[slot_after_sweep] : pick_start[slot_sweep];
       ahead_pick_end     <= advance ? pick_end[slot_after_sweep] : pick_end[slot_sweep];
@@ -325,14 +315,7 @@ module train_seq (
       ahead_right_extra  <= advance ? right_extra[slot_after_sweep] : right_extra[slot_sweep];
       ahead_extend_left  <= advance ? extend_left[slot_after_sweep] : extend_left[slot_sweep];
       ahead_extend_right <= advance ? extend_right[slot_after_sweep] : extend_right[slot_sweep];
-
-      // The dwell states load every lane's pass at once, and the result pass reads lane 0 next
-      if (state == S_STEP_DWELL)
-        ahead_step_pass <= !errors_seen[slot_sweep] && transitions_seen[slot_sweep];
-      else if (state == S_RC_DWELL)
-        ahead_step_pass <= !physical_error[slot_sweep];
-      else
-        ahead_step_pass <= advance ? step_pass[slot_after_sweep] : step_pass[slot_sweep];
+      ahead_step_pass    <= advance ? step_pass[slot_after_sweep] : step_pass[slot_sweep];
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -375,8 +358,7 @@ module train_seq (
       too_far          <= 1'b0;
       marker_phase     <= '0;
       marker_seen      <= '0;
-      started          <= '0;
-      stall            <= '0;
+      hold_load        <= 1'b0;
       phase_count      <= '0;
       reading          <= 1'b0;
       rx_map_reg       <= 5'(NO_REPAIR);
@@ -438,7 +420,7 @@ module train_seq (
       best_length_next = ahead_rc_best_length;
       best_start_next  = ahead_rc_best_start;
       length_next      = ahead_rc_length;
-      serial           = abort_sync == abort_seen &&
+      serial           = abort_sync == abort_seen && !fresh &&
                          (state == S_STEP_SET && fine || state == S_FINE_PICK || state == S_RC_SET ||
                           state == S_RC_RESULT || state == S_RC_EXTEND || state == S_RC_EXT_SET ||
                           state == S_RC_EXT_RESULT || state == S_RC_PICK);
@@ -449,6 +431,7 @@ module train_seq (
       abort_seen     <= abort_sync;
       send_done_seen <= send_done_sync;
       check_clear    <= 1'b0;
+      hold_load      <= 1'b0;
       count_preset   <= 1'b0;
       count_clear    <= 1'b0;
       phase_count    <= phase_count + 4'd1;
@@ -457,16 +440,6 @@ module train_seq (
       word_index <= word_index + 4'd1;
       if (word_index == 4'd15)
         marker_index <= marker_index + 4'd1;
-
-      // Note each FIFO that has begun to deliver
-      for (int lane = 0; lane < 17; lane++) begin
-        if (fifo_reset)
-          started[lane] <= 1'b0;
-        else if (fifo_read[lane])
-          started[lane] <= 1'b1;
-        if (stall[lane] != '0)
-          stall[lane] <= stall[lane] - 4'd1;
-      end
 
       // Switch the receive map at the named marker
       if (commit_hit) begin
@@ -617,12 +590,12 @@ module train_seq (
           S_SWEEP_FIFO: begin
             fifo_reset <= elapsed < 16'd8;
             reading    <= elapsed >= 16'd8;
-            if (elapsed == 16'd24)
+            if (elapsed == 16'(24 + ROUND_TRIP))
               state <= S_STEP_SET;
           end
 
           // Every lane to its next code, one lane a cycle in the fine steps
-          S_STEP_SET: begin
+          S_STEP_SET: if (!fresh) begin
             if (!fine) begin
               for (int lane = 0; lane < 17; lane++)
                 dsk_code[lane] <= {step, 2'b00};
@@ -646,7 +619,9 @@ module train_seq (
 
           // Pass a step with no errors and some transitions
           S_STEP_DWELL: begin
-            if (elapsed == 16'(DWELL_WORDS + 1)) begin
+            // The clear reaches the checkers two cycles after it is set, and their flags come back
+            // two cycles after the last word, so this reads exactly the dwell's words
+            if (elapsed == 16'(DWELL_WORDS + ROUND_TRIP - 1)) begin
               step_pass       <= ~errors_seen & transitions_seen;
               step_transition <= transitions_seen;
               state           <= S_STEP_RESULT;
@@ -654,7 +629,7 @@ module train_seq (
           end
 
           // Track passing runs of the coarse codes, or extend the chosen run's edges
-          S_STEP_RESULT: begin
+          S_STEP_RESULT: if (!fresh) begin
             if (slot == '0 && !fine) begin
               // Shift each result in from the top, so that bit k holds step k after the sweep
               for (int lane = 0; lane < 17; lane++)
@@ -746,7 +721,7 @@ module train_seq (
           end
 
           // Centre of the run's fine edges
-          S_FINE_PICK: begin
+          S_FINE_PICK: if (!fresh) begin
             begin
               logic [6:0] left_edge, right_edge;
               left_edge  = {ahead_pick_start, 2'b00} - 7'(ahead_left_extra);
@@ -779,14 +754,14 @@ module train_seq (
           // Find bit and word slip on the marker
           S_SEARCH: begin
             search <= 1'b1;
-            if (&(found_sync | lane_fail) && elapsed > 16'd4) begin
+            if (&(found | lane_fail) && elapsed > 16'(4 + ROUND_TRIP)) begin
               search <= 1'b0;
               state  <= S_FIFO_RESET;
             end else if (elapsed >= wait_timeout) begin
               // Only training may give a lane up, since the repair map must stay as both dies have it
               search <= 1'b0;
               if (mode == CMD_TRAIN || mode == CMD_SORT) begin
-                lane_fail <= lane_fail | ~found_sync;
+                lane_fail <= lane_fail | ~found;
                 state     <= S_FIFO_RESET;
               end else begin
                 result_reason <= FAIL_MARKER;
@@ -807,7 +782,7 @@ module train_seq (
             fifo_reset  <= 1'b0;
             reading     <= 1'b1;
             marker_seen <= '0;
-            if (elapsed == 16'd12)
+            if (elapsed == 16'(12 + ROUND_TRIP))
               state <= S_ALIGN_SEE;
           end
 
@@ -827,7 +802,7 @@ module train_seq (
           end
 
           // Find the latest marker relative to the reference lane, one lane a cycle
-          S_ALIGN_LATEST: begin
+          S_ALIGN_LATEST: if (!fresh) begin
             if (!lane_fail[slot] && $signed(relative) > $signed(latest))
               latest <= relative;
             if (last_slot) begin
@@ -838,7 +813,7 @@ module train_seq (
 
           // Replace each lane's marker phase with the words it must be held back. Every lane
           // goes on reading meanwhile, so their offsets keep until the holds start together.
-          S_ALIGN_DELAY: begin
+          S_ALIGN_DELAY: if (!fresh) begin
             logic [3:0] delay;
             delay = latest - relative;
             marker_phase[slot] <= lane_fail[slot] ? 4'd0 : delay;
@@ -850,12 +825,12 @@ module train_seq (
 
           S_ALIGN_STALL: begin
             if (fresh) begin
-              stall <= marker_phase;
+              hold_load <= !too_far;
             end else if (too_far || &lane_fail) begin
               result_reason <= FAIL_MARKER;
               state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
               result_ok     <= 1'b0;
-            end else if (elapsed == 16'd8) begin
+            end else if (elapsed == 16'(MAX_STALL + 4 + ROUND_TRIP)) begin
               state <= S_ALIGN_VERIFY;
             end
           end
@@ -868,8 +843,9 @@ module train_seq (
               for (int lane = 0; lane < 17; lane++)
                 if (!lane_fail[lane] && !physical_marker[lane])
                   aligned = 1'b0;
+              // The marker left the lanes two cycles ago, so the lanes now present word 2
               if (aligned) begin
-                word_index   <= 4'd1;
+                word_index   <= 4'(STATUS_DELAY + 1);
                 marker_index <= reference_field[6:3];
                 state        <= after_relock;
               end else begin
@@ -925,31 +901,37 @@ module train_seq (
             end
           end
 
-          // Locked check of every logical lane's whole word
-          // Skip the words still in flight from a code change, then start at a marker, where
-          // the checkers load their seeds
+          // Locked check of every logical lane's whole word. Skip the words still in flight from a
+          // code change, then clear the checkers so that the first word they judge is a marker,
+          // where they load their seeds.
           S_LOCK: begin
             check_mode <= sort_mode ? CHECK_SORT : CHECK_LOCKED;
             if (fresh)
               lock_count <= '0;
             else if (lock_count != '0)
               lock_count <= lock_count + 6'd1;
-            else if (elapsed >= 16'(SETTLE_WORDS) && word_index == 4'd15) begin
+            else if (elapsed >= 16'(SETTLE_WORDS) && word_index == 4'(15 - COMMAND_DELAY)) begin
               check_clear <= 1'b1;
               lock_count  <= 6'd1;
             end
-            if (lock_count == 6'(LOCK_WORDS))
+            if (lock_count == 6'(LOCK_WORDS + ROUND_TRIP - 1))
               state <= S_LOCK_RESULT;
           end
 
           S_LOCK_RESULT: begin
             logic clean;
             clean = 1'b1;
-            for (int lane = 0; lane < 16; lane++)
-              if (errors_seen[lane] && !(sort_mode && lane_fail[lane]))
+            for (int lane = 0; lane < 17; lane++) begin
+              logic used;
+              if (sort_mode)
+                used = lane != SPARE_LANE && !lane_fail[lane];
+              else if (rx_map_reg != 5'(NO_REPAIR))
+                used = 5'(lane) != rx_map_reg;
+              else
+                used = lane != SPARE_LANE || !lane_fail[SPARE_LANE];
+              if (errors_seen[lane] && used)
                 clean = 1'b0;
-            if (rx_map_reg == 5'(NO_REPAIR) && !lane_fail[SPARE_LANE] && errors_seen[SPARE_LANE])
-              clean = 1'b0;
+            end
             if (sort_mode) begin
               check_mode <= CHECK_SORT;
               state      <= after_lock;
@@ -993,7 +975,7 @@ module train_seq (
             state        <= S_RC_SET;
           end
 
-          S_RC_SET: begin
+          S_RC_SET: if (!fresh) begin
             logic signed [8:0] target;
             target = $signed({2'b00, ahead_rc_base}) + 9'(rc_offset);
             if (target >= 0 && target <= 127)
@@ -1010,14 +992,14 @@ module train_seq (
           end
 
           S_RC_DWELL: begin
-            if (elapsed == 16'(RC_DWELL + 1)) begin
+            if (elapsed == 16'(RC_DWELL + ROUND_TRIP - 1)) begin
               step_pass <= ~physical_error;
               state     <= state_t'(rc_extending ? S_RC_EXT_RESULT : S_RC_RESULT);
             end
           end
 
           // Judge each lane at this offset and move it on to the next one
-          S_RC_RESULT: begin
+          S_RC_RESULT: if (!fresh) begin
             logic signed [8:0] target, next_target;
             logic pass;
             target      = $signed({2'b00, ahead_rc_base}) + 9'(rc_offset);
@@ -1043,7 +1025,7 @@ module train_seq (
 
           // Follow a run that the window cut, code by code, first down, then up. Each lane's probe
           // starts at its run's end, one lane a cycle.
-          S_RC_EXTEND: begin
+          S_RC_EXTEND: if (!fresh) begin
             logic [6:0] base, best_start;
             logic [7:0] best_length, run_end;
             logic checked;
@@ -1064,7 +1046,7 @@ module train_seq (
               state <= S_RC_EXT_SET;
           end
 
-          S_RC_EXT_SET: begin
+          S_RC_EXT_SET: if (!fresh) begin
             if (rc_active == '0) begin
               rc_extending <= 1'b0;
               rc_right     <= 1'b1;
@@ -1081,7 +1063,7 @@ module train_seq (
             end
           end
 
-          S_RC_EXT_RESULT: begin
+          S_RC_EXT_RESULT: if (!fresh) begin
             if (ahead_rc_active) begin
               if (!ahead_step_pass) begin
                 active_next = 1'b0;
@@ -1098,7 +1080,7 @@ module train_seq (
           end
 
           // Centre each lane and hop one UI near a range end. One lane a cycle shares the arithmetic.
-          S_RC_PICK: begin
+          S_RC_PICK: if (!fresh) begin
             logic [6:0] base, best_start, ui;
             logic [7:0] best_length, centre, run_end;
             logic checked;
@@ -1163,7 +1145,7 @@ module train_seq (
           S_SORT_DONE: begin
             count_freeze <= 1'b1;
             sort_done    <= 1'b1;
-            if (elapsed == 16'd2) begin
+            if (elapsed == 16'(ROUND_TRIP)) begin
               counting    <= 1'b0;
               lb_en       <= 1'b0;
               rx_clk_en   <= 1'b0;

@@ -1,13 +1,16 @@
 // Two-die link bench around the Verilated logic
 #include "bench.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
+#include <string>
 
 #include "Vphy_logic.h"
 #include "Vphy_logic___024root.h"
+#include "Vphy_logic_lane_slice.h"
 #include "verilated.h"
 #if VM_TRACE
 #include "verilated_vcd_c.h"
@@ -27,7 +30,29 @@ void set_byte(uint32_t *words, unsigned lane, uint8_t value) {
     words[lane / 4] = (words[lane / 4] & ~(0xFFu << shift)) | (static_cast<uint32_t>(value) << shift);
 }
 
+// Slices of the logic, in lane order
+Vphy_logic_lane_slice *slice_of(Vphy_logic &top, int lane) {
+#define SLICE(n) \
+    case n:      \
+        return top.rootp->__PVT__phy_logic__DOT__lanes__BRA__##n##__KET____DOT__slice;
+    switch (lane) {
+        SLICE(0) SLICE(1) SLICE(2) SLICE(3) SLICE(4) SLICE(5) SLICE(6) SLICE(7) SLICE(8)
+        SLICE(9) SLICE(10) SLICE(11) SLICE(12) SLICE(13) SLICE(14) SLICE(15) SLICE(16)
+    }
+#undef SLICE
+    throw std::runtime_error("no slice " + std::to_string(lane));
+}
+
+unsigned from_gray(unsigned gray) {
+    unsigned bin = 0;
+    for (; gray; gray >>= 1)
+        bin ^= gray;
+    return bin;
+}
+
 }  // namespace
+
+FifoFill fifo_fill;
 
 // Sender model, as the logic's package defines it
 uint32_t lane_seed(unsigned lane) {
@@ -58,6 +83,8 @@ Bench::Bench(const LaneFile &lane_file, uint64_t seed) : lanes(lane_file), rando
         Die &d = die[index];
         d.top = std::make_unique<Vphy_logic>();
         d.index = index;
+        for (int lane = 0; lane < RX_LANES; lane++)
+            d.slice[lane] = slice_of(*d.top, lane);
         d.tx_phase = static_cast<int>(random() % WORD_TICKS);
         d.apb_phase = static_cast<int>(random() % APB_TICKS);
         d.top->rst_n = 0;
@@ -103,22 +130,40 @@ void Bench::step(uint64_t ticks) {
         now++;
         edge_die(die[0]);
         edge_die(die[1]);
+        count_fill(die[0]);
+        count_fill(die[1]);
         resume_firmware(die[0]);
         resume_firmware(die[1]);
         for (Die &d : die) {
-            unsigned state = d.top->rootp->phy_logic__DOT__sequencer__DOT__state_code;
+            unsigned state = d.top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__state_code;
             if (state == d.traced_state)
                 continue;
             if (trace)
                 std::printf("    %.3f us die %d state %u errors 0x%05x\n", us(), d.index, state,
                             static_cast<unsigned>(d.top->rootp->phy_logic__DOT__errors_seen));
             if (record_sweep && d.index == 1 && state == STATE_STEP_RESULT) {
-                uint32_t pass = d.top->rootp->phy_logic__DOT__sequencer__DOT__step_pass;
+                uint32_t pass = d.top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__step_pass;
                 for (int lane = 0; lane < RX_LANES; lane++)
                     sweep.push_back({lane, code(1, lane), static_cast<int>((pass >> lane) & 1)});
             }
             d.traced_state = state;
         }
+    }
+}
+
+// Fill of each FIFO as its write side counts it, from the words it has taken and the read pointer
+// it has been handed back
+void Bench::count_fill(Die &d) {
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        Vphy_logic_lane_slice *slice = d.slice[lane];
+        if (slice->__PVT__fifo_reset_in)
+            d.held[lane] = 0;
+        if (slice->__PVT__hold_load_in)
+            d.held[lane] = slice->__PVT__hold_count_in;
+        int fill = static_cast<int>((slice->fifo__DOT__wr_bin - from_gray(slice->fifo__DOT__rd_gray_sync)) & 15);
+        fifo_fill.highest = std::max(fifo_fill.highest, fill);
+        fifo_fill.highest_base = std::max(fifo_fill.highest_base, fill - d.held[lane]);
+        fifo_fill.largest_hold = std::max(fifo_fill.largest_hold, d.held[lane]);
     }
 }
 
@@ -585,14 +630,20 @@ bool Bench::wait_idle(const std::vector<int> &dice, double limit_us, double *don
     return false;
 }
 
+// Word of a logical lane at the output of the FIFO of the slice that carries it
+int Bench::carrier(int die_index, int lane) const {
+    unsigned map = die[die_index].top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__rx_map_reg;
+    return lane < DATA_LANES && static_cast<unsigned>(lane) >= map ? lane + 1 : lane;
+}
+
 uint32_t Bench::logical_word(int die_index, int lane) const {
-    return die[die_index].top->rootp->phy_logic__DOT__logical_word[lane];
+    return die[die_index].slice[carrier(die_index, lane)]->word;
 }
 
 bool Bench::logical_valid(int die_index, int lane) const {
-    return (die[die_index].top->rootp->phy_logic__DOT__logical_valid >> lane) & 1;
+    return die[die_index].slice[carrier(die_index, lane)]->word_valid;
 }
 
 unsigned Bench::logical_index(int die_index) const {
-    return die[die_index].top->rootp->phy_logic__DOT__logical_index;
+    return die[die_index].top->rootp->phy_logic__DOT__core__DOT__check_index;
 }

@@ -15,6 +15,7 @@
 #include "phy_fw.h"
 
 class Vphy_logic;
+class Vphy_logic_lane_slice;
 class VerilatedVcdC;
 
 constexpr int DATA_LANES = 16;
@@ -26,6 +27,7 @@ constexpr int WORD_TICKS = 8;
 constexpr int APB_TICKS = 160;
 constexpr int SETTLE_TICKS = 32;
 constexpr int HISTORY = 2048;
+constexpr int FIFO_DEPTH = 8;
 constexpr unsigned STATE_STEP_RESULT = 10;  // S_STEP_RESULT in train_seq's state order
 constexpr unsigned STATE_LOCK = 22;         // S_LOCK
 
@@ -93,6 +95,8 @@ struct ApbMaster {
 
 struct Die {
     std::unique_ptr<Vphy_logic> top;
+    Vphy_logic_lane_slice *slice[RX_LANES] = {};
+    int held[RX_LANES] = {};
     int index = 0;
     int tx_phase = 0;
     int apb_phase = 0;
@@ -145,6 +149,15 @@ struct SidebandPath {
     int delivered = 0;
 };
 
+// Highest FIFO fill seen by any write side, over every bench of the run, in words. The base fill
+// leaves out the alignment hold loaded since the lane's last FIFO restart.
+struct FifoFill {
+    int highest = 0;
+    int highest_base = 0;
+    int largest_hold = 0;
+};
+extern FifoFill fifo_fill;
+
 class Bench {
 public:
     Bench(const LaneFile &lanes, uint64_t seed);
@@ -188,6 +201,7 @@ public:
     uint32_t logical_word(int die_index, int lane) const;
     bool logical_valid(int die_index, int lane) const;
     unsigned logical_index(int die_index) const;
+    int carrier(int die_index, int lane) const;
 
 private:
     VerilatedVcdC *vcd = nullptr;
@@ -196,6 +210,7 @@ private:
     std::uniform_real_distribution<double> uniform{0.0, 1.0};
 
     void edge_die(Die &die);
+    void count_fill(Die &die);
     void transmit_sample(Die &die);
     uint8_t received_byte(Die &die, int lane, uint64_t falling);
     void sideband_sample(int sender);

@@ -296,7 +296,7 @@ void case_word_slip(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     bool moved = false;
     for (int i = 0; i < 400000 && !moved; i++) {
         bench.step();
-        if (bench.die[1].top->rootp->phy_logic__DOT__sequencer__DOT__state_code == STATE_LOCK) {
+        if (bench.die[1].top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__state_code == STATE_LOCK) {
             bench.die[1].fault[9].word_offset = 1;
             moved = true;
         }
@@ -721,7 +721,7 @@ void case_pick_retry(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         bool moved = false;
         for (int i = 0; i < 400000 && !moved; i++) {
             bench.step();
-            if (bench.die[1].top->rootp->phy_logic__DOT__sequencer__DOT__state_code == STATE_LOCK) {
+            if (bench.die[1].top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__state_code == STATE_LOCK) {
                 bench.die[1].fault[9].word_offset = 1;
                 moved = true;
             }
@@ -1126,6 +1126,8 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         std::fprintf(stderr, "no case named %s\n", only.c_str());
         return 2;
     }
+    std::printf("fifo_highest_fill = %d\nfifo_base_fill = %d\nalignment_hold_largest = %d\n", fifo_fill.highest,
+                fifo_fill.highest_base, fifo_fill.largest_hold);
     std::printf("checks = %ld\nfailures = %ld\n", checks, failures);
     return 0;
 }

@@ -1,0 +1,364 @@
+// Common logic of the PHY: sequencer, registers, sideband, resets and clock lane
+module phy_core (
+  // Register port
+  input  logic              clk_apb,
+  input  logic              rst_n,
+  input  logic              psel,
+  input  logic              penable,
+  input  logic              pwrite,
+  input  logic [7:0]        paddr,
+  input  logic [31:0]       pwdata,
+  output logic [31:0]       prdata,
+  output logic              pready,
+  output logic              pslverr,
+
+  // Sideband to the other die
+  output logic [1:0]        sb_tx,
+  input  logic [1:0]        sb_rx,
+
+  // Clock lane 17 and the controls shared by every lane
+  input  logic              tx_word_clk,
+  output logic [7:0]        clock_tx_word,
+  output logic              clock_tx_en,
+  output logic              tx_rstb,
+  output logic [2:0]        zcode,
+  input  logic              clock_rx_word_clk,
+  output logic              rx_rstb,
+  output logic              rx_clk_en,
+  output logic              lb_en,
+
+  // Slice clock and resets
+  output logic              clk_core,
+  output logic              core_rst_n,
+  output logic              tx_rst_n,
+
+  // Slice controls, one a slice or one for all, on clk_core
+  output logic [16:0][6:0]  code,
+  output logic [16:0]       lane_off,
+  output logic [16:0][4:0]  tx_lane,
+  output logic [1:0]        tx_pattern,
+  output logic [3:0]        tx_index,
+  output logic [3:0]        tx_marker,
+  output logic [2:0]        tx_version,
+  output logic              rx_release,
+  output logic              search,
+  output logic              fifo_reset,
+  output logic              read,
+  output logic              hold_load,
+  output logic [16:0][3:0]  hold_count,
+  output logic [16:0][4:0]  check_lane,
+  output logic [1:0]        check_mode,
+  output logic              check_prbs31,
+  output logic              check_clear,
+  output logic [3:0]        check_index /*verilator public_flat_rd*/,
+  output logic [3:0]        check_marker,
+  output logic [2:0]        check_version,
+  output logic              count_clear,
+  output logic              count_preset,
+  output logic              count_sort,
+  output logic              count_run,
+  output logic              count_freeze,
+
+  // Slice status, on clk_core
+  input  logic [16:0]       found,
+  input  logic [16:0]       marker,
+  input  logic [16:0][6:0]  marker_field,
+  input  logic [16:0]       errors_seen,
+  input  logic [16:0]       transitions_seen,
+  input  logic [16:0][5:0]  error_count,
+  input  logic [16:0]       sort_locked
+);
+
+  import phy_pkg::*;
+
+  // Resets and clocks
+  logic apb_rst_n, clock_lane_rst_n, divider_rst_n;
+  logic [3:0] tx_release;
+  logic [1:0] phase;
+
+  // Register and sequencer wires
+  logic command_toggle, abort_toggle, repair_enable, prbs31_enable;
+  logic [2:0] command;
+  logic [15:0] wait_timeout, ack_timeout, sort_words;
+  logic [3:0] ack_retries;
+  logic [6:0] drift_allowance, hop_margin, recentre_window;
+  logic done_toggle, result_ok, sort_done;
+  logic [3:0] result_reason, attempts;
+  logic [16:0] lane_fail;
+  logic core_running, clock_present;
+  logic firmware_picks, pick_toggle;
+  logic [16:0][16:0] picks;
+  logic [16:0][31:0] pass_maps;
+  logic [16:0] transitions;
+
+  logic send_toggle, send_done_toggle, send_done_ok;
+  logic [18:0] send_message;
+  logic receive_toggle;
+  logic [2:0] receive_type;
+  logic [12:0] receive_payload;
+
+  logic tx_clock_en;
+  logic [3:0] word_index, marker_index;
+  logic [4:0] rx_map;
+  logic [2:0] rx_version;
+  logic local_pattern_en;
+  logic [1:0] local_pattern;
+  logic sort_mode;
+  logic [4:0] map_status;
+  logic [2:0] version_status;
+  logic [16:0][6:0] sequencer_code;
+
+  // Slice status as registered at the core
+  logic [16:0] found_status, marker_status, errors_status, transitions_status, locked_status;
+  logic [16:0][6:0] field_status;
+  logic [16:0][5:0] count_status;
+
+  // Transmit control
+  logic receive_sync, receive_seen;
+  logic [1:0] far_pattern;
+  logic [4:0] tx_map, tx_pending_map, tx_failed;
+  logic [2:0] tx_version_reg, tx_pending_version;
+  logic [3:0] tx_pending_index, tx_word_index, tx_marker_index;
+  logic tx_pending, tx_commit;
+  logic clock_toggle, clock_on;
+
+  // Release the APB side, then the transmit clock, then the core a few word clocks later
+  reset_sync sync_apb_reset (.clk(clk_apb), .arst_n(rst_n), .rst_n(apb_rst_n));
+
+  always_ff @(posedge clk_apb or negedge apb_rst_n)
+    if (!apb_rst_n) begin
+      tx_release <= '0;
+      tx_rstb    <= 1'b0;
+    end else begin
+      if (tx_release != 4'hF) tx_release <= tx_release + 4'd1;
+      tx_rstb <= tx_release == 4'hF;
+    end
+
+  reset_sync #(.STAGES(4)) sync_gearbox_reset (.clk(tx_word_clk), .arst_n(tx_rstb), .rst_n(tx_rst_n));
+  reset_sync #(.STAGES(3)) sync_core_reset (.clk(clk_core), .arst_n(tx_rst_n), .rst_n(core_rst_n));
+
+  // Divide by four for the core clock, which rises as phase becomes 2
+  always_ff @(posedge tx_word_clk or negedge tx_rst_n)
+    if (!tx_rst_n) divider_rst_n <= 1'b0;
+    else           divider_rst_n <= 1'b1;
+
+  always_ff @(posedge tx_word_clk or negedge divider_rst_n)
+    if (!divider_rst_n) phase <= '0;
+    else                phase <= phase + 2'd1;
+
+  assign clk_core = phase[1];
+
+  // Core clock running, seen from clk_apb
+  logic [3:0] core_divider;
+  logic core_tick, core_tick_last;
+  logic [5:0] core_quiet;
+
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) core_divider <= '0;
+    else             core_divider <= core_divider + 4'd1;
+
+  bit_sync sync_core_tick (.clk(clk_apb), .rst_n(apb_rst_n), .in(core_divider[3]), .out(core_tick));
+
+  always_ff @(posedge clk_apb or negedge apb_rst_n)
+    if (!apb_rst_n) begin
+      core_tick_last <= 1'b0;
+      core_quiet     <= 6'd63;
+    end else begin
+      core_tick_last <= core_tick;
+      core_quiet     <= core_tick != core_tick_last ? '0 : (core_quiet == 6'd63 ? core_quiet : core_quiet + 6'd1);
+    end
+
+  assign core_running = core_quiet < 6'd32;
+
+  // Clock lane present, seen from clk_apb
+  logic [5:0] clock_divider;
+  logic clock_tick, clock_tick_last;
+  logic [5:0] clock_quiet;
+
+  reset_sync sync_clock_lane_reset (.clk(clock_rx_word_clk), .arst_n(apb_rst_n), .rst_n(clock_lane_rst_n));
+
+  always_ff @(posedge clock_rx_word_clk or negedge clock_lane_rst_n)
+    if (!clock_lane_rst_n) clock_divider <= '0;
+    else                   clock_divider <= clock_divider + 6'd1;
+
+  bit_sync sync_clock_tick (.clk(clk_apb), .rst_n(apb_rst_n), .in(clock_divider[5]), .out(clock_tick));
+
+  always_ff @(posedge clk_apb or negedge apb_rst_n)
+    if (!apb_rst_n) begin
+      clock_tick_last <= 1'b0;
+      clock_quiet     <= 6'd63;
+    end else begin
+      clock_tick_last <= clock_tick;
+      clock_quiet     <= clock_tick != clock_tick_last ? '0 : (clock_quiet == 6'd63 ? clock_quiet : clock_quiet + 6'd1);
+    end
+
+  assign clock_present = clock_quiet < 6'd32;
+
+  // Registers
+  phy_regs regs (
+    .clk(clk_apb), .rst_n(apb_rst_n),
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout, .ack_timeout,
+    .ack_retries, .drift_allowance, .hop_margin, .recentre_window, .sort_words, .zcode,
+    .done_toggle, .result_ok, .result_reason, .lane_fail, .codes(sequencer_code), .repair_map(map_status),
+    .version(version_status), .sort_done, .attempts, .error_counts(count_status), .sort_locked(locked_status),
+    .core_running, .clock_present, .firmware_picks, .picks, .pick_toggle, .pass_maps, .transitions);
+
+  // Sideband
+  sideband link (
+    .clk(clk_apb), .rst_n(apb_rst_n), .sb_tx, .sb_rx,
+    .send_toggle, .send_message, .done_toggle(send_done_toggle), .done_ok(send_done_ok),
+    .ack_timeout, .retries(ack_retries),
+    .receive_toggle, .receive_type, .receive_payload);
+
+  // Register the slices' status at the core edge
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      found_status       <= '0;
+      marker_status      <= '0;
+      field_status       <= '0;
+      errors_status      <= '0;
+      transitions_status <= '0;
+      count_status       <= '0;
+      locked_status      <= '0;
+    end else begin
+      found_status       <= found;
+      marker_status      <= marker;
+      field_status       <= marker_field;
+      errors_status      <= errors_seen;
+      transitions_status <= transitions_seen;
+      count_status       <= error_count;
+      locked_status      <= sort_locked;
+    end
+
+  // Sequencer
+  train_seq sequencer (
+    .clk(clk_core), .rst_n(core_rst_n),
+    .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
+    .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present, .firmware_picks, .picks,
+    .found(found_status), .physical_marker(marker_status), .physical_marker_field(field_status),
+    .errors_seen(errors_status), .transitions_seen(transitions_status),
+    .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
+    .dsk_code(sequencer_code), .rx_rstb, .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset,
+    .reading(read), .hold_load, .hold_count,
+    .check_mode, .check_prbs31, .check_clear, .word_index, .marker_index, .rx_map, .rx_version,
+    .local_pattern_en, .local_pattern, .sort_mode, .count_preset, .count_clear, .counting(count_run),
+    .count_freeze, .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done, .attempts,
+    .pick_toggle, .pass_maps, .transitions);
+
+  // Controls that leave the sequencer's own registers unchanged
+  assign code          = sequencer_code;
+  assign lane_off      = lane_fail;
+  assign rx_release    = rx_rstb;
+  assign check_version = rx_version;
+  assign count_sort    = sort_mode;
+
+  // Repair map for the registers, from a register so that it crosses to clk_apb cleanly
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      map_status     <= 5'(NO_REPAIR);
+      version_status <= '0;
+    end else begin
+      map_status     <= rx_map;
+      version_status <= rx_version;
+    end
+
+  // Expected word of the lanes, counted two ahead because it reaches them two cycles later, and
+  // the logical lane that each slice's checker expects. Repair stays off in sort.
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      check_index  <= '0;
+      check_marker <= '0;
+      for (int lane = 0; lane < RX_LANES; lane++)
+        check_lane[lane] <= 5'(lane);
+    end else begin
+      {check_marker, check_index} <= {marker_index, word_index} + 8'd2;
+      for (int lane = 0; lane < RX_LANES; lane++)
+        check_lane[lane] <= lane_carried(5'(lane), sort_mode ? 5'(NO_REPAIR) : rx_map);
+    end
+
+  // Transmit control from the far die's messages
+  bit_sync sync_receive (.clk(clk_core), .rst_n(core_rst_n), .in(receive_toggle), .out(receive_sync));
+
+  assign tx_commit = tx_pending && tx_word_index == 4'd0 && tx_marker_index == tx_pending_index;
+
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      receive_seen       <= 1'b0;
+      far_pattern        <= PAT_MARK;
+      tx_map             <= 5'(NO_REPAIR);
+      tx_version_reg     <= '0;
+      tx_pending         <= 1'b0;
+      tx_pending_map     <= 5'(NO_REPAIR);
+      tx_pending_version <= '0;
+      tx_pending_index   <= '0;
+      tx_word_index      <= '0;
+      tx_marker_index    <= '0;
+    end else begin
+      receive_seen  <= receive_sync;
+      tx_word_index <= tx_word_index + 4'd1;
+      if (tx_word_index == 4'd15)
+        tx_marker_index <= tx_marker_index + 4'd1;
+
+      // The map and version switch with the named marker, which already carries them
+      if (tx_commit) begin
+        tx_map         <= tx_pending_map;
+        tx_version_reg <= tx_pending_version;
+        tx_pending     <= 1'b0;
+      end
+
+      if (receive_sync != receive_seen) begin
+        if (receive_type == MSG_PATTERN) begin
+          far_pattern <= receive_payload[1:0];
+          if (receive_payload[1:0] == PAT_SWEEP) begin
+            tx_map         <= 5'(NO_REPAIR);
+            tx_version_reg <= '0;
+            tx_pending     <= 1'b0;
+          end
+        end else if (receive_type == MSG_REPAIR) begin
+          tx_pending         <= 1'b1;
+          tx_pending_map     <= receive_payload[12:8];
+          tx_pending_index   <= receive_payload[7:4];
+          tx_pending_version <= receive_payload[3:1];
+        end
+      end
+    end
+
+  // Lane carried by each physical lane. The new map applies to the named marker, which already
+  // carries it, and repair stays off in sort.
+  assign tx_failed = sort_mode ? 5'(NO_REPAIR) : (tx_commit ? tx_pending_map : tx_map);
+
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      tx_pattern <= PAT_MARK;
+      tx_index   <= '0;
+      tx_marker  <= '0;
+      tx_version <= '0;
+      for (int lane = 0; lane < RX_LANES; lane++)
+        tx_lane[lane] <= 5'(lane);
+    end else begin
+      tx_pattern <= local_pattern_en ? local_pattern : far_pattern;
+      tx_index   <= tx_word_index;
+      tx_marker  <= tx_marker_index;
+      tx_version <= tx_commit ? tx_pending_version : tx_version_reg;
+      for (int lane = 0; lane < RX_LANES; lane++)
+        tx_lane[lane] <= lane_carried(5'(lane), tx_failed);
+    end
+
+  // Clock lane, 0xAA in every byte while it runs
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      clock_toggle <= 1'b0;
+      clock_on     <= 1'b0;
+    end else begin
+      clock_toggle <= ~clock_toggle;
+      clock_on     <= tx_clock_en;
+    end
+
+  tx_gearbox clock_transmit (
+    .tx_word_clk, .rst_n(tx_rst_n), .word({32{clock_on}} & 32'hAAAA_AAAA), .word_toggle(clock_toggle),
+    .tx_word(clock_tx_word));
+
+  assign clock_tx_en = tx_clock_en;
+
+endmodule

@@ -201,7 +201,8 @@ module train_seq (
   // order. The repaired lane carries no checked lane.
   always_comb
     for (int physical = 0; physical < 17; physical++)
-      physical_error[physical] = errors_seen[physical] && 5'(physical) != rx_map_reg;
+      physical_error[physical] = errors_seen[physical] &&
+                                 (rx_map_reg == 5'(NO_REPAIR) || 5'(physical) != rx_map_reg);
 
   // First lane still in use, whose marker the others are brought to
   always_comb begin

@@ -68,7 +68,8 @@ def main():
         print(f"logic bench: phy_tb exited with {process.returncode}", file=sys.stderr)
         return 1
     try:
-        bench = figures("".join(lines), ("checks", "failures"))
+        bench = figures("".join(lines), ("checks", "failures", "fifo_highest_fill", "fifo_base_fill",
+                                         "alignment_hold_largest"))
     except ValueError as error:
         print(f"logic bench: phy_tb: {error}", file=sys.stderr)
         return 1
@@ -89,6 +90,7 @@ def main():
     print(f"failures = {bench['failures']}")
     print(f"checks = {bench['checks']}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']}")
+    print(f"fifo_highest_fill = {bench['fifo_highest_fill']}")
     return 0
 
 

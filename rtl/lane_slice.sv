@@ -159,9 +159,11 @@ module lane_slice (
     .tx_word_clk, .rst_n(tx_lane_rst_n), .word(core_word), .word_toggle, .tx_word);
 
   // Receive
+  // Release the FIFO's write side after its read side, so that the reader takes each word as soon
+  // as it sees it and no words left from the restart stay in the FIFO
   reset_sync sync_rx_reset (.clk(rx_word_clk), .arst_n(rst_n && rx_release_in), .rst_n(rx_lane_rst_n));
-  reset_sync sync_write_reset (.clk(rx_word_clk), .arst_n(rx_lane_rst_n && !fifo_reset_in), .rst_n(write_rst_n));
   reset_sync sync_read_reset (.clk(clk_core), .arst_n(rst_n && !fifo_reset_in), .rst_n(read_rst_n));
+  reset_sync sync_write_reset (.clk(rx_word_clk), .arst_n(rx_lane_rst_n && read_rst_n), .rst_n(write_rst_n));
 
   rx_gearbox gearbox (
     .rx_word_clk, .rst_n(rx_lane_rst_n), .rx_word, .search(search_in),

@@ -102,7 +102,9 @@ module train_seq (
   localparam int RC_DWELL      = 18;
   localparam int LOCK_WORDS    = 34;
   localparam int MAX_ATTEMPTS  = 4;
-  localparam int MAX_STALL     = 4;
+  // Largest alignment hold. A FIFO holds at most 4 of its 8 words in steady reading, as its write
+  // side counts them, and every word held back adds one.
+  localparam int MAX_STALL     = 3;
 
   // A control reaches the slices two core cycles after it is set, through a register at each end,
   // and their status reaches the sequencer two cycles after the lane, so every wait that depends

@@ -18,34 +18,43 @@ module async_fifo #(
 
   logic [3:0][7:0] memory [DEPTH];
   logic [ADDR_BITS:0] wr_bin /*verilator public_flat_rd*/;
-  logic [ADDR_BITS:0] wr_gray, rd_bin, rd_gray;
+  logic [ADDR_BITS:0] wr_gray_now, wr_gray_after, wr_gray, rd_bin, rd_gray;
   logic [ADDR_BITS:0] wr_gray_sync, rd_gray_sync /*verilator public_flat_rd*/;
   logic [DEPTH-1:0] wr_slot;
   logic [3:0] byte_write [DEPTH];
   logic [7:0] byte_held;
-  logic full, empty, keep, write;
+  logic room, empty, keep, write, advance;
 
   function automatic logic [ADDR_BITS:0] to_gray(input logic [ADDR_BITS:0] bin);
     return bin ^ (bin >> 1);
   endfunction
 
   // Write side, one byte a word clock into the slot being filled
-  assign full  = to_gray(wr_bin) == {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
-  assign write = wr_position[0] ? !full : keep;
+  assign write   = wr_position[0] ? room : keep;
+  assign advance = keep && wr_position[3];
 
-  // Decide at the first byte whether the word fits, so a full FIFO drops whole words. The slot
-  // being filled is also kept one-hot.
+  // Decide at the first byte whether the word fits, so a full FIFO drops whole words. The room
+  // is judged a word clock ahead, from the pointer's Gray code before and after its next step,
+  // to keep the compare out of the pointer's own loop. The read pointer only moves on, so the
+  // earlier look is never too hopeful. The slot being filled is also kept one-hot.
   always_ff @(posedge wclk or negedge wrst_n)
     if (!wrst_n) begin
-      keep    <= 1'b0;
-      wr_bin  <= '0;
-      wr_slot <= DEPTH'(1);
+      keep          <= 1'b0;
+      room          <= 1'b1;
+      wr_bin        <= '0;
+      wr_gray_now   <= '0;
+      wr_gray_after <= to_gray((ADDR_BITS + 1)'(1));
+      wr_slot       <= DEPTH'(1);
     end else begin
+      room <= (advance ? wr_gray_after : wr_gray_now) !=
+              {~rd_gray_sync[ADDR_BITS:ADDR_BITS-1], rd_gray_sync[ADDR_BITS-2:0]};
       if (wr_position[0])
-        keep <= !full;
-      if (write && wr_position[3]) begin
-        wr_bin  <= wr_bin + 1'b1;
-        wr_slot <= {wr_slot[DEPTH-2:0], wr_slot[DEPTH-1]};
+        keep <= room;
+      if (advance) begin
+        wr_bin        <= wr_bin + 1'b1;
+        wr_gray_now   <= wr_gray_after;
+        wr_gray_after <= to_gray(wr_bin + (ADDR_BITS + 1)'(2));
+        wr_slot       <= {wr_slot[DEPTH-2:0], wr_slot[DEPTH-1]};
       end
     end
 
@@ -61,7 +70,7 @@ module async_fifo #(
       wr_gray   <= '0;
     end else begin
       byte_held <= wr_byte;
-      wr_gray   <= to_gray(wr_bin);
+      wr_gray   <= wr_gray_now;
       for (int i = 0; i < DEPTH; i++)
         for (int b = 0; b < 4; b++)
           byte_write[i][b] <= write && wr_slot[i] && wr_position[b];

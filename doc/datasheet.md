@@ -118,7 +118,7 @@ The registers sit on the APB port of `phy_logic` at 8-bit addresses. An access c
 | 0x20 + 4n | CODE n | 6:0 | R | 0 | deskew code of lane n (0 to 16), captured when a sequence ends |
 | 0x64 + 4m | COUNT m | 8i+5 : 8i | R | 0 | error counter of lane 4m + i (m = 0 to 3, i = 0 to 3), one a byte |
 | 0x74 | ID | 31:0 | R | 0x5048_0117 | identifier |
-| 0x78 | ZCODE | 2:0 | R/W | 7 | driver segments |
+| 0x78 | ZCODE | 2:0 | R/W | 4 | driver segments |
 | 0x7C | SORT_LOCKED | 15:0 | R | 0 | data lanes whose sort checker has locked |
 | 0x80 | SELECT | 4:0 | R/W | 0 | lane (0 to 16) that MAP and PICK address |
 | 0x84 | MAP | 31:0 | R | 0 | pass map of the selected lane in the last coarse sweep, bit k set when code 4k passed |
@@ -131,7 +131,7 @@ The registers sit on the APB port of `phy_logic` at 8-bit addresses. An access c
 
 A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. A CTRL write always stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters reach `clk_apb` through a two-flop synchroniser bit by bit, so you should read them only while no sequence counts, for example after sort-done.
 
-ZCODE resets to 7, which turns all driver segments on. That code has not been simulated. You should write 4 to ZCODE after reset, because the figures below were taken at code 4, and the training code does not write ZCODE.
+ZCODE resets to 4, the driver code at which every figure below was taken. Other codes have not been simulated, and the training code does not write ZCODE.
 
 | STATUS bits | Meaning |
 |---|---|
@@ -167,11 +167,10 @@ You run the sequences through the training code (`fw/`), which you link into the
 
 After power-up:
 
-1. Bring up `vdd` and `vdd_ck`, start `ck8_in` and `clk_apb`, and release `rst_n`. The logic releases `tx_rstb` sixteen `clk_apb` cycles later, and STATUS bit 8 shows the core clock once the transmit dividers run.
-2. Write 4 to ZCODE.
-3. Call `phy_cold_train` on both dies. The dies need not start together, because a sideband message is retried until the other die answers.
-4. Call `phy_recentre` whenever the temperature has moved by 10 °C or `vdd_ck` by 10 mV since the last training or recentre. The timing margin below assumes no more drift than that.
-5. Call `phy_idle` and `phy_wake` to park and restart the link. Train again after a wake that ends in fail reason 7.
+1. Bring up `vdd` and `vdd_ck`, start `ck8_in` and `clk_apb`, and release `rst_n`. The logic releases `tx_rstb` sixteen `clk_apb` cycles later, and STATUS bit 8 shows the core clock once the transmit dividers run. ZCODE comes out of reset at driver code 4.
+2. Call `phy_cold_train` on both dies. The dies need not start together, because a sideband message is retried until the other die answers.
+3. Call `phy_recentre` whenever the temperature has moved by 10 °C or `vdd_ck` by 10 mV since the last training or recentre. The timing margin below assumes no more drift than that.
+4. Call `phy_idle` and `phy_wake` to park and restart the link. Train again after a wake that ends in fail reason 7.
 
 | Sequence | Call, CTRL written | Time (model) | APB accesses |
 |---|---|---|---|
@@ -371,6 +370,6 @@ The sort estimate reads the loopback bathtub at the eye centre moved by the cent
 - The logic has been placed, given its clock trees and globally routed by the OpenROAD flow, but not detail-routed, so its routed timing is unknown. It is three times its cell budget, and the router needs it smaller to fit the machine.
 - No layout is drawn. All wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
 - At ss with wires doubled the model's timing margin falls to 0.191 UI.
-- The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4 has been simulated. ZCODE resets to 7.
+- The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4, the reset value of ZCODE, has been simulated.
 - The present logic has no port for user data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
 - The crossed corners miss in three cases listed above.

@@ -1,66 +1,64 @@
 # Logic
 
-The logic (`rtl/`, synthesisable SystemVerilog) runs each lane at 32 bits a core cycle. The core clock is `tx_word_clk` (2 GHz) divided by four in `tx_gearbox`, so it only runs while the transmit clock does. Registers, the watchdog on every sequence, the reset synchronisers and the sideband run on `clk_apb`, which does not depend on ck8. Every received lane has its own word clock from its `rxdiv`, and its words cross into the core through a FIFO with Gray pointers. The training sequencer runs in the core domain and keeps its own time-out on every wait.
+The logic (`rtl/`, synthesisable SystemVerilog) runs each lane at 32 bits a core cycle. The core clock is `tx_word_clk` (2 GHz) divided by four in `phy_core`, so it only runs while the transmit clock does. Registers, the watchdog on every sequence, the reset synchronisers and the sideband run on `clk_apb`, which does not depend on ck8. Every received lane has its own word clock from its `rxdiv`, and its words cross into the core clock through a FIFO with Gray pointers. The training sequencer runs in the core clock domain and keeps its own time-out on every wait.
 
 Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each die. The clock lane sends 0xAA in every byte while it runs and has no codes or counter. On the receive side its word clock (`rx_word_clk[17]`) only feeds the clock-present detector.
+
+The logic is built the way the lanes are laid out. `phy_logic` holds one `lane_slice` for each physical lane 0 to 16, all alike, and one `phy_core`, and has no logic of its own.
 
 ## Modules
 
 | Module | Function |
 |---|---|
-| `phy_logic` | top: resets, clock detectors, lanes, APB port |
+| `phy_logic` | top: 17 `lane_slice` and one `phy_core` |
+| `lane_slice` | everything of one physical lane: its transmit bytes, generator, receive gearbox, FIFO, checker and error counter, and the registers of its controls and status toward the core |
+| `phy_core` | resets, the core clock divider, the clock detectors, the clock lane's bytes, the transmit side of the repair, the receive repair map as lane numbers, and the registers toward the slices |
 | `phy_regs` | registers, commands, status and the sequence watchdog on `clk_apb` |
 | `train_seq` | cold training, idle, wake, recentre and sort sequences |
 | `sideband` | data-strobe serial link to the other die, messages with acknowledgement, time-out and retry |
-| `tx_gearbox` | 32:8 for all 18 lanes, and the divide-by-four core clock |
+| `tx_gearbox` | 32:8 of one lane, loaded on the word edge that it finds from its own core clock |
 | `rx_gearbox` | bit slip 0 to 7 and word slip 0 to 3, which number each byte's place in its word, and the marker search that sets them |
-| `async_fifo` | eight words a lane, filled a byte at a time at the gearbox's byte place and read from the slot, Gray pointers, from the lane's word clock into the core |
+| `async_fifo` | eight words, filled a byte at a time at the gearbox's byte place, read into a register of the core clock, Gray pointers |
 | `prbs_gen` | pattern of one physical lane for the logical lane it carries: PRBS7 for the sweep, markers with PRBS7 or PRBS31, sort words |
-| `prbs_check` | checker of one logical lane: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
-| `sort_gen` | the sort word, two repeats of `0011111011000001` (bit 0 first) |
-| `err_count` | 6-bit saturating bit-error counter of one data lane |
-| `lane_repair` | receive side of the repair, which moves the logical lanes at and above a failed lane back down from the spare, never in sort |
+| `prbs_check` | checker of one physical lane for the logical lane it is told to expect: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
+| `err_count` | 6-bit saturating bit-error counter of one physical lane |
 | `reset_sync`, `bit_sync` | reset synchroniser, two-flop synchroniser |
-| `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step |
+| `phy_pkg` | constants, marker format, lane seeds, 32-bit PRBS step, the lane carried under a repair map |
 
-The transmit side of the repair is the lane number given to each physical lane's generator: lanes below the failed one carry their own number, the failed lane carries the spare's pattern (16), and the lanes above it carry the number one below their own.
+Repair is carried as lane numbers, and no word crosses between slices. Under a repair map each physical lane below the failed one carries its own logical lane, the failed lane carries the spare's number (16), which no checker judges, and each lane above it carries the logical lane one below its own. The core sends every slice's generator the lane it carries under the transmit map, and every slice's checker the lane it carries under the receive map. A checker loads the seed of that lane at a marker and compares the marker's lane field, so a lane that carries a neighbour's pattern fails the locked check. The core maps the slices' error counters back to the logical lanes for COUNT and SORT_LOCKED. The pass maps, transitions and codes belong to the physical lanes, and the sweep runs without a repair.
+
+## Slices and core
+
+Every signal between a slice and the core is registered at both ends on `clk_core`, so a wire across the strip of slices has a whole core period. A control set by the sequencer in one core cycle acts in the slice two cycles later, and the slice's status reaches the sequencer two cycles after the lane shows it, so a round trip takes four core cycles. Every wait of the sequencer that depends on an answer from the lanes counts these cycles. The static controls (codes, lane enables, `rx_release`) are registered in the same way and are false paths in timing.
+
+The loops that must close within a cycle or two stay inside the slice:
+
+- Once told to read, the slice reads its FIFO whenever the FIFO holds a word, so the read starts on the slice's own not-empty.
+- The core sends each slice a hold count for the alignment, and the slice holds its reads for that many core cycles.
+- The checker takes the marker instant from its own FIFO output and loads the seed of its expected lane there. The core sends the word index and marker index that the lanes present (counted two ahead for the register path) and the repair map's version, and the checker fails a word where the marker comes at any other index, so a lane one word off fails.
+
+| Slice port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| `tx_word_clk`, `rx_word_clk`, `clk_core` | in | 1 each | | clocks |
+| `core_rst_n`, `tx_rst_n` | in | 1 each | asynchronous | resets from the core, synchronised again inside the slice |
+| `tx_word`, `tx_en` | out | 8, 1 | `tx_word_clk` falling, static | transmit byte and enable (tied high) |
+| `rx_word` | in | 8 | `rx_word_clk` | received byte |
+| `dsk_code`, `rx_en` | out | 7, 1 | static | deskew code and receiver enable, from the slice's registers |
+| `code`, `lane_off` | in | 7, 1 | `clk_core`, static | deskew code, receiver off on a failed lane |
+| `tx_lane`, `tx_pattern`, `tx_index`, `tx_marker`, `tx_version` | in | 5, 2, 4, 4, 3 | `clk_core` | generator: lane carried, pattern, word index, marker index, map version |
+| `rx_release`, `search`, `fifo_reset` | in | 1 each | `clk_core` | receive reset release, marker search, FIFO restart |
+| `read`, `hold_load`, `hold_count` | in | 1, 1, 4 | `clk_core` | read, alignment hold and its count |
+| `check_lane`, `check_mode`, `check_prbs31`, `check_clear` | in | 5, 2, 1, 1 | `clk_core` | checker: lane expected, mode, PRBS31, clear of its flags |
+| `check_index`, `check_marker`, `check_version` | in | 4, 4, 3 | `clk_core` | word index, marker index and map version expected at the FIFO output |
+| `count_clear`, `count_preset`, `count_sort`, `count_run`, `count_freeze` | in | 1 each | `clk_core` | error counter controls |
+| `found`, `marker`, `marker_field` | out | 1, 1, 7 | `clk_core` | marker found by the gearbox, marker at the FIFO output with its index and version |
+| `errors_seen`, `transitions_seen`, `error_count`, `sort_locked` | out | 1, 1, 6, 1 | `clk_core` | checker flags, error counter, sort lock |
+
+In steady reading a FIFO holds at most 4 of its 8 words as its write side counts them, because each word waits out the synchroniser of each pointer. Every word of an alignment hold adds one, and the sequencer holds a lane by at most 3 words and otherwise fails the alignment, so a FIFO holds at most 7 words and never drops one. The logic bench measures this on every lane of every case (Logic bench). The write side of a FIFO leaves reset only after its read side, so that no words left from a restart wait in it.
 
 ## Size
 
-A Yosys generic synthesis of `phy_logic` (`read_slang` of every file in `rtl/`, `synth -flatten -top phy_logic`, Yosys 0.69) gives 48,557 cells, 10,790 of them flip-flops. Before the logic was reworked for size it gave 63,772 cells and 14,345 flip-flops. The budget of the plan is 25,000 cells, so the logic is still about twice its budget.
-
-The split by module below comes from the same synthesis with the hierarchy kept (`read_slang --keep-hierarchy`, `synth -top phy_logic`). Nothing is optimised across module boundaries there, and each checker's and generator's lane number is not a constant inside its module, so the totals are higher than the flat figures.
-
-| Module | Instances | Cells before | Flip-flops before | Cells after | Flip-flops after |
-|---|---|---|---|---|---|
-| `train_seq` | 1 | 17,277 | 2,447 | 11,051 | 2,116 |
-| `prbs_check` | 17 | 12,597 | 1,139 | 11,220 | 578 |
-| `async_fifo` | 17 | 14,144 | 5,151 | 9,924 | 4,675 |
-| `prbs_gen` | 17 | 6,035 | 1,071 | 6,664 | 561 |
-| `err_count` | 16 | 4,112 | 176 | 3,744 | 176 |
-| `phy_regs` | 1 | 3,597 | 569 | 3,600 | 569 |
-| `rx_gearbox` | 17 | 4,540 | 1,819 | 3,349 | 850 |
-| `tx_gearbox` | 1 | 1,729 | 578 | 1,448 | 434 |
-| `bit_sync` | 62 | 588 | 588 | 588 | 588 |
-| `lane_repair` | 1 | 1,997 | 0 | 559 | 0 |
-| `sideband` | 1 | 524 | 124 | 521 | 124 |
-| `phy_logic` (own logic) | 1 | 1,013 | 633 | 500 | 61 |
-| `reset_sync`, `sort_gen` | 40 | 119 | 119 | 119 | 119 |
-| Total | | 68,272 | 14,414 | 53,287 | 10,851 |
-
-The cells were saved in these places:
-
-- The receive gearbox no longer assembles words. Each byte is written into its FIFO slot at its place in the word, and the word is read straight from the slot, so the gearbox's word and byte registers and the FIFO's output register are gone.
-- The checkers' error bits go straight into the counters, and the checkers take the logical words straight from the FIFO slots through the repair.
-- A generator keeps no history beside its last word, and the transmit repair is a lane number for each generator instead of a select of 32-bit words.
-- The transmit gearbox sends the first two bytes of a word straight from the generator and holds only the last two.
-- The sequencer judges the sweep, alignment and recentre steps one lane a cycle, so their arithmetic is built once, keeps the fine edges as counts of extra codes, and works out the run start of the recentre and each lane's UI when it needs them.
-- A checker looks for a transition in the first byte and across the word boundary only, which PRBS7 cannot pass without one.
-- An error counter tells a clean word from its own bit count instead of comparing all 32 error bits again.
-
-Judging one lane a cycle makes the sequences longer. On the link model's tt lane file the training code's cold training takes 10.21 µs (8.63 µs before), a wake 0.48 µs (0.42 µs), the recentre 4.60 µs (2.72 µs) and the sort 8.64 µs (7.08 µs).
-
-The FIFOs, checkers, generators and counters still take about 1,900 cells a lane at their present depth and width, which is already more than the budget over 17 lanes. Reaching 25,000 cells would need a different structure, such as checkers shared between lanes or a narrower core word at a faster core clock, and that has not been done.
+The flow's synthesis (the stock flow's `make synth` on ASAP7 at the slow corner, Yosys 0.69) maps `lane_slice` onto 3,336 cells (514 µm²) and `phy_core` onto CORE_CELLS cells (CORE_AREA µm²), against budgets of 3,500 and 25,000. The whole logic then takes 17 × 3,336 + CORE_CELLS = TOTAL_CELLS cells, against the 74,393 of the flat logic. A slice holds 692 flip-flops, 256 of them the FIFO's words.
 
 ## Ports
 
@@ -80,18 +78,18 @@ The FIFOs, checkers, generators and counters still take about 1,900 cells a lane
 
 ## Resets
 
-`rst_n` is synchronised to `clk_apb`. Sixteen register clocks later `tx_rstb` is released, and the transmit clock starts. The gearbox reset is released four word clocks after that, and the core reset three core clocks later, so the core never leaves reset on the first edges of a clock that is just starting. Each receive lane's gearbox and FIFO write side leave reset on their own word clock once `rx_rstb` is released.
+`rst_n` is synchronised to `clk_apb`. Sixteen register clocks later `tx_rstb` is released, and the transmit clock starts. The gearbox reset (`tx_rst_n`) is released four word clocks after that, and the core reset (`core_rst_n`) three core clocks later, so the core never leaves reset on the first edges of a clock that is just starting. Each slice synchronises both resets again on its own clocks, so neither reset has to reach the slices within one clock period. Each receive lane's gearbox leaves reset on its own word clock once `rx_rstb` is released, and its FIFO's write side after the FIFO's read side.
 
 ## Clocks for timing
 
 | Clock | Source | Period | Drives |
 |---|---|---|---|
-| `tx_word_clk` | port | 0.5 ns | `tx_gearbox`, the core clock divider |
-| `clk_core` | `tx_gearbox`, bit 1 of its phase counter | 2 ns | sequencer, generators, checkers, counters, FIFO read sides |
+| `tx_word_clk` | port | 0.5 ns | every `tx_gearbox`, the core clock divider |
+| `clk_core` | `phy_core`, bit 1 of its divider | 2 ns | sequencer, slice registers, generators, checkers, counters, FIFO read sides |
 | `rx_word_clk[n]` | port, one a lane | 0.5 ns | lane n's `rx_gearbox` and FIFO write side, the clock-present divider on lane 17 |
 | `clk_apb` | port | 10 ns in the bench | registers, sideband, watchdog, clock detectors |
 
-`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge. The gearbox sends its first byte and holds its last two two word clocks later, when the phase counter reads 3, and sends its second byte a word clock after that, so the paths from the generators have at least two word clocks of setup (a multicycle path of 2). Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers (the words are read from the FIFO slots, written on the lane's word clock, straight into core logic), so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (written before continue and read only once continue has arrived through the command toggle).
+`clk_core` is a generated clock of `tx_word_clk` divided by four. A core word is launched on the core edge together with a toggle. After its reset each slice's transmit gearbox takes that toggle through a two-flop synchroniser on `tx_word_clk`, loads the word on the edge after the toggle has crossed, and from then on counts four word clocks a word. The word is thus loaded at least two word clocks after any core edge at that slice, whatever the latency of the core clock's tree there, and is held for four. The gearbox sends the first byte at the load and keeps the other three. Every other crossing goes through `bit_sync`, a reset synchroniser or a FIFO's Gray pointers (each word is read from its slot into a register of the core clock, and the slot goes back to the write side on that edge), so `clk_apb`, the core clock and each `rx_word_clk` are asynchronous to each other. Six buses cross without their own synchroniser, because they do not change while they are read: the settings from the registers into the sequencer, the sequence results (sampled one toggle after they settle), the sideband message being sent and the last message received (held until the next toggle), the error counters (synchronised bit by bit, so they must be read while no sequence counts), the pass maps and transition flags from the sequencer to MAP and TRANSITIONS (written in the last sweep step, before the pick toggle that raises pick wait), and the picks from PICK into the sequencer (written before continue and read only once continue has arrived through the command toggle).
 
 ## Registers
 
@@ -110,7 +108,7 @@ Every access completes in its access phase, whether or not the core clock runs. 
 | 0x20 + 4n | CODE n | R | deskew code of lane n (0 to 16) | 0 |
 | 0x64 + 4m | COUNT m | R | error counters of lanes 4m to 4m + 3, one a byte | 0 |
 | 0x74 | ID | R | 0x50480117 | |
-| 0x78 | ZCODE | R/W | bits 2:0, driver segments | 7 |
+| 0x78 | ZCODE | R/W | bits 2:0, driver segments (code 4 gives 50 Ω at tt, the code of every figure of the datasheet) | 4 |
 | 0x7C | SORT_LOCKED | R | bits 15:0, data lanes whose sort checker has locked | 0 |
 | 0x80 | SELECT | R/W | bits 4:0, the lane (0 to 16) that MAP and PICK address | 0 |
 | 0x84 | MAP | R | pass map of the selected lane in the last coarse sweep, bit k set when code 4k passed | 0 |
@@ -213,7 +211,12 @@ The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_s
 | `firmware_pick_timeout` | | die 1 trains with CTRL bit 10, lane 7's word clock dead, and is never continued | TRANSITIONS and MAP show lane 7 without transitions or passes, reason 10 within 0.25 µs of the wait time-out, every APB access completes, a late continue changes nothing, training again without bit 10 repairs lane 7 |
 | `code_cold_tt`, `_ss`, `_ff`, `code_two_bad_lanes`, `code_no_ck8`, `code_no_answer`, `code_wake_recentre`, `code_sort_dead_lane` | | the training code on each die's own APB bus, both dies at once (training code guide, Running it in the bench) | a pass with the repair and picks it reports, or a fail status or time-out from the code within its poll limit |
 
-A whole-word check takes the 16 logical lanes of one core cycle from the logic and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench prints each case as it runs and ends with `checks = N` and `failures = N`. The clean-clone CI run at 6615822 (`signoff run signoff/lane.toml`) made 5,961 checks with no failure on the model's lane files.
+A whole-word check takes the 16 logical lanes of one core cycle from the FIFO outputs of the slices that carry them under the receive map, and compares them with the bench's own model of the far die's markers and PRBS, counting one check a cycle. The bench also counts, at every step, the fill of every FIFO as its write side sees it, and the alignment hold loaded since that FIFO's last restart. It fails if any FIFO fills up, and prints `fifo_highest_fill`, `fifo_base_fill` (the fill less the hold) and `alignment_hold_largest`. The bench prints each case as it runs and ends with `checks = N` and `failures = N`.
+
+| Figure | Value | Run |
+|---|---|---|
+| failures, checks | 0 of CHECKS | `tb/build/phy_tb --cases tests/cases` at commit COMMIT |
+| highest FIFO fill, without the hold, largest hold | FILL, BASE, HOLD words of 8 | same run |
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS, MAP, PICK and TRANSITIONS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

@@ -66,26 +66,23 @@ module async_fifo #(
     if (!wrst_n) begin
       for (int i = 0; i < DEPTH; i++)
         byte_write[i] <= '0;
-      byte_held <= '0;
-      wr_gray   <= '0;
+      wr_gray <= '0;
     end else begin
-      byte_held <= wr_byte;
-      wr_gray   <= wr_gray_now;
+      wr_gray <= wr_gray_now;
       for (int i = 0; i < DEPTH; i++)
         for (int b = 0; b < 4; b++)
           byte_write[i][b] <= write && wr_slot[i] && wr_position[b];
     end
 
-  always_ff @(posedge wclk or negedge wrst_n)
-    if (!wrst_n) begin
-      for (int i = 0; i < DEPTH; i++)
-        memory[i] <= '0;
-    end else begin
-      for (int i = 0; i < DEPTH; i++)
-        for (int b = 0; b < 4; b++)
-          if (byte_write[i][b])
-            memory[i][b] <= byte_held;
-    end
+  // Leave the memory without a reset, which lets it map onto flip-flops with a true output and
+  // no inverter. A slot is read only after all four of its bytes have been written.
+  always_ff @(posedge wclk) begin
+    byte_held <= wr_byte;
+    for (int i = 0; i < DEPTH; i++)
+      for (int b = 0; b < 4; b++)
+        if (byte_write[i][b])
+          memory[i][b] <= byte_held;
+  end
 
   bit_sync #(.WIDTH(ADDR_BITS + 1)) sync_rd (.clk(wclk), .rst_n(wrst_n), .in(rd_gray), .out(rd_gray_sync));
 

@@ -80,3 +80,45 @@ def test_word_bad_input():
         bits_from_words([-1])
     with pytest.raises(ValueError):
         bits_from_words([1.5])
+
+
+# Lane words as the logic's package makes them, for the marker check below
+def lane_seed(lane):
+    low = 0x5A3C96 ^ ((lane << 19) | (lane << 14) | (lane << 9) | (lane << 4))
+    return (1 << 29) | (((lane + 1) & 31) << 24) | (low & 0xFFFFFF)
+
+
+def prbs_words(history, count, prbs31):
+    bits = [(history >> i) & 1 for i in range(31)]
+    words = []
+    for _ in range(count):
+        for i in range(len(bits), len(bits) + 32):
+            bits.append(bits[i - 31] ^ bits[i - 28] if prbs31 else bits[i - 7] ^ bits[i - 6])
+        word = sum(bit << k for k, bit in enumerate(bits[-32:]))
+        words.append(word)
+        bits = bits[-31:]
+    return words
+
+
+def holds_sync(word):
+    return word & 0xFFFFF == 0x0FFFF
+
+
+def test_lane_words_never_hold_the_marker_sync():
+    # A checker takes the marker instant from its own words, so no data word between two markers
+    # may carry the sync field
+    print("checking 15 words after the marker of 17 lanes, PRBS7 and PRBS31")
+    for prbs31 in (False, True):
+        for lane in range(17):
+            words = prbs_words(lane_seed(lane), 15, prbs31)
+            assert not any(holds_sync(word) for word in words), (lane, prbs31)
+
+
+def test_marker_sync_check_finds_a_planted_field():
+    assert holds_sync(0x1230FFFF)
+    assert not holds_sync(0x1231FFFF)
+    assert not holds_sync(0x0FFFE)
+
+    # Check both recurrences from a history whose latest bit alone is set, worked by hand
+    assert prbs_words(1 << 30, 1, False)[0] & 0x3FFF == (1 << 5) | (1 << 6) | (1 << 11) | (1 << 13)
+    assert prbs_words(1 << 30, 1, True)[0] == (1 << 27) | (1 << 30)

@@ -17,7 +17,7 @@ The logic is built the way the lanes are laid out. `phy_logic` holds one `lane_s
 | `train_seq` | cold training, idle, wake, recentre and sort sequences |
 | `sideband` | data-strobe serial link to the other die, messages with acknowledgement, time-out and retry |
 | `tx_gearbox` | 32:8 of one lane, loaded on the word edge that it finds from its own core clock |
-| `rx_gearbox` | bit slip 0 to 7 and word slip 0 to 3, which number each byte's place in its word, and the marker search that sets them |
+| `rx_gearbox` | bit slip 0 to 7 and word slip 0 to 3, which number each byte's place in its word, and the marker search that sets them: a compare of the window with the marker's sync field at every bit offset, with the word slip taken from the count that the marker's first byte carried through the slip |
 | `async_fifo` | eight words, filled a byte at a time at the gearbox's byte place, read into a register of the core clock, Gray pointers |
 | `prbs_gen` | pattern of one physical lane for the logical lane it carries: PRBS7 for the sweep, markers with PRBS7 or PRBS31, sort words |
 | `prbs_check` | checker of one physical lane for the logical lane it is told to expect: self-synchronised PRBS7 for the sweep, locked PRBS7 or PRBS31, sort |
@@ -58,7 +58,15 @@ In steady reading a FIFO holds at most 4 of its 8 words as its write side counts
 
 ## Size
 
-The flow's synthesis (the stock flow's `make synth` on ASAP7 at the slow corner, Yosys 0.69) maps `lane_slice` onto 3,336 cells (514 µm²) and `phy_core` onto CORE_CELLS cells (CORE_AREA µm²), against budgets of 3,500 and 25,000. The whole logic then takes 17 × 3,336 + CORE_CELLS = TOTAL_CELLS cells, against the 74,393 of the flat logic. A slice holds 692 flip-flops, 256 of them the FIFO's words.
+The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own.
+
+| Level | ASAP7 cells | Area | Flip-flops | Budget |
+|---|---|---|---|---|
+| `lane_slice` | 3,334 | 510 µm² | 701, of which 264 without a reset (the FIFO's words and its byte register) | 3,500 cells, 50 µm wide |
+| `phy_core` | 20,938 | 2,959 µm² | 3,559 | 25,000 cells |
+| 17 slices and the core | 77,616 | 11,629 µm² | 15,476 | |
+
+The flat logic before the split took 74,393 cells in the flow's own run, and 75,366 with the settings above. Mapped flat with those settings, the split logic takes 73,642 cells. With each level mapped on its own it takes 3,974 more, 884 of them flip-flops and 866 inverters. A flat synthesis merges registers with the same input, such as the slices' registers of the controls that the core sends to every slice alike, and maps across the boundaries, which the levels cannot. The split thus comes to 3,223 cells more than the flat logic's 74,393.
 
 ## Ports
 
@@ -151,7 +159,7 @@ A marker is sent every 16 core words. Its 32 bits are, from bit 0: sixteen ones 
 
 You start a sequence by writing its bit to CTRL, and poll STATUS until busy clears. Each die must be told to train. The two dies need not start together, because every message is retried until the other die answers.
 
-**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition in the first byte of a word or across a word boundary. The results of each step are judged one lane a cycle. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each logical lane's checker loads its own seed's state and 34 words of all 16 lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
+**Cold training.** The receiving die asks the far die, over the sideband, for the sweep pattern. It then steps every lane through codes 0, 4, ..., 124, and at each code waits 8 words and checks 32 words with the self-synchronised PRBS7 checker. A code passes with no error and at least one transition in the first byte of a word or across a word boundary. The results of each step are judged one lane a cycle. Each such pass of the sequencer waits out its first cycle, in which the registers that it reads a lane ahead take what the state before wrote. The lowest passing run that touches neither code 0 nor code 124 and whose centre leaves the drift allowance to both ends is kept, and its edges are found code by code over the three codes beyond each end. The lane's code is the middle of those edges. A lane that passes every code, never sees a transition or has no such run has failed. The die then asks for the marked pattern, finds each lane's bit and word slip on a marker that repeats at the same offset one marker period later (PRBS31 data can hold the sync field once), restarts the FIFOs and holds back the read pointer of every lane whose marker comes early, so that all lanes present the marker in one core cycle. If one data lane failed and the spare did not, the die sends the repair map with a marker index three markers ahead. The far die acknowledges and switches its transmit lanes at that marker, whose version field then reads 1. The receiving die switches at the first marker with that index and version after the acknowledgement. Training ends with the locked check. From a marker on, each lane's checker loads the seed's state of the logical lane that the lane carries, and 34 words of all 16 logical lanes (and the spare, when it is not in use) are compared whole. A failed locked check, alignment or commit starts cold training again, up to four attempts. With CTRL bit 9 set, a passed check on PRBS7 is followed by a request for PRBS31 and a second locked check on it.
 
 **Picks by the training code.** With CTRL bit 10 set when a sequence starts, every coarse sweep of that sequence (cold training, each retry and sort) stops after its last step with each lane's pass map in MAP and its transition flag in TRANSITIONS, and sets pick wait. The training code then writes each lane's run, next run and fail bit to PICK and writes continue, which clears pick wait. The sequencer loads the picks of all 17 lanes and goes on exactly as after its own choice, with the fine edges, alignment, repair and locked check. Continue is ignored unless pick wait is set. If no continue comes within WAIT_TIMEOUT core cycles, the sequence ends in a fail status (reason 10).
 
@@ -163,9 +171,9 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 10.21 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` (also ss and ff) |
-| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.48 µs | same run |
-| Cold training on the sequencer's own picks, from the first command until both dies pass | 9.13 µs | case `S1_cold_tt` |
+| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 10.53 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` |
+| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.50 µs | same run |
+| Cold training on the sequencer's own picks, from the first command until both dies pass | 9.48 µs | case `S1_cold_tt` |
 | Wake on the sequencer's own picks | 0.57 µs | case `R2_R3_S3_wake`, first wake |
 
 These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files, and are model figures. The sequence lengths do not depend on the lane file, so the three corners give the same cold training and wake times. Serving the pick wait adds about 1 µs to cold training. The specification allows 16 µs for cold training and 1 µs for a wake. The training code and its timing are described in the training code guide (`doc/firmware.md`).

@@ -223,8 +223,9 @@ A whole-word check takes the 16 logical lanes of one core cycle from the FIFO ou
 
 | Figure | Value | Run |
 |---|---|---|
-| failures, checks | 0 of CHECKS | `tb/build/phy_tb --cases tests/cases` at commit COMMIT |
-| highest FIFO fill, without the hold, largest hold | FILL, BASE, HOLD words of 8 | same run |
+| failures, checks | 0 of 5,862 | `signoff sim signoff/lane.toml logic --corner tt` at commit 805ea58 |
+| highest FIFO fill, fill less the hold, largest hold | 5, 4 and 1 of 8 words | same run |
+| unknown outputs of the reset test | 0 | same run |
 
 The reset test (`tb/reset_test.sv`, Icarus) asserts `rst_n` at power-up with the word clock withheld, releases it, reads STATUS, MAP, PICK and TRANSITIONS without a core clock, then starts the word clock. It counts every output bit that is X or Z at any of those points, prints `reset_unknown_outputs`, and exits non-zero on any. It reports 0.
 

@@ -1126,11 +1126,12 @@ int run_cases(const std::string &folder, const std::string &only, uint64_t shift
         std::fprintf(stderr, "no case named %s\n", only.c_str());
         return 2;
     }
-    // No FIFO may fill up, since a full one drops the next word
+    // No FIFO may fill up, since a full one drops the next word. A whole run trains, so its count
+    // must have seen words.
     checks++;
-    if (fifo_fill.highest >= FIFO_DEPTH) {
+    if (fifo_fill.highest >= FIFO_DEPTH || (only.empty() && fifo_fill.highest == 0)) {
         failures++;
-        std::printf("  FAIL a FIFO filled up: %d of %d words\n", fifo_fill.highest, FIFO_DEPTH);
+        std::printf("  FAIL FIFO fill %d of %d words\n", fifo_fill.highest, FIFO_DEPTH);
     }
     std::printf("fifo_highest_fill = %d\nfifo_base_fill = %d\nalignment_hold_largest = %d\n", fifo_fill.highest,
                 fifo_fill.highest_base, fifo_fill.largest_hold);

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import bits as bitcheck  # noqa: E402
 from model import channel, compare, energy, estimate, eye, logic, ngspice, prbs, timing, waveform  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -34,9 +35,11 @@ WORD_SAMPLE_DELAY = UI
 # Seeds of the PRBS7 streams
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
-# Clock-path calibration at code 0
-CALIBRATION_START = 2.8e-9
-CALIBRATION_STOP = 3.5e-9
+# Transmit calibration: the lane reads the first word clock edge after 0.8 ns, the first clock lane
+# serialiser edge after 2 ns and the probe step at 1 ns, so the run ends after a dozen serialiser
+# edges past 2 ns (it ran to 3.5 ns while it also timed the receive clock path)
+CALIBRATION_STOP = 2.75e-9
+SERIAL_SETTLED = 2e-9
 INVERTER_PROBE = 1.0e-9
 
 # Energy shares: txclk serves 18 transmitters, the clock lane and its spine 16 data lanes
@@ -48,12 +51,13 @@ CLOCK_LANE_SHARE = 1 / 16
 SUPPLIES = ("tx", "agg", "txclk", "cktx", "rx", "ck", "ckspine", "bench")
 
 
-Calibration = namedtuple("Calibration", "ck2_edges serial_edges inverter_delay phase")
+Calibration = namedtuple("Calibration", "ck2_edges serial_edges inverter_delay")
 LaneRun = namedtuple("LaneRun", "waves streams starts launches stop code")
 EyeWindow = namedtuple("EyeWindow", "opening start first last")
 
 # Saved waves of the lane run and the supplies charged to the data lane
 CHARGED = ("tx", "rx", "ck", "txclk", "cktx", "ckspine")
+CALIBRATION_PROBES = ["v(ck2)", "v(xclocklane.xclock.q)", "v(probe)"]
 LANE_PROBES = (["v(xlane.rx_v)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
                + ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)", "v(xlane.xclocklane.rx_c)"]
                + [f"i(vdd_{supply})" for supply in CHARGED])
@@ -134,30 +138,18 @@ def deck_tail(stop, probes, name):
             f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
 
 
-def sampling_clocks(code_nets, vdd):
-    """The deskew line from the spine tap and the sampling clocks, loaded by both slicers and the divider."""
-    return [f"Xdeskew ck_lane ck_dsk {' '.join(code_nets)} vdd_ck 0 dsk_line",
-            "Xckgen ck_dsk ck ckb vdd_ck 0 ckgen",
-            f"Vref vref 0 {vdd / 2:.4g}",
-            "Xslice_even vref 0 ck even_p even_m vdd_rx 0 strongarm",
-            "Xslice_odd vref 0 ckb odd_p odd_m vdd_rx 0 strongarm",
-            "Xrxdiv ck ckb 0 ck4 ck4b ck4q ck4qb ck2r ck2rb word_clk vdd_rx 0 rxdiv"]
-
-
 def calibration_deck(corner, stop, probes):
-    """The clock lane alone, from the transmit clock to the slicers' clock pins, at deskew code 0."""
+    """The transmit clock and the clock lane, whose serialiser stands for the victim's."""
     vdd = corner.vdd
-    lines = deck_head(corner, "Clock path calibration", ["txclk", "ser8", "tx_lane", "rxdiv", "clock_lane"])
+    lines = deck_head(corner, "Transmit calibration", ["txclk", "ser8", "tx_lane", "clock_lane"])
     lines += ["Xtxclk ck8_in tx_rstb ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 txclk",
               "Xvictim_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload",
               "Xnear_load ck8 ck8b ck4 ck4b ck2 ck2b vdd_txclk 0 ckload"]
 
-    # clock lane to the far tap of the spine, receiver enabled
+    # Clock lane to the far tap of the spine, receiver enabled. The deskew line, ckgen and the slicer and
+    # divider loads are left out, because the lane takes only transmit-side edges from this run.
     lines.append("Xclocklane ck8 ck8b ck4 ck4b ck2 ck2b 0 0 vdd_cktx vdd_ckspine ck_lane vdd_cktx vdd_ckspine vdd_agg 0 "
                  "clock_lane")
-
-    # deskew at code 0 and sampling clocks
-    lines += sampling_clocks(["0"] * 7, vdd)
 
     # a lone kit inverter stepped at a known time, for its delay
     lines += driven("probe", "probe", [0, vdd], [0, INVERTER_PROBE], vdd)
@@ -188,41 +180,40 @@ def lane_deck(corner, streams, starts, launches, code, stop, probes):
     return "\n".join(lines) + "\n"
 
 
-def calibrate(corner, folder):
-    """Clock-path timing at code 0: word clock edges, serialiser edges, inverter delay and sampling phase."""
-    vdd = corner.vdd
-    probes = ["v(ck2)", "v(xclocklane.xclock.q)", "v(xclocklane.rx_c)", "v(ck)", "v(probe)"]
-    deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(corner, CALIBRATION_STOP, probes))
-    print(f"link: clock-path calibration run at {corner.name}", flush=True)
-    ngspice.run(deck, folder)
-    waves = waveform.read_wrdata(folder / "calibration.txt", probes)
+def transmit_timing(waves, vdd):
+    """Word clock edges after reset, clock lane serialiser edges once settled, and a kit inverter's delay."""
+    for name in CALIBRATION_PROBES:
+        if name not in waves:
+            raise ValueError(f"the calibration run saved no {name}")
 
     # word clock and serialiser edges after reset
     ck2_edges = timing.crossings(*waves["v(ck2)"], vdd / 2, rising=True)
     ck2_edges = ck2_edges[ck2_edges > TX_RESET_RELEASE + 4 * CLOCK_PERIOD]
     serial_edges = timing.crossings(*waves["v(xclocklane.xclock.q)"], vdd / 2)
-    serial_edges = serial_edges[serial_edges > 2e-9]
+    serial_edges = serial_edges[serial_edges > SERIAL_SETTLED]
     if len(ck2_edges) < 2 or len(serial_edges) < 8:
-        raise SystemExit("link: the transmit clocks or the clock lane do not toggle after reset")
+        raise ValueError("the transmit clocks or the clock lane do not toggle after reset")
 
     # skip the probe's power-up kick, which crosses mid-rail within the first picosecond
     inverter = timing.crossings(*waves["v(probe)"], vdd / 2, rising=True)
     inverter = inverter[inverter > INVERTER_PROBE]
     if not len(inverter):
-        raise SystemExit("link: the probe inverter does not switch")
-    inverter_delay = float(inverter[0] - INVERTER_PROBE - EDGE / 2)
-    print(f"link: a kit inverter takes {inverter_delay * 1e12:.1f} ps", flush=True)
-
-    # sampling phase at code 0 against the clock pad
-    pad_edges = timing.crossings(*waves["v(xclocklane.rx_c)"], vdd / 2)
-    ck_edges = timing.crossings(*waves["v(ck)"], vdd / 2, rising=True)
-    phase = timing.sampling_phase(ck_edges[ck_edges > CALIBRATION_START], pad_edges, UI)
-    print(f"link: at code 0 the slicers sample {phase * 1e12:.1f} ps after a clock pad crossing", flush=True)
-    return Calibration(ck2_edges, serial_edges, inverter_delay, phase)
+        raise ValueError("the probe inverter does not switch")
+    return Calibration(ck2_edges, serial_edges, float(inverter[0] - INVERTER_PROBE - EDGE / 2))
 
 
-def lane_settings(corner, folder):
+def calibrate(corner, folder):
+    """Transmit-side timing for placing the lane's stimulus."""
+    deck = folder / "calibration.sp"
+    deck.write_text(calibration_deck(corner, CALIBRATION_STOP, CALIBRATION_PROBES))
+    print(f"link: transmit calibration run at {corner.name}", flush=True)
+    ngspice.run(deck, folder)
+    calibration = transmit_timing(waveform.read_wrdata(folder / "calibration.txt", CALIBRATION_PROBES), corner.vdd)
+    print(f"link: a kit inverter takes {calibration.inverter_delay * 1e12:.1f} ps", flush=True)
+    return calibration
+
+
+def lane_settings(folder):
     """Deskew code and own-transmitter phase for the lane run, from the link model and the logic.
 
     The model runs its block simulations at this corner and writes the lane file, the logic of both
@@ -231,7 +222,7 @@ def lane_settings(corner, folder):
     """
     import link_model
 
-    result, training = link_model.main(folder / "model")
+    result, training = link_model.lane_settings(folder)
     code = training.codes[estimate.VICTIM_LANE]
     own_phase = result["own_phase"]
     print(f"link: deskew code {code} from the logic trained on the link model, own transmitter "
@@ -243,9 +234,17 @@ def lane(corner):
     """The transistor lane at this corner; returns the run and its eye window for the model's comparison."""
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    code, own_phase, pulses = lane_settings(corner, corner.folder)
+
+    # Transmit calibration, the model part and the transistor lane, each timed
+    part = RunTime("the transmit calibration")
     calibration = calibrate(corner, folder)
+    part.report()
+    part = RunTime("the model part")
+    code, own_phase, pulses = lane_settings(corner.folder)
+    part.report()
+    part = RunTime("the lane deck")
     run = run_lane(corner, folder, calibration, code, own_phase)
+    part.report()
     window = measure_lane(corner, folder, run)
 
     # Model against transistors on the same bits, neighbours and phases
@@ -369,11 +368,14 @@ def model(corner):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         raise SystemExit("usage: link.py model|lane")
-    corner = Corner()
+    timer = RunTime(sys.argv[1])
     try:
+        corner = Corner()
         {"model": model, "lane": lane}[sys.argv[1]](corner)
     except (ngspice.SimulationError, channel.ChannelError, logic.LogicError, ValueError) as error:
         raise SystemExit(f"link: {error}")
+    finally:
+        timer.report()
 
 
 if __name__ == "__main__":

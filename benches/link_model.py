@@ -71,19 +71,10 @@ def deskew_tables(corner):
     return simulate
 
 
-def main(folder):
-    corner = blocks.Corner.from_environment()
-    folder = Path(folder)
-
-    # Channel figures
-    print(f"link: channel figures at {corner.name}", flush=True)
-    figures = channel.channel_figures(corner.header, corner.netlist, folder / "channel")
-    print(f"channel_loss_db = {figures['channel_loss_db']:.4f}")
-    print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
-
-    # Block simulations and the model
-    result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner), table=deskew_tables(corner))
-    path, assumptions = result["path"], result["assumptions"]
+def train(corner, folder, margins):
+    """Block simulations, the model at its own code, the lane file and the logic trained on it."""
+    result = estimate.run(corner, folder / "model", slicer=slicer_figures(corner), table=deskew_tables(corner),
+                          margins=margins)
 
     # Lane file for the logic
     written = lanefile.write(folder / "lane_file.txt", result["lanes"],
@@ -95,9 +86,35 @@ def main(folder):
     training = logic.train_on_logic(written, folder / "logic")
     print("link: sort counters read by the training code, lanes 0 to 15: "
           + " ".join(str(training.sort_counts[lane]) for lane in sorted(training.sort_counts)), flush=True)
-    code = training.codes[estimate.VICTIM_LANE]
-    print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {code}, "
+    print(f"link: the logic trained lane {estimate.VICTIM_LANE} at code {training.codes[estimate.VICTIM_LANE]}, "
           f"the model's own choice is code {result['code']}", flush=True)
+    return result, training
+
+
+def lane_settings(folder):
+    """The model as far as the lane run needs it: the logic's code, the own phase and the pulses.
+
+    The lane file and the code are the same as in main(). Channel figures, the budget at the
+    logic's code, the bathtub and the pattern eye are left out, because only the model's rows read them.
+    """
+    corner = blocks.Corner.from_environment()
+    return train(corner, Path(folder), margins=False)
+
+
+def main(folder):
+    corner = blocks.Corner.from_environment()
+    folder = Path(folder)
+
+    # Channel figures
+    print(f"link: channel figures at {corner.name}", flush=True)
+    figures = channel.channel_figures(corner.header, corner.netlist, folder / "channel")
+    print(f"channel_loss_db = {figures['channel_loss_db']:.4f}")
+    print(f"pulse_fft_error_pct = {figures['pulse_fft_error_pct']:.4f}")
+
+    # Block simulations, the model and the logic's training
+    result, training = train(corner, folder, margins=True)
+    path, assumptions = result["path"], result["assumptions"]
+    code = training.codes[estimate.VICTIM_LANE]
 
     # Timing budget at the logic's code, which the product runs; the model's own drift serves where they agree
     own = result["drift"] if code == result["code"] else None

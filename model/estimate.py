@@ -148,12 +148,14 @@ def sort_estimate(rate, bits=SORT_BITS, seed=SORT_SEED):
     return int(np.random.default_rng(seed).poisson(rate * bits))
 
 
-def run(corner, folder, assumptions=None, slicer=None, table=None):
+def run(corner, folder, assumptions=None, slicer=None, table=None, margins=True):
     """Block simulations at the corner, then every estimate of the model.
 
     slicer, where given, runs the slicer's own offset and noise simulations and returns the offset
     sigma and the input-referred noise in volts, which then replace the assumed values, or None
     when those runs failed. table, where given, returns the deskew line's codes and delays.
+    margins=False leaves out what only the model's own rows read (see budget_at); the lane file
+    is the same either way.
     """
     assumptions = assumptions or Assumptions()
     folder.mkdir(parents=True, exist_ok=True)
@@ -186,7 +188,7 @@ def run(corner, folder, assumptions=None, slicer=None, table=None):
     # Timing budget at the model's own code
     base = {"pulses": pulses, "path": path, "codes": codes, "delays": delays, "offsets": offsets,
             "own_phase": own_phase, "aggressors": aggressors, "assumptions": assumptions, "step_ps": step_ps}
-    budget = budget_at(corner, folder / "drift", base, code)
+    budget = budget_at(corner, folder / "drift", base, code, margins=margins)
 
     # Lane file over the 17 data lanes
     lanes = lane_file(corner, path, budget["drift"], offsets, beyond, budget["mission"], budget["loopback"],
@@ -204,11 +206,13 @@ def centring_error(offset, step_ps):
     return max(abs(offset), step_ps * 1e-12 / 2)
 
 
-def budget_at(corner, folder, base, code, drift=None):
+def budget_at(corner, folder, base, code, drift=None, margins=True):
     """Drift, untracked jitter, centring and margin with the clock path at one deskew code.
 
     base holds the block figures that run() returns; drift, where given, is the clock path's
-    drift already measured at this code, which is then not simulated again.
+    drift already measured at this code, which is then not simulated again. margins=False skips
+    the eye without jitter, the rail noise search and the sort estimate, which only the model's
+    rows read, and keeps the drift, the mission eye and the loopback eye that the lane file needs.
     """
     path, pulses, assumptions = base["path"], base["pulses"], base["assumptions"]
     aggressors, offsets, step_ps = base["aggressors"], base["offsets"], base["step_ps"]
@@ -225,30 +229,32 @@ def budget_at(corner, folder, base, code, drift=None):
 
     # Mission eye, the code's place in it and the timing budget
     mission = eye(pulses["victim"], aggressors, corner.vdd, jitter, assumptions)
-    bare = statistical.stat_eye(pulses["victim"], aggressors, eye_window(pulses["victim"]),
-                                threshold(corner.vdd, assumptions), noise=assumptions.slicer_noise_mv_rms * 1e-3)
     offset = sampling_offset(path.source_to_pad + delta_tau, mission.centre)
     centring = centring_error(offset, step_ps)
     recentre = abs(drift.per_degc) * assumptions.recentre_degc + abs(drift.per_mv) * assumptions.recentre_mv
     margin = timing_margin(mission, centring, path.duty_error, recentre)
-    rail = allowed_rail_noise(pulses, aggressors, corner.vdd, delta_tau, sensitivity, assumptions, centring,
-                              path.duty_error, recentre)
     print(f"model: at code {code}, dtau {delta_tau * 1e12:.2f} ps, {offset * 1e12:+.2f} ps from the eye centre, "
           f"margin {margin / UI:.4f} UI", flush=True)
 
-    # Sort: loopback eye, its own clock delay, and the count over the sort run
+    # Loopback eye with its own clock delay
     loop_delta_tau = delta_tau + path.clkrx_loopback_extra
     loop_jitter = jitter_at(loop_delta_tau, sensitivity, assumptions)
     loopback = eye(pulses["loopback"], [], corner.vdd, loop_jitter, assumptions)
+    budget = {"code": code, "drift": drift, "jitter": jitter, "mission": mission, "offset": offset,
+              "centring": centring, "recentre": recentre, "margin": margin, "loop_delta_tau": loop_delta_tau,
+              "loopback": loopback}
+    if not margins:
+        return budget
+
+    # Eye without jitter, rail noise allowed, and the count over the sort run
+    bare = statistical.stat_eye(pulses["victim"], aggressors, eye_window(pulses["victim"]),
+                                threshold(corner.vdd, assumptions), noise=assumptions.slicer_noise_mv_rms * 1e-3)
+    rail = allowed_rail_noise(pulses, aggressors, corner.vdd, delta_tau, sensitivity, assumptions, centring,
+                              path.duty_error, recentre)
     sort_rate = max(float(statistical.bathtub_at(loopback, loopback.centre + centring)),
                     float(statistical.bathtub_at(loopback, loopback.centre - centring)))
-
-    return {
-        "code": code, "drift": drift, "jitter": jitter, "mission": mission, "bare": bare, "offset": offset,
-        "centring": centring, "recentre": recentre, "margin": margin, "rail_allowed_mv": rail,
-        "loop_delta_tau": loop_delta_tau, "loopback": loopback, "sort_rate": sort_rate,
-        "sort_errors": sort_estimate(sort_rate),
-    }
+    return {**budget, "bare": bare, "rail_allowed_mv": rail, "sort_rate": sort_rate,
+            "sort_errors": sort_estimate(sort_rate)}
 
 
 def spine_tap(lane, taps):

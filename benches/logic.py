@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.run_time import RunTime  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
 
@@ -34,7 +38,7 @@ def run(command, log):
     return result
 
 
-def main():
+def bench():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "tb" / "build" / "run")).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
@@ -90,6 +94,14 @@ def main():
     print(f"checks = {bench['checks']}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']}")
     return 0
+
+
+def main():
+    timer = RunTime("logic")
+    try:
+        return bench()
+    finally:
+        timer.report()
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import ngspice, waveform  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 
 SEEDS = tuple(range(1, 31))
 SIGMA_ONE_FIN = 15e-3
@@ -492,7 +493,7 @@ def input_noise(header, netlist, folder, vdd):
             "bias": bias, "density": float(np.interp(1e9, frequency, density))}
 
 
-def main():
+def bench():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -517,6 +518,14 @@ def main():
     if nominal is not None:
         print(f"offset_nominal_mv = {nominal * 1e3:.3f}")
     print(f"noise_mv_rms = {noise['noise_rms'] * 1e3:.4f}")
+
+
+def main():
+    timer = RunTime("slicer")
+    try:
+        return bench()
+    finally:
+        timer.report()
 
 
 if __name__ == "__main__":

@@ -223,3 +223,29 @@ def test_budget_at_an_off_centre_code_charges_its_offset(no_rail_search):
 def test_budget_at_refuses_a_drift_from_another_code():
     with pytest.raises(ValueError):
         estimate.budget_at(FakeCorner, None, budget_base(0.0), 57, drift=drift_at(7, 250e-12))
+
+
+def test_budget_for_the_lane_keeps_what_the_lane_file_reads(monkeypatch):
+    assumptions = budget_base(0.0)["assumptions"]
+    centre = estimate.eye(triangle(0.6, 2 * UI), [], 0.6, estimate.jitter_at(0.0, 0.1, assumptions), assumptions).centre
+    delay = 250e-12
+    monkeypatch.setattr(estimate, "allowed_rail_noise", lambda *arguments: 3.5)
+    full = estimate.budget_at(FakeCorner, None, budget_base(centre - delay + 5e-12), 40, drift=drift_at(40, delay))
+
+    # The lane's budget never searches the rail noise
+    def refuse(*arguments):
+        raise AssertionError("the lane's budget searched the rail noise")
+
+    monkeypatch.setattr(estimate, "allowed_rail_noise", refuse)
+    lane = estimate.budget_at(FakeCorner, None, budget_base(centre - delay + 5e-12), 40, drift=drift_at(40, delay),
+                              margins=False)
+    assert full["rail_allowed_mv"] == 3.5
+    for name in ("bare", "rail_allowed_mv", "sort_rate", "sort_errors"):
+        assert name not in lane
+    assert lane["drift"] == full["drift"]
+    assert lane["mission"].width == full["mission"].width
+    assert lane["mission"].centre == full["mission"].centre
+    assert np.array_equal(lane["mission"].bathtub, full["mission"].bathtub)
+    assert np.array_equal(lane["loopback"].bathtub, full["loopback"].bathtub)
+    assert lane["margin"] == full["margin"]
+    assert lane["offset"] == pytest.approx(full["offset"]) and abs(lane["offset"]) > 4e-12

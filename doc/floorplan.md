@@ -101,4 +101,4 @@ The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the 
 
 ## What is left out
 
-The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs. The trunk's 23 Ω into its own 6 fF and the slicer gates is a time constant near 0.1 ps, so the pad stands for the slicer input there, which was not simulated apart. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The clock lane's calibration deck in the lane bench builds `ckgen` and its loads without the clock routes, and only prints the phase that it measures. The link model's deskew table comes from the deskew bench's deck, where `ckgen` drives a lumped 3.5 fF on each output.
+The lane bench reads its eye on the receive pad (`rx_v`), one 35 µm trunk before the slicer inputs. The trunk's 23 Ω into its own 6 fF and the slicer gates is a time constant near 0.1 ps, so the pad stands for the slicer input there, which was not simulated apart. The link model's pulse responses are read at the same pad node, so that the model and the lane compare the same waveform. The loopback bench reads its eye at the slicer input. The wires from the logic to `ser8`, the tap from the transmit clock wire to `ser8` (about 20 µm) and the net from the clock bump to `clkrx` carry no route yet. The link model's deskew table comes from the deskew bench's deck, where `ckgen` drives a lumped 3.5 fF on each output.

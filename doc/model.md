@@ -94,7 +94,7 @@ The runs were made at wire loads as drawn (wscale = 1) with the first-cut tap-mu
 
 ### Budget at the logic's code
 
-The bench now takes every budget term at the logic's code. These runs use the present deskew line. The ff column is bench `model` (`signoff sim signoff/lane.toml model --corner ff --at wscale=1 --out build/signoff/w2.model.ff`), and the ss column with doubled wire is the model part of bench `lane` (`signoff sim signoff/lane.toml lane --corner ss --at wscale=2 --out build/signoff/w2.lane.ss2`), which prints the same figures. tt and ss at wscale = 1 were not run with this version.
+The bench now takes every budget term at the logic's code. These runs use the present deskew line. The ff column is bench `model` (`signoff sim signoff/lane.toml model --corner ff --at wscale=1 --out build/signoff/w2.model.ff`), and the ss column with doubled wire is the model part of bench `lane` (`signoff sim signoff/lane.toml lane --corner ss --at wscale=2 --out build/signoff/w2.lane.ss2`), which then printed the same figures. tt and ss at wscale = 1 were not run with this version.
 
 | Figure | ff | ss, wscale = 2 |
 |---|---|---|
@@ -117,6 +117,10 @@ With this line the model and the logic choose the same code at both corners, so 
 Until the logic trains on the lane file, the model picks lane 0's code itself by the training rule. It takes the centre of the lowest-delay run of codes at or under 1e-12 whose centre leaves a tenth of Δτ to both ends of the range, and the drift decks run at that code.
 
 The bench writes `lane_file.txt` in its run folder in the format of the lane file guide. The 128 codes take their delay from the deskew table, interpolated inside each coarse tap. The deskew bench's deck fails when the line loses an edge at any code, and so does bench `model`. The model's own burst decks (`blocks.table_part`), which it uses when no table function is given, stop at the first code that loses the clock instead, and codes past it are then written with a rate of 0.5 (log10 −0.301). Each lane's sampling instant is the clock path's delay at the code plus its spine tap less its trace-length skew, and its error rates are read off the mission and loopback bathtubs at that instant.
+
+## Model part of the lane run
+
+Bench `lane` runs the model only as far as the lane run needs it (`lane_settings` in `benches/link_model.py`): every block simulation of the table above except the `logic_drift` decks, the budget at the model's own code, the lane file and the training code on the Verilated logic. The lane file and the trained code are the same as in bench `model`. The lane takes lane 0's code, the own transmitter's worst phase and the pulse responses from it. The channel figures, the budget at the logic's code, the eye without jitter, the `vdd_ck` noise search, the sort estimate, the bathtub and the pattern eye are left out, because only the rows of bench `model` read them, so bench `lane` prints none of the model's figures.
 
 ## Comparison with the lane run
 

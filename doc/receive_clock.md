@@ -22,7 +22,7 @@ The spine is balanced by the P to N ratio of its two stages. The predriver has t
 
 ## Clock-lane level
 
-`cells/levels/clock_lane.sp` holds the clock lane from its serialiser to the far tap of the spine: the clock transmitter serialising 0xAA on die A, its pad, the coupled channel with both outer lines held low by one idle driver and open at the far end, the pads on die B, `clkrx` and `clkspine`. The lane level and the clock-path calibration of the lane bench both instance it. The model bench builds the same path from the cells, because it drives the clock lane with a marker word that the level's fixed 0xAA does not allow.
+`cells/levels/clock_lane.sp` holds the clock lane from its serialiser to the far tap of the spine: the clock transmitter serialising 0xAA on die A, its pad, the coupled channel with both outer lines held low by one idle driver and open at the far end, the pads on die B, `clkrx` and `clkspine`. The lane level and the transmit calibration of the lane bench both instance it. The model bench builds the same path from the cells, because it drives the clock lane with a marker word that the level's fixed 0xAA does not allow.
 
 | Port | Meaning |
 |---|---|

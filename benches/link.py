@@ -35,9 +35,9 @@ WORD_SAMPLE_DELAY = UI
 # Seeds of the PRBS7 streams
 SEEDS = {"victim": 0x7F, "near1": 0x35, "near3": 0x5A, "own": 0x1B}
 
-# Transmit calibration: the lane reads the first word clock edge after 0.8 ns, the first clock lane
-# serialiser edge after 2 ns and the probe step at 1 ns, so the run ends after a dozen serialiser
-# edges past 2 ns (it ran to 3.5 ns while it also timed the receive clock path)
+# Transmit calibration. The lane is placed by the first word clock edge after 0.8 ns, the first
+# clock lane serialiser edge after 2 ns and the probe step at 1 ns, so the run ends a dozen
+# serialiser edges past 2 ns.
 CALIBRATION_STOP = 2.75e-9
 SERIAL_SETTLED = 2e-9
 INVERTER_PROBE = 1.0e-9

@@ -4,9 +4,9 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,14 +15,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import ngspice, timing, waveform  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 
 CODES = 128
 BITS = 7
 FINE_BITS = 3
 PERIOD = 125e-12
 EDGE = 15e-12
-STEP = "0.5p"
-MAX_STEP = "1p"
+STEP = "0.5p"  # output grid that linearize resamples onto, where the crossings are read
+MAX_STEP = "1p"  # ASAP7 needs a step of 1 ps or less
+# Whole coarse taps need no common run, so the sweep runs as four transients of four taps
+# each, side by side. A run a tap would add a supply ramp and lead of 0.45 ns to every 3 ns burst.
+TAPS_A_RUN = 4
+JOBS = 4
 
 # The codes of one coarse tap share a clock burst. The line is empty when the burst
 # starts, so the output edges of a burst pair with its input edges in order, however
@@ -249,12 +254,58 @@ def environment():
 def simulate(codes, folder=None):
     """Run the codes at the corner of the environment and return one CodeResult a code."""
     header, netlist, default_folder, vdd = environment()
-    folder = Path(folder or default_folder).resolve()
+    return run_part(codes, Path(folder or default_folder).resolve(), header, netlist, vdd)
+
+
+def run_part(codes, folder, header, netlist, vdd):
+    """Run codes in their own deck in folder and return one CodeResult a code."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deskew.txt").unlink(missing_ok=True)
     deck, bursts = write_deck(folder, header, netlist, codes, vdd)
     ngspice.run(deck, folder, finished=(DONE,))
     waves = waveform.read_wrdata(folder / "deskew.txt", PROBES)
     return measure(waves, bursts, vdd)
+
+
+def sweep(codes, jobs=JOBS, folder=None, runner=run_part):
+    """Run the codes in parts of TAPS_A_RUN coarse taps, each in its own sub-folder and jobs at a time.
+
+    Returns one CodeResult a code in code order. Each part starts from a line at rest, as every
+    burst of one transient does. A part that fails or returns other codes than it was given
+    fails the sweep.
+    """
+    header, netlist, default_folder, vdd = environment()
+    folder = Path(folder or default_folder).resolve()
+    parts = {}
+    for code in sorted(set(codes)):
+        parts.setdefault(coarse(code) // TAPS_A_RUN, []).append(code)
+
+    # Start the longest parts, those of the top taps, first
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {part: pool.submit(runner, members, folder / part_name(part), header, netlist, vdd)
+                for part, members in sorted(parts.items(), reverse=True)}
+
+    # Gather the parts in code order
+    results, failures = [], []
+    for part, members in sorted(parts.items()):
+        try:
+            found = runs[part].result()
+        except (RuntimeError, ValueError, OSError) as problem:
+            failures.append(f"{part_name(part)}: {problem}")
+            continue
+        if [result.code for result in found] != members:
+            failures.append(f"{part_name(part)}: returned codes {[result.code for result in found]}, "
+                            f"expected {members}")
+            continue
+        results += found
+    if failures:
+        raise RuntimeError("; ".join(failures))
+    return results
+
+
+def part_name(part):
+    first = part * TAPS_A_RUN
+    return f"taps{first:02d}-{first + TAPS_A_RUN - 1:02d}"
 
 
 def delay_table(codes, folder=None):
@@ -267,26 +318,30 @@ def delay_table(codes, folder=None):
 
 
 def main():
+    timer = RunTime("deskew")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, default=CODES,
                         help="sweep codes 0 to N-1 only, for design work (default all 128)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     arguments = parser.parse_args()
     if not 2 <= arguments.codes <= CODES:
         parser.error(f"--codes must be 2 to {CODES}")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
-    # Sweep the codes in one transient
+    # Sweep the codes in parts
     codes = list(range(arguments.codes))
-    print(f"deskew: simulating codes 0 to {codes[-1]}, one clock burst a coarse tap", flush=True)
+    print(f"deskew: simulating codes 0 to {codes[-1]}, one clock burst a coarse tap, "
+          f"{arguments.jobs} runs at once", flush=True)
     try:
         header, netlist, folder, vdd = environment()
-        results = simulate(codes)
+        results = sweep(codes, arguments.jobs)
         delays = [result.delay for result in results]
         step_max, step_min, span = summarize(delays)
-    except (RuntimeError, ValueError) as problem:
+    except (RuntimeError, ValueError, OSError) as problem:
         print(f"deskew: {problem}", flush=True)
+        timer.report()
         sys.exit(1)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"deskew: ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", flush=True)
 
     # Write the table
     table = folder / "deskew_delays.csv"
@@ -306,6 +361,7 @@ def main():
     print(f"{prefix}code0_delay_ps = {delays[0] * 1e12:.3f}")
     print(f"{prefix}swing_min_pct = {min(r.swing for r in results) * 100:.2f}")
     print(f"{prefix}fall_minus_rise_spread_ps = {max(skew) - min(skew):.3f}")
+    timer.report()
 
 
 if __name__ == "__main__":

@@ -233,3 +233,97 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         deskew.delay_table([0, 1])
+
+
+# Check the sweep in parts
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def synthetic_part(codes, folder, header, netlist, vdd):
+    bursts, waves = synthetic(codes)
+    return deskew.measure(waves, bursts, vdd)
+
+
+def test_sweep_in_parts_gives_the_known_table(corner):
+    results = deskew.sweep(range(128), jobs=2, runner=synthetic_part)
+    assert [result.code for result in results] == list(range(128))
+    step_max, step_min, span = deskew.summarize([result.delay for result in results])
+    assert step_max == pytest.approx(1.5, abs=0.05)
+    assert step_min == pytest.approx(1.5, abs=0.05)
+    assert span == pytest.approx(190.5, abs=0.05)
+
+
+def test_each_part_has_whole_taps_and_its_own_folder(corner):
+    seen = {}
+
+    def record(codes, folder, header, netlist, vdd):
+        seen[folder] = list(codes)
+        return [deskew.CodeResult(code, 1e-10 + code * 1e-12, 0, 0, 1.0) for code in codes]
+
+    deskew.sweep(range(128), jobs=1, runner=record)
+    assert len(seen) == 128 // (8 * deskew.TAPS_A_RUN)
+    assert len({folder.name for folder in seen}) == len(seen)
+    assert all(folder.parent == corner for folder in seen)
+    for codes in seen.values():
+        assert codes == list(range(codes[0], codes[0] + 8 * deskew.TAPS_A_RUN))
+        assert codes[0] % (8 * deskew.TAPS_A_RUN) == 0
+
+
+@pytest.mark.parametrize("slow_part", [0, 3])
+def test_parts_finishing_in_either_order_keep_code_order(corner, slow_part):
+    import time
+
+    def uneven(codes, folder, header, netlist, vdd):
+        if deskew.coarse(codes[0]) // deskew.TAPS_A_RUN == slow_part:
+            time.sleep(0.2)
+        return [deskew.CodeResult(code, 1e-10 + code * 1e-12, 0, 0, 1.0) for code in codes]
+
+    results = deskew.sweep(range(128), jobs=4, runner=uneven)
+    assert [result.code for result in results] == list(range(128))
+
+
+def test_a_failed_part_fails_the_sweep(corner):
+    def one_fails(codes, folder, header, netlist, vdd):
+        if 64 in codes:
+            raise deskew.ngspice.SimulationError("deskew.sp: ngspice reported 'timestep too small'")
+        return [deskew.CodeResult(code, 1e-10, 0, 0, 1.0) for code in codes]
+
+    with pytest.raises(RuntimeError, match="taps08-11.*timestep too small"):
+        deskew.sweep(range(128), jobs=2, runner=one_fails)
+
+
+def test_a_part_that_drops_a_code_fails_the_sweep(corner):
+    def drops(codes, folder, header, netlist, vdd):
+        return [deskew.CodeResult(code, 1e-10, 0, 0, 1.0) for code in codes if code != 40]
+
+    with pytest.raises(RuntimeError, match="returned codes"):
+        deskew.sweep(range(128), jobs=2, runner=drops)
+
+
+def test_a_part_with_no_waves_fails(corner, monkeypatch):
+    stale = corner / deskew.part_name(0)
+    stale.mkdir()
+    (stale / "deskew.txt").write_text("time v(in) v(out)\n0 0 0\n1e-9 0 0\n")
+    monkeypatch.setattr(deskew.ngspice, "run", lambda deck, folder, finished=(): "")
+    with pytest.raises(RuntimeError, match="taps00-03"):
+        deskew.sweep(range(32), jobs=1)
+
+
+def test_main_fails_and_prints_its_run_time(corner, monkeypatch, capsys):
+    def broken(codes, jobs):
+        raise RuntimeError("taps00-03: ngspice exited with 1")
+
+    monkeypatch.setattr(deskew, "sweep", broken)
+    monkeypatch.setattr(sys, "argv", ["deskew.py"])
+    with pytest.raises(SystemExit) as stop:
+        deskew.main()
+    assert stop.value.code == 1
+    printed = capsys.readouterr().out
+    assert "taps00-03" in printed
+    assert "run time of deskew" in printed
+    assert "step_max_ps" not in printed

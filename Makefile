@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test lane model signoff channel plots bathtub lanefiles crossed clean
+.PHONY: test lane model signoff channel plots bathtub lanefiles loopback-bonded crossed clean
 
 test:
 	$(MAKE) -C fw test
@@ -49,6 +49,17 @@ word-interface:
 	for corner in tt ss ff; do \
 	    signoff sim signoff/lane.toml word_windows --corner $$corner --out build/signoff/word_windows.$$corner; \
 	done; $(PYTHON) flow/word_interface.py
+
+# Loopback with the 2 mm line bonded on the transmitter pad, at every corner and at ss with wire
+# loads doubled; no row reads the bonded eye, so CI leaves it out (doc/loopback.md)
+LOOPBACK_BONDED_OUT = build/signoff/loopback_bonded
+LOOPBACK_BONDED_SIM = signoff sim -D loopback_cases=unbonded,bonded signoff/lane.toml loopback
+
+loopback-bonded:
+	for corner in tt ss ff; do \
+	    $(LOOPBACK_BONDED_SIM) --corner $$corner --at wscale=1 --out $(LOOPBACK_BONDED_OUT).$$corner || exit 1; \
+	done
+	$(LOOPBACK_BONDED_SIM) --corner ss --at wscale=2 --out $(LOOPBACK_BONDED_OUT).ss_wire2
 
 # Crossed corners, run once outside CI and recorded in doc/crossed_corners.md
 CROSSED_OUT ?= build/crossed

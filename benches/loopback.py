@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Loopback bench"""
 
+import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,29 +15,31 @@ sys.path.insert(0, str(ROOT))
 from model import bits as bitcheck  # noqa: E402
 from model import eye, ngspice, prbs, timing, waveform  # noqa: E402
 from model.floorplan import route  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
-MAX_STEP = "1p"
+MAX_STEP = "1p"  # ASAP7 needs a step of 1 ps or less
 LEVELS = ("rxdiv",)
 
 # Run plan: data and clock start together, and bits are compared once clkrx has settled
 DATA_START = 0.2e-9
-BITS = 164
-SETTLED = 2.2e-9
+BITS = 164  # leaves 133 bits after SETTLED, over the 127 of rows loopback_bits
+SETTLED = 2.2e-9  # clkrx settles within 1.625 ns of its start at ss
 SAMPLE_DELAY = 60e-12
 DATA_SEED = 0x35
 
 # Deskew sweep: one code a window after clkrx has settled, the sampling phase read over the
-# window's last 0.2 ns. A window must outlast the slowest code's delay through dsk_line and
-# ckgen at ss, because edges already in the line when the code changes come out with the old
-# loads. 0.85 ns was sized on the first-cut line (about 0.65 ns at code 127).
+# window's last 0.2 ns. Edges already in the line when the code changes come out with the old
+# loads, so a window must hold the slowest code's delay through dsk_line and ckgen ahead of the
+# span that is read. dsk_line takes 311 ps at code 127 at ss with wire loads doubled, so 0.65 ns
+# leaves about 0.1 ns for ckgen and the code inverters (0.85 ns was sized on the first-cut line).
 SWEEP_CODES = (0, 32, 64, 96, 127)
 SWEEP_START = SETTLED
-SWEEP_WINDOW = 0.85e-9
-SWEEP_SPAN = 0.2e-9
+SWEEP_WINDOW = 0.65e-9
+SWEEP_SPAN = 0.2e-9  # eight clock periods of phase, averaged
 
 # Stop reading a window this long before the next code's edge starts
 SWEEP_GUARD = 20e-12
@@ -239,10 +243,13 @@ def slicer_eye(time, volts, sent, vdd, data_start, settled=SETTLED):
 
 
 def run_deck(folder, name, text):
+    """Write and run one deck in its own sub-folder of folder, and return that sub-folder."""
+    folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     ngspice.run(deck, folder)
+    return folder
 
 
 def pick_code(codes, phases, ui=UI):
@@ -303,58 +310,95 @@ def choose_deskew(corner, folder, probes):
     return code, dict(zip(SWEEP_CODES, phases))
 
 
-def main():
-    corner = Corner()
+def bonded_deck(corner, sent, stop):
+    """The data lane alone with the channel on its pad, since the bonded case prints only the eye."""
+    return loopback_deck(corner.header, corner.netlist, corner.vdd, sent, 0, stop, ["v(rx_d)", "v(tx_d)"],
+                         bonded=True, clock=False, output="bonded.txt", title="Loopback run, bonded, data lane alone")
+
+
+def read_eye(folder, case, probes, sent, vdd, stop):
+    """Waves and slicer-input eye of one finished run."""
+    waves = waveform.read_wrdata(folder / f"{case}.txt", probes)
+    time = waves["v(rx_d)"][0]
+    if time[-1] < 0.999 * stop:
+        raise ValueError(f"{case} run stopped at {time[-1]:.4g} s")
+    opening, start, first, last = slicer_eye(time, waves["v(rx_d)"][1], sent, vdd, DATA_START)
+    print(f"loopback: {case} eye over bits {first} to {last}, bit 0 at the slicer input at "
+          f"{start * 1e9:.4f} ns, best phase {opening.best_phase_ui:.3f} UI", flush=True)
+    return waves, opening
+
+
+def run_cases(corner, cases):
+    """Run the sweep and the cases at the corner and return the figures."""
     folder = corner.folder / "loopback"
     vdd = corner.vdd
     stop = DATA_START + BITS * UI + 2 * UI
     sent = [int(bit) for bit in prbs.prbs7(BITS, DATA_SEED)]
-    try:
-        # Sweep the deskew code
-        sweep, sweep_probes = sweep_deck(corner)
-        print(f"loopback: deskew sweep at {corner.name}", flush=True)
-        run_deck(folder, "sweep", sweep)
-        code, _ = choose_deskew(corner, folder, sweep_probes)
-        print(f"loopback: deskew code {code}", flush=True)
+    figures = {}
 
-        # Bonded case, data lane alone, since it prints only the eye
-        print(f"loopback: bonded run at {corner.name}", flush=True)
-        run_deck(folder, "bonded", loopback_deck(corner.header, corner.netlist, vdd, sent, 0, stop, ["v(rx_d)", "v(tx_d)"],
-                                                 bonded=True, clock=False, output="bonded.txt",
-                                                 title="Loopback run, bonded, data lane alone"))
+    # Sweep the deskew code, with the bonded case beside it since it needs no clock
+    sweep, sweep_probes = sweep_deck(corner)
+    print(f"loopback: deskew sweep at {corner.name}" + (", bonded run beside it" if "bonded" in cases else ""),
+          flush=True)
+    probes = ["v(rx_d)", "v(ck)", "v(ckb)", "v(q_even)", "v(q_odd)", "v(tx_d)", "v(rx_c)", "v(ck_lane)"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        swept = pool.submit(run_deck, folder, "sweep", sweep)
+        if "bonded" in cases:
+            bonded = pool.submit(run_deck, folder, "bonded", bonded_deck(corner, sent, stop))
+        code, _ = choose_deskew(corner, swept.result(), sweep_probes)
+        print(f"loopback: deskew code {code}", flush=True)
+        figures["deskew_code"] = f"{code}"
 
         # Unbonded run at that code
-        probes = ["v(rx_d)", "v(ck)", "v(ckb)", "v(q_even)", "v(q_odd)", "v(tx_d)", "v(rx_c)", "v(ck_lane)"]
         print(f"loopback: unbonded run at {corner.name}, {BITS} bits sent", flush=True)
-        run_deck(folder, "unbonded", loopback_deck(corner.header, corner.netlist, vdd, sent, code, stop, probes,
-                                                   output="unbonded.txt", title="Loopback run, unbonded"))
+        unbonded = pool.submit(run_deck, folder, "unbonded",
+                               loopback_deck(corner.header, corner.netlist, vdd, sent, code, stop, probes,
+                                             output="unbonded.txt", title="Loopback run, unbonded"))
+        if "bonded" in cases:
+            _, opening = read_eye(bonded.result(), "bonded", ["v(rx_d)"], sent, vdd, stop)
+            figures["bonded_eye_height_mv"] = f"{opening.height * 1e3:.2f}"
+            figures["bonded_eye_width_ui"] = f"{opening.width_ui:.4f}"
+        run = unbonded.result()
 
-        figures = {}
-        for case in ("unbonded", "bonded"):
-            waves = waveform.read_wrdata(folder / f"{case}.txt", probes if case == "unbonded" else ["v(rx_d)"])
-            time = waves["v(rx_d)"][0]
-            if time[-1] < 0.999 * stop:
-                raise ValueError(f"{case} run stopped at {time[-1]:.4g} s")
-            opening, start, first, last = slicer_eye(time, waves["v(rx_d)"][1], sent, vdd, DATA_START)
-            print(f"loopback: {case} eye over bits {first} to {last}, bit 0 at the slicer input at "
-                  f"{start * 1e9:.4f} ns, best phase {opening.best_phase_ui:.3f} UI", flush=True)
-            figures[case] = opening
-            if case == "unbonded":
-                received = received_bits(time, waves["v(ck)"][1], waves["v(ckb)"][1], waves["v(q_even)"][1],
-                                         waves["v(q_odd)"][1], vdd, SETTLED)
-                errors, compared, shift = compare(received, sent, len(sent) - 127)
-                print(f"loopback: {len(received)} bits received, matching the sent stream at a shift of {shift}",
-                      flush=True)
-    except (ngspice.SimulationError, ValueError) as error:
-        raise SystemExit(f"loopback: {error}")
+    # Eye and bits of the unbonded run
+    waves, opening = read_eye(run, "unbonded", probes, sent, vdd, stop)
+    time = waves["v(rx_d)"][0]
+    received = received_bits(time, waves["v(ck)"][1], waves["v(ckb)"][1], waves["v(q_even)"][1],
+                             waves["v(q_odd)"][1], vdd, SETTLED)
+    errors, compared, shift = compare(received, sent, len(sent) - 127)
+    print(f"loopback: {len(received)} bits received, matching the sent stream at a shift of {shift}", flush=True)
+    figures["eye_height_mv"] = f"{opening.height * 1e3:.2f}"
+    figures["eye_width_ui"] = f"{opening.width_ui:.4f}"
+    figures["bit_errors"] = f"{errors}"
+    figures["bits_compared"] = f"{compared}"
+    return figures
 
-    print(f"eye_height_mv = {figures['unbonded'].height * 1e3:.2f}")
-    print(f"eye_width_ui = {figures['unbonded'].width_ui:.4f}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"bonded_eye_height_mv = {figures['bonded'].height * 1e3:.2f}")
-    print(f"bonded_eye_width_ui = {figures['bonded'].width_ui:.4f}")
-    print(f"deskew_code = {code}")
+
+FIGURE_ORDER = ("eye_height_mv", "eye_width_ui", "bit_errors", "bits_compared", "bonded_eye_height_mv",
+                "bonded_eye_width_ui", "deskew_code")
+CASES = ("unbonded", "bonded")
+
+
+def main():
+    timer = RunTime("loopback")
+    try:
+        parser = argparse.ArgumentParser(description=__doc__)
+        parser.add_argument("--cases", default="unbonded",
+                            help="runs after the sweep, with commas between them: unbonded, bonded (default unbonded)")
+        arguments = parser.parse_args()
+        cases = arguments.cases.split(",")
+        if "unbonded" not in cases or any(case not in CASES for case in cases):
+            parser.error(f"--cases must name unbonded, and may add bonded, not {arguments.cases!r}")
+        corner = Corner()
+        try:
+            figures = run_cases(corner, cases)
+        except (ngspice.SimulationError, ValueError, OSError) as error:
+            raise SystemExit(f"loopback: {error}")
+        for name in FIGURE_ORDER:
+            if name in figures:
+                print(f"{name} = {figures[name]}")
+    finally:
+        timer.report()
 
 
 if __name__ == "__main__":

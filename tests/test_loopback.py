@@ -190,3 +190,74 @@ def test_pulse_deck_leaves_out_the_clock_lane():
 def test_deck_refuses_garbled_bits(bits):
     with pytest.raises(ValueError):
         loopback.loopback_deck("h.spice", "n.spice", VDD, bits, 0, 1e-9, ["v(rx_d)"])
+
+
+# Bench runs
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def run_main(monkeypatch, *arguments):
+    monkeypatch.setattr(sys, "argv", ["loopback.py", *arguments])
+    with pytest.raises(SystemExit) as stop:
+        loopback.main()
+    return stop.value.code
+
+
+def test_a_failed_sweep_fails_the_bench(corner, monkeypatch, capsys):
+    started = []
+
+    def fails(folder, name, text):
+        started.append(name)
+        raise loopback.ngspice.SimulationError(f"{name}.sp: ngspice exited with 1")
+
+    monkeypatch.setattr(loopback, "run_deck", fails)
+    code = run_main(monkeypatch)
+    assert code and "sweep.sp" in str(code)
+    assert started == ["sweep"]
+    assert "run time of loopback" in capsys.readouterr().out
+
+
+def test_a_run_that_left_no_waves_fails_the_bench(corner, monkeypatch, capsys):
+    def silent(folder, name, text):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        return folder / name
+
+    monkeypatch.setattr(loopback, "run_deck", silent)
+    code = run_main(monkeypatch)
+    assert code and "sweep.txt" in str(code)
+    printed = capsys.readouterr().out
+    assert "eye_height_mv" not in printed
+    assert "run time of loopback" in printed
+
+
+def test_the_bonded_case_runs_only_when_asked(corner, monkeypatch):
+    started = []
+
+    def record(folder, name, text):
+        started.append(name)
+        raise loopback.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(loopback, "run_deck", record)
+    run_main(monkeypatch)
+    assert "bonded" not in started
+    started.clear()
+    run_main(monkeypatch, "--cases", "unbonded,bonded")
+    assert sorted(started) == ["bonded", "sweep"]
+
+
+@pytest.mark.parametrize("cases", ["bonded", "unbonded,eye", ""])
+def test_garbled_cases_fail(corner, monkeypatch, cases):
+    assert run_main(monkeypatch, "--cases", cases) == 2
+
+
+def test_a_short_run_fails_the_eye(tmp_path):
+    time = np.arange(0, 2e-9, 1e-12)
+    (tmp_path / "unbonded.txt").write_text("time v(rx_d)\n" + "".join(f"{t:.6e} 0.35\n" for t in time))
+    with pytest.raises(ValueError, match="stopped"):
+        loopback.read_eye(tmp_path, "unbonded", ["v(rx_d)"], [0, 1] * 80, VDD, 10e-9)

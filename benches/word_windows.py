@@ -4,6 +4,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import ngspice, word_timing  # noqa: E402
 from model.floorplan import Net, route  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 from model.timing import crossings  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
@@ -22,7 +24,7 @@ CLOCK_PERIOD = 2 * UI
 PERIOD = word_timing.WORD_PERIOD
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
-MAX_STEP = "1p"
+MAX_STEP = "1p"  # ASAP7 needs a step of 1 ps or less
 SDC = ROOT / "flow" / "word_interface.sdc"
 
 # The floorplan draws no wire between the logic and ser8 yet. ser8 sits 41 um below the
@@ -156,13 +158,8 @@ def receive_deck(corner):
 
 def measure_receive(corner, folder):
     deck, probes, stop = receive_deck(corner)
-    (folder / "receive.sp").write_text(deck)
-    print("running ngspice on receive.sp", flush=True)
-    ngspice.run(folder / "receive.sp", folder, finished=["receive finished"])
-    waves = read_wrdata(folder / "receive.txt", [f"v({probe})" for probe in probes])
-    time, clock = waves["v(word_clk)"]
-    if time[-1] < 0.999 * stop:
-        raise ngspice.SimulationError(f"receive run ended at {time[-1] * 1e12:.0f} ps")
+    time, waves = run(corner, folder, deck, probes, stop, "receive")
+    clock = waves["word_clk"]
     vdd = corner.vdd
 
     # Skip the words after the release
@@ -172,11 +169,11 @@ def measure_receive(corner, folder):
         raise ValueError(f"only {len(falls)} falling word clock edges after the release")
     start = falls[RX_SETTLED_WORDS] - PERIOD / 4
     end = stop - PERIOD / 2
-    window = word_timing.receive_window(time, clock, [waves[f"v(q{bit})"][1] for bit in range(8)], vdd, start, end)
-    inner = word_timing.receive_window(time, waves["v(divider_word_clk)"][1],
-                                       [waves[f"v(word{bit})"][1] for bit in range(8)], vdd, start, end)
+    window = word_timing.receive_window(time, clock, [waves[f"q{bit}"] for bit in range(8)], vdd, start, end)
+    inner = word_timing.receive_window(time, waves["divider_word_clk"],
+                                       [waves[f"word{bit}"] for bit in range(8)], vdd, start, end)
     high, low = word_timing.high_and_low(time, clock, vdd, start)
-    slopes = [word_timing.transition(time, waves[f"v(q{bit})"][1], vdd, start, end) for bit in range(8)]
+    slopes = [word_timing.transition(time, waves[f"q{bit}"], vdd, start, end) for bit in range(8)]
     span = time > start
     return {"rx_min": window["min"] * 1e12, "rx_max": window["max"] * 1e12,
             "rx_bits": [(low_ * 1e12, high_ * 1e12) for low_, high_ in window["bits"]],
@@ -277,6 +274,10 @@ def sweep_deck(corner, clock, schedules, stop, name):
 
 
 def run(corner, folder, deck, probes, stop, name):
+    """Run one deck in its own sub-folder of folder and return its time and probe waves."""
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     print(f"running ngspice on {name}.sp", flush=True)
     ngspice.run(folder / f"{name}.sp", folder, finished=[f"{name} finished"])
@@ -452,16 +453,24 @@ def measure_transmit(corner, folder):
 
 # Report
 
-def main():
-    corner = Corner()
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    try:
-        window = measure_receive(corner, corner.folder)
+def measure(corner):
+    """Receive and transmit windows, the receive run beside the transmit runs, which follow each other."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        receive = pool.submit(measure_receive, corner, corner.folder)
+        transmit = pool.submit(measure_transmit, corner, corner.folder)
+        window = receive.result()
         print(f"receive word after the falling word clock edge: {window['rx_min']:.1f} to {window['rx_max']:.1f} ps"
               f" at the logic's edge, {window['rx_inner_min']:.1f} to {window['rx_inner_max']:.1f} ps at demux8",
               flush=True)
-        window.update(measure_transmit(corner, corner.folder))
-    except (ngspice.SimulationError, ValueError) as error:
+        window.update(transmit.result())
+    return window
+
+
+def report(corner):
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        window = measure(corner)
+    except (ngspice.SimulationError, ValueError, OSError) as error:
         print(f"word_windows: {error}", flush=True)
         sys.exit(1)
     (corner.folder / "windows.json").write_text(json.dumps({corner.name: window}, indent=1) + "\n")
@@ -490,6 +499,14 @@ def main():
         sys.exit(1)
     for name, value in margins.items():
         print(f"{name}_margin_ps = {value:.2f}")
+
+
+def main():
+    timer = RunTime("word_windows")
+    try:
+        report(Corner())
+    finally:
+        timer.report()
 
 
 if __name__ == "__main__":

@@ -114,3 +114,54 @@ def test_evaluate_sweep_refuses_a_missing_change():
     waves["tx_word2_d1"] = np.zeros_like(time)
     with pytest.raises(ValueError):
         bench.evaluate_sweep(time, waves, VDD, words, launches, captures)
+
+
+# Bench runs
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_CSCALE", "1.0"),
+                        ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    return bench.Corner()
+
+
+def test_a_run_reads_its_own_sub_folder_and_no_stale_waves(corner, monkeypatch):
+    stale = corner.folder / "clocks"
+    stale.mkdir()
+    (stale / "clocks.txt").write_text("time v(ck2)\n0 0\n1e-9 0.7\n2.2e-9 0\n")
+    monkeypatch.setattr(bench.ngspice, "run", lambda deck, folder, finished=(): "")
+    with pytest.raises(ValueError, match="clocks.txt"):
+        bench.run(corner, corner.folder, "* deck\n", ["ck2"], 2.2e-9, "clocks")
+    assert (stale / "clocks.sp").exists()
+
+
+def test_a_run_that_ends_early_fails(corner, monkeypatch):
+    def short(deck, folder, finished=()):
+        Path(folder, "clocks.txt").write_text("time v(ck2)\n0 0\n1e-9 0.7\n")
+
+    monkeypatch.setattr(bench.ngspice, "run", short)
+    with pytest.raises(bench.ngspice.SimulationError, match="ended"):
+        bench.run(corner, corner.folder, "* deck\n", ["ck2"], 2.2e-9, "clocks")
+
+
+@pytest.mark.parametrize("side", ["measure_receive", "measure_transmit"])
+def test_either_side_failing_fails_the_bench(corner, monkeypatch, capsys, side):
+    def fails(corner, folder):
+        raise bench.ngspice.SimulationError(f"{side}: ngspice exited with 1")
+
+    def passes(corner, folder):
+        return {"rx_min": 0.0, "rx_max": 0.0, "rx_inner_min": 0.0, "rx_inner_max": 0.0}
+
+    for name in ("measure_receive", "measure_transmit"):
+        monkeypatch.setattr(bench, name, fails if name == side else passes)
+    monkeypatch.setattr(sys, "argv", ["word_windows.py"])
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert stop.value.code == 1
+    printed = capsys.readouterr().out
+    assert side in printed
+    assert "run time of word_windows" in printed
+    assert "_margin_ps" not in printed
+    assert not (corner.folder / "windows.json").exists()

@@ -12,10 +12,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.prbs import prbs7  # noqa: E402
+from model.run_time import RunTime  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 WORD_BITS = 8
+# 17 words, of which each copy compares those after its first SETTLE_WORDS word clocks: 200 bits
+# over both copies at tt, over the 127 of row divider_order_bits
 BIT_COUNT = 136
 WORD_PERIOD = WORD_BITS * UI
 CLOCK_START = 100e-12
@@ -207,16 +210,11 @@ def read_words(path, copy, vdd, stop, after=0.0):
     return words, time[rises[0]]
 
 
-def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Write and run the deck
+def run(folder, header, netlist, vdd):
+    """Run the deck and return (order errors, bits compared) over both copies."""
     bits = [int(bit) for bit in prbs7(BIT_COUNT)]
     deck, stop = write_deck(folder, header, netlist, bits, vdd)
+    (folder / "waves.txt").unlink(missing_ok=True)
     print(f"running ngspice on {deck.name}, {BIT_COUNT} bits", flush=True)
     log = folder / "divider_order.log"
     with open(log, "w") as handle:
@@ -224,8 +222,7 @@ def main():
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or FAILURE.search(text):
-        print(f"ngspice failed, see {log}", flush=True)
-        sys.exit(1)
+        raise RuntimeError(f"ngspice failed, see {log}")
 
     # Compare each copy with the sent bits
     total_errors = 0
@@ -237,8 +234,27 @@ def main():
               f" {len(words)} words, {errors} errors", flush=True)
         total_errors += errors
         total_bits += compared
-    print(f"order_errors = {total_errors}")
-    print(f"bits_compared = {total_bits}")
+    return total_errors, total_bits
+
+
+def main():
+    timer = RunTime("divider_order")
+    try:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError("not set: " + ", ".join(missing))
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        errors, compared = run(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                               Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+    except (RuntimeError, ValueError, OSError) as problem:
+        print(f"divider_order: {problem}", flush=True)
+        timer.report()
+        sys.exit(1)
+    print(f"order_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    timer.report()
 
 
 if __name__ == "__main__":

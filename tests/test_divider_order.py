@@ -126,3 +126,52 @@ def test_read_words_rejects_short_or_missing_runs(tmp_path):
     path.write_text("time v(word_clk_a)\nnot numbers\n")
     with pytest.raises(ValueError):
         order.read_words(path, "a", 0.7, 4e-9)
+
+
+# Bench run
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+
+def run_main(monkeypatch, ngspice):
+    monkeypatch.setattr(order.subprocess, "run", ngspice)
+    monkeypatch.setattr(sys, "argv", ["divider_order.py"])
+    with pytest.raises(SystemExit) as stop:
+        order.main()
+    return stop.value.code
+
+
+def test_a_failed_run_fails_the_bench(corner, monkeypatch, capsys):
+    def aborted(command, cwd, stdout, stderr):
+        stdout.write("doAnalyses: TRAN:  Timestep too small\n")
+        return Finished(0)
+
+    assert run_main(monkeypatch, aborted) == 1
+    printed = capsys.readouterr().out
+    assert "ngspice failed" in printed
+    assert "run time of divider_order" in printed
+    assert "order_errors" not in printed
+
+
+def test_a_run_with_no_waves_fails_the_bench(corner, monkeypatch, capsys):
+    (corner / "waves.txt").write_text("stale\n")
+    assert run_main(monkeypatch, lambda command, cwd, stdout, stderr: Finished(0)) == 1
+    printed = capsys.readouterr().out
+    assert "waves.txt" in printed
+    assert "bits_compared" not in printed
+
+
+def test_a_missing_corner_fails_the_bench(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert run_main(monkeypatch, lambda command, cwd, stdout, stderr: Finished(0)) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().out

@@ -29,7 +29,7 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 99ead45 (
 | Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
 | Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
 | Loopback bit errors, bits compared | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
-| Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `loopback` |
+| Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `make loopback-bonded` |
 | Deskew largest and smallest step | 1.44, 0.83 ps | 2.01, 0.53 ps | 1.29, 0.85 ps | 3.47, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
 | Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |
 | Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
@@ -47,6 +47,8 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 99ead45 (
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 200 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
+
+No row reads the bonded loopback eye, so CI no longer runs that case. Its figures above are from the run at 99ead45, and `make loopback-bonded` runs it again at every corner.
 
 The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, with 1 ps tones at 2 and 4 GHz, 0.5 ps rms of random jitter in the receive clock path, 2 mV rms on `vdd_ck`, the slicer's simulated offset at three sigma and its simulated noise, and a drift of 10 °C and 10 mV since the last recentre (`doc/model.md`). The timing margin is taken at the code that the training code trained on the model's lane file, and the model's own choice of code is printed beside it. The sort estimate is a seeded Poisson draw on the loopback error rate of the model.
 
@@ -70,7 +72,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (92 minutes on 8 cores in the run above: 66 for the benches, most of it the four lane runs, and 26 for the planted faults), and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (92 minutes on 8 cores in the run above: 66 for the benches, most of it the four lane runs, and 26 for the planted faults), and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

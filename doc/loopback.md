@@ -37,13 +37,13 @@ benches/loopback.py runs the wafer-sort condition, with the die unbonded. A data
 
 The receive clock path has its own supply `vdd_ck` in the deck. The transmitters run on `vdd_tx`, the slicers, latches and the data switch on `vdd_rx`, and the kit inverters on `vdd_bench`. All supplies ramp from zero in 100 ps, and the transient starts with `uic`.
 
-The deskew code comes from a short sweep. In a first run of the whole unbonded path the code steps through 0, 32, 64, 96 and 127, one code each 0.85 ns after clkrx has settled at 2.2 ns. The window must outlast the slowest delay through `dsk_line` and `ckgen` at ss (about 0.65 ns with the first-cut line), because edges already in the line when the code changes come out with the old loads. Over the last 0.2 ns of each window the bench reads the sampling phase, the mean delay from the last data crossing at the slicer input to each rising edge of ck and ckb, modulo one UI. It keeps the code whose phase lies nearest half a UI. A code whose window has no ck and ckb edges alternating one UI apart (within a quarter UI) is skipped, because at ss the line does not pass the clock at its top codes. The last run holds the chosen code for all 164 bits.
+The deskew code comes from a short sweep. In a first run of the whole unbonded path the code steps through 0, 32, 64, 96 and 127, one code each 0.65 ns after clkrx has settled at 2.2 ns. Edges already in the line when the code changes come out with the old loads, so each window holds the slowest delay through `dsk_line` and `ckgen` ahead of the part that is read. The line takes 311 ps at code 127 at ss with wire loads doubled, which leaves about 0.1 ns for `ckgen` and the code inverters. The window was 0.85 ns while the first-cut line took about 0.65 ns at ss. Over the last 0.2 ns of each window the bench reads the sampling phase, the mean delay from the last data crossing at the slicer input to each rising edge of ck and ckb, modulo one UI. It keeps the code whose phase lies nearest half a UI. A code whose window has no ck and ckb edges alternating one UI apart (within a quarter UI) is skipped, because at ss the line does not pass the clock at its top codes. The last run holds the chosen code for all 164 bits.
 
 The bits are read from q of each srlatch 60 ps after each rising edge of its clock (ck for the even slicer, ckb for the odd one), from 2.2 ns on, and merged in time order. They are compared with the sent stream at the shift that gives the fewest errors over the first 127 bits, then counted over the whole overlap. The eye is the pattern eye at the slicer input (the receiver pad), folded on the known bits from 2.2 ns to the end of the run with `model/eye.py`, as the lane run measures it.
 
-The bonded case hangs the 2 mm channel (`channel`) on the data transmitter pad, with its neighbour lines held by an idle driver and the far end open with pads. It prints only the eye, so its run leaves out the clock lane and holds the slicer clocks low through kit inverters.
+The bonded case hangs the 2 mm channel (`channel`) on the data transmitter pad, with its neighbour lines held by an idle driver and the far end open with pads. It prints only the eye, so its run leaves out the clock lane and holds the slicer clocks low through kit inverters. No row reads it, so CI leaves it out. `make loopback-bonded` runs the bench with `--cases unbonded,bonded` at tt, ss and ff and at ss with wire loads doubled, and the bonded run then goes beside the sweep.
 
-Run it with signoff at one corner, for example `signoff sim signoff/lane.toml loopback --corner ss`. The three runs (sweep, bonded, unbonded) go one after another on one core and took about 6 minutes a corner here. The bench exits non-zero when ngspice fails. The bit reading, the sweep's phase reading and the deck builder are tested in tests/test_loopback.py.
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml loopback --corner ss --at wscale=1`. The sweep and the unbonded run follow each other, each in its own folder under `loopback/` in the run folder, and the bench prints its wall and CPU time at the end. The bench exits non-zero when ngspice fails or a run leaves no waves. The bit reading, the sweep's phase reading and the deck builder are tested in tests/test_loopback.py.
 
 | Figure | Meaning |
 |---|---|

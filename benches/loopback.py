@@ -34,12 +34,13 @@ DATA_SEED = 0x35
 # Deskew sweep: one code a window after clkrx has settled, the sampling phase read over the
 # window's last 0.2 ns. Edges already in the line when the code changes come out with the old
 # loads, so a window must hold the slowest code's delay through dsk_line and ckgen ahead of the
-# span that is read. dsk_line takes 311 ps at code 127 at ss with wire loads doubled, so 0.65 ns
-# leaves about 0.1 ns for ckgen and the code inverters (0.85 ns was sized on the first-cut line).
+# span that is read. 0.85 ns was sized on the first-cut line (about 0.65 ns at code 127 at ss).
+# The present line needs about 0.5 ns, but a shorter window reads its phase over other data
+# bits, which moved the readings by up to 6 ps at tt, so the window stays.
 SWEEP_CODES = (0, 32, 64, 96, 127)
 SWEEP_START = SETTLED
-SWEEP_WINDOW = 0.65e-9
-SWEEP_SPAN = 0.2e-9  # eight clock periods of phase, averaged
+SWEEP_WINDOW = 0.85e-9
+SWEEP_SPAN = 0.2e-9  # about three rising edges of ck and ckb
 
 # Stop reading a window this long before the next code's edge starts
 SWEEP_GUARD = 20e-12

@@ -37,7 +37,7 @@ benches/loopback.py runs the wafer-sort condition, with the die unbonded. A data
 
 The receive clock path has its own supply `vdd_ck` in the deck. The transmitters run on `vdd_tx`, the slicers, latches and the data switch on `vdd_rx`, and the kit inverters on `vdd_bench`. All supplies ramp from zero in 100 ps, and the transient starts with `uic`.
 
-The deskew code comes from a short sweep. In a first run of the whole unbonded path the code steps through 0, 32, 64, 96 and 127, one code each 0.65 ns after clkrx has settled at 2.2 ns. Edges already in the line when the code changes come out with the old loads, so each window holds the slowest delay through `dsk_line` and `ckgen` ahead of the part that is read. The line takes 311 ps at code 127 at ss with wire loads doubled, which leaves about 0.1 ns for `ckgen` and the code inverters. The window was 0.85 ns while the first-cut line took about 0.65 ns at ss. Over the last 0.2 ns of each window the bench reads the sampling phase, the mean delay from the last data crossing at the slicer input to each rising edge of ck and ckb, modulo one UI. It keeps the code whose phase lies nearest half a UI. A code whose window has no ck and ckb edges alternating one UI apart (within a quarter UI) is skipped, because at ss the line does not pass the clock at its top codes. The last run holds the chosen code for all 164 bits.
+The deskew code comes from a short sweep. In a first run of the whole unbonded path the code steps through 0, 32, 64, 96 and 127, one code each 0.85 ns after clkrx has settled at 2.2 ns. Edges already in the line when the code changes come out with the old loads, so each window holds the slowest delay through `dsk_line` and `ckgen` ahead of the part that is read. The window was sized on the first-cut line, which took about 0.65 ns at ss. The present line takes 311 ps at code 127 at ss with wire loads doubled, but a window of 0.65 ns read the phase over other data bits and moved the readings by up to 6 ps at tt (the chosen code stayed 127), so the window was kept. Over the last 0.2 ns of each window the bench reads the sampling phase, the mean delay from the last data crossing at the slicer input to each rising edge of ck and ckb, modulo one UI. It keeps the code whose phase lies nearest half a UI. A code whose window has no ck and ckb edges alternating one UI apart (within a quarter UI) is skipped, because at ss the line does not pass the clock at its top codes. The last run holds the chosen code for all 164 bits.
 
 The bits are read from q of each srlatch 60 ps after each rising edge of its clock (ck for the even slicer, ckb for the odd one), from 2.2 ns on, and merged in time order. They are compared with the sent stream at the shift that gives the fewest errors over the first 127 bits, then counted over the whole overlap. The eye is the pattern eye at the slicer input (the receiver pad), folded on the known bits from 2.2 ns to the end of the run with `model/eye.py`, as the lane run measures it.
 

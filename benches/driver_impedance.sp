@@ -32,5 +32,8 @@ let resistor_share_pct = 100*(v_main - v_supply/2)/(v_supply/2)
 echo "r_pullup_ohm = $&r_pullup_ohm"
 echo "r_pulldown_ohm = $&r_pulldown_ohm"
 echo "resistor_share_pct = $&resistor_share_pct"
+
+* Print the analysis time, which ngspice leaves out of the log of a deck with a control section
+rusage time
 .endc
 .end

@@ -80,7 +80,7 @@ At tt the slicers, latches and demux8 draw 0.038 mW and rxdiv draws 0.031 mW at 
 
 benches/divider_order.py checks that the received bits come out in order from two divider start states. It builds the transmit clocks from one 8 GHz source with 15 ps edges through 50 ohm, using ckbuf, div2 and a dff for the reset retiming, and serialises a PRBS7 word sequence with ser8. The serial data reaches the slicers through two kit inverters at full swing, without the pad, because the testbench checks the order and not the eye. Two receiver copies slice the same data. Copy b leaves reset one ck period after copy a, so its dividers start in the other phase against the data. The script samples q on each rising edge of word_clk, skips the first four words, and compares the rest with the sent bits at the one offset that gives the fewest errors. That offset stands in for the bit and word slip of the logic.
 
-Run it with signoff at one corner, for example `signoff sim signoff/lane.toml divider_order --corner tt`. It prints the figures below and exits non-zero when ngspice fails. The comparison is tested in tests/test_divider_order.py. The deck instantiates strongarm, srlatch, dff, div2, ckbuf, mux2 and INVx2_ASAP7_75t_R, so all of them must be in the cell list of the bench.
+Run it with signoff at one corner, for example `signoff sim signoff/lane.toml divider_order --corner tt`. It prints the figures below and its wall and CPU time, and exits non-zero when ngspice fails or leaves no waves. The comparison is tested in tests/test_divider_order.py. The deck instantiates strongarm, srlatch, dff, div2, ckbuf, mux2 and INVx2_ASAP7_75t_R, so all of them must be in the cell list of the bench.
 
 | Figure | Meaning |
 |---|---|

@@ -25,7 +25,7 @@ The latest passing arrival gives the setup that `ser8` needs at the logic's edge
 
 ## Running the bench
 
-Run one corner with `signoff sim signoff/lane.toml word_windows --corner tt`. It takes 9 to 10 minutes a corner on one core and exits non-zero when ngspice fails, when a wave cannot be read, when a sweep does not bracket an edge of the window, or when `flow/word_interface.sdc` is missing, cannot be read or leaves out a port. `make word-interface` runs the three corners into `build/signoff/word_windows.CORNER` and writes `flow/word_interface.sdc` from them. The measurements are tested in `tests/test_word_timing.py` and `tests/test_word_windows.py`.
+Run one corner with `signoff sim signoff/lane.toml word_windows --corner tt`. The receive run goes beside the transmit runs (clocks, then the coarse and the fine sweep), each in its own folder of the run folder, so a corner takes two cores for as long as the receive run, about 6 minutes at tt, and 10 CPU minutes. The bench prints its wall and CPU time at the end and exits non-zero when ngspice fails, when a wave cannot be read, when a sweep does not bracket an edge of the window, or when `flow/word_interface.sdc` is missing, cannot be read or leaves out a port. `make word-interface` runs the three corners into `build/signoff/word_windows.CORNER` and writes `flow/word_interface.sdc` from them. The measurements are tested in `tests/test_word_timing.py` and `tests/test_word_windows.py`.
 
 | Figure | Meaning |
 |---|---|

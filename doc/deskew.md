@@ -92,9 +92,9 @@ The figures at ss with wscale = 2 come from `build/signoff/w2.deskew.ss2`. In it
 
 The codes of one coarse tap share one clock burst. The line is empty when a burst starts, so the output edges of a burst pair with its input edges in order, however long the line is. Inside a burst only the fine loads change, each code held for two clock periods, and an output edge is read as the new code's only if it leaves at least 100 ps after the change. The first code of a burst is held for the bench's delay bound of its tap (150 ps plus 22 ps a tap) and two more periods. The multiplexer changes over in the gap between bursts, which is as long as the delay bound. The bench reads the last rising and the last falling edge of each code and the swing of the high and low phases that end at them.
 
-Because every burst starts from an empty line, whole coarse taps need no common run. The bench runs the 16 bursts as four transients of four taps each, in their own folders (`taps00-03` to `taps12-15` in the run folder), up to four at a time, one ngspice thread each. A transient a tap would add the supply ramp and the 400 ps lead to every burst of about 3 ns. Each transient starts with the line at rest, and at ff the split moved no code's delay by more than 0.011 ps against the single transient (code 32, the first code of a transient).
+Because every burst starts from an empty line, whole coarse taps need no common run. The bench runs the 16 bursts as four transients of four taps each, in their own folders (`taps00-03` to `taps12-15` in the run folder), up to four at a time, one ngspice thread each. A transient a tap would add the supply ramp and the 400 ps lead to every burst of about 3 ns. Each transient starts with the line at rest. Against the single transient, the split moved no code's delay by more than 0.011 ps at ff and 0.017 ps at tt, both next to code 32, where a transient starts. The smallest step at tt, at the carry from code 31 to 32, reads 0.812 ps in place of 0.828 ps.
 
-The bench fails on a lost or late edge, on a burst whose edge count is wrong, on an analysis that did not finish, on a code with no edge in its hold, and on a transient that fails or returns other codes than it was given. It prints the table per code, writes it to `deskew_delays.csv` in its run folder, and prints step_max_ps, step_min_ps, range_ps, code0_delay_ps, swing_min_pct and fall_minus_rise_spread_ps, then its wall and CPU time. At ff the sweep took 6.8 minutes with two transients at a time (13.3 CPU minutes), against 17.4 minutes for the single transient on a busier machine.
+The bench fails on a lost or late edge, on a burst whose edge count is wrong, on an analysis that did not finish, on a code with no edge in its hold, and on a transient that fails or returns other codes than it was given. It prints the table per code, writes it to `deskew_delays.csv` in its run folder, and prints step_max_ps, step_min_ps, range_ps, code0_delay_ps, swing_min_pct and fall_minus_rise_spread_ps, then its wall and CPU time. At tt, beside a run of the single transient on the same machine, the four transients one after another took 13.3 CPU minutes against 12.9. At ff the sweep took 6.8 minutes with two transients at a time (13.3 CPU minutes).
 
 You can run it at one corner from the project root:
 

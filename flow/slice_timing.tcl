@@ -1,9 +1,9 @@
-# Routed timing report of phy_logic at one corner
+# Routed timing report of lane_slice at one corner
 # Run by benches/flow.py in a fresh openroad session for each corner, with FLOW_RESULTS,
 # FLOW_CORNER and FLOW_LIBS set. One corner a session, because with two corners loaded the
-# latency of the generated core clock mixes them.
+# latencies of the corners mix.
 
-# Load the corner's Liberty, the routed design and its parasitics
+# Load the corner's Liberty, the routed slice and its parasitics
 set corner $::env(FLOW_CORNER)
 foreach library $::env(FLOW_LIBS) { read_liberty $library }
 read_db $::env(FLOW_RESULTS)/6_final.odb

@@ -1,12 +1,12 @@
-# phy_logic on ASAP7
+# phy_logic on ASAP7, with the 17 lane slices as hardened blocks
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+RTL_DIR ?= $(abspath $(FLOW_DIR)/../rtl)
 
 export PLATFORM = asap7
 export DESIGN_NAME = phy_logic
 export DESIGN_NICKNAME = phy_logic
 
-# Package first, then every other module
+# Package first, then every other module; lane_slice comes in as a black box from its view
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(RTL_DIR)/phy_pkg.sv $(filter-out $(RTL_DIR)/phy_pkg.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
@@ -16,34 +16,47 @@ export ABC_CLOCK_PERIOD_IN_PS = 500
 
 # Own names, because the flow unsets SDC_FILE before the hooks run
 export PHY_SDC = $(FLOW_DIR)/constraint.sdc
+export SLICE_SDC = $(FLOW_DIR)/slice.sdc
 export WORD_INTERFACE_SDC ?= $(FLOW_DIR)/word_interface.sdc
 
-# Lane ports on the bottom edge, register port and sideband on the top
+# Slice views from the slice's own run in the same work folder
+# The views go in by hand and not through the flow's BLOCKS, whose rule wants a typical view that
+# a two-corner abstract does not write.
+SLICE_RESULTS = $(WORK_HOME)/results/asap7/lane_slice/base
+export ADDITIONAL_LEFS = $(SLICE_RESULTS)/lane_slice.lef
+export ADDITIONAL_LIBS = $(SLICE_RESULTS)/lane_slice_slow.lib
+export ADDITIONAL_GDS = $(SLICE_RESULTS)/6_final.gds
+
+# Lane ports under their slices, register port and sideband on the top
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# Slices in lane order, placed by hand
+export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
+export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
 
 # Core clock root, placed when the netlist is first loaded
 export POST_SYNTH_TCL = $(FLOW_DIR)/core_clock.tcl
 
-# Synthesise on the slow corner, repair and time on both
+# Synthesise on the slow corner, repair and time on both, with the slice's views in each
 export CORNER = WC
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_slow.lib
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_fast.lib
 
 # Floorplan
-export CORE_UTILIZATION ?= 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
+# Eighteen lane places of 50 um, the slices along the bottom and the core above them and in the
+# clock lane's place
+TOP_HEIGHT ?= 82.62
+export CORE_WINDOW_UM ?= 200
+export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)
+export CORE_AREA = 2.16 2.16 902.16 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
 export PLACE_DENSITY ?= 0.55
 
-# Repair hold after the tree, in the hook below
-# The repair after global routing is skipped, because each setup move retimes the whole design in
-# about 8 s and the core paths of train_seq stay over 1.5 ns past the core period at the slow
-# corner whatever the sizing.
+# Repair after the tree, in the hook below
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export POST_CTS_TCL = $(FLOW_DIR)/top_post_cts.tcl
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
@@ -51,10 +64,9 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # the unbuffered reset nets of several thousand loads make every endpoint fail
 export REMOVE_ABC_BUFFERS = 1
 
-# Skip the stage metrics, which time every path group again after each step; the bench reads
-# its own report of the routed design
+# Skip the stage metrics, which time every path group again after each step
 export SKIP_REPORT_METRICS = 1
 
 # Place without the timing-driven passes, which stopped on an assertion in the timer
-# (RequiredCmp::requiredsSave under Rebuffer::fullyRebuffer); repair after the tree makes up for it
+# (RequiredCmp::requiredsSave under Rebuffer::fullyRebuffer)
 export GPL_TIMING_DRIVEN = 0

@@ -1,4 +1,6 @@
 # phy_logic constraints, in ps and fF
+# They time the top with the slices' abstract views in the flow, and the assembled logic flat in
+# bench flow, where the slices' own cells sit one level down.
 
 # Word clocks, 2 GHz
 set word_period 500
@@ -13,7 +15,7 @@ for {set lane 0} {$lane < 18} {incr lane} {
 set apb_period 10000
 create_clock -name clk_apb -period $apb_period [get_ports clk_apb]
 
-# Core clock, tx_word_clk divided by four in tx_gearbox
+# Core clock, tx_word_clk divided by four in phy_core
 # The generated clock sits on a gate placed after the divider register when the netlist is
 # first loaded (flow/core_clock.tcl), because the tree builder crashes on a generated clock
 # defined on a divider's own output. Before that gate exists the core clock is left out.
@@ -47,7 +49,7 @@ set_load 2 [all_outputs]
 # synchroniser), not from the clock port.
 set apb_reference {}
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set apb_reference [list -reference_pin [lindex [get_pins {link.sync_rx.meta*/CLK}] 0]]
+  set apb_reference [list -reference_pin [lindex [get_pins {core.link.sync_rx.meta*/CLK}] 0]]
 }
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
@@ -90,8 +92,9 @@ set_false_path -to $reset_outputs
 
 # Reset synchronisers
 # The reset input of every reset_sync stage is released asynchronously by design, and the chain
-# takes up the release, so these pins carry no recovery or removal check.
-set_false_path -to [get_pins -quiet {*sync_*reset.chain*/RESETN}]
+# takes up the release, so these pins carry no recovery or removal check. The second pattern
+# finds the slices' own synchronisers in the flat timing.
+set_false_path -to [get_pins -quiet {*sync_*reset.chain*/RESETN */*sync_*reset.chain*/RESETN}]
 
 # Clock-domain crossings
 # Every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word
@@ -134,9 +137,10 @@ if {[llength [get_clocks -quiet clk_core]]} {
 # period on and the hold check stays on the rising edge between.
 set_multicycle_path -setup 2 -fall_from [get_clocks tx_word_clk] -to [get_ports {tx_word[*]}]
 
-# Core words into the gearbox
-# tx_gearbox loads a core word on the second tx_word_clk edge after the core edge (phase 3),
-# so these paths have two word periods.
+# Core words into the byte registers
+# Each slice loads a core word on the tx_word_clk edge after its own clk_core toggle has passed
+# a two-flop synchroniser, at least two word periods after the core edge, so these paths have two
+# word periods whatever the core clock's latency at the slice.
 if {[llength [get_clocks -quiet clk_core]]} {
   set_multicycle_path -setup 2 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
   set_multicycle_path -hold 1 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]

@@ -1,34 +1,47 @@
 # Pin sides of phy_logic
 
-# Put every lane port on the bottom edge in lane order, because the lanes sit below the block
-# and each lane's 2 GHz registers must stay beside its own pins
-set lane_pins {}
+# Put each lane's ports on the bottom edge under its own slice, in lane order, and the clock lane's
+# and the shared lane ports under the core at the clock lane's place
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set left [expr {[$core xMin] / double([$block getDefUnits])}]
+set placed {}
 for {set lane 0} {$lane < 18} {incr lane} {
-  lappend lane_pins "rx_word_clk\[$lane\]"
+  set names [list "rx_word_clk\[$lane\]"]
   if {$lane < 17} {
-    for {set bit 0} {$bit < 8} {incr bit} {
-      lappend lane_pins "rx_word\[[expr {8 * $lane + $bit}]\]"
+    foreach {bus width} {rx_word 8 dsk_code 7} {
+      for {set bit 0} {$bit < $width} {incr bit} {
+        lappend names "$bus\[[expr {$width * $lane + $bit}]\]"
+      }
     }
-    for {set bit 0} {$bit < 7} {incr bit} {
-      lappend lane_pins "dsk_code\[[expr {7 * $lane + $bit}]\]"
-    }
-    lappend lane_pins "rx_en\[$lane\]"
+    lappend names "rx_en\[$lane\]"
   }
   for {set bit 0} {$bit < 8} {incr bit} {
-    lappend lane_pins "tx_word\[[expr {8 * $lane + $bit}]\]"
+    lappend names "tx_word\[[expr {8 * $lane + $bit}]\]"
   }
-  lappend lane_pins "tx_en\[$lane\]"
-  if {$lane == 8} {
-    lappend lane_pins tx_word_clk tx_rstb rx_rstb rx_clk_en lb_en {zcode[0]} {zcode[1]} {zcode[2]}
+  lappend names "tx_en\[$lane\]"
+  if {$lane == 17} {
+    lappend names tx_word_clk tx_rstb rx_rstb rx_clk_en lb_en {zcode[0]} {zcode[1]} {zcode[2]}
   }
+  set pins {}
+  foreach name $names {
+    if {[llength [get_ports -quiet $name]]} {
+      lappend pins $name
+    }
+  }
+  set slot [expr {$lane < 8 ? $lane : ($lane == 17 ? 8 : $lane + 1)}]
+  set start [expr {$left + 50 * $slot + 1}]
+  set_io_pin_constraint -pin_names $pins -region "bottom:$start-[expr {$start + 48}]" -group -order
+  lappend placed {*}$pins
 }
-set_io_pin_constraint -pin_names $lane_pins -region bottom:* -group -order
 
-# Register port, sideband and resets on the top edge
-set top_pins {clk_apb rst_n psel penable pwrite pready pslverr}
-foreach {bus width} {paddr 8 pwdata 32 prdata 32 sb_tx 2 sb_rx 2} {
-  for {set bit 0} {$bit < $width} {incr bit} {
-    lappend top_pins "$bus\[$bit\]"
+# Put the register port, sideband and resets on the top edge
+set top_pins {}
+foreach port [get_ports *] {
+  set name [get_full_name $port]
+  if {[lsearch -exact $placed $name] < 0} {
+    lappend top_pins $name
   }
 }
 set_io_pin_constraint -pin_names $top_pins -region top:*
+puts "pins: [llength $placed] lane ports on the bottom edge, [llength $top_pins] on the top"

@@ -1,21 +1,30 @@
 #!/usr/bin/env python3
 """Flow bench"""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RESULTS = Path("results/asap7/phy_logic/base")
-LOGS = Path("logs/asap7/phy_logic/base")
+sys.path.insert(0, str(ROOT))
+
+from model.run_time import RunTime  # noqa: E402
+
+LEVELS = {"slice": "lane_slice", "top": "phy_logic"}
+CONFIGS = {"slice": ROOT / "flow" / "slice.mk", "top": ROOT / "flow" / "config.mk"}
 SECTION = re.compile(r"^== (.+?)\s*$")
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 GEARBOX_CLOCKS = ["tx_word_clk"] + [f"rx_word_clk_{lane}" for lane in range(18)]
+SLICE_GEARBOX_CLOCKS = ["tx_word_clk", "rx_word_clk"]
 CORE_CLOCK = "clk_core"
 CORNERS = ("slow", "fast")
+SLICES = 17
+PEAK = re.compile(r"Peak memory: (\d+)KB")
 
 
 def sections(text):
@@ -123,8 +132,9 @@ def constraint_problems(lines):
     return [line.strip() for line in lines if line.strip()]
 
 
-def figures(reports, route_log_text):
-    """Flow figures from the routed report of each corner, keyed 'slow' and 'fast'"""
+def figures(reports, route_logs, gearbox_clocks=GEARBOX_CLOCKS, core_clock=CORE_CLOCK):
+    """Flow figures from the routed report of each corner, keyed 'slow' and 'fast', and the
+    detailed-route log of each level, whose violations are summed"""
     setup, hold, derates, gearbox, core = [], [], [], [], []
     for corner in CORNERS:
         if corner not in reports:
@@ -132,7 +142,7 @@ def figures(reports, route_log_text):
         found = sections(reports[corner])
         scale = time_scale_ns(section(found, "units"))
         periods = clock_periods(section(found, "clocks"), scale)
-        missing = [name for name in GEARBOX_CLOCKS + [CORE_CLOCK] if name not in periods]
+        missing = [name for name in gearbox_clocks + [core_clock] if name not in periods]
         if missing:
             raise ValueError(f"clocks missing at the {corner} corner: " + ", ".join(missing))
         problems = constraint_problems(section(found, "check_setup"))
@@ -143,21 +153,92 @@ def figures(reports, route_log_text):
         setup.append(worst_slack(section(found, f"setup {corner}"), scale))
         hold.append(worst_slack(section(found, f"hold {corner}"), scale))
         derates.append(derate_pct(section(found, "sdc")))
-        gearbox.append(max(periods[name] for name in GEARBOX_CLOCKS))
-        core.append(periods[CORE_CLOCK])
+        gearbox.append(max(periods[name] for name in gearbox_clocks))
+        core.append(periods[core_clock])
+    if not route_logs:
+        raise ValueError("no detailed-route log")
     return {
         "setup_slack_ns": min(setup),
         "hold_slack_ns": min(hold),
-        "route_violations": route_violations(route_log_text),
+        "route_violations": sum(route_violations(text) for text in route_logs),
         "derate_pct": min(derates),
         "gearbox_period_ns": max(gearbox),
         "core_period_ns": max(core),
     }
 
 
+def core_window(report):
+    """Earliest and latest arrival of clk_core after tx_word_clk over the slices, in ps, from the
+    'core window' section of a flat report, with the slice of each"""
+    found = sections(report)
+    scale = time_scale_ns(section(found, "units")) * 1e3
+    rows = {}
+    for line in section(found, "core window"):
+        if not line.strip():
+            continue
+        match = re.match(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s*$", line.strip())
+        if not match:
+            raise ValueError(f"unparsed core window line: {line.strip()}")
+        if match.group(1) in rows:
+            raise ValueError(f"slice {match.group(1)} listed twice in the core window")
+        rows[match.group(1)] = (float(match.group(2)) * scale, float(match.group(3)) * scale)
+    if len(rows) != SLICES:
+        raise ValueError(f"core window lists {len(rows)} slices, not {SLICES}")
+    earliest = min(rows, key=lambda name: rows[name][0])
+    latest = max(rows, key=lambda name: rows[name][1])
+    return (rows[earliest][0], earliest), (rows[latest][1], latest)
+
+
+def synthesis_size(text, design, block=None):
+    """Cells and cell area in um2 of the design's own logic after the flow's synthesis, from
+    synth_stat.txt, with the block's instances taken out, and the count of those instances"""
+    match = re.search(rf"^=== {re.escape(design)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"no statistics of {design}")
+    total, cells, area, blocks = None, 0, 0.0, 0
+    for row in re.finditer(rf"^\s*(\d+)\s+{NUMBER}\s+(\S+)\s*$", match.group(1), re.MULTILINE):
+        count, value, name = int(row.group(1)), float(row.group(2)), row.group(3)
+        if name == "cells":
+            total = count
+        elif name == block:
+            blocks = count
+        else:
+            cells += count
+            area += value
+    if total is None:
+        raise ValueError(f"no cell count of {design}")
+    if block and not blocks:
+        raise ValueError(f"no {block} instances in {design}")
+    if cells + blocks != total:
+        raise ValueError(f"the cell rows of {design} add up to {cells + blocks}, not its {total} cells")
+    return cells, area, blocks
+
+
+def peak_memory_gb(log_texts):
+    """Largest peak memory of any step in GB, from the flow's step logs"""
+    peaks = [int(value) for text in log_texts for value in PEAK.findall(text)]
+    if not peaks:
+        raise ValueError("no peak memory in the step logs")
+    return max(peaks) / 1e6
+
+
+def run_logged(command, environment, log):
+    """Run a command, keep its output in a log and echo its step lines"""
+    print("running " + " ".join(str(part) for part in command), flush=True)
+    with open(log, "w") as output, subprocess.Popen(
+        command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
+    ) as process:
+        for line in process.stdout:
+            output.write(line)
+            if line.startswith(("Running ", "Elapsed time", "[ERROR", "Error", "flow:", "core clock window")):
+                print(line, end="", flush=True)
+    return process.returncode
+
+
 def library_lists(environment):
-    """Slow and fast Liberty files as the flow reads them"""
-    command = [str(ROOT / "flow" / "run.sh"), "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"]
+    """Slow and fast Liberty files of the kit, as the slice's run reads them"""
+    command = ["make", "-s", "-f", str(Path(environment["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIGS['slice']}", "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     lists = {}
     for line in result.stdout.splitlines():
@@ -169,20 +250,65 @@ def library_lists(environment):
     return lists["SLOW_LIB_FILES"], lists["FAST_LIB_FILES"]
 
 
-def run_logged(command, environment, log):
-    """Run a command, keep its output in a log and echo its step lines"""
-    print("running " + " ".join(str(part) for part in command), flush=True)
-    with open(log, "w") as output, subprocess.Popen(
-        command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
-    ) as process:
-        for line in process.stdout:
-            output.write(line)
-            if line.startswith(("Running ", "Elapsed time", "[ERROR", "Error")):
-                print(line, end="", flush=True)
-    return process.returncode
+class Level:
+    def __init__(self, name, work):
+        self.name = name
+        self.design = LEVELS[name]
+        self.results = work / "flow" / "results" / "asap7" / self.design / "base"
+        self.logs = work / "flow" / "logs" / "asap7" / self.design / "base"
+        self.reports = work / "flow" / "reports" / "asap7" / self.design / "base"
+        self.wall = None
+
+    def run(self, environment, work):
+        start = time.monotonic()
+        code = run_logged([str(ROOT / "flow" / "run.sh"), self.name], environment, work / f"flow_{self.name}.log")
+        self.wall = time.monotonic() - start
+        return code
+
+    def route_log(self):
+        return (self.logs / "5_2_route.log").read_text()
+
+    def summary(self):
+        """Cells and area after synthesis, wall time and the peak memory of its steps"""
+        block = LEVELS["slice"] if self.name == "top" else None
+        cells, area, blocks = synthesis_size((self.reports / "synth_stat.txt").read_text(), self.design, block)
+        if block and blocks != SLICES:
+            raise ValueError(f"the top holds {blocks} slices, not {SLICES}")
+        peak = peak_memory_gb(path.read_text() for path in sorted(self.logs.glob("*.log")))
+        return cells, area, peak
+
+
+def timing_reports(script, program, environment, work, libraries, extra):
+    """One fresh timing session a corner"""
+    reports = {}
+    for corner, corner_libraries in zip(CORNERS, libraries):
+        environment.update(extra)
+        environment.update({
+            "FLOW_CORNER": corner,
+            "FLOW_LIBS": " ".join(corner_libraries),
+            "FLOW_REPORT_SDC": str(work / f"{script.stem}_{corner}.sdc"),
+        })
+        log = work / f"{script.stem}_{corner}.log"
+        command = [program, "-no_init", "-no_splash", "-exit", str(script)]
+        if run_logged(command, environment, log) != 0:
+            print(log.read_text()[-4000:], file=sys.stderr)
+            raise RuntimeError(f"the timing report at the {corner} corner failed")
+        reports[corner] = log.read_text()
+    return reports
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Run the logic's flow and time it.")
+    parser.add_argument("level", nargs="?", choices=("both", "slice"), default="both",
+                        help="both levels with the assembled logic timed flat, or the slice alone")
+    arguments = parser.parse_args()
+    clock = RunTime("flow" if arguments.level == "both" else "flow_slice")
+    code = bench(arguments.level)
+    clock.report()
+    return code
+
+
+def bench(mode):
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_bench")).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
@@ -194,48 +320,57 @@ def main():
             print(f"flow bench: ${name} is not set or not a file", file=sys.stderr)
             return 1
         print(f"read {name}: {len(Path(path).read_text())} characters")
+    if "FLOW_HOME" not in os.environ:
+        print("flow bench: $FLOW_HOME is not set", file=sys.stderr)
+        return 1
 
     environment = dict(os.environ)
     environment["FLOW_WORK"] = str(work / "flow")
     environment.setdefault("NUM_CORES", os.environ.get("FLOW_CORES", "4"))
+    environment["WORD_INTERFACE_SDC"] = str(ROOT / "flow" / "word_interface.sdc")
 
-    # Whole flow from source into this run's own folder
-    if run_logged([str(ROOT / "flow" / "run.sh")], environment, work / "flow.log") != 0:
-        print(Path(work / "flow.log").read_text()[-4000:], file=sys.stderr)
-        print("flow bench: the flow failed", file=sys.stderr)
-        return 1
-
-    results = work / "flow" / RESULTS
-    try:
-        slow, fast = library_lists(environment)
-    except RuntimeError as error:
-        print(f"flow bench: {error}", file=sys.stderr)
-        return 1
+    # Each level from source into this run's own folder
+    levels = [Level(name, work) for name in (("slice", "top") if mode == "both" else ("slice",))]
+    for level in levels:
+        if level.run(environment, work) != 0:
+            print((work / f"flow_{level.name}.log").read_text()[-4000:], file=sys.stderr)
+            print(f"flow bench: the {level.name} level failed", file=sys.stderr)
+            return 1
 
     # Routed timing, one corner a session
-    reports = {}
-    for corner, libraries in zip(CORNERS, (slow, fast)):
-        environment.update({
-            "FLOW_RESULTS": str(results),
-            "FLOW_CORNER": corner,
-            "FLOW_LIBS": " ".join(libraries),
-            "FLOW_REPORT_SDC": str(work / f"final_as_read_{corner}.sdc"),
-        })
-        log = work / f"report_{corner}.log"
-        command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "report.tcl")]
-        if run_logged(command, environment, log) != 0:
-            print(log.read_text()[-4000:], file=sys.stderr)
-            print(f"flow bench: the timing report at the {corner} corner failed", file=sys.stderr)
-            return 1
-        reports[corner] = log.read_text()
-
     try:
-        route_log = (work / "flow" / LOGS / "5_2_route.log").read_text()
-        found = figures(reports, route_log)
-    except (OSError, ValueError) as error:
+        libraries = library_lists(environment)
+        if mode == "both":
+            extra = {"FLOW_TOP": str(levels[1].results), "FLOW_SLICE": str(levels[0].results),
+                     "PHY_SDC": str(ROOT / "flow" / "constraint.sdc")}
+            reports = timing_reports(ROOT / "flow" / "flat_timing.tcl", "sta", environment, work, libraries, extra)
+            found = figures(reports, [level.route_log() for level in levels])
+        else:
+            extra = {"FLOW_RESULTS": str(levels[0].results)}
+            reports = timing_reports(ROOT / "flow" / "slice_timing.tcl", "openroad", environment, work, libraries, extra)
+            found = figures(reports, [levels[0].route_log()], SLICE_GEARBOX_CLOCKS)
+            found = {name: found[name] for name in ("setup_slack_ns", "hold_slack_ns", "route_violations")}
+        summaries = [(level, level.summary()) for level in levels]
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
+    # Core clock against tx_word_clk at the slices
+    if mode == "both":
+        try:
+            for corner in CORNERS:
+                (earliest, first), (latest, last) = core_window(reports[corner])
+                print(f"core clock window at the {corner} corner: clk_core {earliest:.1f} ps ({first})"
+                      f" to {latest:.1f} ps ({last}) after tx_word_clk at the slices", flush=True)
+        except ValueError as error:
+            print(f"flow bench: {error}", file=sys.stderr)
+            return 1
+
+    # Sizes and costs of each level
+    for level, (cells, area, peak) in summaries:
+        own = "core" if level.name == "top" else "slice"
+        print(f"{level.name} level: {own} of {cells:,} ASAP7 cells and {area:,.1f} um2 after synthesis,"
+              f" wall {level.wall / 60:.1f} min, peak memory of a step {peak:.2f} GB", flush=True)
     for name, value in found.items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

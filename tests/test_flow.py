@@ -17,7 +17,7 @@ ROUTE = (CASES / "flow_route.log").read_text()
 
 
 def figures(slow=SLOW, fast=FAST, route=ROUTE):
-    return flow.figures({"slow": slow, "fast": fast}, route)
+    return flow.figures({"slow": slow, "fast": fast}, [route])
 
 
 def test_known_report():
@@ -40,9 +40,9 @@ def test_worst_slack_either_corner():
 
 def test_corner_reports_are_not_swapped():
     with pytest.raises(ValueError, match="setup slow"):
-        flow.figures({"slow": FAST, "fast": SLOW}, ROUTE)
+        flow.figures({"slow": FAST, "fast": SLOW}, [ROUTE])
     with pytest.raises(ValueError, match="fast"):
-        flow.figures({"slow": SLOW}, ROUTE)
+        flow.figures({"slow": SLOW}, [ROUTE])
 
 
 def test_time_unit_scales_periods():
@@ -107,3 +107,107 @@ def test_unconstrained_port_fails():
         "== check_setup\n", "== check_setup\nWarning: There is 1 output port missing set_output_delay.\n  lb_en\n")
     with pytest.raises(ValueError, match="lb_en"):
         figures(fast=warned)
+
+
+# Slice report, synthesis statistics, step logs and the core clock window
+
+SLICE_SLOW = (CASES / "flow_slice_report_slow.txt").read_text()
+SLICE_FAST = (CASES / "flow_slice_report_fast.txt").read_text()
+SLICE_STAT = (CASES / "flow_synth_stat_slice.txt").read_text()
+TOP_STAT = (CASES / "flow_synth_stat_top.txt").read_text()
+
+
+def slice_figures(slow=SLICE_SLOW, fast=SLICE_FAST, routes=(ROUTE,)):
+    return flow.figures({"slow": slow, "fast": fast}, list(routes), flow.SLICE_GEARBOX_CLOCKS)
+
+
+def test_known_slice_report():
+    found = slice_figures()
+    print(found)
+    assert found["setup_slack_ns"] == pytest.approx(-0.06359)
+    assert found["hold_slack_ns"] == pytest.approx(-0.79411)
+    assert found["gearbox_period_ns"] == pytest.approx(0.5)
+    assert found["core_period_ns"] == pytest.approx(2.0)
+
+
+def test_slice_worst_of_either_corner():
+    fast_worse = SLICE_FAST.replace("rx_word_clk                           217.29", "rx_word_clk                           -90.00")
+    assert slice_figures(fast=fast_worse)["setup_slack_ns"] == pytest.approx(-0.090)
+    slow_better = SLICE_SLOW.replace("-63.59", "150.00").replace("-794.11", "40.00")
+    found = slice_figures(slow=slow_better)
+    assert found["setup_slack_ns"] == pytest.approx(0.00704)
+    assert found["hold_slack_ns"] == pytest.approx(-0.73594)
+
+
+def test_slice_report_needs_its_own_clocks():
+    with pytest.raises(ValueError, match="rx_word_clk"):
+        figures(slow=SLICE_SLOW, fast=SLICE_FAST)
+    with pytest.raises(ValueError, match="rx_word_clk"):
+        slice_figures(slow=SLICE_SLOW.replace("rx_word_clk             500.00", "rx_word_clk_0           500.00"))
+
+
+def test_route_violations_summed_over_levels():
+    dirty = ROUTE + "[INFO DRT-0199]   Number of violations = 14.\n"
+    assert slice_figures(routes=(ROUTE, dirty))["route_violations"] == 14
+    assert slice_figures(routes=(dirty, ROUTE))["route_violations"] == 14
+    assert slice_figures(routes=(dirty, dirty))["route_violations"] == 28
+    with pytest.raises(ValueError):
+        slice_figures(routes=(ROUTE, "[INFO DRT-0198] Complete detail routing.\n"))
+    with pytest.raises(ValueError):
+        slice_figures(routes=())
+
+
+def test_known_synthesis_sizes():
+    assert flow.synthesis_size(SLICE_STAT, "lane_slice") == (3275, pytest.approx(509.484), 0)
+    cells, area, blocks = flow.synthesis_size(TOP_STAT, "phy_logic", "lane_slice")
+    assert (cells, blocks) == (20846, 17)
+    assert area == pytest.approx(2954.878)
+
+
+def test_garbled_synthesis_statistics_fail():
+    with pytest.raises(ValueError, match="lane_slice instances"):
+        flow.synthesis_size(TOP_STAT.replace("lane_slice\n", "lane_slise\n"), "phy_logic", "lane_slice")
+    with pytest.raises(ValueError, match="add up"):
+        flow.synthesis_size(SLICE_STAT.replace("     3275  509.484 cells", "     3257  509.484 cells"), "lane_slice")
+    with pytest.raises(ValueError, match="no statistics"):
+        flow.synthesis_size(SLICE_STAT, "phy_logic")
+    with pytest.raises(ValueError, match="no cell count"):
+        flow.synthesis_size(SLICE_STAT.replace(" cells\n", " cels\n"), "lane_slice")
+
+
+def test_peak_memory_takes_the_largest_step():
+    small = "Elapsed time: 0:07.50[h:]min:sec. CPU time: user 6.82 sys 0.60 (99%). Peak memory: 309420KB.\n"
+    large = "Elapsed time: 8:39.20[h:]min:sec. CPU time: user 1500 sys 9 (290%). Peak memory: 2658070KB.\n"
+    assert flow.peak_memory_gb([small, large]) == pytest.approx(2.65807)
+    assert flow.peak_memory_gb([large, small]) == pytest.approx(2.65807)
+    with pytest.raises(ValueError):
+        flow.peak_memory_gb(["Elapsed time: 0:07.50[h:]min:sec.\n"])
+
+
+WINDOW = """== units
+ time 1ps
+== core window
+lanes[0].slice 150.0 310.5
+lanes[1].slice 120.5 290.0
+""" + "".join(f"lanes[{lane}].slice 140.0 300.0\n" for lane in range(2, 17)) + "== done\n"
+
+
+def test_known_core_window():
+    (earliest, first), (latest, last) = flow.core_window(WINDOW)
+    assert (earliest, first) == (pytest.approx(120.5), "lanes[1].slice")
+    assert (latest, last) == (pytest.approx(310.5), "lanes[0].slice")
+    swapped = WINDOW.replace("150.0 310.5", "120.5 290.0", 1).replace("lanes[1].slice 120.5 290.0", "lanes[1].slice 150.0 310.5")
+    assert flow.core_window(swapped)[0][1] == "lanes[0].slice"
+    assert flow.core_window(swapped)[1][1] == "lanes[1].slice"
+    assert flow.core_window(WINDOW.replace(" time 1ps", " time 1ns"))[1][0] == pytest.approx(310500.0)
+
+
+def test_garbled_core_window_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        flow.core_window(WINDOW.replace("120.5 290.0", "120.5 n/a"))
+    with pytest.raises(ValueError, match="16 slices"):
+        flow.core_window(WINDOW.replace("lanes[16].slice 140.0 300.0\n", ""))
+    with pytest.raises(ValueError, match="twice"):
+        flow.core_window(WINDOW.replace("lanes[16].slice", "lanes[15].slice"))
+    with pytest.raises(ValueError, match="core window"):
+        flow.core_window(WINDOW.replace("== core window\n", ""))

@@ -34,6 +34,10 @@ export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
 
+# Core in the clock lane's place, kept there during global placement
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/core_window.tcl
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/core_window.tcl
+
 # Core clock root, placed when the netlist is first loaded
 export POST_SYNTH_TCL = $(FLOW_DIR)/core_clock.tcl
 
@@ -51,6 +55,10 @@ export CORE_WINDOW_UM ?= 200
 export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)
 export CORE_AREA = 2.16 2.16 902.16 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
 export PLACE_DENSITY ?= 0.55
+
+# Leave the ports unbuffered, so that each slice drives its lane's pins, which lie right under it,
+# and no port buffer has to find a row above a 30 um slice
+export DONT_BUFFER_PORTS = 1
 
 # Repair after the tree, in the hook below
 export HOLD_SLACK_MARGIN = 20

@@ -138,10 +138,12 @@ if {[llength [get_clocks -quiet clk_core]]} {
 set_multicycle_path -setup 2 -fall_from [get_clocks tx_word_clk] -to [get_ports {tx_word[*]}]
 
 # Core words into the byte registers
-# Each slice loads a core word on the tx_word_clk edge after its own clk_core toggle has passed
-# a two-flop synchroniser, at least two word periods after the core edge, so these paths have two
-# word periods whatever the core clock's latency at the slice.
+# Each slice and the clock lane load a core word on the tx_word_clk edge after their own core clock
+# toggle, launched with the word, has passed a two-flop synchroniser, so the word has at least two
+# word periods from its own launch whatever the core clock's latency at that slice, and it holds
+# for two more after the load. These paths are bounded from the launching register's clock pin,
+# and their hold check is false.
 if {[llength [get_clocks -quiet clk_core]]} {
-  set_multicycle_path -setup 2 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
-  set_multicycle_path -hold 1 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+  set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+  set_false_path -hold -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
 }

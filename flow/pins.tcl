@@ -35,7 +35,10 @@ for {set lane 0} {$lane < 18} {incr lane} {
   lappend placed {*}$pins
 }
 
-# Put the register port, sideband and resets on the top edge
+# Put the register port, sideband and resets on the top edge above the core, inside the window
+# that flow/macros.tcl keeps for the core's cells
+set centre [expr {$left + 8.5 * 50}]
+set half_window [expr {$::env(CORE_WINDOW_UM) / 2.0 - 2}]
 set top_pins {}
 foreach port [get_ports *] {
   set name [get_full_name $port]
@@ -43,5 +46,5 @@ foreach port [get_ports *] {
     lappend top_pins $name
   }
 }
-set_io_pin_constraint -pin_names $top_pins -region top:*
+set_io_pin_constraint -pin_names $top_pins -region "top:[expr {$centre - $half_window}]-[expr {$centre + $half_window}]"
 puts "pins: [llength $placed] lane ports on the bottom edge, [llength $top_pins] on the top"

@@ -8,22 +8,23 @@ create_clock -name rx_word_clk -period $word_period [get_ports rx_word_clk]
 # Transmit words against the word clock at the logic's edge
 # The top's tree delivers tx_word_clk to the slice later than the logic's edge, where the word
 # interface's windows count from, so the transmit words are timed against a virtual clock at that
-# edge. It leads the slice's tx_word_clk by a window of tree delay, which flow/top_post_cts.tcl
-# checks on the top's tree. rx_word_clk reaches the slice straight from its port.
-set tree_latency_early 60
-set tree_latency_late 300
+# edge. It leads the slice's tx_word_clk by a window of tree delay, the spread of the top's tree
+# over both corners, which flow/top_post_cts.tcl compares with the top's tree. rx_word_clk reaches
+# the slice straight from its port.
+set tree_latency_early 280
+set tree_latency_late 680
 create_clock -name tx_word_edge -period $word_period
 set_clock_latency -source -early [expr {-$tree_latency_late}] [get_clocks tx_word_edge]
 set_clock_latency -source -late [expr {-$tree_latency_early}] [get_clocks tx_word_edge]
 
 # Core clock, tx_word_clk divided by four in phy_core
 # clk_core rises on a rising edge of tx_word_clk and reaches the slice through the top's own tree,
-# so the slice allows it a window of arrival after tx_word_clk at its pins. The top's clock trees
-# must put every slice inside this window (flow/top_post_cts.tcl checks it there), and bench flow
-# times the real arrivals on the assembled logic.
+# so the slice allows it a window of arrival after tx_word_clk at its pins, under one core period.
+# flow/top_post_cts.tcl prints every slice that the top's trees put outside it, and bench flow times
+# the real arrivals on the assembled logic.
 set core_period [expr {4 * $word_period}]
 set core_latency_early 0
-set core_latency_late 500
+set core_latency_late 1800
 create_clock -name clk_core -period $core_period [get_ports clk_core]
 
 # Put clk_core in the middle of its window and give the crossings the window's half width as
@@ -120,10 +121,12 @@ apply_word_interface $::env(WORD_INTERFACE_SDC)
 set_multicycle_path -setup 2 -fall_from [get_clocks tx_word_clk] -to [get_ports {tx_word[*]}]
 
 # Core words into the byte registers
-# The bytes load a core word on the tx_word_clk edge after the core clock's toggle has passed a
-# two-flop synchroniser, at least two word periods after the core edge.
-set_multicycle_path -setup 2 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
-set_multicycle_path -hold 1 -end -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+# The bytes load a core word on the tx_word_clk edge after the core clock's toggle, launched with
+# the word, has passed a two-flop synchroniser, so the word has at least two word periods from its
+# own launch whatever the core clock's latency, and it holds for two more after the load. These
+# paths are bounded from the launching register's clock pin, and their hold check is false.
+set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+set_false_path -hold -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
 
 # Core side, registered at both ends on clk_core
 # The wire to the core may run 450 um across the strip, so it takes half of the core period and

@@ -1,0 +1,34 @@
+# Core window for global placement
+# Blockages cover the strip above the slices left and right of a window centred on the clock
+# lane's place, so that the core's registers, and the core clock's tree with them, stay together.
+# They hold only while the core is placed globally: the detailed placer counts the tap cells under
+# them as out of their rows, and the buffers of the long slice-to-core wires and of the clock trees
+# must find a row wherever they are put.
+set block [ord::get_db_block]
+if {[info exists ::core_window_blockages]} {
+  foreach blockage $::core_window_blockages {
+    odb::dbBlockage_destroy $blockage
+  }
+  unset ::core_window_blockages
+  puts "core window: blockages removed"
+  return
+}
+
+set dbu [$block getDefUnits]
+set core [$block getCoreArea]
+set slice_top {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getName] eq "lane_slice"} {
+    set slice_top [expr {[$core yMin] + [[$inst getMaster] getHeight]}]
+    break
+  }
+}
+if {$slice_top eq {}} {
+  error "core window: no lane_slice in the design"
+}
+set centre [expr {[$core xMin] + round(8.5 * 50 * $dbu)}]
+set half_window [expr {round(($::env(CORE_WINDOW_UM) / 2.0) * $dbu)}]
+set ::core_window_blockages [list \
+  [odb::dbBlockage_create $block [$core xMin] $slice_top [expr {$centre - $half_window}] [$core yMax]] \
+  [odb::dbBlockage_create $block [expr {$centre + $half_window}] $slice_top [$core xMax] [$core yMax]]]
+puts "core window: $::env(CORE_WINDOW_UM) um centred at [expr {$centre / double($dbu)}] um"

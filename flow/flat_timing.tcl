@@ -53,8 +53,10 @@ report_checks -path_delay min -format slack_only
 # the top's trees put it at this corner.
 proc first_arrival {net_name edge} {
   set arrivals {}
-  foreach pin [get_pins -quiet -leaf -of_objects [get_nets $net_name] -filter "direction == input"] {
-    lappend arrivals [get_property $pin arrival_${edge}_rise]
+  foreach pin [get_pins -quiet -of_objects [get_nets $net_name] -filter "direction == input"] {
+    if {![get_property $pin is_hierarchical]} {
+      lappend arrivals [get_property $pin arrival_${edge}_rise]
+    }
   }
   if {![llength $arrivals]} {
     error "flat timing: no load on $net_name"

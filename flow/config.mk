@@ -68,6 +68,11 @@ export POST_CTS_TCL = $(FLOW_DIR)/top_post_cts.tcl
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# Map adders through the gate mapper, not onto the kit's half and full adders: hold repair at the
+# top stopped with ODB-1200 on a buffer before a HAxp5 pin, whose timing arcs differ between the
+# slow and fast Liberty files
+export ADDER_MAP_FILE =
+
 # Drop the mapper's buffers instead of sizing against wire-load delays before placement, where
 # the unbuffered reset nets of several thousand loads make every endpoint fail
 export REMOVE_ABC_BUFFERS = 1

@@ -1,96 +1,125 @@
 # Logic flow
 
-The logic (`phy_logic`, every file in `rtl/` with `rtl/phy_pkg.sv` first) is placed and routed on ASAP7 by the stock OpenROAD flow scripts in `$FLOW_HOME`, unchanged. `flow/config.mk` is the design's configuration, `flow/constraint.sdc` its constraints, and `flow/run.sh` calls the flow's own Makefile with both, into `build/flow` unless `FLOW_WORK` names another folder. The flow's hooks are used as follows:
+The logic is placed and routed on ASAP7 in two levels by the stock OpenROAD flow scripts in `$FLOW_HOME`, unchanged. One `lane_slice` is hardened first, to its abstract views, and the top (`phy_logic`) is then run with the 17 slices as blocks and `phy_core` as its own standard cells. `flow/run.sh` calls the flow's Makefile twice, into `build/flow` unless `FLOW_WORK` names another folder, and `flow/run.sh slice` or `flow/run.sh top` runs one level.
 
-| Hook | File | What it does |
-|---|---|---|
-| after synthesis | `flow/core_clock.tcl` | places the core clock's root gate `clk_core_root` and reads the constraints again |
-| pin placement | `flow/pins.tcl` | puts every lane port on the bottom edge in lane order, and the register port and sideband on the top edge |
-| after the clock tree | `flow/post_cts.tcl` | reads the constraints with the tree built, repairs setup in at most 150 passes, then hold, and legalises |
-| routed report | `flow/report.tcl` | not a flow hook: run by the bench on the routed design, one session a corner, see below |
+| Level | Configuration | Constraints | Pins | Hooks |
+|---|---|---|---|---|
+| slice | `flow/slice.mk` | `flow/slice.sdc` | `flow/slice_pins.tcl` | `flow/post_cts.tcl` |
+| top | `flow/config.mk` | `flow/constraint.sdc` | `flow/pins.tcl` | `flow/core_clock.tcl`, `flow/macros.tcl`, `flow/top_post_cts.tcl` |
 
-Synthesis maps onto the slow corner (`CORNER = WC`), and every repair times the slow and fast Liberty corners of the kit together (`CORNERS = slow fast` with `$(WC_NLDM_LIB_FILES)` and `$(BC_NLDM_LIB_FILES)`). Placement is not timing-driven. After the clock tree, setup is repaired in at most 150 passes with a margin of 10 ps, because each move retimes the whole design in 4 to 9 s, and hold with a margin of 20 ps. The repair after global routing is skipped. The flow's seeds are its defaults, so a run from the same sources gives the same layout.
-
-Run the whole flow:
+Run both levels:
 
 ```
 make flow
 ```
 
-You need `$FLOW_HOME` (the OpenROAD flow scripts), Yosys with `read_slang`, OpenROAD and the kit's platform files in the flow. The word-interface constraints must be in `flow/word_interface.sdc`, or in a file that `WORD_INTERFACE_SDC` names. The flow stops with an error when neither is there.
+You need `$FLOW_HOME`, Yosys with `read_slang`, OpenROAD, OpenSTA (`sta`) and the kit's platform files in the flow. The word-interface constraints must be in `flow/word_interface.sdc`, or in a file that `WORD_INTERFACE_SDC` names.
+
+Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes with a margin of 10 ps, and hold with a margin of 20 ps. The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
+
+## Slice
+
+The slice is 50 µm wide, the lane pitch, and 30.24 µm tall (112 rows). Its lane ports (`rx_word_clk`, `rx_word`, `dsk_code`, `rx_en`, `tx_word`, `tx_en`) are on the bottom edge, which faces its lane, and every other port, `tx_word_clk` and `clk_core` among them, is on the top edge toward the core. The power grid is the platform's block grid (`BLOCK_grid_strategy.tcl`), with an M4 and M5 ring and M5 stripes. The slice routes on M2 to M5, because its abstract view blocks every layer that it uses and the top's grid reaches the slice from M6 (`doc/notes/flow-slice-abstract-m6.md`).
+
+`generate_abstract` writes `lane_slice.lef`, `lane_slice_slow.lib` and `lane_slice_fast.lib`. The top's run takes them by hand, and not through the flow's `BLOCKS`, whose rule asks for a typical view that a two-corner abstract does not write:
+
+| Top variable | Slice view |
+|---|---|
+| `ADDITIONAL_LEFS` | `lane_slice.lef` |
+| `ADDITIONAL_LIBS` (synthesis, as a black box) | `lane_slice_slow.lib` |
+| `ADDITIONAL_GDS` | `6_final.gds` |
+| `SLOW_LIB_FILES`, `FAST_LIB_FILES` | the kit's corner files and `lane_slice_slow.lib`, `lane_slice_fast.lib` |
+| `PDN_TCL` | the platform's `BLOCKS_grid_strategy.tcl` |
+
+## Top
+
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at a pitch of 50 µm, lanes 0 to 7 left of the clock lane's place and lanes 8 to 16 right of it. During global placement two blockages keep the core's cells in a window 200 µm wide centred on the clock lane's place, above the slices and in the clock lane's gap (`flow/core_window.tcl`). They are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the clock lane's and the shared lane ports under the core, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
+
+`flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`).
 
 ## Clocks
 
-Every time in `flow/constraint.sdc` is in ps and every capacitance in fF, the units of the kit's Liberty.
+Every time in the constraints is in ps and every capacitance in fF, the units of the kit's Liberty.
 
 | Clock | Source | Period | Reason |
 |---|---|---|---|
 | `tx_word_clk` | port | 500 ps | ck2 of `txclk`, 2 GHz |
-| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` | 500 ps | each lane's own `rxdiv`, 2 GHz, each its own clock because its phase is its own |
-| `clk_core` | pin `clk_core_root/Y`, generated from `tx_word_clk` divided by 4 | 2000 ps | 32 bits a lane at 500 MHz |
-| `clk_apb` | port | 10000 ps | the SoC's peripheral clock; 100 MHz is a common APB rate, and the sideband and register port need no more |
+| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` (`rx_word_clk` in the slice) | 500 ps | each lane's own `rxdiv`, 2 GHz |
+| `clk_core` | pin `clk_core_root/Y`, generated from `tx_word_clk` divided by 4 (a port in the slice) | 2000 ps | 32 bits a lane at 500 MHz |
+| `clk_apb` | port (top only) | 10000 ps | the SoC's peripheral clock |
+| `tx_word_edge` | virtual (slice only) | 500 ps | `tx_word_clk` at the logic's edge, where the word interface's windows count from |
 
-`clk_core` is bit 1 of the divider register in `tx_gearbox`. The generated clock is defined on a gate placed after that register (an AND2 with both inputs on the divided clock), because a generated clock on the divider's own output is known to crash the tree builder, and a buffer there makes the tree builder skip the net. Every clock has 20 ps of setup and 10 ps of hold uncertainty, and cell and net delays carry a derate of 5 %, early and late.
+Every clock has 20 ps of setup and 10 ps of hold uncertainty, and cell and net delays carry a derate of 5 %, early and late.
+
+Each slice takes `clk_core` and `tx_word_clk` from the top's trees, so the slice's constraints assume two windows of arrival. `flow/top_post_cts.tcl` prints, after the top's clock tree, every slice whose arrivals fall outside either, and bench `flow` times the real arrivals on the assembled logic.
+
+| Window | Slice constraint | Bounds |
+|---|---|---|
+| `clk_core` after `tx_word_clk` at the slice's pins | source latency of `clk_core` at the window's middle, and the window's half width as extra uncertainty on the paths between the two clocks | 0 to 1800 ps |
+| `tx_word_clk` at the slice's pin after the logic's edge | source latency of `tx_word_edge`, early and late | 280 to 680 ps |
+
+A single early and late source latency on `clk_core` would also split the core's own launch and capture at the slice's core ports (`doc/notes/flow-slice-core-window-hold.md`). Each slice loads its core word on the `tx_word_clk` edge after its own `clk_core` toggle, launched with the word, has passed a two-flop synchroniser, so its byte phase follows its own `clk_core` and the word has at least two word periods from its launch whatever the core clock's latency. The transmit words' paths into the byte registers are therefore bounded from their launch (`doc/notes/flow-core-clock-latency.md`), and the `clk_core` window only has to stay under one core period. The `tx_word_clk` window is the spread of the top's tree over both corners, as measured on the first top run.
 
 ## Exceptions
 
 | Paths | Exception | Reason |
 |---|---|---|
-| between any two of the domains {`tx_word_clk`, `clk_core`}, `clk_apb` and each `rx_word_clk_i` | `set_max_delay` of the faster clock's period with `-ignore_clock_latency`, and a false hold path | every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word qualified by one, so the bound only has to keep the bits of a pointer within one period of each other |
-| `clk_core` to `tx_word_clk` | multicycle, setup 2 and hold 1 at the end | `tx_gearbox` loads a core word on the second word-clock edge after the core edge |
-| falling edge of `tx_word_clk` to `tx_word` | multicycle, setup 2 | `tx_gearbox` launches each byte on the falling edge and `ser8` takes it on the second rising edge after, so that the logic's clock tree (172 to 240 ps at the slow corner) cannot move the word into `ser8`'s setup window (`doc/notes/flow-transmit-launch-edge.md`) |
-| `clk_core` to `prdata`, `pready`, `pslverr` | false | the pass maps, picks and transitions are read only after the pick toggle has crossed into `clk_apb`, and they hold until the training code answers |
+| between any two of the domains {`tx_word_clk`, `clk_core`}, `clk_apb` and each `rx_word_clk_i` | `set_max_delay` of the faster clock's period with `-ignore_clock_latency`, and a false hold path | every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word qualified by one |
+| `clk_core` to `tx_word_clk` | `set_max_delay` of two word periods with `-ignore_clock_latency`, and a false hold path | the byte registers load a core word after its own toggle has crossed a synchroniser, at least two word periods after the word's launch, and the word holds two more |
+| falling edge of `tx_word_clk` to `tx_word` | multicycle, setup 2 | each byte leaves on the falling edge and `ser8` takes it on the second rising edge after (`doc/notes/flow-transmit-launch-edge.md`) |
+| `clk_core` to `prdata`, `pready`, `pslverr` | false | read only after the pick toggle has crossed into `clk_apb` |
 | to `dsk_code`, `zcode`, `tx_en`, `rx_en`, `rx_clk_en`, `lb_en` | false | static controls, changed only while a lane is not checked |
-| from `rst_n`, to `tx_rstb`, `rx_rstb` | false | asynchronous assertion, released on a clock edge inside `reset_sync`, `txclk` and the lanes |
-| to the reset pins of every `reset_sync` stage | false | the synchroniser's input is released asynchronously by design, and its chain takes up the release |
-| hold from `sb_rx` | false | asynchronous to the block's `clk_apb`, lands on a two-flop synchroniser; the maximum delay still bounds the wire |
+| from `rst_n`, `core_rst_n`, `tx_rst_n`, to `tx_rstb`, `rx_rstb` | false | asynchronous assertion, released through a synchroniser |
+| to the reset pins of every `reset_sync` stage | false | the synchroniser's input is released asynchronously by design |
+| hold from `sb_rx` | false | asynchronous, lands on a two-flop synchroniser |
 
 ## Ports
 
-Every port has a delay on its clock, the false paths above included, so that the bench's check for a port without a delay stays empty. Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, whose transitions and loads come from `flow/word_interface.sdc`. `flow/word_interface.py` writes that file from the `word_windows` bench at tt, ss and ff (`doc/word_interface.md`), and the delays count from the word clocks at the logic's edge. Once the tree is built, the delays of the register port and the sideband count from the clock's arrival at a register of the block (`-reference_pin`), because the bus registers hang on the same `clk_apb` tree.
+Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, whose transitions and loads come from `flow/word_interface.sdc`. `flow/word_interface.py` writes that file from the `word_windows` bench (`doc/word_interface.md`) for every lane of `phy_logic`. The top sources it as it is. The slice applies lane 0's lines to its own ports, with `tx_word` timed against `tx_word_edge`, and refuses the file when another lane differs from lane 0.
 
 | Ports | Clock | Input or output delay, max and min |
 |---|---|---|
-| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | `clk_apb` | 4000 and 0 ps |
-| `prdata`, `pready`, `pslverr` | `clk_apb` | 4000 and 0 ps |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata`, `prdata`, `pready`, `pslverr` | `clk_apb` | 4000 and 0 ps |
 | `sb_rx`, `sb_tx` | `clk_apb` | 5000 and 0 ps |
-| `rx_word`, `tx_word` | `rx_word_clk_i`, `tx_word_clk` | from `flow/word_interface.sdc` |
-| static controls, `rst_n`, `tx_rstb`, `rx_rstb` | `clk_apb` | 0 ps, false paths |
-
-The flat netlist carries the packed arrays as single vectors, so lane *i* of `rx_word` is `rx_word[8i+7:8i]`, and `flow/word_interface.sdc` must name the clocks `rx_word_clk_0` to `rx_word_clk_16` and `tx_word_clk` as above.
+| `rx_word`, `tx_word` | `rx_word_clk_i`, `tx_word_clk` (`tx_word_edge` in the slice) | from `flow/word_interface.sdc` |
+| the slice's core ports | `clk_core` | 1000 and 0 ps, half the core period each side of the wire |
+| static controls and resets | `clk_apb` at the top, `clk_core` in the slice | 0 ps, false paths |
 
 ## Results
 
-No run has routed the logic yet, so the bench has printed no figure and the six flow rows stay open.
+The figures below come from two runs of the flow at commit bce353b, with the logic of 34eea74, on a machine shared with other runs: bench `flow` (`signoff sim signoff/lane.toml flow --out /work/runs/flow/sim1`, 3 threads) and bench `flow_slice` (`signoff sim signoff/lane.toml flow_slice --out /work/runs/flow/sim2`, 1 thread). The top has not been routed, so bench `flow` printed no figure and the six flow rows stay open.
 
-Synthesis (`flow/run.sh` into a scratch folder, Yosys 0.69 through the flow, slow corner) maps the logic onto 74,393 ASAP7 cells with 11,094 µm², of which 14,263 are flip-flops with 5,407 µm² (49 %). That is three times the 25,000 cells that the plan budgets for the logic. About 3,500 of the flip-flops are pipeline registers and per-lane copies of broadcast controls that the placed timing asked for (`doc/notes/flow-fifo-read-through-checkers.md`, `doc/notes/flow-broadcast-control-copies.md`). The floorplan at 40 % utilisation gives a core of about 27,700 µm².
+| Figure | Slice | Top |
+|---|---|---|
+| ASAP7 cells after synthesis (budget) | 3,334 (3,500) | 21,516 in the core, without the 17 slices (25,000) |
+| cell area after synthesis | 510.0 µm² | 3,014.4 µm² in the core |
+| outline, utilisation after placement | 50 × 30.24 µm, 46 % | 904.32 × 82.62 µm, 41 % |
+| worst setup slack, slow and fast (own constraints) | −401.7 ps (slow, `tx_word` against `tx_word_edge`), −256.8 ps (fast) | not timed routed |
+| worst hold slack, slow and fast | +52.5 ps (slow), +17.1 ps (fast) | not timed routed |
+| detailed-route violations | 0 | not finished |
+| wall time of its steps | 8.5 min on 3 threads, 18.9 min on 1 | 36.6 min to global routing on 3 threads, then detailed routing stopped after about 11 minutes |
+| peak memory of a step | 2.45 GB (detailed routing) | 1.80 GB to global routing, 18.0 GB in detailed routing when it was stopped |
 
-That run stopped after global routing, on 4 cores of a machine that was running another flow. Its step times were:
+Every path group of the slice other than the transmit words meets setup at both corners, with 11.8 ps left on `rx_word_clk` at the slow corner. The transmit words miss because the top's tree delivers `tx_word_clk` 280 to 680 ps after the logic's edge, which no launch edge can fit into `ser8`'s window (`doc/notes/flow-transmit-clock-tree.md`). After its clock tree and 2,367 hold buffers, the top put every slice inside both windows (`tx_word_clk` 291 to 662 ps, `clk_core` 132 to 1,210 ps after `tx_word_clk`, over both corners), and its global routing ended with 338,411 µm of wire and no overflow. Its detailed router grew to 18 GB in the first tenth of its first pass and reported 42 nets that it could not route next to the slices' core edges (DRT-0255), so it was stopped, above the 12 GB budget of a flow step (`doc/notes/flow-top-detailed-route.md`). Both levels together took about 57 minutes to that point, against 30 minutes in the plan.
 
-| Step | Time |
+Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.627 ns and a hold slack of −0.150 ns (`signoff sim signoff/lane.toml flow_slice --out /work/runs/flow/simfault`, 1 thread, 21.8 minutes), so row `flow_slice_hold`, which the design meets, failed.
+
+The flat timing script was run on the top after global routing without its parasitics (a check of the script, not a sign-off figure), and found the transmit words 286 ps late at the slow corner. `doc/plots/layout.png` is not drawn, because no routed top exists yet.
+
+## Benches
+
+Bench `flow` (`benches/flow.py`) runs both levels from source into its own run folder, then times the assembled logic flat in OpenSTA (`flow/flat_timing.tcl`), one corner a session, because the slices' abstract views hold no path between two of their clock ports. The session reads the top's and the slice's `6_final.v`, links `phy_logic`, reads `flow/constraint.sdc` with the trees built, the top's `6_final.spef`, and the slice's `6_final.spef` with `read_spef -path` at each of the 17 instances.
+
+| Figure | Source |
 |---|---|
-| synthesis | 2 min 9 s |
-| floorplan and power grid | 35 s |
-| placement, resizing and legalisation | 3 min 17 s |
-| clock tree, setup repair (150 passes) and hold repair (1,257 buffers) | 5 min 8 s |
-| global routing, with pin access | 6 min 55 s (474,882 µm of wire, no overflow) |
-
-Timed after global routing with its parasitics, one corner a session, the worst setup slack was −116 ps at the slow corner (the marker match of `rx_gearbox`, on the word clocks of all 17 receive lanes), −78 ps on `clk_core` (the sweep's run picks in `train_seq`) and −13 ps on `tx_word_clk`, with every fast-corner setup met. Every hold check was met at the slow corner, and at the fast corner the transmit outputs missed hold by up to 27.6 ps. The logic has since registered the partial marker matches and reads the sequencer's lane pass a cycle ahead, and no flow run has timed those changes.
-
-Detailed routing has not finished on this machine. An earlier run of the same flow, at 70,796 cells, reached it and OpenROAD's detailed router grew past the machine's 24 GB in its first pass (`doc/notes/flow-detailed-route-memory.md`). The logic must come down toward its budget before the flow can route it.
-
-## Bench
-
-Bench `flow` (`benches/flow.py`) runs `flow/run.sh` from source into its own run folder, then `flow/report.tcl` on `6_final.odb` with its SPEF, in a fresh OpenROAD session for each Liberty corner, because with both corners loaded the generated core clock's latency mixes them. It prints:
-
-| Figure | Source in the report |
-|---|---|
-| `setup_slack_ns`, `hold_slack_ns` | worst of every path group, slow and fast corners |
-| `route_violations` | last violation count of detailed routing |
+| `setup_slack_ns`, `hold_slack_ns` | worst of every path group, slow and fast corners, flat |
+| `route_violations` | last violation count of detailed routing, slice and top added |
 | `derate_pct` | smallest of the early and late derates on cell and net delays, as written back by the timer |
 | `gearbox_period_ns` | longest period of `tx_word_clk` and every `rx_word_clk_i` |
 | `core_period_ns` | period of `clk_core` |
 
-A report section that is missing or a line that does not parse stops the bench with an error, and so does any port or clock that `check_setup` reports without a delay. The planted fault `flow_word_clock_500mhz` (`tests/faults/`) gives the word clocks the core clock's 2000 ps, which the bench prints as a gearbox period of 2 ns against the row's 0.5 ns. It has not been run through the bench, because the flow does not yet route.
+It also prints each level's cells and area after synthesis (the slice's own, and the core's without the slices), its wall time, the peak memory of its largest step, and the arrival of `clk_core` after `tx_word_clk` at the slices at each corner. Bench `flow_slice` runs the slice alone and times it with `flow/slice_timing.tcl` in OpenROAD at each corner, against its own constraints, and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (rows `flow_slice_setup`, `flow_slice_hold`, `flow_slice_route`). A report section that is missing, a line that does not parse, or a port or clock that `check_setup` reports without a delay stops either bench with an error. The parsers are tested in `tests/test_flow.py`.
 
-The bench is not listed in `signoff/lane.toml` until the logic routes, because its detailed routing would run out of memory in the middle of CI. The flow's `make lvs` is not run, because it fails as installed and the rows ask for routing and slack.
+The planted fault `flow_slice_period_ns` (`tests/faults/`) writes the slice's word period in ns, and bench `flow_slice` then misses row `flow_slice_hold` as well as `flow_slice_setup`.
+
+The flow's `make lvs` is not run, because it fails as installed. `make layout-plot` draws the routed top into `doc/plots/layout.png` with the klayout module (`flow/plot_layout.py`), M2 to M7 only.

@@ -17,8 +17,8 @@ from model.run_time import RunTime  # noqa: E402
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 WORD_BITS = 8
-# 17 words, of which each copy compares those after its first SETTLE_WORDS word clocks: 200 bits
-# over both copies at tt, over the 127 of row divider_order_bits
+# 17 words, of which each copy compares those after its first SETTLE_WORDS word clocks: 192 to 200 bits
+# over both copies, over the 127 of row divider_order_bits
 BIT_COUNT = 136
 WORD_PERIOD = WORD_BITS * UI
 CLOCK_START = 100e-12

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5, and a fourth, of the logic split into lane slices and a core and of the CI budget, added W1 to W5. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Code 0 bypasses the coarse stages through the tap multiplexer, and the fine span sits just under one coarse step.
      - Bench ``deskew`` at every corner, own row ``deskew_code0_delay``.
+   * - W1
+     - Transmit words at ss. Inside a slice the generator runs on ``clk_core`` and the bytes on ``tx_word_clk``. The slice's own run sees both clocks with no skew, and the top sees the slice only through abstract views, which hold no path between two clock ports, so no run times the core-to-byte crossing at its real clock arrivals.
+     - high
+     - The slice's constraints give ``clk_core`` a window of arrival after ``tx_word_clk`` (0 to 1,800 ps) and ``tx_word_clk`` a window of tree delay (280 to 680 ps). Each slice loads its core word on the word clock edge after its own ``clk_core`` toggle has crossed a synchroniser, so its byte phase follows its own core clock. Bench ``flow`` times the assembled logic flat with each slice's routed netlist and parasitics.
+     - Bench ``flow_slice`` (in CI) times the slice against both windows. Bench ``flow`` runs outside CI (``make flow``) until the top routes, so the flat timing has been run only before the top's routing, and it had ``tx_word`` 286 ps late at the slow corner (open rows ``flow_setup`` and ``flow_slice_setup``).
+   * - W2
+     - FIFO restart and locked check. With every signal between slice and core registered at both ends, a read start that waits for the core sees the FIFO's not-empty four core cycles late, the FIFO overflows at every restart, and each checker loads its seed four words after the marker.
+     - high
+     - Each slice starts reading its own FIFO on its own not-empty once the core says read, holds its reads by a count from the core, and takes its checker's marker instant from its own FIFO output. Every wait of the sequencer counts the four-cycle round trip. The FIFO's write side leaves reset after its read side, and the largest alignment hold is 3 words.
+     - Logic bench, every cold-training, wake and alignment case on the sliced logic. The bench counts each FIFO's highest fill (5 of 8 words, 4 without a hold) and fails if any FIFO fills.
+   * - W3
+     - Top synthesis with the flow's ``BLOCKS`` and two corners. The abstract writes only slow and fast views, the stock rule asks for a typical one, and the exported extra view lists are read by no script, so the top stops at synthesis or is timed without the slice.
+     - medium
+     - Two runs of the flow's Makefile. The slice's LEF, slow view (for synthesis) and GDS go into the top's ``ADDITIONAL_LEFS``, ``ADDITIONAL_LIBS`` and ``ADDITIONAL_GDS``, and its slow and fast views are appended to ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``.
+     - ``make flow`` (``flow/config.mk``). The top's run read both views and reached global routing with the slices placed, and its detailed routing passed 12 GB (open row ``flow_route``).
+   * - W4
+     - CI with the flow. Four lane runs fill four cores for about 40 minutes, the other benches need about 245 CPU minutes on the remaining four, and a layout fault that reruns the whole flow adds 30, so CI comes to about 84 minutes against 60 planned.
+     - medium
+     - Slow block benches cut to what their rows read, the deskew sweep run in four parts side by side, the model part of ``lane`` stopped once the logic has trained on the lane file, and the layout fault aimed at the slice's own flow. Every bench prints its own wall and CPU time.
+     - ``doc/ci_time.md``, written from a clean-clone CI run with ``benches/run_times.py``.
+   * - W5
+     - Cell budgets. The 3,000 and 20,000 cells of the first split were read from generic cells; at 1.39 ASAP7 cells a generic cell the slice comes to about 3,200 and the core to about 23,700.
+     - low
+     - Budgets of 3,500 and 25,000 ASAP7 cells, measured from the flow's synthesis of the split logic.
+     - Bench ``flow_slice`` prints the slice's count (3,334 cells, 510.0 µm²). The top's synthesis gave 21,516 cells for the core (``make flow``).

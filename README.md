@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 99ead45 (93 minutes on 8 cores, 26 of them the four planted faults). Later commits change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (CI_MIN minutes on 8 cores, FAULT_MIN of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. The commits after fc5ded0 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -30,23 +30,23 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 99ead45 (
 | Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
 | Loopback bit errors, bits compared | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
 | Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `make loopback-bonded` |
-| Deskew largest and smallest step | 1.44, 0.83 ps | 2.01, 0.53 ps | 1.29, 0.85 ps | 3.47, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
+| Deskew largest and smallest step | 1.44, 0.81 ps | 2.00, 0.52 ps | 1.29, 0.85 ps | 3.46, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
 | Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |
 | Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
 | Slicer worst offset over 30 seeds, no trim | 23.2 mV | 23.3 mV | 23.2 mV |  | at most 40 mV | `slicer` |
 | Slicer offset sigma, input-referred noise | 9.98 mV, 1.52 mV rms | 10.11 mV, 1.76 mV rms | 9.99 mV, 1.50 mV rms |  |  | `slicer` |
-| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 10.21 µs | 10.21 µs | 10.21 µs | 10.21 µs | at most 16 µs | `model` |
-| Wake to the first checked word (model, training code) | 0.48 µs | 0.48 µs | 0.48 µs | 0.48 µs | at most 1 µs | `model` |
+| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 10.53 µs | 10.53 µs | 10.53 µs | 10.53 µs | at most 16 µs | `model` |
+| Wake to the first checked word (model, training code) | 0.50 µs | 0.50 µs | 0.50 µs | 0.50 µs | at most 1 µs | `model` |
 | Timing margin at 1e-12, at the trained code (model estimate) | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | at least 0.25 UI (stretch rows) | `model` |
 | Clock path duty error charged in the margin (block simulation) | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | 2 ps (design target) | `model` |
 | Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 218 mV, 0.312 UI |  | `model` |
 | Sort run, errors in 6.4e9 bits (model estimate) | 0 | 0 | 0 |  | 0 (stretch row) | `model` |
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
-| Logic bench failures, checks, unknown outputs after reset | 0, 5961, 0 | | | | 0, 1,000 or more, 0 | `logic` |
+| Logic bench failures, checks, unknown outputs after reset | 0, 5862, 0 | | | | 0, 1,000 or more, 0 | `logic` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
-| Bits out of order over two divider start states | 0 of 200 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
+| Bits out of order over two divider start states | 0 of 192 | 0 of 192 | FF_DIV |  | 0 | `divider_order` |
 
 No row reads the bonded loopback eye, so CI no longer runs that case. Its figures above are from the run at 99ead45, and `make loopback-bonded` runs it again at every corner.
 
@@ -54,7 +54,7 @@ The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, wit
 
 The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the committed tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
 
-The logic's OpenROAD flow runs as far as global routing, with the lanes' measured word windows as its port delays, but OpenROAD's detailed router runs out of this machine's 24 GB on the logic, which maps onto 74,393 ASAP7 cells against the 25,000 of the plan. The six flow rows and the layout fault therefore stand open. Not met are the model's timing margin at ss with wires doubled (0.191 UI, a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic is split into 17 lane slices and a core. One slice goes through the stock OpenROAD flow to a routed layout 50 µm wide with no route violation (3,334 ASAP7 cells after synthesis, bench `flow_slice` in CI), and meets hold at both corners, but its transmit words miss setup by 401.7 ps at the slow corner. The one `tx_word_clk` port reaches the 17 slices 290 to 662 ps late across the 900 µm strip, more spread over the corners than the serialiser's window allows, so the fix is a word clock taken at each lane. The top, with the slices placed in lane order around a core of 21,516 cells, reaches global routing, and its detailed routing grew past the 12 GB budget (`doc/flow.md`). Bench `flow`, which would time the assembled logic flat, therefore stays out of the sign-off configuration and runs with `make flow`, and the six flow rows stand open. Also not met are the model's timing margin at ss with wires doubled (0.191 UI, a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 

@@ -192,11 +192,13 @@ The times come from bench `model` of run CI (see Results), whose harness runs th
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone at commit 99ead45 (`signoff run signoff/lane.toml` on 8 cores, 93 minutes in all, 26 minutes of them the four planted faults), named CI, unless another run is named. Later commits change only documents. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`signoff run signoff/lane.toml` on 8 cores, CI_MIN minutes in all, FAULT_MIN minutes of them the five planted faults), named CI, unless another run is named. The commits after fc5ded0 change only documents. The runs are:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `.ci/run` at 99ead45, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`), model (bench `model`), logic (bench `logic`) |
+| CI | `.ci/run` at fc5ded0, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`, `word_windows`), model (bench `model`), logic (bench `logic`), routed layout of one slice (bench `flow_slice`) |
+| 99ead45 | `.ci/run` at 99ead45, the last run that simulated the bonded loopback case | schematic (bench `loopback`) |
+| FLOW | `signoff sim signoff/lane.toml flow` at the flow of 34eea74's logic, outside CI, stopped in the top's detailed routing | the top's flow to global routing |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
 Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended OPEN with 33 of its 39 items passed. The six others are the flow rows, which stand in `signoff/pending`.
@@ -217,21 +219,21 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic, CI | met |
 | `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic, CI | met |
 | `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic, CI | met |
-| `deskew_step` | at most 4 ps | 1.44 ps | 2.01 ps | 1.29 ps | 3.47 ps (stretch) | schematic, CI | met |
-| `deskew_monotonic` | smallest step at least 0 ps | 0.83 ps | 0.53 ps | 0.85 ps | (1.45 ps) | schematic, CI | met |
+| `deskew_step` | at most 4 ps | 1.44 ps | 2.00 ps | 1.29 ps | 3.46 ps (stretch) | schematic, CI | met |
+| `deskew_monotonic` | smallest step at least 0 ps | 0.81 ps | 0.52 ps | 0.85 ps | (1.45 ps) | schematic, CI | met |
 | `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI | met |
 | `slicer_offset` | at most 40 mV | 23.2 mV | 23.3 mV | 23.2 mV | | schematic, CI | met |
 | `slicer_seeds` | at least 30 | 30 | 30 | 30 | | schematic, CI | met |
 | `channel_loss` | at least 2.0 dB at tt | 2.17 dB | (2.37 dB) | (1.96 dB) | | channel netlist in ngspice, CI | met |
 | `channel_pulse` | at most 5 % | 0.72 % | 0.74 % | 0.83 % | | channel netlist in ngspice, CI | met |
-| `cold_training` | at most 16 µs | 10.21 µs | 10.21 µs | 10.21 µs | (10.21 µs) | model, CI | met |
-| `wake` | at most 1 µs | 0.48 µs | 0.48 µs | 0.48 µs | (0.48 µs) | model, CI | met |
+| `cold_training` | at most 16 µs | 10.53 µs | 10.53 µs | 10.53 µs | (10.53 µs) | model, CI | met |
+| `wake` | at most 1 µs | 0.50 µs | 0.50 µs | 0.50 µs | (0.50 µs) | model, CI | met |
 | `timing_margin` (stretch) | at least 0.25 UI | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | model, CI | met, missed with wires doubled |
 | `sort_errors` (stretch) | 0 | 0 | 0 | 0 | | model, CI | met |
 | `sort_bits` (stretch) | at least 6.4e9 | 6.4e9 | 6.4e9 | 6.4e9 | | model, CI | met |
-| `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 5,961 | | | | logic, CI | met |
+| `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 5,862 | | | | logic, CI | met |
 | `logic_reset` | 0 unknown outputs | 0 | | | | logic (Icarus), CI | met |
-| `flow_setup`, `flow_hold`, `flow_route`, `flow_derate`, `flow_gearbox_clock`, `flow_core_clock` | slack at least 0 ns, 0 violations, derate at least 5 %, periods at most 0.5 and 2.0 ns | no figure | | | | flow not routed | not routed |
+| `flow_setup`, `flow_hold`, `flow_route`, `flow_derate`, `flow_gearbox_clock`, `flow_core_clock` | slack at least 0 ns, 0 violations, derate at least 5 %, periods at most 0.5 and 2.0 ns | no figure | | | | top not routed, bench `flow` not in CI | open |
 
 ### Own rows
 
@@ -245,10 +247,13 @@ These rows come from the design review of the plan and from the hazards of the c
 | `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
 | `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
 | `lane_sample_offset` | at most 6.25 ps | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps (stretch) | schematic, CI | met |
-| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 200 | 0 of 192 | 0 of 200 | | schematic, CI | met |
+| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | FF_DIV | | schematic, CI | met |
 | `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI | met |
 | `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.46 ps) | (1.70 ps) | (0.07 ps) | 0.44 ps | block simulation in bench `model`, CI | met |
+| `flow_slice_setup` | at least 0 ns, slow and fast corners | −0.402 ns | | | | routed layout of one slice, CI | missed |
+| `flow_slice_hold` | at least 0 ns, slow and fast corners | 0.017 ns | | | | routed layout of one slice, CI | met |
+| `flow_slice_route` | 0 violations | 0 | | | | routed layout of one slice, CI | met |
 
 The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
@@ -258,10 +263,9 @@ Each of these stands in `signoff/pending`, which CI prints.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| six flow rows | none from a routed design; after global routing, one corner a session, worst setup slack −116 ps at ss and worst hold slack −27.6 ps at ff (flow run to global routing, `doc/flow.md`) | OpenROAD's detailed router runs out of the machine's 24 GB on the logic at its present size (`doc/notes/flow-detailed-route-memory.md`) |
-| logic size | 74,393 ASAP7 cells, 11,094 µm², 14,263 flip-flops (the flow's synthesis) | three times the 25,000 cells budgeted. The FIFOs, checkers, generators and counters take most of it, and about 3,500 flip-flops are pipeline registers and per-lane control copies that the placed timing asked for. |
-| planted layout fault | none | no layout of the logic yet |
-| word-interface timing | windows of bench `word_windows` at tt, ss and ff in `flow/word_interface.sdc` (`doc/word_interface.md`) | applied as the flow's port delays, with `tx_word` launched on the falling edge of `tx_word_clk`, but not yet checked on a routed design |
+| six flow rows | none from a routed top. Before routing, the flat timing of the assembled logic had `tx_word` 286 ps late at the slow corner (FLOW) | the top's detailed routing grew to 18.0 GB against the 12 GB budget and left 42 nets unrouted above the slices' top edges, so bench `flow` is not in CI (`doc/notes/flow-top-detailed-route.md`) |
+| `flow_slice_setup` | −401.7 ps at the slow corner, −256.8 ps at the fast corner (CI) | the one `tx_word_clk` port reaches the slices 290 to 662 ps late across the strip, more spread over the corners than the serialiser's window allows. A word clock taken at each lane from `txclk` would remove the spread. |
+| word-interface timing | `rx_word` meets its windows in the slice's routed run, `tx_word` does not (CI) | as for `flow_slice_setup` |
 | `driver_pullup`, `driver_pulldown` at ff (stretch) | 41.4 Ω and 41.8 Ω | just under the 42 Ω of the plan |
 | `timing_margin_wire2` (stretch) | 0.191 UI at the trained code 44, 0.234 UI at the model's own code 11 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.312 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
 | `divider_order` at ss and 0 °C (crossed corner) | no figure | the bench stops at its first time point, because its deck starts from an operating point without a supply ramp |

@@ -30,7 +30,10 @@ def deck_minutes(text):
 
 
 def runs(folder):
-    """One row a bench run under a signoff build folder: part, bench, corner, wall and CPU minutes"""
+    """One row a bench run under a signoff build folder: part, bench, corner, wall and CPU minutes.
+
+    A run whose log has no closing time (a time-out, a crash) gets None for both times.
+    """
     folder = Path(folder)
     rows = []
     for log in sorted(folder.rglob("*.log")):
@@ -41,7 +44,10 @@ def runs(folder):
         if corner_folder.parent.parent.name != "spec":
             continue
         text = log.read_text(errors="replace")
-        wall, cpu = bench_minutes(text, bench) if log.name == "command.log" else deck_minutes(text)
+        try:
+            wall, cpu = bench_minutes(text, bench) if log.name == "command.log" else deck_minutes(text)
+        except ValueError:
+            wall = cpu = None
         part = corner_folder.parent.parent.parent.relative_to(folder)
         rows.append((str(part), bench, corner_folder.name, wall, cpu))
     if not rows:
@@ -52,9 +58,12 @@ def runs(folder):
 def table(rows):
     lines = ["| Part | Bench | Corner | Wall, min | CPU, min |", "|---|---|---|---|---|"]
     for part, bench, corner, wall, cpu in rows:
-        lines.append(f"| {part} | {bench} | {corner} | {wall:.1f} | {cpu:.1f} |")
-    total = sum(row[4] for row in rows)
-    lines.append(f"| all |  |  |  | {total:.1f} |")
+        if wall is None:
+            lines.append(f"| {part} | {bench} | {corner} | not finished | not finished |")
+        else:
+            lines.append(f"| {part} | {bench} | {corner} | {wall:.1f} | {cpu:.1f} |")
+    total = sum(row[4] for row in rows if row[4] is not None)
+    lines.append(f"| all finished runs |  |  |  | {total:.1f} |")
     return "\n".join(lines)
 
 
@@ -62,7 +71,12 @@ def main(argv):
     if len(argv) != 2:
         print("usage: run_times.py SIGNOFF_BUILD_FOLDER", file=sys.stderr)
         return 2
-    print(table(runs(argv[1])))
+    rows = runs(argv[1])
+    print(table(rows))
+    unfinished = [f"{bench} at {corner}" for _, bench, corner, wall, _ in rows if wall is None]
+    if unfinished:
+        print("runs without a closing time: " + ", ".join(unfinished), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -43,12 +43,20 @@ def test_runs_of_a_build_folder(tmp_path):
     assert ("faults/deskew_fault", "deskew", "ff", 7.0, 13.0) in rows
     assert (".", "lane", "ss", 50.0, 45.0) in rows
     assert (".", "driver_impedance", "tt", 0.5, 0.5) in rows
-    assert run_times.table(rows).splitlines()[-1] == "| all |  |  |  | 58.5 |"
+    assert run_times.table(rows).splitlines()[-1] == "| all finished runs |  |  |  | 58.5 |"
 
 
-def test_empty_or_garbled_folder_fails(tmp_path):
+def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         run_times.runs(tmp_path)
+
+
+def test_unfinished_run_listed_and_fails_the_command(tmp_path, capsys):
     write(tmp_path / "spec/slicer/tt/command.log", "slicer crashed\n")
-    with pytest.raises(ValueError):
-        run_times.runs(tmp_path)
+    write(tmp_path / "spec/slicer/ss/command.log", "run time of slicer: wall 6.0 min, cpu 7.5 min\n")
+    rows = run_times.runs(tmp_path)
+    assert (".", "slicer", "tt", None, None) in rows
+    assert "| . | slicer | tt | not finished | not finished |" in run_times.table(rows)
+    assert run_times.table(rows).splitlines()[-1] == "| all finished runs |  |  |  | 7.5 |"
+    assert run_times.main(["run_times.py", str(tmp_path)]) == 1
+    assert "slicer at tt" in capsys.readouterr().err

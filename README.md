@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (CI_MIN minutes on 8 cores, FAULT_MIN of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. The commits after fc5ded0 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (95 minutes on 8 cores, 30 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (92 minutes on 8 cores in the run above: 66 for the benches, most of it the four lane runs, and 26 for the planted faults), and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (95 minutes on 8 cores in the run above: 64 for the benches, most of it the four lane runs, and 30 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of both levels, which is not in CI, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

@@ -192,7 +192,7 @@ The times come from bench `model` of run CI (see Results), whose harness runs th
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`signoff run signoff/lane.toml` on 8 cores, CI_MIN minutes in all, FAULT_MIN minutes of them the five planted faults), named CI, unless another run is named. The commits after fc5ded0 change only documents. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`signoff run signoff/lane.toml` on 8 cores, 95 minutes in all, 30 minutes of them the five planted faults), named CI, unless another run is named. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards. The runs are:
 
 | Run | Command | Source |
 |---|---|---|

@@ -123,12 +123,12 @@ Every time below is from the bench's training mode (`tb/build/phy_tb --lanes tes
 
 | Sequence | Time | Accesses by the code of die 1 (die 0 in sort) |
 |---|---|---|
-| Cold training, lane 5 closed towards die 1, one repair | 10.21 µs | 519 |
-| Wake with the codes kept | 0.48 µs | 48 |
-| Recentre of die 1 after a 10 ps step on lane 4 | 4.60 µs (3.22 µs at ss, 7.00 µs at ff) | 254 |
-| Sort of die 0 alone, lane 5's word clock dead | 8.64 µs | 461 |
+| Cold training, lane 5 closed towards die 1, one repair | 10.53 µs | 535 |
+| Wake with the codes kept | 0.50 µs | 49 |
+| Recentre of die 1 after a 10 ps step on lane 4 | 5.30 µs (3.42 µs at ss, 7.86 µs at ff, bench `model` in CI) | 289 |
+| Sort of die 0 alone, lane 5's word clock dead | 8.98 µs | 478 |
 
-The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.21 µs and 0.48 µs at tt, ss and ff in the clean-clone CI run at 99ead45.
+The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.53 µs and 0.50 µs at tt, ss and ff in the clean-clone CI run at fc5ded0, on the sliced logic.
 
 Each pick wait costs 53 accesses (TRANSITIONS, SELECT, MAP and PICK for 17 lanes, and continue), about 1.06 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks (4.1 µs at the default) and then fails with reason 10, so a host with a slower bus should raise WAIT_TIMEOUT.
 

@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (95 minutes on 8 cores, 30 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (95 minutes on 8 cores, 30 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards (at 7b3f19d, 10.5 minutes). Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from one `.ci/run` in a clean clone at commit fc5ded0 (
 | Logic bench failures, checks, unknown outputs after reset | 0, 5862, 0 | | | | 0, 1,000 or more, 0 | `logic` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
-| Bits out of order over two divider start states | 0 of 192 | 0 of 192 | FF_DIV |  | 0 | `divider_order` |
+| Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 (alone at 7b3f19d, after the time-out of the CI run) |  | 0 | `divider_order` |
 
 No row reads the bonded loopback eye, so CI no longer runs that case. Its figures above are from the run at 99ead45, and `make loopback-bonded` runs it again at every corner.
 

@@ -1,6 +1,6 @@
 # CI time
 
-You can read here how long each part of CI takes, from the clean-clone `.ci/run` at commit fc5ded0 on an 8-core machine with nothing else running. The whole run took 95.1 minutes (5,706 s): about half a minute for installing and `make test`, 64.2 for the benches (the spec check, 3,854 s) and 30.3 (1,817 s, every fault caught) for the five planted faults. It ended in SIGNOFF FAIL, because bench `divider_order` at ff was stopped by its 15-minute time-out (`doc/notes/divider-order-bench-time-out.md`). Its time-out is now 30 minutes, and the bench ran alone at ff afterwards (DIV_FF_NOTE).
+You can read here how long each part of CI takes, from the clean-clone `.ci/run` at commit fc5ded0 on an 8-core machine with nothing else running. The whole run took 95.1 minutes (5,706 s): about half a minute for installing and `make test`, 64.2 for the benches (the spec check, 3,854 s) and 30.3 (1,817 s, every fault caught) for the five planted faults. It ended in SIGNOFF FAIL, because bench `divider_order` at ff was stopped by its 15-minute time-out (`doc/notes/divider-order-bench-time-out.md`). Its time-out is now 30 minutes, and the bench ran alone at ff afterwards (0 errors in 200 bits, 10.5 minutes of wall and CPU time on an otherwise idle machine, at commit 7b3f19d).
 
 The table is the output of `python3 benches/run_times.py build/signoff/lane` on that run's build folder. Each bench prints its own wall and CPU time at its end, and the ngspice decks print theirs in their logs. CPU minutes include every ngspice run that a bench starts, so a bench that runs its sweep in parts side by side (`deskew`, `word_windows`) shows more CPU than wall time. A run marked not finished printed no closing time.
 

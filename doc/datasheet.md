@@ -192,7 +192,7 @@ The times come from bench `model` of run CI (see Results), whose harness runs th
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`signoff run signoff/lane.toml` on 8 cores, 95 minutes in all, 30 minutes of them the five planted faults), named CI, unless another run is named. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`signoff run signoff/lane.toml` on 8 cores, 95 minutes in all, 30 minutes of them the five planted faults), named CI, unless another run is named. That run ended in SIGNOFF FAIL only because bench `divider_order` at ff hit its 15-minute time-out in the loaded run. The commits after fc5ded0 raise that time-out to 30 minutes and change comments, the run-time table script and documents, but no circuit, logic or deck, and the divider-order figure at ff comes from that bench run alone afterwards (at 7b3f19d, 10.5 minutes). The runs are:
 
 | Run | Command | Source |
 |---|---|---|
@@ -247,7 +247,7 @@ These rows come from the design review of the plan and from the hazards of the c
 | `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
 | `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
 | `lane_sample_offset` | at most 6.25 ps | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps (stretch) | schematic, CI | met |
-| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | FF_DIV | | schematic, CI | met |
+| `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 200 (alone at 7b3f19d, after the time-out of the CI run) | | schematic, CI | met |
 | `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI | met |
 | `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.46 ps) | (1.70 ps) | (0.07 ps) | 0.44 ps | block simulation in bench `model`, CI | met |

@@ -52,7 +52,7 @@ The table is the output of `python3 benches/run_times.py build/signoff/lane` on 
 
 ## Where the time goes
 
-The four lane runs start first and end last. Each took 56 to 64 minutes of wall time for 46 to 53 CPU minutes, of which about 15 to 17 are the model part that trains the logic on the lane file and about 30 the transistor lane itself. While they run, the other benches share the remaining four cores with the deskew parts, and at times about 16 processes stood on the 8 cores, which stretched every bench. The benches took about 440 CPU minutes in all, against the plan's 300, and the faults about 115.
+The four lane runs start first and end last. Each took 56 to 64 minutes of wall time for 46 to 53 CPU minutes, of which about 15 to 17 are the model part that trains the logic on the lane file and about 30 the transistor lane itself. While they run, the other benches share the remaining four cores with the deskew parts, and at times about 16 processes stood on the 8 cores, which stretched every bench. The benches took 481 CPU minutes in all (without the divider-order run at ff that timed out), against the plan's 300, and the faults 119.
 
 Among the faults, the channel fault reruns the whole model bench at tt (14 minutes), and the trunk fault reruns the loopback bench at three corners (9 to 15 minutes each). The layout fault reruns the slice's own flow (13 minutes), and the deskew fault's parts take 4 to 5 minutes a corner.
 

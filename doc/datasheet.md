@@ -201,7 +201,7 @@ The figures below come from one `.ci/run` in a clean clone at commit fc5ded0 (`s
 | FLOW | `signoff sim signoff/lane.toml flow` at the flow of 34eea74's logic, outside CI, stopped in the top's detailed routing | the top's flow to global routing |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
-Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended OPEN with 33 of its 39 items passed. The six others are the flow rows, which stand in `signoff/pending`.
+Bench `lane` compares 171 received bits with those sent at each corner (164 at ss with wires doubled), and bench `loopback` 133, so neither proves a low error rate. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. You can repeat a bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`, for example `signoff sim signoff/lane.toml loopback --corner ss`. The spec check of CI ended ERROR with 38 of its 47 items passed. Two of the others are the divider-order rows, which had no figure at ff after the time-out, and seven are open rows in `signoff/pending` (the six flow rows and `flow_slice_setup`).
 
 ### Rows of the specification
 

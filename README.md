@@ -82,6 +82,7 @@ make test
 | `benches/` | ngspice decks and bench scripts, among them `link.py` for the lane and model benches |
 | `model/` | link model, channel netlist generator, lane file, measurements and plots |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's OpenROAD flow in two levels (the lane slice, then the top), its constraints, macro placement and flat timing |
 | `fw/` | training code in C, its Makefile and host tests |
 | `tb/` | C++ bench of two dies around the Verilated logic, running the training code on each die's register port, Icarus reset test |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |

@@ -52,21 +52,25 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_fast.li
 # core above them and in the clock lane's place
 TOP_HEIGHT ?= 82.62
 include $(FLOW_DIR)/lane_pitch.mk
-export CORE_WINDOW_UM ?= 200
+# The core's cells spread at 35 % over a window 300 um wide: at 55 % in 200 um the detailed router
+# spent 70 % of its first pass on the core and left 13,558 violations, at 35 % in 300 um its first
+# pass took 12.6 instead of 20.2 minutes and it routed clean (doc/notes/flow-top-detailed-route.md)
+export CORE_WINDOW_UM ?= 300
 export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)
 export CORE_AREA = 2.16 2.16 902.16 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
-export PLACE_DENSITY ?= 0.55
+export PLACE_DENSITY ?= 0.35
 
 # Leave the ports unbuffered, so that each slice drives its lane's pins, which lie right under it,
 # and no port buffer has to find a row above a 30 um slice
 export DONT_BUFFER_PORTS = 1
 
 # Repair after the tree, in the hook below
-# The hold margin covers the change from placement's parasitics to the routed ones. It is smaller
-# than the slice's, because every ps of it adds hold buffers on the core's many short
-# register-to-register paths and each repair move retimes the whole top
-export HOLD_SLACK_MARGIN = 5
-export SETUP_SLACK_MARGIN = 10
+# The margins cover the change from placement's parasitics to the routed ones: with 10 ps of setup
+# and 5 ps of hold the first routed top missed by 14.1 ps of setup on a core path and 12.9 ps of
+# hold on a register-port input, and with 20 ps of hold still by 8.2 ps there; 40 ps met it after
+# 2,347 hold buffers (doc/notes/flow-top-routed-margins.md)
+export HOLD_SLACK_MARGIN = 40
+export SETUP_SLACK_MARGIN = 40
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/top_post_cts.tcl
 export SKIP_LAST_GASP = 1

@@ -2,6 +2,11 @@
 set ::clock_tree_built 1
 source $::env(PHY_SDC)
 
+# A level may leave out of its repair the endpoints that only an abstract view times
+if {[llength [info procs repair_exclusions]]} {
+  repair_exclusions
+}
+
 # Worst hold endpoints before repair, for the log
 report_checks -path_delay min -group_path_count 5 -format end
 

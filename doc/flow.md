@@ -15,7 +15,7 @@ make flow
 
 You need `$FLOW_HOME`, Yosys with `read_slang`, OpenROAD, OpenSTA (`sta`) and the kit's platform files in the flow. The word-interface constraints must be in `flow/word_interface.sdc`, or in a file that `WORD_INTERFACE_SDC` names.
 
-Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes with a margin of 10 ps, and hold with a margin of 20 ps in the slice and 5 ps in the top (`doc/notes/flow-top-hold-repair-time.md`). The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
+Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes, with a margin of 10 ps in the slice and 40 ps in the top, and hold with a margin of 20 ps at both levels (`doc/notes/flow-top-routed-margins.md`). The top's repair leaves out the transmit words of lanes 0 to 16, which run from a slice's pin straight to the lane's port with no top cell to repair, and whose clock-to-output arc the slice's abstract view gives as 340 ps at the slow corner where the slice's own routed path takes about 272 ps; the slice meets them in its own run and bench `flow` times them flat. The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
 
 ## Slice
 
@@ -33,7 +33,7 @@ The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole numb
 
 ## Top
 
-`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm, lanes 0 to 7 left of the clock lane's place and lanes 8 to 16 right of it. During global placement two blockages keep the core's cells in a window 200 µm wide centred on the clock lane's place, above the slices and in the clock lane's gap (`flow/core_window.tcl`). They are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the clock lane's and the shared lane ports under the core, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm, lanes 0 to 7 left of the clock lane's place and lanes 8 to 16 right of it. During global placement two blockages keep the core's cells in a window 300 µm wide centred on the clock lane's place, above the slices and in the clock lane's gap (`flow/core_window.tcl`), at a target density of 35 %, at which the detailed router routes the core in about half the time that it took at 55 % in 200 µm (`doc/notes/flow-top-detailed-route.md`). They are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the clock lane's and the shared lane ports under the core, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
 
 `flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`).
 
@@ -87,20 +87,24 @@ Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, wh
 
 ## Results
 
-The slice's figures come from bench `flow_slice` run alone at the final logic (`signoff sim signoff/lane.toml flow_slice --corner tt`, 4 threads, on a machine with nothing else of weight running); the CI run named in the README repeats that bench. The top's figures come from one run of `flow/run.sh top` on the same logic and slice, 4 threads, alone on the machine, stopped in detailed routing.
+The slice's figures come from bench `flow_slice` run alone at the final logic (`signoff sim signoff/lane.toml flow_slice --corner tt`, 4 threads, on a machine with nothing else of weight running); the CI run named in the README repeats that bench. The top's figures come from one run of `flow/run.sh top` on the same logic and on a slice from the same sources, 4 threads, alone on the machine (run 6 of `doc/notes/flow-top-detailed-route.md`, which took its steps up to placement from run 5 of the same configuration), timed flat as bench `flow` does it (`flow/flat_timing.tcl` in OpenSTA, one corner a session). Bench `flow` itself was not run, and is not in CI.
 
 | Figure | Slice | Top |
 |---|---|---|
 | ASAP7 cells after synthesis (budget) | 3,270 (3,500) | 21,496 in the core, without the 17 slices (25,000) |
 | cell area after synthesis | 501.9 µm² | 3,012.7 µm² in the core |
-| outline | 49.968 × 30.24 µm | 904.32 × 82.62 µm, 41 % utilised at the floorplan |
-| worst setup slack, slow and fast (own constraints) | +13.5 ps (slow, `tx_word` against `tx_word_edge`) | not timed routed |
-| worst hold slack, slow and fast | +12.3 ps | not timed routed; +5.1 ps with its 5 ps margin after the clock tree and 76 hold buffers |
-| detailed-route violations | 0 | 1,530 after three passes, when stopped |
-| wall time of its steps, 4 threads | 10.3 min | 7.5 min to global routing, then 56.8 min of detailed routing, stopped |
-| peak memory of a step | 3.00 GB (detailed routing) | 1.8 GB to global routing, 16.6 GB in detailed routing |
+| outline | 49.968 × 30.24 µm | 904.32 × 82.62 µm |
+| worst setup slack, slow and fast (own constraints; the top flat) | +13.5 ps (slow, `tx_word` against `tx_word_edge`) | −7.3 ps (slow, the clock lane's `tx_word`); every other group meets |
+| worst hold slack, slow and fast | +12.3 ps | +14.9 ps |
+| detailed-route violations | 0 | 0, after 7 passes |
+| wall time of its steps, 4 threads | 10.3 min | 42.9 min, 31.6 of them in detailed routing |
+| peak memory of a step | 3.00 GB (detailed routing) | 18.7 GB (detailed routing) |
 
-Every path group of the slice meets setup and hold at both corners. The transmit words, which missed by up to 401.7 ps while one `tx_word_clk` crossed the strip through the top's tree, meet with 13.5 ps left at the slow corner now that each lane's word clock comes from its own port and each byte leaves a register without reset on a rising edge (`doc/notes/flow-transmit-clock-tree.md`, `doc/notes/flow-transmit-byte-register.md`). After its clock tree the top put every slice inside both of the slice's windows: `tx_word_clk` 7.3 to 18.3 ps after its port (window 0 to 20 ps) and `clk_core` 365 to 994 ps after `tx_word_clk` (window 0 to 1,800 ps), over both corners. Its hold repair took 9 s once the core's cells were held in their window (`doc/notes/flow-top-hold-repair-time.md`), and its global routing ended with 338,594 µm of wire, 6.6 % of the tracks and no overflow. Its detailed router then took 20 minutes for the first pass (13,558 violations) and about 12 minutes for each of the next two (1,941 and 1,530), at 15 to 16.6 GB, and was stopped after 57 minutes. Both levels took about 75 minutes to that point against the plan's 30 minutes, and the router's memory is over the 12 GB a step of the plan (`doc/notes/flow-top-detailed-route.md`). Bench `flow` therefore stays out of the sign-off configuration, the six flow rows stand open in `signoff/pending`, and `doc/plots/layout.png` is not drawn, because no routed top exists.
+Every path group of the slice meets setup and hold at both corners. The transmit words, which missed by up to 401.7 ps while one `tx_word_clk` crossed the strip through the top's tree, meet with 13.5 ps left at the slow corner now that each lane's word clock comes from its own port and each byte leaves a register without reset on a rising edge (`doc/notes/flow-transmit-clock-tree.md`, `doc/notes/flow-transmit-byte-register.md`).
+
+The top, timed flat with every slice's routed netlist and parasitics, meets hold at both corners and setup in every group but one: the clock lane's word, which the core drives, misses by 7.3 ps at the slow corner, because one byte register and one reset gate drive all four of its 1 bits and the register sits 21 µm from the gate (`doc/notes/flow-top-routed-margins.md`). `clk_core` reaches the slices 597 to 859 ps after `tx_word_clk` at the slow corner and 323 to 487 ps at the fast one, inside the slice's window of 0 to 1,800 ps. The detailed router needed 31.6 minutes and 18.7 GB; the core's cells, not the area, set both (`doc/notes/flow-top-detailed-route.md`). Both levels take about 53 minutes against the plan's 30, and the router's memory is over the plan's 12 GB a step, so bench `flow` stays out of the sign-off configuration and the six flow rows stand open in `signoff/pending`, with these figures. `doc/plots/layout.png` is drawn from this run's routed top: the 17 slices along the bottom, the clock lane's place between lanes 7 and 8, and the core above, with M2 to M7 shown.
+
+![Routed logic](plots/layout.png)
 
 Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.601 ns and a hold slack of −0.155 ns in the CI run at d97f220, so row `flow_slice_hold`, which the design meets, failed and the fault was caught.
 

@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Transmit words at ss. Inside a slice the generator runs on ``clk_core`` and the bytes on ``tx_word_clk``. The slice's own run sees both clocks with no skew, and the top sees the slice only through abstract views, which hold no path between two clock ports, so no run times the core-to-byte crossing at its real clock arrivals.
      - high
      - The slice's constraints give ``clk_core`` a window of arrival after ``tx_word_clk`` (0 to 1,800 ps). Each lane takes its ``tx_word_clk`` from its own port, at its own tap of the transmit clock wire, so the slice allows only the few µm of wire from port to pin (0 to 20 ps). Each slice loads its core word on the word clock edge after its own ``clk_core`` toggle has crossed a synchroniser, so its byte phase follows its own core clock. Bench ``flow`` times the assembled logic flat with each slice's routed netlist and parasitics.
-     - Bench ``flow_slice`` (in CI) times the slice against both windows, and meets them. After its clock tree the top put every slice inside both (``tx_word_clk`` 7.3 to 18.3 ps, ``clk_core`` 365 to 994 ps after it, ``flow/top_post_cts.tcl``). Bench ``flow`` runs outside CI (``make flow``) because the top's detailed routing does not close within the plan's time and memory, so the assembled logic has not been timed routed (open row ``flow_setup``).
+     - Bench ``flow_slice`` (in CI) times the slice against both windows, and meets them. The routed top, timed flat with the 17 routed slices as bench ``flow`` does it, in one run outside CI (``doc/flow.md``): ``clk_core`` reaches the slices 597 to 859 ps after ``tx_word_clk`` at the slow corner and 323 to 487 ps at the fast one, hold is met, and the worst setup path of ``tx_word_clk`` is the clock lane's word, which the core drives, 7.3 ps short (open row ``flow_setup``). Bench ``flow`` runs outside CI (``make flow``), because both levels take about 53 minutes and 18.7 GB against the plan's 30 minutes and 12 GB.
    * - W2
      - FIFO restart and locked check. With every signal between slice and core registered at both ends, a read start that waits for the core sees the FIFO's not-empty four core cycles late, the FIFO overflows at every restart, and each checker loads its seed four words after the marker.
      - high
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Top synthesis with the flow's ``BLOCKS`` and two corners. The abstract writes only slow and fast views, the stock rule asks for a typical one, and the exported extra view lists are read by no script, so the top stops at synthesis or is timed without the slice.
      - medium
      - Two runs of the flow's Makefile. The slice's LEF, slow view (for synthesis) and GDS go into the top's ``ADDITIONAL_LEFS``, ``ADDITIONAL_LIBS`` and ``ADDITIONAL_GDS``, and its slow and fast views are appended to ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``.
-     - ``make flow`` (``flow/config.mk``). The top's run read both views and reached detailed routing with the slices placed, and its detailed routing was stopped after 57 minutes at 16.6 GB with 1,530 violations (open row ``flow_route``).
+     - ``make flow`` (``flow/config.mk``). The top's run read both views and routed with 0 violations, in one run outside CI (``doc/flow.md``; bench ``flow`` is not in CI, open row ``flow_route``).
    * - W4
      - CI with the flow. Four lane runs fill four cores for about 40 minutes, the other benches need about 245 CPU minutes on the remaining four, and a layout fault that reruns the whole flow adds 30, so CI comes to about 84 minutes against 60 planned.
      - medium

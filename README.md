@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit d97f220 (73 minutes on 8 cores, 23 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing. The commits after d97f220 change comments, documents and the flow's configuration without changing a value (the lane pitch moved into `flow/lane_pitch.mk`; bench `flow_slice` rerun alone at tt after it gave the same figures). Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit cd93d27 (44 minutes on 8 cores, 13 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and gave the same figures as the run at d97f220 before it. The commits after cd93d27 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, wit
 
 The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the committed tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
 
-The logic is split into 17 lane slices and a core. Each lane takes its transmit word clock from its own tap of the transmit clock wire. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice` in CI). The top, with the slices placed in lane order around the core, meets hold after its clock tree and puts every slice inside the slice's clock windows, but its detailed routing did not close in 57 minutes and needed 16.6 GB, against the plan's 30 minutes for both levels and 12 GB a step (`doc/flow.md`). Bench `flow`, which would time the assembled logic flat, therefore stays out of the sign-off configuration and runs with `make flow`, and the six flow rows stand open. Also not met are the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic is split into 17 lane slices and a core. Each lane takes its transmit word clock from its own tap of the transmit clock wire. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice` in CI). The top, with the slices placed in lane order around the core, routes with no violation, and timed flat with the 17 routed slices it meets hold at both corners and setup in every clock group but `tx_word_clk`, whose worst path, the clock lane's word, misses by 7.3 ps at the slow corner (one run of the flow outside CI, `doc/flow.md`; routed layout in `doc/plots/layout.png`). Both levels take about 53 minutes on 4 threads and the top's detailed router 18.7 GB, against the plan's 30 minutes and 12 GB a step, so bench `flow` stays out of the sign-off configuration and runs with `make flow`, and the six flow rows stand open with those figures. Also not met are the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 
@@ -72,7 +72,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (73 minutes on 8 cores in the run above: 49 for the benches, most of it the four lane runs, and 23 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of both levels, which is not in CI, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (44 minutes on 8 cores in the run above: 31 for the benches, most of it the four lane runs, and 13 for the planted faults; 73 minutes in the run before it on the same work, `doc/ci_time.md`), `make flow` runs the logic's flow of both levels, which is not in CI, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

@@ -128,7 +128,7 @@ Every time below is from the bench's training mode (`tb/build/phy_tb --lanes tes
 | Recentre of die 1 after a 10 ps step on lane 4 | 5.18 µs (3.42 µs at ss, 7.70 µs at ff, bench `model` in CI) | 283 |
 | Sort of die 0 alone, lane 5's word clock dead | 8.98 µs | 478 |
 
-The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.53 µs and 0.50 µs at tt, ss and ff in the clean-clone CI run at d97f220, on the sliced logic with each lane's own word clock.
+The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.53 µs and 0.50 µs at tt, ss and ff in the clean-clone CI runs at d97f220 and cd93d27, on the sliced logic with each lane's own word clock.
 
 Each pick wait costs 53 accesses (TRANSITIONS, SELECT, MAP and PICK for 17 lanes, and continue), about 1.06 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks (4.1 µs at the default) and then fails with reason 10, so a host with a slower bus should raise WAIT_TIMEOUT.
 

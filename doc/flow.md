@@ -94,7 +94,7 @@ The slice's figures come from bench `flow_slice` run alone at the final logic (`
 | ASAP7 cells after synthesis (budget) | 3,270 (3,500) | 21,496 in the core, without the 17 slices (25,000) |
 | cell area after synthesis | 501.9 µm² | 3,012.7 µm² in the core |
 | outline | 49.968 × 30.24 µm | 904.32 × 82.62 µm |
-| worst setup slack, slow and fast (own constraints; the top flat) | +13.5 ps (slow, `tx_word` against `tx_word_edge`) | −7.3 ps (slow, the clock lane's `tx_word`); every other group meets |
+| worst setup slack, slow and fast (own constraints; the top flat) | +13.5 ps (slow, `tx_word` against `tx_word_edge`) | −7.3 ps (slow, the clock lane's `tx_word`, the worst path of `tx_word_clk`); every other clock group meets |
 | worst hold slack, slow and fast | +12.3 ps | +14.9 ps |
 | detailed-route violations | 0 | 0, after 7 passes |
 | wall time of its steps, 4 threads | 10.3 min | 42.9 min, 31.6 of them in detailed routing |
@@ -102,11 +102,11 @@ The slice's figures come from bench `flow_slice` run alone at the final logic (`
 
 Every path group of the slice meets setup and hold at both corners. The transmit words, which missed by up to 401.7 ps while one `tx_word_clk` crossed the strip through the top's tree, meet with 13.5 ps left at the slow corner now that each lane's word clock comes from its own port and each byte leaves a register without reset on a rising edge (`doc/notes/flow-transmit-clock-tree.md`, `doc/notes/flow-transmit-byte-register.md`).
 
-The top, timed flat with every slice's routed netlist and parasitics, meets hold at both corners and setup in every group but one: the clock lane's word, which the core drives, misses by 7.3 ps at the slow corner, because one byte register and one reset gate drive all four of its 1 bits and the register sits 21 µm from the gate (`doc/notes/flow-top-routed-margins.md`). `clk_core` reaches the slices 597 to 859 ps after `tx_word_clk` at the slow corner and 323 to 487 ps at the fast one, inside the slice's window of 0 to 1,800 ps. The detailed router needed 31.6 minutes and 18.7 GB; the core's cells, not the area, set both (`doc/notes/flow-top-detailed-route.md`). Both levels take about 53 minutes against the plan's 30, and the router's memory is over the plan's 12 GB a step, so bench `flow` stays out of the sign-off configuration and the six flow rows stand open in `signoff/pending`, with these figures. `doc/plots/layout.png` is drawn from this run's routed top: the 17 slices along the bottom, the clock lane's place between lanes 7 and 8, and the core above, with M2 to M7 shown.
+The top, timed flat with every slice's routed netlist and parasitics, meets hold at both corners and setup in every clock group but `tx_word_clk`, whose worst path, the clock lane's word, which the core drives, misses by 7.3 ps at the slow corner, because one byte register and one reset gate drive all four of its 1 bits and the register sits 21 µm from the gate (`doc/notes/flow-top-routed-margins.md`). `clk_core` reaches the slices 597 to 859 ps after `tx_word_clk` at the slow corner and 323 to 487 ps at the fast one, inside the slice's window of 0 to 1,800 ps. The detailed router needed 31.6 minutes and 18.7 GB; the core's cells, not the area, set both (`doc/notes/flow-top-detailed-route.md`). Both levels take about 53 minutes against the plan's 30, and the router's memory is over the plan's 12 GB a step, so bench `flow` stays out of the sign-off configuration and the six flow rows stand open in `signoff/pending`, with these figures. `doc/plots/layout.png` is drawn from this run's routed top: the 17 slices along the bottom, the clock lane's place between lanes 7 and 8, and the core above, with M2 to M7 shown.
 
 ![Routed logic](plots/layout.png)
 
-Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.601 ns and a hold slack of −0.155 ns in the CI run at d97f220, so row `flow_slice_hold`, which the design meets, failed and the fault was caught.
+Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.601 ns and a hold slack of −0.155 ns in the CI run at cd93d27 (and at d97f220 before it), so row `flow_slice_hold`, which the design meets, failed and the fault was caught.
 
 ## Benches
 

@@ -58,7 +58,7 @@ In steady reading a FIFO holds at most 4 of its 8 words as its write side counts
 
 ## Size
 
-The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own. The slice's figures come from bench `flow_slice` in the CI run at d97f220, and the core's from the top's own synthesis, which maps adders through the gate mapper, in the top's run of `doc/flow.md`.
+The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own. The slice's figures come from bench `flow_slice` in the CI runs at d97f220 and cd93d27, and the core's from the top's own synthesis, which maps adders through the gate mapper, in the top's run of `doc/flow.md`.
 
 | Level | ASAP7 cells | Area | Flip-flops | Budget |
 |---|---|---|---|---|

@@ -15,7 +15,10 @@ module lane_slice (
   input  logic        tx_rst_n,
 
   // Core side, controls on clk_core
-  input  logic [6:0]  code,
+  input  logic [3:0]  train_op,
+  input  logic [16:0] train_argument,
+  input  logic        pick_store,
+  input  logic [1:0]  fetch_word,
   input  logic        lane_off,
   input  logic [4:0]  tx_lane,
   input  logic [1:0]  tx_pattern,
@@ -26,8 +29,6 @@ module lane_slice (
   input  logic        search,
   input  logic        fifo_reset,
   input  logic        read,
-  input  logic        hold_load,
-  input  logic [3:0]  hold_count,
   input  logic [4:0]  check_lane,
   input  logic [1:0]  check_mode,
   input  logic        check_prbs31,
@@ -46,23 +47,31 @@ module lane_slice (
   output logic        marker,
   output logic [6:0]  marker_field,
   output logic        errors_seen,
-  output logic        transitions_seen,
-  output logic [5:0]  error_count,
-  output logic        sort_locked
+  output logic        train_failed,
+  output logic        train_active,
+  output logic        train_hop,
+  output logic        train_lost,
+  output logic        marker_seen,
+  output logic [3:0]  marker_phase,
+  output logic [31:0] readback
 );
 
   import phy_pkg::*;
 
   logic rst_n, tx_lane_rst_n, rx_lane_rst_n, write_rst_n, read_rst_n;
 
-  logic [6:0] code_in;
+  logic [3:0] train_op_in;
+  logic [16:0] train_argument_in;
+  logic pick_store_in;
+  logic [1:0] fetch_word_in;
   logic lane_off_in;
   logic [4:0] tx_lane_in;
   logic [1:0] tx_pattern_in;
   logic [3:0] tx_index_in, tx_marker_in;
   logic [2:0] tx_version_in;
-  logic rx_release_in, search_in, fifo_reset_in, read_in, hold_load_in;
-  logic [3:0] hold_count_in;
+  logic rx_release_in, search_in, fifo_reset_in, read_in;
+  logic hold_load_in /*verilator public_flat_rd*/;
+  logic [3:0] hold_count_in /*verilator public_flat_rd*/;
   logic [4:0] check_lane_in;
   logic [1:0] check_mode_in;
   logic check_prbs31_in, check_clear_in;
@@ -79,7 +88,8 @@ module lane_slice (
   logic [31:0] word /*verilator public_flat_rd*/;
   logic word_valid /*verilator public_flat_rd*/;
   logic [31:0] error_bits;
-  logic error_valid;
+  logic error_valid, transitions_seen, sort_locked;
+  logic [5:0] error_count;
 
   // Release each clock's registers from a synchroniser of its own
   reset_sync sync_core_reset (.clk(clk_core), .arst_n(core_rst_n), .rst_n(rst_n));
@@ -88,7 +98,8 @@ module lane_slice (
   // Register the core's controls at the slice edge
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) begin
-      code_in          <= '0;
+      train_op_in      <= OP_NONE;
+      pick_store_in    <= 1'b0;
       lane_off_in      <= 1'b0;
       tx_lane_in       <= '0;
       tx_pattern_in    <= PAT_MARK;
@@ -99,8 +110,6 @@ module lane_slice (
       search_in        <= 1'b0;
       fifo_reset_in    <= 1'b1;
       read_in          <= 1'b0;
-      hold_load_in     <= 1'b0;
-      hold_count_in    <= '0;
       check_lane_in    <= '0;
       check_mode_in    <= '0;
       check_prbs31_in  <= 1'b0;
@@ -114,7 +123,8 @@ module lane_slice (
       count_run_in     <= 1'b0;
       count_freeze_in  <= 1'b0;
     end else begin
-      code_in          <= code;
+      train_op_in      <= train_op;
+      pick_store_in    <= pick_store;
       lane_off_in      <= lane_off;
       tx_lane_in       <= tx_lane;
       tx_pattern_in    <= tx_pattern;
@@ -125,8 +135,6 @@ module lane_slice (
       search_in        <= search;
       fifo_reset_in    <= fifo_reset;
       read_in          <= read;
-      hold_load_in     <= hold_load;
-      hold_count_in    <= hold_count;
       check_lane_in    <= check_lane;
       check_mode_in    <= check_mode;
       check_prbs31_in  <= check_prbs31;
@@ -141,10 +149,16 @@ module lane_slice (
       count_freeze_in  <= count_freeze;
     end
 
-  // Static lane controls
-  assign dsk_code = code_in;
-  assign rx_en    = !lane_off_in;
-  assign tx_en    = 1'b1;
+  // Arguments and readback select, which only ever act with a command or a fetch, need no reset
+  always_ff @(posedge clk_core) begin
+    train_argument_in <= train_argument;
+    fetch_word_in     <= fetch_word;
+  end
+
+  // Static lane controls. The slice that carries lane 17 sends the clock lane's words, and its
+  // lane_off stops them.
+  assign rx_en = !lane_off_in;
+  assign tx_en = tx_lane_in != 5'(CLOCK_LANE) || !lane_off_in;
 
   // Transmit
   always_ff @(posedge clk_core or negedge rst_n)
@@ -153,7 +167,7 @@ module lane_slice (
 
   prbs_gen generator (
     .clk(clk_core), .rst_n, .lane(tx_lane_in), .pattern(tx_pattern_in), .word_index(tx_index_in),
-    .marker_index(tx_marker_in), .version(tx_version_in), .word(core_word));
+    .marker_index(tx_marker_in), .version(tx_version_in), .lane_off(lane_off_in), .word(core_word));
 
   tx_gearbox transmit (
     .tx_word_clk, .rst_n(tx_lane_rst_n), .word(core_word), .word_toggle, .tx_word);
@@ -204,5 +218,13 @@ module lane_slice (
       marker       <= word_valid && is_marker(word);
       marker_field <= word[31:25];
     end
+
+  // Training of this lane's own code
+  lane_train train (
+    .clk(clk_core), .rst_n, .op(train_op_in), .argument(train_argument_in), .pick_store(pick_store_in),
+    .lane_off(lane_off_in), .errors_seen, .transitions_seen, .marker, .error_count, .sort_locked,
+    .fetch_word(fetch_word_in), .readback, .code(dsk_code), .hold_load(hold_load_in),
+    .hold_count(hold_count_in), .failed(train_failed), .active(train_active), .hop(train_hop),
+    .lost(train_lost), .seen(marker_seen), .phase(marker_phase));
 
 endmodule

@@ -1,4 +1,4 @@
-// Common logic of the PHY: sequencer, registers, sideband, resets and clock lane
+// Common logic of the PHY: sequencer, registers, sideband, resets and clocks
 module phy_core (
   // Register port
   input  logic              clk_apb,
@@ -18,8 +18,6 @@ module phy_core (
 
   // Clock lane 17 and the controls shared by every lane
   input  logic              tx_word_clk,
-  output logic [7:0]        clock_tx_word,
-  output logic              clock_tx_en,
   output logic              tx_rstb,
   output logic [2:0]        zcode,
   input  logic              clock_rx_word_clk,
@@ -33,9 +31,12 @@ module phy_core (
   output logic              tx_rst_n,
 
   // Slice controls, one a slice or one for all, on clk_core
-  output logic [16:0][6:0]  code,
-  output logic [16:0]       lane_off,
-  output logic [16:0][4:0]  tx_lane,
+  output logic [3:0]        train_op,
+  output logic [16:0]       train_argument,
+  output logic [16:0]       pick_store,
+  output logic [1:0]        fetch_word,
+  output logic [17:0]       lane_off,
+  output logic [17:0][4:0]  tx_lane,
   output logic [1:0]        tx_pattern,
   output logic [3:0]        tx_index,
   output logic [3:0]        tx_marker,
@@ -44,8 +45,6 @@ module phy_core (
   output logic              search,
   output logic              fifo_reset,
   output logic              read,
-  output logic              hold_load,
-  output logic [16:0][3:0]  hold_count,
   output logic [16:0][4:0]  check_lane,
   output logic [1:0]        check_mode,
   output logic              check_prbs31,
@@ -64,9 +63,13 @@ module phy_core (
   input  logic [16:0]       marker,
   input  logic [16:0][6:0]  marker_field,
   input  logic [16:0]       errors_seen,
-  input  logic [16:0]       transitions_seen,
-  input  logic [16:0][5:0]  error_count,
-  input  logic [16:0]       sort_locked
+  input  logic [16:0]       train_failed,
+  input  logic [16:0]       train_active,
+  input  logic [16:0]       train_hop,
+  input  logic [16:0]       train_lost,
+  input  logic [16:0]       marker_seen,
+  input  logic [16:0][3:0]  marker_phase,
+  input  logic [16:0][31:0] readback
 );
 
   import phy_pkg::*;
@@ -87,9 +90,16 @@ module phy_core (
   logic [16:0] lane_fail;
   logic core_running, clock_present;
   logic firmware_picks, pick_toggle;
-  logic [16:0][16:0] picks;
-  logic [16:0][31:0] pass_maps;
-  logic [16:0] transitions;
+
+  // Fetch of a lane's word
+  logic fetch_toggle, fetch_store, fetch_done_toggle;
+  logic [4:0] fetch_lane;
+  logic [2:0] fetch_number;
+  logic [16:0] pick;
+  logic fetch_sync, fetch_seen, fetch_busy, store_request, store_done;
+  logic [2:0] fetch_count;
+  logic [8:0] fetch_echo;
+  logic [31:0] fetch_data;
 
   logic send_toggle, send_done_toggle, send_done_ok;
   logic [18:0] send_message;
@@ -106,12 +116,12 @@ module phy_core (
   logic sort_mode;
   logic [4:0] map_status;
   logic [2:0] version_status;
-  logic [16:0][6:0] sequencer_code;
 
   // Slice status as registered at the core
-  logic [16:0] found_status, marker_status, errors_status, transitions_status, locked_status;
+  logic [16:0] found_status, marker_status, errors_status;
   logic [16:0][6:0] field_status;
-  logic [16:0][5:0] count_status;
+  logic [16:0] failed_status, active_status, hop_status, lost_status, seen_status;
+  logic [16:0][3:0] phase_status;
 
   // Transmit control
   logic receive_sync, receive_seen;
@@ -120,7 +130,6 @@ module phy_core (
   logic [2:0] tx_version_reg, tx_pending_version;
   logic [3:0] tx_pending_index, tx_word_index, tx_marker_index;
   logic tx_pending, tx_commit;
-  logic clock_toggle, clock_on;
 
   // Release the APB side, then the transmit clock, then the core a few word clocks later
   reset_sync sync_apb_reset (.clk(clk_apb), .arst_n(rst_n), .rst_n(apb_rst_n));
@@ -200,9 +209,10 @@ module phy_core (
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout, .ack_timeout,
     .ack_retries, .drift_allowance, .hop_margin, .recentre_window, .sort_words, .zcode,
-    .done_toggle, .result_ok, .result_reason, .lane_fail, .codes(sequencer_code), .repair_map(map_status),
-    .version(version_status), .sort_done, .attempts, .error_counts(count_status), .sort_locked(locked_status),
-    .core_running, .clock_present, .firmware_picks, .picks, .pick_toggle, .pass_maps, .transitions);
+    .done_toggle, .result_ok, .result_reason, .lane_fail, .repair_map(map_status),
+    .version(version_status), .sort_done, .attempts, .core_running, .clock_present, .firmware_picks,
+    .pick_toggle, .fetch_toggle, .fetch_lane, .fetch_word(fetch_number), .fetch_store, .pick,
+    .fetch_done_toggle, .fetch_echo, .fetch_data);
 
   // Sideband
   sideband link (
@@ -211,44 +221,88 @@ module phy_core (
     .ack_timeout, .retries(ack_retries),
     .receive_toggle, .receive_type, .receive_payload);
 
-  // Register the slices' status at the core edge
+  // Register the slices' status at the core edge. The training flags and phases are read only
+  // once a command has written them, so they carry no reset.
   always_ff @(posedge clk_core or negedge core_rst_n)
     if (!core_rst_n) begin
-      found_status       <= '0;
-      marker_status      <= '0;
-      field_status       <= '0;
-      errors_status      <= '0;
-      transitions_status <= '0;
-      count_status       <= '0;
-      locked_status      <= '0;
+      found_status  <= '0;
+      marker_status <= '0;
+      errors_status <= '0;
     end else begin
-      found_status       <= found;
-      marker_status      <= marker;
-      field_status       <= marker_field;
-      errors_status      <= errors_seen;
-      transitions_status <= transitions_seen;
-      count_status       <= error_count;
-      locked_status      <= sort_locked;
+      found_status  <= found;
+      marker_status <= marker;
+      errors_status <= errors_seen;
     end
+
+  always_ff @(posedge clk_core) begin
+    field_status  <= marker_field;
+    failed_status <= train_failed;
+    active_status <= train_active;
+    hop_status    <= train_hop;
+    lost_status   <= train_lost;
+    seen_status   <= marker_seen;
+    phase_status  <= marker_phase;
+  end
 
   // Sequencer
   train_seq sequencer (
     .clk(clk_core), .rst_n(core_rst_n),
     .command_toggle, .command, .abort_toggle, .repair_enable, .prbs31_enable, .wait_timeout,
-    .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present, .firmware_picks, .picks,
+    .drift_allowance, .hop_margin, .recentre_window, .sort_words, .clock_present, .firmware_picks,
     .found(found_status), .physical_marker(marker_status), .physical_marker_field(field_status),
-    .errors_seen(errors_status), .transitions_seen(transitions_status),
+    .errors_seen(errors_status), .train_failed(failed_status), .train_active(active_status),
+    .train_hop(hop_status), .train_lost(lost_status), .marker_seen(seen_status), .marker_phase(phase_status),
+    .store_request, .store_lane(fetch_lane), .store_pick(pick), .store_done,
     .send_toggle, .send_message, .send_done_toggle, .send_done_ok,
-    .dsk_code(sequencer_code), .rx_rstb, .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset,
-    .reading(read), .hold_load, .hold_count,
+    .train_op, .train_argument, .pick_store,
+    .rx_rstb, .rx_clk_en, .lb_en, .tx_clock_en, .search, .fifo_reset, .reading(read),
     .check_mode, .check_prbs31, .check_clear, .word_index, .marker_index, .rx_map, .rx_version,
     .local_pattern_en, .local_pattern, .sort_mode, .count_preset, .count_clear, .counting(count_run),
-    .count_freeze, .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done, .attempts,
-    .pick_toggle, .pass_maps, .transitions);
+    .count_freeze, .done_toggle, .result_ok, .result_reason, .lane_fail, .sort_done,
+    .attempts, .pick_toggle);
+
+  // Fetch of one word of one lane for the registers. The request stays in the register block's
+  // registers until it is answered, and the answer crosses back with the request echoed. The
+  // selected slice's word is taken through a multiplexer into one register, because only one
+  // lane is read at a time.
+  bit_sync sync_fetch (.clk(clk_core), .rst_n(core_rst_n), .in(fetch_toggle), .out(fetch_sync));
+
+  always_ff @(posedge clk_core or negedge core_rst_n)
+    if (!core_rst_n) begin
+      fetch_seen        <= 1'b0;
+      fetch_busy        <= 1'b0;
+      fetch_count       <= '0;
+      fetch_done_toggle <= 1'b0;
+      fetch_echo        <= '0;
+      fetch_word        <= '0;
+      store_request     <= 1'b0;
+    end else begin
+      if (store_done)
+        store_request <= 1'b0;
+      if (!fetch_busy && fetch_sync != fetch_seen) begin
+        fetch_seen    <= fetch_sync;
+        fetch_busy    <= 1'b1;
+        fetch_count   <= '0;
+        fetch_echo    <= {fetch_store, fetch_number, fetch_lane};
+        fetch_word    <= fetch_store ? 2'd2 : fetch_number[1:0];
+        store_request <= fetch_store && fetch_lane <= 5'd16;
+      end else if (fetch_busy && !store_request) begin
+        // The word number reaches the slice and its word comes back in three cycles, a stored
+        // pick in four
+        fetch_count <= fetch_count + 3'd1;
+        if (fetch_count == 3'd6) begin
+          fetch_busy        <= 1'b0;
+          fetch_done_toggle <= fetch_seen;
+        end
+      end
+    end
+
+  always_ff @(posedge clk_core)
+    if (fetch_busy && fetch_count == 3'd5)
+      fetch_data <= fetch_echo[4:0] > 5'd16 || (!fetch_echo[8] && fetch_echo[7:5] > 3'd3) ? '0
+                                                                                           : readback[fetch_echo[4:0]];
 
   // Controls that leave the sequencer's own registers unchanged
-  assign code          = sequencer_code;
-  assign lane_off      = lane_fail;
   assign rx_release    = rx_rstb;
   assign check_version = rx_version;
   assign count_sort    = sort_mode;
@@ -334,7 +388,7 @@ module phy_core (
       tx_index   <= '0;
       tx_marker  <= '0;
       tx_version <= '0;
-      for (int lane = 0; lane < RX_LANES; lane++)
+      for (int lane = 0; lane < TX_LANES; lane++)
         tx_lane[lane] <= 5'(lane);
     end else begin
       tx_pattern <= local_pattern_en ? local_pattern : far_pattern;
@@ -345,20 +399,8 @@ module phy_core (
         tx_lane[lane] <= lane_carried(5'(lane), tx_failed);
     end
 
-  // Clock lane, 0xAA in every byte while it runs
-  always_ff @(posedge clk_core or negedge core_rst_n)
-    if (!core_rst_n) begin
-      clock_toggle <= 1'b0;
-      clock_on     <= 1'b0;
-    end else begin
-      clock_toggle <= ~clock_toggle;
-      clock_on     <= tx_clock_en;
-    end
-
-  tx_gearbox clock_transmit (
-    .tx_word_clk, .rst_n(tx_rst_n), .word({32{clock_on}} & 32'hAAAA_AAAA), .word_toggle(clock_toggle),
-    .tx_word(clock_tx_word));
-
-  assign clock_tx_en = tx_clock_en;
+  // Receivers off on failed lanes. The clock lane's slice carries lane 17 and sends its 0xAA words
+  // while its lane_off is clear.
+  assign lane_off = {!tx_clock_en, lane_fail};
 
 endmodule

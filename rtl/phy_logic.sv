@@ -39,46 +39,66 @@ module phy_logic (
   import phy_pkg::*;
 
   logic clk_core, core_rst_n, tx_rst_n;
-  logic [16:0][6:0] code;
-  logic [16:0] lane_off;
-  logic [16:0][4:0] tx_lane, check_lane;
+  logic [3:0] train_op;
+  logic [16:0] train_argument, pick_store;
+  logic [1:0] fetch_word;
+  logic [17:0] lane_off;
+  logic [17:0][4:0] tx_lane;
+  logic [16:0][4:0] check_lane;
   logic [1:0] tx_pattern, check_mode;
   logic [3:0] tx_index, tx_marker, check_index, check_marker;
   logic [2:0] tx_version, check_version;
-  logic rx_release, search, fifo_reset, read, hold_load;
-  logic [16:0][3:0] hold_count;
+  logic rx_release, search, fifo_reset, read;
   logic check_prbs31, check_clear;
   logic count_clear, count_preset, count_sort, count_run, count_freeze;
-  logic [16:0] found, marker, transitions_seen, sort_locked;
-  logic [16:0] errors_seen /*verilator public_flat_rd*/;
-  logic [16:0][6:0] marker_field;
-  logic [16:0][5:0] error_count;
+  logic [17:0] found, marker, train_failed, train_active, train_hop, train_lost, marker_seen;
+  logic [17:0] errors_seen /*verilator public_flat_rd*/;
+  logic [17:0][6:0] marker_field;
+  logic [17:0][3:0] marker_phase;
+  logic [17:0][31:0] readback;
+  logic [17:0][6:0] slice_code;
+  logic [17:0] slice_rx_en;
 
   phy_core core (
     .clk_apb, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .sb_tx, .sb_rx,
-    .tx_word_clk(tx_word_clk[CLOCK_LANE]), .clock_tx_word(tx_word[CLOCK_LANE]), .clock_tx_en(tx_en[CLOCK_LANE]), .tx_rstb, .zcode,
+    .tx_word_clk(tx_word_clk[CLOCK_LANE]), .tx_rstb, .zcode,
     .clock_rx_word_clk(rx_word_clk[CLOCK_LANE]), .rx_rstb, .rx_clk_en, .lb_en,
     .clk_core, .core_rst_n, .tx_rst_n,
-    .code, .lane_off, .tx_lane, .tx_pattern, .tx_index, .tx_marker, .tx_version,
-    .rx_release, .search, .fifo_reset, .read, .hold_load, .hold_count,
+    .train_op, .train_argument, .pick_store, .fetch_word, .lane_off, .tx_lane,
+    .tx_pattern, .tx_index, .tx_marker, .tx_version,
+    .rx_release, .search, .fifo_reset, .read,
     .check_lane, .check_mode, .check_prbs31, .check_clear, .check_index, .check_marker, .check_version,
     .count_clear, .count_preset, .count_sort, .count_run, .count_freeze,
-    .found, .marker, .marker_field, .errors_seen, .transitions_seen, .error_count, .sort_locked);
+    .found(found[16:0]), .marker(marker[16:0]), .marker_field(marker_field[16:0]),
+    .errors_seen(errors_seen[16:0]), .train_failed(train_failed[16:0]), .train_active(train_active[16:0]),
+    .train_hop(train_hop[16:0]), .train_lost(train_lost[16:0]), .marker_seen(marker_seen[16:0]),
+    .marker_phase(marker_phase[16:0]), .readback(readback[16:0]));
 
-  for (genvar lane = 0; lane < RX_LANES; lane++) begin : lanes
+  // Slices 0 to 16 carry the data lanes and the spare, slice 17 the clock lane. The clock lane's
+  // receive side is unused, so its word clock and byte are tied low and its checker is never
+  // cleared or read; the core takes rx_word_clk[17] for its clock-present detector.
+  for (genvar lane = 0; lane < TX_LANES; lane++) begin : lanes
+    localparam bit DATA = lane < RX_LANES;
+
     lane_slice slice (
       .tx_word_clk(tx_word_clk[lane]), .tx_word(tx_word[lane]), .tx_en(tx_en[lane]),
-      .rx_word_clk(rx_word_clk[lane]), .rx_word(rx_word[lane]), .dsk_code(dsk_code[lane]), .rx_en(rx_en[lane]),
+      .rx_word_clk(DATA ? rx_word_clk[lane] : 1'b0), .rx_word(DATA ? rx_word[DATA ? lane : 0] : 8'd0),
+      .dsk_code(slice_code[lane]), .rx_en(slice_rx_en[lane]),
       .clk_core, .core_rst_n, .tx_rst_n,
-      .code(code[lane]), .lane_off(lane_off[lane]), .tx_lane(tx_lane[lane]), .tx_pattern, .tx_index,
-      .tx_marker, .tx_version, .rx_release, .search, .fifo_reset, .read, .hold_load,
-      .hold_count(hold_count[lane]), .check_lane(check_lane[lane]), .check_mode, .check_prbs31, .check_clear,
+      .train_op, .train_argument, .pick_store(DATA ? pick_store[DATA ? lane : 0] : 1'b0), .fetch_word,
+      .lane_off(lane_off[lane]), .tx_lane(tx_lane[lane]), .tx_pattern, .tx_index,
+      .tx_marker, .tx_version, .rx_release, .search, .fifo_reset, .read,
+      .check_lane(DATA ? check_lane[DATA ? lane : 0] : 5'(lane)), .check_mode, .check_prbs31, .check_clear,
       .check_index, .check_marker, .check_version,
       .count_clear, .count_preset, .count_sort, .count_run, .count_freeze,
       .found(found[lane]), .marker(marker[lane]), .marker_field(marker_field[lane]),
-      .errors_seen(errors_seen[lane]), .transitions_seen(transitions_seen[lane]),
-      .error_count(error_count[lane]), .sort_locked(sort_locked[lane]));
+      .errors_seen(errors_seen[lane]), .train_failed(train_failed[lane]), .train_active(train_active[lane]),
+      .train_hop(train_hop[lane]), .train_lost(train_lost[lane]), .marker_seen(marker_seen[lane]),
+      .marker_phase(marker_phase[lane]), .readback(readback[lane]));
   end
+
+  assign dsk_code = slice_code[16:0];
+  assign rx_en    = slice_rx_en[16:0];
 
 endmodule

@@ -14,6 +14,22 @@ package phy_pkg;
   localparam logic [1:0] PAT_PRBS31 = 2'd2;
   localparam logic [1:0] PAT_SORT   = 2'd3;
 
+  // Training commands to the slices' lane_train
+  localparam logic [3:0] OP_NONE      = 4'd0;
+  localparam logic [3:0] OP_BEGIN     = 4'd1;
+  localparam logic [3:0] OP_SET       = 4'd2;
+  localparam logic [3:0] OP_JUDGE     = 4'd3;
+  localparam logic [3:0] OP_PICK      = 4'd4;
+  localparam logic [3:0] OP_CENTRE    = 4'd5;
+  localparam logic [3:0] OP_SEE       = 4'd6;
+  localparam logic [3:0] OP_HOLD      = 4'd7;
+  localparam logic [3:0] OP_RC_BEGIN  = 4'd8;
+  localparam logic [3:0] OP_RC_SET    = 4'd9;
+  localparam logic [3:0] OP_RC_JUDGE  = 4'd10;
+  localparam logic [3:0] OP_RC_EXTEND = 4'd11;
+  localparam logic [3:0] OP_RC_STEP   = 4'd12;
+  localparam logic [3:0] OP_RC_PICK   = 4'd13;
+
   // Sideband message types
   localparam logic [2:0] MSG_PATTERN = 3'd1;
   localparam logic [2:0] MSG_REPAIR  = 3'd2;
@@ -22,6 +38,9 @@ package phy_pkg;
   // Sort pattern, serial order 0011111011000001, bit 0 sent first
   localparam logic [15:0] SORT_HALF = 16'b1000_0011_0111_1100;
   localparam logic [31:0] SORT_WORD = {SORT_HALF, SORT_HALF};
+
+  // Clock lane word, sent by the slice whose generator carries lane 17
+  localparam logic [31:0] CLOCK_WORD = 32'hAAAA_AAAA;
 
   // Marker sync field. Sixteen ones and four zeros never occur in PRBS7 or the sort pattern.
   localparam logic [19:0] MARKER_SYNC = 20'h0FFFF;

@@ -28,27 +28,29 @@ module phy_regs (
   output logic [15:0]       sort_words,
   output logic [2:0]        zcode,
   output logic              firmware_picks,
-  output logic [16:0][16:0] picks,
 
   // Sequencer results, stable when its done toggle flips
   input  logic              done_toggle,
   input  logic              result_ok,
   input  logic [3:0]        result_reason,
   input  logic [16:0]       lane_fail,
-  input  logic [16:0][6:0]  codes,
   input  logic [4:0]        repair_map,
   input  logic [2:0]        version,
   input  logic              sort_done,
   input  logic [3:0]        attempts,
-  input  logic [16:0][5:0]  error_counts,
-  input  logic [16:0]       sort_locked,
   input  logic              core_running,
   input  logic              clock_present,
-
-  // Coarse sweep results for the training code, stable while pick wait is set
   input  logic              pick_toggle,
-  input  logic [16:0][31:0] pass_maps,
-  input  logic [16:0]       transitions
+
+  // Fetch of a lane's word, held from the toggle until it is answered
+  output logic              fetch_toggle,
+  output logic [4:0]        fetch_lane,
+  output logic [2:0]        fetch_word,
+  output logic              fetch_store,
+  output logic [16:0]       pick,
+  input  logic              fetch_done_toggle,
+  input  logic [8:0]        fetch_echo,
+  input  logic [31:0]       fetch_data
 );
 
   localparam logic [3:0] REASON_TIMEOUT       = 4'd1;
@@ -62,15 +64,11 @@ module phy_regs (
   localparam logic [7:0] ADDR_SIDEBAND  = 8'h14;
   localparam logic [7:0] ADDR_DRIFT     = 8'h18;
   localparam logic [7:0] ADDR_SORT      = 8'h1C;
-  localparam logic [7:0] ADDR_CODE      = 8'h20;
-  localparam logic [7:0] ADDR_COUNT     = 8'h64;
   localparam logic [7:0] ADDR_ID        = 8'h74;
   localparam logic [7:0] ADDR_ZCODE     = 8'h78;
-  localparam logic [7:0] ADDR_SORT_LOCK = 8'h7C;
-  localparam logic [7:0] ADDR_SELECT    = 8'h80;
-  localparam logic [7:0] ADDR_MAP       = 8'h84;
+  localparam logic [7:0] ADDR_FETCH     = 8'h80;
+  localparam logic [7:0] ADDR_DATA      = 8'h84;
   localparam logic [7:0] ADDR_PICK      = 8'h88;
-  localparam logic [7:0] ADDR_TRANSIT   = 8'h8C;
 
   localparam logic [2:0] CMD_CONTINUE = 3'd6;
 
@@ -78,27 +76,19 @@ module phy_regs (
   logic [3:0] reason;
   logic [15:0] train_timeout, watchdog;
   logic [16:0] lane_fail_held;
-  logic [16:0][6:0] codes_held;
   logic [4:0] map_held;
   logic [2:0] version_held;
   logic sort_done_held;
   logic [3:0] attempts_held;
-  logic [16:0][5:0] counts_sync;
-  logic [16:0] sort_locked_sync;
-  logic [15:0][5:0] counts_logical;
-  logic [15:0] sort_locked_logical;
   logic write, read;
-  logic [5:0] code_slot;
-  logic [1:0] count_slot;
   logic pick_wait, pick_sync, pick_seen, resume;
-  logic [4:0] selected;
-  logic selected_valid;
-  logic [16:0] selected_pick;
+  logic fetch_done_sync, fetch_done_seen, fetch_valid;
+  logic [8:0] echo_held;
+  logic [31:0] data_held;
 
   bit_sync sync_done (.clk(clk), .rst_n(rst_n), .in(done_toggle), .out(done_sync));
-  bit_sync #(.WIDTH(102)) sync_counts (.clk(clk), .rst_n(rst_n), .in(error_counts), .out(counts_sync));
-  bit_sync #(.WIDTH(17)) sync_sort_locked (.clk(clk), .rst_n(rst_n), .in(sort_locked), .out(sort_locked_sync));
   bit_sync sync_pick (.clk(clk), .rst_n(rst_n), .in(pick_toggle), .out(pick_sync));
+  bit_sync sync_fetch_done (.clk(clk), .rst_n(rst_n), .in(fetch_done_toggle), .out(fetch_done_sync));
 
   // Every access completes in its access phase
   assign pready  = 1'b1;
@@ -106,9 +96,6 @@ module phy_regs (
   assign write   = psel && penable && pwrite;
   assign read    = psel && !pwrite;
   assign resume  = write && paddr == ADDR_CTRL && pwdata[5] && pick_wait;
-
-  assign selected_valid = selected <= 5'd16;
-  assign selected_pick  = selected_valid ? picks[selected] : '0;
 
   // Control and settings
   always_ff @(posedge clk or negedge rst_n)
@@ -127,8 +114,7 @@ module phy_regs (
       sort_words      <= 16'd1024;
       zcode           <= 3'd4;
       firmware_picks  <= 1'b0;
-      selected        <= '0;
-      picks           <= '0;
+      pick            <= '0;
     end else if (write) begin
       case (paddr)
         ADDR_CTRL: begin
@@ -155,10 +141,7 @@ module phy_regs (
         end
         ADDR_SORT:     sort_words <= pwdata[15:0];
         ADDR_ZCODE:    zcode      <= pwdata[2:0];
-        ADDR_SELECT:   selected   <= pwdata[4:0];
-        ADDR_PICK:
-          if (selected_valid)
-            picks[selected] <= {pwdata[31], pwdata[21:16], pwdata[12:8], pwdata[4:0]};
+        ADDR_PICK:     pick       <= {pwdata[31], pwdata[21:16], pwdata[12:8], pwdata[4:0]};
         default: ;
       endcase
     end
@@ -174,7 +157,6 @@ module phy_regs (
       done_seen      <= 1'b0;
       abort_toggle   <= 1'b0;
       lane_fail_held <= '0;
-      codes_held     <= '0;
       map_held       <= 5'd16;
       version_held   <= '0;
       sort_done_held <= 1'b0;
@@ -202,7 +184,6 @@ module phy_regs (
         failed         <= !result_ok;
         reason         <= result_reason;
         lane_fail_held <= lane_fail;
-        codes_held     <= codes;
         map_held       <= repair_map;
         version_held   <= version;
         sort_done_held <= sort_done;
@@ -219,48 +200,56 @@ module phy_regs (
       end
     end
 
-  // Counters of the logical lanes, from the lanes that carry them under the last sequence's map
-  always_comb
-    for (int lane = 0; lane < 16; lane++) begin
-      counts_logical[lane]      = 5'(lane) < map_held ? counts_sync[lane] : counts_sync[lane + 1];
-      sort_locked_logical[lane] = 5'(lane) < map_held ? sort_locked_sync[lane] : sort_locked_sync[lane + 1];
+  // Fetch of a lane's word. A write starts the fetch and clears valid, and the answer is valid only
+  // when it echoes the latest request. The request registers hold until the next write, so the
+  // core may take them at any time after their toggle.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fetch_toggle    <= 1'b0;
+      fetch_lane      <= '0;
+      fetch_word      <= '0;
+      fetch_store     <= 1'b0;
+      fetch_done_seen <= 1'b0;
+      fetch_valid     <= 1'b0;
+      echo_held       <= '0;
+      data_held       <= '1;
+    end else begin
+      fetch_done_seen <= fetch_done_sync;
+      if (write && paddr == ADDR_FETCH) begin
+        fetch_lane   <= pwdata[4:0];
+        fetch_word   <= pwdata[10:8];
+        fetch_store  <= pwdata[16];
+        fetch_toggle <= ~fetch_toggle;
+        fetch_valid  <= 1'b0;
+      end else if (fetch_done_sync != fetch_done_seen) begin
+        echo_held   <= fetch_echo;
+        data_held   <= fetch_data;
+        fetch_valid <= fetch_done_sync == fetch_toggle && fetch_echo == {fetch_store, fetch_word, fetch_lane};
+      end
     end
 
   // Read
-  assign code_slot  = 6'((paddr - ADDR_CODE) >> 2);
-  assign count_slot = 2'((paddr - ADDR_COUNT) >> 2);
-
   always_comb begin
     prdata = '0;
-    if (read) begin
-      if (paddr >= ADDR_CODE && paddr < ADDR_CODE + 8'd68)
-        prdata = {25'd0, codes_held[code_slot]};
-      else if (paddr >= ADDR_COUNT && paddr < ADDR_COUNT + 8'd16)
-        for (int i = 0; i < 4; i++)
-          prdata[8*i +: 8] = {2'b00, counts_logical[4*count_slot + i]};
-      else
-        case (paddr)
-          ADDR_CTRL:      prdata = {21'd0, firmware_picks, prbs31_enable, repair_enable, 8'd0};
-          ADDR_STATUS:    prdata = {7'd0, pick_wait, attempts_held, version_held, map_held, map_held != 5'd16,
-                                    sort_done_held, clock_present, core_running, reason, 1'b0,
-                                    failed, passed, busy};
-          ADDR_LANE_FAIL: prdata = {15'd0, lane_fail_held};
-          ADDR_TRAIN_TO:  prdata = {16'd0, train_timeout};
-          ADDR_WAIT_TO:   prdata = {16'd0, wait_timeout};
-          ADDR_SIDEBAND:  prdata = {12'd0, ack_retries, ack_timeout};
-          ADDR_DRIFT:     prdata = {9'd0, recentre_window, 1'b0, hop_margin, 1'b0, drift_allowance};
-          ADDR_SORT:      prdata = {16'd0, sort_words};
-          ADDR_ID:        prdata = 32'h5048_0117;
-          ADDR_ZCODE:     prdata = {29'd0, zcode};
-          ADDR_SORT_LOCK: prdata = {16'd0, sort_locked_logical};
-          ADDR_SELECT:    prdata = {27'd0, selected};
-          ADDR_MAP:       prdata = selected_valid ? pass_maps[selected] : '0;
-          ADDR_PICK:      prdata = {selected_pick[16], 9'd0, selected_pick[15:10], 3'd0, selected_pick[9:5], 3'd0,
-                                    selected_pick[4:0]};
-          ADDR_TRANSIT:   prdata = {15'd0, transitions};
-          default:        prdata = '0;
-        endcase
-    end
+    if (read)
+      case (paddr)
+        ADDR_CTRL:      prdata = {21'd0, firmware_picks, prbs31_enable, repair_enable, 8'd0};
+        ADDR_STATUS:    prdata = {7'd0, pick_wait, attempts_held, version_held, map_held, map_held != 5'd16,
+                                  sort_done_held, clock_present, core_running, reason, 1'b0,
+                                  failed, passed, busy};
+        ADDR_LANE_FAIL: prdata = {15'd0, lane_fail_held};
+        ADDR_TRAIN_TO:  prdata = {16'd0, train_timeout};
+        ADDR_WAIT_TO:   prdata = {16'd0, wait_timeout};
+        ADDR_SIDEBAND:  prdata = {12'd0, ack_retries, ack_timeout};
+        ADDR_DRIFT:     prdata = {9'd0, recentre_window, 1'b0, hop_margin, 1'b0, drift_allowance};
+        ADDR_SORT:      prdata = {16'd0, sort_words};
+        ADDR_ID:        prdata = 32'h5048_0117;
+        ADDR_ZCODE:     prdata = {29'd0, zcode};
+        ADDR_FETCH:     prdata = {fetch_valid, 14'd0, echo_held[8], 5'd0, echo_held[7:5], 3'd0, echo_held[4:0]};
+        ADDR_DATA:      prdata = fetch_valid ? data_held : '1;
+        ADDR_PICK:      prdata = {pick[16], 9'd0, pick[15:10], 3'd0, pick[9:5], 3'd0, pick[4:0]};
+        default:        prdata = '0;
+      endcase
   end
 
 endmodule

@@ -7,6 +7,7 @@ module prbs_gen (
   input  logic [3:0]  word_index,
   input  logic [3:0]  marker_index,
   input  logic [2:0]  version,
+  input  logic        lane_off,
   output logic [31:0] word
 );
 
@@ -26,7 +27,9 @@ module prbs_gen (
       restart <= 1'b1;
     end else begin
       restart <= pattern != PAT_SWEEP && word_index == 4'd0;
-      case (pattern)
+      if (lane == 5'(CLOCK_LANE))
+        word <= lane_off ? '0 : CLOCK_WORD;
+      else case (pattern)
         // Free-running PRBS7 without markers for the deskew sweep
         PAT_SWEEP: word <= next_prbs;
 

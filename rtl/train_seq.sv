@@ -16,14 +16,24 @@ module train_seq (
   input  logic [15:0]       sort_words,
   input  logic              clock_present,
   input  logic              firmware_picks,
-  input  logic [16:0][16:0] picks,
 
   // Status of the lane slices, two core cycles after the lane
   input  logic [16:0]       found,
   input  logic [16:0]       physical_marker,
   input  logic [16:0][6:0]  physical_marker_field,
   input  logic [16:0]       errors_seen,
-  input  logic [16:0]       transitions_seen,
+  input  logic [16:0]       train_failed,
+  input  logic [16:0]       train_active,
+  input  logic [16:0]       train_hop,
+  input  logic [16:0]       train_lost,
+  input  logic [16:0]       marker_seen,
+  input  logic [16:0][3:0]  marker_phase,
+
+  // Pick stores from the registers
+  input  logic              store_request,
+  input  logic [4:0]        store_lane,
+  input  logic [16:0]       store_pick,
+  output logic              store_done,
 
   // Sideband
   output logic              send_toggle,
@@ -31,8 +41,12 @@ module train_seq (
   input  logic              send_done_toggle,
   input  logic              send_done_ok,
 
+  // Commands to every slice's lane_train
+  output logic [3:0]        train_op,
+  output logic [16:0]       train_argument,
+  output logic [16:0]       pick_store,
+
   // Lane controls
-  output logic [16:0][6:0]  dsk_code,
   output logic              rx_rstb,
   output logic              rx_clk_en,
   output logic              lb_en,
@@ -40,8 +54,6 @@ module train_seq (
   output logic              search,
   output logic              fifo_reset,
   output logic              reading,
-  output logic              hold_load,
-  output logic [16:0][3:0]  hold_count,
 
   // Checker and counter controls
   output logic [1:0]        check_mode,
@@ -66,11 +78,7 @@ module train_seq (
   output logic [16:0]       lane_fail,
   output logic              sort_done,
   output logic [3:0]        attempts,
-
-  // Coarse sweep results for the training code
-  output logic              pick_toggle,
-  output logic [16:0][31:0] pass_maps,
-  output logic [16:0]       transitions
+  output logic              pick_toggle
 );
 
   import phy_pkg::*;
@@ -102,6 +110,7 @@ module train_seq (
   localparam int RC_DWELL      = 18;
   localparam int LOCK_WORDS    = 34;
   localparam int MAX_ATTEMPTS  = 4;
+  localparam int SEE_WORDS     = 21;
   // Largest alignment hold. A FIFO holds at most 4 of its 8 words in steady reading, as its write
   // side counts them, and every word held back adds one.
   localparam int MAX_STALL     = 3;
@@ -112,7 +121,16 @@ module train_seq (
   localparam int COMMAND_DELAY = 2;
   localparam int STATUS_DELAY  = 2;
   localparam int ROUND_TRIP    = COMMAND_DELAY + STATUS_DELAY;
-  localparam logic [6:0] DEFAULT_UI = 7'd48;
+
+  // A code command acts in lane_train a cycle after it reaches the slice, one cycle after a
+  // control such as the checker's clear, so each settle counts that cycle as well
+  localparam int CODE_SETTLE   = SETTLE_WORDS + 1;
+
+  // A judge reads the checker's flags inside the slice, where they are one cycle younger than at
+  // the core, so it leaves ROUND_TRIP - 1 cycles before the core would read them to judge exactly
+  // the dwell's words
+  localparam int JUDGE_AT      = DWELL_WORDS;
+  localparam int RC_JUDGE_AT   = RC_DWELL;
 
   typedef enum logic [5:0] {
     S_IDLE, S_START, S_CLOCK, S_RX_RELEASE, S_COLD_BEGIN, S_SEND,
@@ -136,21 +154,15 @@ module train_seq (
   logic [1:0] hops;
   logic use_picks, picked;
 
-  // Sweep state of each physical lane
+  // Sweep step
   logic fine;
   logic [4:0] step;
-  logic [16:0] in_run, run_found, next_found, any_fail, any_transition, extend_left, extend_right;
-  logic [16:0][4:0] run_start, pick_start, pick_end, next_start;
-  logic [16:0][1:0] left_extra, right_extra;
-  logic [16:0] step_pass /*verilator public_flat_rd*/;
-  logic [16:0] step_transition;
 
   // Alignment
-  logic [16:0][3:0] marker_phase;
-  logic [16:0] marker_seen;
-  logic [3:0] phase_count;
   logic [4:0] reference;
-  logic [3:0] reference_phase, relative, latest;
+  logic [3:0] reference_phase, latest, target;
+  logic [16:0][3:0] relative;
+  logic [7:1] later;
   logic too_far;
 
   // Repair commit
@@ -163,17 +175,9 @@ module train_seq (
   logic [6:0] commit_field;
   logic [6:0] reference_field;
 
-  // Recentre state of each physical lane
+  // Recentre
   logic signed [7:0] rc_offset;
-  logic [16:0][6:0] rc_base, rc_best_start;
-  logic [16:0][7:0] rc_length, rc_best_length;
-  logic [4:0] slot, slot_code, slot_sweep, slot_next, slot_after, slot_after_code, slot_after_sweep;
-  logic [7:0] drift_high, hop_high;
-  logic advance;
-  logic last_slot;
   logic rc_hop, rc_lost, rc_extending, rc_right;
-  logic [16:0] rc_active;
-  logic [16:0] physical_error;
 
   // Locked check and sort
   logic [5:0] lock_count;
@@ -186,7 +190,6 @@ module train_seq (
     .out({command_sync, abort_sync, clock_sync, send_done_sync}));
 
   assign state_code  = state;
-  assign transitions = any_transition;
   assign fresh       = state != state_last;
   assign elapsed     = fresh ? 16'd0 : timer;
 
@@ -197,14 +200,6 @@ module train_seq (
   assign commit_hit   = commit_armed && physical_marker[commit_lane] && commit_field == {pending_index, pending_version};
   assign rx_map       = rx_map_reg;
   assign rx_version   = rx_version_reg;
-  assign hold_count   = marker_phase;
-
-  // Every slice checks the logical lane that it carries, so its errors are already in physical
-  // order. The repaired lane carries no checked lane.
-  always_comb
-    for (int physical = 0; physical < 17; physical++)
-      physical_error[physical] = errors_seen[physical] &&
-                                 (rx_map_reg == 5'(NO_REPAIR) || 5'(physical) != rx_map_reg);
 
   // First lane still in use, whose marker the others are brought to
   always_comb begin
@@ -213,113 +208,22 @@ module train_seq (
       if (!lane_fail[lane]) reference = 5'(lane);
   end
 
-  assign relative = marker_phase[slot] - (state == S_ALIGN_LATEST ? marker_phase[reference] : reference_phase);
   assign reference_field = physical_marker_field[reference];
 
-  // Serial passes handle one lane a cycle, so their arithmetic is built once
-  assign last_slot = slot == 5'd16;
-
+  // Latest marker relative to the reference lane, all lanes at once. Each lane's phase difference
+  // is decoded, and the highest later one found is taken, or 0 when no lane is later.
   always_comb begin
-    case (state)
-      S_STEP_SET:   advance = fine;
-      S_RC_EXT_SET: advance = rc_active != '0;
-      S_STEP_RESULT, S_FINE_PICK, S_ALIGN_LATEST, S_ALIGN_DELAY, S_RC_SET, S_RC_RESULT,
-      S_RC_EXTEND, S_RC_EXT_RESULT, S_RC_PICK:
-                    advance = 1'b1;
-      default:      advance = 1'b0;
-    endcase
-    if (fresh)
-      advance = 1'b0;
-    if (abort_sync != abort_seen)
-      slot_next = '0;
-    else if (advance)
-      slot_next = last_slot ? 5'd0 : slot + 5'd1;
-    else
-      slot_next = slot;
+    later = '0;
+    for (int lane = 0; lane < 17; lane++) begin
+      relative[lane] = marker_phase[lane] - marker_phase[reference];
+      for (int value = 1; value < 8; value++)
+        if (!lane_fail[lane] && relative[lane] == 4'(value))
+          later[value] = 1'b1;
+    end
+    latest = '0;
+    for (int value = 1; value < 8; value++)
+      if (later[value]) latest = 4'(value);
   end
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) slot <= '0;
-    else        slot <= slot_next;
-
-  // Copies of the lane count for the code and sweep registers, because one count fanned out to
-  // every lane's registers does not reach them within a core cycle
-  assign slot_after = slot_next == 5'd16 ? 5'd0 : slot_next + 5'd1;
-
-  (* keep *)
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      slot_code        <= '0;
-      slot_sweep       <= '0;
-      slot_after_code  <= 5'd1;
-      slot_after_sweep <= 5'd1;
-    end else begin
-      slot_code        <= slot_next;
-      slot_sweep       <= slot_next;
-      slot_after_code  <= slot_after;
-      slot_after_sweep <= slot_after;
-    end
-
-  // Upper bounds of the centre checks, from settings that hold while a command runs
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      drift_high <= '0;
-      hop_high   <= '0;
-    end else begin
-      drift_high <= 8'(7'd127 - drift_allowance);
-      hop_high   <= 8'(7'd127 - hop_margin);
-    end
-
-  // Registers of the lane handled next, read a cycle ahead, so that each serial pass starts its
-  // arithmetic from registers and not from 17-way multiplexers. Every serial state waits out its
-  // first cycle, in which these registers take what the state before wrote.
-  logic [6:0] ahead_dsk_code, ahead_rc_base, ahead_rc_best_start;
-  logic [7:0] ahead_rc_length, ahead_rc_best_length;
-  logic [4:0] ahead_pick_start, ahead_pick_end, ahead_next_start, ahead_run_start;
-  logic [1:0] ahead_left_extra, ahead_right_extra;
-  logic ahead_rc_active, ahead_next_found, ahead_in_run, ahead_run_found, ahead_extend_left, ahead_extend_right;
-  logic ahead_step_pass;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      ahead_dsk_code       <= '0;
-      ahead_rc_base        <= '0;
-      ahead_rc_best_start  <= '0;
-      ahead_rc_length      <= '0;
-      ahead_rc_best_length <= '0;
-      ahead_rc_active      <= 1'b0;
-      ahead_pick_start     <= '0;
-      ahead_pick_end       <= '0;
-      ahead_next_start     <= '0;
-      ahead_next_found     <= 1'b0;
-      ahead_run_start      <= '0;
-      ahead_in_run         <= 1'b0;
-      ahead_run_found      <= 1'b0;
-      ahead_left_extra     <= '0;
-      ahead_right_extra    <= '0;
-      ahead_extend_left    <= 1'b0;
-      ahead_extend_right   <= 1'b0;
-      ahead_step_pass      <= 1'b0;
-    end else begin
-      ahead_dsk_code <= advance ? dsk_code[slot_after_code] : dsk_code[slot_code];
-      ahead_rc_base        <= advance ? rc_base[slot_after_code] : rc_base[slot_code];
-      ahead_rc_best_start  <= advance ? rc_best_start[slot_after_code] : rc_best_start[slot_code];
-      ahead_rc_length      <= advance ? rc_length[slot_after_code] : rc_length[slot_code];
-      ahead_rc_best_length <= advance ? rc_best_length[slot_after_code] : rc_best_length[slot_code];
-      ahead_rc_active    <= advance ? rc_active[slot_after_code] : rc_active[slot_code];
-      ahead_pick_start   <= advance ? pick_start[slot_after_sweep] : pick_start[slot_sweep];
-      ahead_pick_end     <= advance ? pick_end[slot_after_sweep] : pick_end[slot_sweep];
-      ahead_next_start   <= advance ? next_start[slot_after_sweep] : next_start[slot_sweep];
-      ahead_next_found   <= advance ? next_found[slot_after_sweep] : next_found[slot_sweep];
-      ahead_run_start    <= advance ? run_start[slot_after_sweep] : run_start[slot_sweep];
-      ahead_in_run       <= advance ? in_run[slot_after_sweep] : in_run[slot_sweep];
-      ahead_run_found    <= advance ? run_found[slot_after_sweep] : run_found[slot_sweep];
-      ahead_left_extra   <= advance ? left_extra[slot_after_sweep] : left_extra[slot_sweep];
-      ahead_right_extra  <= advance ? right_extra[slot_after_sweep] : right_extra[slot_sweep];
-      ahead_extend_left  <= advance ? extend_left[slot_after_sweep] : extend_left[slot_sweep];
-      ahead_extend_right <= advance ? extend_right[slot_after_sweep] : extend_right[slot_sweep];
-      ahead_step_pass    <= advance ? step_pass[slot_after_sweep] : step_pass[slot_sweep];
-    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -340,29 +244,11 @@ module train_seq (
       use_picks        <= 1'b0;
       picked           <= 1'b0;
       pick_toggle      <= 1'b0;
-      pass_maps        <= '0;
       fine             <= 1'b0;
       step             <= '0;
-      in_run           <= '0;
-      run_found        <= '0;
-      next_found       <= '0;
-      any_fail         <= '0;
-      any_transition   <= '0;
-      extend_left      <= '0;
-      extend_right     <= '0;
-      run_start        <= '0;
-      pick_start       <= '0;
-      pick_end         <= '0;
-      next_start       <= '0;
-      left_extra       <= '0;
-      right_extra      <= '0;
       reference_phase  <= '0;
-      latest           <= '0;
+      target           <= '0;
       too_far          <= 1'b0;
-      marker_phase     <= '0;
-      marker_seen      <= '0;
-      hold_load        <= 1'b0;
-      phase_count      <= '0;
       reading          <= 1'b0;
       rx_map_reg       <= 5'(NO_REPAIR);
       rx_version_reg   <= '0;
@@ -371,20 +257,12 @@ module train_seq (
       pending_index    <= '0;
       commit_armed     <= 1'b0;
       rc_offset        <= '0;
-      rc_base          <= '0;
-      rc_length        <= '0;
-      rc_best_start    <= '0;
-      rc_best_length   <= '0;
-      step_pass        <= '0;
-      step_transition  <= '0;
       rc_hop           <= 1'b0;
       rc_extending     <= 1'b0;
       rc_right         <= 1'b0;
-      rc_active        <= '0;
       rc_lost          <= 1'b0;
       lock_count       <= '0;
       sort_count       <= '0;
-      dsk_code         <= '0;
       rx_rstb          <= 1'b0;
       rx_clk_en        <= 1'b0;
       lb_en            <= 1'b0;
@@ -409,24 +287,16 @@ module train_seq (
       lane_fail        <= '0;
       sort_done        <= 1'b0;
       attempts         <= '0;
+      train_op         <= OP_NONE;
+      train_argument   <= '0;
+      pick_store       <= '0;
+      store_done       <= 1'b0;
     end else begin
-      logic [6:0] code_next;
-      logic active_next;
-      logic [7:0] best_length_next;
-      logic [6:0] best_start_next;
-      logic [7:0] length_next;
-      logic serial;
+      logic [3:0] op_next;
+      logic [16:0] argument_next;
 
-      // Start from the registers of the lane handled this cycle
-      code_next        = ahead_dsk_code;
-      active_next      = ahead_rc_active;
-      best_length_next = ahead_rc_best_length;
-      best_start_next  = ahead_rc_best_start;
-      length_next      = ahead_rc_length;
-      serial           = abort_sync == abort_seen && !fresh &&
-                         (state == S_STEP_SET && fine || state == S_FINE_PICK || state == S_RC_SET ||
-                          state == S_RC_RESULT || state == S_RC_EXTEND || state == S_RC_EXT_SET ||
-                          state == S_RC_EXT_RESULT || state == S_RC_PICK);
+      op_next       = OP_NONE;
+      argument_next = '0;
 
       state_last     <= state;
       timer          <= elapsed + 16'd1;
@@ -434,10 +304,8 @@ module train_seq (
       abort_seen     <= abort_sync;
       send_done_seen <= send_done_sync;
       check_clear    <= 1'b0;
-      hold_load      <= 1'b0;
       count_preset   <= 1'b0;
       count_clear    <= 1'b0;
-      phase_count    <= phase_count + 4'd1;
 
       // Track the marker period once aligned
       word_index <= word_index + 4'd1;
@@ -552,11 +420,7 @@ module train_seq (
             check_prbs31   <= 1'b0;
             fine           <= 1'b0;
             step           <= '0;
-            in_run         <= '0;
-            run_found      <= '0;
-            next_found     <= '0;
-            any_fail       <= '0;
-            any_transition <= '0;
+            op_next        = OP_BEGIN;
             if (attempts == 4'(MAX_ATTEMPTS)) begin
               result_ok <= 1'b0;
               state     <= S_FINISH;
@@ -597,107 +461,46 @@ module train_seq (
               state <= S_STEP_SET;
           end
 
-          // Every lane to its next code, one lane a cycle in the fine steps
-          S_STEP_SET: if (!fresh) begin
-            if (!fine) begin
-              for (int lane = 0; lane < 17; lane++)
-                dsk_code[lane] <= {step, 2'b00};
-              state <= S_STEP_SETTLE;
-            end else begin
-              if (step < 5'd3)
-                code_next = {ahead_pick_start, 2'b00} - 7'(step + 5'd1);
-              else
-                code_next = {ahead_pick_end, 2'b00} + 7'(step - 5'd2);
-              if (last_slot)
-                state <= S_STEP_SETTLE;
-            end
+          // Every lane to its next code
+          S_STEP_SET: begin
+            op_next       = OP_SET;
+            argument_next = 17'({fine, step});
+            state         <= S_STEP_SETTLE;
           end
 
           S_STEP_SETTLE: begin
-            if (elapsed == 16'(SETTLE_WORDS)) begin
+            if (elapsed == 16'(CODE_SETTLE)) begin
               check_clear <= 1'b1;
               state       <= S_STEP_DWELL;
             end
           end
 
-          // Pass a step with no errors and some transitions
+          // Pass a step with no errors and some transitions. Each slice judges its own lane and
+          // tracks its own runs or edges.
           S_STEP_DWELL: begin
-            // The clear reaches the checkers two cycles after it is set, and their flags come back
-            // two cycles after the last word, so this reads exactly the dwell's words
-            if (elapsed == 16'(DWELL_WORDS + ROUND_TRIP - 1)) begin
-              step_pass       <= ~errors_seen & transitions_seen;
-              step_transition <= transitions_seen;
-              state           <= S_STEP_RESULT;
+            if (elapsed == 16'(JUDGE_AT)) begin
+              op_next       = OP_JUDGE;
+              argument_next = 17'(drift_allowance);
+              state         <= S_STEP_RESULT;
             end
           end
 
-          // Track passing runs of the coarse codes, or extend the chosen run's edges
-          S_STEP_RESULT: if (!fresh) begin
-            if (slot == '0 && !fine) begin
-              // Shift each result in from the top, so that bit k holds step k after the sweep
-              for (int lane = 0; lane < 17; lane++)
-                pass_maps[lane] <= {step_pass[lane], 31'd0} | pass_maps[lane] >> 1;
-              any_fail       <= any_fail | ~step_pass;
-              any_transition <= any_transition | step_transition;
-            end
-
-            if (!fine) begin
-              logic active, ending, cut;
-              logic [4:0] first, last;
-              logic [7:0] centre;
-              active = ahead_in_run || ahead_step_pass;
-              ending = active && (!ahead_step_pass || step == 5'd31);
-              first  = ahead_in_run ? ahead_run_start : step;
-              last   = ahead_step_pass ? step : step - 5'd1;
-              cut    = first == 5'd0 || (ahead_step_pass && step == 5'd31);
-              centre = (8'({first, 2'b00}) + 8'({last, 2'b00})) >> 1;
-              if (ahead_step_pass && !ahead_in_run) run_start[slot_sweep] <= step;
-              in_run[slot_sweep] <= ahead_step_pass && !ending;
-              if (ending) begin
-                if (!ahead_run_found) begin
-                  if (!cut && centre >= 8'(drift_allowance) && centre <= drift_high) begin
-                    run_found[slot_sweep]  <= 1'b1;
-                    pick_start[slot_sweep] <= first;
-                    pick_end[slot_sweep]   <= last;
-                  end
-                end else if (!ahead_next_found) begin
-                  next_found[slot_sweep] <= 1'b1;
-                  next_start[slot_sweep] <= first;
-                end
-              end
-            end else if (step < 5'd3) begin
-              if (ahead_extend_left && ahead_step_pass) left_extra[slot_sweep] <= 2'(step + 5'd1);
-              else extend_left[slot_sweep] <= 1'b0;
-            end else begin
-              if (ahead_extend_right && ahead_step_pass) right_extra[slot_sweep] <= 2'(step - 5'd2);
-              else extend_right[slot_sweep] <= 1'b0;
-            end
-
-            if (last_slot) begin
-              step <= step + 5'd1;
-              if (!fine && step == 5'd31)
-                state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
-              else if (fine && step == 5'd5)
-                state <= S_FINE_PICK;
-              else
-                state <= S_STEP_SET;
-            end
+          S_STEP_RESULT: begin
+            step <= step + 5'd1;
+            if (!fine && step == 5'd31)
+              state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
+            else if (fine && step == 5'd5)
+              state <= S_FINE_PICK;
+            else
+              state <= S_STEP_SET;
           end
 
-          // Hold the pass maps for the training code and take its picks on continue
+          // Hold the pass maps for the training code, which stores its picks into the slices, and
+          // go on at its continue
           S_PICK_WAIT: begin
             if (fresh) begin
               pick_toggle <= ~pick_toggle;
             end else if (command_sync != command_seen && command == CMD_CONTINUE) begin
-              for (int lane = 0; lane < 17; lane++) begin
-                logic [16:0] pick;
-                pick = picks[lane];
-                pick_start[lane] <= pick[4:0];
-                pick_end[lane]   <= pick[9:5];
-                next_start[lane] <= pick[14:10];
-                next_found[lane] <= pick[15];
-                lane_fail[lane]  <= pick[16];
-              end
               picked <= 1'b1;
               state  <= S_COARSE_PICK;
             end else if (elapsed >= wait_timeout) begin
@@ -707,44 +510,35 @@ module train_seq (
             end
           end
 
-          // A lane that passed every code, never toggled or has no usable eye has failed
+          // Each slice picks its run or keeps the stored one, and the core takes its fail bit
           S_COARSE_PICK: begin
-            picked <= 1'b0;
-            for (int lane = 0; lane < 17; lane++) begin
-              if (!picked)
-                lane_fail[lane] <= !any_fail[lane] || !any_transition[lane] || !run_found[lane];
-              left_extra[lane]   <= '0;
-              right_extra[lane]  <= '0;
-              extend_left[lane]  <= 1'b1;
-              extend_right[lane] <= 1'b1;
+            if (fresh) begin
+              op_next       = OP_PICK;
+              argument_next = 17'(picked);
+            end else if (elapsed == 16'(ROUND_TRIP)) begin
+              picked    <= 1'b0;
+              lane_fail <= train_failed;
+              fine      <= 1'b1;
+              step      <= '0;
+              state     <= S_STEP_SET;
             end
-            fine  <= 1'b1;
-            step  <= '0;
-            state <= S_STEP_SET;
           end
 
           // Centre of the run's fine edges
-          S_FINE_PICK: if (!fresh) begin
-            begin
-              logic [6:0] left_edge, right_edge;
-              left_edge  = {ahead_pick_start, 2'b00} - 7'(ahead_left_extra);
-              right_edge = {ahead_pick_end, 2'b00} + 7'(ahead_right_extra);
-              code_next  = lane_fail[slot] ? 7'd0 : 7'((8'(left_edge) + 8'(right_edge)) >> 1);
-            end
-            if (last_slot) begin
-              if (mode == CMD_SORT) begin
-                local_pattern <= PAT_MARK;
-                after_relock  <= S_LOCK;
-                after_lock    <= S_SORT_START;
-                state         <= S_MARK_PATTERN;
-              end else begin
-                send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_MARK};
-                send_toggle  <= ~send_toggle;
-                after_send   <= S_MARK_PATTERN;
-                after_relock <= S_REPAIR_DECIDE;
-                after_lock   <= S_FINISH;
-                state        <= S_SEND;
-              end
+          S_FINE_PICK: begin
+            op_next = OP_CENTRE;
+            if (mode == CMD_SORT) begin
+              local_pattern <= PAT_MARK;
+              after_relock  <= S_LOCK;
+              after_lock    <= S_SORT_START;
+              state         <= S_MARK_PATTERN;
+            end else begin
+              send_message <= {MSG_PATTERN, 3'd0, 11'd0, PAT_MARK};
+              send_toggle  <= ~send_toggle;
+              after_send   <= S_MARK_PATTERN;
+              after_relock <= S_REPAIR_DECIDE;
+              after_lock   <= S_FINISH;
+              state        <= S_SEND;
             end
           end
 
@@ -782,54 +576,48 @@ module train_seq (
           end
 
           S_FIFO_WAIT: begin
-            fifo_reset  <= 1'b0;
-            reading     <= 1'b1;
-            marker_seen <= '0;
+            fifo_reset <= 1'b0;
+            reading    <= 1'b1;
             if (elapsed == 16'(12 + ROUND_TRIP))
               state <= S_ALIGN_SEE;
           end
 
-          // Note the cycle in which each lane shows its marker
+          // Each slice notes the cycle in which its marker shows
           S_ALIGN_SEE: begin
-            for (int lane = 0; lane < 17; lane++)
-              if (physical_marker[lane] && !marker_seen[lane]) begin
-                marker_seen[lane]  <= 1'b1;
-                marker_phase[lane] <= phase_count;
-              end
-            if (elapsed == 16'd20) begin
+            if (fresh) begin
+              op_next       = OP_SEE;
+              argument_next = 17'd1;
+            end else if (elapsed == 16'(SEE_WORDS)) begin
+              op_next = OP_SEE;
+            end else if (elapsed == 16'(SEE_WORDS + ROUND_TRIP)) begin
               lane_fail <= lane_fail | ~marker_seen;
-              latest    <= '0;
               too_far   <= 1'b0;
               state     <= S_ALIGN_LATEST;
             end
           end
 
-          // Find the latest marker relative to the reference lane, one lane a cycle
-          S_ALIGN_LATEST: if (!fresh) begin
-            if (!lane_fail[slot] && $signed(relative) > $signed(latest))
-              latest <= relative;
-            if (last_slot) begin
-              reference_phase <= marker_phase[reference];
-              state           <= S_ALIGN_DELAY;
-            end
+          // Phase that every lane must be held back to
+          S_ALIGN_LATEST: begin
+            reference_phase <= marker_phase[reference];
+            target          <= marker_phase[reference] + latest;
+            for (int lane = 0; lane < 17; lane++)
+              if (!lane_fail[lane] && latest - relative[lane] > 4'(MAX_STALL))
+                too_far <= 1'b1;
+            state <= S_ALIGN_DELAY;
           end
 
-          // Replace each lane's marker phase with the words it must be held back. Every lane
-          // goes on reading meanwhile, so their offsets keep until the holds start together.
-          S_ALIGN_DELAY: if (!fresh) begin
-            logic [3:0] delay;
-            delay = latest - relative;
-            marker_phase[slot] <= lane_fail[slot] ? 4'd0 : delay;
-            if (!lane_fail[slot] && delay > 4'(MAX_STALL))
-              too_far <= 1'b1;
-            if (last_slot)
-              state <= S_ALIGN_STALL;
+          // Every slice sets its own hold from its phase. Every lane goes on reading meanwhile,
+          // so their offsets keep until the holds start together.
+          S_ALIGN_DELAY: begin
+            if (!too_far) begin
+              op_next       = OP_HOLD;
+              argument_next = 17'(target);
+            end
+            state <= S_ALIGN_STALL;
           end
 
           S_ALIGN_STALL: begin
-            if (fresh) begin
-              hold_load <= !too_far;
-            end else if (too_far || &lane_fail) begin
+            if (too_far || &lane_fail) begin
               result_reason <= FAIL_MARKER;
               state         <= state_t'(mode == CMD_TRAIN ? S_COLD_BEGIN : S_FINISH);
               result_ok     <= 1'b0;
@@ -965,153 +753,75 @@ module train_seq (
 
           // Scan a window either side of each kept code on the locked check
           S_RC_BEGIN: begin
-            check_mode <= CHECK_LOCKED;
-            rc_offset  <= -$signed({1'b0, recentre_window});
-            for (int lane = 0; lane < 17; lane++) begin
-              rc_base[lane]        <= dsk_code[lane];
-              rc_length[lane]      <= '0;
-              rc_best_length[lane] <= '0;
-              rc_best_start[lane]  <= dsk_code[lane];
-            end
+            op_next      = OP_RC_BEGIN;
+            check_mode   <= CHECK_LOCKED;
+            rc_offset    <= -$signed({1'b0, recentre_window});
             after_relock <= S_RC_BEGIN;
             after_lock   <= S_FINISH;
             state        <= S_RC_SET;
           end
 
-          S_RC_SET: if (!fresh) begin
-            logic signed [8:0] target;
-            target = $signed({2'b00, ahead_rc_base}) + 9'(rc_offset);
-            if (target >= 0 && target <= 127)
-              code_next = target[6:0];
-            if (last_slot)
-              state <= S_RC_SETTLE;
+          S_RC_SET: begin
+            op_next       = OP_RC_SET;
+            argument_next = 17'(unsigned'(rc_offset));
+            state         <= S_RC_SETTLE;
           end
 
           S_RC_SETTLE: begin
-            if (elapsed == 16'(SETTLE_WORDS)) begin
+            if (elapsed == 16'(CODE_SETTLE)) begin
               check_clear <= 1'b1;
               state       <= S_RC_DWELL;
             end
           end
 
+          // Judge each lane at this offset and move it on to the next one, or judge the extension
           S_RC_DWELL: begin
-            if (elapsed == 16'(RC_DWELL + ROUND_TRIP - 1)) begin
-              step_pass <= ~physical_error;
-              state     <= state_t'(rc_extending ? S_RC_EXT_RESULT : S_RC_RESULT);
-            end
-          end
-
-          // Judge each lane at this offset and move it on to the next one
-          S_RC_RESULT: if (!fresh) begin
-            logic signed [8:0] target, next_target;
-            logic pass;
-            target      = $signed({2'b00, ahead_rc_base}) + 9'(rc_offset);
-            next_target = target + 9'sd1;
-            pass        = target >= 0 && target <= 127 && ahead_step_pass;
-            if (pass) begin
-              length_next = ahead_rc_length + 8'd1;
-              if (ahead_rc_length + 8'd1 > ahead_rc_best_length) begin
-                best_length_next = ahead_rc_length + 8'd1;
-                best_start_next  = target[6:0] - 7'(ahead_rc_length);
-              end
-            end else begin
-              length_next = '0;
-            end
-            if (rc_offset != $signed({1'b0, recentre_window}) && next_target >= 0 && next_target <= 127)
-              code_next = next_target[6:0];
-            if (last_slot) begin
-              rc_offset <= rc_offset + 8'sd1;
-              rc_right  <= 1'b0;
-              state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SETTLE);
-            end
-          end
-
-          // Follow a run that the window cut, code by code, first down, then up. Each lane's probe
-          // starts at its run's end, one lane a cycle.
-          S_RC_EXTEND: if (!fresh) begin
-            logic [6:0] base, best_start;
-            logic [7:0] best_length, run_end;
-            logic checked;
-            base        = ahead_rc_base;
-            best_start  = ahead_rc_best_start;
-            best_length = ahead_rc_best_length;
-            run_end     = 8'(best_start) + best_length - 8'd1;
-            checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg) &&
-                          best_length != '0;
-            if (!rc_right) begin
-              active_next = checked && best_start != 7'd0 && 8'(best_start) + 8'(recentre_window) == 8'(base);
-              code_next = best_start;
-            end else begin
-              active_next = checked && run_end < 8'd127 && run_end == 8'(base) + 8'(recentre_window);
-              code_next = run_end[6:0];
-            end
-            if (last_slot)
-              state <= S_RC_EXT_SET;
-          end
-
-          S_RC_EXT_SET: if (!fresh) begin
-            if (rc_active == '0) begin
-              rc_extending <= 1'b0;
-              rc_right     <= 1'b1;
-              rc_hop       <= 1'b0;
-              rc_lost      <= 1'b0;
-              state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
-            end else begin
-              if (ahead_rc_active)
-                code_next = rc_right ? ahead_dsk_code + 7'd1 : ahead_dsk_code - 7'd1;
-              if (last_slot) begin
-                rc_extending <= 1'b1;
-                state        <= S_RC_SETTLE;
-              end
-            end
-          end
-
-          S_RC_EXT_RESULT: if (!fresh) begin
-            if (ahead_rc_active) begin
-              if (!ahead_step_pass) begin
-                active_next = 1'b0;
+            if (elapsed == 16'(RC_JUDGE_AT)) begin
+              op_next       = OP_RC_JUDGE;
+              argument_next = {6'd0, rc_right, rc_extending, rc_offset == $signed({1'b0, recentre_window}),
+                               unsigned'(rc_offset)};
+              if (rc_extending) begin
+                state <= S_RC_EXT_SET;
               end else begin
-                best_length_next = ahead_rc_best_length + 8'd1;
-                if (!rc_right)
-                  best_start_next = ahead_dsk_code;
-                if (rc_right ? ahead_dsk_code == 7'd127 : ahead_dsk_code == 7'd0)
-                  active_next = 1'b0;
+                rc_offset <= rc_offset + 8'sd1;
+                rc_right  <= 1'b0;
+                state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SETTLE);
               end
             end
-            if (last_slot)
-              state <= S_RC_EXT_SET;
           end
 
-          // Centre each lane and hop one UI near a range end. One lane a cycle shares the arithmetic.
-          S_RC_PICK: if (!fresh) begin
-            logic [6:0] base, best_start, ui;
-            logic [7:0] best_length, centre, run_end;
-            logic checked;
-            base        = ahead_rc_base;
-            best_start  = ahead_rc_best_start;
-            best_length = ahead_rc_best_length;
-            ui          = ahead_next_found ? {ahead_next_start - ahead_pick_start, 2'b00} : DEFAULT_UI;
-            checked     = !lane_fail[slot] && !(rx_map_reg != 5'(NO_REPAIR) && slot == rx_map_reg);
-            centre      = 8'(best_start) + ((best_length - 8'd1) >> 1);
-            run_end     = 8'(best_start) + best_length - 8'd1;
-            if (!checked) begin
-              code_next = base;
-            end else if (best_length == '0) begin
-              rc_lost <= 1'b1;
-            end else begin
-              // A run that reaches a range end is cut, so its centre is unknown and the lane hops too
-              if (centre < 8'(hop_margin) || best_start == 7'd0) begin
-                code_next = centre[6:0] + ui;
-                rc_hop    <= 1'b1;
-              end else if (centre > hop_high || run_end == 8'd127) begin
-                code_next = centre[6:0] - ui;
-                rc_hop    <= 1'b1;
+          // Follow a run that the window cut, code by code, first down, then up
+          S_RC_EXTEND: begin
+            op_next       = OP_RC_EXTEND;
+            argument_next = 17'({rc_right, recentre_window});
+            state         <= S_RC_EXT_SET;
+          end
+
+          S_RC_EXT_SET: begin
+            if (elapsed == 16'(ROUND_TRIP)) begin
+              if (train_active == '0) begin
+                rc_extending <= 1'b0;
+                rc_right     <= 1'b1;
+                state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
               end else begin
-                code_next = centre[6:0];
+                op_next       = OP_RC_STEP;
+                argument_next = 17'(rc_right);
+                rc_extending  <= 1'b1;
+                state         <= S_RC_SETTLE;
               end
             end
-            if (last_slot)
-              state <= S_RC_DECIDE;
+          end
+
+          // Centre each lane and hop one UI near a range end
+          S_RC_PICK: begin
+            if (fresh) begin
+              op_next       = OP_RC_PICK;
+              argument_next = 17'(hop_margin);
+            end else if (elapsed == 16'(ROUND_TRIP)) begin
+              rc_hop  <= train_hop != '0;
+              rc_lost <= train_lost != '0;
+              state   <= S_RC_DECIDE;
+            end
           end
 
           S_RC_DECIDE: begin
@@ -1174,15 +884,17 @@ module train_seq (
         endcase
       end
 
-      // Write back the lane handled this cycle in the serial passes. The write is decided from the
-      // state alone, to keep the lane's arithmetic out of the registers' enables.
-      if (serial) begin
-        dsk_code[slot_code]       <= code_next;
-        rc_active[slot_code]      <= active_next;
-        rc_best_length[slot_code] <= best_length_next;
-        rc_best_start[slot_code]  <= best_start_next;
-        rc_length[slot_code]      <= length_next;
+      // Send the command, or a pick store in a cycle that has none
+      store_done <= 1'b0;
+      pick_store <= '0;
+      if (op_next == OP_NONE && store_request && !store_done) begin
+        argument_next = store_pick;
+        store_done    <= 1'b1;
+        for (int lane = 0; lane < 17; lane++)
+          pick_store[lane] <= store_lane == 5'(lane);
       end
+      train_op       <= op_next;
+      train_argument <= argument_next;
     end
 
 endmodule

@@ -1,7 +1,7 @@
 # Logic bench
 RTL_DIR := ../rtl
 RTL := $(addprefix $(RTL_DIR)/,phy_pkg.sv reset_sync.sv bit_sync.sv async_fifo.sv tx_gearbox.sv rx_gearbox.sv \
-       prbs_gen.sv prbs_check.sv err_count.sv sideband.sv phy_regs.sv train_seq.sv lane_slice.sv phy_core.sv \
+       prbs_gen.sv prbs_check.sv err_count.sv sideband.sv phy_regs.sv train_seq.sv lane_train.sv lane_slice.sv phy_core.sv \
        phy_logic.sv)
 BUILD ?= build
 SOURCES := phy_tb.cpp bench.cpp lane_file.cpp

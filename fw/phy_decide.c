@@ -6,7 +6,8 @@
 void phy_default_settings(struct phy_settings *settings)
 {
     settings->train_timeout = 4000;
-    settings->wait_timeout = 2048;
+    /* Double the logic's reset value, because a pick round through the fetch outlasts 2048 core clocks */
+    settings->wait_timeout = 4096;
     settings->drift_allowance = 16;
     settings->hop_margin = 6;
     settings->recentre_window = 12;
@@ -14,6 +15,7 @@ void phy_default_settings(struct phy_settings *settings)
     settings->prbs31 = false;
     settings->poll_limit = 0;
     settings->pick_rounds = 8;
+    settings->fetch_polls = 16;
 }
 
 int phy_decode_status(uint32_t raw, struct phy_status *status)
@@ -130,6 +132,12 @@ struct phy_repair phy_repair_choice(uint32_t lane_fail, bool repair_enabled)
     }
     repair.kind = PHY_REPAIR_IMPOSSIBLE;
     return repair;
+}
+
+unsigned phy_physical_lane(unsigned logical, unsigned repair_map)
+{
+    /* Lanes from the repaired one on move up by one, onto the spare at the top */
+    return logical < repair_map ? logical : logical + 1;
 }
 
 const char *phy_outcome_name(int outcome)

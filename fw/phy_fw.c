@@ -20,6 +20,54 @@ static int write_register(const struct phy_port *port, uint8_t address, uint32_t
     return port->write(port->context, address, value) == 0 ? PHY_PASS : PHY_BUS_ERROR;
 }
 
+#define FETCH_ECHO (PHY_FETCH_STORE | PHY_FETCH_WORD | PHY_FETCH_LANE)
+#define CODE_RESERVED (~(PHY_CODE_MASK | PHY_CODE_TRANSITIONS | PHY_CODE_OWN_FAILED))
+#define COUNT_RESERVED (~(PHY_COUNT_MASK | PHY_COUNT_LOCKED))
+
+/* Start a fetch or store, poll FETCH until it completes, and read the word */
+static int fetch_word(const struct phy_port *port, const struct phy_settings *settings, unsigned lane,
+                      unsigned word, bool store, uint32_t *data)
+{
+    uint32_t request = (lane & PHY_FETCH_LANE) | ((word << PHY_FETCH_WORD_SHIFT) & PHY_FETCH_WORD);
+    uint32_t value;
+    unsigned poll;
+
+    if (store)
+        request |= PHY_FETCH_STORE;
+    TRY(write_register(port, PHY_FETCH, request));
+
+    for (poll = 0; poll < settings->fetch_polls; poll++) {
+        TRY(read_register(port, PHY_FETCH, &value));
+        if (value & ~(PHY_FETCH_VALID | FETCH_ECHO))
+            return PHY_INCONSISTENT;
+        if (!(value & PHY_FETCH_VALID))
+            continue;
+
+        /* Valid must come with the request's own echo, never another lane's word */
+        if ((value & FETCH_ECHO) != request)
+            return PHY_INCONSISTENT;
+        return read_register(port, PHY_FETCH_DATA, data);
+    }
+    return PHY_TIMEOUT;
+}
+
+static int fetch(const struct phy_port *port, const struct phy_settings *settings, unsigned lane, unsigned word,
+                 uint32_t *data)
+{
+    return fetch_word(port, settings, lane, word, false, data);
+}
+
+/* Write a lane's pick and check the word that the lane then holds */
+static int store_pick(const struct phy_port *port, const struct phy_settings *settings, unsigned lane,
+                      uint32_t pick)
+{
+    uint32_t held;
+
+    TRY(write_register(port, PHY_PICK, pick));
+    TRY(fetch_word(port, settings, lane, PHY_WORD_PICK, true, &held));
+    return held == pick ? PHY_PASS : PHY_INCONSISTENT;
+}
+
 static void clear_result(struct phy_result *result)
 {
     unsigned lane;
@@ -27,6 +75,7 @@ static void clear_result(struct phy_result *result)
     result->outcome = PHY_NOT_STARTED;
     result->status = (struct phy_status){0};
     result->lane_fail = 0;
+    result->codes_read = false;
     result->repair = (struct phy_repair){PHY_REPAIR_NONE, PHY_NO_REPAIR};
     result->polls = 0;
     result->rounds = 0;
@@ -67,6 +116,8 @@ static int prepare(const struct phy_port *port, const struct phy_settings *setti
         return PHY_BAD_ARGUMENT;
     if (settings->drift_allowance > 127 || settings->hop_margin > 127 || settings->recentre_window > 127)
         return PHY_BAD_ARGUMENT;
+    if (settings->fetch_polls == 0)
+        return PHY_BAD_ARGUMENT;
 
     TRY(read_register(port, PHY_ID, &value));
     if (value != PHY_ID_VALUE)
@@ -86,22 +137,27 @@ static int prepare(const struct phy_port *port, const struct phy_settings *setti
     return PHY_PASS;
 }
 
-/* Read every lane's pass map, write its pick, and let the sequence go on */
+/* Fetch every lane's pass map and transitions, store its pick, and let the sequence go on */
 static int serve_picks(const struct phy_port *port, const struct phy_settings *settings, uint32_t mode,
                        struct phy_result *result)
 {
-    uint32_t transitions;
+    uint32_t word;
     unsigned lane;
 
-    TRY(read_register(port, PHY_TRANSITIONS, &transitions));
-    result->transitions = transitions & 0x1FFFFu;
+    result->transitions = 0;
     for (lane = 0; lane < PHY_LANES; lane++) {
-        bool toggled = (transitions >> lane) & 1u;
+        bool toggled;
 
-        TRY(write_register(port, PHY_SELECT, lane));
-        TRY(read_register(port, PHY_MAP, &result->map[lane]));
+        TRY(fetch(port, settings, lane, PHY_WORD_MAP, &result->map[lane]));
+        TRY(fetch(port, settings, lane, PHY_WORD_CODE, &word));
+        if (word & CODE_RESERVED)
+            return PHY_INCONSISTENT;
+        toggled = (word & PHY_CODE_TRANSITIONS) != 0;
+        if (toggled)
+            result->transitions |= 1u << lane;
+
         result->pick[lane] = phy_pick_lane(result->map[lane], toggled, settings->drift_allowance);
-        TRY(write_register(port, PHY_PICK, phy_encode_pick(&result->pick[lane])));
+        TRY(store_pick(port, settings, lane, phy_encode_pick(&result->pick[lane])));
     }
     result->rounds++;
     return write_register(port, PHY_CTRL, mode | PHY_CTRL_CONTINUE);
@@ -134,7 +190,7 @@ static int wait_for_end(const struct phy_port *port, const struct phy_settings *
     return PHY_TIMEOUT;
 }
 
-static int read_lanes(const struct phy_port *port, struct phy_result *result)
+static int read_lanes(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result)
 {
     uint32_t value;
     unsigned lane;
@@ -143,12 +199,18 @@ static int read_lanes(const struct phy_port *port, struct phy_result *result)
     if (value & ~0x1FFFFu)
         return PHY_INCONSISTENT;
     result->lane_fail = value;
+
+    /* Skip the codes when the core clock is dead, because no fetch can complete without it */
+    if (result->status.failed && !result->status.core_running)
+        return PHY_PASS;
+
     for (lane = 0; lane < PHY_LANES; lane++) {
-        TRY(read_register(port, (uint8_t)(PHY_CODE + 4 * lane), &value));
-        if (value > PHY_CODES - 1)
+        TRY(fetch(port, settings, lane, PHY_WORD_CODE, &value));
+        if (value & CODE_RESERVED)
             return PHY_INCONSISTENT;
-        result->code[lane] = (uint8_t)value;
+        result->code[lane] = (uint8_t)(value & PHY_CODE_MASK);
     }
+    result->codes_read = true;
     return PHY_PASS;
 }
 
@@ -187,13 +249,14 @@ static int check_picks(const struct phy_result *result)
     return PHY_PASS;
 }
 
-static int finish(const struct phy_port *port, struct phy_result *result, int outcome, bool sort)
+static int finish(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result,
+                  int outcome, bool sort)
 {
     int checked;
 
     if (outcome != PHY_PASS && outcome != PHY_FAIL)
         return outcome;
-    checked = read_lanes(port, result);
+    checked = read_lanes(port, settings, result);
 
     /* Sort never repairs, so its failed lanes stay failed */
     if (checked == PHY_PASS && sort)
@@ -214,7 +277,7 @@ static int run_sequence(const struct phy_port *port, const struct phy_settings *
 
     TRY(write_register(port, PHY_CTRL, mode | command));
     outcome = wait_for_end(port, settings, mode, result);
-    return finish(port, result, outcome, sort);
+    return finish(port, settings, result, outcome, sort);
 }
 
 static int mission(const struct phy_port *port, const struct phy_settings *settings, uint32_t command,
@@ -249,23 +312,41 @@ int phy_recentre(const struct phy_port *port, const struct phy_settings *setting
     return mission(port, settings, PHY_CTRL_RECENTRE, result);
 }
 
-static int read_counts(const struct phy_port *port, struct phy_sort_result *result)
+/* Fetch the counters of the physical lanes that carry data lanes 0 to 15 */
+static int read_counts(const struct phy_port *port, const struct phy_settings *settings, unsigned repair_map,
+                       uint8_t count[PHY_DATA_LANES], uint16_t *locked)
 {
-    unsigned group, lane;
+    unsigned lane;
     uint32_t value;
 
-    for (group = 0; group < PHY_DATA_LANES / 4; group++) {
-        TRY(read_register(port, (uint8_t)(PHY_COUNT + 4 * group), &value));
-        if (value & 0xC0C0C0C0u)
+    *locked = 0;
+    for (lane = 0; lane < PHY_DATA_LANES; lane++) {
+        TRY(fetch(port, settings, phy_physical_lane(lane, repair_map), PHY_WORD_COUNT, &value));
+        if (value & COUNT_RESERVED)
             return PHY_BAD_COUNT;
-        for (lane = 0; lane < 4; lane++)
-            result->count[4 * group + lane] = (uint8_t)((value >> (8 * lane)) & 63u);
+        count[lane] = (uint8_t)(value & PHY_COUNT_MASK);
+        if (value & PHY_COUNT_LOCKED)
+            *locked |= (uint16_t)(1u << lane);
     }
-    /* A lane passes at a count of 0 only, and never when training failed it */
-    for (lane = 0; lane < PHY_DATA_LANES; lane++)
-        if (result->count[lane] == 0 && !((result->run.lane_fail >> lane) & 1u))
-            result->pass |= (uint16_t)(1u << lane);
     return PHY_PASS;
+}
+
+int phy_read_counters(const struct phy_port *port, const struct phy_settings *settings,
+                      uint8_t count[PHY_DATA_LANES], uint16_t *locked)
+{
+    struct phy_status status;
+    uint32_t value;
+
+    if (port == NULL || port->read == NULL || port->write == NULL || settings == NULL || count == NULL ||
+        locked == NULL || settings->fetch_polls == 0)
+        return PHY_BAD_ARGUMENT;
+
+    /* Take the repair map from STATUS, and never read counters that a sequence still moves */
+    TRY(read_register(port, PHY_STATUS, &value));
+    TRY(phy_decode_status(value, &status));
+    if (status.busy)
+        return PHY_BUSY;
+    return read_counts(port, settings, status.repair_map, count, locked);
 }
 
 int phy_sort(const struct phy_port *port, const struct phy_settings *settings, struct phy_sort_result *result)
@@ -279,6 +360,7 @@ int phy_sort(const struct phy_port *port, const struct phy_settings *settings, s
     run = &result->run;
     clear_result(run);
     result->pass = 0;
+    result->locked = 0;
     for (lane = 0; lane < PHY_DATA_LANES; lane++)
         result->count[lane] = 63;
 
@@ -291,9 +373,20 @@ int phy_sort(const struct phy_port *port, const struct phy_settings *settings, s
     if (outcome == PHY_PASS && !run->status.sort_done)
         outcome = PHY_INCONSISTENT;
     if (outcome == PHY_PASS)
-        outcome = read_counts(port, result);
-    if (outcome != PHY_PASS)
+        outcome = read_counts(port, settings, run->status.repair_map, result->count, &result->locked);
+
+    /* A lane passes at a count of 0 only, and never when training failed it */
+    if (outcome == PHY_PASS)
+        for (lane = 0; lane < PHY_DATA_LANES; lane++)
+            if (result->count[lane] == 0 &&
+                !((run->lane_fail >> phy_physical_lane(lane, run->status.repair_map)) & 1u))
+                result->pass |= (uint16_t)(1u << lane);
+    if (outcome != PHY_PASS) {
         result->pass = 0;
+        result->locked = 0;
+        for (lane = 0; lane < PHY_DATA_LANES; lane++)
+            result->count[lane] = 63;
+    }
     run->outcome = outcome;
     return outcome;
 }

@@ -27,15 +27,19 @@ enum phy_register {
     PHY_SIDEBAND = 0x14,
     PHY_DRIFT = 0x18,
     PHY_SORT_WORDS = 0x1C,
-    PHY_CODE = 0x20,
-    PHY_COUNT = 0x64,
     PHY_ID = 0x74,
     PHY_ZCODE = 0x78,
-    PHY_SORT_LOCKED = 0x7C,
-    PHY_SELECT = 0x80,
-    PHY_MAP = 0x84,
-    PHY_PICK = 0x88,
-    PHY_TRANSITIONS = 0x8C
+    PHY_FETCH = 0x80,
+    PHY_FETCH_DATA = 0x84,
+    PHY_PICK = 0x88
+};
+
+/* Words of a lane that FETCH returns */
+enum phy_word {
+    PHY_WORD_MAP = 0,
+    PHY_WORD_CODE = 1,
+    PHY_WORD_PICK = 2,
+    PHY_WORD_COUNT = 3
 };
 
 /* CTRL bits */
@@ -48,6 +52,20 @@ enum phy_register {
 #define PHY_CTRL_REPAIR (1u << 8)
 #define PHY_CTRL_PRBS31 (1u << 9)
 #define PHY_CTRL_FIRMWARE_PICKS (1u << 10)
+
+/* FETCH fields */
+#define PHY_FETCH_LANE 0x1Fu
+#define PHY_FETCH_WORD_SHIFT 8
+#define PHY_FETCH_WORD (7u << PHY_FETCH_WORD_SHIFT)
+#define PHY_FETCH_STORE (1u << 16)
+#define PHY_FETCH_VALID (1u << 31)
+
+/* Fields of words 1 and 3 */
+#define PHY_CODE_MASK 0x7Fu
+#define PHY_CODE_TRANSITIONS (1u << 8)
+#define PHY_CODE_OWN_FAILED (1u << 9)
+#define PHY_COUNT_MASK 0x3Fu
+#define PHY_COUNT_LOCKED (1u << 8)
 
 /* PICK fields */
 #define PHY_PICK_NEXT_FOUND (1u << 21)
@@ -71,13 +89,13 @@ enum phy_reason {
 enum phy_outcome {
     PHY_PASS = 0,
     PHY_FAIL,          /* the sequence ended in a fail status */
-    PHY_TIMEOUT,       /* the poll or pick-round limit ran out */
+    PHY_TIMEOUT,       /* the poll, fetch-poll or pick-round limit ran out */
     PHY_BUS_ERROR,     /* the port reported an error */
     PHY_BAD_STATUS,    /* STATUS held an impossible combination */
     PHY_NOT_STARTED,   /* the command was not taken */
     PHY_BUSY,          /* a sequence was already running */
     PHY_BAD_ID,        /* ID did not read 0x50480117 */
-    PHY_INCONSISTENT,  /* the results disagree with the picks or the repair rule */
+    PHY_INCONSISTENT,  /* the results disagree with the picks, the repair rule or the fetch request */
     PHY_BAD_COUNT,     /* an error counter read outside 0 to 63 */
     PHY_BAD_ARGUMENT
 };
@@ -99,6 +117,7 @@ struct phy_settings {
     bool prbs31;
     unsigned poll_limit;      /* STATUS reads in one sequence, 0 for train_timeout / 2 + 64 */
     unsigned pick_rounds;     /* coarse sweeps served in one sequence */
+    unsigned fetch_polls;     /* FETCH reads after each fetch or store, at least 1 */
 };
 
 struct phy_status {
@@ -125,6 +144,7 @@ struct phy_result {
     struct phy_status status;
     uint32_t lane_fail;
     uint8_t code[PHY_LANES];
+    bool codes_read;           /* clear after a fail without a core clock */
     struct phy_repair repair;  /* from LANE_FAIL, checked against STATUS */
     unsigned polls, rounds;
     uint32_t transitions;      /* last coarse sweep served */
@@ -135,6 +155,7 @@ struct phy_result {
 struct phy_sort_result {
     struct phy_result run;
     uint8_t count[PHY_DATA_LANES];
+    uint16_t locked;           /* bit n set when data lane n's sort checker locked */
     uint16_t pass;             /* bit n set when data lane n counted 0 */
 };
 
@@ -144,6 +165,7 @@ int phy_decode_status(uint32_t raw, struct phy_status *status);
 struct phy_pick phy_pick_lane(uint32_t map, bool transitions, unsigned allowance);
 uint32_t phy_encode_pick(const struct phy_pick *pick);
 struct phy_repair phy_repair_choice(uint32_t lane_fail, bool repair_enabled);
+unsigned phy_physical_lane(unsigned logical, unsigned repair_map);
 const char *phy_outcome_name(int outcome);
 
 /* Sequences */
@@ -152,6 +174,8 @@ int phy_idle(const struct phy_port *port, const struct phy_settings *settings, s
 int phy_wake(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result);
 int phy_recentre(const struct phy_port *port, const struct phy_settings *settings, struct phy_result *result);
 int phy_sort(const struct phy_port *port, const struct phy_settings *settings, struct phy_sort_result *result);
+int phy_read_counters(const struct phy_port *port, const struct phy_settings *settings,
+                      uint8_t count[PHY_DATA_LANES], uint16_t *locked);
 
 #ifdef __cplusplus
 }

@@ -33,18 +33,61 @@ struct fake {
     uint32_t script[SCRIPT_LENGTH];
     unsigned script_length, script_index;
     bool started;
-    uint32_t map[PHY_LANES], transitions, lane_fail, code[PHY_LANES], count[4];
-    uint32_t pick[PHY_LANES];
-    unsigned select, continues, picks_written, commands, status_reads;
+    uint32_t map[PHY_LANES], transitions, lane_fail, code[PHY_LANES], count[PHY_LANES], locked;
+    uint32_t pick[PHY_LANES], pick_register;
+    unsigned continues, picks_written, commands, status_reads, accesses;
     uint32_t last_ctrl, drift, train_timeout, wait_timeout, sort_words;
     uint8_t fail_address;
     unsigned fail_after;
+
+    /* Fetch, valid on the fetch_delay-th FETCH read and never with a dead core */
+    uint32_t request, echo, data, echo_error, store_error;
+    bool valid, core_dead;
+    unsigned fetch_delay, fetch_wait, fetch_writes, fetch_reads, stores;
+    uint32_t lanes_fetched;
 };
+
+/* The word that a finished fetch or store returns */
+static uint32_t lane_word(struct fake *die, unsigned lane, unsigned word, bool store)
+{
+    if (lane >= PHY_LANES)
+        return 0;
+    if (store) {
+        die->pick[lane] = die->pick_register;
+        die->stores++;
+        return die->pick[lane] ^ die->store_error;
+    }
+    switch (word) {
+    case PHY_WORD_MAP:
+        return die->map[lane];
+    case PHY_WORD_CODE:
+        return die->code[lane] | (((die->transitions >> lane) & 1u) << 8);
+    case PHY_WORD_PICK:
+        return die->pick[lane];
+    case PHY_WORD_COUNT:
+        return die->count[lane] | (((die->locked >> lane) & 1u) << 8);
+    default:
+        return 0;
+    }
+}
+
+static uint32_t fake_fetch_status(struct fake *die)
+{
+    if (!die->valid && !die->core_dead && --die->fetch_wait == 0) {
+        die->valid = true;
+        die->echo = die->request ^ die->echo_error;
+        die->data = lane_word(die, die->request & PHY_FETCH_LANE,
+                              (die->request & PHY_FETCH_WORD) >> PHY_FETCH_WORD_SHIFT,
+                              (die->request & PHY_FETCH_STORE) != 0);
+    }
+    return die->valid ? PHY_FETCH_VALID | die->echo : die->echo;
+}
 
 static int fake_read(void *context, uint8_t address, uint32_t *value)
 {
     struct fake *die = context;
 
+    die->accesses++;
     if (die->fail_address == address && die->fail_after-- == 0)
         return -1;
     switch (address) {
@@ -64,22 +107,18 @@ static int fake_read(void *context, uint8_t address, uint32_t *value)
     case PHY_LANE_FAIL:
         *value = die->lane_fail;
         break;
-    case PHY_TRANSITIONS:
-        *value = die->transitions;
+    case PHY_FETCH:
+        die->fetch_reads++;
+        *value = fake_fetch_status(die);
         break;
-    case PHY_MAP:
-        *value = die->map[die->select];
+    case PHY_FETCH_DATA:
+        *value = die->valid ? die->data : 0xFFFFFFFFu;
         break;
     case PHY_PICK:
-        *value = die->pick[die->select];
+        *value = die->pick_register;
         break;
     default:
-        if (address >= PHY_CODE && address < PHY_CODE + 4 * PHY_LANES)
-            *value = die->code[(address - PHY_CODE) / 4];
-        else if (address >= PHY_COUNT && address < PHY_COUNT + 16)
-            *value = die->count[(address - PHY_COUNT) / 4];
-        else
-            *value = 0;
+        *value = 0;
     }
     return 0;
 }
@@ -88,6 +127,7 @@ static int fake_write(void *context, uint8_t address, uint32_t value)
 {
     struct fake *die = context;
 
+    die->accesses++;
     if (die->fail_address == address && die->fail_after-- == 0)
         return -1;
     if (address == PHY_CTRL) {
@@ -106,11 +146,15 @@ static int fake_write(void *context, uint8_t address, uint32_t value)
         die->wait_timeout = value;
     } else if (address == PHY_SORT_WORDS) {
         die->sort_words = value;
-    } else if (address == PHY_SELECT) {
-        die->select = value & 31u;
-    } else if (address == PHY_PICK && die->select < PHY_LANES) {
-        die->pick[die->select] = value;
+    } else if (address == PHY_PICK) {
+        die->pick_register = value;
         die->picks_written++;
+    } else if (address == PHY_FETCH) {
+        die->request = value & (PHY_FETCH_STORE | PHY_FETCH_WORD | PHY_FETCH_LANE);
+        die->valid = false;
+        die->fetch_wait = die->fetch_delay;
+        die->fetch_writes++;
+        die->lanes_fetched |= 1u << (value & PHY_FETCH_LANE);
     }
     return 0;
 }
@@ -137,6 +181,7 @@ static void good_die(struct fake *die, struct phy_port *port)
     die->script[3] = PASSED | CORE | CLOCK | REPAIRED(5);
     die->script_length = 4;
     die->fail_address = 0xFF;
+    die->fetch_delay = 2;
     port->context = die;
     port->read = fake_read;
     port->write = fake_write;
@@ -272,7 +317,11 @@ static void test_cold_training(void)
     good_die(&die, &port);
     check(phy_cold_train(&port, &settings, &result) == PHY_PASS, "training passes");
     check(result.outcome == PHY_PASS && result.rounds == 1 && die.continues == 1, "one pick round");
-    check(die.picks_written == PHY_LANES, "a pick for every lane");
+    check(die.picks_written == PHY_LANES && die.stores == PHY_LANES, "a pick written and stored for every lane");
+    check(die.fetch_writes == 4 * PHY_LANES && die.fetch_reads == 2 * die.fetch_writes,
+          "three fetches a lane in the round and one after, each valid on its second poll");
+    printf("  cold training: %u accesses, %u fetches, %u FETCH reads, %u STATUS polls\n", die.accesses,
+           die.fetch_writes, die.fetch_reads, result.polls);
     check(die.pick[5] == PHY_PICK_FAILED, "lane 5 picked as failed");
     for (lane = 0; lane < PHY_LANES; lane++)
         good_picks += lane != 5 && die.pick[lane] == 0x00310905u;
@@ -280,8 +329,9 @@ static void test_cold_training(void)
     check(die.last_ctrl == (PHY_CTRL_CONTINUE | PHY_CTRL_REPAIR | PHY_CTRL_FIRMWARE_PICKS),
           "continue keeps repair and picks on, with no command");
     check(result.repair.kind == PHY_REPAIR_LANE && result.repair.lane == 5, "repair of lane 5 reported");
-    check(result.code[3] == 28 && result.lane_fail == (1u << 5), "codes and failed lanes read back");
-    check(die.drift == 0x000C0610u && die.train_timeout == 4000 && die.wait_timeout == 2048 && die.sort_words == 0,
+    check(result.code[3] == 28 && result.lane_fail == (1u << 5) && result.codes_read, "codes and failed lanes read back");
+    check(result.transitions == (0x1FFFFu & ~(1u << 5)) && result.map[4] == die.map[4], "maps and transitions fetched");
+    check(die.drift == 0x000C0610u && die.train_timeout == 4000 && die.wait_timeout == 4096 && die.sort_words == 0,
           "settings written, DRIFT packed as 12, 6, 16");
 
     good_die(&die, &port);
@@ -324,9 +374,14 @@ static void test_cold_training_faults(void)
     check(phy_cold_train(&port, &settings, &result) == PHY_BUS_ERROR, "a failed STATUS read is an error");
 
     good_die(&die, &port);
-    die.fail_address = PHY_MAP;
+    die.fail_address = PHY_FETCH_DATA;
     die.fail_after = 9;
-    check(phy_cold_train(&port, &settings, &result) == PHY_BUS_ERROR, "a failed MAP read is an error");
+    check(phy_cold_train(&port, &settings, &result) == PHY_BUS_ERROR, "a failed FETCH_DATA read is an error");
+
+    good_die(&die, &port);
+    die.fail_address = PHY_FETCH;
+    die.fail_after = 20;
+    check(phy_cold_train(&port, &settings, &result) == PHY_BUS_ERROR, "a failed FETCH write or read is an error");
 
     good_die(&die, &port);
     die.fail_address = PHY_PICK;
@@ -443,10 +498,8 @@ static void sort_die(struct fake *die, struct phy_port *port)
 {
     good_die(die, port);
     die->script[3] = PASSED | CORE | CLOCK | SORT_DONE | NO_MAP;
-    die->count[0] = 0;
-    die->count[1] = 63u << 8;
-    die->count[2] = 0;
-    die->count[3] = 0;
+    die->count[5] = 63;
+    die->locked = 0x1FFFFu & ~(1u << 5);
 }
 
 static void test_sort(void)
@@ -464,10 +517,15 @@ static void test_sort(void)
     check(die.last_ctrl == (PHY_CTRL_CONTINUE | PHY_CTRL_FIRMWARE_PICKS), "sort continues without repair");
     check(result.count[5] == 63 && result.count[4] == 0 && result.count[6] == 0, "counter of lane 5 reads 63");
     check(result.pass == (0xFFFFu & ~(1u << 5)), "every lane passes but lane 5");
+    check(result.locked == (0xFFFFu & ~(1u << 5)), "every checker locked but lane 5's");
+    check(die.fetch_writes == 4 * PHY_LANES + PHY_DATA_LANES, "a counter fetch for each data lane");
+    printf("  sort: %u accesses, %u fetches, %u FETCH reads, %u STATUS polls\n", die.accesses, die.fetch_writes,
+           die.fetch_reads, result.run.polls);
 
     sort_die(&die, &port);
-    die.count[3] = 1u << 16;
-    die.count[1] = 0;
+    die.count[14] = 1;
+    die.count[5] = 0;
+    die.locked = 0x1FFFFu;
     die.lane_fail = 0;
     die.map[5] = die.map[4];
     die.transitions = 0x1FFFFu;
@@ -478,8 +536,13 @@ static void test_sort(void)
     check(die.sort_words == 1024, "SORT_WORDS written");
 
     sort_die(&die, &port);
-    die.count[2] = 0x40u;
+    die.count[9] = 0x40u;
     check(phy_sort(&port, &settings, &result) == PHY_BAD_COUNT && result.pass == 0, "a counter over 63 is garbled");
+    check(result.count[0] == 63 && result.locked == 0, "a garbled counter reports no counts");
+
+    sort_die(&die, &port);
+    die.count[12] = 1u << 12;
+    check(phy_sort(&port, &settings, &result) == PHY_BAD_COUNT && result.pass == 0, "a reserved bit of word 3 is garbled");
 
     sort_die(&die, &port);
     die.script[3] = PASSED | CORE | CLOCK | NO_MAP;
@@ -495,8 +558,214 @@ static void test_sort(void)
     check(result.count[0] == 63, "a failed sort reports no counts");
 
     sort_die(&die, &port);
-    die.fail_address = PHY_COUNT + 8;
-    check(phy_sort(&port, &settings, &result) == PHY_BUS_ERROR && result.pass == 0, "a failed counter read");
+    die.fail_address = PHY_FETCH_DATA;
+    die.fail_after = 3 * PHY_LANES + PHY_LANES + 2;
+    check(phy_sort(&port, &settings, &result) == PHY_BUS_ERROR && result.pass == 0 && result.run.codes_read,
+          "a failed counter read");
+}
+
+static void test_fetch_answers(void)
+{
+    struct phy_settings settings;
+    struct phy_result result;
+    struct phy_port port;
+    struct fake die;
+
+    printf("fetch: answers after a few polls\n");
+    phy_default_settings(&settings);
+    check(settings.fetch_polls == 16, "default of 16 FETCH reads");
+
+    good_die(&die, &port);
+    die.fetch_delay = 5;
+    check(phy_cold_train(&port, &settings, &result) == PHY_PASS, "valid on the fifth poll passes");
+    check(die.fetch_writes == 4 * PHY_LANES && die.fetch_reads == 5 * die.fetch_writes, "five FETCH reads a fetch");
+
+    good_die(&die, &port);
+    die.fetch_delay = 16;
+    check(phy_cold_train(&port, &settings, &result) == PHY_PASS, "valid on the last allowed poll passes");
+
+    good_die(&die, &port);
+    die.fetch_delay = 17;
+    check(phy_cold_train(&port, &settings, &result) == PHY_TIMEOUT, "valid one poll late is a time-out");
+    check(die.fetch_writes == 1 && die.fetch_reads == 16 && die.continues == 0, "given up after 16 reads of one fetch");
+
+    good_die(&die, &port);
+    die.fetch_delay = 1;
+    settings.fetch_polls = 1;
+    check(phy_cold_train(&port, &settings, &result) == PHY_PASS && die.fetch_reads == die.fetch_writes,
+          "a single poll is enough when the word is there");
+    settings.fetch_polls = 0;
+    check(phy_cold_train(&port, &settings, &result) == PHY_BAD_ARGUMENT, "no fetch polls are refused");
+}
+
+static void test_fetch_dead_core(void)
+{
+    struct phy_settings settings;
+    struct phy_result result;
+    struct phy_port port;
+    struct fake die;
+
+    printf("fetch: never answered\n");
+    phy_default_settings(&settings);
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    check(phy_cold_train(&port, &settings, &result) == PHY_TIMEOUT, "a dead fetch in the pick round is a time-out");
+    check(die.fetch_writes == 1 && die.fetch_reads == 16, "one fetch, 16 FETCH reads");
+    check(die.accesses == 25, "25 accesses: 5 to prepare, command, 2 polls, 17 for the fetch");
+    check(die.picks_written == 0 && die.continues == 0, "no pick and no continue written");
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    settings.fetch_polls = 3;
+    check(phy_cold_train(&port, &settings, &result) == PHY_TIMEOUT && die.fetch_reads == 3 && die.accesses == 12,
+          "a limit of 3 stops after 3 reads and 12 accesses");
+    phy_default_settings(&settings);
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    die.script[0] = BUSY | CORE | REPAIRED(5);
+    die.script[1] = PASSED | CORE | CLOCK | REPAIRED(5);
+    die.script_length = 2;
+    check(phy_wake(&port, &settings, &result) == PHY_TIMEOUT && die.accesses == 26 && !result.codes_read,
+          "a wake whose codes never come is a time-out after 26 accesses");
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    die.lane_fail = 0;
+    die.script[0] = BUSY | NO_MAP;
+    die.script[1] = FAILED | REASON(2) | NO_MAP;
+    die.script_length = 2;
+    check(phy_cold_train(&port, &settings, &result) == PHY_FAIL && result.status.reason == PHY_REASON_NO_CORE_CLOCK,
+          "no core clock ends in reason 2");
+    check(die.fetch_writes == 0 && !result.codes_read, "no fetch without a core clock");
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    die.lane_fail = 0;
+    die.script[0] = BUSY | CORE | NO_MAP;
+    die.script[1] = FAILED | REASON(3) | CORE | NO_MAP;
+    die.script_length = 2;
+    check(phy_cold_train(&port, &settings, &result) == PHY_TIMEOUT && die.fetch_reads == 16,
+          "a fail with the core running still needs its codes");
+}
+
+static void test_fetch_wrong_answers(void)
+{
+    struct phy_settings settings;
+    struct phy_result result;
+    struct phy_port port;
+    struct fake die;
+
+    printf("fetch: wrong echo, garbled word, wrong store\n");
+    phy_default_settings(&settings);
+
+    good_die(&die, &port);
+    die.echo_error = 1;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT && die.fetch_writes == 1,
+          "an echo of lane 1 for lane 0 is inconsistent");
+
+    good_die(&die, &port);
+    die.echo_error = 1u << PHY_FETCH_WORD_SHIFT;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT, "an echo of word 1 for word 0 is inconsistent");
+
+    good_die(&die, &port);
+    die.echo_error = PHY_FETCH_STORE;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT, "an echo of a store for a fetch is inconsistent");
+
+    good_die(&die, &port);
+    die.echo_error = 1u << 20;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT, "a reserved FETCH bit is inconsistent");
+
+    good_die(&die, &port);
+    die.code[2] |= 1u << 7;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT, "a reserved bit of word 1 is inconsistent");
+
+    good_die(&die, &port);
+    die.store_error = 1u << 8;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT && die.stores == 1 && die.continues == 0,
+          "a store that reads back another pick is inconsistent");
+
+    good_die(&die, &port);
+    die.store_error = PHY_PICK_FAILED;
+    check(phy_cold_train(&port, &settings, &result) == PHY_INCONSISTENT, "a store that reads back failed");
+}
+
+static void test_counters(void)
+{
+    static const unsigned repairs[] = {0, 5, 15};
+    struct phy_settings settings;
+    struct phy_port port;
+    struct fake die;
+    uint8_t count[PHY_DATA_LANES];
+    uint16_t locked;
+    unsigned order, i, lane;
+
+    printf("counters through the repair map\n");
+    check(phy_physical_lane(4, 5) == 4 && phy_physical_lane(5, 5) == 6 && phy_physical_lane(15, 5) == 16,
+          "repair of lane 5: 4, 5 and 15 on 4, 6 and 16");
+    check(phy_physical_lane(0, 0) == 1 && phy_physical_lane(15, 15) == 16 && phy_physical_lane(14, 15) == 14,
+          "repairs of lanes 0 and 15");
+    check(phy_physical_lane(0, PHY_NO_REPAIR) == 0 && phy_physical_lane(15, PHY_NO_REPAIR) == 15, "no repair");
+    phy_default_settings(&settings);
+
+    /* Unequal counts rising and falling with the physical lane */
+    for (order = 0; order < 2; order++) {
+        for (i = 0; i < sizeof repairs / sizeof repairs[0]; i++) {
+            unsigned repair = repairs[i], mapped = 0;
+            char text[80];
+
+            good_die(&die, &port);
+            die.idle_status = CORE | REPAIRED(repair);
+            for (lane = 0; lane < PHY_LANES; lane++)
+                die.count[lane] = order == 0 ? 10 + lane : 50 - lane;
+            die.locked = (1u << repair) | (1u << PHY_SPARE);
+            check(phy_read_counters(&port, &settings, count, &locked) == PHY_PASS, "counters read");
+            for (lane = 0; lane < PHY_DATA_LANES; lane++) {
+                unsigned physical = lane < repair ? lane : lane + 1;
+
+                mapped += count[lane] == (order == 0 ? 10 + physical : 50 - physical);
+            }
+            snprintf(text, sizeof text, "repair of lane %u, counts %s: every lane mapped", repair,
+                     order == 0 ? "rising" : "falling");
+            check(mapped == PHY_DATA_LANES, text);
+            snprintf(text, sizeof text, "repair of lane %u: the spare's lock on lane 15, none from lane %u", repair,
+                     repair);
+            check(locked == (1u << 15), text);
+            check(!((die.lanes_fetched >> repair) & 1u) && die.fetch_writes == PHY_DATA_LANES,
+                  "the repaired lane is never fetched");
+        }
+    }
+
+    good_die(&die, &port);
+    for (lane = 0; lane < PHY_LANES; lane++)
+        die.count[lane] = lane;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_PASS && count[15] == 15 &&
+              !((die.lanes_fetched >> PHY_SPARE) & 1u),
+          "without a repair the spare is never fetched");
+
+    good_die(&die, &port);
+    die.count[3] = 0xFFFFFFFFu;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_BAD_COUNT, "a count of all ones is garbled");
+
+    good_die(&die, &port);
+    die.count[7] = 64;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_BAD_COUNT, "a count of 64 is garbled");
+
+    good_die(&die, &port);
+    die.count[7] = 63 | PHY_COUNT_LOCKED;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_PASS && count[7] == 63 && locked == (1u << 7),
+          "a count of 63, locked");
+
+    good_die(&die, &port);
+    die.idle_status = BUSY | CORE | NO_MAP;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_BUSY && die.fetch_writes == 0,
+          "no counters while a sequence runs");
+
+    good_die(&die, &port);
+    die.core_dead = true;
+    check(phy_read_counters(&port, &settings, count, &locked) == PHY_TIMEOUT && die.accesses == 18,
+          "a dead core ends the counters in a time-out after 18 accesses");
 }
 
 int main(void)
@@ -513,6 +782,10 @@ int main(void)
     test_time_outs();
     test_wake();
     test_sort();
+    test_fetch_answers();
+    test_fetch_dead_core();
+    test_fetch_wrong_answers();
+    test_counters();
     printf("training code tests: %d checks, %d failures\n", checks, failures);
     return failures == 0 ? 0 : 1;
 }

@@ -60,7 +60,7 @@ module lane_slice (
 
   logic rst_n, tx_lane_rst_n, rx_lane_rst_n, write_rst_n, read_rst_n;
 
-  logic [3:0] train_op_in;
+  logic [3:0] train_op_in /*verilator public_flat_rd*/;
   logic [16:0] train_argument_in;
   logic pick_store_in;
   logic [1:0] fetch_word_in;
@@ -88,8 +88,10 @@ module lane_slice (
   logic [31:0] word /*verilator public_flat_rd*/;
   logic word_valid /*verilator public_flat_rd*/;
   logic [31:0] error_bits;
-  logic error_valid, transitions_seen, sort_locked;
-  logic [5:0] error_count;
+  logic error_valid;
+  logic transitions_seen /*verilator public_flat_rd*/;
+  logic sort_locked /*verilator public_flat_rd*/;
+  logic [5:0] error_count /*verilator public_flat_rd*/;
 
   // Release each clock's registers from a synchroniser of its own
   reset_sync sync_core_reset (.clk(clk_core), .arst_n(core_rst_n), .rst_n(rst_n));

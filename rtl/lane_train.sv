@@ -24,7 +24,7 @@ module lane_train (
   output logic [6:0]  code,
   output logic        hold_load,
   output logic [3:0]  hold_count,
-  output logic        failed,
+  output logic        failed /*verilator public_flat_rd*/,
   output logic        active,
   output logic        hop,
   output logic        lost,
@@ -39,9 +39,15 @@ module lane_train (
   // Sweep
   logic fine;
   logic [4:0] step;
-  logic [31:0] pass_map;
-  logic in_run, run_found, next_found, any_fail, any_transition, extend_left, extend_right;
-  logic [4:0] run_start, pick_start, pick_end, next_start;
+  logic [31:0] pass_map /*verilator public_flat_rd*/;
+  logic run_found /*verilator public_flat_rd*/;
+  logic next_found /*verilator public_flat_rd*/;
+  logic any_transition /*verilator public_flat_rd*/;
+  logic [4:0] pick_start /*verilator public_flat_rd*/;
+  logic [4:0] pick_end /*verilator public_flat_rd*/;
+  logic [4:0] next_start /*verilator public_flat_rd*/;
+  logic in_run, any_fail, extend_left, extend_right;
+  logic [4:0] run_start;
   logic [1:0] left_extra, right_extra;
 
   // Recentre

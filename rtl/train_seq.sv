@@ -126,6 +126,12 @@ module train_seq (
   // control such as the checker's clear, so each settle counts that cycle as well
   localparam int CODE_SETTLE   = SETTLE_WORDS + 1;
 
+  // The jump to the far end of a run may come from a failing code whose words were a bit off, and
+  // the locked checker finds its place again only at the next marker, so the first step after a
+  // jump settles for a marker period more
+  localparam int MARKER_WORDS  = 16;
+  localparam int JUMP_SETTLE   = CODE_SETTLE + MARKER_WORDS;
+
   // A judge reads the checker's flags inside the slice, where they are one cycle younger than at
   // the core, so it leaves ROUND_TRIP - 1 cycles before the core would read them to judge exactly
   // the dwell's words
@@ -177,7 +183,7 @@ module train_seq (
 
   // Recentre
   logic signed [7:0] rc_offset;
-  logic rc_hop, rc_lost, rc_extending, rc_right;
+  logic rc_hop, rc_lost, rc_extending, rc_right, rc_jump;
 
   // Locked check and sort
   logic [5:0] lock_count;
@@ -260,6 +266,7 @@ module train_seq (
       rc_hop           <= 1'b0;
       rc_extending     <= 1'b0;
       rc_right         <= 1'b0;
+      rc_jump          <= 1'b0;
       rc_lost          <= 1'b0;
       lock_count       <= '0;
       sort_count       <= '0;
@@ -768,8 +775,9 @@ module train_seq (
           end
 
           S_RC_SETTLE: begin
-            if (elapsed == 16'(CODE_SETTLE)) begin
+            if (elapsed == 16'(rc_jump ? JUMP_SETTLE : CODE_SETTLE)) begin
               check_clear <= 1'b1;
+              rc_jump     <= 1'b0;
               state       <= S_RC_DWELL;
             end
           end
@@ -794,6 +802,7 @@ module train_seq (
           S_RC_EXTEND: begin
             op_next       = OP_RC_EXTEND;
             argument_next = 17'({rc_right, recentre_window});
+            rc_jump       <= 1'b1;
             state         <= S_RC_EXT_SET;
           end
 
@@ -802,6 +811,7 @@ module train_seq (
               if (train_active == '0) begin
                 rc_extending <= 1'b0;
                 rc_right     <= 1'b1;
+                rc_jump      <= 1'b0;
                 state        <= state_t'(rc_right ? S_RC_PICK : S_RC_EXTEND);
               end else begin
                 op_next       = OP_RC_STEP;

@@ -141,13 +141,20 @@ void Bench::step(uint64_t ticks) {
             if (trace)
                 std::printf("    %.3f us die %d state %u errors 0x%05x\n", us(), d.index, state,
                             static_cast<unsigned>(d.top->rootp->phy_logic__DOT__errors_seen));
-            if (record_sweep && d.index == 1 && state == STATE_STEP_RESULT) {
-                uint32_t pass = d.top->rootp->phy_logic__DOT__core__DOT__sequencer__DOT__step_pass;
-                for (int lane = 0; lane < RX_LANES; lane++)
-                    sweep.push_back({lane, code(1, lane), static_cast<int>((pass >> lane) & 1)});
-            }
             d.traced_state = state;
         }
+
+        // Note each code that die 1's slices judge, once a judge
+        if (record_sweep)
+            for (int lane = 0; lane < RX_LANES; lane++) {
+                Vphy_logic_lane_slice *slice = die[1].slice[lane];
+                bool judged = slice->train_op_in == OP_JUDGE;
+                if (judged && !die[1].judged[lane]) {
+                    int pass = !slice->errors_seen && slice->transitions_seen;
+                    sweep.push_back({lane, code(1, lane), pass});
+                }
+                die[1].judged[lane] = judged;
+            }
     }
 }
 
@@ -158,8 +165,8 @@ void Bench::count_fill(Die &d) {
         Vphy_logic_lane_slice *slice = d.slice[lane];
         if (slice->__PVT__fifo_reset_in)
             d.held[lane] = 0;
-        if (slice->__PVT__hold_load_in)
-            d.held[lane] = slice->__PVT__hold_count_in;
+        if (slice->hold_load_in)
+            d.held[lane] = slice->hold_count_in;
         int fill = static_cast<int>((slice->fifo__DOT__wr_bin - from_gray(slice->fifo__DOT__rd_gray_sync)) & 15);
         fifo_fill.highest = std::max(fifo_fill.highest, fill);
         fifo_fill.highest_base = std::max(fifo_fill.highest_base, fill - d.held[lane]);
@@ -188,6 +195,8 @@ void Bench::edge_die(Die &d) {
         if (apb && d.apb.phase == ApbMaster::ACCESS) {
             d.apb.value = top->prdata;
             d.apb.phase = ApbMaster::COMPLETE;
+            if (!top->pready)
+                d.fetches.incomplete++;
         }
         top->clk_apb = apb;
         changed = true;
@@ -535,6 +544,7 @@ int FirmwareRun::access(bool write, uint8_t address, uint32_t data, uint32_t *va
     swapcontext(&context, &caller);
     if (value)
         *value = apb.value;
+    bench.note_access(die_index, write, address, data, apb.value);
 
     // Note when the command went out and when the code read the sequence's end
     if (write && address == reg::CTRL && (data & 31) && command_us < 0)
@@ -571,6 +581,8 @@ uint32_t Bench::apb_read(int die_index, uint8_t address, bool *completed) {
         to_apb_edge(die_index, false);
     }
     uint32_t data = top->prdata;
+    if (!top->pready)
+        die[die_index].fetches.incomplete++;
     if (completed)
         *completed = top->pready;
     to_apb_edge(die_index, true);
@@ -578,6 +590,7 @@ uint32_t Bench::apb_read(int die_index, uint8_t address, bool *completed) {
     top->psel = 0;
     top->penable = 0;
     top->eval();
+    note_access(die_index, false, address, 0, data);
     return data;
 }
 
@@ -601,6 +614,8 @@ void Bench::apb_write(int die_index, uint8_t address, uint32_t data, bool *compl
         to_apb_edge(die_index, true);
         to_apb_edge(die_index, false);
     }
+    if (!top->pready)
+        die[die_index].fetches.incomplete++;
     if (completed)
         *completed = top->pready;
     to_apb_edge(die_index, true);
@@ -609,9 +624,75 @@ void Bench::apb_write(int die_index, uint8_t address, uint32_t data, bool *compl
     top->penable = 0;
     top->pwrite = 0;
     top->eval();
+    note_access(die_index, true, address, data, 0);
 }
 
 Status Bench::status(int die_index) { return Status{apb_read(die_index, reg::STATUS)}; }
+
+uint32_t Bench::lane_word(int die_index, int lane, unsigned number) const {
+    if (lane < 0 || lane >= RX_LANES || number > word::COUNT)
+        return 0;
+    const Vphy_logic_lane_slice *slice = die[die_index].slice[lane];
+    switch (number) {
+    case word::MAP:
+        return slice->train__DOT__pass_map;
+    case word::CODE:
+        return static_cast<uint32_t>(code(die_index, lane)) | (slice->train__DOT__any_transition ? word::TRANSITIONS : 0) |
+               (slice->train__DOT__run_found ? 0 : word::OWN_FAILED);
+    case word::PICK:
+        return static_cast<uint32_t>(slice->train__DOT__pick_start) | static_cast<uint32_t>(slice->train__DOT__pick_end) << 8 |
+               static_cast<uint32_t>(slice->train__DOT__next_start) << 16 | (slice->train__DOT__next_found ? 1u << 21 : 0) |
+               (slice->train_failed ? 1u << 31 : 0);
+    default:
+        return static_cast<uint32_t>(slice->error_count) | (slice->sort_locked ? word::LOCKED : 0);
+    }
+}
+
+void Bench::note_access(int die_index, bool write, uint8_t address, uint32_t data, uint32_t value) {
+    FetchCheck &check = die[die_index].fetches;
+    if (write && address == reg::FETCH) {
+        check.request = data & fetch::ECHO;
+        check.valid = false;
+    } else if (!write && address == reg::FETCH) {
+        check.valid = (value & fetch::VALID) && (value & fetch::ECHO) == check.request;
+    } else if (!write && address == reg::FETCH_DATA) {
+        if (!check.valid) {
+            check.invalid++;
+            if (value != 0xFFFFFFFFu && check.first_wrong.empty()) {
+                check.wrong++;
+                check.first_wrong = "FETCH_DATA 0x" + std::to_string(value) + " while FETCH is not valid";
+            }
+            return;
+        }
+        int lane = static_cast<int>(check.request & fetch::LANE);
+        unsigned number = (check.request & fetch::STORE) ? word::PICK : (check.request & fetch::WORD) >> 8;
+        uint32_t expected = lane_word(die_index, lane, number);
+        check.checked++;
+        if (value != expected) {
+            check.wrong++;
+            if (check.first_wrong.empty()) {
+                char text[160];
+                std::snprintf(text, sizeof text, "lane %d word %u read 0x%08x, the lane holds 0x%08x", lane, number,
+                              value, expected);
+                check.first_wrong = text;
+            }
+        }
+    }
+}
+
+bool Bench::fetch(int die_index, int lane, unsigned number, uint32_t *value, bool store, int polls) {
+    uint32_t request = (static_cast<uint32_t>(lane) & fetch::LANE) | (number << 8 & fetch::WORD) | (store ? fetch::STORE : 0);
+    apb_write(die_index, reg::FETCH, request);
+    for (int poll = 0; poll < polls; poll++) {
+        uint32_t echo = apb_read(die_index, reg::FETCH);
+        if ((echo & fetch::VALID) && (echo & fetch::ECHO) == request) {
+            *value = apb_read(die_index, reg::FETCH_DATA);
+            return true;
+        }
+    }
+    *value = apb_read(die_index, reg::FETCH_DATA);
+    return false;
+}
 
 bool Bench::wait_idle(const std::vector<int> &dice, double limit_us, double *done_us) {
     std::vector<bool> done(dice.size(), false);

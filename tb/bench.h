@@ -28,15 +28,26 @@ constexpr int APB_TICKS = 160;
 constexpr int SETTLE_TICKS = 32;
 constexpr int HISTORY = 2048;
 constexpr int FIFO_DEPTH = 8;
-constexpr unsigned STATE_STEP_RESULT = 10;  // S_STEP_RESULT in train_seq's state order
 constexpr unsigned STATE_LOCK = 22;         // S_LOCK
+constexpr unsigned OP_JUDGE = 3;            // OP_JUDGE of phy_pkg
 
 // Register map of phy_regs
 namespace reg {
 constexpr uint8_t CTRL = 0x00, STATUS = 0x04, LANE_FAIL = 0x08, TRAIN_TIMEOUT = 0x0C, WAIT_TIMEOUT = 0x10;
-constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, CODE = 0x20, COUNT = 0x64, ID = 0x74;
-constexpr uint8_t SORT_LOCKED = 0x7C, SELECT = 0x80, MAP = 0x84, PICK = 0x88, TRANSITIONS = 0x8C;
+constexpr uint8_t SIDEBAND = 0x14, DRIFT = 0x18, SORT_WORDS = 0x1C, ID = 0x74, ZCODE = 0x78;
+constexpr uint8_t FETCH = 0x80, FETCH_DATA = 0x84, PICK = 0x88;
 }  // namespace reg
+
+// Words of a lane that FETCH returns, and the fields of FETCH
+namespace word {
+constexpr unsigned MAP = 0, CODE = 1, PICK = 2, COUNT = 3;
+constexpr uint32_t TRANSITIONS = 1u << 8, OWN_FAILED = 1u << 9, LOCKED = 1u << 8;
+}  // namespace word
+
+namespace fetch {
+constexpr uint32_t LANE = 0x1F, WORD = 7u << 8, STORE = 1u << 16, VALID = 1u << 31;
+constexpr uint32_t ECHO = STORE | WORD | LANE;
+}  // namespace fetch
 
 namespace command {
 constexpr uint32_t TRAIN = 1, IDLE = 2, WAKE = 4, RECENTRE = 8, SORT = 16, CONTINUE = 32, REPAIR_ENABLE = 1u << 8,
@@ -93,9 +104,22 @@ struct ApbMaster {
     FirmwareRun *owner = nullptr;
 };
 
+// Every FETCH_DATA read of a die, checked against the state of the lane that its request selected
+struct FetchCheck {
+    uint32_t request = 0;
+    bool valid = false;
+    long checked = 0;
+    long wrong = 0;
+    long invalid = 0;
+    long incomplete = 0;
+    std::string first_wrong;
+};
+
 struct Die {
     std::unique_ptr<Vphy_logic> top;
     Vphy_logic_lane_slice *slice[RX_LANES] = {};
+    bool judged[RX_LANES] = {};
+    FetchCheck fetches;
     int held[RX_LANES] = {};
     int index = 0;
     int tx_phase = 0;
@@ -188,6 +212,12 @@ public:
     uint32_t apb_read(int die_index, uint8_t address, bool *completed = nullptr);
     void apb_write(int die_index, uint8_t address, uint32_t data, bool *completed = nullptr);
     Status status(int die_index);
+    // Fetch one word of a lane by the bench's own accesses, false if it never becomes valid
+    bool fetch(int die_index, int lane, unsigned number, uint32_t *value, bool store = false, int polls = 16);
+    // Word of a lane as its slice holds it now
+    uint32_t lane_word(int die_index, int lane, unsigned number) const;
+    // Check an access against the lane that the die's last FETCH write selected
+    void note_access(int die_index, bool write, uint8_t address, uint32_t data, uint32_t value);
     // Poll until no die is busy, false past the limit
     bool wait_idle(const std::vector<int> &dice, double limit_us, double *done_us = nullptr);
     // Run training codes side by side, each from its own delay after now, false past the limit

@@ -194,11 +194,28 @@ void check_words(Bench &bench, Tally &tally, int die, int cycles, bool prbs31 = 
 
 void check_registers(Bench &bench, Tally &tally, int die) {
     for (int lane = 0; lane < RX_LANES; lane++) {
-        uint32_t value = bench.apb_read(die, static_cast<uint8_t>(reg::CODE + 4 * lane));
-        tally.check(static_cast<int>(value) == bench.code(die, lane),
-                    "die " + std::to_string(die) + " CODE register of lane " + std::to_string(lane));
+        uint32_t value = 0;
+        bool valid = bench.fetch(die, lane, word::CODE, &value);
+        tally.check(valid && static_cast<int>(value & 127) == bench.code(die, lane),
+                    "die " + std::to_string(die) + " fetched code of lane " + std::to_string(lane));
     }
+    uint32_t beyond = 1;
+    tally.check(bench.fetch(die, RX_LANES, word::CODE, &beyond) && beyond == 0, "a fetch past lane 16 reads 0");
+    tally.check(bench.fetch(die, 3, 4, &beyond) && beyond == 0, "a fetch of word 4 reads 0");
     tally.check(bench.apb_read(die, reg::ID) == 0x50480117, "ID register");
+}
+
+// Every word that the die's fetches returned was the state of the lane they selected
+void check_fetches(Bench &bench, Tally &tally, int die, bool some) {
+    const FetchCheck &fetches = bench.die[die].fetches;
+    std::printf("  die %d fetches: %ld words checked against their lanes, %ld wrong, %ld reads before valid, "
+                "%ld accesses without pready\n",
+                die, fetches.checked, fetches.wrong, fetches.invalid, fetches.incomplete);
+    tally.check(fetches.wrong == 0, "die " + std::to_string(die) + " every fetched word is its lane's: " +
+                                        fetches.first_wrong);
+    tally.check(fetches.incomplete == 0, "die " + std::to_string(die) + " every access completes");
+    if (some)
+        tally.check(fetches.checked > 0, "die " + std::to_string(die) + " fetched words");
 }
 
 void expect_pass(Bench &bench, Tally &tally, int die, int repaired_lane) {
@@ -235,6 +252,7 @@ void case_cold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         check_codes(bench, tally, die, true);
         check_words(bench, tally, die, 64);
         check_registers(bench, tally, die);
+        check_fetches(bench, tally, die, true);
     }
 }
 
@@ -343,6 +361,8 @@ void case_single_lane(const LaneFile &lanes, Tally &tally, int lane, bool stuck,
     expect_pass(bench, tally, 1, lane);
     check_codes(bench, tally, 1, true);
     check_words(bench, tally, 1, 64);
+    check_registers(bench, tally, 1);
+    check_fetches(bench, tally, 1, true);
 }
 
 void case_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
@@ -361,6 +381,12 @@ void case_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     Status status = bench.status(1);
     tally.check(!status.core_running(), "core clock running bit clear without ck8");
 
+    // A fetch completes every access but never becomes valid
+    uint32_t value = 0;
+    tally.check(!bench.fetch(1, 3, word::CODE, &value), "a fetch never becomes valid without ck8");
+    tally.check(value == 0xFFFFFFFFu, "FETCH_DATA reads all ones while the fetch is not valid");
+    tally.check(bench.apb_read(1, reg::FETCH) == 0, "FETCH reads neither valid nor an echo without ck8");
+
     double start = bench.us();
     bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
     bench.apb_write(1, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
@@ -373,6 +399,10 @@ void case_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     status = bench.status(0);
     std::printf("  die 0 status 0x%08x after %.2f us\n", status.raw, done[0] - start);
     tally.check(status.failed() && status.reason() == REASON_NO_CLOCK, "die 0 fails for want of a forwarded clock");
+    tally.check(!bench.fetch(1, 3, word::CODE, &value), "a fetch after the fail status never becomes valid");
+    check_fetches(bench, tally, 1, false);
+    check_registers(bench, tally, 0);
+    check_fetches(bench, tally, 0, true);
 }
 
 void case_eye_ends(const LaneFile &original, Tally &tally, uint64_t seed) {
@@ -518,11 +548,17 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     tally.check(status.passed() && status.sort_done(), "sort-done status");
     tally.check(!status.repaired(), "no repair in sort");
 
+    // Sort never repairs, so data lane n is physical lane n
+    uint32_t locked = 0;
     auto read_counts = [&](uint32_t counts[DATA_LANES]) {
-        for (int group = 0; group < 4; group++) {
-            uint32_t value = bench.apb_read(0, static_cast<uint8_t>(reg::COUNT + 4 * group));
-            for (int i = 0; i < 4; i++)
-                counts[4 * group + i] = (value >> (8 * i)) & 0xFF;
+        locked = 0;
+        for (int lane = 0; lane < DATA_LANES; lane++) {
+            uint32_t value = 0;
+            tally.check(bench.fetch(0, lane, word::COUNT, &value), "counter of lane " + std::to_string(lane) +
+                                                                    " fetched");
+            counts[lane] = value & 63;
+            if (value & word::LOCKED)
+                locked |= 1u << lane;
         }
     };
     uint32_t counts[DATA_LANES], later[DATA_LANES];
@@ -533,7 +569,8 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     std::printf("\n");
     for (int lane = 0; lane < DATA_LANES; lane++)
         tally.check(counts[lane] == (lane == 5 ? 63u : 0u), "counter of lane " + std::to_string(lane));
-    tally.check(bench.apb_read(0, reg::SORT_LOCKED) == (0xFFFFu & ~(1u << 5)), "sort checkers locked but lane 5's");
+    tally.check(locked == (0xFFFFu & ~(1u << 5)), "sort checkers locked but lane 5's");
+    check_fetches(bench, tally, 0, true);
 
     // Read again once the lanes are parked
     tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");
@@ -544,6 +581,9 @@ void case_sort(const LaneFile &lanes, Tally &tally, uint64_t seed) {
 }
 
 constexpr uint32_t STATUS_PICK_WAIT = 1u << 24;
+// The bench's own pick round fetches, stores and reads back every lane's words, about 8 us, so the
+// cases that serve it allow 16 us for the continue
+constexpr uint32_t PICK_ROUND_TIMEOUT = 8000;
 constexpr unsigned REASON_NO_PICKS = 10;
 constexpr uint32_t ALL_LANES = (1u << RX_LANES) - 1;
 
@@ -561,6 +601,26 @@ bool wait_pick(Bench &bench, int die, double limit_us, bool *every_access_comple
             return false;
     }
     return false;
+}
+
+// One word of a lane through the fetch, counted as a failure if it never becomes valid
+uint32_t fetched(Bench &bench, Tally &tally, int die, int lane, unsigned number, bool *completed = nullptr) {
+    uint32_t value = 0;
+    bool valid = bench.fetch(die, lane, number, &value);
+    tally.check(valid, "die " + std::to_string(die) + " fetch of lane " + std::to_string(lane) + " word " +
+                           std::to_string(number) + " becomes valid");
+    if (completed)
+        *completed = *completed && bench.die[die].fetches.incomplete == 0;
+    return value;
+}
+
+// Lanes whose checker saw transitions in the last coarse sweep
+uint32_t fetched_transitions(Bench &bench, Tally &tally, int die, bool *completed = nullptr) {
+    uint32_t transitions = 0;
+    for (int lane = 0; lane < RX_LANES; lane++)
+        if (fetched(bench, tally, die, lane, word::CODE, completed) & word::TRANSITIONS)
+            transitions |= 1u << lane;
+    return transitions;
 }
 
 struct CoarseRun {
@@ -612,6 +672,7 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     Bench bench(lanes, seed);
     bench.record_sweep = true;
     start_link(bench, tally, 0.4);
+    bench.apb_write(1, reg::WAIT_TIMEOUT, PICK_ROUND_TIMEOUT);
     bench.sweep.clear();
     bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
     bench.run_us(0.3);
@@ -631,12 +692,12 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         }
     tally.check(visited == 32 * RX_LANES, "bench saw 32 coarse codes of every lane, " + std::to_string(visited) +
                                               " in all");
-    uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS);
-    tally.check(transitions == ALL_LANES, "TRANSITIONS names every lane");
+    uint32_t transitions = fetched_transitions(bench, tally, 1);
+    tally.check(transitions == ALL_LANES, "every lane saw transitions");
     for (int lane = 0; lane < RX_LANES; lane++) {
-        bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
-        tally.check(bench.apb_read(1, reg::SELECT) == static_cast<uint32_t>(lane), "SELECT reads back");
-        maps[lane] = bench.apb_read(1, reg::MAP);
+        maps[lane] = fetched(bench, tally, 1, lane, word::MAP);
+        uint32_t echo = bench.apb_read(1, reg::FETCH);
+        tally.check(echo == (fetch::VALID | static_cast<uint32_t>(lane)), "FETCH echoes lane " + std::to_string(lane));
         char text[160];
         std::snprintf(text, sizeof text, "lane %d MAP 0x%08x, bench saw 0x%08x", lane, maps[lane], expected[lane]);
         tally.check(maps[lane] == expected[lane], text);
@@ -656,12 +717,14 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
 
     // Write every lane's pick and read it back
     for (int lane = 0; lane < RX_LANES; lane++) {
-        uint32_t word = pick_word(maps[lane], (transitions >> lane) & 1, allowance, lane == moved ? 1 : 0);
+        uint32_t pick = pick_word(maps[lane], (transitions >> lane) & 1, allowance, lane == moved ? 1 : 0);
         if (lane == forced_fail)
-            word |= 1u << 31;
-        bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
-        bench.apb_write(1, reg::PICK, word);
-        tally.check(bench.apb_read(1, reg::PICK) == word, "lane " + std::to_string(lane) + " PICK reads back");
+            pick |= 1u << 31;
+        bench.apb_write(1, reg::PICK, pick);
+        tally.check(bench.apb_read(1, reg::PICK) == pick, "lane " + std::to_string(lane) + " PICK reads back");
+        uint32_t held = 0;
+        bool stored = bench.fetch(1, lane, word::PICK, &held, true);
+        tally.check(stored && held == pick, "lane " + std::to_string(lane) + " holds the stored pick");
     }
     Status before = bench.status(1);
     tally.check(before.busy() && (before.raw & STATUS_PICK_WAIT), "die 1 still waits before continue");
@@ -694,6 +757,7 @@ void case_pick_retry(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     Bench bench(lanes, seed);
     bench.die[1].fault[5].closed = true;
     start_link(bench, tally, 0.4);
+    bench.apb_write(1, reg::WAIT_TIMEOUT, PICK_ROUND_TIMEOUT);
     bench.apb_write(0, reg::CTRL, command::TRAIN | command::REPAIR_ENABLE);
     bench.run_us(0.3);
     bench.apb_write(1, reg::CTRL, command::TRAIN | settings);
@@ -703,14 +767,16 @@ void case_pick_retry(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         std::printf("  pick wait %d at %.2f us\n", round, bench.us());
 
         // Pick the lowest usable run of every lane
-        uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS);
+        uint32_t transitions = fetched_transitions(bench, tally, 1);
         int allowance = static_cast<int>(bench.apb_read(1, reg::DRIFT) & 127);
         uint32_t failed = 0;
         for (int lane = 0; lane < RX_LANES; lane++) {
-            bench.apb_write(1, reg::SELECT, static_cast<uint32_t>(lane));
-            uint32_t word = pick_word(bench.apb_read(1, reg::MAP), (transitions >> lane) & 1, allowance, 0);
-            bench.apb_write(1, reg::PICK, word);
-            failed |= (word >> 31) << lane;
+            uint32_t pick = pick_word(fetched(bench, tally, 1, lane, word::MAP), (transitions >> lane) & 1, allowance, 0);
+            bench.apb_write(1, reg::PICK, pick);
+            uint32_t held = 0;
+            tally.check(bench.fetch(1, lane, word::PICK, &held, true) && held == pick,
+                        "lane " + std::to_string(lane) + " holds the stored pick");
+            failed |= (pick >> 31) << lane;
         }
         tally.check(failed == 1u << 5, "the rule fails only the closed lane 5 in round " + std::to_string(round));
         bench.apb_write(1, reg::CTRL, command::CONTINUE | settings);
@@ -757,24 +823,15 @@ void case_pick_timeout(const LaneFile &lanes, Tally &tally, uint64_t seed) {
 
     // A lane without a word clock shows no transition and no passing code
     bool done = false;
-    uint32_t transitions = bench.apb_read(1, reg::TRANSITIONS, &done);
-    completed = completed && done;
+    uint32_t transitions = fetched_transitions(bench, tally, 1, &completed);
     char text[160];
-    std::snprintf(text, sizeof text, "TRANSITIONS 0x%05x names every lane but lane 7, whose word clock is dead",
+    std::snprintf(text, sizeof text, "transitions 0x%05x name every lane but lane 7, whose word clock is dead",
                   transitions);
     tally.check(transitions == (ALL_LANES & ~(1u << 7)), text);
-    bench.apb_write(1, reg::SELECT, 7, &done);
-    completed = completed && done;
-    tally.check(bench.apb_read(1, reg::MAP, &done) == 0, "lane 7 passes no code");
-    completed = completed && done;
-    bench.apb_write(1, reg::SELECT, 3, &done);
-    completed = completed && done;
-    tally.check(bench.apb_read(1, reg::MAP, &done) != 0, "lane 3 passes some codes");
-    completed = completed && done;
-    bench.apb_write(1, reg::SELECT, RX_LANES, &done);
-    completed = completed && done;
-    tally.check(bench.apb_read(1, reg::MAP, &done) == 0, "MAP reads 0 for a lane past the spare");
-    completed = completed && done;
+    tally.check(fetched(bench, tally, 1, 7, word::MAP, &completed) == 0, "lane 7 passes no code");
+    tally.check(fetched(bench, tally, 1, 3, word::MAP, &completed) != 0, "lane 3 passes some codes");
+    tally.check(fetched(bench, tally, 1, RX_LANES, word::MAP, &completed) == 0,
+                "a pass map fetched past the spare reads 0");
 
     // Never continue, and poll until the sequence ends
     Status status;
@@ -934,6 +991,7 @@ double code_sort(Bench &bench, Tally &tally, phy_sort_result &sort, const phy_se
         tally.check(((sort.pass >> lane) & 1) == (dead ? 0 : 1), "sort result of lane " + std::to_string(lane));
     }
     tally.check(!bench.die[0].top->lb_en && !bench.die[0].top->rx_clk_en, "loopback and clock receiver parked");
+    check_fetches(bench, tally, 0, true);
     return time;
 }
 
@@ -953,6 +1011,7 @@ void case_code_cold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         check_codes(bench, tally, die, true);
         check_words(bench, tally, die, 64);
         check_registers(bench, tally, die);
+        check_fetches(bench, tally, die, true);
     }
 }
 
@@ -972,6 +1031,8 @@ void case_code_bad_lanes(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     tally.check(die1.lane_fail == ((1u << 3) | (1u << 9)), "LANE_FAIL names lanes 3 and 9");
     tally.check(die1.polls <= settings.train_timeout / 2u + 64u, "within the code's poll limit");
     expect_code_pass(bench, tally, results[0], 0, -1, true);
+    check_fetches(bench, tally, 0, true);
+    check_fetches(bench, tally, 1, true);
 }
 
 void case_code_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
@@ -986,6 +1047,24 @@ void case_code_no_ck8(const LaneFile &lanes, Tally &tally, uint64_t seed) {
     tally.check(results[0].outcome == PHY_FAIL && results[0].status.reason == PHY_REASON_NO_CLOCK,
                 "die 0 code ends in a fail status for want of a forwarded clock");
     tally.check(results[1].rounds == 0 && results[0].rounds == 0, "no pick wait without a clock");
+
+    // Counters of the die without a core clock: every fetch times out within the code's poll limit
+    Sequence counters = [&settings](const phy_port *port, phy_result *result) {
+        uint8_t count[DATA_LANES];
+        uint16_t locked = 0;
+        result->outcome = phy_read_counters(port, &settings, count, &locked);
+        return result->outcome;
+    };
+    long before = bench.die[1].fetches.invalid;
+    run_code(bench, tally, {1}, counters, results, "counters");
+    tally.check(results[1].outcome == PHY_TIMEOUT, std::string("die 1 counter fetch ends in a time-out (") +
+                                                     phy_outcome_name(results[1].outcome) + ")");
+    tally.check(bench.die[1].fetches.checked == 0 && bench.die[1].fetches.invalid == before,
+                "die 1 never saw a valid fetch");
+    Status status = bench.status(1);
+    tally.check(status.failed() && status.reason() == REASON_NO_CORE_CLOCK, "die 1 stays in its fail status");
+    check_fetches(bench, tally, 1, false);
+    check_fetches(bench, tally, 0, true);
 }
 
 // The watchdog set far beyond the code's poll limit, so only the code's own limit ends the wait
@@ -1044,6 +1123,7 @@ void case_code_wake_recentre(const LaneFile &lanes, Tally &tally, uint64_t seed)
     expect_code_pass(bench, tally, results[1], 1, 5, false);
     check_codes(bench, tally, 1, false);
     check_words(bench, tally, 1, 48);
+    check_fetches(bench, tally, 1, true);
 }
 
 std::string pick_lane_file(const std::string &folder, const std::string &corner) {

@@ -77,9 +77,9 @@ module reset_test;
 
     // Read the status register and the training code's registers without a core clock
     read_register(8'h04, "status read, no word clock");
-    read_register(8'h84, "MAP read, no word clock");
+    read_register(8'h80, "FETCH read, no word clock");
+    read_register(8'h84, "FETCH_DATA read, no word clock");
     read_register(8'h88, "PICK read, no word clock");
-    read_register(8'h8C, "TRANSITIONS read, no word clock");
 
     // Start the word clock and let the core leave reset
     word_clock_on = 1'b1;

@@ -67,24 +67,14 @@ module lane_train (
   assign hold_load  = op == OP_HOLD;
   assign hold_count = lane_off ? 4'd0 : argument[3:0] - phase;
 
-  // Code and the flags that the core reads, reset because the code drives a port and the core
-  // may read a flag before the first command
+  // Code and marker search, reset because the code drives a port and a search must not start by
+  // itself
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code        <= '0;
-      failed      <= 1'b0;
-      active      <= 1'b0;
-      hop         <= 1'b0;
-      lost        <= 1'b0;
-      seen        <= 1'b0;
-      seeing      <= 1'b0;
+      code   <= '0;
+      seeing <= 1'b0;
     end else begin
-      if (seeing && marker && !seen)
-        seen <= 1'b1;
-
       case (op)
-        OP_BEGIN: failed <= 1'b0;
-
         // Every lane to its next coarse code, or its next fine code beyond its run's ends
         OP_SET:
           if (!argument[5])
@@ -94,11 +84,6 @@ module lane_train (
           else
             code <= {pick_end, 2'b00} + 7'(argument[4:0] - 5'd2);
 
-        // A lane that passed every code, never toggled or has no usable run has failed
-        OP_PICK:
-          if (!argument[0])
-            failed <= !any_fail || !any_transition || !run_found;
-
         // Centre of the run's fine edges
         OP_CENTRE: begin
           logic [6:0] left_edge, right_edge;
@@ -107,11 +92,8 @@ module lane_train (
           code <= lane_off ? 7'd0 : 7'((8'(left_edge) + 8'(right_edge)) >> 1);
         end
 
-        OP_SEE: begin
+        OP_SEE:
           seeing <= argument[0];
-          if (argument[0])
-            seen <= 1'b0;
-        end
 
         OP_RC_SET: begin
           logic signed [8:0] target;
@@ -120,31 +102,20 @@ module lane_train (
             code <= target[6:0];
         end
 
-        // Judge this offset and move on to the next, or extend a cut run by one code
+        // Move on to the next offset of the window
         OP_RC_JUDGE:
           if (!argument[9]) begin
             logic signed [8:0] next_target;
             next_target = $signed({2'b00, rc_base}) + 9'($signed(argument[7:0])) + 9'sd1;
             if (!argument[8] && next_target >= 0 && next_target <= 127)
               code <= next_target[6:0];
-          end else if (active) begin
-            if (!recentre_pass || (argument[10] ? code == 7'd127 : code == 7'd0))
-              active <= 1'b0;
           end
 
-        // Follow a run that the window cut, from its lower end, then from its upper end
+        // Go to the cut end of the run, from which it is followed code by code
         OP_RC_EXTEND: begin
           logic [7:0] run_end;
-          logic checked;
           run_end = 8'(rc_best_start) + rc_best_length - 8'd1;
-          checked = !lane_off && rc_best_length != '0;
-          if (!argument[7]) begin
-            active <= checked && rc_best_start != 7'd0 && 8'(rc_best_start) + 8'(argument[6:0]) == 8'(rc_base);
-            code   <= rc_best_start;
-          end else begin
-            active <= checked && run_end < 8'd127 && run_end == 8'(rc_base) + 8'(argument[6:0]);
-            code   <= run_end[6:0];
-          end
+          code <= argument[7] ? run_end[6:0] : rc_best_start;
         end
 
         OP_RC_STEP:
@@ -160,30 +131,73 @@ module lane_train (
           hop_high = 7'd127 - argument[6:0];
           centre   = 8'(rc_best_start) + ((rc_best_length - 8'd1) >> 1);
           run_end  = 8'(rc_best_start) + rc_best_length - 8'd1;
-          hop  <= 1'b0;
-          lost <= 1'b0;
-          if (lane_off) begin
+          if (lane_off)
             code <= rc_base;
-          end else if (rc_best_length == '0) begin
-            lost <= 1'b1;
-          end else if (centre < 8'(argument[6:0]) || rc_best_start == 7'd0) begin
-            code <= centre[6:0] + ui;
-            hop  <= 1'b1;
-          end else if (centre > 8'(hop_high) || run_end == 8'd127) begin
-            code <= centre[6:0] - ui;
-            hop  <= 1'b1;
-          end else begin
-            code <= centre[6:0];
+          else if (rc_best_length != '0) begin
+            if (centre < 8'(argument[6:0]) || rc_best_start == 7'd0)
+              code <= centre[6:0] + ui;
+            else if (centre > 8'(hop_high) || run_end == 8'd127)
+              code <= centre[6:0] - ui;
+            else
+              code <= centre[6:0];
           end
         end
 
         default: ;
       endcase
-
-      // A stored pick carries the training code's fail decision
-      if (pick_store)
-        failed <= argument[16];
     end
+
+  // Flags that the core reads once a command has written them
+  always_ff @(posedge clk) begin
+    if (seeing && marker && !seen)
+      seen <= 1'b1;
+
+    case (op)
+      OP_BEGIN: failed <= 1'b0;
+
+      // A lane that passed every code, never toggled or has no usable run has failed
+      OP_PICK:
+        if (!argument[0])
+          failed <= !any_fail || !any_transition || !run_found;
+
+      OP_SEE:
+        if (argument[0])
+          seen <= 1'b0;
+
+      // End an extension at a failing code or a range end
+      OP_RC_JUDGE:
+        if (argument[9] && active && (!recentre_pass || (argument[10] ? code == 7'd127 : code == 7'd0)))
+          active <= 1'b0;
+
+      // Follow a run that the window cut, from its lower end, then from its upper end
+      OP_RC_EXTEND: begin
+        logic [7:0] run_end;
+        logic checked;
+        run_end = 8'(rc_best_start) + rc_best_length - 8'd1;
+        checked = !lane_off && rc_best_length != '0;
+        if (!argument[7])
+          active <= checked && rc_best_start != 7'd0 && 8'(rc_best_start) + 8'(argument[6:0]) == 8'(rc_base);
+        else
+          active <= checked && run_end < 8'd127 && run_end == 8'(rc_base) + 8'(argument[6:0]);
+      end
+
+      OP_RC_PICK: begin
+        logic [7:0] centre, run_end;
+        centre  = 8'(rc_best_start) + ((rc_best_length - 8'd1) >> 1);
+        run_end = 8'(rc_best_start) + rc_best_length - 8'd1;
+        lost <= !lane_off && rc_best_length == '0;
+        hop  <= !lane_off && rc_best_length != '0 &&
+                (centre < 8'(argument[6:0]) || rc_best_start == 7'd0 ||
+                 centre > 8'(7'd127 - argument[6:0]) || run_end == 8'd127);
+      end
+
+      default: ;
+    endcase
+
+    // A stored pick carries the training code's fail decision
+    if (pick_store)
+      failed <= argument[16];
+  end
 
   // Working registers of the sweep, the recentre and the marker phase, each written before it is read
   always_ff @(posedge clk) begin

@@ -703,8 +703,20 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         tally.check(maps[lane] == expected[lane], text);
     }
 
-    // Move the first lane that has a second usable run onto it
+    // Each lane's own pick is the rule's: the lowest usable run and the next run after it
     int allowance = static_cast<int>(bench.apb_read(1, reg::DRIFT) & 127);
+    for (int lane = 0; lane < RX_LANES; lane++) {
+        bool usable = !usable_runs(maps[lane], allowance).empty();
+        uint32_t own = fetched(bench, tally, 1, lane, word::PICK);
+        uint32_t rule = pick_word(maps[lane], true, allowance, 0);
+        bool own_failed = fetched(bench, tally, 1, lane, word::CODE) & word::OWN_FAILED;
+        char text[160];
+        std::snprintf(text, sizeof text, "lane %d own pick 0x%08x, the rule's 0x%08x, no usable run %d", lane, own,
+                      rule, own_failed);
+        tally.check(own_failed == !usable && (!usable || (own & 0x3F1F1F) == (rule & 0x3F1F1F)), text);
+    }
+
+    // Move the first lane that has a second usable run onto it
     int moved = -1;
     for (int lane = 0; lane < RX_LANES && moved < 0; lane++)
         if (lane != forced_fail && usable_runs(maps[lane], allowance).size() >= 2)

@@ -273,8 +273,6 @@ module phy_core (
       fetch_busy        <= 1'b0;
       fetch_count       <= '0;
       fetch_done_toggle <= 1'b0;
-      fetch_echo        <= '0;
-      fetch_word        <= '0;
       store_request     <= 1'b0;
     end else begin
       if (store_done)
@@ -283,8 +281,6 @@ module phy_core (
         fetch_seen    <= fetch_sync;
         fetch_busy    <= 1'b1;
         fetch_count   <= '0;
-        fetch_echo    <= {fetch_store, fetch_number, fetch_lane};
-        fetch_word    <= fetch_store ? 2'd2 : fetch_number[1:0];
         store_request <= fetch_store && fetch_lane <= 5'd16;
       end else if (fetch_busy && !store_request) begin
         // The word number reaches the slice and its word comes back in three cycles, a stored
@@ -297,10 +293,16 @@ module phy_core (
       end
     end
 
-  always_ff @(posedge clk_core)
+  // Request as served, and the word taken, each written before it is read
+  always_ff @(posedge clk_core) begin
+    if (!fetch_busy && fetch_sync != fetch_seen) begin
+      fetch_echo <= {fetch_store, fetch_number, fetch_lane};
+      fetch_word <= fetch_store ? 2'd2 : fetch_number[1:0];
+    end
     if (fetch_busy && fetch_count == 3'd5)
       fetch_data <= fetch_echo[4:0] > 5'd16 || (!fetch_echo[8] && fetch_echo[7:5] > 3'd3) ? '0
                                                                                            : readback[fetch_echo[4:0]];
+  end
 
   // Controls that leave the sequencer's own registers unchanged
   assign rx_release    = rx_rstb;
@@ -343,9 +345,6 @@ module phy_core (
       tx_map             <= 5'(NO_REPAIR);
       tx_version_reg     <= '0;
       tx_pending         <= 1'b0;
-      tx_pending_map     <= 5'(NO_REPAIR);
-      tx_pending_version <= '0;
-      tx_pending_index   <= '0;
       tx_word_index      <= '0;
       tx_marker_index    <= '0;
     end else begin
@@ -370,12 +369,17 @@ module phy_core (
             tx_pending     <= 1'b0;
           end
         end else if (receive_type == MSG_REPAIR) begin
-          tx_pending         <= 1'b1;
-          tx_pending_map     <= receive_payload[12:8];
-          tx_pending_index   <= receive_payload[7:4];
-          tx_pending_version <= receive_payload[3:1];
+          tx_pending <= 1'b1;
         end
       end
+    end
+
+  // Pending map, read only while tx_pending is set
+  always_ff @(posedge clk_core)
+    if (receive_sync != receive_seen && receive_type == MSG_REPAIR) begin
+      tx_pending_map     <= receive_payload[12:8];
+      tx_pending_index   <= receive_payload[7:4];
+      tx_pending_version <= receive_payload[3:1];
     end
 
   // Lane carried by each physical lane. The new map applies to the named marker, which already

@@ -76,8 +76,8 @@ module phy_logic (
     .marker_phase(marker_phase[16:0]), .readback(readback[16:0]));
 
   // Slices 0 to 16 carry the data lanes and the spare, slice 17 the clock lane. The clock lane's
-  // receive side is unused, so its word clock and byte are tied low and its checker is never
-  // cleared or read; the core takes rx_word_clk[17] for its clock-present detector.
+  // receive side, code and counter are unused, so its word clock and byte are tied low, and the
+  // core takes rx_word_clk[17] for its clock-present detector.
   for (genvar lane = 0; lane < TX_LANES; lane++) begin : lanes
     localparam bit DATA = lane < RX_LANES;
 

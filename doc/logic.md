@@ -107,7 +107,7 @@ A register has an asynchronous reset only where its state needs one, because the
 
 Every access completes in its access phase, whether or not the core clock runs. The repair map and the other sequence results are captured when a sequence ends. Every CTRL write stores bits 8 to 10, so you should write continue together with the bits that the sequence started with.
 
-A lane's own words are fetched, never waited for. You write the lane and word number to FETCH, poll FETCH until bit 31 (valid) is set with the echo equal to your request, and read FETCH_DATA. The request crosses into the core clock through a toggle, the core sends the word number to every slice and takes the selected slice's readback word, and the word returns with the request echoed through a second toggle, in about 60 ns. FETCH_DATA reads all ones until the fetch is valid, so a counter never reads a false 0, and a die whose core clock is dead answers every access but never sets valid. To store a pick, you write it to PICK and then write FETCH with bit 16 set and the lane's number. The store completes as a fetch of word 2 of that lane, which you compare with the pick written. A lane number above 16 or a word number above 3 completes with the word 0. You should read counters while no sequence is counting, for example after sort-done.
+A lane's own words are fetched, never waited for. You write the lane and word number to FETCH, poll FETCH until bit 31 (valid) is set with the echo equal to your request, and read FETCH_DATA. The request crosses into the core clock through a toggle, the core sends the word number to every slice and takes the selected slice's readback word, and the word returns with the request echoed through a second toggle, about five register clocks after the write. FETCH_DATA reads all ones until the fetch is valid, so a counter never reads a false 0, and a die whose core clock is dead answers every access but never sets valid. To store a pick, you write it to PICK and then write FETCH with bit 16 set and the lane's number. The store completes as a fetch of word 2 of that lane, which you compare with the pick written. A lane number above 16 or a word number above 3 completes with the word 0. You should read counters while no sequence is counting, for example after sort-done.
 
 | Address | Name | Access | Contents | Reset |
 |---|---|---|---|---|

@@ -180,12 +180,12 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 10.53 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` |
-| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.50 µs | same run |
-| Cold training on the sequencer's own picks, from the first command until both dies pass | 9.48 µs | case `S1_cold_tt` |
-| Wake on the sequencer's own picks | 0.57 µs | case `R2_R3_S3_wake`, first wake |
+| Cold training by the training code on both dies, one repair, from the first command until the later die's code reads the pass | 13.15 µs | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt` |
+| Wake by the training code with codes kept, from the first command until the later die's code reads the pass | 0.46 µs | same run |
+| Cold training on the sequencer's own picks, from the first command until both dies pass | 7.70 µs | case `S1_cold_tt` |
+| Wake on the sequencer's own picks | 0.52 µs | case `R2_R3_S3_wake`, first wake |
 
-These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files, and are model figures. The sequence lengths do not depend on the lane file, so the three corners give the same cold training and wake times. Serving the pick wait adds about 1 µs to cold training. The specification allows 16 µs for cold training and 1 µs for a wake. The training code and its timing are described in the training code guide (`doc/firmware.md`).
+These times come from the Verilated logic with `clk_apb` at 100 MHz and a 2 ns core clock, on the link model's lane files, and are model figures. The sequence lengths do not depend on the lane file, so the three corners give the same cold training and wake times. Serving the pick wait through the fetch, three fetches and a PICK write for each of the 17 lanes, adds about 5 µs to cold training. The specification allows 16 µs for cold training and 1 µs for a wake. The training code and its timing are described in the training code guide (`doc/firmware.md`).
 
 ## Sideband
 
@@ -234,7 +234,7 @@ A whole-word check takes the 16 logical lanes of one core cycle from the FIFO ou
 
 | Figure | Value | Run |
 |---|---|---|
-| failures, checks | 0 of 5,862 | `signoff sim signoff/lane.toml logic --corner tt` at commit 805ea58 |
+| failures, checks | 0 of 6,258 | `signoff sim signoff/lane.toml logic --corner tt` at commit 5325766 |
 | highest FIFO fill, fill less the hold, largest hold | 5, 4 and 1 of 8 words | same run |
 | unknown outputs of the reset test | 0 | same run |
 

@@ -699,7 +699,7 @@ void case_pick_hold(const LaneFile &lanes, Tally &tally, uint64_t seed) {
         uint32_t echo = bench.apb_read(1, reg::FETCH);
         tally.check(echo == (fetch::VALID | static_cast<uint32_t>(lane)), "FETCH echoes lane " + std::to_string(lane));
         char text[160];
-        std::snprintf(text, sizeof text, "lane %d MAP 0x%08x, bench saw 0x%08x", lane, maps[lane], expected[lane]);
+        std::snprintf(text, sizeof text, "lane %d pass map 0x%08x, bench saw 0x%08x", lane, maps[lane], expected[lane]);
         tally.check(maps[lane] == expected[lane], text);
     }
 

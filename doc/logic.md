@@ -68,7 +68,7 @@ In steady reading a FIFO holds at most 4 of its 8 words as its write side counts
 
 ## Size
 
-The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own, and its `synth_stat.txt` gives the figures below. The slice was synthesised from `flow/slice.mk` alone. The core is the top's own cells, with the 18 slices as black boxes; it was synthesised from `flow/config.mk` with `SYNTH_BLACKBOXES=lane_slice` and the slice's views left out on the command line, because the top's usual run reads the slice's slow view from a finished slice flow. Both were run on the logic of commit 5325766.
+The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own, and its `synth_stat.txt` gives the figures below. The slice's figures come from `flow/slice.mk`'s synthesis, and the core's from the top's (`flow/config.mk`), which takes the 18 slices as black boxes from the slice's slow view, so its cells are the core's. Both were run on the logic of commit 5325766.
 
 | Level | ASAP7 cells | Area | Flip-flops | Tie cells | Budget |
 |---|---|---|---|---|---|

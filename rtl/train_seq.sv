@@ -166,7 +166,7 @@ module train_seq (
 
   // Alignment
   logic [4:0] reference;
-  logic [3:0] reference_phase, latest, target;
+  logic [3:0] latest, target;
   logic [16:0][3:0] relative;
   logic [7:1] later;
   logic too_far;
@@ -250,11 +250,6 @@ module train_seq (
       use_picks        <= 1'b0;
       picked           <= 1'b0;
       pick_toggle      <= 1'b0;
-      fine             <= 1'b0;
-      step             <= '0;
-      reference_phase  <= '0;
-      target           <= '0;
-      too_far          <= 1'b0;
       reading          <= 1'b0;
       rx_map_reg       <= 5'(NO_REPAIR);
       rx_version_reg   <= '0;
@@ -262,14 +257,9 @@ module train_seq (
       pending_version  <= '0;
       pending_index    <= '0;
       commit_armed     <= 1'b0;
-      rc_offset        <= '0;
-      rc_hop           <= 1'b0;
       rc_extending     <= 1'b0;
       rc_right         <= 1'b0;
       rc_jump          <= 1'b0;
-      rc_lost          <= 1'b0;
-      lock_count       <= '0;
-      sort_count       <= '0;
       rx_rstb          <= 1'b0;
       rx_clk_en        <= 1'b0;
       lb_en            <= 1'b0;
@@ -425,8 +415,6 @@ module train_seq (
             commit_armed   <= 1'b0;
             check_mode     <= CHECK_SWEEP;
             check_prbs31   <= 1'b0;
-            fine           <= 1'b0;
-            step           <= '0;
             op_next        = OP_BEGIN;
             if (attempts == 4'(MAX_ATTEMPTS)) begin
               result_ok <= 1'b0;
@@ -493,7 +481,6 @@ module train_seq (
           end
 
           S_STEP_RESULT: begin
-            step <= step + 5'd1;
             if (!fine && step == 5'd31)
               state <= state_t'(use_picks ? S_PICK_WAIT : S_COARSE_PICK);
             else if (fine && step == 5'd5)
@@ -525,8 +512,6 @@ module train_seq (
             end else if (elapsed == 16'(ROUND_TRIP)) begin
               picked    <= 1'b0;
               lane_fail <= train_failed;
-              fine      <= 1'b1;
-              step      <= '0;
               state     <= S_STEP_SET;
             end
           end
@@ -598,20 +583,13 @@ module train_seq (
               op_next = OP_SEE;
             end else if (elapsed == 16'(SEE_WORDS + ROUND_TRIP)) begin
               lane_fail <= lane_fail | ~marker_seen;
-              too_far   <= 1'b0;
               state     <= S_ALIGN_LATEST;
             end
           end
 
-          // Phase that every lane must be held back to
-          S_ALIGN_LATEST: begin
-            reference_phase <= marker_phase[reference];
-            target          <= marker_phase[reference] + latest;
-            for (int lane = 0; lane < 17; lane++)
-              if (!lane_fail[lane] && latest - relative[lane] > 4'(MAX_STALL))
-                too_far <= 1'b1;
+          // Phase that every lane must be held back to, taken in the working registers below
+          S_ALIGN_LATEST:
             state <= S_ALIGN_DELAY;
-          end
 
           // Every slice sets its own hold from its phase. Every lane goes on reading meanwhile,
           // so their offsets keep until the holds start together.
@@ -704,15 +682,9 @@ module train_seq (
           // where they load their seeds.
           S_LOCK: begin
             check_mode <= sort_mode ? CHECK_SORT : CHECK_LOCKED;
-            if (fresh)
-              lock_count <= '0;
-            else if (lock_count != '0)
-              lock_count <= lock_count + 6'd1;
-            else if (elapsed >= 16'(SETTLE_WORDS) && word_index == 4'(15 - COMMAND_DELAY)) begin
+            if (!fresh && lock_count == '0 && elapsed >= 16'(SETTLE_WORDS) && word_index == 4'(15 - COMMAND_DELAY))
               check_clear <= 1'b1;
-              lock_count  <= 6'd1;
-            end
-            if (lock_count == 6'(LOCK_WORDS + ROUND_TRIP - 1))
+            if (!fresh && lock_count == 6'(LOCK_WORDS + ROUND_TRIP - 1))
               state <= S_LOCK_RESULT;
           end
 
@@ -762,7 +734,6 @@ module train_seq (
           S_RC_BEGIN: begin
             op_next      = OP_RC_BEGIN;
             check_mode   <= CHECK_LOCKED;
-            rc_offset    <= -$signed({1'b0, recentre_window});
             after_relock <= S_RC_BEGIN;
             after_lock   <= S_FINISH;
             state        <= S_RC_SET;
@@ -791,7 +762,6 @@ module train_seq (
               if (rc_extending) begin
                 state <= S_RC_EXT_SET;
               end else begin
-                rc_offset <= rc_offset + 8'sd1;
                 rc_right  <= 1'b0;
                 state     <= state_t'(rc_offset == $signed({1'b0, recentre_window}) ? S_RC_EXTEND : S_RC_SETTLE);
               end
@@ -828,9 +798,7 @@ module train_seq (
               op_next       = OP_RC_PICK;
               argument_next = 17'(hop_margin);
             end else if (elapsed == 16'(ROUND_TRIP)) begin
-              rc_hop  <= train_hop != '0;
-              rc_lost <= train_lost != '0;
-              state   <= S_RC_DECIDE;
+              state <= S_RC_DECIDE;
             end
           end
 
@@ -852,7 +820,6 @@ module train_seq (
           S_SORT_START: begin
             local_pattern <= PAT_SORT;
             check_mode    <= CHECK_SORT;
-            sort_count    <= '0;
             if (elapsed == 16'd16) begin
               counting <= 1'b1;
               state    <= S_SORT_RUN;
@@ -860,7 +827,6 @@ module train_seq (
           end
 
           S_SORT_RUN: begin
-            sort_count <= sort_count + 16'd1;
             if (sort_count == sort_words)
               state <= S_SORT_DONE;
           end
@@ -906,5 +872,65 @@ module train_seq (
       train_op       <= op_next;
       train_argument <= argument_next;
     end
+
+  // Working registers of the sweep, alignment, recentre, locked check and sort, each written in
+  // the state that starts its use, so they need no reset
+  always_ff @(posedge clk) begin
+    if (abort_sync == abort_seen)
+      case (state)
+        S_COLD_BEGIN: begin
+          fine <= 1'b0;
+          step <= '0;
+        end
+
+        S_STEP_RESULT:
+          step <= step + 5'd1;
+
+        S_COARSE_PICK:
+          if (!fresh && elapsed == 16'(ROUND_TRIP)) begin
+            fine <= 1'b1;
+            step <= '0;
+          end
+
+        S_ALIGN_LATEST: begin
+          logic far;
+          far = 1'b0;
+          for (int lane = 0; lane < 17; lane++)
+            if (!lane_fail[lane] && latest - relative[lane] > 4'(MAX_STALL))
+              far = 1'b1;
+          target  <= marker_phase[reference] + latest;
+          too_far <= far;
+        end
+
+        S_LOCK:
+          if (fresh)
+            lock_count <= '0;
+          else if (lock_count != '0)
+            lock_count <= lock_count + 6'd1;
+          else if (elapsed >= 16'(SETTLE_WORDS) && word_index == 4'(15 - COMMAND_DELAY))
+            lock_count <= 6'd1;
+
+        S_RC_BEGIN:
+          rc_offset <= -$signed({1'b0, recentre_window});
+
+        S_RC_DWELL:
+          if (elapsed == 16'(RC_JUDGE_AT) && !rc_extending)
+            rc_offset <= rc_offset + 8'sd1;
+
+        S_RC_PICK:
+          if (!fresh && elapsed == 16'(ROUND_TRIP)) begin
+            rc_hop  <= train_hop != '0;
+            rc_lost <= train_lost != '0;
+          end
+
+        S_SORT_START:
+          sort_count <= '0;
+
+        S_SORT_RUN:
+          sort_count <= sort_count + 16'd1;
+
+        default: ;
+      endcase
+  end
 
 endmodule

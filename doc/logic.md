@@ -68,15 +68,15 @@ In steady reading a FIFO holds at most 4 of its 8 words as its write side counts
 
 ## Size
 
-The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own, and its `synth_stat.txt` gives the figures below. The slice's figures come from `flow/slice.mk`'s synthesis, and the core's from the top's (`flow/config.mk`), which takes the 18 slices as black boxes from the slice's slow view, so its cells are the core's. Both were run on the logic of commit 5325766.
+The stock flow's synthesis (`make synth` with the slang front end, the slow-corner Liberty and `ABC_CLOCK_PERIOD_IN_PS = 500`, Yosys 0.69) maps each level on its own, and its `synth_stat.txt` gives the figures below. The slice's figures come from `flow/slice.mk`'s synthesis, and the core's from the top's (`flow/config.mk`), which takes the 18 slices as black boxes from the slice's slow view, so its cells are the core's. Both were run on the logic of commit c1ee35f.
 
 | Level | ASAP7 cells | Area | Flip-flops | Tie cells | Budget |
 |---|---|---|---|---|---|
 | `lane_slice` | 4,562 | 668.5 µm² | 857, of which 435 without a reset | 1 | 5,000 cells, 50 µm wide |
-| `phy_core` | 6,985 | 979.4 µm² | 1,128, of which 282 without a reset | 2 | 8,000 cells |
-| 18 slices and the core | 89,101 | 13,011.8 µm² | 16,554 | | |
+| `phy_core` | 7,007 | 976.6 µm² | 1,128, of which 325 without a reset | 2 | 8,000 cells |
+| 18 slices and the core | 89,123 | 13,009.0 µm² | 16,554 | | |
 
-A slice holds its lane's training (`lane_train`), which took it from 3,270 cells to 4,562, and the core lost every lane's sweep, pick and recentre registers and the serial passes over them, which took it from 21,496 cells and 3,558 flip-flops to 6,985 and 1,128. A flip-flop with a reset is the kit's set-and-reset flip-flop (DFFASRHQNx1), and one without is DFFHQx4.
+A slice holds its lane's training (`lane_train`), which took it from 3,270 cells to 4,562, and the core lost every lane's sweep, pick and recentre registers and the serial passes over them, which took it from 21,496 cells and 3,558 flip-flops to 7,007 and 1,128. A flip-flop with a reset is the kit's set-and-reset flip-flop (DFFASRHQNx1), and one without is DFFHQx4.
 
 ## Ports
 

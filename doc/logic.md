@@ -242,7 +242,7 @@ A whole-word check takes the 16 logical lanes of one core cycle from the FIFO ou
 
 | Figure | Value | Run |
 |---|---|---|
-| failures, checks | 0 of 6,258 | `signoff sim signoff/lane.toml logic --corner tt` at commit 5325766 |
+| failures, checks | 0 of 6,258 | `signoff sim signoff/lane.toml logic --corner tt` at commit c1ee35f |
 | highest FIFO fill, fill less the hold, largest hold | 5, 4 and 1 of 8 words | same run |
 | unknown outputs of the reset test | 0 | same run |
 

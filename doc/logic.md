@@ -30,7 +30,7 @@ Repair is carried as lane numbers, and no word crosses between slices. Under a r
 
 ## Slices and core
 
-Every signal between a slice and the core is registered at both ends on `clk_core`, so a wire across the strip of slices has a whole core period. A control set by the sequencer in one core cycle acts in the slice two cycles later, and the slice's status reaches the sequencer two cycles after the lane shows it, so a round trip takes four core cycles. Every wait of the sequencer that depends on an answer from the lanes counts these cycles. The static controls (codes, lane enables, `rx_release`) are registered in the same way and are false paths in timing.
+Every signal between a slice and the core is registered at both ends on `clk_core`, so a wire across the strip of slices has a whole core period. A control set by the sequencer in one core cycle acts in the slice two cycles later, and the slice's status reaches the sequencer two cycles after the lane shows it, so a round trip takes four core cycles. Every wait of the sequencer that depends on an answer from the lanes counts these cycles. The static controls (lane enables, `rx_release`) are registered in the same way, and they and the codes that `lane_train` drives are false paths in timing.
 
 The loops that must close within a cycle or two stay inside the slice:
 
@@ -50,7 +50,7 @@ The clock lane's slice is the same block. The core gives it lane number 17 on `t
 | `tx_word`, `tx_en` | out | 8, 1 | `tx_word_clk`, static | transmit byte and enable (low only on the clock lane's slice while it is stopped) |
 | `rx_word` | in | 8 | `rx_word_clk` | received byte |
 | `dsk_code`, `rx_en` | out | 7, 1 | static | deskew code from `lane_train`, receiver enable |
-| `lane_off` | in | 1 | `clk_core`, static | receiver off on a failed lane; clock lane stopped on slice 17 |
+| `lane_off` | in | 1 | `clk_core`, static | receiver off on a failed lane, and the clock lane's stop on slice 17 |
 | `train_op`, `train_argument`, `pick_store` | in | 4, 17, 1 | `clk_core` | command to `lane_train`, and the store of the training code's pick into this slice |
 | `fetch_word` | in | 2 | `clk_core` | number of the readback word |
 | `tx_lane`, `tx_pattern`, `tx_index`, `tx_marker`, `tx_version` | in | 5, 2, 4, 4, 3 | `clk_core` | generator: lane carried (17 for the clock lane), pattern, word index, marker index, map version |

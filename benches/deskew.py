@@ -46,10 +46,12 @@ CLEAN = 100e-12
 DELAY_BOUND_BASE = 150e-12
 DELAY_BOUND_SLOPE = 22e-12
 TAIL = 50e-12
-# Step the code bits 5 ps apart, as flip-flops with unequal wires would, because bits switching
-# together stopped the time step on the vdd branch: five at one instant at ff (coarse tap 9 to
-# 10), and four 2 ps apart at ss with doubled wire (code 55 to 56).
+# Step the code bits 5 ps apart, as flip-flops with unequal wires would
 BIT_STAGGER = 5e-12
+# Feed each code inverter through a resistor, as the clock is fed. A PWL source straight on its
+# gate put the gate capacitance between two ideal sources (the code bit and vdd), and the time
+# step then stopped on the vdd branch after code changes at tt with doubled wire.
+CODE_SOURCE_OHMS = 50.0
 
 PROBES = ["v(in)", "v(out)"]
 DONE = "deskew analysis done"
@@ -133,11 +135,12 @@ def write_deck(folder, header, netlist, codes, vdd):
         "Rck ck_src ck_drv {50*rscale}",
         "Xdrv 0 vdd ck_drv in INVx2_ASAP7_75t_R",
         "",
-        "* Code bits through kit inverters",
+        "* Code bits through kit inverters, each fed through a resistor as the clock is",
     ]
     for bit in range(BITS):
         lines.append(f"Vcode{bit} code{bit}_src 0 PWL({pwl(code_points(bit, bursts, vdd), vdd)})")
-        lines.append(f"Xcode{bit} 0 vdd code{bit}_src code{bit} INVx2_ASAP7_75t_R")
+        lines.append(f"Rcode{bit} code{bit}_src code{bit}_drv {CODE_SOURCE_OHMS:g}")
+        lines.append(f"Xcode{bit} 0 vdd code{bit}_drv code{bit} INVx2_ASAP7_75t_R")
     ports = " ".join(f"code{bit}" for bit in range(BITS))
     lines += [
         "",

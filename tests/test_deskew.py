@@ -154,6 +154,20 @@ def test_code_bits_are_lsb_first():
     assert deskew.code_levels(64) == [0, 0, 0, 0, 0, 0, 1]
 
 
+def test_no_source_drives_an_inverter_gate_directly(tmp_path):
+    deck, _ = deskew.write_deck(tmp_path, Path("header.spice"), Path("cells.spice"), [7, 8], VDD)
+    lines = deck.read_text().splitlines()
+    sources = {line.split()[1] for line in lines if line.startswith("V")}
+    gates = [line.split()[3] for line in lines if line.startswith("X") and line.endswith("INVx2_ASAP7_75t_R")]
+    resistors = {line.split()[2]: line.split()[1] for line in lines if line.startswith("R")}
+    assert len(gates) == deskew.BITS + 1
+    for gate in gates:
+        assert gate not in sources
+        assert resistors[gate] in sources
+    for bit in range(deskew.BITS):
+        assert f"Rcode{bit} code{bit}_src code{bit}_drv {deskew.CODE_SOURCE_OHMS:g}" in lines
+
+
 def test_clock_bursts_start_rising():
     bursts = deskew.plan([0, 8])
     points = deskew.clock_points(bursts, VDD)

@@ -88,7 +88,7 @@ The figures at ss with wscale = 2 come from `build/signoff/w2.deskew.ss2`. In it
 
 ## Testbench
 
-`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter, the bits 5 ps apart. The supply ramps from zero and the transient starts without an operating point.
+`benches/deskew.py` drives `in` through a kit inverter (INVx2_ASAP7_75t_R) from a PWL clock of 8 GHz with 15 ps edges, and each code bit through its own kit inverter, fed through 50 Ω as the clock is, the bits 5 ps apart. The supply ramps from zero and the transient starts without an operating point.
 
 The codes of one coarse tap share one clock burst. The line is empty when a burst starts, so the output edges of a burst pair with its input edges in order, however long the line is. Inside a burst only the fine loads change, each code held for two clock periods, and an output edge is read as the new code's only if it leaves at least 100 ps after the change. The first code of a burst is held for the bench's delay bound of its tap (150 ps plus 22 ps a tap) and two more periods. The multiplexer changes over in the gap between bursts, which is as long as the delay bound. The bench reads the last rising and the last falling edge of each code and the swing of the high and low phases that end at them.
 

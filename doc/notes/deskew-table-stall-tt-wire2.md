@@ -1,0 +1,30 @@
+# Deskew table deck stops at tt with doubled wire
+
+`make lane` runs the lane at tt and again at tt with wscale = 2. On a fresh clone the run with doubled wire ended in an error in its model part, while the run at tt gave every figure. The model asks the deskew bench's `delay_table` for the first and last code of every coarse tap (32 codes), and that deck stopped at 11.615 ns with "Timestep too small; time = 1.1615e-08, timestep = 1.25e-24: trouble with node "vdd#branch"". The model bench alone at the same condition (`signoff sim signoff/lane.toml model --corner tt --at wscale=2`) stopped in the same way, and so did the deck run by itself outside signoff.
+
+## Cause
+
+11.615 ns is the change from code 79 to code 80, in the gap between two clock bursts with the line at rest. Bits 0 to 3 fall and bit 4 rises, 5 ps apart, and tap 9 gives way to tap 10. The run stopped at the first corner of the code0 source. After that corner the accepted steps were about 5e-23 s long (code0's source had moved 2 pV), and after a few of them every step was rejected until the step fell below the minimum.
+
+Each code bit came from a PWL source straight on the gate of its kit inverter, whose source pins sit on the line's vdd, also an ideal source. The inverter's gate capacitance therefore sat between two ideal sources with no node between them. The clock already came through 50 Ω. The earlier stops of this deck were all at code changes and all on a supply branch: at ff with five bits at one instant (note "Deskew table deck stops at a coarse change at ff"), at ss with doubled wire with the bits 2 ps apart (note "Deskew table deck stops at ss with doubled wire"), and with a 0 V source on vss (note "deskew bench: a 0 V vss source and the operating point"). Each was avoided by moving the edges in time, and this one appeared at a change where the 5 ps spacing did not help.
+
+The vdd current of this deck alternates by 0.4 to 1.6 µA from one 1 ps step to the next in the quiet gaps, the trapezoidal rule's ringing. It is the same with the resistor below, so the resistor does not act through it.
+
+## Fix
+
+Each code source now feeds its inverter through 50 Ω (`CODE_SOURCE_OHMS` in `benches/deskew.py`), as the clock source does. The 5 ps spacing of the bits stays. The codes are static in the product, and every delay is read at least 100 ps after the last bit has settled, so the resistor must not move any delay. No tolerance, maximum step or integration method was changed.
+
+## Runs
+
+The 32-code deck was written by `benches/deskew.py` with the header and netlist that signoff wrote for the model at tt with wscale = 2 (and the same header with wscale = 1), and run outside signoff, one ngspice thread each.
+
+| Deck | wscale | Result |
+|---|---|---|
+| without the resistor, bits 5 ps apart | 2 | stops at 11.615 ns (code 79 to 80) |
+| without the resistor, bits at one instant | 2 | stops at 7.832 ns (code 55 to 56) |
+| with the resistor, bits 5 ps apart | 2 | finishes, 56.0 ps at code 0, 227.4 ps at code 127 |
+| with the resistor, bits at one instant | 2 | finishes, every delay within 0.001 ps of the run above |
+| without the resistor, bits 5 ps apart | 1 | finishes, 50.74 ps at code 0, 207.69 ps at code 127 |
+| with the resistor, bits 5 ps apart | 1 | finishes, every delay, rising and falling, within 0.0006 ps of the run above |
+
+With the fix, `signoff sim -j 1 signoff/lane.toml model --corner tt` ran the model at tt with wscale = 2 to its end (10.3 minutes), with the same delay table in its log, and the run folders are under `build/signoff/model.tt`.

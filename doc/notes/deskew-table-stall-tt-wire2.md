@@ -27,4 +27,6 @@ The 32-code deck was written by `benches/deskew.py` with the header and netlist 
 | without the resistor, bits 5 ps apart | 1 | finishes, 50.74 ps at code 0, 207.69 ps at code 127 |
 | with the resistor, bits 5 ps apart | 1 | finishes, every delay, rising and falling, within 0.0006 ps of the run above |
 
-With the fix, `signoff sim -j 1 signoff/lane.toml model --corner tt` ran the model at tt with wscale = 2 to its end (10.3 minutes), with the same delay table in its log, and the run folders are under `build/signoff/model.tt`.
+With the fix, `signoff sim -j 1 signoff/lane.toml model --corner tt --out build/signoff/model.tt` ran the model at tt with wscale = 2 to its end in 10.3 minutes, with the delay table above in its log. There the logic trained code 59 and the timing margin was 0.3968 UI, with a clock path duty error of 0.041 ps. At tt with wscale = 1 the same command gave the tt figures of the Results table, from the CI run at cd93d27: code 26, timing margin 0.3969 UI, cold training 10.53 µs, wake 0.50 µs, statistical eye 402.5 mV and 0.512 UI, duty error 0.459 ps, channel loss 2.17 dB and no sort errors.
+
+The deskew bench's own sweep of 128 codes uses the same deck. With the resistor, `signoff sim -D sweep_jobs=2 signoff/lane.toml deskew --corner tt --at wscale=1 --out build/signoff/deskew.tt` gave a largest step of 1.436 ps, a smallest step of 0.812 ps, a range of 156.95 ps and 50.74 ps at code 0, the figures of the Results table (1.44, 0.81, 157.0 and 50.7 ps). The bench was not run at ss or ff with the resistor.

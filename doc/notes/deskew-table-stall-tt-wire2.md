@@ -6,13 +6,13 @@
 
 11.615 ns is the change from code 79 to code 80, in the gap between two clock bursts with the line at rest. Bits 0 to 3 fall and bit 4 rises, 5 ps apart, and tap 9 gives way to tap 10. The run stopped at the first corner of the code0 source. After that corner the accepted steps were about 5e-23 s long (code0's source had moved 2 pV), and after a few of them every step was rejected until the step fell below the minimum.
 
-Each code bit came from a PWL source straight on the gate of its kit inverter, whose source pins sit on the line's vdd, also an ideal source. The inverter's gate capacitance therefore sat between two ideal sources with no node between them. The clock already came through 50 Ω. The earlier stops of this deck were all at code changes and all on a supply branch: at ff with five bits at one instant (note "Deskew table deck stops at a coarse change at ff"), at ss with doubled wire with the bits 2 ps apart (note "Deskew table deck stops at ss with doubled wire"), and with a 0 V source on vss (note "deskew bench: a 0 V vss source and the operating point"). Each was avoided by moving the edges in time, and this one appeared at a change where the 5 ps spacing did not help.
+Each code bit came from a PWL source straight on the gate of its kit inverter, whose source pins sit on the line's vdd, also an ideal source. The inverter's gate capacitance therefore sat between two ideal sources with no node between them, so each code edge drove its charging current straight into the vdd branch. The clock already came through 50 Ω. The earlier stops of this deck were all at code changes and all on a supply branch: at ff with five bits at one instant (note "Deskew table deck stops at a coarse change at ff"), at ss with doubled wire with the bits 2 ps apart (note "Deskew table deck stops at ss with doubled wire"), and with a 0 V source on vss (note "deskew bench: a 0 V vss source and the operating point"). The first two were avoided by moving the bits apart in time, and this one came at a change where the 5 ps spacing did not help.
 
 The vdd current of this deck alternates by 0.4 to 1.6 µA from one 1 ps step to the next in the quiet gaps, the trapezoidal rule's ringing. It is the same with the resistor below, so the resistor does not act through it.
 
 ## Fix
 
-Each code source now feeds its inverter through 50 Ω (`CODE_SOURCE_OHMS` in `benches/deskew.py`), as the clock source does. The 5 ps spacing of the bits stays. The codes are static in the product, and every delay is read at least 100 ps after the last bit has settled, so the resistor must not move any delay. No tolerance, maximum step or integration method was changed.
+Each code source now feeds its inverter through 50 Ω (`CODE_SOURCE_OHMS` in `benches/deskew.py`), as the clock source does. The 5 ps spacing of the bits stays. The codes are static in the product, and every delay is read at least 100 ps after the last bit has settled, so the resistor should move no delay. No tolerance, maximum step or integration method was changed.
 
 ## Runs
 

@@ -30,3 +30,5 @@ The 32-code deck was written by `benches/deskew.py` with the header and netlist 
 With the fix, `signoff sim -j 1 signoff/lane.toml model --corner tt --out build/signoff/model.tt` ran the model at tt with wscale = 2 to its end in 10.3 minutes, with the delay table above in its log. There the logic trained code 59 and the timing margin was 0.3968 UI, with a clock path duty error of 0.041 ps. At tt with wscale = 1 the same command gave the tt figures of the Results table, from the CI run at cd93d27: code 26, timing margin 0.3969 UI, cold training 10.53 µs, wake 0.50 µs, statistical eye 402.5 mV and 0.512 UI, duty error 0.459 ps, channel loss 2.17 dB and no sort errors.
 
 The deskew bench's own sweep of 128 codes uses the same deck. With the resistor, `signoff sim -D sweep_jobs=2 signoff/lane.toml deskew --corner tt --at wscale=1 --out build/signoff/deskew.tt` gave a largest step of 1.436 ps, a smallest step of 0.812 ps, a range of 156.95 ps and 50.74 ps at code 0, the figures of the Results table (1.44, 0.81, 157.0 and 50.7 ps). The bench was not run at ss or ff with the resistor.
+
+`make lane` then ended in success, with every row met, in 30 minutes for its two runs side by side (run folders under `build/signoff/lane.sim.lane`). At tt it compared 171 bits with no error, with an eye of 463.78 mV and 0.8666 UI, code 26, the sampling edge 4.55 ps from the eye centre and 0.1981 pJ/bit, the figures of the Results table. At tt with wscale = 2 it compared 164 bits with no error, with an eye of 433.3 mV and 0.8362 UI, code 59, 3.94 ps and 0.2077 pJ/bit.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5, and a fourth, of the logic split into lane slices and a core and of the CI budget, added W1 to W5. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5, a fourth, of the logic split into lane slices and a core and of the CI budget, added W1 to W5, and a fifth, of each lane's training moved into its slice, added X1 to X3 from a reading of the first routed top and Y1 to Y4 from a reviewer of the change. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,38 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Budgets of 3,500 and 25,000 ASAP7 cells, measured from the flow's synthesis of the split logic.
      - Bench ``flow_slice`` prints the slice's count (3,270 cells, 501.9 µm²). The top's synthesis gave 21,496 cells for the core (``flow/run.sh top``).
+   * - X1
+     - Routed top timed flat at the slow corner. The clock lane's word came from one register in the core, whose four 1 bits shared one reset gate 21 µm from the ports, so it missed setup by 7.3 ps, and the top's repair could not move it.
+     - high
+     - The clock lane is an 18th ``lane_slice`` at its place between lanes 7 and 8, the same block as every data lane. It sends 0xAA words when its generator carries lane 17, from the slice's own byte register beside each port, and its receive side, code and counter are unused.
+     - Bench ``flow`` (in CI), setup slack of the assembled logic at the slow corner (row ``flow_setup``).
+   * - X2
+     - Top's detailed routing. The core held every lane's sweep, pick, recentre and status (about 3,000 of its 3,559 flip-flops), and the router's time and memory followed the core's cells: 32 minutes and 18.7 GB against 12 GB a step.
+     - high
+     - Each lane's training state lives in its slice (``lane_train``), and the core keeps only the common sequence, the registers, the sideband and the repair map. The top's detailed router runs with jemalloc, which hands each batch's freed memory back.
+     - Bench ``flow`` prints each level's cells, wall time and the peak memory of its largest step (``doc/flow.md``).
+   * - X3
+     - Core area and pin access. Every core flip-flop was the kit's set-and-reset flip-flop with a tie cell on its set pin (3,563 tie cells).
+     - medium
+     - A register has a reset only where its state needs one (see Y2).
+     - Bench ``flow`` prints the flip-flop and tie-cell counts of both levels.
+   * - Y1
+     - Per-lane register reads. A read starts and ends on ``clk_apb``, while the lane number must cross into ``clk_core``, reach the slice and come back, so with ``pready`` tied high the training code read the previous lane's pass map, and with wait states a die whose core clock is dead would never complete a read.
+     - high
+     - A per-lane word is fetched. A write of FETCH starts the fetch, the word returns with the request echoed through a toggle handshake, and FETCH_DATA reads all ones until FETCH reads valid. The training code polls a bounded number of times and ends a call that never becomes valid in a time-out. The returned word's crossing is bounded by a maximum delay in the constraints.
+     - Logic bench (in CI): every fetched word is checked against the state of the lane selected, in the cold-training, repair, sort, wake and no-ck8 cases, and the no-ck8 cases check that every access completes and the die ends in a fail status. Host tests of the training code (``make -C fw test``).
+   * - Y2
+     - Reset test with the reset rule. The slice-end registers of the core's controls are written on every core edge, so the rule would strip their reset, while some drive ports (``rx_en``, ``tx_en``, ``dsk_code``), and the reset test holds the core clock off through reset.
+     - medium
+     - Every register that drives a port of ``phy_logic`` or reaches ``prdata`` keeps its reset or is gated by the synchronised reset. In ``lane_train`` only the code and the marker search keep theirs.
+     - Icarus reset test (bench ``logic``, row ``logic_reset``), 0 unknown outputs.
+   * - Y3
+     - Flow and CI time with the larger slice. At measured rates a 5,000-cell slice takes about 16 minutes and the top about 23, and the layout fault, which reruns the slice's flow, 12 to 18 minutes against 12 for all faults.
+     - medium
+     - Both levels budgeted at 40 minutes on 4 threads, the faults at 15 minutes, the whole run at most 60 minutes and never over 90 while the flow goes in.
+     - ``doc/ci_time.md``, from the clean-clone CI run, each bench and fault with its wall and CPU minutes.
+   * - Y4
+     - Top's repair with the clock lane as a slice. The clock lane's word bits now leave a slice through the abstract's 340 ps arc, where the routed path takes about 272 ps, so the top's setup repair would spend its passes on paths it cannot change.
+     - low
+     - The top's repair leaves out all 144 transmit-word bits, counted from the design's ports, and bench ``flow`` times them flat.
+     - Bench ``flow``, setup slack of every clock group.

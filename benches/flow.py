@@ -23,7 +23,11 @@ GEARBOX_CLOCKS = ["tx_word_clk"] + [f"rx_word_clk_{lane}" for lane in range(18)]
 SLICE_GEARBOX_CLOCKS = ["tx_word_clk", "rx_word_clk"]
 CORE_CLOCK = "clk_core"
 CORNERS = ("slow", "fast")
-SLICES = 17
+SLICES = 18
+BUDGETS = {"slice": 5000, "top": 8000}
+FLIP_FLOP = re.compile(r"^(DFF|SDF|ASYNC_DFF)")
+SET_RESET_FLIP_FLOP = re.compile(r"^DFFASR")
+TIE_CELL = re.compile(r"^TIE(HI|LO)")
 PEAK = re.compile(r"Peak memory: (\d+)KB")
 
 
@@ -189,29 +193,55 @@ def core_window(report):
     return (rows[earliest][0], earliest), (rows[latest][1], latest)
 
 
-def synthesis_size(text, design, block=None):
-    """Cells and cell area in um2 of the design's own logic after the flow's synthesis, from
-    synth_stat.txt, with the block's instances taken out, and the count of those instances"""
+def cell_rows(text, design):
+    """Cell count and each cell type's count and area of the design after the flow's synthesis,
+    from synth_stat.txt"""
     match = re.search(rf"^=== {re.escape(design)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise ValueError(f"no statistics of {design}")
-    total, cells, area, blocks = None, 0, 0.0, 0
+    total, rows = None, {}
     for row in re.finditer(rf"^\s*(\d+)\s+{NUMBER}\s+(\S+)\s*$", match.group(1), re.MULTILINE):
         count, value, name = int(row.group(1)), float(row.group(2)), row.group(3)
         if name == "cells":
             total = count
-        elif name == block:
-            blocks = count
+        elif name in rows:
+            raise ValueError(f"cell {name} listed twice in {design}")
         else:
-            cells += count
-            area += value
+            rows[name] = (count, value)
     if total is None:
         raise ValueError(f"no cell count of {design}")
+    if sum(count for count, _ in rows.values()) != total:
+        raise ValueError(f"the cell rows of {design} add up to {sum(count for count, _ in rows.values())},"
+                         f" not its {total} cells")
+    return total, rows
+
+
+def synthesis_size(text, design, block=None):
+    """Cells and cell area in um2 of the design's own logic after the flow's synthesis, from
+    synth_stat.txt, with the block's instances taken out, and the count of those instances"""
+    _, rows = cell_rows(text, design)
+    blocks = rows.get(block, (0, 0.0))[0] if block else 0
     if block and not blocks:
         raise ValueError(f"no {block} instances in {design}")
-    if cells + blocks != total:
-        raise ValueError(f"the cell rows of {design} add up to {cells + blocks}, not its {total} cells")
-    return cells, area, blocks
+    own = [row for name, row in rows.items() if name != block]
+    return sum(count for count, _ in own), sum(area for _, area in own), blocks
+
+
+def register_cells(text, design):
+    """Flip-flops, those of them with set and reset, and tie cells of the design's own logic
+    after the flow's synthesis, from synth_stat.txt"""
+    _, rows = cell_rows(text, design)
+    flip_flops = sum(count for name, (count, _) in rows.items() if FLIP_FLOP.match(name))
+    set_reset = sum(count for name, (count, _) in rows.items() if SET_RESET_FLIP_FLOP.match(name))
+    ties = sum(count for name, (count, _) in rows.items() if TIE_CELL.match(name))
+    return flip_flops, set_reset, ties
+
+
+def budget_text(cells, budget):
+    """Cell count against its budget, an overrun said plainly"""
+    if cells > budget:
+        return f"OVER its budget of {budget:,} by {cells - budget:,} cells"
+    return f"within its budget of {budget:,}"
 
 
 def peak_memory_gb(log_texts):
@@ -269,13 +299,16 @@ class Level:
         return (self.logs / "5_2_route.log").read_text()
 
     def summary(self):
-        """Cells and area after synthesis, wall time and the peak memory of its steps"""
+        """Cells, area, flip-flops and tie cells after synthesis, and the peak memory of its steps"""
         block = LEVELS["slice"] if self.name == "top" else None
-        cells, area, blocks = synthesis_size((self.reports / "synth_stat.txt").read_text(), self.design, block)
+        statistics = (self.reports / "synth_stat.txt").read_text()
+        cells, area, blocks = synthesis_size(statistics, self.design, block)
         if block and blocks != SLICES:
             raise ValueError(f"the top holds {blocks} slices, not {SLICES}")
+        flip_flops, set_reset, ties = register_cells(statistics, self.design)
         peak = peak_memory_gb(path.read_text() for path in sorted(self.logs.glob("*.log")))
-        return cells, area, peak
+        return {"cells": cells, "area": area, "flip_flops": flip_flops, "set_reset": set_reset,
+                "ties": ties, "peak": peak}
 
 
 def timing_reports(script, program, environment, work, libraries, extra):
@@ -367,10 +400,13 @@ def bench(mode):
             return 1
 
     # Sizes and costs of each level
-    for level, (cells, area, peak) in summaries:
+    for level, size in summaries:
         own = "core" if level.name == "top" else "slice"
-        print(f"{level.name} level: {own} of {cells:,} ASAP7 cells and {area:,.1f} um2 after synthesis,"
-              f" wall {level.wall / 60:.1f} min, peak memory of a step {peak:.2f} GB", flush=True)
+        print(f"{level.name} level: {own} of {size['cells']:,} ASAP7 cells after synthesis,"
+              f" {budget_text(size['cells'], BUDGETS[level.name])}, {size['area']:,.1f} um2,"
+              f" {size['flip_flops']:,} flip-flops ({size['set_reset']:,} with set and reset),"
+              f" {size['ties']:,} tie cells; wall {level.wall / 60:.1f} min,"
+              f" peak memory of a step {size['peak']:.2f} GB", flush=True)
     for name, value in found.items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -9,8 +9,16 @@ foreach inst [$block getInsts] {
     lappend slice_pins [$inst findITerm clk_core]
   }
 }
-if {[llength $slice_pins] != 17} {
-  error "core clock: found [llength $slice_pins] clk_core pins of lane_slice, not 17"
+
+# Expect one slice for each lane's word clock port
+set lanes 0
+foreach bterm [$block getBTerms] {
+  if {[string match {tx_word_clk\[*} [$bterm getName]]} {
+    incr lanes
+  }
+}
+if {$lanes == 0 || [llength $slice_pins] != $lanes} {
+  error "core clock: found [llength $slice_pins] clk_core pins of lane_slice for $lanes lanes"
 }
 set divided [[lindex $slice_pins 0] getNet]
 foreach iterm $slice_pins {

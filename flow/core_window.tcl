@@ -1,6 +1,7 @@
 # Core window for global placement
-# Blockages cover the strip above the slices left and right of a window centred on the clock
-# lane's place, so that the core's registers, and the core clock's tree with them, stay together.
+# Blockages cover the strip above the slices left and right of a window centred over the middle of
+# the 18 slices, so that the core's registers, and the core clock's tree with them, stay together
+# and no slice is more than half the strip away.
 # They hold only while the core is placed globally: the detailed placer counts the tap cells under
 # them as out of their rows, and the buffers of the long slice-to-core wires and of the clock trees
 # must find a row wherever they are put.
@@ -44,7 +45,7 @@ foreach inst [$block getInsts] {
 if {$slice_top eq {}} {
   error "core window: no lane_slice in the design"
 }
-set centre [expr {[$core xMin] + round(8.5 * $::env(SLICE_PITCH_UM) * $dbu)}]
+set centre [expr {[$core xMin] + round(9 * $::env(SLICE_PITCH_UM) * $dbu)}]
 set half_window [expr {round(($::env(CORE_WINDOW_UM) / 2.0) * $dbu)}]
 set ::core_window_left [expr {$centre - $half_window}]
 set ::core_window_right [expr {$centre + $half_window}]

@@ -18,8 +18,9 @@ read_sdc $::env(PHY_SDC)
 # Read the top's parasitics, then each slice's at its own instance
 read_spef $::env(FLOW_TOP)/6_final.spef
 set slices [get_cells -filter "ref_name == lane_slice" *]
-if {[llength $slices] != 17} {
-  error "flat timing: [llength $slices] lane_slice instances, not 17"
+set lanes [llength [get_ports {tx_word_clk[*]}]]
+if {$lanes == 0 || [llength $slices] != $lanes} {
+  error "flat timing: [llength $slices] lane_slice instances for $lanes lanes"
 }
 foreach slice $slices {
   read_spef -path [get_full_name $slice] $::env(FLOW_SLICE)/6_final.spef

@@ -1,21 +1,19 @@
 # Pin sides of phy_logic
 
-# Put each lane's ports on the bottom edge under its own slice, in lane order, and the clock lane's
-# and the shared lane ports under the core at the clock lane's place
+# Put each lane's ports on the bottom edge under its own slice, in lane order, and the shared
+# lane ports beside the clock lane's, under its slice in the eighth place
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set left [expr {[$core xMin] / double([$block getDefUnits])}]
 set placed {}
 for {set lane 0} {$lane < 18} {incr lane} {
   set names [list "rx_word_clk\[$lane\]" "tx_word_clk\[$lane\]"]
-  if {$lane < 17} {
-    foreach {bus width} {rx_word 8 dsk_code 7} {
-      for {set bit 0} {$bit < $width} {incr bit} {
-        lappend names "$bus\[[expr {$width * $lane + $bit}]\]"
-      }
+  foreach {bus width} {rx_word 8 dsk_code 7} {
+    for {set bit 0} {$bit < $width} {incr bit} {
+      lappend names "$bus\[[expr {$width * $lane + $bit}]\]"
     }
-    lappend names "rx_en\[$lane\]"
   }
+  lappend names "rx_en\[$lane\]"
   for {set bit 0} {$bit < 8} {incr bit} {
     lappend names "tx_word\[[expr {8 * $lane + $bit}]\]"
   }
@@ -29,15 +27,15 @@ for {set lane 0} {$lane < 18} {incr lane} {
       lappend pins $name
     }
   }
-  set slot [expr {$lane < 8 ? $lane : ($lane == 17 ? 8 : $lane + 1)}]
+  set slot [expr {$lane == 17 ? 8 : ($lane < 8 ? $lane : $lane + 1)}]
   set start [expr {$left + $::env(SLICE_PITCH_UM) * $slot + 1}]
   set_io_pin_constraint -pin_names $pins -region "bottom:$start-[expr {$start + $::env(SLICE_PITCH_UM) - 2}]" -group -order
   lappend placed {*}$pins
 }
 
 # Put the register port, sideband and resets on the top edge above the core, inside the window
-# that flow/macros.tcl keeps for the core's cells
-set centre [expr {$left + 8.5 * $::env(SLICE_PITCH_UM)}]
+# that flow/core_window.tcl keeps for the core's cells
+set centre [expr {$left + 9 * $::env(SLICE_PITCH_UM)}]
 set half_window [expr {$::env(CORE_WINDOW_UM) / 2.0 - 2}]
 set top_pins {}
 foreach port [get_ports *] {

@@ -93,12 +93,12 @@ proc apply_word_interface {path} {
   }
   set reference [dict get $lanes 0]
   dict for {lane figures} $lanes {
-    if {$lane == 17} continue
-    if {[lsort [dict keys $figures]] ne [lsort [dict keys $reference]]} {
+    # The clock lane's slice takes no receive word, so its lines need only be among lane 0's
+    if {$lane != 17 && [lsort [dict keys $figures]] ne [lsort [dict keys $reference]]} {
       error "word interface: lane $lane is constrained on other ports than lane 0"
     }
     dict for {key value} $figures {
-      if {$value != [dict get $reference $key]} {
+      if {![dict exists $reference $key] || $value != [dict get $reference $key]} {
         error "word interface: lane $lane differs from lane 0 in '$key'"
       }
     }

@@ -1,18 +1,19 @@
 # Repair after the top's clock tree, then the clock windows at every slice
 
-# The transmit words of lanes 0 to 16 leave a slice's pin for the lane's port with no top cell
-# between them, so the top has nothing there to repair. The slice's abstract view gives their
-# clock-to-output arc 340 ps at the slow corner, where the slice's own routed path takes about
-# 272 ps, so the top's setup repair spent all its passes on these 136 ports and never reached the
-# core. They leave the top's repair only: the slice meets them in its own run, and bench flow
-# times them flat with the slices' routed netlists. The clock lane's word, bits 136 to 143, is
-# the core's own and is repaired here.
+# Every transmit word, the clock lane's among them, leaves a slice's pin for the lane's port with no
+# top cell between them, so the top has nothing there to repair. The slice's abstract view gives
+# their clock-to-output arc 340 ps at the slow corner, where the slice's own routed path takes
+# about 272 ps, so the top's setup repair spent all its passes on these ports and never reached
+# the core. They leave the top's repair only: the slice meets them in its own run, and bench flow
+# times them flat with the slices' routed netlists.
 proc repair_exclusions {} {
-  set slice_words {}
-  for {set bit 0} {$bit < 136} {incr bit} {
-    lappend slice_words "tx_word\[$bit\]"
+  set words [get_ports {tx_word[*]}]
+  set slices [get_cells -filter "ref_name == lane_slice" *]
+  if {[llength $words] != 8 * [llength $slices]} {
+    error "top repair: [llength $words] tx_word ports for [llength $slices] slices"
   }
-  set_false_path -to [get_ports $slice_words]
+  set_false_path -to $words
+  puts "top repair: [llength $words] tx_word ports of [llength $slices] slices left out"
 }
 source [file join [file dirname [info script]] post_cts.tcl]
 

@@ -189,7 +189,7 @@ WINDOW = """== units
 == core window
 lanes[0].slice 150.0 310.5
 lanes[1].slice 120.5 290.0
-""" + "".join(f"lanes[{lane}].slice 140.0 300.0\n" for lane in range(2, 17)) + "== done\n"
+""" + "".join(f"lanes[{lane}].slice 140.0 300.0\n" for lane in range(2, 18)) + "== done\n"
 
 
 def test_known_core_window():
@@ -205,9 +205,77 @@ def test_known_core_window():
 def test_garbled_core_window_fails():
     with pytest.raises(ValueError, match="unparsed"):
         flow.core_window(WINDOW.replace("120.5 290.0", "120.5 n/a"))
-    with pytest.raises(ValueError, match="16 slices"):
-        flow.core_window(WINDOW.replace("lanes[16].slice 140.0 300.0\n", ""))
+    with pytest.raises(ValueError, match="17 slices"):
+        flow.core_window(WINDOW.replace("lanes[17].slice 140.0 300.0\n", ""))
     with pytest.raises(ValueError, match="twice"):
-        flow.core_window(WINDOW.replace("lanes[16].slice", "lanes[15].slice"))
+        flow.core_window(WINDOW.replace("lanes[17].slice", "lanes[16].slice"))
     with pytest.raises(ValueError, match="core window"):
         flow.core_window(WINDOW.replace("== core window\n", ""))
+
+
+# Flip-flops, tie cells and budgets of each level
+
+def test_known_register_cells():
+    assert flow.register_cells(SLICE_STAT, "lane_slice") == (692, 692, 1)
+    assert flow.register_cells(TOP_STAT, "phy_logic") == (3559, 3559, 2)
+
+
+def test_register_cells_tell_the_kinds_apart():
+    mixed = SLICE_STAT.replace(
+        "      692  262.323   DFFASRHQNx1_ASAP7_75t_R\n",
+        "      600  227.367   DFFASRHQNx1_ASAP7_75t_R\n       80   23.328   DFFHQNx1_ASAP7_75t_R\n"
+        "        9    2.624   DFFLQNx2_ASAP7_75t_R\n        3    0.656   DHLx1_ASAP7_75t_R\n")
+    assert flow.register_cells(mixed, "lane_slice") == (689, 600, 1)
+    tied = SLICE_STAT.replace("        1    0.044   TIEHIx1_ASAP7_75t_R\n",
+                              "        1    0.044   TIEHIx1_ASAP7_75t_R\n        3    0.131   TIELOx1_ASAP7_75t_R\n")
+    with pytest.raises(ValueError, match="add up"):
+        flow.register_cells(tied, "lane_slice")
+    tied = tied.replace("     3275  509.484 cells", "     3278  509.615 cells")
+    assert flow.register_cells(tied, "lane_slice") == (692, 692, 4)
+
+
+def test_garbled_register_cells_fail():
+    with pytest.raises(ValueError, match="add up"):
+        flow.register_cells(SLICE_STAT.replace("      692  262.323   DFFASRHQNx1", "      629  262.323   DFFASRHQNx1"),
+                            "lane_slice")
+    with pytest.raises(ValueError, match="twice"):
+        flow.register_cells(SLICE_STAT.replace("XOR2x2_ASAP7_75t_R", "XNOR2x2_ASAP7_75t_R"), "lane_slice")
+    with pytest.raises(ValueError, match="no statistics"):
+        flow.register_cells(TOP_STAT, "lane_slice")
+
+
+def test_budget_overrun_is_said_plainly():
+    assert flow.budget_text(4999, 5000) == "within its budget of 5,000"
+    assert flow.budget_text(5000, 5000) == "within its budget of 5,000"
+    assert flow.budget_text(5210, 5000) == "OVER its budget of 5,000 by 210 cells"
+    assert flow.budget_text(21496, 8000).startswith("OVER")
+
+
+def write_level(tmp_path, statistics, logs=("Peak memory: 3000000KB.\n",)):
+    level = flow.Level("top", tmp_path)
+    level.reports.mkdir(parents=True)
+    level.logs.mkdir(parents=True)
+    if statistics is not None:
+        (level.reports / "synth_stat.txt").write_text(statistics)
+    for number, text in enumerate(logs):
+        (level.logs / f"{number}_step.log").write_text(text)
+    return level
+
+
+EIGHTEEN = TOP_STAT.replace("       17 9.98E+03   lane_slice", "       18 1.06E+04   lane_slice").replace(
+    "    20863 1.29E+04 cells", "    20864 1.35E+04 cells")
+
+
+def test_level_summary_of_eighteen_slices(tmp_path):
+    size = write_level(tmp_path, EIGHTEEN, ("Peak memory: 309420KB.\n", "Peak memory: 2658070KB.\n")).summary()
+    assert (size["cells"], size["flip_flops"], size["set_reset"], size["ties"]) == (20846, 3559, 3559, 2)
+    assert size["peak"] == pytest.approx(2.65807)
+
+
+def test_level_summary_needs_every_slice_and_report(tmp_path):
+    with pytest.raises(ValueError, match="17 slices"):
+        write_level(tmp_path / "seventeen", TOP_STAT).summary()
+    with pytest.raises(OSError):
+        write_level(tmp_path / "missing", None).summary()
+    with pytest.raises(ValueError, match="peak memory"):
+        write_level(tmp_path / "no_peak", EIGHTEEN, ("Elapsed time: 0:07.50[h:]min:sec.\n",)).summary()

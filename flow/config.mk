@@ -1,4 +1,4 @@
-# phy_logic on ASAP7, with the 17 lane slices as hardened blocks
+# phy_logic on ASAP7, with the 18 lane slices as hardened blocks
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR ?= $(abspath $(FLOW_DIR)/../rtl)
 
@@ -48,14 +48,16 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_slow.li
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_fast.lib
 
 # Floorplan
-# Eighteen lane places at the slice's pitch (flow/slice.mk), the slices along the bottom and the
-# core above them and in the clock lane's place
+# Eighteen slices at their pitch (flow/slice.mk) along the bottom, and the core above them in the
+# middle, in the strip of 39.42 um above the 38.88 um slices
 TOP_HEIGHT ?= 82.62
 include $(FLOW_DIR)/lane_pitch.mk
-# The core's cells spread at 35 % over a window 300 um wide: at 55 % in 200 um the detailed router
-# spent 70 % of its first pass on the core and left 13,558 violations, at 35 % in 300 um its first
-# pass took 12.6 instead of 20.2 minutes and it routed clean (doc/notes/flow-top-detailed-route.md)
-export CORE_WINDOW_UM ?= 300
+# The core's cells spread at 35 %, at which the detailed router's first pass over the 21,496-cell
+# core took 12.6 minutes against 20.2 at 55 %, and it routed clean (doc/notes/flow-top-detailed-route.md).
+# The core now has 7,265 cells (1,009 um2 after the flow's synthesis), which at 35 % take about
+# 2,900 um2, a little under half of a window 150 um wide over the strip, which leaves room for
+# the clock tree and the hold buffers.
+export CORE_WINDOW_UM ?= 150
 export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)
 export CORE_AREA = 2.16 2.16 902.16 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
 export PLACE_DENSITY ?= 0.35

@@ -100,10 +100,10 @@ set_false_path -to $reset_outputs
 set_false_path -to [get_pins -quiet {*sync_*reset.chain*/RESETN */*sync_*reset.chain*/RESETN}]
 
 # Transmit reset gates
-# Every tx_gearbox holds its bytes at zero through a gate on its reset, and in reset its byte
-# register loads the cleared hold register, so the release changes no byte and the gate's path
-# carries no transition. The slices' own synchronisers are found in the flat timing.
-set_false_path -from [get_cells -quiet {core.sync_gearbox_reset.chain* */sync_tx_reset.chain*}] -to [get_ports {tx_word[*]}]
+# Every slice's tx_gearbox holds its bytes at zero through a gate on its reset, and in reset its
+# byte register loads the cleared hold register, so the release changes no byte and the gate's path
+# carries no transition. The slices' synchronisers are found only in the flat timing.
+set_false_path -from [get_cells -quiet {*/sync_tx_reset.chain*}] -to [get_ports {tx_word[*]}]
 
 # Clock-domain crossings
 # Every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word
@@ -132,19 +132,25 @@ if {[llength [get_clocks -quiet clk_core]]} {
   bound_crossing [expr {4 * $word_period}] $apb_clock [get_clocks clk_core]
 }
 
-# Core values on the register port
-# prdata returns the pass maps, picks and transitions of the sequencer straight from clk_core.
-# The training code reads them only after the sequencer's pick toggle has crossed into clk_apb,
-# and they hold until it answers, so these paths are false.
+# Fetched lane words
+# The core loads the fetched word and its echo a core clock before it flips the fetch's done
+# toggle, and the register block takes them only after that toggle has passed a two-flop
+# synchroniser on clk_apb. The word changes with every fetch, so the crossing keeps a bound, not a
+# false path: one core period, well inside the two clk_apb edges of the synchroniser.
+set fetch_registers [get_cells -quiet {core.regs.data_held* core.regs.echo_held* core.regs.fetch_valid*}]
+if {![llength $fetch_registers]} {
+  error "fetch crossing: no returned word or echo registers in the register block"
+}
 if {[llength [get_clocks -quiet clk_core]]} {
-  set_false_path -from [get_clocks clk_core] -to $apb_outputs
+  set_max_delay [expr {4 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to $fetch_registers
+  set_false_path -hold -from [get_clocks clk_core] -to $fetch_registers
 }
 
 # Core words into the byte registers
-# Each slice and the clock lane load a core word on the tx_word_clk edge after their own core clock
-# toggle, launched with the word, has passed a two-flop synchroniser, so the word has at least two
-# word periods from its own launch whatever the core clock's latency at that slice, and it holds
-# for two more after the load. These paths are bounded from the launching register's clock pin,
+# Each slice, the clock lane's among them, loads a core word on the tx_word_clk edge after its own
+# core clock toggle, launched with the word, has passed a two-flop synchroniser, so the word has at
+# least two word periods from its own launch whatever the core clock's latency at that slice, and
+# it holds for two more after the load. These paths are bounded from the launching register's clock pin,
 # and their hold check is false.
 if {[llength [get_clocks -quiet clk_core]]} {
   set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]

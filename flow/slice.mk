@@ -23,10 +23,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Outline at the lane pitch (flow/lane_pitch.mk)
-# The height holds the slice at about half utilisation. The M4 and M5 ring of the block grid sits
-# inside the 1 um margin, where the top's grid reaches it.
+# The height, 136 rows inside the margin, holds the slice's 4,526 cells (665 um2 after the flow's
+# synthesis, with its lane's training) at 40 % of the core area, about the 37 % at which the
+# 3,270-cell slice routed clean in 112 rows. The M4 and M5 ring of the block grid sits inside the
+# 1 um margin, where the top's grid reaches it.
 include $(FLOW_DIR)/lane_pitch.mk
-SLICE_HEIGHT ?= 30.24
+SLICE_HEIGHT ?= 38.88
 export DIE_AREA = 0 0 $(SLICE_PITCH_UM) $(SLICE_HEIGHT)
 export CORE_AREA = 1.08 1.08 $(shell echo "$(SLICE_PITCH_UM) - 1.08" | bc) $(shell echo "$(SLICE_HEIGHT) - 1.08" | bc)
 export PLACE_DENSITY ?= 0.60

@@ -148,7 +148,7 @@ set_output_delay -clock clk_core -max [expr {$core_period / 2}] $core_outputs
 # The top's core clock tree may reach the core's registers later than a slice's pin, because it
 # counts the slice's own tree and lets the slices' pins lead. Each slice holds its outputs 150 ps
 # after its own edge, an allowance for that skew rather than a measured figure, so that the delay
-# goes in once here and not on every one of the 17 slices' wires at the top. With it, 2 of the
+# goes in once here and not on every one of the 18 slices' wires at the top. With it, 2 of the
 # top's hold endpoints after its clock tree ran from a slice to the core.
 set core_capture_late 150
 set_output_delay -clock clk_core -min [expr {-$core_capture_late}] $core_outputs

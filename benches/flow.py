@@ -131,9 +131,44 @@ def route_violations(log_text):
     return int(counts[-1])
 
 
-def constraint_problems(lines):
-    """Warnings of check_setup, with the names listed under each"""
-    return [line.strip() for line in lines if line.strip()]
+def constant_clock_pins(lines):
+    """Register clock pins that the timer holds at a constant 0 or 1"""
+    pins = set()
+    for line in lines:
+        if not line.strip():
+            continue
+        match = re.match(r"^(\S+) ([01])$", line.strip())
+        if not match:
+            raise ValueError(f"unparsed constant clock pin line: {line.strip()}")
+        pins.add(match.group(1))
+    return pins
+
+
+def constraint_problems(lines, constant_pins=frozenset()):
+    """Warnings of check_setup, with the names listed under each. A register clock pin that the
+    timer holds at a constant is left out of the unclocked pins, since no clock can reach it and
+    the register never captures; every other name stays."""
+    warnings = []
+    for line in lines:
+        if not line.strip():
+            continue
+        if line.startswith("Warning"):
+            warnings.append([line.strip(), []])
+        elif line.startswith((" ", "\t")) and warnings:
+            warnings[-1][1].append(line.strip())
+        else:
+            raise ValueError(f"unparsed check_setup line: {line.strip()}")
+    problems = []
+    for heading, names in warnings:
+        if "unclocked register/latch pin" in heading:
+            match = re.search(r"There (?:is|are) (\d+) unclocked", heading)
+            if not match or int(match.group(1)) != len(names):
+                raise ValueError(f"unclocked pins not listed in full: {heading}")
+            names = [name for name in names if name not in constant_pins]
+            if not names:
+                continue
+        problems += [heading] + names
+    return problems
 
 
 def figures(reports, route_logs, gearbox_clocks=GEARBOX_CLOCKS, core_clock=CORE_CLOCK):
@@ -149,7 +184,8 @@ def figures(reports, route_logs, gearbox_clocks=GEARBOX_CLOCKS, core_clock=CORE_
         missing = [name for name in gearbox_clocks + [core_clock] if name not in periods]
         if missing:
             raise ValueError(f"clocks missing at the {corner} corner: " + ", ".join(missing))
-        problems = constraint_problems(section(found, "check_setup"))
+        constant_pins = constant_clock_pins(section(found, "constant clock pins"))
+        problems = constraint_problems(section(found, "check_setup"), constant_pins)
         if problems:
             raise ValueError(f"unconstrained at the {corner} corner: " + "; ".join(problems))
         section(found, "end check_setup")

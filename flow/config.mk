@@ -93,3 +93,12 @@ export SKIP_REPORT_METRICS = 1
 # Place without the timing-driven passes, which stopped on an assertion in the timer
 # (RequiredCmp::requiredsSave under Rebuffer::fullyRebuffer)
 export GPL_TIMING_DRIVEN = 0
+
+# Detailed routing with jemalloc, which hands freed memory back
+# The router builds and frees a batch of workers at a time, and under the C library's allocator
+# the freed memory stayed with the process: the first top with 18 slices still held 12.9 GB at the
+# end of its first pass and peaked at 13.8 GB (doc/notes/flow-top-route-memory.md). The library is
+# the system's own, and the router runs with the C library's allocator where it is missing.
+JEMALLOC := $(firstword $(wildcard /usr/lib/x86_64-linux-gnu/libjemalloc.so.2 /usr/lib64/libjemalloc.so.2))
+do-5_2_route: export LD_PRELOAD = $(JEMALLOC)
+do-5_2_route: export MALLOC_CONF = background_thread:true,dirty_decay_ms:1000,muzzy_decay_ms:0

@@ -18,6 +18,15 @@ proc report_timing_figures {corner} {
   check_setup -verbose -no_input_delay -no_output_delay -no_clock -generated_clocks
   puts "== end check_setup"
 
+  # Register clock pins held at a constant, which no clock reaches and which never capture
+  puts "== constant clock pins"
+  foreach pin [all_registers -clock_pins] {
+    set value [sta::pin_sim_logic_value $pin]
+    if {$value eq "0" || $value eq "1"} {
+      puts "[get_full_name $pin] $value"
+    }
+  }
+
   puts "== setup $corner"
   report_checks -path_delay max -format slack_only
   puts "== hold $corner"

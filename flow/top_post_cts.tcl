@@ -1,5 +1,48 @@
 # Repair after the top's clock tree, then the clock windows at every slice
 
+# Put each slice's word clock pin back on its port's own net
+# tx_word_clk[17] also clocks the core's divider, so the tree builder gave the clock lane's slice a
+# tree of its own beside the registers' and put two buffers before its pin, 86 to 178 ps after the
+# port, where the slice's window allows 20 ps and every other slice takes its port straight. The
+# pin goes back onto the port's net, and the buffers that then drive nothing are removed.
+proc word_clock_from_port {} {
+  set block [ord::get_db_block]
+  set moved 0
+  set removed 0
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "lane_slice"} continue
+    if {![regexp {\[([0-9]+)\\?\]} [$inst getName] -> lane]} {
+      error "word clock: no lane number in [$inst getName]"
+    }
+    set port [$block findBTerm "tx_word_clk\[$lane\]"]
+    if {$port eq "NULL"} {
+      error "word clock: no port tx_word_clk\[$lane\]"
+    }
+    set pin [$inst findITerm tx_word_clk]
+    set net [$pin getNet]
+    if {$net eq [$port getNet]} continue
+    $pin disconnect
+    $pin connect [$port getNet]
+    incr moved
+
+    # Remove the buffers that drove only this pin, up to the port's net
+    while {$net ne [$port getNet] && [llength [$net getITerms]] == 1 && ![llength [$net getBTerms]]} {
+      set buffer [[lindex [$net getITerms] 0] getInst]
+      if {![string match BUF* [[$buffer getMaster] getName]]} break
+      set input [[$buffer findITerm A] getNet]
+      odb::dbInst_destroy $buffer
+      odb::dbNet_destroy $net
+      incr removed
+      set net $input
+    }
+  }
+  puts "word clock: $moved slice pins moved onto their ports' nets, $removed buffers removed"
+  return $moved
+}
+if {[word_clock_from_port]} {
+  estimate_parasitics -placement
+}
+
 # Every transmit word, the clock lane's among them, leaves a slice's pin for the lane's port with no
 # top cell between them, so the top has nothing there to repair. The slice's abstract view gives
 # their clock-to-output arc 340 ps at the slow corner, where the slice's own routed path takes

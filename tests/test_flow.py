@@ -79,7 +79,8 @@ def test_last_route_count_is_taken():
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
-@pytest.mark.parametrize("name", ["units", "clocks", "sdc", "check_setup", "setup slow", "hold slow", "done"])
+@pytest.mark.parametrize("name", ["units", "clocks", "sdc", "check_setup", "constant clock pins", "setup slow", "hold slow",
+                                  "done"])
 def test_missing_section_fails(name):
     with pytest.raises(ValueError):
         figures(slow=SLOW.replace(f"== {name}\n", ""))
@@ -100,6 +101,32 @@ def test_garbled_lines_fail():
         figures(fast=FAST.replace("== hold fast\n", "== hold fast\nNo paths found.\n"))
     with pytest.raises(ValueError, match="clk_core"):
         figures(fast=FAST.replace("clk_core               2000.00", "clk_kore               2000.00"))
+
+
+UNCLOCKED = ("== check_setup\nWarning: There are 2 unclocked register/latch pins.\n"
+             "  lanes[17].slice/rx_gearbox.byte[0]$_DFF_P_/CLK\n  lanes[17].slice/sync_rx_reset.chain[0]/CLK\n")
+TIED = ("== constant clock pins\nlanes[17].slice/rx_gearbox.byte[0]$_DFF_P_/CLK 0\n"
+        "lanes[17].slice/sync_rx_reset.chain[0]/CLK 0\n")
+
+
+def test_constant_clock_pins_are_not_unclocked():
+    tied = FAST.replace("== check_setup\n", UNCLOCKED).replace("== constant clock pins\n", TIED)
+    assert figures(fast=tied)["setup_slack_ns"] == pytest.approx(-0.0125)
+    one_live = tied.replace("lanes[17].slice/sync_rx_reset.chain[0]/CLK 0\n", "")
+    with pytest.raises(ValueError, match="sync_rx_reset"):
+        figures(fast=one_live)
+    with pytest.raises(ValueError, match="unclocked"):
+        figures(slow=SLOW.replace("== check_setup\n", UNCLOCKED))
+
+
+def test_garbled_constant_clock_pins_fail():
+    tied = FAST.replace("== check_setup\n", UNCLOCKED).replace("== constant clock pins\n", TIED)
+    with pytest.raises(ValueError, match="constant clock pin"):
+        figures(fast=tied.replace("chain[0]/CLK 0\n", "chain[0]/CLK X\n"))
+    with pytest.raises(ValueError, match="listed in full"):
+        figures(fast=tied.replace("There are 2 unclocked", "There are 3 unclocked"))
+    with pytest.raises(ValueError, match="unparsed check_setup"):
+        figures(fast=tied.replace("  lanes[17].slice/sync_rx_reset", "lanes[17].slice/sync_rx_reset"))
 
 
 def test_unconstrained_port_fails():

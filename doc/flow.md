@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic is placed and routed on ASAP7 in two levels by the stock OpenROAD flow scripts in `$FLOW_HOME`, unchanged. One `lane_slice` is hardened first, to its abstract views, and the top (`phy_logic`) is then run with the 17 slices as blocks and `phy_core` as its own standard cells. `flow/run.sh` calls the flow's Makefile twice, into `build/flow` unless `FLOW_WORK` names another folder, and `flow/run.sh slice` or `flow/run.sh top` runs one level.
+The logic is placed and routed on ASAP7 in two levels by the stock OpenROAD flow scripts in `$FLOW_HOME`, unchanged. One `lane_slice` is hardened first, to its abstract views, and the top (`phy_logic`) is then run with the 18 slices as blocks and `phy_core` as its own standard cells. `flow/run.sh` calls the flow's Makefile twice, into `build/flow` unless `FLOW_WORK` names another folder, and `flow/run.sh slice` or `flow/run.sh top` runs one level.
 
 | Level | Configuration | Constraints | Pins | Hooks |
 |---|---|---|---|---|
@@ -15,11 +15,11 @@ make flow
 
 You need `$FLOW_HOME`, Yosys with `read_slang`, OpenROAD, OpenSTA (`sta`) and the kit's platform files in the flow. The word-interface constraints must be in `flow/word_interface.sdc`, or in a file that `WORD_INTERFACE_SDC` names.
 
-Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes, with a margin of 10 ps in the slice and 40 ps in the top, and hold with a margin of 20 ps at both levels (`doc/notes/flow-top-routed-margins.md`). The top's repair leaves out the transmit words of lanes 0 to 16, which run from a slice's pin straight to the lane's port with no top cell to repair, and whose clock-to-output arc the slice's abstract view gives as 340 ps at the slow corner where the slice's own routed path takes about 272 ps; the slice meets them in its own run and bench `flow` times them flat. The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
+Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes, with a margin of 10 ps in the slice and 40 ps in the top, and hold with a margin of 20 ps at both levels (`doc/notes/flow-top-routed-margins.md`). The top's repair leaves out all 144 transmit-word bits, counted from the design's ports, because every lane's word, the clock lane's included, runs from a slice's pin straight to the lane's port with no top cell to repair, and the slice's abstract view gives its clock-to-output arc as 340 ps at the slow corner where the slice's own routed path takes about 272 ps; the slice meets them in its own run and bench `flow` times them flat. The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
 
 ## Slice
 
-The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole number of M3 and M5 tracks so that every slice's pins stay on the top's grid (`doc/notes/flow-slice-pins-off-grid.md`), and 30.24 µm tall (112 rows). Its lane ports (`rx_word_clk`, `rx_word`, `dsk_code`, `rx_en`, `tx_word_clk`, `tx_word`, `tx_en`) are on the bottom edge, which faces its lane, and every other port, `clk_core` among them, is on the top edge toward the core. The power grid is the platform's block grid (`BLOCK_grid_strategy.tcl`), with an M4 and M5 ring and M5 stripes. The slice routes on M2 to M5, because its abstract view blocks every layer that it uses and the top's grid reaches the slice from M6 (`doc/notes/flow-slice-abstract-m6.md`).
+The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole number of M3 and M5 tracks so that every slice's pins stay on the top's grid (`doc/notes/flow-slice-pins-off-grid.md`), and 38.88 µm tall (136 rows inside its margin), which holds its cells at about 40 % of its core area now that it holds its lane's training. Its lane ports (`rx_word_clk`, `rx_word`, `dsk_code`, `rx_en`, `tx_word_clk`, `tx_word`, `tx_en`) are on the bottom edge, which faces its lane, and every other port, `clk_core` among them, is on the top edge toward the core. The power grid is the platform's block grid (`BLOCK_grid_strategy.tcl`), with an M4 and M5 ring and M5 stripes. The slice routes on M2 to M5, because its abstract view blocks every layer that it uses and the top's grid reaches the slice from M6 (`doc/notes/flow-slice-abstract-m6.md`).
 
 `generate_abstract` writes `lane_slice.lef`, `lane_slice_slow.lib` and `lane_slice_fast.lib`. The top's run takes them by hand, and not through the flow's `BLOCKS`, whose rule asks for a typical view that a two-corner abstract does not write:
 
@@ -33,7 +33,7 @@ The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole numb
 
 ## Top
 
-`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm, lanes 0 to 7 left of the clock lane's place and lanes 8 to 16 right of it. During global placement two blockages keep the core's cells in a window 300 µm wide centred on the clock lane's place, above the slices and in the clock lane's gap (`flow/core_window.tcl`), at a target density of 35 %, at which the detailed router routes the core in about half the time that it took at 55 % in 200 µm (`doc/notes/flow-top-detailed-route.md`). They are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the clock lane's and the shared lane ports under the core, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. During global placement two blockages keep the core's cells in a window 150 µm wide centred over the middle of the row of slices, in the strip of 39.42 µm above them (`flow/core_window.tcl`), at a target density of 35 %. The core's 7,265 cells after synthesis (1,009 µm²) take about 2,900 µm² at that density, a little under half of the window, which leaves room for the clock tree and the hold buffers; 35 % is the density at which the detailed router routed the earlier core of 21,496 cells clean (`doc/notes/flow-top-detailed-route.md`). The blockages are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) beside the clock lane's under its slice, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
 
 `flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`).
 
@@ -44,7 +44,7 @@ Every time in the constraints is in ps and every capacitance in fF, the units of
 | Clock | Source | Period | Reason |
 |---|---|---|---|
 | `tx_word_clk` | ports `tx_word_clk[0]` to `[17]`, one clock (`tx_word_clk` in the slice) | 500 ps | ck2 of `txclk`, 2 GHz, from each lane's own tap of its wire |
-| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` (`rx_word_clk` in the slice) | 500 ps | each lane's own `rxdiv`, 2 GHz |
+| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` (`rx_word_clk` in the slice) | 500 ps | each lane's own `rxdiv`, 2 GHz; `rx_word_clk[17]` reaches only the core's clock-present detector |
 | `clk_core` | pin `clk_core_root/Y`, generated from `tx_word_clk[17]` divided by 4 (a port in the slice) | 2000 ps | 32 bits a lane at 500 MHz |
 | `clk_apb` | port (top only) | 10000 ps | the SoC's peripheral clock |
 | `tx_word_edge` | virtual (slice only) | 500 ps | `tx_word_clk` at the lane's port, the logic's edge, where the word interface's windows count from |
@@ -67,15 +67,17 @@ A single early and late source latency on `clk_core` would also split the core's
 | between each `rx_word_clk_i` and {`tx_word_clk`, `clk_core`, `clk_apb`}, and between `clk_apb` and {`tx_word_clk`, `clk_core`} | `set_max_delay` of the faster clock's period with `-ignore_clock_latency`, and a false hold path | every crossing is a Gray pointer, a toggle or a reset into a two-flop synchroniser, or a word qualified by one; no logic joins two receive lanes' word clocks |
 | `clk_core` to `tx_word_clk` | `set_max_delay` of two word periods with `-ignore_clock_latency`, and a false hold path | the byte registers load a core word after its own toggle has crossed a synchroniser, at least two word periods after the word's launch, and the word holds two more |
 | from each transmit reset synchroniser to `tx_word` | false | the gate on the gearbox's reset holds the bytes at zero, and the release changes no byte (`doc/notes/flow-transmit-byte-register.md`) |
-| `clk_core` to `prdata`, `pready`, `pslverr` | false | read only after the pick toggle has crossed into `clk_apb` |
+| `clk_core` to the register block's returned word, echo and valid bit (`data_held`, `echo_held`, `fetch_valid`) | `set_max_delay` of one core period with `-ignore_clock_latency`, and a false hold path | the core loads the word and its echo a core clock before it flips the fetch's done toggle, which then passes a two-flop synchroniser on `clk_apb`; the word changes with every fetch, so the bound is not a false path |
 | to `dsk_code`, `zcode`, `tx_en`, `rx_en`, `rx_clk_en`, `lb_en` | false | static controls, changed only while a lane is not checked |
 | from `rst_n`, `core_rst_n`, `tx_rst_n`, to `tx_rstb`, `rx_rstb` | false | asynchronous assertion, released through a synchroniser |
 | to the reset pins of every `reset_sync` stage | false | the synchroniser's input is released asynchronously by design |
 | hold from `sb_rx` | false | asynchronous, lands on a two-flop synchroniser |
 
+OpenSTA takes no `-datapath_only` on `set_max_delay`; `-ignore_clock_latency` bounds the same data path from the launching register's clock pin.
+
 ## Ports
 
-Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, whose transitions and loads come from `flow/word_interface.sdc`. `flow/word_interface.py` writes that file from the `word_windows` bench (`doc/word_interface.md`) for every lane of `phy_logic`. The top sources it as it is. The slice applies lane 0's lines to its own ports, with `tx_word` timed against `tx_word_edge`, and refuses the file when another lane differs from lane 0.
+Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, whose transitions and loads come from `flow/word_interface.sdc`. `flow/word_interface.py` writes that file from the `word_windows` bench (`doc/word_interface.md`) for every lane of `phy_logic`. The top sources it as it is. The slice applies lane 0's lines to its own ports, with `tx_word` timed against `tx_word_edge`, and refuses the file when another lane differs from lane 0. The clock lane's lines need only be among lane 0's, because its slice takes no receive word.
 
 | Ports | Clock | Input or output delay, max and min |
 |---|---|---|
@@ -110,7 +112,7 @@ Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` print
 
 ## Benches
 
-Bench `flow` (`benches/flow.py`) runs both levels from source into its own run folder, then times the assembled logic flat in OpenSTA (`flow/flat_timing.tcl`), one corner a session, because the slices' abstract views hold no path between two of their clock ports. The session reads the top's and the slice's `6_final.v`, links `phy_logic`, reads `flow/constraint.sdc` with the trees built, the top's `6_final.spef`, and the slice's `6_final.spef` with `read_spef -path` at each of the 17 instances.
+Bench `flow` (`benches/flow.py`) runs both levels from source into its own run folder, then times the assembled logic flat in OpenSTA (`flow/flat_timing.tcl`), one corner a session, because the slices' abstract views hold no path between two of their clock ports. The session reads the top's and the slice's `6_final.v`, links `phy_logic`, reads `flow/constraint.sdc` with the trees built, the top's `6_final.spef`, and the slice's `6_final.spef` with `read_spef -path` at each of the 18 instances, whose count it takes from the design's `tx_word_clk` ports.
 
 | Figure | Source |
 |---|---|
@@ -120,7 +122,7 @@ Bench `flow` (`benches/flow.py`) runs both levels from source into its own run f
 | `gearbox_period_ns` | longest period of `tx_word_clk` and every `rx_word_clk_i` |
 | `core_period_ns` | period of `clk_core` |
 
-It also prints each level's cells and area after synthesis (the slice's own, and the core's without the slices), its wall time, the peak memory of its largest step, and the arrival of `clk_core` after `tx_word_clk` at the slices at each corner. Bench `flow_slice` runs the slice alone and times it with `flow/slice_timing.tcl` in OpenROAD at each corner, against its own constraints, and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (rows `flow_slice_setup`, `flow_slice_hold`, `flow_slice_route`). A report section that is missing, a line that does not parse, or a port or clock that `check_setup` reports without a delay stops either bench with an error. The parsers are tested in `tests/test_flow.py`.
+It also prints, for each level, its ASAP7 cells after the flow's synthesis against its budget (the slice's own against 5,000, the core's without the slices against 8,000, an overrun printed as such), its cell area, flip-flops (those with set and reset among them) and tie cells from `synth_stat.txt`, its wall time and the peak memory of its largest step, and the arrival of `clk_core` after `tx_word_clk` at the slices at each corner. Synthesis keeps one tie cell of each kind for a level, and the floorplan step then gives every tied pin its own, so the tie-cell count after synthesis is one or two; the flip-flops with set and reset show how many set pins the floorplan will tie. Bench `flow_slice` runs the slice alone and times it with `flow/slice_timing.tcl` in OpenROAD at each corner, against its own constraints, and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (rows `flow_slice_setup`, `flow_slice_hold`, `flow_slice_route`). A report section that is missing, a line that does not parse, a missing `synth_stat.txt` or step log, or a port or clock that `check_setup` reports without a delay stops either bench with an error. The only names taken out of `check_setup`'s list are register clock pins that the timer holds at a constant 0 or 1, which the report lists in a section of their own: the clock lane's slice has its receive word clock tied low by the logic, so its receive registers never capture and no clock can reach them. The parsers are tested in `tests/test_flow.py`.
 
 The planted fault `flow_slice_period_ns` (`tests/faults/`) writes the slice's word period in ns, and bench `flow_slice` then misses row `flow_slice_hold` as well as `flow_slice_setup`.
 

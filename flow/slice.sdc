@@ -93,12 +93,12 @@ proc apply_word_interface {path} {
   }
   set reference [dict get $lanes 0]
   dict for {lane figures} $lanes {
-    if {$lane == 17} continue
-    if {[lsort [dict keys $figures]] ne [lsort [dict keys $reference]]} {
+    # The clock lane's slice takes no receive word, so its lines need only be among lane 0's
+    if {$lane != 17 && [lsort [dict keys $figures]] ne [lsort [dict keys $reference]]} {
       error "word interface: lane $lane is constrained on other ports than lane 0"
     }
     dict for {key value} $figures {
-      if {$value != [dict get $reference $key]} {
+      if {![dict exists $reference $key] || $value != [dict get $reference $key]} {
         error "word interface: lane $lane differs from lane 0 in '$key'"
       }
     }
@@ -148,7 +148,7 @@ set_output_delay -clock clk_core -max [expr {$core_period / 2}] $core_outputs
 # The top's core clock tree may reach the core's registers later than a slice's pin, because it
 # counts the slice's own tree and lets the slices' pins lead. Each slice holds its outputs 150 ps
 # after its own edge, an allowance for that skew rather than a measured figure, so that the delay
-# goes in once here and not on every one of the 17 slices' wires at the top. With it, 2 of the
+# goes in once here and not on every one of the 18 slices' wires at the top. With it, 2 of the
 # top's hold endpoints after its clock tree ran from a slice to the core.
 set core_capture_late 150
 set_output_delay -clock clk_core -min [expr {-$core_capture_late}] $core_outputs

@@ -114,6 +114,8 @@ module train_seq (
   // Largest alignment hold. A FIFO holds at most 4 of its 8 words in steady reading, as its write
   // side counts them, and every word held back adds one.
   localparam int MAX_STALL     = 3;
+  // Register stages of the latest-marker search
+  localparam int ALIGN_STAGES  = 2;
 
   // A control reaches the slices two core cycles after it is set, through a register at each end,
   // and their status reaches the sequencer two cycles after the lane, so every wait that depends
@@ -166,8 +168,9 @@ module train_seq (
 
   // Alignment
   logic [4:0] reference;
-  logic [3:0] latest, target;
+  logic [3:0] latest, target, reference_phase;
   logic [16:0][3:0] relative;
+  logic [16:0] in_use;
   logic [7:1] later;
   logic too_far;
 
@@ -216,19 +219,31 @@ module train_seq (
 
   assign reference_field = physical_marker_field[reference];
 
-  // Latest marker relative to the reference lane, all lanes at once. Each lane's phase difference
-  // is decoded, and the highest later one found is taken, or 0 when no lane is later.
+  // Latest marker relative to the reference lane, all lanes at once, in three register stages
+  // that S_ALIGN_LATEST waits out, because the whole search did not fit one core cycle at the slow
+  // corner. Each lane's phase difference is decoded, and the highest later one found is taken, or
+  // 0 when no lane is later.
+  always_ff @(posedge clk) begin
+    reference_phase <= marker_phase[reference];
+    for (int lane = 0; lane < 17; lane++)
+      relative[lane] <= marker_phase[lane] - marker_phase[reference];
+    in_use <= ~lane_fail;
+  end
+
   always_comb begin
     later = '0;
-    for (int lane = 0; lane < 17; lane++) begin
-      relative[lane] = marker_phase[lane] - marker_phase[reference];
+    for (int lane = 0; lane < 17; lane++)
       for (int value = 1; value < 8; value++)
-        if (!lane_fail[lane] && relative[lane] == 4'(value))
+        if (in_use[lane] && relative[lane] == 4'(value))
           later[value] = 1'b1;
-    end
-    latest = '0;
+  end
+
+  always_ff @(posedge clk) begin
+    logic [3:0] highest;
+    highest = '0;
     for (int value = 1; value < 8; value++)
-      if (later[value]) latest = 4'(value);
+      if (later[value]) highest = 4'(value);
+    latest <= highest;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -589,7 +604,8 @@ module train_seq (
 
           // Phase that every lane must be held back to, taken in the working registers below
           S_ALIGN_LATEST:
-            state <= S_ALIGN_DELAY;
+            if (elapsed == 16'(ALIGN_STAGES))
+              state <= S_ALIGN_DELAY;
 
           // Every slice sets its own hold from its phase. Every lane goes on reading meanwhile,
           // so their offsets keep until the holds start together.
@@ -896,9 +912,9 @@ module train_seq (
           logic far;
           far = 1'b0;
           for (int lane = 0; lane < 17; lane++)
-            if (!lane_fail[lane] && latest - relative[lane] > 4'(MAX_STALL))
+            if (in_use[lane] && latest - relative[lane] > 4'(MAX_STALL))
               far = 1'b1;
-          target  <= marker_phase[reference] + latest;
+          target  <= reference_phase + latest;
           too_far <= far;
         end
 

@@ -115,21 +115,29 @@ The registers sit on the APB port of `phy_logic` at 8-bit addresses. An access c
 | | | 14:8 | R/W | 6 | hop margin, in codes |
 | | | 22:16 | R/W | 12 | recentre half-window, in codes |
 | 0x1C | SORT_WORDS | 15:0 | R/W | 1024 | core words counted in a sort run |
-| 0x20 + 4n | CODE n | 6:0 | R | 0 | deskew code of lane n (0 to 16), captured when a sequence ends |
-| 0x64 + 4m | COUNT m | 8i+5 : 8i | R | 0 | error counter of lane 4m + i (m = 0 to 3, i = 0 to 3), one a byte |
 | 0x74 | ID | 31:0 | R | 0x5048_0117 | identifier |
 | 0x78 | ZCODE | 2:0 | R/W | 4 | driver segments |
-| 0x7C | SORT_LOCKED | 15:0 | R | 0 | data lanes whose sort checker has locked |
-| 0x80 | SELECT | 4:0 | R/W | 0 | lane (0 to 16) that MAP and PICK address |
-| 0x84 | MAP | 31:0 | R | 0 | pass map of the selected lane in the last coarse sweep, bit k set when code 4k passed |
-| 0x88 | PICK | 4:0 | R/W | 0 | first coarse step of the chosen run of the selected lane |
+| 0x80 | FETCH | 4:0 | W, R | 0 | write: physical lane (0 to 16) of the word to fetch or the pick to store; read: lane of the request that has completed |
+| | | 10:8 | W, R | 0 | write: word number (table below); read: its echo |
+| | | 16 | W, R | 0 | write 1 to store PICK into the lane instead of fetching; read: its echo |
+| | | 31 | R | 0 | valid: the echo equals the last write. A write clears it |
+| 0x84 | FETCH_DATA | 31:0 | R | all ones | the fetched word while FETCH is valid, all ones otherwise |
+| 0x88 | PICK | 4:0 | R/W | 0 | first coarse step of the chosen run, for the next store |
 | | | 12:8 | R/W | 0 | last coarse step of the chosen run |
 | | | 20:16 | R/W | 0 | first coarse step of the next run after it |
 | | | 21 | R/W | 0 | next run found |
 | | | 31 | R/W | 0 | lane failed |
-| 0x8C | TRANSITIONS | 16:0 | R | 0 | lanes whose checker saw a transition in the last coarse sweep |
 
-A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. A CTRL write always stores bits 8 to 10, so you should write continue together with the bits that the sequence started with. With SELECT above 16, MAP and PICK read 0 and a PICK write is ignored. The error counters reach `clk_apb` through a two-flop synchroniser bit by bit, so you should read them only while no sequence counts, for example after sort-done.
+| Word | Contents of the physical lane |
+|---|---|
+| 0 | pass map of the last coarse sweep, bit k set when code 4k passed |
+| 1 | bits 6:0 deskew code now driven, bit 8 transitions seen in the last coarse sweep, bit 9 the lane's own pick found no usable run |
+| 2 | pick that the lane holds, in the PICK format |
+| 3 | bits 5:0 error counter, bit 8 sort checker locked |
+
+A start bit is taken only while no sequence runs. If you set more than one start bit in one write, the lowest one wins. A CTRL write always stores bits 8 to 10, so you should write continue together with the bits that the sequence started with.
+
+A lane's own words are fetched, because they live in the lane's slice on the core clock. You write the lane and word number to FETCH, poll FETCH until valid is set with the echo equal to your request, and read FETCH_DATA, which reads all ones until then, so a counter never reads a false 0. A die whose core clock is dead answers every access but never sets valid, and the training code then ends the call in a time-out after a bounded number of polls. To store a pick, you write PICK, then FETCH with bit 16 set and the lane's number, and compare the completed store's word 2 with the pick written. A lane number above 16 or a word number above 3 completes with the word 0. Counters and sort locks belong to the physical lanes, so under a repair map logical lane l is fetched from physical lane l below the failed lane and l + 1 from it on. You should read counters while no sequence counts, for example after sort-done.
 
 ZCODE resets to 4, the driver code at which every figure below was taken. Other codes have not been simulated, and the training code does not write ZCODE.
 
@@ -182,7 +190,7 @@ After power-up:
 
 The times come from bench `model` of run CI (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The logic judges the lanes of a sweep, an alignment or a recentre one lane a cycle, which makes these times longer than those of the earlier logic (cold training 8.63 µs, wake 0.42 µs). The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
-**Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in MAP and sets pick wait. The training code picks, for every lane, the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, writes it to PICK and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 53 accesses, about 1.06 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles (4.1 µs at reset) for the continue. If your host bus is slower, raise WAIT_TIMEOUT.
+**Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in its word 0 and sets pick wait. The training code fetches every lane's map and transition flag, picks the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, stores it into the lane through PICK and FETCH and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 222 accesses, about 4.4 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles for the continue. The reset value (2048, 4.1 µs) is too short for that, so the training code writes 4096 (8.2 µs) before every command. If your host bus is slower, raise WAIT_TIMEOUT, but keep it below 8192, because the sequencer's sideband wait is eight times its low 13 bits.
 
 **Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. A wake keeps the codes and the repair map, restarts the clock lane on a word boundary, releases `rx_rstb`, finds each lane's bit and word slip on the marker again and ends with the locked check. If that check fails, one recentre follows by itself.
 

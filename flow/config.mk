@@ -54,8 +54,8 @@ TOP_HEIGHT ?= 82.62
 include $(FLOW_DIR)/lane_pitch.mk
 # The core's cells spread at 35 %, at which the detailed router's first pass over the 21,496-cell
 # core took 12.6 minutes against 20.2 at 55 %, and it routed clean (doc/notes/flow-top-detailed-route.md).
-# The core now has 7,265 cells (1,009 um2 after the flow's synthesis), which at 35 % take about
-# 2,900 um2, a little under half of a window 150 um wide over the strip, which leaves room for
+# The core now has 7,007 cells (977 um2 after the flow's synthesis), which at 35 % take about
+# 2,800 um2, a little under half of a window 150 um wide over the strip, which leaves room for
 # the clock tree and the hold buffers.
 export CORE_WINDOW_UM ?= 150
 export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)

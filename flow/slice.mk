@@ -23,7 +23,7 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Outline at the lane pitch (flow/lane_pitch.mk)
-# The height, 136 rows inside the margin, holds the slice's 4,526 cells (665 um2 after the flow's
+# The height, 136 rows inside the margin, holds the slice's 4,562 cells (668 um2 after the flow's
 # synthesis, with its lane's training) at 40 % of the core area, about the 37 % at which the
 # 3,270-cell slice routed clean in 112 rows. The M4 and M5 ring of the block grid sits inside the
 # 1 um margin, where the top's grid reaches it.

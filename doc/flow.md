@@ -15,7 +15,7 @@ make flow
 
 You need `$FLOW_HOME`, Yosys with `read_slang`, OpenROAD, OpenSTA (`sta`) and the kit's platform files in the flow. The word-interface constraints must be in `flow/word_interface.sdc`, or in a file that `WORD_INTERFACE_SDC` names.
 
-Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes, with a margin of 10 ps in the slice and 40 ps in the top, and hold with a margin of 20 ps at both levels (`doc/notes/flow-top-routed-margins.md`). The top's repair leaves out all 144 transmit-word bits, counted from the design's ports, because every lane's word, the clock lane's included, runs from a slice's pin straight to the lane's port with no top cell to repair, and the slice's abstract view gives its clock-to-output arc as 340 ps at the slow corner where the slice's own routed path takes about 272 ps; the slice meets them in its own run and bench `flow` times them flat. The repair after global routing is skipped at both levels. Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
+Both levels synthesise on the slow corner (`CORNER = WC`) and repair and time the slow and fast Liberty corners together (`CORNERS = slow fast`). Setup is repaired after the clock tree in at most 150 passes, with a margin of 10 ps in the slice and 40 ps in the top, and hold with a margin of 20 ps at both levels (`doc/notes/flow-top-routed-margins.md`). The top's repair leaves out all 144 transmit-word bits, counted from the design's ports, because every lane's word, the clock lane's included, runs from a slice's pin straight to the lane's port with no top cell to repair, and the slice's abstract view gives its clock-to-output arc as 340 ps at the slow corner where the slice's own routed path takes about 272 ps; the slice meets them in its own run and bench `flow` times them flat. The repair after global routing is skipped at both levels. The top's detailed routing runs with the system's jemalloc in place of the C library's allocator, so that the memory of each batch of router workers is handed back when the batch ends (`doc/notes/flow-top-route-memory.md`). Placement is not timing-driven (`doc/notes/flow-timing-driven-placement.md`). The flow's seeds are its defaults, so a run from the same sources gives the same layout.
 
 ## Slice
 
@@ -33,9 +33,9 @@ The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole numb
 
 ## Top
 
-`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. During global placement two blockages keep the core's cells in a window 150 µm wide centred over the middle of the row of slices, in the strip of 39.42 µm above them (`flow/core_window.tcl`), at a target density of 35 %. The core's 7,265 cells after synthesis (1,009 µm²) take about 2,900 µm² at that density, a little under half of the window, which leaves room for the clock tree and the hold buffers; 35 % is the density at which the detailed router routed the earlier core of 21,496 cells clean (`doc/notes/flow-top-detailed-route.md`). The blockages are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) beside the clock lane's under its slice, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. During global placement two blockages keep the core's cells in a window 150 µm wide centred over the middle of the row of slices, in the strip of 39.42 µm above them (`flow/core_window.tcl`), at a target density of 35 %. The core's 7,007 cells after synthesis (977 µm²) take about 2,800 µm² at that density, a little under half of the window, which leaves room for the clock tree and the hold buffers; 35 % is the density at which the detailed router routed the earlier core of 21,496 cells clean (`doc/notes/flow-top-detailed-route.md`). The blockages are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) beside the clock lane's under its slice, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
 
-`flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`).
+`flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`). It stops unless it finds one slice for each `tx_word_clk` port. After the clock tree, `flow/top_post_cts.tcl` puts every slice's `tx_word_clk` pin back on its port's own net and removes the buffers that then drive nothing, because the tree builder put two buffers before the clock lane's slice, whose port also clocks the core's divider (`doc/notes/flow-clock-lane-word-clock-tree.md`).
 
 ## Clocks
 
@@ -89,26 +89,33 @@ Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, wh
 
 ## Results
 
-The slice's figures come from bench `flow_slice` run alone at the final logic (`signoff sim signoff/lane.toml flow_slice --corner tt`, 4 threads, on a machine with nothing else of weight running); the CI run named in the README repeats that bench. The top's figures come from one run of `flow/run.sh top` on the same logic and on a slice from the same sources, 4 threads, alone on the machine (run 6 of `doc/notes/flow-top-detailed-route.md`, which took its steps up to placement from run 5 of the same configuration), timed flat as bench `flow` does it (`flow/flat_timing.tcl` in OpenSTA, one corner a session). Bench `flow` itself was not run, and is not in CI.
+These figures come from one run of bench `flow` (`signoff sim signoff/lane.toml flow --corner tt`, 4 threads, run folder `build/signoff/flow.sim`) at commit d8794ae, with each lane's training in its slice and the clock lane as the 18th slice. Both levels routed, but the top's last step, the flow's final report, stopped on the power grid's check (PSM-0069, every VSS rail of the strip above the slices unconnected, `doc/notes/flow-top-power-grid-vss.md`), so the bench stopped and the sign-off run gave no figure. The flat timing below is the bench's own timing step and parsers (`flow/flat_timing.tcl`, `benches/flow.py`) run by hand on that run's routed results, and the routed layout's GDS was merged by hand with the flow's `do-gds` target.
 
 | Figure | Slice | Top |
 |---|---|---|
-| ASAP7 cells after synthesis (budget) | 3,270 (3,500) | 21,496 in the core, without the 17 slices (25,000) |
-| cell area after synthesis | 501.9 µm² | 3,012.7 µm² in the core |
-| outline | 49.968 × 30.24 µm | 904.32 × 82.62 µm |
-| worst setup slack, slow and fast (own constraints; the top flat) | +13.5 ps (slow, `tx_word` against `tx_word_edge`) | −7.3 ps (slow, the clock lane's `tx_word`, the worst path of `tx_word_clk`); every other clock group meets |
-| worst hold slack, slow and fast | +12.3 ps | +14.9 ps |
-| detailed-route violations | 0 | 0, after 7 passes |
-| wall time of its steps, 4 threads | 10.3 min | 42.9 min, 31.6 of them in detailed routing |
-| peak memory of a step | 3.00 GB (detailed routing) | 18.7 GB (detailed routing) |
+| ASAP7 cells after the flow's synthesis (budget) | 4,562 (5,000) | 7,007 in the core, without the 18 slices (8,000) |
+| cell area after synthesis | 668.5 µm² | 976.6 µm² in the core |
+| flip-flops after synthesis (with set and reset) | 857 (422) | 1,128 (803) |
+| tie cells after synthesis | 1 | 2 |
+| outline | 49.968 × 38.88 µm | 904.32 × 82.62 µm |
+| detailed-route violations | 0 | 0, after 9 passes |
+| wall time, 4 threads | 9.4 min | 42 min to the failed final report, 34.5 of them in detailed routing |
+| peak memory of a step | 3.28 GB (detailed routing) | 12.82 GB (detailed routing) |
 
-Every path group of the slice meets setup and hold at both corners. The transmit words, which missed by up to 401.7 ps while one `tx_word_clk` crossed the strip through the top's tree, meet with 13.5 ps left at the slow corner now that each lane's word clock comes from its own port and each byte leaves a register without reset on a rising edge (`doc/notes/flow-transmit-clock-tree.md`, `doc/notes/flow-transmit-byte-register.md`).
+| Flat timing of the assembled logic | Slow corner | Fast corner |
+|---|---|---|
+| worst setup slack | −20.7 ps (`clk_core`, a path of the core's sequencer); −15.5 ps on `tx_word_clk` (the clock lane's `tx_word[143]`) | +154.0 ps |
+| worst hold slack | +4.8 ps | −0.9 ps (`clk_core`, a slice's training flag into the core) |
+| `clk_core` after `tx_word_clk` at the slices | 656 to 964 ps | 347 to 559 ps |
+| derate, gearbox clocks, core clock | 5 %, 0.5 ns, 2.0 ns | 5 %, 0.5 ns, 2.0 ns |
 
-The top, timed flat with every slice's routed netlist and parasitics, meets hold at both corners and setup in every clock group but `tx_word_clk`, whose worst path, the clock lane's word, which the core drives, misses by 7.3 ps at the slow corner, because one byte register and one reset gate drive all four of its 1 bits and the register sits 21 µm from the gate (`doc/notes/flow-top-routed-margins.md`). `clk_core` reaches the slices 597 to 859 ps after `tx_word_clk` at the slow corner and 323 to 487 ps at the fast one, inside the slice's window of 0 to 1,800 ps. The detailed router needed 31.6 minutes and 18.7 GB; the core's cells, not the area, set both (`doc/notes/flow-top-detailed-route.md`). Both levels take about 53 minutes against the plan's 30, and the router's memory is over the plan's 12 GB a step, so bench `flow` stays out of the sign-off configuration and the six flow rows stand open in `signoff/pending`, with these figures. `doc/plots/layout.png` is drawn from this run's routed top: the 17 slices along the bottom, the clock lane's place between lanes 7 and 8, and the core above, with M2 to M7 shown.
+Every other path group meets setup and hold at both corners, every receive lane with at least 17.3 ps of setup, and every data lane's transmit word meets. The three misses are in `doc/notes/flow-top-routed-misses-18-slices.md`. The clock lane's word misses because its port also feeds the core's tree, so its slice sees its clock 20.3 to 57.4 ps after the port, outside the slice's window of 0 to 20 ps (`doc/notes/flow-clock-lane-word-clock-tree.md`). The bench took 436 register clock pins of the clock lane's slice, whose receive word clock the logic ties low, out of `check_setup`'s unclocked list (`doc/notes/flow-clock-lane-receive-clock-tied.md`). Both levels took about 52 minutes against the plan's 40, and the top's detailed routing peaked at 12.8 GB against 12 GB a step; its time follows the slices' long wires to the core, not the core's cells (`doc/notes/flow-top-route-memory.md`). Bench `flow_slice` was not run on this logic; the slice above is the one that this run hardened.
+
+`doc/plots/layout.png` is drawn from this run's routed layout: the 18 slices along the bottom, the clock lane's slice in the eighth place, the long wires to the core across the strip above them, and the core at the top in the middle, with M2 to M7 shown.
 
 ![Routed logic](plots/layout.png)
 
-Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.601 ns and a hold slack of −0.155 ns in the CI run at cd93d27 (and at d97f220 before it), so row `flow_slice_hold`, which the design meets, failed and the fault was caught.
+Bench `flow_slice` on a copy with the planted fault `flow_slice_period_ns` printed a setup slack of −1.601 ns and a hold slack of −0.155 ns in the CI run at cd93d27, on the earlier slice, so row `flow_slice_hold` failed and the fault was caught. The patch still applies to this logic (`git apply --check`), and the fault has not been run on it.
 
 ## Benches
 

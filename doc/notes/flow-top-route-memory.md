@@ -1,0 +1,7 @@
+# Top's detailed routing over 12 GB with the small core
+
+The first top with the clock lane as an 18th slice and each lane's training in its slice (core of 7,296 cells after synthesis, bench `flow` at commit 2e6516c, 4 threads) reached detailed routing after about 10 minutes. The router's first pass took 11.5 minutes and left 3,683 violations, its memory rose in steps (4.0 GB at a tenth of the pass, 8.9 GB at a fifth, 12.1 GB at six tenths) and peaked at 13.8 GB, and it still held 12.9 GB at the end of the pass, when no worker was alive. Its second pass took about 12 minutes as well, and the run was stopped there. With a core of a third of the earlier one's cells (21,496), the first pass took as long as before (12.6 minutes in run 3 of `doc/notes/flow-top-detailed-route.md`), and the total wire, 311,767 µm, was close to that top's 338,594 µm of global route. The router's time follows the 18 slices' long wires to the core, not the core's cells. Most of the first pass's violations were on M2 (1,128 end-of-line keep-outs, 363 shorts), the layer that carried 116,000 µm of those wires.
+
+The memory that stayed after the pass was the C library allocator's, so the detailed routing step now runs with the system's jemalloc (`flow/config.mk`). In the next run (commit d8794ae, 4 threads) the router's memory fell to 2.5 GB at three tenths of its first pass and to 1.6 GB at its end, but it still peaked at 12.5 GB inside the pass (12.8 GB as the step's peak resident size), because that is what the workers of one batch hold at once. The allocator was only part of it. That run's detailed routing took 34.5 minutes in nine passes (3,646, 684, 486, 67, 3, 2, 1, 1 and 0 violations), and the top level 42 minutes, so both levels took about 52 minutes.
+
+This is not mended. The next things to try are fewer long wires between the slices and the core (the read-back word is 32 bits from each of 18 slices), a global-routing adjustment that keeps the long wires off M2, and detailed routing on fewer threads.

@@ -58,8 +58,13 @@ include $(FLOW_DIR)/lane_pitch.mk
 # 2,800 um2, a little under half of a window 150 um wide over the strip, which leaves room for
 # the clock tree and the hold buffers.
 export CORE_WINDOW_UM ?= 150
-export DIE_AREA = 0 0 904.32 $(TOP_HEIGHT)
-export CORE_AREA = 2.16 2.16 902.16 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
+# Keep a column of rows at each end of the row of slices, 2.592 um wide (18 M3 and M5 track pairs,
+# 48 sites), clear of the slices' 2 um row halo: with the slices from edge to edge of the core
+# area, the halo cut the inner VSS ring off its stripes over the slices, and the strip's ground
+# rails were left on an island of their own (doc/notes/flow-top-power-grid-vss.md).
+export SLICE_MARGIN_UM = 2.592
+export DIE_AREA = 0 0 909.504 $(TOP_HEIGHT)
+export CORE_AREA = 2.16 2.16 907.344 $(shell echo "$(TOP_HEIGHT) - 2.16" | bc)
 export PLACE_DENSITY ?= 0.35
 
 # Leave the ports unbuffered, so that each slice drives its lane's pins, which lie right under it,

@@ -45,7 +45,7 @@ foreach inst [$block getInsts] {
 if {$slice_top eq {}} {
   error "core window: no lane_slice in the design"
 }
-set centre [expr {[$core xMin] + round(9 * $::env(SLICE_PITCH_UM) * $dbu)}]
+set centre [expr {[$core xMin] + round(($::env(SLICE_MARGIN_UM) + 9 * $::env(SLICE_PITCH_UM)) * $dbu)}]
 set half_window [expr {round(($::env(CORE_WINDOW_UM) / 2.0) * $dbu)}]
 set ::core_window_left [expr {$centre - $half_window}]
 set ::core_window_right [expr {$centre + $half_window}]

@@ -2,12 +2,13 @@
 
 # Put slice i at lane i's place along the bottom of the core area, lanes 0 to 7, the clock lane 17
 # in the eighth place, then lanes 8 to 16, so that every slice sits above its own lane. The pitch
-# is the slice's width, a whole number of M3 and M5 tracks, and the core area starts on a multiple
-# of both, so every slice's pins stay on the top's tracks.
+# is the slice's width, a whole number of M3 and M5 tracks, and the core area and the margin at its
+# ends are multiples of both, so every slice's pins stay on the top's tracks.
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
 set core [$block getCoreArea]
 set pitch [expr {round($::env(SLICE_PITCH_UM) * $dbu)}]
+set left [expr {[$core xMin] + round($::env(SLICE_MARGIN_UM) * $dbu)}]
 set clock_lane 17
 set placed {}
 foreach inst [$block getInsts] {
@@ -23,7 +24,7 @@ foreach inst [$block getInsts] {
     set slot [expr {$lane + 1}]
   }
   $inst setOrient R0
-  $inst setLocation [expr {[$core xMin] + $slot * $pitch}] [$core yMin]
+  $inst setLocation [expr {$left + $slot * $pitch}] [$core yMin]
   $inst setPlacementStatus FIRM
   lappend placed $lane
 }
@@ -36,7 +37,7 @@ for {set lane 0} {$lane <= $clock_lane} {incr lane} {
 if {[lsort -integer $placed] ne $lanes} {
   error "slice placement: found lanes [lsort -integer $placed], not 0 to $clock_lane"
 }
-if {[expr {[$core xMin] + [llength $lanes] * $pitch}] > [$core xMax]} {
+if {[expr {$left + [llength $lanes] * $pitch}] > [$core xMax]} {
   error "slice placement: [llength $lanes] slices at $::env(SLICE_PITCH_UM) um do not fit in the core area"
 }
-puts "slice placement: [llength $placed] slices at a pitch of $::env(SLICE_PITCH_UM) um, clock lane's slice at [expr {([$core xMin] + 8 * $pitch) / double($dbu)}] um"
+puts "slice placement: [llength $placed] slices at a pitch of $::env(SLICE_PITCH_UM) um, clock lane's slice at [expr {($left + 8 * $pitch) / double($dbu)}] um"

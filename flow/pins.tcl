@@ -4,7 +4,7 @@
 # lane ports beside the clock lane's, under its slice in the eighth place
 set block [ord::get_db_block]
 set core [$block getCoreArea]
-set left [expr {[$core xMin] / double([$block getDefUnits])}]
+set left [expr {[$core xMin] / double([$block getDefUnits]) + $::env(SLICE_MARGIN_UM)}]
 set placed {}
 for {set lane 0} {$lane < 18} {incr lane} {
   set names [list "rx_word_clk\[$lane\]" "tx_word_clk\[$lane\]"]

@@ -33,7 +33,7 @@ The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole numb
 
 ## Top
 
-`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. During global placement two blockages keep the core's cells in a window 150 µm wide centred over the middle of the row of slices, in the strip of 39.42 µm above them (`flow/core_window.tcl`), at a target density of 35 %. The core's 7,007 cells after synthesis (977 µm²) take about 2,800 µm² at that density, a little under half of the window, which leaves room for the clock tree and the hold buffers; 35 % is the density at which the detailed router routed the earlier core of 21,496 cells clean (`doc/notes/flow-top-detailed-route.md`). The blockages are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) beside the clock lane's under its slice, and the register port and sideband on the top edge above the core window. The die is 904.32 µm by 82.62 µm.
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. During global placement two blockages keep the core's cells in a window 150 µm wide centred over the middle of the row of slices, in the strip of 39.42 µm above them (`flow/core_window.tcl`), at a target density of 35 %. The core's 7,007 cells after synthesis (977 µm²) take about 2,800 µm² at that density, a little under half of the window, which leaves room for the clock tree and the hold buffers; 35 % is the density at which the detailed router routed the earlier core of 21,496 cells clean (`doc/notes/flow-top-detailed-route.md`). The blockages are removed before the detailed placer runs, which would count the tap cells under them as out of their rows, so the buffers of the long slice-to-core wires and of the clock trees can go anywhere along the strip. Before they go, every cell that global placement left over them is moved sideways into the window, so that the core clock's tree spans the window and not the strip (`doc/notes/flow-top-hold-repair-time.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) beside the clock lane's under its slice, and the register port and sideband on the top edge above the core window. The core area keeps 2.592 µm free of slices at each end, so that the ground ring runs its full height past the slices' row halo and joins the strip's ground rails to the grid over the slices (`doc/notes/flow-top-power-grid-vss.md`). The die is 909.504 µm by 82.62 µm.
 
 `flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider in `phy_core` when the netlist is first loaded, and moves every register clock pin and every slice's `clk_core` onto it (`doc/notes/flow-core-clock-root.md`). It stops unless it finds one slice for each `tx_word_clk` port. After the clock tree, `flow/top_post_cts.tcl` puts every slice's `tx_word_clk` pin back on its port's own net and removes the buffers that then drive nothing, because the tree builder put two buffers before the clock lane's slice, whose port also clocks the core's divider (`doc/notes/flow-clock-lane-word-clock-tree.md`).
 
@@ -89,7 +89,7 @@ Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, wh
 
 ## Results
 
-These figures come from one run of bench `flow` (`signoff sim signoff/lane.toml flow --corner tt`, 4 threads, run folder `build/signoff/flow.sim`) at commit d8794ae, with each lane's training in its slice and the clock lane as the 18th slice. Both levels routed, but the top's last step, the flow's final report, stopped on the power grid's check (PSM-0069, every VSS rail of the strip above the slices unconnected, `doc/notes/flow-top-power-grid-vss.md`), so the bench stopped and the sign-off run gave no figure. The flat timing below is the bench's own timing step and parsers (`flow/flat_timing.tcl`, `benches/flow.py`) run by hand on that run's routed results, and the routed layout's GDS was merged by hand with the flow's `do-gds` target.
+These figures come from one run of bench `flow` (`signoff sim signoff/lane.toml flow --corner tt`, 4 threads, run folder `build/signoff/flow.sim`) at commit d8794ae, with each lane's training in its slice and the clock lane as the 18th slice. Both levels routed, but the top's last step, the flow's final report, stopped on the power grid's check (PSM-0069, every VSS rail of the strip above the slices unconnected, `doc/notes/flow-top-power-grid-vss.md`), so the bench stopped and the sign-off run gave no figure. The margin at the ends of the row of slices that mends this came after the run, in a die 5.184 µm wider, and has been checked up to the floorplan only. The flat timing below is the bench's own timing step and parsers (`flow/flat_timing.tcl`, `benches/flow.py`) run by hand on that run's routed results, and the routed layout's GDS was merged by hand with the flow's `do-gds` target.
 
 | Figure | Slice | Top |
 |---|---|---|

@@ -12,4 +12,4 @@ The core path runs through 36 cells, four of them buffers that the repair put on
 
 The hold miss is a slice's training flag to the core's status register: the slice launched at 428.8 ps and the core captured at 568.5 ps of clock latency at the fast corner, 140 ps apart, where the slice holds its core-side outputs for 150 ps (`flow/slice.sdc`). Four hold buffers and an output buffer in the slice, and none at the top, left it 0.9 ps short.
 
-The clock lane's word is in `doc/notes/flow-clock-lane-word-clock-tree.md`. None of the three is mended.
+The clock lane's word is in `doc/notes/flow-clock-lane-word-clock-tree.md`. The logic at commit 16e2ac8, merged after this run, splits the sequencer's search on that core path into three register stages; the flow has not been run on it, and the other two misses are not mended.

@@ -149,18 +149,18 @@ A lane passes only at a count of 0 and when training did not fail it. A lane who
 
 ## Timing
 
-The times and accesses below were measured by the bench's training mode (`tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`) on the logic before the per-lane fetch, when the code read each lane's map, pick and code in one access. That mode runs the training code of both dies side by side on the Verilated logic with the link model's tt lane file, `clk_apb` at 100 MHz and an APB access of two register clocks. Cold training and wake are counted from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. These are model figures. Cold training, wake and sort took the same time on the ss and ff lane files, and only the recentre, which follows each lane's eye code by code, depends on the corner. The bench has not yet been run with the fetch.
+The times and accesses below come from the bench's training mode (`tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, and the ss and ff files), run on the logic with each lane's training in its slice and the per-lane fetch. That mode runs the training code of both dies side by side on the Verilated logic with the link model's lane file, `clk_apb` at 100 MHz and an APB access of two register clocks. Cold training and wake are counted from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. These are model figures. Cold training, wake and sort take the same time on the ss and ff lane files, and only the recentre, which follows each lane's eye code by code, depends on the corner.
 
-The last column adds what the fetch costs when every fetch is valid on its second FETCH read: 169 more accesses a pick round, 51 more for the codes after a sequence and 60 more for the counters. The codes and counters are read after the end, so only the pick round lengthens a time, by about 3.4 µs at 20 ns an access.
+| Sequence | Time | Accesses by the code of die 1 (die 0 in sort) |
+|---|---|---|
+| Cold training, lane 5 closed towards die 1, one repair | 13.15 µs | 734 |
+| Wake with the codes kept | 0.46 µs | 114 |
+| Recentre of die 1 after a 10 ps step on lane 4 | 2.94 µs at tt, 1.94 µs at ss, 4.28 µs at ff | 239 at tt |
+| Sort of die 0 alone, lane 5's word clock dead | 11.60 µs | 753 |
 
-| Sequence | Time before the fetch | Accesses by the code of die 1 (die 0 in sort) before the fetch | Accesses with the fetch |
-|---|---|---|---|
-| Cold training, lane 5 closed towards die 1, one repair | 10.53 µs | 535 | 755 |
-| Wake with the codes kept | 0.50 µs | 49 | 100 |
-| Recentre of die 1 after a 10 ps step on lane 4 | 5.18 µs (3.42 µs at ss, 7.70 µs at ff, bench `model` in CI) | 283 | 334 |
-| Sort of die 0 alone, lane 5's word clock dead | 8.98 µs | 478 | 758 |
+Cold training took 10.53 µs before the fetch, when the code read each lane's map and wrote its pick in one access each. The fetch lengthens the pick round, and the codes and counters are fetched after the end, so they lengthen no time. Wake and recentre are shorter than before, because every slice now judges and moves its own code in the same core cycle.
 
-The model bench builds the same harness from source and runs this mode on the lane file it has just written. Its rows cold_training and wake read 10.53 µs and 0.50 µs at tt, ss and ff in the clean-clone CI runs at d97f220 and cd93d27, on the sliced logic before the fetch.
+The model bench builds the same harness from source and runs this mode on the lane file it has just written, so its rows cold_training and wake read these times at each corner (see the datasheet's Results for the CI run).
 
 With the fetch, each pick wait costs 222 accesses (for each of the 17 lanes, three fetches of four accesses and a PICK write, and then continue), about 4.4 µs at 100 MHz. The sequencer waits for the continue for WAIT_TIMEOUT core clocks and then fails with reason 10. The logic's reset value of 2048 (4.1 µs) is too short for that, so the code writes 4096 (8.2 µs). A host with a slower bus should raise WAIT_TIMEOUT further, within the limit given under Settings.
 

@@ -54,7 +54,7 @@ The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, wit
 
 The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the committed tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
 
-The logic is split into 17 lane slices and a core. Each lane takes its transmit word clock from its own tap of the transmit clock wire. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice` in CI). The top, with the slices placed in lane order around the core, routes with no violation, and timed flat with the 17 routed slices it meets hold at both corners and setup in every clock group but `tx_word_clk`, whose worst path, the clock lane's word, misses by 7.3 ps at the slow corner (one run of the flow outside CI, `doc/flow.md`; routed layout in `doc/plots/layout.png`). Both levels take about 53 minutes on 4 threads and the top's detailed router 18.7 GB, against the plan's 30 minutes and 12 GB a step, so bench `flow` stays out of the sign-off configuration and runs with `make flow`, and the six flow rows stand open with those figures. Also not met are the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic is split into 18 lane slices, the clock lane's among them, and a core. Each lane's training state (its code, sweep, pass map, pick, recentre and marker phase) lives in its own slice, and the training code fetches a lane's words through a handshake that completes whether or not the core clock runs. Each lane takes its transmit word clock from its own tap of the transmit clock wire. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice` in CI). The top, with the 18 slices placed in lane order and the core above them, routes with no violation, and timed flat with the routed slices it meets every clock group but three paths: a core path of the sequencer 20.7 ps short of setup at the slow corner (since split into register stages), the clock lane's word 15.5 ps short, and a slice's flag into the core 0.9 ps short of hold at the fast corner (one run of the flow outside CI, `doc/flow.md`; routed layout in `doc/plots/layout.png`). That run stopped in the flow's final report on unconnected ground rails, both levels took 52 minutes on 4 threads and the top's detailed router 12.8 GB against the plan's 40 minutes and 12 GB a step, and the run after it, with both mends, stopped in global placement. So bench `flow` stays out of the sign-off configuration and runs with `make flow`, and the six flow rows stand open with those figures. Also not met are the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 

@@ -109,7 +109,9 @@ These figures come from one run of bench `flow` (`signoff sim signoff/lane.toml 
 | `clk_core` after `tx_word_clk` at the slices | 656 to 964 ps | 347 to 559 ps |
 | derate, gearbox clocks, core clock | 5 %, 0.5 ns, 2.0 ns | 5 %, 0.5 ns, 2.0 ns |
 
-Every other path group meets setup and hold at both corners, every receive lane with at least 17.3 ps of setup, and every data lane's transmit word meets. The three misses are in `doc/notes/flow-top-routed-misses-18-slices.md`. The clock lane's word misses because its port also feeds the core's tree, so its slice sees its clock 20.3 to 57.4 ps after the port, outside the slice's window of 0 to 20 ps (`doc/notes/flow-clock-lane-word-clock-tree.md`). The bench took 436 register clock pins of the clock lane's slice, whose receive word clock the logic ties low, out of `check_setup`'s unclocked list (`doc/notes/flow-clock-lane-receive-clock-tied.md`). Both levels took about 52 minutes against the plan's 40, and the top's detailed routing peaked at 12.8 GB against 12 GB a step; its time follows the slices' long wires to the core, not the core's cells (`doc/notes/flow-top-route-memory.md`). Bench `flow_slice`, run after it on the same slice sources (`signoff sim signoff/lane.toml flow_slice --corner tt`, run folder `build/signoff/flow_slice.sim`, beside another worker's run of the same bench), met its three rows: setup +12.9 ps and hold +14.4 ps against the slice's own constraints at both corners, 0 route violations, 11.5 minutes, 3.30 GB.
+Every other path group meets setup and hold at both corners, every receive lane with at least 17.3 ps of setup, and every data lane's transmit word meets. The three misses are in `doc/notes/flow-top-routed-misses-18-slices.md`. The clock lane's word misses because its port also feeds the core's tree, so its slice sees its clock 20.3 to 57.4 ps after the port, outside the slice's window of 0 to 20 ps (`doc/notes/flow-clock-lane-word-clock-tree.md`). The bench took 436 register clock pins of the clock lane's slice, whose receive word clock the logic ties low, out of `check_setup`'s unclocked list (`doc/notes/flow-clock-lane-receive-clock-tied.md`). Both levels took about 52 minutes against the plan's 40, and the top's detailed routing peaked at 12.8 GB against 12 GB a step; its time follows the slices' long wires to the core, not the core's cells (`doc/notes/flow-top-route-memory.md`). Bench `flow_slice`, run after it on the same slice sources (`signoff sim signoff/lane.toml flow_slice --corner tt`, run folder `build/signoff/flow_slice.sim`, beside another run of the same bench), met its three rows: setup +12.9 ps and hold +14.4 ps against the slice's own constraints at both corners, 0 route violations, 11.5 minutes, 3.30 GB.
+
+The next run of bench `flow` carried the sequencer's latest-marker search in three register stages (`doc/notes/logic-align-search-stages.md`) and the wider die. Its slice level finished as before, and the top stopped in global placement (GPL-0305, `doc/notes/flow-top-global-place-diverged.md`). Bench `flow` is therefore not listed in `signoff/lane.toml`, and the six flow rows stand in `signoff/pending` with the figures above. You run it with `make flow` or `signoff sim signoff/lane.toml flow --corner tt` after adding its bench entry back.
 
 `doc/plots/layout.png` is drawn from this run's routed layout: the 18 slices along the bottom, the clock lane's slice in the eighth place, the long wires to the core across the strip above them, and the core at the top in the middle, with M2 to M7 shown.
 

@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit cd93d27 (44 minutes on 8 cores, 13 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and gave the same figures as the run at d97f220 before it. The commits after cd93d27 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 882bd55 (64 minutes on 8 cores, 17 of them the five planted faults; the run at cd93d27 before it is in `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and gave the same figures as the run at cd93d27 before it but for the logic's own (cold training, wake, recentre and the logic bench's checks). The commits after 882bd55 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -35,15 +35,15 @@ Every figure below comes from one `.ci/run` in a clean clone at commit cd93d27 (
 | Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
 | Slicer worst offset over 30 seeds, no trim | 23.2 mV | 23.3 mV | 23.2 mV |  | at most 40 mV | `slicer` |
 | Slicer offset sigma, input-referred noise | 9.98 mV, 1.52 mV rms | 10.11 mV, 1.76 mV rms | 9.99 mV, 1.50 mV rms |  |  | `slicer` |
-| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 10.53 µs | 10.53 µs | 10.53 µs | 10.53 µs | at most 16 µs | `model` |
-| Wake to the first checked word (model, training code) | 0.50 µs | 0.50 µs | 0.50 µs | 0.50 µs | at most 1 µs | `model` |
+| Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 13.15 µs | 13.15 µs | 13.15 µs | 13.15 µs | at most 16 µs | `model` |
+| Wake to the first checked word (model, training code) | 0.46 µs | 0.46 µs | 0.46 µs | 0.46 µs | at most 1 µs | `model` |
 | Timing margin at 1e-12, at the trained code (model estimate) | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | at least 0.25 UI (stretch rows) | `model` |
 | Clock path duty error charged in the margin (block simulation) | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | 2 ps (design target) | `model` |
 | Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 218 mV, 0.312 UI |  | `model` |
 | Sort run, errors in 6.4e9 bits (model estimate) | 0 | 0 | 0 |  | 0 (stretch row) | `model` |
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
-| Logic bench failures, checks, unknown outputs after reset | 0, 5862, 0 | | | | 0, 1,000 or more, 0 | `logic` |
+| Logic bench failures, checks, unknown outputs after reset | 0, 6278, 0 | | | | 0, 1,000 or more, 0 | `logic` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |

@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 882bd55 (64 minutes on 8 cores, 17 of them the five planted faults; the run at cd93d27 before it is in `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and gave the same figures as the run at cd93d27 before it but for the logic's own (cold training, wake, recentre and the logic bench's checks). The commits after 882bd55 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 882bd55 (63 minutes on 8 cores, 17 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and gave the same figures as the run at cd93d27 before it but for the logic's own (cold training, wake, recentre and the logic bench's checks). The commits after 882bd55 change only documents. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (44 minutes on 8 cores in the run above: 31 for the benches, most of it the four lane runs, and 13 for the planted faults; 73 minutes in the run before it on the same work, `doc/ci_time.md`), `make flow` runs the logic's flow of both levels, which is not in CI, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (63 minutes on 8 cores in the run above: 45 for the benches, most of it the four lane runs, and 17 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of both levels, which is not in CI, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

@@ -182,13 +182,13 @@ After power-up:
 
 | Sequence | Call, CTRL written | Time (model) | APB accesses |
 |---|---|---|---|
-| Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 10.53 µs at tt, ss and ff | 535 |
-| Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.50 µs at tt, ss and ff | 49 |
-| Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 5.18 µs at tt, 3.42 µs at ss, 7.70 µs at ff, 3.04 µs at ss with wires doubled | 283 at tt |
-| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 8.98 µs at tt, ss and ff | 478 |
+| Cold training of 17 lanes with one repair | `phy_cold_train`, 0x501, then 0x520 at each pick wait | 13.15 µs at tt, ss and ff | 734 |
+| Wake to the first checked word, codes kept | `phy_wake`, 0x504 | 0.46 µs at tt, ss and ff | 114 |
+| Recentre after a 10 ps drift step on one lane | `phy_recentre`, 0x508 | 2.94 µs at tt, 1.94 µs at ss, 4.28 µs at ff, 1.76 µs at ss with wires doubled | 239 at tt |
+| Sort of 16 lanes, 1024 words, one word clock dead | `phy_sort`, 0x410, then 0x420 at each pick wait | 11.60 µs at tt, ss and ff | 753 |
 | Idle | `phy_idle`, 0x502 | not measured | |
 
-The times come from bench `model` of run CI (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. The logic judges the lanes of a sweep, an alignment or a recentre one lane a cycle, which makes these times longer than those of the earlier logic (cold training 8.63 µs, wake 0.42 µs). The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
+The times come from bench `model` of run CI (see Results), whose harness runs the training code of both dies on the Verilated logic with the lane file that the bench has just written, `clk_apb` at 100 MHz and a 2 ns core clock. Cold training and wake run from the first die's command until the later die's code reads the end in STATUS, and recentre and sort from the command until the code reads the end. Every slice judges and moves its own code, and the pick round goes through the fetch, which makes cold training longer than before the fetch (10.53 µs). The access counts come from run TB, as the Training code guide gives them. They are model figures, and the specification allows 16 µs for cold training and 1 µs for a wake.
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in its word 0 and sets pick wait. The training code fetches every lane's map and transition flag, picks the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, stores it into the lane through PICK and FETCH and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 222 accesses, about 4.4 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles for the continue. The reset value (2048, 4.1 µs) is too short for that, so the training code writes 4096 (8.2 µs) before every command. If your host bus is slower, raise WAIT_TIMEOUT, but keep it below 8192, because the sequencer's sideband wait is eight times its low 13 bits.
 
@@ -200,11 +200,11 @@ The times come from bench `model` of run CI (see Results), whose harness runs th
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone at commit cd93d27 (`signoff run signoff/lane.toml` on 8 cores, 44 minutes in all, 13 minutes of them the five planted faults), named CI, unless another run is named. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and the commits after it change only documents. The runs are:
+The figures below come from one `.ci/run` in a clean clone at commit 882bd55 (`signoff run signoff/lane.toml` on 8 cores, 63 minutes in all, 17 minutes of them the five planted faults), named CI, unless another run is named. That run ended in SIGNOFF OPEN, with only the six flow rows of `signoff/pending` failing, and the commits after it change only documents. The runs are:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `.ci/run` at cd93d27, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`, `word_windows`), model (bench `model`), logic (bench `logic`), routed layout of one slice (bench `flow_slice`) |
+| CI | `.ci/run` at 882bd55, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`, `word_windows`), model (bench `model`), logic (bench `logic`), routed layout of one slice (bench `flow_slice`) |
 | 99ead45 | `.ci/run` at 99ead45, the last run that simulated the bonded loopback case | schematic (bench `loopback`) |
 | FLOW | bench `flow` (`signoff sim signoff/lane.toml flow --corner tt`) at d8794ae, 4 threads, outside CI, with each lane's training in its slice and the clock lane as the 18th slice. Both levels routed, and the top stopped in the flow's final report on unconnected ground rails, so the bench's flat timing (`flow/flat_timing.tcl`, slow and fast corners, 5 % derate) was run by hand on that run's routed results | routed layout of the whole logic |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |

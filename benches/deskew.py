@@ -25,9 +25,9 @@ EDGE = 15e-12
 STEP = "0.5p"  # output grid that linearize resamples onto, where the crossings are read
 MAX_STEP = "1p"  # ASAP7 needs a step of 1 ps or less
 # Whole coarse taps need no common run, so the sweep runs as four transients of four taps
-# each, side by side. A run a tap would add a supply ramp and lead of 0.45 ns to every 3 ns burst.
+# each, which may run side by side. A run a tap would add a supply ramp and lead of 0.45 ns to every 3 ns burst.
 TAPS_A_RUN = 4
-JOBS = 4  # every part at once
+JOBS = 1
 
 # The codes of one coarse tap share a clock burst. The line is empty when the burst
 # starts, so the output edges of a burst pair with its input edges in order, however

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Link bench"""
 
+import argparse
 import os
 import sys
 from collections import namedtuple
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import bits as bitcheck  # noqa: E402
-from model import channel, compare, energy, estimate, eye, logic, ngspice, prbs, timing, waveform  # noqa: E402
+from model import blocks, channel, compare, energy, estimate, eye, logic, ngspice, prbs, timing, waveform  # noqa: E402
 from model.run_time import RunTime  # noqa: E402
 
 UI = 62.5e-12
@@ -366,12 +367,17 @@ def model(corner):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        raise SystemExit("usage: link.py model|lane")
-    timer = RunTime(sys.argv[1])
+    parser = argparse.ArgumentParser(description="Run the link model, or the model and the transistor lane.")
+    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--jobs", type=int, default=1, help="block simulations at once (default 1)")
+    arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    blocks.set_workers(arguments.jobs)
+    timer = RunTime(arguments.bench)
     try:
         corner = Corner()
-        {"model": model, "lane": lane}[sys.argv[1]](corner)
+        {"model": model, "lane": lane}[arguments.bench](corner)
     except (ngspice.SimulationError, channel.ChannelError, logic.LogicError, ValueError) as error:
         raise SystemExit(f"link: {error}")
     finally:

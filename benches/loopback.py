@@ -329,7 +329,7 @@ def read_eye(folder, case, probes, sent, vdd, stop):
     return waves, opening
 
 
-def run_cases(corner, cases):
+def run_cases(corner, cases, jobs=1):
     """Run the sweep and the cases at the corner and return the figures."""
     folder = corner.folder / "loopback"
     vdd = corner.vdd
@@ -342,7 +342,7 @@ def run_cases(corner, cases):
     print(f"loopback: deskew sweep at {corner.name}" + (", bonded run beside it" if "bonded" in cases else ""),
           flush=True)
     probes = ["v(rx_d)", "v(ck)", "v(ckb)", "v(q_even)", "v(q_odd)", "v(tx_d)", "v(rx_c)", "v(ck_lane)"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         swept = pool.submit(run_deck, folder, "sweep", sweep)
         if "bonded" in cases:
             bonded = pool.submit(run_deck, folder, "bonded", bonded_deck(corner, sent, stop))
@@ -386,13 +386,16 @@ def main():
         parser = argparse.ArgumentParser(description=__doc__)
         parser.add_argument("--cases", default="unbonded",
                             help="runs after the sweep, with commas between them: unbonded, bonded (default unbonded)")
+        parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default 1)")
         arguments = parser.parse_args()
+        if arguments.jobs < 1:
+            parser.error("--jobs must be 1 or more")
         cases = arguments.cases.split(",")
         if "unbonded" not in cases or any(case not in CASES for case in cases):
             parser.error(f"--cases must name unbonded, and may add bonded, not {arguments.cases!r}")
         corner = Corner()
         try:
-            figures = run_cases(corner, cases)
+            figures = run_cases(corner, cases, arguments.jobs)
         except (ngspice.SimulationError, ValueError, OSError) as error:
             raise SystemExit(f"loopback: {error}")
         for name in FIGURE_ORDER:

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import ngspice, waveform  # noqa: E402
-from model.run_time import timed  # noqa: E402
+from model.run_time import job_count, timed  # noqa: E402
 
 SEEDS = tuple(range(1, 31))
 SIGMA_ONE_FIN = 15e-3
@@ -285,7 +285,7 @@ def mismatch_cells(netlist, folder, seeds):
     return path
 
 
-def offset_sigma(header, netlist, folder, vdd, seeds=SEEDS, jobs=2):
+def offset_sigma(header, netlist, folder, vdd, seeds=SEEDS, jobs=1):
     """Offsets of the slicer under fixed-seed mismatch at one corner.
 
     header and netlist are signoff's for this corner, folder a scratch folder, vdd the supply.
@@ -493,12 +493,12 @@ def input_noise(header, netlist, folder, vdd):
             "bias": bias, "density": float(np.interp(1e9, frequency, density))}
 
 
-def bench():
+def bench(jobs=1):
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
     try:
         print(f"slicer: offset sweeps over {len(SEEDS)} seeds at {corner.name}", flush=True)
-        result = offset_sigma(corner.header, corner.netlist, corner.folder / "offset", corner.vdd)
+        result = offset_sigma(corner.header, corner.netlist, corner.folder / "offset", corner.vdd, jobs=jobs)
         for seed, offset in result["offsets"].items():
             text = "none found" if offset is None else \
                 f"{offset * 1e3:+.2f} mV, up and down {result['gaps'][seed] * 1e3:.2f} mV apart"
@@ -521,7 +521,8 @@ def bench():
 
 
 def main():
-    return timed("slicer", bench)
+    jobs = job_count("Measure the slicer's offset over fixed seeds and its input noise at one corner.")
+    return timed("slicer", bench, jobs)
 
 
 if __name__ == "__main__":

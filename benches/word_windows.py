@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import ngspice, word_timing  # noqa: E402
 from model.floorplan import Net, route  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
-from model.run_time import timed  # noqa: E402
+from model.run_time import job_count, timed  # noqa: E402
 from model.timing import crossings  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
@@ -453,9 +453,9 @@ def measure_transmit(corner, folder):
 
 # Report
 
-def measure(corner):
+def measure(corner, jobs=1):
     """Receive and transmit windows, the receive run beside the transmit runs, which follow each other."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         receive = pool.submit(measure_receive, corner, corner.folder)
         transmit = pool.submit(measure_transmit, corner, corner.folder)
         window = receive.result()
@@ -466,10 +466,10 @@ def measure(corner):
     return window
 
 
-def report(corner):
+def report(corner, jobs=1):
     corner.folder.mkdir(parents=True, exist_ok=True)
     try:
-        window = measure(corner)
+        window = measure(corner, jobs)
     except (ngspice.SimulationError, ValueError, OSError) as error:
         print(f"word_windows: {error}", flush=True)
         sys.exit(1)
@@ -502,7 +502,8 @@ def report(corner):
 
 
 def main():
-    timed("word_windows", lambda: report(Corner()))
+    jobs = job_count("Measure the word interface's windows at one corner.")
+    timed("word_windows", lambda: report(Corner(), jobs))
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ PERIOD = 2 * UI
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
 MAX_STEP = "1p"
-WORKERS = 2
+WORKERS = 1
 
 # Pulse decks: one UI pulse after the operating point has settled, tail long enough for the reflections
 PULSE_START = 1.0e-9
@@ -260,7 +260,7 @@ def extract_pulse(time, volts, start=PULSE_START):
     return Pulse(grid, shape, baseline)
 
 
-def pulse_responses(corner, folder, workers=WORKERS):
+def pulse_responses(corner, folder, workers=None):
     """Victim, neighbour, own-transmitter and loopback pulse responses at the victim receiver."""
     folder = Path(folder)
     plans = {"pulses_a": [("victim", "victim"), ("near1", "near1"), ("loop", "loopback")],
@@ -275,7 +275,7 @@ def pulse_responses(corner, folder, workers=WORKERS):
         ngspice.run(where / "pulses.sp", where)
         return waveform.read_wrdata(where / "pulses.txt", probes)
 
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(workers or WORKERS) as pool:
         waves = {}
         for result in pool.map(simulate, plans):
             waves.update(result)
@@ -580,8 +580,16 @@ def join_table(parts):
     return codes, delays
 
 
+def set_workers(count):
+    """Block simulations run this many at once, each ngspice run on one thread"""
+    global WORKERS
+    if count < 1:
+        raise ValueError(f"worker count {count} is below 1")
+    WORKERS = count
+
+
 def simulate_all(corner, folder, extra=None, table=None):
-    """Pulse responses, the clock path at code 0, the deskew table and any extra runs, two at a time.
+    """Pulse responses, the clock path at code 0, the deskew table and any extra runs, WORKERS at a time.
 
     table, where given, runs the deskew line over its codes in a folder and returns its codes and
     delays, in place of the model's own burst decks.

@@ -1,5 +1,6 @@
 """Bench run time"""
 
+import argparse
 import os
 import time
 
@@ -41,3 +42,17 @@ def timed(name, work, *arguments):
         return work(*arguments)
     finally:
         timer.report()
+
+
+def job_count(description, argv=None):
+    """ngspice runs a bench starts at once, from its --jobs argument (default 1)
+
+    signoff already starts one bench run a core, so a whole run passes 1 and the machine's load stays
+    near its core count; a run while designing may pass more.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default 1)")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    return arguments.jobs

@@ -2,7 +2,7 @@
 
 import pytest
 
-from model.run_time import RunTime
+from model.run_time import RunTime, job_count
 
 
 class Ticks:
@@ -56,3 +56,14 @@ def test_timed_reports_a_failure(capsys):
     with pytest.raises(RuntimeError):
         timed("logic", broken)
     assert capsys.readouterr().out.startswith("run time of logic: wall ")
+
+
+def test_job_count_default_and_given():
+    assert job_count("bench", []) == 1
+    assert job_count("bench", ["--jobs", "3"]) == 3
+
+
+def test_job_count_rejects_zero_and_text():
+    for argv in (["--jobs", "0"], ["--jobs", "two"], ["--workers", "2"]):
+        with pytest.raises(SystemExit):
+            job_count("bench", argv)

@@ -36,8 +36,12 @@ export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export PDN_TCL = $(FLOW_DIR)/top_pdn.tcl
 
-# Buffers that the resizer put off the rows go to the nearest row before the legaliser runs
+# Buffers that the resizer or the tree builder put off the rows go to the nearest row before each
+# legaliser runs: in detailed placement, right after the clock tree is built, and after the
+# repairs that follow the tree and global routing
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/top_pre_place.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/top_pre_place.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/top_pre_place.tcl
 
 # Synthesise on the slow corner, repair and time on both, with the blocks' views in each
 export CORNER = WC
@@ -77,6 +81,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/top_post_cts.tcl
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Repair slew to a fifth under the constraints' limit, and again on the global routes, because
+# the routed wires between the blocks ran far past it (flow/post_grt.tcl)
+export SLEW_MARGIN = 20
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # Map adders through the gate mapper, not onto the kit's half and full adders: hold repair at the
 # top stopped with ODB-1200 on a buffer before a HAxp5 pin, whose timing arcs differ between the

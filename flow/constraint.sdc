@@ -2,12 +2,15 @@
 # They time the top with the slices' and the core's abstract views in the flow, and the assembled
 # logic flat in bench flow, where the slices' and the core's own cells sit one level down.
 
+# Periods and allowances shared with the other levels
+# The flow copies this file into its results, so the shared file is found beside PHY_SDC.
+source [file join [file dirname $::env(PHY_SDC)] clocks.sdc]
+
 # Word clocks, 2 GHz
 # tx_word_clk is one clock, ck2, which each lane's port takes from its own tap of the transmit
 # clock wire beside its ser8, so the clock has a source at every lane and no tree of the logic
 # spans the lanes. Each port runs straight to its slice's pin above it. Port 18, a tap beside the
 # clock lane's, runs up to the core alone.
-set word_period 500
 create_clock -name tx_word_clk -period $word_period [get_ports {tx_word_clk[*]}]
 for {set lane 0} {$lane < 18} {incr lane} {
   create_clock -name rx_word_clk_$lane -period $word_period [get_ports "rx_word_clk\[$lane\]"]
@@ -16,7 +19,6 @@ for {set lane 0} {$lane < 18} {incr lane} {
 # Register port and sideband, 100 MHz
 # clk_apb comes from the SoC's slow peripheral clock and never from ck8, so a dead lane clock
 # still ends every register access.
-set apb_period 10000
 create_clock -name clk_apb -period $apb_period [get_ports clk_apb]
 
 # Core clock, the core's own tap of tx_word_clk divided by four in phy_core
@@ -29,7 +31,7 @@ set core_flat [llength $core_root]
 if {!$core_flat} {
   set core_root [get_pins core/clk_core]
 }
-create_generated_clock -name clk_core -source [get_ports {tx_word_clk[18]}] -divide_by 4 $core_root
+create_generated_clock -name clk_core -source [get_ports {tx_word_clk[18]}] -divide_by $core_division $core_root
 
 # Built tree
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -47,14 +49,28 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Drive and load at every port
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+# The receive words and their clocks take their measured edges from the word interface below,
+# and the timer drops an input transition on a port that has a driving cell, so they get none.
+# tx_word_clk has no measured edge and keeps the buffer.
+set measured_inputs {}
+foreach port [get_ports {rx_word[*] rx_word_clk[*]}] {
+  lappend measured_inputs [get_full_name $port]
+}
+set driven_inputs {}
+foreach port [all_inputs] {
+  if {[lsearch -exact $measured_inputs [get_full_name $port]] < 0} {
+    lappend driven_inputs $port
+  }
+}
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven_inputs
 set_load 2 [all_outputs]
 
 # Slew limit, so that the top's repair buffers the long wires between the blocks
 # The blocks' views carry no limit on their pins, and the first top with the core as a block left
 # a slice's 400 um read-back wire to the core on its slice's output buffer, 679 ps at the slow
-# corner (doc/notes/flow-top-block-wires.md).
-set_max_transition 120 [current_design]
+# corner (doc/notes/flow-top-block-wires.md). The flat timing applies it to every pin of the
+# assembled logic, so the slice and the core repair to the same limit (flow/clocks.sdc).
+set_max_transition $slew_limit [current_design]
 
 # Register port, launched and captured by the bus on clk_apb
 # The bus registers sit on the same clk_apb tree as the block's own, so once the tree is built the
@@ -141,8 +157,8 @@ for {set lane 0} {$lane < 18} {incr lane} {
 }
 bound_crossing $word_period [get_clocks tx_word_clk] $apb_clock
 bound_crossing $word_period $apb_clock [get_clocks tx_word_clk]
-bound_crossing [expr {4 * $word_period}] [get_clocks clk_core] $apb_clock
-bound_crossing [expr {4 * $word_period}] $apb_clock [get_clocks clk_core]
+bound_crossing $core_period [get_clocks clk_core] $apb_clock
+bound_crossing $core_period $apb_clock [get_clocks clk_core]
 
 # Fetched lane words
 # The core loads the fetched word and its echo a core clock before it flips the fetch's done
@@ -156,7 +172,7 @@ if {$core_flat} {
   if {![llength $fetch_registers]} {
     error "fetch crossing: no returned word or echo registers in the register block"
   }
-  set_max_delay [expr {4 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to $fetch_registers
+  set_max_delay $core_period -ignore_clock_latency -from [get_clocks clk_core] -to $fetch_registers
   set_false_path -hold -from [get_clocks clk_core] -to $fetch_registers
 }
 
@@ -168,3 +184,16 @@ if {$core_flat} {
 # and their hold check is false.
 set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
 set_false_path -hold -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
+
+# Byte toggle of every slice into its synchroniser, bounded on its own (flow/clocks.sdc)
+# The false hold above holds only while the toggle's path stays under the bound. The registers
+# are inside the slices, so only the flat timing sees them; the slice's own run bounds them the
+# same way (flow/slice.sdc).
+if {$core_flat} {
+  set toggle_registers [get_cells -quiet */word_toggle*]
+  set toggle_captures [get_cells -quiet */transmit.sync_toggle.meta*]
+  if {![llength $toggle_registers] || ![llength $toggle_captures]} {
+    error "byte toggle: no word_toggle register or synchroniser in the slices"
+  }
+  set_max_delay $toggle_bound -ignore_clock_latency -from $toggle_registers -to $toggle_captures
+}

@@ -60,6 +60,11 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# Repair slew to a fifth under the constraints' limit, and again on the global routes, because
+# the flat timing checks the routed wires against it (flow/post_grt.tcl)
+export SLEW_MARGIN = 20
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
+
 # Map adders through the gate mapper, not onto the kit's half and full adders, whose timing arcs
 # differ between the slow and fast Liberty files (ODB-1200 in hold repair)
 export ADDER_MAP_FILE =

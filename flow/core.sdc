@@ -2,25 +2,26 @@
 # They time the core in its own run as a block of the top. bench flow times the assembled logic
 # flat with flow/constraint.sdc, where the core's cells sit one level down.
 
+# Periods and allowances shared with the other levels
+# The flow copies this file into its results, so the shared file is found beside PHY_SDC.
+source [file join [file dirname $::env(PHY_SDC)] clocks.sdc]
+
 # Clock lane's word clocks, 2 GHz
 # tx_word_clk is the clock lane's own port, which also reaches the clock lane's slice; the core's
 # divider and its gearbox reset synchroniser run on it. rx_word_clk_17 reaches only the core's
 # clock-present detector.
-set word_period 500
 create_clock -name tx_word_clk -period $word_period [get_ports tx_word_clk]
 create_clock -name rx_word_clk_17 -period $word_period [get_ports clock_rx_word_clk]
 
 # Register port and sideband, 100 MHz
-set apb_period 10000
 create_clock -name clk_apb -period $apb_period [get_ports clk_apb]
 
 # Core clock, tx_word_clk divided by four
 # The generated clock sits on the gate placed after the divider register when the netlist is
 # first loaded (flow/core_clock.tcl). Before that gate exists the core clock is left out.
-set core_period [expr {4 * $word_period}]
 set core_root [get_pins -quiet clk_core_root/Y]
 if {[llength $core_root]} {
-  create_generated_clock -name clk_core -source [get_ports tx_word_clk] -divide_by 4 $core_root
+  create_generated_clock -name clk_core -source [get_ports tx_word_clk] -divide_by $core_division $core_root
 }
 
 # Built tree
@@ -39,8 +40,31 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Drive and load at every port
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+# The clock lane's receive word clock takes its measured edge from the word interface, as
+# rx_word_clk[17] does at the top, and the timer drops an input transition on a port that has a
+# driving cell, so it gets none. tx_word_clk has no measured edge and keeps the buffer.
+set driven_inputs {}
+foreach port [all_inputs] {
+  if {[get_full_name $port] ne "clock_rx_word_clk"} {
+    lappend driven_inputs $port
+  }
+}
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven_inputs
 set_load 2 [all_outputs]
+set word_interface [file join [file dirname $::env(PHY_SDC)] word_interface.sdc]
+if {[info exists ::env(WORD_INTERFACE_SDC)]} {
+  set word_interface $::env(WORD_INTERFACE_SDC)
+}
+set handle [open $word_interface]
+set text [read $handle]
+close $handle
+if {![regexp {set_input_transition (-?[0-9.]+) \[get_ports \{rx_word_clk\[17\]\}\]} $text -> clock_edge]} {
+  error "word interface: no transition of rx_word_clk\[17\] in $word_interface"
+}
+set_input_transition $clock_edge [get_ports clock_rx_word_clk]
+
+# Slew limit, as at every level
+set_max_transition $slew_limit [current_design]
 
 # Register port and sideband, as at the top (flow/constraint.sdc)
 set apb_reference {}
@@ -66,14 +90,14 @@ set_output_delay -clock clk_apb {*}$apb_reference -min 0 [get_ports sb_tx*]
 # clk_core from the top's tree, which starts at the core's port beside the root of the core's own
 # tree, so once the trees are built these delays count from the core clock's arrival at a register
 # of the core (its reset synchroniser), as the register port's do: a slice's register and the
-# core's see the clock about together. Each slice holds its outputs 150 ps after its own edge
-# (flow/slice.sdc), which the core's inputs take as their minimum delay. The core's outputs carry
-# no such allowance: with the same 150 ps the core's hold repair stopped at its buffer limit after
-# 1,672 buffers (RSZ-0060, doc/notes/flow-core-output-hold.md), so the top's repair pads the few
-# wires whose slice sees the clock later than the core, with the blocks' views, and bench flow
-# times the real arrivals flat.
+# core's see the clock about together. Each slice holds its outputs for the hold allowance after
+# its own edge (flow/clocks.sdc), which the core's inputs take as their minimum delay. The core's
+# outputs carry no such allowance: with the same allowance the core's hold repair stopped at its
+# buffer limit after 1,672 buffers (RSZ-0060, doc/notes/flow-core-output-hold.md), so the top's
+# repair pads the few wires whose slice sees the clock later than the core, with the blocks'
+# views, and bench flow times the real arrivals flat.
 set wire_allowance 250
-set hold_allowance 150
+set slice_wire_load 65
 set slice_inputs [get_ports {found[*] marker[*] marker_field[*] errors_seen[*] train_failed[*]
   train_active[*] train_hop[*] train_lost[*] marker_seen[*] marker_phase[*] readback[*]}]
 set slice_outputs [get_ports {train_op[*] train_argument[*] pick_store[*] fetch_word[*] lane_off[*]
@@ -89,6 +113,11 @@ if {[llength [get_clocks -quiet clk_core]]} {
   set_input_delay -clock clk_core {*}$core_reference -min $hold_allowance $slice_inputs
   set_output_delay -clock clk_core {*}$core_reference -max [expr {$core_period / 2 + $wire_allowance}] $slice_outputs
   set_output_delay -clock clk_core {*}$core_reference -min 0 $slice_outputs
+
+  # Size each output toward the slices for the top's wire to its first buffer, 50 to 65 fF in the
+  # routed top, because the top's view of the core gives those outputs no transition and its
+  # repair cannot see a weak driver (doc/notes/flow-electrical-checks.md)
+  set_load $slice_wire_load $slice_outputs
 } else {
   # Before the root gate exists, the ports are timed against the word clock, so that none is left
   # without a delay
@@ -127,7 +156,7 @@ if {[llength [get_clocks -quiet clk_core]]} {
 }
 
 # Core words toward the transmit clock, as at the top (flow/constraint.sdc): bounded from the
-# launch by two word periods, with no hold check
+# launch by two word periods, with no hold check. The core holds no byte toggle of a slice.
 if {[llength [get_clocks -quiet clk_core]]} {
   set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
   set_false_path -hold -from [get_clocks clk_core] -to [get_clocks tx_word_clk]

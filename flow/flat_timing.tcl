@@ -36,6 +36,25 @@ puts "flat timing: read the core's parasitics and the slice parasitics at [lleng
 
 source [file join [file dirname [info script]] timing_report.tcl]
 report_timing_figures $corner
+report_word_ports
+report_electrical $corner
+report_toggle_paths $corner
+report_core_divider [get_pins [get_full_name $cores]/clk_core_root/A]
+
+# Receive registers of the clock lane's slice, the last lane, whose word clock the logic ties low
+# The report's constant clock pins may hold these alone.
+set clock_lane -1
+foreach slice $slices {
+  if {![regexp {\[([0-9]+)\]} [get_full_name $slice] -> lane]} {
+    error "flat timing: no lane number in [get_full_name $slice]"
+  }
+  if {$lane > $clock_lane} {
+    set clock_lane $lane
+    set clock_slice [get_full_name $slice]
+  }
+}
+puts "== clock lane receive registers"
+puts "$clock_slice [clock_pins_behind $clock_slice/rx_word_clk]"
 
 # Core clock against tx_word_clk at every slice, from the arrivals at the first loads inside it
 # The slice's constraints allow clk_core a window after tx_word_clk, and these figures show where

@@ -6,6 +6,8 @@
 # buffered took 1.07 ns over the wire back (doc/notes/flow-top-buffers-off-rows.md). Each standard
 # cell whose centre lies off every row goes to the nearest place on a row first, and the legaliser
 # then only packs it among its neighbours. The step prints how many it moved and the longest move.
+# Sourcing the file puts the move in front of every detailed_placement of the step, because the
+# clock-tree step legalises the new tree before any hook of its own runs.
 
 proc onto_rows {} {
   set block [ord::get_db_block]
@@ -79,4 +81,13 @@ proc onto_rows {} {
   }
   puts [format "onto rows: %d cells moved onto the rows, the longest %.2f um (%s)" \
     $moved [expr {double($longest) / $dbu}] $longest_name]
+}
+
+# Put the move in front of the legaliser, once a step
+if {![llength [info procs detailed_placement_without_rows]]} {
+  rename detailed_placement detailed_placement_without_rows
+  proc detailed_placement {args} {
+    onto_rows
+    uplevel 1 [list detailed_placement_without_rows {*}$args]
+  }
 }

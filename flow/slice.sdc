@@ -1,7 +1,10 @@
 # lane_slice constraints, in ps and fF
 
+# Periods and allowances shared with the other levels
+# The flow copies this file into its results, so the shared file is found beside PHY_SDC.
+source [file join [file dirname $::env(PHY_SDC)] clocks.sdc]
+
 # Word clocks, 2 GHz
-set word_period 500
 create_clock -name tx_word_clk -period $word_period [get_ports tx_word_clk]
 create_clock -name rx_word_clk -period $word_period [get_ports rx_word_clk]
 
@@ -22,7 +25,6 @@ set_clock_latency -source -late [expr {-$tree_latency_early}] [get_clocks tx_wor
 # so the slice allows it a window of arrival after tx_word_clk at its pins, under one core period.
 # flow/top_post_cts.tcl prints every slice that the top's trees put outside it, and bench flow times
 # the real arrivals on the assembled logic.
-set core_period [expr {4 * $word_period}]
 set core_latency_early 0
 set core_latency_late 1800
 create_clock -name clk_core -period $core_period [get_ports clk_core]
@@ -53,8 +55,24 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Drive and load at every port
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+# The receive word and its clock take their measured edges from the word interface below, and
+# the timer drops an input transition on a port that has a driving cell, so they get none.
+# tx_word_clk has no measured edge and keeps the buffer.
+set measured_inputs {}
+foreach port [get_ports {rx_word[*] rx_word_clk}] {
+  lappend measured_inputs [get_full_name $port]
+}
+set driven_inputs {}
+foreach port [all_inputs] {
+  if {[lsearch -exact $measured_inputs [get_full_name $port]] < 0} {
+    lappend driven_inputs $port
+  }
+}
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven_inputs
 set_load 2 [all_outputs]
+
+# Slew limit, as at every level
+set_max_transition $slew_limit [current_design]
 
 # Word interface of the lane
 # flow/word_interface.sdc holds the measured windows for every lane of phy_logic, counted from the
@@ -123,6 +141,15 @@ apply_word_interface $::env(WORD_INTERFACE_SDC)
 set_max_delay [expr {2 * $word_period}] -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
 set_false_path -hold -from [get_clocks clk_core] -to [get_clocks tx_word_clk]
 
+# Byte toggle into the synchroniser, bounded on its own (flow/clocks.sdc)
+# The false hold above holds only while the toggle's path stays under the bound.
+set toggle_registers [get_cells -quiet word_toggle*]
+set toggle_captures [get_cells -quiet transmit.sync_toggle.meta*]
+if {![llength $toggle_registers] || ![llength $toggle_captures]} {
+  error "byte toggle: no word_toggle register or synchroniser in the slice"
+}
+set_max_delay $toggle_bound -ignore_clock_latency -from $toggle_registers -to $toggle_captures
+
 # Core side, registered at both ends on clk_core
 # The wire to the core may run 450 um across the strip, so it takes half of the core period and
 # the slice the other half.
@@ -143,15 +170,14 @@ foreach port [all_outputs] {
   }
 }
 set_input_delay -clock clk_core -max [expr {$core_period / 2}] $core_inputs
-set_input_delay -clock clk_core -min 0 $core_inputs
+set_input_delay -clock clk_core -min [expr {-$input_hold_allowance}] $core_inputs
 set_output_delay -clock clk_core -max [expr {$core_period / 2}] $core_outputs
 # The top's core clock tree may reach the core's registers later than a slice's pin, because it
-# counts the slice's own tree and lets the slices' pins lead. Each slice holds its outputs 150 ps
-# after its own edge, an allowance for that skew rather than a measured figure, so that the delay
+# counts the slice's own tree and lets the slices' pins lead. Each slice holds its outputs
+# (flow/clocks.sdc) after its own edge, an allowance for that skew rather than a measured figure, so that the delay
 # goes in once here and not on every one of the 18 slices' wires at the top. With it, 2 of the
 # top's hold endpoints after its clock tree ran from a slice to the core.
-set core_capture_late 150
-set_output_delay -clock clk_core -min [expr {-$core_capture_late}] $core_outputs
+set_output_delay -clock clk_core -min [expr {-$hold_allowance}] $core_outputs
 
 # Core resets, asserted at once and released through a synchroniser of the slice
 set_false_path -from [get_ports {core_rst_n tx_rst_n}]

@@ -1,40 +1,76 @@
 # Repair after the top's clock tree, then the clock windows at every slice
 
-# Put every block's clock pin that a top port feeds back on the port's own net
-# Each port of tx_word_clk, rx_word_clk and clk_apb feeds one block pin: a slice's, or the core's
-# for tx_word_clk[18], rx_word_clk[17] and clk_apb. The tree builder still puts buffers before such
-# pins, and the nearest rows for a buffer lie above the 38.88 um slices, so a slice behind them took
-# its clock 72 to 194 ps after its port, where its window allows 20 ps
-# (doc/notes/flow-clock-lane-word-clock-tree.md). Each pin goes back onto its port's net, and the
-# buffers that then drive nothing are removed. Only clk_core, which leaves the core for the 18
-# slices, keeps the top's tree.
-proc clock_pins_from_ports {} {
+# Put every clock pin that a top port feeds back on the port's own net
+# Each port of tx_word_clk, rx_word_clk and clk_apb feeds block pins alone: a slice's, or the
+# core's for tx_word_clk[18], rx_word_clk[17] and clk_apb. The tree builder still puts buffers
+# before such pins, and the nearest rows for a buffer lie above the 38.88 um slices, so a slice
+# behind them took its clock 72 to 194 ps after its port, where its window allows 20 ps
+# (doc/notes/flow-clock-lane-word-clock-tree.md). Every pin at the end of each port's tree goes
+# back onto the port's net, and the buffers that then drive nothing are removed. The clock lane's
+# slice has its rx_word_clk tied low by the logic, away from any port, and is left alone. Only
+# clk_core, which leaves the core for the 18 slices, keeps a tree of the top.
+proc clock_ports {} {
   set block [ord::get_db_block]
-  set pairs {}
-  foreach inst [$block getInsts] {
-    set master [[$inst getMaster] getName]
-    if {$master eq "lane_slice"} {
-      if {![regexp {\[([0-9]+)\\?\]} [$inst getName] -> lane]} {
-        error "clock pins: no lane number in [$inst getName]"
+  set ports {}
+  foreach clock [all_clocks] {
+    if {[get_property $clock is_generated] || [get_property $clock is_virtual]} continue
+    foreach source [get_property $clock sources] {
+      set port [$block findBTerm [get_full_name $source]]
+      if {$port eq "NULL"} {
+        error "clock pins: the source [get_full_name $source] of [get_name $clock] is not a port"
       }
-      lappend pairs [$inst findITerm tx_word_clk] "tx_word_clk\[$lane\]"
-    } elseif {$master eq "phy_core"} {
-      lappend pairs [$inst findITerm tx_word_clk] "tx_word_clk\[18\]" \
-        [$inst findITerm clock_rx_word_clk] "rx_word_clk\[17\]" [$inst findITerm clk_apb] clk_apb
+      lappend ports $port
     }
   }
+  if {![llength $ports]} {
+    error "clock pins: no clock port"
+  }
+  return $ports
+}
+
+# Block pins at the ends of a port's tree, and the tree's buffers and dummy loads
+proc clock_tree_of {port} {
+  set sinks {}
+  set cells {}
+  set nets [list [$port getNet]]
+  while {[llength $nets]} {
+    set net [lindex $nets 0]
+    set nets [lrange $nets 1 end]
+    foreach iterm [$net getITerms] {
+      if {[$iterm getIoType] ne "INPUT"} continue
+      set inst [$iterm getInst]
+      set master [$inst getMaster]
+      if {[$master isBlock]} {
+        lappend sinks $iterm
+      } elseif {[string match *BUF* [$master getName]] || [string match INV* [$master getName]]} {
+        lappend cells $inst
+        set output [[$inst findITerm Y] getNet]
+        if {$output ne "NULL"} {
+          lappend nets $output
+        }
+      } else {
+        error "clock pins: [$inst getName] ([$master getName]) on the tree of [$port getName] is neither a block pin nor a buffer"
+      }
+    }
+  }
+  return [list $sinks $cells]
+}
+
+proc clock_pins_from_ports {} {
+  set block [ord::get_db_block]
   set moved 0
   set removed 0
-  foreach {pin port_name} $pairs {
-    set port [$block findBTerm $port_name]
-    if {$port eq "NULL" || $pin eq "NULL"} {
-      error "clock pins: no port $port_name or no block pin for it"
+  foreach port [clock_ports] {
+    lassign [clock_tree_of $port] sinks cells
+    if {![llength $sinks]} {
+      error "clock pins: no block pin on the tree of [$port getName]"
     }
-    set net [$pin getNet]
-    if {$net eq [$port getNet]} continue
-    $pin disconnect
-    $pin connect [$port getNet]
-    incr moved
+    foreach pin $sinks {
+      if {[$pin getNet] eq [$port getNet]} continue
+      $pin disconnect
+      $pin connect [$port getNet]
+      incr moved
+    }
   }
 
   # Remove the buffers that now drive nothing, and the tree builder's dummy loads, inverters whose
@@ -44,7 +80,7 @@ proc clock_pins_from_ports {} {
   while {$dangling} {
     set dangling 0
     foreach inst [$block getInsts] {
-      if {![string match BUF* [[$inst getMaster] getName]] && ![string match INV* [[$inst getMaster] getName]]} continue
+      if {![string match *BUF* [[$inst getMaster] getName]] && ![string match INV* [[$inst getMaster] getName]]} continue
       set output [[$inst findITerm Y] getNet]
       if {$output eq "NULL" || ([llength [$output getITerms]] == 1 && ![llength [$output getBTerms]])} {
         odb::dbInst_destroy $inst
@@ -139,8 +175,10 @@ proc core_clock_chains {} {
     foreach entry $chain {
       lassign $entry x pin
       if {$side eq "left"} { set x [expr {min($x, $core_left)}] } else { set x [expr {max($x, $core_right)}] }
+      # Name the net apart from its buffer: with one name for both, the parasitics' nodes of the net
+      # (name:index) read as pins of the buffer, and the flat timing dropped 1,975 of them
       set buffer [odb::dbInst_create $block $master "core_clock_${side}_$made"]
-      set output [odb::dbNet_create $block "core_clock_${side}_$made"]
+      set output [odb::dbNet_create $block "core_clock_${side}_net_$made"]
       $buffer setLocation $x $row_y
       $buffer setPlacementStatus PLACED
       [$buffer findITerm A] connect $input
@@ -154,6 +192,31 @@ proc core_clock_chains {} {
 }
 core_clock_chains
 estimate_parasitics -placement
+
+# Stop on any tree buffer left outside clk_core's chains
+# Every clock port must now drive its block pins alone, and no cell of the tree builder may be
+# left anywhere, because a buffer of a port's tree sat where the top has no row.
+proc check_clock_trees {} {
+  set block [ord::get_db_block]
+  set left {}
+  foreach port [clock_ports] {
+    lassign [clock_tree_of $port] sinks cells
+    foreach inst $cells {
+      lappend left [$inst getName]
+    }
+  }
+  foreach inst [$block getInsts] {
+    if {[string match clkbuf* [$inst getName]] || [string match clkload* [$inst getName]]} {
+      lappend left [$inst getName]
+    }
+  }
+  set left [lsort -unique $left]
+  if {[llength $left]} {
+    error "clock trees: [llength $left] tree cells left outside clk_core's chains: [lrange $left 0 19]"
+  }
+  puts "clock trees: [llength [clock_ports]] clock ports drive their block pins alone, and clk_core runs on its chains"
+}
+check_clock_trees
 
 # Every transmit word, the clock lane's among them, leaves a slice's pin for the lane's port with no
 # top cell between them, so the top has nothing there to repair. The slice's abstract view gives

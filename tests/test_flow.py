@@ -1,5 +1,6 @@
 """Flow bench report parsing"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -322,3 +323,186 @@ def test_level_summary_needs_every_slice_and_report(tmp_path):
         write_level(tmp_path / "missing", None).summary()
     with pytest.raises(ValueError, match="peak memory"):
         write_level(tmp_path / "no_peak", EIGHTEEN, ("Elapsed time: 0:07.50[h:]min:sec.\n",)).summary()
+
+
+# Flat report of the assembled logic: electrical checks, word ports, byte toggles, core divider
+# and the clock lane's tied receive registers. The cases are the flat timing of a routed run,
+# with the slew violators trimmed to the worst three at each corner and their counts to match.
+
+FLAT_SLOW = (CASES / "flow_flat_report_slow.txt").read_text()
+FLAT_FAST = (CASES / "flow_flat_report_fast.txt").read_text()
+TIED_OUTSIDE = (CASES / "flow_flat_report_tied_outside.txt").read_text()
+WORD_INTERFACE = (ROOT / "flow" / "word_interface.sdc").read_text()
+
+
+def flat(slow=FLAT_SLOW, fast=FLAT_FAST, word_interface=WORD_INTERFACE):
+    return flow.flat_figures({"slow": slow, "fast": fast}, [ROUTE], word_interface)
+
+
+def test_known_flat_report():
+    found, checks = flat()
+    print(found, checks)
+    assert found["setup_slack_ns"] == pytest.approx(0.01631)
+    assert found["hold_slack_ns"] == pytest.approx(0.00983)
+    assert found["electrical_violations"] == 3 + 14 + 3 + 17
+    assert checks["slow"]["electrical"] == {"max slew": 3, "max capacitance": 14, "max fanout": 0}
+    assert checks["fast"]["electrical"]["max capacitance"] == 17
+    assert checks["slow"]["word_ports"] == {115.0: 154}
+    assert checks["slow"]["toggle"] == (pytest.approx(121.38), "lanes[0].slice", pytest.approx(248.99))
+    assert checks["fast"]["toggle"][0] == pytest.approx(54.97)
+    assert checks["slow"]["division"] == (4, 2)
+
+
+def with_section(text, name, body):
+    """Report text with one section's lines replaced"""
+    return re.sub(rf"(== {re.escape(name)}\n).*?(?=^== )", lambda match: match.group(1) + body, text, flags=re.S | re.M)
+
+
+CLEAN_WORST = """max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+wire5855/A                            120.00  101.50   18.50 (MET)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+core/_06205_/Y                         46.08   40.00    6.08 (MET)
+
+"""
+
+
+def test_electrical_counts_both_corners():
+    clean = with_section(FLAT_SLOW, "electrical slow", CLEAN_WORST)
+    clean = with_section(clean, "electrical violators slow", "")
+    clean = with_section(clean, "electrical counts slow", "max_slew 0\nmax_capacitance 0\n")
+    assert flat(slow=clean)[0]["electrical_violations"] == 3 + 17
+    clean_fast = with_section(FLAT_FAST, "electrical fast", CLEAN_WORST)
+    clean_fast = with_section(clean_fast, "electrical violators fast", "")
+    clean_fast = with_section(clean_fast, "electrical counts fast", "max_slew 0\nmax_capacitance 0\n")
+    assert flat(fast=clean_fast)[0]["electrical_violations"] == 3 + 14
+    assert flat(slow=clean, fast=clean_fast)[0]["electrical_violations"] == 0
+    with pytest.raises(ValueError, match="disagree"):
+        flat(slow=with_section(FLAT_SLOW, "electrical slow", CLEAN_WORST))
+
+
+def test_electrical_section_missing_or_garbled_fails():
+    for name in ("electrical slow", "electrical violators slow", "electrical counts slow"):
+        with pytest.raises(ValueError):
+            flat(slow=FLAT_SLOW.replace(f"== {name}\n", ""))
+    with pytest.raises(ValueError, match="counted"):
+        flat(slow=FLAT_SLOW.replace("max_slew 3\n", "max_slew 30720\n"))
+    with pytest.raises(ValueError, match="no max_capacitance count"):
+        flat(fast=FLAT_FAST.replace("max_capacitance 17\n", ""))
+    with pytest.raises(ValueError, match="unparsed check line"):
+        flat(slow=FLAT_SLOW.replace("1037.82 -917.82 (VIOLATED)", "1037.82 -917.82 VIOLATED", 1))
+    with pytest.raises(ValueError, match="no worst pin"):
+        flat(slow=with_section(FLAT_SLOW, "electrical slow", CLEAN_WORST.split("max capacitance")[0]))
+    with pytest.raises(ValueError, match="met pin among the violators"):
+        flat(slow=with_section(FLAT_SLOW, "electrical violators slow", CLEAN_WORST))
+
+
+def test_word_ports_take_their_measured_edge():
+    driven = FLAT_SLOW.replace("rx_word_clk[3] 115.00 115.00", "rx_word_clk[3] 38.57 31.02")
+    with pytest.raises(ValueError, match="rx_word_clk\\[3\\] takes 38.57"):
+        flat(slow=driven)
+    with pytest.raises(ValueError, match="rx_word\\[0\\] not in the report"):
+        flat(fast=FLAT_FAST.replace("rx_word[0] 115.00 115.00\n", ""))
+    with pytest.raises(ValueError, match="unparsed word port"):
+        flat(fast=FLAT_FAST.replace("rx_word[7] 115.00 115.00", "rx_word[7] 115.00"))
+    with pytest.raises(ValueError, match="word ports"):
+        flat(fast=FLAT_FAST.replace("== word ports\n", ""))
+    slower = WORD_INTERFACE.replace("set_input_transition 115.0 [get_ports {rx_word_clk[5]}]",
+                                    "set_input_transition 230.0 [get_ports {rx_word_clk[5]}]")
+    with pytest.raises(ValueError, match="rx_word_clk\\[5\\] takes 115.00"):
+        flat(word_interface=slower)
+    with pytest.raises(ValueError, match="no input transition"):
+        flat(word_interface="# no edges\n")
+
+
+def test_longest_toggle_path_is_taken():
+    later = FLAT_SLOW.replace("lanes[5].slice/transmit.sync_toggle.meta$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  370.36  121.38  248.99",
+                              "lanes[5].slice/transmit.sync_toggle.meta$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  370.36  410.00  -39.64")
+    assert flat(slow=later)[1]["slow"]["toggle"] == (pytest.approx(410.0), "lanes[5].slice", pytest.approx(-39.64))
+    earlier = FLAT_SLOW.replace("lanes[0].slice/transmit.sync_toggle.meta$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  370.36  121.38  248.99",
+                                "lanes[0].slice/transmit.sync_toggle.meta$_DFF_PN0_/D (DFFASRHQNx1_ASAP7_75t_R)  370.36   60.00  310.36")
+    assert flat(slow=earlier)[1]["slow"]["toggle"][1] == "lanes[10].slice"
+    with pytest.raises(ValueError, match="17 slices"):
+        flat(slow=FLAT_SLOW.replace("lanes[9].slice/transmit.sync_toggle", "lanes[8].slice/transmit.sync_toggle"))
+    with pytest.raises(ValueError, match="unparsed toggle path"):
+        flat(fast=FLAT_FAST.replace("== toggle paths fast\n", "== toggle paths fast\nNo paths found.\n"))
+
+
+def test_core_divider_must_match_the_constraints():
+    three = FLAT_SLOW.replace("== core divider\n", "== core divider\ncore/phase[2]$_DFF_PN0_\n")
+    with pytest.raises(ValueError, match="3-register divider divides by 8, the constraints by 4"):
+        flat(slow=three)
+    with pytest.raises(ValueError, match="no register"):
+        flat(fast=re.sub(r"== core divider\n.*?== clock lane", "== core divider\n== clock lane", FLAT_FAST, flags=re.S))
+    faster = FLAT_FAST.replace("clk_core               2000.00", "clk_core               1000.00")
+    with pytest.raises(ValueError, match="divides by 4, the constraints by 2"):
+        flat(fast=faster)
+
+
+def test_tied_clock_pin_outside_the_clock_lane_fails():
+    with pytest.raises(ValueError, match=re.escape("lanes[16].slice/gearbox.raw0[0]$_DFF_PN0_/CLK")):
+        flat(slow=TIED_OUTSIDE)
+
+
+def test_tied_clock_pins_must_be_every_receive_register():
+    with pytest.raises(ValueError, match="436 tied clock pins in lanes\\[17\\].slice, not its 437"):
+        flat(fast=FLAT_FAST.replace("lanes[17].slice 436\n", "lanes[17].slice 437\n"))
+    with pytest.raises(ValueError, match="clock lane's slice is lanes\\[16\\].slice"):
+        flat(fast=FLAT_FAST.replace("lanes[17].slice 436\n", "lanes[16].slice 436\n"))
+    with pytest.raises(ValueError, match="clock lane receive registers"):
+        flat(slow=FLAT_SLOW.replace("== clock lane receive registers\n", ""))
+    live = FLAT_SLOW.replace("lanes[17].slice/sync_rx_reset.chain[0]$_DFF_PN0_/CLK 0\n", "")
+    with pytest.raises(ValueError, match="sync_rx_reset"):
+        flat(slow=live)
+
+
+# Detailed-routing passes and the final report's IR drop
+
+ROUTE_PASSES = (CASES / "flow_route_passes.log").read_text()
+FINAL_TOP = (CASES / "flow_final_report_top.log").read_text()
+
+
+def test_known_route_passes():
+    passes = flow.route_passes(ROUTE_PASSES)
+    assert [(number, count) for number, count, _ in passes] == [(0, 1311), (1, 220), (2, 92), (3, 1), (4, 1), (5, 0)]
+    assert passes[0][2] == pytest.approx(1 + 34 / 60)
+    assert passes[1][2] == pytest.approx(1 + 38 / 60)
+    assert passes[-1][1] == flow.route_violations(ROUTE_PASSES)
+
+
+def test_garbled_route_passes_fail():
+    with pytest.raises(ValueError, match="no detailed-route pass"):
+        flow.route_passes("[INFO DRT-0198] Complete detail routing.\n")
+    no_count = ROUTE_PASSES.replace("[INFO DRT-0199]   Number of violations = 220.\n", "")
+    with pytest.raises(ValueError, match="route pass 1"):
+        flow.route_passes(no_count)
+    cut = ROUTE_PASSES[:ROUTE_PASSES.index("Start 2nd optimization iteration") + 40]
+    with pytest.raises(ValueError, match="route pass 2"):
+        flow.route_passes(cut)
+    with pytest.raises(ValueError, match="out of order"):
+        flow.route_passes(ROUTE_PASSES.replace("Start 1st optimization", "Start 7th optimization"))
+
+
+def test_known_ir_drops():
+    drops = flow.ir_drops(FINAL_TOP)
+    assert drops["VDD"] == (pytest.approx(1.25), pytest.approx(0.20))
+    assert drops["VSS"] == (pytest.approx(1.25), pytest.approx(0.20))
+    doubled = FINAL_TOP.replace("Worstcase IR drop: 1.25e-03 V\nPercentage drop  : 0.20 %\n######################################\n[INFO PSM-0040] All shapes on net VSS",
+                                "Worstcase IR drop: 2.50e-03 V\nPercentage drop  : 0.40 %\n######################################\n[INFO PSM-0040] All shapes on net VSS")
+    assert flow.ir_drops(doubled)["VDD"][0] == pytest.approx(2.5)
+    assert flow.ir_drops(doubled)["VSS"][0] == pytest.approx(1.25)
+
+
+def test_missing_or_garbled_ir_report_fails():
+    with pytest.raises(ValueError, match="no IR report of VSS"):
+        flow.ir_drops(FINAL_TOP[:FINAL_TOP.index("[INFO PSM-0040] All shapes on net VSS")])
+    with pytest.raises(ValueError, match="unparsed IR report"):
+        flow.ir_drops(FINAL_TOP.replace("Worstcase IR drop: 1.25e-03 V", "Worstcase IR drop: n/a", 1))
+    with pytest.raises(ValueError, match="no IR report"):
+        flow.ir_drops("IR drop analysis for power nets is skipped because PWR_NETS_VOLTAGES is undefined\n")

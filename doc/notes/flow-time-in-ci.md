@@ -1,15 +1,11 @@
-# The flow's 40 minutes met alone, missed beside the other benches in CI
+# The flow's time beside the other benches in CI
 
 Bench `flow` runs the slice and the core side by side on 2 threads each, then the top on 4.
 
-Alone, in one `signoff sim signoff/lane.toml flow --corner tt` run at commit 8cecdcb, its three levels took 38.1 minutes: the slice 11.9, the core 17.4 and the top 20.7. The plan allows 40.
+Alone, in one `signoff sim signoff/lane.toml flow --corner tt` run at commit 8cecdcb, its three levels took 38.1 minutes: the slice 11.9, the core 17.4 and the top 20.7. In the clean-clone CI run of the same commit they took 54.9 minutes, because the other benches ran their ngspice parts side by side and held the machine's load at 10 to 12 on its 8 cores. Two later clean-clone runs of the landed commit on a machine of the same kind ran past the bench's 60-minute time-out, so CI's verdict turned on the machine's load.
 
-In the clean-clone CI run of the same commit they took 54.9 minutes: the slice 20.0, the core 29.5 and the top 25.4. The figures were the same as in the run alone. Every step's peak memory stayed under 6.6 GB.
+Two changes keep the verdict the same on every run:
+- Every bench starts its ngspice runs one at a time (`jobs = "1"` in `signoff/lane.toml`, passed as `--jobs` to each bench with parts), so that the load in a whole run stays near the eight runs that signoff starts, plus the flow's threads. The count is fixed in the configuration and never read from the machine.
+- The bench's time-out is 90 minutes, above the slowest run seen. The flow's own budget stays 30 minutes in a whole CI run, and the miss stands as item `flow-time` in `signoff/pending`.
 
-Cause: CI starts the four lane runs, the flow and the other benches together. Some of those benches run their ngspice jobs in parts side by side, so the machine's load stood at 10 to 12 on its 8 cores while the slice and the core ran. Detailed routing came after the lane runs had ended, and the top's router then took about the same time as alone.
-
-Not mended. Ways still to try:
-- Let the benches that split their sweeps into parts (`deskew`, `word_windows`) use fewer parts while the flow runs.
-- Cut the core's routing time. The core takes 17 minutes on 2 threads against the slice's 12, so the slice's 2 threads sit idle for the last 5 minutes of the first stage.
-
-The miss stands as an item with no colon in `signoff/pending`.
+The levels' own times alone on 4 threads, with each detailed-routing pass, are in `doc/notes/flow-first-route-passes.md`. The repairs of the flat timing (the slew limit repaired at every level, the slices' hold allowance) add buffers at each level and so add routing time: the run of the three levels by hand before the slices' input allowance took 53.1 minutes (the slice 16.9 and the core 23.1 side by side on 2 threads, the top 30.0 on 4). In the clean-clone CI run at 5f8f30a, with every bench's parts one at a time, the slice took 21.1 minutes and the core 27.8 side by side, the top 33.6, and the bench 63.1 minutes in all, over the 60-minute time-out it had before.

@@ -24,7 +24,7 @@ module rx_gearbox (
   logic [SYNC_BITS+6:0] window;
   logic [7:0] low_match, high_match, hit, hit_seen;
   logic [2:0] hit_offset, hit_seen_offset, candidate_offset;
-  logic candidate, repeat_due;
+  logic candidate, candidate_seen, repeat_due;
   logic [5:0] since_hit;
 
   bit_sync sync_search (.clk(rx_word_clk), .rst_n(rst_n), .in(search), .out(search_sync));
@@ -80,15 +80,21 @@ module rx_gearbox (
       if (hit[offset]) hit_offset = 3'(offset);
   end
 
+  // Register the hit at the candidate's offset beside hit_seen, because selecting it from hit_seen
+  // in front of the slip's load missed setup in the routed slice. The candidate's offset is written
+  // at least 63 cycles before the repeat is checked, so the register always holds
+  // hit_seen[candidate_offset] when it is read.
   always_ff @(posedge rx_word_clk or negedge rst_n)
     if (!rst_n) begin
       hit_seen        <= '0;
       hit_seen_offset <= '0;
       hit_count       <= '0;
+      candidate_seen  <= 1'b0;
     end else begin
       hit_seen        <= hit;
       hit_seen_offset <= hit_offset;
       hit_count       <= match_count;
+      candidate_seen  <= hit[candidate_offset];
     end
 
   // Take a marker once it repeats at the same offset one marker period (64 bytes) later, because
@@ -111,7 +117,7 @@ module rx_gearbox (
       since_hit  <= since_hit + 6'd1;
       repeat_due <= since_hit == 6'd62;
       if (candidate && repeat_due) begin
-        if (hit_seen[candidate_offset]) begin
+        if (candidate_seen) begin
           found     <= 1'b1;
           bit_slip  <= candidate_offset;
           word_slip <= hit_count - 2'd1;

@@ -32,6 +32,15 @@ FLIP_FLOP = re.compile(r"^(DFF|SDF|ASYNC_DFF)")
 SET_RESET_FLIP_FLOP = re.compile(r"^DFFASR")
 TIE_CELL = re.compile(r"^TIE(HI|LO)")
 PEAK = re.compile(r"Peak memory: (\d+)KB")
+# The clock lane's slice is the last, with its receive word clock tied low by the logic
+CLOCK_LANE = 17
+CLOCK_LANE_SLICE = f"lanes[{CLOCK_LANE}].slice"
+CHECK_KINDS = ("max slew", "max capacitance", "max fanout")
+COUNTED_KINDS = {"max slew": "max_slew", "max capacitance": "max_capacitance"}
+ROUTE_PASS = re.compile(r"Start (\d+)(?:st|nd|rd|th) .*iteration\.")
+ROUTE_TIME = re.compile(r"DRT-0267\] cpu time = [\d:]+, elapsed time = (\d+):(\d+):(\d+)")
+# Static IR drop target a rail, 2 % of the 0.7 V supply (flow guide, Benches)
+IR_TARGET_MV = 14.0
 
 
 def sections(text):
@@ -134,6 +143,56 @@ def route_violations(log_text):
     return int(counts[-1])
 
 
+def route_passes(log_text):
+    """Each detailed-routing pass as its number, the violations left after it and its minutes,
+    from 5_2_route.log"""
+    passes = []
+    current = None
+    for line in log_text.splitlines():
+        start = ROUTE_PASS.search(line)
+        if start:
+            if current is not None:
+                raise ValueError(f"route pass {current[0]} has no violation count or time")
+            current = [int(start.group(1)), None]
+            continue
+        if current is None:
+            continue
+        count = re.search(r"Number of violations = (\d+)", line)
+        if count:
+            current[1] = int(count.group(1))
+            continue
+        elapsed = ROUTE_TIME.search(line)
+        if elapsed and current[1] is not None:
+            hours, minutes, seconds = (int(value) for value in elapsed.groups())
+            passes.append((current[0], current[1], hours * 60 + minutes + seconds / 60))
+            current = None
+    if current is not None:
+        raise ValueError(f"route pass {current[0]} has no violation count or time")
+    if not passes:
+        raise ValueError("no detailed-route pass in the route log")
+    if [number for number, _, _ in passes] != list(range(len(passes))):
+        raise ValueError("route passes out of order: " + ", ".join(str(number) for number, _, _ in passes))
+    return passes
+
+
+def ir_drops(log_text):
+    """Worst static IR drop in mV and in percent of the supply for each rail, from 6_report.log"""
+    drops = {}
+    for block in re.split(r"#{5,} IR report #{5,}", log_text)[1:]:
+        net = re.search(r"^Net\s*:\s*(\S+)\s*$", block, re.MULTILINE)
+        drop = re.search(rf"^Worstcase IR drop\s*:\s*{NUMBER}\s*V\s*$", block, re.MULTILINE)
+        share = re.search(rf"^Percentage drop\s*:\s*{NUMBER}\s*%\s*$", block, re.MULTILINE)
+        if not (net and drop and share):
+            raise ValueError("unparsed IR report: " + " ".join(block.split()[:12]))
+        if net.group(1) in drops:
+            raise ValueError(f"IR report of {net.group(1)} printed twice")
+        drops[net.group(1)] = (float(drop.group(1)) * 1e3, float(share.group(1)))
+    missing = [name for name in ("VDD", "VSS") if name not in drops]
+    if missing:
+        raise ValueError("no IR report of " + ", ".join(missing))
+    return drops
+
+
 def constant_clock_pins(lines):
     """Register clock pins that the timer holds at a constant 0 or 1"""
     pins = set()
@@ -147,10 +206,26 @@ def constant_clock_pins(lines):
     return pins
 
 
-def constraint_problems(lines, constant_pins=frozenset()):
+def clock_lane_registers(lines):
+    """The clock lane's slice and the count of its receive registers, from the 'clock lane receive
+    registers' section"""
+    rows = [line.strip() for line in lines if line.strip()]
+    if len(rows) != 1:
+        raise ValueError(f"clock lane receive registers: {len(rows)} lines, not 1")
+    match = re.match(r"^(\S+) (\d+)$", rows[0])
+    if not match:
+        raise ValueError(f"unparsed clock lane line: {rows[0]}")
+    if match.group(1) != CLOCK_LANE_SLICE:
+        raise ValueError(f"clock lane's slice is {match.group(1)}, not {CLOCK_LANE_SLICE}")
+    return match.group(1), int(match.group(2))
+
+
+def constraint_problems(lines, constant_pins=frozenset(), clock_lane=None):
     """Warnings of check_setup, with the names listed under each. A register clock pin that the
-    timer holds at a constant is left out of the unclocked pins, since no clock can reach it and
-    the register never captures; every other name stays."""
+    timer holds at a constant is left out of the unclocked pins only under the clock lane's slice,
+    given as its instance and its count of receive registers, and only when exactly that many are
+    left out: those registers never capture, since the logic ties their clock low. Every other
+    name stays."""
     warnings = []
     for line in lines:
         if not line.strip():
@@ -167,7 +242,13 @@ def constraint_problems(lines, constant_pins=frozenset()):
             match = re.search(r"There (?:is|are) (\d+) unclocked", heading)
             if not match or int(match.group(1)) != len(names):
                 raise ValueError(f"unclocked pins not listed in full: {heading}")
-            names = [name for name in names if name not in constant_pins]
+            excused = []
+            if clock_lane is not None:
+                instance, registers = clock_lane
+                excused = [name for name in names if name in constant_pins and name.startswith(instance + "/")]
+                if excused and len(excused) != registers:
+                    problems.append(f"{len(excused)} tied clock pins in {instance}, not its {registers} receive registers")
+            names = [name for name in names if name not in excused]
             if not names:
                 continue
         problems += [heading] + names
@@ -188,9 +269,13 @@ def figures(reports, route_logs, gearbox_clocks=GEARBOX_CLOCKS, core_clock=CORE_
         if missing:
             raise ValueError(f"clocks missing at the {corner} corner: " + ", ".join(missing))
         constant_pins = constant_clock_pins(section(found, "constant clock pins"))
-        problems = constraint_problems(section(found, "check_setup"), constant_pins)
+        clock_lane = None
+        if "clock lane receive registers" in found:
+            clock_lane = clock_lane_registers(found["clock lane receive registers"])
+        problems = constraint_problems(section(found, "check_setup"), constant_pins, clock_lane)
         if problems:
-            raise ValueError(f"unconstrained at the {corner} corner: " + "; ".join(problems))
+            shown = "; ".join(problems[:12]) + (f"; and {len(problems) - 12} more" if len(problems) > 12 else "")
+            raise ValueError(f"unconstrained at the {corner} corner: {shown}")
         section(found, "end check_setup")
         section(found, "done")
         setup.append(worst_slack(section(found, f"setup {corner}"), scale))
@@ -230,6 +315,161 @@ def core_window(report):
     earliest = min(rows, key=lambda name: rows[name][0])
     latest = max(rows, key=lambda name: rows[name][1])
     return (rows[earliest][0], earliest), (rows[latest][1], latest)
+
+
+def check_rows(lines):
+    """Rows of report_check_types under each kind of check, as (pin, limit, value, slack, met)"""
+    rows = {}
+    kind = None
+    row = re.compile(r"^(\S+)\s+(-?\d+\.\d{2})\s*(-?\d+\.\d{2})\s*(-?\d+\.\d{2})\s+\((VIOLATED|MET)\)$")
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("---") or re.match(r"^Pin\s+Limit\s+\S+\s+Slack$", text):
+            continue
+        if text in CHECK_KINDS:
+            if text in rows:
+                raise ValueError(f"check '{text}' listed twice")
+            kind = text
+            rows[kind] = []
+            continue
+        match = row.match(text)
+        if not match or kind is None:
+            raise ValueError(f"unparsed check line: {text}")
+        pin, limit, value, slack, status = match.groups()
+        # A slack that rounds to zero may carry either status
+        if (float(slack) < 0 and status == "MET") or (float(slack) > 0 and status == "VIOLATED"):
+            raise ValueError(f"check line with slack and status apart: {text}")
+        rows[kind].append((pin, float(limit), float(value), float(slack), status == "MET"))
+    return rows
+
+
+def electrical_violations(found, corner):
+    """Slew, capacitance and fanout violations at one corner, each kind's count, from the
+    'electrical', 'electrical violators' and 'electrical counts' sections"""
+    worst = check_rows(section(found, f"electrical {corner}"))
+    for kind in COUNTED_KINDS:
+        if len(worst.get(kind, [])) != 1:
+            raise ValueError(f"no worst pin of the {kind} check at the {corner} corner")
+    violators = check_rows(section(found, f"electrical violators {corner}"))
+    if any(met for rows in violators.values() for *_, met in rows):
+        raise ValueError(f"a met pin among the violators at the {corner} corner")
+    counts = {}
+    for line in section(found, f"electrical counts {corner}"):
+        if not line.strip():
+            continue
+        match = re.match(r"^(max_slew|max_capacitance) (\d+)$", line.strip())
+        if not match or match.group(1) in counts:
+            raise ValueError(f"unparsed electrical count: {line.strip()}")
+        counts[match.group(1)] = int(match.group(2))
+    found_counts = {}
+    for kind in CHECK_KINDS:
+        listed = len(violators.get(kind, []))
+        if kind in COUNTED_KINDS:
+            name = COUNTED_KINDS[kind]
+            if name not in counts:
+                raise ValueError(f"no {name} count at the {corner} corner")
+            if counts[name] != listed:
+                raise ValueError(f"{listed} {kind} violators listed at the {corner} corner, {counts[name]} counted")
+        if kind in worst and worst[kind] and (not worst[kind][0][4]) != bool(listed):
+            raise ValueError(f"worst {kind} pin and violators disagree at the {corner} corner")
+        found_counts[kind] = listed
+    return found_counts
+
+
+def measured_transitions(text):
+    """Input transition of each port that the word interface constrains, from its SDC text"""
+    edges = {}
+    for line in text.splitlines():
+        if not line.startswith("set_input_transition"):
+            continue
+        match = re.match(rf"^set_input_transition\s+{NUMBER}\s+\[get_ports \{{([^}}]*)\}}\]\s*$", line)
+        if not match:
+            raise ValueError(f"unparsed word interface line: {line}")
+        for name in match.group(2).split():
+            edges[name] = float(match.group(1))
+    if not edges:
+        raise ValueError("no input transition in the word interface")
+    return edges
+
+
+def word_port_edges(found, edges, scale_ps):
+    """Check that every word port with a measured edge takes exactly that transition in the
+    timer, rising and falling; the count of ports at each edge in ps"""
+    seen = {}
+    for line in section(found, "word ports"):
+        if not line.strip():
+            continue
+        match = re.match(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}$", line.strip())
+        if not match or match.group(1) in seen:
+            raise ValueError(f"unparsed word port line: {line.strip()}")
+        seen[match.group(1)] = (float(match.group(2)) * scale_ps, float(match.group(3)) * scale_ps)
+    tally = {}
+    for name, edge in edges.items():
+        if name not in seen:
+            raise ValueError(f"word port {name} not in the report")
+        if any(abs(value - edge) > 0.01 for value in seen[name]):
+            raise ValueError(f"word port {name} takes {seen[name][0]:.2f} and {seen[name][1]:.2f} ps, not its measured {edge:.2f} ps")
+        tally[edge] = tally.get(edge, 0) + 1
+    return tally
+
+
+def toggle_paths(found, corner, scale_ps):
+    """Longest byte toggle path in ps with its slice, and the least slack in ps, from the
+    'toggle paths' section, which must hold every slice"""
+    row = re.compile(rf"^(\S+) \(\S+\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
+    paths = {}
+    for line in section(found, f"toggle paths {corner}"):
+        text = line.strip()
+        if (not text or text.startswith("---") or text.startswith("max_delay/setup group")
+                or re.match(r"^Required\s+Actual$", text) or re.match(r"^Endpoint\s+Delay\s+Delay\s+Slack$", text)):
+            continue
+        match = row.match(text)
+        if not match:
+            raise ValueError(f"unparsed toggle path line: {text}")
+        slice_name = match.group(1).split("/")[0]
+        delay, slack = float(match.group(3)) * scale_ps, float(match.group(4)) * scale_ps
+        previous = paths.get(slice_name)
+        if previous is None or delay > previous[0]:
+            paths[slice_name] = (delay, min(slack, previous[1]) if previous else slack)
+    if len(paths) != SLICES:
+        raise ValueError(f"toggle paths of {len(paths)} slices at the {corner} corner, not {SLICES}")
+    longest = max(paths, key=lambda name: paths[name][0])
+    return paths[longest][0], longest, min(slack for _, slack in paths.values())
+
+
+def divider_division(found):
+    """Division of the core clock by its divider's counter of n registers, 2 to the n"""
+    registers = [line.strip() for line in section(found, "core divider") if line.strip()]
+    if not registers:
+        raise ValueError("no register in the core's clock divider")
+    if len(set(registers)) != len(registers):
+        raise ValueError("a divider register listed twice")
+    return 2 ** len(registers), registers
+
+
+def flat_figures(reports, route_logs, word_interface):
+    """Figures of the assembled logic timed flat: those of figures(), the electrical violations
+    over both corners and the checks of the flat report's own sections"""
+    for corner in CORNERS:
+        if corner in reports:
+            clock_lane_registers(section(sections(reports[corner]), "clock lane receive registers"))
+    found_figures = figures(reports, route_logs)
+    edges = measured_transitions(word_interface)
+    electrical, checks = 0, {}
+    for corner in CORNERS:
+        found = sections(reports[corner])
+        scale_ps = time_scale_ns(section(found, "units")) * 1e3
+        periods = clock_periods(section(found, "clocks"), scale_ps / 1e3)
+        kinds = electrical_violations(found, corner)
+        electrical += sum(kinds.values())
+        division, registers = divider_division(found)
+        constrained = periods[CORE_CLOCK] / periods["tx_word_clk"]
+        if abs(constrained - division) > 1e-6:
+            raise ValueError(f"the core's {len(registers)}-register divider divides by {division}, the constraints by {constrained:g}")
+        checks[corner] = {"electrical": kinds, "word_ports": word_port_edges(found, edges, scale_ps),
+                          "toggle": toggle_paths(found, corner, scale_ps), "division": (division, len(registers))}
+    found_figures["electrical_violations"] = electrical
+    return found_figures, checks
 
 
 def cell_rows(text, design):
@@ -344,6 +584,9 @@ class Level:
     def route_log(self):
         return (self.logs / "5_2_route.log").read_text()
 
+    def ir_drops(self):
+        return ir_drops((self.logs / "6_report.log").read_text())
+
     def summary(self):
         """Cells, area, flip-flops and tie cells after synthesis, and the peak memory of its steps"""
         blocks = TOP_BLOCKS if self.name == "top" else {}
@@ -439,13 +682,16 @@ def bench(mode):
             extra = {"FLOW_TOP": str(levels[2].results), "FLOW_SLICE": str(levels[0].results),
                      "FLOW_CORE": str(levels[1].results), "PHY_SDC": str(ROOT / "flow" / "constraint.sdc")}
             reports = timing_reports(ROOT / "flow" / "flat_timing.tcl", "sta", environment, work, libraries, extra)
-            found = figures(reports, [level.route_log() for level in levels])
+            word_interface = Path(environment["WORD_INTERFACE_SDC"]).read_text()
+            found, checks = flat_figures(reports, [level.route_log() for level in levels], word_interface)
         else:
             extra = {"FLOW_RESULTS": str(levels[0].results)}
             reports = timing_reports(ROOT / "flow" / "slice_timing.tcl", "openroad", environment, work, libraries, extra)
             found = figures(reports, [levels[0].route_log()], SLICE_GEARBOX_CLOCKS)
             found = {name: found[name] for name in ("setup_slack_ns", "hold_slack_ns", "route_violations")}
         summaries = [(level, level.summary()) for level in levels]
+        passes = {level.name: route_passes(level.route_log()) for level in levels}
+        drops = {level.name: level.ir_drops() for level in levels if level.name in ("slice", "top")}
     except (OSError, ValueError, RuntimeError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
@@ -461,6 +707,24 @@ def bench(mode):
             print(f"flow bench: {error}", file=sys.stderr)
             return 1
 
+        # Checks of the flat report: electrical, word ports, byte toggles, core clock division
+        for corner in CORNERS:
+            check = checks[corner]
+            kinds = ", ".join(f"{count:,} {kind}" for kind, count in check["electrical"].items())
+            edges = ", ".join(f"{count} at {edge:.1f} ps" for edge, count in sorted(check["word_ports"].items()))
+            longest, slice_name, slack = check["toggle"]
+            division, registers = check["division"]
+            print(f"flat checks at the {corner} corner: violations {kinds}; word ports with measured edges {edges};"
+                  f" longest byte toggle {longest:.1f} ps ({slice_name}), least slack {slack:.1f} ps;"
+                  f" core clock divided by {division} ({registers}-register divider), as in the constraints", flush=True)
+
+    # Static IR drop of the slice and the top, from the flow's own analysis at the slow corner
+    for name, rails in drops.items():
+        text = ", ".join(f"{rail} {drop:.2f} mV ({share:.2f} %)" for rail, (drop, share) in rails.items())
+        worst = max(drop for drop, _ in rails.values())
+        verdict = "within" if worst <= IR_TARGET_MV else "OVER"
+        print(f"{name} static IR drop: {text}, {verdict} its target of {IR_TARGET_MV:.0f} mV", flush=True)
+
     # Sizes and costs of each level
     for level, size in summaries:
         if level.name in BUDGETS:
@@ -471,6 +735,9 @@ def bench(mode):
               f" {size['flip_flops']:,} flip-flops ({size['set_reset']:,} with set and reset),"
               f" {size['ties']:,} tie cells; wall {level.wall / 60:.1f} min on {level.threads} threads,"
               f" peak memory of a step {size['peak']:.2f} GB", flush=True)
+        route_text = "; ".join(f"pass {number}: {count:,} violations, {minutes:.1f} min"
+                               for number, count, minutes in passes[level.name])
+        print(f"{level.name} detailed routing: {route_text}", flush=True)
     if mode == "all":
         print(f"flow levels: slice and core side by side, then the top, {flow_wall / 60:.1f} min wall"
               f" on {threads} threads", flush=True)

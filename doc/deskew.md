@@ -99,10 +99,10 @@ The bench fails on a lost or late edge, on a burst whose edge count is wrong, on
 You can run it at one corner from the project root:
 
 ```
-signoff sim signoff/lane.toml deskew --corner tt --at wscale=1 -D sweep_jobs=2
+signoff sim signoff/lane.toml deskew --corner tt --at wscale=1 -D jobs=2
 ```
 
-`sweep_jobs` in signoff/lane.toml sets how many transients run at once (four in CI).
+`jobs` in signoff/lane.toml sets how many transients run at once. It is 1 in CI, where signoff already starts one bench run a core.
 
 To take the delay table into the link model, import the bench:
 

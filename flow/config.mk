@@ -51,10 +51,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(SLICE_RESULTS)/lane_slice_fast.li
 
 # Floorplan
 # Eighteen slices at their pitch (flow/slice.mk) along the bottom, and the core block
-# (flow/core_outline.mk) above them in the middle, in the strip of 39.42 um above the 38.88 um
-# slices. The strip's rows beside the core take the top's own cells: the buffers of the wires
-# between the slices and the core, and the clock trees.
-TOP_HEIGHT ?= 82.62
+# (flow/core_outline.mk) above them in the middle, in the strip of 43.74 um above the 38.88 um
+# slices. The strip's rows beside the core, and the band of 8 rows under it, take the top's own
+# cells: the buffers of the wires between the slices and the core, and the clock trees.
+TOP_HEIGHT ?= 86.94
 include $(FLOW_DIR)/lane_pitch.mk
 include $(FLOW_DIR)/core_outline.mk
 # Keep a column of rows at each end of the row of slices, 2.592 um wide (18 M3 and M5 track pairs,

@@ -131,6 +131,10 @@ if {[llength [get_clocks -quiet clk_core]]} {
 set static_outputs [get_ports {zcode[*] rx_clk_en lb_en tx_rstb rx_rstb core_rst_n tx_rst_n}]
 set_output_delay -clock clk_apb 0 $static_outputs
 set_false_path -to $static_outputs
+# They run from the core's edge over the clock lane's slice to the lane ports under it, on M6 and
+# M7 with no row for a buffer, so each is sized for the same wire as the outputs toward the slices:
+# with the ports' 2 fF, an INVx1 gave lb_en 249 ps of slew at its port at the slow corner.
+set_load $slice_wire_load $static_outputs
 set_input_delay -clock clk_apb 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 

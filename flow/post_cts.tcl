@@ -7,6 +7,39 @@ if {[llength [info procs repair_exclusions]]} {
   repair_exclusions
 }
 
+# Each input clock's tree root beside its port
+# A word clock enters with its measured edge (115 ps for rx_word_clk) and no driving cell, and the
+# tree builder puts its root buffer at the middle of the sinks: in the slice 27.7 um of wire from
+# rx_word_clk's pin, which slowed the edge to 121.1 ps at the root, past the 120 ps slew limit
+# (doc/notes/flow-electrical-checks.md). The root goes to the row nearest its port, where the pin's
+# edge reaches it over a micron or two; the root's own drive then carries the tree's first wire.
+# The legaliser below gives it a free site.
+proc roots_to_ports {} {
+  set block [ord::get_db_block]
+  set area [$block getCoreArea]
+  set moved {}
+  foreach clock [all_clocks] {
+    if {[get_property $clock is_generated] || [get_property $clock is_virtual]} continue
+    foreach source [get_property $clock sources] {
+      set port [$block findBTerm [get_full_name $source]]
+      if {$port eq "NULL" || [$port getIoType] ne "INPUT"} continue
+      set sinks [[$port getNet] getITerms]
+      if {[llength $sinks] != 1} continue
+      set root [[lindex $sinks 0] getInst]
+      if {![string match clkbuf_* [$root getName]]} continue
+      set pin [$port getBBox]
+      set width [[$root getMaster] getWidth]
+      set x [expr {max([$area xMin], min([$pin xCenter] - $width / 2, [$area xMax] - $width))}]
+      set y [expr {max([$area yMin], min([$pin yCenter], [$area yMax] - [[$root getMaster] getHeight]))}]
+      $root setLocation $x $y
+      lappend moved "[$root getName] to [$port getName]"
+    }
+  }
+  puts "clock roots: [llength $moved] moved beside their ports ([join $moved {, }])"
+}
+roots_to_ports
+estimate_parasitics -placement
+
 # Worst hold endpoints before repair, for the log
 report_checks -path_delay min -group_path_count 5 -format end
 

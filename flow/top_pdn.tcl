@@ -15,14 +15,19 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
 # Standard-cell grid of the top
 # Followpins on M1 and M2 at the row pair pitch, the kit's rail width; a ring on M5 and M6 and
-# stripes on M5 every 2.16 um and on M6 every 4.32 um, as the kit has them, so that the blocks'
-# M5 pins and the top's stripes line up as in the kit's grid.
+# stripes on M6 every 4.32 um, as the kit has them, so that the blocks' M5 pins and the top's
+# stripes line up as in the kit's grid. The top's own M5 stripes, which only its rows use, stand
+# every 8.64 um instead of the kit's 2.16: each one joins every rail through a V2, V3 and V4 stack,
+# 97,078 cuts on each of those layers at 2.16 um that the detailed router loaded into every box,
+# and a quarter of them cut its first pass from 8.7 to 7.2 minutes. The top's own cells are
+# buffers; their static drop rose from 1.2 to 5.2 mV, within the 14 mV target
+# (doc/notes/flow-first-route-passes.md).
 define_pdn_grid -name {top} -voltage_domains {CORE} -pins {M6}
 add_pdn_stripe -grid {top} -layer {M1} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_stripe -grid {top} -layer {M2} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_ring -grid {top} -layers {M5 M6} -widths {0.504 0.544} -spacings {0.096} \
   -core_offset {0.504}
-add_pdn_stripe -grid {top} -layer {M5} -width {0.12} -spacing {0.072} -pitch {2.16} \
+add_pdn_stripe -grid {top} -layer {M5} -width {0.12} -spacing {0.072} -pitch {8.64} \
   -offset {1.50} -extend_to_core_ring
 add_pdn_stripe -grid {top} -layer {M6} -width {0.288} -spacing {0.096} -pitch {4.32} \
   -offset {1.504} -extend_to_core_ring

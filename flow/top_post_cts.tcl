@@ -168,10 +168,22 @@ proc core_clock_chains {} {
   set left [lsort -integer -decreasing -index 0 $left]
   set right [lsort -integer -increasing -index 0 $right]
 
+  # One root buffer in the band of rows under the core, right below the core's clk_core pin, drives
+  # both chains: with the chains' first buffers beside the core, the core's root gate drove the
+  # whole 150 um of wire across its bottom edge, with 337 to 421 ps of slew at the slow corner
+  set pin_x [[[$core_inst findITerm clk_core] getBBox] xCenter]
+  set band_y [expr {[$box yMin] - round(2.27 * $dbu)}]
+  set head [odb::dbInst_create $block [[ord::get_db] findMaster BUFx12f_ASAP7_75t_R] core_clock_root]
+  set head_net [odb::dbNet_create $block core_clock_root_net]
+  $head setLocation $pin_x $band_y
+  $head setPlacementStatus PLACED
+  [$head findITerm A] connect $root
+  [$head findITerm Y] connect $head_net
+
   set master [[ord::get_db] findMaster BUFx6f_ASAP7_75t_R]
   set made 0
   foreach side {left right} chain [list $left $right] {
-    set input $root
+    set input $head_net
     foreach entry $chain {
       lassign $entry x pin
       if {$side eq "left"} { set x [expr {min($x, $core_left)}] } else { set x [expr {max($x, $core_right)}] }
@@ -188,7 +200,7 @@ proc core_clock_chains {} {
       incr made
     }
   }
-  puts "core clock chains: $removed tree buffers removed, $made chain buffers for [llength $left] slices left of the core and [llength $right] right"
+  puts "core clock chains: $removed tree buffers removed, a root buffer under the core's pin, $made chain buffers for [llength $left] slices left of the core and [llength $right] right"
 }
 core_clock_chains
 estimate_parasitics -placement

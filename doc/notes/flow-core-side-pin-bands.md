@@ -6,7 +6,7 @@ The core's router did worse with the bands (`flow/run.sh core`, 4 threads, besid
 
 | Run | First pass | Second pass | Whole level |
 |---|---|---|---|
-| commit ee6e8d7, pins as placed | 2,234 violations, 2.72 min | 165, 3.05 min | 12.1 min |
+| commit 74b96de, pins as placed | 2,234 violations, 2.72 min | 165, 3.05 min | 12.1 min |
 | bands, M2 derated by 0.6 | 1,797, 2.53 min | 191, 3.23 min | 14.0 min |
 | bands alone | 2,367, 3.08 min | run stopped | |
 

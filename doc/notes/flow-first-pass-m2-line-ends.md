@@ -1,6 +1,6 @@
 # First routing pass left its violations on M2 line ends
 
-In every level the detailed router's first pass ends with most of its violations on M2: 1,311 in the slice (483 end-of-line keep-outs, 206 rechecks and 122 shorts on M2), 2,234 in the core (894, 298 and 221) and 813 in the top (commit ee6e8d7, 4 threads). The router prints each keep-out as three markers. They lie between two signal wires on the same M2 track or the next one, beside the cells' M1 pins, and they follow the cells: in the core, 2,117 of the 2,234 lie more than 2 µm from the edges, among the cells in x = 50 to 115 µm, and few sit at its side pins.
+In every level the detailed router's first pass ends with most of its violations on M2: 1,311 in the slice (483 end-of-line keep-outs, 206 rechecks and 122 shorts on M2), 2,234 in the core (894, 298 and 221) and 813 in the top (commit 74b96de, 4 threads). The router prints each keep-out as three markers. They lie between two signal wires on the same M2 track or the next one, beside the cells' M1 pins, and they follow the cells: in the core, 2,117 of the 2,234 lie more than 2 µm from the edges, among the cells in x = 50 to 115 µm, and few sit at its side pins.
 
 The first pass does not price the markers it leaves and tries each box three times, and the second and third passes rip up and reroute every box that holds a marker. With markers spread over the whole outline, every box holds one: in the core's second pass all 380 boxes were routed again, for 662 s of work against 605 s in the first pass (read from the router's own time of each box, with its debug output on). So the second pass takes as long as the first, whatever count it starts from, unless most boxes end the first pass clean.
 

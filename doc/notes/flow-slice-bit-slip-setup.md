@@ -1,6 +1,6 @@
 # Slip load missed setup inside every slice
 
-In the clean-clone CI run at 5f8f30a, bench `flow` and bench `flow_slice` both missed setup by 3.4 ps at the slow corner, inside every slice, from `gearbox.candidate_offset[0]` to `gearbox.bit_slip[1]` on the receive word clock. The slice's own repair after its clock tree had already stopped at −4.3 ps on the same endpoint (RSZ-0062). The path selected `hit_seen[candidate_offset]`, an 8:1 multiplexer, in front of the slip's load enable, through 7 gates and the two slew buffers of `candidate_offset`'s fanout, with the launching flip-flop's clock 27.5 ps later than the capturing one's. The run at main before the flow's repairs had met it, with the receive word clock's edge from a driving cell instead of its measured 115 ps and without the slew repair's buffers.
+In the clean-clone CI run at fd5a5c0, bench `flow` and bench `flow_slice` both missed setup by 3.4 ps at the slow corner, inside every slice, from `gearbox.candidate_offset[0]` to `gearbox.bit_slip[1]` on the receive word clock. The slice's own repair after its clock tree had already stopped at −4.3 ps on the same endpoint (RSZ-0062). The path selected `hit_seen[candidate_offset]`, an 8:1 multiplexer, in front of the slip's load enable, through 7 gates and the two slew buffers of `candidate_offset`'s fanout, with the launching flip-flop's clock 27.5 ps later than the capturing one's. The run at main before the flow's repairs had met it, with the receive word clock's edge from a driving cell instead of its measured 115 ps and without the slew repair's buffers.
 
 Fix: `rx_gearbox` registers `hit[candidate_offset]` beside `hit_seen` (`candidate_seen`), and the repeat check reads that register. The candidate's offset is written at least 63 cycles before the repeat is checked, so the register holds `hit_seen[candidate_offset]` whenever it is read, and the gearbox finds the same slips.
 

@@ -1,6 +1,6 @@
 # Slice's hold buffers packed under its core ports
 
-The slice's detailed router left 220 violations after its second pass (commit ee6e8d7, `flow/run.sh slice`, 4 threads). Half of them sat in one corner: 107 in the top 7 µm of the slice and 109 between x = 30 and 40 µm. The placed slice had 77 to 90 % of that corner's area in cells, against about 55 % elsewhere and an empty lower left corner.
+The slice's detailed router left 220 violations after its second pass (commit 74b96de, `flow/run.sh slice`, 4 threads). Half of them sat in one corner: 107 in the top 7 µm of the slice and 109 between x = 30 and 40 µm. The placed slice had 77 to 90 % of that corner's area in cells, against about 55 % elsewhere and an empty lower left corner.
 
 Cause: the pin placer had put the 126 core ports into the right part of the top edge, 98 of them within 20 µm, because it places each port near its cells. The hold repair after the clock tree then inserted 1,042 BUFx2 on the core inputs (153 endpoints, −191 ps before repair), and 635 of them were legalised in the corner under those ports.
 

@@ -206,12 +206,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Word ports' measured edges. Every input got a ``BUFx2`` driving cell before the word interface set the 115 ps edge of ``rx_word`` and ``rx_word_clk``, and OpenSTA ignores an input transition on a port that has a driving cell, so the timer never used the edge. Timed with it, the slice's receive setup slack at the slow corner fell from 245.7 to 234.2 ps.
      - medium
      - The word ports with a measured edge get no driving cell at any level (``doc/notes/flow-word-port-edges.md``).
-     - Bench ``flow``: the flat report's section ``word ports`` lists every word port's transition, and the bench stops unless each takes its measured edge. In the clean-clone CI run at 5f8f30a, all 154 word ports (136 ``rx_word`` bits and 18 ``rx_word_clk``) took 115 ps at both corners.
+     - Bench ``flow``: the flat report's section ``word ports`` lists every word port's transition, and the bench stops unless each takes its measured edge. In the clean-clone CI run at d206e9d, all 154 word ports (136 ``rx_word`` bits and 18 ``rx_word_clk``) took 115 ps at both corners.
    * - P2
      - Slew and capacitance. Every level skipped the flow's only slew, capacitance and fanout report, and the flat timing had none, so the top's 120 ps slew limit was never checked after routing. On the routed slice at ss, 3 pins sat at 320.03 ps, past the end of the kit's slew tables.
      - high
-     - The flat timing reports the three checks at both corners against the kit's limits and the constraints' 120 ps on every pin, and bench ``flow`` counts the violators for row ``flow_electrical``. Every level repairs slew to 20 % under the limit, after placement, after the tree and on the global routes, and the core sizes its outputs toward the slices for the top's wire (``doc/notes/flow-electrical-checks.md``).
-     - Bench ``flow``, row ``flow_electrical``. In the clean-clone CI run at 5f8f30a it counted 187 violations (107 slew at the slow corner, 80 at the fast one, none of capacitance or fanout), against 36,068 on the routed results before the repairs; the row stands open in ``signoff/pending``.
+     - The flat timing reports the three checks at both corners against the kit's limits and the constraints' 120 ps on every pin, and bench ``flow`` counts the violators for row ``flow_electrical``. Every level repairs slew to 20 % under the limit, after placement, after the tree and on the global routes, the core sizes its outputs toward the slices and the lane ports for the top's wire, the core stands 6.48 µm above the slices with a band of 8 rows under it for the wires' buffers, one root buffer under the core's pin drives the core clock's chains, and each input clock's tree root stands beside its port (``doc/notes/flow-electrical-checks.md``).
+     - Bench ``flow``, row ``flow_electrical``. In the clean-clone CI run at d206e9d it counted 4 violations (3 slew at the slow corner, 1 at the fast one, none of capacitance or fanout), all on the core's two clock inputs from the lane ports under the clock lane's slice, against 36,068 on the routed results before the repairs and 187 before the band of rows under the core; the row stands open in ``signoff/pending`` after three recorded attempts.
    * - P3
      - Unclocked registers. The unclocked check excused every register whose clock pin is held constant, wherever it is, so a slip that tied the spare lane's receive clock would drop its registers out of timing with the bench still passing.
      - medium
@@ -221,19 +221,19 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Byte toggle. The false hold from ``clk_core`` to ``tx_word_clk`` rested on a 1,000 ps bound, while the loaded word stays clear of the next only if the toggle's own path is under about 400 ps; at 700 ps the next word's bytes would load with no check failing.
      - medium
      - The toggle's path into each slice's synchroniser has its own maximum delay of 400 ps (``toggle_bound``) in the slice's constraints and in the flat timing (``doc/notes/flow-byte-toggle-bound.md``).
-     - Bench ``flow``: the flat report's section ``toggle paths`` times the toggle of all 18 slices against the bound. In the clean-clone CI run at 5f8f30a the longest toggle took 118.7 ps at the slow corner and 54.3 ps at the fast one, with at least 251.5 ps of slack.
+     - Bench ``flow``: the flat report's section ``toggle paths`` times the toggle of all 18 slices against the bound. In the clean-clone CI run at d206e9d the longest toggle took 119.2 ps at the slow corner and 54.3 ps at the fast one, with at least 251.7 ps of slack.
    * - P5
      - Cells off the rows and clock pins. The move of cells onto the rows did not run before the legaliser of the clock-tree step, and the top's post-tree hook put only the ``tx_word_clk`` pins back on their ports, so a receive word clock's tree buffers would have stayed.
      - low
      - The move is put in front of every legaliser of the top, and the post-tree hook walks the tree of every clock port that the constraints name, puts every block pin back on its port and stops the run if a tree cell outside ``clk_core``'s chains is left (``doc/notes/flow-top-tree-legaliser-off-rows.md``).
-     - Bench ``flow``: the top's post-tree hook in its log. In the clean-clone CI run at 5f8f30a the hook found 38 clock ports that drive their block pins alone and ``clk_core`` on its chains, and the run went on. A buffer planted before lane 3's ``rx_word_clk`` pin stopped the check on the routed results before the change.
+     - Bench ``flow``: the top's post-tree hook in its log. In the clean-clone CI run at d206e9d the hook found 38 clock ports that drive their block pins alone and ``clk_core`` on its chains, and the run went on. A buffer planted before lane 3's ``rx_word_clk`` pin stopped the check on the routed results before the change.
    * - B2
      - Bench ``flow`` within half its time-out. The flow ran 1.44 times slower in CI than alone, the time is in each level's first two detailed-routing passes, and two clean-clone runs of the landed commit ran past the 60-minute time-out.
      - high
      - The flow's budget is 30 minutes in a whole CI run, with targets alone of 8 minutes for the slice and the core and 12 for the top, aimed at the first passes. Every bench runs its ngspice parts one at a time in CI (``jobs`` in ``signoff/lane.toml``), and the bench's time-out sits above its slowest run, so that the verdict does not turn on the load. The slice's pins are spread, its cells placed at 0.50 and its M2 derated by 0.6 in global routing (``doc/notes/flow-first-route-passes.md``).
-     - Bench ``flow`` prints each level's wall time and each detailed-routing pass. In the clean-clone CI run at 5f8f30a the slice took 21.1 minutes and the core 27.8 side by side on 2 threads, the top 33.6 on 4, and the bench 63.1 minutes in all. Alone on 4 threads the slice takes 7.7 minutes, the core 12.1 and the top 24.0 (``doc/notes/flow-first-route-passes.md``). The core's and the top's targets and the 30 minutes are missed, and stand as item ``flow-time`` in ``signoff/pending``.
+     - Bench ``flow`` prints each level's wall time and each detailed-routing pass. In the clean-clone CI run at d206e9d the slice took 18.5 minutes and the core 28.7 side by side on 2 threads, the top 23.5 on 4, and the bench 53.4 minutes in all (63.1 in the run before the band of rows under the core and the top's sparser M5 stripes). Alone on 4 threads the slice takes 7.7 minutes, the core 12.1 and the top 18.2 (``doc/notes/flow-first-route-passes.md``). The core's and the top's targets and the 30 minutes are missed after three recorded attempts on each level, and stand as item ``flow-time`` in ``signoff/pending``.
    * - B4
      - Order of the work. Row ``flow_electrical`` could give no value until the flat timing reported slew and capacitance, and a later repair of all three flow levels would undo any time measured before it.
      - medium
      - The flow's repairs and the new row are made together with the work on the flow's time.
-     - The clean-clone CI run at 5f8f30a: row ``flow_electrical`` has a value. It printed 187 (see P2).
+     - The clean-clone CI run at d206e9d: row ``flow_electrical`` has a value. It printed 4 (see P2).

@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 8cecdcb (72 minutes on 8 cores, 16 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below, and the logic flow's rows. A clean-clone run at 5f8f30a gave every figure of the lane, loopback, deskew, slicer, model, logic and block benches again at the precision printed here. The flow's rows come from that run, whose flat timing now reads the core clock chains' parasitics in full and checks slew, capacitance and fanout. It ended in SIGNOFF FAIL on a setup miss of 3.4 ps inside every slice, on the receive gearbox's slip load. The commit after it mends that path in the logic, and the flow has not been run whole on it since (`doc/flow.md`). Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 8cecdcb (72 minutes on 8 cores, 16 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below, and the logic flow's rows. A clean-clone run at d206e9d (73 minutes on 8 cores, SIGNOFF OPEN with row `flow_electrical` open) gave every figure of the lane, loopback, deskew, slicer, model, logic and block benches again at the precision printed here, and the logic flow's rows come from that run. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 8cecdcb (
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
 | Logic bench failures, checks, unknown outputs after reset | 0, 6278, 0 | | | | 0, 1,000 or more, 0 | `logic` |
-| Logic flow, assembled and timed flat at the slow and fast corners (routed layout, run at 5f8f30a): setup slack, hold slack, route violations | −3.4 ps (since mended in the logic, not yet rerun), +7.4 ps, 0 | | | | 0, 0, 0 | `flow` |
-| Logic flow, slew, capacitance and fanout violations, timed flat (routed layout, run at 5f8f30a) | 187 | | | | 0 | `flow` |
+| Logic flow, assembled and timed flat at the slow and fast corners (routed layout, run at d206e9d): setup slack, hold slack, route violations | +11.7 ps, +3.9 ps, 0 | | | | 0, 0, 0 | `flow` |
+| Logic flow, slew, capacitance and fanout violations, timed flat (routed layout, run at d206e9d) | 4 (open, `signoff/pending`) | | | | 0 | `flow` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
@@ -56,7 +56,7 @@ The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, wit
 
 The lane eye at tt with its sampling edges is drawn in `doc/plots/lane_eye_tt.png` and the model's bathtub at ss in `doc/plots/bathtub_ss.png`, both from this run. The training code's pass maps and trained codes on the committed tt lane file are drawn in `doc/plots/training_tt.png` and its sort counters in `doc/plots/sort_tt.png`, and the channel's S21 in `doc/plots/channel_loss.png`.
 
-The logic is split into 18 lane slices, the clock lane's among them, and a core. Each lane's training state (its code, sweep, pass map, pick, recentre and marker phase) lives in its own slice, and the training code fetches a lane's words through a handshake that completes whether or not the core clock runs. Each lane takes its transmit word clock from its own tap of the transmit clock wire, and the core from a tap of its own beside the clock lane's. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice`). The core is hardened as a block of its own, and the top places the 18 slices in lane order and the core above them. Bench `flow` runs all three levels in CI, each with no route violation. Timed flat with every block's routed netlist and parasitics, the assembled logic met hold by 7.4 ps over the slow and fast corners with a 5 % derate in the run at 5f8f30a, and missed setup by 3.4 ps on a path inside every slice that the next commit mends. The flat timing also counts 187 slew violations, open in `signoff/pending`. The three levels took 61.4 minutes in that CI run against the 30 that the plan allows, and alone on 4 threads the slice takes 7.7 minutes, the core 12.1 and the top 24.0. No step went over 6.7 GB (`doc/flow.md`; routed layout in `doc/plots/layout.png`). Also not met are the flow's time and its slew violations, the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic is split into 18 lane slices, the clock lane's among them, and a core. Each lane's training state (its code, sweep, pass map, pick, recentre and marker phase) lives in its own slice, and the training code fetches a lane's words through a handshake that completes whether or not the core clock runs. Each lane takes its transmit word clock from its own tap of the transmit clock wire, and the core from a tap of its own beside the clock lane's. One slice goes through the stock OpenROAD flow to a routed layout 49.968 µm wide that meets setup and hold at the slow and fast corners with no route violation (bench `flow_slice`). The core is hardened as a block of its own, and the top places the 18 slices in lane order and the core above them. Bench `flow` runs all three levels in CI, each with no route violation. Timed flat with every block's routed netlist and parasitics, the assembled logic met setup by 11.7 ps and hold by 3.9 ps over the slow and fast corners with a 5 % derate in the run at d206e9d. The flat timing also counts 4 slew violations, on the core's two clock inputs from the lane ports, open in `signoff/pending`. The three levels took 61.4 minutes in that CI run against the 30 that the plan allows, and alone on 4 threads the slice takes 7.7 minutes, the core 12.1 and the top 24.0. No step went over 6.7 GB (`doc/flow.md`; routed layout in `doc/plots/layout.png`). Also not met are the flow's time and its slew violations, the model's timing margin at ss with wires doubled (a stretch row), the driver impedance at ff (a stretch row) and three crossed-corner cases. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 
@@ -74,7 +74,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (90 minutes on 8 cores in the clean-clone run at 5f8f30a: 63 for the benches, most of it bench `flow` and the four lane runs beside it, and 27 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of its three levels, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (73 minutes on 8 cores in the clean-clone run at d206e9d: 53 for the benches, most of it bench `flow` and the four lane runs beside it, and 19 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of its three levels, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

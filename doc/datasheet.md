@@ -205,7 +205,7 @@ The figures below come from one `.ci/run` in a clean clone at commit 8cecdcb (`s
 | Run | Command | Source |
 |---|---|---|
 | CI | `.ci/run` at 8cecdcb, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`, `word_windows`), model (bench `model`), logic (bench `logic`), routed layout of one slice (bench `flow_slice`) and of the whole logic timed flat (bench `flow`) |
-| CI at 5f8f30a | `.ci/run` at 5f8f30a, which gave every figure of the CI run at 8cecdcb again at the precision printed here, and the logic flow's rows marked with it | routed layout (benches `flow`, `flow_slice`) |
+| CI at d206e9d | `.ci/run` at d206e9d, which gave every figure of the CI run at 8cecdcb again at the precision printed here, and the logic flow's rows marked with it | routed layout (benches `flow`, `flow_slice`) |
 | 99ead45 | `.ci/run` at 99ead45, the last run that simulated the bonded loopback case | schematic (bench `loopback`) |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
@@ -241,10 +241,10 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `sort_bits` (stretch) | at least 6.4e9 | 6.4e9 | 6.4e9 | 6.4e9 | | model, CI | met |
 | `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 6,278 | | | | logic, CI | met |
 | `logic_reset` | 0 unknown outputs | 0 | | | | logic (Icarus), CI | met |
-| `flow_setup` | at least 0 ns, slow and fast corners, flat | −0.0034 ns (receive gearbox's slip load inside every slice, slow corner; mended in the logic after this run, not yet rerun) | | | | routed layout, CI at 5f8f30a | missed |
-| `flow_hold` | at least 0 ns, slow and fast corners, flat | 0.0074 ns (fast corner) | | | | routed layout, CI at 5f8f30a | met |
-| `flow_route` | 0 violations, every level | 0 | | | | routed layout, CI at 5f8f30a | met |
-| `flow_electrical` | 0 slew, capacitance and fanout violations, slow and fast corners, flat | 187 (107 slew at slow, 80 at fast) | | | | routed layout, CI at 5f8f30a | missed, in `signoff/pending` |
+| `flow_setup` | at least 0 ns, slow and fast corners, flat | 0.0117 ns (slow corner) | | | | routed layout, CI at d206e9d | met |
+| `flow_hold` | at least 0 ns, slow and fast corners, flat | 0.0039 ns (fast corner) | | | | routed layout, CI at d206e9d | met |
+| `flow_route` | 0 violations, every level | 0 | | | | routed layout, CI at d206e9d | met |
+| `flow_electrical` | 0 slew, capacitance and fanout violations, slow and fast corners, flat | 4 (3 slew at slow, 1 at fast, on the core's two clock inputs) | | | | routed layout, CI at d206e9d | missed, in `signoff/pending` |
 | `flow_derate` | at least 5 % | 5 % | | | | routed layout, CI | met |
 | `flow_gearbox_clock` | at most 0.5 ns | 0.5 ns | | | | routed layout, CI | met |
 | `flow_core_clock` | at most 2.0 ns | 2.0 ns | | | | routed layout, CI | met |
@@ -265,9 +265,9 @@ These rows come from the design review of the plan and from the hazards of the c
 | `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI | met |
 | `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.46 ps) | (1.70 ps) | (0.07 ps) | 0.44 ps | block simulation in bench `model`, CI | met |
-| `flow_slice_setup` | at least 0 ns, slow and fast corners | −0.0034 ns (the slip load, mended after this run) | | | | routed layout of one slice, CI at 5f8f30a | missed |
-| `flow_slice_hold` | at least 0 ns, slow and fast corners | 0.0162 ns | | | | routed layout of one slice, CI at 5f8f30a | met |
-| `flow_slice_route` | 0 violations | 0 | | | | routed layout of one slice, CI at 5f8f30a | met |
+| `flow_slice_setup` | at least 0 ns, slow and fast corners | 0.0117 ns | | | | routed layout of one slice, CI at d206e9d | met |
+| `flow_slice_hold` | at least 0 ns, slow and fast corners | 0.0136 ns | | | | routed layout of one slice, CI at d206e9d | met |
+| `flow_slice_route` | 0 violations | 0 | | | | routed layout of one slice, CI at d206e9d | met |
 
 The swing reads above 100 % because the output overshoots the rails by a few millivolts.
 
@@ -277,7 +277,7 @@ Each of these stands in `signoff/pending`, which CI prints.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| flow's time (the plan's 30 minutes for bench `flow` in a whole CI run) | 63.1 minutes in the CI run at 5f8f30a; alone on 4 threads the slice takes 7.7 minutes (8 allowed), the core 12.1 (8) and the top 24.0 (12) | the first two detailed-routing passes reroute every box that holds a violation (`doc/notes/flow-first-route-passes.md`, `doc/notes/flow-time-in-ci.md`) |
+| flow's time (the plan's 30 minutes for bench `flow` in a whole CI run) | 53.4 minutes in the CI run at d206e9d; alone on 4 threads the slice takes 7.7 minutes (8 allowed), the core 12.1 (8) and the top 18.2 (12), after three recorded attempts on each level | the first two detailed-routing passes reroute boxes over the whole outline, and the top's 288,000 µm of wire carries about 7,800 buffers (`doc/notes/flow-first-route-passes.md`, `doc/notes/flow-time-in-ci.md`) |
 | `driver_pullup`, `driver_pulldown` at ff (stretch) | 41.4 Ω and 41.8 Ω | just under the 42 Ω of the plan |
 | `timing_margin_wire2` (stretch) | 0.191 UI at the trained code 44, 0.234 UI at the model's own code 11 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.312 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
 | `divider_order` at ss and 0 °C (crossed corner) | no figure | the bench stops at its first time point, because its deck starts from an operating point without a supply ramp |

@@ -34,17 +34,17 @@ The slice is 49.968 µm wide, the 50 µm lane pitch brought down to a whole numb
 
 ## Core
 
-The core is 149.904 µm wide (1041 pairs of M3 and M5 tracks) and 36.72 µm tall (136 rows), so that its pins stay on the top's grid (`flow/core_outline.mk`). It sits in the strip above the slices, 2.16 µm above them, over the slices in the eighth to eleventh places (lanes 7, 17, 8 and 9), and its left edge lies 374.688 µm from the first slice's left edge, the middle of the row less half its width. The core's 6,996 cells after synthesis (1,000.8 µm²) fill about a fifth of its core area; the outline is set by its pins. Like the slice, it routes on M2 to M5 with the platform's block grid, and writes `phy_core.lef`, `phy_core_slow.lib` and `phy_core_fast.lib`.
+The core is 149.904 µm wide (1041 pairs of M3 and M5 tracks) and 36.72 µm tall (136 rows), so that its pins stay on the top's grid (`flow/core_outline.mk`). It sits in the strip above the slices, 6.48 µm above them, which leaves a band of 8 rows under it between the two blocks' 2 µm row halos, over the slices in the eighth to eleventh places (lanes 7, 17, 8 and 9), and its left edge lies 374.688 µm from the first slice's left edge, the middle of the row less half its width. The core's 6,996 cells after synthesis (1,000.8 µm²) fill about a fifth of its core area; the outline is set by its pins. Like the slice, it routes on M2 to M5 with the platform's block grid, and writes `phy_core.lef`, `phy_core_slow.lib` and `phy_core_fast.lib`.
 
 `flow/core_pins.tcl` puts each slice's ports on the side that faces it: the left edge for lanes 0 to 6, the right edge for lanes 10 to 16 (441 pins on each, on M4, a track apart at the closest), and the bottom edge above their own slices for lanes 7, 17, 8 and 9. The controls shared by every slice, the core clock and resets, and the clock lane's and shared lane ports lie on the bottom edge above the clock lane's slice, and the register port and sideband on the top edge. The core's ports are not buffered (`DONT_BUFFER_PORTS`), because a buffer on its output `clk_core` made the tree builder skip the core clock's net (`doc/notes/flow-core-output-hold.md`).
 
-`flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider when the netlist is first loaded. The gate drives the core's register clock pins and its port `clk_core`, which the top takes to the 18 slices (`doc/notes/flow-core-clock-root.md`). The slice-side port delays count from the core clock's arrival at the core's reset synchroniser once the tree is built, as the register port's do: 1,250 ps of the 2,000 ps period for the slice and the wire (the slice's 1,000 ps and 250 ps of wire), a minimum of 150 ps on the inputs, which each slice holds after its own edge, and 0 ps on the outputs (`doc/notes/flow-core-output-hold.md`). Each output toward the slices is sized for a load of 65 fF, the top's routed wire from the core's pin to its first buffer, because the top's view of the core gives those outputs no transition and its repair cannot see a weak driver (`doc/notes/flow-electrical-checks.md`).
+`flow/core_clock.tcl` places the core clock's root gate `clk_core_root` after the divider when the netlist is first loaded. The gate drives the core's register clock pins and its port `clk_core`, which the top takes to the 18 slices (`doc/notes/flow-core-clock-root.md`). The slice-side port delays count from the core clock's arrival at the core's reset synchroniser once the tree is built, as the register port's do: 1,250 ps of the 2,000 ps period for the slice and the wire (the slice's 1,000 ps and 250 ps of wire), a minimum of 150 ps on the inputs, which each slice holds after its own edge, and 0 ps on the outputs (`doc/notes/flow-core-output-hold.md`). Each output toward the slices, and each static output toward the lane ports, is sized for a load of 65 fF, the top's routed wire from the core's pin to its first buffer or port, because the top's view of the core gives those outputs no transition and its repair cannot see a weak driver (`doc/notes/flow-electrical-checks.md`). The root gate is an AND2x6, because it also drives the top's wire to the clock chains' root buffer. After the clock tree, `flow/post_cts.tcl` moves each input clock's tree root to the row nearest its port, in the core and in the slice, so that the port's measured edge reaches the root over a micron or two of wire.
 
 ## Top
 
-`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. It then places the core block above them at the offset its pins assume, and stops unless it finds one core. The strip's rows beside the core take the top's own cells: the buffers of the long wires between the blocks and of the clock trees, and the tie cells of the clock lane's slice. The top's constraints set a slew limit of 120 ps, so that its repair buffers the long wires between the blocks, whose views carry no limit of their own (`doc/notes/flow-top-block-wires.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. Before each legaliser of the top, `flow/onto_rows.tcl` moves every cell that the resizer or the tree builder put off the rows, as in the strip between the slices and the core, to the nearest row (`doc/notes/flow-top-buffers-off-rows.md`). The move is put in front of the flow's `detailed_placement` itself, in the hooks before detailed placement, before the clock tree and before global routing, so it runs before the legaliser of detailed placement, the one that the clock-tree step runs right after it builds the tree (before any hook of that step), the one after the repair that follows the tree, and the one after the repair on the global routes (`doc/notes/flow-top-tree-legaliser-off-rows.md`). `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) and the core's tap `tx_word_clk[18]` beside the clock lane's under its slice, and the register port and sideband on the top edge above the core. The core area keeps 2.592 µm free of slices at each end, so that the ground ring runs its full height past the slices' row halo and joins the strip's ground rails to the grid over the slices (`doc/notes/flow-top-power-grid-vss.md`). The die is 909.504 µm by 82.62 µm.
+`flow/macros.tcl` places slice *i* at lane *i*'s place along the bottom of the core area, at the slice's own pitch of 49.968 µm: lanes 0 to 7, the clock lane's slice (lane 17) in the eighth place, then lanes 8 to 16. It stops unless it finds exactly lanes 0 to 17. It then places the core block above them at the offset its pins assume, and stops unless it finds one core. The strip's rows beside the core, and the band of 8 rows under it, take the top's own cells: the buffers of the long wires between the blocks and of the clock trees, and the tie cells of the clock lane's slice. The top's constraints set a slew limit of 120 ps, so that its repair buffers the long wires between the blocks, whose views carry no limit of their own (`doc/notes/flow-top-block-wires.md`). The ports are not buffered at the top (`DONT_BUFFER_PORTS`), so each slice drives its lane's pins right under it. Before each legaliser of the top, `flow/onto_rows.tcl` moves every cell that the resizer or the tree builder put off the rows, as in the strip between the slices and the core, to the nearest row (`doc/notes/flow-top-buffers-off-rows.md`). The move is put in front of the flow's `detailed_placement` itself, in the hooks before detailed placement, before the clock tree and before global routing, so it runs before the legaliser of detailed placement, the one that the clock-tree step runs right after it builds the tree (before any hook of that step), the one after the repair that follows the tree, and the one after the repair on the global routes (`doc/notes/flow-top-tree-legaliser-off-rows.md`). `flow/pins.tcl` puts each lane's ports on the bottom edge under its own slice, the shared lane ports (`tx_rstb`, `rx_rstb`, `rx_clk_en`, `lb_en`, `zcode`) and the core's tap `tx_word_clk[18]` beside the clock lane's under its slice, and the register port and sideband on the top edge above the core. The core area keeps 2.592 µm free of slices at each end, so that the ground ring runs its full height past the slices' row halo and joins the strip's ground rails to the grid over the slices (`doc/notes/flow-top-power-grid-vss.md`). The die is 909.504 µm by 86.94 µm. The top's power grid is the kit's grid for a top with blocks, with one V1 cut every 1.08 µm along its M1 and M2 rails and its own M5 stripes every 8.64 µm, a quarter of the kit's, because the detailed router loads every cut of the stacks from the rails to the stripes into each box it routes (`flow/top_pdn.tcl`, `doc/notes/flow-top-route-memory.md`, `doc/notes/flow-first-route-passes.md`).
 
-After the clock tree, `flow/top_post_cts.tcl` puts every block pin at the end of each clock port's tree back on the port's own net (each slice's `tx_word_clk` and `rx_word_clk`, and the core's `tx_word_clk`, `clock_rx_word_clk` and `clk_apb`), and removes the buffers and dummy loads that then drive nothing (`doc/notes/flow-clock-lane-word-clock-tree.md`). The clock lane's slice has its `rx_word_clk` tied low by the logic, away from any port, and is left as it is. The run stops with an error if any clock port then drives anything but block pins, or if a cell of the tree builder is left once `clk_core` has its chains. It then removes the tree builder's buffers on `clk_core` and gives each slice a BUFx6f of its own in the strip above its pin, chained from the core outward to each end of the row, because the tree builder had driven nine slices from each of two leaves over 450 µm of wire (`doc/notes/flow-top-core-clock-clusters.md`). Each chain buffer's net has a name of its own, apart from the buffer's (`doc/notes/flow-core-clock-chain-parasitics.md`).
+After the clock tree, `flow/top_post_cts.tcl` puts every block pin at the end of each clock port's tree back on the port's own net (each slice's `tx_word_clk` and `rx_word_clk`, and the core's `tx_word_clk`, `clock_rx_word_clk` and `clk_apb`), and removes the buffers and dummy loads that then drive nothing (`doc/notes/flow-clock-lane-word-clock-tree.md`). The clock lane's slice has its `rx_word_clk` tied low by the logic, away from any port, and is left as it is. The run stops with an error if any clock port then drives anything but block pins, or if a cell of the tree builder is left once `clk_core` has its chains. It then removes the tree builder's buffers on `clk_core`, puts one BUFx12f in the band under the core's `clk_core` pin, and from it gives each slice a BUFx6f of its own in the strip above its pin, chained from the core outward to each end of the row, because the tree builder had driven nine slices from each of two leaves over 450 µm of wire (`doc/notes/flow-top-core-clock-clusters.md`). Each chain buffer's net has a name of its own, apart from the buffer's (`doc/notes/flow-core-clock-chain-parasitics.md`).
 
 ## Clocks
 
@@ -114,36 +114,36 @@ Inputs are driven by a `BUFx2` and outputs carry 2 fF, except the word ports, wh
 
 ### Three levels, the core as a block
 
-These figures come from bench `flow` in the clean-clone CI run at commit 5f8f30a (`signoff run signoff/lane.toml`, 4 threads), routed layout timed flat. It ran the slice and the core side by side on 2 threads each, then the top on 4, and timed the assembled logic flat at the slow and fast corners with the 5 % derate. That run missed setup by 3.4 ps inside every slice, on the receive gearbox's slip load. The commit after it registers that selection a cycle earlier in `rx_gearbox` (`doc/notes/flow-slice-bit-slip-setup.md`), which changes the slice's logic, so the slice's and the assembled logic's timing below are those of 5f8f30a and stand to be confirmed by the next whole run.
+These figures come from bench `flow` in the clean-clone CI run at commit d206e9d (`signoff run signoff/lane.toml`, 4 threads), routed layout timed flat. It ran the slice and the core side by side on 2 threads each, then the top on 4, and timed the assembled logic flat at the slow and fast corners with the 5 % derate.
 
 | Figure | Slice | Core | Top |
 |---|---|---|---|
-| ASAP7 cells after the flow's synthesis (budget) | 4,562 (5,000) | 6,996 (8,000) | 19 of its own, beside 18 slices and the core |
-| cell area after synthesis | 668.5 µm² | 1,000.8 µm² | 1.3 µm² |
-| flip-flops after synthesis (with set and reset) | 857 (422) | 1,220 (803) | 0 |
-| outline | 49.968 × 38.88 µm | 149.904 × 36.72 µm | 909.504 × 82.62 µm |
-| violations after each detailed-routing pass | 1,142, 190, 100, 9, 8, 3, 3, 0 | 2,467, 257, 146, 5, 1, 1, 0 | 996, 167, 47, 1, 1, 0 |
-| minutes of the first two passes | 3.6, 3.6 | 6.8, 7.5 | 13.6, 10.6 |
-| wall time in the CI run | 21.1 min on 2 threads | 27.8 min on 2 threads, beside the slice | 33.6 min on 4 threads |
-| wall time alone on 4 threads (`doc/notes/flow-first-route-passes.md`) | 7.7 min | 12.1 min | 24.0 min |
-| peak memory of a step | 5.34 GB | 4.66 GB | 6.67 GB |
-| static IR drop, VDD and VSS (target 14 mV) | 1.65 and 1.69 mV | | 1.06 and 0.93 mV (the top's own cells) |
+| ASAP7 cells after the flow's synthesis (budget) | 4,616 (5,000) | 6,996 (8,000) | 19 of its own, beside 18 slices and the core |
+| cell area after synthesis | 676.3 µm² | 1,000.8 µm² | 1.3 µm² |
+| flip-flops after synthesis (with set and reset) | 858 (423) | 1,220 (803) | 0 |
+| outline | 49.968 × 38.88 µm | 149.904 × 36.72 µm | 909.504 × 86.94 µm |
+| violations after each detailed-routing pass | 1,088, 132, 56, 1, 1, 0 | 2,264, 268, 164, 3, 2, 2, 0 | 782, 64, 21, 0 |
+| minutes of the first two passes | 3.8, 3.6 | 7.2, 6.8 | 8.5, 9.6 |
+| wall time in the CI run | 18.5 min on 2 threads | 28.7 min on 2 threads, beside the slice | 23.5 min on 4 threads |
+| wall time alone (`doc/notes/flow-first-route-passes.md`) | 7.7 min on 4 threads | 12.1 min on 4 threads | 18.2 min on 4 threads |
+| peak memory of a step | 3.22 GB | 4.60 GB | 5.59 GB |
+| static IR drop, VDD and VSS (target 14 mV) | 1.48 and 1.78 mV | | 2.75 and 1.85 mV (the top's own cells) |
 
-The three levels took 61.4 minutes in the CI run and the bench 63.1, against the 30 minutes that the plan budgets for the flow in a whole CI run. The targets alone are met by the slice and missed by the core and the top, after three recorded attempts on each block and one on the top (`doc/notes/flow-first-route-passes.md`), and the miss stands as item `flow-time` in `signoff/pending`. The first two passes of each level take about as long as each other, because the second reroutes every box that holds a violation and the first leaves violations in every box.
+The three levels took 52.2 minutes in the CI run and the bench 53.4, against the 30 minutes that the plan budgets for the flow in a whole CI run. The targets alone are met by the slice and missed by the core and the top, after three recorded attempts on each level (`doc/notes/flow-first-route-passes.md`), and the miss stands as item `flow-time` in `signoff/pending`. The first two passes of each level take about as long as each other, because the second reroutes every box that holds a violation and the first leaves violations over the whole outline. The slice's and the core's times alone were measured before their last changes (the clock roots beside their ports, the core's root gate and static-output loads), which left their first passes' violation counts within 7 % of those runs.
 
-| Flat timing of the assembled logic, run at 5f8f30a | Slow corner | Fast corner |
+| Flat timing of the assembled logic, CI run at d206e9d | Slow corner | Fast corner |
 |---|---|---|
-| worst setup slack | −3.4 ps (`rx_word_clk_i`, inside every slice, since mended); `tx_word_clk` +21.1 ps; `clk_core` +139.4 ps | +174.3 ps (`tx_word_clk`) |
-| worst hold slack | | +7.4 ps |
-| slew, capacitance and fanout violations | 107, 0, 0 | 80, 0, 0 |
+| worst setup slack | +11.7 ps | |
+| worst hold slack | | +3.9 ps (`clk_apb`) |
+| slew, capacitance and fanout violations | 3, 0, 0 | 1, 0, 0 |
 | word ports at their measured 115 ps edge | 154 | 154 |
-| longest byte toggle path (bound 400 ps) | 118.7 ps | 54.3 ps |
-| `clk_core` after `tx_word_clk` at the slices | 544.7 to 1,142.8 ps | 271.4 to 598.3 ps |
+| longest byte toggle path (bound 400 ps) | 119.2 ps | 54.3 ps |
+| `clk_core` after `tx_word_clk` at the slices | 437.2 to 912.9 ps | 218.9 to 475.0 ps |
 | derate, gearbox clocks, core clock | 5 %, 0.5 ns, 2.0 ns | 5 %, 0.5 ns, 2.0 ns |
 
-Bench `flow_slice` in the same run printed the same −3.4 ps on the slip load. On the mended logic it printed a setup slack of +13.4 ps, a hold slack of +11.8 ps and no route violation (`signoff sim signoff/lane.toml flow_slice --corner tt`). The 187 electrical violations stand open under row `flow_electrical` in `signoff/pending` (`doc/notes/flow-electrical-checks.md`).
+The 4 electrical violations are all on the core's two clock inputs from the lane ports under the clock lane's slice (`core/clkbuf_0_tx_word_clk/A`, `core/clkbuf_0_clock_rx_word_clk/A` at both corners, and the port `tx_word_clk[18]`, 126.7 to 133.3 ps at the slow corner). They stand open under row `flow_electrical` in `signoff/pending` (`doc/notes/flow-electrical-checks.md`). Bench `flow_slice` in the same run met its rows.
 
-`doc/plots/layout.png` is drawn from the routed top of the CI run at 5f8f30a (`flow/plot_layout.py` on its `6_final.gds`, as `make layout-plot` does). It shows the 18 slices along the bottom, the clock lane's slice in the eighth place, the core above the middle of the row, and the buffered wires between them along the strip, with M2 to M7 shown.
+`doc/plots/layout.png` is drawn from the routed top of the CI run at d206e9d (`flow/plot_layout.py` on its `6_final.gds`, as `make layout-plot` does). It shows the 18 slices along the bottom, the clock lane's slice in the eighth place, the core above the middle of the row with the band of rows under it, and the buffered wires between them along the strip, with M2 to M7 shown.
 
 ![Routed logic](plots/layout.png)
 

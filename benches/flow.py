@@ -653,16 +653,17 @@ def bench(mode):
     environment["WORD_INTERFACE_SDC"] = str(ROOT / "flow" / "word_interface.sdc")
 
     # Each level from source into this run's own folder
-    # The slice and the core do not read each other's views, so the whole flow runs them side by
-    # side on half the threads each, and then the top on all of them: 38.1 minutes in all on 4
-    # threads, where one after the other on 4 threads they took about 20 minutes before the top.
+    # The slice and the core do not read each other's views, so they run side by side. The core
+    # and then the top are CI's longest path, so they get every thread and the slice half of them:
+    # side by side on 2 threads each the slice took 12.6 minutes and the core 21.8, and alone on 4
+    # threads the core took 12.1.
     threads = int(environment["NUM_CORES"])
     start = time.monotonic()
     levels = [Level(name, work) for name in (("slice", "core", "top") if mode == "all" else ("slice",))]
     if mode == "all":
-        half = dict(environment, NUM_CORES=str(max(1, threads // 2)))
+        shares = (dict(environment, NUM_CORES=str(max(1, threads // 2))), environment)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            codes = list(pool.map(lambda level: level.run(half, work), levels[:2]))
+            codes = list(pool.map(lambda level, share: level.run(share, work), levels[:2], shares))
         stages = list(zip(levels[:2], codes))
         if all(code == 0 for code in codes):
             stages.append((levels[2], levels[2].run(environment, work)))
@@ -739,8 +740,8 @@ def bench(mode):
                                for number, count, minutes in passes[level.name])
         print(f"{level.name} detailed routing: {route_text}", flush=True)
     if mode == "all":
-        print(f"flow levels: slice and core side by side, then the top, {flow_wall / 60:.1f} min wall"
-              f" on {threads} threads", flush=True)
+        print(f"flow levels: slice on {levels[0].threads} and core on {levels[1].threads} threads side by side,"
+              f" then the top on {levels[2].threads}, {flow_wall / 60:.1f} min wall", flush=True)
     for name, value in found.items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -159,4 +159,12 @@ Cfar farb 0 {1f*cscale}
 .meas tran settle_ns param='(32-count0)*0.125'
 .meas tran late_mean avg v(out) from=4000p to=4500p
 .meas tran duty_error_ps param='abs(late_mean/vdd-0.5)*125'
+
+* Print the analysis profile after the measures, and quit so that batch mode does not run
+* the transient a second time, which left every measure failed
+.control
+run
+rusage everything
+quit
+.endc
 .end

@@ -42,9 +42,11 @@ HOLD = 2
 # output edge as the new code's only if it left the fine loads after the decoder had settled.
 CLEAN = 100e-12
 # The gap after a burst is a delay bound above the slowest corner with doubled wire;
-# an output edge later than the next code change fails the run.
-DELAY_BOUND_BASE = 150e-12
-DELAY_BOUND_SLOPE = 22e-12
+# an output edge later than the next code change fails the run. The line took 76 ps at
+# code 0 and 311 ps at code 127 at ss with doubled wire, so the bound of a tap sits 11 to
+# 16 ps above its last fine code there, and one tap above that under a crossed pick at ss.
+DELAY_BOUND_BASE = 100e-12
+DELAY_BOUND_SLOPE = 16e-12
 TAIL = 50e-12
 # Step the code bits 5 ps apart, as flip-flops with unequal wires would
 BIT_STAGGER = 5e-12
@@ -151,12 +153,15 @@ def write_deck(folder, header, netlist, codes, vdd):
         "Cck ck 0 {3.5f*cscale}",
         "Cckb ckb 0 {3.5f*cscale}",
         "",
+        "* KLU factors this matrix about a tenth faster than the default solver",
+        ".options klu",
         f".tran {STEP} {stop:.6g} 0 {MAX_STEP} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
         "run",
+        "rusage everything",
         "* Resample onto the fixed grid, because the steps after a breakpoint repeat the time in wrdata",
         "linearize " + " ".join(PROBES),
         "wrdata deskew.txt " + " ".join(PROBES),

@@ -33,7 +33,7 @@ echo "r_pullup_ohm = $&r_pullup_ohm"
 echo "r_pulldown_ohm = $&r_pulldown_ohm"
 echo "resistor_share_pct = $&resistor_share_pct"
 
-* Print the analysis time, which ngspice leaves out of the log of a deck with a control section
-rusage time
+* Print the analysis profile, which ngspice leaves out of the log of a deck with a control section
+rusage everything
 .endc
 .end

@@ -230,7 +230,7 @@ def offset_deck(corner, folder, cells, instances, levels):
                   f"Cq_{name} q_{name} 0 {{0.5f*cscale}}"]
     probes = [f"v(q_{name})" for name in instances]
     lines += ["", ".options interp", f".tran 5p {stop:.6e} 0 1p uic", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7", "run", f"wrdata sweep.txt {' '.join(probes)}", ".endc", ".end"]
+              "set wr_vecnames", "option numdgt=7", "run", "rusage everything", f"wrdata sweep.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop
 
 
@@ -418,7 +418,7 @@ def window_deck(corner):
              "Xhold outm outp q qb vdd 0 srlatch",
              "Cq q 0 {0.5f*cscale}",
              f".tran 0.1p {FIRST_EDGE + CLOCK_PERIOD / 2:.6e} 0 0.1p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "rusage everything",
              "wrdata window.txt v(ck) v(outp) v(outm) v(xslice.xp) v(xslice.xm)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -456,7 +456,7 @@ def noise_deck(corner, cells, bias):
              "Hdiff diff 0 poly(2) Vsensep Vsensem 0 1 -1",
              "Rdiff diff 0 1meg noisy=0",
              f".noise v(diff) Vin dec 20 {NOISE_START:.4g} {NOISE_STOP:.4g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "rusage everything",
              "setplot noise1", "wrdata noise.txt inoise_spectrum onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -112,4 +112,12 @@ Xload_ideal vss vdd far_ideal logic_ideal INVx1_ASAP7_75t_R
 .meas tran invx2_unrouted_edge_ps param='max(invx2c_rise,invx2c_fall)*1e12'
 .meas tran bufx2_unrouted_edge_ps param='max(bufx2c_rise,bufx2c_fall)*1e12'
 .meas tran route_alone_edge_ps param='max(ideal_rise,ideal_fall)*1e12'
+
+* Print the analysis profile after the measures, and quit so that batch mode does not run
+* the transient a second time, which left every measure failed
+.control
+run
+rusage everything
+quit
+.endc
 .end

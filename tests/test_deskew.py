@@ -191,11 +191,11 @@ def test_known_delays_and_swing():
 
 
 def test_a_line_longer_than_many_periods():
-    bursts, waves = synthetic([126, 127], rise=lambda code: 400e-12 + code * 1e-12,
-                              fall=lambda code: 380e-12 + code * 1e-12)
+    bursts, waves = synthetic([126, 127], rise=lambda code: 250e-12 + code * 1e-12,
+                              fall=lambda code: 230e-12 + code * 1e-12)
     results = deskew.measure(waves, bursts, VDD)
-    assert [result.rise for result in results] == pytest.approx([526e-12, 527e-12], abs=0.05e-12)
-    assert [result.fall for result in results] == pytest.approx([506e-12, 507e-12], abs=0.05e-12)
+    assert [result.rise for result in results] == pytest.approx([376e-12, 377e-12], abs=0.05e-12)
+    assert [result.fall for result in results] == pytest.approx([356e-12, 357e-12], abs=0.05e-12)
 
 
 def test_low_swing_of_one_code_is_found():

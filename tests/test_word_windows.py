@@ -33,6 +33,39 @@ def test_one_period_keeps_the_wave_within_a_millivolt():
         bench.one_period(time, wave, 2.8e-9)
 
 
+def test_replay_repeats_one_period_without_breakpoints():
+    grid = np.array([0.0, 100e-12, 125e-12, 375e-12, 400e-12, PERIOD])
+    values = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    line = bench.replay("ck2", grid, values)
+    assert line.startswith("Bck2 ck2 0 V=pwl(time-5.000000e-10*floor(time/5.000000e-10), ")
+    pairs = [float(field) for field in line.split("), ", 1)[1].rstrip(")").split(",")]
+    assert np.allclose(pairs[0::2], grid) and np.allclose(pairs[1::2], values)
+    with pytest.raises(ValueError):
+        bench.replay("ck2", grid, np.append(values[:-1], VDD))
+    with pytest.raises(ValueError):
+        bench.replay("ck2", grid[::-1], values)
+
+
+def test_smooth_edges_keep_the_midpoint_and_the_ten_to_ninety_time():
+    points = bench.steps([(1e-9, 1), (2e-9, 0)], 0, VDD)
+    smooth = bench.smooth_edges(points)
+    time = np.arange(0, 3e-9, 0.01e-12)
+    before = np.interp(time, *zip(*points))
+    after = np.interp(time, *zip(*smooth))
+    for level, tolerance in ((0.5, 0.01e-12), (0.1, 0.3e-12), (0.9, 0.3e-12)):
+        old = bench.crossings(time, before, level * VDD)
+        new = bench.crossings(time, after, level * VDD)
+        assert len(new) == len(old) == 2
+        assert np.max(np.abs(new - old)) < tolerance
+    assert after[0] == 0.0 and after[-1] == 0.0 and np.max(after) == pytest.approx(VDD)
+    line = bench.smooth_source("ck", "ck_src", points)
+    assert line.startswith("Bck ck_src 0 V=pwl(time, ")
+    with pytest.raises(ValueError):
+        bench.smooth_edges([(0.0, 0.0), (1e-9, 0.0), (1.005e-9, VDD), (1.01e-9, 0.0)])
+    with pytest.raises(ValueError):
+        bench.smooth_edges([(0.0, 0.0)])
+
+
 def test_sweep_schedule_deals_probes_to_copies():
     setup = [400e-12, 410e-12, 420e-12, 430e-12, 440e-12]
     hold = [20e-12, 10e-12]

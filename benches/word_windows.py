@@ -24,10 +24,6 @@ CLOCK_PERIOD = 2 * UI
 PERIOD = word_timing.WORD_PERIOD
 EDGE = 15e-12
 SUPPLY_RAMP = 100e-12
-# The receive run's sources draw each edge as a smoothstep in 8 pieces. Its 10 % to 90 % time is
-# 0.608 of its span, so the span is widened by 0.8 / 0.608 to keep the linear edge's 10 % to 90 %.
-SMOOTH_PIECES = 8
-SMOOTHSTEP_WIDENING = 0.8 / 0.608
 MAX_STEP = "1p"  # ASAP7 needs a step of 1 ps or less
 SDC = ROOT / "flow" / "word_interface.sdc"
 
@@ -88,39 +84,6 @@ def pwl(name, node, points):
     return f"V{name} {node} 0 pwl({text})"
 
 
-def smooth_edges(points, pieces=SMOOTH_PIECES):
-    """PWL points with every ramp redrawn as a smoothstep of the same midpoint and 10 % to 90 % time.
-
-    The first ramp, which starts at time 0 with the supply, keeps its own span.
-    """
-    if len(points) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-        raise ValueError("smooth_edges needs two or more points in rising time")
-    shaped = [points[0]]
-    for (start, before), (end, after) in zip(points, points[1:]):
-        if after == before:
-            shaped.append((end, after))
-            continue
-        span = (end - start) if start == 0.0 else (end - start) * SMOOTHSTEP_WIDENING
-        first = (start + end) / 2 - span / 2
-
-        # Replace the corner where the ramp starts by the smoothstep's own points
-        if shaped and shaped[-1] == (start, before):
-            shaped.pop()
-        for piece in range(pieces + 1):
-            fraction = piece / pieces
-            shaped.append((first + span * fraction, before + (after - before) * fraction ** 2 * (3 - 2 * fraction)))
-    for earlier, later in zip(shaped, shaped[1:]):
-        if later[0] <= earlier[0]:
-            raise ValueError(f"edges at {earlier[0]:.4g} s and {later[0]:.4g} s overlap once smoothed")
-    return shaped
-
-
-def smooth_source(name, node, points):
-    """A behavioural source with smoothed edges, which sets no breakpoints."""
-    text = ", ".join(f"{time:.6e}, {level:.5g}" for time, level in smooth_edges(points))
-    return f"B{name} {node} 0 V=pwl(time, {text})"
-
-
 def steps(changes, first, vdd, edge=EDGE):
     """PWL points of a logic wave that rises with the supply to first and takes level k at time k."""
     points, level = [(0.0, 0.0), (SUPPLY_RAMP, vdd * first)], first
@@ -160,26 +123,21 @@ def receive_deck(corner):
     stop = RX_RELEASE + (RX_WORDS + 3) * PERIOD
     clock = [(first + k * UI, (k + 1) % 2) for k in range(int(stop / UI) + 2)]
     complement = [(time, 1 - value) for time, value in clock]
-    # Draw the sources with smooth edges, because the breakpoints of PWL corners cut the step at
-    # every clock edge and took a sixth more iterations
-    lines += [smooth_source("ck", "ck_src", steps(clock, 0, vdd)),
-              smooth_source("ckb", "ckb_src", steps(complement, 1, vdd))]
+    lines += [pwl("ck", "ck_src", steps(clock, 0, vdd)), pwl("ckb", "ckb_src", steps(complement, 1, vdd))]
     lines += [kit("INVx2", "ck1", "ck_src", "ck_mid"), kit("INVx2", "ck2", "ck_mid", "ck_gen"),
               kit("INVx2", "ckb1", "ckb_src", "ckb_mid"), kit("INVx2", "ckb2", "ckb_mid", "ckb_gen")]
     lines += [route("clock_divider", "ck_divider", "ck_gen", "ck_div", "vdd", "vss"),
               route("clock_divider", "ckb_divider", "ckb_gen", "ckb_div", "vdd", "vss")]
 
     # Reset released on a running clock
-    lines += [smooth_source("rst", "rst_src", steps([(RX_RELEASE, 0)], 1, vdd)),
-              kit("INVx2", "rst", "rst_src", "rx_rstb")]
+    lines += [pwl("rst", "rst_src", steps([(RX_RELEASE, 0)], 1, vdd)), kit("INVx2", "rst", "rst_src", "rx_rstb")]
 
     # Latch outputs, each changing just after its own slicer's clock edge
     count = int((stop - first) / CLOCK_PERIOD)
     stream = [int(bit) for bit in prbs7(2 * count)]
     for name, offset, bits in (("even", 0.0, stream[0::2]), ("odd", UI, stream[1::2])):
         changes = [(first + offset + k * CLOCK_PERIOD + LATCH_DELAY, 1 - bit) for k, bit in enumerate(bits)]
-        lines += [smooth_source(name, f"{name}_src", steps(changes, 1 - bits[0], vdd)),
-                  kit("INVx1", name, f"{name}_src", name)]
+        lines += [pwl(name, f"{name}_src", steps(changes, 1 - bits[0], vdd)), kit("INVx1", name, f"{name}_src", name)]
 
     # Divider, demultiplexer, word buffers and routes into the logic's first gates
     lines.append("Xrxdiv ck_div ckb_div rx_rstb ck4 ck4b ck4q ck4qb ck2 ck2b divider_word_clk vdd vss rxdiv")

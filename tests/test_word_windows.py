@@ -46,26 +46,6 @@ def test_replay_repeats_one_period_without_breakpoints():
         bench.replay("ck2", grid[::-1], values)
 
 
-def test_smooth_edges_keep_the_midpoint_and_the_ten_to_ninety_time():
-    points = bench.steps([(1e-9, 1), (2e-9, 0)], 0, VDD)
-    smooth = bench.smooth_edges(points)
-    time = np.arange(0, 3e-9, 0.01e-12)
-    before = np.interp(time, *zip(*points))
-    after = np.interp(time, *zip(*smooth))
-    for level, tolerance in ((0.5, 0.01e-12), (0.1, 0.3e-12), (0.9, 0.3e-12)):
-        old = bench.crossings(time, before, level * VDD)
-        new = bench.crossings(time, after, level * VDD)
-        assert len(new) == len(old) == 2
-        assert np.max(np.abs(new - old)) < tolerance
-    assert after[0] == 0.0 and after[-1] == 0.0 and np.max(after) == pytest.approx(VDD)
-    line = bench.smooth_source("ck", "ck_src", points)
-    assert line.startswith("Bck ck_src 0 V=pwl(time, ")
-    with pytest.raises(ValueError):
-        bench.smooth_edges([(0.0, 0.0), (1e-9, 0.0), (1.005e-9, VDD), (1.01e-9, 0.0)])
-    with pytest.raises(ValueError):
-        bench.smooth_edges([(0.0, 0.0)])
-
-
 def test_sweep_schedule_deals_probes_to_copies():
     setup = [400e-12, 410e-12, 420e-12, 430e-12, 440e-12]
     hold = [20e-12, 10e-12]

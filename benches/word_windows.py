@@ -103,7 +103,7 @@ def head(corner, title, levels):
 
 def tail(stop, probes, name):
     return [f".tran {MAX_STEP} {stop:.5e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=12", "run", f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in probes),
+            "option numdgt=12", "run", "rusage everything", f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in probes),
             f"echo {name} finished", ".endc", ".end"]
 
 
@@ -239,6 +239,17 @@ def one_period(time, wave, rise, period=PERIOD, step=0.25e-12, tolerance=1e-3):
     return grid[kept], values[kept], period / 4
 
 
+def replay(node, grid, values):
+    """A behavioural source on node that repeats one period of PWL points from time 0."""
+    period = float(grid[-1])
+    if len(grid) < 2 or period <= 0 or np.any(np.diff(grid) <= 0):
+        raise ValueError(f"{node}: the points of one period must rise in time")
+    if abs(values[-1] - values[0]) > 1e-9:
+        raise ValueError(f"{node}: the period must end at the level where it starts")
+    points = ", ".join(f"{time:.6e}, {value:.5g}" for time, value in zip(grid, values))
+    return f"B{node} {node} 0 V=pwl(time-{period:.6e}*floor(time/{period:.6e}), {points})"
+
+
 def sweep_deck(corner, clock, schedules, stop, name):
     """Capture mux2 copies on the replayed ck2 and ck2b, each fed from the logic's edge.
 
@@ -249,10 +260,10 @@ def sweep_deck(corner, clock, schedules, stop, name):
     lines = head(corner, "Transmit word capture", [])
 
     # ck2 and ck2b at ser8's pins, as the clocks run left them
+    # Replay each period through a behavioural source, because every point of a PWL source is a
+    # breakpoint and cut the step there; the kit's 1 ps maximum step still holds the edges.
     for node in ("ck2", "ck2b"):
-        grid, values, _ = clock[node]
-        points = " ".join(f"{time:.6e} {value:.5g}" for time, value in zip(grid, values))
-        lines.append(f"V{node} {node} 0 pwl({points}) r=0")
+        lines.append(replay(node, *clock[node][:2]))
 
     # Words from the logic's output drivers to the capture flops
     # An inverter stands in for the driver, because a kit BUFx2 fed from a source here held

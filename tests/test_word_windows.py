@@ -33,6 +33,19 @@ def test_one_period_keeps_the_wave_within_a_millivolt():
         bench.one_period(time, wave, 2.8e-9)
 
 
+def test_replay_repeats_one_period_without_breakpoints():
+    grid = np.array([0.0, 100e-12, 125e-12, 375e-12, 400e-12, PERIOD])
+    values = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    line = bench.replay("ck2", grid, values)
+    assert line.startswith("Bck2 ck2 0 V=pwl(time-5.000000e-10*floor(time/5.000000e-10), ")
+    pairs = [float(field) for field in line.split("), ", 1)[1].rstrip(")").split(",")]
+    assert np.allclose(pairs[0::2], grid) and np.allclose(pairs[1::2], values)
+    with pytest.raises(ValueError):
+        bench.replay("ck2", grid, np.append(values[:-1], VDD))
+    with pytest.raises(ValueError):
+        bench.replay("ck2", grid[::-1], values)
+
+
 def test_sweep_schedule_deals_probes_to_copies():
     setup = [400e-12, 410e-12, 420e-12, 430e-12, 440e-12]
     hold = [20e-12, 10e-12]

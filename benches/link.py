@@ -5,6 +5,7 @@ import argparse
 import os
 import sys
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -135,7 +136,7 @@ def deck_head(corner, title, levels):
 
 def deck_tail(stop, probes, name):
     return [f".tran {MAX_STEP} {stop:.5e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=8", "run", "rusage totiter traniter trancuriters tranpoints tranaccpt tranrejected totaltime",
+            "option numdgt=8", "run", "rusage everything",
             f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
 
 
@@ -231,18 +232,37 @@ def lane_settings(folder):
     return code, own_phase, result["pulses"]
 
 
+def prepare(corner, folder):
+    """Transmit calibration beside the model part, so that it is off the lane's wall-time path.
+
+    A child's CPU time is counted by whichever timer sees it end, so the two parts print their
+    wall times and one CPU time for both.
+    """
+    both = RunTime("the transmit calibration and the model part")
+    with ThreadPoolExecutor(1) as pool:
+        calibrating = pool.submit(timed_calibration, corner, folder)
+        part = RunTime("the model part")
+        code, own_phase, pulses = lane_settings(corner.folder)
+        print(f"link: the model part took {part.minutes()[0]:.2f} min of wall time", flush=True)
+        calibration = calibrating.result()
+    both.report()
+    return code, own_phase, pulses, calibration
+
+
+def timed_calibration(corner, folder):
+    part = RunTime("the transmit calibration")
+    calibration = calibrate(corner, folder)
+    print(f"link: the transmit calibration took {part.minutes()[0]:.2f} min of wall time", flush=True)
+    return calibration
+
+
 def lane(corner):
     """The transistor lane at this corner; returns the run and its eye window for the model's comparison."""
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Transmit calibration, the model part and the transistor lane, each timed
-    part = RunTime("the transmit calibration")
-    calibration = calibrate(corner, folder)
-    part.report()
-    part = RunTime("the model part")
-    code, own_phase, pulses = lane_settings(corner.folder)
-    part.report()
+    # Transmit calibration beside the model part, then the transistor lane, each timed
+    code, own_phase, pulses, calibration = prepare(corner, folder)
     part = RunTime("the lane deck")
     run = run_lane(corner, folder, calibration, code, own_phase)
     part.report()

@@ -163,7 +163,7 @@ def tail(stop, probes, name, temperature=None):
     # End off the picosecond grid, where ngspice can fail on a last step of 1e-24 s
     stop += 0.317e-12
     return lines + [f".tran {MAX_STEP} {stop:.6e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                    "option numdgt=8", "run", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+                    "option numdgt=8", "run", "rusage everything", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
 
 
 def transmitter(prefix, source, pad, supply="vdd_tx"):

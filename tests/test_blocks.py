@@ -120,3 +120,13 @@ def test_join_table_stops_at_the_first_lost_code(capsys):
     assert codes == [0, 32]
     with pytest.raises(blocks.BlockError):
         blocks.join_table([[10e-12], []])
+
+
+# Profile lines in the decks
+
+def test_every_block_deck_prints_its_profile_after_the_run():
+    print("checking that the block decks end their transient with rusage")
+    lines = blocks.tail(2e-9, ["v(ck)"], "marker")
+    assert lines.index("rusage everything") == lines.index("run") + 1
+    assert lines.index("rusage everything") < next(index for index, line in enumerate(lines)
+                                                    if line.startswith("wrdata"))

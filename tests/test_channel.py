@@ -208,3 +208,12 @@ def test_channel_figures_with_wrong_kit_raises(tmp_path):
                       ".param vdd=0.7 rscale=1 cscale=1 wscale=1\n")
     with pytest.raises(channel.ChannelError):
         channel.channel_figures(header, channel.NETLIST_PATH, tmp_path / "run")
+
+
+def test_figure_deck_prints_a_profile_after_each_analysis():
+    print("checking that the channel deck profiles its AC and transient analyses")
+    lines = channel._figure_deck("header.spice", "cells.spice").splitlines()
+    for analysis, mark in (("ac lin", "echo done ac"), ("tran ", "echo done tran")):
+        start = next(index for index, line in enumerate(lines) if line.startswith(analysis))
+        assert lines[start + 1] == "rusage everything"
+        assert lines[start + 2] == mark

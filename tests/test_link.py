@@ -103,3 +103,68 @@ def test_calibration_deck_leaves_out_the_receive_clock_path():
     for cell in ("dsk_line", "ckgen", "strongarm", "rxdiv"):
         assert f" {cell}\n" not in deck
     assert f"{link.CALIBRATION_STOP:.5e} uic" in deck
+
+
+def test_calibration_runs_beside_the_model_part(monkeypatch, tmp_path):
+    started = []
+
+    def calibrate(corner, folder):
+        started.append("calibration")
+        return "calibration"
+
+    def lane_settings(folder):
+        started.append("model")
+        return 26, 58e-12, {"victim": None}
+
+    monkeypatch.setattr(link, "calibrate", calibrate)
+    monkeypatch.setattr(link, "lane_settings", lane_settings)
+
+    class Corner:
+        folder = tmp_path
+
+    print("checking that prepare returns the model's settings and the calibration")
+    assert link.prepare(Corner, tmp_path) == (26, 58e-12, {"victim": None}, "calibration")
+    assert sorted(started) == ["calibration", "model"]
+
+
+def test_failed_calibration_beside_the_model_part_fails(monkeypatch, tmp_path):
+    def calibrate(corner, folder):
+        raise ValueError("the transmit clocks or the clock lane do not toggle after reset")
+
+    monkeypatch.setattr(link, "calibrate", calibrate)
+    monkeypatch.setattr(link, "lane_settings", lambda folder: (26, 0.0, {}))
+
+    class Corner:
+        folder = tmp_path
+
+    print("checking that a failed calibration fails the lane's preparation")
+    with pytest.raises(ValueError, match="do not toggle"):
+        link.prepare(Corner, tmp_path)
+
+
+def test_failed_model_part_fails_after_the_calibration_ends(monkeypatch, tmp_path):
+    ended = []
+
+    def calibrate(corner, folder):
+        ended.append(True)
+        return "calibration"
+
+    def lane_settings(folder):
+        raise ValueError("the slicer offset run found no offset sigma")
+
+    monkeypatch.setattr(link, "calibrate", calibrate)
+    monkeypatch.setattr(link, "lane_settings", lane_settings)
+
+    class Corner:
+        folder = tmp_path
+
+    print("checking that a failed model part fails the lane's preparation")
+    with pytest.raises(ValueError, match="offset sigma"):
+        link.prepare(Corner, tmp_path)
+    assert ended == [True]
+
+
+def test_lane_decks_print_their_profile_after_the_run():
+    print("checking that the lane and calibration decks end their transient with rusage")
+    lines = link.deck_tail(2.75e-9, link.CALIBRATION_PROBES, "calibration")
+    assert lines.index("rusage everything") == lines.index("run") + 1

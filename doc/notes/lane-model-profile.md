@@ -44,6 +44,8 @@ The lane bench runs its transmit calibration in a thread beside the model part, 
 
 Bench `lane` at tt (`signoff sim signoff/lane.toml lane --corner tt --at wscale=1 -D jobs=2`) took 25.41 minutes of wall time and 29.44 CPU minutes, against 36.59 and 30.28 in the clean-clone CI run. The calibration and the model part took 7.26 minutes of wall time together with two block simulations at a time, and the lane deck 18.15. The wall time of a CI run, where the model part runs one block simulation at a time, is not measured here. Every printed figure of both benches at tt is the same as in that CI run.
 
+At ss the same bench took 23.30 minutes of wall time and 26.03 CPU minutes (17.56 of them in the lane deck), against 32.40 and 27.23 in that CI run, and every printed figure of the lane bench at ss is the same as there.
+
 ## What would cut the CPU time
 
 The four lane runs and four model runs took about 160 CPU minutes in the clean-clone CI run, and nothing above halves that. The lane deck is 62 % of a lane run and the model part 35 %. Cuts that would move it:

@@ -146,10 +146,14 @@ def deck_of(log):
 
 
 def ngspice_runs(folder):
-    """One row an ngspice run under a signoff build folder"""
+    """One row an ngspice run of the benches under a signoff build folder.
+
+    The planted faults' runs are left out, because signoff deletes the patched copy that their
+    decks include.
+    """
     folder = Path(folder)
     rows = []
-    for log in sorted(folder.rglob("*.log")):
+    for log in sorted((folder / "spec").rglob("*.log")):
         deck = deck_of(log)
         if deck is None:
             continue
@@ -192,10 +196,11 @@ def step_times(text, name="step"):
 
 
 def flow_steps(folder):
-    """Each flow level's steps under a signoff build folder, with their times, and its routing passes"""
+    """Each flow level's steps of the benches under a signoff build folder, with their times, and its
+    routing passes"""
     folder = Path(folder)
     levels = []
-    for base in sorted(folder.glob("**/flow/logs/*/*/base")):
+    for base in sorted((folder / "spec").glob("**/flow/logs/*/*/base")):
         parts = base.relative_to(folder).parts
         at = parts.index("spec") if "spec" in parts else None
         if at is None:

@@ -63,11 +63,15 @@ def test_elapsed_and_step_times():
 def test_runs_of_a_build_folder(tmp_path):
     place_deck(tmp_path / "spec/lane/ss/lane")
     place_deck(tmp_path / "faults/trunk/run/spec/loopback/tt/sweep")
+    (tmp_path / "faults/trunk/run/spec/loopback/tt/sweep/profile_cells.sp").unlink()
     rows = ci_profile.ngspice_runs(tmp_path)
     assert [(row["part"], row["bench"], row["corner"], row["deck"]) for row in rows] == [
-        ("faults/trunk/run", "loopback", "tt", "sweep/profile_deck"), (".", "lane", "ss", "lane/profile_deck")]
-    assert (rows[1]["devices"], rows[1]["transistors"], rows[1]["iterations"]) == (13, 8, 4100)
+        (".", "lane", "ss", "lane/profile_deck")]
+    assert (rows[0]["devices"], rows[0]["transistors"], rows[0]["iterations"]) == (13, 8, 4100)
     assert "| . | lane | ss | lane/profile_deck | 13 | 8 | 9 | 2,002 | 4,100 | 1.2 |" in ci_profile.ngspice_table(rows)
+    (tmp_path / "spec/lane/ss/lane/profile_cells.sp").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        ci_profile.ngspice_runs(tmp_path)
 
 
 def test_run_without_rusage_or_without_runs_fails(tmp_path):

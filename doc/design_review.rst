@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5, a fourth, of the logic split into lane slices and a core and of the CI budget, added W1 to W5, and a fifth, of each lane's training moved into its slice, added X1 to X3 from a reading of the first routed top and Y1 to Y4 from a reviewer of the change. A sixth review, of the landed sliced logic and its flow, added P1 to P5, and a review of the CI budget added B2 and B4. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the run that now covers it. A second review of the plan added the cases S1 to S6. A third review, of the first lane and the revised plan, added J1 to J6 and V1 to V5, a fourth, of the logic split into lane slices and a core and of the CI budget, added W1 to W5, and a fifth, of each lane's training moved into its slice, added X1 to X3 from a reading of the first routed top and Y1 to Y4 from a reviewer of the change. A sixth review, of the landed sliced logic and its flow, added P1 to P5, and a review of the CI budget added B1 to B5. Where the part that a case concerns is not built yet, its rule is written here and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +227,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The move is put in front of every legaliser of the top, and the post-tree hook walks the tree of every clock port that the constraints name, puts every block pin back on its port and stops the run if a tree cell outside ``clk_core``'s chains is left (``doc/notes/flow-top-tree-legaliser-off-rows.md``).
      - Bench ``flow``: the top's post-tree hook in its log. In the clean-clone CI run at d206e9d the hook found 38 clock ports that drive their block pins alone and ``clk_core`` on its chains, and the run went on. A buffer planted before lane 3's ``rx_word_clk`` pin stopped the check on the routed results before the change.
+   * - B1
+     - A 30-minute CI. Signoff starts the planted faults only after every bench has ended and runs one fault's corners one after another, so the wall time is the install, the longest bench path and the longest fault chain (0.3 + 56.1 + 15.9 = 72.3 minutes in the run that set the budget).
+     - high
+     - The budget is 40 minutes on 8 cores, with the specification's 30 as the aim. Bench ``flow`` runs its core on every thread beside the slice and every other bench at nice 10, so the core and the top keep their cores. The channel, deskew and trunk faults rerun one corner each, at rows of the project's own that hold the locked row's limit there (``channel_loss_alone`` on bench ``channel``, ``deskew_step_ss``, ``loopback_eye_height_ss``), and the lane's transmit calibration runs beside its model part.
+     - ``doc/ci_time.md`` from the clean-clone CI run at 16dea65: 63.7 minutes (72.8 at d206e9d), bench ``flow`` 34.0 minutes (53.4), the faults 8.4 minutes (18.9), the longest fault chain flow_slice's 8.4. The 40 minutes are missed after three recorded attempts and stand as item ``ci-time`` in ``signoff/pending`` (``doc/notes/ci-time.md``).
    * - B2
      - Bench ``flow`` within half its time-out. The flow ran 1.44 times slower in CI than alone, the time is in each level's first two detailed-routing passes, and two clean-clone runs of the landed commit ran past the 60-minute time-out.
      - high
      - The flow's budget is 30 minutes in a whole CI run, with targets alone of 8 minutes for the slice and the core and 12 for the top, aimed at the first passes. Every bench runs its ngspice parts one at a time in CI (``jobs`` in ``signoff/lane.toml``), and the bench's time-out sits above its slowest run, so that the verdict does not turn on the load. The slice's pins are spread, its cells placed at 0.50 and its M2 derated by 0.6 in global routing (``doc/notes/flow-first-route-passes.md``).
      - Bench ``flow`` prints each level's wall time and each detailed-routing pass. In the clean-clone CI run at d206e9d the slice took 18.5 minutes and the core 28.7 side by side on 2 threads, the top 23.5 on 4, and the bench 53.4 minutes in all (63.1 in the run before the band of rows under the core and the top's sparser M5 stripes). Alone on 4 threads the slice takes 7.7 minutes, the core 12.1 and the top 18.2 (``doc/notes/flow-first-route-passes.md``). The core's and the top's targets and the 30 minutes are missed after three recorded attempts on each level, and stand as item ``flow-time`` in ``signoff/pending``.
+   * - B3
+     - 200 CPU minutes. The lane's model part is already only what the lane file needs, and bench ``model`` repeats the same block simulations because benches share no results, so every named cut at its best gives about 373 CPU minutes.
+     - high
+     - The budget is 300 CPU minutes, with 200 as the aim. Every deck ends with ngspice's profile, ``benches/ci_profile.py`` tabulates it, and the decks are cut where it shows the time without cutting codes, seeds, bits, time spans that a figure reads or accuracy: KLU and a tighter delay bound for the deskew bench, KLU for the divider and loopback benches, the divider run one word shorter and the word windows' replayed clocks without breakpoints.
+     - ``doc/ci_time.md``: the profile and the table of every row's figure at every corner before and after, from the clean-clone CI runs at d206e9d and 16dea65. 460.7 CPU minutes (457.7 before), because the benches at nice 10 took 5 to 25 % more CPU time beside the flow's threads and no cut of the lane and model decks kept their figures. Missed after three recorded attempts, item ``ci-time``.
+   * - B5
+     - A lane run split in two. Two windows could cover only 104 of the PRBS7's 127 positions, and each run repeats the 3.5 ns start-up.
+     - medium
+     - The lane run stays one run. Its start cannot be shortened, because the slicer clock's phase creeps until about 3.6 ns at tt, and the 171 bits compared from bit 26 on cover every position of the PRBS7 (``doc/notes/lane-model-profile.md``).
+     - Bench ``lane`` in the clean-clone CI run at 16dea65: one deck a corner, 0 errors in 171 bits at tt, ss and ff and 164 at ss with wires doubled.
    * - B4
      - Order of the work. Row ``flow_electrical`` could give no value until the flat timing reported slew and capacitance, and a later repair of all three flow levels would undo any time measured before it.
      - medium

@@ -15,7 +15,7 @@ The lane is hand-written SPICE on the kit's BSIM-CMG models, simulated in ngspic
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone at commit 8cecdcb (72 minutes on 8 cores, 16 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below, and the logic flow's rows. A clean-clone run at d206e9d (73 minutes on 8 cores, SIGNOFF OPEN with row `flow_electrical` open) gave every figure of the lane, loopback, deskew, slicer, model, logic and block benches again at the precision printed here, and the logic flow's rows come from that run. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
+Every figure below comes from one `.ci/run` in a clean clone at commit 16dea65 (64 minutes on 8 cores, 8 of them the five planted faults, `doc/ci_time.md`), except the bonded loopback eye, whose run is named below. That run gave every figure of the clean-clone run at d206e9d again at the precision printed here, except the deskew figures at ss and the lane's sampling edge, margin and statistical eye at ss with wires doubled, where the deskew bench's method and the lane's trained code changed (`doc/ci_time.md`). Its last step, the profile of its runs, stopped on a planted fault's deleted copy, which commit 705368c mends without touching a bench. Figures of benches `lane`, `loopback`, `deskew`, `slicer` and the block benches come from schematic simulation in ngspice with junction areas and the floorplan's wire loads. Figures of bench `model` are estimates of the link model, whose parameters come from block simulations at the same corner in the same run. The column with wires doubled repeats each margin at ss with every wire load, local nets and long nets alike, twice its estimate. The lane run compares 171 received bits with those sent, and the loopback run 133, so neither proves a low error rate.
 
 | Figure | tt | ss | ff | ss, wires doubled | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -23,29 +23,29 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 8cecdcb (
 | Lane eye height at the slicer input | 463.8 mV | 299.4 mV | 646.7 mV | 264.7 mV | at least 220 mV | `lane` |
 | Lane eye width at the slicer input | 0.867 UI | 0.712 UI | 0.938 UI | 0.646 UI | at least 0.55 UI | `lane` |
 | Deskew code trained on the model by the training code | 26 | 25 | 59 | 44 |  | `lane` |
-| Sampling edge from the eye centre, worse of ck and ckb | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps | at most 6.25 ps (design target) | `lane` |
+| Sampling edge from the eye centre, worse of ck and ckb | 4.55 ps | 2.90 ps | 1.99 ps | 3.32 ps | at most 6.25 ps (design target) | `lane` |
 | Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.169 pJ/bit | 0.242 pJ/bit | 0.178 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
 | Model against the lane, eye height error | 4.4 % | 6.1 % | 0.0 % | 8.8 % | at most 20 % | `lane` |
 | Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
 | Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
 | Loopback bit errors, bits compared | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
 | Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `make loopback-bonded` |
-| Deskew largest and smallest step | 1.44, 0.81 ps | 2.00, 0.52 ps | 1.29, 0.85 ps | 3.46, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
+| Deskew largest and smallest step | 1.44, 0.81 ps | 2.02, 0.52 ps | 1.29, 0.85 ps | 3.45, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
 | Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |
-| Deskew delay at code 0 | 50.7 ps | 67.9 ps | 39.6 ps | 76.0 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
+| Deskew delay at code 0 | 50.7 ps | 67.8 ps | 39.6 ps | 75.9 ps | under 60 ps at tt, 89 ps at ss with wires doubled (design targets) | `deskew` |
 | Slicer worst offset over 30 seeds, no trim | 23.2 mV | 23.3 mV | 23.2 mV |  | at most 40 mV | `slicer` |
 | Slicer offset sigma, input-referred noise | 9.98 mV, 1.52 mV rms | 10.11 mV, 1.76 mV rms | 9.99 mV, 1.50 mV rms |  |  | `slicer` |
 | Cold training of 17 lanes with one repair (model, training code on the Verilated logic) | 13.15 µs | 13.15 µs | 13.15 µs | 13.15 µs | at most 16 µs | `model` |
 | Wake to the first checked word (model, training code) | 0.46 µs | 0.46 µs | 0.46 µs | 0.46 µs | at most 1 µs | `model` |
-| Timing margin at 1e-12, at the trained code (model estimate) | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | at least 0.25 UI (stretch rows) | `model` |
+| Timing margin at 1e-12, at the trained code (model estimate) | 0.397 UI | 0.280 UI | 0.575 UI | 0.188 UI | at least 0.25 UI (stretch rows) | `model` |
 | Clock path duty error charged in the margin (block simulation) | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | 2 ps (design target) | `model` |
-| Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 218 mV, 0.312 UI |  | `model` |
+| Statistical eye at 1e-12 (model estimate) | 402 mV, 0.512 UI | 248 mV, 0.392 UI | 571 mV, 0.664 UI | 219 mV, 0.320 UI |  | `model` |
 | Sort run, errors in 6.4e9 bits (model estimate) | 0 | 0 | 0 |  | 0 (stretch row) | `model` |
 | Channel loss at 8 GHz (channel model) | 2.17 dB | 2.37 dB | 1.96 dB |  | at least 2.0 dB at tt | `model` |
 | Channel pulse against the inverse FFT of S21 | 0.72 % | 0.74 % | 0.83 % |  | at most 5 % | `model` |
 | Logic bench failures, checks, unknown outputs after reset | 0, 6278, 0 | | | | 0, 1,000 or more, 0 | `logic` |
-| Logic flow, assembled and timed flat at the slow and fast corners (routed layout, run at d206e9d): setup slack, hold slack, route violations | +11.7 ps, +3.9 ps, 0 | | | | 0, 0, 0 | `flow` |
-| Logic flow, slew, capacitance and fanout violations, timed flat (routed layout, run at d206e9d) | 4 (open, `signoff/pending`) | | | | 0 | `flow` |
+| Logic flow, assembled and timed flat at the slow and fast corners (routed layout, run at 16dea65): setup slack, hold slack, route violations | +11.7 ps, +3.9 ps, 0 | | | | 0, 0, 0 | `flow` |
+| Logic flow, slew, capacitance and fanout violations, timed flat (routed layout, run at 16dea65) | 4 (open, `signoff/pending`) | | | | 0 | `flow` |
 | Driver pull-up / pull-down at mid-rail | 49.6 / 49.7 Ω | 59.8 / 58.9 Ω | 41.4 / 41.8 Ω |  | 42 to 62 Ω (design target) | `driver_impedance` |
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
@@ -74,7 +74,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every bench at every corner and the planted faults (73 minutes on 8 cores in the clean-clone run at d206e9d: 53 for the benches, most of it bench `flow` and the four lane runs beside it, and 19 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of its three levels, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
+`make signoff` runs every bench at every corner and the planted faults (64 minutes on 8 cores in the clean-clone run at 16dea65: 55 for the benches, most of it the four lane runs beside bench `flow`, and 8 for the planted faults, `doc/ci_time.md`), `make flow` runs the logic's flow of its three levels, and `bash .ci/run` does what CI does. `make model` runs the link model at one corner, `make logic` the logic bench, `make lanefiles` writes the model's lane files for the logic bench, `make loopback-bonded` the loopback bench with its bonded case, `make crossed` runs the crossed corners once (`doc/crossed_corners.md`), and `make plots`, `make bathtub` and `make training-plot` redraw `doc/plots/`.
 
 ## Files
 

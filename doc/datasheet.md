@@ -206,6 +206,7 @@ The figures below come from one `.ci/run` in a clean clone at commit 8cecdcb (`s
 |---|---|---|
 | CI | `.ci/run` at 8cecdcb, all benches at tt, ss and ff and the wires-doubled rows at ss | schematic (benches `lane`, `loopback`, `deskew`, `slicer`, `driver_impedance`, `clkrx_settle`, `divider_order`, `word_windows`), model (bench `model`), logic (bench `logic`), routed layout of one slice (bench `flow_slice`) and of the whole logic timed flat (bench `flow`) |
 | CI at d206e9d | `.ci/run` at d206e9d, which gave every figure of the CI run at 8cecdcb again at the precision printed here, and the logic flow's rows marked with it | routed layout (benches `flow`, `flow_slice`) |
+| CI at 16dea65 | `.ci/run` at 16dea65, which gave every figure of the CI run at d206e9d again at the precision printed here except the deskew figures at ss and the lane's sampling edge, the model's margin and its statistical eye at ss with wires doubled, which are printed from it (`doc/ci_time.md`); its last step, the profile, stopped on a planted fault's deleted copy, which 705368c mends | schematic, model and routed layout, as CI |
 | 99ead45 | `.ci/run` at 99ead45, the last run that simulated the bonded loopback case | schematic (bench `loopback`) |
 | TB | `tb/build/phy_tb --lanes tests/cases/lanes_tt.txt`, the training code on the Verilated logic with the committed tt lane file | model |
 
@@ -227,7 +228,7 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic, CI | met |
 | `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic, CI | met |
 | `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic, CI | met |
-| `deskew_step` | at most 4 ps | 1.44 ps | 2.00 ps | 1.29 ps | 3.46 ps (stretch) | schematic, CI | met |
+| `deskew_step` | at most 4 ps | 1.44 ps | 2.02 ps | 1.29 ps | 3.45 ps (stretch) | schematic, CI | met |
 | `deskew_monotonic` | smallest step at least 0 ps | 0.81 ps | 0.52 ps | 0.85 ps | (1.45 ps) | schematic, CI | met |
 | `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI | met |
 | `slicer_offset` | at most 40 mV | 23.2 mV | 23.3 mV | 23.2 mV | | schematic, CI | met |
@@ -236,7 +237,7 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `channel_pulse` | at most 5 % | 0.72 % | 0.74 % | 0.83 % | | channel netlist in ngspice, CI | met |
 | `cold_training` | at most 16 µs | 13.15 µs | 13.15 µs | 13.15 µs | (13.15 µs) | model, CI | met |
 | `wake` | at most 1 µs | 0.46 µs | 0.46 µs | 0.46 µs | (0.46 µs) | model, CI | met |
-| `timing_margin` (stretch) | at least 0.25 UI | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | model, CI | met, missed with wires doubled |
+| `timing_margin` (stretch) | at least 0.25 UI | 0.397 UI | 0.280 UI | 0.575 UI | 0.188 UI | model, CI | met, missed with wires doubled |
 | `sort_errors` (stretch) | 0 | 0 | 0 | 0 | | model, CI | met |
 | `sort_bits` (stretch) | at least 6.4e9 | 6.4e9 | 6.4e9 | 6.4e9 | | model, CI | met |
 | `logic_bench`, `logic_checks` | 0 failures, at least 1000 checks | 0 of 6,278 | | | | logic, CI | met |
@@ -260,9 +261,9 @@ These rows come from the design review of the plan and from the hazards of the c
 | `driver_resistor_share` | at least 80 % | 85.6 % | 81.7 % | 87.2 % | | schematic, CI | met |
 | `clkrx_settle` | at most 2 ns | 1.375 ns | 1.625 ns | 1.000 ns | | schematic, CI | met |
 | `clkrx_duty` | at most 2 ps | 1.23 ps | 1.68 ps | 0.73 ps | | schematic, CI | met |
-| `lane_sample_offset` | at most 6.25 ps | 4.55 ps | 2.90 ps | 1.99 ps | 1.65 ps (stretch) | schematic, CI | met |
+| `lane_sample_offset` | at most 6.25 ps | 4.55 ps | 2.90 ps | 1.99 ps | 3.32 ps (stretch) | schematic, CI | met |
 | `divider_order`, `divider_order_bits` | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 200 | | schematic, CI | met |
-| `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.9 ps) | (39.6 ps) | 76.0 ps, at most 89 ps (stretch) | schematic, CI | met |
+| `deskew_code0_delay` | at most 60 ps at tt | 50.7 ps | (67.8 ps) | (39.6 ps) | 75.9 ps, at most 89 ps (stretch) | schematic, CI | met |
 | `deskew_swing` | at least 95 % | 102.1 % | 101.3 % | 102.6 % | | schematic, CI | met |
 | `clock_duty_error_wire2` (stretch) | at most 2 ps, ss with wires doubled | (0.46 ps) | (1.70 ps) | (0.07 ps) | 0.44 ps | block simulation in bench `model`, CI | met |
 | `flow_slice_setup` | at least 0 ns, slow and fast corners | 0.0117 ns | | | | routed layout of one slice, CI at d206e9d | met |
@@ -279,7 +280,7 @@ Each of these stands in `signoff/pending`, which CI prints.
 |---|---|---|
 | flow's time (the plan's 30 minutes for bench `flow` in a whole CI run) | 53.4 minutes in the CI run at d206e9d; alone on 4 threads the slice takes 7.7 minutes (8 allowed), the core 12.1 (8) and the top 18.2 (12), after three recorded attempts on each level | the first two detailed-routing passes reroute boxes over the whole outline, and the top's 288,000 µm of wire carries about 7,800 buffers (`doc/notes/flow-first-route-passes.md`, `doc/notes/flow-time-in-ci.md`) |
 | `driver_pullup`, `driver_pulldown` at ff (stretch) | 41.4 Ω and 41.8 Ω | just under the 42 Ω of the plan |
-| `timing_margin_wire2` (stretch) | 0.191 UI at the trained code 44, 0.234 UI at the model's own code 11 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.312 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
+| `timing_margin_wire2` (stretch) | 0.188 UI at the trained code 43, 0.234 UI at the model's own code 11 | the doubled pad and trunk wires narrow the statistical eye at 1e-12 to 0.320 UI. The wide nets' capacitance counts every strap as if alone, which overstates it. |
 | `divider_order` at ss and 0 °C (crossed corner) | no figure | the bench stops at its first time point, because its deck starts from an operating point without a supply ramp |
 | `driver_resistor_share` at ss with passives at 0.85 (crossed corner) | 76.4 % | the series resistor carries less of the impedance while the slow transistors carry more |
 | `deskew_step` at ss with passives at 0.85 (crossed corner) | 4.006 ps | a figure of the previous deskew line. The present line has not been run at this crossing. |
@@ -333,23 +334,23 @@ The margin is the statistical eye width at 1e-12, less the centring error of the
 
 | Figure (model estimate) | tt | ss | ff | ss, wires doubled | Run |
 |---|---|---|---|---|---|
-| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 218.0 mV, 0.312 UI | CI |
-| timing margin at 1e-12 | 0.397 UI | 0.280 UI | 0.575 UI | 0.191 UI | CI |
+| statistical eye at 1e-12 | 402.5 mV, 0.512 UI | 248.0 mV, 0.392 UI | 571.0 mV, 0.664 UI | 219.0 mV, 0.320 UI | CI |
+| timing margin at 1e-12 | 0.397 UI | 0.280 UI | 0.575 UI | 0.188 UI | CI |
 | clock path duty-cycle error | 0.46 ps | 1.70 ps | 0.07 ps | 0.44 ps | CI |
-| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 190.5 mV, 0.256 UI | CI |
+| loopback statistical eye at 1e-12, unbonded | 376.0 mV, 0.552 UI | 233.5 mV, 0.368 UI | 519.0 mV, 0.544 UI | 191.0 mV, 0.256 UI | CI |
 
-| Timing budget in ps, run CI (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 44 |
+| Timing budget in ps, run CI (model estimate) | tt, code 26 | ss, code 25 | ff, code 59 | ss with wires doubled, code 43 |
 |---|---|---|---|---|
-| Δτ, clock path delay beyond the data's | 162.3 | 219.5 | 159.4 | 281.6 |
+| Δτ, clock path delay beyond the data's | 162.3 | 219.5 | 159.4 | 279.9 |
 | eye width at 1e-12 without jitter | 47.00 | 36.00 | 56.00 | 31.50 |
-| eye width at 1e-12 with jitter | 32.00 | 24.50 | 41.50 | 19.50 |
-| centring error | 3.34 | 0.90 | 2.21 | 1.73 |
+| eye width at 1e-12 with jitter | 32.00 | 24.50 | 41.50 | 20.00 |
+| centring error | 3.34 | 0.90 | 2.21 | 2.41 |
 | duty-cycle error | 0.46 | 1.70 | 0.07 | 0.44 |
-| drift since the last recentre | 3.40 | 4.37 | 3.29 | 5.41 |
-| timing margin | 24.80 (0.397 UI) | 17.52 (0.280 UI) | 35.93 (0.575 UI) | 11.91 (0.191 UI) |
+| drift since the last recentre | 3.40 | 4.37 | 3.29 | 5.37 |
+| timing margin | 24.80 (0.397 UI) | 17.52 (0.280 UI) | 35.93 (0.575 UI) | 11.77 (0.188 UI) |
 | untracked transmitter jitter, random, rms | 0.40 | 0.44 | 0.40 | 0.41 |
-| untracked tones at 2 and 4 GHz, peak | 1.70, 1.78 | 1.96, 0.75 | 1.68, 1.82 | 1.96, 0.77 |
-| `vdd_ck` noise through the clock path, rms | 0.32 | 0.35 | 0.28 | 0.48 |
+| untracked tones at 2 and 4 GHz, peak | 1.70, 1.78 | 1.96, 0.75 | 1.68, 1.82 | 1.96, 0.73 |
+| `vdd_ck` noise through the clock path, rms | 0.32 | 0.35 | 0.28 | 0.47 |
 | random jitter at the sampling instant, rms | 0.71 | 0.76 | 0.70 | 0.80 |
 | supply sensitivity of the clock path, ps/mV | 0.158 | 0.176 | 0.138 | 0.238 |
 | drift, ps per °C and per mV | 0.143, −0.197 | 0.171, −0.266 | 0.150, −0.179 | 0.211, −0.330 |
@@ -386,7 +387,7 @@ The sort estimate reads the loopback bathtub at the eye centre moved by the cent
 
 - The logic's flow takes 63.1 minutes in CI against the plan's 30, and its flat timing counts 187 slew violations against none allowed.
 - No layout of the lane is drawn. All its wire is an estimate from the floorplan, and the wires-doubled figures stand in for extraction.
-- At ss with wires doubled the model's timing margin falls to 0.191 UI.
+- At ss with wires doubled the model's timing margin falls to 0.188 UI.
 - The driver sits 0.6 Ω under its 42 Ω target at ff, and only driver code 4, the reset value of ZCODE, has been simulated.
 - The present logic has no port for user data, the lane cells have no input for `tx_en` and `rx_en`, and the sideband has no driver or receiver between the dies.
 - The crossed corners miss in three cases listed above.

@@ -11,3 +11,5 @@ Two changes keep the verdict the same on every run:
 The levels' own times alone on 4 threads, with each detailed-routing pass, are in `doc/notes/flow-first-route-passes.md`. The repairs of the flat timing (the slew limit repaired at every level, the slices' hold allowance) add buffers at each level and so add routing time: the run of the three levels by hand before the slices' input allowance took 53.1 minutes (the slice 16.9 and the core 23.1 side by side on 2 threads, the top 30.0 on 4). In the clean-clone CI run at fd5a5c0, with every bench's parts one at a time, the slice took 21.1 minutes and the core 27.8 side by side, the top 33.6, and the bench 63.1 minutes in all, over the 60-minute time-out it had before.
 
 In the clean-clone CI run at d206e9d, with the band of rows under the core and the top's M5 stripes every 8.64 µm (`doc/notes/flow-first-route-passes.md`), the slice took 18.5 minutes and the core 28.7 side by side, the top 23.5, and the bench 53.4 minutes in all, still over its 30.
+
+In the clean-clone CI run at 16dea65 the core ran on 4 threads beside the slice on 2, and every other bench at nice 10. The slice took 12.8 minutes and the core 12.9 side by side, the top 19.6, and the bench 34.0 minutes in all, with the same figures as before. It is still over its 30, by the top's own time.

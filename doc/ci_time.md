@@ -7,6 +7,8 @@ You can read here how long each part of CI takes, from the clean-clone `.ci/run`
 
 The spec check ended OPEN: the one item that failed, row `flow_electrical` with 4 slew violations, stands in `signoff/pending`. That run's last step, the profile below, stopped on a planted fault's deck whose patched copy signoff had deleted, so the run exited 1. Commit 705368c leaves the faults' runs out of the profile and changes nothing else; its own clean-clone run is the one that CI records for it.
 
+The clean-clone run at 705368c, whose only change is that fix, exited 0 in 58.7 minutes (SIGNOFF OPEN, the spec check 50 of 51 items in 3,084 s, the faults 5 of 5 in 407 s, bench `flow` 36.0 minutes), and its bench and fault runs took 425.7 CPU minutes by `benches/run_times.py`. Its per-bench table is not copied here; the tables below are from the run at 16dea65.
+
 | Budget | Plan | Aim | Run at d206e9d | Run at 16dea65 |
 |---|---|---|---|---|
 | whole `.ci/run` on 8 cores | 40 minutes | 30 minutes | 72.8 | 63.7 |

@@ -27,8 +27,8 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 16dea65 (
 | Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.169 pJ/bit | 0.242 pJ/bit | 0.178 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
 | Model against the lane, eye height error | 4.4 % | 6.1 % | 0.0 % | 8.8 % | at most 20 % | `lane` |
 | Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
-| Loopback eye at the slicer input, unbonded | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
-| Loopback bit errors, bits compared | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
+| Loopback eye at the slicer input, unbonded, `predrv` fed by a kit inverter in place of `ser8` | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
+| Loopback bit errors, bits compared, `predrv` fed by a kit inverter in place of `ser8` | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
 | Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `make loopback-bonded` |
 | Deskew largest and smallest step | 1.44, 0.81 ps | 2.02, 0.52 ps | 1.29, 0.85 ps | 3.45, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
 | Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |
@@ -50,7 +50,7 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 16dea65 (
 | Clock receiver settling from a stopped clock, duty error | 1.375 ns, 1.23 ps | 1.625 ns, 1.68 ps | 1.000 ns, 0.73 ps |  | 2 ns, 2 ps (design targets) | `clkrx_settle` |
 | Bits out of order over two divider start states | 0 of 192 | 0 of 192 | 0 of 200 |  | 0 | `divider_order` |
 
-No row reads the bonded loopback eye, so CI no longer runs that case. Its figures above are from the run at 99ead45, and `make loopback-bonded` runs it again at every corner.
+The loopback figures come from the driver, switch and receiver bench, which feeds `predrv` from a kit inverter rather than from `ser8`. They leave out the serialiser's duty-cycle distortion, which every wafer-sort run has, so they are not the eye of a sort run (`doc/floorplan.md`). No row reads the bonded loopback eye, so CI no longer runs that case. Its figures above are from the run at 99ead45, and `make loopback-bonded` runs it again at every corner.
 
 The model's figures assume transmitter jitter of 0.3 ps rms, white to 8 GHz, with 1 ps tones at 2 and 4 GHz, 0.5 ps rms of random jitter in the receive clock path, 2 mV rms on `vdd_ck`, the slicer's simulated offset at three sigma and its simulated noise, and a drift of 10 °C and 10 mV since the last recentre (`doc/model.md`). The timing margin is taken at the code that the training code trained on the model's lane file, and the model's own choice of code is printed beside it. The sort estimate is a seeded Poisson draw on the loopback error rate of the model.
 

@@ -97,7 +97,7 @@ The runs below were made with `signoff sim` in `build/signoff/floor.lane.CORNER`
 | loopback eye at the slicer input, 0 errors in 133 bits at every corner | 438.6 mV, 0.912 UI (476.9 mV, 0.933 UI) | 265.8 mV, 0.783 UI (308.9 mV, 0.828 UI) | 586.5 mV, 0.969 UI (614.9 mV, 0.977 UI) | 222.0 mV, 0.728 UI (307.8 mV, 0.827 UI) |
 | timing margin at 1e-12 (model estimate) | 0.431 UI (0.442 UI) | 0.275 UI (0.333 UI) | 0.631 UI (0.629 UI) | 0.212 UI (0.328 UI) |
 
-The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback eye at ss keeps 22 mV above its 200 mV limit. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. With kit inverters driving `demux8`'s clocks from the divider's unloaded outputs, and the quadrature phase taken from a latch open while ck is low (`doc/notes/rxdiv-quadrature-latch.md`), the lane counts no error at ss (0 of 171 bits) nor at ss with doubled wire (0 of 164 bits), both in the clean-clone CI run at 99ead45.
+The eyes lose 5 % to 9 % at wscale = 1, because the nets add about 11 fF at the transmit pad and 10 fF at the receive pad to the 170 fF of each pad, and the loopback path, an RC path with no line, loses most. At doubled wire the pad loads double with them, and the loopback bench's eye at ss keeps 22 mV above its 200 mV limit. That bench feeds `predrv` from a kit inverter rather than from `ser8`, so its eye leaves out the serialiser's duty-cycle distortion, which every wafer-sort run has. With `ser8` in the path the eye at ss with doubled wire falls under 200 mV, so the 22 mV are a margin of the bench, not of a sort run. The model's timing margin falls with its statistical eye (0.392 UI at ss against 0.456 UI), under the 0.25 UI of its stretch row at ss with doubled wire. With kit inverters driving `demux8`'s clocks from the divider's unloaded outputs, and the quadrature phase taken from a latch open while ck is low (`doc/notes/rxdiv-quadrature-latch.md`), the lane counts no error at ss (0 of 171 bits) nor at ss with doubled wire (0 of 164 bits), both in the clean-clone CI run at 99ead45.
 
 ## What is left out
 

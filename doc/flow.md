@@ -64,7 +64,7 @@ Every time in the constraints is in ps and every capacitance in fF, the units of
 | Clock | Source | Period | Reason |
 |---|---|---|---|
 | `tx_word_clk` | ports `tx_word_clk[0]` to `[18]`, one clock (`tx_word_clk` in the slice and the core) | 500 ps | ck2 of `txclk`, 2 GHz, from each lane's own tap of its wire and the core's tap beside the clock lane's |
-| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` (`rx_word_clk` in the slice) | 500 ps | each lane's own `rxdiv`, 2 GHz; `rx_word_clk[17]` reaches only the core's clock-present detector |
+| `rx_word_clk_0` to `rx_word_clk_17` | port `rx_word_clk[i]` (`rx_word_clk` in the slice) | 500 ps | each lane's own `rxdiv`, 2 GHz; `rx_word_clk[17]` comes from an `rxdiv` on the clock lane's spine whose `rx_rstb` is tied high, not the logic's `rx_rstb`, so it runs whenever the forwarded clock does, and reaches only the core's clock-present detector |
 | `clk_core` | pin `clk_core_root/Y` in the core, generated from `tx_word_clk[18]` divided by `core_division` (the core block's pin `clk_core` in the top's own run, a port in the slice) | 2000 ps | 32 bits a lane at 500 MHz |
 | `clk_apb` | port (top only) | 10000 ps | the SoC's peripheral clock |
 | `tx_word_edge` | virtual (slice only) | 500 ps | `tx_word_clk` at the lane's port, the logic's edge, where the word interface's windows count from |

@@ -2,7 +2,7 @@
 
 The logic (`rtl/`, synthesisable SystemVerilog) runs each lane at 32 bits a core cycle. The core clock is `tx_word_clk` (2 GHz) divided by four in `phy_core`, so it only runs while the transmit clock does. Registers, the watchdog on every sequence, the reset synchronisers and the sideband run on `clk_apb`, which does not depend on ck8. Every received lane has its own word clock from its `rxdiv`, and its words cross into the core clock through a FIFO with Gray pointers. The training sequencer runs in the core clock domain and keeps its own time-out on every wait.
 
-Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each die. The clock lane sends 0xAA in every byte while it runs and has no codes or counter. On the receive side its word clock (`rx_word_clk[17]`) only feeds the clock-present detector.
+Sixteen data lanes (0 to 15), the spare (16) and the clock lane (17) leave each die. The clock lane sends 0xAA in every byte while it runs and has no codes or counter. On the receive side its word clock (`rx_word_clk[17]`) only feeds the clock-present detector. That clock comes from an `rxdiv` on the clock lane's spine whose `rx_rstb` is tied high, so it runs whenever the forwarded clock does. It must not share the logic's `rx_rstb`, which the sequencer releases only after the detector has seen this clock: a divider held by it gives no `rx_word_clk[17]`, and cold training, wake and sort end in fail reason 3 (no forwarded clock) at the wait time-out. No netlist of the project holds this divider: `clock_lane` ends at `clkspine`, so the integrator adds it.
 
 The logic is built the way the lanes are laid out. `phy_logic` holds one `lane_slice` for each physical lane 0 to 17, all alike, and one `phy_core`, and has no logic of its own. Each lane's training state (its code, pass map, pick, recentre and marker phase) lives in its own slice, and the core keeps only what is common to all lanes, so the core does not grow with the lane count.
 
@@ -88,10 +88,10 @@ A slice holds its lane's training (`lane_train`), which took it from 3,270 cells
 | `tx_word_clk` | in | 19 | | ck2 from taps of `txclk`'s wire: bits 0 to 17 each lane's own, bit 17 the clock lane's, and bit 18 the core's own tap beside the clock lane's |
 | `tx_word` | out | 18 × 8 | `tx_word_clk` | next byte of each lane, bit 0 first |
 | `tx_en`, `tx_rstb`, `zcode` | out | 18, 1, 3 | static | transmitter enables (bit 17 stops the clock lane), `txclk` reset, driver segments |
-| `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`, bit 17 from the clock lane |
+| `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`, bit 17 from the clock lane's, whose reset is tied high |
 | `rx_word` | in | 17 × 8 | `rx_word_clk` | received byte, captured on the rising edge |
 | `dsk_code` | out | 17 × 7 | static | deskew code, changed only while the lane is not checked |
-| `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), divider reset, clock receiver enable, loopback |
+| `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), reset of the data lanes' dividers (not the clock lane's), clock receiver enable, loopback |
 | `sb_tx`, `sb_rx` | out, in | 2, 2 | `clk_apb` | sideband data (bit 0) and strobe (bit 1) |
 
 ## Resets
@@ -180,7 +180,7 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 **Picks by the training code.** With CTRL bit 10 set when a sequence starts, every coarse sweep of that sequence (cold training, each retry and sort) stops after its last step, with each lane's pass map in its word 0 and its transition flag in its word 1, and sets pick wait. The training code then fetches them, stores each lane's run, next run and fail bit into the lane through PICK and FETCH, and writes continue, which clears pick wait. Each slice then keeps the pick stored into it and the sequencer takes each lane's fail bit from it, and goes on exactly as after its own choice, with the fine edges, alignment, repair and locked check. A lane that is given no pick keeps its own. Continue is ignored unless pick wait is set. If no continue comes within WAIT_TIMEOUT core cycles, the sequence ends in a fail status (reason 10).
 
-**Idle and wake.** Idle parks the clock receiver, holds the dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
+**Idle and wake.** Idle parks the clock receiver, holds the data lanes' dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
 
 **Recentre.** Every lane is scanned over the recentre half-window either side of its code on the locked check. A passing run that the window cuts is followed code by code until it fails or reaches a range end, and the lane moves to the middle of its longest run. The first step after the jump to the far end of a cut run settles for a marker period more than the others, because the code it jumps from may have sampled a bit off, and the locked checker finds its place again only at the next marker. When the new code would lie within the hop margin of either range end, or the run reaches code 0 or 127, the lane hops by one UI (its code distance between two eyes, measured during the coarse sweep), the slips are found again on the marker and the lane is scanned once more.
 
@@ -210,7 +210,7 @@ A repeated message does no harm, because a repeated map names the same marker an
 
 ## Logic bench
 
-The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
+The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. A data lane's word clock runs only while `rx_rstb` is high, and lane 17's whenever the forwarded clock is present, as from the clock lane's divider with its reset tied high. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
 
 The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt` (`make lanefiles`). Where one of them is missing it falls back to `tests/cases/synthetic_lanes_*.txt`, which `tests/cases/gen_lanes.py` generates (Gaussian-edged eyes repeating every UI, 1.3, 1.6 and 1.0 ps a code at tt, ss and ff).
 

@@ -56,19 +56,17 @@ The link model can build the same decks with `loopback_deck(header, netlist, vdd
 
 ### Results
 
-The figures below come from `signoff sim signoff/lane.toml loopback` at each corner, on the schematic, with the tap-multiplexed deskew line (72 devices). Each run compared 133 bits after 2.2 ns of the 164 sent. Such a short run proves no low error rate.
+The figures below are the datasheet's: bench `loopback` in the clean-clone CI run at 16dea65, on the schematic with the floorplan's long nets (`doc/floorplan.md`). The bonded eye comes from the CI run at 99ead45, the last that simulated it. Each run compared 133 bits after 2.2 ns of the 164 sent. Such a short run proves no low error rate.
+
+The bench feeds `predrv` from a kit inverter rather than from `ser8`, so these eyes leave out the serialiser's duty-cycle distortion, which every wafer-sort run has. They are the eyes of the driver, switch and receiver alone, not of a sort run: with `ser8` in the path the eye at ss with wire loads doubled falls under 200 mV (`doc/floorplan.md`).
 
 | Figure | tt | ss | ss, wscale = 2 | ff | Limit |
 |---|---|---|---|---|---|
-| eye_height_mv | 476.9 | 308.9 | 307.8 | 614.9 | at least 200 |
-| eye_width_ui | 0.933 | 0.828 | 0.827 | 0.977 | at least 0.5 |
+| eye_height_mv | 438.5 | 265.7 | 222.0 | 586.7 | at least 200 |
+| eye_width_ui | 0.912 | 0.783 | 0.729 | 0.969 | at least 0.5 |
 | bit_errors | 0 | 0 | 0 | 0 | 0 |
 | bits_compared | 133 | 133 | 133 | 133 | at least 127 |
-| bonded_eye_height_mv | 132.1 | −32.7 | −33.2 | 319.2 | |
-| bonded_eye_width_ui | 0.455 | 0 | 0 | 0.793 | |
-| deskew_code | 64 | 96 | 96 | 0 | |
-| sampling point in the eye (UI) | 0.37 to 0.38 | 0.52 to 0.53 | 0.40 to 0.41 | 0.55 | |
+| bonded_eye_height_mv (run at 99ead45) | 97.8 | −63.0 (closed) | −92.2 (closed) | 284.9 | |
+| bonded_eye_width_ui (run at 99ead45) | 0.380 | closed | closed | 0.727 | |
 
-The sampling point is where the rising edges of ck and ckb fall in the folded eye, read from the unbonded run's waves. At tt the nearest of the five sweep codes put it 0.24 UI before the eye's best phase (0.61 UI), where the opening is still 354 mV. At tt none of the five sweep codes gave a phase within 9 ps of half a UI, so a finer sweep would centre the sample better at the cost of run time.
-
-The waves of the unbonded runs show the data pad swinging rail to rail with a 20 to 80 % rise of about 43 ps at tt, and the clock pad swinging 0.09 to 0.59 V at tt and 0.14 to 0.51 V at ss. ck runs at 125 ps with a high time of 62.3 ps at tt and 61.3 ps at ss. With the channel on the transmitter pad the eye closes at ss, because the far end is open and its reflection returns to the pad that the loopback reads. The sort condition is the unbonded one, so this case is printed and has no row.
+This guide gives no deskew code, sampling point or wave reading of these runs. With the channel on the transmitter pad the eye closes at ss, because the far end is open and its reflection returns to the pad that the loopback reads. The sort condition is the unbonded one, so this case is printed and has no row.

@@ -56,7 +56,7 @@ The link model can build the same decks with `loopback_deck(header, netlist, vdd
 
 ### Results
 
-The figures below are the datasheet's: bench `loopback` in the clean-clone CI run at 16dea65, on the schematic with the floorplan's long nets (`doc/floorplan.md`). The bonded eye comes from the CI run at 99ead45, the last that simulated it. Each run compared 133 bits after 2.2 ns of the 164 sent. Such a short run proves no low error rate.
+The figures below come from bench `loopback` in the clean-clone CI run at 27b1556, on the schematic with the floorplan's long nets (`doc/floorplan.md`). Its eye and bit figures are the datasheet's, which the run at 16dea65 gave at the same precision. The bonded eye comes from the CI run at 99ead45, the last that simulated it. Each run compared 133 bits after 2.2 ns of the 164 sent. Such a short run proves no low error rate.
 
 The bench feeds `predrv` from a kit inverter rather than from `ser8`, so these eyes leave out the serialiser's duty-cycle distortion, which every wafer-sort run has. They are the eyes of the driver, switch and receiver alone, not of a sort run: with `ser8` in the path the eye at ss with wire loads doubled falls under 200 mV (`doc/floorplan.md`).
 
@@ -68,5 +68,8 @@ The bench feeds `predrv` from a kit inverter rather than from `ser8`, so these e
 | bits_compared | 133 | 133 | 133 | 133 | at least 127 |
 | bonded_eye_height_mv (run at 99ead45) | 97.8 | −63.0 (closed) | −92.2 (closed) | 284.9 | |
 | bonded_eye_width_ui (run at 99ead45) | 0.380 | closed | closed | 0.727 | |
+| deskew_code | 127 | 64 | 32 | 0 | |
+| rising edges of ck and ckb in the folded eye (UI) | 0.57 to 0.58 | 0.49 to 0.50 | 0.10 to 0.13 | 0.60 | |
+| centre of the folded eye (UI) | 0.59 | 0.51 | 0.50 | 0.65 | |
 
-This guide gives no deskew code, sampling point or wave reading of these runs. With the channel on the transmitter pad the eye closes at ss, because the far end is open and its reflection returns to the pad that the loopback reads. The sort condition is the unbonded one, so this case is printed and has no row.
+The sampling edges are the mid-rail crossings of ck and ckb from 2.2 ns on, read from the unbonded run's waves, with the bit's start where the eye search puts it. At tt, ss and ff they sit 0.01 to 0.05 UI before the eye's centre. At ss with wire loads doubled the sweep misread the phase of code 32, and its edges sit at the eye's left edge (0.126 UI), where the opening at the clock edge is about zero; the 133 bits there were still right (`doc/notes/loopback-sweep-phase-wire2.md`). In the same waves the data pad swings rail to rail with a 20 to 80 % rise of 34.6 ps at tt, 45.1 ps at ss, 48.7 ps at ss with wire loads doubled and 26.5 ps at ff. The clock pad swings 0.10 to 0.58 V at tt, 0.14 to 0.49 V at ss, 0.15 to 0.48 V at ss with doubled wire and 0.06 to 0.66 V at ff. ck swings rail to rail at a period of 125.0 ps, with a high time of 61.4 ps at tt, 60.5 ps at ss, 58.0 ps at ss with doubled wire and 61.8 ps at ff. With the channel on the transmitter pad the eye closes at ss, because the far end is open and its reflection returns to the pad that the loopback reads. The sort condition is the unbonded one, so this case is printed and has no row.

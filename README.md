@@ -27,8 +27,8 @@ Every figure below comes from one `.ci/run` in a clean clone at commit 16dea65 (
 | Energy, data lane with a sixteenth of the clock lane | 0.198 pJ/bit | 0.169 pJ/bit | 0.242 pJ/bit | 0.178 pJ/bit | at most 0.6 pJ/bit at tt | `lane` |
 | Model against the lane, eye height error | 4.4 % | 6.1 % | 0.0 % | 8.8 % | at most 20 % | `lane` |
 | Model against the lane, eye width error | 7.7 % | 18.2 % | 4.8 % | 26.4 % | at most 20 % | `lane` |
-| Loopback eye at the slicer input, unbonded, `predrv` fed by a kit inverter in place of `ser8` | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
-| Loopback bit errors, bits compared, `predrv` fed by a kit inverter in place of `ser8` | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
+| Loopback eye at the slicer input, unbonded, without `ser8` | 438.5 mV, 0.912 UI | 265.7 mV, 0.783 UI | 586.7 mV, 0.969 UI | 222.0 mV, 0.729 UI | 200 mV, 0.5 UI | `loopback` |
+| Loopback bit errors, bits compared, without `ser8` | 0 of 133 | 0 of 133 | 0 of 133 | 0 of 133 | 0 errors, 127 bits or more | `loopback` |
 | Loopback eye with the 2 mm line bonded on the pad | 97.8 mV, 0.380 UI | −63.0 mV (closed) | 284.9 mV, 0.727 UI | −92.2 mV (closed) | printed only | `make loopback-bonded` |
 | Deskew largest and smallest step | 1.44, 0.81 ps | 2.02, 0.52 ps | 1.29, 0.85 ps | 3.45, 1.45 ps | at most 4 ps, at least 0 ps | `deskew` |
 | Deskew range, code 0 to 127 | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps | at least 75 ps | `deskew` |

@@ -81,7 +81,7 @@ Each lane connects to `phy_logic` as below. Widths are per lane.
 | `rx_word` (`q0` to `q7`) | out | 8 | rising edge of `rx_word_clk` | eight received bits, `q0` the earliest, from the even slicer. `q` changes 3 to 13 ps after the falling edge of the word clock. |
 | `rx_word_clk` | out | 1 | | 2 GHz word clock from the lane's `rxdiv`, at a phase of its own |
 | `dsk_code` (`code0` to `code6`) | in | 7 | static | deskew code, changed only while the lane is not checked |
-| `rx_rstb` | in | 1, shared | asynchronous assert | holds the `rxdiv` of the data lanes 0 to 16 only. The sampling clock must run for at least three ck periods while it is low. The clock lane's `rxdiv`, on its spine, makes `rx_word_clk[17]` and has its `rx_rstb` tied high, so it runs whenever the forwarded clock does. It must not share this `rx_rstb`, which the logic releases only after it has seen `rx_word_clk[17]`. |
+| `rx_rstb` | in | 1, shared | asynchronous assert | holds the `rxdiv` of lanes 0 to 16 (the data lanes and the spare) only. The sampling clock must run for at least three ck periods while it is low. The clock lane's `rxdiv`, on its spine, makes `rx_word_clk[17]` and has its `rx_rstb` tied high, so it runs whenever the forwarded clock does. It must not share this `rx_rstb`, which the logic releases only after it has seen `rx_word_clk[17]`. |
 | `rx_clk_en` | in, to `clkrx` | 1, shared | static | parks the received clock low in idle |
 | `lb_en`, `lb_enb` | in | 1 each | static | loopback switch on when `lb_en` is high and `lb_enb` low |
 | `tx_en`, `rx_en` | out of the logic | 18, 17 | static | transmitter and receiver enables. The present lane cells have no input for them. |
@@ -192,7 +192,7 @@ The times come from bench `model` of run CI (see Results), whose harness runs th
 
 **Cold training.** The receiving die asks the far die for PRBS7, steps all lanes through codes 0, 4, ..., 124 and checks 32 words at each. The logic then stops with each lane's pass map in its word 0 and sets pick wait. The training code fetches every lane's map and transition flag, picks the lowest-delay passing run that touches neither range end and whose centre leaves the drift allowance (16 codes) to both ends, stores it into the lane through PICK and FETCH and writes continue. The logic finds the run's edges code by code and centres the lane, aligns every lane to a marker, repairs at most one data lane onto the spare with the other die, and ends with a locked check of the whole 512-bit word. A failed check starts cold training again, up to four attempts. Each pick wait costs 222 accesses, about 4.4 µs at 100 MHz, and the sequencer waits WAIT_TIMEOUT core cycles for the continue. The reset value (2048, 4.1 µs) is too short for that, so the training code writes 4096 (8.2 µs) before every command. If your host bus is slower, raise WAIT_TIMEOUT, but keep it below 8192, because the sequencer's sideband wait is eight times its low 13 bits.
 
-**Idle and wake.** Idle parks the clock receiver, holds the data lanes' dividers in reset and stops this die's clock lane. A wake keeps the codes and the repair map, restarts the clock lane on a word boundary, releases `rx_rstb`, finds each lane's bit and word slip on the marker again and ends with the locked check. If that check fails, one recentre follows by itself.
+**Idle and wake.** Idle parks the clock receiver, holds the dividers of lanes 0 to 16 in reset and stops this die's clock lane. A wake keeps the codes and the repair map, restarts the clock lane on a word boundary, releases `rx_rstb`, finds each lane's bit and word slip on the marker again and ends with the locked check. If that check fails, one recentre follows by itself.
 
 **Recentre.** Each lane is scanned over the recentre half-window (12 codes) either side of its code on the locked check and moves to the middle of its longest passing run. When the new code would come within the hop margin (6 codes) of a range end, the lane hops by one UI and finds its slips again. The lanes carry the logic's own pattern while a recentre runs.
 
@@ -225,9 +225,9 @@ Figures in parentheses are printed by the bench at a corner that the row does no
 | `lane_energy` | at most 0.6 pJ/bit at tt | 0.198 pJ/bit | (0.169) | (0.242) | (0.178) | schematic, CI | met |
 | `model_eye_height_agreement` | at most 20 % | 4.4 % | 6.1 % | 0.0 % | (8.8 %) | schematic against model, CI | met |
 | `model_eye_width_agreement` | at most 20 % | 7.7 % | 18.2 % | 4.8 % | (26.4 %) | schematic against model, CI | met |
-| `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic with `predrv` fed by a kit inverter, not `ser8`, CI | met |
-| `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic with `predrv` fed by a kit inverter, not `ser8`, CI | met |
-| `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic with `predrv` fed by a kit inverter, not `ser8`, CI | met |
+| `loopback_eye_height` | at least 200 mV | 438.5 mV | 265.7 mV | 586.7 mV | 222.0 mV (stretch) | schematic without `ser8`, CI | met |
+| `loopback_eye_width` | at least 0.5 UI | 0.912 UI | 0.783 UI | 0.969 UI | 0.729 UI (stretch) | schematic without `ser8`, CI | met |
+| `loopback_prbs`, `loopback_bits` | 0 errors, at least 127 bits | 0 of 133 | 0 of 133 | 0 of 133 | (0 of 133) | schematic without `ser8`, CI | met |
 | `deskew_step` | at most 4 ps | 1.44 ps | 2.02 ps | 1.29 ps | 3.45 ps (stretch) | schematic, CI | met |
 | `deskew_monotonic` | smallest step at least 0 ps | 0.81 ps | 0.52 ps | 0.85 ps | (1.45 ps) | schematic, CI | met |
 | `deskew_range` | at least 75 ps | 157.0 ps | 212.5 ps | 126.9 ps | 235.5 ps (stretch) | schematic, CI | met |

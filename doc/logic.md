@@ -91,7 +91,7 @@ A slice holds its lane's training (`lane_train`), which took it from 3,270 cells
 | `rx_word_clk` | in | 18 | | word clock of each lane's `rxdiv`, bit 17 from the clock lane's, whose reset is tied high |
 | `rx_word` | in | 17 × 8 | `rx_word_clk` | received byte, captured on the rising edge |
 | `dsk_code` | out | 17 × 7 | static | deskew code, changed only while the lane is not checked |
-| `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), reset of the data lanes' dividers (not the clock lane's), clock receiver enable, loopback |
+| `rx_en`, `rx_rstb`, `rx_clk_en`, `lb_en` | out | 17, 1, 1, 1 | static | receiver enables (off on failed lanes), reset of the dividers of lanes 0 to 16 (not the clock lane's), clock receiver enable, loopback |
 | `sb_tx`, `sb_rx` | out, in | 2, 2 | `clk_apb` | sideband data (bit 0) and strobe (bit 1) |
 
 ## Resets
@@ -180,7 +180,7 @@ You start a sequence by writing its bit to CTRL, and poll STATUS until busy clea
 
 **Picks by the training code.** With CTRL bit 10 set when a sequence starts, every coarse sweep of that sequence (cold training, each retry and sort) stops after its last step, with each lane's pass map in its word 0 and its transition flag in its word 1, and sets pick wait. The training code then fetches them, stores each lane's run, next run and fail bit into the lane through PICK and FETCH, and writes continue, which clears pick wait. Each slice then keeps the pick stored into it and the sequencer takes each lane's fail bit from it, and goes on exactly as after its own choice, with the fine edges, alignment, repair and locked check. A lane that is given no pick keeps its own. Continue is ignored unless pick wait is set. If no continue comes within WAIT_TIMEOUT core cycles, the sequence ends in a fail status (reason 10).
 
-**Idle and wake.** Idle parks the clock receiver, holds the data lanes' dividers in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
+**Idle and wake.** Idle parks the clock receiver, holds the dividers of lanes 0 to 16 in reset and stops this die's clock lane. Wake keeps the codes and the repair map, restarts the clock lane on a word boundary, waits for the clock lane to be present, releases `rx_rstb`, finds the slips on the marker again, restarts the FIFOs, aligns the markers and ends with the locked check. If that check fails, one recentre follows. A lane whose marker is not found within the wait time-out ends the wake in a fail status (reason 7) instead of being given up, because the repair map must stay as both dies have it, and you should then train again.
 
 **Recentre.** Every lane is scanned over the recentre half-window either side of its code on the locked check. A passing run that the window cuts is followed code by code until it fails or reaches a range end, and the lane moves to the middle of its longest run. The first step after the jump to the far end of a cut run settles for a marker period more than the others, because the code it jumps from may have sampled a bit off, and the locked checker finds its place again only at the next marker. When the new code would lie within the hop margin of either range end, or the run reaches code 0 or 127, the lane hops by one UI (its code distance between two eyes, measured during the coarse sweep), the slips are found again on the marker and the lane is scanned once more.
 
@@ -210,7 +210,7 @@ A repeated message does no harm, because a repeated map names the same marker an
 
 ## Logic bench
 
-The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. A data lane's word clock runs only while `rx_rstb` is high, and lane 17's whenever the forwarded clock is present, as from the clock lane's divider with its reset tied high. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
+The bench (`tb/`) runs two `phy_logic` instances, die 0 and die 1, with separate resets released 0.4 µs apart and training commands 0.3 µs apart. It reads a lane file (described in Lane file) and fails on a missing or garbled one. Each die's transmitted bits reach the other die's lane after a latency of 40 UI plus the lane's skew and tap delay, shifted by the whole UIs that the lane's sampling phase at its current code (and drift) lies past the eye centre. Bits are flipped at the file's mission (or, in loopback, loopback) error rate for that phase, from a fixed seed. Every receive word clock starts at a random divider phase at each reset and wake, and the forwarded clock counts as present 2 ns after it reaches an enabled receiver. The word clock of lanes 0 to 16 runs only while `rx_rstb` is high, and lane 17's whenever the forwarded clock is present, as from the clock lane's divider with its reset tied high. The sideband wires are decoded and passed on as soon as six bits of a message are known, so that a case can drop, delay or repeat whole messages.
 
 The bench reads the link model's lane files `tests/cases/lanes_tt.txt`, `lanes_ss.txt` and `lanes_ff.txt` (`make lanefiles`). Where one of them is missing it falls back to `tests/cases/synthetic_lanes_*.txt`, which `tests/cases/gen_lanes.py` generates (Gaussian-edged eyes repeating every UI, 1.3, 1.6 and 1.0 ps a code at tt, ss and ff).
 

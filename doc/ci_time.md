@@ -7,14 +7,16 @@ You can read here how long each part of CI takes, from the clean-clone `.ci/run`
 
 The spec check ended OPEN: the one item that failed, row `flow_electrical` with 4 slew violations, stands in `signoff/pending`. That run's last step, the profile below, stopped on a planted fault's deck whose patched copy signoff had deleted, so the run exited 1. Commit 705368c leaves the faults' runs out of the profile and changes nothing else; its own clean-clone run is the one that CI records for it.
 
-The clean-clone run at 705368c, whose only change is that fix, exited 0 in 58.7 minutes (SIGNOFF OPEN, the spec check 50 of 51 items in 3,084 s, the faults 5 of 5 in 407 s, bench `flow` 36.0 minutes), and its bench and fault runs took 425.7 CPU minutes by `benches/run_times.py`. Its per-bench table is not copied here; the tables below are from the run at 16dea65.
+The clean-clone run at 705368c, whose only change is that fix, exited 0 in 58.7 minutes (SIGNOFF OPEN, the spec check 50 of 51 items in 3,084 s, the faults 5 of 5 in 407 s, bench `flow` 36.0 minutes), and its bench and fault runs took 425.7 CPU minutes by `benches/run_times.py`. Its per-bench table is not copied here.
 
-| Budget | Plan | Aim | Run at d206e9d | Run at 16dea65 |
-|---|---|---|---|---|
-| whole `.ci/run` on 8 cores | 40 minutes | 30 minutes | 72.8 | 63.7 |
-| bench and fault runs | 300 CPU minutes | 200 CPU minutes | 457.7 | 460.7 |
-| bench `flow` in a whole run | 30 minutes | | 53.4 | 34.0 |
-| longest chain of one fault's corners | 10 minutes | | 18.9 | 8.4 |
+Two later clean-clone runs, at 27b1556 and at 39f1e8e, whose commits change only documents, exited 0 with SIGNOFF OPEN: the spec check passed 50 of 51 items (the one fail is `flow_electrical`, pending) and the faults 5 of 5. The two runs gave all 137 figures of their `values.csv` alike. The run at 27b1556 took 68.9 minutes and its bench and fault runs 482.3 CPU minutes (spec check 3,524 s, faults 566 s, bench `flow` 36.8 minutes). The run at 39f1e8e took 80.5 minutes and 579.6 CPU minutes (spec check 4,260 s, faults 540 s, bench `flow` 44.2 minutes). Its 154 ngspice runs took the same time points and iterations as at 27b1556, but 24 % more CPU seconds in all (0.74 to 1.74 times a run, for runs over a minute), so the machine ran slower, not the decks. On 2 cores, 579.6 CPU minutes would take about 290 minutes, over CI's hard limit of 120.
+
+| Budget | Plan | Aim | Run at d206e9d | Run at 16dea65 | Run at 39f1e8e |
+|---|---|---|---|---|---|
+| whole `.ci/run` on 8 cores | 40 minutes | 30 minutes | 72.8 | 63.7 | 80.5 |
+| bench and fault runs | 300 CPU minutes | 200 CPU minutes | 457.7 | 460.7 | 579.6 |
+| bench `flow` in a whole run | 30 minutes | | 53.4 | 34.0 | 44.2 |
+| longest chain of one fault's corners | 10 minutes | | 18.9 | 8.4 | 9.0 |
 
 Both the 40 minutes and the 300 CPU minutes are missed, and the miss stands as item `ci-time` in `signoff/pending` with its three attempts (`doc/notes/ci-time.md`).
 
@@ -24,57 +26,57 @@ Signoff starts eight bench runs at once in the order of the locked rows, and the
 
 ## Run times
 
-This table is the output of `python3 benches/run_times.py build/signoff/lane` on that run's build folder, which CI prints at its end. CPU minutes include every ngspice run that a bench starts.
+This table is the output of `python3 benches/run_times.py build/signoff/lane`, which CI prints at its end, on the build folders of the clean-clone runs at 16dea65 and 39f1e8e. CPU minutes include every ngspice run that a bench starts.
 
-| Part | Bench | Corner | Wall, min | CPU, min |
-|---|---|---|---|---|
-| faults/channel_section_milliohm/run | channel | tt | 0.2 | 0.2 |
-| faults/dsk_line_crossed_pick/run | deskew | ss | 7.1 | 7.1 |
-| faults/floorplan_trunk_tenfold/run | loopback | ss | 5.6 | 5.6 |
-| faults/flow_slice_period_ns/run | flow_slice | tt | 8.4 | 22.1 |
-| faults/logic_repair_shift/run | logic | tt | 1.7 | 2.1 |
-| . | channel | tt | 0.2 | 0.2 |
-| . | clkrx_settle | ff | 0.2 | 0.2 |
-| . | clkrx_settle | ss | 0.2 | 0.2 |
-| . | clkrx_settle | tt | 0.2 | 0.2 |
-| . | deskew | ff | 10.8 | 10.6 |
-| . | deskew | ss | 8.9 | 8.8 |
-| . | deskew | ss_wscale_2 | 8.2 | 8.1 |
-| . | deskew | tt | 9.4 | 9.3 |
-| . | divider_order | ff | 7.9 | 6.5 |
-| . | divider_order | ss | 6.7 | 5.6 |
-| . | divider_order | tt | 7.4 | 6.1 |
-| . | driver_impedance | ff | 0.0 | 0.0 |
-| . | driver_impedance | ss | 0.0 | 0.0 |
-| . | driver_impedance | tt | 0.0 | 0.0 |
-| . | flow | tt | 34.0 | 124.2 |
-| . | flow_slice | tt | 11.9 | 27.1 |
-| . | lane | ff | 45.0 | 32.2 |
-| . | lane | ss | 39.8 | 26.9 |
-| . | lane | ss_wscale_2 | 40.1 | 27.5 |
-| . | lane | tt | 44.3 | 31.4 |
-| . | logic | tt | 1.4 | 1.7 |
-| . | loopback | ff | 7.7 | 5.9 |
-| . | loopback | ss | 8.7 | 4.9 |
-| . | loopback | ss_wscale_2 | 6.5 | 5.1 |
-| . | loopback | tt | 9.2 | 5.4 |
-| . | model | ff | 17.3 | 9.6 |
-| . | model | ss | 16.2 | 8.7 |
-| . | model | ss_wscale_2 | 16.7 | 10.7 |
-| . | model | tt | 18.8 | 10.3 |
-| . | slicer | ff | 7.4 | 6.4 |
-| . | slicer | ss | 6.9 | 6.5 |
-| . | slicer | tt | 7.8 | 7.0 |
-| . | word_windows | ff | 6.2 | 5.3 |
-| . | word_windows | ss | 6.5 | 5.6 |
-| . | word_windows | tt | 6.7 | 5.3 |
-| all finished runs |  |  |  | 460.7 |
+| Part | Bench | Corner | Wall, min, 16dea65 | CPU, min, 16dea65 | Wall, min, 39f1e8e | CPU, min, 39f1e8e |
+|---|---|---|---|---|---|---|
+| faults/channel_section_milliohm/run | channel | tt | 0.2 | 0.2 | 0.2 | 0.2 |
+| faults/dsk_line_crossed_pick/run | deskew | ss | 7.1 | 7.1 | 8.0 | 8.0 |
+| faults/floorplan_trunk_tenfold/run | loopback | ss | 5.6 | 5.6 | 5.6 | 5.6 |
+| faults/flow_slice_period_ns/run | flow_slice | tt | 8.4 | 22.1 | 9.0 | 23.7 |
+| faults/logic_repair_shift/run | logic | tt | 1.7 | 2.1 | 1.5 | 1.9 |
+| . | channel | tt | 0.2 | 0.2 | 0.2 | 0.2 |
+| . | clkrx_settle | ff | 0.2 | 0.2 | 0.3 | 0.3 |
+| . | clkrx_settle | ss | 0.2 | 0.2 | 0.2 | 0.2 |
+| . | clkrx_settle | tt | 0.2 | 0.2 | 0.1 | 0.1 |
+| . | deskew | ff | 10.8 | 10.6 | 12.9 | 12.2 |
+| . | deskew | ss | 8.9 | 8.8 | 10.9 | 10.5 |
+| . | deskew | ss_wscale_2 | 8.2 | 8.1 | 10.8 | 10.4 |
+| . | deskew | tt | 9.4 | 9.3 | 12.0 | 11.7 |
+| . | divider_order | ff | 7.9 | 6.5 | 9.7 | 7.8 |
+| . | divider_order | ss | 6.7 | 5.6 | 8.4 | 6.8 |
+| . | divider_order | tt | 7.4 | 6.1 | 9.7 | 7.8 |
+| . | driver_impedance | ff | 0.0 | 0.0 | 0.0 | 0.0 |
+| . | driver_impedance | ss | 0.0 | 0.0 | 0.0 | 0.0 |
+| . | driver_impedance | tt | 0.0 | 0.0 | 0.0 | 0.0 |
+| . | flow | tt | 34.0 | 124.2 | 44.2 | 156.6 |
+| . | flow_slice | tt | 11.9 | 27.1 | 13.0 | 29.8 |
+| . | lane | ff | 45.0 | 32.2 | 58.5 | 40.8 |
+| . | lane | ss | 39.8 | 26.9 | 54.5 | 36.9 |
+| . | lane | ss_wscale_2 | 40.1 | 27.5 | 53.6 | 36.2 |
+| . | lane | tt | 44.3 | 31.4 | 58.5 | 41.0 |
+| . | logic | tt | 1.4 | 1.7 | 1.3 | 1.7 |
+| . | loopback | ff | 7.7 | 5.9 | 9.5 | 8.5 |
+| . | loopback | ss | 8.7 | 4.9 | 12.1 | 6.7 |
+| . | loopback | ss_wscale_2 | 6.5 | 5.1 | 8.3 | 7.5 |
+| . | loopback | tt | 9.2 | 5.4 | 14.0 | 7.9 |
+| . | model | ff | 17.3 | 9.6 | 24.6 | 13.4 |
+| . | model | ss | 16.2 | 8.7 | 22.4 | 12.1 |
+| . | model | ss_wscale_2 | 16.7 | 10.7 | 23.3 | 15.4 |
+| . | model | tt | 18.8 | 10.3 | 26.3 | 14.3 |
+| . | slicer | ff | 7.4 | 6.4 | 9.2 | 7.8 |
+| . | slicer | ss | 6.9 | 6.5 | 9.0 | 8.0 |
+| . | slicer | tt | 7.8 | 7.0 | 8.1 | 7.4 |
+| . | word_windows | ff | 6.2 | 5.3 | 7.3 | 6.4 |
+| . | word_windows | ss | 6.5 | 5.6 | 8.0 | 6.5 |
+| . | word_windows | tt | 6.7 | 5.3 | 8.7 | 7.0 |
+| all finished runs |  |  |  | 460.7 |  | 579.6 |
 
-Bench `flow` took 34.0 minutes: the slice 12.8 and the core 12.9 side by side, then the top 19.6. The four lane runs started first and, at nice 10 beside the flow, ended at 40 to 45 minutes, and flow_slice, whose rows come last, started at about 43 minutes and ended the benches. The lane and model runs' CPU times did not fall, since no deck of theirs changed, and every bench at nice 10 took 5 to 25 % more CPU time than in the run at d206e9d for the same time points, because it shared the cores with the flow's threads.
+In the run at 16dea65, bench `flow` took 34.0 minutes: the slice 12.8 and the core 12.9 side by side, then the top 19.6. The four lane runs started first and, at nice 10 beside the flow, ended at 40 to 45 minutes, and flow_slice, whose rows come last, started at about 43 minutes and ended the benches. The lane and model runs' CPU times did not fall, since no deck of theirs changed, and every bench at nice 10 took 5 to 25 % more CPU time than in the run at d206e9d for the same time points, because it shared the cores with the flow's threads.
 
 ## Profile
 
-These tables are the output of `python3 benches/ci_profile.py build/signoff/lane` on the same build folder, also printed by CI. Each ngspice run gives its devices and transistors with every subcircuit expanded, its circuit equations, time points, iterations and analysis time from ngspice's own profile, and each flow step its wall time, CPU time and peak memory.
+These tables are the output of `python3 benches/ci_profile.py build/signoff/lane` on the build folder of the run at 16dea65, also printed by CI. Each ngspice run gives its devices and transistors with every subcircuit expanded, its circuit equations, time points, iterations and analysis time from ngspice's own profile, and each flow step its wall time, CPU time and peak memory.
 
 ### ngspice runs
 

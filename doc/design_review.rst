@@ -240,7 +240,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - B3
      - 200 CPU minutes. The lane's model part is already only what the lane file needs, and bench ``model`` repeats the same block simulations because benches share no results, so every named cut at its best gives about 373 CPU minutes.
      - high
-     - The budget is 300 CPU minutes, with 200 as the aim. Every deck ends with ngspice's profile, ``benches/ci_profile.py`` tabulates it, and the decks are cut where it shows the time without cutting codes, seeds, bits, time spans that a figure reads or accuracy: KLU and a tighter delay bound for the deskew bench, KLU for the divider and loopback benches, the divider run one word shorter and the word windows' replayed clocks without breakpoints.
+     - The budget is 300 CPU minutes, with 200 as the aim. Every deck ends with ngspice's profile, ``benches/ci_profile.py`` tabulates it, and the decks are cut where it shows the time without cutting codes, seeds, bits, time spans that a figure reads or accuracy: a tighter delay bound for the deskew bench (whose deck keeps the default solver, because KLU stopped its table deck at tt with doubled wire, ``doc/notes/deskew-table-stall-tt-wire2-klu.md``), KLU for the divider and loopback benches, the divider run one word shorter and the word windows' replayed clocks without breakpoints.
      - ``doc/ci_time.md``: the profile and the table of every row's figure at every corner before and after, from the clean-clone CI runs at d206e9d and 16dea65. 460.7 CPU minutes (457.7 before), because the benches at nice 10 took 5 to 25 % more CPU time beside the flow's threads and no cut of the lane and model decks kept their figures. Missed after three recorded attempts, item ``ci-time``.
    * - B5
      - A lane run split in two. Two windows could cover only 104 of the PRBS7's 127 positions, and each run repeats the 3.5 ns start-up.

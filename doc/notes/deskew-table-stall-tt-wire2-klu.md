@@ -1,10 +1,10 @@
 # Deskew table deck stops at tt with doubled wire under KLU
 
-`make lane` on a fresh clone at 39f1e8e gave every row at tt (0 errors in 171 bits, eye 463.78 mV and 0.8666 UI, code 26), but the run at tt with wscale = 2 ended with an error in its model part, so the command failed. The model's 32-code deskew table deck (`benches/deskew.py`, `delay_table`) stopped at 12.376 ns with "Timestep too small; time = 1.2376e-08, timestep = 1.25e-24: trouble with node "vdd#branch"", at the change from code 79 to code 80, where tap 9 gives way to tap 10. CI never met it, because CI runs the wires-doubled rows at ss only.
+`make lane` on a fresh clone at 39f1e8e gave every row at tt (0 errors in 171 bits, eye 463.78 mV and 0.8666 UI, code 26), but the run at tt with wscale = 2 ended with an error in its model part, so the command failed. The model's 32-code deskew table deck (`benches/deskew.py`, `delay_table`) stopped at 12.376 ns with "Timestep too small; time = 1.2376e-08, timestep = 1.25e-24: trouble with node "vdd#branch"", at the change from code 95 to code 96, where tap 11 gives way to tap 12 (read from the deck's code sources). CI never met it, because CI runs the wires-doubled rows at ss only.
 
 ## Cause
 
-The deck had selected KLU since the CI-time work (note "Deskew bench: a tighter delay bound and KLU"), which also moved every code change in time with its tighter delay bound. The same deck, copied from that run folder and run outside signoff on one ngspice thread, stopped at the same instant as it was, and ran to its end with the one line `.options klu` taken out. This is the same code change, on the same supply branch, that stopped the deck before its code sources were given 50 Ω (note "Deskew table deck stops at tt with doubled wire"): the step control there is marginal, and the other solver's rounding tipped it.
+The deck had selected KLU since the CI-time work (note "Deskew bench: a tighter delay bound and KLU"), which also moved every code change in time with its tighter delay bound. The same deck, copied from that run folder and run outside signoff on one ngspice thread, stopped at the same instant as it was, and ran to its end with the one line `.options klu` taken out. The deck stopped in the same way, on the same supply branch at a change of coarse tap, before its code sources were given 50 Ω (note "Deskew table deck stops at tt with doubled wire", code 79 to 80): the step control at such a change is marginal, and the other solver's rounding tipped it.
 
 ## Fix
 

@@ -11,12 +11,14 @@ The clean-clone run at 705368c, whose only change is that fix, exited 0 in 58.7 
 
 Two later clean-clone runs, at 27b1556 and at 39f1e8e, whose commits change only documents, exited 0 with SIGNOFF OPEN: the spec check passed 50 of 51 items (the one fail is `flow_electrical`, pending) and the faults 5 of 5. The two runs gave all 137 figures of their `values.csv` alike. The run at 27b1556 took 68.9 minutes and its bench and fault runs 482.3 CPU minutes (spec check 3,524 s, faults 566 s, bench `flow` 36.8 minutes). The run at 39f1e8e took 80.5 minutes and 579.6 CPU minutes (spec check 4,260 s, faults 540 s, bench `flow` 44.2 minutes). Its 154 ngspice runs took the same time points and iterations as at 27b1556, but 24 % more CPU seconds in all (0.74 to 1.74 times a run, for runs over a minute), so the machine ran slower, not the decks. On 2 cores, 579.6 CPU minutes would take about 290 minutes, over CI's hard limit of 120.
 
-| Budget | Plan | Aim | Run at d206e9d | Run at 16dea65 | Run at 39f1e8e |
-|---|---|---|---|---|---|
-| whole `.ci/run` on 8 cores | 40 minutes | 30 minutes | 72.8 | 63.7 | 80.5 |
-| bench and fault runs | 300 CPU minutes | 200 CPU minutes | 457.7 | 460.7 | 579.6 |
-| bench `flow` in a whole run | 30 minutes | | 53.4 | 34.0 | 44.2 |
-| longest chain of one fault's corners | 10 minutes | | 18.9 | 8.4 | 9.0 |
+The clean-clone run at 71bc0e2, whose deskew deck went back to ngspice's default solver (`doc/notes/deskew-table-stall-tt-wire2-klu.md`), exited 0 in 60.4 minutes with SIGNOFF OPEN: 559 tests passed, the spec check passed 50 of 51 items in 3,117 s (the one fail is `flow_electrical`, pending), and the faults 5 of 5 in 483 s. Its bench and fault runs took 428.2 CPU minutes, and bench `flow` 36.1 minutes. It gave all 137 figures of the run at 39f1e8e alike (`benches/compare_values.py`). Its 24 deskew decks, in benches `deskew`, `lane` and `model`, took the same time points as at 39f1e8e (but 4 more in the table deck at ss with doubled wire) and iterations within 123 of each other, and about 7 % more CPU time than the change of the other 130 decks between the two runs would give. On 2 cores its 428.2 CPU minutes would take about 214 minutes, still over CI's hard limit of 120. The per-bench table below is this run's, beside the run at 16dea65.
+
+| Budget | Plan | Aim | Run at d206e9d | Run at 16dea65 | Run at 39f1e8e | Run at 71bc0e2 |
+|---|---|---|---|---|---|---|
+| whole `.ci/run` on 8 cores | 40 minutes | 30 minutes | 72.8 | 63.7 | 80.5 | 60.4 |
+| bench and fault runs | 300 CPU minutes | 200 CPU minutes | 457.7 | 460.7 | 579.6 | 428.2 |
+| bench `flow` in a whole run | 30 minutes | | 53.4 | 34.0 | 44.2 | 36.1 |
+| longest chain of one fault's corners | 10 minutes | | 18.9 | 8.4 | 9.0 | 8.0 |
 
 Both the 40 minutes and the 300 CPU minutes are missed, and the miss stands as item `ci-time` in `signoff/pending` with its three attempts (`doc/notes/ci-time.md`).
 
@@ -26,51 +28,51 @@ Signoff starts eight bench runs at once in the order of the locked rows, and the
 
 ## Run times
 
-This table is the output of `python3 benches/run_times.py build/signoff/lane`, which CI prints at its end, on the build folders of the clean-clone runs at 16dea65 and 39f1e8e. CPU minutes include every ngspice run that a bench starts.
+This table is the output of `python3 benches/run_times.py build/signoff/lane`, which CI prints at its end, on the build folders of the clean-clone runs at 16dea65 and 71bc0e2. CPU minutes include every ngspice run that a bench starts.
 
-| Part | Bench | Corner | Wall, min, 16dea65 | CPU, min, 16dea65 | Wall, min, 39f1e8e | CPU, min, 39f1e8e |
+| Part | Bench | Corner | Wall, min, 16dea65 | CPU, min, 16dea65 | Wall, min, 71bc0e2 | CPU, min, 71bc0e2 |
 |---|---|---|---|---|---|---|
-| faults/channel_section_milliohm/run | channel | tt | 0.2 | 0.2 | 0.2 | 0.2 |
-| faults/dsk_line_crossed_pick/run | deskew | ss | 7.1 | 7.1 | 8.0 | 8.0 |
-| faults/floorplan_trunk_tenfold/run | loopback | ss | 5.6 | 5.6 | 5.6 | 5.6 |
-| faults/flow_slice_period_ns/run | flow_slice | tt | 8.4 | 22.1 | 9.0 | 23.7 |
+| faults/channel_section_milliohm/run | channel | tt | 0.2 | 0.2 | 0.1 | 0.1 |
+| faults/dsk_line_crossed_pick/run | deskew | ss | 7.1 | 7.1 | 7.1 | 7.1 |
+| faults/floorplan_trunk_tenfold/run | loopback | ss | 5.6 | 5.6 | 4.7 | 4.7 |
+| faults/flow_slice_period_ns/run | flow_slice | tt | 8.4 | 22.1 | 8.0 | 20.4 |
 | faults/logic_repair_shift/run | logic | tt | 1.7 | 2.1 | 1.5 | 1.9 |
-| . | channel | tt | 0.2 | 0.2 | 0.2 | 0.2 |
-| . | clkrx_settle | ff | 0.2 | 0.2 | 0.3 | 0.3 |
-| . | clkrx_settle | ss | 0.2 | 0.2 | 0.2 | 0.2 |
+| . | channel | tt | 0.2 | 0.2 | 0.1 | 0.1 |
+| . | clkrx_settle | ff | 0.2 | 0.2 | 0.1 | 0.1 |
+| . | clkrx_settle | ss | 0.2 | 0.2 | 0.1 | 0.1 |
 | . | clkrx_settle | tt | 0.2 | 0.2 | 0.1 | 0.1 |
-| . | deskew | ff | 10.8 | 10.6 | 12.9 | 12.2 |
-| . | deskew | ss | 8.9 | 8.8 | 10.9 | 10.5 |
-| . | deskew | ss_wscale_2 | 8.2 | 8.1 | 10.8 | 10.4 |
-| . | deskew | tt | 9.4 | 9.3 | 12.0 | 11.7 |
-| . | divider_order | ff | 7.9 | 6.5 | 9.7 | 7.8 |
-| . | divider_order | ss | 6.7 | 5.6 | 8.4 | 6.8 |
-| . | divider_order | tt | 7.4 | 6.1 | 9.7 | 7.8 |
+| . | deskew | ff | 10.8 | 10.6 | 7.1 | 6.8 |
+| . | deskew | ss | 8.9 | 8.8 | 6.0 | 5.8 |
+| . | deskew | ss_wscale_2 | 8.2 | 8.1 | 6.0 | 5.9 |
+| . | deskew | tt | 9.4 | 9.3 | 6.6 | 6.4 |
+| . | divider_order | ff | 7.9 | 6.5 | 6.2 | 5.2 |
+| . | divider_order | ss | 6.7 | 5.6 | 5.6 | 4.5 |
+| . | divider_order | tt | 7.4 | 6.1 | 5.8 | 4.7 |
 | . | driver_impedance | ff | 0.0 | 0.0 | 0.0 | 0.0 |
 | . | driver_impedance | ss | 0.0 | 0.0 | 0.0 | 0.0 |
 | . | driver_impedance | tt | 0.0 | 0.0 | 0.0 | 0.0 |
-| . | flow | tt | 34.0 | 124.2 | 44.2 | 156.6 |
-| . | flow_slice | tt | 11.9 | 27.1 | 13.0 | 29.8 |
-| . | lane | ff | 45.0 | 32.2 | 58.5 | 40.8 |
-| . | lane | ss | 39.8 | 26.9 | 54.5 | 36.9 |
-| . | lane | ss_wscale_2 | 40.1 | 27.5 | 53.6 | 36.2 |
-| . | lane | tt | 44.3 | 31.4 | 58.5 | 41.0 |
-| . | logic | tt | 1.4 | 1.7 | 1.3 | 1.7 |
-| . | loopback | ff | 7.7 | 5.9 | 9.5 | 8.5 |
-| . | loopback | ss | 8.7 | 4.9 | 12.1 | 6.7 |
-| . | loopback | ss_wscale_2 | 6.5 | 5.1 | 8.3 | 7.5 |
-| . | loopback | tt | 9.2 | 5.4 | 14.0 | 7.9 |
-| . | model | ff | 17.3 | 9.6 | 24.6 | 13.4 |
-| . | model | ss | 16.2 | 8.7 | 22.4 | 12.1 |
-| . | model | ss_wscale_2 | 16.7 | 10.7 | 23.3 | 15.4 |
-| . | model | tt | 18.8 | 10.3 | 26.3 | 14.3 |
-| . | slicer | ff | 7.4 | 6.4 | 9.2 | 7.8 |
-| . | slicer | ss | 6.9 | 6.5 | 9.0 | 8.0 |
-| . | slicer | tt | 7.8 | 7.0 | 8.1 | 7.4 |
-| . | word_windows | ff | 6.2 | 5.3 | 7.3 | 6.4 |
-| . | word_windows | ss | 6.5 | 5.6 | 8.0 | 6.5 |
-| . | word_windows | tt | 6.7 | 5.3 | 8.7 | 7.0 |
-| all finished runs |  |  |  | 460.7 |  | 579.6 |
+| . | flow | tt | 34.0 | 124.2 | 36.1 | 130.7 |
+| . | flow_slice | tt | 11.9 | 27.1 | 9.3 | 21.8 |
+| . | lane | ff | 45.0 | 32.2 | 44.0 | 29.2 |
+| . | lane | ss | 39.8 | 26.9 | 41.2 | 26.6 |
+| . | lane | ss_wscale_2 | 40.1 | 27.5 | 41.3 | 26.8 |
+| . | lane | tt | 44.3 | 31.4 | 44.3 | 29.6 |
+| . | logic | tt | 1.4 | 1.7 | 0.9 | 1.1 |
+| . | loopback | ff | 7.7 | 5.9 | 7.0 | 5.4 |
+| . | loopback | ss | 8.7 | 4.9 | 8.3 | 4.7 |
+| . | loopback | ss_wscale_2 | 6.5 | 5.1 | 6.4 | 4.8 |
+| . | loopback | tt | 9.2 | 5.4 | 10.1 | 5.6 |
+| . | model | ff | 17.3 | 9.6 | 19.6 | 10.4 |
+| . | model | ss | 16.2 | 8.7 | 18.1 | 9.4 |
+| . | model | ss_wscale_2 | 16.7 | 10.7 | 17.4 | 10.8 |
+| . | model | tt | 18.8 | 10.3 | 21.2 | 11.4 |
+| . | slicer | ff | 7.4 | 6.4 | 5.3 | 4.4 |
+| . | slicer | ss | 6.9 | 6.5 | 5.2 | 4.5 |
+| . | slicer | tt | 7.8 | 7.0 | 5.0 | 4.4 |
+| . | word_windows | ff | 6.2 | 5.3 | 4.6 | 4.0 |
+| . | word_windows | ss | 6.5 | 5.6 | 4.9 | 4.2 |
+| . | word_windows | tt | 6.7 | 5.3 | 5.3 | 4.2 |
+| all finished runs |  |  |  | 460.7 |  | 428.2 |
 
 In the run at 16dea65, bench `flow` took 34.0 minutes: the slice 12.8 and the core 12.9 side by side, then the top 19.6. The four lane runs started first and, at nice 10 beside the flow, ended at 40 to 45 minutes, and flow_slice, whose rows come last, started at about 43 minutes and ended the benches. The lane and model runs' CPU times did not fall, since no deck of theirs changed, and every bench at nice 10 took 5 to 25 % more CPU time than in the run at d206e9d for the same time points, because it shared the cores with the flow's threads.
 

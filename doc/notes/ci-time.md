@@ -9,7 +9,7 @@ Every ngspice log now ends with ngspice's own profile (`rusage everything`), and
 ## Attempts
 
 1. Lane and model decks. Sources without breakpoints cut the calibration deck's time points from 3,006 to 2,401 but raised its iterations from 9,079 to 40,344 and its time from 38 to 89 s. KLU gave 32.0 against 38.1 s on the calibration deck and 56.9 against 56.2 s on the marker deck, inside the machine's spread. Initial conditions on the receive clock's bias nodes made the drift deck settle more slowly. None was kept. The lane's settling (its slicer clock creeps until about 3.6 ns) and the drift decks' 1.8 ns (still creeping 0.1 ps a clock period) are needed by their figures (`doc/notes/lane-model-profile.md`). The transmit calibration now runs beside the model part, which takes it off the lane's wall time but not its CPU time.
-2. The other benches' decks. KLU for deskew, divider order and loopback (11 to 22 % on their first 2 ns), a tighter deskew delay bound (42.8 against 45.8 ns simulated), the divider run one word shorter and the word windows' replayed clocks without breakpoints (a third fewer time points) were kept (`doc/notes/deskew-bench-delay-bound.md`, `doc/notes/divider-order-settle-words.md`, `doc/notes/bench-smoothed-sources.md`).
+2. The other benches' decks. KLU for deskew, divider order and loopback (11 to 22 % on their first 2 ns), a tighter deskew delay bound (42.8 against 45.8 ns simulated), the divider run one word shorter and the word windows' replayed clocks without breakpoints (a third fewer time points) were kept (`doc/notes/deskew-bench-delay-bound.md`, `doc/notes/divider-order-settle-words.md`, `doc/notes/bench-smoothed-sources.md`). KLU for the deskew deck was later withdrawn, because its table deck stopped with it at tt with doubled wire (`doc/notes/deskew-table-stall-tt-wire2-klu.md`).
 3. Schedule and faults. The flow's core runs on 4 threads beside the slice on 2, and every other bench at nice 10, so that the core and the top keep their cores: bench `flow` took 34.0 minutes against 53.4. Three planted faults rerun one corner each, at rows of the project's own (`channel_loss_alone` on a channel bench of its own, `deskew_step_ss`, `loopback_eye_height_ss`), and the fault phase took 8.4 minutes against 18.9.
 
 ## Result

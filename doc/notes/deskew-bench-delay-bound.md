@@ -5,3 +5,5 @@ The gap after each clock burst and the hold of the burst's first code were sized
 The first code of each burst is now read from edges one period earlier in the burst. At tt and ff no code's delay moved by more than 3 fs. At ss the delay of code 8 fell by 0.022 ps, so `step_max_ps` went from 2.004 to 2.022 ps (the step from code 7 to 8), and at ss with doubled wire code 8 fell by 0.055 ps while `step_max_ps` went from 3.456 to 3.453 ps. Every other code moved by less than 0.01 ps. These are the signoff runs of the deskew bench at tt and ss in the working tree, against the clean-clone CI run at d206e9d.
 
 The deck also selects KLU, which factored this matrix about a tenth faster than the default solver over the first 2 ns of a deck at tt, with the same time points and iterations.
+
+The deck has since gone back to the default solver, because with KLU its table deck stopped at tt with doubled wire (note "Deskew table deck stops at tt with doubled wire under KLU").

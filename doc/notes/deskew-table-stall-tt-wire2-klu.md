@@ -9,3 +9,11 @@ The deck had selected KLU since the CI-time work (note "Deskew bench: a tighter 
 ## Fix
 
 The deskew deck keeps ngspice's default solver. The delay bound, the 50 Ω code sources, the 5 ps spacing of the code bits and every tolerance and step stay as they were. The deskew bench's runs go back to the CPU time of the default solver, about a tenth more.
+
+## Runs
+
+The deck copied from the failing run folder: with KLU it stops at 12.376 ns, without it it runs to its end, each on one ngspice thread outside signoff.
+
+`make lane` on a fresh clone at 971f8e5 then ended in success in 28.0 minutes, with every row met. At tt it compared 171 bits with no error, eye 463.78 mV and 0.8666 UI, code 26, the sampling edge 4.55 ps from the eye centre and 0.1981 pJ/bit. At tt with wscale = 2 it compared 164 bits with no error, eye 433.3 mV and 0.8362 UI, code 59, 3.94 ps and 0.2077 pJ/bit, the figures that the same command gave before the deck took KLU.
+
+The clean-clone CI run at 71bc0e2 gave all 137 figures of the run at 39f1e8e alike (`benches/compare_values.py`), the deskew rows among them. Its 24 deskew decks took the same time points as there but for 4 more in the table deck at ss with doubled wire, and about 7 % more CPU time, against the change of the other 130 decks between the two runs (`doc/ci_time.md`).
